@@ -1,0 +1,42 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, benches and sign-off of the laneclock macro
+# ------------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+CONFIG  := signoff/laneclock.toml
+CORNER  ?= tt
+export TMPDIR ?= /tmp
+
+.PHONY: all build lint unit test signoff model loop logic-bench tuning supply spacing power startup counter clean
+
+all: build
+
+# ---------------------------------------------------------------- build
+
+build: lint
+	@echo "build: logic linted; benches build their own models from source"
+
+lint:
+	verilator --lint-only -Wall -Wno-MULTITOP rtl/*.sv --top-module laneclock_ctrl
+	yosys -q -p "read_slang rtl/*.sv --top laneclock_ctrl; synth -top laneclock_ctrl; check -assert"
+
+# ---------------------------------------------------------------- tests
+
+unit:
+	python3 -m pytest -q tests
+
+test: build unit signoff
+
+signoff:
+	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------- benches one at a time
+
+model tuning supply spacing power startup counter loop:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic-bench:
+	bash tb/logic.sh
+
+clean:
+	rm -rf build

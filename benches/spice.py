@@ -1,0 +1,97 @@
+# ------------------------------------------------------------------------------
+# spice.py    corner environment and ngspice runner for the benches
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands to a command bench."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                               "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environ.get(k)]
+        if missing:
+            raise SimError("not run by signoff: %s unset" % ", ".join(missing))
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.dir = Path(environ["SIGNOFF_DIR"])
+        self.name = environ["SIGNOFF_CORNER"]
+        self.process = environ.get("SIGNOFF_PROCESS", "tt")
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        seed = environ.get("SIGNOFF_SEED", "")
+        self.seed = int(seed) if seed.strip() else None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimError("missing %s" % path)
+
+    def preamble(self, title):
+        # title line, models and cells of the corner, one thread
+        return "\n".join([
+            "* %s" % title,
+            ".include %s" % self.header,
+            ".include %s" % self.netlist,
+            ".option num_threads=1",
+            "",
+        ])
+
+
+def run(deck, name, workdir, timeout=1800):
+    """Write deck as NAME.sp in workdir, run ngspice in batch, return the log.
+
+    Any error line, a failed measure or a non-zero exit raises SimError."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / ("%s.sp" % name)
+    path.write_text(deck)
+    log = workdir / ("%s.log" % name)
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
+                              stdout=out, stderr=subprocess.STDOUT,
+                              timeout=timeout)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal"))
+           or "simulation(s) aborted" in line
+           or "failed" in line.lower() and ".meas" in line.lower()
+           or "timestep too small" in line.lower()]
+    if proc.returncode != 0 or bad:
+        raise SimError("%s: ngspice exit %d: %s" % (path, proc.returncode,
+                                                    "; ".join(bad[:5])))
+    return text
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors sharing one time axis.
+
+    Returns (t, [v1, v2, ...])."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimError("missing wrdata file %s" % path)
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise SimError("%s: expected %d columns, found %d" % (path, 2 * columns,
+                                                              data.shape[1]))
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def figure(name, value, fmt="%.6g"):
+    """Print one figure in the form that signoff reads."""
+    if value is None or not np.isfinite(value):
+        raise SimError("figure %s has no finite value" % name)
+    print(("%s = " + fmt) % (name, value))
+    sys.stdout.flush()

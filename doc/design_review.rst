@@ -1,0 +1,169 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    review findings and the runs that cover them
+.. ------------------------------------------------------------------------------
+
+Design review
+=============
+
+The plan was reviewed twice before design work by reviewers who had no part in
+it, working concrete cases by hand. Each finding below held for the plan and
+was fixed there. The last column names the test or run that covers it, or
+marks it pending where that run is not built yet. Pending items also stand in
+``signoff/pending``.
+
+1 First review
+--------------
+
+The table lists the findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At tt, word 8, a band up to two counts slow reads e = 0 at the 16-cycle
+       cap and is kept; the target then lies 35 MHz from the band at P_f, past
+       code 511 (0.93 of the acquisition window).
+     - fatal
+     - Fine ratio at least 1.5, band step at most 30 MHz, step 5 capped at 32
+       cycles, two counts in the error budget, delta about half a step.
+     - @DR1@
+   * - DR2
+     - With the MIM at 0.67 of its ss value at ff and a fine ratio of 1.14,
+       band 31 at code 0 is 608 to 680 MHz at ff, above 600 MHz.
+     - fatal
+     - Fine range carries part of the spread (ratio at least 1.5), with a
+       first-order sigma-delta modulator on the DAC.
+     - @DR2@
+   * - DR3
+     - One DAC code gives a bang-bang bandwidth of 3.9 to 7.2 MHz at ff, above
+       4 MHz.
+     - serious
+     - Fractional PI output and a sigma-delta modulator; gains from the fitted
+       DAC gain and jitter.
+     - @DR3@
+   * - DR4
+     - From vreg = 0 with every node at 0 V the halves stay equal and the ring
+       latches with its keepers in contention.
+     - serious
+     - A start input forces the two stage-1 nodes to opposite levels and
+       releases them together.
+     - @DR4@
+   * - DR5
+     - The filtered DAC references are 2 to 8% low when the search starts.
+     - serious
+     - The bias block fast-charges its reference filter while charge is high;
+       the wait is booked in the lock budget.
+     - @DR5@
+   * - DR6
+     - The TDC reads phase modulo one cycle, so a word change while locked
+       keeps lock at the old frequency, and a hand-over outside the window can
+       lock a wrong multiple.
+     - serious
+     - Lock only after a search; writes to the word, presets or dwell mode and
+       loss of lock restart the search; a 10 us timeout sets the error flag.
+     - @DR6@
+   * - DR7
+     - A word 3 MHz inside the lowest frequency is flagged in 52% of start
+       phases; one 3 MHz above the highest is not.
+     - serious
+     - At an end band the fine loop starts from the nearer DAC end code; the
+       flag needs a railed code with continued slip, or the timeout.
+     - @DR7@
+   * - DR8
+     - At ss the count is captured past 5 ns after the reference edge, so a
+       falling-edge read is stale by one cycle.
+     - serious
+     - The logic reads the count on the next rising edge; capture lies 1 to
+       7 ns after the reference edge.
+     - @DR8@
+   * - DR9
+     - At ff the samplers switch before the logic's clock insertion delay, so
+       the same edge can take new data.
+     - serious
+     - The logic takes tdc_q on the falling edge and re-registers it.
+     - @DR9@
+   * - DR10
+     - The worst adaptive search took 63 cycles against 45, and the total passed
+       2 us.
+     - serious
+     - Caps of 16 and 32, fast-charged start-up, acquisition budget from P_f.
+     - @DR10@
+   * - DR11
+     - An inv_2 to inv_8 taper at ss gives 5.9 ps of supply-induced jitter on
+       its own.
+     - fatal at ss
+     - Fewer, larger buffer stages; output capacitor sized from the pass
+       device's gds.
+     - @DR11@
+   * - DR12
+     - With 3 ps systematic and 2.5 ps pair sigma, 30 samples all pass with a
+       probability of only 0.57.
+     - serious
+     - Systematic at most 2 ps and pair sigma at most 2 ps.
+     - @DR12@
+   * - DR13
+     - The transistor loop needs about 9 minutes per simulated microsecond and
+       does not fit one sign-off run.
+     - serious
+     - Loop run budgeted at 22 minutes a corner, preset near lock, two-run form
+       where needed.
+     - @DR13@
+
+2 Second review
+---------------
+
+The second review worked its cases from the plan and the specification alone.
+The table lists the cases that held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - At ff, word 7, the search ends at band 31 5 MHz fast; the fine loop
+       starts at code 0, 130 MHz low, and locks at 600 MHz with no error.
+       Band 0 is never counted.
+     - fatal
+     - The end band is counted, band 0 included, and its DAC code searched with
+       the counter on until the error is inside the window; lock benches check
+       cycles per reference cycle.
+     - @SR1@
+   * - SR2
+     - Word 5 at a corner whose lowest frequency is 570 MHz locks at 600 MHz
+       before the timeout, with no flag.
+     - serious
+     - A count at the end band's DAC end code sets the error flag when the
+       target lies beyond it.
+     - @SR2@
+   * - SR3
+     - An early-exit count of e = -2 after three cycles presets the integrator
+       41 to 56 MHz away, outside the 37.5 MHz window.
+     - serious
+     - The integrator starts at P_f alone.
+     - @SR3@
+   * - SR4
+     - With 1.5 ns of clock-tree delay the logic can read the same count twice,
+       so e drops by N and the step decides "too slow".
+     - serious
+     - The count inputs are constrained in the flow to 1 ns minimum and 7 ns
+       maximum from the reference pin; the counter bench clocks its sampling
+       flop through a tree delay.
+     - @SR4@
+   * - SR5
+     - Holding one stage-1 node low drives the ring into the latch state that
+       start is meant to break.
+     - serious
+     - Start forces the two stage-1 nodes to opposite levels and releases them
+       together.
+     - @SR5@
