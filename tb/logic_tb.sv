@@ -160,7 +160,9 @@ module logic_tb;
     task automatic expect_recovery(input string name, input integer word, input real jump);
         logic pass;
         begin_case(word, 0, 1.0, 0.0, 1'b0, 0.5);
-        wait (u_model.u_ctrl.search_done);
+        // bounded, so a search that never ends fails the case instead of hanging
+        for (int i = 0; i < 4 * US && !u_model.u_ctrl.search_done; i++)
+            wait_cycles(1);
         u_model.u_ring.shift_mhz = jump;
         wait_cycles(12 * US);
         pass = false_locks == 0 && (error || locked);
