@@ -1,0 +1,206 @@
+# ------------------------------------------------------------------------------
+# startup.py    ring start-up from zero, latch escape, first sample
+# ------------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from benches import measure, spice, tuning
+
+# ---------------------------------------------------------------- sequence
+# Times follow the start-up sequencer at its reset waits (reference cycles of
+# 10 ns): bias and charge at EN, regulator and start 11 cycles later, start
+# released after 5 more, first search count 0.30 us after EN.
+EN = 5e-9
+LDO_ON = EN + 110e-9
+START_OFF = LDO_ON + 50e-9
+SAMPLE = (EN + 300e-9, EN + 312e-9)
+STOP = SAMPLE[1] + 0.5e-9
+EDGE = 100e-12
+
+BAND = 16
+CODE = 272
+CYCLES = 8
+STEP = 20e-12
+
+# latched pattern: start held off for LATCH_WAIT, then pulsed like the sequencer
+LATCH_WAIT = 100e-9
+LATCH_STOP = LATCH_WAIT + 50e-9 + 40e-9
+OFFSET = 1e-3
+
+
+# ---------------------------------------------------------------- deck
+
+def _pwl(points):
+    return "pwl(%s)" % " ".join("%.4g %.4g" % point for point in points)
+
+
+def _step(t0, low, high):
+    return [(0, low), (t0, low), (t0 + EDGE, high)]
+
+
+def _pulse(t0, t1, low, high):
+    return [(0, low), (t0, low), (t0 + EDGE, high), (t1, high), (t1 + EDGE, low)]
+
+
+def deck(corner, mode, folder):
+    """Deck for one of three runs: 'sequence' (from zero through the
+    sequencer's steps), 'settled' (references and regulator settled at the
+    same band and code) or 'latched' (ring released from its latched pattern)."""
+    vdd = corner.vdd
+    if mode == "sequence":
+        en, charge = _step(EN, 0, vdd), _pulse(EN, LDO_ON, 0, vdd)
+        ldo_en, start = _step(LDO_ON, 0, vdd), _pulse(LDO_ON, START_OFF, 0, vdd)
+        stop = STOP
+    elif mode == "settled":
+        en, charge, ldo_en = [(0, vdd)], [(0, 0)], [(0, vdd)]
+        start = [(0, vdd), (0.2e-9, vdd), (0.2e-9 + EDGE, 0)]
+        stop, _ = tuning._stop_and_step(BAND, CODE)
+    elif mode == "latched":
+        en, charge, ldo_en = [(0, vdd)], [(0, 0)], [(0, vdd)]
+        start = _pulse(LATCH_WAIT, LATCH_WAIT + 50e-9, 0, vdd)
+        stop = LATCH_STOP
+    else:
+        raise ValueError("unknown start-up run %r" % mode)
+
+    lines = [corner.preamble("start-up %s run at %s" % (mode, corner.name)).rstrip(),
+             ".option method=trap",
+             "",
+             "* ---------------------------------------------------------------- supply",
+             "vdd     vdd     0  %g" % vdd,
+             "",
+             "* ---------------------------------------------------------------- sequencer outputs",
+             "* logic-level drivers, 1 kohm output resistance, 100 ps edges",
+             "ven     en_s    0  %s" % _pwl(en),
+             "ren     en_s    en 1k",
+             "vch     ch_s    0  %s" % _pwl(charge),
+             "rch     ch_s    charge 1k",
+             "vlen    len_s   0  %s" % _pwl(ldo_en),
+             "rlen    len_s   ldo_en 1k",
+             "vst     st_s    0  %s" % _pwl(start),
+             "rst     st_s    start 1k"]
+    for k in range(9):
+        level = vdd if (CODE >> k) & 1 else 0
+        lines += ["vd%d     d%d_s    0  %g" % (k, k, level), "rd%d     d%d_s    d%d 1k" % (k, k, k)]
+    for k in range(5):
+        level = vdd if (BAND >> k) & 1 else 0
+        lines += ["vb%d     b%d_s    0  %g" % (k, k, level), "rb%d     b%d_s    band%d 1k" % (k, k, k)]
+    lines += [
+        "",
+        "* ---------------------------------------------------------------- blocks",
+        "xbias   en charge vdd 0 nbias pbias vrefhi vreflo bias",
+        "xdac    d0 d1 d2 d3 d4 d5 d6 d7 d8 vrefhi vreflo vdac vdd 0 dac",
+        "xldo    ldo_en vdac nbias vreg vdd 0 ldo",
+        "xring   vreg 0 start band0 band1 band2 band3 band4"
+        " ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring",
+    ]
+    if mode == "latched":
+        # Both halves equal, stages alternating, ph0 1 mV above ph4. The high
+        # level is the regulator's nominal output at this code.
+        high = 1.06 + 0.34 * CODE / 511
+        lines += ["",
+                  "* ---------------------------------------------------------------- latched pattern",
+                  ".ic v(ph0)=%g v(ph4)=0 v(ph5)=%.3f v(ph1)=%.3f" % (OFFSET, high, high),
+                  ".ic v(ph2)=0 v(ph6)=0 v(ph7)=%.3f v(ph3)=%.3f" % (high, high)]
+    lines += ["",
+              ".control",
+              "tran %g %g 0 %g" % (STEP, stop, STEP),
+              "wrdata %s v(ph0) v(vreg) v(vdac)" % (folder / ("%s.txt" % mode)),
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- measurement
+
+def full_swing_ends(t, v, supply, low=0.1, high=0.9):
+    """End times of full-swing cycles of v against the local supply.
+
+    A cycle runs between rising crossings of half the supply, and it is full
+    swing when v falls below low and rises above high (shares of the supply)
+    inside it. Supplies under 0.3 V count as 0.3 V."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    if supply.shape != t.shape:
+        raise measure.MeasureError("supply and time differ in length")
+    if not np.all(np.isfinite(supply)):
+        raise measure.MeasureError("supply holds a non-finite value")
+    share = v / np.maximum(supply, 0.3)
+    edges = measure.crossings(t, share, 0.5, "rise")
+    ends = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (t >= first) & (t <= last)
+        if share[inside].min() <= low and share[inside].max() >= high:
+            ends.append(last)
+    return np.asarray(ends)
+
+
+def start_time(t, v, supply, origin, cycles=CYCLES):
+    """Time from origin to the end of the ring's cycles-th full-swing cycle."""
+    ends = full_swing_ends(t, v, supply)
+    ends = ends[ends > origin]
+    if ends.size < cycles:
+        raise measure.MeasureError("%d full-swing cycles after %g s, %d needed"
+                                   % (ends.size, origin, cycles))
+    return float(ends[cycles - 1] - origin)
+
+
+def window_frequency(t, v, supply, window):
+    """Mean frequency of v inside a time window, at half the mean supply."""
+    t, v, supply = (np.asarray(x, dtype=float) for x in (t, v, supply))
+    inside = (t >= window[0]) & (t <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("no samples in the window")
+    level = 0.5 * float(np.mean(supply[inside]))
+    return measure.frequency(t[inside], v[inside], level)
+
+
+# ---------------------------------------------------------------- bench
+
+def _run(corner, mode):
+    folder = corner.dir / "startup"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ("%s.txt" % mode)).unlink(missing_ok=True)
+    spice.run(deck(corner, mode, folder), mode, folder, timeout=1800)
+    t, (ph0, vreg, vdac) = spice.read_wrdata(folder / ("%s.txt" % mode), 3)
+    return t, ph0, vreg, vdac
+
+
+def main():
+    corner = spice.Corner()
+
+    t, ph0, vreg, vdac = _run(corner, "sequence")
+    ring_start = start_time(t, ph0, vreg, LDO_ON)
+    first = window_frequency(t, ph0, vreg, SAMPLE)
+    inside = (t >= SAMPLE[0]) & (t <= SAMPLE[1])
+    first_levels = float(np.mean(vdac[inside])), float(np.mean(vreg[inside]))
+
+    t, ph0, vreg, vdac = _run(corner, "settled")
+    keep = t >= tuning.SETTLE
+    settled = tuning.settled_frequency(t, ph0, 0.5 * float(np.mean(vreg[keep])))
+    settled_levels = float(np.mean(vdac[keep])), float(np.mean(vreg[keep]))
+    error = (first - settled) / settled * 100
+
+    t, ph0, vreg, vdac = _run(corner, "latched")
+    latch = start_time(t, ph0, vreg, 0.0)
+    before = latch < LATCH_WAIT
+
+    print("band %d, code %d: %.1f MHz at the first search sample, %.1f MHz settled, "
+          "signed error %+.2f %%" % (BAND, CODE, first / 1e6, settled / 1e6, error))
+    print("vdac and vreg: %.4f V and %.4f V at the first search sample, %.4f V and %.4f V settled"
+          % (first_levels + settled_levels))
+    print("from the latched pattern the ring %s" % (
+        "started by itself" if before else "needed the start pulse at %g ns" % (LATCH_WAIT * 1e9)))
+    spice.figure("ring_start_ns", ring_start * 1e9)
+    spice.figure("latch_start_ns", latch * 1e9)
+    spice.figure("first_sample_error_pct", abs(error))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, measure.MeasureError, ValueError) as error:
+        print("startup failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

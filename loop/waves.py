@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------------------
+# waves.py    VCD reading and lock measurements of the loop run
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+
+from benches import measure
+
+UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+class WaveError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- VCD
+
+def read_vcd(path):
+    """Read one-bit signals of a VCD file.
+
+    Returns {name: (times_s, values)} with values 0, 1 or -1 for unknown; the
+    first entry of each signal is its value from time zero."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError("missing VCD file %s" % path)
+    words = path.read_text(errors="replace").split()
+    scale = None
+    names = {}
+    index = 0
+    while index < len(words) and words[index] != "$enddefinitions":
+        word = words[index]
+        if word == "$timescale":
+            spec = []
+            index += 1
+            while words[index] != "$end":
+                spec.append(words[index])
+                index += 1
+            text = "".join(spec)
+            number = text.rstrip("munpfs")
+            unit = text[len(number):]
+            if not number.isdigit() or unit not in UNITS:
+                raise WaveError("%s: unreadable timescale %r" % (path, text))
+            scale = int(number) * UNITS[unit]
+        elif word == "$var":
+            if words[index + 2] != "1":
+                raise WaveError("%s: only one-bit signals are read" % path)
+            names[words[index + 3]] = words[index + 4]
+            index += 5
+        index += 1
+    if scale is None or not names or index >= len(words):
+        raise WaveError("%s: no timescale, signals or definitions end" % path)
+
+    changes = {code: ([], []) for code in names}
+    now = 0.0
+    for word in words[index + 2:]:
+        if word.startswith("#"):
+            try:
+                now = int(word[1:]) * scale
+            except ValueError:
+                raise WaveError("%s: bad time %r" % (path, word)) from None
+        elif word.startswith("$"):
+            continue
+        elif word[0] in "01xXzZ" and word[1:] in changes:
+            times, values = changes[word[1:]]
+            times.append(now)
+            values.append(int(word[0]) if word[0] in "01" else -1)
+        else:
+            raise WaveError("%s: unreadable change %r" % (path, word))
+    signals = {}
+    for code, name in names.items():
+        times, values = changes[code]
+        if not times:
+            raise WaveError("%s: %s has no value" % (path, name))
+        signals[name] = (np.array(times), np.array(values, dtype=int))
+    return signals
+
+
+def value_at(signal, when):
+    """Value of a (times, values) signal just after each time in `when`."""
+    times, values = signal
+    index = np.searchsorted(times, np.asarray(when, dtype=float), side="right") - 1
+    if np.any(index < 0):
+        raise WaveError("signal read before its first value")
+    return values[index]
+
+
+def bus_at(signals, names, when):
+    """Integer value of a bus, names LSB first, at each time in `when`."""
+    total = np.zeros(np.size(when), dtype=int)
+    for bit, name in enumerate(names):
+        if name not in signals:
+            raise WaveError("bus bit %s not traced" % name)
+        values = value_at(signals[name], when)
+        if np.any(values < 0):
+            raise WaveError("bus bit %s unknown" % name)
+        total += values << bit
+    return total
+
+
+# ---------------------------------------------------------------- lock
+
+def lock_time(signal, end):
+    """Time at which a flag last rose, if it is high from there to `end`, else None."""
+    times, values = signal
+    times = times[times <= end]
+    values = values[:times.size]
+    if values.size == 0 or values[-1] != 1:
+        return None
+    low = np.nonzero(values != 1)[0]
+    if low.size == 0:
+        return float(times[0])
+    return float(times[low[-1] + 1])
+
+
+def cycles_per_reference(ref_edges, ring_edges):
+    """Ring rising edges in each reference cycle [ref_k, ref_k+1)."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    if ref_edges.size < 2:
+        raise WaveError("fewer than two reference edges")
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(ring_edges) <= 0):
+        raise WaveError("edges must rise strictly")
+    if ring_edges.size == 0 or ring_edges[0] > ref_edges[0] or ring_edges[-1] < ref_edges[-1]:
+        raise WaveError("ring edges do not span the reference cycles")
+    positions = np.searchsorted(ring_edges, ref_edges, side="left")
+    return np.diff(positions)
+
+
+def frequency_error_ppm(ref_edges, ring_edges, word):
+    """Mean ring frequency over whole reference cycles against word times the reference.
+
+    The ring's phase is interpolated at the first and last reference edge, so
+    the figure is the phase gained over the span, not a count."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    if word <= 0:
+        raise WaveError("word must be positive")
+    cycles_per_reference(ref_edges, ring_edges)
+    index = np.arange(ring_edges.size, dtype=float)
+    start, stop = np.interp([ref_edges[0], ref_edges[-1]], ring_edges, index)
+    ring_cycles = stop - start
+    ref_cycles = ref_edges.size - 1
+    return (ring_cycles / (word * ref_cycles) - 1.0) * 1e6
+
+
+def rising(t, v, level):
+    return measure.crossings(t, v, level, "rise")

@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------------------
+# test_startup.py    known-answer tests of the start-up bench helpers
+# ------------------------------------------------------------------------------
+
+import re
+
+import numpy as np
+import pytest
+
+from benches import measure, startup
+
+
+class FakeCorner:
+    name = "tt"
+    vdd = 1.8
+
+    def preamble(self, title):
+        return "* %s\n" % title
+
+
+def ring(t0=20e-9, freq=500e6, stop=60e-9, points=60001, supply=1.2):
+    """Small swing before t0, full swing from t0, rising mid-crossings at t0 + n/f."""
+    t = np.linspace(0, stop, points)
+    swing = np.where(t < t0, 0.1, 0.5) * supply
+    v = 0.5 * supply + swing * np.sin(2 * np.pi * freq * (t - t0))
+    return t, v, np.full_like(t, supply)
+
+
+def level(line, time):
+    """Value of a pwl source line at a time."""
+    numbers = [float(x) for x in re.search(r"pwl\(([^)]*)\)", line)[1].split()]
+    return float(np.interp(time, numbers[0::2], numbers[1::2]))
+
+
+# ---------------------------------------------------------------- full-swing cycles
+
+def test_start_time_known():
+    t, v, supply = ring()
+    assert startup.start_time(t, v, supply, 0.0) == pytest.approx(20e-9 + 8 / 500e6, rel=1e-3)
+    assert startup.start_time(t, v, supply, 10e-9) == pytest.approx(10e-9 + 8 / 500e6, rel=1e-3)
+
+
+def test_small_swing_is_not_counted():
+    t, v, supply = ring(t0=40e-9)
+    ends = startup.full_swing_ends(t, v, supply)
+    assert ends.size > 0 and ends.min() > 40e-9
+
+
+def test_swing_is_judged_against_local_supply():
+    t, v, supply = ring()
+    with pytest.raises(measure.MeasureError):
+        startup.start_time(t, v, 2 * supply, 0.0)
+
+
+def test_too_few_cycles_and_garbled_input_fail():
+    t, v, supply = ring(stop=30e-9, points=30001)
+    with pytest.raises(measure.MeasureError):
+        startup.start_time(t, v, supply, 0.0)
+    t, v, supply = ring()
+    supply[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        startup.start_time(t, v, supply, 0.0)
+    with pytest.raises(measure.MeasureError):
+        startup.start_time(t, v, supply[:-1], 0.0)
+
+
+# ---------------------------------------------------------------- window frequency
+
+def test_window_frequency_known():
+    t = np.linspace(0, 40e-9, 40001)
+    v = np.where(t < 20e-9, 0.6 + 0.6 * np.sin(2 * np.pi * 350e6 * t),
+                 0.6 + 0.6 * np.sin(2 * np.pi * 700e6 * t))
+    supply = np.full_like(t, 1.2)
+    assert startup.window_frequency(t, v, supply, (22e-9, 38e-9)) == pytest.approx(700e6, rel=2e-3)
+    assert startup.window_frequency(t, v, supply, (2e-9, 18e-9)) == pytest.approx(350e6, rel=2e-3)
+    with pytest.raises(measure.MeasureError):
+        startup.window_frequency(t, v, supply, (50e-9, 60e-9))
+
+
+# ---------------------------------------------------------------- decks
+
+def test_sequence_deck_order(tmp_path):
+    lines = startup.deck(FakeCorner(), "sequence", tmp_path).splitlines()
+    source = {line.split()[0]: line for line in lines if line.startswith(("ven", "vch", "vlen", "vst"))}
+    before, charging = startup.EN - 1e-9, startup.EN + 50e-9
+    starting, running = startup.LDO_ON + 20e-9, startup.START_OFF + 20e-9
+    assert level(source["ven"], before) == 0 and level(source["ven"], running) == 1.8
+    assert level(source["vch"], charging) == 1.8 and level(source["vch"], starting) == 0
+    assert level(source["vlen"], charging) == 0 and level(source["vlen"], starting) == 1.8
+    assert level(source["vst"], charging) == 0
+    assert level(source["vst"], starting) == 1.8 and level(source["vst"], running) == 0
+
+
+def test_deck_sets_band_and_code_lsb_first(tmp_path):
+    text = startup.deck(FakeCorner(), "settled", tmp_path)
+    for k in range(9):
+        assert ("vd%d     d%d_s    0  %g" % (k, k, 1.8 if (272 >> k) & 1 else 0)) in text
+    assert "vb4     b4_s    0  1.8" in text and "vb0     b0_s    0  0" in text
+
+
+def test_latched_deck_offsets_one_half(tmp_path):
+    text = startup.deck(FakeCorner(), "latched", tmp_path)
+    assert ".ic v(ph0)=0.001 v(ph4)=0" in text
+    with pytest.raises(ValueError):
+        startup.deck(FakeCorner(), "warm", tmp_path)
