@@ -1,0 +1,89 @@
+# ------------------------------------------------------------------------------
+# spacing.py    buffered phase spacing at 800 MHz
+# ------------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from benches import spice
+from benches.measure import MeasureError, crossings, frequency, spacing_error
+from benches.phases import core
+
+TARGET = 800e6
+SEARCH_CODE = 256
+PROBE_BANDS = (8, 24)
+PROBE_STOP = 10e-9
+SETTLE = 14e-9
+CYCLES = 8
+
+
+def deck(corner, runs):
+    """One transient per (band, stop, step, file) in runs, each from the start pattern."""
+    lines = [corner.preamble("spacing: buffered phases at %s" % corner.name).rstrip(),
+             ".option method=trap", ""]
+    lines += core(corner, SEARCH_CODE, [(0, 0)])
+    lines += [".control"]
+    for band, stop, step, name in runs:
+        for k in range(5):
+            level = corner.vdd if (band >> k) & 1 else 0
+            lines.append("alter vb%d dc=%g" % (k, level))
+        lines += ["tran %g %g 0 %g" % (step, stop, step),
+                  "wrdata %s %s" % (name, " ".join("v(clk%d)" % k for k in range(8))),
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def band_for(periods, target=TARGET):
+    """Band whose period is nearest 1/target, from periods at PROBE_BANDS.
+
+    The period is linear in the band code because every band unit adds the
+    same capacitance to each ring node."""
+    (b0, b1), (t0, t1) = PROBE_BANDS, periods
+    if not (t1 > t0 > 0):
+        raise MeasureError("probe periods do not rise with the band code")
+    band = b0 + (b1 - b0) * (1 / target - t0) / (t1 - t0)
+    return int(np.clip(np.round(band), 0, 31))
+
+
+def edges(corner, name, since):
+    t, clocks = spice.read_wrdata(corner.dir / name, 8)
+    keep = t >= since
+    return [crossings(t[keep], v[keep], corner.vdd / 2, "rise") for v in clocks], t[keep], clocks[0][keep]
+
+
+def pick_band(corner):
+    """Band nearest 800 MHz at the search code, from two short probe runs."""
+    runs = [(band, PROBE_STOP, 1 / (50 * 1.2e9), "probe%d.txt" % band) for band in PROBE_BANDS]
+    spice.run(deck(corner, runs), "probe", corner.dir)
+    periods = []
+    for band in PROBE_BANDS:
+        _, t, clk0 = edges(corner, "probe%d.txt" % band, PROBE_STOP / 2)
+        periods.append(1 / frequency(t, clk0, corner.vdd / 2))
+    band = band_for(periods)
+    print("probe periods %s ps, band %d" % (" ".join("%.1f" % (p * 1e12) for p in periods), band))
+    return band
+
+
+def main():
+    corner = spice.Corner()
+    band = pick_band(corner)
+
+    stop = SETTLE + (CYCLES + 1) / TARGET * 1.1
+    spice.run(deck(corner, [(band, stop, 1 / (200 * TARGET), "phases.txt")]), "spacing", corner.dir)
+    phase_edges, t, clk0 = edges(corner, "phases.txt", SETTLE)
+    f = frequency(t, clk0, corner.vdd / 2)
+    error = spacing_error(phase_edges, 1 / f)
+
+    spice.figure("f_mhz", f / 1e6)
+    spice.figure("band", band, "%d")
+    spice.figure("error_ps", error * 1e12)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, MeasureError) as error:
+        print("spacing failed: %s" % error)
+        sys.exit(1)

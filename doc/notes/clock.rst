@@ -1,0 +1,131 @@
+.. ------------------------------------------------------------------------------
+.. clock.rst    design notes and failures of the clock blocks
+.. ------------------------------------------------------------------------------
+
+Clock buffer, sampler, reference buffer and counter notes
+=========================================================
+
+1 Design
+--------
+
+Each ring phase drives one two-stage buffer (clkbuf) into 60 fF of spine. The
+input stage switches near 0.75 V on the 1.8 V rail, so it works for a ring
+swing anywhere from 1.0 to 1.4 V. Its PMOS is never fully off with the input
+at vreg, and it is held at half the NMOS width so that the static current stays
+near 40 µA. The input stage carries most of the area because it sets the delay
+spread between phases.
+
+Each sampler (saff) is a StrongARM latch with an isolated NOR set-reset latch.
+The reference buffer (refbuf) is a two-stage inverter chain that drives the
+eight sampler clocks, the counter's reference input and a 100 fF route
+estimate.
+
+The counter is a synchronous 5-bit TSPC count of the rising clk edges. The
+reference passes two TSPC synchroniser stages clocked by clk, and a one-cycle
+strobe gates the inverted clk into the capture register. The count is
+captured on the falling clk edge, half a period away from any change of the
+count, between 1.5 and 2.5 clk periods after the reference edge. With en low
+both internal clocks rest low and every flop holds through its keeper.
+
+The table lists the device counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Instances
+   * - clkbuf
+     - 4
+     - 8
+   * - saff
+     - 25
+     - 8
+   * - refbuf
+     - 4
+     - 1
+   * - counter
+     - 241
+     - 1
+
+2 Results
+---------
+
+The benches were run on the schematics at the three corners of the
+specification. The sampler bench ran with the same corner settings outside
+the configuration, which does not list it yet. Spacing figures are the
+worst of the mismatch samples named in the table, not of the full 30.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - counter count_errors
+     - 0
+     - 0
+     - 0
+   * - counter capture_min_ns / capture_max_ns
+     - 2.35 / 5.33
+     - 2.75 / 5.60
+     - 2.03 / 4.60
+   * - sampler q_settle_max_ns
+     - 0.63
+     - 0.84
+     - 0.49
+   * - sampler aperture_ps
+     - −42
+     - −59
+     - −25
+   * - spacing error_ps (samples)
+     - 7.8 (4)
+     - 6.9 (2)
+     - 7.6 (2)
+   * - power total_mw
+     - 7.00
+     - 6.96
+     - 7.49
+
+No swept offset took longer than 1 ns to settle, so metastable_window_ps is
+0 at every corner at the 0.5 ps step of the sweep. The logic takes the
+sampler outputs on the falling reference edge, 5 ns after the rising edge.
+
+3 Failures and fixes
+--------------------
+
+**Fingered devices stopped the simulator.** A device with nf above 1 failed
+the BSIM4 parameter check (negative mobility) because the kit picks the
+model bin from the total width while the model sees the finger width, which
+lies outside that bin. Every wide device is now a parallel group of devices
+with mult and m set to the same count and each width inside its bin. The kit
+uses mult only for the mismatch scaling, so m must be given as well.
+
+**The sampler's decision point moved with its previous state.** With the
+NAND latch tied straight to the regenerative nodes, the coarse sweep put the
+rising-crossing boundary at −55 ps after a 0 and about 10 ps later after a 1,
+because the latch inputs load the two nodes differently in each state. Two
+isolation inverters now sit between the StrongARM outputs and a NOR latch,
+and both start every decision from the same state.
+
+**A near-tie stalled for almost 1 ns.** The inputs are full-swing phases, so
+one input device is off soon after the crossing and that side of the latch
+has no path to the tail. A near-tie then hung with one node near 0.9 V, sent a
+runt pulse into the latch and settled 0.97 ns after the reference edge at
+tt. A small always-on bleeder beside each input device, a stronger
+regenerative pair and isolation inverters that switch near 0.6 V brought the
+worst settling in the 0.5 ps sweep to 0.60 ns at tt.
+
+**Buffer mismatch alone used the spacing budget.** A Monte Carlo of 24
+buffers with the first stage at 4 µm of NMOS gave 1.6 ps of delay sigma,
+2.3 ps for a pair. Doubling the output stage made it worse, because it loads
+the first stage. Doubling the first stage gave 0.7 to 0.9 ps over two seeds,
+for 10 fF more load on each ring node.
+
+**The first counter bench sampled only one ring phase at some bands.** A
+reference spacing of 10 ns plus an eighth of the ring period left the
+reference phase almost still at band 16 (688 MHz at tt), because 10 ns was
+nearly a whole number of ring periods there. The spacing is now a whole
+number of measured ring periods plus an eighth, so the eight captures fall at
+eight evenly spread phases at every band.

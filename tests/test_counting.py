@@ -1,0 +1,106 @@
+# ------------------------------------------------------------------------------
+# test_counting.py    known-answer tests of the count and settle measurements
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import counting
+from benches.measure import MeasureError
+
+
+def step_wave(times, levels, stop, points=20001, edge=10e-12):
+    """Piecewise-constant wave with linear edges of the given width."""
+    t = np.linspace(0, stop, points)
+    v = np.full_like(t, float(levels[0]))
+    for time, before, after in zip(times, levels[:-1], levels[1:]):
+        ramp = np.clip((t - time) / edge, 0, 1)
+        v = np.where(t >= time, before + (after - before) * ramp, v)
+    return t, v
+
+
+def test_last_change_known():
+    # changes 0.3 ns and 0.5 ns after the first edge, none after the second
+    t, v = step_wave([1.3e-9, 1.5e-9], [0, 1, 0], 5e-9)
+    delays = counting.last_change(t, v, 0.5, [1e-9, 3e-9], 1e-9)
+    assert delays[0] == pytest.approx(0.505e-9, abs=2e-12)
+    assert np.isnan(delays[1])
+
+
+def test_last_change_window_is_respected():
+    t, v = step_wave([1.3e-9, 2.5e-9], [0, 1, 0], 5e-9)
+    delays = counting.last_change(t, v, 0.5, [1e-9], 1e-9)
+    assert delays[0] == pytest.approx(0.305e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        counting.last_change(t, v, 0.5, [1e-9], 0)
+
+
+def test_sample_word_lsb_first():
+    t = np.linspace(0, 1, 11)
+    high, low = np.ones(11), np.zeros(11)
+    # bits 0 and 2 set: 5, not 20
+    assert counting.sample_word(t, [high, low, high, low, low], 0.5, [0.5])[0] == 5
+    words = counting.sample_word(t, [np.where(t > 0.5, 1.0, 0.0), high], 0.5, [0.2, 0.8])
+    assert list(words) == [2, 3]
+
+
+def test_sample_word_bad_input_fails():
+    t = np.linspace(0, 1, 11)
+    bad = np.ones(11)
+    bad[3] = np.nan
+    with pytest.raises(MeasureError):
+        counting.sample_word(t, [bad], 0.5, [0.5])
+    with pytest.raises(MeasureError):
+        counting.sample_word(t, [np.ones(5)], 0.5, [0.5])
+    with pytest.raises(MeasureError):
+        counting.sample_word(t, [np.ones(11)], 0.5, [1.5])
+    with pytest.raises(MeasureError):
+        counting.sample_word(t, [], 0.5, [0.5])
+
+
+def test_expected_counts_known():
+    ring = np.arange(0, 200) * 1.25e-9          # 800 MHz
+    assert counting.expected_counts(ring, 0.1e-9, 10.1e-9) == (8, 8)
+    assert counting.expected_counts(ring, 0.1e-9, 10.3e-9) == (8, 9)
+    slow = np.arange(0, 200) * 2.2e-9           # 454.5 MHz
+    assert counting.expected_counts(slow, 0.0, 10e-9) == (4, 5)
+    with pytest.raises(MeasureError):
+        counting.expected_counts(ring, 0.0, 2e-9)
+
+
+def test_count_errors_modulo_and_both_orders():
+    allowed = [(7, 8)] * 4
+    assert counting.count_errors([28, 3, 11, 18, 26], allowed) == 0
+    # one step of 6 and one of 9, placed first and last
+    assert counting.count_errors([0, 6, 14, 21, 30], allowed) == 2
+    assert counting.count_errors([0, 8, 15, 23, 32 % 32], allowed) == 1
+    # a stale read repeats a word: a step of 0 and then a double step
+    assert counting.count_errors([0, 8, 8, 23, 31], allowed) == 2
+
+
+def test_count_errors_bad_input_fails():
+    with pytest.raises(MeasureError):
+        counting.count_errors([1, 2, 3], [(1, 1)])
+    with pytest.raises(MeasureError):
+        counting.count_errors([1], [])
+
+
+def test_slow_window_known():
+    offsets = np.arange(-5, 5.5, 0.5)
+    delays = np.full(offsets.size, 0.4)
+    assert counting.slow_window(offsets, delays, 1.0) == 0.0
+    delays[10] = 1.2                            # one slow point: one step wide
+    assert counting.slow_window(offsets, delays, 1.0) == pytest.approx(0.5)
+    delays[12] = np.inf                         # unresolved counts as slow
+    assert counting.slow_window(offsets, delays, 1.0) == pytest.approx(1.5)
+    delays[:3] = np.nan                         # no change is never slow
+    assert counting.slow_window(offsets, delays, 1.0) == pytest.approx(1.5)
+    # order of the points does not matter
+    assert counting.slow_window(offsets[::-1], delays[::-1], 1.0) == pytest.approx(1.5)
+
+
+def test_slow_window_bad_input_fails():
+    with pytest.raises(MeasureError):
+        counting.slow_window([0.0, 1.0], [1.0], 0.5)
+    with pytest.raises(MeasureError):
+        counting.slow_window([0.0], [1.0], 0.5)
