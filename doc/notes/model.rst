@@ -1,0 +1,340 @@
+.. ------------------------------------------------------------------------------
+.. model.rst    real-number loop model, its fit and the model bench
+.. ------------------------------------------------------------------------------
+
+Loop model notes
+================
+
+1 Design
+--------
+
+The loop model is a real-number SystemVerilog description of the analog
+blocks closed around the unchanged ``laneclock_ctrl`` RTL. The top
+``laneclock_model`` (model/laneclock_model.sv) generates the 100 MHz reference
+and cuts every reference period into 20 model steps. At each step the
+references, the DAC and the regulator advance first, then the ring phase.
+The samplers and the counter take the ring state at the reference edge and
+present it after their own delays, so the logic sees the timing of the real
+blocks. Icarus (``iverilog -g2012``) builds the model from source on every
+run.
+
+The blocks follow their equations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Module
+     - Behaviour
+   * - ``ring_model``
+     - f(band, vreg) interpolated in a table of frequency against DAC code,
+       with vreg mapped to its equivalent code. The phase advances by f dt and
+       a random walk of the period jitter. ph_k is high while the phase lies
+       within half a cycle after k/8. start holds the phase at the start
+       phase.
+   * - ``dac_model``
+     - vdac = s(t) (vreflo + code/512 (vrefhi − vreflo)), where s(t) is the
+       measured start-up curve of the references from bias enable. The
+       regulator is the fitted second-order response to vdac, with white
+       input noise. ldo_en low pulls vreg to 0 V.
+   * - ``tdc_model``
+     - tdc_q[k] = level of ph_k at the reference edge, presented 0.5 ns later.
+   * - ``counter_model``
+     - Rising edges of ph0 since cnt_en rose, modulo 32, sampled at the
+       reference edge and presented 3 ns later. cnt_en low clears it.
+
+2 Parameters
+------------
+
+A bench sets the model by module parameters, by plusargs of the same
+meaning (in lower case), or at run time through the variables listed below.
+The logic bench uses the run-time variables to change the ring between cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Parameter or variable
+     - Default
+     - Meaning
+   * - ``REF_MHZ``, ``REF_PPM`` (``ref_ppm``)
+     - 100, 0
+     - Reference frequency and its offset.
+   * - ``START_PHASE`` (``start_phase``)
+     - 0
+     - Ring phase in cycles when start is released.
+   * - ``RING_SHIFT_MHZ``, ``RING_SCALE`` (``u_ring.shift_mhz``, ``u_ring.scale``)
+     - 0, 1
+     - Offset and factor on the whole ring table.
+   * - ``u_ring.dead``
+     - 0
+     - A ring that never runs.
+   * - ``RING_JITTER_PS``
+     - 0.3
+     - Ring period jitter sigma (estimate).
+   * - ``SAMPLE_JITTER_PS``
+     - 1.0
+     - Sampler and reference rms at each sample (estimate, 0 in the model bench).
+   * - ``REG_NOISE_NV``
+     - 0
+     - White noise at the regulator input in nV/√Hz (estimate).
+   * - ``REG_BW_MHZ``, ``REG_ZETA``
+     - 40, 0.6
+     - Regulator closed-loop bandwidth and damping.
+   * - ``REF_TAU_FAST_NS``, ``REF_TAU_SLOW_NS``, ``REF_CHARGE_ERROR``
+     - 15, 160, 0
+     - Reference settling when no measured curve is loaded.
+   * - ``TDC_DELAY_NS``, ``CNT_CAPTURE_NS``
+     - 0.5, 3
+     - Sampler and counter output delays after the reference edge.
+   * - ``F_TOP_MHZ``, ``BAND_STEP``, ``RING_VT``, ``RING_ALPHA``
+     - 1300, 0.0387, 0.45, 0.742
+     - Provisional ring shape, used only until a fitted table is loaded.
+   * - ``+ring_table=FILE``, ``+ref_curve=FILE``
+     -
+     - Fitted ring table and reference start-up curve.
+   * - ``+seed=N`` (``SEED``)
+     - 1
+     - Seed of the ring, sampler and regulator noise.
+
+The observations ``cycles_last``, ``cycles_mean`` (ring cycles in the last
+reference cycle and the mean over 16), ``edge_phase``, ``ring_mhz`` and
+``vreg`` are variables of the top.
+
+3 Fit
+-----
+
+The model bench (``python3 -m model.run``) fits the model at the corner
+from transistor runs of its own. Each run uses the corner's models and the
+listed cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Run
+     - Result
+   * - ring sweep
+     - The tuning bench's sweep over every band at codes 0 and 511 and bands
+       0, 8, 16, 24 and 31 at codes 128, 256 and 384, in two ngspice
+       processes. The inner codes of the other bands follow the shape of the
+       measured ones.
+   * - start-up and step
+     - Bias, DAC, regulator, ring at band 16 and eight loaded buffers, from
+       power-up in the sequencer's order, with the DAC stepped from 272 to 304
+       at 400 ns. It gives the reference start-up curve, the regulator's
+       second-order fit over the first 60 ns of the step and the ring's power.
+   * - operating point
+     - The settled DAC output and window at code 272.
+   * - regulator noise
+     - ``.noise`` of bias, DAC and regulator with a resistor standing in for
+       the ring's current. The density between 3 and 20 MHz is applied as
+       white noise at the regulator input.
+
+The ring's own noise is the thermal estimate of a CMOS ring,
+L(Δf) = (8/3η)(kT/P)(V/V_char)(f0/Δf)², with η = 0.9 and
+V_char = (vreg − 0.5 V)/1.5. Ring flicker noise, sampler noise and reference
+jitter are not modelled.
+
+Registers that scale with the DAC gain are written from the fitted gain at
+the band nearest 800 MHz, by the rule of the transistor loop bench: filter
+gains of 256, 128, 24 and 16 at 0.9 MHz a code, a travel limit of 28.8 MHz
+and a preset gain of 4 quarter codes per 3.125 MHz count.
+
+4 Figures
+---------
+
+The bench runs these case sets and prints one figure for each row of the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Cases and rule
+   * - lock_adaptive_us, lock_fixed_us
+     - Words 6, 7 and 8, eight start phases, from the preset codes, and the
+       target 0.1 MHz either side of the nearest band at the search code. The
+       worst time from enable to the lock flag. A case that is not locked at
+       word cycles a reference cycle (within 0.05) at the end, or that lost
+       lock or raised the flag, counts as its run length.
+   * - window_ratio
+     - The ring shifted in 0.5 MHz steps across two bands at words 6 and 8,
+       eight start phases, both modes. The worst frequency error at the
+       hand-over (table frequency at the hand-over band and code) over 37.5 MHz.
+   * - band_disagreements
+     - Every pair of cases that differ only in the mode: bands neither equal
+       nor adjacent with the target inside both bands' spans.
+   * - range_misses
+     - The ring shifted so that 800 MHz lies 0.5, 1 and 1.5 MHz inside and
+       outside the top end (word 8) and 600 MHz likewise at the bottom end
+       (word 6), four phases, both modes, and words 5 and 9 on the fitted
+       ring. Each runs 11 µs, past the 10 µs time-out, and is judged on its
+       final state.
+   * - bandwidth_mhz
+     - The linearised loop with K_bb = √(2/π)/σ, where σ is the rms phase
+       error over the last 256 cycles of a 400-cycle hold in the tracking
+       gear at word 8, the fitted DAC gain, the tracking gains, a latency of
+       four cycles and the fitted regulator. The −3 dB frequency of the closed
+       loop.
+
+jitter_ps and spur_dbc are not printed. The ring noise is a thermal
+estimate without flicker, and no impulse sensitivity function was
+simulated, so no honest integrated jitter can be given yet.
+
+5 Results
+---------
+
+The model bench was run by ``signoff sim`` at tt, ss and ff, each in 16 to
+18 minutes of wall time on two cores, about 9 of them in the block runs. The
+fit gave the values below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Fitted quantity
+     - tt
+     - ss
+     - ff
+   * - ring range (band 31 at code 0, band 0 at code 511)
+     - 296.4 to 1350.3 MHz
+     - 320.8 to 1263.1 MHz
+     - 279.1 to 1512.8 MHz
+   * - DAC gain at the band nearest 800 MHz
+     - 1.35 MHz a code
+     - 1.08 MHz a code
+     - 1.65 MHz a code
+   * - ring gain from vreg
+     - 1719 MHz/V
+     - 1334 MHz/V
+     - 2105 MHz/V
+   * - regulator, second order
+     - 26.2 MHz, damping 1.04
+     - 22.8 MHz, damping 1.04
+     - 38.7 MHz, damping 0.91
+   * - references 0.3 µs after bias enable
+     - 98.15 % of settled
+     - 96.72 % of settled
+     - 99.41 % of settled
+   * - ring power at band 16, code 272
+     - 2.85 mW at 1.221 V
+     - 3.14 mW at 1.241 V
+     - 2.93 mW at 1.221 V
+   * - regulator output noise, 3 to 20 MHz
+     - 55 nV/√Hz
+     - 63 nV/√Hz
+     - 49 nV/√Hz
+   * - ring thermal period jitter at 800 MHz (estimate)
+     - 0.117 ps
+     - 0.128 ps
+     - 0.102 ps
+
+The figures are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 30
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - lock_adaptive_us
+     - 8 (no lock)
+     - 8 (no lock)
+     - 6 (no lock)
+     - at most 2, missed
+   * - lock_fixed_us
+     - 1.96
+     - 1.89
+     - 6 (no lock)
+     - at most 4, met at tt and ss
+   * - band_disagreements
+     - 143
+     - 87
+     - 32
+     - at most 0, missed
+   * - range_misses
+     - 15
+     - 12
+     - 1
+     - at most 0, missed
+   * - window_ratio
+     - 0.479
+     - 0.529
+     - 99 (no hand-over)
+     - at most 1, met at tt and ss
+   * - bandwidth_mhz
+     - 0.61
+     - 0.58
+     - 0.61
+     - 2 to 4, missed
+
+At tt the adaptive figure counts the run length for two cases that locked
+within 1.2 µs and later lost lock once before locking again. At ss 28 of the
+72 adaptive lock cases first locked two bands away from the right one, lost
+lock at the travel limit and locked at the word after a second search. The
+worst hand-over error of the sweep was 18.0 MHz at tt and 19.8 MHz at ss.
+
+At ff the 600 MHz target lies on band 31, the end band, so the search goes
+on to its DAC search there and hands over after 2.3 to 4.2 µs. The sweep
+cases then ran for only 3 µs, 237 of them ended before the hand-over, and
+the window ratio was printed as 99. The sweep cases now run for 6 µs, and ff
+has not been run again since. A ring whose bands put 600 MHz on band 31 at
+the fast corner also leaves no band below it, which the tuning plan should
+avoid.
+
+6 Failures found
+----------------
+
+6.1 DAC gain twice the plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fitted ring spans 296 to 1350 MHz at tt, and the DAC gain near 800 MHz
+is 1.35 MHz a code against the plan's 0.7. With the reset
+filter gains the acquisition gear overshot, and words 7 and 8 did not lock
+within 8 µs in any start phase (first run at tt). The bench now writes the
+filter gains, the travel limit and the preset gain from the fitted DAC gain,
+as the transistor loop bench does, and every lock case acquires. A narrower
+fine range (a ratio near the plan's 1.5) would halve the gain and the ring's
+sensitivity to regulator noise.
+
+6.2 References not settled at the search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The measured start-up curve puts the DAC output at 98.15 % of its settled
+value 0.3 µs after bias enable, when the first count is taken. At word 6 the
+adaptive search decided early on the slow ring and ended on band 23, while
+the fixed search ended on band 25. Of 32 word-6 pairs near the affected
+targets, 21 disagreed with the measured curve and none with settled
+references, so the fault lies in the reference settling (finding DR5 of the
+design review). At ss, with 96.72 % at the first count, the adaptive search
+ends two bands off in 28 of 72 lock cases. The same drift makes the adaptive end-band count at band 0
+read slow, and a word 0.5 to 1.5 MHz inside the top end was flagged in 12
+adaptive cases. The fast charge must leave the references within about 0.1 %
+at the first count.
+
+6.3 Regulator noise in the tracking gear
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The regulator's 55 nV/√Hz through 1719 MHz/V is white frequency noise that
+moves the ring edge by about 8 ps rms in one reference cycle. A tracking-gear
+decision moves it by only 0.86 ps, so the loop is slew-limited, the phase
+error reaches 74 ps rms and the linearised bandwidth falls to 0.61 MHz. Two
+adaptive lock cases lost lock on this wander. Without the regulator noise
+the same loop holds 6 ps rms (the limit cycle and the modulator's dither) and
+reaches 5.4 MHz. Even a 3 MHz loop would leave about 14 ps of regulator
+jitter, against 4 ps in the budget, so the regulator noise or the ring's
+supply gain must come down before the tracking gains are set.
+
+6.4 A railed code that slips slowly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 600 MHz placed 0.5 to 1 MHz below the bottom of the range, three cases
+locked at 6.005 cycles a reference cycle with the DAC at code 0 and raised no
+flag within 11 µs. The slip of 0.005 cycle a reference cycle stays inside the
+lock detector's small-error window for far longer than 16 cycles, so a rail
+error must also be raised for a slow slip while the code sits at a rail.

@@ -1,0 +1,128 @@
+// ------------------------------------------------------------------------------
+// dac_model.sv    references, R-2R DAC and ring regulator
+// ------------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+module dac_model #(
+    parameter real VREFLO = 1.0,
+    parameter real VREFHI = 1.4
+) (
+    input logic       bias_en,
+    input logic       charge,
+    input logic       ldo_en,
+    input logic [8:0] code
+);
+
+    // ---------------------------------------------------------------- fitted constants
+    real tau_fast_ns   = 15.0;    // reference filter while fast-charged
+    real tau_slow_ns   = 160.0;   // reference filter pole, about 1 MHz
+    real charge_error  = 0.0;     // fractional overshoot left by the fast charge
+    real bandwidth_mhz = 40.0;    // regulator closed-loop -3 dB
+    real zeta          = 0.6;     // regulator damping, from its phase margin
+    real tau_off_ns    = 20.0;    // pull-down of vreg when disabled
+    real noise_v       = 0.0;     // white noise at the regulator input, V/rtHz, estimate
+    integer seed       = 3;
+
+    // Measured start-up curve of the DAC output over its settled value, from
+    // bias enable; past its last point it closes on 1 with tau_tail_ns.
+    localparam int CURVE_POINTS = 256;
+    real    curve_ns    [0:CURVE_POINTS-1];
+    real    curve_level [0:CURVE_POINTS-1];
+    integer curve_points = 0;
+    real    tau_tail_ns  = 300.0;
+
+    // ---------------------------------------------------------------- state
+    real since_ns = 0.0;   // time since bias enable
+    real settle = 0.0;   // reference level as a share of its final value
+    real vdac   = 0.0;
+    real vreg   = 0.0;
+    real slope  = 0.0;   // dvreg/dt in V/ns
+
+    function automatic real approach(input real x, input real target, input real dt_ns,
+                                     input real tau_ns);
+        return target + (x - target) * $exp(-dt_ns / tau_ns);
+    endfunction
+
+    // Natural frequency of a second-order response with the given -3 dB bandwidth.
+    function automatic real omega_ns();
+        real z2, shape;
+        z2    = zeta * zeta;
+        shape = $sqrt(1.0 - 2.0 * z2 + $sqrt(4.0 * z2 * z2 - 4.0 * z2 + 2.0));
+        return 2.0 * 3.14159265358979 * bandwidth_mhz * 1.0e-3 / shape;
+    endfunction
+
+    // ---------------------------------------------------------------- step
+    task automatic advance(input real dt_ns);
+        real wn, h;
+
+        // references
+        since_ns = bias_en ? since_ns + dt_ns : 0.0;
+        if (!bias_en)
+            settle = approach(settle, 0.0, dt_ns, tau_fast_ns);
+        else if (curve_points > 1)
+            settle = curve(since_ns);
+        else if (charge)
+            settle = approach(settle, 1.0 + charge_error, dt_ns, tau_fast_ns);
+        else
+            settle = approach(settle, 1.0, dt_ns, tau_slow_ns);
+
+        // DAC, with the regulator's input-referred noise over the step's Nyquist band
+        vdac = settle * (VREFLO + code / 512.0 * (VREFHI - VREFLO));
+        if (noise_v > 0.0)
+            vdac = vdac + noise_v * $sqrt(0.5e9 / dt_ns) * $dist_normal(seed, 0, 1000000) / 1.0e6;
+
+        // regulator
+        if (!ldo_en) begin
+            vreg  = approach(vreg, 0.0, dt_ns, tau_off_ns);
+            slope = 0.0;
+            return;
+        end
+        wn = omega_ns();
+        h  = dt_ns / 8.0;
+        // Eight semi-implicit Euler steps keep wn*h near 0.03 at 60 MHz.
+        for (int i = 0; i < 8; i++) begin
+            slope = slope + h * (wn * wn * (vdac - vreg) - 2.0 * zeta * wn * slope);
+            vreg  = vreg + h * slope;
+        end
+    endtask
+
+    function automatic real curve(input real t_ns);
+        int i;
+        if (t_ns >= curve_ns[curve_points - 1])
+            return 1.0 + (curve_level[curve_points - 1] - 1.0)
+                       * $exp(-(t_ns - curve_ns[curve_points - 1]) / tau_tail_ns);
+        i = 0;
+        while (i < curve_points - 2 && t_ns > curve_ns[i + 1])
+            i = i + 1;
+        return curve_level[i] + (curve_level[i + 1] - curve_level[i])
+                              * (t_ns - curve_ns[i]) / (curve_ns[i + 1] - curve_ns[i]);
+    endfunction
+
+    // File format: point count, tail time constant in ns, then one line a
+    // point with the time from bias enable in ns and the level.
+    task automatic load(input string path);
+        int  fd, n;
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "dac_model: cannot open curve %s", path);
+        n = $fscanf(fd, "%d %f", curve_points, tau_tail_ns);
+        if (n != 2 || curve_points < 2 || curve_points > CURVE_POINTS || tau_tail_ns <= 0.0)
+            $fatal(1, "dac_model: bad curve header in %s", path);
+        for (int i = 0; i < curve_points; i++) begin
+            n = $fscanf(fd, "%f %f", curve_ns[i], curve_level[i]);
+            if (n != 2)
+                $fatal(1, "dac_model: short curve in %s", path);
+        end
+        $fclose(fd);
+    endtask
+
+    task automatic clear();
+        since_ns = 0.0;
+        settle = 0.0;
+        vdac   = 0.0;
+        vreg   = 0.0;
+        slope  = 0.0;
+    endtask
+
+endmodule

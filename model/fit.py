@@ -1,0 +1,466 @@
+# ------------------------------------------------------------------------------
+# fit.py    model parameters from the block benches at a corner
+# ------------------------------------------------------------------------------
+
+import math
+import threading
+
+import numpy as np
+
+from benches import spice
+from model import budget
+
+BANDS = 32
+TABLE_CODES = (0, 128, 256, 384, 511)
+SHAPE_BANDS = (0, 8, 16, 24, 31)
+SEARCH_CODE = 272     # reset value of the search code P_s
+STEP_CODE = 304       # P_s plus bit 5, so one switch moves
+STEP_BAND = 16
+VREFLO = 1.0          # window ends assumed by the model's code-to-vreg map
+VREFHI = 1.4
+
+# step deck timing, after the start-up sequencer's reset waits
+CHARGE_START = 2e-9
+CHARGE_END = 102e-9
+START_END = 142e-9
+STEP_TIME = 400e-9
+STOP_TIME = 470e-9
+CURVE_STEP = 2e-9
+
+
+class FitError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- ring table
+
+def table_from_sweep(points, codes=TABLE_CODES, bands=BANDS):
+    """Rows of f(band, code) in MHz from a {(band, code): f_mhz} sweep.
+
+    Every band needs every code, with a finite frequency above zero."""
+    table = np.zeros((bands, len(codes)))
+    for b in range(bands):
+        for i, code in enumerate(codes):
+            if (b, code) not in points:
+                raise FitError("sweep lacks band %d code %d" % (b, code))
+            f = points[(b, code)]
+            if f is None or not np.isfinite(f) or f <= 0:
+                raise FitError("band %d code %d has no frequency (%r)" % (b, code, f))
+            table[b, i] = f
+    return np.asarray(codes, dtype=float), table
+
+
+def write_table(path, codes, table):
+    """Write the table in the ring model's format: count, codes, band rows."""
+    lines = ["%d" % len(codes), " ".join("%g" % c for c in codes)]
+    for b, row in enumerate(table):
+        lines.append("%d %s" % (b, " ".join("%.6f" % f for f in row)))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def frequency(codes, table, band, code):
+    """Table frequency (MHz) at a fractional code, as the ring model interpolates."""
+    codes = np.asarray(codes, dtype=float)
+    row = np.asarray(table, dtype=float)[band]
+    i = int(np.clip(np.searchsorted(codes, code) - 1, 0, codes.size - 2))
+    slope = (row[i + 1] - row[i]) / (codes[i + 1] - codes[i])
+    return float(row[i] + slope * (code - codes[i]))
+
+
+def dac_gain(codes, table, band, code):
+    """Slope of the table in MHz per DAC code at band and code."""
+    codes = np.asarray(codes, dtype=float)
+    row = np.asarray(table, dtype=float)[band]
+    i = int(np.clip(np.searchsorted(codes, code) - 1, 0, codes.size - 2))
+    return float((row[i + 1] - row[i]) / (codes[i + 1] - codes[i]))
+
+
+def provisional_table(f_top=1300.0, step=0.0387, vt=0.45, alpha=0.742, codes=TABLE_CODES):
+    """The model's built-in provisional ring shape, for development without a sweep."""
+    codes = np.asarray(codes, dtype=float)
+    v = VREFLO + codes / 512.0 * (VREFHI - VREFLO)
+    shape = ((v - vt) / (VREFHI - vt)) ** alpha
+    table = np.array([f_top * shape / (1.0 + step * b) for b in range(BANDS)])
+    return codes, table
+
+
+# ---------------------------------------------------------------- step responses
+
+def second_order_step(t, omega_n, zeta):
+    """Unit-step response of omega_n^2 / (s^2 + 2 zeta omega_n s + omega_n^2)."""
+    t = np.maximum(np.asarray(t, dtype=float), 0.0)
+    if zeta < 1 - 1e-9:
+        omega_d = omega_n * math.sqrt(1 - zeta * zeta)
+        return 1 - np.exp(-zeta * omega_n * t) * (
+            np.cos(omega_d * t) + zeta / math.sqrt(1 - zeta * zeta) * np.sin(omega_d * t))
+    if zeta <= 1 + 1e-9:
+        return 1 - np.exp(-omega_n * t) * (1 + omega_n * t)
+    root = math.sqrt(zeta * zeta - 1)
+    p1 = omega_n * (zeta - root)
+    p2 = omega_n * (zeta + root)
+    return 1 - (p2 * np.exp(-p1 * t) - p1 * np.exp(-p2 * t)) / (p2 - p1)
+
+
+def fit_second_order(t, y):
+    """Bandwidth (Hz) and damping of the second-order step that best fits y(t).
+
+    y is the normalised response, 0 before the step at t = 0 and 1 when
+    settled. A coarse grid is refined once around its best point."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.size < 10 or t.shape != y.shape or not np.all(np.isfinite(y)):
+        raise FitError("step response needs at least ten finite samples")
+    if np.max(np.abs(y)) < 0.5:
+        raise FitError("no step in the response")
+
+    def best(bandwidths, zetas):
+        error_best, pick = np.inf, None
+        for zeta in zetas:
+            shape = budget.shape_3db(zeta)
+            for bandwidth in bandwidths:
+                model = second_order_step(t, 2 * math.pi * bandwidth / shape, zeta)
+                error = float(np.mean((model - y) ** 2))
+                if error < error_best:
+                    error_best, pick = error, (bandwidth, zeta)
+        return pick, error_best
+
+    (bandwidth, zeta), _ = best(np.logspace(6, 9, 121), np.linspace(0.2, 2.0, 37))
+    (bandwidth, zeta), error = best(bandwidth * np.linspace(0.9, 1.1, 41),
+                                    np.clip(zeta + np.linspace(-0.05, 0.05, 21), 0.15, 3.0))
+    if math.sqrt(error) > 0.15:
+        raise FitError("second-order fit leaves %.2f rms of the step" % math.sqrt(error))
+    return bandwidth, zeta
+
+
+def settling_curve(t, s, start, stop, step=CURVE_STEP):
+    """Start-up curve of the reference level s(t) from start to stop.
+
+    Returns (times from start in seconds, levels, tail time constant). The
+    tail constant closes the last level on 1 at the slope of the last 50 ns,
+    or is 100 ns when that slope points away from 1."""
+    t = np.asarray(t, dtype=float)
+    s = np.asarray(s, dtype=float)
+    if t.shape != s.shape or t.size < 10 or not np.all(np.isfinite(s)):
+        raise FitError("settling record is empty or not finite")
+    if t[0] > start or t[-1] < stop:
+        raise FitError("settling record does not span %g to %g s" % (start, stop))
+    times = np.arange(start, stop + step / 2, step)
+    levels = np.interp(times, t, s)
+    tail = (t >= stop - 50e-9) & (t <= stop)
+    slope = np.polyfit(t[tail], s[tail], 1)[0]
+    gap = 1.0 - levels[-1]
+    tau = gap / slope if slope != 0 and gap / slope > 0 else 100e-9
+    return times - start, levels, float(min(max(tau, 10e-9), 10e-6))
+
+
+def write_curve(path, times, levels, tau):
+    lines = ["%d %.6g" % (len(times), tau * 1e9)]
+    lines += ["%.4f %.6f" % (t * 1e9, v) for t, v in zip(times, levels)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------- step run
+
+def _bits(name, before, after, at, vdd, bits=9):
+    lines = []
+    for k in range(bits):
+        low, high = (before >> k) & 1, (after >> k) & 1
+        if low == high:
+            lines.append("v%s%d %s%d_s 0 %g" % (name, k, name, k, vdd * low))
+        else:
+            lines.append("v%s%d %s%d_s 0 pwl(0 %g %g %g %g %g)" % (
+                name, k, name, k, vdd * low, at, vdd * low, at + 80e-12, vdd * high))
+        lines.append("r%s%d %s%d_s %s%d 1k" % (name, k, name, k, name, k))
+    return lines
+
+
+def step_deck(corner, folder):
+    """Bias, DAC, regulator and ring at band 16 from power-up, then a code step."""
+    vdd = corner.vdd
+    edge = 80e-12
+
+    def pulse(name, node, start, stop):
+        return ["v%s %s_s 0 pwl(0 0 %g 0 %g %g %g %g %g 0)" % (
+                    name, node, start, start + edge, vdd, stop, vdd, stop + edge),
+                "r%s %s_s %s 1k" % (name, node, node)]
+
+    lines = [corner.preamble("regulator step and reference settling at %s" % corner.name).rstrip(),
+             ".option method=trap",
+             "",
+             "* ---------------------------------------------------------------- supplies",
+             "vdd  vdd  0 %g" % vdd,
+             "vddl vddl 0 %g" % vdd,
+             "",
+             "* ---------------------------------------------------------------- sequence",
+             "* the start-up sequencer's order, from logic outputs of 1 kohm"]
+    lines += pulse("en", "en", CHARGE_START, 1.0)
+    lines += pulse("ch", "charge", CHARGE_START, CHARGE_END)
+    lines += pulse("len", "ldo_en", CHARGE_END, 1.0)
+    lines += pulse("st", "start", CHARGE_END, START_END)
+    lines += _bits("d", SEARCH_CODE, STEP_CODE, STEP_TIME, vdd)
+    lines += _bits("b", STEP_BAND, STEP_BAND, STEP_TIME, vdd, bits=5)
+    lines += ["",
+              "* ---------------------------------------------------------------- blocks",
+              "xbias en charge vdd 0 nbias pbias vrefhi vreflo bias",
+              "xdac  d0 d1 d2 d3 d4 d5 d6 d7 d8 vrefhi vreflo vdac vdd 0 dac",
+              "xldo  ldo_en vdac nbias vreg vddl 0 ldo",
+              "xring vreg 0 start b0 b1 b2 b3 b4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring"]
+    for k in range(8):
+        lines.append("xbuf%d ph%d clk%d vdd 0 clkbuf" % (k, k, k))
+    lines += ["",
+              "* ---------------------------------------------------------------- clock loads",
+              "* spine wire estimate, then the gates of samplers k and k+4 and the",
+              "* counter input or its dummy"]
+    for k in range(8):
+        lines += [
+            "cspine%d clk%d 0 60f" % (k, k),
+            "xgp%d 0 clk%d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58" % (k, k),
+            "xgn%d 0 clk%d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58" % (k, k),
+            "xcn%d 0 clk%d 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" % (k, k),
+            "xcp%d vdd clk%d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" % (k, k)]
+    lines += ["",
+              ".control",
+              "tran 20p %g 0 20p" % STOP_TIME,
+              "linearize v(vdac) v(vreg) i(vddl)",
+              "wrdata %s v(vdac) v(vreg) i(vddl)" % (folder / "step.txt"),
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def settled_deck(corner, folder):
+    """Operating point of the references and DAC at the search code, enabled."""
+    vdd = corner.vdd
+    lines = [corner.preamble("settled references at %s" % corner.name).rstrip(),
+             "vdd vdd 0 %g" % vdd,
+             "ven en_s 0 %g" % vdd,
+             "ren en_s en 1k",
+             "vch charge 0 0"]
+    lines += _bits("d", SEARCH_CODE, SEARCH_CODE, 1.0, vdd)
+    lines += ["xbias en charge vdd 0 nbias pbias vrefhi vreflo bias",
+              "xdac  d0 d1 d2 d3 d4 d5 d6 d7 d8 vrefhi vreflo vdac vdd 0 dac",
+              "cgate vdac 0 20f",
+              ".control",
+              "op",
+              "print v(vdac) v(vrefhi) v(vreflo)",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def noise_deck(corner, folder, load_ohm):
+    """Output noise of the regulator with bias and DAC at the search code.
+
+    The ring's average current is drawn by a resistor that stands in for it,
+    because the ring has no quiet operating point to linearise."""
+    vdd = corner.vdd
+    lines = [corner.preamble("regulator output noise at %s" % corner.name).rstrip(),
+             "vdd vdd 0 dc %g ac 1" % vdd,
+             "ven en_s 0 %g" % vdd,
+             "ren en_s en 1k",
+             "vch charge 0 0"]
+    lines += _bits("d", SEARCH_CODE, SEARCH_CODE, 1.0, vdd)
+    lines += ["xbias en charge vdd 0 nbias pbias vrefhi vreflo bias",
+              "xdac  d0 d1 d2 d3 d4 d5 d6 d7 d8 vrefhi vreflo vdac vdd 0 dac",
+              "xldo  en vdac nbias vreg vdd 0 ldo",
+              "* stand-in for the ring's average current",
+              "rring vreg 0 %.6g" % load_ohm,
+              ".control",
+              "noise v(vreg) vdd dec 20 1e5 1e9",
+              "setplot noise1",
+              "wrdata %s onoise_spectrum" % (folder / "noise.txt"),
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def band_density(freq, density, low, high):
+    """Root of the mean power density between low and high (V/rtHz)."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    keep = (freq >= low) & (freq <= high)
+    if np.count_nonzero(keep) < 3 or not np.all(np.isfinite(density[keep])):
+        raise FitError("no noise density between %g and %g Hz" % (low, high))
+    power = density[keep] ** 2
+    return float(math.sqrt(np.trapezoid(power, freq[keep]) / (freq[keep][-1] - freq[keep][0])))
+
+
+def regulator_noise(corner, vreg, power_w):
+    folder = corner.dir / "model_noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "noise.txt").unlink(missing_ok=True)
+    spice.run(noise_deck(corner, folder, vreg * vreg / power_w), "noise", folder, timeout=600)
+    freq, (density,) = spice.read_wrdata(folder / "noise.txt", 1)
+    return band_density(freq, density, 3e6, 20e6)
+
+
+def printed_value(log, name):
+    """Value of `name = number` printed by ngspice; raises when absent."""
+    for line in log.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[0].lower() == name.lower() and words[1] == "=":
+            return float(words[2])
+    raise FitError("ngspice printed no %s" % name)
+
+
+def regulator_step(corner):
+    """Run the step deck and fit the references and the regulator.
+
+    Returns a dict of the fitted constants and the ring's operating point."""
+    folder = corner.dir / "model_step"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "step.txt").unlink(missing_ok=True)
+    log = spice.run(settled_deck(corner, folder), "settled", folder, timeout=600)
+    settled = printed_value(log, "v(vdac)")
+    spice.run(step_deck(corner, folder), "step", folder, timeout=1800)
+    t, (vdac, vreg, supply) = spice.read_wrdata(folder / "step.txt", 3)
+    params = fit_step_record(t, vdac, vreg, supply, settled)
+    params["window_v"] = printed_value(log, "v(vrefhi)") - printed_value(log, "v(vreflo)")
+    params["vreg_noise_v"] = regulator_noise(corner, params["vreg_v"],
+                                             params["ring_power_mw"] * 1e-3)
+    params["curve_path"] = folder / "ref_curve.txt"
+    write_curve(params["curve_path"], params["curve_ns"] * 1e-9, params["curve_level"],
+                params["tau_tail_ns"] * 1e-9)
+    return params
+
+
+def _window_mean(t, v, start, stop):
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 3:
+        raise FitError("no samples between %g and %g s" % (start, stop))
+    return float(np.mean(v[keep]))
+
+
+def _binned(t, v, start, stop, width):
+    edges = np.arange(start, stop + width / 2, width)
+    centres, means = [], []
+    for low, high in zip(edges[:-1], edges[1:]):
+        keep = (t >= low) & (t < high)
+        if np.count_nonzero(keep):
+            centres.append((low + high) / 2)
+            means.append(np.mean(v[keep]))
+    return np.array(centres), np.array(means)
+
+
+def fit_step_record(t, vdac, vreg, supply, settled):
+    """Reference start-up curve, regulator step and ring operating point.
+
+    settled is the DAC output at the search code with the references at
+    their operating point."""
+    t = np.asarray(t, dtype=float)
+    if not 0.5 < settled < 2.0:
+        raise FitError("settled DAC output %.3f V is out of range" % settled)
+    times, levels, tau = settling_curve(t, np.asarray(vdac) / settled, CHARGE_START,
+                                        STEP_TIME - 1e-9)
+
+    # Bin the ring's ripple away over 1 ns, and fit the first 60 ns only,
+    # because the references still creep after that.
+    before = _window_mean(t, vreg, STEP_TIME - 30e-9, STEP_TIME - 1e-9)
+    after = _window_mean(t, vreg, STEP_TIME + 40e-9, STEP_TIME + 60e-9)
+    if abs(after - before) < 5e-3:
+        raise FitError("vreg moved %.1f mV on the code step" % (1e3 * (after - before)))
+    centres, means = _binned(t, vreg, STEP_TIME, STEP_TIME + 60e-9, 1e-9)
+    bandwidth, zeta = fit_second_order(centres - STEP_TIME, (means - before) / (after - before))
+
+    current = -_window_mean(t, supply, STEP_TIME - 30e-9, STEP_TIME - 1e-9)
+    return {
+        "curve_ns": times * 1e9,
+        "curve_level": levels,
+        "tau_tail_ns": tau * 1e9,
+        "settled_v": settled,
+        "level_at_search": float(np.interp(300e-9, times, levels)),
+        "reg_bw_mhz": bandwidth / 1e6,
+        "reg_zeta": zeta,
+        "vreg_v": before,
+        "ring_power_mw": before * current * 1e3,
+    }
+
+
+# ---------------------------------------------------------------- whole fit
+
+def sweep_points():
+    """Every band at both DAC ends, and the inner codes on a few bands."""
+    points = [(b, c) for b in range(BANDS) for c in (TABLE_CODES[0], TABLE_CODES[-1])]
+    points += [(b, c) for b in SHAPE_BANDS for c in TABLE_CODES[1:-1]]
+    return points
+
+
+def table_from_ends(points, codes=TABLE_CODES, shape_bands=SHAPE_BANDS, bands=BANDS):
+    """Full table from both ends of every band and the inner codes of a few.
+
+    The shape between the ends, (f(c) - f(0)) / (f(511) - f(0)), is taken
+    from the measured bands and interpolated over the band code."""
+    first, last = codes[0], codes[-1]
+    shapes = np.zeros((len(shape_bands), len(codes)))
+    for row, b in enumerate(shape_bands):
+        low, high = _point(points, b, first), _point(points, b, last)
+        if abs(high - low) < 1e-6:
+            raise FitError("band %d does not tune" % b)
+        shapes[row] = [(_point(points, b, c) - low) / (high - low) for c in codes]
+    table = np.zeros((bands, len(codes)))
+    for b in range(bands):
+        low, high = _point(points, b, first), _point(points, b, last)
+        shape = [np.interp(b, shape_bands, shapes[:, i]) for i in range(len(codes))]
+        table[b] = low + (high - low) * np.asarray(shape)
+    return np.asarray(codes, dtype=float), table
+
+
+def _point(points, band, code):
+    f = points.get((band, code))
+    if f is None or not np.isfinite(f) or f <= 0:
+        raise FitError("sweep has no frequency at band %d code %d" % (band, code))
+    return float(f)
+
+
+def table_from_bands(points, bands, codes=TABLE_CODES):
+    """Table from every code of a few bands; any other band copies the
+    nearest measured one, so only runs that stay on those bands are valid."""
+    bands = sorted(bands)
+    measured = {b: [_point(points, b, c) for c in codes] for b in bands}
+    table = np.array([measured[min(bands, key=lambda m: (abs(m - b), m))] for b in range(BANDS)])
+    return np.asarray(codes, dtype=float), table
+
+
+def fit(corner, sweep=None, bands=None):
+    """Model parameters at the corner.
+
+    sweep(corner, points, name=..., detail=...) returns {(band, code): f_mhz};
+    by default the tuning bench's sweep. With bands given, only those bands
+    are swept (at every table code), for runs that stay on them, such as a
+    phase step from a preset band. The points are split over two ngspice
+    processes, and the regulator step runs after them."""
+    if sweep is None:
+        from benches import tuning
+        sweep = tuning.sweep
+    points = sweep_points() if bands is None else [(b, c) for b in bands for c in TABLE_CODES]
+    halves = [points[0::2], points[1::2]]
+    measured, detail, failures = {}, {}, []
+
+    def work(k):
+        try:
+            part_detail = {}
+            measured.update(sweep(corner, halves[k], name="model_sweep%d" % k, detail=part_detail))
+            detail.update(part_detail)
+        except Exception as error:
+            failures.append(error)
+
+    threads = [threading.Thread(target=work, args=(k,)) for k in range(2)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if failures:
+        raise failures[0]
+    if bands is None:
+        codes, table = table_from_ends(measured)
+    else:
+        codes, table = table_from_bands(measured, bands)
+    params = regulator_step(corner)
+    params["codes"] = codes
+    params["table"] = table
+    params["sweep"] = measured
+    params["detail"] = detail
+    return params

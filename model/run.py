@@ -1,0 +1,603 @@
+# ------------------------------------------------------------------------------
+# run.py    model bench: fit at the corner, then the closed-loop cases
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, astuple, replace
+from pathlib import Path
+
+import numpy as np
+
+from benches import spice
+from model import budget, fit
+
+ROOT = Path(__file__).resolve().parent.parent
+REF_MHZ = 100.0
+WINDOW_MHZ = 3.0 / 8.0 * REF_MHZ
+WORDS = (6, 7, 8)
+PHASES = tuple(k / 8.0 for k in range(8))
+CYCLES_US = 100
+SWEEP_START = 10000
+RANGE_START = 20000
+
+# Range cases run past the enable-to-lock time-out of 10 us and are judged
+# on their final state.
+RANGE_CYCLES = 1100
+
+# A decision reaches the DAC four reference cycles after its sampling edge:
+# the falling-edge sample is re-registered, decoded and unwrapped, filtered,
+# and modulated, each on a rising edge.
+LATENCY = 4
+
+# Model noise, estimates only: the ring's thermal jitter from its power at the
+# corner; sampler and reference noise are left out.
+V_CHAR_GAMMA = 1.5
+V_THRESHOLD = 0.5
+
+
+# Registers that scale with the DAC gain, set from the fitted gain as the
+# transistor loop bench sets them: filter gains for GAIN_MHZ a code (kp in
+# 2^-8 and ki in 2^-12 code per T/16), the travel limit of 48 codes at
+# 0.6 MHz a code, and the preset gain in quarter codes per count of
+# 3.125 MHz at the 32-cycle cap.
+GAIN_MHZ = 0.9
+FILTER_GAINS = {"kp_acquire": 256, "ki_acquire": 128, "kp_track": 24, "ki_track": 16}
+TRAVEL_MHZ = 48 * 0.6
+COUNT_MHZ = REF_MHZ / 32
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def settings(mhz_per_code):
+    """Register values for a DAC gain of mhz_per_code."""
+    if not mhz_per_code > 0:
+        raise ModelError("DAC gain must be positive, not %r" % mhz_per_code)
+    scale = GAIN_MHZ / mhz_per_code
+    values = {name: min(4095, max(1, int(round(value * scale))))
+              for name, value in FILTER_GAINS.items()}
+    values["travel"] = min(511, max(1, int(round(TRAVEL_MHZ / mhz_per_code))))
+    values["preset_gain"] = min(255, max(1, int(round(4 * COUNT_MHZ / mhz_per_code))))
+    return values
+
+
+# ---------------------------------------------------------------- cases
+
+@dataclass
+class Case:
+    index: int
+    word: int
+    fixed: int
+    start_phase: float
+    shift_mhz: float = 0.0
+    scale: float = 1.0
+    override: int = 0
+    band: int = 0
+    code: int = 0
+    run_cycles: int = 600
+    hold_cycles: int = 16
+    step_cycle: int = 0
+    step_ps: float = 0.0
+    trace: int = 0
+    kp_acquire: int = 0
+    ki_acquire: int = 0
+    kp_track: int = 0
+    ki_track: int = 0
+    travel: int = 0
+    preset_gain: int = 0
+
+    def line(self):
+        return " ".join("%.6f" % v if isinstance(v, float) else "%d" % v for v in astuple(self))
+
+
+RESULT_FIELDS = ("index", "band", "code", "lock_at", "error_at", "locked", "losses", "searches",
+                 "handover_band", "handover_code", "handovers", "cycles_mean", "wander_ps",
+                 "window", "cycles", "error_end")
+
+
+def parse_output(text):
+    """Result, trace and gain lines of the model bench.
+
+    Returns (results by index, traces by index, gains). A result line with
+    the wrong field count or a missing 'done' line raises ModelError."""
+    results, traces, gains, done = {}, {}, None, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "result":
+            if len(words) != len(RESULT_FIELDS) + 1:
+                raise ModelError("garbled result line: %r" % line)
+            values = [float(w) for w in words[1:]]
+            entry = dict(zip(RESULT_FIELDS, values))
+            for key in RESULT_FIELDS:
+                if key not in ("cycles_mean", "wander_ps"):
+                    entry[key] = int(entry[key])
+            results[entry["index"]] = entry
+        elif words[0] == "trace":
+            if len(words) != 7:
+                raise ModelError("garbled trace line: %r" % line)
+            index = int(words[1])
+            traces.setdefault(index, []).append(
+                (int(words[2]), int(words[3]), int(words[4]), int(words[5]), float(words[6])))
+        elif words[0] == "gains":
+            if len(words) != 5:
+                raise ModelError("garbled gains line: %r" % line)
+            gains = tuple(int(w) for w in words[1:])
+        elif words[0] == "done":
+            done = True
+    if not done:
+        raise ModelError("model bench did not finish")
+    return results, traces, gains
+
+
+# ---------------------------------------------------------------- build and run
+
+def build(workdir):
+    """Compile the model, the bench and the RTL with Icarus into workdir."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise ModelError("iverilog or vvp is missing")
+    workdir.mkdir(parents=True, exist_ok=True)
+    # The case runner sits apart from the model blocks, so that a bench
+    # compiling model/*.sv gets no second top.
+    sources = sorted((ROOT / "model").glob("*.sv")) + [ROOT / "model" / "bench" / "model_bench.sv"] \
+        + sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(p.name == "laneclock_ctrl.sv" for p in sources):
+        raise ModelError("rtl/laneclock_ctrl.sv is missing")
+    image = workdir / "model_bench.vvp"
+    proc = subprocess.run(["iverilog", "-g2012", "-s", "model_bench", "-o", str(image)]
+                          + [str(p) for p in sources],
+                          capture_output=True, text=True)
+    (workdir / "build.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise ModelError("model build failed: %s" % proc.stderr.strip()[:500])
+    return image
+
+
+def plusargs(params, table_path, seed):
+    args = ["+ring_table=%s" % table_path,
+            "+reg_bw_mhz=%.6g" % params["reg_bw_mhz"],
+            "+reg_zeta=%.6g" % params["reg_zeta"],
+            "+ring_jitter_ps=%.6g" % params["ring_jitter_ps"],
+            "+sample_jitter_ps=0",
+            "+seed=%d" % seed]
+    if params.get("curve_path") is not None:
+        args.append("+ref_curve=%s" % params["curve_path"])
+    if params.get("vreg_noise_v") is not None:
+        args.append("+reg_noise_nv=%.6g" % (params["vreg_noise_v"] * 1e9))
+    return args
+
+
+def run_cases(image, cases, params, workdir, name, jobs=2, seed=1, timeout=1500,
+              registers=None):
+    """Run the cases in `jobs` simulations at once; return parsed output.
+
+    registers, a dict of Case register fields, is written in every case."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    if registers:
+        cases = [replace(c, **registers) for c in cases]
+    table_path = workdir / "ring_table.txt"
+    fit.write_table(table_path, params["codes"], params["table"])
+    chunks = [cases[k::jobs] for k in range(jobs) if cases[k::jobs]]
+    running = []
+    for k, chunk in enumerate(chunks):
+        case_path = workdir / ("%s_%d.cases" % (name, k))
+        case_path.write_text("".join(c.line() + "\n" for c in chunk))
+        log = open(workdir / ("%s_%d.log" % (name, k)), "w")
+        command = ["vvp", "-n", str(image), "+cases=%s" % case_path] \
+            + plusargs(params, table_path, seed + k)
+        running.append((subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT,
+                                         cwd=workdir), log, k))
+    results, traces, gains = {}, {}, None
+    for proc, log, k in running:
+        try:
+            proc.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            proc.kill()
+            raise ModelError("%s chunk %d timed out" % (name, k))
+        finally:
+            log.close()
+        text = (workdir / ("%s_%d.log" % (name, k))).read_text()
+        if proc.returncode != 0:
+            raise ModelError("%s chunk %d failed: %s" % (name, k, text[-500:]))
+        part, part_traces, gains = parse_output(text)
+        results.update(part)
+        traces.update(part_traces)
+    missing = [c.index for c in cases if c.index not in results]
+    if missing:
+        raise ModelError("%s: no result for cases %s" % (name, missing[:5]))
+    return results, traces, gains
+
+
+# ---------------------------------------------------------------- parameters
+
+def add_noise(params, f_ring=800e6):
+    """Ring period jitter from the thermal estimate at the corner's power.
+
+    The regulator's noise enters the model at the regulator input as white
+    noise of its output density between 3 and 20 MHz (inside the regulator's
+    bandwidth and above the loop's), so the model's regulator shapes it."""
+    vreg = params["vreg_v"]
+    v_char = (vreg - V_THRESHOLD) / V_CHAR_GAMMA
+    c_ring = budget.ring_thermal_constant(params["ring_power_mw"] * 1e-3, params["temp_c"], vreg,
+                                          v_char)
+    params["ring_c_s"] = c_ring
+    params["ring_jitter_ps"] = budget.period_jitter(c_ring, f_ring) * 1e12
+    if params.get("vreg_noise_v") is not None:
+        band, _ = nearest_band(params, f_ring / 1e6)
+        volts_per_code = params["window_v"] / 512.0
+        params["kv_hz_per_v"] = fit.dac_gain(params["codes"], params["table"], band,
+                                             fit.SEARCH_CODE) * 1e6 / volts_per_code
+    return params
+
+
+def ring_range(params, shift=0.0, scale=1.0):
+    table = params["table"]
+    codes = params["codes"]
+    low = scale * fit.frequency(codes, table, fit.BANDS - 1, 0) + shift
+    high = scale * fit.frequency(codes, table, 0, 511) + shift
+    return low, high
+
+
+def nearest_band(params, target, code=fit.SEARCH_CODE):
+    """Band whose frequency at the search code lies nearest the target."""
+    freqs = [fit.frequency(params["codes"], params["table"], b, code) for b in range(fit.BANDS)]
+    band = int(np.argmin(np.abs(np.asarray(freqs) - target)))
+    return band, freqs
+
+
+def band_span(params, band, shift, scale):
+    f0 = scale * fit.frequency(params["codes"], params["table"], band, 0) + shift
+    f1 = scale * fit.frequency(params["codes"], params["table"], band, 511) + shift
+    return min(f0, f1), max(f0, f1)
+
+
+# ---------------------------------------------------------------- case sets
+
+def lock_cases(start):
+    cases = []
+    for word in WORDS:
+        for fixed in (0, 1):
+            for phase in PHASES:
+                cases.append(Case(start + len(cases), word, fixed, phase,
+                                  run_cycles=800, hold_cycles=400))
+    return cases
+
+
+def near_band_cases(start, params):
+    """Targets 0.1 MHz either side of the nearest band at the search code."""
+    cases = []
+    for word in WORDS:
+        target = word * REF_MHZ
+        band, freqs = nearest_band(params, target)
+        for offset in (-0.1, 0.1):
+            shift = target + offset - freqs[band]
+            for fixed in (0, 1):
+                for phase in PHASES:
+                    cases.append(Case(start + len(cases), word, fixed, phase, shift_mhz=shift,
+                                      run_cycles=600, hold_cycles=16))
+    return cases
+
+
+def sweep_cases(start, params, words, step_mhz=0.5):
+    """The target swept across two bands in 0.5 MHz steps (shifting the ring)."""
+    cases = []
+    for word in words:
+        target = word * REF_MHZ
+        band, freqs = nearest_band(params, target)
+        lower = min(band + 1, fit.BANDS - 1)
+        upper = max(band - 1, 0)
+        span = abs(freqs[upper] - freqs[lower])
+        for shift in np.arange(-span / 2, span / 2 + 1e-9, step_mhz):
+            for fixed in (0, 1):
+                for phase in PHASES:
+                    cases.append(Case(start + len(cases), word, fixed, phase,
+                                      shift_mhz=float(shift), run_cycles=600, hold_cycles=16))
+    return cases
+
+
+def range_cases(start, params, offsets=(-1.5, -1.0, -0.5, 0.5, 1.0, 1.5),
+                phases=(0.0, 0.25, 0.5, 0.75)):
+    """Words just inside and just outside each end of the fitted range."""
+    cases, expect = [], {}
+    low, high = ring_range(params)
+    for offset in offsets:
+        # top end passes word 8: f_high = 800 + offset
+        for fixed in (0, 1):
+            for phase in phases:
+                case = Case(start + len(cases), 8, fixed, phase, shift_mhz=800 + offset - high,
+                            run_cycles=RANGE_CYCLES, hold_cycles=0)
+                cases.append(case)
+                expect[case.index] = offset < 0
+        # bottom end passes word 6: f_low = 600 + offset
+        for fixed in (0, 1):
+            for phase in phases:
+                case = Case(start + len(cases), 6, fixed, phase, shift_mhz=600 + offset - low,
+                            run_cycles=RANGE_CYCLES, hold_cycles=0)
+                cases.append(case)
+                expect[case.index] = offset > 0
+    # the unshifted ring at the words next to the specified ones
+    for word in (5, 9):
+        for fixed in (0, 1):
+            case = Case(start + len(cases), word, fixed, 0.5, run_cycles=RANGE_CYCLES,
+                        hold_cycles=0)
+            cases.append(case)
+            expect[case.index] = not (low <= word * REF_MHZ <= high)
+    return cases, expect
+
+
+# ---------------------------------------------------------------- judgements
+
+def at_word(result, word, tolerance=0.05):
+    """True when the ring ran at word cycles a reference cycle over the last 16.
+
+    The lock detector admits a phase drift of up to 3/8 cycle over its 16
+    cycles, so the mean may sit 0.023 cycle off just after the flag; a
+    neighbouring multiple is a whole cycle off."""
+    return abs(result["cycles_mean"] - word) < tolerance
+
+
+def lock_time_us(result, case):
+    """Enable to lock flag, or the run length when the case did not lock at the word."""
+    if result["lock_at"] < 0 or not result["locked"] or result["error_at"] >= 0 \
+            or result["losses"] > 0 or not at_word(result, case.word):
+        return None
+    return result["lock_at"] / CYCLES_US
+
+
+def handover_error(params, case, result):
+    """Frequency left by the search at the hand-over, against the target (MHz)."""
+    if result["handover_band"] < 0:
+        return None
+    f = case.scale * fit.frequency(params["codes"], params["table"], result["handover_band"],
+                                   result["handover_code"]) + case.shift_mhz
+    return f - case.word * REF_MHZ
+
+
+def disagreements(params, cases, results):
+    """Pairs (same word, phase and ring) whose modes end in bands that are
+    neither equal nor adjacent with the target in both bands' spans."""
+    pairs = {}
+    for case in cases:
+        key = (case.word, case.start_phase, round(case.shift_mhz, 6), case.scale)
+        pairs.setdefault(key, {})[case.fixed] = results[case.index]
+    count, examples = 0, []
+    for key, modes in sorted(pairs.items()):
+        if 0 not in modes or 1 not in modes:
+            continue
+        a, b = modes[0]["band"], modes[1]["band"]
+        if a == b:
+            continue
+        word, _, shift, scale = key
+        target = word * REF_MHZ
+        spans = [band_span(params, band, shift, scale) for band in (a, b)]
+        inside = all(low <= target <= high for low, high in spans)
+        if abs(a - b) == 1 and inside:
+            continue
+        count += 1
+        examples.append((key, a, b))
+    return count, examples
+
+
+# ---------------------------------------------------------------- model part
+
+def prepare(corner, sweep=None, bands=None):
+    """Fitted parameters at the corner, with the noise estimate added."""
+    params = fit.fit(corner, sweep=sweep, bands=bands)
+    params["temp_c"] = corner.temp
+    return add_noise(params)
+
+
+def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6, 8)):
+    """Fit the model at the corner and run every case set.
+
+    Returns (params, figures, lines): the fitted parameters, the figures by
+    name and descriptive lines."""
+    workdir = corner.dir / "model"
+    if params is None:
+        params = prepare(corner, sweep=sweep)
+    params.setdefault("temp_c", corner.temp)
+    add_noise(params)
+    image = build(workdir)
+    lines = []
+    say = lambda text: (lines.append(text), log(text))
+
+    if params.get("curve_path") is not None:
+        say("fit: regulator %.1f MHz, damping %.2f; references at %.2f %% of settled 0.3 us after "
+            "bias enable, tail %.0f ns" % (params["reg_bw_mhz"], params["reg_zeta"],
+                                            100 * params["level_at_search"], params["tau_tail_ns"]))
+    else:
+        say("fit: regulator %.1f MHz, damping %.2f; references by the built-in time constants"
+            % (params["reg_bw_mhz"], params["reg_zeta"]))
+    low, high = ring_range(params)
+    say("fit: ring %.1f to %.1f MHz; ring power %.2f mW at vreg %.3f V" % (
+        low, high, params["ring_power_mw"], params["vreg_v"]))
+    if params.get("vreg_noise_v") is not None:
+        say("noise: regulator output %.1f nV/rtHz (3 to 20 MHz) through %.0f MHz/V" % (
+            params["vreg_noise_v"] * 1e9, params["kv_hz_per_v"] / 1e6))
+    say("noise: ring thermal period jitter %.3f ps at 800 MHz (estimate)"
+        % params["ring_jitter_ps"])
+
+    figures = {}
+    band8, _ = nearest_band(params, 800.0)
+    k8 = fit.dac_gain(params["codes"], params["table"], band8, fit.SEARCH_CODE)
+    registers = settings(k8)
+    say("registers from the fitted DAC gain of %.3f MHz a code at band %d: %s" % (
+        k8, band8, ", ".join("%s %d" % item for item in registers.items())))
+
+    # lock time at the preset codes, and the DR10 placements
+    locks = lock_cases(0)
+    near = near_band_cases(len(locks), params)
+    results, _, gains = run_cases(image, locks + near, params, workdir, "lock", jobs,
+                                  registers=registers)
+    if gains is None:
+        raise ModelError("model bench printed no gains")
+    worst = {0: 0.0, 1: 0.0}
+    failed = {0: 0, 1: 0}
+    for case in locks + near:
+        time = lock_time_us(results[case.index], case)
+        if time is None:
+            failed[case.fixed] += 1
+            time = case.run_cycles / CYCLES_US
+        worst[case.fixed] = max(worst[case.fixed], time)
+    for word in WORDS:
+        for fixed in (0, 1):
+            mine = [(c, results[c.index]) for c in locks if c.word == word and c.fixed == fixed]
+            times = [lock_time_us(r, c) for c, r in mine]
+            good = [t for t in times if t is not None]
+            case, result = mine[0]
+            say("word %d %s: band %d, code %d, lock %s us (worst of %d phases %s), "
+                "%.4f cycles a reference cycle" % (
+                    word, "fixed" if fixed else "adaptive", result["band"], result["code"],
+                    "%.2f" % times[0] if times[0] is not None else "none",
+                    len(mine), "%.2f" % max(good) if len(good) == len(times) else "no lock",
+                    result["cycles_mean"]))
+    say("lock cases: %d adaptive and %d fixed did not lock at the word"
+        % (failed[0], failed[1]))
+    for fixed in (0, 1):
+        first = [results[c.index]["lock_at"] for c in locks + near
+                 if c.fixed == fixed and results[c.index]["lock_at"] >= 0]
+        lost = sum(1 for c in locks + near if c.fixed == fixed and results[c.index]["losses"])
+        if first:
+            say("%s: first lock flag at worst %.2f us, %d cases lost lock after it"
+                % ("fixed" if fixed else "adaptive", max(first) / CYCLES_US, lost))
+    figures["lock_adaptive_us"] = worst[0]
+    figures["lock_fixed_us"] = worst[1]
+
+    # DR1 sweep
+    sweeps = sweep_cases(SWEEP_START, params, dr1_words)
+    sweep_results, _, _ = run_cases(image, sweeps, params, workdir, "sweep", jobs,
+                                    registers=registers)
+    errors, unlocked = [], 0
+    for case in sweeps:
+        error = handover_error(params, case, sweep_results[case.index])
+        if error is None:
+            unlocked += 1
+            errors.append(np.inf)
+            continue
+        errors.append(abs(error))
+        if lock_time_us(sweep_results[case.index], case) is None:
+            unlocked += 1
+    worst_error = max(errors)
+    say("sweep: %d cases over words %s, worst hand-over error %.2f MHz, %d without lock at the word"
+        % (len(sweeps), ",".join(str(w) for w in dr1_words), worst_error, unlocked))
+    figures["window_ratio"] = worst_error / WINDOW_MHZ if np.isfinite(worst_error) else 99.0
+
+    # mode agreement over every case with both modes
+    count, examples = disagreements(params, locks + near + sweeps,
+                                    {**results, **{c.index: sweep_results[c.index]
+                                                   for c in sweeps}})
+    for key, a, b in examples[:5]:
+        say("disagreement: word %d phase %.3f shift %+.2f MHz: adaptive band %d, fixed band %d"
+            % (key[0], key[1], key[2], a, b))
+    figures["band_disagreements"] = count
+
+    # range flag
+    ranged, expect = range_cases(RANGE_START, params)
+    range_results, _, _ = run_cases(image, ranged, params, workdir, "range", jobs,
+                                    registers=registers)
+    misses = 0
+    for case in ranged:
+        result = range_results[case.index]
+        flagged = result["error_at"] >= 0
+        if expect[case.index]:
+            miss = not result["error_end"] or result["locked"]
+        else:
+            miss = flagged or not (result["locked"] and at_word(result, case.word))
+        if miss:
+            misses += 1
+            say("range miss: word %d shift %+.2f MHz phase %.2f %s: flag %d, locked %d, "
+                "%.3f cycles" % (case.word, case.shift_mhz, case.start_phase,
+                                 "fixed" if case.fixed else "adaptive", flagged,
+                                 result["locked"], result["cycles_mean"]))
+    say("range: %d cases at %.1f and %.1f MHz ends, %d misses" % (len(ranged), low, high, misses))
+    figures["range_misses"] = misses
+
+    # bandwidth from the linearised bang-bang gain
+    kp_track, ki_track = registers["kp_track"] / 256.0, registers["ki_track"] / 4096.0
+    held = [(c, results[c.index]) for c in locks if results[c.index]["window"] > 100]
+    eights = [(c, r) for c, r in held if c.word == 8] or held
+    if not eights:
+        raise ModelError("no lock case held lock in the tracking gear")
+    sigma = float(np.sqrt(np.mean(np.square([r["wander_ps"] for c, r in eights])))) * 1e-12
+    case, result = eights[0]
+    k = fit.dac_gain(params["codes"], params["table"], result["band"], result["code"]) * 1e6
+    regulator = (params["reg_bw_mhz"] * 1e6, params["reg_zeta"])
+    kbb = budget.bang_bang_gain(sigma)
+    bandwidth = budget.closed_loop_bandwidth(kbb, kp_track, ki_track, k, 800e6, REF_MHZ * 1e6,
+                                             LATENCY, regulator)
+    margin = budget.phase_margin(kbb, kp_track, ki_track, k, 800e6, REF_MHZ * 1e6, LATENCY,
+                                 regulator)
+    peak, rms = budget.limit_cycle(kp_track, k, 800e6, REF_MHZ * 1e6, LATENCY)
+    say("loop: sigma %.2f ps in the tracking gear at word %d (model), k %.3f MHz/code, kp %.4f "
+        "and ki %.5f code, latency %d cycles, phase margin %.0f deg, limit cycle %.2f ps peak"
+        % (sigma * 1e12, case.word, k / 1e6, kp_track, ki_track, LATENCY, margin, peak * 1e12))
+    figures["bandwidth_mhz"] = bandwidth / 1e6
+    params["sigma_s"] = sigma
+    params["hz_per_code"] = k
+    return params, figures, lines
+
+
+# ---------------------------------------------------------------- phase step
+
+def step_response(params, workdir, band, code, start_phase, step_ps, word=8, step_cycle=300,
+                  cycles=600, seed=1, registers=None):
+    """DAC code against time for a reference phase step from preset codes.
+
+    params come from prepare(corner), with bands=(band,) enough for this run.
+    registers (Case register fields) default to settings() at the fitted
+    DAC gain of band and code.
+    The fine loop starts on band with the DAC at code (manual band) and the
+    ring start_phase cycles from the reference; the reference edge moves
+    late by step_ps at step_cycle. Returns a dict of numpy arrays: time_ns
+    (from enable), code, band, locked, phase (ring phase at the edge, cycles)."""
+    workdir = Path(workdir)
+    if "ring_jitter_ps" not in params:
+        raise ModelError("parameters lack the noise estimate; use prepare()")
+    image = build(workdir)
+    case = Case(0, word, 0, start_phase, override=1, band=band, code=code, run_cycles=cycles,
+                hold_cycles=0, step_cycle=step_cycle, step_ps=step_ps, trace=1)
+    if registers is None:
+        registers = settings(fit.dac_gain(params["codes"], params["table"], band, code))
+    _, traces, _ = run_cases(image, [case], params, workdir, "step", jobs=1, seed=seed,
+                             registers=registers)
+    rows = np.array(traces.get(0, []), dtype=float)
+    if rows.size == 0:
+        raise ModelError("step run printed no trace")
+    return {"time_ns": rows[:, 0] * 1e3 / REF_MHZ, "code": rows[:, 1], "band": rows[:, 2],
+            "locked": rows[:, 3], "phase": rows[:, 4]}
+
+
+# ---------------------------------------------------------------- bench
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="closed-loop model bench")
+    parser.add_argument("--provisional", action="store_true",
+                        help="use the built-in provisional ring shape and plan constants "
+                             "instead of block simulations (development only)")
+    args = parser.parse_args(argv)
+    corner = spice.Corner()
+    params = None
+    if args.provisional:
+        print("provisional ring table and plan constants, not a result")
+        codes, table = fit.provisional_table()
+        params = {"codes": codes, "table": table, "reg_bw_mhz": 40.0, "reg_zeta": 0.6,
+                  "vreg_v": 1.2, "ring_power_mw": 8.0}
+    params, figures, _ = model_part(corner, params=params)
+    for name in ("lock_adaptive_us", "lock_fixed_us", "band_disagreements", "range_misses",
+                 "window_ratio", "bandwidth_mhz"):
+        spice.figure(name, figures[name])
+    print("jitter_ps and spur_dbc are not estimated by this bench")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, fit.FitError, budget.BudgetError, ModelError, ValueError) as error:
+        print("model bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

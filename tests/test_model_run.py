@@ -1,0 +1,152 @@
+# ------------------------------------------------------------------------------
+# test_model_run.py    judgements of the model bench and a model smoke run
+# ------------------------------------------------------------------------------
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from model import fit, run
+
+RESULT = "result %d 10 279 122 -1 1 0 1 10 252 1 %.6f 3.5 200 600 0"
+
+
+def result(index, cycles=8.0):
+    results, _, _ = run.parse_output(RESULT % (index, cycles) + "\ndone\n")
+    return results[index]
+
+
+def provisional():
+    codes, table = fit.provisional_table()
+    return {"codes": codes, "table": table, "reg_bw_mhz": 40.0, "reg_zeta": 0.6,
+            "ring_jitter_ps": 0.07}
+
+
+def test_parse_output_known():
+    text = "gains 320 328 24 48\n" + RESULT % (3, 8.0012) + "\ntrace 3 5 279 10 1 0.25\ndone\n"
+    results, traces, gains = run.parse_output(text)
+    assert gains == (320, 328, 24, 48)
+    assert results[3]["band"] == 10 and results[3]["code"] == 279
+    assert results[3]["lock_at"] == 122 and results[3]["error_at"] == -1
+    assert results[3]["cycles_mean"] == pytest.approx(8.0012)
+    assert traces[3] == [(5, 279, 10, 1, 0.25)]
+
+
+def test_parse_output_fails_on_garbled_or_unfinished():
+    with pytest.raises(run.ModelError):
+        run.parse_output("result 1 2 3\ndone\n")
+    with pytest.raises(run.ModelError):
+        run.parse_output(RESULT % (1, 8.0))
+    with pytest.raises(ValueError):
+        run.parse_output(RESULT.replace("%.6f", "x%.6f") % (1, 8.0) + "\ndone\n")
+
+
+def test_case_line_has_the_bench_fields():
+    words = run.Case(7, 8, 1, 0.5, shift_mhz=-1.25).line().split()
+    assert len(words) == 20
+    assert words[:5] == ["7", "8", "1", "0.500000", "-1.250000"]
+
+
+def test_lock_time_needs_the_right_multiple():
+    case = run.Case(3, 8, 0, 0.0)
+    assert run.lock_time_us(result(3, 8.001), case) == pytest.approx(1.22)
+    assert run.lock_time_us(result(3, 9.0), case) is None
+    assert run.lock_time_us(result(3, 7.0), case) is None
+    assert run.lock_time_us(result(3, 8.08), case) is None
+    assert run.lock_time_us(dict(result(3, 8.0), losses=1), case) is None
+
+
+def test_handover_error_sign():
+    params = provisional()
+    band, freqs = run.nearest_band(params, 800.0)
+    case = run.Case(0, 8, 0, 0.0, shift_mhz=5.0)
+    entry = result(0)
+    entry["handover_band"], entry["handover_code"] = band, fit.SEARCH_CODE
+    error = run.handover_error(params, case, entry)
+    assert error == pytest.approx(freqs[band] + 5.0 - 800.0)
+    slower = dict(entry, handover_band=band + 1)
+    assert run.handover_error(params, case, slower) < error
+
+
+def test_disagreements_both_orders():
+    params = provisional()
+    band, _ = run.nearest_band(params, 800.0)
+    for first, second in ((band, band + 3), (band + 3, band)):
+        cases = [run.Case(0, 8, 0, 0.0), run.Case(1, 8, 1, 0.0)]
+        results = {0: dict(result(0), band=first), 1: dict(result(1), band=second)}
+        count, _ = run.disagreements(params, cases, results)
+        assert count == 1
+    # adjacent bands that both span the target agree
+    cases = [run.Case(0, 8, 0, 0.0), run.Case(1, 8, 1, 0.0)]
+    results = {0: dict(result(0), band=band), 1: dict(result(1), band=band + 1)}
+    assert run.disagreements(params, cases, results)[0] == 0
+    # adjacent bands where one cannot reach the target do not
+    far = run.Case(0, 8, 0, 0.0, shift_mhz=400.0), run.Case(1, 8, 1, 0.0, shift_mhz=400.0)
+    results = {0: dict(result(0), band=0), 1: dict(result(1), band=1)}
+    assert run.disagreements(params, list(far), results)[0] == 1
+
+
+def test_model_locks_at_the_word(tmp_path):
+    params = provisional()
+    image = run.build(tmp_path)
+    cases = [run.Case(0, 8, 0, 0.3, run_cycles=400, hold_cycles=32),
+             run.Case(1, 6, 0, 0.7, run_cycles=400, hold_cycles=32)]
+    results, _, gains = run.run_cases(image, cases, params, tmp_path, "smoke", jobs=1)
+    assert gains is not None
+    for case in cases:
+        assert run.lock_time_us(results[case.index], case) is not None
+        assert results[case.index]["cycles_mean"] == pytest.approx(case.word, abs=0.01)
+
+
+BLOCKS_TB = """
+`timescale 1ps/1fs
+module blocks_tb;
+    logic [7:0] q;
+    logic [4:0] cnt;
+    logic       en = 1'b1;
+    tdc_model u_tdc (.q(q));
+    counter_model u_counter (.en(en), .cnt(cnt));
+    ring_model u_ring (.run(1'b1), .band(5'd3));
+    initial begin
+        u_tdc.sample(7.1, 800.0);
+        u_tdc.present();
+        $display("tdc %b", q);
+        u_counter.advance(0.9, 3.2);
+        u_counter.advance(3.2, 33.4);
+        u_counter.sample();
+        u_counter.present();
+        $display("count %0d", cnt);
+        u_ring.fill_formula(1000.0, 0.0, 0.0, 1.0);
+        $display("freq %0.3f %0.3f", u_ring.frequency(1.4), u_ring.frequency(1.0));
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_block_models_known(tmp_path):
+    root = Path(__file__).resolve().parent.parent / "model"
+    bench = tmp_path / "blocks_tb.sv"
+    bench.write_text(BLOCKS_TB)
+    image = tmp_path / "blocks.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "blocks_tb", "-o", str(image), str(bench)]
+                   + [str(root / n) for n in ("tdc_model.sv", "counter_model.sv", "ring_model.sv")],
+                   check=True)
+    out = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
+    # phase 0.1 of a cycle: ph0 high, ph1 not yet risen, ph5 to ph7 still high
+    assert "tdc 11100001" in out
+    # 3 edges, then 30 more, modulo 32
+    assert "count 1" in out
+    # f = 1000 * (v / 1.4): 1000 MHz at 1.4 V and 714.286 MHz at 1.0 V
+    assert "freq 1000.000 714.286" in out
+
+
+def test_settings_scale_with_the_dac_gain():
+    slow = run.settings(0.45)
+    fast = run.settings(0.9)
+    assert fast == {"kp_acquire": 256, "ki_acquire": 128, "kp_track": 24, "ki_track": 16,
+                    "travel": 32, "preset_gain": 14}
+    assert slow["kp_acquire"] == 512 and slow["travel"] == 64 and slow["preset_gain"] == 28
+    with pytest.raises(run.ModelError):
+        run.settings(0.0)
