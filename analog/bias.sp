@@ -92,8 +92,11 @@ xhipa   hia    hifb   hitail vdd   sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9 
 xhipb   hix    v0     hitail vdd   sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.6 ps=20.6
 xhima   hia    hia    vss    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.6  ps=4.6
 xhimb   hix    hia    vss    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.6  ps=4.6
-xhi2    vrefhi hix    vss    vss   sky130_fd_pr__nfet_01v8 w=12   l=0.5  ad=3.48 as=3.48 pd=24.6 ps=24.6
-xhild   vrefhi pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=12   l=0.5  ad=3.48 as=3.48 pd=24.6 ps=24.6
+* The output stage runs at four times the vreflo current, because every DAC
+* bit that is set charges its leg from vrefhi. At the vreflo sizes vrefhi
+* sagged 105 mV while the modulator dithered across the 255/256 carry.
+xhi2    vrefhi hix    vss    vss   sky130_fd_pr__nfet_01v8 w=48   l=0.5  ad=13.9 as=13.9 pd=96.6 ps=96.6
+xhild   vrefhi pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=48   l=0.5  ad=13.9 as=13.9 pd=96.6 ps=96.6
 xhilb   hilbs  pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=36   l=0.5  ad=10.4 as=10.4 pd=72.6 ps=72.6
 xhils   vrefhi chf    hilbs  vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.6  ps=8.6
 xhirz   hix    hicz   vss          sky130_fd_pr__res_high_po w=0.35 l=2.04

@@ -40,9 +40,8 @@ def cpu_seconds():
 # code per T/16. The acquisition integral sits at half the proportional gain,
 # a quarter of the reset value, because the reset value leaves about 15
 # degrees of margin with the four-cycle latency and the loop rings. GAIN_MHZ
-# leaves room for the regulator's lag, which runs at 1.2 and 0.9 showed as a
-# slow ring of the phase error at tt and a lost lock at ss.
-GAIN_MHZ = 0.7
+# is the model's, so that both loops run the same filter.
+GAIN_MHZ = 0.9
 GAINS = {A_KP_ACQ: 256, A_KI_ACQ: 128, A_KP_TRK: 24, A_KI_TRK: 16}
 
 
@@ -119,8 +118,7 @@ def analyse(data, vcd, band, code, vdd):
     # so a locked ring never puts an edge on a window boundary
     last = ref_edges[-HOLD_CYCLES - 1:]
     period = 1.0 / (WORD * REF_MHZ * 1e6)
-    offsets = [ring_edges[ring_edges >= edge][0] - edge for edge in last[:-1]]
-    shift = (np.mean(offsets) + period / 2) % period
+    shift = waves.window_shift(last[:-1], ring_edges, period)
     counts = waves.cycles_per_reference(last + shift, ring_edges)
 
     lock_at = waves.lock_time(logic("locked"), end)

@@ -128,6 +128,25 @@ def cycles_per_reference(ref_edges, ring_edges):
     return np.diff(positions)
 
 
+def window_shift(ref_edges, ring_edges, period):
+    """Delay from each reference edge to the start of its count window.
+
+    The windows start half a ring period away from the mean position of the
+    first ring edge after each reference edge. The mean is taken on the
+    circle, because a ring locked near the reference edge puts its edges just
+    after some reference edges and just before others."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    if not period > 0:
+        raise WaveError("period must be positive")
+    if ref_edges.size == 0 or ring_edges.size == 0 or ring_edges[-1] < ref_edges[-1]:
+        raise WaveError("no ring edge after the last reference edge")
+    following = ring_edges[np.searchsorted(ring_edges, ref_edges, side="left")]
+    angles = 2 * np.pi * (following - ref_edges) / period
+    mean = np.arctan2(np.mean(np.sin(angles)), np.mean(np.cos(angles))) * period / (2 * np.pi)
+    return (mean + period / 2) % period
+
+
 def frequency_error_ppm(ref_edges, ring_edges, word):
     """Mean ring frequency over whole reference cycles against word times the reference.
 

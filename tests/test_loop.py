@@ -89,6 +89,30 @@ def test_cycles_per_reference_needs_span():
         waves.cycles_per_reference([0, 10e-9], [1e-9, 2e-9])
 
 
+def test_window_shift_is_a_circular_mean():
+    period = 1.25e-9
+    ref = np.arange(0, 8) * 10e-9
+    # ring edges 0.1 ns after every reference edge: windows start 0.725 ns after
+    ring = np.arange(-1, 66) * period + 0.1e-9
+    assert waves.window_shift(ref, ring, period) == pytest.approx(0.725e-9)
+    # edges alternately 0.05 ns after and 0.05 ns before the reference edge
+    # average to the edge itself, not to half a period
+    dither = np.sort(np.concatenate([ref[0::2] + 0.05e-9, ref[1::2] - 0.05e-9,
+                                     ref[1::2] + period - 0.05e-9, ref[0::2] + period + 0.05e-9,
+                                     [ref[-1] + 2 * period]]))
+    assert waves.window_shift(ref, dither, period) == pytest.approx(period / 2, abs=1e-12)
+    counts = waves.cycles_per_reference(np.append(ref, 80e-9) + period / 2,
+                                        np.arange(-1, 70) * period)
+    assert set(counts.tolist()) == {8}
+
+
+def test_window_shift_needs_edges():
+    with pytest.raises(waves.WaveError):
+        waves.window_shift([0.0, 10e-9], [1e-9], 1.25e-9)
+    with pytest.raises(waves.WaveError):
+        waves.window_shift([0.0], [1e-9], 0.0)
+
+
 def test_frequency_error_sign_and_size():
     ref = np.arange(0, 21) * 10e-9
     ring = np.arange(-2, 170) * (1.25e-9 / 1.0001)

@@ -78,42 +78,61 @@ a ring that drifts shows a count of 7 or 9.
 ---------
 
 The table lists the runs of the bench at word 8 with the settings in
-``loop/run.py`` (start phase 0.2 of a cycle, GAIN_MHZ 0.7), 700 ns of
-transient each, on the schematic netlists. The CPU figures are for one core.
+``loop/run.py`` (start phase 0.2 of a cycle, GAIN_MHZ 0.9), 700 ns of
+transient each, on the schematic netlists. The first row uses the current
+cells. The other rows use the same cells with the vrefhi output stage of
+the bias cell at four times its width, a change that the bias cell has not
+taken yet (see section 4). The CPU figures are for one core on a loaded
+machine.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 10 12 14 16 14
+   :widths: 14 12 10 12 14 16 14
 
-   * - Corner
+   * - Corner, cells
      - Preset band, code
      - DAC gain (MHz a code)
      - locked, lock_ns
      - freq_error_ppm
      - Transient CPU (min a simulated us)
      - cpu_minutes
-   * - tt
-     - 8, 250
-     - 1.395
-     - 1, 250
-     - -416
-     - 10.4
-     - 8.9
-   * - ss
-     - 7, 249
-     - 1.112
+   * - tt, current
+     - 7, 257
+     - 1.406
+     - 0, none
+     - +2996
+     - 15.1
+     - 12.0
+   * - tt, vrefhi 4x
+     - 7, 257
+     - 1.407
+     - 1, 280
+     - -725
+     - 15.3
+     - 12.3
+   * - ss, vrefhi 4x
+     - 6, 253
+     - 1.116
      - 1, 310
-     - +953
+     - -1002
+     - 9.7
      - 8.2
-     - 7.3
+   * - ff, vrefhi 4x
+     - 11, 256
+     - 1.739
+     - 1, 170
+     - +991
+     - 13.8
+     - 11.5
 
-At tt the phase error (units of T/16) falls from +5 to +1 in eight reference
-cycles and dithers between +1 and -1 from there on, with the code between 248
-and 249. At ff only an earlier setting was run (start phase 0.375, GAIN_MHZ
-1.2): it locked after 420 ns with -699 ppm, at 14.0 CPU minutes a simulated
-microsecond. With that setting ss failed to lock, because the phase passed
-half a cycle before the first correction and the code then swung between 232
-and 258.
+At every corner the preset code lies within four codes of the 255/256
+carry, because the lock point sits near the middle of the DAC window. With
+the stronger vrefhi stage the phase error (units of T/16) still wanders
+after lock, to -5 at tt, -7 at ss and +7 at ff, and the code spans 6 to 11
+codes across the carry. The lock flag holds because a loss needs four large
+errors in a row, so the margin is small until the carry kicks are reduced.
+The tt run on the stronger stage at GAIN_MHZ 0.7 did not lock within
+700 ns.
 
 The model part and the comparison with the model on a reference phase step
 (agreement_pct) are not built, so the bench does not print that figure.
@@ -163,3 +182,61 @@ by GAIN_MHZ over the measured DAC gain. At 1.2 MHz the tt run locked after
 discrete-time model of the filter and latency alone does not show. At 0.9 MHz
 it locked after 260 ns but wandered to -5 in the tracking gear, and at 0.7 MHz
 it locked after 250 ns and held ±1.
+
+**The window reference sagged under the modulator's dither.** On the
+current cells the tt run (preset band 7, code 257, 1.41 MHz a code, gains
+127 and 64 acquiring, 12 and 8 tracking) did not lock. The phase error swung
+between +5 and -7 (T/16) with a period near 30 reference cycles, and the
+codes ranged from 252 to 261. A discrete-time model of the fine loop, with
+the RTL's arithmetic, the four cycles from the sampling edge to the DAC
+pins, a 3 ns regulator pole and 1.41 MHz a code, locks in 18 to 26 cycles
+with these gains and shows 43 degrees of margin, so the gains were not the
+cause. The run itself showed vreg falling 25 mV (about 32 codes) and the
+ring up to 54 MHz slow whenever the modulator alternated between codes 255 and
+256. Every DAC bit that is set charges its leg node from vrefhi, and the
+vrefhi buffer sources only its fixed PMOS load current, so dithering across
+a carry pulls vrefhi down. A deck of the bias and the DAC alone, with the
+code alternating every reference cycle, gave the mean levels below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Codes
+     - vrefhi shift
+     - vdac error
+     - vdac error, buffer at 4x
+   * - 256 and 257
+     - -0.1 mV
+     - 0 codes
+     - 0 codes
+   * - 295 and 296
+     - -15 mV
+     - -11 codes
+     - +0.3 codes
+   * - 255 and 256
+     - -105 mV
+     - -69 codes
+     - +1.1 codes
+
+A code move of one step can thus move vdac by tens of codes against its
+sign, and no filter gain holds the loop across such a carry. A run at half
+the gains failed at the same carry, and runs from band 10 at code 293 failed
+at the 295/296 carry. The vrefhi output stage at four times its width and current
+(48 um NMOS and 48 um PMOS load, 0.2 mW more) keeps vrefhi within 0.4 mV
+of its static level in all three cases. With that bias cell the tt run
+locked after 280 ns at GAIN_MHZ 0.9 (-725 ppm) and did not lock at 0.7, and
+the bench now uses 0.9, the model's value. The mean level is then right, but
+each step across the 255/256 carry still moves vrefhi and vreflo by 30 to
+70 mV inside the cycle and vdac by about 15 mV (19 codes), with the sign of
+the step. Each such step shows as a 20 MHz ring cycle and a phase kick of
+about 3 (T/16), so a lock point at the carry holds only with little margin
+until the DAC's switch charge is reduced or the references are decoupled
+for it. lock_tt stays unmet on the current cells.
+
+**Counts of 9 and 7 in lock.** At ff the lock flag was high from 170 ns, but
+the count windows showed a 9 and a 7 in the last 16 cycles. The ring edges
+sat 0.03 to 0.28 ns after some reference edges and 0.02 to 0.2 ns before the
+others, and the plain mean of the offsets (0.53 ns) put the window boundary
+on the ring edges. The windows are now placed from the mean on the circle
+(``waves.window_shift``), and the same run then counts 8 in every cycle.
