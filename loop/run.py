@@ -9,6 +9,7 @@ import numpy as np
 
 from benches import spice
 from loop import cosim, deck, preset, waves
+from model import run as model_run
 
 # ---------------------------------------------------------------- run settings
 
@@ -36,20 +37,15 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-# Filter gains for a DAC gain of GAIN_MHZ a code; kp in 2^-8 and ki in 2^-12
-# code per T/16. The acquisition integral sits at half the proportional gain,
-# a quarter of the reset value, because the reset value leaves about 15
-# degrees of margin with the four-cycle latency and the loop rings. GAIN_MHZ
-# is the model's, so that both loops run the same filter.
-GAIN_MHZ = 0.9
-GAINS = {A_KP_ACQ: 256, A_KI_ACQ: 128, A_KP_TRK: 24, A_KI_TRK: 16}
+# Filter gains follow the fitted DAC gain by the model's rule, so that both
+# loops run the same filter.
+GAIN_ADDRESS = {"kp_acquire": A_KP_ACQ, "ki_acquire": A_KI_ACQ,
+                "kp_track": A_KP_TRK, "ki_track": A_KI_TRK}
 
 
 def filter_gains(mhz_per_code):
-    if not mhz_per_code > 0:
-        raise preset.PresetError("DAC gain must be positive")
-    scale = GAIN_MHZ / mhz_per_code
-    return {addr: min(4095, max(1, int(round(value * scale)))) for addr, value in GAINS.items()}
+    values = model_run.settings(mhz_per_code)
+    return {address: values[name] for name, address in GAIN_ADDRESS.items()}
 
 
 def boot_writes(band, code, gains):
@@ -202,6 +198,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimError, preset.PresetError, waves.WaveError) as failure:
+    except (spice.SimError, preset.PresetError, waves.WaveError, model_run.ModelError) as failure:
         print("loop run failed: %s" % str(failure).replace("=", ":"))
         sys.exit(1)

@@ -9,6 +9,7 @@ from benches.spice import SimError
 from loop import cosim, deck, preset, waves
 from loop import run
 from loop.run import tdc_errors
+from model import run as model_run
 
 SMALL_VCD = """\
 $date December 20, 2026 07:00:00 $end
@@ -205,11 +206,11 @@ def test_transient_cost_reads_rusage():
 
 
 def test_filter_gains_follow_dac_gain():
-    same = run.filter_gains(run.GAIN_MHZ)
-    assert same == run.GAINS
-    doubled = run.filter_gains(2 * run.GAIN_MHZ)
-    assert doubled[run.A_KP_ACQ] == run.GAINS[run.A_KP_ACQ] // 2
-    assert doubled[run.A_KI_TRK] == run.GAINS[run.A_KI_TRK] // 2
-    assert run.filter_gains(run.GAIN_MHZ / 2)[run.A_KI_ACQ] == 2 * run.GAINS[run.A_KI_ACQ]
-    with pytest.raises(preset.PresetError):
+    base = {run.GAIN_ADDRESS[name]: value for name, value in model_run.FILTER_GAINS.items()}
+    assert run.filter_gains(model_run.GAIN_MHZ) == base
+    doubled = run.filter_gains(2 * model_run.GAIN_MHZ)
+    assert doubled[run.A_KP_ACQ] == base[run.A_KP_ACQ] // 2
+    assert doubled[run.A_KI_TRK] == base[run.A_KI_TRK] // 2
+    assert run.filter_gains(model_run.GAIN_MHZ / 2)[run.A_KI_ACQ] == 2 * base[run.A_KI_ACQ]
+    with pytest.raises(model_run.ModelError):
         run.filter_gains(0.0)
