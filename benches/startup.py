@@ -172,6 +172,15 @@ def main():
     corner = spice.Corner()
 
     t, ph0, vreg, vdac = _run(corner, "sequence")
+    cycles = full_swing_ends(t, ph0, vreg)
+    if np.count_nonzero(cycles > LDO_ON) < CYCLES:
+        # A ring that has not started by the end of the run fails the row with
+        # the run's length, which is a lower bound and longer than the limit.
+        print("the ring made %d full-swing cycles in the %.1f ns after the regulator's enable, "
+              "%d needed: it did not start; ring_start_ns is the run length, a lower bound"
+              % (np.count_nonzero(cycles > LDO_ON), (STOP - LDO_ON) * 1e9, CYCLES))
+        spice.figure("ring_start_ns", (STOP - LDO_ON) * 1e9)
+        return 0
     ring_start = start_time(t, ph0, vreg, LDO_ON)
     first = window_frequency(t, ph0, vreg, SAMPLE)
     inside = (t >= SAMPLE[0]) & (t <= SAMPLE[1])
@@ -200,7 +209,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (spice.SimError, measure.MeasureError, ValueError) as error:
         print("startup failed: %s" % error, file=sys.stderr)
         sys.exit(1)
