@@ -13,7 +13,8 @@ from benches.phases import core
 TARGET = 800e6
 SEARCH_CODE = 256
 PROBE_BANDS = (8, 24)
-PROBE_STOP = 10e-9
+# long enough for three whole cycles at band 24 after the start pattern
+PROBE_STOP = 16e-9
 SETTLE = 14e-9
 CYCLES = 8
 
