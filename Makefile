@@ -7,7 +7,7 @@ CONFIG  := signoff/laneclock.toml
 CORNER  ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all build lint unit test signoff model loop logic-bench tuning supply spacing power startup counter clean
+.PHONY: all build lint unit test signoff model loop logic-bench tuning supply spacing power startup counter sampler regulator dac_linearity clean
 
 all: build
 
@@ -32,7 +32,12 @@ signoff:
 
 # ---------------------------------------------------------------- benches one at a time
 
-model tuning supply spacing power startup counter loop:
+# the main job: search and lock at words 6, 7 and 8 in both modes on the model
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	@grep -E '^(fit|registers|word|lock cases)' build/signoff/laneclock.sim.model/spec/model/$(CORNER)/command.log
+
+tuning supply spacing power startup counter sampler regulator dac_linearity loop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic-bench:

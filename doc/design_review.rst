@@ -32,34 +32,34 @@ The table lists the findings of the first review.
      - fatal
      - Fine ratio at least 1.5, band step at most 30 MHz, step 5 capped at 32
        cycles, two counts in the error budget, delta about half a step.
-     - @DR1@
+     - Model bench, row acquisition_window: the target swept across two bands in 0.5 MHz steps, eight start phases, both modes, every corner.
    * - DR2
      - With the MIM at 0.67 of its ss value at ff and a fine ratio of 1.14,
        band 31 at code 0 is 608 to 680 MHz at ff, above 600 MHz.
      - fatal
      - Fine range carries part of the spread (ratio at least 1.5), with a
        first-order sigma-delta modulator on the DAC.
-     - @DR2@
+     - Tuning bench, rows range_low, range_high and band_overlap, 32 bands at codes 0 and 511 at every corner. The crossings ss/-40 °C and ff/125 °C at 1.71 V are pending.
    * - DR3
      - One DAC code gives a bang-bang bandwidth of 3.9 to 7.2 MHz at ff, above
        4 MHz.
      - serious
      - Fractional PI output and a sigma-delta modulator; gains from the fitted
        DAC gain and jitter.
-     - @DR3@
+     - Model bench, row bandwidth, from the fitted DAC gain and jitter at every corner.
    * - DR4
      - From vreg = 0 with every node at 0 V the halves stay equal and the ring
        latches with its keepers in contention.
      - serious
      - A start input forces the two stage-1 nodes to opposite levels and
        releases them together.
-     - @DR4@
+     - Start-up bench, row ring_start from vreg = 0 with every node at 0 V at every corner, and the figure latch_start_ns from the latched pattern with a 1 mV offset. Fault start_one_node. The crossings are pending.
    * - DR5
      - The filtered DAC references are 2 to 8% low when the search starts.
      - serious
      - The bias block fast-charges its reference filter while charge is high;
        the wait is booked in the lock budget.
-     - @DR5@
+     - Start-up bench, figure first_sample_error_pct, and the row reference_settling of the regulator bench; the model takes the measured settling curve.
    * - DR6
      - The TDC reads phase modulo one cycle, so a word change while locked
        keeps lock at the old frequency, and a hand-over outside the window can
@@ -67,53 +67,53 @@ The table lists the findings of the first review.
      - serious
      - Lock only after a search; writes to the word, presets or dwell mode and
        loss of lock restart the search; a 10 us timeout sets the error flag.
-     - @DR6@
+     - Logic bench cases word_change_8_to_6, the hand-overs 60 and 70 MHz off, and the ring 100 MHz off.
    * - DR7
      - A word 3 MHz inside the lowest frequency is flagged in 52% of start
        phases; one 3 MHz above the highest is not.
      - serious
      - At an end band the fine loop starts from the nearer DAC end code; the
        flag needs a railed code with continued slip, or the timeout.
-     - @DR7@
+     - Model bench, row range_flag, with the fitted ring shifted past each range end in 0.5 MHz steps; logic bench cases 0.3 MHz either side of each end.
    * - DR8
      - At ss the count is captured past 5 ns after the reference edge, so a
        falling-edge read is stale by one cycle.
      - serious
      - The logic reads the count on the next rising edge; capture lies 1 to
        7 ns after the reference edge.
-     - @DR8@
+     - Counter bench, row counter_exact at bands 1, 16 and 31 with the reference phase swept, read by the logic's sampling flop.
    * - DR9
      - At ff the samplers switch before the logic's clock insertion delay, so
        the same edge can take new data.
      - serious
      - The logic takes tdc_q on the falling edge and re-registers it.
-     - @DR9@
+     - Sampler bench, rows sampler_settle and sampler_decisions, with the reference edge swept across a ring transition in 0.5 ps steps. The flow's input delays are pending with the flow.
    * - DR10
      - The worst adaptive search took 63 cycles against 45, and the total passed
        2 us.
      - serious
      - Caps of 16 and 32, fast-charged start-up, acquisition budget from P_f.
-     - @DR10@
+     - Model bench, rows lock_adaptive and lock_fixed, worst of words and eight start phases.
    * - DR11
      - An inv_2 to inv_8 taper at ss gives 5.9 ps of supply-induced jitter on
        its own.
      - fatal at ss
      - Fewer, larger buffer stages; output capacitor sized from the pass
        device's gds.
-     - @DR11@
+     - Supply bench, row supply_jitter, with the tone also on the buffer rail alone and on the regulator rail alone.
    * - DR12
      - With 3 ps systematic and 2.5 ps pair sigma, 30 samples all pass with a
        probability of only 0.57.
      - serious
      - Systematic at most 2 ps and pair sigma at most 2 ps.
-     - @DR12@
+     - Spacing bench, row phase_spacing with 30 mismatch samples. The 300-sample run is pending.
    * - DR13
      - The transistor loop needs about 9 minutes per simulated microsecond and
        does not fit one sign-off run.
      - serious
      - Loop run budgeted at 22 minutes a corner, preset near lock, two-run form
        where needed.
-     - @DR13@
+     - Loop bench, figure cpu_minutes at every corner.
 
 2 Second review
 ---------------
@@ -138,20 +138,20 @@ The table lists the cases that held.
      - The end band is counted, band 0 included, and its DAC code searched with
        the counter on until the error is inside the window; lock benches check
        cycles per reference cycle.
-     - @SR1@
+     - Logic bench cases at the range ends and lock_w6_fast_ring (end band 31 counted, DAC code searched there); the loop and model benches count ring cycles per reference cycle.
    * - SR2
      - Word 5 at a corner whose lowest frequency is 570 MHz locks at 600 MHz
        before the timeout, with no flag.
      - serious
      - A count at the end band's DAC end code sets the error flag when the
        target lies beyond it.
-     - @SR2@
+     - Logic bench cases for words outside the range; model bench row range_flag.
    * - SR3
      - An early-exit count of e = -2 after three cycles presets the integrator
        41 to 56 MHz away, outside the 37.5 MHz window.
      - serious
      - The integrator starts at P_f alone.
-     - @SR3@
+     - Logic: the integrator starts at P_f unless the count ran its full 32 cycles on the chosen band; logic and model benches.
    * - SR4
      - With 1.5 ns of clock-tree delay the logic can read the same count twice,
        so e drops by N and the step decides "too slow".
@@ -159,11 +159,11 @@ The table lists the cases that held.
      - The count inputs are constrained in the flow to 1 ns minimum and 7 ns
        maximum from the reference pin; the counter bench clocks its sampling
        flop through a tree delay.
-     - @SR4@
+     - Counter bench reads the count through the logic's flop at clock-tree delays of 0.3 and 1.5 ns. The flow constraint is pending with the flow.
    * - SR5
      - Holding one stage-1 node low drives the ring into the latch state that
        start is meant to break.
      - serious
      - Start forces the two stage-1 nodes to opposite levels and releases them
        together.
-     - @SR5@
+     - Ring start pulls ph0 and ph7 low, so ph4 rises to vreg; start-up bench row ring_start and fault start_one_node.

@@ -451,11 +451,11 @@ def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6,
             times = [lock_time_us(r, c) for c, r in mine]
             good = [t for t in times if t is not None]
             case, result = mine[0]
-            say("word %d %s: band %d, code %d, lock %s us (worst of %d phases %s), "
+            say("word %d %s: band %d, code %d, lock %s (worst of %d phases %s), "
                 "%.4f cycles a reference cycle" % (
                     word, "fixed" if fixed else "adaptive", result["band"], result["code"],
-                    "%.2f" % times[0] if times[0] is not None else "none",
-                    len(mine), "%.2f" % max(good) if len(good) == len(times) else "no lock",
+                    "%.2f us" % times[0] if times[0] is not None else "not held",
+                    len(mine), "%.2f us" % max(good) if len(good) == len(times) else "not held",
                     result["cycles_mean"]))
     say("lock cases: %d adaptive and %d fixed did not lock at the word"
         % (failed[0], failed[1]))
