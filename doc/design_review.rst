@@ -5,11 +5,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work by reviewers who had no part in
-it, working concrete cases by hand. Each finding below held for the plan and
-was fixed there. The last column names the test or run that covers it, or
-marks it pending where that run is not built yet. Pending items also stand in
-``signoff/pending``.
+Two reviews of the plan worked concrete cases through it by hand before
+design work, each by reviewers who had no part in the plan. Each finding below
+held for the plan and was fixed in the plan or the design. The last column names the test or run
+that covers it, or marks it pending where that run is not built yet. Pending
+items also stand in ``signoff/pending``.
 
 1 First review
 --------------

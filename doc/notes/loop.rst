@@ -77,65 +77,41 @@ a ring that drifts shows a count of 7 or 9.
 3 Results
 ---------
 
-The table lists the runs of the bench at word 8 with the settings in
-``loop/run.py`` (start phase 0.2 of a cycle, GAIN_MHZ 0.9), 700 ns of
-transient each, on the schematic netlists. The first row uses the current
-cells. The other rows use the same cells with the vrefhi output stage of
-the bias cell at four times its width, a change that the bias cell has not
-taken yet (see section 4). The CPU figures are for one core on a loaded
-machine.
+The table lists the bench's runs by ``signoff sim`` at each corner on commit
+2ae315b, word 8, start phase 0.2 of a cycle, 700 ns of transient each, on the
+schematic netlists. The CPU figures are for one core with the machine loaded
+by other runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 10 12 14 16 14
+   :widths: 14 12 14 16 14
 
-   * - Corner, cells
-     - Preset band, code
-     - DAC gain (MHz a code)
-     - locked, lock_ns
+   * - Corner
+     - locked
+     - lock_ns
      - freq_error_ppm
-     - Transient CPU (min a simulated us)
      - cpu_minutes
-   * - tt, current
-     - 7, 257
-     - 1.406
-     - 0, none
-     - +2996
-     - 15.1
-     - 12.0
-   * - tt, vrefhi 4x
-     - 7, 257
-     - 1.407
-     - 1, 280
-     - -725
-     - 15.3
-     - 12.3
-   * - ss, vrefhi 4x
-     - 6, 253
-     - 1.116
-     - 1, 310
-     - -1002
-     - 9.7
-     - 8.2
-   * - ff, vrefhi 4x
-     - 11, 256
-     - 1.739
-     - 1, 170
-     - +991
-     - 13.8
-     - 11.5
+   * - tt
+     - 1
+     - 400
+     - +1536
+     - 14.35
+   * - ss
+     - 1
+     - 290
+     - +1465
+     - 10.88
+   * - ff
+     - 1
+     - 260
+     - -518
+     - 15.15
 
-At every corner the preset code lies within four codes of the 255/256
-carry, because the lock point sits near the middle of the DAC window. With
-the stronger vrefhi stage the phase error (units of T/16) still wanders
-after lock, to -5 at tt, -7 at ss and +7 at ff, and the code spans 6 to 11
-codes across the carry. The lock flag holds because a loss needs four large
-errors in a row, so the margin is small until the carry kicks are reduced.
-The tt run on the stronger stage at GAIN_MHZ 0.7 did not lock within
-700 ns.
-
-The model part and the comparison with the model on a reference phase step
-(agreement_pct) are not built, so the bench does not print that figure.
+The lock margin is small. After lock the DAC code still wanders over about six
+codes around the 255/256 carry, where the switch charge of the DAC legs kicks
+the references (section 4), and the phase error reaches 5 to 7 (units of T/16)
+before it settles back. The frequency error is the mean over the last sixteen
+reference cycles, so it carries that wander.
 
 4 Failures and fixes
 --------------------

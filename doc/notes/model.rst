@@ -186,9 +186,9 @@ simulated, so no honest integrated jitter can be given yet.
 5 Results
 ---------
 
-The model bench was run by ``signoff sim`` at tt, ss and ff, each in 16 to
-18 minutes of wall time on two cores, about 9 of them in the block runs. The
-fit gave the values below.
+The model bench was run by ``signoff sim`` at tt, ss and ff on commit
+2ae315b, with the vrefhi buffer of the bias cell at its present size. The fit
+gave the values below.
 
 .. list-table::
    :header-rows: 1
@@ -199,36 +199,36 @@ fit gave the values below.
      - ss
      - ff
    * - ring range (band 31 at code 0, band 0 at code 511)
-     - 296.4 to 1350.3 MHz
-     - 320.8 to 1263.1 MHz
-     - 279.1 to 1512.8 MHz
+     - 296.4 to 1351.0 MHz
+     - 320.8 to 1263.7 MHz
+     - 279.1 to 1513.7 MHz
    * - DAC gain at the band nearest 800 MHz
-     - 1.35 MHz a code
-     - 1.08 MHz a code
-     - 1.65 MHz a code
+     - 1.355 MHz a code
+     - 1.077 MHz a code
+     - 1.651 MHz a code
    * - ring gain from vreg
      - 1719 MHz/V
      - 1334 MHz/V
      - 2105 MHz/V
    * - regulator, second order
-     - 26.2 MHz, damping 1.04
-     - 22.8 MHz, damping 1.04
-     - 38.7 MHz, damping 0.91
+     - 32.3 MHz, damping 0.85
+     - 26.3 MHz, damping 0.91
+     - 50.1 MHz, damping 0.68
    * - references 0.3 µs after bias enable
-     - 98.15 % of settled
-     - 96.72 % of settled
-     - 99.41 % of settled
+     - 97.67 % of settled
+     - 95.82 % of settled
+     - 99.38 % of settled
    * - ring power at band 16, code 272
-     - 2.85 mW at 1.221 V
-     - 3.14 mW at 1.241 V
+     - 2.81 mW at 1.217 V
+     - 3.04 mW at 1.232 V
      - 2.93 mW at 1.221 V
    * - regulator output noise, 3 to 20 MHz
-     - 55 nV/√Hz
-     - 63 nV/√Hz
-     - 49 nV/√Hz
+     - 53.3 nV/√Hz
+     - 61.1 nV/√Hz
+     - 47.4 nV/√Hz
    * - ring thermal period jitter at 800 MHz (estimate)
-     - 0.117 ps
-     - 0.128 ps
+     - 0.118 ps
+     - 0.130 ps
      - 0.102 ps
 
 The figures are these.
@@ -243,49 +243,47 @@ The figures are these.
      - ff
      - Limit
    * - lock_adaptive_us
-     - 8 (no lock)
-     - 8 (no lock)
-     - 6 (no lock)
+     - 8 (not held)
+     - 8 (not held)
+     - 6 (not held)
      - at most 2, missed
    * - lock_fixed_us
-     - 1.96
-     - 1.89
-     - 6 (no lock)
-     - at most 4, met at tt and ss
+     - 8 (not held)
+     - 8 (not held)
+     - 6 (not held)
+     - at most 4, missed
    * - band_disagreements
-     - 143
-     - 87
-     - 32
+     - 129
+     - 209
+     - 9
      - at most 0, missed
    * - range_misses
-     - 15
+     - 13
      - 12
-     - 1
-     - at most 0, missed
+     - 0
+     - at most 0, missed at tt and ss
    * - window_ratio
-     - 0.479
-     - 0.529
-     - 99 (no hand-over)
-     - at most 1, met at tt and ss
+     - 0.437
+     - 0.814
+     - 1.006
+     - at most 1, missed at ff
    * - bandwidth_mhz
-     - 0.61
-     - 0.58
-     - 0.61
+     - 0.57
+     - 0.55
+     - 0.57
      - 2 to 4, missed
 
-At tt the adaptive figure counts the run length for two cases that locked
-within 1.2 µs and later lost lock once before locking again. At ss 28 of the
-72 adaptive lock cases first locked two bands away from the right one, lost
-lock at the travel limit and locked at the word after a second search. The
-worst hand-over error of the sweep was 18.0 MHz at tt and 19.8 MHz at ss.
+A lock time is printed as the run length when any case lost lock after its
+first lock flag. At tt six adaptive cases and one fixed case did so, and the
+first lock flag came at 1.76 µs (adaptive) and 2.03 µs (fixed) at worst. The
+cause is the regulator noise of section 6: in the tracking gear the phase
+error grows to about 80 ps rms and the lock detector sees large errors. The
+worst hand-over error of the sweep was 16.4 MHz at tt.
 
 At ff the 600 MHz target lies on band 31, the end band, so the search goes
-on to its DAC search there and hands over after 2.3 to 4.2 µs. The sweep
-cases then ran for only 3 µs, 237 of them ended before the hand-over, and
-the window ratio was printed as 99. The sweep cases now run for 6 µs, and ff
-has not been run again since. A ring whose bands put 600 MHz on band 31 at
-the fast corner also leaves no band below it, which the tuning plan should
-avoid.
+on to its DAC search there, and the window ratio reaches 1.006. A ring whose
+bands put 600 MHz on band 31 at the fast corner leaves no band below it,
+which the tuning plan should avoid.
 
 6 Failures found
 ----------------

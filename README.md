@@ -35,21 +35,19 @@ regulator's reference, and so the ring supply.
 
 The table gives the figures of the specification's rows at the worst of the tt,
 ss and ff corners. Every figure comes from the schematic with wire-load
-estimates (transistors) or from the model fitted to those schematics; nothing
-is extracted from a layout yet. They were made by `signoff sim` runs of each
-bench on commit 2ae315b, except the tuning, counter, sampler, power and supply
-figures, which come from a `signoff run` on commit 3b2d775 made before the
-vrefhi buffer was strengthened.
+estimates (transistors) or from the model fitted to those schematics, and
+nothing is extracted from a layout yet. All come from one `signoff run
+signoff/laneclock.toml` by `.ci/run` in a clean clone of commit d3e0b73.
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
 | lowest frequency, band 31 at code 0 | ≤ 600 MHz | 320.8 MHz (ss) | schematic, tuning | met |
-| highest frequency, band 0 at code 511 | ≥ 800 MHz | 1263 MHz (ss) | schematic, tuning | met |
+| highest frequency, band 0 at code 511 | ≥ 800 MHz | 1263.7 MHz (ss) | schematic, tuning | met |
 | adjacent band overlap | ≥ 0.25 band | 0.97 (ss) | schematic, tuning | met |
 | ring start from vreg = 0 | ≤ 200 ns | 65.6 ns (ss) | schematic, startup | met |
 | count errors | 0 | 0 | schematic, counter | met |
 | closed loop locks at tt | locked | locked, 400 ns after the fine loop starts | schematic, loop | met |
-| closed loop locks at every corner | locked | locked at tt, ss, ff | schematic, loop | met |
+| closed loop locks at every corner | locked | locked at tt, ss and ff, 260 to 400 ns | schematic, loop | met |
 | lock time, adaptive dwell | ≤ 2 µs | lock not held (tt, ss) | model | unmet |
 | lock time, fixed dwell | ≤ 4 µs | lock not held (tt, ss) | model | unmet |
 | band disagreements between modes | 0 | 209 (ss) | model | unmet |
@@ -57,9 +55,9 @@ vrefhi buffer was strengthened.
 | search error over acquisition window | ≤ 1 | 1.006 (ff) | model | unmet at ff |
 | loop bandwidth | 2 to 4 MHz | 0.55 MHz (ss) | model | unmet |
 | integrated jitter at 800 MHz | ≤ 15 ps | not estimated | model | not built |
-| supply-induced jitter | ≤ 10 ps pp | 67.7 ps (ff) | schematic, supply | unmet |
+| supply-induced jitter | ≤ 10 ps pp | 68.3 ps (ff) | schematic, supply | unmet |
 | adjacent phase spacing, 30 samples | ≤ 10 ps | 11.0 ps, 29 of 30 pass (tt) | schematic, spacing | unmet |
-| power at 800 MHz | ≤ 22 mW | 7.0 mW (tt), analog only | schematic, power | met |
+| power at 800 MHz | ≤ 22 mW | 7.2 mW (tt), analog blocks | schematic, power | met |
 | model against transistors | ≤ 20% | not compared | model and schematic | not built |
 | logic bench failures | 0 | 0 of 24 cases | logic with model | met |
 | unknown outputs after reset | 0 | 0 | Icarus | met |
@@ -107,7 +105,8 @@ make test
 
 `bash .ci/run` does the same after installing the packages that it uses. A
 single bench runs at one corner with `make BENCH CORNER=ss` (for example
-`make tuning`). The whole run takes about an hour on 8 cores.
+`make tuning`). The whole run took 42 minutes on 8 cores, and the transistor
+loop 9 to 13 CPU minutes a corner.
 
 ## 4 Contents
 
