@@ -52,7 +52,9 @@ The table lists the device counts.
 ---------
 
 The benches were run on the schematics at the three corners of the
-specification. The sampler bench ran with the same corner settings outside
+specification, by ``signoff sim`` on the sources of commit af4c0a2, before the
+vrefhi buffer of the bias cell was strengthened. The README gives the figures
+of the clean-clone sign-off run of commit d3e0b73. The sampler bench ran with the same corner settings outside
 the configuration, which does not list it yet. Spacing figures are the
 worst of the mismatch samples named in the table, not of the full 30.
 

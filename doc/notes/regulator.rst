@@ -2,7 +2,10 @@ Regulator, DAC and reference notes
 ==================================
 
 These notes record what failed while the bias, DAC and regulator were
-designed, with the cause and the fix or the open item.
+designed, with the cause and the fix or the open item. Their figures come from
+the regulator and DAC benches on the schematic, run by ``signoff sim`` while
+the blocks were designed. The figures of the finished blocks are those of
+the clean-clone sign-off run of commit d3e0b73 in the README.
 
 1 Reference temperature drift
 -----------------------------

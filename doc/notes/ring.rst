@@ -51,7 +51,10 @@ The table gives the ring's sizes.
 
 The tuning testbench runs bias, DAC, regulator, ring and eight buffers as
 transistors, each buffer into 60 fF of spine and the gates that it drives.
-The table gives its figures on the schematic with wire estimates. The band
+The table gives its figures on the schematic with wire estimates, from
+``signoff sim`` runs of each bench on the sources of commit fc1bd16, before the
+vrefhi buffer of the bias cell was strengthened. The README gives the figures
+of the clean-clone sign-off run of commit d3e0b73. The band
 step is the largest step between adjacent bands within 570 to 840 MHz, and the
 fine ratio is the least f(code 511)/f(code 0) of any band.
 
