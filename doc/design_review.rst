@@ -167,3 +167,102 @@ The table lists the cases that held.
      - Start forces the two stage-1 nodes to opposite levels and releases them
        together.
      - Ring start pulls ph0 and ph7 low, so ph4 rises to vreg; start-up bench row ring_start and fault start_one_node.
+
+3 Review of the first loop
+--------------------------
+
+The first closed loop was read from its netlists, benches and waveforms, and
+the regulator chain was simulated once more with ``.noise`` from 10 kHz to
+50 MHz. A reviewer then worked the revised budgets of the plan at their limits.
+The table lists the findings that held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR1
+     - At tt and code 272 the chain puts 398, 169, 87 and 35 nV/√Hz on vreg at
+       0.1, 1, 3 and 20 MHz. Through 1.72 GHz/V and a 3 MHz loop that is
+       34 ps rms, and the model saw only a white 3 to 20 MHz average.
+     - fatal
+     - The chain's jitter is budgeted at 7.5 ps through the loop. The
+       reference filter's pole moves near 10 kHz with fast charge, the ladder,
+       buffers and OTA are made quieter, and the model injects the fitted
+       spectrum.
+     - Model bench, row chain_jitter from the noise budget at every corner,
+       and the model's lock rows.
+   * - LR2
+     - 20 mV peak-to-peak at 20 MHz, rejected by 16 to 21 dB at vreg, gives
+       41.7 to 68.3 ps peak-to-peak through 1.3 to 2.1 GHz/V.
+     - fatal
+     - Budget per path as jitter, more output capacitance, the pass gate tied
+       to the rail at 20 MHz, references held to the same figure.
+     - Supply bench, rows supply_regulator_rail and supply_buffer_rail at
+       every corner, and supply_jitter.
+   * - LR3
+     - The transistor loop's phase wanders 549 to 679 ps peak-to-peak and its
+       TDC error swings ±5 (T/16) while the lock flag is set. Each code step
+       across 255/256 moves vdac by about 19 codes inside the cycle.
+     - fatal
+     - A one-code step across any major carry moves vdac by at most one code.
+       Lock on transistors needs every TDC error within ±1 (T/16) over a hold
+       of at least 32 reference cycles.
+     - DAC linearity bench, row dac_carry_glitch; loop bench, row
+       loop_peak_error, on which lock_tt and lock_corners are judged.
+   * - LR4
+     - At ff, 1.65 MHz a code, the modulator's dither is 6 ps rms against
+       3 ps.
+     - serious
+     - DAC gain at most 0.8 MHz a code at 800 MHz, the bank carrying the
+       spread.
+     - Tuning bench, row dac_gain at every corner.
+   * - LR5
+     - At ff, word 6, 600 MHz lies on band 31 at the search code and the
+       hand-over error reaches 1.006 of the window.
+     - serious
+     - 600 and 800 MHz at least two bands inside either end at the search
+       code.
+     - Tuning bench, row band_margin; model row acquisition_window.
+   * - LR6
+     - The ring's m=4 devices carry no mult, so the kit draws the offset of
+       one finger, twice the real sigma.
+     - serious
+     - mult equal to m on every multi-finger device of every block.
+     - Spacing bench, row phase_spacing with 30 samples.
+   * - LR7
+     - 600 MHz just below the range holds 6.005 cycles a reference cycle at
+       code 0 for 11 µs with no flag.
+     - serious
+     - A rail flag from the unwrapped phase while the code sits at a rail.
+     - Model row range_flag and a logic bench case.
+   * - LR8
+     - At ss and -40 °C vreg stays at 0 V and the ring never starts.
+     - serious
+     - A bias start-up that holds at -40 °C, kept as a row at that crossing.
+     - Start-up bench, row ring_start_cold at ss and -40 °C.
+   * - LR9
+     - A fixed 0.2 V window cannot place 600 MHz at ff and 125 °C and 800 MHz
+       at ss and -40 °C inside one 5-bit bank.
+     - fatal
+     - The window's references follow a pfet_01v8 threshold in the bias.
+     - Tuning bench, rows range_low, range_high and band_margin at every
+       corner, and the crossings runs.
+   * - LR10
+     - Locked at 27 °C near 1.25 V in a fixed window, the code rails near
+       78 °C.
+     - serious
+     - The references' temperature coefficient follows the ring's need.
+     - Tuning bench, row drift_margin from runs at -40, 27 and 125 °C.
+   * - LR11
+     - Step 2 reaches its cap with e = 0 and the fine loop starts 24.6 MHz
+       slow; at ff and -40 °C four steps reach their caps (0.94 µs).
+     - serious
+     - Budgets of 30 MHz and 0.94 µs, and the count refined by the TDC phase
+       at both ends of each dwell.
+     - Model rows acquisition_window and lock_adaptive, with the target swept
+       across two bands.

@@ -17,3 +17,4 @@ cause and its fix or the item left open.
    notes/logic
    notes/model
    notes/loop
+   notes/noise
