@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from benches import measure, spice
+from benches import measure, phases, spice
 
 BANDS = 32
 CODES = 512
@@ -17,8 +17,8 @@ RANGE_MHZ = (570.0, 840.0)
 
 # ---------------------------------------------------------------- deck
 
-def _levels(value, bits, high):
-    return [high if (value >> k) & 1 else 0.0 for k in range(bits)]
+def _levels(value, count, high):
+    return [high * bit for bit in phases.bits(value, count)]
 
 
 def _stop_and_step(band, code, stretch=1):
@@ -37,48 +37,11 @@ def deck(corner, points, folder, stretch=1):
     vdd = corner.vdd
     lines = [corner.preamble("tuning sweep at %s" % corner.name).rstrip(),
              ".option method=trap",
-             "",
-             "* ---------------------------------------------------------------- supplies",
-             "vdd     vdd     0  %g" % vdd,
-             "vddl    vddl    0  %g" % vdd,
-             "",
-             "* ---------------------------------------------------------------- controls",
-             "* logic-level drivers, 1 kohm output resistance",
-             "ven     en_s    0  %g" % vdd,
-             "ren     en_s    en 1k",
-             "vch     ch_s    0  0",
-             "rch     ch_s    charge 1k",
-             "vlen    len_s   0  %g" % vdd,
-             "rlen    len_s   ldo_en 1k",
-             "vst     st_s    0  pulse(%g 0 0.2n 80p 80p 1 2)" % vdd,
-             "rst     st_s    start 1k"]
-    for k in range(9):
-        lines += ["vd%d     d%d_s    0  0" % (k, k), "rd%d     d%d_s    d%d 1k" % (k, k, k)]
-    for k in range(5):
-        lines += ["vb%d     b%d_s    0  0" % (k, k), "rb%d     b%d_s    band%d 1k" % (k, k, k)]
-    lines += [
-        "",
-        "* ---------------------------------------------------------------- blocks",
-        "xbias   en charge vdd 0 nbias pbias vrefhi vreflo bias",
-        "xdac    d0 d1 d2 d3 d4 d5 d6 d7 d8 vrefhi vreflo vdac vdd 0 dac",
-        "xldo    ldo_en vdac nbias vreg vddl 0 ldo",
-        "xring   vreg 0 start band0 band1 band2 band3 band4"
-        " ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring",
-    ]
-    for k in range(8):
-        lines.append("xbuf%d   ph%d clk%d vdd 0 clkbuf" % (k, k, k))
-    lines += ["",
-              "* ---------------------------------------------------------------- clock loads",
-              "* spine wire estimate, then one gate for the 2 um inputs of samplers k",
-              "* and k+4 with the 1 um counter clock NMOS (or its dummy), and the",
-              "* counter clock PMOS"]
-    for k in range(8):
-        lines += [
-            "cspine%d clk%d 0 60f" % (k, k),
-            "xgn%d    0 clk%d 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6" % (k, k),
-            "xgp%d    vdd clk%d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" % (k, k),
-        ]
-
+             ""]
+    lines += phases.supplies(vdd, rails=["vddl"])
+    lines += phases.controls(vdd, code=0, band=0, edge=80e-12)
+    lines += phases.blocks(rails={"ldo": "vddl"})
+    lines += phases.loads()
     lines += ["", ".control"]
     for band, code in points:
         stop, step = _stop_and_step(band, code, stretch)

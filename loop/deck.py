@@ -5,6 +5,8 @@
 import math
 from dataclasses import dataclass, field
 
+from benches import phases
+
 PHASES = 8
 
 # d_cosim vector bits, LSB first, as laid out in loop/cosim.sv
@@ -17,6 +19,9 @@ TO_ANALOG = (["bias_en", "charge", "ldo_en", "ring_start", "cnt_en"]
              + ["d%d" % k for k in range(9)]
              + ["locked", "fault"])
 PROBES = ["fine"]
+
+# analog nets that differ from their logic names
+NETS = {"ring_start": "start"}
 
 # event nodes written to the VCD file
 TRACED = (["dig_" + name for name in TO_ANALOG + PROBES]
@@ -77,32 +82,14 @@ class LoopDeck:
         ])
 
     def blocks(self):
-        lines = [
-            "* ---------------------------------------------------------------- analog blocks",
-            "xbias    bias_en charge vdd 0 nbias pbias vrefhi vreflo  bias",
-            "xdac     %s vrefhi vreflo vdac vdd 0  dac" % " ".join("d%d" % k for k in range(9)),
-            "xldo     ldo_en vdac nbias vreg vdd 0  ldo",
-            "xring    vreg 0 ring_start %s %s  ring" % (
-                " ".join("band%d" % k for k in range(5)),
-                " ".join("ph%d" % k for k in range(PHASES))),
+        lines = phases.blocks()
+        lines += [
+            "* reference buffer",
             "xrefbuf  refpad refclk vdd 0  refbuf",
             "crefclk  refclk 0  40f    $ reference tree to samplers and counter, wire estimate",
         ]
-        for k in range(PHASES):
-            lines.append("xbuf%d    ph%d clk%d vdd 0  clkbuf" % (k, k, k))
-            lines.append("cspine%d  clk%d 0  60f    $ clock spine, wire estimate" % (k, k))
-        # the counter's clock gate input, matched on the seven other phases
-        for k in range(1, PHASES):
-            lines.append("xdumn%d   0 clk%d 0 0  sky130_fd_pr__nfet_01v8 w=1 l=0.15 "
-                         "ad=0.29 as=0.29 pd=2.58 ps=2.58" % (k, k))
-            lines.append("xdump%d   vdd clk%d vdd vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 "
-                         "ad=0.29 as=0.29 pd=2.58 ps=2.58" % (k, k))
-        for k in range(PHASES):
-            lines.append("xsaff%d   clk%d clk%d refclk tdc_q%d vdd 0  saff"
-                         % (k, k, (k + 4) % PHASES, k))
-        lines.append("xcount   clk0 refclk cnt_en %s vdd 0  counter"
-                     % " ".join("cnt%d" % k for k in range(5)))
-        lines.append("")
+        lines += phases.loads(samplers="real", counter="real", ref="refclk", outputs="tdc_q",
+                              output_wire=None)
         return "\n".join(lines)
 
     def logic(self):
@@ -136,7 +123,7 @@ class LoopDeck:
             % (self.vdd, timing.edge_ps, timing.edge_ps),
         ]
         for name in TO_ANALOG:
-            lines.append("rdrv_%s  drv_%s %s  %.4g" % (name, name, name, timing.drive_ohm))
+            lines.append("rdrv_%s  drv_%s %s  %.4g" % (name, name, NETS.get(name, name), timing.drive_ohm))
         # each logic input is one flop's D gate pair plus its route
         for name in FROM_ANALOG[2:-1]:
             lines.append("xpinn_%s  0 %s 0 0  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "

@@ -7,7 +7,7 @@ import threading
 
 import numpy as np
 
-from benches import spice
+from benches import phases, spice
 from model import budget
 
 BANDS = 32
@@ -161,65 +161,24 @@ def write_curve(path, times, levels, tau):
 
 # ---------------------------------------------------------------- step run
 
-def _bits(name, before, after, at, vdd, bits=9):
-    lines = []
-    for k in range(bits):
-        low, high = (before >> k) & 1, (after >> k) & 1
-        if low == high:
-            lines.append("v%s%d %s%d_s 0 %g" % (name, k, name, k, vdd * low))
-        else:
-            lines.append("v%s%d %s%d_s 0 pwl(0 %g %g %g %g %g)" % (
-                name, k, name, k, vdd * low, at, vdd * low, at + 80e-12, vdd * high))
-        lines.append("r%s%d %s%d_s %s%d 1k" % (name, k, name, k, name, k))
-    return lines
-
-
 def step_deck(corner, folder):
     """Bias, DAC, regulator and ring at band 16 from power-up, then a code step."""
     vdd = corner.vdd
-    edge = 80e-12
-
-    def pulse(name, node, start, stop):
-        return ["v%s %s_s 0 pwl(0 0 %g 0 %g %g %g %g %g 0)" % (
-                    name, node, start, start + edge, vdd, stop, vdd, stop + edge),
-                "r%s %s_s %s 1k" % (name, node, node)]
-
     lines = [corner.preamble("regulator step and reference settling at %s" % corner.name).rstrip(),
              ".option method=trap",
-             "",
-             "* ---------------------------------------------------------------- supplies",
-             "vdd  vdd  0 %g" % vdd,
-             "vddl vddl 0 %g" % vdd,
-             "",
-             "* ---------------------------------------------------------------- sequence",
-             "* the start-up sequencer's order, from logic outputs of 1 kohm"]
-    lines += pulse("en", "en", CHARGE_START, 1.0)
-    lines += pulse("ch", "charge", CHARGE_START, CHARGE_END)
-    lines += pulse("len", "ldo_en", CHARGE_END, 1.0)
-    lines += pulse("st", "start", CHARGE_END, START_END)
-    lines += _bits("d", SEARCH_CODE, STEP_CODE, STEP_TIME, vdd)
-    lines += _bits("b", STEP_BAND, STEP_BAND, STEP_TIME, vdd, bits=5)
-    lines += ["",
-              "* ---------------------------------------------------------------- blocks",
-              "xbias en charge vdd 0 nbias pbias vrefhi vreflo bias",
-              "xdac  d0 d1 d2 d3 d4 d5 d6 d7 d8 vrefhi vreflo vdac vdd 0 dac",
-              "xldo  ldo_en vdac nbias vreg vddl 0 ldo",
-              "xring vreg 0 start b0 b1 b2 b3 b4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring"]
-    for k in range(8):
-        lines.append("xbuf%d ph%d clk%d vdd 0 clkbuf" % (k, k, k))
-    lines += ["",
-              "* ---------------------------------------------------------------- clock loads",
-              "* spine wire estimate, then the gates of samplers k and k+4 and the",
-              "* counter input or its dummy"]
-    for k in range(8):
-        lines += [
-            "cspine%d clk%d 0 60f" % (k, k),
-            "xgp%d 0 clk%d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58" % (k, k),
-            "xgn%d 0 clk%d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58" % (k, k),
-            "xcn%d 0 clk%d 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" % (k, k),
-            "xcp%d vdd clk%d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" % (k, k)]
-    lines += ["",
-              ".control",
+             ""]
+    lines += phases.supplies(vdd, rails=["vddl"])
+
+    # the start-up sequencer's order
+    lines += phases.controls(vdd, code=[(0, SEARCH_CODE), (STEP_TIME, STEP_CODE)], band=STEP_BAND,
+                             enable=[(0, 0), (CHARGE_START, 1)],
+                             charge=[(0, 0), (CHARGE_START, 1), (CHARGE_END, 0)],
+                             regulator=[(0, 0), (CHARGE_END, 1)],
+                             start=[(0, 0), (CHARGE_END, 1), (START_END, 0)],
+                             edge=80e-12)
+    lines += phases.blocks(rails={"ldo": "vddl"})
+    lines += phases.loads()
+    lines += [".control",
               "tran 20p %g 0 20p" % STOP_TIME,
               "linearize v(vdac) v(vreg) i(vddl)",
               "wrdata %s v(vdac) v(vreg) i(vddl)" % (folder / "step.txt"),
@@ -232,15 +191,11 @@ def step_deck(corner, folder):
 def settled_deck(corner, folder):
     """Operating point of the references and DAC at the search code, enabled."""
     vdd = corner.vdd
-    lines = [corner.preamble("settled references at %s" % corner.name).rstrip(),
-             "vdd vdd 0 %g" % vdd,
-             "ven en_s 0 %g" % vdd,
-             "ren en_s en 1k",
-             "vch charge 0 0"]
-    lines += _bits("d", SEARCH_CODE, SEARCH_CODE, 1.0, vdd)
-    lines += ["xbias en charge vdd 0 nbias pbias vrefhi vreflo bias",
-              "xdac  d0 d1 d2 d3 d4 d5 d6 d7 d8 vrefhi vreflo vdac vdd 0 dac",
-              "cgate vdac 0 20f",
+    lines = [corner.preamble("settled references at %s" % corner.name).rstrip()]
+    lines += phases.supplies(vdd)
+    lines += phases.controls(vdd, code=SEARCH_CODE, regulator=None, start=None)
+    lines += phases.blocks(upto="dac")
+    lines += ["cgate vdac 0 20f",
               ".control",
               "op",
               "print v(vdac) v(vrefhi) v(vreflo)",
@@ -256,16 +211,11 @@ def noise_deck(corner, folder, load_ohm):
     The ring's average current is drawn by a resistor that stands in for it,
     because the ring has no quiet operating point to linearise."""
     vdd = corner.vdd
-    lines = [corner.preamble("regulator output noise at %s" % corner.name).rstrip(),
-             "vdd vdd 0 dc %g ac 1" % vdd,
-             "ven en_s 0 %g" % vdd,
-             "ren en_s en 1k",
-             "vch charge 0 0"]
-    lines += _bits("d", SEARCH_CODE, SEARCH_CODE, 1.0, vdd)
-    lines += ["xbias en charge vdd 0 nbias pbias vrefhi vreflo bias",
-              "xdac  d0 d1 d2 d3 d4 d5 d6 d7 d8 vrefhi vreflo vdac vdd 0 dac",
-              "xldo  en vdac nbias vreg vdd 0 ldo",
-              "* stand-in for the ring's average current",
+    lines = [corner.preamble("regulator output noise at %s" % corner.name).rstrip()]
+    lines += phases.supplies(vdd, ac=True)
+    lines += phases.controls(vdd, code=SEARCH_CODE, start=None)
+    lines += phases.blocks(upto="ldo")
+    lines += ["* stand-in for the ring's average current",
               "rring vreg 0 %.6g" % load_ohm,
               ".control",
               "noise v(vreg) vdd dec 20 1e5 1e9",
