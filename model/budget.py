@@ -30,6 +30,26 @@ def bang_bang_gain(sigma_s):
     return math.sqrt(2.0 / math.pi) / sigma_s
 
 
+def tdc_detector(sigma_s, period, levels=8):
+    """Linearised gain and quantisation variance of the eight-phase TDC.
+
+    The decoded error is mid-rise in units of T/16 (odd values up to
+    +-(levels - 1)), with thresholds every T/8. For a Gaussian edge error of
+    sigma_s the best linear fit has the gain E[Q'] (detector units per
+    second) and leaves the variance E[Q^2] - gain^2 sigma^2. Small sigma
+    gives the sign detector, sqrt(2/pi)/sigma and 1 - 2/pi."""
+    _positive(sigma_s=sigma_s, period=period)
+    step = period / 8.0
+    thresholds = step * np.arange(-(levels // 2 - 1), levels // 2)
+    density = np.exp(-0.5 * (thresholds / sigma_s) ** 2) / (sigma_s * math.sqrt(2 * math.pi))
+    gain = float(np.sum(2.0 * density))
+    edges = np.concatenate([[-np.inf], thresholds, [np.inf]])
+    cumulative = 0.5 * (1 + np.array([math.erf(x / (sigma_s * math.sqrt(2))) for x in edges]))
+    outputs = np.arange(-(levels - 1), levels, 2, dtype=float)
+    second = float(np.sum(outputs ** 2 * np.diff(cumulative)))
+    return gain, max(second - (gain * sigma_s) ** 2, 0.0)
+
+
 # ---------------------------------------------------------------- regulator
 
 def second_order(freq_hz, bandwidth_hz, zeta):

@@ -24,6 +24,27 @@ def test_bang_bang_gain_matches_a_dithered_sign():
     assert np.mean(np.sign(-offset + noise)) < 0
 
 
+def test_tdc_detector_limits():
+    period = 1.25e-9
+    gain, variance = budget.tdc_detector(2e-12, period)
+    assert gain == pytest.approx(budget.bang_bang_gain(2e-12), rel=1e-6)
+    assert variance == pytest.approx(1 - 2 / math.pi, rel=1e-4)
+    # wide dither sees the eight levels: one unit for every T/16
+    gain, variance = budget.tdc_detector(120e-12, period)
+    assert gain == pytest.approx(16 / period, rel=0.01)
+    assert variance == pytest.approx(1 / 3, rel=0.05)
+
+
+def test_tdc_detector_matches_a_sampled_quantiser():
+    rng = np.random.default_rng(3)
+    period, sigma = 1.25e-9, 90e-12
+    x = rng.normal(0, sigma, 400000)
+    q = np.clip(2 * np.floor(x / (period / 8)) + 1, -7, 7)
+    gain, variance = budget.tdc_detector(sigma, period)
+    assert np.mean(q * x) / sigma ** 2 == pytest.approx(gain, rel=0.02)
+    assert np.var(q - gain * x) == pytest.approx(variance, rel=0.03)
+
+
 def test_dr3_rule_of_thumb():
     # 159 k / sigma MHz at 800 MHz with one code of proportional gain
     assert budget.dr3_bandwidth(1, 1e6, 1e-12, 800e6) / 1e6 == pytest.approx(158.7, rel=1e-3)
@@ -74,6 +95,8 @@ def test_bad_input_fails():
         budget.bang_bang_gain(0)
     with pytest.raises(budget.BudgetError):
         budget.bang_bang_gain(float("nan"))
+    with pytest.raises(budget.BudgetError):
+        budget.tdc_detector(1e-12, 0)
     with pytest.raises(budget.BudgetError):
         budget.root_sum_square(1, float("nan"))
     with pytest.raises(budget.BudgetError):
