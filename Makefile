@@ -32,10 +32,10 @@ signoff:
 
 # ---------------------------------------------------------------- benches one at a time
 
-# the main job: search and lock at words 6, 7 and 8 in both modes on the model
+# the main job: search and lock at words 6, 7 and 8 in both modes on the model,
+# with progress as it runs; a missed row is printed, not a make failure
 model:
-	signoff sim $(CONFIG) model --corner $(CORNER)
-	@grep -E '^(fit|registers|word|lock cases)' build/signoff/laneclock.sim.model/spec/model/$(CORNER)/command.log
+	@python3 -m model.main --corner $(CORNER)
 
 tuning supply spacing power startup counter sampler regulator dac_linearity loop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

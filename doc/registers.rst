@@ -14,6 +14,11 @@ while ``bus_wr`` is high. A read is combinational from ``bus_addr`` to
 ``bus_rdata``. Unused bits read as zero and writes to read-only registers are
 ignored.
 
+The addresses are defined once, in the SystemVerilog package ``address_map``
+(rtl/address_map.sv), which the register block and both testbenches import.
+The Python benches take them from the table in model/registers.py, and a unit
+test holds the two equal.
+
 Any write to WORD, MODE, SEARCH, DELTA or BAND restarts the loop from the band
 search once the start-up sequence has finished, clears the error flag and drops
 lock. A write during start-up takes effect at the first search.
@@ -21,7 +26,12 @@ lock. A write during start-up takes effect at the first search.
 2 Map
 -----
 
-The table lists every register with its reset value.
+The table lists every register with its reset value. The filter gains,
+TRAVEL and PRESET reset to the values for a DAC gain of 0.65 MHz a code at
+the band nearest 800 MHz, which place the tracking bandwidth near 3 MHz with
+the chain noise of the plan's budget. For another gain k they scale by 0.65/k,
+the rule that the model bench and the transistor loop bench apply to the
+fitted gain.
 
 .. list-table::
    :header-rows: 1
@@ -68,33 +78,33 @@ The table lists every register with its reset value.
    * - 0x6
      - KP_ACQ
      - [11:0]
-     - 320
+     - 354
      - Proportional gain of the acquisition gear, 2^-8 code per T/16.
    * - 0x7
      - KI_ACQ
      - [11:0]
-     - 328
+     - 177
      - Integral gain of the acquisition gear, 2^-12 code per T/16.
    * - 0x8
      - KP_TRK
      - [11:0]
-     - 24
+     - 76
      - Proportional gain of the tracking gear, 2^-8 code per T/16.
    * - 0x9
      - KI_TRK
      - [11:0]
-     - 48
+     - 28
      - Integral gain of the tracking gear, 2^-12 code per T/16.
    * - 0xA
      - TRAVEL
      - [8:0]
-     - 48
+     - 44
      - Largest move of the integrator from the hand-over code before lock.
        A larger move counts as a loss of lock.
    * - 0xB
      - PRESET
      - [7:0]
-     - 20
+     - 19
      - Preset gain in quarter codes per count at the fine cap (DAC codes per
        3.125 MHz, times 4).
    * - 0xC
@@ -142,8 +152,8 @@ The STATUS register holds the fields below.
      - The PI filter runs in the tracking gear.
    * - [4:3]
      - cause
-     - 1 word out of range (search), 2 DAC railed with the phase slipping,
-       3 lock time-out.
+     - 1 word out of range (search), 2 DAC railed with the phase slipping
+       (clamp rule or end-band slip rule), 3 lock time-out.
    * - [7:5]
      - sequence
      - 0 off, 1 references charging, 2 ring start, 3 ring running,

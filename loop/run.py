@@ -10,6 +10,10 @@ import numpy as np
 from benches import spice
 from loop import cosim, deck, preset, waves
 from model import run as model_run
+from model.registers import (A_BAND, A_DELTA, A_KI_ACQ, A_KI_TRK, A_KP_ACQ, A_KP_TRK, A_MODE,
+                             A_SEARCH, A_STARTUP, A_STATUS, A_WORD)
+from model.registers import BAND_OVERRIDE as OVERRIDE
+from model.registers import MODE_RESTART_ON_LOSS as RESTART_ON_LOSS
 
 # ---------------------------------------------------------------- run settings
 
@@ -21,12 +25,7 @@ STOP_NS       = 700.0
 HOLD_CYCLES   = 16            # last reference cycles of exact count and held lock
 STEPS_A_CYCLE = 50
 
-# Registers of the control logic, from its register map
-A_WORD, A_MODE, A_SEARCH, A_DELTA, A_BAND = 0x0, 0x1, 0x2, 0x3, 0x4
-A_KP_ACQ, A_KI_ACQ, A_KP_TRK, A_KI_TRK = 0x6, 0x7, 0x8, 0x9
-A_STARTUP, A_STATUS = 0xC, 0xD
-OVERRIDE = 0x8000
-RESTART_ON_LOSS = 0x2
+# Status of the control logic
 SEQUENCE_MASK = 0x00C0        # sequence state, bits 7:5
 SEQUENCE_WAITS_DONE = 0x0080  # search (4) or fine loop (5)
 

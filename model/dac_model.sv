@@ -21,8 +21,16 @@ module dac_model #(
     real bandwidth_mhz = 40.0;    // regulator closed-loop -3 dB
     real zeta          = 0.6;     // regulator damping, from its phase margin
     real tau_off_ns    = 20.0;    // pull-down of vreg when disabled
-    real noise_v       = 0.0;     // white noise at the regulator input, V/rtHz, estimate
-    integer seed       = 3;
+
+    // Seeded noise sequence at vreg, shaped to the chain's fitted spectrum.
+    // Each case reads it from its own start, so a case sees the same noise
+    // whichever simulation runs it.
+    localparam int NOISE_SAMPLES = 1 << 16;
+    real    noise_table [0:NOISE_SAMPLES-1];
+    integer noise_samples = 0;
+    real    noise_step_ns = 5.0;
+    real    noise_ns      = 0.0;
+    real    vreg_noise    = 0.0;   // noise now added at vreg, V
 
     // Measured start-up curve of the DAC output over its settled value, from
     // bias enable; past its last point it closes on 1 with tau_tail_ns.
@@ -52,9 +60,24 @@ module dac_model #(
         return 2.0 * 3.14159265358979 * bandwidth_mhz * 1.0e-3 / shape;
     endfunction
 
+    function automatic real noise_at(input real t_ns);
+        real    position, fraction;
+        integer i;
+        if (noise_samples < 2)
+            return 0.0;
+        position = t_ns / noise_step_ns;
+        position = position - noise_samples * $floor(position / noise_samples);
+        i        = int'($floor(position));
+        fraction = position - i;
+        return noise_table[i] + fraction * (noise_table[(i + 1) % noise_samples] - noise_table[i]);
+    endfunction
+
     // ---------------------------------------------------------------- step
     task automatic advance(input real dt_ns);
         real wn, h;
+
+        noise_ns   = noise_ns + dt_ns;
+        vreg_noise = noise_at(noise_ns);
 
         // references
         since_ns = bias_en ? since_ns + dt_ns : 0.0;
@@ -67,10 +90,8 @@ module dac_model #(
         else
             settle = approach(settle, 1.0, dt_ns, tau_slow_ns);
 
-        // DAC, with the regulator's input-referred noise over the step's Nyquist band
+        // DAC
         vdac = settle * (VREFLO + code / 512.0 * (VREFHI - VREFLO));
-        if (noise_v > 0.0)
-            vdac = vdac + noise_v * $sqrt(0.5e9 / dt_ns) * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
         // regulator
         if (!ldo_en) begin
@@ -79,9 +100,9 @@ module dac_model #(
             return;
         end
         wn = omega_ns();
-        h  = dt_ns / 8.0;
-        // Eight semi-implicit Euler steps keep wn*h near 0.03 at 60 MHz.
-        for (int i = 0; i < 8; i++) begin
+        h  = dt_ns / 4.0;
+        // Four semi-implicit Euler steps keep wn*h below 0.1 at 60 MHz.
+        for (int i = 0; i < 4; i++) begin
             slope = slope + h * (wn * wn * (vdac - vreg) - 2.0 * zeta * wn * slope);
             vreg  = vreg + h * slope;
         end
@@ -115,6 +136,29 @@ module dac_model #(
                 $fatal(1, "dac_model: short curve in %s", path);
         end
         $fclose(fd);
+    endtask
+
+    // File format: sample count and step in ns, then one value in volts a line.
+    task automatic load_noise(input string path);
+        int fd, n;
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "dac_model: cannot open noise %s", path);
+        n = $fscanf(fd, "%d %f", noise_samples, noise_step_ns);
+        if (n != 2 || noise_samples < 2 || noise_samples > NOISE_SAMPLES || noise_step_ns <= 0.0)
+            $fatal(1, "dac_model: bad noise header in %s", path);
+        for (int i = 0; i < noise_samples; i++) begin
+            n = $fscanf(fd, "%f", noise_table[i]);
+            if (n != 1)
+                $fatal(1, "dac_model: short noise sequence in %s", path);
+        end
+        $fclose(fd);
+    endtask
+
+    // Case starts lie 11.311 us apart, longer than any case and off the
+    // sequence's length, so the cases see distinct stretches.
+    task automatic noise_start(input integer index);
+        noise_ns = 11311.0 * index;
     endtask
 
     task automatic clear();

@@ -2,8 +2,9 @@
 # fit.py    model parameters from the block benches at a corner
 # ------------------------------------------------------------------------------
 
+import concurrent.futures
 import math
-import threading
+import time
 
 import numpy as np
 
@@ -289,12 +290,15 @@ def band_density(freq, density, low, high):
 
 
 def regulator_noise(corner, vreg, power_w):
+    """Density at vreg from .noise of bias, DAC and regulator: (freq Hz, V/rtHz)."""
     folder = corner.dir / "model_noise"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "noise.txt").unlink(missing_ok=True)
     spice.run(noise_deck(corner, folder, vreg * vreg / power_w), "noise", folder, timeout=600)
     freq, (density,) = spice.read_wrdata(folder / "noise.txt", 1)
-    return band_density(freq, density, 3e6, 20e6)
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+        raise FitError("regulator noise density is not finite")
+    return np.asarray(freq, dtype=float), np.asarray(density, dtype=float)
 
 
 def printed_value(log, name):
@@ -319,8 +323,9 @@ def regulator_step(corner):
     t, (vdac, vreg, supply) = spice.read_wrdata(folder / "step.txt", 3)
     params = fit_step_record(t, vdac, vreg, supply, settled)
     params["window_v"] = printed_value(log, "v(vrefhi)") - printed_value(log, "v(vreflo)")
-    params["vreg_noise_v"] = regulator_noise(corner, params["vreg_v"],
-                                             params["ring_power_mw"] * 1e-3)
+    freq, density = regulator_noise(corner, params["vreg_v"], params["ring_power_mw"] * 1e-3)
+    params["noise_freq"], params["noise_density"] = freq, density
+    params["vreg_noise_v"] = band_density(freq, density, 3e6, 20e6)
     params["curve_path"] = folder / "ref_curve.txt"
     write_curve(params["curve_path"], params["curve_ns"] * 1e-9, params["curve_level"],
                 params["tau_tail_ns"] * 1e-9)
@@ -424,41 +429,52 @@ def table_from_bands(points, bands, codes=TABLE_CODES):
     return np.asarray(codes, dtype=float), table
 
 
-def fit(corner, sweep=None, bands=None):
+def fit(corner, sweep=None, bands=None, jobs=2, log=None):
     """Model parameters at the corner.
 
     sweep(corner, points, name=..., detail=...) returns {(band, code): f_mhz};
     by default the tuning bench's sweep. With bands given, only those bands
     are swept (at every table code), for runs that stay on them, such as a
-    phase step from a preset band. The points are split over two ngspice
-    processes, and the regulator step runs after them."""
+    phase step from a preset band. At most jobs ngspice processes run at
+    once, the regulator's and parts of the sweep.
+    log, when given, is called with a line as each block run finishes."""
     if sweep is None:
         from benches import tuning
         sweep = tuning.sweep
+    say = log if log is not None else (lambda text: None)
     points = sweep_points() if bands is None else [(b, c) for b in bands for c in TABLE_CODES]
-    halves = [points[0::2], points[1::2]]
-    measured, detail, failures = {}, {}, []
+    parts = max(1, min(3 * int(jobs), len(points)))
+    groups = [points[k::parts] for k in range(parts)]
+    started = time.monotonic()
 
-    def work(k):
-        try:
-            part_detail = {}
-            measured.update(sweep(corner, halves[k], name="model_sweep%d" % k, detail=part_detail))
+    def sweep_part(k):
+        part_detail = {}
+        measured = sweep(corner, groups[k], name="model_sweep%d" % k, detail=part_detail)
+        say("block: ring sweep part %d of %d done, %d points, %.0f s"
+            % (k + 1, parts, len(groups[k]), time.monotonic() - started))
+        return measured, part_detail
+
+    def chain():
+        result = regulator_step(corner)
+        say("block: references, DAC and regulator done (step, operating point, .noise), %.0f s"
+            % (time.monotonic() - started))
+        return result
+
+    # The regulator chain is the longest run, so it starts first and the
+    # sweep parts share out the other simulations.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
+        regulator = pool.submit(chain)
+        sweeps = [pool.submit(sweep_part, k) for k in range(parts)]
+        measured, detail = {}, {}
+        for future in sweeps:
+            part, part_detail = future.result()
+            measured.update(part)
             detail.update(part_detail)
-        except Exception as error:
-            failures.append(error)
-
-    threads = [threading.Thread(target=work, args=(k,)) for k in range(2)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if failures:
-        raise failures[0]
+        params = regulator.result()
     if bands is None:
         codes, table = table_from_ends(measured)
     else:
         codes, table = table_from_bands(measured, bands)
-    params = regulator_step(corner)
     params["codes"] = codes
     params["table"] = table
     params["sweep"] = measured

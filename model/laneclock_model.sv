@@ -12,7 +12,6 @@ module laneclock_model #(
     parameter real    RING_SCALE       = 1.0,
     parameter real    RING_JITTER_PS   = 0.3,    // period jitter sigma, estimate
     parameter real    SAMPLE_JITTER_PS = 1.0,    // sampler and reference rms, estimate
-    parameter real    REG_NOISE_NV     = 0.0,    // regulator input noise, nV/rtHz, estimate
     parameter integer SEED             = 1,
     parameter real    VREFLO           = 1.0,
     parameter real    VREFHI           = 1.4,
@@ -43,7 +42,7 @@ module laneclock_model #(
     output logic [8:0]  dac
 );
 
-    localparam int STEPS = 20;   // model steps a reference cycle
+    localparam int STEPS = 10;   // model steps a reference cycle
 
     // ---------------------------------------------------------------- logic
     logic [7:0] tdc_q;
@@ -127,12 +126,11 @@ module laneclock_model #(
         u_dac.tau_fast_ns   = REF_TAU_FAST_NS;
         u_dac.tau_slow_ns   = REF_TAU_SLOW_NS;
         u_dac.charge_error  = REF_CHARGE_ERROR;
-        u_dac.noise_v       = REG_NOISE_NV * 1.0e-9;
-        u_dac.seed          = SEED + 104729;
         u_ring.fill_formula(F_TOP_MHZ, BAND_STEP, RING_VT, RING_ALPHA);
 
         if ($value$plusargs("ring_table=%s", path))        u_ring.load(path);
         if ($value$plusargs("ref_curve=%s", path))         u_dac.load(path);
+        if ($value$plusargs("vreg_noise=%s", path))        u_dac.load_noise(path);
         if ($value$plusargs("ref_ppm=%f", value))          ref_ppm             = value;
         if ($value$plusargs("start_phase=%f", value))      start_phase         = value;
         if ($value$plusargs("ring_shift_mhz=%f", value))   u_ring.shift_mhz    = value;
@@ -141,7 +139,6 @@ module laneclock_model #(
         if ($value$plusargs("sample_jitter_ps=%f", value)) u_tdc.jitter_ps     = value;
         if ($value$plusargs("reg_bw_mhz=%f", value))       u_dac.bandwidth_mhz = value;
         if ($value$plusargs("reg_zeta=%f", value))         u_dac.zeta          = value;
-        if ($value$plusargs("reg_noise_nv=%f", value))     u_dac.noise_v       = value * 1.0e-9;
         if ($value$plusargs("ref_tau_fast_ns=%f", value))  u_dac.tau_fast_ns   = value;
         if ($value$plusargs("ref_tau_slow_ns=%f", value))  u_dac.tau_slow_ns   = value;
         if ($value$plusargs("ref_charge_error=%f", value)) u_dac.charge_error  = value;
@@ -150,7 +147,6 @@ module laneclock_model #(
         if ($value$plusargs("seed=%d", number)) begin
             u_ring.seed = number;
             u_tdc.seed  = number + 7919;
-            u_dac.seed  = number + 104729;
         end
     endtask
 
@@ -169,10 +165,10 @@ module laneclock_model #(
             power_off();
         u_dac.advance(dt_ns);
         earlier = u_ring.phase;
-        u_ring.advance(dt_ns, u_dac.vreg, start_phase);
+        u_ring.advance(dt_ns, u_dac.vreg + u_dac.vreg_noise, start_phase);
         u_counter.advance(earlier, u_ring.phase);
         ring_mhz = u_ring.freq_mhz;
-        vreg     = u_dac.vreg;
+        vreg     = u_dac.vreg + u_dac.vreg_noise;
     endtask
 
     task automatic reference_edge();

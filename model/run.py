@@ -3,17 +3,19 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import math
+import concurrent.futures
+import os
 import shutil
 import subprocess
 import sys
+import time
 from dataclasses import dataclass, astuple, replace
 from pathlib import Path
 
 import numpy as np
 
 from benches import spice
-from model import budget, fit
+from model import budget, fit, supply_noise
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_MHZ = 100.0
@@ -41,17 +43,50 @@ V_THRESHOLD = 0.5
 
 # Registers that scale with the DAC gain, set from the fitted gain as the
 # transistor loop bench sets them: filter gains for GAIN_MHZ a code (kp in
-# 2^-8 and ki in 2^-12 code per T/16), the travel limit of 48 codes at
-# 0.6 MHz a code, and the preset gain in quarter codes per count of
-# 3.125 MHz at the 32-cycle cap.
-GAIN_MHZ = 0.9
-FILTER_GAINS = {"kp_acquire": 256, "ki_acquire": 128, "kp_track": 24, "ki_track": 16}
+# 2^-8 and ki in 2^-12 code per T/16), which are the reset values and place
+# the tracking bandwidth near 3 MHz with the plan's chain noise, the travel
+# limit of 48 codes at 0.6 MHz a code, and the preset gain in quarter codes
+# per count of 3.125 MHz at the 32-cycle cap.
+GAIN_MHZ = 0.65
+FILTER_GAINS = {"kp_acquire": 354, "ki_acquire": 177, "kp_track": 76, "ki_track": 28}
 TRAVEL_MHZ = 48 * 0.6
 COUNT_MHZ = REF_MHZ / 32
+
+# Parallel simulations: MODEL_JOBS, else a share of the machine that leaves
+# room for the other corners of a sign-off run.
+DEFAULT_JOBS = 3
+NOISE_SEED = 7
+CHUNK_CASES = 24
 
 
 class ModelError(RuntimeError):
     pass
+
+
+def jobs_from(environ=None, default=DEFAULT_JOBS):
+    """Number of parallel simulations from MODEL_JOBS, or the default."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("MODEL_JOBS", "").strip()
+    if not text:
+        return default
+    if not text.isdigit() or int(text) < 1:
+        raise ModelError("MODEL_JOBS must be a whole number above zero, not %r" % text)
+    return int(text)
+
+
+def noise_scale_from(environ=None):
+    """Factor on the fitted vreg noise density, from MODEL_NOISE_SCALE (default 1)."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("MODEL_NOISE_SCALE", "").strip()
+    if not text:
+        return 1.0
+    try:
+        value = float(text)
+    except ValueError:
+        raise ModelError("MODEL_NOISE_SCALE must be a number, not %r" % text) from None
+    if not 0 <= value < 100:
+        raise ModelError("MODEL_NOISE_SCALE out of range: %r" % text)
+    return value
 
 
 def settings(mhz_per_code):
@@ -145,8 +180,9 @@ def build(workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     # The case runner sits apart from the model blocks, so that a bench
     # compiling model/*.sv gets no second top.
-    sources = sorted((ROOT / "model").glob("*.sv")) + [ROOT / "model" / "bench" / "model_bench.sv"] \
-        + sorted((ROOT / "rtl").glob("*.sv"))
+    # The RTL goes first, because the benches import its address package.
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv")) \
+        + [ROOT / "model" / "bench" / "model_bench.sv"]
     if not any(p.name == "laneclock_ctrl.sv" for p in sources):
         raise ModelError("rtl/laneclock_ctrl.sv is missing")
     image = workdir / "model_bench.vvp"
@@ -159,7 +195,7 @@ def build(workdir):
     return image
 
 
-def plusargs(params, table_path, seed):
+def plusargs(params, table_path, seed, noise_path=None):
     args = ["+ring_table=%s" % table_path,
             "+reg_bw_mhz=%.6g" % params["reg_bw_mhz"],
             "+reg_zeta=%.6g" % params["reg_zeta"],
@@ -168,46 +204,83 @@ def plusargs(params, table_path, seed):
             "+seed=%d" % seed]
     if params.get("curve_path") is not None:
         args.append("+ref_curve=%s" % params["curve_path"])
-    if params.get("vreg_noise_v") is not None:
-        args.append("+reg_noise_nv=%.6g" % (params["vreg_noise_v"] * 1e9))
+    if noise_path is not None:
+        args.append("+vreg_noise=%s" % noise_path)
     return args
 
 
-def run_cases(image, cases, params, workdir, name, jobs=2, seed=1, timeout=1500,
-              registers=None):
-    """Run the cases in `jobs` simulations at once; return parsed output.
+def write_noise(params, path, seed=NOISE_SEED):
+    """Write the seeded vreg noise sequence of params, or return None without a spectrum."""
+    if params.get("noise_freq") is None:
+        return None
+    values = supply_noise.sequence(params["noise_freq"], params["noise_density"], seed,
+                                   scale=params.get("noise_scale", 1.0))
+    supply_noise.write_sequence(path, values)
+    return path
 
-    registers, a dict of Case register fields, is written in every case."""
+
+def chunked(cases, jobs, size=CHUNK_CASES):
+    """Cases in chunks of at most size, at least two chunks a job where there are enough."""
+    if not cases:
+        return []
+    size = max(1, min(size, -(-len(cases) // (2 * jobs))))
+    return [cases[k:k + size] for k in range(0, len(cases), size)]
+
+
+def run_cases(image, cases, params, workdir, name, jobs=2, seed=1, timeout=1500,
+              registers=None, progress=None):
+    """Run the cases, at most `jobs` simulations at once; return parsed output.
+
+    registers, a dict of Case register fields, is written in every case.
+    Every case draws its own seeds and noise from its index, so a result
+    does not depend on how the cases are split. progress, when given, is
+    called with (case, result) as each case's simulation finishes."""
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    image = Path(image).resolve()
     if registers:
         cases = [replace(c, **registers) for c in cases]
     table_path = workdir / "ring_table.txt"
     fit.write_table(table_path, params["codes"], params["table"])
-    chunks = [cases[k::jobs] for k in range(jobs) if cases[k::jobs]]
-    running = []
-    for k, chunk in enumerate(chunks):
+    noise_path = params.get("noise_path")
+    chunks = chunked(cases, jobs)
+
+    def simulate(k):
+        chunk = chunks[k]
         case_path = workdir / ("%s_%d.cases" % (name, k))
+        log_path = workdir / ("%s_%d.log" % (name, k))
         case_path.write_text("".join(c.line() + "\n" for c in chunk))
-        log = open(workdir / ("%s_%d.log" % (name, k)), "w")
         command = ["vvp", "-n", str(image), "+cases=%s" % case_path] \
-            + plusargs(params, table_path, seed + k)
-        running.append((subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT,
-                                         cwd=workdir), log, k))
-    results, traces, gains = {}, {}, None
-    for proc, log, k in running:
-        try:
-            proc.wait(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            proc.kill()
-            raise ModelError("%s chunk %d timed out" % (name, k))
-        finally:
-            log.close()
-        text = (workdir / ("%s_%d.log" % (name, k))).read_text()
+            + plusargs(params, table_path, seed, noise_path)
+        with open(log_path, "w") as log:
+            try:
+                proc = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=workdir,
+                                      timeout=timeout)
+            except subprocess.TimeoutExpired:
+                raise ModelError("%s chunk %d timed out" % (name, k)) from None
+        text = log_path.read_text()
         if proc.returncode != 0:
             raise ModelError("%s chunk %d failed: %s" % (name, k, text[-500:]))
-        part, part_traces, gains = parse_output(text)
-        results.update(part)
-        traces.update(part_traces)
+        return k, parse_output(text)
+
+    results, traces, gains = {}, {}, None
+    by_index = {c.index: c for c in cases}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = [pool.submit(simulate, k) for k in range(len(chunks))]
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                k, (part, part_traces, part_gains) = future.result()
+                gains = part_gains if part_gains is not None else gains
+                results.update(part)
+                traces.update(part_traces)
+                if progress is not None:
+                    for case in chunks[k]:
+                        if case.index in part:
+                            progress(by_index[case.index], part[case.index])
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
     missing = [c.index for c in cases if c.index not in results]
     if missing:
         raise ModelError("%s: no result for cases %s" % (name, missing[:5]))
@@ -217,18 +290,19 @@ def run_cases(image, cases, params, workdir, name, jobs=2, seed=1, timeout=1500,
 # ---------------------------------------------------------------- parameters
 
 def add_noise(params, f_ring=800e6):
-    """Ring period jitter from the thermal estimate at the corner's power.
+    """Ring period jitter from the thermal estimate at the corner's power, and
+    the ring's gain from vreg near f_ring.
 
-    The regulator's noise enters the model at the regulator input as white
-    noise of its output density between 3 and 20 MHz (inside the regulator's
-    bandwidth and above the loop's), so the model's regulator shapes it."""
+    The chain's noise enters at vreg as a seeded sequence shaped to the
+    fitted .noise spectrum (model.supply_noise), scaled by noise_scale."""
     vreg = params["vreg_v"]
     v_char = (vreg - V_THRESHOLD) / V_CHAR_GAMMA
     c_ring = budget.ring_thermal_constant(params["ring_power_mw"] * 1e-3, params["temp_c"], vreg,
                                           v_char)
     params["ring_c_s"] = c_ring
     params["ring_jitter_ps"] = budget.period_jitter(c_ring, f_ring) * 1e12
-    if params.get("vreg_noise_v") is not None:
+    params.setdefault("noise_scale", 1.0)
+    if params.get("window_v") is not None:
         band, _ = nearest_band(params, f_ring / 1e6)
         volts_per_code = params["window_v"] / 512.0
         params["kv_hz_per_v"] = fit.dac_gain(params["codes"], params["table"], band,
@@ -386,26 +460,49 @@ def disagreements(params, cases, results):
 
 # ---------------------------------------------------------------- model part
 
-def prepare(corner, sweep=None, bands=None):
+def prepare(corner, sweep=None, bands=None, jobs=2, log=None):
     """Fitted parameters at the corner, with the noise estimate added."""
-    params = fit.fit(corner, sweep=sweep, bands=bands)
+    params = fit.fit(corner, sweep=sweep, bands=bands, jobs=jobs, log=log)
     params["temp_c"] = corner.temp
     return add_noise(params)
 
 
-def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6, 8)):
+def say_to(lines, log):
+    def say(text):
+        lines.append(text)
+        log(text)
+    return say
+
+
+def case_line(case, result):
+    """One line for a finished case."""
+    return "case %5d word %d %-8s phase %.3f shift %+7.2f MHz: band %2d code %3d, lock %s%s" % (
+        case.index, case.word, "fixed" if case.fixed else "adaptive", case.start_phase,
+        case.shift_mhz, result["band"], result["code"],
+        "%.2f us" % (result["lock_at"] / CYCLES_US) if result["lock_at"] >= 0 else "none",
+        ", flag" if result["error_end"] else "")
+
+
+def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6, 8),
+               noise_scale=1.0):
     """Fit the model at the corner and run every case set.
 
     Returns (params, figures, lines): the fitted parameters, the figures by
-    name and descriptive lines."""
+    name and descriptive lines. log gets every line as it comes, case lines
+    included; lines keeps all but the case lines."""
     workdir = corner.dir / "model"
+    lines = []
+    say = say_to(lines, log)
+    started = time.monotonic()
+    say("corner %s: %s, %.2f V, %.0f C; %d parallel simulations"
+        % (corner.name, corner.process, corner.vdd, corner.temp, jobs))
     if params is None:
-        params = prepare(corner, sweep=sweep)
+        params = prepare(corner, sweep=sweep, jobs=jobs, log=log)
     params.setdefault("temp_c", corner.temp)
+    params["noise_scale"] = noise_scale
     add_noise(params)
     image = build(workdir)
-    lines = []
-    say = lambda text: (lines.append(text), log(text))
+    params["noise_path"] = write_noise(params, workdir / "vreg_noise.txt")
 
     if params.get("curve_path") is not None:
         say("fit: regulator %.1f MHz, damping %.2f; references at %.2f %% of settled 0.3 us after "
@@ -417,11 +514,25 @@ def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6,
     low, high = ring_range(params)
     say("fit: ring %.1f to %.1f MHz; ring power %.2f mW at vreg %.3f V" % (
         low, high, params["ring_power_mw"], params["vreg_v"]))
-    if params.get("vreg_noise_v") is not None:
-        say("noise: regulator output %.1f nV/rtHz (3 to 20 MHz) through %.0f MHz/V" % (
-            params["vreg_noise_v"] * 1e9, params["kv_hz_per_v"] / 1e6))
+    if params["noise_path"] is not None:
+        say("noise: vreg spectrum of the chain's .noise, %.1f uV rms from 10 kHz to 50 MHz, "
+            "%.1f nV/rtHz at 3 to 20 MHz, through %.0f MHz/V (seeded sequence, estimate)" % (
+                1e6 * supply_noise.band_rms(params["noise_freq"], params["noise_density"],
+                                            scale=noise_scale),
+                params["vreg_noise_v"] * 1e9 * noise_scale, params["kv_hz_per_v"] / 1e6))
+        if noise_scale != 1.0:
+            say("noise: the fitted spectrum is scaled by %.3g, so the figures are not those "
+                "of the fitted circuits" % noise_scale)
+    else:
+        say("noise: no chain spectrum, ring thermal jitter only")
     say("noise: ring thermal period jitter %.3f ps at 800 MHz (estimate)"
         % params["ring_jitter_ps"])
+
+    def progress(case, result):
+        log(case_line(case, result))
+
+    def group(title, cases):
+        say("cases: %s, %d cases (%.0f s so far)" % (title, len(cases), time.monotonic() - started))
 
     figures = {}
     band8, _ = nearest_band(params, 800.0)
@@ -433,18 +544,19 @@ def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6,
     # lock time at the preset codes, and the DR10 placements
     locks = lock_cases(0)
     near = near_band_cases(len(locks), params)
+    group("lock time from the preset codes and 0.1 MHz from a band", locks + near)
     results, _, gains = run_cases(image, locks + near, params, workdir, "lock", jobs,
-                                  registers=registers)
+                                  registers=registers, progress=progress)
     if gains is None:
         raise ModelError("model bench printed no gains")
     worst = {0: 0.0, 1: 0.0}
     failed = {0: 0, 1: 0}
     for case in locks + near:
-        time = lock_time_us(results[case.index], case)
-        if time is None:
+        taken = lock_time_us(results[case.index], case)
+        if taken is None:
             failed[case.fixed] += 1
-            time = case.run_cycles / CYCLES_US
-        worst[case.fixed] = max(worst[case.fixed], time)
+            taken = case.run_cycles / CYCLES_US
+        worst[case.fixed] = max(worst[case.fixed], taken)
     for word in WORDS:
         for fixed in (0, 1):
             mine = [(c, results[c.index]) for c in locks if c.word == word and c.fixed == fixed]
@@ -471,8 +583,10 @@ def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6,
 
     # DR1 sweep
     sweeps = sweep_cases(SWEEP_START, params, dr1_words)
+    group("target swept across two bands at words %s" % ",".join(str(w) for w in dr1_words),
+          sweeps)
     sweep_results, _, _ = run_cases(image, sweeps, params, workdir, "sweep", jobs,
-                                    registers=registers)
+                                    registers=registers, progress=progress)
     errors, unlocked = [], 0
     for case in sweeps:
         error = handover_error(params, case, sweep_results[case.index])
@@ -499,8 +613,9 @@ def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6,
 
     # range flag
     ranged, expect = range_cases(RANGE_START, params)
+    group("words just inside and outside the range ends", ranged)
     range_results, _, _ = run_cases(image, ranged, params, workdir, "range", jobs,
-                                    registers=registers)
+                                    registers=registers, progress=progress)
     misses = 0
     for case in ranged:
         result = range_results[case.index]
@@ -575,6 +690,10 @@ def step_response(params, workdir, band, code, start_phase, step_ps, word=8, ste
 
 # ---------------------------------------------------------------- bench
 
+def log_line(text):
+    print(text, flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop model bench")
     parser.add_argument("--provisional", action="store_true",
@@ -582,17 +701,27 @@ def main(argv=None):
                              "instead of block simulations (development only)")
     args = parser.parse_args(argv)
     corner = spice.Corner()
+    jobs = jobs_from()
+    noise_scale = noise_scale_from()
+    started = time.monotonic()
     params = None
     if args.provisional:
-        print("provisional ring table and plan constants, not a result")
+        log_line("provisional ring table and plan constants, not a result")
         codes, table = fit.provisional_table()
         params = {"codes": codes, "table": table, "reg_bw_mhz": 40.0, "reg_zeta": 0.6,
                   "vreg_v": 1.2, "ring_power_mw": 8.0}
-    params, figures, _ = model_part(corner, params=params)
+    params, figures, lines = model_part(corner, params=params, jobs=jobs, log=log_line,
+                                        noise_scale=noise_scale)
     for name in ("lock_adaptive_us", "lock_fixed_us", "band_disagreements", "range_misses",
                  "window_ratio", "bandwidth_mhz"):
         spice.figure(name, figures[name])
-    print("jitter_ps and spur_dbc are not estimated by this bench")
+    log_line("jitter_ps and spur_dbc are not estimated by this bench")
+
+    # summary for words 6, 7 and 8 in both modes, from the first start phase
+    log_line("summary at %s after %.0f s:" % (corner.name, time.monotonic() - started))
+    for line in lines:
+        if line.startswith(("word ", "lock cases", "sweep:", "range:")):
+            log_line("summary " + line)
 
 
 if __name__ == "__main__":

@@ -44,6 +44,7 @@ module laneclock_ctrl (
     logic [2:0]        tdc_phase;
     logic              bubble, ambiguous, clamped_high, clamped_low;
     logic signed [4:0] phase_error;
+    logic signed [3:0] phase_slip;
     logic [12:0]       level;
     logic [8:0]        integral_code;
     logic              railed_low, railed_high;
@@ -161,7 +162,8 @@ module laneclock_ctrl (
         .error        (phase_error),
         .ambiguous    (ambiguous),
         .clamped_high (clamped_high),
-        .clamped_low  (clamped_low)
+        .clamped_low  (clamped_low),
+        .slip         (phase_slip)
     );
 
     pi_filter u_filter (
@@ -198,6 +200,7 @@ module laneclock_ctrl (
         .start         (fine_go),
         .run           (fine_run),
         .error         (phase_error),
+        .slip          (phase_slip),
         .ambiguous     (ambiguous),
         .clamped_high  (clamped_high),
         .clamped_low   (clamped_low),
@@ -206,6 +209,7 @@ module laneclock_ctrl (
         .integral_code (integral_code),
         .start_code    (search_dac),
         .travel        (travel),
+        .band          (band),
         .locked        (locked),
         .tracking      (tracking),
         .loss          (loss),

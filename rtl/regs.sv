@@ -2,7 +2,9 @@
 // regs.sv    register block on the reference-domain bus
 // ------------------------------------------------------------------------------
 
-module regs (
+module regs
+    import address_map::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        bus_wr,
@@ -45,24 +47,6 @@ module regs (
     input  logic [11:0] last_error
 );
 
-    // ---------------------------------------------------------------- map
-    localparam logic [3:0] A_WORD    = 4'h0;
-    localparam logic [3:0] A_MODE    = 4'h1;
-    localparam logic [3:0] A_SEARCH  = 4'h2;
-    localparam logic [3:0] A_DELTA   = 4'h3;
-    localparam logic [3:0] A_BAND    = 4'h4;
-    localparam logic [3:0] A_CAPS    = 4'h5;
-    localparam logic [3:0] A_KP_ACQ  = 4'h6;
-    localparam logic [3:0] A_KI_ACQ  = 4'h7;
-    localparam logic [3:0] A_KP_TRK  = 4'h8;
-    localparam logic [3:0] A_KI_TRK  = 4'h9;
-    localparam logic [3:0] A_TRAVEL  = 4'hA;
-    localparam logic [3:0] A_PRESET  = 4'hB;
-    localparam logic [3:0] A_STARTUP = 4'hC;
-    localparam logic [3:0] A_STATUS  = 4'hD;
-    localparam logic [3:0] A_CODES   = 4'hE;
-    localparam logic [3:0] A_COUNT   = 4'hF;
-
     // ---------------------------------------------------------------- writes
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -75,12 +59,12 @@ module regs (
             override_band   <= 5'd16;
             cap_coarse      <= 6'd16;
             cap_fine        <= 6'd32;
-            kp_acquire      <= 12'd320;
-            ki_acquire      <= 12'd328;
-            kp_track        <= 12'd24;
-            ki_track        <= 12'd48;
-            travel          <= 9'd48;
-            preset_gain     <= 8'd20;
+            kp_acquire      <= 12'd354;
+            ki_acquire      <= 12'd177;
+            kp_track        <= 12'd76;
+            ki_track        <= 12'd28;
+            travel          <= 9'd44;
+            preset_gain     <= 8'd19;
             wait_charge     <= 5'd10;
             wait_start      <= 5'd4;
             wait_ring       <= 5'd11;

@@ -14,7 +14,8 @@ module tdc_decode (
     output logic signed [4:0] error,       // mid-rise, units of T/16, odd
     output logic              ambiguous,
     output logic              clamped_high,
-    output logic              clamped_low
+    output logic              clamped_low,
+    output logic signed [3:0] slip         // last unwrapped step, units of T/8
 );
 
     // ---------------------------------------------------------------- capture
@@ -89,12 +90,14 @@ module tdc_decode (
             moving_up <= 1'b0;
             bubble    <= 1'b0;
             ambiguous <= 1'b0;
+            slip      <= '0;
         end else if (start) begin
             previous  <= last_one;
             unwrapped <= signed'(5'(last_one) - (last_one[2] ? 5'd8 : 5'd0));
             moving_up <= 1'b0;
             bubble    <= 1'b0;
             ambiguous <= 1'b0;
+            slip      <= '0;
         end else if (run) begin
             if (usable)
                 previous <= last_one;
@@ -105,6 +108,7 @@ module tdc_decode (
             unwrapped <= 5'(sum);
             bubble    <= ones != 4'd4 || edges != 4'd1;
             ambiguous <= step == 4'sd4 || step == -4'sd4;
+            slip      <= step;
         end
     end
 

@@ -14,7 +14,7 @@ for tool in iverilog vvp; do
 done
 
 # ---------------------------------------------------------------- reset test
-if ! iverilog -g2012 -s reset_tb -o "$out/reset.vvp" tb/reset_tb.sv rtl/*.sv >"$out/reset_build.log" 2>&1; then
+if ! iverilog -g2012 -s reset_tb -o "$out/reset.vvp" rtl/*.sv tb/reset_tb.sv >"$out/reset_build.log" 2>&1; then
     cat "$out/reset_build.log"
     echo "reset test does not build"
     exit 1
@@ -23,7 +23,7 @@ timeout 300 vvp -n "$out/reset.vvp" >"$out/reset.log" 2>&1
 reset_status=$?
 
 # ---------------------------------------------------------------- loop bench
-if ! iverilog -g2012 -s logic_tb -o "$out/logic.vvp" tb/logic_tb.sv model/*.sv rtl/*.sv >"$out/logic_build.log" 2>&1; then
+if ! iverilog -g2012 -s logic_tb -o "$out/logic.vvp" rtl/*.sv model/*.sv tb/logic_tb.sv >"$out/logic_build.log" 2>&1; then
     cat "$out/logic_build.log"
     echo "loop bench does not build"
     exit 1

@@ -6,6 +6,8 @@
 
 module logic_tb;
 
+    import address_map::*;
+
     // ---------------------------------------------------------------- model
     logic        rst_n     = 1'b0;
     logic        enable    = 1'b0;
@@ -31,11 +33,7 @@ module logic_tb;
         .dac       (dac)
     );
 
-    // ---------------------------------------------------------------- registers
-    localparam logic [3:0] A_WORD   = 4'h0;
-    localparam logic [3:0] A_MODE   = 4'h1;
-    localparam logic [3:0] A_STATUS = 4'hD;
-
+    // ---------------------------------------------------------------- timing
     localparam int US = 100;   // reference cycles a microsecond
 
     // ---------------------------------------------------------------- bookkeeping
@@ -170,6 +168,32 @@ module logic_tb;
                word, jump));
     endtask
 
+    // Lock on an end band 1 MHz inside the range, then let the ring drift
+    // at 0.3 MHz a microsecond, which the tracking gear follows, until the
+    // word lies 0.5 MHz outside the range (flag from the rail rule, no new
+    // search) or 0.5 MHz inside it (lock held).
+    task automatic expect_end_drift(input string name, input integer word, input integer end_band,
+                                    input real scale, input real drift, input logic outside);
+        logic   pass;
+        integer moved_at;
+        begin_case(word, 0, scale, 0.0, 1'b0, 0.4);
+        wait_cycles(3 * US);
+        pass = locked && band == 5'(end_band);
+        moved_at = cycle;
+        for (int k = 1; k <= 500; k++) begin
+            u_model.u_ring.shift_mhz = drift * k / 500.0;
+            wait_cycles(1);
+        end
+        wait_cycles(5 * US);
+        if (outside)
+            pass = pass && error && u_model.u_ctrl.u_sequence.error_cause == 2'd2
+                   && searches == 1 && false_locks == 0 && error_at - moved_at <= 9 * US;
+        else
+            pass = pass && locked && !error && losses == 0 && searches == 1 && false_locks == 0;
+        report(name, pass, $sformatf("word %0d locked on band %0d, ring drifts %+0.1f MHz, expect %s",
+               word, end_band, drift, outside ? "rail flag, no new search" : "lock held"));
+    endtask
+
     // ---------------------------------------------------------------- cases
     real top_nominal, bottom_nominal;
 
@@ -242,6 +266,12 @@ module logic_tb;
         expect_flag("top_end_0p3_outside", 8, 799.7 / top_nominal, 0.0, 1'b0);
         expect_lock("bottom_end_0p3_inside", 6, 0, 599.7 / bottom_nominal, 0.5, 6.0);
         expect_flag("bottom_end_0p3_outside", 6, 600.3 / bottom_nominal, 0.0, 1'b0);
+
+        // range end crossed by a slow drift after lock
+        expect_end_drift("bottom_end_drift_out", 6, 31, 599.0 / bottom_nominal, 1.5, 1'b1);
+        expect_end_drift("top_end_drift_out", 8, 0, 801.0 / top_nominal, -1.5, 1'b1);
+        expect_end_drift("bottom_end_drift_in", 6, 31, 599.0 / bottom_nominal, 0.5, 1'b0);
+        expect_end_drift("top_end_drift_in", 8, 0, 801.0 / top_nominal, -0.5, 1'b0);
 
         // calibration that cannot succeed
         expect_flag("dead_ring", 8, 1.0, 0.0, 1'b1);

@@ -2,6 +2,7 @@
 # test_model_run.py    judgements of the model bench and a model smoke run
 # ------------------------------------------------------------------------------
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -143,10 +144,46 @@ def test_block_models_known(tmp_path):
 
 
 def test_settings_scale_with_the_dac_gain():
-    slow = run.settings(0.45)
-    fast = run.settings(0.9)
-    assert fast == {"kp_acquire": 256, "ki_acquire": 128, "kp_track": 24, "ki_track": 16,
-                    "travel": 32, "preset_gain": 14}
-    assert slow["kp_acquire"] == 512 and slow["travel"] == 64 and slow["preset_gain"] == 28
+    slow = run.settings(0.325)
+    fast = run.settings(1.3)
+    assert fast == {"kp_acquire": 177, "ki_acquire": 88, "kp_track": 38, "ki_track": 14,
+                    "travel": 22, "preset_gain": 10}
+    assert slow["kp_acquire"] == 708 and slow["travel"] == 89 and slow["preset_gain"] == 38
     with pytest.raises(run.ModelError):
         run.settings(0.0)
+
+
+def test_settings_at_the_plan_gain_are_the_reset_values():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "regs.sv").read_text()
+    reset = {}
+    for name in ("kp_acquire", "ki_acquire", "kp_track", "ki_track", "travel", "preset_gain"):
+        match = re.search(r"\b%s\s*<=\s*\d+'d(\d+);" % name, text)
+        assert match, name
+        reset[name] = int(match.group(1))
+    assert run.settings(run.GAIN_MHZ) == reset
+
+
+def test_jobs_from_the_environment():
+    assert run.jobs_from({}) == run.DEFAULT_JOBS
+    assert run.jobs_from({"MODEL_JOBS": "8"}) == 8
+    for bad in ("0", "-2", "two", "1.5"):
+        with pytest.raises(run.ModelError):
+            run.jobs_from({"MODEL_JOBS": bad})
+
+
+def test_noise_scale_from_the_environment():
+    assert run.noise_scale_from({}) == 1.0
+    assert run.noise_scale_from({"MODEL_NOISE_SCALE": "0.25"}) == 0.25
+    for bad in ("x", "-1", "nan"):
+        with pytest.raises(run.ModelError):
+            run.noise_scale_from({"MODEL_NOISE_SCALE": bad})
+
+
+def test_chunks_keep_every_case_once():
+    cases = [run.Case(k, 8, 0, 0.0) for k in range(50)]
+    for jobs in (1, 3, 8):
+        chunks = run.chunked(cases, jobs)
+        assert [c.index for chunk in chunks for c in chunk] == list(range(50))
+        assert len(chunks) >= jobs
+        assert max(len(chunk) for chunk in chunks) <= run.CHUNK_CASES
+    assert run.chunked([], 4) == []

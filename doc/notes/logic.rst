@@ -40,10 +40,15 @@ The table gives the rules of the lock detector. A small error is within ±3
    * - loss before lock
      - integrator more than TRAVEL codes from the hand-over code
    * - loss after lock
-     - 4 large errors in a row
+     - 4 large errors in a row, except errors pinned against the rail of an
+       end band, which leave the decision to the end-band slip rule
    * - error (rail)
      - integrator at a rail and unwrapped phase at its clamp in the same
        direction for 16 cycles
+   * - error (end-band slip)
+     - on band 31 with the integrator below code 1, or on band 0 above code
+       511, a net slip of one cycle (8 steps of T/8) the way the rail cannot
+       correct, summed while the code stays there
    * - error (range)
      - a decided count (\|e\| ≥ 2) at the DAC end code of an end band shows
        the word beyond it
@@ -104,11 +109,46 @@ A write that restarts the search in the same cycle as the search ends would
 have let the sequencer enter the fine loop on the stale result. The sequencer
 ignores the search outputs in the cycle after it issues a start.
 
+3.6 Slow slip at an end band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A word 0.5 to 1 MHz outside the range slips by only 0.005 to 0.01 cycle a
+reference cycle at the DAC rail. The phase stays inside the small-error
+window long enough for lock to be declared, and the slip then reaches four
+large errors, which drop lock and start a new search. The search returns to
+the same end band and hands over inside its window, lock is declared again,
+and the time-out, which only counts while unlocked, never expires. The end-band
+slip rule of section 2 now raises the flag after one cycle of net slip, and
+large errors pinned against that rail no longer drop lock. The rule applies
+only on band 0 and band 31, because on any other band a new search can still
+find a better band.
+
+The bench cases ``bottom_end_drift_out`` and ``top_end_drift_out`` lock on an
+end band 1 MHz inside the range and let the ring drift 1.5 MHz outwards at
+0.3 MHz a microsecond. With the RTL before this rule the top case lost lock
+four times, searched five times and raised no flag in the 10 µs after the
+drift started, and the bottom case raised it only after a second search
+(bench run on a scratch copy with the rule removed). With the rule both raise the rail flag
+about 6 µs after the drift starts, with one search. The ``_drift_in`` cases,
+which stop 0.5 MHz inside the range, hold lock without a flag.
+
+3.7 Reset gains for the plan's DAC gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filter gains, TRAVEL and PRESET reset to the rule of the model bench at
+0.65 MHz a code. A first choice (KP_TRK 24, KI_TRK 16, half the former
+integral gain) failed ``lock_w8_slow_ring``. There the ring runs at 0.8 of
+the model's speed, so the DAC gain near 800 MHz is about 0.48 MHz a code; the
+gear changed with a residual frequency error that the weak tracking
+integrator could not pull in, and lock was lost twice. With KP_TRK 28 and
+KI_TRK 20 every case passes.
+
 4 Verification
 --------------
 
 ``tb/logic.sh`` builds both testbenches with Icarus into ``build/logic/`` and
-prints ``failures`` and ``reset_unknowns``. The loop bench runs the
+prints ``failures`` and ``reset_unknowns``. The RTL is compiled first,
+because the testbenches import its ``address_map`` package. The loop bench runs the
 real-number model with its provisional ring shape (the formula in the ring
 model), because it has no corners. Ring speed is varied through the model's
 scale and shift. The cases and their expected outcomes are listed by the bench

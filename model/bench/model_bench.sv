@@ -6,6 +6,8 @@
 
 module model_bench;
 
+    import address_map::*;
+
     // ---------------------------------------------------------------- model
     logic        rst_n     = 1'b0;
     logic        enable    = 1'b0;
@@ -31,19 +33,7 @@ module model_bench;
         .dac       (dac)
     );
 
-    // ---------------------------------------------------------------- registers
-    localparam logic [3:0] A_WORD   = 4'h0;
-    localparam logic [3:0] A_MODE   = 4'h1;
-    localparam logic [3:0] A_SEARCH = 4'h2;
-    localparam logic [3:0] A_DELTA  = 4'h3;
-    localparam logic [3:0] A_BAND   = 4'h4;
-    localparam logic [3:0] A_KP_ACQ = 4'h6;
-    localparam logic [3:0] A_KI_ACQ = 4'h7;
-    localparam logic [3:0] A_KP_TRK = 4'h8;
-    localparam logic [3:0] A_KI_TRK = 4'h9;
-    localparam logic [3:0] A_TRAVEL = 4'hA;
-    localparam logic [3:0] A_PRESET = 4'hB;
-
+    // ---------------------------------------------------------------- bus
     task automatic write(input logic [3:0] addr, input logic [15:0] data);
         @(negedge clk);
         bus_wr    = 1'b1;
@@ -52,6 +42,8 @@ module model_bench;
         @(negedge clk);
         bus_wr    = 1'b0;
     endtask
+
+    integer base_seed = 1;
 
     // ---------------------------------------------------------------- one case
     // Fields of a case line, in order:
@@ -75,9 +67,12 @@ module model_bench;
         logic   search_before, locked_before;
         real    wander, sum, sum_square, rms_ps;
 
-        // reset with the ring of this case
+        // reset with the ring, seeds and noise of this case
         rst_n  = 1'b0;
         enable = 1'b0;
+        u_model.u_ring.seed = base_seed + 2 * index;
+        u_model.u_tdc.seed  = base_seed + 2 * index + 1;
+        u_model.u_dac.noise_start(index);
         u_model.u_ring.scale     = scale;
         u_model.u_ring.shift_mhz = shift;
         u_model.u_ring.dead      = 1'b0;
@@ -158,6 +153,7 @@ module model_bench;
         $display("result %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0.6f %0.4f %0d %0d %0d",
                  index, band, dac, lock_at, error_at, locked, losses, searches, handover_band,
                  handover_code, handovers, u_model.cycles_mean, rms_ps, window, cycle, error);
+        $fflush();
         enable = 1'b0;
     endtask
 
@@ -169,6 +165,8 @@ module model_bench;
         integer kp_acquire, ki_acquire, kp_track, ki_track, travel, preset_gain;
         real    start_phase, shift, scale, step_ps;
 
+        if (!$value$plusargs("seed=%d", base_seed))
+            base_seed = 1;
         if (!$value$plusargs("cases=%s", path))
             $fatal(1, "model_bench: no +cases=FILE");
         fd = $fopen(path, "r");

@@ -1,0 +1,41 @@
+# ------------------------------------------------------------------------------
+# registers.py    register addresses and fields of laneclock_ctrl
+# ------------------------------------------------------------------------------
+
+# Must match rtl/address_map.sv; tests/test_registers.py compares the two.
+ADDRESS = {
+    "WORD":    0x0,
+    "MODE":    0x1,
+    "SEARCH":  0x2,
+    "DELTA":   0x3,
+    "BAND":    0x4,
+    "CAPS":    0x5,
+    "KP_ACQ":  0x6,
+    "KI_ACQ":  0x7,
+    "KP_TRK":  0x8,
+    "KI_TRK":  0x9,
+    "TRAVEL":  0xA,
+    "PRESET":  0xB,
+    "STARTUP": 0xC,
+    "STATUS":  0xD,
+    "CODES":   0xE,
+    "COUNT":   0xF,
+}
+
+A_WORD, A_MODE, A_SEARCH, A_DELTA = (ADDRESS[n] for n in ("WORD", "MODE", "SEARCH", "DELTA"))
+A_BAND, A_CAPS = ADDRESS["BAND"], ADDRESS["CAPS"]
+A_KP_ACQ, A_KI_ACQ, A_KP_TRK, A_KI_TRK = (ADDRESS[n] for n in ("KP_ACQ", "KI_ACQ", "KP_TRK",
+                                                               "KI_TRK"))
+A_TRAVEL, A_PRESET, A_STARTUP = ADDRESS["TRAVEL"], ADDRESS["PRESET"], ADDRESS["STARTUP"]
+A_STATUS, A_CODES, A_COUNT = ADDRESS["STATUS"], ADDRESS["CODES"], ADDRESS["COUNT"]
+
+# ---------------------------------------------------------------- fields
+MODE_FIXED = 0x0001
+MODE_RESTART_ON_LOSS = 0x0002
+BAND_OVERRIDE = 0x8000
+STATUS_SEQUENCE_MASK = 0x00E0
+STATUS_SEQUENCE_SHIFT = 5
+
+# filter gain registers by the names the benches use
+GAIN_ADDRESS = {"kp_acquire": A_KP_ACQ, "ki_acquire": A_KI_ACQ,
+                "kp_track": A_KP_TRK, "ki_track": A_KI_TRK}
