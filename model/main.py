@@ -39,13 +39,8 @@ def figures_in(text):
 
 
 def verdict_lines(text):
-    """Lines of the sign-off output that judge a row or give the verdict."""
-    keep = []
-    for line in text.splitlines():
-        lowered = line.lower()
-        if "signoff" in lowered or "model." in lowered or " pass" in lowered or "fail" in lowered:
-            keep.append(line.rstrip())
-    return keep
+    """Non-empty lines of the sign-off output: its row verdicts and notes."""
+    return [line.rstrip() for line in text.splitlines() if line.strip()]
 
 
 def follow(process, path, out, poll=0.5):

@@ -718,7 +718,7 @@ def main(argv=None):
     log_line("jitter_ps and spur_dbc are not estimated by this bench")
 
     # summary for words 6, 7 and 8 in both modes, from the first start phase
-    log_line("summary at %s after %.0f s:" % (corner.name, time.monotonic() - started))
+    log_line("lock summary at %s after %.0f s:" % (corner.name, time.monotonic() - started))
     for line in lines:
         if line.startswith(("word ", "lock cases", "sweep:", "range:")):
             log_line("summary " + line)

@@ -140,8 +140,10 @@ The filter gains, TRAVEL and PRESET reset to the rule of the model bench at
 integral gain) failed ``lock_w8_slow_ring``. There the ring runs at 0.8 of
 the model's speed, so the DAC gain near 800 MHz is about 0.48 MHz a code; the
 gear changed with a residual frequency error that the weak tracking
-integrator could not pull in, and lock was lost twice. With KP_TRK 28 and
-KI_TRK 20 every case passes.
+integrator could not pull in, and lock was lost twice. KP_TRK 28 and KI_TRK 20
+passed every case but left the model's tracking bandwidth at 0.45 MHz with
+the plan's chain noise (the model notes give the scan), so the reset values
+are now KP_TRK 76 and KI_TRK 28, with which every case passes as well.
 
 4 Verification
 --------------

@@ -11,7 +11,7 @@ Loop model notes
 The loop model is a real-number SystemVerilog description of the analog
 blocks closed around the unchanged ``laneclock_ctrl`` RTL. The top
 ``laneclock_model`` (model/laneclock_model.sv) generates the 100 MHz reference
-and cuts every reference period into 20 model steps. At each step the
+and cuts every reference period into 10 model steps. At each step the
 references, the DAC and the regulator advance first, then the ring phase.
 The samplers and the counter take the ring state at the reference edge and
 present it after their own delays, so the logic sees the timing of the real
@@ -35,8 +35,9 @@ The blocks follow their equations.
    * - ``dac_model``
      - vdac = s(t) (vreflo + code/512 (vrefhi − vreflo)), where s(t) is the
        measured start-up curve of the references from bias enable. The
-       regulator is the fitted second-order response to vdac, with white
-       input noise. ldo_en low pulls vreg to 0 V.
+       regulator is the fitted second-order response to vdac. The chain's
+       noise is added at vreg from a seeded sequence shaped to its fitted
+       spectrum. ldo_en low pulls vreg to 0 V.
    * - ``tdc_model``
      - tdc_q[k] = level of ph_k at the reference edge, presented 0.5 ns later.
    * - ``counter_model``
@@ -75,9 +76,6 @@ The logic bench uses the run-time variables to change the ring between cases.
    * - ``SAMPLE_JITTER_PS``
      - 1.0
      - Sampler and reference rms at each sample (estimate, 0 in the model bench).
-   * - ``REG_NOISE_NV``
-     - 0
-     - White noise at the regulator input in nV/√Hz (estimate).
    * - ``REG_BW_MHZ``, ``REG_ZETA``
      - 40, 0.6
      - Regulator closed-loop bandwidth and damping.
@@ -93,9 +91,14 @@ The logic bench uses the run-time variables to change the ring between cases.
    * - ``+ring_table=FILE``, ``+ref_curve=FILE``
      -
      - Fitted ring table and reference start-up curve.
+   * - ``+vreg_noise=FILE``
+     -
+     - Noise sequence at vreg (sample count and step, then volts), read from
+       ``u_dac.noise_start(index)`` onwards.
    * - ``+seed=N`` (``SEED``)
      - 1
-     - Seed of the ring, sampler and regulator noise.
+     - Seed of the ring and sampler noise. The model bench seeds each case
+       from this value and the case index.
 
 The observations ``cycles_last``, ``cycles_mean`` (ring cycles in the last
 reference cycle and the mean over 16), ``edge_phase``, ``ring_mhz`` and
@@ -128,18 +131,30 @@ listed cells.
      - The settled DAC output and window at code 272.
    * - regulator noise
      - ``.noise`` of bias, DAC and regulator with a resistor standing in for
-       the ring's current. The density between 3 and 20 MHz is applied as
-       white noise at the regulator input.
+       the ring's current, at vreg. The whole spectrum is kept.
 
 The ring's own noise is the thermal estimate of a CMOS ring,
 L(Δf) = (8/3η)(kT/P)(V/V_char)(f0/Δf)², with η = 0.9 and
 V_char = (vreg − 0.5 V)/1.5. Ring flicker noise, sampler noise and reference
 jitter are not modelled.
 
+The sweep is split into three parts a parallel simulation, and the
+regulator chain runs first beside them, because it is the longest single run.
+
+The chain's noise enters the model as filtered white noise. A Gaussian
+sequence (seed 7) of 2^16 samples every 5 ns (328 µs) is shaped in the
+frequency domain to the fitted density at vreg between 10 kHz and 50 MHz and
+added to vreg at the ring. Below the lowest frequency of the ``.noise`` run
+(100 kHz) the slope of its lowest decade is carried on. Each case reads the
+sequence from its own start, 11.311 µs times its index, and seeds the ring and
+sampler noise from its index, so a figure does not depend on how the cases are
+split over simulations.
+
 Registers that scale with the DAC gain are written from the fitted gain at
 the band nearest 800 MHz, by the rule of the transistor loop bench: filter
-gains of 256, 128, 24 and 16 at 0.9 MHz a code, a travel limit of 28.8 MHz
-and a preset gain of 4 quarter codes per 3.125 MHz count.
+gains of 354, 177, 76 and 28 (KP_ACQ, KI_ACQ, KP_TRK, KI_TRK) at 0.65 MHz a
+code, which are also the reset values, a travel limit of 28.8 MHz and a
+preset gain of 4 quarter codes per 3.125 MHz count.
 
 4 Figures
 ---------
@@ -183,7 +198,34 @@ jitter_ps and spur_dbc are not printed. The ring noise is a thermal
 estimate without flicker, and no impulse sensitivity function was
 simulated, so no honest integrated jitter can be given yet.
 
-5 Results
+5 Runs
+------
+
+The model bench runs as signoff's ``model`` bench (``python3 -m model.run``
+with the corner's environment). ``MODEL_JOBS`` sets the number of parallel
+simulations, ngspice for the block runs and Icarus for the cases, and it is 3
+when unset, so that the three corners of a sign-off run share the machine.
+The bench prints the corner, each block run as it finishes, the fit, each
+case set as it starts and one line per finished case, then its figures and a
+summary of the lock cases (band, final code and lock time at words 6, 7 and 8
+in both modes).
+
+``make model`` (``python3 -m model.main``, ``CORNER=tt`` by default) is the
+same bench through ``signoff sim`` with ``MODEL_JOBS`` set to the machine's
+core count. It follows the bench's log as it runs, then prints signoff's row
+verdicts, the summary and the figures. A missed row is printed and does not
+fail make; a bench that stops before its figures does.
+
+``python3 -m model.plan_check FOLDER --corner C`` reruns every case set on the
+block results that a finished model bench left in FOLDER, with three of the
+plan's figures in place of the circuit's (section 5 of the architecture): the
+fine range scaled about the search code to 0.65 MHz a code at the band nearest
+800 MHz, the chain's noise spectrum scaled to 7.5 ps through a first-order
+3 MHz loop at that gain, and references settled at the first count. It shows
+what the logic and the model reach once the circuits meet their budgets, and
+its figures are never the bench's.
+
+6 Results
 ---------
 
 The model bench was run by ``signoff sim`` at tt, ss and ff on commit
@@ -285,10 +327,10 @@ on to its DAC search there, and the window ratio reaches 1.006. A ring whose
 bands put 600 MHz on band 31 at the fast corner leaves no band below it,
 which the tuning plan should avoid.
 
-6 Failures found
+7 Failures found
 ----------------
 
-6.1 DAC gain twice the plan
+7.1 DAC gain twice the plan
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The fitted ring spans 296 to 1350 MHz at tt, and the DAC gain near 800 MHz
@@ -300,7 +342,7 @@ as the transistor loop bench does, and every lock case acquires. A narrower
 fine range (a ratio near the plan's 1.5) would halve the gain and the ring's
 sensitivity to regulator noise.
 
-6.2 References not settled at the search
+7.2 References not settled at the search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The measured start-up curve puts the DAC output at 98.15 % of its settled
@@ -315,7 +357,7 @@ read slow, and a word 0.5 to 1.5 MHz inside the top end was flagged in 12
 adaptive cases. The fast charge must leave the references within about 0.1 %
 at the first count.
 
-6.3 Regulator noise in the tracking gear
+7.3 Regulator noise in the tracking gear
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The regulator's 55 nV/√Hz through 1719 MHz/V is white frequency noise that
@@ -328,7 +370,7 @@ reaches 5.4 MHz. Even a 3 MHz loop would leave about 14 ps of regulator
 jitter, against 4 ps in the budget, so the regulator noise or the ring's
 supply gain must come down before the tracking gains are set.
 
-6.4 A railed code that slips slowly
+7.4 A railed code that slips slowly
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With 600 MHz placed 0.5 to 1 MHz below the bottom of the range, three cases
