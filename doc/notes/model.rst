@@ -378,3 +378,104 @@ locked at 6.005 cycles a reference cycle with the DAC at code 0 and raised no
 flag within 11 µs. The slip of 0.005 cycle a reference cycle stays inside the
 lock detector's small-error window for far longer than 16 cycles, so a rail
 error must also be raised for a slow slip while the code sits at a rail.
+
+7.5 Chain noise as its spectrum
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The white 3 to 20 MHz average at the regulator input left out the chain's
+noise below 3 MHz, where it is largest (398 nV/√Hz at 100 kHz at tt) and
+where the loop is weakest. With the whole spectrum at vreg the first-cut chain
+carries 428 µV rms at tt and 480 µV rms at ss between 10 kHz and 50 MHz,
+which is 18 to 20 ps through a first-order 3 MHz loop at the plan's gain and
+about 38 ps at the fitted 1719 MHz/V. On those circuits no lock case holds
+lock at tt or ss (17 adaptive and 14 fixed of 72 lose it at tt, 28 and 20 at
+ss), the phase wander in the tracking gear is 218 to 221 ps rms and the
+linearised bandwidth 0.31 MHz (model bench at tt from the block runs of the
+first cut, and ``make model`` at ss, both before the chain was redesigned).
+These rows wait on the chain's noise budget of 7.5 ps.
+
+7.6 Model run time
+~~~~~~~~~~~~~~~~~~
+
+A lock case of 800 cycles took 2.8 s of CPU, and the sweep of two bands at
+words 6 and 8 holds 1728 cases at tt and 1968 at ss, so the bench would not
+fit its half of 25 minutes on three cores. The model now takes 10 steps a
+reference cycle instead of 20 and four regulator sub-steps instead of eight
+(ω_n h stays below 0.1 at 60 MHz), the noise sequence holds 2^16 samples at
+5 ns (0.4 s to load instead of 0.85 s at 2^17 and 2.5 ns), and cases run in
+chunks of at most 24 on a pool of simulations. A set of 96 sweep cases took
+43 s of CPU at first and 18.3 s after these changes, with the same bands and
+codes. The block runs share the same pool, with the regulator chain (about
+3 minutes) first.
+
+7.7 Tracking gains against the chain noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the plan's figures at tt (``model.plan_check``) and KP_TRK 28, KI_TRK
+20 at 0.65 MHz a code, every case locked, but the proportional step of 0.07
+MHz a decision could not follow the chain's low-frequency noise (0.14 MHz
+rms), the phase wandered 105 ps rms and the linearised bandwidth was
+0.45 MHz. A scan over the 16 word-8 lock cases gave the values below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - KP_TRK, KI_TRK
+     - wander
+     - bandwidth
+     - phase margin
+   * - 28, 20
+     - 105.2 ps
+     - 0.45 MHz
+     - 17°
+   * - 56, 40
+     - 31.4 ps
+     - 1.66 MHz
+     - 36°
+   * - 64, 24
+     - 29.4 ps
+     - 1.74 MHz
+     - 51°
+   * - 72, 24
+     - 28.3 ps
+     - 2.07 MHz
+     - 53°
+   * - 72, 32
+     - 24.7 ps
+     - 2.61 MHz
+     - 47°
+   * - 76, 28
+     - 22.5 ps
+     - 3.12 MHz
+     - 49°
+   * - 80, 40
+     - 20.1 ps
+     - 3.92 MHz
+     - 42°
+   * - 96, 48
+     - 14.5 ps
+     - 6.04 MHz
+     - 29°
+   * - 112, 80
+     - 16.1 ps
+     - 6.20 MHz
+     - 22°
+
+KP_TRK 76 and KI_TRK 28 at 0.65 MHz a code are now the rule and the reset
+values. The bandwidth rises steeply with the gain once the limit cycle, not
+the noise, sets the wander. With the limit cycle alone (7.0 ps rms by
+``budget.limit_cycle`` at these gains) the linearised bandwidth would be
+7.6 MHz, so a chain much quieter than its budget needs smaller tracking
+gains.
+
+7.8 Count refined by the TDC phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The search still decides on the plain count. With the plan's figures the
+window ratio is 0.47 to 0.50 and the adaptive lock time 1.55 µs at worst at tt
+and ss, inside their limits with the 16-cycle caps, so the refinement was not
+built. It would also need care on transistors: the count is captured 1 to 7 ns
+after the reference edge, 0.6 to 5.6 ring cycles after the samplers' edge, so
+the phase at both ends of a dwell fixes the fraction of a count but leaves a
+whole count open unless that delay is known to a fraction of a ring period.
