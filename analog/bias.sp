@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* bias.sp    beta-multiplier bias and buffered DAC window references
+* bias.sp    beta-multiplier bias and pfet-threshold DAC window references
 * ------------------------------------------------------------------------------
 
 .subckt bias en charge vdd vss nbias pbias vrefhi vreflo
@@ -7,22 +7,14 @@
 * ------------------------------------------------------------------ control
 xenp   enb    en     vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xenn   enb    en     vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* The filter switch opens about 40 ns after charge falls, so that the step
-* from the buffers' tail boost turning off is absorbed while it still conducts.
-xchp   chb    charge vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.12 as=0.12 pd=1.42 ps=1.42
-xchn   chb    charge vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcfp   chf    charge vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xcfn   chf    charge vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xchc   chb    vss                 sky130_fd_pr__cap_mim_m3_1 w=6    l=6
-xcdp   chd    chb    vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcdn   chd    chb    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------ beta multiplier
 * Weak inversion with K = 8, so the current is PTAT and set by Rs alone
 * (n Vt ln 8 / Rs, about 10 uA at 27 C) and does not move with process.
 xm1    nb     nb     vss    vss   sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8  as=5.8  pd=40.6 ps=40.6
-xm2    pbias  nb     src2   vss   sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8  as=5.8  pd=40.6 ps=40.6 m=8
+xm2    pbias  nb     src2   vss   sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8  as=5.8  pd=40.6 ps=40.6 m=8 mult=8
 xrs    src2   vss    vss          sky130_fd_pr__res_high_po w=0.35 l=12.07
 xm3    pbias  pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.6  ps=8.6
 xm4    nb     pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.6  ps=8.6
@@ -30,7 +22,7 @@ xm4    nb     pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 
 * start-up, off once nb rises
 xsu1   sus    enb    vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=6    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu3   sus    nb     vss    vss   sky130_fd_pr__nfet_01v8 w=8    l=0.5  ad=2.32 as=2.32 pd=16.6 ps=16.6
-xsu4   pbias  sus    nb     vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.6  ps=4.6
+xsu4   pbias  sus    nb     vss   sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xsu5   sus    enb    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * power-down
@@ -40,74 +32,112 @@ xoffb  nbias  enb    vss    vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 
 
 * ------------------------------------------------------------------ nbias
 * Moderate-inversion diode, so the current sources that copy it stay compact.
-xm5    nbias  pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.6  ps=8.6
-xm6    nbias  nbias  vss    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.6  ps=4.6
+* Eight copies at about 44 uA charge the nbias gates within the charge time.
+xm5    nbias  pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.6  ps=8.6  m=8 mult=8
+xm6    nbias  nbias  vss    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.6  ps=4.6  m=8 mult=8
 
-* ------------------------------------------------------------------ reference core
-* Diode Vgs (CTAT) plus the PTAT current in Rx, balanced for a flat v0 near 0.8 V.
-xm7    v0raw  pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.6  ps=8.6
-xrx    v0raw  vd     vss          sky130_fd_pr__res_high_po w=0.35 l=38.15
-xm8    vd     vd     vss    vss   sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8  as=5.8  pd=40.6 ps=40.6
+* ------------------------------------------------------------------ window setting
+* The window follows the source-gate voltage Vsg of a pfet_01v8 at a fixed
+* current density (four 10/2 devices at about 22 uA), which moves by about -0.8 mV/K
+* and with the pfet corner as the ring's speed does. A tapped string across
+* the pfet multiplies it: vrefhi = Vsg (R1 + R2 + R3) / (R1 + R2) and
+* vreflo = Vsg (R2 + R3) / (R1 + R2), so R1 sets the width and R3 the
+* offset. Only this group sets the window.
+*   R1  wx - wl     40 kohm
+*   R2  wl - wg    210 kohm
+*   R3  wg - vss    20 kohm
+xm7    wx     pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.6  ps=8.6  m=4 mult=4
+xwp    vss    wg     wx     wx    sky130_fd_pr__pfet_01v8 w=10   l=2    ad=2.9  as=2.9  pd=20.6 ps=20.6 m=4 mult=4
+xwr1   wx     wl     vss          sky130_fd_pr__res_high_po w=0.35 l=39.15
+xwr2   wl     wg     vss          sky130_fd_pr__res_high_po w=0.35 l=209.15
+xwr3   wg     vss    vss          sky130_fd_pr__res_high_po w=0.35 l=19.15
+* 0.25 pF on each tap holds it against the kick of the buffer input it drives
+* while charge is high, which otherwise rings with the buffer.
+xwcx   wx     vss                 sky130_fd_pr__cap_mim_m3_1 w=11   l=11
+xwcl   wl     vss                 sky130_fd_pr__cap_mim_m3_1 w=11   l=11
 
-* rail filter, pole near 0.75 MHz
-xrf    v0raw  v0     vss          sky130_fd_pr__res_high_po w=0.35 l=801.45
-xcf    v0     vss                 sky130_fd_pr__cap_mim_m3_1 w=11   l=11
+* ------------------------------------------------------------------ fast charge
+* While charge is high each buffer follows the raw core node and charges its
+* own filter capacitor from its output. At the release the buffer input
+* moves to the filter, which then holds the raw level to within the
+* buffer's offset. The switches are transmission gates, because a single
+* device near 1.2 V with its body at a rail barely conducts, and their two
+* halves are equally wide, so that their release charges cancel.
+xchp   chb    chf    vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xchn   chb    chf    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* fast charge bypasses the filter resistor, NMOS only, so that the release
-* injects the least charge into the filter
-xfcn   v0raw  chd    v0     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The switches follow charge about 30 ns late, so each buffer has settled
+* from the end of its boost before its filter is let go.
+xdlp   dly    chb    vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdln   dly    chb    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdlc   dly    vss                 sky130_fd_pr__cap_mim_m3_1 w=8    l=8
+xdbp   cdb    dly    vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdbn   cdb    dly    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdfp   cdf    cdb    vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdfn   cdf    cdb    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ------------------------------------------------------------------ vreflo buffer
-* Current sources at half length keep the gate load on pbias small, so the
-* beta multiplier starts quickly.
-* PMOS pair and NMOS output stage with a pbias load, so the output stage does
-* not see the rail through the Miller capacitor. The divider sets a gain of
-* 1.25 and the output stiffness keeps the DAC's code-dependent current well
-* under one code. The tail and load currents are quadrupled while charge is
-* high, so the buffers slew within the start-up budget.
-xlot    lotail pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16 as=1.16 pd=8.6  ps=8.6
-xlobt   lobst  pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=12   l=0.5  ad=3.48 as=3.48 pd=24.6 ps=24.6
-xlobs   lotail chf    lobst  vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.6  ps=8.6
-xlopa   loa    lofb   lotail vdd   sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.6 ps=20.6
-xlopb   lox    v0     lotail vdd   sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.6 ps=20.6
-xloma   loa    loa    vss    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.6  ps=4.6
-xlomb   lox    loa    vss    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.6  ps=4.6
-xlo2    vreflo lox    vss    vss   sky130_fd_pr__nfet_01v8 w=12   l=0.5  ad=3.48 as=3.48 pd=24.6 ps=24.6
-xlold   vreflo pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=12   l=0.5  ad=3.48 as=3.48 pd=24.6 ps=24.6
-xlolb   lolbs  pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=36   l=0.5  ad=10.4 as=10.4 pd=72.6 ps=72.6
-xlols   vreflo chf    lolbs  vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.6  ps=8.6
-xlorz   lox    locz   vss          sky130_fd_pr__res_high_po w=0.35 l=2.04
-xlocc   locz   vreflo              sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xlocl   vreflo vss                 sky130_fd_pr__cap_mim_m3_1 w=50   l=50
-xlor1   vreflo lofb   vss          sky130_fd_pr__res_high_po w=0.35 l=24.11
-xlor2   lofb   vss    vss          sky130_fd_pr__res_high_po w=0.35 l=99.33
-xlopd   vreflo enb    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhsr   hin    cdf    wx     vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.6  ps=4.6
+xhsrn  hin    cdb    wx     vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhsf   hin    cdb    fhi    vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.6  ps=4.6
+xhsfn  hin    cdf    fhi    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhso   fhi    cdf    vrefhi vdd   sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9  as=2.9  pd=20.6 ps=20.6 m=4 mult=4
+xhson  fhi    cdb    vrefhi vss   sky130_fd_pr__nfet_01v8 w=10   l=0.15 ad=2.9  as=2.9  pd=20.6 ps=20.6 m=4 mult=4
+xlsr   lin    cdf    wl     vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.6  ps=4.6
+xlsrn  lin    cdb    wl     vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlsf   lin    cdb    flo    vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.6  ps=4.6
+xlsfn  lin    cdf    flo    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlso   flo    cdf    vreflo vdd   sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9  as=2.9  pd=20.6 ps=20.6 m=4 mult=4
+xlson  flo    cdb    vreflo vss   sky130_fd_pr__nfet_01v8 w=10   l=0.15 ad=2.9  as=2.9  pd=20.6 ps=20.6 m=4 mult=4
+
+* ------------------------------------------------------------------ rail and noise filters
+* 2 Mohm and 8 pF, pole near 10 kHz, so the core's noise and the rail stay
+* out of the loop's band.
+xfrh   wx     fhi    vss          sky130_fd_pr__res_high_po w=0.35 l=1999.15
+xfch   fhi    vss                 sky130_fd_pr__cap_mim_m3_1 w=20   l=20   m=10 mult=10
+xfrl   wl     flo    vss          sky130_fd_pr__res_high_po w=0.35 l=1999.15
+xfcl   flo    vss                 sky130_fd_pr__cap_mim_m3_1 w=20   l=20   m=10 mult=10
 
 * ------------------------------------------------------------------ vrefhi buffer
-* Gain 1.75 from the divider, so the window ends keep their ratio of 1.4.
-xhit    hitail pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16 as=1.16 pd=8.6  ps=8.6
-xhibt   hibst  pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=12   l=0.5  ad=3.48 as=3.48 pd=24.6 ps=24.6
-xhibs   hitail chf    hibst  vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.6  ps=8.6
-xhipa   hia    hifb   hitail vdd   sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.6 ps=20.6
-xhipb   hix    v0     hitail vdd   sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.6 ps=20.6
-xhima   hia    hia    vss    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.6  ps=4.6
-xhimb   hix    hia    vss    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.6  ps=4.6
-* The output stage runs at four times the vreflo current, because every DAC
-* bit that is set charges its leg from vrefhi. At the vreflo sizes vrefhi
-* sagged 105 mV while the modulator dithered across the 255/256 carry.
-xhi2    vrefhi hix    vss    vss   sky130_fd_pr__nfet_01v8 w=48   l=0.5  ad=13.9 as=13.9 pd=96.6 ps=96.6
-xhild   vrefhi pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=48   l=0.5  ad=13.9 as=13.9 pd=96.6 ps=96.6
-xhilb   hilbs  pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=36   l=0.5  ad=10.4 as=10.4 pd=72.6 ps=72.6
-xhils   vrefhi chf    hilbs  vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.6  ps=8.6
-xhirz   hix    hicz   vss          sky130_fd_pr__res_high_po w=0.35 l=2.04
-xhicc   hicz   vrefhi              sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xhicl   vrefhi vss                 sky130_fd_pr__cap_mim_m3_1 w=50   l=50
-xhir1   vrefhi hifb   vss          sky130_fd_pr__res_high_po w=0.35 l=74.26
-xhir2   hifb   vss    vss          sky130_fd_pr__res_high_po w=0.35 l=99.33
-xhipd   vrefhi enb    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Follower of NMOS pair, PMOS mirror and a PMOS source into the DAC, with the
+* gate held to the rail by the mirror and a lag network whose 11 pF MIM to
+* the rail puts its zero near 4 MHz, well below the crossover. The pair is long
+* against flicker noise. The mirror is short, because the pfet_01v8 threshold
+* near 1 V at long channels would leave the pair no drain voltage.
+xhit   hitail nbias  hits   vss   sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=2 mult=2
+xhis   hits   en     vss    vss   sky130_fd_pr__nfet_01v8 w=10   l=0.15 ad=2.9  as=2.9  pd=20.6 ps=20.6
+xhipa  hid    vrefhi hitail vss   sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8  as=5.8  pd=40.6 ps=40.6 m=2 mult=2
+xhipb  hig    hin    hitail vss   sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8  as=5.8  pd=40.6 ps=40.6 m=2 mult=2
+xhima  hid    hid    vdd    vdd   sky130_fd_pr__pfet_01v8 w=20   l=0.3  ad=5.8  as=5.8  pd=40.6 ps=40.6
+xhimb  hig    hid    vdd    vdd   sky130_fd_pr__pfet_01v8 w=20   l=0.3  ad=5.8  as=5.8  pd=40.6 ps=40.6
+xhirs  hig    hilag  vss          sky130_fd_pr__res_high_po w=1    l=10
+xhics  hilag  vdd               sky130_fd_pr__cap_mim_m3_1 w=20   l=20   m=5 mult=5
+xhips  vrefhi hig    vdd    vdd   sky130_fd_pr__pfet_01v8 w=20   l=0.3  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=4 mult=4
+xhisk  vrefhi nbias  vss    vss   sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=4 mult=4
+xhioff hig    en     vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* decoupling, MIM over nfet_01v8 gate capacitance
+xhicm  vrefhi vss                 sky130_fd_pr__cap_mim_m3_1 w=25   l=25   m=8 mult=8
+xhicn  vss    vrefhi vss    vss   sky130_fd_pr__nfet_01v8 w=20   l=5    ad=5.8  as=5.8  pd=40.6 ps=40.6 m=40 mult=40
+
+* ------------------------------------------------------------------ vreflo buffer
+xlot   lotail nbias  lots   vss   sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=2 mult=2
+xlos   lots   en     vss    vss   sky130_fd_pr__nfet_01v8 w=10   l=0.15 ad=2.9  as=2.9  pd=20.6 ps=20.6
+xlopa  lod    vreflo lotail vss   sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8  as=5.8  pd=40.6 ps=40.6 m=2 mult=2
+xlopb  log    lin    lotail vss   sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8  as=5.8  pd=40.6 ps=40.6 m=2 mult=2
+xloma  lod    lod    vdd    vdd   sky130_fd_pr__pfet_01v8 w=20   l=0.3  ad=5.8  as=5.8  pd=40.6 ps=40.6
+xlomb  log    lod    vdd    vdd   sky130_fd_pr__pfet_01v8 w=20   l=0.3  ad=5.8  as=5.8  pd=40.6 ps=40.6
+xlors  log    lolag  vss          sky130_fd_pr__res_high_po w=1    l=10
+xlocs  lolag  vdd               sky130_fd_pr__cap_mim_m3_1 w=20   l=20   m=5 mult=5
+xlops  vreflo log    vdd    vdd   sky130_fd_pr__pfet_01v8 w=20   l=0.3  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=4 mult=4
+xlosk  vreflo nbias  vss    vss   sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=4 mult=4
+xlooff log    en     vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xlocm  vreflo vss                 sky130_fd_pr__cap_mim_m3_1 w=25   l=25   m=8 mult=8
+xlocn  vss    vreflo vss    vss   sky130_fd_pr__nfet_01v8 w=20   l=5    ad=5.8  as=5.8  pd=40.6 ps=40.6 m=40 mult=40
 
 * ------------------------------------------------------------------ wiring (estimate)
-cwv0   v0     vss    5f
+cwfh   fhi    vss    5f
+cwfl   flo    vss    5f
+cwhn   hin    vss    2f
+cwln   lin    vss    2f
 cwhi   vrefhi vss    20f
 cwlo   vreflo vss    20f
 

@@ -96,23 +96,28 @@ def band_average_density(freq, density, low, high):
     return float(np.sqrt(np.trapezoid(power, grid) / (high - low)))
 
 
-def settle_time(time, values, start, tolerance):
-    """Time after start when every series stays within tolerance of its last value."""
+def settle_time(time, values, start, tolerance, finals=None):
+    """Time after start when every series stays within tolerance of its final.
+
+    The final of each series is its last value unless finals gives it."""
     time = _vector(time, "time", 3)
     if np.any(np.diff(time) <= 0):
         raise RegulationError("time must rise strictly")
+    if finals is not None and len(finals) != len(values):
+        raise RegulationError("one final value is needed for each series")
     latest = start
-    for series in values:
+    for k, series in enumerate(values):
         series = _vector(series, "series", 3)
         if series.shape != time.shape:
             raise RegulationError("series and time differ in length")
-        outside = np.nonzero(np.abs(series - series[-1]) > tolerance)[0]
+        final = series[-1] if finals is None else float(finals[k])
+        outside = np.nonzero(np.abs(series - final) > tolerance)[0]
         if outside.size == 0:
             continue
-        k = outside[-1]
-        if time[k] > time[0] + 0.9 * (time[-1] - time[0]):
+        last = outside[-1]
+        if time[last] > time[0] + 0.9 * (time[-1] - time[0]):
             raise RegulationError("series has not settled within the last tenth of the run")
-        latest = max(latest, time[k + 1])
+        latest = max(latest, time[last + 1])
     return float(latest - start)
 
 
@@ -150,3 +155,60 @@ def linearity(levels):
     ideal = levels[0] + lsb * np.arange(levels.size)
     inl = (levels - ideal) / lsb
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))), bool(np.all(steps > 0))
+
+
+def loop_jitter(freq, density, gain, carrier, bandwidth, low=1e4, high=50e6, damping=0.707):
+    """Rms jitter (s) at the ring from supply noise left by a type-II loop.
+
+    density is V/rtHz at vreg, gain the ring's Hz/V, bandwidth the loop's
+    -3 dB frequency. The ring's frequency noise gain^2 S_v becomes phase noise
+    S_v gain^2 / f^2 (rad^2/Hz), of which the loop leaves |1 - H|^2."""
+    freq = _rising(freq)
+    density = _vector(density, "noise density")
+    if density.shape != freq.shape:
+        raise RegulationError("density and frequency differ in length")
+    if not freq[0] <= low < high <= freq[-1]:
+        raise RegulationError("band %g to %g Hz lies outside the sweep" % (low, high))
+    if min(gain, carrier, bandwidth) <= 0:
+        raise RegulationError("gain, carrier and bandwidth must be positive")
+
+    # natural frequency of a second-order loop whose -3 dB point is bandwidth
+    z2 = 2 * damping ** 2
+    ratio = np.sqrt(1 + z2 + np.sqrt((1 + z2) ** 2 + 1))
+    natural = 2 * np.pi * bandwidth / ratio
+
+    grid = np.logspace(np.log10(low), np.log10(high), 4000)
+    power = np.exp(np.interp(np.log(grid), np.log(freq), np.log(density ** 2)))
+    s = 2j * np.pi * grid
+    error = s ** 2 / (s ** 2 + 2 * damping * natural * s + natural ** 2)
+    phase = gain ** 2 * power / grid ** 2 * np.abs(error) ** 2
+    return float(np.sqrt(np.trapezoid(phase, grid)) / (2 * np.pi * carrier))
+
+
+def step_excursion(time, values, start, stop, before, lsb):
+    """Largest distance of a series from its level before a step, in codes.
+
+    Taken over start <= t < stop, so a clean one-code step gives one and a
+    glitch that overshoots the new code or dips the other way gives more."""
+    time = _vector(time, "time", 3)
+    values = _vector(values, "series", 3)
+    if values.shape != time.shape:
+        raise RegulationError("series and time differ in length")
+    if lsb <= 0:
+        raise RegulationError("the code step must be positive")
+    inside = (time >= start) & (time < stop)
+    if np.count_nonzero(inside) < 3:
+        raise RegulationError("fewer than three samples between %g and %g s" % (start, stop))
+    return float(np.max(np.abs(values[inside] - before)) / lsb)
+
+
+def level_before(time, values, at, span):
+    """Mean of a series over the span that ends at a given time."""
+    time = _vector(time, "time", 3)
+    values = _vector(values, "series", 3)
+    if values.shape != time.shape:
+        raise RegulationError("series and time differ in length")
+    inside = (time >= at - span) & (time < at)
+    if np.count_nonzero(inside) < 3:
+        raise RegulationError("fewer than three samples before %g s" % at)
+    return float(np.mean(values[inside]))
