@@ -210,11 +210,20 @@ def plusargs(params, table_path, seed, noise_path=None):
 
 
 def write_noise(params, path, seed=NOISE_SEED):
-    """Write the seeded vreg noise sequence of params, or return None without a spectrum."""
+    """Write the seeded vreg noise sequence of params, or return None without a spectrum.
+
+    The model maps vreg to a DAC code over its own fixed window, so the
+    noise is scaled from the fitted window to that one, which keeps its
+    size in codes and so in ring frequency."""
     if params.get("noise_freq") is None:
         return None
+    window = params.get("window_v")
+    if window is None or not window > 0:
+        raise ModelError("a noise spectrum needs the fitted DAC window")
+    to_model = (fit.VREFHI - fit.VREFLO) / window
     values = supply_noise.sequence(params["noise_freq"], params["noise_density"], seed,
-                                   scale=params.get("noise_scale", 1.0))
+                                   scale=params.get("noise_scale", 1.0) * to_model)
+    path = Path(path).resolve()
     supply_noise.write_sequence(path, values)
     return path
 

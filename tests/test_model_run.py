@@ -6,6 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import fit, run
@@ -187,3 +188,15 @@ def test_chunks_keep_every_case_once():
         assert len(chunks) >= jobs
         assert max(len(chunk) for chunk in chunks) <= run.CHUNK_CASES
     assert run.chunked([], 4) == []
+
+
+def test_noise_is_carried_to_the_model_window(tmp_path):
+    freq = np.logspace(5, 9, 81)
+    params = {"noise_freq": freq, "noise_density": np.full(freq.size, 20e-9), "window_v": 0.4}
+    wide = np.loadtxt(run.write_noise(params, tmp_path / "wide.txt"), skiprows=1)
+    narrow = np.loadtxt(run.write_noise(dict(params, window_v=0.2), tmp_path / "narrow.txt"),
+                        skiprows=1)
+    assert np.std(narrow) == pytest.approx(2 * np.std(wide), rel=1e-6)
+    assert run.write_noise({"window_v": 0.4}, tmp_path / "none.txt") is None
+    with pytest.raises(run.ModelError):
+        run.write_noise(dict(params, window_v=None), tmp_path / "bad.txt")
