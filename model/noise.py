@@ -33,10 +33,6 @@ STEPS_PER_CYCLE = 200
 BIAS_POINTS = 6
 RING_FREQS  = (1e4, 1e5, 1e6, 1e7, 1e8)
 
-# chain spectrum
-CHAIN_POINTS_PER_DECADE = 10
-CHAIN_SPAN              = (1e4, 1e8)
-
 GRID = np.logspace(3, math.log10(F_REF / 2), 1500)
 
 
@@ -173,27 +169,6 @@ def frozen_deck(corner, folder, vreg, band, points):
                   "setplot noise%d" % (2 * j + 1),
                   "write %s" % (folder / ("frozen%d.raw" % j))]
     lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def chain_deck(corner, folder, code, load_ohm):
-    """Bias, DAC at the lock code and regulator into the ring's average current."""
-    vdd = corner.vdd
-    code = int(round(code))
-    lines = [corner.preamble("regulator chain noise at code %d" % code).rstrip()]
-    lines += phases.supplies(vdd, ac=True)
-    lines += phases.controls(vdd, code=code, start=None)
-    lines += phases.blocks(upto="ldo")
-    lines += [
-              "* stand-in for the ring's average current at the lock code",
-              "rring vreg 0 %.6g" % load_ohm,
-              ".control",
-              "noise v(vreg) vdd dec %d %g %g" % (CHAIN_POINTS_PER_DECADE, CHAIN_SPAN[0], CHAIN_SPAN[1]),
-              "setplot noise1",
-              "wrdata %s onoise_spectrum" % (folder / "chain.txt"),
-              ".endc",
-              ".end",
-              ""]
     return "\n".join(lines)
 
 
@@ -594,9 +569,13 @@ def ring_part(corner, workdir, vreg, band, period_guess, kicked_run, clean_run):
             "freq": freq, "white": white, "flicker": flicker, "shares": shares}
 
 
-def chain_part(corner, workdir, code, load_ohm):
-    spice.run(chain_deck(corner, workdir, code, load_ohm), "chain", workdir, timeout=600)
-    freq, (density,) = spice.read_wrdata(workdir / "chain.txt", 1)
+def chain_part(corner, workdir, code, current):
+    """Density at vreg (Hz, V^2/Hz) from the regulator bench's chain deck."""
+    from benches import regulator
+    path = workdir / "chain.txt"
+    deck = regulator.noise_deck(corner, int(round(code)), current, path)
+    spice.run(deck, "chain", workdir, timeout=600)
+    freq, (density,) = spice.read_wrdata(path, 1)
     return _finite("chain frequency", freq, positive=True), _finite("chain density", density) ** 2
 
 
@@ -678,7 +657,7 @@ def estimate(corner, params, workdir, jobs=2, log=print, gains=None, latency=LAT
     period_guess = 1e-6 / f_mhz
     kicked_run, clean_run, (chain_freq, chain_sv) = _parallel(
         ring_runs(corner, ring_dir, vreg, band, period_guess)
-        + [lambda: chain_part(corner, chain_dir, code, vreg / current)], jobs)
+        + [lambda: chain_part(corner, chain_dir, code, current)], jobs)
     ring = ring_part(corner, ring_dir, vreg, band, period_guess, kicked_run, clean_run)
 
     # free-running timing densities at the ring
@@ -720,7 +699,7 @@ def estimate(corner, params, workdir, jobs=2, log=print, gains=None, latency=LAT
         log("noise: the edge error at the detector exceeds T/16, so the TDC works past its "
             "bang-bang step and the loop is not held in the lock this budget assumes")
     log("noise: at 800 MHz, 10 kHz to 50 MHz: ring devices %.2f ps, regulator chain %.2f ps, "
-        "sigma-delta dither %.2f ps, bang-bang quantisation %.2f ps, limit cycle %.2f ps, "
+        "sigma-delta dither %.2f ps, TDC quantisation %.2f ps, limit cycle %.2f ps, "
         "total %.2f ps rms (estimate)"
         % (rms["ring"] * 1e12, rms["chain"] * 1e12, rms["dither"] * 1e12,
            rms["quantisation"] * 1e12, rms["limit_cycle"] * 1e12, total * 1e12))
