@@ -5,6 +5,7 @@
 import argparse
 import math
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,7 @@ from model import noise
 LABELS = (("ring", "ring devices"),
           ("chain", "regulator chain"),
           ("dither", "sigma-delta dither"),
-          ("quantisation", "bang-bang quantisation"))
+          ("quantisation", "TDC quantisation"))
 
 
 def draw(spectra_path, image_path):
@@ -32,20 +33,20 @@ def draw(spectra_path, image_path):
 
     figure, axis = pyplot.subplots(figsize=(6.4, 4.0), dpi=80)
     for name, label in LABELS:
-        axis.semilogx(freq, level(columns[name]), linewidth=1.0, label=label)
+        axis.semilogx(freq, level(columns[name]), linewidth=1.6, label=label)
     total = sum(columns[name] for name, _ in LABELS)
-    axis.semilogx(freq, level(total), "k", linewidth=1.6, label="total in lock")
+    axis.semilogx(freq, level(total), "k--", linewidth=1.0, label="total in lock")
     axis.semilogx(freq, level(columns["free_ring"] + columns["free_chain"]), "k:",
                   linewidth=1.0, label="ring and chain, free-running")
     axis.set_xlim(noise.BAND[0], noise.BAND[1])
-    axis.set_ylim(-160, -50)
+    axis.set_ylim(-160, -40)
     axis.set_xlabel("offset from 800 MHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(title, fontsize=8)
+    axis.set_title("\n".join(textwrap.wrap(title, 90)), fontsize=8)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
-    figure.savefig(image_path, optimize=True)
+    figure.savefig(image_path)
     pyplot.close(figure)
 
 
