@@ -81,9 +81,9 @@ def operating_point(params, band, code):
     rows = sorted((c, v) for (b, c), v in params["detail"].items() if b == band)
     if len(rows) < 2:
         raise NoiseError("no tuning operating points at band %d" % band)
-    cs = np.array([c for c, _ in rows], dtype=float)
-    vreg = np.interp(code, cs, [v[0] for _, v in rows])
-    current = np.interp(code, cs, [v[1] for _, v in rows]) * 1e-3
+    codes = np.array([c for c, _ in rows], dtype=float)
+    vreg = np.interp(code, codes, [v[0] for _, v in rows])
+    current = np.interp(code, codes, [v[1] for _, v in rows]) * 1e-3
     _finite("operating point", [vreg, current], positive=True)
     return float(vreg), float(current)
 
@@ -160,6 +160,8 @@ def frozen_deck(corner, folder, vreg, band, points):
     lines.append("h0 s0 0 vf0 1")
     for k in range(1, 8):
         lines.append("h%d s%d s%d vf%d 1" % (k, k, k - 1, k))
+    # Each noise run adds a spectrum plot and an integrated one, so the j-th
+    # spectrum is noise(2j+1).
     lines += ["", ".control", "set filetype=ascii"]
     span = "dec 1 %g %g" % (RING_FREQS[0], RING_FREQS[-1])
     for j, volts in enumerate(points):
@@ -181,8 +183,8 @@ def read_ascii_raw(path):
         raise NoiseError("missing raw file %s" % path)
     lines = path.read_text(errors="replace").splitlines()
     try:
-        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        count = int(next(x for x in lines if x.startswith("No. Variables:")).split(":")[1])
+        points = int(next(x for x in lines if x.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
         body = lines.index("Values:") + 1
     except (StopIteration, ValueError, IndexError):
