@@ -265,9 +265,10 @@ and ki 28/4096 for 0.65 MHz a code). With this chain the model fit's
 regulator step fails at tt (vreg moves −2.7 mV on the code step, because vreg
 is still settling before it), so these runs take the tuning sweep and the
 window of the new chain and the regulator's fitted response of the first-cut
-chain (32.3 MHz and a damping of 0.85 at tt). The regulator only shapes the
-dither and adds lag far above the loop's bandwidth, so the figures hold to a
-few tenths of a picosecond. The table lists them.
+chain (32.3 MHz and a damping of 0.85 at tt). The loop equations on the same spectra
+move the totals by at most 0.6 ps for any regulator from 20 MHz (damping 0.7)
+to 50 MHz, because the regulator only shapes the dither and adds lag far
+above the loop's bandwidth. The table lists the figures.
 
 .. list-table::
    :header-rows: 1
