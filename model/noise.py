@@ -416,8 +416,8 @@ def integrate(freq, density, low, high):
 
 
 def log_interp(freq, fp, dp):
-    """Density at freq from samples (fp, dp), log-log, held flat beyond the ends
-    in slope."""
+    """Density at freq from samples (fp, dp), interpolated log-log and carried
+    past either end along the end segment's slope."""
     fp = _finite("sample frequencies", fp, positive=True)
     dp = _finite("sample densities", dp)
     dp = np.maximum(dp, 1e-300)
