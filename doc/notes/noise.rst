@@ -363,7 +363,8 @@ over above the loop's bandwidth.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first version fitted one period and one offset for each window between
-kicks to the kicked run alone. Its first window held the start-up cycles (the
+kicks to the kicked run alone. In a trial at tt with band 12, vreg held at
+1.2 V (a 676 MHz ring) and kicks of 3 fC, its first window held the start-up cycles (the
 first period was 1582 ps against 1479 ps), which biased the period and put
 about −10 ps on every kick, so the sensitivity read −3.5 ps/fC at every phase.
 Edges before 8 ns are now left out.
@@ -371,14 +372,14 @@ Edges before 8 ns are now left out.
 3.2 Drift of the held ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Even with vreg held by a source, the ring's period drifted slowly over the
-170 ns run, so the fitted shifts depended on when a kick came as well as on
+In the same trial, with vreg held by a source, the ring's period still
+drifted slowly over the 170 ns run, so the fitted shifts depended on when a kick came as well as on
 its phase, and neighbouring phases disagreed by up to 0.5 ps/fC. A quadratic
 or cubic drift term in the fit left 0.05 to 0.1 ps/fC of scatter against a
 peak of 0.35 ps/fC. The clean run without kicks is now the reference, edge
 by edge, which removes any drift at the cost of a second transient (about
-55 s of CPU). The sensitivity is then a smooth curve from −0.32 to
-+0.34 ps/fC at tt.
+55 s of CPU). The sensitivity is then a smooth curve, from −0.32 to
++0.34 ps/fC in the tt run of section 2.
 
 3.3 Sign-detector gain with a noisy chain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
