@@ -258,7 +258,7 @@ The edge error lies far past one TDC step at every corner, so the loop would
 not hold the lock that the budget assumes, and the figures say only how far
 the chain is from its budget.
 
-The budget of commit 6fdfc76 was then run on the redesigned chain (pfet
+The budget of commit a6fa7a8 was then run on the redesigned chain (pfet
 threshold window references with fast charge, cascoded pass device, 10 kohm
 ladder, commit 364f9ac) with the tracking gains of commit 06adc01 (kp 76/256
 and ki 28/4096 for 0.65 MHz a code). With this chain the model fit's
