@@ -258,16 +258,17 @@ The edge error lies far past one TDC step at every corner, so the loop would
 not hold the lock that the budget assumes, and the figures say only how far
 the chain is from its budget.
 
-The budget of commit a6fa7a8 was then run on the redesigned chain (pfet
-threshold window references with fast charge, cascoded pass device, 10 kohm
-ladder, commit 364f9ac) with the tracking gains of commit 06adc01 (kp 76/256
-and ki 28/4096 for 0.65 MHz a code). With this chain the model fit's
-regulator step fails at tt (vreg moves −2.7 mV on the code step, because vreg
-is still settling before it), so these runs take the tuning sweep and the
-window of the new chain and the regulator's fitted response of the first-cut
-chain (32.3 MHz and a damping of 0.85 at tt). The loop equations on the same spectra
-move the totals by at most 0.6 ps for any regulator from 20 MHz (damping 0.7)
-to 50 MHz, because the regulator only shapes the dither and adds lag far
+The budget of commit a6fa7a8 was then run by ``signoff sim`` at each corner on
+the redesigned chain (pfet threshold window references with fast charge,
+cascoded pass device, 10 kohm ladder, commit 364f9ac) with the tracking gains
+of commit 06adc01 (kp 76/256 and ki 28/4096 for 0.65 MHz a code). With this
+chain the model fit's regulator step fails at tt (vreg moves −2.7 mV on the
+code step, because vreg is still settling before it), so these runs take the
+tuning sweep and the window of the new chain and the regulator's fitted
+response of the first-cut chain at the same corner (32.3 MHz and a damping of
+0.85 at tt). The loop equations on the same spectra move the totals by at
+most 0.6 ps for any regulator from 20 MHz (damping 0.7) to 50 MHz, because
+the regulator only shapes the dither and adds lag far
 above the loop's bandwidth. The table lists the figures.
 
 .. list-table::
