@@ -15,7 +15,7 @@ module laneclock_cosim
     import loop_boot_pkg::*;
 (
     input  logic [15:0] from_analog,
-    output logic [21:0] to_analog
+    output logic [31:0] to_analog
 );
 
     // ---------------------------------------------------------------- inputs
@@ -34,15 +34,21 @@ module laneclock_cosim
 
     // ---------------------------------------------------------------- clock
     // The boot runs on a fast bench clock while the analog blocks hold their
-    // preset codes, so no transistor time is spent on register writes and
-    // start-up waits. The reference takes over when the start-up waits are
-    // over, and the outputs follow the controller from the first reference
-    // cycle in which they equal the preset.
-    logic released;
-    logic passing;
-    logic clk;
+    // preset codes, so no transistor time is spent on register writes,
+    // start-up waits and the lock count. The samplers are replaced by a
+    // bang-bang dither of phase errors -1 and +1 during the boot, which
+    // brings the controller into the state that STATUS selects (lock and
+    // the tracking gear). The reference takes over from then on, and the
+    // outputs follow the controller from the first reference edge, which
+    // may move the DAC code from the preset.
+    logic       released;
+    logic       passing;
+    logic       clk;
+    logic       dither;
+    logic [7:0] tdc_seen;
 
-    assign clk = released ? ref_clk : boot_clk;
+    assign clk      = released ? ref_clk : boot_clk;
+    assign tdc_seen = released ? tdc_q : (dither ? 8'hE1 : 8'hF0);
 
     // ---------------------------------------------------------------- boot sequencer
 
@@ -63,6 +69,7 @@ module laneclock_cosim
             enable    <= 1'b0;
             released  <= 1'b0;
             passing   <= 1'b0;
+            dither    <= 1'b0;
         end else if (int'(step) < WRITES) begin
             bus_wr    <= 1'b1;
             bus_addr  <= BOOT[20 * step + 16 +: 4];
@@ -72,9 +79,10 @@ module laneclock_cosim
             bus_wr    <= 1'b0;
             bus_addr  <= STATUS_ADDR;
             enable    <= 1'b1;
+            dither    <= !dither;
             if (enable && bus_addr == STATUS_ADDR && (bus_rdata & STATUS_MASK) == STATUS_VALUE)
                 released <= 1'b1;
-            if (released && outputs == PRESET)
+            if (released)
                 passing <= 1'b1;
         end
     end
@@ -99,7 +107,7 @@ module laneclock_cosim
         .bus_addr   (bus_addr),
         .bus_wdata  (bus_wdata),
         .bus_rdata  (bus_rdata),
-        .tdc_q      (tdc_q),
+        .tdc_q      (tdc_seen),
         .cnt        (cnt),
         .bias_en    (bias_en),
         .charge     (charge),
@@ -113,11 +121,13 @@ module laneclock_cosim
     );
 
     // ---------------------------------------------------------------- outputs
-    // Bit 21 marks the controller's outputs reaching the analog blocks and is
-    // traced only. d_cosim outputs start at 0 before the first evaluation, so each bit is
+    // Bits 21 and up are traced only: the release of the outputs to the
+    // analog blocks and the filter level modulo 64 codes. d_cosim
+    // outputs start at 0 before the first evaluation, so each driven bit is
     // sent as its difference from the preset and the bridges of preset-high
     // bits invert. The analog blocks then see the preset from time zero.
     assign outputs   = {error, locked, dac, band, cnt_en, ring_start, ldo_en, charge, bias_en};
-    assign to_analog = {passing, (passing ? outputs : PRESET) ^ PRESET};
+    assign to_analog = {u_ctrl.level[9:0], passing,
+                        (passing ? outputs : PRESET) ^ PRESET};
 
 endmodule

@@ -18,7 +18,16 @@ TO_ANALOG = (["bias_en", "charge", "ldo_en", "ring_start", "cnt_en"]
              + ["band%d" % k for k in range(5)]
              + ["d%d" % k for k in range(9)]
              + ["locked", "fault"])
-PROBES = ["fine"]
+
+# traced only: release flag and the low ten bits of the filter level (four
+# fractional), because the d_cosim output vector holds at most 32 bits
+LEVEL_BITS = 10
+PROBES = ["fine"] + ["level%d" % k for k in range(LEVEL_BITS)]
+
+# analog nets written for the measurements, in wrdata column order; the
+# alignment deck adds the sampler outputs
+SAVED = ["refpad", "refclk", "clk0", "vreg"]
+SAMPLERS = ["tdc_q%d" % k for k in range(8)]
 
 # analog nets that differ from their logic names
 NETS = {"ring_start": "start"}
@@ -29,8 +38,8 @@ TRACED = (["dig_" + name for name in TO_ANALOG + PROBES]
 
 
 def preset_pattern(band, code):
-    """Logic outputs of the fine loop at the preset codes, LSB first."""
-    bits = {"bias_en": 1, "ldo_en": 1}
+    """Logic outputs of the fine loop in lock at the preset codes, LSB first."""
+    bits = {"bias_en": 1, "ldo_en": 1, "locked": 1}
     bits.update({"band%d" % k: (band >> k) & 1 for k in range(5)})
     bits.update({"d%d" % k: (code >> k) & 1 for k in range(9)})
     return sum(bits.get(name, 0) << index for index, name in enumerate(TO_ANALOG))
@@ -47,30 +56,57 @@ class Timing:
     pin_ff:        float = 3.0      # logic input route
 
 
+def reference_edges(first_ns, stop_ns, period_ns=10.0, step_cycle=0, step_ps=0.0):
+    """Rising reference edges from first_ns, with every edge from number
+    step_cycle on (the first edge is number 1) late by step_ps."""
+    if period_ns <= 0 or stop_ns <= first_ns:
+        raise ValueError("reference needs a positive period and a run past its first edge")
+    edges = []
+    index = 1
+    while True:
+        time = first_ns + (index - 1) * period_ns
+        if step_cycle > 0 and index >= step_cycle:
+            time += step_ps * 1e-3
+        if time > stop_ns:
+            return edges
+        edges.append(time)
+        index += 1
+
+
+def reference_pwl(edges_ns, vdd, period_ns=10.0, edge_ps=100.0):
+    """PWL points of a reference with the given rising edges, low before the first."""
+    if not edges_ns:
+        raise ValueError("reference has no edge")
+    high = period_ns / 2
+    points = ["0 0"]
+    for time in edges_ns:
+        points += ["%.6gn 0" % time, "%.6gn %.4g" % (time + edge_ps * 1e-3, vdd),
+                   "%.6gn %.4g" % (time + high, vdd),
+                   "%.6gn 0" % (time + high + edge_ps * 1e-3)]
+    return "pwl(%s)" % " ".join(points)
+
+
 @dataclass
 class LoopDeck:
     vdd:            float
     band:           int
     code:           int
     vreg_ic:        float
-    ref_delay_ns:   float           # first reference edge, sets the start phase error
+    ref_edges_ns:   list            # rising reference edges; the first one releases the logic
     stop_ns:        float
-    so_path:        str
+    so_path:        str = ""        # empty for the alignment deck, with the logic held at the preset
     step_ps:        float = 25.0
-    boot_cycles:    int = 24
-    boot_period_ps: float = 200.0
+    boot_cycles:    int = 80
+    boot_period_ps: float = 100.0
     timing:         Timing = field(default_factory=Timing)
 
     # ---------------------------------------------------------------- pieces
 
     def supplies(self):
-        period = 10.0
-        high = period / 2 - 0.1
         return "\n".join([
             "* ---------------------------------------------------------------- supplies and reference",
             "vdd      vdd     0  %.4g" % self.vdd,
-            "vrefsrc  refsrc  0  pulse(0 %.4g %.4gn 100p 100p %.4gn %.4gn)"
-            % (self.vdd, self.ref_delay_ns, high, period),
+            "vrefsrc  refsrc  0  %s" % reference_pwl(self.ref_edges_ns, self.vdd),
             "rrefsrc  refsrc  refpad  50",
             "cpad     refpad  0  150f    $ pad and routing, wire estimate",
             # a falling edge is needed for the logic's asynchronous reset to act
@@ -90,6 +126,30 @@ class LoopDeck:
         ]
         lines += phases.loads(samplers="real", counter="real", ref="refclk", outputs="tdc_q",
                               output_wire=None)
+        return "\n".join(lines)
+
+    def pins(self):
+        # each logic input is one flop's D gate pair plus its route
+        lines = []
+        for name in FROM_ANALOG[2:-1]:
+            lines.append("xpinn_%s  0 %s 0 0  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
+                         "ad=0.12 as=0.12 pd=1.42 ps=1.42" % (name, name))
+            lines.append("xpinp_%s  vdd %s vdd vdd  sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 "
+                         "ad=0.19 as=0.19 pd=1.9 ps=1.9" % (name, name))
+            lines.append("cpin_%s  %s 0  %.4gf    $ logic input route, wire estimate"
+                         % (name, name, self.timing.pin_ff))
+        lines.append("")
+        return "\n".join(lines)
+
+    def held(self):
+        """Logic outputs held at the preset through the same drive resistance."""
+        preset = preset_pattern(self.band, self.code)
+        lines = ["* ---------------------------------------------------------------- logic held at the preset"]
+        for index, name in enumerate(TO_ANALOG):
+            lines.append("vdrv_%s  drv_%s 0  %.4g" % (name, name, self.vdd * ((preset >> index) & 1)))
+            lines.append("rdrv_%s  drv_%s %s  %.4g" % (name, name, NETS.get(name, name),
+                                                       self.timing.drive_ohm))
+        lines.append("")
         return "\n".join(lines)
 
     def logic(self):
@@ -124,14 +184,6 @@ class LoopDeck:
         ]
         for name in TO_ANALOG:
             lines.append("rdrv_%s  drv_%s %s  %.4g" % (name, name, NETS.get(name, name), timing.drive_ohm))
-        # each logic input is one flop's D gate pair plus its route
-        for name in FROM_ANALOG[2:-1]:
-            lines.append("xpinn_%s  0 %s 0 0  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
-                         "ad=0.12 as=0.12 pd=1.42 ps=1.42" % (name, name))
-            lines.append("xpinp_%s  vdd %s vdd vdd  sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 "
-                         "ad=0.19 as=0.19 pd=1.9 ps=1.9" % (name, name))
-            lines.append("cpin_%s  %s 0  %.4gf    $ logic input route, wire estimate"
-                         % (name, name, timing.pin_ff))
         lines.append("")
         return "\n".join(lines)
 
@@ -146,26 +198,28 @@ class LoopDeck:
         lines.append("")
         return "\n".join(lines)
 
+    def saved(self):
+        return SAVED if self.so_path else SAVED + SAMPLERS
+
     def control(self, vcd, waves):
-        return "\n".join([
+        lines = [
             "* ---------------------------------------------------------------- run",
             ".option method=trap klu bypass=1",
-            ".save v(refpad) v(clk0) v(vreg)",
+            ".save %s" % " ".join("v(%s)" % n for n in self.saved()),
             ".control",
             # ngspice cuts trtol to 1 where XSPICE devices are present, which
             # doubles the time points, and the bridges' edges are breakpoints
             # anyway, so the default of 7 is restored
             "set xtrtol=7",
             "tran %.4gp %.4gn" % (self.step_ps, self.stop_ns),
-            "wrdata %s v(refpad) v(clk0) v(vreg)" % waves,
-            "eprvcd %s > %s" % (" ".join(TRACED), vcd),
-            "rusage trantime tranpoints traniter",
-            "quit",
-            ".endc",
-            ".end",
-            "",
-        ])
+            "wrdata %s %s" % (waves, " ".join("v(%s)" % n for n in self.saved())),
+        ]
+        if self.so_path:
+            lines.append("eprvcd %s > %s" % (" ".join(TRACED), vcd))
+        lines += ["rusage trantime tranpoints traniter", "quit", ".endc", ".end", ""]
+        return "\n".join(lines)
 
     def text(self, preamble, vcd="loop.vcd", waves="loop.dat"):
-        return "\n".join([preamble, self.supplies(), self.blocks(), self.logic(),
+        drive = self.logic() if self.so_path else self.held()
+        return "\n".join([preamble, self.supplies(), self.blocks(), drive, self.pins(),
                           self.initial(), self.control(vcd, waves)])

@@ -1,34 +1,58 @@
 # ------------------------------------------------------------------------------
-# run.py    closed loop on transistors with the logic co-simulated
+# run.py    closed loop on transistors against the fitted model
 # ------------------------------------------------------------------------------
 
 import resource
 import sys
+import threading
+import time
 
 import numpy as np
 
 from benches import spice
-from loop import cosim, deck, preset, waves
+from loop import compare, cosim, deck, preset, waves
+from model import fit
 from model import run as model_run
 
 # ---------------------------------------------------------------- run settings
 
 WORD          = 8
 REF_MHZ       = 100.0
-DELTA         = 20            # P_s - P_f, so the search code register is code + DELTA
-START_PHASE   = 0.2           # reference edge after a ring edge, in ring cycles
-STOP_NS       = 700.0
-HOLD_CYCLES   = 16            # last reference cycles of exact count and held lock
 STEPS_A_CYCLE = 50
+
+FIRST_EDGE_NS = 30.0          # reference edge that releases the logic
+ALIGN_NS      = 45.0          # alignment run, past that edge
+SETTLED_NS    = 12.0          # last part of the alignment run, for f and vreg
+LOCK_CYCLES   = 10            # transistor run started in lock
+STEP_BEFORE   = 3             # step run: cycles in lock ahead of the step
+STEP_AFTER    = 16            # and after it
+STEP_RING     = 1.0 / 8       # reference phase step, in ring cycles
+
+MODEL_START_PHASE = 0.5       # settling run: phase error at the start, cycles
+MODEL_CYCLES      = 600
+MODEL_HOLD        = 64        # last cycles of the settling run judged as the hold
+HOLD_MINIMUM      = 32
+MODEL_STEP_CYCLE  = 400
 
 # Registers of the control logic, from its register map
 A_WORD, A_MODE, A_SEARCH, A_DELTA, A_BAND = 0x0, 0x1, 0x2, 0x3, 0x4
 A_KP_ACQ, A_KI_ACQ, A_KP_TRK, A_KI_TRK = 0x6, 0x7, 0x8, 0x9
-A_STARTUP, A_STATUS = 0xC, 0xD
+A_TRAVEL, A_PRESET, A_STARTUP, A_STATUS = 0xA, 0xB, 0xC, 0xD
 OVERRIDE = 0x8000
 RESTART_ON_LOSS = 0x2
-SEQUENCE_MASK = 0x00C0        # sequence state, bits 7:5
-SEQUENCE_WAITS_DONE = 0x0080  # search (4) or fine loop (5)
+
+# STATUS: locked (bit 0), tracking gear (bit 2), fine loop (state 5 in bits 7:5)
+IN_LOCK = (A_STATUS, 0x00E5, 0x00A5)
+
+# sampled at edge j, re-registered at j + 1, decoded at j + 2, filtered at j + 3
+LOGIC_LATENCY = 3
+
+REGISTER_ADDRESS = {"kp_acquire": A_KP_ACQ, "ki_acquire": A_KI_ACQ, "kp_track": A_KP_TRK,
+                    "ki_track": A_KI_TRK, "travel": A_TRAVEL, "preset_gain": A_PRESET}
+
+
+class LoopError(RuntimeError):
+    pass
 
 
 def cpu_seconds():
@@ -37,30 +61,41 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-# Filter gains follow the fitted DAC gain by the model's rule, so that both
-# loops run the same filter.
-GAIN_ADDRESS = {"kp_acquire": A_KP_ACQ, "ki_acquire": A_KI_ACQ,
-                "kp_track": A_KP_TRK, "ki_track": A_KI_TRK}
+# ---------------------------------------------------------------- registers
+
+def registers(mhz_per_code, step=False):
+    """Register values of both loops for the fitted DAC gain.
+
+    The step runs hold the acquisition gains in both gears, because the
+    tracking gear's response to a phase step outlasts any transistor run
+    that fits the bench's time."""
+    values = model_run.settings(mhz_per_code)
+    if step:
+        values["kp_track"] = values["kp_acquire"]
+        values["ki_track"] = values["ki_acquire"]
+    return values
 
 
 def filter_gains(mhz_per_code):
-    values = model_run.settings(mhz_per_code)
-    return {address: values[name] for name, address in GAIN_ADDRESS.items()}
+    values = registers(mhz_per_code)
+    return {A_KP_ACQ: values["kp_acquire"], A_KI_ACQ: values["ki_acquire"],
+            A_KP_TRK: values["kp_track"], A_KI_TRK: values["ki_track"]}
 
 
-def boot_writes(band, code, gains):
+def boot_writes(band, code, values):
+    """Manual band at code, restart on loss, shortest start-up waits."""
     writes = [
         (A_WORD, WORD),
         (A_MODE, RESTART_ON_LOSS),
-        (A_SEARCH, code + DELTA),
-        (A_DELTA, DELTA),
+        (A_SEARCH, code),
+        (A_DELTA, 0),
         (A_BAND, OVERRIDE | band),
         (A_STARTUP, 0),
     ]
-    return writes + sorted(gains.items())
+    return writes + sorted((REGISTER_ADDRESS[name], value) for name, value in values.items())
 
 
-# ---------------------------------------------------------------- analysis
+# ---------------------------------------------------------------- transistor records
 
 def transient_cost(log):
     """(CPU seconds, time points) of the transient from ngspice's rusage lines."""
@@ -75,7 +110,7 @@ def transient_cost(log):
 
 
 def tdc_errors(signals, times):
-    """Phase error the logic decodes from the samplers at each time, in T/16.
+    """Phase error decoded from the sampler bits at each time, in T/16.
 
     The phase is the last sampler of the run of ones, as in the logic, and
     the error is mid-rise and wrapped to one cycle. None marks a bubble."""
@@ -91,113 +126,367 @@ def tdc_errors(signals, times):
     return errors
 
 
-def analyse(data, vcd, band, code, vdd):
-    t, (refpad, clk0, vreg) = spice.read_wrdata(data, 3)
+def read_transistor_run(data, vcd, band, code, vdd, first_edge_ns):
+    """Per reference cycle from the releasing edge: ring phase, counts, the
+    logic's decoded error and filter level, DAC code and lock flag."""
+    t, (refpad, refclk, clk0, vreg) = spice.read_wrdata(data, len(deck.SAVED))
     signals = waves.read_vcd(vcd)
     pattern = deck.preset_pattern(band, code)
-    end = float(t[-1])
 
     def logic(name):
         times, values = signals["dig_" + name]
         bit = (pattern >> deck.TO_ANALOG.index(name)) & 1 if name in deck.TO_ANALOG else 0
         return times, values ^ bit
 
-    fine_at = waves.lock_time(signals["dig_fine"], end)
-    if fine_at is None:
-        raise spice.SimError("the controller never took over from the preset outputs")
-
     ref_edges = waves.rising(t, refpad, vdd / 2)
+    ref_edges = ref_edges[ref_edges > first_edge_ns * 1e-9 - 0.5e-9]
     ring_edges = waves.rising(t, clk0, vdd / 2)
-    ref_edges = ref_edges[(ref_edges > ring_edges[0]) & (ref_edges < ring_edges[-1])]
+    if ref_edges.size < 3 or ring_edges.size < 16:
+        raise LoopError("run holds %d reference and %d ring edges" % (ref_edges.size, ring_edges.size))
+    last_ring = ring_edges[-1]
+    ref_edges = ref_edges[ref_edges < last_ring]
+    phase = waves.ring_phase(ref_edges, ring_edges)
 
-    # count windows start half a ring period away from the mean ring edge,
-    # so a locked ring never puts an edge on a window boundary
-    last = ref_edges[-HOLD_CYCLES - 1:]
     period = 1.0 / (WORD * REF_MHZ * 1e6)
-    shift = waves.window_shift(last[:-1], ring_edges, period)
-    counts = waves.cycles_per_reference(last + shift, ring_edges)
+    shift = waves.window_shift(ref_edges[:-1], ring_edges, period)
+    windows = ref_edges + shift
+    counts = waves.cycles_per_reference(windows[windows < last_ring], ring_edges)
 
-    lock_at = waves.lock_time(logic("locked"), end)
-    held = lock_at is not None and end - lock_at >= HOLD_CYCLES / (REF_MHZ * 1e6)
-    exact = bool(np.all(counts == WORD))
-    span = ref_edges[ref_edges >= (lock_at if lock_at is not None else end - 2e-7)]
-    if span.size < 3:
-        span = last
-    ppm = waves.frequency_error_ppm(span, ring_edges, WORD)
+    # the logic updates its registers half a nanosecond after each rising edge
+    middle = ref_edges + 5e-9
+    middle = middle[middle < t[-1]]
+    names = ["d%d" % k for k in range(9)]
+    codes = waves.bus_at({n: logic(n) for n in names}, names, middle)
+    level = waves.bus_at(signals, ["dig_level%d" % k for k in range(deck.LEVEL_BITS)], middle)
+    level = level / 16.0
+    locked = waves.value_at(logic("locked"), middle)
+    fine = waves.value_at(signals["dig_fine"], middle)
 
-    samples = ref_edges[ref_edges > fine_at]
-    errors = tdc_errors(signals, samples + 1e-9)
-    codes = waves.bus_at({n: logic(n) for n in ["d%d" % k for k in range(9)]},
-                         ["d%d" % k for k in range(9)], samples + 1e-9)
+    # the samplers settle within 1 ns; the logic takes them at the falling edge
+    errors = tdc_errors(signals, ref_edges + 3e-9)
     return {
-        "locked": 1 if (held and exact) else 0,
-        "lock_at": lock_at,
-        "fine_at": fine_at,
-        "counts": counts,
-        "ppm": ppm,
-        "errors": errors,
-        "codes": codes,
-        "vreg_end": float(np.mean(vreg[t > end - 5e-8])),
-        "fault": int(logic("fault")[1][-1]),
+        "ref_edges": ref_edges, "phase": phase, "counts": counts, "codes": codes,
+        "level": level, "errors": errors, "locked": locked, "fine": fine,
+        "vreg": float(np.mean(vreg[t > t[-1] - 20e-9])),
     }
 
 
-# ---------------------------------------------------------------- main
+def corrections_agree(errors, level, latency=LOGIC_LATENCY, span=1 << (deck.LEVEL_BITS - 4)):
+    """True when the filter level never moves with a decoded error and
+    moves against them on the whole.
+
+    errors[j] is the sampled error at reference edge j, which reaches the
+    filter level read in cycle j + latency. level is known modulo span
+    codes, so its moves are wrapped. None when no error was decoded."""
+    level = np.asarray(level, dtype=float)
+    moves = (np.diff(level) + span / 2) % span - span / 2
+    pairs = [(e, moves[j + latency - 1]) for j, e in enumerate(errors)
+             if e is not None and 0 <= j + latency - 1 < moves.size]
+    if not pairs:
+        return None
+    return bool(all(e * m <= 0 for e, m in pairs) and sum(e * m for e, m in pairs) < 0)
+
+
+def step_back(phase, codes, index):
+    """True when, after the reference steps late at edge index, the DAC code
+    falls below its mean ahead of the step and the ring's phase lead comes
+    back to within half the step."""
+    phase = np.asarray(phase, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if not 1 <= index < min(phase.size, codes.size) - 1:
+        raise LoopError("no record after the step")
+    lead = waves.wrap(phase[index:] - phase[index - 1])
+    return bool(codes[index:].min() < codes[:index].mean() and lead.min() < lead[0] / 2)
+
+
+# ---------------------------------------------------------------- runs
+
+class Bench:
+    """One corner's transistor part: alignment, then the lock and step runs."""
+
+    def __init__(self, corner, params, log=print, band=None):
+        self.corner = corner
+        self.params = params
+        self.log = log
+        self.work = corner.dir / "loop"
+        self.work.mkdir(parents=True, exist_ok=True)
+        target = WORD * REF_MHZ
+        self.band, self.code, self.predicted, self.gain = preset.choose(params, target, band)
+        self.period_ns = 1e3 / target
+        self.step_ps = STEP_RING * self.period_ns * 1e3
+
+    def deck(self, edges, stop_ns, library=""):
+        return deck.LoopDeck(vdd=self.corner.vdd, band=self.band, code=self.code,
+                             vreg_ic=preset.vreg_estimate(self.params, self.code),
+                             ref_edges_ns=edges, stop_ns=stop_ns, so_path=str(library),
+                             step_ps=self.period_ns * 1e3 / STEPS_A_CYCLE)
+
+    def align(self):
+        """Alignment run: the whole deck with the logic held at the preset.
+
+        The runs that follow start from the same preset and voltages, so
+        their ring follows this run's up to the releasing edge. It gives the
+        ring's phase there, the settled ring frequency for a code correction
+        that the logic applies from that edge, and one sampler decision that
+        places the turn from error -1 to +1."""
+        folder = self.work / "align"
+        text = self.deck([FIRST_EDGE_NS], ALIGN_NS).text(
+            self.corner.preamble("loop alignment at %s, logic held at the preset" % self.corner.name))
+        spice.run(text, "align", folder, timeout=1800)
+        t, columns = spice.read_wrdata(folder / "loop.dat", len(deck.SAVED) + len(deck.SAMPLERS))
+        refpad, refclk, clk0, vreg = columns[:len(deck.SAVED)]
+        half = self.corner.vdd / 2
+        pads = waves.rising(t, refpad, half)
+        samples = waves.rising(t, refclk, half)
+        ring = waves.rising(t, clk0, half)
+        if samples.size != 1 or pads.size != 1:
+            raise LoopError("alignment run shows %d reference edges at the samplers" % samples.size)
+
+        # one sampler decision places the turn from -1 to +1 within 1/16 cycle
+        bits = {"dig_tdc_q%d" % k: (t, (column > half).astype(int))
+                for k, column in enumerate(columns[len(deck.SAVED):])}
+        decision = tdc_errors(bits, pads + 3e-9)[0]
+        phase = float(waves.ring_phase(pads, ring)[0])
+        zero = preset.sampler_zero(phase, decision)
+        settled = ring[ring > (ALIGN_NS - SETTLED_NS) * 1e-9]
+        if settled.size < 4:
+            raise LoopError("alignment run shows %d ring edges at its end" % settled.size)
+        measured = 1e-6 * (settled.size - 1) / (settled[-1] - settled[0])
+        change = preset.code_correction(measured, WORD * REF_MHZ, self.gain)
+
+        # delay the reference until the ring reaches the turn, at the ring's
+        # frequency around the edge
+        local = 1e-6 / np.median(np.diff(ring[(ring > pads[0] - 5e-9) & (ring < pads[0] + 5e-9)]))
+        delay = ((zero - phase) % 1.0) / (local * 1e-3)
+        self.log("alignment run: ring at %.2f MHz at code %d (fit %.2f MHz) and %.2f MHz at the "
+                 "releasing edge, vreg %.4f V, samplers clocked %.0f ps after the reference pad, "
+                 "error %+d at phase %.3f; code moved by %+d from the releasing edge, reference "
+                 "delayed %.0f ps" % (
+                     measured, self.code, self.predicted, local,
+                     float(np.mean(vreg[t > (ALIGN_NS - SETTLED_NS) * 1e-9])),
+                     (samples[0] - pads[0]) * 1e12, decision, phase, change, delay * 1e3))
+        return self.code + change, delay
+
+    def build(self, name, code, values):
+        """The logic starts at code, the analog blocks at the preset code."""
+        return cosim.build(self.work / ("cosim_" + name), boot_writes(self.band, code, values),
+                           IN_LOCK, deck.preset_pattern(self.band, self.code))
+
+    def transistors(self, name, code, delay, library, cycles, step_cycle=0):
+        first = FIRST_EDGE_NS + delay
+        edges = deck.reference_edges(first, first + cycles * 10.0 + 1.0, 10.0, step_cycle,
+                                     self.step_ps)
+        stop = first + cycles * 10.0 + 1.0
+        text = self.deck(edges, stop, library).text(
+            self.corner.preamble("loop %s run at %s: whole transistor deck, laneclock_ctrl "
+                                 "co-simulated" % (name, self.corner.name)))
+        folder = self.work / name
+        log = spice.run(text, name, folder, timeout=3600)
+        seconds, points = transient_cost(log)
+        record = read_transistor_run(folder / "loop.dat", folder / "loop.vcd", self.band,
+                                     self.code, self.corner.vdd, first)
+        record["cost"] = (seconds, points, stop - first)
+        record["first"] = first
+        return record
+
+
+def parallel(jobs):
+    """Run callables in threads; return their results or raise the first failure."""
+    results, failures = [None] * len(jobs), []
+
+    def work(index, job):
+        try:
+            results[index] = job()
+        except Exception as error:
+            failures.append(error)
+
+    threads = [threading.Thread(target=work, args=(k, job)) for k, job in enumerate(jobs)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if failures:
+        raise failures[0]
+    return results
+
+
+# ---------------------------------------------------------------- model runs
+
+def quiet(params):
+    """The fitted parameters without the model's noise estimates, because
+    the transistor runs that the model runs stand for carry no device noise."""
+    return dict(params, ring_jitter_ps=0.0, vreg_noise_v=None)
+
+
+def model_record(params, workdir, band, code, values, start_phase, cycles, step_cycle=0,
+                 step_ps=0.0):
+    trace = model_run.step_response(quiet(params), workdir, band, code, start_phase, step_ps,
+                                    word=WORD, step_cycle=step_cycle, cycles=cycles,
+                                    registers=values)
+    if trace["code"].size < cycles:
+        raise LoopError("model run stopped after %d of %d cycles" % (trace["code"].size, cycles))
+    mhz = np.array([fit.frequency(params["codes"], params["table"], int(b), c)
+                    for b, c in zip(trace["band"], trace["code"])])
+    trace["mhz"] = mhz
+    return trace
+
+
+def model_hold(trace):
+    """Lock time and the hold verdict of the model's settling run."""
+    flags = trace["locked"].astype(int)
+    hold = slice(-MODEL_HOLD, None)
+    errors = waves.quantised_error(trace["phase"][hold])
+    counts = waves.counts_from_phase(trace["phase"][hold], trace["mhz"][hold], REF_MHZ)
+    held, peak = waves.hold_verdict(flags[hold][1:], errors[1:], counts, WORD, HOLD_MINIMUM)
+    rises = np.nonzero((flags[1:] == 1) & (flags[:-1] == 0))[0]
+    lock_ns = (rises[-1] + 2) * 1e3 / REF_MHZ if rises.size else None
+    return held, peak, lock_ns
+
+
+# ---------------------------------------------------------------- the transistor part
+
+def transistor_part(corner, params, log=print, band=None):
+    """The loop bench after the model part: transistor runs and the comparison.
+
+    params are the fitted parameters of model.run's model part at this
+    corner. Returns the figures by name; each figure's run is logged."""
+    started, wall = cpu_seconds(), time.time()
+    bench = Bench(corner, params, log, band)
+    normal = registers(bench.gain)
+    stepped = registers(bench.gain, step=True)
+    log("preset: band %d, code %d, %.1f MHz and %.3f MHz a code on the fitted table"
+        % (bench.band, bench.code, bench.predicted, bench.gain))
+    log("registers in lock: %s" % ", ".join("%s %d" % item for item in normal.items()))
+
+    # alignment, then both transistor runs
+    code, delay = bench.align()
+    libraries = parallel([lambda: bench.build("lock", code, normal),
+                          lambda: bench.build("step", code, stepped)])
+    held_run, step_run = parallel([
+        lambda: bench.transistors("lock", code, delay, libraries[0],
+                                  LOCK_CYCLES + LOGIC_LATENCY - 1),
+        lambda: bench.transistors("step", code, delay, libraries[1], STEP_BEFORE + STEP_AFTER,
+                                  step_cycle=STEP_BEFORE + 1),
+    ])
+    figures = judge(bench, code, held_run, step_run, log)
+    figures["cpu_minutes"] = (cpu_seconds() - started) / 60.0
+    log("transistor part: %.1f minutes of wall time" % ((time.time() - wall) / 60.0))
+    return figures
+
+
+def judge(bench, code, held_run, step_run, log=print):
+    """Figures from the two transistor runs and the two model runs."""
+    params = bench.params
+    normal = registers(bench.gain)
+    stepped = registers(bench.gain, step=True)
+    for name, record in (("lock", held_run), ("step", step_run)):
+        seconds, points, span = record["cost"]
+        log("%s run: %.0f ns of transient, %.0f s CPU, %d time points, %.1f CPU minutes a "
+            "simulated us" % (name, span, seconds, points, seconds / 60.0 / (span * 1e-3)))
+
+    # lock run: ten cycles started in lock (transistors)
+    if not np.all(held_run["fine"] == 1):
+        raise LoopError("lock run: the controller did not take over at the first reference edge")
+    cycles = min(LOCK_CYCLES, held_run["counts"].size, len(held_run["errors"]))
+    lock_held, lock_peak = waves.hold_verdict(held_run["locked"][:cycles],
+                                              held_run["errors"][:cycles],
+                                              held_run["counts"][:cycles], WORD, LOCK_CYCLES)
+    wander = waves.wander_ps(held_run["phase"][:cycles + 1], bench.period_ns * 1e-9)
+    lock_sign = corrections_agree(held_run["errors"][:cycles], held_run["level"])
+    log("lock run (transistors): counts %s, decoded errors %s, codes %s, "
+        "wander %.1f ps, vreg %.4f V" % (
+            " ".join(str(c) for c in held_run["counts"][:cycles]),
+            " ".join("b" if e is None else "%+d" % e for e in held_run["errors"][:cycles]),
+            " ".join(str(c) for c in held_run["codes"][:cycles]), wander, held_run["vreg"]))
+
+    # step run on transistors
+    index = compare.step_index(step_run["phase"], STEP_BEFORE, STEP_RING)
+    length = min(step_run["phase"].size, step_run["codes"].size)
+    after = min(STEP_AFTER, length - index)
+    step_transistors = compare.response(step_run["phase"][:length], step_run["codes"][:length],
+                                        index, STEP_BEFORE, after)
+    counts_step = bool(np.all(step_run["counts"] == WORD))
+    before = np.mean(step_run["codes"][:index])
+    corrected = step_back(step_run["phase"][:length], step_run["codes"][:length], index)
+    log("step run (transistors): counts %s, decoded errors %s, codes %s, phase %s" % (
+        " ".join(str(c) for c in step_run["counts"]),
+        " ".join("b" if e is None else "%+d" % e for e in step_run["errors"]),
+        " ".join(str(c) for c in step_run["codes"]),
+        " ".join("%.3f" % p for p in waves.wrap(step_run["phase"] - step_run["phase"][0]))))
+
+    # settling run and step run on the model
+    folder = bench.work / "model"
+    settle = model_record(params, folder / "settle", bench.band, code, normal,
+                          MODEL_START_PHASE, MODEL_CYCLES)
+    model_held, model_peak, lock_ns = model_hold(settle)
+    log("settling run (model): from band %d code %d with a phase error of %.2f cycle, lock flag "
+        "at %s, last %d cycles: errors %s" % (
+            bench.band, code, MODEL_START_PHASE,
+            "%.0f ns" % lock_ns if lock_ns is not None else "never",
+            MODEL_HOLD, " ".join("%+d" % e for e in waves.quantised_error(settle["phase"][-MODEL_HOLD:]))))
+    step_model = model_record(params, folder / "step", bench.band, code, stepped,
+                              MODEL_START_PHASE, MODEL_STEP_CYCLE + 2 + STEP_AFTER + 4,
+                              step_cycle=MODEL_STEP_CYCLE, step_ps=bench.step_ps)
+    model_index = compare.step_index(step_model["phase"], MODEL_STEP_CYCLE, STEP_RING)
+    model_response = compare.response(step_model["phase"], step_model["code"], model_index,
+                                      STEP_BEFORE, after)
+    log("step run (model): codes %s, phase %s" % (
+        " ".join("%d" % c for c in step_model["code"][model_index - STEP_BEFORE:model_index + after]),
+        " ".join("%.3f" % p for p in waves.wrap(step_model["phase"][model_index - STEP_BEFORE:model_index + after]
+                                                - step_model["phase"][model_index - STEP_BEFORE]))))
+
+    figures = {}
+    locked = bool(model_held and lock_held and counts_step and corrected and lock_sign is not False)
+    figures["locked"] = 1 if locked else 0
+    figures["peak_error"] = max(model_peak, lock_peak)
+    figures["wander_ps"] = wander
+    if lock_ns is not None:
+        figures["lock_ns"] = lock_ns
+    log("form: two runs; locked from the settling run (model, hold of %d cycles: %s, peak error "
+        "%d) and the lock and step runs (transistors: lock run %s with peak error %d, filter moves "
+        "against the error %s; step run counts %s, correction of the right sign %s)" % (
+            MODEL_HOLD, "held" if model_held else "not held", model_peak,
+            "held" if lock_held else "not held", lock_peak,
+            {True: "yes", False: "no", None: "not seen"}[lock_sign],
+            "exact" if counts_step else "not exact", "yes" if corrected else "no"))
+    log("step of %.1f ps: settling %s and %s cycles, peak code excursion %.2f and %.2f codes "
+        "(model and transistors)" % (
+            bench.step_ps,
+            "%.2f" % model_response[0] if model_response[0] is not None else "none",
+            "%.2f" % step_transistors[0] if step_transistors[0] is not None else "none",
+            model_response[1], step_transistors[1]))
+    if None in (model_response[0], step_transistors[0]):
+        log("a record did not settle within %d cycles; agreement_pct is a lower bound" % after)
+    figures["agreement_pct"] = compare.agreement_pct(model_response, step_transistors, after)
+    return figures
+
+
+FORMATS = {"locked": "%d", "peak_error": "%d", "wander_ps": "%.1f", "lock_ns": "%.0f",
+           "agreement_pct": "%.1f", "cpu_minutes": "%.2f"}
+
+
+def print_figures(figures):
+    for name in FORMATS:
+        if name in figures:
+            spice.figure(name, figures[name], FORMATS[name])
+
+
+# ---------------------------------------------------------------- standalone bench
 
 def main():
-    started = cpu_seconds()
     corner = spice.Corner()
-    work = corner.dir / "loop"
-    work.mkdir(parents=True, exist_ok=True)
-    target = WORD * REF_MHZ
-
-    table = preset.calibrate(corner, work)
-    band, code, predicted, mhz_per_code = preset.choose(table, target)
-    gains = filter_gains(mhz_per_code)
-    print("preset band %d, code %d, predicted %.1f MHz and %.3f MHz a code from %d calibration points"
-          % (band, code, predicted, mhz_per_code, len(table)))
-    print("filter gains kp, ki acquire %d %d, track %d %d"
-          % tuple(gains[a] for a in (A_KP_ACQ, A_KI_ACQ, A_KP_TRK, A_KI_TRK)))
-
-    library = cosim.build(work / "cosim", boot_writes(band, code, gains),
-                          (A_STATUS, SEQUENCE_MASK, SEQUENCE_WAITS_DONE),
-                          deck.preset_pattern(band, code))
-
-    period_ns = 1e3 / predicted
-    ref_delay = 10.0 + (START_PHASE % 1.0) * period_ns
-    vreg_ic = 1.0 + 0.4 * code / 511
-    loop_deck = deck.LoopDeck(vdd=corner.vdd, band=band, code=code,
-                              vreg_ic=vreg_ic, ref_delay_ns=ref_delay,
-                              stop_ns=STOP_NS, so_path=str(library),
-                              step_ps=1e6 / (predicted * STEPS_A_CYCLE))
-    title = "loop: whole transistor deck at %s with laneclock_ctrl co-simulated" % corner.name
-    log = spice.run(loop_deck.text(corner.preamble(title)), "loop", work, timeout=3600)
-    seconds, points = transient_cost(log)
-    print("transient of %.0f ns: %.0f s CPU, %d time points, %.1f CPU minutes a simulated us"
-          % (STOP_NS, seconds, points, seconds / 60.0 / (STOP_NS / 1e3)))
-
-    result = analyse(work / "loop.dat", work / "loop.vcd", band, code, corner.vdd)
-    errors = [e for e in result["errors"]]
-    print("fine loop from %.1f ns, first phase errors (T/16): %s"
-          % (result["fine_at"] * 1e9, " ".join("b" if e is None else "%+d" % e for e in errors[:24])))
-    print("DAC codes a reference cycle: %s" % " ".join(str(c) for c in result["codes"][:60]))
-    print("ring edges a reference cycle, last %d cycles: %s"
-          % (HOLD_CYCLES, " ".join(str(c) for c in result["counts"])))
-    print("vreg at the end %.4f V, error flag %d" % (result["vreg_end"], result["fault"]))
-    if result["lock_at"] is None:
-        print("lock flag not held at the end of the run")
-
-    spice.figure("locked", result["locked"], "%d")
-    if result["lock_at"] is not None:
-        spice.figure("lock_ns", (result["lock_at"] - result["fine_at"]) * 1e9, "%.1f")
-    spice.figure("freq_error_ppm", result["ppm"], "%.1f")
-    spice.figure("cpu_minutes", (cpu_seconds() - started) / 60.0, "%.2f")
+    started = cpu_seconds()
+    params, _, _ = model_run.model_part(corner)
+    figures = transistor_part(corner, params)
+    figures["cpu_minutes"] = (cpu_seconds() - started) / 60.0
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimError, preset.PresetError, waves.WaveError, model_run.ModelError) as failure:
+    except (spice.SimError, preset.PresetError, waves.WaveError, compare.CompareError, LoopError,
+            fit.FitError, model_run.ModelError) as failure:
         print("loop run failed: %s" % str(failure).replace("=", ":"))
         sys.exit(1)

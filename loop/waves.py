@@ -166,3 +166,83 @@ def frequency_error_ppm(ref_edges, ring_edges, word):
 
 def rising(t, v, level):
     return measure.crossings(t, v, level, "rise")
+
+
+def signed_bus_at(signals, names, when):
+    """Two's complement value of a bus, names LSB first."""
+    total = bus_at(signals, names, when)
+    top = 1 << len(names)
+    return np.where(total >= top // 2, total - top, total)
+
+
+# ---------------------------------------------------------------- phase against the reference
+
+def ring_phase(ref_edges, ring_edges):
+    """Ring phase in cycles at each reference edge, counted from the first ring edge.
+
+    The phase is interpolated between the ring's rising edges, so it is
+    continuous; its fractional part is the ring's lead on the reference."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    if ref_edges.size == 0 or ring_edges.size < 2:
+        raise WaveError("no reference or ring edges")
+    if np.any(np.diff(ring_edges) <= 0):
+        raise WaveError("ring edges must rise strictly")
+    if ref_edges[0] < ring_edges[0] or ref_edges[-1] > ring_edges[-1]:
+        raise WaveError("ring edges do not span the reference edges")
+    return np.interp(ref_edges, ring_edges, np.arange(ring_edges.size, dtype=float))
+
+
+def wrap(cycles):
+    """Cycles wrapped into [-0.5, 0.5)."""
+    return (np.asarray(cycles, dtype=float) + 0.5) % 1.0 - 0.5
+
+
+def wander_ps(phase, period):
+    """Peak-to-peak of the ring's phase against the reference, in ps.
+
+    phase is the ring phase in cycles at each reference edge (any whole
+    cycles are removed), period the ring period in seconds."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.size < 2 or not period > 0:
+        raise WaveError("wander needs two phases and a period")
+    lead = np.unwrap(2 * np.pi * (phase % 1.0)) / (2 * np.pi)
+    return float((lead.max() - lead.min()) * period * 1e12)
+
+
+# ---------------------------------------------------------------- hold
+
+def hold_verdict(flags, errors, counts, word, minimum):
+    """(held, peak_error) over a hold.
+
+    held is True when the hold has at least `minimum` cycles, the lock flag
+    is high in every one, every decoded error lies within +-1 (T/16) and
+    every count equals word. peak_error is the largest |error|; an
+    undecodable error (None) counts as 99."""
+    flags = list(flags)
+    errors = list(errors)
+    counts = list(counts)
+    if len(flags) != len(errors) or len(counts) == 0:
+        raise WaveError("hold records differ in length or are empty")
+    peak = max(99 if e is None else abs(int(e)) for e in errors)
+    held = (len(errors) >= minimum and all(f == 1 for f in flags) and peak <= 1
+            and all(int(c) == word for c in counts))
+    return held, peak
+
+
+def quantised_error(phase):
+    """Mid-rise phase error in T/16 that the samplers give for a ring phase in cycles."""
+    return 2 * np.floor(8 * wrap(phase)).astype(int) + 1
+
+
+def counts_from_phase(phase, mhz, ref_mhz):
+    """Ring edges in each reference cycle from the fractional phase at the
+    edges and the ring frequency in each cycle, for a record that holds only
+    the phase modulo one cycle."""
+    phase = np.asarray(phase, dtype=float)
+    mhz = np.asarray(mhz, dtype=float)
+    if phase.size < 2 or mhz.size != phase.size:
+        raise WaveError("phase and frequency records must match and hold two cycles")
+    step = wrap(np.diff(phase))
+    whole = np.round(mhz[:-1] / ref_mhz - step)
+    return np.round(whole + step).astype(int)

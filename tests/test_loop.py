@@ -6,9 +6,10 @@ import numpy as np
 import pytest
 
 from benches.spice import SimError
-from loop import cosim, deck, preset, waves
+from loop import compare, cosim, deck, preset, waves
 from loop import run
 from loop.run import tdc_errors
+from model import fit
 from model import run as model_run
 
 SMALL_VCD = """\
@@ -139,38 +140,6 @@ def test_tdc_error_follows_the_logic():
     assert tdc_errors(signals_for([1, 0, 1, 0, 1, 0, 1, 0]), [1e-9]) == [None]
 
 
-# ---------------------------------------------------------------- preset
-
-def synthetic_table(mhz_at_zero=1000.0, band_share=0.025, gain=0.0017):
-    table = {}
-    for band, code in preset.points():
-        table[(band, code)] = (mhz_at_zero / (1 + band_share * band)
-                               * np.exp(gain * (code - preset.MID_CODE)))
-    return table
-
-
-def test_preset_finds_band_and_code():
-    assert preset.choose(synthetic_table(), 800.0)[:2] == (10, 256)
-    band, code, mhz, gain = preset.choose(synthetic_table(), 600.0)
-    assert (band, code) == (27, 259)
-    assert mhz == pytest.approx(600.0, rel=0.002)
-    assert gain == pytest.approx(600.0 * 0.0017, rel=0.005)
-    band, code, mhz, gain = preset.choose(synthetic_table(gain=0.0034), 760.0)
-    assert (band, code) == (13, 258)
-    assert gain == pytest.approx(760.0 * 0.0034, rel=0.005)
-
-
-def test_preset_rejects_unreachable_and_bad_tables():
-    with pytest.raises(preset.PresetError):
-        preset.choose(synthetic_table(), 2000.0)
-    table = synthetic_table()
-    table[(0, 256)] = float("nan")
-    with pytest.raises(preset.PresetError):
-        preset.choose(table, 800.0)
-    with pytest.raises(preset.PresetError):
-        preset.choose({(0, 256): 900.0, (31, 256): 500.0}, 800.0)
-
-
 # ---------------------------------------------------------------- boot
 
 def test_boot_package_packs_first_write_lowest():
@@ -193,7 +162,7 @@ def test_preset_pattern_bits():
     pattern = deck.preset_pattern(band=9, code=256)
     names = deck.TO_ANALOG
     high = {names[i] for i in range(len(names)) if (pattern >> i) & 1}
-    assert high == {"bias_en", "ldo_en", "band0", "band3", "d8"}
+    assert high == {"bias_en", "ldo_en", "band0", "band3", "d8", "locked"}
 
 
 # ---------------------------------------------------------------- run settings and cost
@@ -206,7 +175,7 @@ def test_transient_cost_reads_rusage():
 
 
 def test_filter_gains_follow_dac_gain():
-    base = {run.GAIN_ADDRESS[name]: value for name, value in model_run.FILTER_GAINS.items()}
+    base = {run.REGISTER_ADDRESS[name]: value for name, value in model_run.FILTER_GAINS.items()}
     assert run.filter_gains(model_run.GAIN_MHZ) == base
     doubled = run.filter_gains(2 * model_run.GAIN_MHZ)
     assert doubled[run.A_KP_ACQ] == base[run.A_KP_ACQ] // 2
@@ -214,3 +183,198 @@ def test_filter_gains_follow_dac_gain():
     assert run.filter_gains(model_run.GAIN_MHZ / 2)[run.A_KI_ACQ] == 2 * base[run.A_KI_ACQ]
     with pytest.raises(model_run.ModelError):
         run.filter_gains(0.0)
+
+
+def test_step_registers_hold_the_acquisition_gains():
+    normal = run.registers(1.0)
+    stepped = run.registers(1.0, step=True)
+    assert stepped["kp_track"] == normal["kp_acquire"] != normal["kp_track"]
+    assert stepped["ki_track"] == normal["ki_acquire"]
+    writes = dict(run.boot_writes(9, 260, stepped))
+    assert writes[run.A_BAND] == run.OVERRIDE | 9
+    assert writes[run.A_SEARCH] == 260 and writes[run.A_DELTA] == 0
+    assert writes[run.A_KP_TRK] == stepped["kp_acquire"]
+
+
+def test_corrections_agree_with_latency():
+    # errors at edges 0..3 reach the level read three cycles later
+    errors = [1, 1, -1, 1]
+    level = [260.0, 260.0, 260.0, 259.9, 259.8, 259.9, 259.8]
+    assert run.corrections_agree(errors, level) is True
+    assert run.corrections_agree([-e for e in errors], level) is False
+    # moves below the level's resolution are allowed, a net move is not optional
+    assert run.corrections_agree([3, 3], [260.0, 260.0, 260.0, 260.0, 259.9375]) is True
+    assert run.corrections_agree([3, 3], [260.0] * 5) is False
+    # a level read modulo 64 codes wraps through zero
+    assert run.corrections_agree([1], [0.05, 0.05, 0.05, 63.95]) is True
+    assert run.corrections_agree([None, None], level) is None
+
+
+def test_step_back_needs_code_and_phase():
+    phase, codes = step_record()
+    assert run.step_back(phase, codes, 6) is True
+    assert run.step_back(phase, np.full(phase.size, 260.0), 6) is False
+    stuck = (0.97 + np.where(np.arange(24) >= 6, 0.125, 0.0)) % 1.0
+    assert run.step_back(stuck, codes, 6) is False
+    with pytest.raises(run.LoopError):
+        run.step_back(phase, codes, 0)
+
+
+# ---------------------------------------------------------------- reference
+
+def test_reference_edges_step_late():
+    edges = deck.reference_edges(20.0, 61.0, 10.0, step_cycle=3, step_ps=156.25)
+    assert edges == pytest.approx([20.0, 30.0, 40.15625, 50.15625, 60.15625])
+    assert deck.reference_edges(20.0, 45.0) == pytest.approx([20.0, 30.0, 40.0])
+    with pytest.raises(ValueError):
+        deck.reference_edges(20.0, 10.0)
+
+
+def test_reference_pwl_is_low_before_first_edge():
+    text = deck.reference_pwl([20.0], 1.8)
+    assert text.startswith("pwl(0 0 20n 0 20.1n 1.8 25n 1.8 25.1n 0")
+    with pytest.raises(ValueError):
+        deck.reference_pwl([], 1.8)
+
+
+# ---------------------------------------------------------------- phase and hold
+
+def test_ring_phase_and_wander():
+    ring = np.arange(0, 200) * 1.25e-9 + 0.25e-9
+    ref = np.arange(1, 20) * 10e-9
+    phase = waves.ring_phase(ref, ring)
+    assert phase[0] == pytest.approx(7.8)
+    assert waves.wrap(phase) == pytest.approx(np.full(19, -0.2))
+    # a ring 1 ps a period short drifts 8 ps a reference cycle ahead
+    fast = np.arange(0, 200) * 1.249e-9 + 0.25e-9
+    drift = waves.ring_phase(ref[:10], fast)
+    assert waves.wander_ps(drift, 1.25e-9) == pytest.approx(9 * 8 * 1.25e-9 / 1.249e-9, rel=1e-3)
+    # across the wrap: -0.05 and +0.05 cycle are 0.1 cycle apart, not 0.9
+    assert waves.wander_ps([0.95, 1.05, 2.0], 1.25e-9) == pytest.approx(125.0)
+    with pytest.raises(waves.WaveError):
+        waves.ring_phase([0.0], ring)
+    with pytest.raises(waves.WaveError):
+        waves.wander_ps([0.1], 1.25e-9)
+
+
+def test_quantised_error_is_mid_rise():
+    phase = np.array([0.05, 0.95, 0.2, 0.45, 0.55, 3.01])
+    assert waves.quantised_error(phase).tolist() == [1, -1, 3, 7, -7, 1]
+
+
+def test_counts_from_phase():
+    phase = np.array([0.98, 0.01, 0.99, 0.02])
+    assert waves.counts_from_phase(phase, [800.0] * 4, 100.0).tolist() == [8, 8, 8]
+    assert waves.counts_from_phase(phase, [901.0] * 4, 100.0).tolist() == [9, 9, 9]
+    with pytest.raises(waves.WaveError):
+        waves.counts_from_phase(phase, [800.0] * 3, 100.0)
+
+
+def test_hold_verdict():
+    flags = [1] * 32
+    assert waves.hold_verdict(flags, [1, -1] * 16, [8] * 32, 8, 32) == (True, 1)
+    # one error of 3 anywhere, first or last
+    assert waves.hold_verdict(flags, [3] + [1] * 31, [8] * 32, 8, 32) == (False, 3)
+    assert waves.hold_verdict(flags, [1] * 31 + [-3], [8] * 32, 8, 32) == (False, 3)
+    assert waves.hold_verdict(flags, [1] * 31 + [None], [8] * 32, 8, 32) == (False, 99)
+    assert waves.hold_verdict(flags, [1] * 32, [8] * 31 + [9], 8, 32)[0] is False
+    assert waves.hold_verdict([1] * 31 + [0], [1] * 32, [8] * 32, 8, 32)[0] is False
+    assert waves.hold_verdict(flags[:16], [1] * 16, [8] * 16, 8, 32)[0] is False
+    with pytest.raises(waves.WaveError):
+        waves.hold_verdict(flags, [1] * 31, [8] * 32, 8, 32)
+
+
+# ---------------------------------------------------------------- step comparison
+
+def step_record(step=0.125, tau=3.0, edges=24, at=6, centre=0.97):
+    cycles = np.arange(edges, dtype=float)
+    lead = np.where(cycles >= at, step * np.exp(-(cycles - at) / tau), 0.0)
+    codes = np.where(cycles >= at, 260 - 8 * (cycles - at + 1) * np.exp(-(cycles - at) / tau), 260)
+    return (centre + lead) % 1.0, codes
+
+
+def test_step_index_and_response():
+    phase, codes = step_record()
+    index = compare.step_index(phase, 5, 0.125)
+    assert index == 6
+    settle, peak = compare.response(phase, codes, index, 4, 16)
+    # 0.125 exp(-t/3) falls to 1/16 at t = 3 ln 2
+    assert settle == pytest.approx(3 * np.log(2), abs=0.25)
+    assert peak == pytest.approx(max(8 * (n + 1) * np.exp(-n / 3.0) for n in range(16)))
+    slow, _ = step_record(tau=6.0)
+    assert compare.response(slow, codes, 6, 4, 16)[0] == pytest.approx(6 * np.log(2), abs=0.4)
+    with pytest.raises(compare.CompareError):
+        compare.step_index(step_record(step=0.0)[0], 5, 0.125)
+    # a ring 6 MHz slow loses 0.06 cycle a reference cycle around the step
+    drifting = (phase - 0.06 * np.arange(phase.size)) % 1.0
+    assert compare.step_index(drifting, 5, 0.125) == 6
+    with pytest.raises(compare.CompareError):
+        compare.response(phase, codes[:-1], index, 4, 16)
+
+
+def test_response_never_settles():
+    phase = (0.97 + np.where(np.arange(24) >= 6, 0.2, 0.0)) % 1.0
+    assert compare.response(phase, np.full(24, 260.0), 6, 4, 16)[0] is None
+
+
+def test_agreement_is_the_worse_difference_both_ways():
+    assert compare.agreement_pct((5.0, 10.0), (4.0, 10.0)) == pytest.approx(25.0)
+    assert compare.agreement_pct((4.0, 12.0), (4.0, 10.0)) == pytest.approx(20.0)
+    assert compare.agreement_pct((4.0, 8.0), (5.0, 10.0)) == pytest.approx(20.0)
+    assert compare.agreement_pct((5.0, 8.0), (4.0, 10.0)) == pytest.approx(25.0)
+    with pytest.raises(compare.CompareError):
+        compare.agreement_pct((None, 8.0), (4.0, 10.0))
+    # an unsettled side counts as the record length, a lower bound
+    assert compare.agreement_pct((10.0, 10.0), (None, 10.0), record=16) == pytest.approx(37.5)
+    assert compare.agreement_pct((None, 10.0), (8.0, 10.0), record=16) == pytest.approx(100.0)
+    with pytest.raises(compare.CompareError):
+        compare.agreement_pct((None, 8.0), (None, 10.0), record=16)
+    with pytest.raises(compare.CompareError):
+        compare.agreement_pct((4.0, 8.0), (0.0, 10.0))
+
+
+# ---------------------------------------------------------------- preset
+
+def synthetic_params(mhz_at_zero=1000.0, band_share=0.025, gain=0.0017):
+    codes = np.asarray(fit.TABLE_CODES, dtype=float)
+    table = np.array([[mhz_at_zero / (1 + band_share * b) * np.exp(gain * (c - 256)) for c in codes]
+                      for b in range(fit.BANDS)])
+    return {"codes": codes, "table": table}
+
+
+def test_preset_choice_from_the_fitted_table():
+    params = synthetic_params()
+    band, code, mhz, gain = preset.choose(params, 800.0, band=10)
+    assert band == 10
+    assert mhz == pytest.approx(800.0, abs=gain)
+    # the chord of the table segment below the code, as the model reads it
+    row = params["table"][10]
+    segment = int(np.searchsorted(params["codes"], code)) - 1
+    assert gain == pytest.approx((row[segment + 1] - row[segment]) / 128.0)
+    assert preset.choose(params, 800.0)[0] == model_run.nearest_band(params, 800.0)[0] == 12
+    with pytest.raises(preset.PresetError):
+        preset.choose(params, 2000.0, band=10)
+
+
+def test_code_correction():
+    assert preset.code_correction(796.0, 800.0, 1.0) == 4
+    assert preset.code_correction(803.2, 800.0, 1.6) == -2
+    assert preset.code_correction(800.4, 800.0, 1.0) == 0
+    with pytest.raises(preset.PresetError):
+        preset.code_correction(700.0, 800.0, 1.0)
+
+
+def test_sampler_zero_from_one_decision():
+    assert preset.sampler_zero(0.40, 3) == pytest.approx(0.2125)
+    assert preset.sampler_zero(0.05, -1) == pytest.approx(0.1125)
+    assert preset.sampler_zero(0.05, 3) == pytest.approx(0.8625)
+    with pytest.raises(preset.PresetError):
+        preset.sampler_zero(0.05, None)
+    with pytest.raises(preset.PresetError):
+        preset.sampler_zero(0.05, 2)
+
+
+def test_vreg_estimate_follows_the_window():
+    params = {"vreg_v": 1.2, "window_v": 0.256}
+    assert preset.vreg_estimate(params, fit.SEARCH_CODE + 100) == pytest.approx(1.25)
+    assert preset.vreg_estimate({}, 256) == pytest.approx(1.2)

@@ -8,20 +8,68 @@ Transistor loop notes
 1 Design
 --------
 
-The loop bench (``python3 -m loop.run``) simulates every analog block as
-transistors in one ngspice deck, with ``laneclock_ctrl`` compiled by Verilator
-and co-simulated through d_cosim. A short calibration deck (bias, DAC,
-regulator, ring and buffers) first measures the ring at six band and code
-points of the corner. The preset band and code for word 8 and the DAC gain
-come from that table, and the filter gains are scaled from the DAC gain.
+The loop bench is the second bench of the model script. After the model
+part has fitted the model at the corner, ``loop.run.transistor_part(corner,
+params, log)`` runs the corner's whole transistor deck, with
+``laneclock_ctrl`` compiled by Verilator and co-simulated through d_cosim, and
+compares it with the model. ``python3 -m loop.run`` runs both parts on its
+own.
 
-The co-simulated top (``loop/cosim.sv``) has one input vector and one output
-vector, because vlnggen reorders ports. It writes the preset registers over
-the bus, with the band override set, and enables the controller. The analog
-blocks hold the preset codes from time zero while this happens, and the
-reference clocks the controller from the first cycle of the fine loop. The
-deck starts with vreg near its preset level and the ring nodes on a snapshot of
-a running cycle, so no start-up transient is simulated.
+The bench uses the two-run form of the specification, because the one-run
+form does not fit its time (section 2). Every figure names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Run
+     - Circuit
+     - Purpose
+   * - alignment
+     - transistors, logic held at the preset
+     - 45 ns from the preset band, code and voltages. It gives the ring's
+       phase at the releasing reference edge, the settled ring frequency and
+       one sampler decision.
+   * - lock
+     - transistors, logic co-simulated
+     - ten reference cycles started in lock with the filter gains of
+       lock, for the count, the phase error and the direction of the
+       filter's moves
+   * - step
+     - transistors, logic co-simulated
+     - three cycles in lock, then the reference edge late by 1/8 of a ring
+       cycle and 16 cycles of response
+   * - settling
+     - model
+     - 600 reference cycles from the preset codes with a phase error of
+       half a cycle, the last 64 of them judged as the hold
+   * - model step
+     - model
+     - the same step after 400 cycles, with the same registers as the
+       transistor step run
+
+The preset band is the one the search keeps for word 8 (nearest 800 MHz at
+the search code on the fitted table), and the preset code puts the fitted
+ring nearest 800 MHz. The filter gains and the other registers that scale
+with the DAC gain come from ``model.run.settings`` at the fitted DAC gain, so
+both loops run the same filter. The step runs hold the acquisition gains in
+both gears, because the tracking gear's response to a phase step outlasts any
+transistor run that fits the bench's time.
+
+The co-simulated top (``loop/cosim.sv``) writes the registers over the bus
+and enables the controller on a 10 GHz bench clock while the analog blocks
+hold the preset. During this boot the samplers' word is replaced by a dither
+of errors -1 and +1, which brings the controller into lock and the tracking
+gear. The reference clocks the controller from the first reference edge on,
+and the outputs follow it from that edge. The lock and step runs start from
+the same preset and voltages as the alignment run, so their ring follows the
+alignment run's up to the releasing edge. That edge is delayed until the
+ring's phase lies where the samplers turn from -1 to +1, and the logic's
+start code carries the correction that the alignment run's settled frequency
+asks for.
+
+The model runs leave out the model's noise estimates, because the transistor
+runs that they stand for or are compared with carry no device noise.
 
 The table lists the delays placed around the logic.
 
@@ -45,75 +93,60 @@ The table lists the delays placed around the logic.
      - 1 ps
      - adc_bridge delay, with one flop's D gate pair and 3 fF of route as load
 
-2 Figures
+2 Run cost
+----------
+
+A timed run of the whole deck at ff, 100 ns of transient from the preset with
+the controller co-simulated, took 115 s of CPU for 7611 time points, which is
+19.2 CPU minutes a simulated microsecond. The tt runs of this bench took 16.4
+to 22.0. Settling from a phase error (about 300 ns on the first loop), a hold
+of 32 cycles and a phase step with its response would need about 0.9 us, so
+17 CPU minutes for the transistors alone, against half of the bench's 22
+minutes with the model part included. The bench therefore uses the two-run
+form.
+
+3 Figures
 ---------
 
-The bench prints the figures below. Every figure comes from the schematic
-netlists with wire-load estimates.
+The bench prints the figures below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 60
+   :widths: 18 82
 
    * - Figure
-     - Meaning
+     - Meaning and run
    * - locked
-     - 1 when the lock flag is high at the end, has been high for 16
-       reference cycles or more, and the ring shows exactly 8 rising edges in
-       each of the last 16 reference cycles
+     - 1 when the settling run (model) holds the lock flag over its last 64
+       cycles with every decoded error within +-1 (T/16) and 8 ring cycles
+       in every reference cycle, the lock run (transistors) does the same over
+       its ten cycles with its counts taken from the ring edges and the
+       filter level never moving with an error, and the step run
+       (transistors) counts 8 in every cycle and corrects the step, its DAC
+       code falling and the ring's lead coming back to within half the step
+   * - peak_error
+     - largest absolute decoded error over the settling run's hold (model)
+       and the lock run (transistors), in T/16
+   * - wander_ps
+     - peak-to-peak of the ring's phase against the reference over the lock
+       run's ten cycles, from the clk0 and reference pad edges (transistors)
    * - lock_ns
-     - from the first reference cycle of the fine loop to the last rise of
-       the lock flag
-   * - freq_error_ppm
-     - mean ring frequency from lock to the end against 8 times the
-       reference, from the ring phase at the first and last reference edge
+     - settling run (model), from enable to the last rise of the lock flag
+   * - agreement_pct
+     - model step run against the transistor step run, the worse of the
+       relative differences in settling time (the phase back within 1/16
+       cycle of its place before the step, for the rest of the 16 cycles)
+       and in the DAC code's largest departure from its mean before the
+       step, against the transistors
    * - cpu_minutes
-     - CPU time of the bench and its ngspice and Verilator runs
+     - CPU time of the transistor part, or of both parts when run alone
 
-The count windows start half a ring period away from the mean position of
-the ring edges, so a ring in lock never puts an edge on a window boundary and
-a ring that drifts shows a count of 7 or 9.
-
-3 Results
+4 Results
 ---------
 
-The table lists the bench's runs by ``signoff sim`` at each corner on commit
-2ae315b, word 8, start phase 0.2 of a cycle, 700 ns of transient each, on the
-schematic netlists. The CPU figures are for one core with the machine loaded
-by other runs.
+RESULTS
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 12 14 16 14
-
-   * - Corner
-     - locked
-     - lock_ns
-     - freq_error_ppm
-     - cpu_minutes
-   * - tt
-     - 1
-     - 400
-     - +1536
-     - 14.35
-   * - ss
-     - 1
-     - 290
-     - +1465
-     - 10.88
-   * - ff
-     - 1
-     - 260
-     - -518
-     - 15.15
-
-The lock margin is small. After lock the DAC code still wanders over about six
-codes around the 255/256 carry, where the switch charge of the DAC legs kicks
-the references (section 4), and the phase error reaches 5 to 7 (units of T/16)
-before it settles back. The frequency error is the mean over the last sixteen
-reference cycles, so it carries that wander.
-
-4 Failures and fixes
+5 Failures and fixes
 --------------------
 
 **The library had no name.** vlnggen names the shared library after the first
@@ -131,12 +164,6 @@ so an asynchronous reset that is low from time zero has no falling edge and
 the registers kept 0 instead of their reset values. The bench drives rst_n
 high, then low, then high.
 
-**The start-up sequence cost transistor time.** With the controller clocked
-by the reference, the register writes and start-up waits took 15 to 20
-reference cycles of the whole deck. The boot now runs on a 5 GHz bench clock
-with the analog outputs held at the preset, and the reference takes over once
-the sequencer reaches the search.
-
 **Twice the time points.** ngspice cuts trtol to 1 when XSPICE devices are
 present. The deck sets ``xtrtol`` back to 7, which halved the time points of
 the whole deck at the same maximum step. KLU and device bypass saved a
@@ -146,73 +173,50 @@ further 8 %.
 with "error" as a failure, and the operating-point listing printed the net of
 the error flag. The net is named ``fault`` in the deck.
 
-**The fine loop rang.** With the reset filter gains (kp 256, ki 512 in the
-acquisition gear) and the measured DAC gain of 1.33 MHz a code at tt, the
-phase swung between the clamps of the unwrapped error and never held 16 small
-errors. A replay of the recorded sampler bits into the RTL under Icarus showed
-the same sequence. The integral gain sat above the crossover, which with the
-four-cycle latency leaves about 15 degrees of margin. The bench now writes an
-acquisition integral gain of half the proportional gain and scales all gains
-by GAIN_MHZ over the measured DAC gain. At 1.2 MHz the tt run locked after
-470 ns with a slow ring of ±5, because the regulator adds lag that a
-discrete-time model of the filter and latency alone does not show. At 0.9 MHz
-it locked after 260 ns but wandered to -5 in the tracking gear, and at 0.7 MHz
-it locked after 250 ns and held ±1.
+**The window reference sagged under the modulator's dither.** Every DAC bit
+that is set charges its leg node from vrefhi, and the vrefhi buffer sourced
+only its fixed load current, so dithering across a carry pulled vrefhi down
+by up to 105 mV (255/256) and moved vdac by tens of codes against the sign of
+the step. A vrefhi output stage at four times its width and current holds the
+mean level, but each step across the 255/256 carry still kicks vrefhi and
+vreflo by 30 to 70 mV inside the cycle (the carry glitch of the regulator
+notes).
 
-**The window reference sagged under the modulator's dither.** On the
-current cells the tt run (preset band 7, code 257, 1.41 MHz a code, gains
-127 and 64 acquiring, 12 and 8 tracking) did not lock. The phase error swung
-between +5 and -7 (T/16) with a period near 30 reference cycles, and the
-codes ranged from 252 to 261. A discrete-time model of the fine loop, with
-the RTL's arithmetic, the four cycles from the sampling edge to the DAC
-pins, a 3 ns regulator pole and 1.41 MHz a code, locks in 18 to 26 cycles
-with these gains and shows 43 degrees of margin, so the gains were not the
-cause. The run itself showed vreg falling 25 mV (about 32 codes) and the
-ring up to 54 MHz slow whenever the modulator alternated between codes 255 and
-256. Every DAC bit that is set charges its leg node from vrefhi, and the
-vrefhi buffer sources only its fixed PMOS load current, so dithering across
-a carry pulls vrefhi down. A deck of the bias and the DAC alone, with the
-code alternating every reference cycle, gave the mean levels below.
+**Lock judged on the flag alone.** The first loop's ``locked`` checked the
+lock flag and the count of ring edges only, and read 1 at tt, ss and ff
+while the ring's phase wandered 549 to 679 ps peak-to-peak over the last 30
+cycles and the decoded error swung between -5 and +5 (T/16). ``locked`` now
+also needs every decoded error within +-1 over the hold, and the bench prints
+the peak error and the wander.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20
+**Counts of 9 and 7 in lock.** Ring edges that sat just before some
+reference edges and just after others put the count windows' boundary on the
+ring edges. The windows are placed half a ring period from the mean offset
+taken on the circle (``waves.window_shift``).
 
-   * - Codes
-     - vrefhi shift
-     - vdac error
-     - vdac error, buffer at 4x
-   * - 256 and 257
-     - -0.1 mV
-     - 0 codes
-     - 0 codes
-   * - 295 and 296
-     - -15 mV
-     - -11 codes
-     - +0.3 codes
-   * - 255 and 256
-     - -105 mV
-     - -69 codes
-     - +1.1 codes
+**Wider outputs lost their top bits.** With the filter level and the decoded
+error added, the co-simulated top's output vector grew to 40 bits, and every
+bit above 31 read 0. The vector is kept at 32 bits, with the low ten bits of
+the filter level (modulo 64 codes) as the only probe, and the errors are
+decoded from the sampler bits as the logic decodes them.
 
-A code move of one step can thus move vdac by tens of codes against its
-sign, and no filter gain holds the loop across such a carry. A run at half
-the gains failed at the same carry, and runs from band 10 at code 293 failed
-at the 295/296 carry. The vrefhi output stage at four times its width and current
-(48 um NMOS and 48 um PMOS load, 0.2 mW more) keeps vrefhi within 0.4 mV
-of its static level in all three cases. With that bias cell the tt run
-locked after 280 ns at GAIN_MHZ 0.9 (-725 ppm) and did not lock at 0.7, and
-the bench now uses 0.9, the model's value. The mean level is then right, but
-each step across the 255/256 carry still moves vrefhi and vreflo by 30 to
-70 mV inside the cycle and vdac by about 15 mV (19 codes), with the sign of
-the step. Each such step shows as a 20 MHz ring cycle and a phase kick of
-about 3 (T/16), so a lock point at the carry holds only with little margin
-until the DAC's switch charge is reduced or the references are decoupled
-for it. lock_tt stays unmet on the current cells.
+**The released outputs never matched the preset.** The outputs were passed to
+the analog blocks in the first cycle in which they equalled the preset, but a
+controller booted into lock drives its lock flag high. The preset now holds
+the lock flag high, and the outputs pass at the releasing edge.
 
-**Counts of 9 and 7 in lock.** At ff the lock flag was high from 170 ns, but
-the count windows showed a 9 and a 7 in the last 16 cycles. The ring edges
-sat 0.03 to 0.28 ns after some reference edges and 0.02 to 0.2 ns before the
-others, and the plain mean of the offsets (0.53 ns) put the window boundary
-on the ring edges. The windows are now placed from the mean on the circle
-(``waves.window_shift``), and the same run then counts 8 in every cycle.
+**A short alignment run misjudged the ring.** The first alignment run stopped
+1.5 ns after the releasing edge and measured 803.1 MHz over its last 10 ns at
+tt, band 8, code 266, so the code was moved by -2. vreg was still settling
+from its initial condition and fell a further 3 mV over the next 4 ns, and the
+ring ran at 794 MHz in lock. The phase error ran from +1 to -7 (T/16) in ten
+cycles (740.6 ps of wander). The alignment run now lasts 45 ns and measures
+the frequency over its last 12 ns (795.5 MHz at code 266).
+
+**The start phase was off by two sixteenths.** Aiming the clk0 rising edge at
+the samplers' clock crossing, with the phase carried forward from the ring
+edges of the first 4 ns at the settled frequency, gave +3 (T/16) in every cycle
+of the tt lock run (80.5 ps of wander). The turn from -1 to +1 is now placed
+from a sampler decision in the alignment run itself, and the lock and step
+runs start from the alignment run's own voltages, so the ring's phase at the
+releasing edge is read from that run rather than carried forward.
