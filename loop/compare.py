@@ -31,14 +31,20 @@ def step_index(phase, near, step_cycles, search=3, tolerance=0.5):
     return index
 
 
+def crossing(rest, index):
+    """Cycles to the fall of rest through BAND after sample index (interpolated)."""
+    return index + (rest[index] - BAND) / (rest[index] - rest[index + 1])
+
+
 def response(phase, codes, index, before, after):
     """Settling and code excursion after the step at edge index.
 
     The phase is taken against its circular mean over `before` edges ahead
-    of the step. Returns (settle_cycles, peak_codes): the reference cycles
-    from the step until the phase stays within +-1/16 cycle over the next
-    `after` edges (interpolated, None when it never does), and the largest
-    departure of the DAC code from its mean ahead of the step."""
+    of the step. Returns (settle, first, peak): the reference cycles from the
+    step until the phase stays within +-1/16 cycle over the next `after`
+    edges, and until it first comes back within it (both interpolated, None
+    when it never does), and the largest departure of the DAC code from its
+    mean ahead of the step."""
     phase = np.asarray(phase, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if phase.size != codes.size:
@@ -50,26 +56,38 @@ def response(phase, codes, index, before, after):
     angle = 2 * np.pi * ahead
     centre = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) / (2 * np.pi)
     rest = np.abs(waves.wrap(phase[index:index + after] - centre))
-    outside = np.nonzero(rest > BAND)[0]
-    if outside.size == 0:
-        settle = 0.0
-    elif outside[-1] == after - 1:
+    outside = rest > BAND
+    if not outside[0]:
+        raise CompareError("the step leaves the phase within 1/16 cycle")
+    inside = np.nonzero(~outside)[0]
+    first = crossing(rest, inside[0] - 1) if inside.size else None
+    if outside[-1]:
         settle = None
     else:
-        last = outside[-1]
-        settle = last + (rest[last] - BAND) / (rest[last] - rest[last + 1])
+        settle = crossing(rest, np.nonzero(outside)[0][-1])
     base = np.mean(codes[index - before:index])
     peak = float(np.max(np.abs(codes[index:index + after] - base)))
-    return settle, peak
+    return settle, first, peak
+
+
+def settling_pair(model, transistors):
+    """Settling times to compare and their kind.
+
+    Settling for good is compared when both records settle for good, else
+    the first return within 1/16 cycle, which a loop that overshoots past
+    the band before the record ends still shows."""
+    if model[0] is not None and transistors[0] is not None:
+        return model[0], transistors[0], "for good"
+    return model[1], transistors[1], "first return"
 
 
 def agreement_pct(model, transistors, record=None):
     """Worse relative difference of settling and excursion, against the transistors.
 
-    A settling time of None (not settled within a record of `record`
-    cycles) is taken as the record length when the other side settled, so
-    the figure is then a lower bound; two unsettled records cannot be
-    compared."""
+    model and transistors are (settle, peak). A settling time of None (not
+    reached within a record of `record` cycles) is taken as the record
+    length when the other side settled, so the figure is then a lower bound;
+    two unsettled records cannot be compared."""
     (model_settle, model_peak), (settle, peak) = model, transistors
     if model_settle is None and settle is None:
         raise CompareError("neither record settles")

@@ -449,15 +449,17 @@ def judge(bench, code, held_run, step_run, log=print):
             "held" if lock_held else "not held", lock_peak,
             {True: "yes", False: "no", None: "not seen"}[lock_sign],
             "exact" if counts_step else "not exact", "yes" if corrected else "no"))
-    log("step of %.1f ps: settling %s and %s cycles, peak code excursion %.2f and %.2f codes "
-        "(model and transistors)" % (
-            bench.step_ps,
-            "%.2f" % model_response[0] if model_response[0] is not None else "none",
-            "%.2f" % step_transistors[0] if step_transistors[0] is not None else "none",
-            model_response[1], step_transistors[1]))
-    if None in (model_response[0], step_transistors[0]):
+    model_settle, settle, kind = compare.settling_pair(model_response, step_transistors)
+    shown = lambda value: "none" if value is None else "%.2f" % value
+    log("step of %.1f ps: settling for good %s and %s cycles, first return %s and %s cycles, "
+        "peak code excursion %.2f and %.2f codes (model and transistors); settling compared %s"
+        % (bench.step_ps, shown(model_response[0]), shown(step_transistors[0]),
+           shown(model_response[1]), shown(step_transistors[1]), model_response[2],
+           step_transistors[2], kind))
+    if None in (model_settle, settle):
         log("a record did not settle within %d cycles; agreement_pct is a lower bound" % after)
-    figures["agreement_pct"] = compare.agreement_pct(model_response, step_transistors, after)
+    figures["agreement_pct"] = compare.agreement_pct((model_settle, model_response[2]),
+                                                     (settle, step_transistors[2]), after)
     return figures
 
 

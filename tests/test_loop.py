@@ -297,9 +297,10 @@ def test_step_index_and_response():
     phase, codes = step_record()
     index = compare.step_index(phase, 5, 0.125)
     assert index == 6
-    settle, peak = compare.response(phase, codes, index, 4, 16)
+    settle, first, peak = compare.response(phase, codes, index, 4, 16)
     # 0.125 exp(-t/3) falls to 1/16 at t = 3 ln 2
     assert settle == pytest.approx(3 * np.log(2), abs=0.25)
+    assert first == settle
     assert peak == pytest.approx(max(8 * (n + 1) * np.exp(-n / 3.0) for n in range(16)))
     slow, _ = step_record(tau=6.0)
     assert compare.response(slow, codes, 6, 4, 16)[0] == pytest.approx(6 * np.log(2), abs=0.4)
@@ -314,7 +315,17 @@ def test_step_index_and_response():
 
 def test_response_never_settles():
     phase = (0.97 + np.where(np.arange(24) >= 6, 0.2, 0.0)) % 1.0
-    assert compare.response(phase, np.full(24, 260.0), 6, 4, 16)[0] is None
+    assert compare.response(phase, np.full(24, 260.0), 6, 4, 16)[:2] == (None, None)
+
+
+def test_response_first_return_of_an_overshoot():
+    lead = [0, 0, 0, 0, 0.125, 0.1, 0.05, 0.0, -0.05, -0.1, -0.1, -0.1]
+    phase = (0.5 + np.array(lead)) % 1.0
+    settle, first, _ = compare.response(phase, np.full(12, 260.0), 4, 4, 8)
+    assert settle is None
+    assert first == pytest.approx(1.75)
+    assert compare.settling_pair((None, 2.0, 1.0), (3.0, 2.5, 1.0)) == (2.0, 2.5, "first return")
+    assert compare.settling_pair((4.0, 2.0, 1.0), (3.0, 2.5, 1.0)) == (4.0, 3.0, "for good")
 
 
 def test_agreement_is_the_worse_difference_both_ways():
