@@ -272,7 +272,7 @@ class Bench:
         return cosim.build(self.work / ("cosim_" + name), boot_writes(self.band, code, values),
                            IN_LOCK, deck.preset_pattern(self.band, self.code))
 
-    def transistors(self, name, code, delay, library, cycles, step_cycle=0):
+    def transistors(self, name, delay, library, cycles, step_cycle=0):
         first = FIRST_EDGE_NS + delay
         edges = deck.reference_edges(first, first + cycles * 10.0 + 1.0, 10.0, step_cycle,
                                      self.step_ps)
@@ -363,18 +363,18 @@ def transistor_part(corner, params, log=print, band=None):
     libraries = parallel([lambda: bench.build("lock", code, normal),
                           lambda: bench.build("step", code, stepped)])
     held_run, step_run = parallel([
-        lambda: bench.transistors("lock", code, delay, libraries[0],
+        lambda: bench.transistors("lock", delay, libraries[0],
                                   LOCK_CYCLES + LOGIC_LATENCY - 1),
-        lambda: bench.transistors("step", code, delay, libraries[1], STEP_BEFORE + STEP_AFTER,
+        lambda: bench.transistors("step", delay, libraries[1], STEP_BEFORE + STEP_AFTER,
                                   step_cycle=STEP_BEFORE + 1),
     ])
-    figures = judge(bench, code, held_run, step_run, log)
+    figures = judge(bench, held_run, step_run, log)
     figures["cpu_minutes"] = (cpu_seconds() - started) / 60.0
     log("transistor part: %.1f minutes of wall time" % ((time.time() - wall) / 60.0))
     return figures
 
 
-def judge(bench, code, held_run, step_run, log=print):
+def judge(bench, held_run, step_run, log=print):
     """Figures from the two transistor runs and the two model runs."""
     params = bench.params
     normal = registers(bench.gain)
@@ -406,7 +406,6 @@ def judge(bench, code, held_run, step_run, log=print):
     step_transistors = compare.response(step_run["phase"][:length], step_run["codes"][:length],
                                         index, STEP_BEFORE, after)
     counts_step = bool(np.all(step_run["counts"] == WORD))
-    before = np.mean(step_run["codes"][:index])
     corrected = step_back(step_run["phase"][:length], step_run["codes"][:length], index)
     log("step run (transistors): counts %s, decoded errors %s, codes %s, phase %s" % (
         " ".join(str(c) for c in step_run["counts"]),
@@ -416,15 +415,15 @@ def judge(bench, code, held_run, step_run, log=print):
 
     # settling run and step run on the model
     folder = bench.work / "model"
-    settle = model_record(params, folder / "settle", bench.band, code, normal,
+    settle = model_record(params, folder / "settle", bench.band, bench.code, normal,
                           MODEL_START_PHASE, MODEL_CYCLES)
     model_held, model_peak, lock_ns = model_hold(settle)
     log("settling run (model): from band %d code %d with a phase error of %.2f cycle, lock flag "
         "at %s, last %d cycles: errors %s" % (
-            bench.band, code, MODEL_START_PHASE,
+            bench.band, bench.code, MODEL_START_PHASE,
             "%.0f ns" % lock_ns if lock_ns is not None else "never",
             MODEL_HOLD, " ".join("%+d" % e for e in waves.quantised_error(settle["phase"][-MODEL_HOLD:]))))
-    step_model = model_record(params, folder / "step", bench.band, code, stepped,
+    step_model = model_record(params, folder / "step", bench.band, bench.code, stepped,
                               MODEL_START_PHASE, MODEL_STEP_CYCLE + 2 + STEP_AFTER + 4,
                               step_cycle=MODEL_STEP_CYCLE, step_ps=bench.step_ps)
     model_index = compare.step_index(step_model["phase"], MODEL_STEP_CYCLE, STEP_RING)
