@@ -475,9 +475,12 @@ def print_figures(figures):
 # ---------------------------------------------------------------- standalone bench
 
 def main():
+    # Only the model's fit is run here. The model bench's case sets take
+    # longer than the whole loop bench may, and the transistor part needs
+    # none of their figures.
     corner = spice.Corner()
     started = cpu_seconds()
-    params, _, _ = model_run.model_part(corner)
+    params = model_run.prepare(corner)
     figures = transistor_part(corner, params)
     figures["cpu_minutes"] = (cpu_seconds() - started) / 60.0
     print_figures(figures)

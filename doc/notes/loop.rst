@@ -105,6 +105,15 @@ of 32 cycles and a phase step with its response would need about 0.9 us, so
 minutes with the model part included. The bench therefore uses the two-run
 form.
 
+The whole model part does not fit either. ``signoff sim`` of the bench at ss,
+with ``python3 -m loop.run`` running ``model.run.model_part`` ahead of the
+transistor part on commit 1458b62, was stopped at its 22 minutes: the fit took
+13 minutes (79 sweep points over two processes, the regulator step and
+``.noise``) and the model's DR1 sweep had done 821 of its 984 cases a process
+when the time ran out, with the machine loaded by other runs. Run alone, the
+bench therefore runs the model's fit (``model.run.prepare``) and none of the
+model bench's case sets, whose figures the transistor part does not use.
+
 3 Figures
 ---------
 
@@ -144,7 +153,66 @@ The bench prints the figures below.
 4 Results
 ---------
 
-RESULTS
+The table lists the figures of the loop bench on the schematic netlists with
+wire-load estimates, word 8. At tt the transistor runs come from
+``transistor_part`` on commit b30c575 with the model fitted to bands 6 to 11
+only (band 8 chosen), and the figures were computed from their records with
+the comparison and model runs of commit bcf3353, so no CPU figure was
+printed (the two transistor runs took 173 s and 252 s of CPU). The figures at
+ss and ff come from ``signoff sim`` of the bench on the commits named in the
+last column, with the whole model part. The runs of each figure are those of
+section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 9 11 11 10 13 12 24
+
+   * - Corner
+     - locked
+     - peak_error
+     - wander_ps
+     - lock_ns
+     - agreement_pct
+     - cpu_minutes
+     - Run
+   * - tt
+     - 1
+     - 1
+     - 83.0
+     - 2280
+     - 17.3
+     - not printed
+     - b30c575 and bcf3353
+CORNER_ROWS
+
+The table below gives the transistor runs behind these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 14 52
+
+   * - Corner
+     - Preset
+     - Start code
+     - Ring, alignment
+     - Lock and step runs (transistors)
+   * - tt
+     - band 8, code 266
+     - 269
+     - 795.8 MHz
+     - lock run: errors +1 in all ten cycles, 8 edges in every cycle, code
+       269 throughout. Step run: 8 edges in every cycle, the code falls from
+       268.7 to 266 and the lead first returns within 1/16 cycle after 6.47
+       cycles, then overshoots to -0.2 cycle by the end (model: 5.35 cycles
+       and the same 2.67 codes of excursion)
+TRANSISTOR_ROWS
+
+At tt neither the model nor the transistors stay within 1/16 cycle for good
+within 16 cycles of the step, because with the acquisition gains both
+overshoot past the band. The settling times compared are therefore the first
+returns. The transistor loop overshoots further (-0.23 cycle against -0.12
+for the model at the end of the record), which is the regulator's lag that
+the model's second-order fit underrates.
 
 5 Failures and fixes
 --------------------
