@@ -315,7 +315,7 @@ def parallel(jobs):
 def quiet(params):
     """The fitted parameters without the model's noise estimates, because
     the transistor runs that the model runs stand for carry no device noise."""
-    return dict(params, ring_jitter_ps=0.0, vreg_noise_v=None)
+    return dict(params, ring_jitter_ps=0.0, vreg_noise_v=None, noise_path=None, noise_freq=None)
 
 
 def model_record(params, workdir, band, code, values, start_phase, cycles, step_cycle=0,
@@ -399,8 +399,8 @@ def judge(bench, held_run, step_run, log=print):
             " ".join("b" if e is None else "%+d" % e for e in held_run["errors"][:cycles]),
             " ".join(str(c) for c in held_run["codes"][:cycles]), wander, held_run["vreg"]))
 
-    # step run on transistors
-    index = compare.step_index(step_run["phase"], STEP_BEFORE, STEP_RING)
+    # step run on transistors, whose first late edge is known
+    index = STEP_BEFORE
     length = min(step_run["phase"].size, step_run["codes"].size)
     after = min(STEP_AFTER, length - index)
     step_transistors = compare.response(step_run["phase"][:length], step_run["codes"][:length],
