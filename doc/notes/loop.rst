@@ -154,14 +154,13 @@ The bench prints the figures below.
 ---------
 
 The table lists the figures of the loop bench on the schematic netlists with
-wire-load estimates, word 8. At tt the transistor runs come from
-``transistor_part`` on commit b30c575 with the model fitted to bands 6 to 11
-only (band 8 chosen), and the figures were computed from their records with
-the comparison and model runs of commit bcf3353, so no CPU figure was
-printed (the two transistor runs took 173 s and 252 s of CPU). The figures at
-ss and ff come from ``signoff sim`` of the bench on the commits named in the
-last column, with the whole model part. The runs of each figure are those of
-section 3.
+wire-load estimates, word 8, before the redesigned chain and ring were
+merged. Every figure comes from ``transistor_part`` with the model fitted to
+five or six bands around the chosen one (bands 6 to 11 at tt, 5 to 9 at ss,
+9 to 13 at ff), and was computed from the run's records with the comparison
+and model runs of the commit in the last column. No CPU figure was printed
+for those runs, so the table gives the CPU time of the two transistor runs.
+The runs of each figure are those of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -173,17 +172,32 @@ section 3.
      - wander_ps
      - lock_ns
      - agreement_pct
-     - cpu_minutes
-     - Run
+     - transistor CPU
+     - Commits
    * - tt
      - 1
      - 1
      - 83.0
      - 2280
      - 17.3
-     - not printed
-     - b30c575 and bcf3353
-CORNER_ROWS
+     - 173 s and 252 s
+     - runs b30c575, figures bcf3353
+   * - ss
+     - 1
+     - 1
+     - 98.8
+     - 2330
+     - 28.3
+     - 139 s and 184 s
+     - runs bc85f15, figures c00a022
+   * - ff
+     - 1
+     - 1
+     - 178.2
+     - 1360
+     - 52.3
+     - 230 s and 312 s
+     - runs and figures c00a022
 
 The table below gives the transistor runs behind these figures.
 
@@ -205,14 +219,37 @@ The table below gives the transistor runs behind these figures.
        268.7 to 266 and the lead first returns within 1/16 cycle after 6.47
        cycles, then overshoots to -0.2 cycle by the end (model: 5.35 cycles
        and the same 2.67 codes of excursion)
-TRANSISTOR_ROWS
+   * - ss
+     - band 7, code 265
+     - 270
+     - 795.0 MHz
+     - lock run: errors between -1 and +1 in all ten cycles, 8 edges in
+       every cycle, code 270 throughout. Step run: 8 edges in every cycle,
+       the code falls from 269.7 to 265, and the lead first returns within
+       1/16 cycle after 12.43 cycles (model: 8.91 cycles and 3.67 codes of
+       excursion against 4.67)
+   * - ff
+     - band 13, code 272
+     - 273
+     - 798.7 MHz
+     - lock run: errors -1 in four cycles, then +1, 8 edges in every cycle,
+       code 273 throughout. Step run: 8 edges in every cycle, the code
+       rises to 274 for three cycles after the step before falling to 271,
+       and the lead first returns within 1/16 cycle after 10.51 cycles
+       (model: 5.02 cycles and 2.67 codes of excursion against 2.00)
 
-At tt neither the model nor the transistors stay within 1/16 cycle for good
-within 16 cycles of the step, because with the acquisition gains both
+At no corner do the model and the transistors stay within 1/16 cycle for
+good within 16 cycles of the step, because with the acquisition gains both
 overshoot past the band. The settling times compared are therefore the first
-returns. The transistor loop overshoots further (-0.23 cycle against -0.12
-for the model at the end of the record), which is the regulator's lag that
-the model's second-order fit underrates.
+returns. The specification's 20 % agreement is met at tt only. Two causes are seen in
+the records. The transistor loop overshoots further (-0.23 cycle against
+-0.12 for the model at the end of the tt record), which is the regulator's
+lag that the model's second-order fit underrates. The transistor step run
+also has only three cycles in lock ahead of the step, and the code
+correction from the alignment run takes effect from the releasing edge, so
+at ss the ring was still 6.5 MHz slow when the step came and at ff the
+integrator was still rising after four errors of -1. A longer run ahead of
+the step costs about 10 ns of transient a cycle at each corner.
 
 5 Failures and fixes
 --------------------
