@@ -13,9 +13,10 @@ xenn   enb    en     vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 
 xtl    tail   nbias  tsw    vss   sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=4 mult=4
 xts    tsw    en     vss    vss   sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8  as=5.8  pd=40.6 ps=40.6 m=2 mult=2
 
-* vreg goes to the diode side, so the output at gate falls when vreg falls.
+* The feedback goes to the diode side, so the output at gate falls when vreg
+* falls.
 * The pair's area keeps its flicker noise out of the loop's band.
-xpa    diode  vreg   tail   vss   sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=4 mult=4
+xpa    diode  vfb    tail   vss   sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=4 mult=4
 xpb    gate   vdac   tail   vss   sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=4 mult=4
 xma    diode  diode  vdd    vdd   sky130_fd_pr__pfet_01v8 w=20   l=0.3  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=2 mult=2
 xmb    gate   diode  vdd    vdd   sky130_fd_pr__pfet_01v8 w=20   l=0.3  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=2 mult=2
@@ -35,7 +36,7 @@ xcsh   shmid  vdd                 sky130_fd_pr__cap_mim_m3_1 w=30   l=30   m=17 
 * 20 MHz tone no longer reaches vreg through its output conductance or its
 * gate-drain capacitance. The cascode costs about 0.2 V of headroom.
 xpass  vmid   gate   vdd    vdd   sky130_fd_pr__pfet_01v8 w=50   l=0.15 ad=14.5 as=14.5 pd=101  ps=101  m=40 mult=40
-xcasc  vreg   vcas   vmid   vdd   sky130_fd_pr__pfet_01v8 w=50   l=0.15 ad=14.5 as=14.5 pd=101  ps=101  m=40 mult=40
+xcasc  vreg   vcas   vmid   vdd   sky130_fd_pr__pfet_01v8 w=50   l=0.15 ad=14.5 as=14.5 pd=101  ps=101  m=80 mult=80
 
 * cascode bias: a diode at the cascode's density, 3.6 kohm for the pass
 * device's drain-source voltage, and a 55 uA sink
@@ -44,6 +45,13 @@ xcsr   cdio   vcas   vss          sky130_fd_pr__res_high_po w=1    l=10
 xcsk   vcas   nbias  cssw   vss   sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.6 ps=40.6
 xcss   cssw   en     vss    vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.6  ps=8.6
 xcsc   vcas   vdd                 sky130_fd_pr__cap_mim_m3_1 w=30   l=30   m=6 mult=6
+
+* ------------------------------------------------------------------ feedback
+* Gain 1/0.7 from a 3 and 7 kohm divider, one unit resistor in parallel 7 and
+* 3 times so the ratio holds, because the OTA's NMOS pair cannot take vreg
+* near 1.5 V as its input from a 1.71 V rail.
+xfb1   vreg   vfb    vss          sky130_fd_pr__res_high_po w=0.35 l=20.11 m=7 mult=7
+xfb2   vfb    vss    vss          sky130_fd_pr__res_high_po w=0.35 l=20.11 m=3 mult=3
 
 * ------------------------------------------------------------------ output capacitor
 * MIM over nfet_01v8 gate capacitance, about 300 pF in the MIM's area.

@@ -11,8 +11,17 @@ from benches import regulation, spice
 
 CODES = 512
 BITS = 9
-LOAD_VREG = 1.2
+LOAD_VREG = 1.4
 LOAD_CURRENT = 3.5e-3
+
+# carry steps: each code is held for HOLD from START, and every one-code step
+# across a major carry is judged over the reference cycle that follows it
+CARRY_SEQUENCE = [127, 128, 127, 255, 256, 255, 383, 384, 383]
+START = 20e-9
+HOLD = 40e-9
+CYCLE = 10e-9
+EDGE = 100e-12
+DRIVE = "1k"
 
 
 def sweep_deck(corner):
@@ -38,6 +47,54 @@ def sweep_deck(corner):
     return deck
 
 
+def carry_deck(corner, path):
+    vdd = corner.vdd
+    lines = [corner.preamble("DAC major-carry steps driven like the logic").rstrip(),
+             ".option method=trap",
+             "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vch charge 0 0",
+             "xbias en charge vdd 0 nbias pbias vrefhi vreflo bias",
+             "",
+             "* every bit from one clock edge: 1 kohm drivers, 100 ps edges"]
+    for k in range(BITS):
+        points = [(0.0, vdd * ((CARRY_SEQUENCE[0] >> k) & 1))]
+        for n in range(1, len(CARRY_SEQUENCE)):
+            at = START + n * HOLD
+            before = vdd * ((CARRY_SEQUENCE[n - 1] >> k) & 1)
+            after = vdd * ((CARRY_SEQUENCE[n] >> k) & 1)
+            if before != after:
+                points += [(at, before), (at + EDGE, after)]
+        pwl = " ".join("%.6g %.6g" % point for point in points)
+        lines += ["vd%d d%d_s 0 pwl(%s)" % (k, k, pwl), "rd%d d%d_s d%d %s" % (k, k, k, DRIVE)]
+    lines += ["xdac %s vrefhi vreflo vdac vdd 0 dac" % " ".join("d%d" % k for k in range(BITS)),
+              "xldo en vdac nbias vreg vdd 0 ldo",
+              "* stand-in for the ring's average current",
+              "rring vreg 0 %.6g" % (LOAD_VREG / LOAD_CURRENT),
+              "",
+              ".control",
+              "tran 5p %g 0 10p" % (START + len(CARRY_SEQUENCE) * HOLD),
+              "wrdata %s v(vdac) v(vrefhi) v(vreflo)" % path,
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def carry_glitch(time, vdac, lsb):
+    """Worst distance of vdac from its level before each one-code carry step,
+    over the reference cycle after the step, in codes; with each step's value."""
+    steps = []
+    for n in range(1, len(CARRY_SEQUENCE)):
+        if abs(CARRY_SEQUENCE[n] - CARRY_SEQUENCE[n - 1]) != 1:
+            continue
+        at = START + n * HOLD
+        before = regulation.level_before(time, vdac, at, 5e-9)
+        excursion = regulation.step_excursion(time, vdac, at, at + CYCLE, before, lsb)
+        steps.append((CARRY_SEQUENCE[n - 1], CARRY_SEQUENCE[n], excursion))
+    if not steps:
+        raise regulation.RegulationError("the sequence holds no one-code carry step")
+    return max(step[2] for step in steps), steps
+
+
 def read_levels(path):
     if not path.is_file():
         raise spice.SimError("missing %s" % path)
@@ -59,6 +116,19 @@ def main():
     spice.figure("dnl_max_lsb", dnl)
     spice.figure("inl_max_lsb", inl)
     spice.figure("monotonic", 1 if monotonic else 0, "%d")
+
+    # carry glitch against the mean code step of the sweep
+    lsb = (levels[-1] - levels[0]) / (CODES - 1)
+    path = corner.dir / "carry.dat"
+    path.unlink(missing_ok=True)
+    spice.run(carry_deck(corner, path), "carry", corner.dir, timeout=1800)
+    time, (vdac, high, low) = spice.read_wrdata(path, 3)
+    worst, steps = carry_glitch(time, vdac, lsb)
+    for first, second, excursion in steps:
+        print("%d to %d: vdac moves up to %.2f codes in the cycle after the step" % (first, second, excursion))
+    print("vrefhi moves %.2f mV and vreflo %.2f mV peak-to-peak over the carry run"
+          % (1e3 * np.ptp(high[time > START]), 1e3 * np.ptp(low[time > START])))
+    spice.figure("carry_glitch_codes", worst)
 
 
 if __name__ == "__main__":

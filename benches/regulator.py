@@ -10,7 +10,7 @@ import numpy as np
 from benches import regulation, spice
 
 # ring current as a resistor at the window ends (linear between)
-RING_CURRENT = (2.0e-3, 3.0e-3)
+RING_CURRENT = (2.5e-3, 5.0e-3)
 LOCK_CODE = 256
 TONE = 20e6
 SUPPLY_LOW = 1.71
@@ -72,10 +72,10 @@ def loop_deck(corner, loads):
     deck = corner.preamble("regulator loop and rail rejection at three ring loads")
     deck += "vdd vdd 0 dc {vdd} ac 0\nven en 0 {vdd}\nvch charge 0 0\n"
     deck += bias_block()
-    for k, (vdac, current) in enumerate(loads):
+    for k, (vdac, vreg, current) in enumerate(loads):
         deck += "vdac%d dac%d 0 dc %.4f ac 1\n" % (k, k, vdac)
         deck += "xldo%d en dac%d nbias reg%d vdd 0 ldo\n" % (k, k, k)
-        deck += load(str(k), "reg%d" % k, vdac, current)
+        deck += load(str(k), "reg%d" % k, vreg, current)
     real = " ".join("real(v(reg%d)) imag(v(reg%d))" % (k, k) for k in range(len(loads)))
     deck += """
 .control
@@ -119,13 +119,13 @@ wrdata {path} onoise_spectrum
     return deck
 
 
-def dropout_deck(corner, vdac, current):
+def dropout_deck(corner, vdac, vreg, current):
     deck = corner.preamble("regulator dropout at the top of the window and the largest load")
     deck += "vdd vdd 0 {vdd}\nven en 0 {vdd}\nvch charge 0 0\n"
     deck += bias_block()
     deck += "vdac vdac 0 %.4f\n" % vdac
     deck += "xldo en vdac nbias vreg vdd 0 ldo\n"
-    deck += load("", "vreg", vdac, current)
+    deck += load("", "vreg", vreg, current)
     deck += """
 .control
 dc vdd {high} 1.4 -0.005
@@ -136,7 +136,7 @@ wrdata {dir}/dropout.dat v(vreg)
     return deck
 
 
-def settle_deck(corner, current):
+def settle_deck(corner, vreg, current):
     deck = corner.preamble("reference settling from bias enable with fast charge")
     # en and charge come from the logic: 1 kohm and 100 ps edges
     deck += "vdd vdd 0 {vdd}\n"
@@ -146,7 +146,7 @@ def settle_deck(corner, current):
         t0=EN_TIME, t1=EN_TIME + 100e-12, t2=EN_TIME + CHARGE_TIME, t3=EN_TIME + CHARGE_TIME + 100e-12)
     deck += bias_block() + dac_block(LOCK_CODE)
     deck += "xldo en vdac nbias vreg vdd 0 ldo\n"
-    deck += load("", "vreg", 1.2, current)
+    deck += load("", "vreg", vreg, current)
     deck += """
 .options method=trap
 .control
@@ -185,33 +185,37 @@ def main():
     middle = 0.5 * sum(RING_CURRENT)
     log = spice.run(window_deck(corner, middle), "window", corner.dir)
     high, low, vdac, vreg, supply = printed(log, ["v(vrefhi)", "v(vreflo)", "v(vdac)", "v(vreg)", "i(vdd)"])
-    window = (low, high)
-    print("vrefhi %.4f V, vreflo %.4f V, vdac %.4f V, vreg %.4f V at code %d"
-          % (high, low, vdac, vreg, LOCK_CODE))
+    gain = vreg / vdac
+    window = (low * gain, high * gain)
+    print("vrefhi %.4f V, vreflo %.4f V, vdac %.4f V, vreg %.4f V at code %d, regulator gain %.4f"
+          % (high, low, vdac, vreg, LOCK_CODE, gain))
     spice.figure("vrefhi_v", high)
     spice.figure("vreflo_v", low)
+    spice.figure("window_low_v", window[0])
+    spice.figure("window_high_v", window[1])
     # the ring's current passes the regulator and is not the chain's own
     spice.figure("chain_power_mw", (-supply - middle) * corner.vdd * 1e3)
 
     # loop and rail rejection
-    loads = [(v, ring_current(v, window)) for v in (low, 0.5 * (low + high), high)]
+    loads = [(v, v * gain, ring_current(v * gain, window)) for v in (low, 0.5 * (low + high), high)]
     spice.run(loop_deck(corner, loads), "loop", corner.dir)
     freq, closed = complex_columns(corner.dir / "loop.dat", len(loads))
     rail_freq, rail = complex_columns(corner.dir / "rail.dat", len(loads))
     widths, margins, rejections = [], [], []
-    for (level, current), response, ripple in zip(loads, closed, rail):
-        crossing, margin = regulation.crossover(freq, regulation.loop_from_follower(response))
+    for (level, target, current), response, ripple in zip(loads, closed, rail):
+        # the loop gain of a regulator with gain G is H / (G - H)
+        crossing, margin = regulation.crossover(freq, regulation.loop_from_follower(response / gain))
         widths.append(regulation.bandwidth(freq, response))
         margins.append(margin)
         rejections.append(regulation.rejection_db(rail_freq, ripple, TONE))
-        print("load %.2f mA at vdac %.3f V: crossover %.1f MHz, margin %.1f deg, closed loop %.1f MHz, rail %.1f dB"
-              % (current * 1e3, level, crossing / 1e6, margin, widths[-1] / 1e6, rejections[-1]))
+        print("load %.2f mA at vreg %.3f V: crossover %.1f MHz, margin %.1f deg, closed loop %.1f MHz, rail %.1f dB"
+              % (current * 1e3, target, crossing / 1e6, margin, widths[-1] / 1e6, rejections[-1]))
     spice.figure("bandwidth_mhz", min(widths) / 1e6)
     spice.figure("phase_margin_deg", min(margins))
     spice.figure("psrr_20mhz_db", min(rejections))
 
     # dropout at the window top
-    spice.run(dropout_deck(corner, high, RING_CURRENT[1]), "dropout", corner.dir)
+    spice.run(dropout_deck(corner, high, window[1], RING_CURRENT[1]), "dropout", corner.dir)
     rail_sweep, (output,) = spice.read_wrdata(corner.dir / "dropout.dat", 1)
     edge = regulation.dropout(rail_sweep, output, 0.01)
     print("vreg %.4f V at %.2f V supply, 10 mV dropout at %.4f V supply"
@@ -235,7 +239,7 @@ def main():
                                           regulation.rejection_db(rfreq, ref_low, TONE)))
 
     # reference settling
-    spice.run(settle_deck(corner, ring_current(vreg, window)), "settle", corner.dir)
+    spice.run(settle_deck(corner, vreg, ring_current(vreg, window)), "settle", corner.dir)
     time, (ref_high, ref_low) = spice.read_wrdata(corner.dir / "settle.dat", 2)
     # against the operating point, because the filters' last creep is far
     # slower than the run

@@ -19,8 +19,8 @@ MID_CODE = 256
 # rails that carry the tone in each run: bias, DAC and regulator (vddr),
 # buffers (vddb)
 CASES = [("jitter_pp_ps", ("vddr", "vddb")),
-         ("jitter_buffer_rail_pp_ps", ("vddb",)),
-         ("jitter_regulator_rail_pp_ps", ("vddr",))]
+         ("buffer_rail_pp_ps", ("vddb",)),
+         ("regulator_rail_pp_ps", ("vddr",))]
 
 
 # ---------------------------------------------------------------- operating point

@@ -158,3 +158,110 @@ def test_linearity_of_falling_or_short_sweep_fails():
         regulation.linearity(np.arange(512)[::-1] * 1e-3)
     with pytest.raises(regulation.RegulationError):
         regulation.linearity([1.0, 1.1])
+
+
+# ---------------------------------------------------------------- settling against a given final
+
+
+def test_settle_against_given_final_sees_a_frozen_offset():
+    time = np.linspace(0, 1e-6, 1001)
+    wave = 1.0 - 0.002 * np.exp(-time / 20e-6)
+    # against its own last value it looks settled at once, against the
+    # operating point 2 mV away it never is
+    assert regulation.settle_time(time, [wave], 0.0, 1e-3) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(regulation.RegulationError):
+        regulation.settle_time(time, [wave], 0.0, 1e-3, finals=[1.0])
+
+
+def test_settle_needs_one_final_per_series():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(regulation.RegulationError):
+        regulation.settle_time(time, [np.ones(time.size), np.ones(time.size)], 0.0, 1e-3, finals=[1.0])
+
+
+# ---------------------------------------------------------------- jitter through the loop
+
+
+def white(level):
+    freq = np.logspace(3, 9, 601)
+    return freq, np.full(freq.size, level)
+
+
+def test_white_noise_jitter_known_answer():
+    # 21 nV/rtHz at 2.1 GHz/V in a 3 MHz type-II loop gives about 7.6 ps
+    freq, density = white(21e-9)
+    jitter = regulation.loop_jitter(freq, density, 2.1e9, 800e6, 3e6)
+    assert jitter == pytest.approx(7.56e-12, rel=0.02)
+
+
+def test_jitter_scales_with_gain_density_and_carrier():
+    freq, density = white(21e-9)
+    base = regulation.loop_jitter(freq, density, 2.1e9, 800e6, 3e6)
+    assert regulation.loop_jitter(freq, 2 * density, 2.1e9, 800e6, 3e6) == pytest.approx(2 * base, rel=1e-6)
+    assert regulation.loop_jitter(freq, density, 1.05e9, 800e6, 3e6) == pytest.approx(base / 2, rel=1e-6)
+    assert regulation.loop_jitter(freq, density, 2.1e9, 400e6, 3e6) == pytest.approx(2 * base, rel=1e-6)
+
+
+def test_wider_loop_leaves_less_jitter():
+    freq, density = white(21e-9)
+    narrow = regulation.loop_jitter(freq, density, 2.1e9, 800e6, 2e6)
+    wide = regulation.loop_jitter(freq, density, 2.1e9, 800e6, 4e6)
+    assert wide < narrow
+
+
+def test_low_frequency_noise_is_suppressed_by_the_loop():
+    freq = np.logspace(3, 9, 601)
+    low = np.where(freq < 1e5, 1e-6, 1e-12)
+    high = np.where((freq > 3e6) & (freq < 3e7), 1e-6, 1e-12)
+    assert regulation.loop_jitter(freq, low, 2.1e9, 800e6, 3e6) < \
+        0.05 * regulation.loop_jitter(freq, high, 2.1e9, 800e6, 3e6)
+
+
+def test_jitter_band_outside_sweep_or_bad_input_fails():
+    freq, density = white(21e-9)
+    with pytest.raises(regulation.RegulationError):
+        regulation.loop_jitter(freq[110:], density[110:], 2.1e9, 800e6, 3e6)
+    bad = density.copy()
+    bad[50] = np.nan
+    with pytest.raises(regulation.RegulationError):
+        regulation.loop_jitter(freq, bad, 2.1e9, 800e6, 3e6)
+    with pytest.raises(regulation.RegulationError):
+        regulation.loop_jitter(freq, density, 2.1e9, 800e6, 0.0)
+
+
+# ---------------------------------------------------------------- carry glitch
+
+
+def step_record(glitch=0.0, sign=1.0):
+    """A 1 mV code step at 10 ns with a 0.2 ns spike of glitch mV."""
+    time = np.linspace(0, 30e-9, 3001)
+    wave = np.where(time < 10e-9, 0.5, 0.501)
+    spike = (time >= 10.1e-9) & (time < 10.3e-9)
+    wave = wave + np.where(spike, sign * glitch * 1e-3, 0.0)
+    return time, wave
+
+
+def test_clean_step_moves_one_code():
+    time, wave = step_record()
+    before = regulation.level_before(time, wave, 10e-9, 5e-9)
+    assert before == pytest.approx(0.5)
+    assert regulation.step_excursion(time, wave, 10e-9, 20e-9, before, 1e-3) == pytest.approx(1.0)
+
+
+def test_glitch_either_way_counts():
+    time, wave = step_record(3.0)
+    assert regulation.step_excursion(time, wave, 10e-9, 20e-9, 0.5, 1e-3) == pytest.approx(4.0)
+    time, wave = step_record(3.0, -1.0)
+    assert regulation.step_excursion(time, wave, 10e-9, 20e-9, 0.5, 1e-3) == pytest.approx(2.0)
+    # half the code step doubles the figure
+    assert regulation.step_excursion(time, wave, 10e-9, 20e-9, 0.5, 0.5e-3) == pytest.approx(4.0)
+
+
+def test_glitch_window_without_samples_or_bad_step_fails():
+    time, wave = step_record()
+    with pytest.raises(regulation.RegulationError):
+        regulation.step_excursion(time, wave, 40e-9, 50e-9, 0.5, 1e-3)
+    with pytest.raises(regulation.RegulationError):
+        regulation.step_excursion(time, wave, 10e-9, 20e-9, 0.5, 0.0)
+    with pytest.raises(regulation.RegulationError):
+        regulation.level_before(time, wave, 0.0, 5e-9)

@@ -2,10 +2,12 @@ Regulator, DAC and reference notes
 ==================================
 
 These notes record what failed while the bias, DAC and regulator were
-designed, with the cause and the fix or the open item. Their figures come from
-the regulator and DAC benches on the schematic, run by ``signoff sim`` while
-the blocks were designed. The figures of the finished blocks are those of
-the clean-clone sign-off run of commit d3e0b73 in the README.
+designed, with the cause and the fix or the open item. Sections 1 to 6 cover
+the first cut. Sections 7 to 14 cover the second revision, whose window
+follows a pfet_01v8 threshold. All figures come from the regulator and DAC
+benches and from scratch decks on the schematic, run one corner at a time
+while the blocks were designed. Noise and jitter figures are estimates from
+``.noise`` and say so.
 
 1 Reference temperature drift
 -----------------------------
@@ -13,62 +15,213 @@ the clean-clone sign-off run of commit d3e0b73 in the README.
 A strong-inversion beta multiplier times a resistor gave references that rose
 by 60 % from -40 to 125 C, because the product I R follows 1/(mu R). The
 multiplier now runs in weak inversion with K = 8, so its current is
-n Vt ln 8 / Rs and does not move with process. The core voltage v0 is a diode
-Vgs plus that current in a resistor, balanced near 0.81 V, and two buffers
-scale it by 1.25 and 1.75 with resistor dividers. The ends then hold within
-about 2 % over the three corners and the temperature range.
+n Vt ln 8 / Rs and does not move with process.
 
 2 Reference source impedance and DAC linearity
 ----------------------------------------------
 
-A voltage-mode R-2R ladder draws a code-dependent current from its references
-(up to 11 uA for a 40 kohm unit). A reference impedance above about 0.25 % of
-the unit resistance puts the MSB step out of the DNL budget, so the filtered
-resistor taps could not drive the ladder directly. Each reference is therefore
-buffered by a two-stage amplifier with resistive feedback.
+A voltage-mode R-2R ladder draws a code-dependent current from its references.
+A reference impedance above about 0.25 % of the unit resistance puts the MSB
+step out of the DNL budget, so each reference is buffered.
 
 3 Reference buffers and the rail
 --------------------------------
 
 The first buffers had an NMOS input pair and a PMOS common-source output stage.
 Above the dominant pole the Miller capacitor ties the PMOS gate to the output,
-so the rail reached vrefhi at about 0 dB at 10 MHz. The buffers now use a PMOS
-pair and an NMOS output stage with a pbias-mirrored PMOS load. The rejection
-at 20 MHz rose to about 22 dB, which is still short of the 30 dB budget. The
-remaining path has not been isolated. A larger output capacitor or a filtered
-supply for the buffers are the candidates.
+so the rail reached vrefhi at about 0 dB at 10 MHz. A PMOS pair with an NMOS
+output stage reached about 22 dB at 20 MHz.
 
 4 Start-up of the references
 ----------------------------
 
-The tail and load currents of both buffers are quadrupled while charge is
-high, and the switch across the rail-filter resistor opens about 40 ns after
-charge falls, because the boost turning off steps the gate charge of the input
-pairs into the filter capacitor. The PMOS current sources run at half length
-to keep the gate load on pbias small, since a 2 pF load held the beta
-multiplier off for about 200 ns. With charge high for 150 ns the references
-still creep by about 1.5 % after release, so ref_settle_ns is near 0.8 to
-1 us against the 0.25 us budget. The creep comes from v0 not being fully
-charged when the filter switch opens.
+With a 0.75 MHz rail filter bypassed while charge was high, the references
+still crept by about 1.5 % after the release, so ref_settle_ns was 615 to
+1002 ns against 250 ns.
 
 5 DAC switch resistance
 -----------------------
 
-With the switch wells at vdd, the vreflo switches (about 1 V on both sides)
-measured about 1 kohm, because the body effect left both devices of the
-transmission gate near threshold, and the MSB step was 1.3 codes short. The
-switch PMOS wells now sit at vrefhi, the PMOS devices are 40 um wide, and every
-series R is 150 ohm longer than a unit to match the switch resistance in the
-2R legs.
+With the switch wells at vdd the vreflo switches measured about 1 kohm and
+the MSB step was 1.3 codes short. The switch PMOS wells sit at vrefhi, and
+every series R is longer than a unit by half the switch resistance.
 
 6 Regulator rail rejection and headroom
 ---------------------------------------
 
-The pass device is 20 fingers of 50 um at minimum length, because the five-
-transistor OTA with an NMOS pair cannot pull the gate below about 0.85 V at
-the top of the window. At minimum length its output conductance is about
-4 mS at 3.5 mA, which would need about 1 nF at 250 pF per mS. With 300 pF the
-rejection at 20 MHz is 16 to 21 dB, short of the 30 dB budget, and the dropout
-at 5 mA and a 1.4 V reference is about 1.75 V at the typical corner. A longer
-pass device needs a lower gate drive, which a divided input to the OTA (inputs
-near 0.7 V) would give at the cost of divider noise.
+The first pass device (1000/0.15) had an output conductance of about 4 mS at
+3.5 mA, and with 300 pF the rejection at 20 MHz was 16 to 21 dB.
+
+7 Window that follows a pfet_01v8 threshold
+-------------------------------------------
+
+The window is built from the source-gate voltage of a diode-connected
+pfet_01v8 of the ring's channel length (2/0.15, body at source), plus an offset
+that rises with temperature. A string across the device sets both ends, a
+PTAT sink on the lower tap holds the width, and a PTAT source into the gate
+tap sets the slope. The six values were fitted on the schematic (bias alone,
+operating points) to the ring's window targets at tt, ss and ff and at -40, 27
+and 125 C. A first fit with ideal PTAT currents missed by up to 35 mV once the
+kit's mirrors and the buffers' dividers were in place, so the fit was redone
+on the schematic.
+
+The fitted window in vreg (bias alone, schematic, regulator gain 1/0.7
+applied) is given in the following table against the targets.
+
+======  ======  ==================  ==================  =========
+corner  temp    vreg at code 0      vreg at code 511    width
+======  ======  ==================  ==================  =========
+tt      -40 C   1.294 (+0.006)      1.500 (+0.012)      0.206
+tt       27 C   1.280 (+0.006)      1.481 (+0.007)      0.201
+tt      125 C   1.269 (+0.014)      1.463 (+0.008)      0.194
+ss      -40 C   1.338 (-0.023)      1.549 (-0.012)      0.211
+ss       27 C   1.326 (-0.022)      1.532 (-0.016)      0.206
+ss      125 C   1.308 (-0.021)      1.506 (-0.023)      0.198
+ff      -40 C   1.233 (+0.022)      1.432 (+0.021)      0.199
+ff       27 C   1.212 (+0.014)      1.404 (+0.006)      0.193
+ff      125 C   1.211 (+0.030)      1.399 (+0.018)      0.188
+======  ======  ==================  ==================  =========
+
+The levels hold the targets to within 30 mV. The width stays within -6 % and
++5.5 % of 0.2 V, just outside the +-5 % asked for at ss, -40 C and ff, 125 C.
+At the regulator bench's own corners (schematic, whole chain) the window is
+1.284 to 1.486 V at tt, 1.312 to 1.512 V at ss (125 C) and 1.239 to 1.439 V at
+ff (-40 C). The temperature coefficient in vreg is -0.2 to -0.3 mV/K, as the
+ring's window plan asks, rather than the -0.8 to -0.9 mV/K first expected.
+
+8 Buffer input range and the regulator's gain
+---------------------------------------------
+
+With the window near 1.5 V, neither the reference followers nor the
+regulator's five-transistor OTA worked. Their NMOS pair sits below a PMOS
+mirror whose source-gate voltage is near 1 V, so at 1.71 V the pair had no
+drain voltage left above about 1.3 V. The regulator regulated vreg to 36 mV
+above its reference at 1.48 V, with its tail at 0.67 V and the diode node at
+0.72 V. A gain of 1/0.7 in the reference buffers alone cured the buffers but
+not the OTA. The DAC therefore runs at 0.7 of the window (0.89 to 1.04 V at
+tt), the buffers are unity followers of a 0.7 divider on the core, and the
+regulator has a 3 and 7 kohm feedback divider. The cost is noise. The ladder's
+13 nV/rtHz and the OTA's input noise reach vreg multiplied by 1.43, and the
+divider adds about 8 nV/rtHz.
+
+9 Regulator rail rejection
+--------------------------
+
+The rail reaches vreg through the pass device's output conductance and
+through its gate, which must move with the rail. Each attempt was measured
+with the regulator bench's AC decks on the schematic.
+
+==  ==================================================================  ===================
+#   change                                                              rejection at 20 MHz
+==  ==================================================================  ===================
+1   pass 2000/0.5 (0.4 mS), 315 pF of MIM over nfet_01v8, lag network    18.1 to 19.5 dB (tt)
+    with an nfet_01v8 capacitor to the rail
+2   cascode PMOS with its gate a fixed drop below the rail, lag and      36.3 to 38.7 dB (tt,
+    cascode-bias capacitors as MIM                                       2 to 3 mA, 1.27 V)
+3   the same at the new window (vreg to 1.49 V, 2.5 to 5 mA)             26.3 to 33.6 dB (tt)
+==  ==================================================================  ===================
+
+Attempt 1 showed that the gate did not follow the rail. The lag capacitor's
+nfet_01v8 channel coupled the node to the substrate as strongly as its gate
+did to the rail, so the lag node moved with only 0.82 of the rail. With MIM
+and a cascode the pass device's gate and drain both follow the rail. At the
+new window's top the cascode has only 0.3 V across both devices at tt and
+0.2 V at ss, and its rejection falls to 22.3 dB at ff and 15.1 dB at ss.
+Rejection and headroom conflict at the window's top, so the row stays unmet
+with the best figure of attempt 3.
+
+10 Noise of the chain
+---------------------
+
+The chain's noise at vreg is taken to the ring at 2.1 GHz/V and through a
+type-II loop (damping 0.707, -3 dB bandwidth 3 MHz) from 10 kHz to 50 MHz.
+This is an estimate from ``.noise``, at code 256 with the ring's current as an
+ideal source. The attempts at tt are listed below.
+
+==  ================================================================  ==========
+#   change                                                            jitter
+==  ================================================================  ==========
+1   first cut (0.75 MHz reference filter, 40 kohm ladder)              34 ps
+2   10 kHz reference filter, new buffers and regulator, 40 kohm        16.8 ps
+    ladder, unstable regulator loop
+3   stable regulator (lag network)                                     12.5 ps
+4   10 kohm ladder, larger OTA pair                                    8.0 ps
+5   MIM lag capacitors and cascode (window near 1.2 V, unity gain)     7.8 ps
+6   window near 1.5 V, DAC at 0.7 and regulator gain 1/0.7             11.1 ps
+==  ================================================================  ==========
+
+The breakdown at 4 MHz after attempt 6 is the ladder (about 18 nV/rtHz at
+vreg), the regulator's OTA pair (about 12 nV/rtHz), the reference followers'
+pairs (about 6 nV/rtHz each) and the feedback divider (about 8 nV/rtHz). The
+switches that connect the followers to their filters added 7 to 9 nV/rtHz
+until they were widened. The 7.5 ps target is met by no corner of the final
+design (11.1 ps at tt, 13.3 ps at ss, 9.3 ps at ff).
+
+11 Reference settling
+---------------------
+
+The reference filters have their pole near 10 kHz and must be charged within
+250 ns of the bias enable. The attempts below were judged in a scratch deck
+of the bias alone, then in the regulator bench against the operating point,
+not against the run's last value, because the filters' last creep is far
+slower than the run.
+
+==  ==================================================================  ==================
+#   change                                                              error at 250 ns
+==  ==================================================================  ==================
+1   a copy of the core at 32 times the current drives the filters        filters not charged
+    through bypass switches                                              (see below)
+2   each buffer follows the raw core while charge is high and charges    +2.0 and +0.9 mV
+    its filter from its output (window near 1.2 V, unity)                (tt)
+3   the same with a gain of 1/0.7 in the buffers, the filter on the      -5.4 and -5.3 mV
+    buffer's feedback tap                                                (bias alone, tt)
+4   transmission gates across the filter resistors                       filters 4.5 % low
+5   attempt 2 with the DAC at 0.7 of the window, followers restored,     -3.6 and -3.6 mV
+    wider switches                                                       (tt), -4.9 mV (ss)
+==  ==================================================================  ==================
+
+Attempt 1 failed for two reasons. The copy loaded pbias with about 1 pF, which
+slowed the beta multiplier's start by about 100 ns. The MIM capacitors had
+been given mult alone, which only scales their mismatch, so they were one
+unit's size. Every MIM and multi-finger device now carries m and mult equal.
+In attempts 3 to 5 the buffers overshoot while they start and ring against
+their lag networks, and the core itself creeps by about 3 mV after the
+release as the beta multiplier settles. The allowed error is 0.5 % of the
+DAC's window, 0.7 mV. The row stays unmet. The errors come from the core's own
+slow settling and from the buffer offset frozen into the filter, and neither
+shrinks with a longer delay before the release.
+
+12 DAC carry glitch
+-------------------
+
+A one-code step across 127/128, 255/256 and 383/384, both ways, with every bit
+driven through 1 kohm with 100 ps edges from one instant, must move vdac by at
+most one code at any instant. The bench measures the largest distance from
+the level before the step over the following reference cycle, in codes of
+the mean step.
+
+==  =================================================================  =========
+#   change                                                             worst
+==  =================================================================  =========
+1   10 kohm ladder, switches four times wider, 21 pF per reference      12.8 codes
+2   equal NMOS and PMOS widths in every switch, 100 pF per reference    7.5 codes
+==  =================================================================  =========
+
+Attempt 2 left the followers ringing at start-up, because 100 pF moved their
+crossover below the lag network's zero, so the decoupling went back to 21 pF.
+The remaining glitch comes from the inverter that makes each bit's second
+phase. While one phase leads the other, both switches of a leg conduct and
+short vrefhi to vreflo, which kicks both references by about 8 mV. A
+non-overlapping driver for each bit is the open fix.
+
+13 Open items
+-------------
+
+The items below stay open. The figures are in the regulator and DAC benches.
+
+* Regulator rejection at 20 MHz and reference rejection (sections 9 and 10).
+* The chain's jitter estimate (section 10).
+* Reference settling (section 11).
+* The carry glitch (section 12).
+* Regulator bandwidth at ss (24.4 MHz against 25 MHz at the lowest load).
+* Power of the chain, about 2.4 to 2.7 mW against the 1.5 mW budget.
