@@ -176,8 +176,9 @@ slower than the run.
 3   the same with a gain of 1/0.7 in the buffers, the filter on the      -5.4 and -5.3 mV
     buffer's feedback tap                                                (bias alone, tt)
 4   transmission gates across the filter resistors                       filters 4.5 % low
-5   attempt 2 with the DAC at 0.7 of the window, followers restored,     -3.6 and -3.6 mV
-    wider switches                                                       (tt), -4.9 mV (ss)
+5   attempt 2 with the DAC at 0.7 of the window, followers restored,     -3.9 and -3.3 mV (tt),
+    wider switches                                                       +3.8 and +0.4 mV (ss),
+                                                                         -2.9 and -3.2 mV (ff)
 ==  ==================================================================  ==================
 
 Attempt 1 failed for two reasons. The copy loaded pbias with about 1 pF, which
@@ -198,30 +199,118 @@ A one-code step across 127/128, 255/256 and 383/384, both ways, with every bit
 driven through 1 kohm with 100 ps edges from one instant, must move vdac by at
 most one code at any instant. The bench measures the largest distance from
 the level before the step over the following reference cycle, in codes of
-the mean step.
+the mean step, so a clean step gives one code plus its DNL.
 
 ==  =================================================================  =========
 #   change                                                             worst
 ==  =================================================================  =========
 1   10 kohm ladder, switches four times wider, 21 pF per reference      12.8 codes
 2   equal NMOS and PMOS widths in every switch, 100 pF per reference    7.5 codes
+3   cross-coupled NOR gates for each bit, so one switch opens before    17.4 codes
+    the other closes (21 pF per reference)
 ==  =================================================================  =========
 
 Attempt 2 left the followers ringing at start-up, because 100 pF moved their
 crossover below the lag network's zero, so the decoupling went back to 21 pF.
-The remaining glitch comes from the inverter that makes each bit's second
-phase. While one phase leads the other, both switches of a leg conduct and
-short vrefhi to vreflo, which kicks both references by about 8 mV. A
-non-overlapping driver for each bit is the open fix.
+The design keeps the switches of attempt 2 with 21 pF, which gives 16.6 codes
+in the DAC bench at tt (DNL 0.17 LSB). Attempt 3 showed that the kick is not a
+short through both switches of a leg. It is the charge of the switch gates,
+about 0.5 pC for a carry of nine bits, which moves vrefhi by about 48 mV and
+vreflo by about 32 mV against 21 pF. The non-overlapping gates were taken out
+again. Smaller switches (which the 10 kohm ladder does not allow within the
+DNL budget) or much more decoupling with the followers compensated for it
+are the remaining levers.
 
-13 Open items
+13 Start-up at ss and -40 C
+---------------------------
+
+At ss and -40 C the beta multiplier stayed in a second state. The start-up
+device stayed on because its pull-down (8/0.5, gate at nb near 0.55 V) was
+held off by the cold threshold, and pbias was tied to nb. Three changes were
+tried in a scratch deck of the bias alone.
+
+==  ====================================================  ==================================
+#   change                                                result
+==  ====================================================  ==================================
+1   pull-down as four copies of the multiplier's 20/1     starts at ss -40 C, but at tt the
+    device                                                references miss the charge window
+                                                          (vreflo 657 mV low)
+2   one copy, and the pull-up at 20 um length             stuck at ss -40 C, slower at tt
+3   a second pull-down from nbias (20/0.5, two fingers)   starts at ss -40 C and at tt
+==  ====================================================  ==================================
+
+With attempt 3 the multiplier starts at ss and -40 C, but the core needs
+about 300 ns to settle there, so the filters are let go before the core is up
+and the references stay near 0 V for tens of microseconds. The start-up bench
+at ss and -40 C still finds no ring start (section 15 has the run).
+
+14 Window plan revision
+-----------------------
+
+The ring's window targets were later revised to a 0.16 V window and a law of
+1.5 Vsg - 0.098 V + 1.95 mV/K, because the ring spreads 0.27 V from ss to ff
+against 0.15 V for Vsg. The core of section 7 has a gain near one on Vsg.
+A fit of its six values to the revised targets ended 36 to 47 mV low at ss
+and 24 to 47 mV high at ff (in vreg), outside the +-0.02 V that the ff corner
+allows, so the core keeps the first revision's values. A gain of 1.5 needs the
+string to multiply Vsg (the gate on a tap of a divider across the device),
+which is not built.
+
+15 Figures of the design
+------------------------
+
+The figures below come from the regulator bench on the schematic at its own
+corners (tt at 27 C, ss at 1.71 V and 125 C, ff at 1.89 V and -40 C), with
+the ring's current as a resistor or an ideal source of 2.5 to 5 mA across the
+window. Noise and jitter are estimates from ``.noise`` at code 256.
+
+=======================================  ===============  ===============  ===============
+figure                                   tt               ss               ff
+=======================================  ===============  ===============  ===============
+vreflo, vrefhi (DAC scale)               0.895, 1.036 V   0.913, 1.052 V   0.856, 0.995 V
+vreg window, code 0 to 511               1.284-1.486 V    1.312-1.512 V    1.228-1.426 V
+closed-loop bandwidth, worst load        30.9 MHz         24.4 MHz         36.7 MHz
+phase margin, worst load                 61.9 deg         65.1 deg         60.7 deg
+rail rejection at vreg, 20 MHz           26.3-33.6 dB     15.1-35.3 dB     21.5-28.1 dB
+rail rejection at the references         29.4 dB          28.0 dB          31.7 dB
+headroom at the window top, 5 mA         180 mV           158 mV           196 mV
+vreg noise, 3 to 50 MHz average          24.1 nV/rtHz     26.0 nV/rtHz     21.4 nV/rtHz
+chain jitter estimate                    11.1 ps          13.3 ps          9.3 ps
+references 250 ns after enable           -3.9, -3.3 mV    +3.8, +0.4 mV    -2.9, -3.2 mV
+chain power (bias, DAC, regulator)       2.46 mW          2.43 mW          2.61 mW
+=======================================  ===============  ===============  ===============
+
+The rail rejection is given from the top of the window to its bottom, and the
+top is the worst. The noise density at vreg is given in the next table
+(V/rtHz at the frequency named).
+
+======  ========  ========  ========  ========  ========  ========
+corner  10 kHz    100 kHz   1 MHz     3 MHz     10 MHz    20 MHz
+======  ========  ========  ========  ========  ========  ========
+tt      647 n     77.5 n    32.1 n    29.6 n    33.3 n    29.0 n
+ss      445 n     74.1 n    37.8 n    36.8 n    39.2 n    29.2 n
+ff      716 n     82.5 n    28.2 n    24.3 n    26.8 n    26.2 n
+======  ========  ========  ========  ========  ========  ========
+
+From the bias alone (operating points, schematic), vreg at code 511 moves by
+-0.24, -0.27 and -0.23 mV/K at tt, ss and ff from -40 to 125 C, and at code 0
+by -0.17, -0.19 and -0.16 mV/K.
+
+16 Open items
 -------------
 
-The items below stay open. The figures are in the regulator and DAC benches.
+The items below stay open, with their figures in section 15.
 
-* Regulator rejection at 20 MHz and reference rejection (sections 9 and 10).
+* Rail rejection at vreg and at the references (section 9).
 * The chain's jitter estimate (section 10).
 * Reference settling (section 11).
 * The carry glitch (section 12).
-* Regulator bandwidth at ss (24.4 MHz against 25 MHz at the lowest load).
-* Power of the chain, about 2.4 to 2.7 mW against the 1.5 mW budget.
+* The references and the ring's start at ss and -40 C (section 13).
+* The window law with a gain of 1.5 on Vsg (section 14).
+* Regulator bandwidth at ss, 24.4 MHz against 25 MHz at the lowest load.
+* Power of the chain, 2.4 to 2.6 mW against the 1.5 mW budget.
+* The supply bench was run once at tt and stopped after its first case. The
+  ring's period drifted by 2.4 % over the run (1326 to 1358 ps), so its
+  jitter_pp_ps of 545 ps is a drift and not the tone's jitter. The drift was
+  not traced. A load step of 0.5 mA on the regulator settles within 200 ns, so
+  the regulator's lag network is not its cause.
