@@ -26,7 +26,7 @@ xmb    gate   diode  vdd    vdd   sky130_fd_pr__pfet_01v8 w=20   l=0.3  ad=5.8  
 * and the gate is held to the rail. The capacitor keeps the full OTA gain at
 * low frequency for the DC accuracy of vreg. It is MIM, because an nfet_01v8
 * channel would tie the node to the substrate as well as to the rail.
-xrsh   gate   shmid  vss          sky130_fd_pr__res_high_po w=1    l=1.5
+xrsh   gate   shmid  vss          sky130_fd_pr__res_high_po w=1    l=2.0
 xcsh   shmid  vdd                 sky130_fd_pr__cap_mim_m3_1 w=30   l=30   m=17 mult=17
 
 * ------------------------------------------------------------------ pass device
@@ -44,7 +44,7 @@ xcsd   cdio   cdio   vdd    vdd   sky130_fd_pr__pfet_01v8 w=36   l=0.15 ad=10.4 
 xcsr   cdio   vcas   vss          sky130_fd_pr__res_high_po w=1    l=10
 xcsk   vcas   nbias  cssw   vss   sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.6 ps=40.6
 xcss   cssw   en     vss    vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.6  ps=8.6
-xcsc   vcas   vdd                 sky130_fd_pr__cap_mim_m3_1 w=30   l=30   m=6 mult=6
+xcsc   vcas   vdd                 sky130_fd_pr__cap_mim_m3_1 w=30   l=30   m=2 mult=2
 
 * ------------------------------------------------------------------ feedback
 * Gain 1/0.7 from a 3 and 7 kohm divider, one unit resistor in parallel 7 and

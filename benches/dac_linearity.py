@@ -18,7 +18,7 @@ LOAD_CURRENT = 3.5e-3
 # across a major carry is judged over the reference cycle that follows it
 CARRY_SEQUENCE = [127, 128, 127, 255, 256, 255, 383, 384, 383]
 START = 20e-9
-HOLD = 40e-9
+HOLD = 30e-9
 CYCLE = 10e-9
 EDGE = 100e-12
 DRIVE = "1k"
@@ -71,7 +71,7 @@ def carry_deck(corner, path):
               "rring vreg 0 %.6g" % (LOAD_VREG / LOAD_CURRENT),
               "",
               ".control",
-              "tran 5p %g 0 10p" % (START + len(CARRY_SEQUENCE) * HOLD),
+              "tran 10p %g 0 20p" % (START + len(CARRY_SEQUENCE) * HOLD),
               "wrdata %s v(vdac) v(vrefhi) v(vreflo)" % path,
               ".endc",
               ".end",
