@@ -77,7 +77,7 @@ tt      125 C   1.269 (+0.014)      1.463 (+0.008)      0.194
 ss      -40 C   1.338 (-0.023)      1.549 (-0.012)      0.211
 ss       27 C   1.326 (-0.022)      1.532 (-0.016)      0.206
 ss      125 C   1.308 (-0.021)      1.506 (-0.023)      0.198
-ff      -40 C   1.233 (+0.022)      1.432 (+0.021)      0.199
+ff      -40 C   1.223 (+0.012)      1.421 (+0.010)      0.198
 ff       27 C   1.212 (+0.014)      1.404 (+0.006)      0.193
 ff      125 C   1.211 (+0.030)      1.399 (+0.018)      0.188
 ======  ======  ==================  ==================  =========
@@ -118,7 +118,7 @@ with the regulator bench's AC decks on the schematic.
     with an nfet_01v8 capacitor to the rail
 2   cascode PMOS with its gate a fixed drop below the rail, lag and      36.3 to 38.7 dB (tt,
     cascode-bias capacitors as MIM                                       2 to 3 mA, 1.27 V)
-3   the same at the new window (vreg to 1.49 V, 2.5 to 5 mA)             26.3 to 33.6 dB (tt)
+3   the same at the new window (vreg to 1.49 V, 2.5 to 5 mA)             24.8 to 32.1 dB (tt)
 ==  ==================================================================  ===================
 
 Attempt 1 showed that the gate did not follow the rail. The lag capacitor's
@@ -126,7 +126,9 @@ nfet_01v8 channel coupled the node to the substrate as strongly as its gate
 did to the rail, so the lag node moved with only 0.82 of the rail. With MIM
 and a cascode the pass device's gate and drain both follow the rail. At the
 new window's top the cascode has only 0.3 V across both devices at tt and
-0.2 V at ss, and its rejection falls to 22.3 dB at ff and 15.1 dB at ss.
+0.2 V at ss, and its rejection falls to 20.4 dB at ff and 15.1 dB at ss.
+A smaller cascode-bias capacitor, which the ring's start needs, cost about
+1.5 dB at tt.
 Rejection and headroom conflict at the window's top, so the row stays unmet
 with the best figure of attempt 3.
 
@@ -147,7 +149,7 @@ ideal source. The attempts at tt are listed below.
 3   stable regulator (lag network)                                     12.5 ps
 4   10 kohm ladder, larger OTA pair                                    8.0 ps
 5   MIM lag capacitors and cascode (window near 1.2 V, unity gain)     7.8 ps
-6   window near 1.5 V, DAC at 0.7 and regulator gain 1/0.7             11.1 ps
+6   window near 1.5 V, DAC at 0.7 and regulator gain 1/0.7             10.9 ps
 ==  ================================================================  ==========
 
 The breakdown at 4 MHz after attempt 6 is the ladder (about 18 nV/rtHz at
@@ -155,7 +157,7 @@ vreg), the regulator's OTA pair (about 12 nV/rtHz), the reference followers'
 pairs (about 6 nV/rtHz each) and the feedback divider (about 8 nV/rtHz). The
 switches that connect the followers to their filters added 7 to 9 nV/rtHz
 until they were widened. The 7.5 ps target is met by no corner of the final
-design (11.1 ps at tt, 13.3 ps at ss, 9.3 ps at ff).
+design (10.9 ps at tt, 13.2 ps at ss, 9.3 ps at ff).
 
 11 Reference settling
 ---------------------
@@ -242,7 +244,7 @@ tried in a scratch deck of the bias alone.
 With attempt 3 the multiplier starts at ss and -40 C, but the core needs
 about 300 ns to settle there, so the filters are let go before the core is up
 and the references stay near 0 V for tens of microseconds. The start-up bench
-at ss and -40 C still finds no ring start (section 15 has the run).
+at ss and -40 C therefore still finds no ring start.
 
 14 Window plan revision
 -----------------------
@@ -269,14 +271,14 @@ figure                                   tt               ss               ff
 =======================================  ===============  ===============  ===============
 vreflo, vrefhi (DAC scale)               0.895, 1.036 V   0.913, 1.052 V   0.856, 0.995 V
 vreg window, code 0 to 511               1.284-1.486 V    1.312-1.512 V    1.228-1.426 V
-closed-loop bandwidth, worst load        30.9 MHz         24.4 MHz         36.7 MHz
-phase margin, worst load                 61.9 deg         65.1 deg         60.7 deg
-rail rejection at vreg, 20 MHz           26.3-33.6 dB     15.1-35.3 dB     21.5-28.1 dB
+closed-loop bandwidth, worst load        36.3 MHz         29.1 MHz         42.4 MHz
+phase margin, worst load                 59.1 deg         62.8 deg         58.3 deg
+rail rejection at vreg, 20 MHz           24.8-32.1 dB     15.1-34.3 dB     20.4-26.9 dB
 rail rejection at the references         29.4 dB          28.0 dB          31.7 dB
 headroom at the window top, 5 mA         180 mV           158 mV           196 mV
-vreg noise, 3 to 50 MHz average          24.1 nV/rtHz     26.0 nV/rtHz     21.4 nV/rtHz
-chain jitter estimate                    11.1 ps          13.3 ps          9.3 ps
-references 250 ns after enable           -3.9, -3.3 mV    +3.8, +0.4 mV    -2.9, -3.2 mV
+vreg noise, 3 to 50 MHz average          24.6 nV/rtHz     26.7 nV/rtHz     21.7 nV/rtHz
+chain jitter estimate                    10.9 ps          13.2 ps          9.3 ps
+references 250 ns after enable           -3.9, -3.3 mV    +3.8, +0.4 mV    -2.8, -3.2 mV
 chain power (bias, DAC, regulator)       2.46 mW          2.43 mW          2.61 mW
 =======================================  ===============  ===============  ===============
 
@@ -287,14 +289,20 @@ top is the worst. The noise density at vreg is given in the next table
 ======  ========  ========  ========  ========  ========  ========
 corner  10 kHz    100 kHz   1 MHz     3 MHz     10 MHz    20 MHz
 ======  ========  ========  ========  ========  ========  ========
-tt      647 n     77.5 n    32.1 n    29.6 n    33.3 n    29.0 n
-ss      445 n     74.1 n    37.8 n    36.8 n    39.2 n    29.2 n
-ff      716 n     82.5 n    28.2 n    24.3 n    26.8 n    26.2 n
+tt      647 n     77.5 n    32.1 n    29.2 n    31.9 n    29.5 n
+ss      445 n     74.1 n    37.8 n    36.3 n    37.9 n    31.1 n
+ff      716 n     82.5 n    28.2 n    24.1 n    25.6 n    25.7 n
 ======  ========  ========  ========  ========  ========  ========
 
+The start-up bench (bias, DAC, regulator and ring from zero, schematic) gives
+a ring start of 152.3, 148.4 and 135.8 ns after the regulator's enable at tt,
+ss and ff, and a frequency error at the first search sample of 6.9, 8.1 and
+7.2 %. In the DAC bench at tt the DNL is 0.17 LSB, the INL 0.37 LSB, the
+output is monotonic, and the carry glitch is 16.6 codes.
+
 From the bias alone (operating points, schematic), vreg at code 511 moves by
--0.24, -0.27 and -0.23 mV/K at tt, ss and ff from -40 to 125 C, and at code 0
-by -0.17, -0.19 and -0.16 mV/K.
+-0.24, -0.27 and -0.15 mV/K at tt, ss and ff from -40 to 125 C, and at code 0
+by -0.17, -0.19 and -0.09 mV/K.
 
 16 Open items
 -------------
@@ -307,7 +315,6 @@ The items below stay open, with their figures in section 15.
 * The carry glitch (section 12).
 * The references and the ring's start at ss and -40 C (section 13).
 * The window law with a gain of 1.5 on Vsg (section 14).
-* Regulator bandwidth at ss, 24.4 MHz against 25 MHz at the lowest load.
 * Power of the chain, 2.4 to 2.6 mW against the 1.5 mW budget.
 * The supply bench was run once at tt and stopped after its first case. The
   ring's period drifted by 2.4 % over the run (1326 to 1358 ps), so its
