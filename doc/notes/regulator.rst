@@ -85,9 +85,9 @@ ff      125 C   1.211 (+0.030)      1.399 (+0.018)      0.188
 The levels hold the targets to within 30 mV. The width stays within -6 % and
 +5.5 % of 0.2 V, just outside the +-5 % asked for at ss, -40 C and ff, 125 C.
 At the regulator bench's own corners (schematic, whole chain) the window is
-1.284 to 1.486 V at tt, 1.312 to 1.512 V at ss (125 C) and 1.239 to 1.439 V at
-ff (-40 C). The temperature coefficient in vreg is -0.2 to -0.3 mV/K, as the
-ring's window plan asks, rather than the -0.8 to -0.9 mV/K first expected.
+1.284 to 1.486 V at tt, 1.312 to 1.512 V at ss (125 C) and 1.228 to 1.426 V at
+ff (-40 C). The temperature coefficient in vreg is -0.1 to -0.3 mV/K, as the
+ring's window targets ask, rather than the -0.8 to -0.9 mV/K first expected.
 
 8 Buffer input range and the regulator's gain
 ---------------------------------------------
@@ -246,8 +246,8 @@ about 300 ns to settle there, so the filters are let go before the core is up
 and the references stay near 0 V for tens of microseconds. The start-up bench
 at ss and -40 C therefore still finds no ring start.
 
-14 Window plan revision
------------------------
+14 Revised window targets
+-------------------------
 
 The ring's window targets were later revised to a 0.16 V window and a law of
 1.5 Vsg - 0.098 V + 1.95 mV/K, because the ring spreads 0.27 V from ss to ff
