@@ -14,12 +14,11 @@
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 
 * ---------------------------------------------------------------- stage 1
-* main inverters: 4 x 10 um PMOS against 4 x 5 um NMOS at twice the length
-* balances rise and fall near vreg = 1.2 V
-xp0   ph0  ph3  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
-xn0   ph0  ph3  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xp4   ph4  ph7  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
-xn4   ph4  ph7  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* main inverters
+xp0   ph0  ph3  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 mult=4 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
+xn0   ph0  ph3  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  mult=4 m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xp4   ph4  ph7  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 mult=4 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
+xn4   ph4  ph7  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  mult=4 m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
 * keepers at a fifth of the main inverter: enough to lock the pair in
 * opposition, weak enough that each transition costs little delay
 xkp0  ph0  ph4  vreg vreg sky130_fd_pr__pfet_01v8 w=8  l=0.15      ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -28,30 +27,30 @@ xkp4  ph4  ph0  vreg vreg sky130_fd_pr__pfet_01v8 w=8  l=0.15      ad=2.32 as=2.
 xkn4  ph4  ph0  vss  vss  sky130_fd_pr__nfet_01v8 w=4  l=0.3       ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------- stage 2
-xp5   ph5  ph0  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
-xn5   ph5  ph0  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xp1   ph1  ph4  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
-xn1   ph1  ph4  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xp5   ph5  ph0  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 mult=4 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
+xn5   ph5  ph0  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  mult=4 m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xp1   ph1  ph4  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 mult=4 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
+xn1   ph1  ph4  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  mult=4 m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xkp5  ph5  ph1  vreg vreg sky130_fd_pr__pfet_01v8 w=8  l=0.15      ad=2.32 as=2.32 pd=16.6 ps=16.6
 xkn5  ph5  ph1  vss  vss  sky130_fd_pr__nfet_01v8 w=4  l=0.3       ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkp1  ph1  ph5  vreg vreg sky130_fd_pr__pfet_01v8 w=8  l=0.15      ad=2.32 as=2.32 pd=16.6 ps=16.6
 xkn1  ph1  ph5  vss  vss  sky130_fd_pr__nfet_01v8 w=4  l=0.3       ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------- stage 3
-xp2   ph2  ph5  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
-xn2   ph2  ph5  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xp6   ph6  ph1  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
-xn6   ph6  ph1  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xp2   ph2  ph5  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 mult=4 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
+xn2   ph2  ph5  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  mult=4 m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xp6   ph6  ph1  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 mult=4 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
+xn6   ph6  ph1  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  mult=4 m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xkp2  ph2  ph6  vreg vreg sky130_fd_pr__pfet_01v8 w=8  l=0.15      ad=2.32 as=2.32 pd=16.6 ps=16.6
 xkn2  ph2  ph6  vss  vss  sky130_fd_pr__nfet_01v8 w=4  l=0.3       ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkp6  ph6  ph2  vreg vreg sky130_fd_pr__pfet_01v8 w=8  l=0.15      ad=2.32 as=2.32 pd=16.6 ps=16.6
 xkn6  ph6  ph2  vss  vss  sky130_fd_pr__nfet_01v8 w=4  l=0.3       ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------- stage 4
-xp7   ph7  ph2  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
-xn7   ph7  ph2  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xp3   ph3  ph6  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
-xn3   ph3  ph6  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xp7   ph7  ph2  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 mult=4 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
+xn7   ph7  ph2  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  mult=4 m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xp3   ph3  ph6  vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 mult=4 m=4 ad=2.9  as=2.9  pd=20.6 ps=20.6
+xn3   ph3  ph6  vss  vss  sky130_fd_pr__nfet_01v8 w=5  l=0.3  mult=4 m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xkp7  ph7  ph3  vreg vreg sky130_fd_pr__pfet_01v8 w=8  l=0.15      ad=2.32 as=2.32 pd=16.6 ps=16.6
 xkn7  ph7  ph3  vss  vss  sky130_fd_pr__nfet_01v8 w=4  l=0.3       ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkp3  ph3  ph7  vreg vreg sky130_fd_pr__pfet_01v8 w=8  l=0.15      ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -63,107 +62,119 @@ xkn3  ph3  ph7  vss  vss  sky130_fd_pr__nfet_01v8 w=4  l=0.3       ad=1.16 as=1.
 * differential mode when start falls. Each pull-down must beat a fully driven
 * 40 um PMOS, hence 24 um at minimum length. The other nodes carry the same
 * device with its gate grounded, so every node sees the same load.
-xst0  ph0  start vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xst7  ph7  start vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xsd1  ph1  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xsd2  ph2  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xsd3  ph3  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xsd4  ph4  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xsd5  ph5  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xsd6  ph6  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xst0  ph0  start vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xst7  ph7  start vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xsd1  ph1  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xsd2  ph2  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xsd3  ph3  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xsd4  ph4  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xsd5  ph5  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xsd6  ph6  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ---------------------------------------------------------------- band bank
-* One bank per node. The unit is a 1.6 um MIM square (6.1 fF typical), 1/40
-* of the fixed node load, which keeps the band step near 2.5 % of frequency.
-* Each unit has its own 0.5 um switch (RC near 10 ps against 150 ps edges),
-* the least width that keeps the off-state drain load small.
-xc00  ph0  ph0b0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1
-xc01  ph0  ph0b1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=2
-xc02  ph0  ph0b2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=4
-xc03  ph0  ph0b3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-xc04  ph0  ph0b4 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=16
-xs00  ph0b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs01  ph0b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs02  ph0b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs03  ph0b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs04  ph0b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* One bank per node. The 1.9 um MIM unit (8.4 fF typical) gives a step of
+* 2.3 % of frequency at band 0 and 1.4 % at band 31, and a bank ratio near
+* 1.7, which carries the spread that the window leaves. Each unit has its own
+* 0.7 um switch (RC near 15 ps against 150 ps edges).
+xc00  ph0  ph0b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
+xc01  ph0  ph0b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
+xc02  ph0  ph0b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
+xc03  ph0  ph0b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
+xc04  ph0  ph0b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
+xs00  ph0b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs01  ph0b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs02  ph0b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs03  ph0b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs04  ph0b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-xc10  ph1  ph1b0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1
-xc11  ph1  ph1b1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=2
-xc12  ph1  ph1b2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=4
-xc13  ph1  ph1b3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-xc14  ph1  ph1b4 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=16
-xs10  ph1b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs11  ph1b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs12  ph1b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs13  ph1b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs14  ph1b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc10  ph1  ph1b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
+xc11  ph1  ph1b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
+xc12  ph1  ph1b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
+xc13  ph1  ph1b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
+xc14  ph1  ph1b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
+xs10  ph1b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs11  ph1b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs12  ph1b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs13  ph1b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs14  ph1b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-xc20  ph2  ph2b0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1
-xc21  ph2  ph2b1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=2
-xc22  ph2  ph2b2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=4
-xc23  ph2  ph2b3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-xc24  ph2  ph2b4 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=16
-xs20  ph2b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs21  ph2b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs22  ph2b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs23  ph2b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs24  ph2b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc20  ph2  ph2b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
+xc21  ph2  ph2b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
+xc22  ph2  ph2b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
+xc23  ph2  ph2b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
+xc24  ph2  ph2b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
+xs20  ph2b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs21  ph2b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs22  ph2b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs23  ph2b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs24  ph2b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-xc30  ph3  ph3b0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1
-xc31  ph3  ph3b1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=2
-xc32  ph3  ph3b2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=4
-xc33  ph3  ph3b3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-xc34  ph3  ph3b4 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=16
-xs30  ph3b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs31  ph3b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs32  ph3b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs33  ph3b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs34  ph3b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc30  ph3  ph3b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
+xc31  ph3  ph3b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
+xc32  ph3  ph3b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
+xc33  ph3  ph3b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
+xc34  ph3  ph3b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
+xs30  ph3b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs31  ph3b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs32  ph3b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs33  ph3b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs34  ph3b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-xc40  ph4  ph4b0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1
-xc41  ph4  ph4b1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=2
-xc42  ph4  ph4b2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=4
-xc43  ph4  ph4b3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-xc44  ph4  ph4b4 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=16
-xs40  ph4b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs41  ph4b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs42  ph4b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs43  ph4b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs44  ph4b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc40  ph4  ph4b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
+xc41  ph4  ph4b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
+xc42  ph4  ph4b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
+xc43  ph4  ph4b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
+xc44  ph4  ph4b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
+xs40  ph4b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs41  ph4b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs42  ph4b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs43  ph4b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs44  ph4b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-xc50  ph5  ph5b0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1
-xc51  ph5  ph5b1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=2
-xc52  ph5  ph5b2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=4
-xc53  ph5  ph5b3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-xc54  ph5  ph5b4 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=16
-xs50  ph5b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs51  ph5b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs52  ph5b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs53  ph5b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs54  ph5b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc50  ph5  ph5b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
+xc51  ph5  ph5b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
+xc52  ph5  ph5b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
+xc53  ph5  ph5b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
+xc54  ph5  ph5b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
+xs50  ph5b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs51  ph5b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs52  ph5b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs53  ph5b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs54  ph5b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-xc60  ph6  ph6b0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1
-xc61  ph6  ph6b1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=2
-xc62  ph6  ph6b2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=4
-xc63  ph6  ph6b3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-xc64  ph6  ph6b4 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=16
-xs60  ph6b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs61  ph6b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs62  ph6b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs63  ph6b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs64  ph6b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc60  ph6  ph6b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
+xc61  ph6  ph6b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
+xc62  ph6  ph6b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
+xc63  ph6  ph6b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
+xc64  ph6  ph6b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
+xs60  ph6b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs61  ph6b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs62  ph6b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs63  ph6b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs64  ph6b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-xc70  ph7  ph7b0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1
-xc71  ph7  ph7b1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=2
-xc72  ph7  ph7b2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=4
-xc73  ph7  ph7b3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-xc74  ph7  ph7b4 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=16
-xs70  ph7b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs71  ph7b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs72  ph7b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs73  ph7b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs74  ph7b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc70  ph7  ph7b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
+xc71  ph7  ph7b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
+xc72  ph7  ph7b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
+xc73  ph7  ph7b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
+xc74  ph7  ph7b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
+xs70  ph7b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs71  ph7b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs72  ph7b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs73  ph7b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xs74  ph7b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
+
+* ---------------------------------------------------------------- fixed load
+* 100 fF on every node places the bank's middle near 680 MHz at vreg = 1.4 V
+* (tt), where the pfet_01v8 overdrive keeps the gain near 1.4 GHz/V at 800 MHz
+xcf0  ph0  vss  sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 m=1
+xcf1  ph1  vss  sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 m=1
+xcf2  ph2  vss  sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 m=1
+xcf3  ph3  vss  sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 m=1
+xcf4  ph4  vss  sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 m=1
+xcf5  ph5  vss  sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 m=1
+xcf6  ph6  vss  sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 m=1
+xcf7  ph7  vss  sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 m=1
 
 * ---------------------------------------------------------------- wire estimate
 * stage-to-stage route plus the run across a 31-unit bank, met2/met3

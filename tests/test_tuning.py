@@ -110,11 +110,10 @@ def test_deck_sets_bits_lsb_first(tmp_path):
 
 
 def test_deck_step_gives_fifty_points_a_cycle():
-    for band, code in ((0, 511), (31, 0), (16, 272)):
+    for band, code, bound in ((0, 511, 1550e6), (31, 0, 1050e6 / 1.775), (16, 272, 1316e6 / 1.4)):
         stop, step = tuning._stop_and_step(band, code)
         assert stop > tuning.SETTLE + 5e-9
-        bound = (650e6 + 1100e6 * code / 511) / (1 + 0.02 * band)
-        assert step * bound * 50 == pytest.approx(1.0)
+        assert step * bound * 50 == pytest.approx(1.0, rel=1e-3)
 
 
 def test_sweep_rejects_points_outside_range():
@@ -131,3 +130,114 @@ def test_stretch_lengthens_window_only():
     long_stop, long_step = tuning._stop_and_step(31, 0, tuning.STRETCH)
     assert long_step == step
     assert long_stop - tuning.SETTLE == pytest.approx(tuning.STRETCH * (stop - tuning.SETTLE))
+
+
+# ---------------------------------------------------------------- band placement
+
+BANKS = (0, 8, 16, 24, 31)
+
+
+def bank(f0=1200.0, unit=0.04):
+    # period linear in the band code: f(b) = f0 / (1 + unit * b)
+    return [f0 / (1 + unit * b) for b in BANKS]
+
+
+def test_band_position_known():
+    # 1200 / (1 + 0.04 b) = 800 at b = 12.5, 600 at b = 25
+    assert tuning.band_position(BANKS, bank(), 800) == pytest.approx(12.5)
+    assert tuning.band_position(BANKS, bank(), 600) == pytest.approx(25.0)
+    # beyond the measured bands the end segments extend
+    assert tuning.band_position(BANKS, bank(), 1300) == pytest.approx((1200 / 1300 - 1) / 0.04)
+    assert tuning.band_position(BANKS, bank(), 500) == pytest.approx(35.0)
+
+
+def test_band_margin_worst_end_in_both_orders():
+    # 800 at band 12.5 and 600 at 25: 6 bands from band 31
+    assert tuning.band_margin(BANKS, bank()) == pytest.approx(6.0)
+    # a faster bank: 600 MHz at band 33.3, past the end
+    assert tuning.band_margin(BANKS, bank(f0=1400)) == pytest.approx(31 - (1400 / 600 - 1) / 0.04)
+    # a slower bank: 800 at band 2.5 is the nearer end
+    assert tuning.band_margin(BANKS, bank(f0=880)) == pytest.approx(2.5)
+
+
+def test_search_band_is_last_band_above_target():
+    assert tuning.search_band(BANKS, bank(), 800) == 12
+    assert tuning.search_band(BANKS, bank(), 600) == 25
+    assert tuning.search_band(BANKS, bank(), 2000) == 0
+    assert tuning.search_band(BANKS, bank(), 300) == 31
+
+
+def test_band_position_fails_on_bad_input():
+    with pytest.raises(measure.MeasureError):
+        tuning.band_position(BANKS, bank()[::-1], 800)        # period falls with band
+    with pytest.raises(measure.MeasureError):
+        tuning.band_position(BANKS, bank()[:4], 800)
+    with pytest.raises(measure.MeasureError):
+        tuning.band_position(BANKS, [1200, np.nan, 700, 600, 500], 800)
+    with pytest.raises(measure.MeasureError):
+        tuning.band_position([0], [1200], 800)
+    with pytest.raises(measure.MeasureError):
+        tuning.band_margin(BANKS, bank(), targets=())
+
+
+# ---------------------------------------------------------------- lock code, drift and DAC gain
+
+def test_lock_code_known():
+    codes = (0, 272, 511)
+    # 0.5 MHz a code from 700 MHz at code 0
+    line = [700 + 0.5 * c for c in codes]
+    assert tuning.lock_code(codes, line, 800) == pytest.approx(200)
+    assert tuning.lock_code(codes, line, 690) == pytest.approx(-20)
+    assert tuning.lock_code(codes, line, 1000) == pytest.approx(600)
+    # a bend at the search code is followed piecewise
+    bent = [700, 836, 1000]
+    assert tuning.lock_code(codes, bent, 900) == pytest.approx(272 + 64 / 164 * 239)
+
+
+def test_lock_code_fails_on_bad_input():
+    with pytest.raises(measure.MeasureError):
+        tuning.lock_code((0, 272, 511), (900, 800, 700), 800)   # gain of the wrong sign
+    with pytest.raises(measure.MeasureError):
+        tuning.lock_code((0, 272, 511), (700, np.nan, 900), 800)
+    with pytest.raises(measure.MeasureError):
+        tuning.lock_code((0, 272), (700, 800, 900), 800)
+
+
+def test_drift_margin_worst_in_both_orders():
+    assert tuning.drift_margin([255.5]) == pytest.approx(0.5)
+    assert tuning.drift_margin([100, 480]) == pytest.approx(31 / 511)
+    assert tuning.drift_margin([480, 100]) == pytest.approx(31 / 511)
+    assert tuning.drift_margin([400, 51.1]) == pytest.approx(0.1)
+    # a code past an end gives a negative margin
+    assert tuning.drift_margin([-51.1, 300]) == pytest.approx(-0.1)
+
+
+def test_drift_margin_fails_on_bad_input():
+    with pytest.raises(measure.MeasureError):
+        tuning.drift_margin([])
+    with pytest.raises(measure.MeasureError):
+        tuning.drift_margin([100, np.nan])
+
+
+def test_dac_gain_known_and_sign():
+    assert tuning.dac_gain(780.0, 812.0, 64) == pytest.approx(0.5)
+    with pytest.raises(measure.MeasureError):
+        tuning.dac_gain(812.0, 780.0, 64)
+    with pytest.raises(measure.MeasureError):
+        tuning.dac_gain(np.nan, 780.0, 64)
+    with pytest.raises(measure.MeasureError):
+        tuning.dac_gain(780.0, 812.0, 0)
+
+
+# ---------------------------------------------------------------- other temperatures
+
+def test_at_temperature_overrides_header(tmp_path):
+    class Corner(FakeCorner):
+        temp = 125.0
+        dir = tmp_path
+    corner = Corner()
+    assert tuning.at(corner, 125) is corner
+    cold = tuning.at(corner, -40)
+    text = cold.preamble("tuning")
+    assert text.startswith("* tuning\n") and text.rstrip().endswith(".temp -40")
+    assert cold.dir != corner.dir and cold.vdd == corner.vdd
