@@ -76,16 +76,25 @@ xsd6  ph6  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32
 * 2.3 % of frequency at band 0 and 1.4 % at band 31, and a bank ratio near
 * 1.7, which carries the spread that the window leaves. Each unit has its own
 * 0.7 um switch (RC near 15 ps against 150 ps edges).
+*
+* A weak PMOS holds each open unit's bottom plate near vreg. Left floating, the
+* plate is pumped by its switch's drain junction on every cycle and bled by
+* leakage, and the frequency then drifts for microseconds after each band change.
 xc00  ph0  ph0b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
 xc01  ph0  ph0b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
 xc02  ph0  ph0b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
 xc03  ph0  ph0b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
 xc04  ph0  ph0b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
 xs00  ph0b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu00  ph0b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs01  ph0b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu01  ph0b1 band1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs02  ph0b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu02  ph0b2 band2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs03  ph0b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu03  ph0b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs04  ph0b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu04  ph0b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 xc10  ph1  ph1b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
 xc11  ph1  ph1b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
@@ -93,10 +102,15 @@ xc12  ph1  ph1b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
 xc13  ph1  ph1b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
 xc14  ph1  ph1b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
 xs10  ph1b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu10  ph1b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs11  ph1b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu11  ph1b1 band1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs12  ph1b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu12  ph1b2 band2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs13  ph1b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu13  ph1b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs14  ph1b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu14  ph1b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 xc20  ph2  ph2b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
 xc21  ph2  ph2b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
@@ -104,10 +118,15 @@ xc22  ph2  ph2b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
 xc23  ph2  ph2b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
 xc24  ph2  ph2b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
 xs20  ph2b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu20  ph2b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs21  ph2b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu21  ph2b1 band1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs22  ph2b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu22  ph2b2 band2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs23  ph2b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu23  ph2b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs24  ph2b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu24  ph2b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 xc30  ph3  ph3b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
 xc31  ph3  ph3b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
@@ -115,10 +134,15 @@ xc32  ph3  ph3b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
 xc33  ph3  ph3b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
 xc34  ph3  ph3b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
 xs30  ph3b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu30  ph3b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs31  ph3b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu31  ph3b1 band1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs32  ph3b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu32  ph3b2 band2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs33  ph3b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu33  ph3b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs34  ph3b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu34  ph3b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 xc40  ph4  ph4b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
 xc41  ph4  ph4b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
@@ -126,10 +150,15 @@ xc42  ph4  ph4b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
 xc43  ph4  ph4b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
 xc44  ph4  ph4b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
 xs40  ph4b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu40  ph4b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs41  ph4b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu41  ph4b1 band1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs42  ph4b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu42  ph4b2 band2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs43  ph4b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu43  ph4b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs44  ph4b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu44  ph4b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 xc50  ph5  ph5b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
 xc51  ph5  ph5b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
@@ -137,10 +166,15 @@ xc52  ph5  ph5b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
 xc53  ph5  ph5b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
 xc54  ph5  ph5b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
 xs50  ph5b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu50  ph5b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs51  ph5b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu51  ph5b1 band1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs52  ph5b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu52  ph5b2 band2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs53  ph5b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu53  ph5b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs54  ph5b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu54  ph5b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 xc60  ph6  ph6b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
 xc61  ph6  ph6b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
@@ -148,10 +182,15 @@ xc62  ph6  ph6b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
 xc63  ph6  ph6b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
 xc64  ph6  ph6b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
 xs60  ph6b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu60  ph6b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs61  ph6b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu61  ph6b1 band1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs62  ph6b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu62  ph6b2 band2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs63  ph6b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu63  ph6b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs64  ph6b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu64  ph6b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 xc70  ph7  ph7b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
 xc71  ph7  ph7b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
@@ -159,10 +198,15 @@ xc72  ph7  ph7b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
 xc73  ph7  ph7b3 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
 xc74  ph7  ph7b4 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
 xs70  ph7b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu70  ph7b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs71  ph7b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu71  ph7b1 band1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs72  ph7b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=4 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu72  ph7b2 band2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs73  ph7b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=8 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu73  ph7b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs74  ph7b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xu74  ph7b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- fixed load
 * 100 fF on every node places the bank's middle near 680 MHz at vreg = 1.4 V
