@@ -79,7 +79,7 @@ xsd6  ph6  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32
 *
 * A weak PMOS holds each open unit's bottom plate near vreg. Left floating, the
 * plate is pumped by its switch's drain junction on every cycle and bled by
-* leakage, and the frequency then drifts for microseconds after each band change.
+* leakage, and the frequency then creeps for well over 100 ns after each band change.
 xc00  ph0  ph0b0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1
 xc01  ph0  ph0b1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
 xc02  ph0  ph0b2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
