@@ -33,10 +33,10 @@ def _levels(value, count, high):
 
 def _stop_and_step(band, code, stretch=1):
     # The step is 1/50 of the shortest period that any corner reaches at this
-    # band and code (1550 MHz at band 0 and code 511, 1050 MHz at code 0), and
+    # band and code (1150 MHz at band 0 and code 511, 920 MHz at code 0), and
     # the window after SETTLE holds three cycles of the slowest signoff corner.
     # Slower rings (ss at -40 C near code 0) are run again with a stretch.
-    f_bound = (1050e6 + 500e6 * code / (CODES - 1)) / (1 + 0.025 * band)
+    f_bound = (920e6 + 230e6 * code / (CODES - 1)) / (1 + 0.023 * band)
     window = (12e-9 - 6e-9 * code / (CODES - 1)) * stretch
     return SETTLE + window, 1 / (50 * f_bound)
 
