@@ -33,11 +33,11 @@ def _levels(value, count, high):
 
 def _stop_and_step(band, code, stretch=1):
     # The step is 1/50 of the shortest period that any corner reaches at this
-    # band and code (1150 MHz at band 0 and code 511, 920 MHz at code 0), and
+    # band and code (1250 MHz at band 0 and code 511, 920 MHz at code 0), and
     # the window after SETTLE holds three cycles of the slowest signoff corner.
     # Slower rings (ss at -40 C near code 0) are run again with a stretch.
-    f_bound = (920e6 + 230e6 * code / (CODES - 1)) / (1 + 0.023 * band)
-    window = (12e-9 - 6e-9 * code / (CODES - 1)) * stretch
+    f_bound = (920e6 + 330e6 * code / (CODES - 1)) / (1 + 0.023 * band)
+    window = (8e-9 - 2e-9 * code / (CODES - 1)) * stretch
     return SETTLE + window, 1 / (50 * f_bound)
 
 
@@ -315,7 +315,8 @@ def main():
     gain_band = int(np.clip(round(band_position(PROBE_BANDS, probe_f, GAIN_MHZ)), 0, BANDS - 1))
     gain_points = [(gain_band, SEARCH_CODE - GAIN_SPAN), (gain_band, SEARCH_CODE + GAIN_SPAN)]
     lock_bands = {target: search_band(PROBE_BANDS, lock_f, target) for target in TARGETS_MHZ}
-    codes = (0, SEARCH_CODE, CODES - 1)
+    # lock codes from the DAC ends, across which f is close to linear
+    codes = (0, CODES - 1)
     known = {LOCK_TEMP: f_lock, corner.temp: f}
     jobs = []
     for temp in DRIFT_TEMPS:

@@ -110,7 +110,7 @@ def test_deck_sets_bits_lsb_first(tmp_path):
 
 
 def test_deck_step_gives_fifty_points_a_cycle():
-    for band, code, bound in ((0, 511, 1150e6), (31, 0, 920e6 / 1.713), (16, 272, 1042.5e6 / 1.368)):
+    for band, code, bound in ((0, 511, 1250e6), (31, 0, 920e6 / 1.713), (16, 272, (920e6 + 330e6 * 272 / 511) / 1.368)):
         stop, step = tuning._stop_and_step(band, code)
         assert stop > tuning.SETTLE + 5e-9
         assert step * bound * 50 == pytest.approx(1.0, rel=1e-3)

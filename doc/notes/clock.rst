@@ -94,6 +94,46 @@ No swept offset took longer than 1 ns to settle, so metastable_window_ps is
 0 at every corner at the 0.5 ps step of the sweep. The logic takes the
 sampler outputs on the falling reference edge, 5 ns after the rising edge.
 
+The buffers were also run alone on the resized ring in scratch decks, with
+vreg from an ideal source at the window's search level, the band nearest
+800 MHz, and 20 mV peak-to-peak at 20 MHz on the buffer rail only. The edge
+shift of clk0 against the same run without the tone, which removes the ring's
+own settling, is given in the table. It includes the ring's phase moved by
+the buffer's input load as well as the buffer's own delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Case
+     - vreg (V)
+     - band
+     - clk0 edge shift, peak-to-peak (ps)
+   * - tt, 27 °C, 1.8 V
+     - 1.399
+     - 7
+     - 1.67
+   * - ss, 125 °C, 1.71 V
+     - 1.482
+     - 5
+     - 1.75
+   * - ff, −40 °C, 1.89 V
+     - 1.302
+     - 8
+     - 1.36
+   * - ss, −40 °C, 1.71 V
+     - 1.527
+     - 5
+     - 2.58
+   * - ff, 125 °C, 1.71 V
+     - 1.260
+     - 9
+     - 1.30
+
+All cases stay within the 3 ps share of the supply budget, so the two-stage
+buffer is kept. The input stage switches cleanly over the whole window
+(1.18 to 1.60 V of ring swing), and its mean delay is 108 to 135 ps.
+
 3 Failures and fixes
 --------------------
 
