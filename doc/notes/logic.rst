@@ -143,7 +143,7 @@ gear changed with a residual frequency error that the weak tracking
 integrator could not pull in, and lock was lost twice. KP_TRK 28 and KI_TRK 20
 passed every case but left the model's tracking bandwidth at 0.45 MHz with
 the plan's chain noise (the model notes give the scan), so the reset values
-are now KP_TRK 76 and KI_TRK 28, with which every case passes as well.
+are now KP_TRK 74 and KI_TRK 28, with which every case passes as well.
 
 4 Verification
 --------------

@@ -462,10 +462,39 @@ rms), the phase wandered 105 ps rms and the linearised bandwidth was
      - 6.20 MHz
      - 22°
 
-KP_TRK 76 and KI_TRK 28 at 0.65 MHz a code are now the rule and the reset
+KP_TRK 76 and KI_TRK 28 then gave 3.12 MHz at tt and 2.90 MHz at ss in the
+whole plan check, but 4.004 MHz at ff, just above the limit. The same 16
+cases at the three corners gave the values below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - KP_TRK, KI_TRK
+     - tt
+     - ss
+     - ff
+   * - 68, 28
+     -
+     - 2.47 MHz
+     - 2.59 MHz
+   * - 72, 28
+     - 2.27 MHz
+     - 3.03 MHz
+     - 3.22 MHz
+   * - 74, 28
+     - 2.59 MHz
+     -
+     - 3.55 MHz
+   * - 76, 28
+     - 3.12 MHz
+     - 3.04 MHz
+     - 4.00 MHz
+
+KP_TRK 74 and KI_TRK 28 at 0.65 MHz a code are now the rule and the reset
 values. The bandwidth rises steeply with the gain once the limit cycle, not
 the noise, sets the wander. With the limit cycle alone (7.0 ps rms by
-``budget.limit_cycle`` at these gains) the linearised bandwidth would be
+``budget.limit_cycle`` at 76 and 28) the linearised bandwidth would be
 7.6 MHz, so a chain much quieter than its budget needs smaller tracking
 gains.
 
