@@ -312,8 +312,10 @@ def fit_step_record(t, vdac, vreg, supply, settled):
                                         STEP_TIME - 1e-9)
 
     # Bin the ring's ripple away over 1 ns, and fit the first 60 ns only,
-    # because the references still creep after that.
-    before = _window_mean(t, vreg, STEP_TIME - 30e-9, STEP_TIME - 1e-9)
+    # because the references still creep after that. The level before the
+    # step is taken over its last 10 ns, because a regulator that rings after
+    # start-up is still settling earlier.
+    before = _window_mean(t, vreg, STEP_TIME - 10e-9, STEP_TIME - 1e-9)
     after = _window_mean(t, vreg, STEP_TIME + 40e-9, STEP_TIME + 60e-9)
     if abs(after - before) < 5e-3:
         raise FitError("vreg moved %.1f mV on the code step" % (1e3 * (after - before)))

@@ -463,8 +463,8 @@ rms), the phase wandered 105 ps rms and the linearised bandwidth was
      - 22°
 
 KP_TRK 76 and KI_TRK 28 then gave 3.12 MHz at tt and 2.90 MHz at ss in the
-whole plan check, but 4.004 MHz at ff, just above the limit. The same 16
-cases at the three corners gave the values below.
+whole plan check, but 4.004 MHz at ff, just above the limit. The 16 word-8 lock
+cases of each corner gave the bandwidths below.
 
 .. list-table::
    :header-rows: 1
