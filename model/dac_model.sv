@@ -34,7 +34,7 @@ module dac_model #(
 
     // Measured start-up curve of the DAC output over its settled value, from
     // bias enable; past its last point it closes on 1 with tau_tail_ns.
-    localparam int CURVE_POINTS = 256;
+    localparam int CURVE_POINTS = 512;
     real    curve_ns    [0:CURVE_POINTS-1];
     real    curve_level [0:CURVE_POINTS-1];
     integer curve_points = 0;

@@ -20,12 +20,14 @@ STEP_BAND = 16
 VREFLO = 1.0          # window ends assumed by the model's code-to-vreg map
 VREFHI = 1.4
 
-# step deck timing, after the start-up sequencer's reset waits
+# step deck timing, after the start-up sequencer's reset waits; the code
+# step waits until 600 ns, because the regulator rings after start-up until
+# about 450 ns at ss
 CHARGE_START = 2e-9
 CHARGE_END = 102e-9
 START_END = 142e-9
-STEP_TIME = 400e-9
-STOP_TIME = 470e-9
+STEP_TIME = 600e-9
+STOP_TIME = 670e-9
 CURVE_STEP = 2e-9
 
 
