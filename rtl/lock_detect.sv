@@ -50,7 +50,7 @@ module lock_detect (
     logic signed [6:0] end_slip, end_slip_sum, end_slip_next;
 
     assign end_low       = band == 5'd31 && integral_code == 9'd0;
-    assign end_high      = band == 5'd0 && integral_code == 9'd511;
+    assign end_high      = band == 5'd0 && integral_code >= 9'd510;
     assign pinned        = (end_low && error > 5'sd0) || (end_high && error < 5'sd0);
     assign end_slip_sum  = end_slip + 7'(slip);
     assign end_slip_next = !(end_low || end_high)   ? 7'sd0

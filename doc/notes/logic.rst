@@ -46,7 +46,7 @@ The table gives the rules of the lock detector. A small error is within ±3
      - integrator at a rail and unwrapped phase at its clamp in the same
        direction for 16 cycles
    * - error (end-band slip)
-     - on band 31 with the integrator below code 1, or on band 0 above code
+     - on band 31 with the integrator below code 1, or on band 0 at code 510
        511, a net slip of one cycle (8 steps of T/8) the way the rail cannot
        correct, summed while the code stays there
    * - error (range)

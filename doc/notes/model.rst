@@ -125,7 +125,7 @@ listed cells.
    * - start-up and step
      - Bias, DAC, regulator, ring at band 16 and eight loaded buffers, from
        power-up in the sequencer's order, with the DAC stepped from 272 to 304
-       at 400 ns. It gives the reference start-up curve, the regulator's
+       at 600 ns. It gives the reference start-up curve, the regulator's
        second-order fit over the first 60 ns of the step and the ring's power.
    * - operating point
      - The settled DAC output and window at code 272.
@@ -641,5 +641,10 @@ The step run showed vreg reaching 1.22 V only at 300 ns, overshooting to
 step at 400 ns raised it to 1.204 V. The level before the step, averaged over
 the 30 ns before it, still held the overshoot. It is now taken over the last
 10 ns, which gives a rise of 12.6 mV and a second-order fit of 21.1 MHz with
-damping 0.57 on the same record. The late start-up itself belongs to the
-chain, whose budget is 0.25 µs to a settled ring supply.
+damping 0.57 on the same record. At ss the same run failed the second-order
+fit (0.39 rms of the step left): vreg overshot to 1.215 V at 300 ns and was
+still falling at the step (1.083 V at 395 ns, 1.090 V settled after 450 ns).
+The code step now comes at 600 ns and the run stops at 670 ns, which costs
+about 40 % more time in the step run. The tt results of section 6.1 still
+come from the step at 400 ns. The late start-up itself belongs to the chain,
+whose budget is 0.25 µs to a settled ring supply.
