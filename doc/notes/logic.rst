@@ -47,8 +47,8 @@ The table gives the rules of the lock detector. A small error is within ±3
        direction for 16 cycles
    * - error (end-band slip)
      - on band 31 with the integrator below code 1, or on band 0 at code 510
-       511, a net slip of one cycle (8 steps of T/8) the way the rail cannot
-       correct, summed while the code stays there
+       or above, a net slip of one cycle (8 steps of T/8) the way the rail
+       cannot correct, summed while the code stays there
    * - error (range)
      - a decided count (\|e\| ≥ 2) at the DAC end code of an end band shows
        the word beyond it
