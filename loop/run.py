@@ -13,6 +13,10 @@ from benches import spice
 from loop import compare, cosim, deck, preset, waves
 from model import fit
 from model import run as model_run
+from model.registers import (A_BAND, A_DELTA, A_KI_ACQ, A_KI_TRK, A_KP_ACQ, A_KP_TRK, A_MODE,
+                             A_PRESET, A_SEARCH, A_STARTUP, A_STATUS, A_TRAVEL, A_WORD,
+                             BAND_OVERRIDE, MODE_RESTART_ON_LOSS, STATUS_SEQUENCE_MASK,
+                             STATUS_SEQUENCE_SHIFT)
 
 # ---------------------------------------------------------------- run settings
 
@@ -34,15 +38,10 @@ MODEL_HOLD        = 64        # last cycles of the settling run judged as the ho
 HOLD_MINIMUM      = 32
 MODEL_STEP_CYCLE  = 400
 
-# Registers of the control logic, from its register map
-A_WORD, A_MODE, A_SEARCH, A_DELTA, A_BAND = 0x0, 0x1, 0x2, 0x3, 0x4
-A_KP_ACQ, A_KI_ACQ, A_KP_TRK, A_KI_TRK = 0x6, 0x7, 0x8, 0x9
-A_TRAVEL, A_PRESET, A_STARTUP, A_STATUS = 0xA, 0xB, 0xC, 0xD
-OVERRIDE = 0x8000
-RESTART_ON_LOSS = 0x2
-
-# STATUS: locked (bit 0), tracking gear (bit 2), fine loop (state 5 in bits 7:5)
-IN_LOCK = (A_STATUS, 0x00E5, 0x00A5)
+# STATUS: locked (bit 0), tracking gear (bit 2) and the fine loop (state 5)
+LOCKED, TRACKING, FINE_STATE = 0x0001, 0x0004, 5
+IN_LOCK = (A_STATUS, STATUS_SEQUENCE_MASK | LOCKED | TRACKING,
+           (FINE_STATE << STATUS_SEQUENCE_SHIFT) | LOCKED | TRACKING)
 
 # sampled at edge j, re-registered at j + 1, decoded at j + 2, filtered at j + 3
 LOGIC_LATENCY = 3
@@ -86,10 +85,10 @@ def boot_writes(band, code, values):
     """Manual band at code, restart on loss, shortest start-up waits."""
     writes = [
         (A_WORD, WORD),
-        (A_MODE, RESTART_ON_LOSS),
+        (A_MODE, MODE_RESTART_ON_LOSS),
         (A_SEARCH, code),
         (A_DELTA, 0),
-        (A_BAND, OVERRIDE | band),
+        (A_BAND, BAND_OVERRIDE | band),
         (A_STARTUP, 0),
     ]
     return writes + sorted((REGISTER_ADDRESS[name], value) for name, value in values.items())

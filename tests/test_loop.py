@@ -191,7 +191,7 @@ def test_step_registers_hold_the_acquisition_gains():
     assert stepped["kp_track"] == normal["kp_acquire"] != normal["kp_track"]
     assert stepped["ki_track"] == normal["ki_acquire"]
     writes = dict(run.boot_writes(9, 260, stepped))
-    assert writes[run.A_BAND] == run.OVERRIDE | 9
+    assert writes[run.A_BAND] == run.BAND_OVERRIDE | 9
     assert writes[run.A_SEARCH] == 260 and writes[run.A_DELTA] == 0
     assert writes[run.A_KP_TRK] == stepped["kp_acquire"]
 
