@@ -12,8 +12,8 @@ The loop bench is the second bench of the model script. After the model
 part has fitted the model at the corner, ``loop.run.transistor_part(corner,
 params, log)`` runs the corner's whole transistor deck, with
 ``laneclock_ctrl`` compiled by Verilator and co-simulated through d_cosim, and
-compares it with the model. ``python3 -m loop.run`` runs both parts on its
-own.
+compares it with the model. ``python3 -m loop.run`` runs the model's fit and
+then the transistor part on its own (section 2).
 
 The bench uses the two-run form of the specification, because the one-run
 form does not fit its time (section 2). Every figure names its run.
@@ -113,6 +113,12 @@ transistor part on commit 1458b62, was stopped at its 22 minutes: the fit took
 when the time ran out, with the machine loaded by other runs. Run alone, the
 bench therefore runs the model's fit (``model.run.prepare``) and none of the
 model bench's case sets, whose figures the transistor part does not use.
+
+The transistor part took 7.7 minutes of wall time and 10.7 CPU minutes at ff
+(alignment run, two Verilator builds, the lock and step runs in parallel and
+the two model runs). With the 13-minute fit the bench needs about 21 minutes
+a corner on the loaded machine, within its 22 minutes but not within half of
+them.
 
 3 Figures
 ---------
