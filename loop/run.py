@@ -27,6 +27,7 @@ STEPS_A_CYCLE = 50
 FIRST_EDGE_NS = 30.0          # reference edge that releases the logic
 ALIGN_NS      = 45.0          # alignment run, past that edge
 SETTLED_NS    = 12.0          # last part of the alignment run, for f and vreg
+REALIGN_CODES = 8
 LOCK_CYCLES   = 10            # transistor run started in lock
 STEP_BEFORE   = 3             # step run: cycles in lock ahead of the step
 STEP_AFTER    = 16            # and after it
@@ -251,7 +252,7 @@ class Bench:
         if settled.size < 4:
             raise LoopError("alignment run shows %d ring edges at its end" % settled.size)
         measured = 1e-6 * (settled.size - 1) / (settled[-1] - settled[0])
-        change = preset.code_correction(measured, WORD * REF_MHZ, self.gain)
+        change = preset.code_correction(measured, WORD * REF_MHZ, self.gain, limit=160)
 
         # delay the reference until the ring reaches the turn, at the ring's
         # frequency around the edge
@@ -357,8 +358,11 @@ def transistor_part(corner, params, log=print, band=None):
         % (bench.band, bench.code, bench.predicted, bench.gain))
     log("registers in lock: %s" % ", ".join("%s %d" % item for item in normal.items()))
 
-    # alignment, then both transistor runs
+    # alignment, once more from the measured code when the fit's preset is far off
     code, delay = bench.align()
+    if abs(code - bench.code) > REALIGN_CODES:
+        bench.code = code
+        code, delay = bench.align()
     libraries = parallel([lambda: bench.build("lock", code, normal),
                           lambda: bench.build("step", code, stepped)])
     held_run, step_run = parallel([

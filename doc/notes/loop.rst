@@ -331,3 +331,19 @@ of the tt lock run (80.5 ps of wander). The turn from -1 to +1 is now placed
 from a sampler decision in the alignment run itself, and the lock and step
 runs start from the alignment run's own voltages, so the ring's phase at the
 releasing edge is read from that run rather than carried forward.
+
+**The fitted preset was far off on the redesigned ring.** After the merge of
+the redesigned chain and ring, the tt fit (bands 8 to 12) put 800 MHz at band
+10, code 277, at 0.570 MHz a code. The alignment run at that code ran the ring
+at 754.4 MHz after 45 ns, 80 codes from the target, with vreg still falling
+from 1.428 V at 10 ns to 1.4045 V at 45 ns, and the bench stopped because the
+correction exceeded its limit of 16 codes. The correction limit is now 160
+codes, and a correction of more than 8 codes starts a second alignment run
+from the corrected code. That run, at code 357, ran the ring at 906.9 MHz,
+so the ring moved 1.9 MHz a code in the loop deck against the fit's 0.570.
+The tuning sweep of the same fit has vreg at 1.431 V and 1.488 V at band 10,
+codes 256 and 384, while the loop deck's vreg was 1.406 V at code 277 and
+still falling 35 ns after the start. The loop deck starts from an initial
+condition on vreg and on the ring nodes, and the tuning deck from its
+operating point with the start input. The cause of the difference was not
+found, and the loop bench was not run to its end on the redesigned blocks.
