@@ -345,5 +345,11 @@ The tuning sweep of the same fit has vreg at 1.431 V and 1.488 V at band 10,
 codes 256 and 384, while the loop deck's vreg was 1.406 V at code 277 and
 still falling 35 ns after the start. The loop deck starts from an initial
 condition on vreg and on the ring nodes, and the tuning deck from its
-operating point with the start input. The cause of the difference was not
-found, and the loop bench was not run to its end on the redesigned blocks.
+operating point with the start input. Two scratch runs of the alignment deck
+at code 277 showed that the regulator does not come to the tuning sweep's
+level from these initial conditions. With vreg set to 1.44 V, vreg fell to
+1.05 V within 60 ns and the ring stopped. With the initial condition on vreg
+left out (ring nodes still set), vreg settled at 1.493 V and the ring at
+866 MHz after 25 ns, 53 mV above the sweep's level at this code. The cause
+was not found, and the loop bench was not run to its end on the redesigned
+blocks.
