@@ -20,12 +20,14 @@ STEP_BAND = 16
 VREFLO = 1.0          # window ends assumed by the model's code-to-vreg map
 VREFHI = 1.4
 
-# step deck timing, after the start-up sequencer's reset waits
+# step deck timing, after the start-up sequencer's reset waits; the code
+# step waits until 600 ns, because the regulator rings after start-up until
+# about 450 ns at ss
 CHARGE_START = 2e-9
 CHARGE_END = 102e-9
 START_END = 142e-9
-STEP_TIME = 400e-9
-STOP_TIME = 470e-9
+STEP_TIME = 600e-9
+STOP_TIME = 670e-9
 CURVE_STEP = 2e-9
 
 
@@ -312,8 +314,10 @@ def fit_step_record(t, vdac, vreg, supply, settled):
                                         STEP_TIME - 1e-9)
 
     # Bin the ring's ripple away over 1 ns, and fit the first 60 ns only,
-    # because the references still creep after that.
-    before = _window_mean(t, vreg, STEP_TIME - 30e-9, STEP_TIME - 1e-9)
+    # because the references still creep after that. The level before the
+    # step is taken over its last 10 ns, because a regulator that rings after
+    # start-up is still settling earlier.
+    before = _window_mean(t, vreg, STEP_TIME - 10e-9, STEP_TIME - 1e-9)
     after = _window_mean(t, vreg, STEP_TIME + 40e-9, STEP_TIME + 60e-9)
     if abs(after - before) < 5e-3:
         raise FitError("vreg moved %.1f mV on the code step" % (1e3 * (after - before)))

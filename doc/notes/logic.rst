@@ -46,9 +46,9 @@ The table gives the rules of the lock detector. A small error is within ±3
      - integrator at a rail and unwrapped phase at its clamp in the same
        direction for 16 cycles
    * - error (end-band slip)
-     - on band 31 with the integrator below code 1, or on band 0 above code
-       511, a net slip of one cycle (8 steps of T/8) the way the rail cannot
-       correct, summed while the code stays there
+     - on band 31 with the integrator below code 1, or on band 0 at code 510
+       or above, a net slip of one cycle (8 steps of T/8) the way the rail
+       cannot correct, summed while the code stays there
    * - error (range)
      - a decided count (\|e\| ≥ 2) at the DAC end code of an end band shows
        the word beyond it
@@ -143,7 +143,7 @@ gear changed with a residual frequency error that the weak tracking
 integrator could not pull in, and lock was lost twice. KP_TRK 28 and KI_TRK 20
 passed every case but left the model's tracking bandwidth at 0.45 MHz with
 the plan's chain noise (the model notes give the scan), so the reset values
-are now KP_TRK 76 and KI_TRK 28, with which every case passes as well.
+are now KP_TRK 74 and KI_TRK 28, with which every case passes as well.
 
 4 Verification
 --------------
