@@ -364,8 +364,9 @@ than the plan's budget (section 7.7).
 ~~~~~~~~~~~~~~~~
 
 ``model.plan_check`` was run on the block results of the first cut (commit
-3e609b7 circuits, before the chain and ring were redesigned), with the
-tracking gains of 74 and 28. Every row is met at every corner.
+3e609b7 circuits, before the chain and ring were redesigned, with the code
+step of their records at 400 ns), with the tracking gains of 74 and 28. Every
+row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -377,34 +378,34 @@ tracking gains of 74 and 28. Every row is met at every corner.
      - ff
      - Limit
    * - lock_adaptive_us
-     - PT_LA
-     - PS_LA
-     - PF_LA
+     - 1.53
+     - 1.56
+     - 1.62
      - at most 2
    * - lock_fixed_us
-     - PT_LF
-     - PS_LF
-     - PF_LF
+     - 2.06
+     - 1.82
+     - 3.29
      - at most 4
    * - band_disagreements
-     - PT_BD
-     - PS_BD
-     - PF_BD
+     - 0
+     - 0
+     - 0
      - at most 0
    * - range_misses
-     - PT_RM
-     - PS_RM
-     - PF_RM
+     - 0
+     - 0
+     - 0
      - at most 0
    * - window_ratio
-     - PT_WR
-     - PS_WR
-     - PF_WR
+     - 0.496
+     - 0.471
+     - 0.495
      - at most 1
    * - bandwidth_mhz
-     - PT_BW
-     - PS_BW
-     - PF_BW
+     - 2.47
+     - 3.28
+     - 3.53
      - 2 to 4
 
 6.3 Run time
