@@ -91,11 +91,11 @@ def main(argv=None):
     print("\nrows at %s, judged by signoff sim (exit %d):" % (args.corner, process.returncode))
     for line in verdict_lines(signoff_log.read_text(errors="replace")):
         print("  " + line)
-    figures = figures_in(text)
     print("\nper-word summary at %s:" % args.corner)
     for line in text.splitlines():
         if line.startswith("summary "):
             print("  " + line[len("summary "):])
+    figures = figures_in(text)
     print("\nmodel bench finished in %.1f minutes; %s" % (
         minutes, ", ".join("%s %g" % item for item in figures.items())))
     return 0

@@ -647,7 +647,10 @@ def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6,
     held = [(c, results[c.index]) for c in locks if results[c.index]["window"] > 100]
     eights = [(c, r) for c, r in held if c.word == 8] or held
     if not eights:
-        raise ModelError("no lock case held lock in the tracking gear")
+        # The other figures stand; the bench still fails, because a row has
+        # no value.
+        say("loop: no lock case held lock in the tracking gear, so no bandwidth")
+        return params, figures, lines
     sigma = float(np.sqrt(np.mean(np.square([r["wander_ps"] for c, r in eights])))) * 1e-12
     case, result = eights[0]
     k = fit.dac_gain(params["codes"], params["table"], result["band"], result["code"]) * 1e6
@@ -721,9 +724,11 @@ def main(argv=None):
                   "vreg_v": 1.2, "ring_power_mw": 8.0}
     params, figures, lines = model_part(corner, params=params, jobs=jobs, log=log_line,
                                         noise_scale=noise_scale)
-    for name in ("lock_adaptive_us", "lock_fixed_us", "band_disagreements", "range_misses",
-                 "window_ratio", "bandwidth_mhz"):
-        spice.figure(name, figures[name])
+    names = ("lock_adaptive_us", "lock_fixed_us", "band_disagreements", "range_misses",
+             "window_ratio", "bandwidth_mhz")
+    for name in names:
+        if name in figures:
+            spice.figure(name, figures[name])
     log_line("jitter_ps and spur_dbc are not estimated by this bench")
 
     # summary for words 6, 7 and 8 in both modes, from the first start phase
@@ -731,6 +736,9 @@ def main(argv=None):
     for line in lines:
         if line.startswith(("word ", "lock cases", "sweep:", "range:")):
             log_line("summary " + line)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelError("no value for %s" % ", ".join(missing))
 
 
 if __name__ == "__main__":

@@ -233,132 +233,114 @@ its figures are never the bench's.
 
 The model bench was run by ``make model`` (``signoff sim``, two parallel
 simulations) on the schematics of commit 387a49a, which holds the redesigned
-chain and ring. The fit gave the values below.
+chain and ring, at tt (code step of the regulator fit at 400 ns) and at ss
+(code step at 600 ns, section 7.9). It was not run at ff on these circuits for
+lack of time. The fit gave the values below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 40 30 30
 
    * - Fitted quantity
      - tt
      - ss
-     - ff
    * - ring range (band 31 at code 0, band 0 at code 511)
      - 257.4 to 777.2 MHz
-     - SS_RANGE
-     - FF_RANGE
+     - 184.4 to 551.1 MHz
    * - DAC gain at the band nearest 800 MHz
      - 0.652 MHz a code (band 0)
-     - SS_GAIN
-     - FF_GAIN
+     - 0.414 MHz a code (band 0)
    * - ring gain from vreg
      - 1777 MHz/V
-     - SS_KV
-     - FF_KV
+     - 1244 MHz/V
    * - regulator, second order
      - 21.0 MHz, damping 0.57
-     - SS_REG
-     - FF_REG
+     - 12.3 MHz, damping 0.76
    * - references 0.3 µs after bias enable
      - 101.29 % of settled
-     - SS_REF
-     - FF_REF
+     - 100.63 % of settled
    * - chain noise at vreg, 10 kHz to 50 MHz
      - 113.3 µV rms
-     - SS_NOISE
-     - FF_NOISE
+     - 121.0 µV rms
    * - ring thermal period jitter at 800 MHz (estimate)
      - 0.138 ps
-     - SS_JIT
-     - FF_JIT
+     - 0.182 ps
 
 The figures are these.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 15 15 15 30
+   :widths: 25 25 25 25
 
    * - Figure
      - tt
      - ss
-     - ff
      - Limit
    * - lock_adaptive_us
      - 8 (word 8 out of range)
-     - SS_LA
-     - FF_LA
+     - 8 (no word in range)
      - at most 2
    * - lock_fixed_us
      - 8 (word 8 out of range)
-     - SS_LF
-     - FF_LF
+     - 8 (no word in range)
      - at most 4
    * - band_disagreements
      - 0
-     - SS_BD
-     - FF_BD
+     - 0 (printed in the log only)
      - at most 0
    * - range_misses
      - 0
-     - SS_RM
-     - FF_RM
+     - 32 (log only)
      - at most 0
    * - window_ratio
      - 99 (no hand-over at word 8)
-     - SS_WR
-     - FF_WR
+     - 99 (log only)
      - at most 1
    * - bandwidth_mhz
      - 4.02
-     - SS_BW
-     - FF_BW
+     - no value, no case held lock
      - 2 to 4
 
 The lock cases from the preset codes gave the bands, codes and lock times
-below (worst of eight start phases).
+below at tt (worst of eight start phases). At ss every word ended on band 0 at
+code 511 without lock.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 30 40
 
    * - Word and mode
      - tt
-     - ss
-     - ff
    * - 6 adaptive
      - band 1, code 263, 1.41 µs
-     - SS_6A
-     - FF_6A
    * - 6 fixed
      - band 1, code 262, 1.80 µs
-     - SS_6F
-     - FF_6F
    * - 7 adaptive
      - band 0, code 394, 1.36 µs
-     - SS_7A
-     - FF_7A
    * - 7 fixed
      - band 0, code 394, 2.86 µs
-     - SS_7F
-     - FF_7F
    * - 8 adaptive
      - band 0, code 511, flagged
-     - SS_8A
-     - FF_8A
    * - 8 fixed
      - band 0, code 511, flagged
-     - SS_8F
-     - FF_8F
 
-At tt the ring reaches only 777.2 MHz at band 0 and code 511, because the
-chain's window (1.081 to 1.269 V at tt) lies below the vreg of about 1.4 V
-around which the ring's bank is placed. Word 8 is therefore outside the
-range: every word-8 case ends with the flag, as the range rows require, and
-the lock and window figures are those of a word that cannot lock. Words 6 and
-7 lock and hold in both modes with the chain's noise, which is now 113 µV rms
-at vreg against 428 µV on the first cut. The bandwidth comes from the
-word-7 cases and is 0.02 MHz above its limit, because the chain is quieter
-than the plan's budget (section 7.7).
+At tt the ring reaches only 777.2 MHz at band 0 and code 511, and at ss only
+551.1 MHz, because the chain's window (1.081 to 1.269 V at tt, 0.981 to
+1.152 V at ss) lies below the vreg of about 1.4 V around which the ring's
+bank is placed. Word 8 at tt and every word at ss are therefore outside the
+range. At tt every word-8 case ends with the flag, as the range rows require,
+and the lock and window figures are those of a word that cannot lock. Words 6
+and 7 lock and hold in both modes with the chain's noise, which is now
+113 µV rms at vreg against 428 µV on the first cut. The bandwidth comes from
+the word-7 cases and is 0.02 MHz above its limit, because the chain is
+quieter than the plan's budget (section 7.7). At ss the bench stopped without
+a bandwidth, because no case held lock, and its range cases show 24 words
+0.5 to 1.5 MHz inside the shifted top end flagged and 8 words 0.5 MHz outside
+the shifted bottom end locked. The second comes from the measured reference
+start-up curve, which is still 0.66 % below its settled value at 596 ns and
+closes with a tail of 10 µs, so the ring runs below the table's band 31 at
+code 0 for the whole case. Both wait on the
+window and the ring being placed together.
 
 6.2 Plan figures
 ~~~~~~~~~~~~~~~~
@@ -428,9 +410,9 @@ gives their times. No run with ``MODEL_JOBS`` at the core count was made.
      - 504 s
      - 21.4 min
    * - ``make model`` at ss, commit 387a49a
-     - SS_BLOCKS
-     - SS_CASES
-     - SS_WHOLE
+     - 1157 s
+     - 200 s, stopped without a bandwidth
+     - 23.1 min
    * - ``make model`` at ss, first cut
      - 420 s
      - 377 s
