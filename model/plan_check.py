@@ -61,7 +61,7 @@ def plan_params(params):
     gain = fit.dac_gain(params["codes"], params["table"], band, fit.SEARCH_CODE)
     factor = min(1.0, PLAN_GAIN_MHZ / gain)
     out["table"] = compress_table(params["codes"], params["table"], factor)
-    k_volt = gain * factor * 1e6 / (params["window_v"] / 512.0)
+    k_volt = gain * factor * 1e6 / (run.vreg_window(params) / 512.0)
     chain = loop_jitter(params["noise_freq"], params["noise_density"], k_volt)
     out["noise_scale"] = min(1.0, PLAN_CHAIN_PS * 1e-12 / chain)
     out["curve_path"] = None

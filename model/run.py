@@ -213,19 +213,33 @@ def write_noise(params, path, seed=NOISE_SEED):
     """Write the seeded vreg noise sequence of params, or return None without a spectrum.
 
     The model maps vreg to a DAC code over its own fixed window, so the
-    noise is scaled from the fitted window to that one, which keeps its
-    size in codes and so in ring frequency."""
+    noise is scaled from the fitted window at vreg to that one, which keeps
+    its size in codes and so in ring frequency."""
     if params.get("noise_freq") is None:
         return None
-    window = params.get("window_v")
-    if window is None or not window > 0:
-        raise ModelError("a noise spectrum needs the fitted DAC window")
+    window = vreg_window(params)
     to_model = (fit.VREFHI - fit.VREFLO) / window
     values = supply_noise.sequence(params["noise_freq"], params["noise_density"], seed,
                                    scale=params.get("noise_scale", 1.0) * to_model)
     path = Path(path).resolve()
     supply_noise.write_sequence(path, values)
     return path
+
+
+def vreg_window(params):
+    """The DAC window carried to vreg by the regulator's gain (V).
+
+    The gain is vreg over vdac at the search code, from the step run; a fit
+    without it takes unity."""
+    window = params.get("window_v")
+    if window is None or not window > 0:
+        raise ModelError("a noise spectrum needs the fitted DAC window")
+    vreg, vdac = params.get("vreg_v"), params.get("settled_v")
+    if vreg is None or vdac is None:
+        return window
+    if not (vreg > 0 and vdac > 0):
+        raise ModelError("regulator operating point is not positive")
+    return window * vreg / vdac
 
 
 def chunked(cases, jobs, size=CHUNK_CASES):
@@ -313,7 +327,7 @@ def add_noise(params, f_ring=800e6):
     params.setdefault("noise_scale", 1.0)
     if params.get("window_v") is not None:
         band, _ = nearest_band(params, f_ring / 1e6)
-        volts_per_code = params["window_v"] / 512.0
+        volts_per_code = vreg_window(params) / 512.0
         params["kv_hz_per_v"] = fit.dac_gain(params["codes"], params["table"], band,
                                              fit.SEARCH_CODE) * 1e6 / volts_per_code
     return params

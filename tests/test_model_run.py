@@ -200,3 +200,11 @@ def test_noise_is_carried_to_the_model_window(tmp_path):
     assert run.write_noise({"window_v": 0.4}, tmp_path / "none.txt") is None
     with pytest.raises(run.ModelError):
         run.write_noise(dict(params, window_v=None), tmp_path / "bad.txt")
+
+
+def test_window_follows_the_regulator_gain():
+    assert run.vreg_window({"window_v": 0.2}) == 0.2
+    assert run.vreg_window({"window_v": 0.2, "vreg_v": 1.4, "settled_v": 0.98}) == \
+        pytest.approx(0.2 / 0.7)
+    with pytest.raises(run.ModelError):
+        run.vreg_window({"window_v": 0.2, "vreg_v": 1.4, "settled_v": 0.0})
