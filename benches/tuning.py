@@ -3,10 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import measure, spice
+from benches import measure, phases, spice
 
 BANDS = 32
 CODES = 512
@@ -14,20 +15,29 @@ SETTLE = 12e-9
 STRETCH = 4
 RANGE_MHZ = (570.0, 840.0)
 
+SEARCH_CODE = 272                # reset value of the search code P_s
+TARGETS_MHZ = (600.0, 800.0)
+GAIN_MHZ = 800.0
+GAIN_SPAN = 32                   # codes either side of the search code
+PROBE_BANDS = (0, 8, 16, 24, 31)
+LOCK_TEMP = 27.0
+DRIFT_TEMPS = (-40.0, 27.0, 125.0)
+WORKERS = 2
+
 
 # ---------------------------------------------------------------- deck
 
-def _levels(value, bits, high):
-    return [high if (value >> k) & 1 else 0.0 for k in range(bits)]
+def _levels(value, count, high):
+    return [high * bit for bit in phases.bits(value, count)]
 
 
 def _stop_and_step(band, code, stretch=1):
     # The step is 1/50 of the shortest period that any corner reaches at this
-    # band and code (1750 MHz at band 0 and code 511, 650 MHz at code 0), and
+    # band and code (1250 MHz at band 0 and code 511, 920 MHz at code 0), and
     # the window after SETTLE holds three cycles of the slowest signoff corner.
     # Slower rings (ss at -40 C near code 0) are run again with a stretch.
-    f_bound = (650e6 + 1100e6 * code / (CODES - 1)) / (1 + 0.02 * band)
-    window = (12e-9 - 6e-9 * code / (CODES - 1)) * stretch
+    f_bound = (920e6 + 330e6 * code / (CODES - 1)) / (1 + 0.023 * band)
+    window = (8e-9 - 2e-9 * code / (CODES - 1)) * stretch
     return SETTLE + window, 1 / (50 * f_bound)
 
 
@@ -37,48 +47,11 @@ def deck(corner, points, folder, stretch=1):
     vdd = corner.vdd
     lines = [corner.preamble("tuning sweep at %s" % corner.name).rstrip(),
              ".option method=trap",
-             "",
-             "* ---------------------------------------------------------------- supplies",
-             "vdd     vdd     0  %g" % vdd,
-             "vddl    vddl    0  %g" % vdd,
-             "",
-             "* ---------------------------------------------------------------- controls",
-             "* logic-level drivers, 1 kohm output resistance",
-             "ven     en_s    0  %g" % vdd,
-             "ren     en_s    en 1k",
-             "vch     ch_s    0  0",
-             "rch     ch_s    charge 1k",
-             "vlen    len_s   0  %g" % vdd,
-             "rlen    len_s   ldo_en 1k",
-             "vst     st_s    0  pulse(%g 0 0.2n 80p 80p 1 2)" % vdd,
-             "rst     st_s    start 1k"]
-    for k in range(9):
-        lines += ["vd%d     d%d_s    0  0" % (k, k), "rd%d     d%d_s    d%d 1k" % (k, k, k)]
-    for k in range(5):
-        lines += ["vb%d     b%d_s    0  0" % (k, k), "rb%d     b%d_s    band%d 1k" % (k, k, k)]
-    lines += [
-        "",
-        "* ---------------------------------------------------------------- blocks",
-        "xbias   en charge vdd 0 nbias pbias vrefhi vreflo bias",
-        "xdac    d0 d1 d2 d3 d4 d5 d6 d7 d8 vrefhi vreflo vdac vdd 0 dac",
-        "xldo    ldo_en vdac nbias vreg vddl 0 ldo",
-        "xring   vreg 0 start band0 band1 band2 band3 band4"
-        " ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring",
-    ]
-    for k in range(8):
-        lines.append("xbuf%d   ph%d clk%d vdd 0 clkbuf" % (k, k, k))
-    lines += ["",
-              "* ---------------------------------------------------------------- clock loads",
-              "* spine wire estimate, then one gate for the 2 um inputs of samplers k",
-              "* and k+4 with the 1 um counter clock NMOS (or its dummy), and the",
-              "* counter clock PMOS"]
-    for k in range(8):
-        lines += [
-            "cspine%d clk%d 0 60f" % (k, k),
-            "xgn%d    0 clk%d 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6" % (k, k),
-            "xgp%d    vdd clk%d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" % (k, k),
-        ]
-
+             ""]
+    lines += phases.supplies(vdd, rails=["vddl"])
+    lines += phases.controls(vdd, code=0, band=0, edge=80e-12)
+    lines += phases.blocks(rails={"ldo": "vddl"})
+    lines += phases.loads()
     lines += ["", ".control"]
     for band, code in points:
         stop, step = _stop_and_step(band, code, stretch)
@@ -149,6 +122,84 @@ def fine_ratio_min(f_low, f_high):
     return float(np.min(f_high / f_low))
 
 
+def _checked(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise measure.MeasureError("%s needs at least two values" % name)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("%s holds a non-finite value" % name)
+    return values
+
+
+def band_position(bands, f_mhz, target):
+    """Fractional band at which the bank reaches target (MHz).
+
+    The period is linear in the band code, so it is interpolated piecewise
+    between the measured bands and extended from the end segments. The
+    period must rise with the band code."""
+    bands = _checked(bands, "band list")
+    f_mhz = _checked(f_mhz, "band frequencies")
+    if bands.shape != f_mhz.shape:
+        raise measure.MeasureError("bands and frequencies differ in length")
+    if np.any(f_mhz <= 0) or not target > 0:
+        raise measure.MeasureError("frequencies must be positive")
+    if np.any(np.diff(bands) <= 0):
+        raise measure.MeasureError("bands must rise")
+    period = 1 / f_mhz
+    if np.any(np.diff(period) <= 0):
+        raise measure.MeasureError("the period does not rise with the band code")
+    goal = 1 / target
+    k = int(np.clip(np.searchsorted(period, goal) - 1, 0, bands.size - 2))
+    return float(bands[k] + (goal - period[k]) * (bands[k + 1] - bands[k]) / (period[k + 1] - period[k]))
+
+
+def band_margin(bands, f_mhz, targets=TARGETS_MHZ, last=BANDS - 1):
+    """Least number of bands between any target and either end of the bank."""
+    if not targets:
+        raise measure.MeasureError("no target frequency")
+    positions = [band_position(bands, f_mhz, target) for target in targets]
+    return float(min(min(p, last - p) for p in positions))
+
+
+def search_band(bands, f_mhz, target, last=BANDS - 1):
+    """Band on which the search ends: the last one at or above target."""
+    return int(np.clip(np.floor(band_position(bands, f_mhz, target)), 0, last))
+
+
+def lock_code(codes, f_mhz, target):
+    """DAC code at which one band runs at target (MHz), interpolated
+    piecewise and extended from the end segments. The frequency must rise
+    with the code."""
+    codes = _checked(codes, "code list")
+    f_mhz = _checked(f_mhz, "code frequencies")
+    if codes.shape != f_mhz.shape:
+        raise measure.MeasureError("codes and frequencies differ in length")
+    if np.any(np.diff(codes) <= 0):
+        raise measure.MeasureError("codes must rise")
+    if np.any(np.diff(f_mhz) <= 0):
+        raise measure.MeasureError("the frequency does not rise with the DAC code")
+    k = int(np.clip(np.searchsorted(f_mhz, target) - 1, 0, codes.size - 2))
+    return float(codes[k] + (target - f_mhz[k]) * (codes[k + 1] - codes[k]) / (f_mhz[k + 1] - f_mhz[k]))
+
+
+def drift_margin(codes, last=CODES - 1):
+    """Least share of the window left between any lock code and its ends."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size == 0 or not np.all(np.isfinite(codes)):
+        raise measure.MeasureError("need finite lock codes")
+    return float(np.min(np.minimum(codes, last - codes)) / last)
+
+
+def dac_gain(f_below, f_above, span):
+    """MHz a code between two codes span apart on one band."""
+    if not (np.isfinite(f_below) and np.isfinite(f_above)) or span <= 0:
+        raise measure.MeasureError("need two finite frequencies and a positive span")
+    gain = (f_above - f_below) / span
+    if gain <= 0:
+        raise measure.MeasureError("the frequency does not rise with the DAC code")
+    return float(gain)
+
+
 # ---------------------------------------------------------------- sweep
 
 def sweep(corner, points, name="tuning", detail=None):
@@ -202,27 +253,104 @@ def sweep(corner, points, name="tuning", detail=None):
     return result
 
 
+# ---------------------------------------------------------------- temperature
+
+class AtTemperature:
+    """The corner's models and supply at another temperature, in its own folder."""
+
+    def __init__(self, corner, temp):
+        self.corner = corner
+        self.temp = float(temp)
+        self.name = "%s at %g C" % (corner.name, temp)
+        self.vdd = corner.vdd
+        self.dir = corner.dir / ("temp_%+04d" % round(temp))
+
+    def preamble(self, title):
+        # a later .temp card overrides the one in the corner's header
+        return self.corner.preamble(title) + ".temp %g\n" % self.temp
+
+
+def at(corner, temp):
+    return corner if float(temp) == corner.temp else AtTemperature(corner, temp)
+
+
+def parallel(jobs):
+    """Run sweep(*job) for each job, WORKERS at a time, in order."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return [future.result() for future in [pool.submit(sweep, *job) for job in jobs]]
+
+
 # ---------------------------------------------------------------- bench
 
 def main():
     corner = spice.Corner()
-    points = [(b, c) for b in range(BANDS) for c in (0, CODES - 1)]
+    ends = [(b, c) for b in range(BANDS) for c in (0, CODES - 1)]
+    probes = [(b, SEARCH_CODE) for b in PROBE_BANDS]
     detail = {}
-    f = sweep(corner, points, detail=detail)
+
+    # bank ends at the corner, and the search code at the corner and at 27 C
+    jobs = [(corner, ends[:BANDS] + probes, "tuning_a", detail),
+            (corner, ends[BANDS:], "tuning_b", detail)]
+    if corner.temp != LOCK_TEMP:
+        jobs.append((at(corner, LOCK_TEMP), probes, "probes"))
+    results = parallel(jobs)
+    f = {**results[0], **results[1]}
+    f_lock = results[2] if corner.temp != LOCK_TEMP else f
+
     f_low = [f[(b, 0)] for b in range(BANDS)]
     f_high = [f[(b, CODES - 1)] for b in range(BANDS)]
-
     print("band  f(code 0) MHz  f(code 511) MHz  vreg V  regulator mA")
     for b in range(BANDS):
         print("%4d  %13.1f  %15.1f  %.3f/%.3f  %.2f/%.2f" % (
             b, f_low[b], f_high[b], detail[(b, 0)][0], detail[(b, CODES - 1)][0],
             detail[(b, 0)][1], detail[(b, CODES - 1)][1]))
 
+    probe_f = [f[p] for p in probes]
+    lock_f = [f_lock[p] for p in probes]
+    print("code %d: %s MHz at bands %s (corner), %s MHz at %g C" % (
+        SEARCH_CODE, " ".join("%.1f" % x for x in probe_f), PROBE_BANDS,
+        " ".join("%.1f" % x for x in lock_f), LOCK_TEMP))
+
+    # DAC gain near 800 MHz, and lock codes of the two targets at three temperatures
+    gain_band = int(np.clip(round(band_position(PROBE_BANDS, probe_f, GAIN_MHZ)), 0, BANDS - 1))
+    gain_points = [(gain_band, SEARCH_CODE - GAIN_SPAN), (gain_band, SEARCH_CODE + GAIN_SPAN)]
+    lock_bands = {target: search_band(PROBE_BANDS, lock_f, target) for target in TARGETS_MHZ}
+    # lock codes from the DAC ends, across which f is close to linear
+    codes = (0, CODES - 1)
+    known = {LOCK_TEMP: f_lock, corner.temp: f}
+    jobs = []
+    for temp in DRIFT_TEMPS:
+        points = sorted({(b, c) for b in lock_bands.values() for c in codes} - set(known.get(temp, {})))
+        if temp == corner.temp:
+            points += gain_points
+        if points:
+            jobs.append((at(corner, temp), points, "drift_%+04d" % round(temp)))
+    measured = dict(zip([job[0].temp for job in jobs], parallel(jobs)))
+    for temp in DRIFT_TEMPS:
+        known[temp] = {**known.get(temp, {}), **measured.get(temp, {})}
+    f = known[corner.temp]
+
+    gain = dac_gain(f[gain_points[0]], f[gain_points[1]], 2 * GAIN_SPAN)
+    print("band %d: %.1f and %.1f MHz at codes %d and %d" % (
+        gain_band, f[gain_points[0]], f[gain_points[1]], gain_points[0][1], gain_points[1][1]))
+    locked = []
+    for target, band in lock_bands.items():
+        row = []
+        for temp in DRIFT_TEMPS:
+            code = lock_code(codes, [known[temp][(band, c)] for c in codes], target)
+            row.append("%g C %.0f" % (temp, code))
+            if temp != LOCK_TEMP:
+                locked.append(code)
+        print("%.0f MHz on band %d locks at code %s" % (target, band, ", ".join(row)))
+
     spice.figure("f_lowest_mhz", f[(BANDS - 1, 0)])
     spice.figure("f_highest_mhz", f[(0, CODES - 1)])
     spice.figure("overlap_min", measure.band_overlap(f_low, f_high))
     spice.figure("band_step_max_mhz", band_step_max(f_low, f_high))
     spice.figure("fine_ratio_min", fine_ratio_min(f_low, f_high))
+    spice.figure("dac_gain_mhz", gain)
+    spice.figure("band_margin", band_margin(PROBE_BANDS, probe_f))
+    spice.figure("drift_margin", drift_margin(locked))
 
 
 if __name__ == "__main__":
