@@ -131,8 +131,9 @@ the buffer's input load as well as the buffer's own delay.
      - 1.30
 
 All cases stay within the 3 ps share of the supply budget, so the two-stage
-buffer is kept. The input stage switches cleanly over the whole window
-(1.18 to 1.60 V of ring swing), and its mean delay is 108 to 135 ps.
+buffer is kept. In these runs the input stage followed every ring edge for
+ring swings of 1.26 to 1.53 V, with a mean delay of 108 to 135 ps. The window
+ends (1.18 and 1.60 V) were not run with the buffer outputs checked.
 
 3 Failures and fixes
 --------------------
