@@ -631,3 +631,13 @@ The code step now comes at 600 ns and the run stops at 670 ns, which costs
 about 40 % more time in the step run. The tt results of section 6.1 still
 come from the step at 400 ns. The late start-up itself belongs to the chain,
 whose budget is 0.25 µs to a settled ring supply.
+
+7.10 Regulator gain above one
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The chain now places its window after the ring's plan, with vreg at about
+1/0.7 of vdac. The model's map from vreg to code had taken the DAC window as
+the window at vreg, which would overstate the injected noise and the ring's
+gain from vreg by that factor. Both now use the DAC window times the measured
+ratio of vreg to vdac at the search code (1.009 on commit 387a49a at tt).
+The ring table itself is measured against the code and needs no change.
