@@ -434,7 +434,7 @@ from the runs above, not a measurement.
 ----------------
 
 7.1 DAC gain twice the plan
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The fitted ring spans 296 to 1350 MHz at tt, and the DAC gain near 800 MHz
 is 1.35 MHz a code against the plan's 0.7. With the reset
