@@ -228,8 +228,94 @@ its figures are never the bench's.
 6 Results
 ---------
 
-6.1 Fitted circuits
-~~~~~~~~~~~~~~~~~~~
+6.1 Newest circuits at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench was run by ``make model`` at tt (two parallel simulations)
+on the schematics of commit 997cba6, where the chain places its window after
+the ring's plan. The fit gave a ring of 463.1 to 1140.0 MHz, a DAC gain of
+0.569 MHz a code at band 10, 1447 MHz/V from vreg, a regulator of 20.5 MHz
+with damping 0.72, references at 99.66 % of settled 0.3 µs after bias enable,
+174.6 µV rms of chain noise at vreg between 10 kHz and 50 MHz and a ring
+power of 5.57 mW at 1.387 V. Every lock case locked and held. The table gives
+the lock cases from the preset codes (worst of eight start phases).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Word and mode
+     - band
+     - code
+     - lock
+   * - 6 adaptive
+     - 27
+     - 267
+     - 1.42 µs
+   * - 6 fixed
+     - 27
+     - 267
+     - 1.82 µs
+   * - 7 adaptive
+     - 17
+     - 266
+     - 1.33 µs
+   * - 7 fixed
+     - 17
+     - 266
+     - 1.79 µs
+   * - 8 adaptive
+     - 9
+     - 254
+     - 1.39 µs
+   * - 8 fixed
+     - 9
+     - 255
+     - 1.81 µs
+
+Over all 144 lock cases the first lock flag came at 1.59 µs (adaptive) and
+2.09 µs (fixed) at worst, against 2 and 4 µs. The figures are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25
+
+   * - Figure
+     - tt
+     - Limit
+   * - lock_adaptive_us
+     - 1.59
+     - at most 2, met
+   * - lock_fixed_us
+     - 2.09
+     - at most 4, met
+   * - band_disagreements
+     - 0
+     - at most 0, met
+   * - range_misses
+     - 32
+     - at most 0, missed
+   * - window_ratio
+     - 0.388
+     - at most 1, met
+   * - bandwidth_mhz
+     - 4.18
+     - 2 to 4, missed
+
+The sweep held 1440 cases with a worst hand-over error of 14.55 MHz, all
+locked at the word. The range misses are words 0.5 to 1.5 MHz inside the top
+end that were flagged (24 cases) and words 0.5 MHz outside the bottom end
+that locked (8 cases), in both modes. Their cause is the measured reference
+start-up curve, which is still 0.34 % below settled at the step and closes
+with a tail of 10 µs, so the ring runs below the table's frequencies for the
+whole case and the range seen by the loop lies lower than the fitted one.
+The bandwidth of 4.18 MHz comes from 17.6 ps of phase wander at word 8 with
+KP_TRK 85 and KI_TRK 32 (the rule at 0.569 MHz a code), because the chain
+leaves less wander than the plan's budget (section 7.7). The run took 21.4
+minutes with two simulations on the loaded machine.
+
+6.2 Redesigned circuits, first merge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model bench was run by ``make model`` (``signoff sim``, two parallel
 simulations) on the schematics of commit 387a49a, which holds the redesigned
@@ -342,7 +428,7 @@ closes with a tail of 10 µs, so the ring runs below the table's band 31 at
 code 0 for the whole case. Both wait on the
 window and the ring being placed together.
 
-6.2 Plan figures
+6.3 Plan figures
 ~~~~~~~~~~~~~~~~
 
 ``model.plan_check`` was run on the block results of the first cut (commit
@@ -390,7 +476,7 @@ row is met at every corner.
      - 3.53
      - 2 to 4
 
-6.3 Run time
+6.4 Run time
 ~~~~~~~~~~~~
 
 The runs above were made with two parallel simulations, because the
@@ -628,7 +714,7 @@ damping 0.57 on the same record. At ss the same run failed the second-order
 fit (0.39 rms of the step left): vreg overshot to 1.215 V at 300 ns and was
 still falling at the step (1.083 V at 395 ns, 1.090 V settled after 450 ns).
 The code step now comes at 600 ns and the run stops at 670 ns, which costs
-about 40 % more time in the step run. The tt results of section 6.1 still
+about 40 % more time in the step run. The tt results of section 6.2 still
 come from the step at 400 ns. The late start-up itself belongs to the chain,
 whose budget is 0.25 µs to a settled ring supply.
 
