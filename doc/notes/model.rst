@@ -306,7 +306,7 @@ The sweep held 1440 cases with a worst hand-over error of 14.55 MHz, all
 locked at the word. The range misses are words 0.5 to 1.5 MHz inside the top
 end that were flagged (24 cases) and words 0.5 MHz outside the bottom end
 that locked (8 cases), in both modes. Their cause is the measured reference
-start-up curve, which is still 0.34 % below settled at the step and closes
+start-up curve, which is still 0.32 % below settled at the step and closes
 with a tail of 10 µs, so the ring runs below the table's frequencies for the
 whole case and the range seen by the loop lies lower than the fitted one.
 The bandwidth of 4.18 MHz comes from 17.6 ps of phase wander at word 8 with
