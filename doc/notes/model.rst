@@ -228,144 +228,213 @@ its figures are never the bench's.
 6 Results
 ---------
 
-6.1 Fitted circuits
-~~~~~~~~~~~~~~~~~~~
+6.1 Newest circuits at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench was run by ``make model`` (``signoff sim``, two parallel
-simulations) on the schematics of commit 387a49a, which holds the redesigned
-chain and ring. The fit gave the values below.
+The model bench was run by ``make model`` at tt (two parallel simulations)
+on the schematics of commit 997cba6, where the chain places its window after
+the ring's plan. The fit gave a ring of 463.1 to 1140.0 MHz, a DAC gain of
+0.569 MHz a code at band 10, 1447 MHz/V from vreg, a regulator of 20.5 MHz
+with damping 0.72, references at 99.66 % of settled 0.3 µs after bias enable,
+174.6 µV rms of chain noise at vreg between 10 kHz and 50 MHz and a ring
+power of 5.57 mW at 1.387 V. Every lock case locked and held. The table gives
+the lock cases from the preset codes (worst of eight start phases).
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 30 20 20 20
+
+   * - Word and mode
+     - band
+     - code
+     - lock
+   * - 6 adaptive
+     - 27
+     - 267
+     - 1.42 µs
+   * - 6 fixed
+     - 27
+     - 267
+     - 1.82 µs
+   * - 7 adaptive
+     - 17
+     - 266
+     - 1.33 µs
+   * - 7 fixed
+     - 17
+     - 266
+     - 1.79 µs
+   * - 8 adaptive
+     - 9
+     - 254
+     - 1.39 µs
+   * - 8 fixed
+     - 9
+     - 255
+     - 1.81 µs
+
+Over all 144 lock cases the first lock flag came at 1.59 µs (adaptive) and
+2.09 µs (fixed) at worst, against 2 and 4 µs. The figures are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25
+
+   * - Figure
+     - tt
+     - Limit
+   * - lock_adaptive_us
+     - 1.59
+     - at most 2, met
+   * - lock_fixed_us
+     - 2.09
+     - at most 4, met
+   * - band_disagreements
+     - 0
+     - at most 0, met
+   * - range_misses
+     - 32
+     - at most 0, missed
+   * - window_ratio
+     - 0.388
+     - at most 1, met
+   * - bandwidth_mhz
+     - 4.18
+     - 2 to 4, missed
+
+The sweep held 1440 cases with a worst hand-over error of 14.55 MHz, all
+locked at the word. The range misses are words 0.5 to 1.5 MHz inside the top
+end that were flagged (24 cases) and words 0.5 MHz outside the bottom end
+that locked (8 cases), in both modes. Their cause is the measured reference
+start-up curve, which is still 0.32 % below settled at the step and closes
+with a tail of 10 µs, so the ring runs below the table's frequencies for the
+whole case and the range seen by the loop lies lower than the fitted one.
+The bandwidth of 4.18 MHz comes from 17.6 ps of phase wander at word 8 with
+KP_TRK 85 and KI_TRK 32 (the rule at 0.569 MHz a code), because the chain
+leaves less wander than the plan's budget (section 7.7). The run took 21.4
+minutes with two simulations on the loaded machine.
+
+6.2 Redesigned circuits, first merge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench was run by ``make model`` (``signoff sim``, two parallel
+simulations) on the schematics of commit 387a49a, which holds the redesigned
+chain and ring, at tt (code step of the regulator fit at 400 ns) and at ss
+(code step at 600 ns, section 7.9). It was not run at ff on these circuits for
+lack of time. The fit gave the values below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
 
    * - Fitted quantity
      - tt
      - ss
-     - ff
    * - ring range (band 31 at code 0, band 0 at code 511)
      - 257.4 to 777.2 MHz
-     - SS_RANGE
-     - FF_RANGE
+     - 184.4 to 551.1 MHz
    * - DAC gain at the band nearest 800 MHz
      - 0.652 MHz a code (band 0)
-     - SS_GAIN
-     - FF_GAIN
+     - 0.414 MHz a code (band 0)
    * - ring gain from vreg
      - 1777 MHz/V
-     - SS_KV
-     - FF_KV
+     - 1244 MHz/V
    * - regulator, second order
      - 21.0 MHz, damping 0.57
-     - SS_REG
-     - FF_REG
+     - 12.3 MHz, damping 0.76
    * - references 0.3 µs after bias enable
      - 101.29 % of settled
-     - SS_REF
-     - FF_REF
+     - 100.63 % of settled
    * - chain noise at vreg, 10 kHz to 50 MHz
      - 113.3 µV rms
-     - SS_NOISE
-     - FF_NOISE
+     - 121.0 µV rms
    * - ring thermal period jitter at 800 MHz (estimate)
      - 0.138 ps
-     - SS_JIT
-     - FF_JIT
+     - 0.182 ps
 
 The figures are these.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 15 15 15 30
+   :widths: 25 25 25 25
 
    * - Figure
      - tt
      - ss
-     - ff
      - Limit
    * - lock_adaptive_us
      - 8 (word 8 out of range)
-     - SS_LA
-     - FF_LA
+     - 8 (no word in range)
      - at most 2
    * - lock_fixed_us
      - 8 (word 8 out of range)
-     - SS_LF
-     - FF_LF
+     - 8 (no word in range)
      - at most 4
    * - band_disagreements
      - 0
-     - SS_BD
-     - FF_BD
+     - 0 (printed in the log only)
      - at most 0
    * - range_misses
      - 0
-     - SS_RM
-     - FF_RM
+     - 32 (log only)
      - at most 0
    * - window_ratio
      - 99 (no hand-over at word 8)
-     - SS_WR
-     - FF_WR
+     - 99 (log only)
      - at most 1
    * - bandwidth_mhz
      - 4.02
-     - SS_BW
-     - FF_BW
+     - no value, no case held lock
      - 2 to 4
 
 The lock cases from the preset codes gave the bands, codes and lock times
-below (worst of eight start phases).
+below at tt (worst of eight start phases). At ss every word ended on band 0 at
+code 511 without lock.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 30 40
 
    * - Word and mode
      - tt
-     - ss
-     - ff
    * - 6 adaptive
      - band 1, code 263, 1.41 µs
-     - SS_6A
-     - FF_6A
    * - 6 fixed
      - band 1, code 262, 1.80 µs
-     - SS_6F
-     - FF_6F
    * - 7 adaptive
      - band 0, code 394, 1.36 µs
-     - SS_7A
-     - FF_7A
    * - 7 fixed
      - band 0, code 394, 2.86 µs
-     - SS_7F
-     - FF_7F
    * - 8 adaptive
      - band 0, code 511, flagged
-     - SS_8A
-     - FF_8A
    * - 8 fixed
      - band 0, code 511, flagged
-     - SS_8F
-     - FF_8F
 
-At tt the ring reaches only 777.2 MHz at band 0 and code 511, because the
-chain's window (1.081 to 1.269 V at tt) lies below the vreg of about 1.4 V
-around which the ring's bank is placed. Word 8 is therefore outside the
-range: every word-8 case ends with the flag, as the range rows require, and
-the lock and window figures are those of a word that cannot lock. Words 6 and
-7 lock and hold in both modes with the chain's noise, which is now 113 µV rms
-at vreg against 428 µV on the first cut. The bandwidth comes from the
-word-7 cases and is 0.02 MHz above its limit, because the chain is quieter
-than the plan's budget (section 7.7).
+At tt the ring reaches only 777.2 MHz at band 0 and code 511, and at ss only
+551.1 MHz, because the chain's window (1.081 to 1.269 V at tt, 0.981 to
+1.152 V at ss) lies below the vreg of about 1.4 V around which the ring's
+bank is placed. Word 8 at tt and every word at ss are therefore outside the
+range. At tt every word-8 case ends with the flag, as the range rows require,
+and the lock and window figures are those of a word that cannot lock. Words 6
+and 7 lock and hold in both modes with the chain's noise, which is now
+113 µV rms at vreg against 428 µV on the first cut. The bandwidth comes from
+the word-7 cases and is 0.02 MHz above its limit, because the chain is
+quieter than the plan's budget (section 7.7). At ss the bench stopped without
+a bandwidth, because no case held lock, and its range cases show 24 words
+0.5 to 1.5 MHz inside the shifted top end flagged and 8 words 0.5 MHz outside
+the shifted bottom end locked. The second comes from the measured reference
+start-up curve, which is still 0.66 % below its settled value at 596 ns and
+closes with a tail of 10 µs, so the ring runs below the table's band 31 at
+code 0 for the whole case. Both wait on the
+window and the ring being placed together.
 
-6.2 Plan figures
+6.3 Plan figures
 ~~~~~~~~~~~~~~~~
 
 ``model.plan_check`` was run on the block results of the first cut (commit
-3e609b7 circuits, before the chain and ring were redesigned), with the
-tracking gains of 74 and 28. Every row is met at every corner.
+3e609b7 circuits, before the chain and ring were redesigned, with the code
+step of their records at 400 ns), with the tracking gains of 74 and 28. Every
+row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -377,37 +446,37 @@ tracking gains of 74 and 28. Every row is met at every corner.
      - ff
      - Limit
    * - lock_adaptive_us
-     - PT_LA
-     - PS_LA
-     - PF_LA
+     - 1.53
+     - 1.56
+     - 1.62
      - at most 2
    * - lock_fixed_us
-     - PT_LF
-     - PS_LF
-     - PF_LF
+     - 2.06
+     - 1.82
+     - 3.29
      - at most 4
    * - band_disagreements
-     - PT_BD
-     - PS_BD
-     - PF_BD
+     - 0
+     - 0
+     - 0
      - at most 0
    * - range_misses
-     - PT_RM
-     - PS_RM
-     - PF_RM
+     - 0
+     - 0
+     - 0
      - at most 0
    * - window_ratio
-     - PT_WR
-     - PS_WR
-     - PF_WR
+     - 0.496
+     - 0.471
+     - 0.495
      - at most 1
    * - bandwidth_mhz
-     - PT_BW
-     - PS_BW
-     - PF_BW
+     - 2.47
+     - 3.28
+     - 3.53
      - 2 to 4
 
-6.3 Run time
+6.4 Run time
 ~~~~~~~~~~~~
 
 The runs above were made with two parallel simulations, because the
@@ -427,9 +496,9 @@ gives their times. No run with ``MODEL_JOBS`` at the core count was made.
      - 504 s
      - 21.4 min
    * - ``make model`` at ss, commit 387a49a
-     - SS_BLOCKS
-     - SS_CASES
-     - SS_WHOLE
+     - 1157 s
+     - 200 s, stopped without a bandwidth
+     - 23.1 min
    * - ``make model`` at ss, first cut
      - 420 s
      - 377 s
@@ -451,7 +520,7 @@ from the runs above, not a measurement.
 ----------------
 
 7.1 DAC gain twice the plan
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The fitted ring spans 296 to 1350 MHz at tt, and the DAC gain near 800 MHz
 is 1.35 MHz a code against the plan's 0.7. With the reset
@@ -645,6 +714,16 @@ damping 0.57 on the same record. At ss the same run failed the second-order
 fit (0.39 rms of the step left): vreg overshot to 1.215 V at 300 ns and was
 still falling at the step (1.083 V at 395 ns, 1.090 V settled after 450 ns).
 The code step now comes at 600 ns and the run stops at 670 ns, which costs
-about 40 % more time in the step run. The tt results of section 6.1 still
+about 40 % more time in the step run. The tt results of section 6.2 still
 come from the step at 400 ns. The late start-up itself belongs to the chain,
 whose budget is 0.25 µs to a settled ring supply.
+
+7.10 Regulator gain above one
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The chain now places its window after the ring's plan, with vreg at about
+1/0.7 of vdac. The model's map from vreg to code had taken the DAC window as
+the window at vreg, which would overstate the injected noise and the ring's
+gain from vreg by that factor. Both now use the DAC window times the measured
+ratio of vreg to vdac at the search code (1.009 on commit 387a49a at tt).
+The ring table itself is measured against the code and needs no change.
