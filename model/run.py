@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import spice
-from model import budget, fit, supply_noise
+from model import budget, fit, noise, supply_noise
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_MHZ = 100.0
@@ -725,8 +725,13 @@ def main(argv=None):
     parser.add_argument("--provisional", action="store_true",
                         help="use the built-in provisional ring shape and plan constants "
                              "instead of block simulations (development only)")
+    parser.add_argument("--loop", action="store_true",
+                        help="the loop bench: the fit at the corner, then the transistor loop "
+                             "and its comparison with the model")
     args = parser.parse_args(argv)
     corner = spice.Corner()
+    if args.loop:
+        return loop_bench(corner)
     jobs = jobs_from()
     noise_scale = noise_scale_from()
     started = time.monotonic()
@@ -743,7 +748,15 @@ def main(argv=None):
     for name in names:
         if name in figures:
             spice.figure(name, figures[name])
-    log_line("jitter_ps and spur_dbc are not estimated by this bench")
+
+    # noise budget, an estimate from .noise and the ring's charge-kick sensitivity
+    if args.provisional:
+        log_line("noise budget skipped: provisional parameters hold no tuning points")
+    else:
+        estimate = noise.estimate(corner, params, corner.dir / "noise", jobs=min(jobs, 2),
+                                  log=log_line)
+        for name in ("jitter_ps", "spur_dbc", "chain_jitter_ps"):
+            spice.figure(name, estimate[name])
 
     # summary for words 6, 7 and 8 in both modes, from the first start phase
     log_line("lock summary at %s after %.0f s:" % (corner.name, time.monotonic() - started))
@@ -755,9 +768,20 @@ def main(argv=None):
         raise ModelError("no value for %s" % ", ".join(missing))
 
 
+def loop_bench(corner):
+    """Second bench of this script: the fit, then the transistor loop."""
+    from loop import run as loop_run
+    started = loop_run.cpu_seconds()
+    params = prepare(corner)
+    figures = loop_run.transistor_part(corner, params, log=log_line)
+    figures["cpu_minutes"] = (loop_run.cpu_seconds() - started) / 60.0
+    loop_run.print_figures(figures)
+    return 0
+
+
 if __name__ == "__main__":
     try:
-        main()
-    except (spice.SimError, fit.FitError, budget.BudgetError, ModelError, ValueError) as error:
+        sys.exit(main())
+    except (RuntimeError, ValueError, OSError) as error:
         print("model bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)
