@@ -12,19 +12,25 @@ The ring has four pseudo-differential stages with cross-coupled keepers and
 runs from vreg alone. Node ph\ :sub:`k` is driven from ph\ :sub:`k+3` through
 one inverter, so the stages are (ph0, ph4), (ph5, ph1), (ph2, ph6) and
 (ph7, ph3), and the crossing from stage 4 to stage 1 closes the ring. Every
-node carries the same load: a 5-bit bank of 1.6 µm MIM units with a 0.5 µm
-NMOS switch per unit, a 24 µm start NMOS (gate grounded where it is a dummy)
-and a 15 fF wire estimate.
+node carries the same load: a fixed 100 fF MIM capacitor, a 5-bit bank of
+1.9 µm MIM units with a 0.7 µm NMOS switch per unit, a 24 µm start NMOS (gate
+grounded where it is a dummy) and a 15 fF wire estimate.
 
 While start is high, ph0 and ph7 are held low and ph4 follows ph7 to vreg.
 That pattern is a point of the running cycle, so the ring leaves it in the
 differential mode when start falls.
 
-The table gives the ring's sizes.
+The ring runs high in vreg (about 1.2 to 1.6 V over process and temperature),
+where the pfet_01v8 overdrive is large and the gain from vreg near 800 MHz
+falls to 1.0 to 2.0 GHz/V. The fixed load sets the speed there, and the bank
+carries the spread that the threshold-following window leaves.
+
+The table gives the ring's sizes. Every multi-finger device has mult equal
+to m, so the kit draws its mismatch for the whole device.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 30 25 45
 
    * - Device
      - W/L (µm)
@@ -34,114 +40,146 @@ The table gives the ring's sizes.
      - pfet_01v8 threshold near 0.9 V at 0.3 µm
    * - main NMOS
      - 4 × 5 / 0.3
-     - twice the minimum length against flicker, rise and fall balanced
-       near vreg = 1.2 V
+     - twice the minimum length against flicker
    * - keeper
      - 8 / 0.15 and 4 / 0.3
      - a fifth of the main inverter
    * - start NMOS
      - 3 × 8 / 0.15
      - beats a fully driven 40 µm PMOS
+   * - fixed load
+     - MIM 7 × 7
+     - places the bank's middle near 680 MHz at vreg = 1.4 V (tt)
    * - bank unit
-     - MIM 1.6 × 1.6, switch 0.5 / 0.15
-     - step near 2.5 % of frequency
+     - MIM 1.9 × 1.9, switch 0.7 / 0.15
+     - step 2.3 % of frequency at band 0, 1.4 % at band 31
+   * - bottom-plate pull-up
+     - 0.42 / 2 PMOS, gate on the band bit
+     - holds each open unit's plate near vreg
 
-2 Measured tuning
+2 Window plan
+-------------
+
+The DAC window follows the source-gate voltage of a pfet_01v8 of the ring's
+channel length. The plan below was set from ramp runs of the schematic ring
+with its eight loaded buffers and vreg from an ideal source swept from 1.8 to
+0.85 V in 150 ns, at tt, ss and ff and at −40, 27 and 125 °C (ff at 125 °C
+with 1.71 V on the buffers). These runs were made before the bottom-plate
+pull-ups were added, which slow band 0 by about 1 % at tt.
+
+The window is 0.16 V wide, and the search code 272 lies 0.0852 V above its
+bottom. Its middle V\ :sub:`s` (vreg at the search code) follows the law
+
+   V\ :sub:`s` = 1.5 · V\ :sub:`sg` − 0.098 V + 1.95 mV/K · (T − 27 °C)
+
+where V\ :sub:`sg` is that of a diode-connected 2/0.15 pfet_01v8 at 40 µA.
+A plain V\ :sub:`sg` plus an offset is not enough, because the ring's need
+moves by 0.27 V from ss to ff against 0.15 V for V\ :sub:`sg`. With the law the
+best least margin over the nine cases is 4.0 bands, against 0.9 band with a
+gain of 1.
+
+The table gives the law's window and the figures it yields on the ring. The
+band margin is the number of bands between 600 or 800 MHz and the nearer end
+of the bank at the search code, and the tolerated V\ :sub:`s` keeps it at
+two bands or more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 12 20 18
+
+   * - Case
+     - vreflo (V)
+     - V\ :sub:`s` (V)
+     - vrefhi (V)
+     - margin (bands)
+     - V\ :sub:`s` tolerated (V)
+     - ring current at vrefhi (mA)
+   * - tt, −40 °C
+     - 1.333
+     - 1.419
+     - 1.493
+     - 6.2
+     - 1.380 to 1.465
+     - 3.7
+   * - tt, 27 °C
+     - 1.314
+     - 1.399
+     - 1.474
+     - 6.7
+     - 1.347 to 1.447
+     - 3.9
+   * - tt, 125 °C
+     - 1.286
+     - 1.371
+     - 1.446
+     - 5.6
+     - 1.322 to 1.435
+     - 4.1
+   * - ss, −40 °C
+     - 1.442
+     - 1.527
+     - 1.602
+     - 5.7
+     - 1.482 to 1.615
+     - 4.2
+   * - ss, 27 °C
+     - 1.423
+     - 1.508
+     - 1.583
+     - 5.5
+     - 1.462 to 1.615
+     - 4.2
+   * - ss, 125 °C
+     - 1.397
+     - 1.482
+     - 1.557
+     - 4.0
+     - 1.447 to 1.622
+     - 4.4
+   * - ff, −40 °C
+     - 1.217
+     - 1.302
+     - 1.377
+     - 5.3
+     - 1.277 to 1.330
+     - 3.2
+   * - ff, 27 °C
+     - 1.199
+     - 1.284
+     - 1.359
+     - 4.7
+     - 1.240 to 1.300
+     - 3.4
+   * - ff, 125 °C
+     - 1.175
+     - 1.260
+     - 1.335
+     - 4.1
+     - 1.210 to 1.275
+     - 3.6
+
+On these runs the law gives a DAC gain at 800 MHz of 0.33 to 0.63 MHz a code
+(0.63 at ff and −40 °C, a ring gain of 2.0 GHz/V), a band step of at most
+21 MHz within 570 to 840 MHz, 417 to 493 MHz at band 31 and code 0, 961 to
+1063 MHz at band 0 and code 511, and a drift margin of 0.36 to 0.50 of the
+window for 600 and 800 MHz locked at 27 °C. The ring's need moves by only −0.2 to −0.5 mV/K in
+vreg at these levels, so the law's slope may miss it by about 0.5 mV/K.
+
+3 Measured tuning
 -----------------
 
 The tuning testbench runs bias, DAC, regulator, ring and eight buffers as
-transistors, each buffer into 60 fF of spine and the gates that it drives.
-The table gives its figures on the schematic with wire estimates, from
-``signoff sim`` runs of each bench on the sources of commit fc1bd16, before the
-vrefhi buffer of the bias cell was strengthened. The README gives the figures
-of the clean-clone sign-off run of commit d3e0b73. The band
-step is the largest step between adjacent bands within 570 to 840 MHz, and the
-fine ratio is the least f(code 511)/f(code 0) of any band.
+transistors, each buffer into 60 fF of spine and the gates that it drives. It
+measures the 32 bands at DAC codes 0 and 511, five bands at the search code
+272, the DAC gain over codes 240 to 304 on the band nearest 800 MHz, and the
+lock codes of 600 and 800 MHz at −40, 27 and 125 °C on the bands that the
+search picks at 27 °C. The drift margin is the least share of the window left
+at either end by those codes, at −40 and 125 °C. The ring gain is the DAC gain
+times 511 over the measured window.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - band 31, code 0 (MHz)
-     - 303
-     - 327
-     - 287
-   * - band 0, code 511 (MHz)
-     - 1402
-     - 1308
-     - 1577
-   * - least overlap (band)
-     - 0.98
-     - 0.97
-     - 0.99
-   * - band step (MHz)
-     - 23.2
-     - 25.7
-     - 19.5
-   * - fine ratio
-     - 2.48
-     - 2.01
-     - 3.17
-   * - vreg at codes 0 and 511 (V)
-     - 1.057, 1.394
-     - 1.079, 1.441
-     - 1.053, 1.378
-
-The crossings were run once outside CI. The table gives their figures.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 33 33
-
-   * - Figure
-     - ss, −40 °C, 1.71 V
-     - ff, 125 °C, 1.71 V
-   * - band 31, code 0 (MHz)
-     - 82
-     - 580
-   * - band 0, code 511 (MHz)
-     - 1159
-     - 1595
-   * - least overlap (band)
-     - 0.99
-     - 0.97
-   * - band step (MHz)
-     - 30.2
-     - 14.4
-   * - fine ratio
-     - 6.59
-     - 1.69
-   * - vreg at codes 0 and 511 (V)
-     - 1.059, 1.407
-     - 1.083, 1.401
-
-At ff, 125 °C and 1.71 V the lowest frequency is 580 MHz, above the 570 MHz
-of the frequency plan though inside the specification's 600 MHz, because
-vreg at code 0 sits at 1.083 V. From the measured gain, a window end of 1.00 V would
-bring it near 480 MHz. At ss and −40 °C the band step is 30.2 MHz when the larger relative
-step of the two DAC ends is taken (3.6 % at code 0), and 26.3 MHz from the
-relative step at code 511.
-
-At equal vreg (band 0, ideal supply) the ring runs 0.65, 1.14 and 1.33 times
-as fast at ff as at ss for vreg of 1.0, 1.2 and 1.4 V, because the cold
-pfet_01v8 threshold outweighs the fast process at low vreg. The bank unit at
-ff is 0.64 of its ss value. The spread therefore falls mostly on the fine
-range, and the bank only has to keep its step small.
-
-At tt the ring reaches 800 MHz at band 10 and code 272, where it draws
-2.26 mA from vreg and its gain is 2.03 GHz/V (1.35 MHz per DAC code). At
-709 MHz (band 16, code 272) the gain is 1.81 GHz/V. The ring current does not
-move with the band, because the frequency falls as the node capacitance rises.
-
-3 Start-up
-----------
-
-The start-up testbench runs the sequencer's steps at their reset waits from
-vreg = 0 with every node at 0 V. The table gives its figures.
+The table gives the figures on the schematic with wire estimates, from
+``signoff sim`` runs of the tuning bench with the regulator chain of commit
+c8dfe8d merged. The regulator supply current is read at band 0.
 
 .. list-table::
    :header-rows: 1
@@ -151,33 +189,162 @@ vreg = 0 with every node at 0 V. The table gives its figures.
      - tt
      - ss
      - ff
-   * - regulator enable to eighth full-swing cycle (ns)
-     - 62.5
-     - 65.4
-     - 58.9
-   * - latched pattern to eighth full-swing cycle (ns)
-     - 161.4
-     - 161.9
-     - 160.2
-   * - frequency error at the first search sample (%)
-     - −4.4
-     - −6.5
-     - −1.7
+   * - band 31, code 0 (MHz)
+     - 464.1
+     - 418.5
+     - 484.0
+   * - band 0, code 511 (MHz)
+     - 1149.0
+     - 973.2
+     - 1262.0
+   * - least overlap (band)
+     - 0.94
+     - 0.91
+     - 0.96
+   * - band step in 570 to 840 MHz (MHz)
+     - 22.4
+     - 24.0
+     - 19.9
+   * - fine ratio
+     - 1.45
+     - 1.30
+     - 1.60
+   * - vreg at codes 0 and 511 (V)
+     - 1.325, 1.555
+     - 1.372, 1.578
+     - 1.262, 1.483
+   * - DAC gain near 800 MHz (MHz a code)
+     - 0.568 (band 10)
+     - 0.414 (band 4)
+     - 0.720 (band 14)
+   * - ring gain near 800 MHz (GHz/V)
+     - 1.26
+     - 1.03
+     - 1.67
+   * - band margin at code 272 (bands)
+     - 3.02
+     - 3.63
+     - −5.45
+   * - drift margin (window)
+     - 0.383
+     - 0.389
+     - 0.024
+   * - regulator supply current at codes 0 and 511 (mA)
+     - 3.06, 5.11
+     - 3.41, 5.19
+     - 2.65, 4.80
 
-From the latched pattern with a 1 mV offset the ring stays latched until the
-start pulse at 100 ns, at every corner, so the start path is needed. At ff,
-125 °C and 1.71 V the ring starts 58.5 ns after the regulator's enable. At ss
-and −40 °C the DAC output reaches only 0.35 V at 0.30 µs in the start-up run,
-the regulator output stays at 0 V and the ring does not start, so that
-crossing is unmet. From settled references the ring runs at 447 MHz there
-(band 16, code 272) and leaves the latched pattern 18.5 ns after the start
-pulse ends.
+The regulator chain sets a 0.23 V window at tt (1.325 to 1.555 V), against
+the 0.16 V of the plan, which raises the DAC gain by the same ratio but stays
+within 0.8 MHz a code. In the tuning points vreg still moves by about 10 mV
+between 10 and 20 ns after the ring starts, so the measured frequencies carry
+about 1 % of the regulator's settling.
 
-The frequency error at the first search sample comes from the DAC references,
-which are still 6 to 36 mV low at 0.30 µs (36 mV at ss).
+At ff the window lies at 1.262 to 1.483 V, which puts V\ :sub:`s` near
+1.38 V against 1.30 V in the plan and outside the tolerated 1.277 to 1.330 V.
+The ring then runs at 639 MHz at band 31 and code 272, so 600 MHz lies 5.4
+bands past the end of the bank, and 600 MHz locked at 27 °C on band 31 moves
+from code 123 to code 12 at 125 °C. The band margin and drift margin are
+therefore missed at ff with this regulator chain. Its references follow the
+process about two thirds as far as the ring needs (V\ :sub:`s` 0.067 V lower
+at ff than at tt, against 0.097 V in the plan), and must follow about 1.5
+times V\ :sub:`sg` as in section 2.
 
-4 Design failures
+The crossings (ss at −40 °C and 1.71 V, ff at 125 °C and 1.71 V) were not
+run in the tuning testbench. Their figures in section 2 come from the ramp
+runs with vreg from an ideal source.
+
+4 Start-up
+----------
+
+The start-up testbench belongs to the regulator chain and was not run on the
+resized ring. The ring alone was started in scratch decks from vreg = 0 with
+every node at 0 V, vreg ramped by an ideal source through 2 Ω to the window
+bottom (or top) in 30 ns and start held high until 50 ns. The table gives
+the time from the start release to the eighth full-swing cycle of (ph0, ph4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 40
+
+   * - Case
+     - vreg (V)
+     - band
+     - release to eighth cycle (ns)
+   * - ss, −40 °C, 1.71 V
+     - 1.44
+     - 31
+     - 19.9
+   * - ss, −40 °C, 1.71 V
+     - 1.60
+     - 0
+     - 7.9
+   * - ss, 125 °C, 1.71 V
+     - 1.40
+     - 31
+     - 18.9
+   * - tt, 27 °C
+     - 1.31
+     - 16
+     - 14.5
+   * - ff, −40 °C, 1.89 V
+     - 1.22
+     - 0
+     - 12.0
+   * - ff, 125 °C, 1.71 V
+     - 1.18
+     - 31
+     - 16.8
+
+5 Design failures
 -----------------
+
+**Gain from vreg too high at the first cut's window.** The first ring ran
+800 MHz near vreg = 1.25 V at tt with 2.0 GHz/V, 1.35 MHz a DAC code. Ramp
+runs showed that the gain near 800 MHz falls from 2.26 GHz/V at 1.3 V to
+1.16 GHz/V at 1.5 V (tt, band 16 scaled to 800 MHz), so the ring was slowed
+with fixed capacitance until 800 MHz lies near 1.4 V. The attempts are listed
+below with their figures from the ramp runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 60
+
+   * - Attempt
+     - Bank unit, fixed load
+     - Result
+   * - 1
+     - MIM 2.2 µm, MIM 5.7 µm
+     - band 16 at 637 MHz at 1.38 V (tt), 7 % slower than the 680 MHz aimed at
+   * - 2
+     - MIM 2.2 µm, MIM 4.2 µm
+     - 0.2 V window with V\ :sub:`sg` plus an offset: band margin 1.9 at ff
+       and 125 °C, DAC gain 0.79 MHz a code at ff and −40 °C, band step
+       28 MHz at 800 MHz at ss and −40 °C
+   * - 3
+     - MIM 2.1 µm, MIM 6.0 µm
+     - 0.16 V window, margins 3.3 to 7 bands, but a band step of 29.7 to
+       30.6 MHz near 840 MHz at ss and −40 °C
+   * - 4
+     - MIM 1.9 µm, MIM 7.0 µm
+     - step at most 21 MHz, least margin 4.0 bands with the law of section 2,
+       0.9 band with V\ :sub:`sg` plus an offset
+
+**Window too high at ff.** With the regulator chain of commit c8dfe8d the
+tuning bench meets every tuning figure at tt and ss but misses the band
+margin (−5.45 bands) and the drift margin (0.024) at ff, because the window
+sits about 0.08 V above the plan there (section 3). The ring keeps its sizes,
+because a slower ring would take the margin from tt (3.02 bands) and ss
+(3.63 bands). The fix belongs to the window references.
+
+**Floating bank plates.** With the switches open, each bottom plate was held
+only by its switch's drain junction, which the plate's swing pumps on every
+cycle against leakage. From the operating point the period at band 0 kept
+creeping (1083.65 to 1083.08 ps over 100 ns at tt), which gave 8.0 ps of
+time-interval error over 100 ns with a clean supply and 2.4 ps after 40 ns.
+A 0.42/2 µm PMOS from each plate to vreg, gated by the band bit, now holds the
+plate, and the period settles within about 40 ns (0.75 ps of time-interval
+error after 40 ns, 0.17 ps after 60 ns).
 
 **PMOS at twice the minimum length.** The first ring had every device at
 0.3 µm, and its rising edges took 1 ns at vreg = 1.2 V because the pfet_01v8
@@ -190,24 +357,24 @@ put a large dummy drain on every node. Holding ph0 and ph7 low with NMOS gives
 the same opposite levels on stage 1, because ph4 follows ph7 through its own
 inverter.
 
-**Bank unit too large.** On the first, narrower ring, 2 µm units (9.2 fF
-typical) changed the frequency by 2.7 to 2.9 times across the bank, and
-1.5 µm units still gave a 38 MHz step from band 0 to band 1 near 800 MHz at
-ss. The ring was doubled in width, which brings the fixed node load near
-240 fF, and the 1.6 µm unit sets the bank ratio near 1.8 and the relative step
-near 2.5 %.
+**Bank unit too large on the first ring.** On the first, narrower ring, 2 µm
+units (9.2 fF typical) changed the frequency by 2.7 to 2.9 times across the
+bank, and 1.5 µm units still gave a 38 MHz step from band 0 to band 1 near
+800 MHz at ss.
 
 **Tuning bench too slow.** The first deck took 25 s a point (27 minutes a
 corner). The step now follows a frequency bound for each band and code, the
-settling wait is 12 ns and the buffer loads are merged into two gates a phase,
-which gives 7 to 7.5 minutes a corner on one core.
+settling wait is 12 ns and the buffer loads are merged into two gates a phase.
+The bank ends at the corner run as two decks in parallel, and the search-code
+and drift points follow in a second pair.
 
-**Band step at ff.** At ff no band reaches 570 to 840 MHz at either DAC end,
+**Band step at ff.** At ff no band reached 570 to 840 MHz at either DAC end,
 so a step taken only from the DAC ends found no pair and stopped the bench.
 The step is now the relative step of each pair applied at the highest
 frequency that its upper band reaches within the window.
 
-**Window too short at ss and −40 °C.** At that crossing the ring runs near
-170 MHz at band 0 and code 0, so the 12 ns window held a single cycle and the
-bench stopped. A point with fewer than two cycles is now run once more with a
-window four times as long, and a ring that still shows none fails the bench.
+**Window too short at ss and −40 °C.** On the first cut the ring ran near
+170 MHz at band 0 and code 0 at that crossing, so the 12 ns window held a
+single cycle and the bench stopped. A point with fewer than two cycles is now
+run once more with a window four times as long, and a ring that still shows
+none fails the bench.
