@@ -135,6 +135,12 @@ buffer is kept. In these runs the input stage followed every ring edge for
 ring swings of 1.26 to 1.53 V, with a mean delay of 108 to 135 ps. The window
 ends (1.18 and 1.60 V) were not run with the buffer outputs checked.
 
+The power testbench was run once more at tt on the resized ring with the
+regulator chain of commit c8dfe8d (``signoff sim``, schematic). It picked
+band 10 at code 256 (772 MHz) and gave 11.14 mW in all: ring through the
+regulator 7.00 mW, DAC and bias 1.68 mW, buffers 2.36 mW, samplers 0.16 mW
+and the powered-down counter 0.001 mW.
+
 3 Failures and fixes
 --------------------
 
