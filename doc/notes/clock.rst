@@ -141,6 +141,10 @@ band 10 at code 256 (772 MHz) and gave 11.14 mW in all: ring through the
 regulator 7.00 mW, DAC and bias 1.68 mW, buffers 2.36 mW, samplers 0.16 mW
 and the powered-down counter 0.001 mW.
 
+The spacing testbench ran two mismatch samples at tt on the same sources
+(``signoff sim --samples 2``), with 4.52 and 6.24 ps of worst spacing error
+at 782 to 783 MHz. The 30-sample run of the row was not made.
+
 3 Failures and fixes
 --------------------
 
