@@ -319,15 +319,15 @@ def main():
     codes = (0, CODES - 1)
     known = {LOCK_TEMP: f_lock, corner.temp: f}
     jobs = []
-    for temp in DRIFT_TEMPS:
+    for temp in sorted(set(DRIFT_TEMPS) | {corner.temp}):
         points = sorted({(b, c) for b in lock_bands.values() for c in codes} - set(known.get(temp, {})))
         if temp == corner.temp:
             points += gain_points
         if points:
             jobs.append((at(corner, temp), points, "drift_%+04d" % round(temp)))
     measured = dict(zip([job[0].temp for job in jobs], parallel(jobs)))
-    for temp in DRIFT_TEMPS:
-        known[temp] = {**known.get(temp, {}), **measured.get(temp, {})}
+    for temp in measured:
+        known[temp] = {**known.get(temp, {}), **measured[temp]}
     f = known[corner.temp]
 
     gain = dac_gain(f[gain_points[0]], f[gain_points[1]], 2 * GAIN_SPAN)
