@@ -37,7 +37,7 @@ def _stop_and_step(band, code, stretch=1):
     # the window after SETTLE holds three cycles of the slowest signoff corner.
     # Slower rings (ss at -40 C near code 0) are run again with a stretch.
     f_bound = (920e6 + 330e6 * code / (CODES - 1)) / (1 + 0.023 * band)
-    window = (8e-9 - 2e-9 * code / (CODES - 1)) * stretch
+    window = (11e-9 - 4e-9 * code / (CODES - 1)) * stretch
     return SETTLE + window, 1 / (50 * f_bound)
 
 

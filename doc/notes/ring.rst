@@ -250,9 +250,16 @@ process about two thirds as far as the ring needs (V\ :sub:`s` 0.067 V lower
 at ff than at tt, against 0.097 V in the plan), and must follow about 1.5
 times V\ :sub:`sg` as in section 2.
 
-The crossings (ss at −40 °C and 1.71 V, ff at 125 °C and 1.71 V) were not
-run in the tuning testbench. Their figures in section 2 come from the ramp
-runs with vreg from an ideal source.
+The slow and cold crossing (ss, −40 °C, 1.71 V) was run once in the tuning
+testbench with the same chain: vreg 1.365 to 1.596 V, 340.1 to 1031.2 MHz,
+band step 23.7 MHz, DAC gain 0.693 MHz a code at band 2 (ring gain
+1.53 GHz/V), band margin 2.34 and drift margin 0.389. Its overlap read −1,
+because band 26 at code 0 (2.9 cycles in the 8 ns window of that run) was
+measured again in a four times longer window, where the regulator's slow
+settling left vreg 8 mV lower, and came out below band 27. The window at
+code 0 is now 11 ns, and the crossing was not run again. The fast and hot
+crossing (ff, 125 °C, 1.71 V) was not run in the tuning testbench. Its
+figures in section 2 come from the ramp runs with vreg from an ideal source.
 
 4 Start-up
 ----------
