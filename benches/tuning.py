@@ -37,7 +37,7 @@ def _stop_and_step(band, code, stretch=1):
     # the window after SETTLE holds three cycles of the slowest signoff corner.
     # Slower rings (ss at -40 C near code 0) are run again with a stretch.
     f_bound = (920e6 + 330e6 * code / (CODES - 1)) / (1 + 0.023 * band)
-    window = (8e-9 - 2e-9 * code / (CODES - 1)) * stretch
+    window = (11e-9 - 4e-9 * code / (CODES - 1)) * stretch
     return SETTLE + window, 1 / (50 * f_bound)
 
 
@@ -319,15 +319,15 @@ def main():
     codes = (0, CODES - 1)
     known = {LOCK_TEMP: f_lock, corner.temp: f}
     jobs = []
-    for temp in DRIFT_TEMPS:
+    for temp in sorted(set(DRIFT_TEMPS) | {corner.temp}):
         points = sorted({(b, c) for b in lock_bands.values() for c in codes} - set(known.get(temp, {})))
         if temp == corner.temp:
             points += gain_points
         if points:
             jobs.append((at(corner, temp), points, "drift_%+04d" % round(temp)))
     measured = dict(zip([job[0].temp for job in jobs], parallel(jobs)))
-    for temp in DRIFT_TEMPS:
-        known[temp] = {**known.get(temp, {}), **measured.get(temp, {})}
+    for temp in measured:
+        known[temp] = {**known.get(temp, {}), **measured[temp]}
     f = known[corner.temp]
 
     gain = dac_gain(f[gain_points[0]], f[gain_points[1]], 2 * GAIN_SPAN)
