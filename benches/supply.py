@@ -3,110 +3,232 @@
 # ------------------------------------------------------------------------------
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from benches import measure, spice, tuning
+from benches import measure, phases, spice, tuning
 
-TARGET = 800.0
-TONE = 20e6
-TONE_PP = 20e-3
-SETTLE = 40e-9
-STOP = SETTLE + 3.5 / TONE
-STEP = 1 / (200 * TARGET * 1e6)
-MID_CODE = 256
+TARGET_MHZ  = 800.0
+TOLERANCE   = 0.015       # settled frequency off target before the code is corrected
+ACCEPT      = 0.05        # settled frequency off target that voids the run
+TONE        = 20e6
+TONE_PP     = 20e-3
+SETTLE      = 250e-9      # quiet run from the operating point to the snapshot
+SNAPSHOT    = 25e-9       # stored tail of that run
+SETTLE_STEP = 1 / (50 * TARGET_MHZ * 1e6)
+LEAD        = 10e-9       # after the snapshot, before the window
+WINDOW      = 4 / TONE
+STEP        = 1 / (200 * TARGET_MHZ * 1e6)
+DRIFT_MAX   = 0.003       # quiet frequency change across the window
+WORKERS     = 2
 
-# rails that carry the tone in each run: bias, DAC and regulator (vddr),
-# buffers (vddb)
-CASES = [("jitter_pp_ps", ("vddr", "vddb")),
-         ("buffer_rail_pp_ps", ("vddb",)),
-         ("regulator_rail_pp_ps", ("vddr",))]
+RAILS = ("vdd", "vddr", "vddb")
+BLOCK_RAILS = {"bias": "vddr", "dac": "vddr", "ldo": "vddr", "clkbuf": "vddb"}
+
+# figure and the rails that carry the tone. vddr feeds the bias, DAC and
+# regulator, vddb the buffers, and vdd the dummy clock loads.
+CASES = [("jitter_pp_ps",         ("vdd", "vddr", "vddb")),
+         ("regulator_rail_pp_ps", ("vddr",)),
+         ("buffer_rail_pp_ps",    ("vddb",))]
+QUIET = "quiet"
+
+
+# ---------------------------------------------------------------- measurement
+
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3:
+        raise measure.MeasureError("%s: fewer than three edges" % name)
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("%s: edge times must be finite and rising" % name)
+    return edges
+
+
+def edge_shift(toned, quiet, tone=TONE):
+    """Shift of each toned edge against the same edge of the quiet twin.
+
+    The edges are paired by nearness, and every quiet edge must have its own
+    toned edge within a quarter period. A common offset and a common rate
+    are removed by a least-squares fit that also carries the tone's sine and
+    cosine, so that the tone itself does not bias the rate. Returns
+    (quiet edge times, shift)."""
+    toned = _edges(toned, "toned run")
+    quiet = _edges(quiet, "quiet run")
+    period = float(np.median(np.diff(quiet)))
+    # an edge at either end of the window may have left it in one run only
+    quiet = quiet[(quiet > toned[0] - period / 4) & (quiet < toned[-1] + period / 4)]
+    if quiet.size < 3:
+        raise measure.MeasureError("toned and quiet runs share fewer than three edges")
+    index = np.clip(np.searchsorted(toned, quiet), 1, toned.size - 1)
+    index = np.where(np.abs(toned[index - 1] - quiet) < np.abs(toned[index] - quiet),
+                     index - 1, index)
+    shift = toned[index] - quiet
+    if np.any(np.abs(shift) > period / 4) or np.unique(index).size != index.size:
+        raise measure.MeasureError("toned and quiet edges do not pair within a quarter period")
+    if quiet[-1] - quiet[0] < 1 / tone:
+        raise measure.MeasureError("the window is shorter than one tone period")
+    phase = 2 * np.pi * tone * (quiet - quiet[0])
+    time = quiet - quiet[0]
+    basis = np.column_stack([np.ones_like(time), time, np.sin(phase), np.cos(phase)])
+    coeff = np.linalg.lstsq(basis, shift, rcond=None)[0]
+    return quiet, shift - basis[:, :2] @ coeff[:2]
+
+
+def shift_pp(toned, quiet, tone=TONE):
+    """Peak-to-peak of the edge shift, and that of its tone component alone."""
+    time, shift = edge_shift(toned, quiet, tone)
+    phase = 2 * np.pi * tone * (time - time[0])
+    basis = np.column_stack([np.sin(phase), np.cos(phase)])
+    coeff = np.linalg.lstsq(basis, shift - shift.mean(), rcond=None)[0]
+    return float(shift.max() - shift.min()), float(2 * np.hypot(*coeff))
+
+
+def drift(edges, span):
+    """Relative frequency change from the first span of edges to the last."""
+    edges = _edges(edges, "quiet run")
+    if edges[-1] - edges[0] < 2 * span:
+        raise measure.MeasureError("the run is shorter than two spans of %g s" % span)
+    first = edges[edges <= edges[0] + span]
+    last = edges[edges >= edges[-1] - span]
+    if first.size < 3 or last.size < 3:
+        raise measure.MeasureError("too few edges in a span of %g s" % span)
+    f_first = (first.size - 1) / (first[-1] - first[0])
+    f_last = (last.size - 1) / (last[-1] - last[0])
+    return float(f_last / f_first - 1)
+
+
+# ---------------------------------------------------------------- snapshot
+
+def read_snapshot(path):
+    """Node voltages at the last point of an ngspice ASCII raw file.
+
+    Branch currents and device-internal nodes are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimError("missing raw file %s" % path)
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise spice.SimError("%s is not an ASCII raw file" % path) from None
+    names, kinds = [], []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise spice.SimError("%s: garbled variable line %r" % (path, line))
+        names.append(fields[1])
+        kinds.append(fields[2])
+    body = [l for l in lines[values:] if l.strip()]
+    if len(body) < count or len(body) % count:
+        raise spice.SimError("%s: incomplete last point" % path)
+    last = body[-count:]
+    numbers = [last[0].split()[1]] + [l.split()[0] for l in last[1:]]
+    snapshot = {}
+    for name, kind, text in zip(names, kinds, numbers):
+        if kind != "voltage" or "#" in name:
+            continue
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        value = float(text)
+        if not np.isfinite(value):
+            raise spice.SimError("%s: node %s is not finite" % (path, node))
+        snapshot[node] = value
+    if not snapshot:
+        raise spice.SimError("%s holds no node voltage" % path)
+    return snapshot
+
+
+def initial_conditions(snapshot):
+    # rails and driver nodes are set by their sources
+    skip = set(RAILS) | {"0"}
+    return [".ic v(%s)=%.9g" % (node, value) for node, value in sorted(snapshot.items())
+            if node not in skip and not node.endswith("_s")]
+
+
+# ---------------------------------------------------------------- deck
+
+def deck(corner, band, code, toned, control, snapshot=None):
+    vdd = corner.vdd
+    title = "supply tone at %s, band %d, code %d, tone on %s" % (
+        corner.name, band, code, " ".join(toned) or "no rail")
+    lines = [corner.preamble(title).rstrip(), ".option method=trap", "",
+             phases.rule("supplies")]
+    for rail in RAILS:
+        if rail in toned:
+            lines.append("v%s %s 0 sin(%g %g %g)" % (rail, rail, vdd, TONE_PP / 2, TONE))
+        else:
+            lines.append("v%s %s 0 %g" % (rail, rail, vdd))
+    lines.append("")
+    # a restored run starts with the ring running
+    start = 0 if snapshot else [(0, 1), (0.2e-9, 0)]
+    lines += phases.controls(vdd, code, band, start=start, edge=80e-12)
+    lines += phases.blocks(rails=BLOCK_RAILS)
+    lines += phases.loads(rails=BLOCK_RAILS)
+    if snapshot:
+        lines += [phases.rule("snapshot of the settled quiet run")]
+        lines += initial_conditions(snapshot) + [""]
+    lines += [".control"] + control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def settle(corner, band, code, name):
+    """Quiet run from the operating point: settled frequency and snapshot."""
+    folder = corner.dir / name
+    edges_file, raw = folder / "clk0.dat", folder / "settled.raw"
+    for path in (edges_file, raw):
+        path.unlink(missing_ok=True)
+    control = ["set filetype=ascii",
+               "tran %g %g %g %g" % (SETTLE_STEP, SETTLE, SETTLE - SNAPSHOT, SETTLE_STEP),
+               "wrdata %s v(clk0)" % edges_file,
+               "write %s" % raw]
+    spice.run(deck(corner, band, code, (), control), name, folder, timeout=3600)
+    t, (clk,) = spice.read_wrdata(edges_file, 1)
+    f = measure.frequency(t, clk, corner.vdd / 2)
+    return f / 1e6, read_snapshot(raw)
+
+
+def window(corner, band, code, toned, snapshot, name):
+    """Edges of clk0 in the window of a run restored from the snapshot."""
+    folder = corner.dir / name
+    path = folder / "clk0.dat"
+    path.unlink(missing_ok=True)
+    control = ["tran %g %g %g %g" % (STEP, LEAD + WINDOW, LEAD, STEP),
+               "wrdata %s v(clk0)" % path]
+    spice.run(deck(corner, band, code, toned, control, snapshot), name, folder, timeout=3600)
+    t, (clk,) = spice.read_wrdata(path, 1)
+    return measure.crossings(t, clk, corner.vdd / 2, "rise")
 
 
 # ---------------------------------------------------------------- operating point
 
 def find_setting(corner):
-    """Band and DAC code that put the ring nearest 800 MHz at this corner."""
-    low, high = 0, tuning.BANDS - 1
-    found = {}
-    while high - low > 1:
-        band = (low + high) // 2
-        f = tuning.sweep(corner, [(band, MID_CODE)], name="search_b%02d" % band)[(band, MID_CODE)]
-        found[band] = f
-        print("band %d at code %d: %.1f MHz" % (band, MID_CODE, f))
-        # frequency falls as the band code rises
-        if f > TARGET:
-            low = band
-        else:
-            high = band
-    edges = tuning.sweep(corner, [(low, 0), (low, 511)], name="search_ends")
-    f_low, f_high = edges[(low, 0)], edges[(low, 511)]
-    print("band %d spans %.1f to %.1f MHz" % (low, f_low, f_high))
-    if not f_low <= TARGET <= f_high:
-        raise measure.MeasureError("band %d does not reach %.0f MHz" % (low, TARGET))
-    code = int(round(511 * (TARGET - f_low) / (f_high - f_low)))
-    for attempt in range(2):
-        f = tuning.sweep(corner, [(low, code)], name="search_c%d" % attempt)[(low, code)]
-        print("band %d code %d: %.1f MHz" % (low, code, f))
-        slope = (f_high - f_low) / 511
-        code = int(np.clip(round(code + (TARGET - f) / slope), 0, 511))
-    return low, code
+    """Band and code near 800 MHz from short tuning runs, and the MHz a code."""
+    probes = [(b, tuning.SEARCH_CODE) for b in tuning.PROBE_BANDS]
+    f = tuning.sweep(corner, probes, name="search_bands")
+    band = tuning.search_band(tuning.PROBE_BANDS, [f[p] for p in probes], TARGET_MHZ)
+    ends = tuning.sweep(corner, [(band, 0), (band, tuning.CODES - 1)], name="search_ends")
+    f_ends = [ends[(band, 0)], ends[(band, tuning.CODES - 1)]]
+    print("band %d spans %.1f to %.1f MHz in short runs" % (band, f_ends[0], f_ends[1]))
+    code = tuning.lock_code((0, tuning.CODES - 1), f_ends, TARGET_MHZ)
+    gain = (f_ends[1] - f_ends[0]) / (tuning.CODES - 1)
+    return band, int(np.clip(round(code), 0, tuning.CODES - 1)), gain
 
 
-# ---------------------------------------------------------------- deck
-
-def deck(corner, band, code, toned, path):
-    vdd = corner.vdd
-    lines = [corner.preamble("supply tone at %s, band %d, code %d, tone on %s"
-                             % (corner.name, band, code, " ".join(toned))).rstrip(),
-             ".option method=trap",
-             "",
-             "* ---------------------------------------------------------------- supplies"]
-    for rail in ("vddr", "vddb"):
-        if rail in toned:
-            lines.append("v%s %s 0 sin(%g %g %g)" % (rail, rail, vdd, TONE_PP / 2, TONE))
-        else:
-            lines.append("v%s %s 0 %g" % (rail, rail, vdd))
-    lines += ["",
-              "* ---------------------------------------------------------------- controls",
-              "* logic-level drivers, 1 kohm output resistance",
-              "ven   en_s  0 %g" % vdd, "ren   en_s  en 1k",
-              "vch   ch_s  0 0", "rch   ch_s  charge 1k",
-              "vst   st_s  0 pulse(%g 0 0.2n 80p 80p 1 2)" % vdd, "rst   st_s  start 1k"]
-    for k in range(9):
-        lines += ["vd%d   d%d_s  0 %g" % (k, k, vdd if (code >> k) & 1 else 0),
-                  "rd%d   d%d_s  d%d 1k" % (k, k, k)]
-    for k in range(5):
-        lines += ["vb%d   b%d_s  0 %g" % (k, k, vdd if (band >> k) & 1 else 0),
-                  "rb%d   b%d_s  band%d 1k" % (k, k, k)]
-    lines += ["",
-              "* ---------------------------------------------------------------- blocks",
-              "xbias en charge vddr 0 nbias pbias vrefhi vreflo bias",
-              "xdac  d0 d1 d2 d3 d4 d5 d6 d7 d8 vrefhi vreflo vdac vddr 0 dac",
-              "xldo  en vdac nbias vreg vddr 0 ldo",
-              "xring vreg 0 start band0 band1 band2 band3 band4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring"]
-    for k in range(8):
-        lines.append("xbuf%d ph%d clk%d vddb 0 clkbuf" % (k, k, k))
-    lines += ["",
-              "* ---------------------------------------------------------------- clock loads",
-              "* spine wire estimate, sampler and counter gates as in the tuning bench"]
-    for k in range(8):
-        lines += ["cspine%d clk%d 0 60f" % (k, k),
-                  "xgn%d 0 clk%d 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6" % (k, k),
-                  "xgp%d vddb clk%d vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" % (k, k)]
-    lines += ["", ".control",
-              "tran %g %g 0 %g" % (STEP, STOP, STEP),
-              "wrdata %s v(clk0)" % path,
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def edge_jitter(t, clk, level):
-    keep = np.asarray(t) >= SETTLE
-    edges = measure.crossings(np.asarray(t)[keep], np.asarray(clk)[keep], level, "rise")
-    if edges.size < 3 * (TARGET * 1e6 / TONE):
-        raise measure.MeasureError("fewer than three tone periods of edges")
-    return measure.jitter_pp(edges), edges.size
+def settled_setting(corner):
+    """Settle at the search's setting, correcting the code once if needed."""
+    band, code, gain = find_setting(corner)
+    f, snapshot = settle(corner, band, code, "settle_a")
+    print("band %d code %d: %.1f MHz settled after %.0f ns" % (band, code, f, SETTLE * 1e9))
+    if abs(f / TARGET_MHZ - 1) > TOLERANCE:
+        code = int(np.clip(round(code + (TARGET_MHZ - f) / gain), 0, tuning.CODES - 1))
+        f, snapshot = settle(corner, band, code, "settle_b")
+        print("band %d code %d: %.1f MHz settled after %.0f ns" % (band, code, f, SETTLE * 1e9))
+    if abs(f / TARGET_MHZ - 1) > ACCEPT:
+        raise measure.MeasureError("settled ring at %.1f MHz, not near %.0f MHz" % (f, TARGET_MHZ))
+    return band, code, snapshot
 
 
 # ---------------------------------------------------------------- bench
@@ -115,15 +237,28 @@ def main():
     corner = spice.Corner()
     print("supply bench at corner %s (transistors, noiseless: deterministic supply-induced jitter)"
           % corner.name)
-    band, code = find_setting(corner)
+    band, code, snapshot = settled_setting(corner)
+
+    # quiet twin and toned runs from one snapshot; ngspice is deterministic,
+    # so whatever the quiet run still does is removed edge by edge
+    runs = [(QUIET, ())] + [(name, toned) for name, toned in CASES]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(window, corner, band, code, toned, snapshot, name)
+                for name, toned in runs]
+        edges = dict(zip([name for name, _ in runs], [job.result() for job in jobs]))
+
+    quiet = edges[QUIET]
+    quiet = quiet[quiet >= LEAD]
+    change = drift(quiet, 1 / TONE)
+    print("quiet run: %.2f MHz, %d edges in %.0f ns, frequency change %+.3f %% across the window"
+          % ((quiet.size - 1) / (quiet[-1] - quiet[0]) / 1e6, quiet.size, WINDOW * 1e9, 100 * change))
+    if abs(change) > DRIFT_MAX:
+        raise measure.MeasureError("quiet ring not settled: %+.3f %% across the window" % (100 * change))
     for name, toned in CASES:
-        path = corner.dir / ("%s.dat" % name)
-        path.unlink(missing_ok=True)
-        spice.run(deck(corner, band, code, toned, path), name, corner.dir, timeout=3600)
-        t, (clk,) = spice.read_wrdata(path, 1)
-        jitter, count = edge_jitter(t, clk, corner.vdd / 2)
-        print("%s: %d edges after %.0f ns" % (name, count, SETTLE * 1e9))
-        spice.figure(name, jitter * 1e12)
+        total, tone = shift_pp(edges[name], quiet)
+        print("%s: tone on %s, shift %.3f ps pp, %.3f ps pp at %.0f MHz"
+              % (name, " ".join(toned), total * 1e12, tone * 1e12, TONE / 1e6))
+        spice.figure(name, total * 1e12)
 
 
 if __name__ == "__main__":

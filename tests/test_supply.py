@@ -1,0 +1,166 @@
+# ------------------------------------------------------------------------------
+# test_supply.py    known-answer tests of the supply bench measurement
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import measure, spice, supply
+
+PERIOD = 1 / 800e6
+TONE = 20e6
+
+
+def twin(amplitude=3e-12, phase=0.3, span=4 / TONE, offset=0.2e-9, drift=True):
+    """Quiet and toned edge trains with a known sinusoidal edge shift.
+
+    Both carry the same start-up drift, a period that settles by 8 % with a
+    40 ns time constant, which alone is over 100 ps of edge error."""
+    index = np.arange(int(span / PERIOD) + 1)
+    quiet = offset + index * PERIOD
+    if drift:
+        quiet = quiet + 0.08 * PERIOD * 40e-9 / PERIOD * (1 - np.exp(-quiet / 40e-9))
+    toned = quiet + amplitude * np.sin(2 * np.pi * TONE * quiet + phase)
+    return toned, quiet
+
+
+# ---------------------------------------------------------------- edge shift
+
+@pytest.mark.parametrize("amplitude", [1e-12, 3e-12, 20e-12])
+def test_known_tone_gives_its_peak_to_peak(amplitude):
+    toned, quiet = twin(amplitude)
+    total, tone = supply.shift_pp(toned, quiet)
+    assert total == pytest.approx(2 * amplitude, rel=0.02)
+    assert tone == pytest.approx(2 * amplitude, rel=0.02)
+
+
+def test_common_drift_cancels():
+    toned, quiet = twin()
+    assert measure.jitter_pp(quiet) > 50e-12
+    assert supply.shift_pp(toned, quiet)[0] == pytest.approx(6e-12, rel=0.02)
+    assert supply.shift_pp(quiet, quiet)[0] == pytest.approx(0, abs=1e-15)
+
+
+def test_offset_and_rate_are_removed_but_the_sign_kept():
+    toned, quiet = twin(drift=False)
+    slow = toned + 5e-12 + 2e-4 * (quiet - quiet[0])
+    time, shift = supply.edge_shift(slow, quiet)
+    expected = 3e-12 * np.sin(2 * np.pi * TONE * quiet + 0.3)
+    assert np.allclose(shift, expected, atol=0.05e-12)
+    time, shift = supply.edge_shift(quiet, toned)
+    assert np.allclose(shift, -expected, atol=0.1e-12)
+
+
+def test_harmonic_counts_in_the_total_only():
+    toned, quiet = twin(amplitude=2e-12, drift=False)
+    toned = toned + 2e-12 * np.sin(4 * np.pi * TONE * quiet)
+    total, tone = supply.shift_pp(toned, quiet)
+    assert tone == pytest.approx(4e-12, rel=0.02)
+    assert total > 5e-12
+
+
+def test_edge_leaving_the_window_is_dropped():
+    toned, quiet = twin(drift=False)
+    assert supply.shift_pp(toned[1:], quiet)[0] == pytest.approx(6e-12, rel=0.02)
+
+
+def test_missing_or_garbled_edges_fail():
+    toned, quiet = twin()
+    with pytest.raises(measure.MeasureError):
+        supply.shift_pp(np.delete(toned, 40), quiet)
+    with pytest.raises(measure.MeasureError):
+        supply.shift_pp(toned + PERIOD / 2, quiet)
+    garbled = toned.copy()
+    garbled[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        supply.shift_pp(garbled, quiet)
+    with pytest.raises(measure.MeasureError):
+        supply.shift_pp(toned[:2], quiet[:2])
+    with pytest.raises(measure.MeasureError):
+        supply.shift_pp(toned[:20], quiet[:20])
+
+
+# ---------------------------------------------------------------- settling
+
+def test_drift_known_and_signed():
+    index = np.arange(161)
+    slowing = np.cumsum(np.concatenate([[0], np.linspace(1, 1.01, 160)])) * PERIOD
+    assert supply.drift(slowing, 1 / TONE) == pytest.approx(-0.01 * 120 / 160 / 1.01, rel=0.05)
+    assert supply.drift(slowing[::-1] * -1, 1 / TONE) > 0
+    assert supply.drift(index * PERIOD, 1 / TONE) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        supply.drift(index[:3] * PERIOD, 1 / TONE)
+
+
+# ---------------------------------------------------------------- snapshot
+
+RAW = """Title: * snapshot
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vreg)\tvoltage
+\t2\tv(xldo.gate)\tvoltage
+\t3\ti(vvddr)\tcurrent
+\t4\tv(xring.m#dbody)\tvoltage
+Values:
+ 0\t1.0e-09
+\t1.40
+\t0.95
+\t-3e-03
+\t0.10
+
+ 1\t2.0e-09
+\t1.39
+\t0.94
+\t-3e-03
+\t0.10
+"""
+
+
+def test_snapshot_takes_the_last_point_of_node_voltages(tmp_path):
+    path = tmp_path / "settled.raw"
+    path.write_text(RAW)
+    snapshot = supply.read_snapshot(path)
+    assert snapshot == {"vreg": 1.39, "xldo.gate": 0.94}
+    assert supply.initial_conditions({**snapshot, "vddr": 1.8, "d0_s": 0.0}) == [
+        ".ic v(vreg)=1.39", ".ic v(xldo.gate)=0.94"]
+
+
+def test_missing_or_garbled_snapshot_fails(tmp_path):
+    with pytest.raises(spice.SimError):
+        supply.read_snapshot(tmp_path / "none.raw")
+    path = tmp_path / "cut.raw"
+    path.write_text(RAW.rsplit("\n", 3)[0])
+    with pytest.raises(spice.SimError):
+        supply.read_snapshot(path)
+    path.write_text(RAW.replace("Values:", "Numbers:"))
+    with pytest.raises(spice.SimError):
+        supply.read_snapshot(path)
+    path.write_text(RAW.replace("1.39", "nan"))
+    with pytest.raises(spice.SimError):
+        supply.read_snapshot(path)
+
+
+# ---------------------------------------------------------------- deck
+
+class FakeCorner:
+    name = "tt"
+    vdd = 1.8
+
+    def preamble(self, title):
+        return "* %s\n" % title
+
+
+def test_tone_goes_on_the_named_rails_only():
+    text = supply.deck(FakeCorner(), 7, 272, ("vddr",), ["tran 1p 1n"], {"vreg": 1.39})
+    assert "vvddr vddr 0 sin(1.8 0.01 2e+07)" in text
+    assert "vvddb vddb 0 1.8" in text and "vvdd vdd 0 1.8" in text
+    assert ".ic v(vreg)=1.39" in text
+    assert "xldo ldo_en vdac nbias vreg vddr 0 ldo" in text
+    assert "xbuf0 ph0 clk0 vddb 0 clkbuf" in text
+    quiet = supply.deck(FakeCorner(), 7, 272, (), ["tran 1p 1n"])
+    assert "sin(" not in quiet and ".ic" not in quiet
