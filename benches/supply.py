@@ -10,19 +10,20 @@ import numpy as np
 
 from benches import measure, phases, spice, tuning
 
-TARGET_MHZ  = 800.0
-TOLERANCE   = 0.015       # settled frequency off target before the code is corrected
-ACCEPT      = 0.05        # settled frequency off target that voids the run
-TONE        = 20e6
-TONE_PP     = 20e-3
-SETTLE      = 250e-9      # quiet run from the operating point to the snapshot
-SNAPSHOT    = 25e-9       # stored tail of that run
-SETTLE_STEP = 1 / (50 * TARGET_MHZ * 1e6)
-LEAD        = 10e-9       # after the snapshot, before the window
-WINDOW      = 4 / TONE
-STEP        = 1 / (200 * TARGET_MHZ * 1e6)
-DRIFT_MAX   = 0.003       # quiet frequency change across the window
-WORKERS     = 2
+TARGET_MHZ     = 800.0
+TOLERANCE      = 0.015       # settled frequency off target before the code is corrected
+ACCEPT         = 0.05        # settled frequency off target that voids the run
+SHORT_RUN_HIGH = 0.08        # short tuning runs read the ring this much fast
+TONE           = 20e6
+TONE_PP        = 20e-3
+SETTLE         = 250e-9      # quiet run from the operating point to the snapshot
+SNAPSHOT       = 25e-9       # stored tail of that run
+SETTLE_STEP    = 1 / (50 * TARGET_MHZ * 1e6)
+LEAD           = 10e-9       # after the snapshot, before the window
+WINDOW         = 4 / TONE
+STEP           = 1 / (200 * TARGET_MHZ * 1e6)
+DRIFT_MAX      = 0.003       # quiet frequency change across the window
+WORKERS        = 2
 
 RAILS = ("vdd", "vddr", "vddb")
 BLOCK_RAILS = {"bias": "vddr", "dac": "vddr", "ldo": "vddr", "clkbuf": "vddb"}
@@ -218,13 +219,26 @@ def find_setting(corner):
 
 
 def settled_setting(corner):
-    """Settle at the search's setting, correcting the code once if needed."""
+    """Settle at the search's code and at a code that allows for the short
+    runs' high reading, side by side, and keep the nearer one. A code still
+    off target is corrected once more."""
     band, code, gain = find_setting(corner)
-    f, snapshot = settle(corner, band, code, "settle_a")
-    print("band %d code %d: %.1f MHz settled after %.0f ns" % (band, code, f, SETTLE * 1e9))
+    codes = [code, code + SHORT_RUN_HIGH * TARGET_MHZ / gain]
+    codes = [int(np.clip(round(c), 0, tuning.CODES - 1)) for c in codes]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(settle, corner, band, c, "settle_%d" % c) for c in codes]
+        settled = [job.result() for job in jobs]
+    for c, (f, _) in zip(codes, settled):
+        print("band %d code %d: %.1f MHz settled after %.0f ns" % (band, c, f, SETTLE * 1e9))
+    best = int(np.argmin([abs(f - TARGET_MHZ) for f, _ in settled]))
+    code, (f, snapshot) = codes[best], settled[best]
     if abs(f / TARGET_MHZ - 1) > TOLERANCE:
+        if codes[1] != codes[0]:
+            gain = (settled[1][0] - settled[0][0]) / (codes[1] - codes[0])
+        if not gain > 0:
+            raise measure.MeasureError("the settled frequency does not rise with the DAC code")
         code = int(np.clip(round(code + (TARGET_MHZ - f) / gain), 0, tuning.CODES - 1))
-        f, snapshot = settle(corner, band, code, "settle_b")
+        f, snapshot = settle(corner, band, code, "settle_%d" % code)
         print("band %d code %d: %.1f MHz settled after %.0f ns" % (band, code, f, SETTLE * 1e9))
     if abs(f / TARGET_MHZ - 1) > ACCEPT:
         raise measure.MeasureError("settled ring at %.1f MHz, not near %.0f MHz" % (f, TARGET_MHZ))
