@@ -131,8 +131,19 @@ the buffer's input load as well as the buffer's own delay.
      - 1.30
 
 All cases stay within the 3 ps share of the supply budget, so the two-stage
-buffer is kept. The input stage switches cleanly over the whole window
-(1.18 to 1.60 V of ring swing), and its mean delay is 108 to 135 ps.
+buffer is kept. In these runs the input stage followed every ring edge for
+ring swings of 1.26 to 1.53 V, with a mean delay of 108 to 135 ps. The window
+ends (1.18 and 1.60 V) were not run with the buffer outputs checked.
+
+The power testbench was run once more at tt on the resized ring with the
+regulator chain of commit c8dfe8d (``signoff sim``, schematic). It picked
+band 10 at code 256 (772 MHz) and gave 11.14 mW in all: ring through the
+regulator 7.00 mW, DAC and bias 1.68 mW, buffers 2.36 mW, samplers 0.16 mW
+and the powered-down counter 0.001 mW.
+
+The spacing testbench ran two mismatch samples at tt on the same sources
+(``signoff sim --samples 2``), with 4.52 and 6.24 ps of worst spacing error
+at 782 to 783 MHz. The 30-sample run of the row was not made.
 
 3 Failures and fixes
 --------------------
