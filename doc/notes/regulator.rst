@@ -304,10 +304,82 @@ From the bias alone (operating points, schematic), vreg at code 511 moves by
 -0.24, -0.27 and -0.15 mV/K at tt, ss and ff from -40 to 125 C, and at code 0
 by -0.17, -0.19 and -0.09 mV/K.
 
-16 Open items
+16 Supply bench
+---------------
+
+The supply bench runs bias, DAC, regulator, ring and eight loaded buffers as
+transistors at the band and code nearest 800 MHz, with 20 mV peak-to-peak at
+20 MHz on one or more rails. The bias, DAC and regulator share the rail vddr,
+the buffers have vddb, and the dummy clock loads sit on vdd. The first run at
+tt read 545 ps peak-to-peak, because the ring's period grew by 2.4 % within
+its window and the edge error against a straight grid measured that drift.
+
+The drift comes from the start. At the operating point the start devices hold
+ph0 and ph7 low against the ring's PMOS, so the ring draws more current than
+it does running, and the pass device's gate and its lag capacitor sit about
+80 mV low. After the release vreg overshoots by 58 mV within 9 ns and returns
+as the lag capacitor charges, with a time constant near 40 ns. In a quiet
+scratch run at band 7 and code 272 (tt, schematic) the frequency fell from
+840 to 782 MHz and stayed within 0.01 % of its final value after 250 ns. The
+first ring's open bank units added a creep of their own, which the ring's
+weak pull-ups have since removed. The band search in short tuning runs (12 ns
+after the start) reads the frequency 7 to 8 % high, so the first bench ran
+its ring near 736 MHz.
+
+The bench now works in three steps.
+
+1. Short tuning runs give the band and code for 800 MHz. Two quiet runs of
+   250 ns from the operating point, at that code and at a code 8 % higher in
+   frequency, measure the settled frequency side by side, and the nearer
+   one is kept. It is corrected once more with the settled DAC gain when it
+   is still more than 1.5 % off. A settled frequency more than 5 % off voids
+   the run.
+2. The last point of the settled run is handed to every later run as
+   ``.ic`` on each node, so those runs start with the ring running and
+   settled. The quiet twin and the three toned runs start from this point.
+3. After 10 ns each run records clk0 for 200 ns (four tone periods) at
+   200 steps a cycle. Each toned edge is paired with the same edge of the
+   quiet twin, and their difference is the tone's edge shift. A common
+   offset and rate are fitted out together with the tone's sine and cosine,
+   and the figure is the peak-to-peak of what is left. ngspice is
+   deterministic, so any drift left in the quiet run cancels edge by edge.
+   The quiet run's frequency must change by less than 0.3 % across the
+   window.
+
+The figures are given in the following table (schematic, noiseless, so they
+are the deterministic supply-induced jitter).
+
+=========================  ===============  ==========  ==========  =====
+figure                     tone on          tt          tone part   limit
+=========================  ===============  ==========  ==========  =====
+jitter_pp_ps               vdd, vddr, vddb  10.06 ps    8.37 ps     10 ps
+regulator_rail_pp_ps       vddr             10.37 ps    8.85 ps     5 ps
+buffer_rail_pp_ps          vddb             1.62 ps     1.60 ps     3 ps
+=========================  ===============  ==========  ==========  =====
+
+The tone part is the peak-to-peak of the 20 MHz component alone. The run
+was at band 9 and code 355, where the quiet twin ran at 793.9 MHz, changed
+its frequency by -0.003 % across the window and had 1.17 ps of edge error
+against a straight grid, so the snapshot hands over a settled ring. Its
+settle step ran the two codes one after the other (735.8 MHz at code 245,
+792.7 MHz at code 355).
+
+At tt the bench took about 22 minutes on the shared machine: 2.5 for the
+search, 3 for each settle run and 6 for each pair of window runs at 200
+steps a cycle. signoff stopped it at its 20-minute limit before the second
+pair had ended, and that pair was then run from the bench's own decks
+outside signoff. Running the two settle runs side by side saves one of them.
+The ss and ff corners were not run.
+
+The buffers meet their share. The regulator's path gives twice its 5 ps, in
+line with the rail rejection of section 9 at the ring's gain, and the whole
+rail sits just above the 10 ps row. The tone on vddr and the tone on vddb
+partly cancel, so the whole rail reads less than the regulator's path alone.
+
+17 Open items
 -------------
 
-The items below stay open, with their figures in section 15.
+The items below stay open, with their figures in sections 15 and 16.
 
 * Rail rejection at vreg and at the references (section 9).
 * The chain's jitter estimate (section 10).
@@ -316,8 +388,4 @@ The items below stay open, with their figures in section 15.
 * The references and the ring's start at ss and -40 C (section 13).
 * The window law with a gain of 1.5 on Vsg (section 14).
 * Power of the chain, 2.4 to 2.6 mW against the 1.5 mW budget.
-* The supply bench was run once at tt and stopped after its first case. The
-  ring's period drifted by 2.4 % over the run (1326 to 1358 ps), so its
-  jitter_pp_ps of 545 ps is a drift and not the tone's jitter. The drift was
-  not traced. A load step of 0.5 mA on the regulator settles within 200 ns, so
-  the regulator's lag network is not its cause.
+* The supply figures (section 16).
