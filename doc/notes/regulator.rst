@@ -368,8 +368,9 @@ At tt the bench took about 22 minutes on the shared machine: 2.5 for the
 search, 3 for each settle run and 6 for each pair of window runs at 200
 steps a cycle. signoff stopped it at its 20-minute limit before the second
 pair had ended, and that pair was then run from the bench's own decks
-outside signoff. With the two settle runs side by side, a later run at tt
-reached the snapshot after 4.6 minutes (735.9 and 792.7 MHz at codes 245
+outside signoff. With the two settle runs side by side, a later run at tt,
+stopped once its window runs had begun, reached the snapshot after 4.6
+minutes (735.9 and 792.7 MHz at codes 245
 and 355), so the bench should take about 17 minutes a corner.
 The ss and ff corners were not run.
 
