@@ -370,8 +370,8 @@ steps a cycle. signoff stopped it at its 20-minute limit before the second
 pair had ended, and that pair was then run from the bench's own decks
 outside signoff. With the two settle runs side by side, a later run at tt,
 stopped once its window runs had begun, reached the snapshot after 4.6
-minutes (735.9 and 792.7 MHz at codes 245
-and 355), so the bench should take about 17 minutes a corner.
+minutes (735.9 and 792.7 MHz at codes 245 and 355), so the bench should
+take about 17 minutes a corner.
 The ss and ff corners were not run.
 
 The buffers meet their share. The regulator's path gives twice its 5 ps, in
