@@ -84,16 +84,22 @@ image puts it:
 | Icarus Verilog 13 | the loop model, the logic bench and the reset test |
 | Yosys with read_slang | synthesis check of the logic |
 | sky130A under `$PDK_ROOT` | device models (`libs.tech/combined`) and standard cells |
-| Python 3 with NumPy and pytest | benches, fits and their tests |
+| Python 3 with NumPy and pytest | benches, fits, the noise budget and their tests |
+| matplotlib (optional) | only to redraw the committed plots under `doc/plots/` |
 
 On a fresh machine, the main job runs the loop model at the typical corner. It
-simulates the block benches at tt, fits the model, and then runs the search
-and lock for words 6, 7 and 8 in both dwell modes, printing for each the chosen
-band, the final DAC code and the lock time:
+simulates the block benches at tt, fits the model, estimates the noise budget
+and then runs the search and lock for words 6, 7 and 8 in both dwell modes:
 
 ```
 make model
 ```
+
+It prints the corner, each block run and each case as it finishes, then the
+sign-off verdict on the model rows, the band, final code and lock time for
+words 6, 7 and 8 in both modes, and the figures. A missed row is printed, not
+made a make failure. `MODEL_JOBS` sets the number of parallel simulations (all
+cores by default), and `CORNER=ss` picks another corner.
 
 The tests build everything from source, run the unit tests and then
 `signoff run signoff/laneclock.toml` over every bench at the tt, ss and ff
@@ -105,8 +111,7 @@ make test
 
 `bash .ci/run` does the same after installing the packages that it uses. A
 single bench runs at one corner with `make BENCH CORNER=ss` (for example
-`make tuning`). The whole run took 42 minutes on 8 cores, and the transistor
-loop 9 to 13 CPU minutes a corner.
+`make tuning`).
 
 ## 4 Contents
 
@@ -116,13 +121,13 @@ The repository is organised by block, as the table shows.
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a block: bias, dac, ldo, ring, clkbuf, saff, counter, refbuf |
 | `rtl/` | the control logic `laneclock_ctrl` in SystemVerilog, one module a file |
-| `model/` | real-number SystemVerilog models of the analog blocks, their fit and the model bench |
+| `model/` | real-number SystemVerilog models of the analog blocks, their fit, the model bench and the noise budget |
 | `benches/` | transistor benches in Python that write and run plain ngspice decks, with the edge and band measurements |
 | `loop/` | the whole transistor loop with the logic co-simulated through d_cosim and Verilator |
 | `tb/` | the logic's reset test and its self-checking bench around the model |
 | `signoff/` | the sign-off configuration, the locked limits (an unchanged copy) and the pending list |
 | `tests/` | unit tests of the measurement code, and the planted faults |
-| `doc/` | register map, design review and design notes |
+| `doc/` | register map, design review, design notes and plots |
 
 ## 5 Sign-off
 
