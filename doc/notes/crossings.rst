@@ -1,0 +1,173 @@
+.. ------------------------------------------------------------------------------
+.. crossings.rst    block benches at the corner crossings
+.. ------------------------------------------------------------------------------
+
+Corner crossings
+================
+
+1 Crossings
+-----------
+
+The sign-off corners pair slow process with high temperature and fast process
+with low temperature, and they move the resistor and capacitor corners with
+the process. The specification's ranges also allow the crossings below, so
+each block's shortest bench was run once at them, outside CI. The table lists
+the crossings.
+
+===========  =======  =======  ======  ==========
+crossing     process  vdd (V)  T (C)   res, cap
+===========  =======  =======  ======  ==========
+ss_cold      ss       1.71     -40     high
+ff_hot       ff       1.71     125     low
+ss_rc_low    ss       1.71     125     low
+ff_rc_high   ff       1.89     -40     high
+===========  =======  =======  ======  ==========
+
+The first two are slow and cold, and fast and hot at low supply. The last two
+set the passives against the transistors at the sign-off ss and ff corners.
+
+2 Method
+--------
+
+Every run is ``signoff sim`` of one bench at one crossing on one core, on the
+schematic with its junction areas and wire-load estimates (no block is drawn
+yet). The corners of the configuration are locked, and ``--at`` sets
+temperature and supply but not the resistor and capacitor corners, so the runs
+used a scratch copy of the configuration under build/ whose only change is the
+four corners of section 1. Its headers were compared with those that
+``--corner ss --at temp=-40`` writes and are the same. Each figure below is a
+schematic figure, judged against the row of the same name in the sign-off
+configuration.
+
+The circuits and benches run are those of commit 3635f97 (merge of the ring
+and chain work). The later merge 5ffa9a3 changed only the clock notes.
+
+3 Results
+---------
+
+The table gives every judged figure that the benches printed.
+
+===============  ==========  ===================  ========  ===========  ======
+bench            crossing    figure               value     row limit    result
+===============  ==========  ===================  ========  ===========  ======
+startup          ss_cold     ring_start_ns        202.5     max 200      miss
+startup          ff_hot      ring_start_ns        80.7      max 200      pass
+startup          ss_rc_low   ring_start_ns        101.4     max 200      pass
+startup          ff_rc_high  ring_start_ns        202.5     max 200      miss
+regulator        ss_cold     bandwidth_mhz        47.9      min 25       pass
+regulator        ss_cold     phase_margin_deg     53.4      min 45       pass
+regulator        ss_cold     psrr_20mhz_db        15.2      min 30       miss
+regulator        ss_cold     headroom_mv          113.9     min 0        pass
+regulator        ss_cold     noise_nv             27.2      max 50       pass
+regulator        ss_cold     ref_psrr_20mhz_db    33.6      min 30       pass
+regulator        ss_cold     ref_settle_ns        1190      max 250      miss
+regulator        ff_hot      bandwidth_mhz        23.2      min 25       miss
+regulator        ff_hot      phase_margin_deg     62.3      min 45       pass
+regulator        ff_hot      psrr_20mhz_db        22.2      min 30       miss
+regulator        ff_hot      headroom_mv          276.8     min 0        pass
+regulator        ff_hot      noise_nv             26.4      max 50       pass
+regulator        ff_hot      ref_psrr_20mhz_db    29.98     min 30       miss
+regulator        ff_hot      ref_settle_ns        1190      max 250      miss
+dac_linearity    ss_cold     monotonic            0         min 1        miss
+dac_linearity    ss_cold     dnl_max_lsb          7.98      max 0.5      miss
+sampler          ss_cold     q_settle_max_ns      0.847     max 1        pass
+sampler          ss_cold     decision_errors      0         max 0        pass
+sampler          ff_hot      q_settle_max_ns      0.576     max 1        pass
+sampler          ff_hot      decision_errors      0         max 0        pass
+===============  ==========  ===================  ========  ===========  ======
+
+The benches also printed figures that no row judges. The next table gives
+them.
+
+===============  ==========  ======================================================
+bench            crossing    figures
+===============  ==========  ======================================================
+startup          ff_hot      latch start 160.2 ns, first-sample error 10.5 %
+startup          ss_rc_low   latch start 160.8 ns, first-sample error 7.6 %
+regulator        ss_cold     window 1.340 to 1.552 V, chain 2.00 mW, jitter 11.3 ps
+regulator        ff_hot      window 1.202 to 1.389 V, chain 2.79 mW, jitter 12.5 ps
+dac_linearity    ss_cold     INL 10.5 LSB, carry glitch 16.5 codes
+sampler          ss_cold     q settles from 0.499 ns, aperture -56.1 ps
+sampler          ff_hot      q settles from 0.368 ns, aperture -43.2 ps
+===============  ==========  ======================================================
+
+The jitter figures are the regulator bench's estimates from ``.noise`` at
+code 256 and are not random jitter from a transient. The first-sample error is
+the ring frequency at the first search count (band 16, code 272) against its
+settled value.
+
+4 Misses
+--------
+
+Each miss is given below with its cause as far as the bench logs show. No
+circuit was changed for these runs. Rail rejection, reference rejection and
+reference settling also miss at the sign-off corners and are pending there.
+
+**Ring start at ss_cold.** The ring made no full-swing cycle in the 202.5 ns
+after the regulator's enable, so the figure is the run's length and a lower
+bound. The DAC output stayed within 2 mV of 0 V for the whole run and vreg
+stayed at 0 V, so the references never came up. The regulator bench at the
+same crossing agrees, with vrefhi and vreflo still 1084 mV and 936 mV below
+their operating points 250 ns after enable. This is the open start-up of the
+bias core at ss and -40 C (Regulator, DAC and reference notes, section 13).
+
+**Ring start at ff_rc_high.** The ring made no full-swing cycle in the run, so
+the figure is again a lower bound. Here the references do come up (vdac
+reaches 0.9 V 59 ns after the regulator's enable), but vreg stays at 0 V
+until 170 ns after the enable and reaches only 0.49 V by the end of the run.
+The sign-off ff corner differs only in its low resistors and capacitors, and
+the ring and regulator notes give a start there within 59 to 136 ns (earlier
+commits, not run again here). The weak-inversion bias current
+(n Vt ln 8 / Rs) is lowest cold and with a high resistor, which is the likely
+cause, but the run does not log nbias.
+
+**Reference settling.** At ss_cold the references do not start, as above. At
+ff_hot they are 3.6 mV and 4.0 mV low 250 ns after enable, against 0.65 mV
+allowed, and still outside the band at the end of the 1.19 µs run, which is
+the same slow creep as at the sign-off corners. Both figures are the run's
+length and lower bounds.
+
+**Regulator bandwidth at ff_hot.** The closed-loop bandwidth is 23.2 MHz
+against 25 MHz. It is lowest at the light end of the window (2.5 mA at vreg
+1.202 V, crossover 15.3 MHz) and rises to 31.5 MHz at 3.75 mA and 35.6 MHz at
+5 mA. The row is met at the three sign-off corners, so this miss is new. The
+log does not show which device sets the crossover.
+
+**Rail rejection at vreg.** The rejection at 20 MHz is 15.2 dB at ss_cold and
+22.2 dB at ff_hot, both at the top of the window with 5 mA, as at the sign-off
+corners.
+
+**Reference rejection at ff_hot.** The figure is 29.98 dB against 30 dB. At
+ss_cold it is 33.6 dB.
+
+**DAC at ss_cold.** The DAC operating-point sweep found the references at
+0.9355 V and 1.0836 V (1 LSB is 0.289 mV), but the output falls at 11 of the
+511 code steps. The worst is the carry from 255 to 256, where vdac falls by
+2.0 mV (7.0 LSB), followed by 383 to 384 (3.7 LSB) and 127 to 128 (2.3 LSB).
+The errors sit on the binary carries and grow with the bit's weight, which
+points to a code-dependent error in the upper bits, either the switches'
+on-resistance against the ladder or the reference buffers' output impedance.
+The sweep logs vdac alone, so the two cannot be told apart. At tt the DNL is
+0.17 LSB (Regulator, DAC and reference notes, section 15). The operating point
+reaches the started bias, which the transient at this crossing does not.
+
+5 Not run
+---------
+
+The runs below were not made, because each bench was run one at a time on a
+shared machine and the time for this round ended first. They stay open.
+
+=============  ==========================================  =====================
+bench          crossings not run                           blocks left unchecked
+=============  ==========================================  =====================
+regulator      ss_rc_low, ff_rc_high                       regulator, references
+dac_linearity  ff_hot, ss_rc_low, ff_rc_high               DAC
+sampler        ss_rc_low, ff_rc_high                       saff, refbuf, clkbuf
+tuning         all four                                   ring and band bank
+counter        all four                                    counter, refbuf
+supply         all four                                    buffers
+spacing        all four                                    buffers (mismatch)
+=============  ==========================================  =====================
+
+The model and loop benches were left out of this round, since the model
+follows the block benches and the loop is far longer than any of them.
