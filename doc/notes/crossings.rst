@@ -40,41 +40,49 @@ schematic figure, judged against the row of the same name in the sign-off
 configuration.
 
 The circuits and benches run are those of commit 3635f97 (merge of the ring
-and chain work). The later merge 5ffa9a3 changed only the clock notes.
+and chain work). The later merge 5ffa9a3 changed only the clock notes. The
+start-up run at ss_cold used the sign-off configuration itself with
+``--corner ss --at temp=-40``. The tuning bench runs two ngspice processes
+side by side, every other bench one.
 
 3 Results
 ---------
 
-The table gives every judged figure that the benches printed.
+The table gives every figure that a row judges, with the row's limit. The
+values of 202.5 ns and 1190 ns are run lengths and so lower bounds
+(section 4).
 
-===============  ==========  ===================  ========  ===========  ======
-bench            crossing    figure               value     row limit    result
-===============  ==========  ===================  ========  ===========  ======
-startup          ss_cold     ring_start_ns        202.5     max 200      miss
-startup          ff_hot      ring_start_ns        80.7      max 200      pass
-startup          ss_rc_low   ring_start_ns        101.4     max 200      pass
-startup          ff_rc_high  ring_start_ns        202.5     max 200      miss
-regulator        ss_cold     bandwidth_mhz        47.9      min 25       pass
-regulator        ss_cold     phase_margin_deg     53.4      min 45       pass
-regulator        ss_cold     psrr_20mhz_db        15.2      min 30       miss
-regulator        ss_cold     headroom_mv          113.9     min 0        pass
-regulator        ss_cold     noise_nv             27.2      max 50       pass
-regulator        ss_cold     ref_psrr_20mhz_db    33.6      min 30       pass
-regulator        ss_cold     ref_settle_ns        1190      max 250      miss
-regulator        ff_hot      bandwidth_mhz        23.2      min 25       miss
-regulator        ff_hot      phase_margin_deg     62.3      min 45       pass
-regulator        ff_hot      psrr_20mhz_db        22.2      min 30       miss
-regulator        ff_hot      headroom_mv          276.8     min 0        pass
-regulator        ff_hot      noise_nv             26.4      max 50       pass
-regulator        ff_hot      ref_psrr_20mhz_db    29.98     min 30       miss
-regulator        ff_hot      ref_settle_ns        1190      max 250      miss
-dac_linearity    ss_cold     monotonic            0         min 1        miss
-dac_linearity    ss_cold     dnl_max_lsb          7.98      max 0.5      miss
-sampler          ss_cold     q_settle_max_ns      0.847     max 1        pass
-sampler          ss_cold     decision_errors      0         max 0        pass
-sampler          ff_hot      q_settle_max_ns      0.576     max 1        pass
-sampler          ff_hot      decision_errors      0         max 0        pass
-===============  ==========  ===================  ========  ===========  ======
+===============  ==========  ===================  ========  ==============  ======
+bench            crossing    row                  value     limit           result
+===============  ==========  ===================  ========  ==============  ======
+startup          ss_cold     ring_start           202.5     max 200 ns      miss
+startup          ff_hot      ring_start           80.7      max 200 ns      pass
+startup          ss_rc_low   ring_start           101.4     max 200 ns      pass
+startup          ff_rc_high  ring_start           202.5     max 200 ns      miss
+regulator        ss_cold     regulator_bandwidth  47.9      min 25 MHz      pass
+regulator        ss_cold     regulator_margin     53.4      min 45 deg      pass
+regulator        ss_cold     regulator_rejection  15.2      min 30 dB       miss
+regulator        ss_cold     regulator_headroom   113.9     min 0 mV        pass
+regulator        ss_cold     regulator_noise      27.2      max 50 nV/rtHz  pass
+regulator        ss_cold     reference_rejection  33.6      min 30 dB       pass
+regulator        ss_cold     reference_settling   1190      max 250 ns      miss
+regulator        ff_hot      regulator_bandwidth  23.2      min 25 MHz      miss
+regulator        ff_hot      regulator_margin     62.3      min 45 deg      pass
+regulator        ff_hot      regulator_rejection  22.2      min 30 dB       miss
+regulator        ff_hot      regulator_headroom   276.8     min 0 mV        pass
+regulator        ff_hot      regulator_noise      26.4      max 50 nV/rtHz  pass
+regulator        ff_hot      reference_rejection  29.98     min 30 dB       miss
+regulator        ff_hot      reference_settling   1190      max 250 ns      miss
+dac_linearity    ss_cold     dac_monotonic        0         min 1 flag      miss
+dac_linearity    ss_cold     dac_dnl              7.98      max 0.5 LSB     miss
+sampler          ss_cold     sampler_settle       0.847     max 1 ns        pass
+sampler          ss_cold     sampler_decisions    0         max 0 cases     pass
+sampler          ff_hot      sampler_settle       0.576     max 1 ns        pass
+sampler          ff_hot      sampler_decisions    0         max 0 cases     pass
+tuning           ss_cold     range_low            337.6     max 600 MHz     pass
+tuning           ss_cold     range_high           1025.4    min 800 MHz     pass
+tuning           ss_cold     band_overlap         -1        min 0.25 band   miss
+===============  ==========  ===================  ========  ==============  ======
 
 The benches also printed figures that no row judges. The next table gives
 them.
@@ -89,6 +97,7 @@ regulator        ff_hot      window 1.202 to 1.389 V, chain 2.79 mW, jitter 12.5
 dac_linearity    ss_cold     INL 10.5 LSB, carry glitch 16.5 codes
 sampler          ss_cold     q settles from 0.499 ns, aperture -56.1 ps
 sampler          ff_hot      q settles from 0.368 ns, aperture -43.2 ps
+tuning           ss_cold     band step 23.6 MHz, fine ratio 1.63, DAC gain 0.686 MHz
 ===============  ==========  ======================================================
 
 The jitter figures are the regulator bench's estimates from ``.noise`` at
@@ -130,8 +139,9 @@ length and lower bounds.
 **Regulator bandwidth at ff_hot.** The closed-loop bandwidth is 23.2 MHz
 against 25 MHz. It is lowest at the light end of the window (2.5 mA at vreg
 1.202 V, crossover 15.3 MHz) and rises to 31.5 MHz at 3.75 mA and 35.6 MHz at
-5 mA. The row is met at the three sign-off corners, so this miss is new. The
-log does not show which device sets the crossover.
+5 mA. The regulator notes give 29.1 to 42.4 MHz at the three sign-off corners
+(earlier commit, not run again here), so this miss is new to the crossing.
+The log does not show which device sets the crossover.
 
 **Rail rejection at vreg.** The rejection at 20 MHz is 15.2 dB at ss_cold and
 22.2 dB at ff_hot, both at the top of the window with 5 mA, as at the sign-off
@@ -139,6 +149,15 @@ corners.
 
 **Reference rejection at ff_hot.** The figure is 29.98 dB against 30 dB. At
 ss_cold it is 33.6 dB.
+
+**Band overlap at ss_cold.** The range is covered (337.6 to 1025.4 MHz), but
+band 26 at code 0 runs at 355.9 MHz, below band 27 at 359.9 MHz, so the pair
+is out of order and the figure is -1. At that one point the bench read vreg
+at 1.356 V and 2.65 mA, against 1.363 V and 2.61 mA at code 0 on every other
+band, and 7 mV is more than one band step at that end. The bench ran one
+point again with a window four times as long, and the log does not say which,
+so whether this is that point is not known. Every other adjacent pair
+overlaps.
 
 **DAC at ss_cold.** The DAC operating-point sweep found the references at
 0.9355 V and 1.0836 V (1 LSB is 0.289 mV), but the output falls at 11 of the
@@ -163,7 +182,7 @@ bench          crossings not run                           blocks left unchecked
 regulator      ss_rc_low, ff_rc_high                       regulator, references
 dac_linearity  ff_hot, ss_rc_low, ff_rc_high               DAC
 sampler        ss_rc_low, ff_rc_high                       saff, refbuf, clkbuf
-tuning         all four                                   ring and band bank
+tuning         ff_hot, ss_rc_low, ff_rc_high               ring and band bank
 counter        all four                                    counter, refbuf
 supply         all four                                    buffers
 spacing        all four                                    buffers (mismatch)
