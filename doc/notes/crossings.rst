@@ -73,6 +73,20 @@ regulator        ff_hot      regulator_headroom   276.8     min 0 mV        pass
 regulator        ff_hot      regulator_noise      26.4      max 50 nV/rtHz  pass
 regulator        ff_hot      reference_rejection  29.98     min 30 dB       miss
 regulator        ff_hot      reference_settling   1190      max 250 ns      miss
+regulator        ss_rc_low   regulator_bandwidth  29.2      min 25 MHz      pass
+regulator        ss_rc_low   regulator_margin     61.4      min 45 deg      pass
+regulator        ss_rc_low   regulator_rejection  12.2      min 30 dB       miss
+regulator        ss_rc_low   regulator_headroom   135.6     min 0 mV        pass
+regulator        ss_rc_low   regulator_noise      27.2      max 50 nV/rtHz  pass
+regulator        ss_rc_low   reference_rejection  28.5      min 30 dB       miss
+regulator        ss_rc_low   reference_settling   1190      max 250 ns      miss
+regulator        ff_rc_high  regulator_bandwidth  41.4      min 25 MHz      pass
+regulator        ff_rc_high  regulator_margin     56.6      min 45 deg      pass
+regulator        ff_rc_high  regulator_rejection  21.4      min 30 dB       miss
+regulator        ff_rc_high  regulator_headroom   205.7     min 0 mV        pass
+regulator        ff_rc_high  regulator_noise      21.2      max 50 nV/rtHz  pass
+regulator        ff_rc_high  reference_rejection  30.2      min 30 dB       pass
+regulator        ff_rc_high  reference_settling   1190      max 250 ns      miss
 dac_linearity    ss_cold     dac_monotonic        0         min 1 flag      miss
 dac_linearity    ss_cold     dac_dnl              7.98      max 0.5 LSB     miss
 sampler          ss_cold     sampler_settle       0.847     max 1 ns        pass
@@ -94,6 +108,8 @@ startup          ff_hot      latch start 160.2 ns, first-sample error 10.5 %
 startup          ss_rc_low   latch start 160.8 ns, first-sample error 7.6 %
 regulator        ss_cold     window 1.340 to 1.552 V, chain 2.00 mW, jitter 11.3 ps
 regulator        ff_hot      window 1.202 to 1.389 V, chain 2.79 mW, jitter 12.5 ps
+regulator        ss_rc_low   window 1.333 to 1.536 V, chain 3.19 mW, jitter 12.1 ps
+regulator        ff_rc_high  window 1.196 to 1.389 V, chain 1.94 mW, jitter 10.0 ps
 dac_linearity    ss_cold     INL 10.5 LSB, carry glitch 16.5 codes
 sampler          ss_cold     q settles from 0.499 ns, aperture -56.1 ps
 sampler          ff_hot      q settles from 0.368 ns, aperture -43.2 ps
@@ -132,9 +148,9 @@ cause, but the run does not log nbias.
 
 **Reference settling.** At ss_cold the references do not start, as above. At
 ff_hot they are 3.6 mV and 4.0 mV low 250 ns after enable, against 0.65 mV
-allowed, and still outside the band at the end of the 1.19 µs run, which is
-the same slow creep as at the sign-off corners. Both figures are the run's
-length and lower bounds.
+allowed (3.5 and 3.6 mV at ss_rc_low, 1.9 and 2.5 mV at ff_rc_high), and still outside the band at the end of the 1.19 µs run, which is
+the same slow creep as at the sign-off corners. All four figures are the
+run's length and lower bounds.
 
 **Regulator bandwidth at ff_hot.** The closed-loop bandwidth is 23.2 MHz
 against 25 MHz. It is lowest at the light end of the window (2.5 mA at vreg
@@ -143,12 +159,14 @@ against 25 MHz. It is lowest at the light end of the window (2.5 mA at vreg
 (earlier commit, not run again here), so this miss is new to the crossing.
 The log does not show which device sets the crossover.
 
-**Rail rejection at vreg.** The rejection at 20 MHz is 15.2 dB at ss_cold and
-22.2 dB at ff_hot, both at the top of the window with 5 mA, as at the sign-off
-corners.
+**Rail rejection at vreg.** The rejection at 20 MHz is 15.2 dB at ss_cold,
+22.2 dB at ff_hot, 12.2 dB at ss_rc_low and 21.4 dB at ff_rc_high, each at the
+top of the window with 5 mA, as at the sign-off corners. The low resistors at
+ss give the worst figure of all runs.
 
-**Reference rejection at ff_hot.** The figure is 29.98 dB against 30 dB. At
-ss_cold it is 33.6 dB.
+**Reference rejection.** The figure is 29.98 dB at ff_hot and 28.5 dB at
+ss_rc_low, against 30 dB. It is 33.6 dB at ss_cold and 30.2 dB at
+ff_rc_high.
 
 **Band overlap at ss_cold.** The range is covered (337.6 to 1025.4 MHz), but
 band 26 at code 0 runs at 355.9 MHz, below band 27 at 359.9 MHz, so the pair
@@ -179,7 +197,6 @@ shared machine and the time for this round ended first. They stay open.
 =============  ==========================================  =====================
 bench          crossings not run                           blocks left unchecked
 =============  ==========================================  =====================
-regulator      ss_rc_low, ff_rc_high                       regulator, references
 dac_linearity  ff_hot, ss_rc_low, ff_rc_high               DAC
 sampler        ss_rc_low, ff_rc_high                       saff, refbuf, clkbuf
 tuning         ff_hot, ss_rc_low, ff_rc_high               ring and band bank
