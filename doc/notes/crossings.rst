@@ -148,9 +148,10 @@ cause, but the run does not log nbias.
 
 **Reference settling.** At ss_cold the references do not start, as above. At
 ff_hot they are 3.6 mV and 4.0 mV low 250 ns after enable, against 0.65 mV
-allowed (3.5 and 3.6 mV at ss_rc_low, 1.9 and 2.5 mV at ff_rc_high), and still outside the band at the end of the 1.19 µs run, which is
-the same slow creep as at the sign-off corners. All four figures are the
-run's length and lower bounds.
+allowed (3.5 and 3.6 mV at ss_rc_low, 1.9 and 2.5 mV at ff_rc_high). They
+are still outside the band at the end of the 1.19 µs run, which is the same
+slow creep as at the sign-off corners. All four figures are the run's length
+and lower bounds.
 
 **Regulator bandwidth at ff_hot.** The closed-loop bandwidth is 23.2 MHz
 against 25 MHz. It is lowest at the light end of the window (2.5 mA at vreg
