@@ -1,0 +1,210 @@
+.. ------------------------------------------------------------------------------
+.. crossings.rst    block benches at the corner crossings
+.. ------------------------------------------------------------------------------
+
+Corner crossings
+================
+
+1 Crossings
+-----------
+
+The sign-off corners pair slow process with high temperature and fast process
+with low temperature, and they move the resistor and capacitor corners with
+the process. The specification's ranges also allow the crossings below, so
+each block's shortest bench was run once at them, outside CI. The table lists
+the crossings.
+
+===========  =======  =======  ======  ==========
+crossing     process  vdd (V)  T (C)   res, cap
+===========  =======  =======  ======  ==========
+ss_cold      ss       1.71     -40     high
+ff_hot       ff       1.71     125     low
+ss_rc_low    ss       1.71     125     low
+ff_rc_high   ff       1.89     -40     high
+===========  =======  =======  ======  ==========
+
+The first two are slow and cold, and fast and hot at low supply. The last two
+set the passives against the transistors at the sign-off ss and ff corners.
+
+2 Method
+--------
+
+Every run is ``signoff sim`` of one bench at one crossing on one core, on the
+schematic with its junction areas and wire-load estimates (no block is drawn
+yet). The corners of the configuration are locked, and ``--at`` sets
+temperature and supply but not the resistor and capacitor corners, so the runs
+used a scratch copy of the configuration under build/ whose only change is the
+four corners of section 1. Its headers were compared with those that
+``--corner ss --at temp=-40`` writes and are the same. Each figure below is a
+schematic figure, judged against the row of the same name in the sign-off
+configuration.
+
+The circuits and benches run are those of commit 3635f97 (merge of the ring
+and chain work). The later merge 5ffa9a3 changed only the clock notes. The
+start-up run at ss_cold used the sign-off configuration itself with
+``--corner ss --at temp=-40``. The tuning bench runs two ngspice processes
+side by side, every other bench one.
+
+3 Results
+---------
+
+The table gives every figure that a row judges, with the row's limit. The
+values of 202.5 ns and 1190 ns are run lengths and so lower bounds
+(section 4).
+
+===============  ==========  ===================  ========  ==============  ======
+bench            crossing    row                  value     limit           result
+===============  ==========  ===================  ========  ==============  ======
+startup          ss_cold     ring_start           202.5     max 200 ns      miss
+startup          ff_hot      ring_start           80.7      max 200 ns      pass
+startup          ss_rc_low   ring_start           101.4     max 200 ns      pass
+startup          ff_rc_high  ring_start           202.5     max 200 ns      miss
+regulator        ss_cold     regulator_bandwidth  47.9      min 25 MHz      pass
+regulator        ss_cold     regulator_margin     53.4      min 45 deg      pass
+regulator        ss_cold     regulator_rejection  15.2      min 30 dB       miss
+regulator        ss_cold     regulator_headroom   113.9     min 0 mV        pass
+regulator        ss_cold     regulator_noise      27.2      max 50 nV/rtHz  pass
+regulator        ss_cold     reference_rejection  33.6      min 30 dB       pass
+regulator        ss_cold     reference_settling   1190      max 250 ns      miss
+regulator        ff_hot      regulator_bandwidth  23.2      min 25 MHz      miss
+regulator        ff_hot      regulator_margin     62.3      min 45 deg      pass
+regulator        ff_hot      regulator_rejection  22.2      min 30 dB       miss
+regulator        ff_hot      regulator_headroom   276.8     min 0 mV        pass
+regulator        ff_hot      regulator_noise      26.4      max 50 nV/rtHz  pass
+regulator        ff_hot      reference_rejection  29.98     min 30 dB       miss
+regulator        ff_hot      reference_settling   1190      max 250 ns      miss
+regulator        ss_rc_low   regulator_bandwidth  29.2      min 25 MHz      pass
+regulator        ss_rc_low   regulator_margin     61.4      min 45 deg      pass
+regulator        ss_rc_low   regulator_rejection  12.2      min 30 dB       miss
+regulator        ss_rc_low   regulator_headroom   135.6     min 0 mV        pass
+regulator        ss_rc_low   regulator_noise      27.2      max 50 nV/rtHz  pass
+regulator        ss_rc_low   reference_rejection  28.5      min 30 dB       miss
+regulator        ss_rc_low   reference_settling   1190      max 250 ns      miss
+regulator        ff_rc_high  regulator_bandwidth  41.4      min 25 MHz      pass
+regulator        ff_rc_high  regulator_margin     56.6      min 45 deg      pass
+regulator        ff_rc_high  regulator_rejection  21.4      min 30 dB       miss
+regulator        ff_rc_high  regulator_headroom   205.7     min 0 mV        pass
+regulator        ff_rc_high  regulator_noise      21.2      max 50 nV/rtHz  pass
+regulator        ff_rc_high  reference_rejection  30.2      min 30 dB       pass
+regulator        ff_rc_high  reference_settling   1190      max 250 ns      miss
+dac_linearity    ss_cold     dac_monotonic        0         min 1 flag      miss
+dac_linearity    ss_cold     dac_dnl              7.98      max 0.5 LSB     miss
+sampler          ss_cold     sampler_settle       0.847     max 1 ns        pass
+sampler          ss_cold     sampler_decisions    0         max 0 cases     pass
+sampler          ff_hot      sampler_settle       0.576     max 1 ns        pass
+sampler          ff_hot      sampler_decisions    0         max 0 cases     pass
+tuning           ss_cold     range_low            337.6     max 600 MHz     pass
+tuning           ss_cold     range_high           1025.4    min 800 MHz     pass
+tuning           ss_cold     band_overlap         -1        min 0.25 band   miss
+===============  ==========  ===================  ========  ==============  ======
+
+The benches also printed figures that no row judges. The next table gives
+them.
+
+===============  ==========  ======================================================
+bench            crossing    figures
+===============  ==========  ======================================================
+startup          ff_hot      latch start 160.2 ns, first-sample error 10.5 %
+startup          ss_rc_low   latch start 160.8 ns, first-sample error 7.6 %
+regulator        ss_cold     window 1.340 to 1.552 V, chain 2.00 mW, jitter 11.3 ps
+regulator        ff_hot      window 1.202 to 1.389 V, chain 2.79 mW, jitter 12.5 ps
+regulator        ss_rc_low   window 1.333 to 1.536 V, chain 3.19 mW, jitter 12.1 ps
+regulator        ff_rc_high  window 1.196 to 1.389 V, chain 1.94 mW, jitter 10.0 ps
+dac_linearity    ss_cold     INL 10.5 LSB, carry glitch 16.5 codes
+sampler          ss_cold     q settles from 0.499 ns, aperture -56.1 ps
+sampler          ff_hot      q settles from 0.368 ns, aperture -43.2 ps
+tuning           ss_cold     band step 23.6 MHz, fine ratio 1.63, DAC gain 0.686 MHz
+===============  ==========  ======================================================
+
+The jitter figures are the regulator bench's estimates from ``.noise`` at
+code 256 and are not random jitter from a transient. The first-sample error is
+the ring frequency at the first search count (band 16, code 272) against its
+settled value.
+
+4 Misses
+--------
+
+Each miss is given below with its cause as far as the bench logs show. No
+circuit was changed for these runs. Rail rejection, reference rejection and
+reference settling also miss at the sign-off corners and are pending there.
+
+**Ring start at ss_cold.** The ring made no full-swing cycle in the 202.5 ns
+after the regulator's enable, so the figure is the run's length and a lower
+bound. The DAC output stayed within 2 mV of 0 V for the whole run and vreg
+stayed at 0 V, so the references never came up. The regulator bench at the
+same crossing agrees, with vrefhi and vreflo still 1084 mV and 936 mV below
+their operating points 250 ns after enable. This is the open start-up of the
+bias core at ss and -40 C (Regulator, DAC and reference notes, section 13).
+
+**Ring start at ff_rc_high.** The ring made no full-swing cycle in the run, so
+the figure is again a lower bound. Here the references do come up (vdac
+reaches 0.9 V 59 ns after the regulator's enable), but vreg stays at 0 V
+until 170 ns after the enable and reaches only 0.49 V by the end of the run.
+The sign-off ff corner differs only in its low resistors and capacitors, and
+the ring and regulator notes give a start there within 59 to 136 ns (earlier
+commits, not run again here). The weak-inversion bias current
+(n Vt ln 8 / Rs) is lowest cold and with a high resistor, which is the likely
+cause, but the run does not log nbias.
+
+**Reference settling.** At ss_cold the references do not start, as above. At
+ff_hot they are 3.6 mV and 4.0 mV low 250 ns after enable, against 0.65 mV
+allowed (3.5 and 3.6 mV at ss_rc_low, 1.9 and 2.5 mV at ff_rc_high). They
+are still outside the band at the end of the 1.19 µs run, which is the same
+slow creep as at the sign-off corners. All four figures are the run's length
+and lower bounds.
+
+**Regulator bandwidth at ff_hot.** The closed-loop bandwidth is 23.2 MHz
+against 25 MHz. It is lowest at the light end of the window (2.5 mA at vreg
+1.202 V, crossover 15.3 MHz) and rises to 31.5 MHz at 3.75 mA and 35.6 MHz at
+5 mA. The regulator notes give 29.1 to 42.4 MHz at the three sign-off corners
+(earlier commit, not run again here), so this miss is new to the crossing.
+The log does not show which device sets the crossover.
+
+**Rail rejection at vreg.** The rejection at 20 MHz is 15.2 dB at ss_cold,
+22.2 dB at ff_hot, 12.2 dB at ss_rc_low and 21.4 dB at ff_rc_high, each at the
+top of the window with 5 mA, as at the sign-off corners. The low resistors at
+ss give the worst figure of all runs.
+
+**Reference rejection.** The figure is 29.98 dB at ff_hot and 28.5 dB at
+ss_rc_low, against 30 dB. It is 33.6 dB at ss_cold and 30.2 dB at
+ff_rc_high.
+
+**Band overlap at ss_cold.** The range is covered (337.6 to 1025.4 MHz), but
+band 26 at code 0 runs at 355.9 MHz, below band 27 at 359.9 MHz, so the pair
+is out of order and the figure is -1. At that one point the bench read vreg
+at 1.356 V and 2.65 mA, against 1.363 V and 2.61 mA at code 0 on every other
+band, and 7 mV is more than one band step at that end. The bench ran one
+point again with a window four times as long, and the log does not say which,
+so whether this is that point is not known. Every other adjacent pair
+overlaps.
+
+**DAC at ss_cold.** The DAC operating-point sweep found the references at
+0.9355 V and 1.0836 V (1 LSB is 0.289 mV), but the output falls at 11 of the
+511 code steps. The worst is the carry from 255 to 256, where vdac falls by
+2.0 mV (7.0 LSB), followed by 383 to 384 (3.7 LSB) and 127 to 128 (2.3 LSB).
+The errors sit on the binary carries and grow with the bit's weight, which
+points to a code-dependent error in the upper bits, either the switches'
+on-resistance against the ladder or the reference buffers' output impedance.
+The sweep logs vdac alone, so the two cannot be told apart. At tt the DNL is
+0.17 LSB (Regulator, DAC and reference notes, section 15). The operating point
+reaches the started bias, which the transient at this crossing does not.
+
+5 Not run
+---------
+
+The runs below were not made, because each bench was run one at a time on a
+shared machine and the time for this round ended first. They stay open.
+
+=============  ==========================================  =====================
+bench          crossings not run                           blocks left unchecked
+=============  ==========================================  =====================
+dac_linearity  ff_hot, ss_rc_low, ff_rc_high               DAC
+sampler        ss_rc_low, ff_rc_high                       saff, refbuf, clkbuf
+tuning         ff_hot, ss_rc_low, ff_rc_high               ring and band bank
+counter        all four                                    counter, refbuf
+supply         all four                                    buffers
+spacing        all four                                    buffers (mismatch)
+=============  ==========================================  =====================
+
+The model and loop benches were left out of this round, since the model
+follows the block benches and the loop is far longer than any of them.
