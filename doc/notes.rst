@@ -18,3 +18,4 @@ cause and its fix or the item left open.
    notes/model
    notes/loop
    notes/noise
+   notes/crossings

@@ -222,7 +222,7 @@ The table below gives the transistor runs behind these figures.
      - 795.8 MHz
      - lock run: errors +1 in all ten cycles, 8 edges in every cycle, code
        269 throughout. Step run: 8 edges in every cycle, the code falls from
-       268.7 to 266 and the lead first returns within 1/16 cycle after 6.47
+       268.7 to 266 and the phase error first returns within 1/16 cycle after 6.47
        cycles, then overshoots to -0.2 cycle by the end (model: 5.35 cycles
        and the same 2.67 codes of excursion)
    * - ss
@@ -231,7 +231,7 @@ The table below gives the transistor runs behind these figures.
      - 795.0 MHz
      - lock run: errors between -1 and +1 in all ten cycles, 8 edges in
        every cycle, code 270 throughout. Step run: 8 edges in every cycle,
-       the code falls from 269.7 to 265, and the lead first returns within
+       the code falls from 269.7 to 265, and the phase error first returns within
        1/16 cycle after 12.43 cycles (model: 8.91 cycles and 3.67 codes of
        excursion against 4.67)
    * - ff
@@ -241,7 +241,7 @@ The table below gives the transistor runs behind these figures.
      - lock run: errors -1 in four cycles, then +1, 8 edges in every cycle,
        code 273 throughout. Step run: 8 edges in every cycle, the code
        rises to 274 for three cycles after the step before falling to 271,
-       and the lead first returns within 1/16 cycle after 10.51 cycles
+       and the phase error first returns within 1/16 cycle after 10.51 cycles
        (model: 5.02 cycles and 2.67 codes of excursion against 2.00)
 
 At no corner do the model and the transistors stay within 1/16 cycle for
