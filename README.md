@@ -33,43 +33,55 @@ regulator's reference, and so the ring supply.
 
 ## 2 Results
 
-The table gives the figures of the specification's rows at the worst of the tt,
-ss and ff corners. Every figure comes from the schematic with wire-load
-estimates (transistors) or from the model fitted to those schematics, and
-nothing is extracted from a layout yet. All come from one `signoff run
-signoff/laneclock.toml` by `.ci/run` in a clean clone of commit d3e0b73.
+The regulator chain, the ring's window and the band bank were redesigned after
+the first loop, because the ring's gain from vreg turned every disturbance of
+vreg into jitter. The window's references now follow a pfet_01v8 threshold, the
+ring runs higher in a 0.2 V window, and the DAC gain at 800 MHz fell from 1.1 to
+1.65 MHz a code to 0.41 to 0.72. Nothing is drawn yet, so every figure comes
+from the schematic with wire-load estimates or from the model fitted to it.
 
-| Row | Limit | Worst figure | Source | Status |
+The table gives each row's worst figure over tt, ss and ff. The runs are
+development runs of the benches named, at the commit given, and not yet one
+sign-off run (section 5 says why). The corner is in brackets.
+
+| Row | Limit | Worst figure | Source and run | Status |
 |---|---|---|---|---|
-| lowest frequency, band 31 at code 0 | ≤ 600 MHz | 320.8 MHz (ss) | schematic, tuning | met |
-| highest frequency, band 0 at code 511 | ≥ 800 MHz | 1263.7 MHz (ss) | schematic, tuning | met |
-| adjacent band overlap | ≥ 0.25 band | 0.97 (ss) | schematic, tuning | met |
-| ring start from vreg = 0 | ≤ 200 ns | 65.6 ns (ss) | schematic, startup | met |
-| count errors | 0 | 0 | schematic, counter | met |
-| closed loop locks at tt | locked | locked, 400 ns after the fine loop starts | schematic, loop | met |
-| closed loop locks at every corner | locked | locked at tt, ss and ff, 260 to 400 ns | schematic, loop | met |
-| lock time, adaptive dwell | ≤ 2 µs | lock not held (tt, ss) | model | unmet |
-| lock time, fixed dwell | ≤ 4 µs | lock not held (tt, ss) | model | unmet |
-| band disagreements between modes | 0 | 209 (ss) | model | unmet |
-| range flag misses | 0 | 13 (tt) | model | unmet |
-| search error over acquisition window | ≤ 1 | 1.006 (ff) | model | unmet at ff |
-| loop bandwidth | 2 to 4 MHz | 0.55 MHz (ss) | model | unmet |
-| integrated jitter at 800 MHz | ≤ 15 ps | not estimated | model | not built |
-| supply-induced jitter | ≤ 10 ps pp | 68.3 ps (ff) | schematic, supply | unmet |
-| adjacent phase spacing, 30 samples | ≤ 10 ps | 11.0 ps, 29 of 30 pass (tt) | schematic, spacing | unmet |
-| power at 800 MHz | ≤ 22 mW | 7.2 mW (tt), analog blocks | schematic, power | met |
-| model against transistors | ≤ 20% | not compared | model and schematic | not built |
-| logic bench failures | 0 | 0 of 24 cases | logic with model | met |
-| unknown outputs after reset | 0 | 0 | Icarus | met |
+| lowest frequency, band 31 at code 0 | ≤ 600 MHz | 484 MHz (ff) | schematic, tuning bench, d12d397 | met |
+| highest frequency, band 0 at code 511 | ≥ 800 MHz | 973 MHz (ss) | schematic, tuning bench, d12d397 | met |
+| adjacent band overlap | ≥ 0.25 band | 0.91 (ss) | schematic, tuning bench, d12d397 | met |
+| DAC gain at 800 MHz | ≤ 0.8 MHz a code | 0.720 (ff) | schematic, tuning bench, d12d397 | met |
+| band margin at the search code | ≥ 2 bands | -5.45 (ff) | schematic, tuning bench, d12d397 | unmet at ff |
+| drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.024 (ff) | schematic, tuning bench, d12d397 | unmet at ff |
+| ring start from vreg = 0 | ≤ 200 ns | 156 ns (tt) | schematic, start-up bench, 2f05555 | met |
+| ring start at ss and -40 °C | ≤ 200 ns | no start | schematic, start-up bench, 3635f97 | unmet |
+| lock time, adaptive dwell | ≤ 2 µs | 1.59 µs (tt) | model, 997cba6 (ss 1.45 µs at 2f05555; ff not run) | met at tt and ss |
+| lock time, fixed dwell | ≤ 4 µs | 2.09 µs (tt) | model, 997cba6 (ss 1.84 µs at 2f05555; ff not run) | met at tt and ss |
+| band disagreements between modes | 0 | 0 (tt) | model, 997cba6 | met at tt |
+| range flag misses | 0 | 32 (tt) | model, 997cba6 | unmet |
+| search error over acquisition window | ≤ 1 | 0.388 (tt) | model, 997cba6 | met at tt |
+| loop bandwidth | 2 to 4 MHz | 4.18 MHz (tt) | model, 997cba6 | unmet |
+| integrated jitter at 800 MHz | ≤ 15 ps | 17.1 ps (ss) | model estimate, noise budget, 589a593 | unmet |
+| regulator chain's jitter | ≤ 7.5 ps | 14.5 ps (ss) | model estimate, noise budget, 589a593 | unmet |
+| supply-induced jitter | ≤ 10 ps pp | 10.06 ps (tt) | schematic, supply bench, 78f3bee | unmet at tt |
+| the same tone on the regulator rail alone | ≤ 5 ps pp | 10.37 ps (tt) | schematic, supply bench, 78f3bee | unmet at tt |
+| the same tone on the buffer rail alone | ≤ 3 ps pp | 1.62 ps (tt) | schematic, supply bench, 78f3bee | met at tt |
+| DAC carry glitch | ≤ 1 code | 16.6 codes (tt) | schematic, DAC bench, 5b74b0b | unmet |
+| adjacent phase spacing, 30 samples | ≤ 10 ps | 8.08 ps, 30 of 30 pass (tt) | schematic, spacing bench, 2f05555 | met |
+| power at 800 MHz | ≤ 22 mW | 11.14 mW (tt), analog blocks | schematic, power bench, 889dba6 | met |
+| closed loop on transistors | locked, TDC error within ±1 | stops at its alignment run | schematic, loop bench, 0da93a5 | unmet |
+| model against transistors | ≤ 20 % | 52.3 % (ff), first-cut circuits | model and schematic, loop bench, b30c575 | unmet |
+| logic bench failures | 0 | 0 of 28 cases | logic with model, 64b6ce8 | met |
+| unknown outputs after reset | 0 | 0 | Icarus, 64b6ce8 | met |
 | setup and hold slack, routing | ≥ 0, 0 | no flow yet | flow | not built |
 
-The project's own block rows are met for regulator bandwidth (39.1 MHz at
-ss), phase margin (59.9° at ss), regulator noise (47.6 nV/√Hz at ss), DAC
-monotonicity and DNL (0.20 LSB at ss), and sampler settling (0.84 ns at ss).
-They are unmet for regulator rail rejection (16.2 dB at ff against 30 dB),
-headroom (-96 mV at ff), reference rail rejection (18.0 dB at ss) and reference
-settling (1002 ns at ss against 250 ns). Every unmet row stands in
-`signoff/pending` with its reason, and the design notes give the causes.
+The regulator chain meets its bandwidth (29.1 MHz at ss), phase margin (58.3°
+at ff), headroom (158 mV at ss), noise (26.7 nV/√Hz from 3 to 50 MHz at ss), DAC
+monotonicity and DNL (0.17 LSB at tt). It misses rail rejection (15.1 dB at ss
+against 30 dB), reference rejection (28.0 dB at ss) and reference settling
+(3 to 4 mV off at 250 ns). These come from the regulator bench at 5b74b0b. The
+crossings runs are recorded in the crossing notes. Every unmet row stands in
+`signoff/pending` with its reason, and the design notes give the causes and
+each attempt.
 
 ## 3 Getting started
 
@@ -131,15 +143,22 @@ The repository is organised by block, as the table shows.
 
 ## 5 Sign-off
 
-`signoff run signoff/laneclock.toml` judges every row of the specification at
-the tt, ss and ff corners. The configuration is of kind models, because the
-macro's model is the fitted real-number loop model rather than Liberty. Block
-rows of the project's own guard the regulator chain, the DAC and the samplers.
-Each planted fault is a patch under `tests/faults/` that the check applies to a
-copy of the project, and each must turn a passing row into a failing one.
+`signoff` is the project's sign-off command, and only a last line of SIGNOFF
+PASS is signed off. `signoff run signoff/laneclock.toml` judges every row of
+the specification at the tt, ss and ff corners, and the project's own rows at
+the crossings where a block first failed. The configuration is of kind models,
+because the macro's model is the fitted real-number loop model rather than
+Liberty. Block rows of the project's own guard the regulator chain, the DAC,
+the frequency plan and the samplers. Each planted fault is a patch under
+`tests/faults/` that the check applies to a copy of the project, and each must
+turn a passing row into a failing one.
 
 What is not met or not built yet stands in `signoff/pending`, one row each with
-its reason, so a run ends SIGNOFF OPEN until that list is empty. Only SIGNOFF
-PASS is signed off. The design notes in `doc/notes.rst` record every design
-failure met so far, with its cause and fix, and `doc/design_review.rst` lists the
-review findings with the run that covers each.
+its reason, so a run ends SIGNOFF OPEN until that list is empty. The benches
+of the redesigned circuits are slower than the first cut's. The model fit
+sweeps 81 ring points, the tuning bench runs three temperatures and the supply
+bench four 200 ns windows, so those benches were given longer `minutes`, and
+the whole run takes more than an hour on 8 cores. That miss is listed too. The
+design notes in `doc/notes.rst` record every design failure met so far, with
+its cause and fix, and `doc/design_review.rst` lists the review findings with
+the run that covers each.
