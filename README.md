@@ -52,10 +52,10 @@ sign-off run (section 5 says why). The corner is in brackets.
 | DAC gain at 800 MHz | ≤ 0.8 MHz a code | 0.720 (ff) | schematic, tuning bench, d12d397 | met |
 | band margin at the search code | ≥ 2 bands | -5.45 (ff) | schematic, tuning bench, d12d397 | unmet at ff |
 | drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.024 (ff) | schematic, tuning bench, d12d397 | unmet at ff |
-| ring start from vreg = 0 | ≤ 200 ns | 156 ns (tt) | schematic, start-up bench, 2f05555 | met |
+| ring start from vreg = 0 | ≤ 200 ns | 156 ns (tt) | schematic, start-up bench, 31a278a | met |
 | ring start at ss and -40 °C | ≤ 200 ns | no start | schematic, start-up bench, 3635f97 | unmet |
-| lock time, adaptive dwell | ≤ 2 µs | 1.59 µs (tt) | model, 997cba6 (ss 1.45 µs at 2f05555; ff not run) | met at tt and ss |
-| lock time, fixed dwell | ≤ 4 µs | 2.09 µs (tt) | model, 997cba6 (ss 1.84 µs at 2f05555; ff not run) | met at tt and ss |
+| lock time, adaptive dwell | ≤ 2 µs | 1.59 µs (tt) | model, 997cba6 (ss 1.45 µs at 31a278a; ff not run) | met at tt and ss |
+| lock time, fixed dwell | ≤ 4 µs | 2.09 µs (tt) | model, 997cba6 (ss 1.84 µs at 31a278a; ff not run) | met at tt and ss |
 | band disagreements between modes | 0 | 0 (tt) | model, 997cba6 | met at tt |
 | range flag misses | 0 | 32 (tt) | model, 997cba6 | unmet |
 | search error over acquisition window | ≤ 1 | 0.388 (tt) | model, 997cba6 | met at tt |
@@ -66,7 +66,7 @@ sign-off run (section 5 says why). The corner is in brackets.
 | the same tone on the regulator rail alone | ≤ 5 ps pp | 10.37 ps (tt) | schematic, supply bench, 78f3bee | unmet at tt |
 | the same tone on the buffer rail alone | ≤ 3 ps pp | 1.62 ps (tt) | schematic, supply bench, 78f3bee | met at tt |
 | DAC carry glitch | ≤ 1 code | 16.6 codes (tt) | schematic, DAC bench, 5b74b0b | unmet |
-| adjacent phase spacing, 30 samples | ≤ 10 ps | 8.08 ps, 30 of 30 pass (tt) | schematic, spacing bench, 2f05555 | met |
+| adjacent phase spacing, 30 samples | ≤ 10 ps | 8.08 ps, 30 of 30 pass (tt) | schematic, spacing bench, 31a278a | met |
 | power at 800 MHz | ≤ 22 mW | 11.14 mW (tt), analog blocks | schematic, power bench, 889dba6 | met |
 | closed loop on transistors | locked, TDC error within ±1 | stops at its alignment run | schematic, loop bench, 0da93a5 | unmet |
 | model against transistors | ≤ 20 % | 52.3 % (ff), first-cut circuits | model and schematic, loop bench, b30c575 | unmet |
