@@ -727,3 +727,18 @@ the window at vreg, which would overstate the injected noise and the ring's
 gain from vreg by that factor. Both now use the DAC window times the measured
 ratio of vreg to vdac at the search code (1.009 on commit 387a49a at tt).
 The ring table itself is measured against the code and needs no change.
+
+7.11 Bench time under the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sign-off run of the redesigned circuits (commit 31a278a, 8 cores)
+ran the model bench at tt and ff into its 25-minute limit while the fit was
+still sweeping the ring, and at ss into the same limit inside the noise
+budget, so no model figure was printed. The tuning and counter benches were
+stopped the same way, and the DAC bench at ff needed more than 20 minutes on
+its own under the same load. The cause is the load, not a hang: every bench
+of a corner starts at once and each runs two or three ngspice processes, so
+the machine carried 13 to 18 runs on 8 cores. The fit's 81 ring points, each
+from power-up, take most of the model bench. The minutes of those benches
+were raised so that each can finish, and the fit's cost is left open in the
+pending list under bench_time.
