@@ -40,28 +40,30 @@ ring runs higher in a 0.2 V window, and the DAC gain at 800 MHz fell from 1.1 to
 1.65 MHz a code to 0.41 to 0.72. Nothing is drawn yet, so every figure comes
 from the schematic with wire-load estimates or from the model fitted to it.
 
-The table gives each row's worst figure over tt, ss and ff. The runs are
-development runs of the benches named, at the commit given, and not yet one
-sign-off run (section 5 says why). The corner is in brackets.
+The table gives each row's worst figure over tt, ss and ff, with the corner in
+brackets. Most come from a clean-clone run of `.ci/run` on commit d3f36c6, and
+the rest from development runs of the bench named, at the commit given, because
+that run had not finished every bench when these figures were written.
 
 | Row | Limit | Worst figure | Source and run | Status |
 |---|---|---|---|---|
-| lowest frequency, band 31 at code 0 | ≤ 600 MHz | 484 MHz (ff) | schematic, tuning bench, d12d397 | met |
-| highest frequency, band 0 at code 511 | ≥ 800 MHz | 973 MHz (ss) | schematic, tuning bench, d12d397 | met |
-| adjacent band overlap | ≥ 0.25 band | 0.91 (ss) | schematic, tuning bench, d12d397 | met |
-| DAC gain at 800 MHz | ≤ 0.8 MHz a code | 0.720 (ff) | schematic, tuning bench, d12d397 | met |
-| band margin at the search code | ≥ 2 bands | -5.45 (ff) | schematic, tuning bench, d12d397 | unmet at ff |
-| drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.024 (ff) | schematic, tuning bench, d12d397 | unmet at ff |
-| ring start from vreg = 0 | ≤ 200 ns | 156 ns (tt) | schematic, start-up bench, 31a278a | met |
+| lowest frequency, band 31 at code 0 | ≤ 600 MHz | 477.4 MHz (ff) | schematic, tuning bench, clean-clone sign-off run of d3f36c6 | met |
+| highest frequency, band 0 at code 511 | ≥ 800 MHz | 967.8 MHz (ss) | schematic, tuning bench, clean-clone sign-off run of d3f36c6 | met |
+| adjacent band overlap | ≥ 0.25 band | 0.91 (ss) | schematic, tuning bench, clean-clone sign-off run of d3f36c6 | met |
+| DAC gain at 800 MHz | ≤ 0.8 MHz a code | 0.708 (ff) | schematic, tuning bench, clean-clone sign-off run of d3f36c6 | met |
+| band margin at the search code | ≥ 2 bands | -4.28 (ff) | schematic, tuning bench, clean-clone sign-off run of d3f36c6 | unmet at ff |
+| drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.067 (ff) | schematic, tuning bench, clean-clone sign-off run of d3f36c6 | unmet at ff |
+| ring start from vreg = 0 | ≤ 200 ns | 156 ns (tt) | schematic, start-up bench, clean-clone sign-off run of d3f36c6 | met |
+| count errors at bands 1, 16 and 31 | 0 | 0 (capture 2.1 to 6.3 ns) | schematic, counter bench, clean-clone sign-off run of d3f36c6 | met |
 | ring start at ss and -40 °C | ≤ 200 ns | no start | schematic, start-up bench, 3635f97 | unmet |
-| lock time, adaptive dwell | ≤ 2 µs | 1.59 µs (tt) | model, 997cba6 (ss 1.45 µs at 31a278a; ff not run) | met at tt and ss |
-| lock time, fixed dwell | ≤ 4 µs | 2.09 µs (tt) | model, 997cba6 (ss 1.84 µs at 31a278a; ff not run) | met at tt and ss |
-| band disagreements between modes | 0 | 0 (tt) | model, 997cba6 | met at tt |
-| range flag misses | 0 | 32 (tt) | model, 997cba6 | unmet |
-| search error over acquisition window | ≤ 1 | 0.388 (tt) | model, 997cba6 | met at tt |
-| loop bandwidth | 2 to 4 MHz | 4.18 MHz (tt) | model, 997cba6 | unmet |
-| integrated jitter at 800 MHz | ≤ 15 ps | 17.1 ps (ss) | model estimate, noise budget, 589a593 | unmet |
-| regulator chain's jitter | ≤ 7.5 ps | 14.5 ps (ss) | model estimate, noise budget, 589a593 | unmet |
+| lock time, adaptive dwell | ≤ 2 µs | 1.81 µs (ff) | model, clean-clone sign-off run of d3f36c6 | met |
+| lock time, fixed dwell | ≤ 4 µs | 3.67 µs (ff) | model, clean-clone sign-off run of d3f36c6 | met |
+| band disagreements between modes | 0 | 0 | model, clean-clone sign-off run of d3f36c6 | met |
+| range flag misses | 0 | 40 (ss, ff) | model, clean-clone sign-off run of d3f36c6 | unmet |
+| search error over acquisition window | ≤ 1 | 0.452 (ss) | model, clean-clone sign-off run of d3f36c6 | met |
+| loop bandwidth | 2 to 4 MHz | 2.04 to 3.00 MHz | model, clean-clone sign-off run of d3f36c6 | met |
+| integrated jitter at 800 MHz | ≤ 15 ps | 24.6 ps (ff) | model estimate, noise budget, clean-clone sign-off run of d3f36c6 | unmet |
+| regulator chain's jitter | ≤ 7.5 ps | 22.9 ps (ff) | model estimate, noise budget, clean-clone sign-off run of d3f36c6 | unmet |
 | supply-induced jitter | ≤ 10 ps pp | 10.06 ps (tt) | schematic, supply bench, 78f3bee | unmet at tt |
 | the same tone on the regulator rail alone | ≤ 5 ps pp | 10.37 ps (tt) | schematic, supply bench, 78f3bee | unmet at tt |
 | the same tone on the buffer rail alone | ≤ 3 ps pp | 1.62 ps (tt) | schematic, supply bench, 78f3bee | met at tt |
