@@ -64,9 +64,9 @@ that run had not finished every bench when these figures were written.
 | loop bandwidth | 2 to 4 MHz | 2.04 to 3.00 MHz | model, clean-clone sign-off run of d3f36c6 | met |
 | integrated jitter at 800 MHz | ≤ 15 ps | 24.6 ps (ff) | model estimate, noise budget, clean-clone sign-off run of d3f36c6 | unmet |
 | regulator chain's jitter | ≤ 7.5 ps | 22.9 ps (ff) | model estimate, noise budget, clean-clone sign-off run of d3f36c6 | unmet |
-| supply-induced jitter | ≤ 10 ps pp | 19.9 ps (ss), 9.7 ps at tt | schematic, supply bench, clean-clone sign-off run of d3f36c6 | unmet at ss |
-| the same tone on the regulator rail alone | ≤ 5 ps pp | 20.7 ps (ss) | schematic, supply bench, clean-clone sign-off run of d3f36c6 | unmet |
-| the same tone on the buffer rail alone | ≤ 3 ps pp | 1.76 ps (ss) | schematic, supply bench, clean-clone sign-off run of d3f36c6 (ff still running) | met at tt and ss |
+| supply-induced jitter | ≤ 10 ps pp | 19.9 ps (ss), 16.3 at ff, 9.7 at tt | schematic, supply bench, clean-clone sign-off run of d3f36c6 | unmet at ss |
+| the same tone on the regulator rail alone | ≤ 5 ps pp | 20.7 ps (ss), 17.3 at ff | schematic, supply bench, clean-clone sign-off run of d3f36c6 | unmet |
+| the same tone on the buffer rail alone | ≤ 3 ps pp | 1.76 ps (ss) | schematic, supply bench, clean-clone sign-off run of d3f36c6 | met |
 | DAC carry glitch | ≤ 1 code | 16.6 codes (tt) | schematic, DAC bench, 5b74b0b | unmet |
 | adjacent phase spacing, 30 samples | ≤ 10 ps | 8.08 ps, 30 of 30 pass (tt) | schematic, spacing bench, 31a278a | met |
 | power at 800 MHz | ≤ 22 mW | 11.14 mW (tt), analog blocks | schematic, power bench, 889dba6 | met |
