@@ -478,16 +478,8 @@ def print_figures(figures):
 # ---------------------------------------------------------------- standalone bench
 
 def main():
-    # Only the model's fit is run here. The model bench's case sets take
-    # longer than the whole loop bench may, and the transistor part needs
-    # none of their figures.
-    corner = spice.Corner()
-    started = cpu_seconds()
-    params = model_run.prepare(corner)
-    figures = transistor_part(corner, params)
-    figures["cpu_minutes"] = (cpu_seconds() - started) / 60.0
-    print_figures(figures)
-    return 0
+    # the model script's second bench, which fits the model and then runs this part
+    return model_run.loop_bench(spice.Corner())
 
 
 if __name__ == "__main__":
