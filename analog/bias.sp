@@ -13,18 +13,25 @@ xcfn   chf    charge vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 
 * ------------------------------------------------------------------ beta multiplier
 * Weak inversion with K = 8, so the current is PTAT and set by Rs alone
 * (n Vt ln 8 / Rs, about 10 uA at 27 C) and does not move with process.
-xm1    nb     nb     vss    vss   sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8  as=5.8  pd=40.6 ps=40.6
-xm2    pbias  nb     src2   vss   sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8  as=5.8  pd=40.6 ps=40.6 m=8 mult=8
-xrs    src2   vss    vss          sky130_fd_pr__res_high_po w=0.35 l=12.07
+* M1 and M2 are 10/1: at 20/1 the 1.6 pF on nb held the loop's last approach
+* to 300 ns at ss and -40 C, past the end of the fast charge. Rs is then set
+* so the window stays where it was fitted (within 6 mV, -40 to 125 C).
+xm1    nb     nb     vss    vss   sky130_fd_pr__nfet_01v8 w=10   l=1    ad=2.9  as=2.9  pd=20.6 ps=20.6
+xm2    pbias  nb     src2   vss   sky130_fd_pr__nfet_01v8 w=10   l=1    ad=2.9  as=2.9  pd=20.6 ps=20.6 m=8 mult=8
+xrs    src2   vss    vss          sky130_fd_pr__res_high_po w=0.35 l=12.75
 xm3    pbias  pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.6  ps=8.6
 xm4    nb     pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.6  ps=8.6
 
 * start-up, off once nb or nbias rises. The nbias path turns it off at
 * -40 C on the ss corner, where the cold threshold held the nb path off and
-* left pbias tied to nb.
-xsu1   sus    enb    vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=6    ad=0.12 as=0.12 pd=1.42 ps=1.42
+* left pbias tied to nb. The pull-up is 0.42/1 so the kick comes within
+* 10 ns of enable (0.42/6 took 30 ns at ss and -40 C), and xsu7 pulls pbias
+* down as well, so every mirror of pbias charges its node at full current
+* until nbias is up (with pbias only tied to nb, nbias took 130 ns there).
+xsu1   sus    enb    vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu3   sus    nb     vss    vss   sky130_fd_pr__nfet_01v8 w=8    l=0.5  ad=2.32 as=2.32 pd=16.6 ps=16.6
 xsu4   pbias  sus    nb     vss   sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xsu7   pbias  sus    vss    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsu5   sus    enb    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu6   sus    nbias  vss    vss   sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=2 mult=2
 

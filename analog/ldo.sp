@@ -58,6 +58,22 @@ xfb2   vfb    vss    vss          sky130_fd_pr__res_high_po w=0.35 l=20.11 m=3 m
 xcout  vreg   vss                 sky130_fd_pr__cap_mim_m3_1 w=30   l=30   m=36 mult=36
 xcmos  vss    vreg   vss    vss   sky130_fd_pr__nfet_01v8 w=20   l=5    ad=5.8  as=5.8  pd=40.6 ps=40.6 m=300 mult=300
 
+* ------------------------------------------------------------------ start assist
+* While en is high and vreg is below about 0.6 V, asg is high and a 220 uA
+* sink (four nbias units) pulls the pass gate down beside the OTA. Alone, the
+* OTA's tail slews the gate and its 31 pF shunt from the rail for about
+* 130 ns before vreg moves, so the ring's start pulse ended with vreg still
+* rising and the ring started from the ramp, not from the pulse. Four units
+* bring vreg to within 4 % of its level 160 ns after enable at every corner
+* (eight overshot by 0.25 V). Above the trip asg is low and the assist off;
+* the window never goes below 1.0 V.
+xase   asp    enb    vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xasp   asg    vreg   asp    vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xasn   asg    vreg   vss    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xasd   asg    enb    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xasg   gate   asg    asx    vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.6  ps=8.6
+xasi   asx    nbias  vss    vss   sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=4 mult=4
+
 * ------------------------------------------------------------------ power-down
 xoff   gate   en     vdd    vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.6  ps=8.6
 xoffc  vcas   en     vdd    vdd   sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -10,11 +10,13 @@ from benches import measure, spice, tuning
 
 # ---------------------------------------------------------------- sequence
 # Times follow the start-up sequencer at its reset waits (reference cycles of
-# 10 ns): bias and charge at EN, regulator and start 11 cycles later, start
-# released after 5 more, first search count 0.30 us after EN.
+# 10 ns): bias, charge, regulator and start at EN, charge released 11 cycles
+# later, start 5 after that, first search count 0.30 us after EN. The ring's
+# start time runs from the regulator's enable, which is EN.
 EN = 5e-9
-LDO_ON = EN + 110e-9
-START_OFF = LDO_ON + 50e-9
+LDO_ON = EN
+CHARGE_OFF = EN + 110e-9
+START_OFF = CHARGE_OFF + 50e-9
 SAMPLE = (EN + 300e-9, EN + 312e-9)
 STOP = SAMPLE[1] + 0.5e-9
 EDGE = 100e-12
@@ -50,7 +52,7 @@ def deck(corner, mode, folder):
     same band and code) or 'latched' (ring released from its latched pattern)."""
     vdd = corner.vdd
     if mode == "sequence":
-        en, charge = _step(EN, 0, vdd), _pulse(EN, LDO_ON, 0, vdd)
+        en, charge = _step(EN, 0, vdd), _pulse(EN, CHARGE_OFF, 0, vdd)
         ldo_en, start = _step(LDO_ON, 0, vdd), _pulse(LDO_ON, START_OFF, 0, vdd)
         stop = STOP
     elif mode == "settled":
@@ -181,30 +183,41 @@ def main():
               % (np.count_nonzero(cycles > LDO_ON), (STOP - LDO_ON) * 1e9, CYCLES))
         spice.figure("ring_start_ns", (STOP - LDO_ON) * 1e9)
         return 0
-    ring_start = start_time(t, ph0, vreg, LDO_ON)
+    # The row's figure is printed before the other runs, which judge the
+    # start pulse alone and may find a ring that does not start.
+    spice.figure("ring_start_ns", start_time(t, ph0, vreg, LDO_ON) * 1e9)
     first = window_frequency(t, ph0, vreg, SAMPLE)
     inside = (t >= SAMPLE[0]) & (t <= SAMPLE[1])
     first_levels = float(np.mean(vdac[inside])), float(np.mean(vreg[inside]))
 
     t, ph0, vreg, vdac = _run(corner, "settled")
     keep = t >= tuning.SETTLE
-    settled = tuning.settled_frequency(t, ph0, 0.5 * float(np.mean(vreg[keep])))
-    settled_levels = float(np.mean(vdac[keep])), float(np.mean(vreg[keep]))
-    error = (first - settled) / settled * 100
+    try:
+        settled = tuning.settled_frequency(t, ph0, 0.5 * float(np.mean(vreg[keep])))
+    except measure.MeasureError as error:
+        print("from the start pulse with vreg settled the ring did not run (%s); "
+              "the first sample's error is not measured" % error)
+        settled = None
+    if settled is not None:
+        settled_levels = float(np.mean(vdac[keep])), float(np.mean(vreg[keep]))
+        first_error = (first - settled) / settled * 100
+        print("band %d, code %d: %.1f MHz at the first search sample, %.1f MHz settled, "
+              "signed error %+.2f %%" % (BAND, CODE, first / 1e6, settled / 1e6, first_error))
+        print("vdac and vreg: %.4f V and %.4f V at the first search sample, %.4f V and %.4f V settled"
+              % (first_levels + settled_levels))
 
     t, ph0, vreg, vdac = _run(corner, "latched")
-    latch = start_time(t, ph0, vreg, 0.0)
-    before = latch < LATCH_WAIT
-
-    print("band %d, code %d: %.1f MHz at the first search sample, %.1f MHz settled, "
-          "signed error %+.2f %%" % (BAND, CODE, first / 1e6, settled / 1e6, error))
-    print("vdac and vreg: %.4f V and %.4f V at the first search sample, %.4f V and %.4f V settled"
-          % (first_levels + settled_levels))
+    try:
+        latch = start_time(t, ph0, vreg, 0.0)
+    except measure.MeasureError as error:
+        print("from the latched pattern the ring did not start in the %.0f ns run (%s); "
+              "latch_start_ns is the run length, a lower bound" % (LATCH_STOP * 1e9, error))
+        latch = LATCH_STOP
     print("from the latched pattern the ring %s" % (
-        "started by itself" if before else "needed the start pulse at %g ns" % (LATCH_WAIT * 1e9)))
-    spice.figure("ring_start_ns", ring_start * 1e9)
+        "started by itself" if latch < LATCH_WAIT else "needed the start pulse at %g ns" % (LATCH_WAIT * 1e9)))
     spice.figure("latch_start_ns", latch * 1e9)
-    spice.figure("first_sample_error_pct", abs(error))
+    if settled is not None:
+        spice.figure("first_sample_error_pct", abs(first_error))
 
 
 if __name__ == "__main__":

@@ -52,8 +52,10 @@ The table lists the findings of the first review.
        latches with its keepers in contention.
      - serious
      - A start input forces the two stage-1 nodes to opposite levels and
-       releases them together.
-     - Start-up bench, row ring_start from vreg = 0 with every node at 0 V at every corner, and the figure latch_start_ns from the latched pattern with a 1 mV offset. Fault start_one_node. The crossings are pending.
+       releases them together, after vreg has risen: the regulator comes up
+       with the bias, with a start assist on its pass gate, and start is
+       released five cycles after the charge.
+     - Start-up bench, row ring_start from vreg = 0 with every node at 0 V at every corner, and the figure latch_start_ns from the latched pattern with a 1 mV offset. Fault start_one_node (the ring with the pulse on ph0 alone does not start within the run). The crossings are pending.
    * - DR5
      - The filtered DAC references are 2 to 8% low when the search starts.
      - serious
@@ -243,7 +245,8 @@ The table lists the findings that held.
    * - LR8
      - At ss and -40 °C vreg stays at 0 V and the ring never starts.
      - serious
-     - A bias start-up that holds at -40 °C, kept as a row at that crossing.
+     - A bias start-up that holds at -40 °C and a multiplier that settles
+       inside the charge window there, kept as a row at that crossing.
      - Start-up bench, row ring_start_cold at ss and -40 °C.
    * - LR9
      - A fixed 0.2 V window cannot place 600 MHz at ff and 125 °C and 800 MHz

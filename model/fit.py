@@ -20,12 +20,13 @@ STEP_BAND = 16
 VREFLO = 1.0          # window ends assumed by the model's code-to-vreg map
 VREFHI = 1.4
 
-# step deck timing, after the start-up sequencer's reset waits; the code
-# step waits until 600 ns, because the regulator rings after start-up until
-# about 450 ns at ss
+# step deck timing, after the start-up sequencer's reset waits (bias, charge,
+# regulator and start together, charge released after 11 cycles, start 5
+# cycles later); the code step waits until 600 ns, because the regulator
+# rings after start-up until about 450 ns at ss
 CHARGE_START = 2e-9
-CHARGE_END = 102e-9
-START_END = 142e-9
+CHARGE_END = 112e-9
+START_END = 162e-9
 STEP_TIME = 600e-9
 STOP_TIME = 670e-9
 CURVE_STEP = 2e-9
@@ -176,8 +177,8 @@ def step_deck(corner, folder):
     lines += phases.controls(vdd, code=[(0, SEARCH_CODE), (STEP_TIME, STEP_CODE)], band=STEP_BAND,
                              enable=[(0, 0), (CHARGE_START, 1)],
                              charge=[(0, 0), (CHARGE_START, 1), (CHARGE_END, 0)],
-                             regulator=[(0, 0), (CHARGE_END, 1)],
-                             start=[(0, 0), (CHARGE_END, 1), (START_END, 0)],
+                             regulator=[(0, 0), (CHARGE_START, 1)],
+                             start=[(0, 0), (CHARGE_START, 1), (START_END, 0)],
                              edge=80e-12)
     lines += phases.blocks(rails={"ldo": "vddl"})
     lines += phases.loads()

@@ -123,6 +123,11 @@ module startup_seq #(
 
     // ---------------------------------------------------------------- registers
     // The enables are flops of their own, so a state change never glitches them.
+    // The regulator comes up with the bias, following the references as they
+    // charge, while start holds the ring; its gate takes about 100 ns to slew
+    // from the rail, which would leave vreg still at 0 V if it waited for the
+    // charge to end. Start is released wait_start + 1 cycles after the charge,
+    // with vreg up, so the ring starts from the release and not from the ramp.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= S_IDLE;
@@ -143,8 +148,8 @@ module startup_seq #(
             timer       <= timer_clear ? 5'd0 : timer + 5'd1;
             bias_en     <= state_next != S_IDLE;
             charge      <= state_next == S_CHARGE;
-            ldo_en      <= state_next >= S_START;
-            ring_start  <= state_next == S_START;
+            ldo_en      <= state_next >= S_CHARGE;
+            ring_start  <= state_next == S_CHARGE || state_next == S_START;
             error       <= state_next == S_FAIL;
         end
     end

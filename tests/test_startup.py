@@ -83,12 +83,12 @@ def test_sequence_deck_order(tmp_path):
     lines = startup.deck(FakeCorner(), "sequence", tmp_path).splitlines()
     source = {line.split()[0]: line for line in lines if line.startswith(("ven", "vch", "vlen", "vst"))}
     before, charging = startup.EN - 1e-9, startup.EN + 50e-9
-    starting, running = startup.LDO_ON + 20e-9, startup.START_OFF + 20e-9
+    holding, running = startup.CHARGE_OFF + 20e-9, startup.START_OFF + 20e-9
     assert level(source["ven"], before) == 0 and level(source["ven"], running) == 1.8
-    assert level(source["vch"], charging) == 1.8 and level(source["vch"], starting) == 0
-    assert level(source["vlen"], charging) == 0 and level(source["vlen"], starting) == 1.8
-    assert level(source["vst"], charging) == 0
-    assert level(source["vst"], starting) == 1.8 and level(source["vst"], running) == 0
+    assert level(source["vch"], charging) == 1.8 and level(source["vch"], holding) == 0
+    assert level(source["vlen"], before) == 0 and level(source["vlen"], charging) == 1.8
+    assert level(source["vst"], before) == 0 and level(source["vst"], charging) == 1.8
+    assert level(source["vst"], holding) == 1.8 and level(source["vst"], running) == 0
 
 
 def test_deck_sets_band_and_code_lsb_first(tmp_path):

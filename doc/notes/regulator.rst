@@ -379,7 +379,49 @@ line with the rail rejection of section 9 at the ring's gain, and the whole
 rail sits just above the 10 ps row. The tone on vddr and the tone on vddb
 partly cancel, so the whole rail reads less than the regulator's path alone.
 
-17 Open items
+17 Start sequence and the start pulse
+-------------------------------------
+
+A fault run with the start pulse on ph0 alone (the ring's start fault) found
+that the ring also started without its pulse. The sequence released start
+50 ns after the regulator's enable, but the pass gate then still slewed its
+31 pF shunt from the rail on the OTA's 220 uA tail, so vreg stayed at 0 V for
+about 130 ns and the ring started from vreg's ramp. The start pulse did
+nothing. At ss and -40 C the references did not come up inside the charge
+window (section 13), so vreg stayed at 0 V.
+
+Three changes, judged first in scratch decks of the bias alone (nine points,
+tt, ss and ff at -40, 27 and 125 C) and of the start-up deck, then in the
+start-up bench (schematic, runs of this change at tt, ss and ff):
+
+==  ===========================================================  =====================================
+#   change                                                       result
+==  ===========================================================  =====================================
+1   start-up pull-up 0.42/1 (was 0.42/6) and a second            core within 1 % by 201 ns at ss and
+    pull-down on pbias while the start-up is on                  -40 C (was 315 ns), overshoot
+2   M1 and M2 of the multiplier at 10/1 (was 20/1), Rs           core within 1 % by 101 ns at every
+    12.75 um so the window stays where it was fitted             point; window within 6 mV of before
+3   regulator enabled with the bias, start held through the      ring_start 170.3, 172.1 and 169.8 ns
+    charge and five cycles after it, and a start assist:         at tt, ss and ff, 175.9 ns at ss and
+    below about 0.6 V of vreg a 220 uA sink pulls the pass       -40 C; vreg within 4 % of its level
+    gate beside the OTA                                          at the release
+==  ===========================================================  =====================================
+
+A sink of eight units overshot vreg by 0.25 V; four units overshoot by 30 to
+80 mV before the release. With the pulse on ph0 alone the ring now does not
+start within the run at tt (the run length, 312.5 ns, is printed), so the
+start fault is caught by ring_start. The regulator bench at tt after the
+change: window 1.285 to 1.487 V, bandwidth 36.3 MHz, margin 59.1 deg, rail
+rejection 26.0 dB at the window top, reference rejection 37.3 dB, noise
+24.7 nV/rtHz, and the references still 3.4 and 2.8 mV from their operating
+point 250 ns after enable (the hold step of section 11, unchanged).
+
+The first-sample error the start-up bench prints (7.6, 7.3 and 7.7 %) is
+measured against a settled run that holds start at its operating point and
+judges the ring 12 to 21 ns after the release, inside the 58 mV overshoot of
+section 16, so it overstates the error; it is not a row.
+
+18 Open items
 -------------
 
 The items below stay open, with their figures in sections 15 and 16.
@@ -388,7 +430,6 @@ The items below stay open, with their figures in sections 15 and 16.
 * The chain's jitter estimate (section 10).
 * Reference settling (section 11).
 * The carry glitch (section 12).
-* The references and the ring's start at ss and -40 C (section 13).
 * The window law with a gain of 1.5 on Vsg (section 14).
 * Power of the chain, 2.4 to 2.6 mW against the 1.5 mW budget.
 * The supply figures (section 16).
