@@ -53,6 +53,12 @@ xcsc   vcas   vdd                 sky130_fd_pr__cap_mim_m3_1 w=30   l=30   m=2 m
 xfb1   vreg   vfb    vss          sky130_fd_pr__res_high_po w=0.35 l=20.11 m=7 mult=7
 xfb2   vfb    vss    vss          sky130_fd_pr__res_high_po w=0.35 l=20.11 m=3 mult=3
 
+* ------------------------------------------------------------------ minimum load
+* Six nbias units (about 0.33 mA at tt) keep the pass device's gm up at the
+* light end of the window, where the loop fell to 23 MHz at ff, 125 C and
+* 1.71 V. It costs 0.8 mW at tt.
+xbl    vreg   nbias  vss    vss   sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.6 ps=40.6 m=6 mult=6
+
 * ------------------------------------------------------------------ output capacitor
 * MIM over nfet_01v8 gate capacitance, about 300 pF in the MIM's area.
 xcout  vreg   vss                 sky130_fd_pr__cap_mim_m3_1 w=30   l=30   m=36 mult=36

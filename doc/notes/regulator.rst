@@ -410,11 +410,40 @@ start-up bench (schematic, runs of this change at tt, ss and ff):
 A sink of eight units overshot vreg by 0.25 V; four units overshoot by 30 to
 80 mV before the release. With the pulse on ph0 alone the ring now does not
 start within the run at tt (the run length, 312.5 ns, is printed), so the
-start fault is caught by ring_start. The regulator bench at tt after the
-change: window 1.285 to 1.487 V, bandwidth 36.3 MHz, margin 59.1 deg, rail
-rejection 26.0 dB at the window top, reference rejection 37.3 dB, noise
-24.7 nV/rtHz, and the references still 3.4 and 2.8 mV from their operating
-point 250 ns after enable (the hold step of section 11, unchanged).
+start fault is caught by ring_start. The regulator bench after the change
+(schematic, runs of this change) gives the figures below. The references'
+rail rejection rose from 29.4, 28.0 and 31.7 dB, and now meets its row. The
+smaller multiplier devices are the only change on that path, and the cause
+of the rise was not traced further.
+
+=======================================  ===============  ===============  ===============
+figure                                   tt               ss               ff
+=======================================  ===============  ===============  ===============
+vreflo, vrefhi (DAC scale)               0.895, 1.036 V
+closed-loop bandwidth, worst load        36.3 MHz         28.9 MHz         43.0 MHz
+rail rejection at vreg, 20 MHz, top      26.0 dB          15.6 dB          21.6 dB
+rail rejection at the references         37.3 dB          33.4 dB          40.3 dB
+vreg noise, 3 to 50 MHz average          24.7 nV/rtHz     26.9 nV/rtHz     21.7 nV/rtHz
+bandwidth at 125 C and 1.71 V            26.1 MHz (tt)    28.9 MHz         23.1 MHz
+=======================================  ===============  ===============  ===============
+
+At tt the references are still 3.4 and 2.8 mV from their operating point
+250 ns after enable (the hold step of section 11, unchanged).
+
+The regulator's bandwidth at ff, 125 C and 1.71 V stayed at 23.1 MHz, at
+the 2.5 mA end of the window. A minimum load of nbias units on vreg raises
+the pass device's gm there (schematic, regulator bench at ff):
+
+==  ==========================  ======================  ======================
+#   minimum load                bandwidth, ff 125 C      chain power, tt and ff
+==  ==========================  ======================  ======================
+1   ten units                   29.0 MHz                4.35 mW at ff 125 C
+2   four units                  25.6 MHz                3.24 mW at ff
+3   six units (kept)            26.7 MHz                3.29 and 3.53 mW
+==  ==========================  ======================  ======================
+
+With six units the tt figures are 41.3 MHz, 58.2 deg, 26.1 dB of rail
+rejection at the window top, 25.2 nV/rtHz and 175 mV of headroom.
 
 The first-sample error the start-up bench prints (7.6, 7.3 and 7.7 %) is
 measured against a settled run that holds start at its operating point and
@@ -431,5 +460,5 @@ The items below stay open, with their figures in sections 15 and 16.
 * Reference settling (section 11).
 * The carry glitch (section 12).
 * The window law with a gain of 1.5 on Vsg (section 14).
-* Power of the chain, 2.4 to 2.6 mW against the 1.5 mW budget.
+* Power of the chain, 3.3 to 3.5 mW against the 1.5 mW budget.
 * The supply figures (section 16).
