@@ -189,7 +189,21 @@ The sweep logs vdac alone, so the two cannot be told apart. At tt the DNL is
 0.17 LSB (Regulator, DAC and reference notes, section 15). The operating point
 reaches the started bias, which the transient at this crossing does not.
 
-5 Not run
+5 Start-up after the sequence change
+------------------------------------
+
+After the start sequence and the bias were changed (regulator notes, section
+17), the start-up deck was run again at three crossings (schematic). At ss and
+-40 C the start-up bench gives a ring start of 175.9 ns, and the row is met.
+A scratch copy of the start-up deck gives 173.3 ns at ff and -40 C with high
+resistors and capacitors, where the ring did not start before, and 169.9 ns
+at ff and -40 C with nominal ones. The DAC bench at ss and -40 C still gives a
+DNL of 7.97 LSB and a non-monotonic output. The references there sit near
+0.94 and 1.09 V on the DAC's scale, where both halves of every switch have
+under 0.8 V of gate drive from 1.71 V, so the switches' resistance, not the
+references, sets the error.
+
+6 Not run
 ---------
 
 The runs below were not made, because each bench was run one at a time on a
