@@ -203,6 +203,22 @@ DNL of 7.97 LSB and a non-monotonic output. The references there sit near
 under 0.8 V of gate drive from 1.71 V, so the switches' resistance, not the
 references, sets the error.
 
+Two changes of the switches were tried in a scratch copy of the DAC bench's
+operating-point sweep at ss and -40 C (schematic):
+
+==  ==============================================================  ==================
+#   change                                                          DNL, ss and -40 C
+==  ==============================================================  ==================
+1   the vreflo PMOS of every bit with its well at vreflo            5.71 LSB
+2   every switch twice as wide                                      3.77 LSB
+==  ==============================================================  ==================
+
+The error halves with the switch resistance, so 0.5 LSB would need switches
+about 16 times wider than now, with their charge at every carry. Neither
+change was kept. A lower reference level (the DAC at a smaller share of the
+window, NMOS switches only) or a higher gate drive would remove the cause, and
+neither is built.
+
 6 Not run
 ---------
 
