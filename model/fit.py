@@ -14,6 +14,11 @@ from model import budget
 BANDS = 32
 TABLE_CODES = (0, 128, 256, 384, 511)
 SHAPE_BANDS = (0, 8, 16, 24, 31)
+BANK_BITS = 5
+FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
+CHECK_BANDS = (7, 21, 24)
+LOCK_MHZ = 800.0
+BANK_LIMIT_MHZ = 0.3125   # a tenth of one count over the search's 32-cycle cap
 SEARCH_CODE = 272     # reset value of the search code P_s
 STEP_CODE = 304       # P_s plus bit 5, so one switch moves
 STEP_BAND = 16
@@ -86,6 +91,62 @@ def provisional_table(f_top=1300.0, step=0.0387, vt=0.45, alpha=0.742, codes=TAB
     shape = ((v - vt) / (VREFHI - vt)) ** alpha
     table = np.array([f_top * shape / (1.0 + step * b) for b in range(BANDS)])
     return codes, table
+
+
+# ---------------------------------------------------------------- band bank
+
+def bank_row(band):
+    """Regressors of a band in the bank fit: a constant and its five bits."""
+    return [1.0] + [float((band >> k) & 1) for k in range(BANK_BITS)]
+
+
+def bank_fit(periods):
+    """Constant and unit weights of 1/f = a + sum of b_k over the set bits.
+
+    periods maps band to period. The bank is binary-weighted MIM behind
+    switches, so at a fixed DAC code the period is close to linear in the
+    switched capacitance. The bands must separate all five bits."""
+    bands = sorted(periods)
+    values = np.array([periods[b] for b in bands], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise FitError("bank fit needs positive periods")
+    matrix = np.array([bank_row(b) for b in bands])
+    if np.linalg.matrix_rank(matrix) < BANK_BITS + 1:
+        raise FitError("bands %s cannot separate the bank bits" % bands)
+    solution = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    return float(solution[0]), np.asarray(solution[1:])
+
+
+def bank_frequencies(points, code, fit_bands=FIT_BANDS, bands=BANDS):
+    """Frequency (MHz) of every band at code from the bank fit over fit_bands."""
+    a, weights = bank_fit({b: 1.0 / _point(points, b, code) for b in fit_bands})
+    periods = np.array([np.dot(bank_row(b), np.concatenate(([a], weights)))
+                        for b in range(bands)])
+    if np.any(periods <= 0):
+        raise FitError("bank fit at code %d gives a period below zero" % code)
+    return 1.0 / periods
+
+
+def band_step(freqs, band):
+    """Mean frequency step from band to its neighbours."""
+    neighbours = [n for n in (band - 1, band + 1) if 0 <= n < len(freqs)]
+    return float(np.mean([abs(freqs[band] - freqs[n]) for n in neighbours]))
+
+
+def bank_check(points, code, check_bands=CHECK_BANDS, fit_bands=FIT_BANDS):
+    """Held-out error of the bank fit at code.
+
+    Returns (band, model minus simulated in MHz, the same in % of the band
+    step) for each check band, none of which may be a fit band."""
+    shared = set(check_bands) & set(fit_bands)
+    if shared:
+        raise FitError("bands %s are both fitted and held out" % sorted(shared))
+    model = bank_frequencies(points, code, fit_bands)
+    rows = []
+    for band in check_bands:
+        error = float(model[band] - _point(points, band, code))
+        rows.append((band, error, 100.0 * error / band_step(model, band)))
+    return rows
 
 
 # ---------------------------------------------------------------- step responses
@@ -263,10 +324,11 @@ def printed_value(log, name):
     raise FitError("ngspice printed no %s" % name)
 
 
-def regulator_step(corner):
+def regulator_step(corner, noise=True):
     """Run the step deck and fit the references and the regulator.
 
-    Returns a dict of the fitted constants and the ring's operating point."""
+    Returns a dict of the fitted constants and the ring's operating point,
+    with the regulator's noise spectrum unless noise is false."""
     folder = corner.dir / "model_step"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "step.txt").unlink(missing_ok=True)
@@ -276,9 +338,10 @@ def regulator_step(corner):
     t, (vdac, vreg, supply) = spice.read_wrdata(folder / "step.txt", 3)
     params = fit_step_record(t, vdac, vreg, supply, settled)
     params["window_v"] = printed_value(log, "v(vrefhi)") - printed_value(log, "v(vreflo)")
-    freq, density = regulator_noise(corner, params["vreg_v"], params["ring_power_mw"] * 1e-3)
-    params["noise_freq"], params["noise_density"] = freq, density
-    params["vreg_noise_v"] = band_density(freq, density, 3e6, 20e6)
+    if noise:
+        freq, density = regulator_noise(corner, params["vreg_v"], params["ring_power_mw"] * 1e-3)
+        params["noise_freq"], params["noise_density"] = freq, density
+        params["vreg_noise_v"] = band_density(freq, density, 3e6, 20e6)
     params["curve_path"] = folder / "ref_curve.txt"
     write_curve(params["curve_path"], params["curve_ns"] * 1e-9, params["curve_level"],
                 params["tau_tail_ns"] * 1e-9)
@@ -342,27 +405,42 @@ def fit_step_record(t, vdac, vreg, supply, settled):
 # ---------------------------------------------------------------- whole fit
 
 def sweep_points():
-    """Every band at both DAC ends, and the inner codes on a few bands."""
-    points = [(b, c) for b in range(BANDS) for c in (TABLE_CODES[0], TABLE_CODES[-1])]
+    """Both DAC ends of the bank's fit, check and shape bands, and the inner
+    codes of the shape bands."""
+    first, last = TABLE_CODES[0], TABLE_CODES[-1]
+    bands = sorted(set(FIT_BANDS) | set(CHECK_BANDS) | set(SHAPE_BANDS))
+    points = [(b, c) for b in bands for c in (first, last)]
     points += [(b, c) for b in SHAPE_BANDS for c in TABLE_CODES[1:-1]]
     return points
 
 
-def table_from_ends(points, codes=TABLE_CODES, shape_bands=SHAPE_BANDS, bands=BANDS):
-    """Full table from both ends of every band and the inner codes of a few.
+def end_points():
+    """Every band at both DAC ends."""
+    return [(b, c) for b in range(BANDS) for c in (TABLE_CODES[0], TABLE_CODES[-1])]
 
+
+def table_from_ends(points, codes=TABLE_CODES, shape_bands=SHAPE_BANDS, bands=BANDS):
+    """Full table from both ends of the bands and the inner codes of a few.
+
+    A band end that was not simulated comes from the bank fit at that code.
     The shape between the ends, (f(c) - f(0)) / (f(511) - f(0)), is taken
     from the measured bands and interpolated over the band code."""
     first, last = codes[0], codes[-1]
+    known = dict(points)
+    for code in (first, last):
+        missing = [b for b in range(bands) if (b, code) not in points]
+        if missing:
+            model = bank_frequencies(points, code, bands=bands)
+            known.update({(b, code): float(model[b]) for b in missing})
     shapes = np.zeros((len(shape_bands), len(codes)))
     for row, b in enumerate(shape_bands):
-        low, high = _point(points, b, first), _point(points, b, last)
+        low, high = _point(known, b, first), _point(known, b, last)
         if abs(high - low) < 1e-6:
             raise FitError("band %d does not tune" % b)
-        shapes[row] = [(_point(points, b, c) - low) / (high - low) for c in codes]
+        shapes[row] = [(_point(known, b, c) - low) / (high - low) for c in codes]
     table = np.zeros((bands, len(codes)))
     for b in range(bands):
-        low, high = _point(points, b, first), _point(points, b, last)
+        low, high = _point(known, b, first), _point(known, b, last)
         shape = [np.interp(b, shape_bands, shapes[:, i]) for i in range(len(codes))]
         table[b] = low + (high - low) * np.asarray(shape)
     return np.asarray(codes, dtype=float), table
@@ -384,54 +462,160 @@ def table_from_bands(points, bands, codes=TABLE_CODES):
     return np.asarray(codes, dtype=float), table
 
 
-def fit(corner, sweep=None, bands=None, jobs=2, log=None):
+def nearest_band(codes, table, target, code=SEARCH_CODE):
+    """Band of the table whose frequency at code lies nearest target (MHz)."""
+    freqs = [frequency(codes, table, b, code) for b in range(len(table))]
+    return int(np.argmin(np.abs(np.asarray(freqs) - target)))
+
+
+def worst_check(rows):
+    """The held-out row with the largest error, from (band, code, MHz, %) rows."""
+    if not rows:
+        raise FitError("no held-out band to check the bank fit")
+    return max(rows, key=lambda row: abs(row[2]))
+
+
+def fit(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=None):
     """Model parameters at the corner.
 
     sweep(corner, points, name=..., detail=...) returns {(band, code): f_mhz};
-    by default the tuning bench's sweep. With bands given, only those bands
-    are swept (at every table code), for runs that stay on them, such as a
-    phase step from a preset band. At most jobs ngspice processes run at
-    once, the regulator's and parts of the sweep.
-    log, when given, is called with a line as each block run finishes."""
+    by default the tuning bench's sweep. By default the bank's fit, check and
+    shape bands are swept (sweep_points), the other band ends come from the
+    bank fit, and the band nearest LOCK_MHZ at the search code is swept at
+    both ends too, because the noise budget takes its operating point from
+    there. When a check band misses the bank fit by more than
+    BANK_LIMIT_MHZ, every band end is swept instead.
+
+    With bands given, only those bands are swept at every table code, for
+    runs that stay on them, such as a phase step from a preset band. With
+    near_mhz given, the fit bands at the search code find the band nearest
+    near_mhz, which is then swept with its neighbours at every table code,
+    and the table is valid on those bands only. noise=False leaves out the
+    regulator's .noise run.
+
+    At most jobs ngspice processes run at once, the regulator's and parts of
+    the sweep. log, when given, is called with a line as each block run
+    finishes and with the bank fit's checks."""
     if sweep is None:
         from benches import tuning
         sweep = tuning.sweep
     say = log if log is not None else (lambda text: None)
-    points = sweep_points() if bands is None else [(b, c) for b in bands for c in TABLE_CODES]
-    parts = max(1, min(3 * int(jobs), len(points)))
-    groups = [points[k::parts] for k in range(parts)]
+    jobs = max(1, int(jobs))
     started = time.monotonic()
+    measured, detail, checks = {}, {}, []
+    folders = [0]
 
-    def sweep_part(k):
+    def sweep_part(name, points, title):
         part_detail = {}
-        measured = sweep(corner, groups[k], name="model_sweep%d" % k, detail=part_detail)
-        say("block: ring sweep part %d of %d done, %d points, %.0f s"
-            % (k + 1, parts, len(groups[k]), time.monotonic() - started))
-        return measured, part_detail
+        found = sweep(corner, points, name=name, detail=part_detail)
+        say("block: ring sweep %s, %s done, %d points, %.0f s"
+            % (name, title, len(points), time.monotonic() - started))
+        return found, part_detail
 
     def chain():
-        result = regulator_step(corner)
-        say("block: references, DAC and regulator done (step, operating point, .noise), %.0f s"
-            % (time.monotonic() - started))
+        result = regulator_step(corner, noise=noise)
+        say("block: references, DAC and regulator done (step, operating point%s), %.0f s"
+            % (", .noise" if noise else "", time.monotonic() - started))
         return result
 
     # The regulator chain is the longest run, so it starts first and the
     # sweep parts share out the other simulations.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         regulator = pool.submit(chain)
-        sweeps = [pool.submit(sweep_part, k) for k in range(parts)]
-        measured, detail = {}, {}
-        for future in sweeps:
-            part, part_detail = future.result()
-            measured.update(part)
-            detail.update(part_detail)
+
+        def measure(points, title):
+            points = [p for p in dict.fromkeys(points) if p not in measured]
+            if not points:
+                return
+            parts = max(1, min(3 * jobs, len(points)))
+            futures = []
+            for k in range(parts):
+                name = "model_sweep%d" % folders[0]
+                folders[0] += 1
+                futures.append(pool.submit(sweep_part, name, points[k::parts], title))
+            for future in futures:
+                part, part_detail = future.result()
+                measured.update(part)
+                detail.update(part_detail)
+
+        if near_mhz is not None:
+            chosen = near_bands(measure, measured, near_mhz, say)
+            codes, table = table_from_bands(measured, chosen)
+        elif bands is not None:
+            measure([(b, c) for b in bands for c in TABLE_CODES], "bands %s" % list(bands))
+            codes, table = table_from_bands(measured, bands)
+        else:
+            codes, table, checks = bank_table(measure, measured, say)
         params = regulator.result()
-    if bands is None:
-        codes, table = table_from_ends(measured)
-    else:
-        codes, table = table_from_bands(measured, bands)
+
     params["codes"] = codes
     params["table"] = table
     params["sweep"] = measured
     params["detail"] = detail
+    params["bank_check"] = checks
     return params
+
+
+def near_bands(measure, measured, target, say):
+    """Bands around the one nearest target at the search code, each swept at
+    every table code, found from a bank fit at the search code."""
+    measure([(b, SEARCH_CODE) for b in FIT_BANDS], "fit bands at the search code")
+    model = bank_frequencies(measured, SEARCH_CODE)
+    guess = int(np.argmin(np.abs(model - target)))
+    say("bank: band %d nearest %.0f MHz at code %d by the bank fit (%.1f MHz)"
+        % (guess, target, SEARCH_CODE, model[guess]))
+    chosen = {b for b in (guess - 1, guess, guess + 1) if 0 <= b < BANDS}
+    while True:
+        measure([(b, c) for b in sorted(chosen) for c in TABLE_CODES],
+                "bands %s" % sorted(chosen))
+        codes, table = table_from_bands(measured, chosen)
+        best = min(sorted(chosen),
+                   key=lambda b: abs(frequency(codes, table, b, SEARCH_CODE) - target))
+        grow = {n for n in (best - 1, best + 1) if 0 <= n < BANDS} - chosen
+        if not grow:
+            say("bank: band %d nearest %.0f MHz at code %d on the swept bands (%.1f MHz)"
+                % (best, target, SEARCH_CODE, frequency(codes, table, best, SEARCH_CODE)))
+            return sorted(chosen)
+        chosen |= grow
+
+
+def bank_table(measure, measured, say):
+    """Full table from the bank fit, its held-out checks and the lock band.
+
+    Returns (codes, table, rows) with a (band, code, MHz, %) row for each
+    held-out comparison, the lock band's included when it was not swept."""
+    first, last = TABLE_CODES[0], TABLE_CODES[-1]
+    measure(sweep_points(), "fit, check and shape bands")
+    rows = []
+    for code in (first, last):
+        for band, error, share in bank_check(measured, code):
+            rows.append((band, code, error, share))
+            say("bank: band %d at code %d, %.2f MHz simulated, bank fit %+.3f MHz "
+                "(%+.2f %% of the band step)" % (band, code, measured[(band, code)], error, share))
+    worst = worst_check(rows)
+    if abs(worst[2]) > BANK_LIMIT_MHZ:
+        say("bank: band %d at code %d misses the bank fit by %.3f MHz, over %.3f MHz, so "
+            "every band end is swept" % (worst[0], worst[1], worst[2], BANK_LIMIT_MHZ))
+        measure(end_points(), "every band end")
+    codes, table = table_from_ends(measured)
+
+    # The noise budget needs both ends of the lock band swept, and a band
+    # end that moves the table may change the nearest band, so it repeats.
+    for attempt in range(4):
+        band = nearest_band(codes, table, LOCK_MHZ)
+        missing = [(band, c) for c in (first, last) if (band, c) not in measured]
+        if not missing:
+            return codes, table, rows
+        if attempt == 3:
+            break
+        predicted = {c: table[band, TABLE_CODES.index(c)] for _, c in missing}
+        measure(missing, "band %d nearest %.0f MHz" % (band, LOCK_MHZ))
+        steps = {c: band_step(table[:, TABLE_CODES.index(c)], band) for c in predicted}
+        for code, model in predicted.items():
+            error = model - measured[(band, code)]
+            rows.append((band, code, error, 100.0 * error / steps[code]))
+            say("bank: lock band %d at code %d, %.2f MHz simulated, bank fit %+.3f MHz "
+                "(%+.2f %% of the band step)" % (band, code, measured[(band, code)], error,
+                                                  100.0 * error / steps[code]))
+        codes, table = table_from_ends(measured)
+    raise FitError("the band nearest %.0f MHz keeps moving as its ends are swept" % LOCK_MHZ)

@@ -483,9 +483,12 @@ def disagreements(params, cases, results):
 
 # ---------------------------------------------------------------- model part
 
-def prepare(corner, sweep=None, bands=None, jobs=2, log=None):
-    """Fitted parameters at the corner, with the noise estimate added."""
-    params = fit.fit(corner, sweep=sweep, bands=bands, jobs=jobs, log=log)
+def prepare(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=None):
+    """Fitted parameters at the corner, with the noise estimate added.
+
+    bands, near_mhz and noise narrow the fit as in fit.fit."""
+    params = fit.fit(corner, sweep=sweep, bands=bands, near_mhz=near_mhz, noise=noise, jobs=jobs,
+                     log=log)
     params["temp_c"] = corner.temp
     return add_noise(params)
 
@@ -537,6 +540,11 @@ def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6,
     low, high = ring_range(params)
     say("fit: ring %.1f to %.1f MHz; ring power %.2f mW at vreg %.3f V" % (
         low, high, params["ring_power_mw"], params["vreg_v"]))
+    if params.get("bank_check"):
+        band, code, error, share = fit.worst_check(params["bank_check"])
+        say("fit: bank fit held out on %d band ends, worst %+.3f MHz (%+.2f %% of the band "
+            "step) at band %d code %d, against %.3f MHz a count of the search's 32-cycle cap"
+            % (len(params["bank_check"]), error, share, band, code, COUNT_MHZ))
     if params["noise_path"] is not None:
         say("noise: vreg spectrum of the chain's .noise, %.1f uV rms from 10 kHz to 50 MHz, "
             "%.1f nV/rtHz at 3 to 20 MHz, through %.0f MHz/V (seeded sequence, estimate)" % (
@@ -771,8 +779,15 @@ def main(argv=None):
 def loop_bench(corner):
     """Second bench of this script: the fit, then the transistor loop."""
     from loop import run as loop_run
-    started = loop_run.cpu_seconds()
-    params = prepare(corner)
+    started, wall = loop_run.cpu_seconds(), time.monotonic()
+
+    # The transistor part stays on the preset band and takes the model's
+    # noise out (loop.run.quiet), so the fit sweeps the bands around the
+    # word only and leaves out the regulator's .noise run.
+    params = prepare(corner, near_mhz=loop_run.WORD * loop_run.REF_MHZ, noise=False,
+                     log=log_line)
+    log_line("fit: %.0f s of wall time, %.1f CPU minutes"
+             % (time.monotonic() - wall, (loop_run.cpu_seconds() - started) / 60.0))
     figures = loop_run.transistor_part(corner, params, log=log_line)
     figures["cpu_minutes"] = (loop_run.cpu_seconds() - started) / 60.0
     loop_run.print_figures(figures)

@@ -39,14 +39,151 @@ def test_table_from_ends_rebuilds_a_common_shape():
     def f(b, c):
         low, high = 500.0 + 12 * (31 - b), 800.0 + 15 * (31 - b)
         return low + (high - low) * math.sqrt(c / 511.0)
-    points = {(b, c): f(b, c) for b, c in fit.sweep_points()}
+    points = {(b, c): f(b, c) for b, c in fit.end_points() + fit.sweep_points()}
     codes, table = fit.table_from_ends(points)
     for b in (3, 13, 27):
         for i, c in enumerate(fit.TABLE_CODES):
             assert table[b, i] == pytest.approx(f(b, c), rel=1e-9)
-    del points[(5, 511)]
+    del points[(8, 511)]
     with pytest.raises(fit.FitError):
         fit.table_from_ends(points)
+
+
+# ---------------------------------------------------------------- band bank
+
+A_PS = 1500.0
+WEIGHTS_PS = (9.0, 17.5, 36.0, 71.0, 145.0)     # not quite binary, to catch a swapped bit
+
+
+def bank_mhz(band, code):
+    period = A_PS * (1.0 - 0.4 * code / 511.0) + sum(
+        w for k, w in enumerate(WEIGHTS_PS) if band >> k & 1)
+    return 1e6 / period
+
+
+def bank_sweep(points):
+    return {(b, c): bank_mhz(b, c) for b, c in points}
+
+
+def test_bank_fit_recovers_a_known_bank():
+    periods = {b: 1e6 / bank_mhz(b, 0) for b in fit.FIT_BANDS}
+    a, weights = fit.bank_fit(periods)
+    assert a == pytest.approx(A_PS, rel=1e-12)
+    assert list(weights) == pytest.approx(WEIGHTS_PS, rel=1e-12)
+    model = fit.bank_frequencies(bank_sweep(fit.sweep_points()), 511)
+    assert list(model) == pytest.approx([bank_mhz(b, 511) for b in range(fit.BANDS)], rel=1e-12)
+
+
+def test_bank_fit_fails_on_a_hole_or_garbage():
+    points = bank_sweep(fit.sweep_points())
+    with pytest.raises(fit.FitError):
+        fit.bank_frequencies(points, 128)
+    del points[(4, 0)]
+    with pytest.raises(fit.FitError):
+        fit.bank_frequencies(points, 0)
+    points = bank_sweep(fit.sweep_points())
+    points[(16, 511)] = float("nan")
+    with pytest.raises(fit.FitError):
+        fit.bank_frequencies(points, 511)
+    with pytest.raises(fit.FitError):
+        fit.bank_fit({b: 1.0 for b in (0, 1, 2, 3, 31)})
+    with pytest.raises(fit.FitError):
+        fit.bank_fit({0: 1.0, 1: -1.0, 2: 1.0, 4: 1.0, 8: 1.0, 16: 1.0})
+
+
+def test_bank_check_reads_the_held_out_bands():
+    points = bank_sweep(fit.sweep_points())
+    points[(21, 0)] -= 2.0
+    points[(13, 0)] = 1.0                                # neither fitted nor checked
+    rows = fit.bank_check(points, 0)
+    assert [band for band, _, _ in rows] == list(fit.CHECK_BANDS)
+    errors = {band: error for band, error, _ in rows}
+    assert errors[21] == pytest.approx(2.0, rel=1e-9)
+    assert errors[7] == pytest.approx(0.0, abs=1e-9)
+    assert errors[24] == pytest.approx(0.0, abs=1e-9)
+    step = (bank_mhz(20, 0) - bank_mhz(22, 0)) / 2
+    assert rows[1][2] == pytest.approx(100 * 2.0 / step, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.bank_check(points, 0, check_bands=(7, 8))
+    del points[(7, 511)]
+    with pytest.raises(fit.FitError):
+        fit.bank_check(points, 511)
+
+
+def test_worst_check_in_either_order():
+    low, high = (7, 0, 0.1, 1.0), (21, 511, -0.4, -3.0)
+    assert fit.worst_check([low, high]) == high
+    assert fit.worst_check([high, low]) == high
+    with pytest.raises(fit.FitError):
+        fit.worst_check([])
+
+
+def test_table_from_ends_fills_the_bank():
+    points = bank_sweep(fit.sweep_points())
+    codes, table = fit.table_from_ends(points)
+    for b in (5, 13, 30):
+        assert table[b, 0] == pytest.approx(bank_mhz(b, 0), rel=1e-12)
+        assert table[b, -1] == pytest.approx(bank_mhz(b, 511), rel=1e-12)
+    points[(13, 0)] = 1000.0
+    codes, table = fit.table_from_ends(points)
+    assert table[13, 0] == pytest.approx(1000.0)
+
+
+class Sweeper:
+    """Stand-in for the sweep: the known bank, with a record of what was asked."""
+
+    def __init__(self, offset=None):
+        self.measured, self.asked = {}, []
+        self.offset = offset or {}
+
+    def __call__(self, points, title):
+        points = [p for p in points if p not in self.measured]
+        self.asked.append(points)
+        self.measured.update({p: bank_mhz(*p) + self.offset.get(p, 0.0) for p in points})
+
+
+def test_bank_table_sweeps_the_lock_band_and_checks():
+    sweeper = Sweeper()
+    lines = []
+    codes, table, rows = fit.bank_table(sweeper, sweeper.measured, lines.append)
+    band = fit.nearest_band(codes, table, fit.LOCK_MHZ)
+    assert (band, 0) in sweeper.measured and (band, 511) in sweeper.measured
+    assert len(sweeper.measured) < 40
+    checked = {(b, c) for b, c, _, _ in rows}
+    assert {(b, c) for b in fit.CHECK_BANDS for c in (0, 511)} <= checked
+    assert all(abs(error) < 1e-9 for _, _, error, _ in rows)
+    assert table[5, 0] == pytest.approx(bank_mhz(5, 0), rel=1e-12)
+
+
+def test_bank_table_sweeps_every_end_when_a_check_misses():
+    sweeper = Sweeper({(24, 511): 1.0})
+    codes, table, rows = fit.bank_table(sweeper, sweeper.measured, lambda text: None)
+    assert all((b, c) in sweeper.measured for b, c in fit.end_points())
+    assert fit.worst_check(rows)[:2] == (24, 511)
+
+
+def test_near_bands_finds_the_band_of_the_target():
+    sweeper = Sweeper()
+    chosen = fit.near_bands(sweeper, sweeper.measured, 800.0, lambda text: None)
+    freqs = [bank_mhz(b, fit.SEARCH_CODE) for b in range(fit.BANDS)]
+    best = int(np.argmin(np.abs(np.asarray(freqs) - 800.0)))
+    assert best in chosen and best - 1 in chosen and best + 1 in chosen
+    assert sweeper.asked[0] == [(b, fit.SEARCH_CODE) for b in fit.FIT_BANDS]
+    codes, table = fit.table_from_bands(sweeper.measured, chosen)
+    assert fit.nearest_band(codes, table, 800.0) == best
+
+
+def test_near_bands_grows_past_a_wrong_guess():
+    offset = {(b, fit.SEARCH_CODE): 60.0 for b in fit.FIT_BANDS}
+    sweeper = Sweeper(offset)
+    lines = []
+    chosen = fit.near_bands(sweeper, sweeper.measured, 800.0, lines.append)
+    codes, table = fit.table_from_bands(sweeper.measured, chosen)
+    best = fit.nearest_band(codes, table, 800.0)
+    assert best - 1 in chosen and best + 1 in chosen
+    assert len(sweeper.asked) > 2
+    guess = int(lines[0].split()[2])
+    assert guess != best
 
 
 def test_frequency_falls_with_band_in_provisional_table():
