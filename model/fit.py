@@ -16,9 +16,7 @@ TABLE_CODES = (0, 128, 256, 384, 511)
 SHAPE_BANDS = (0, 8, 16, 24, 31)
 BANK_BITS = 5
 FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
-CHECK_BANDS = (7, 21, 24)
-LOCK_MHZ = 800.0
-BANK_LIMIT_MHZ = 0.3125   # a tenth of one count over the search's 32-cycle cap
+CHECK_BANDS = tuple(b for b in range(BANDS) if b not in FIT_BANDS)
 SEARCH_CODE = 272     # reset value of the search code P_s
 STEP_CODE = 304       # P_s plus bit 5, so one switch moves
 STEP_BAND = 16
@@ -136,16 +134,21 @@ def band_step(freqs, band):
 def bank_check(points, code, check_bands=CHECK_BANDS, fit_bands=FIT_BANDS):
     """Held-out error of the bank fit at code.
 
-    Returns (band, model minus simulated in MHz, the same in % of the band
-    step) for each check band, none of which may be a fit band."""
+    Returns (band, model minus simulated in MHz, the same in % of the
+    simulated band step) for each check band, none of which may be a fit
+    band."""
     shared = set(check_bands) & set(fit_bands)
     if shared:
         raise FitError("bands %s are both fitted and held out" % sorted(shared))
     model = bank_frequencies(points, code, fit_bands)
     rows = []
     for band in check_bands:
-        error = float(model[band] - _point(points, band, code))
-        rows.append((band, error, 100.0 * error / band_step(model, band)))
+        simulated = _point(points, band, code)
+        steps = [abs(simulated - _point(points, n, code)) for n in (band - 1, band + 1)
+                 if (n, code) in points]
+        step = float(np.mean(steps)) if steps else band_step(model, band)
+        error = float(model[band] - simulated)
+        rows.append((band, error, 100.0 * error / step))
     return rows
 
 
@@ -405,42 +408,27 @@ def fit_step_record(t, vdac, vreg, supply, settled):
 # ---------------------------------------------------------------- whole fit
 
 def sweep_points():
-    """Both DAC ends of the bank's fit, check and shape bands, and the inner
-    codes of the shape bands."""
-    first, last = TABLE_CODES[0], TABLE_CODES[-1]
-    bands = sorted(set(FIT_BANDS) | set(CHECK_BANDS) | set(SHAPE_BANDS))
-    points = [(b, c) for b in bands for c in (first, last)]
+    """Every band at both DAC ends, and the inner codes on a few bands."""
+    points = [(b, c) for b in range(BANDS) for c in (TABLE_CODES[0], TABLE_CODES[-1])]
     points += [(b, c) for b in SHAPE_BANDS for c in TABLE_CODES[1:-1]]
     return points
 
 
-def end_points():
-    """Every band at both DAC ends."""
-    return [(b, c) for b in range(BANDS) for c in (TABLE_CODES[0], TABLE_CODES[-1])]
-
-
 def table_from_ends(points, codes=TABLE_CODES, shape_bands=SHAPE_BANDS, bands=BANDS):
-    """Full table from both ends of the bands and the inner codes of a few.
+    """Full table from both ends of every band and the inner codes of a few.
 
-    A band end that was not simulated comes from the bank fit at that code.
     The shape between the ends, (f(c) - f(0)) / (f(511) - f(0)), is taken
     from the measured bands and interpolated over the band code."""
     first, last = codes[0], codes[-1]
-    known = dict(points)
-    for code in (first, last):
-        missing = [b for b in range(bands) if (b, code) not in points]
-        if missing:
-            model = bank_frequencies(points, code, bands=bands)
-            known.update({(b, code): float(model[b]) for b in missing})
     shapes = np.zeros((len(shape_bands), len(codes)))
     for row, b in enumerate(shape_bands):
-        low, high = _point(known, b, first), _point(known, b, last)
+        low, high = _point(points, b, first), _point(points, b, last)
         if abs(high - low) < 1e-6:
             raise FitError("band %d does not tune" % b)
-        shapes[row] = [(_point(known, b, c) - low) / (high - low) for c in codes]
+        shapes[row] = [(_point(points, b, c) - low) / (high - low) for c in codes]
     table = np.zeros((bands, len(codes)))
     for b in range(bands):
-        low, high = _point(known, b, first), _point(known, b, last)
+        low, high = _point(points, b, first), _point(points, b, last)
         shape = [np.interp(b, shape_bands, shapes[:, i]) for i in range(len(codes))]
         table[b] = low + (high - low) * np.asarray(shape)
     return np.asarray(codes, dtype=float), table
@@ -475,27 +463,30 @@ def worst_check(rows):
     return max(rows, key=lambda row: abs(row[2]))
 
 
+def end_checks(points, codes=(TABLE_CODES[0], TABLE_CODES[-1])):
+    """Bank fit against every other swept band end: (band, code, MHz, %) rows."""
+    return [(band, code, error, share) for code in codes
+            for band, error, share in bank_check(points, code)]
+
+
 def fit(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=None):
     """Model parameters at the corner.
 
     sweep(corner, points, name=..., detail=...) returns {(band, code): f_mhz};
-    by default the tuning bench's sweep. By default the bank's fit, check and
-    shape bands are swept (sweep_points), the other band ends come from the
-    bank fit, and the band nearest LOCK_MHZ at the search code is swept at
-    both ends too, because the noise budget takes its operating point from
-    there. When a check band misses the bank fit by more than
-    BANK_LIMIT_MHZ, every band end is swept instead.
+    by default the tuning bench's sweep. By default every band is swept at
+    both DAC ends and the shape bands at every table code (sweep_points),
+    and the bank fit over FIT_BANDS is checked against the other band ends.
 
     With bands given, only those bands are swept at every table code, for
     runs that stay on them, such as a phase step from a preset band. With
-    near_mhz given, the fit bands at the search code find the band nearest
+    near_mhz given, the bank fit at the search code picks the band nearest
     near_mhz, which is then swept with its neighbours at every table code,
-    and the table is valid on those bands only. noise=False leaves out the
+    so the table is valid on those bands only. noise=False leaves out the
     regulator's .noise run.
 
     At most jobs ngspice processes run at once, the regulator's and parts of
     the sweep. log, when given, is called with a line as each block run
-    finishes and with the bank fit's checks."""
+    finishes and with the bank fit's results."""
     if sweep is None:
         from benches import tuning
         sweep = tuning.sweep
@@ -508,7 +499,7 @@ def fit(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=N
     def sweep_part(name, points, title):
         part_detail = {}
         found = sweep(corner, points, name=name, detail=part_detail)
-        say("block: ring sweep %s, %s done, %d points, %.0f s"
+        say("block: ring sweep %s done (%s), %d points, %.0f s"
             % (name, title, len(points), time.monotonic() - started))
         return found, part_detail
 
@@ -530,9 +521,9 @@ def fit(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=N
             parts = max(1, min(3 * jobs, len(points)))
             futures = []
             for k in range(parts):
-                name = "model_sweep%d" % folders[0]
+                futures.append(pool.submit(sweep_part, "model_sweep%d" % folders[0],
+                                           points[k::parts], title))
                 folders[0] += 1
-                futures.append(pool.submit(sweep_part, name, points[k::parts], title))
             for future in futures:
                 part, part_detail = future.result()
                 measured.update(part)
@@ -545,7 +536,15 @@ def fit(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=N
             measure([(b, c) for b in bands for c in TABLE_CODES], "bands %s" % list(bands))
             codes, table = table_from_bands(measured, bands)
         else:
-            codes, table, checks = bank_table(measure, measured, say)
+            measure(sweep_points(), "every band end and the shape bands")
+            codes, table = table_from_ends(measured)
+            checks = end_checks(measured)
+            for code in (TABLE_CODES[0], TABLE_CODES[-1]):
+                band, _, error, share = worst_check([row for row in checks if row[1] == code])
+                say("bank: fit over bands %s at code %d misses the other %d bands by at worst "
+                    "%+.3f MHz (%+.1f %% of the band step) at band %d"
+                    % (",".join(str(b) for b in FIT_BANDS), code, len(CHECK_BANDS), error,
+                       share, band))
         params = regulator.result()
 
     params["codes"] = codes
@@ -558,7 +557,10 @@ def fit(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=N
 
 def near_bands(measure, measured, target, say):
     """Bands around the one nearest target at the search code, each swept at
-    every table code, found from a bank fit at the search code."""
+    every table code, starting from a bank fit at the search code.
+
+    The bank fit only guesses the band. The set grows until the nearest band
+    on the swept table has both neighbours swept."""
     measure([(b, SEARCH_CODE) for b in FIT_BANDS], "fit bands at the search code")
     model = bank_frequencies(measured, SEARCH_CODE)
     guess = int(np.argmin(np.abs(model - target)))
@@ -567,7 +569,7 @@ def near_bands(measure, measured, target, say):
     chosen = {b for b in (guess - 1, guess, guess + 1) if 0 <= b < BANDS}
     while True:
         measure([(b, c) for b in sorted(chosen) for c in TABLE_CODES],
-                "bands %s" % sorted(chosen))
+                "bands %s" % ",".join(str(b) for b in sorted(chosen)))
         codes, table = table_from_bands(measured, chosen)
         best = min(sorted(chosen),
                    key=lambda b: abs(frequency(codes, table, b, SEARCH_CODE) - target))
@@ -577,45 +579,3 @@ def near_bands(measure, measured, target, say):
                 % (best, target, SEARCH_CODE, frequency(codes, table, best, SEARCH_CODE)))
             return sorted(chosen)
         chosen |= grow
-
-
-def bank_table(measure, measured, say):
-    """Full table from the bank fit, its held-out checks and the lock band.
-
-    Returns (codes, table, rows) with a (band, code, MHz, %) row for each
-    held-out comparison, the lock band's included when it was not swept."""
-    first, last = TABLE_CODES[0], TABLE_CODES[-1]
-    measure(sweep_points(), "fit, check and shape bands")
-    rows = []
-    for code in (first, last):
-        for band, error, share in bank_check(measured, code):
-            rows.append((band, code, error, share))
-            say("bank: band %d at code %d, %.2f MHz simulated, bank fit %+.3f MHz "
-                "(%+.2f %% of the band step)" % (band, code, measured[(band, code)], error, share))
-    worst = worst_check(rows)
-    if abs(worst[2]) > BANK_LIMIT_MHZ:
-        say("bank: band %d at code %d misses the bank fit by %.3f MHz, over %.3f MHz, so "
-            "every band end is swept" % (worst[0], worst[1], worst[2], BANK_LIMIT_MHZ))
-        measure(end_points(), "every band end")
-    codes, table = table_from_ends(measured)
-
-    # The noise budget needs both ends of the lock band swept, and a band
-    # end that moves the table may change the nearest band, so it repeats.
-    for attempt in range(4):
-        band = nearest_band(codes, table, LOCK_MHZ)
-        missing = [(band, c) for c in (first, last) if (band, c) not in measured]
-        if not missing:
-            return codes, table, rows
-        if attempt == 3:
-            break
-        predicted = {c: table[band, TABLE_CODES.index(c)] for _, c in missing}
-        measure(missing, "band %d nearest %.0f MHz" % (band, LOCK_MHZ))
-        steps = {c: band_step(table[:, TABLE_CODES.index(c)], band) for c in predicted}
-        for code, model in predicted.items():
-            error = model - measured[(band, code)]
-            rows.append((band, code, error, 100.0 * error / steps[code]))
-            say("bank: lock band %d at code %d, %.2f MHz simulated, bank fit %+.3f MHz "
-                "(%+.2f %% of the band step)" % (band, code, measured[(band, code)], error,
-                                                  100.0 * error / steps[code]))
-        codes, table = table_from_ends(measured)
-    raise FitError("the band nearest %.0f MHz keeps moving as its ends are swept" % LOCK_MHZ)

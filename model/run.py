@@ -542,9 +542,11 @@ def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6,
         low, high, params["ring_power_mw"], params["vreg_v"]))
     if params.get("bank_check"):
         band, code, error, share = fit.worst_check(params["bank_check"])
-        say("fit: bank fit held out on %d band ends, worst %+.3f MHz (%+.2f %% of the band "
-            "step) at band %d code %d, against %.3f MHz a count of the search's 32-cycle cap"
-            % (len(params["bank_check"]), error, share, band, code, COUNT_MHZ))
+        say("fit: a bank fit over bands %s would miss the other %d band ends by at worst "
+            "%+.3f MHz (%+.1f %% of the band step, band %d code %d), against %.3f MHz a count "
+            "of the search's 32-cycle cap, so the table keeps every swept band end"
+            % (",".join(str(b) for b in fit.FIT_BANDS), len(params["bank_check"]), error,
+               share, band, code, COUNT_MHZ))
     if params["noise_path"] is not None:
         say("noise: vreg spectrum of the chain's .noise, %.1f uV rms from 10 kHz to 50 MHz, "
             "%.1f nV/rtHz at 3 to 20 MHz, through %.0f MHz/V (seeded sequence, estimate)" % (

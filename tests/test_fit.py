@@ -39,12 +39,12 @@ def test_table_from_ends_rebuilds_a_common_shape():
     def f(b, c):
         low, high = 500.0 + 12 * (31 - b), 800.0 + 15 * (31 - b)
         return low + (high - low) * math.sqrt(c / 511.0)
-    points = {(b, c): f(b, c) for b, c in fit.end_points() + fit.sweep_points()}
+    points = {(b, c): f(b, c) for b, c in fit.sweep_points()}
     codes, table = fit.table_from_ends(points)
     for b in (3, 13, 27):
         for i, c in enumerate(fit.TABLE_CODES):
             assert table[b, i] == pytest.approx(f(b, c), rel=1e-9)
-    del points[(8, 511)]
+    del points[(5, 511)]
     with pytest.raises(fit.FitError):
         fit.table_from_ends(points)
 
@@ -94,20 +94,31 @@ def test_bank_fit_fails_on_a_hole_or_garbage():
 def test_bank_check_reads_the_held_out_bands():
     points = bank_sweep(fit.sweep_points())
     points[(21, 0)] -= 2.0
-    points[(13, 0)] = 1.0                                # neither fitted nor checked
-    rows = fit.bank_check(points, 0)
-    assert [band for band, _, _ in rows] == list(fit.CHECK_BANDS)
+    points[(13, 0)] = 1.0                                # swept, but not held out here
+    rows = fit.bank_check(points, 0, check_bands=(7, 21, 24))
+    assert [band for band, _, _ in rows] == [7, 21, 24]
     errors = {band: error for band, error, _ in rows}
     assert errors[21] == pytest.approx(2.0, rel=1e-9)
     assert errors[7] == pytest.approx(0.0, abs=1e-9)
     assert errors[24] == pytest.approx(0.0, abs=1e-9)
     step = (bank_mhz(20, 0) - bank_mhz(22, 0)) / 2
     assert rows[1][2] == pytest.approx(100 * 2.0 / step, rel=1e-9)
+    assert {band for band, _, _ in fit.bank_check(points, 511)} == \
+        set(range(fit.BANDS)) - set(fit.FIT_BANDS)
     with pytest.raises(fit.FitError):
         fit.bank_check(points, 0, check_bands=(7, 8))
     del points[(7, 511)]
     with pytest.raises(fit.FitError):
         fit.bank_check(points, 511)
+
+
+def test_a_fit_band_moves_every_check():
+    points = bank_sweep(fit.sweep_points())
+    points[(16, 511)] += 5.0
+    rows = fit.end_checks(points)
+    assert all(abs(error) < 1e-9 for _, code, error, _ in rows if code == 0)
+    assert all(abs(error) > 0.1 for band, code, error, _ in rows if code == 511 and band & 16)
+    assert fit.worst_check(rows)[1] == 511
 
 
 def test_worst_check_in_either_order():
@@ -116,17 +127,6 @@ def test_worst_check_in_either_order():
     assert fit.worst_check([high, low]) == high
     with pytest.raises(fit.FitError):
         fit.worst_check([])
-
-
-def test_table_from_ends_fills_the_bank():
-    points = bank_sweep(fit.sweep_points())
-    codes, table = fit.table_from_ends(points)
-    for b in (5, 13, 30):
-        assert table[b, 0] == pytest.approx(bank_mhz(b, 0), rel=1e-12)
-        assert table[b, -1] == pytest.approx(bank_mhz(b, 511), rel=1e-12)
-    points[(13, 0)] = 1000.0
-    codes, table = fit.table_from_ends(points)
-    assert table[13, 0] == pytest.approx(1000.0)
 
 
 class Sweeper:
@@ -140,26 +140,6 @@ class Sweeper:
         points = [p for p in points if p not in self.measured]
         self.asked.append(points)
         self.measured.update({p: bank_mhz(*p) + self.offset.get(p, 0.0) for p in points})
-
-
-def test_bank_table_sweeps_the_lock_band_and_checks():
-    sweeper = Sweeper()
-    lines = []
-    codes, table, rows = fit.bank_table(sweeper, sweeper.measured, lines.append)
-    band = fit.nearest_band(codes, table, fit.LOCK_MHZ)
-    assert (band, 0) in sweeper.measured and (band, 511) in sweeper.measured
-    assert len(sweeper.measured) < 40
-    checked = {(b, c) for b, c, _, _ in rows}
-    assert {(b, c) for b in fit.CHECK_BANDS for c in (0, 511)} <= checked
-    assert all(abs(error) < 1e-9 for _, _, error, _ in rows)
-    assert table[5, 0] == pytest.approx(bank_mhz(5, 0), rel=1e-12)
-
-
-def test_bank_table_sweeps_every_end_when_a_check_misses():
-    sweeper = Sweeper({(24, 511): 1.0})
-    codes, table, rows = fit.bank_table(sweeper, sweeper.measured, lambda text: None)
-    assert all((b, c) in sweeper.measured for b, c in fit.end_points())
-    assert fit.worst_check(rows)[:2] == (24, 511)
 
 
 def test_near_bands_finds_the_band_of_the_target():
@@ -274,3 +254,38 @@ def test_table_from_bands_copies_the_nearest():
     del points[(10, 384)]
     with pytest.raises(fit.FitError):
         fit.table_from_bands(points, (9, 10, 11))
+
+
+def fake_fit(monkeypatch, **options):
+    asked, noise_flags, lines = [], [], []
+
+    def regulator_step(corner, noise=True):
+        noise_flags.append(noise)
+        return {"vreg_v": 1.3}
+
+    def sweep(corner, points, name, detail):
+        asked.extend(points)
+        detail.update({p: (1.3, 4.0) for p in points})
+        return {p: bank_mhz(*p) for p in points}
+
+    monkeypatch.setattr(fit, "regulator_step", regulator_step)
+    params = fit.fit(None, sweep=sweep, log=lines.append, **options)
+    return params, asked, noise_flags, lines
+
+
+def test_fit_sweeps_every_band_end_and_reports_the_bank(monkeypatch):
+    params, asked, noise_flags, lines = fake_fit(monkeypatch)
+    assert sorted(asked) == sorted(fit.sweep_points())
+    assert noise_flags == [True]
+    assert len(params["bank_check"]) == 2 * len(fit.CHECK_BANDS)
+    assert params["table"][13, 0] == pytest.approx(bank_mhz(13, 0))
+    assert sum(line.startswith("bank:") for line in lines) == 2
+
+
+def test_fit_near_a_word_sweeps_few_bands(monkeypatch):
+    params, asked, noise_flags, _ = fake_fit(monkeypatch, near_mhz=800.0, noise=False)
+    assert noise_flags == [False]
+    assert len(asked) == len(set(asked)) < 30
+    band = fit.nearest_band(params["codes"], params["table"], 800.0)
+    assert all((band, c) in params["sweep"] for c in fit.TABLE_CODES)
+    assert params["table"][band, -1] == pytest.approx(bank_mhz(band, 511))
