@@ -141,6 +141,22 @@ jitter are not modelled.
 The sweep is split into three parts a parallel simulation, and the
 regulator chain runs first beside them, because it is the longest single run.
 
+The bank is binary-weighted, so at a fixed code the period should be close
+to linear in the switched capacitance, 1/f = a + Σ b_k·bit_k. The bench fits
+this model over bands 0, 1, 2, 4, 8, 16 and 31 at codes 0 and 511 and prints
+its worst error against the other 25 swept bands at each code. The table
+does not use it, because its error is too large for the search (section
+7.12).
+
+The loop bench (``python3 -m model.run --loop``) runs the same fit in a
+narrower form, because its transistor and model runs stay on the preset band
+and take the model's noise out. The bank model at code 272 over the seven
+fit bands picks the band nearest 800 MHz. That band and its neighbours are
+then swept at every table code, and the set grows until the nearest band on
+the swept table has both neighbours swept, so a wrong guess costs time but
+not the result. The other bands copy the nearest swept one. The regulator's
+``.noise`` run is left out.
+
 The chain's noise enters the model as filtered white noise. A Gaussian
 sequence (seed 7) of 2^16 samples every 5 ns (328 µs) is shaped in the
 frequency domain to the fitted density at vreg between 10 kHz and 50 MHz and
@@ -738,7 +754,79 @@ budget, so no model figure was printed. The tuning and counter benches were
 stopped the same way, and the DAC bench at ff needed more than 20 minutes on
 its own under the same load. The cause is the load, not a hang: every bench
 of a corner starts at once and each runs two or three ngspice processes, so
-the machine carried 13 to 18 runs on 8 cores. The fit's 81 ring points, each
+the machine carried 13 to 18 runs on 8 cores. The fit's 79 ring points, each
 from power-up, take most of the model bench. The minutes of those benches
 were raised so that each can finish, and the fit's cost is left open in the
 pending list under bench_time.
+
+7.12 Per-bit bank fit against the full sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To shorten the fit, the 64 band ends were to come from a per-bit model of
+the bank, 1/f = a + Σ b_k·bit_k at each end code, fitted over bands 0, 1, 2,
+4, 8, 16 and 31. It was compared with the full sweep of the model bench run
+at tt on commit 149b12a (``signoff sim``, two parallel simulations,
+schematic). Over the 25 bands left out it missed by up to 2.16 MHz at code 0
+(band 21, 29 % of its band step) and 2.09 MHz at code 511 (band 23, 17 %).
+Three bands held out as a sample gave these errors, model minus sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Code
+     - band 7
+     - band 21
+     - band 24
+   * - 0
+     - −1.82 MHz
+     - −2.16 MHz
+     - +0.45 MHz
+   * - 511
+     - −1.52 MHz
+     - −0.72 MHz
+     - +1.00 MHz
+
+The search resolves one count over its 32-cycle cap, 3.125 MHz, so the
+worst error is 69 % of its resolution, and the model was not adopted. Terms
+for every pair of bits, fitted over 17 bands, made it worse (2.64 MHz). The
+errors follow no pattern of the bits because each sweep point is the mean
+frequency of a ring that is still slowing down. From 12 ns to the end of
+its window the period grows by 1.2 to 2.5 % (median 1.9 %), by a different
+amount in each band, so the table carries a scatter of about 2 MHz from band
+to band that no model of the bank can follow. The table keeps every swept
+band end, and the bench prints the bank fit's worst miss at each end code
+as a check on the sweep.
+
+The loop bench needs one band, so there the bank fit only guesses it
+(section 3). At tt it guessed band 10 at 794.4 MHz for code 272, and the
+swept bands 9 to 11 confirmed it at 795.7 MHz. The full table picks the same
+band. The preset code moved from 284 to 280, because band 10's inner codes
+are now swept instead of following the shape bands, which differ by up to
+2.9 MHz at code 256. The table gives the times at tt, each from one run with
+two parallel simulations on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - fit
+     - ring points
+     - whole
+   * - model bench, full sweep, commit 149b12a
+     - 861 s
+     - 79
+     - 21.7 min
+   * - loop bench, narrow fit
+     - 421 s
+     - 22
+     - 8.4 min, stopped at alignment
+
+The loop bench was not run with the full sweep. Its fit was the model
+bench's own call, so its time is the 861 s above. The narrow fit is now
+bound by the regulator chain's start-up and step run (421 s), and the 22
+ring points finished beside it at 398 s. The loop bench then stopped in its
+alignment run, where the ring ran at 978.5 MHz at band 10 and code 280, 313
+codes from the word, a fault of the transistor part that the fit does not
+touch.
