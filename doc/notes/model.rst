@@ -828,5 +828,5 @@ bench's own call, so its time is the 861 s above. The narrow fit is now
 bound by the regulator chain's start-up and step run (421 s), and the 22
 ring points finished beside it at 398 s. The loop bench then stopped in its
 alignment run, where the ring ran at 978.5 MHz at band 10 and code 280, 313
-codes from the word, a fault of the transistor part that the fit does not
-touch.
+codes from the word. The full sweep's preset (code 284) lies four codes
+away, so the narrow fit does not cause it.
