@@ -818,12 +818,20 @@ two parallel simulations on a shared machine.
      - 861 s
      - 79
      - 21.7 min
+   * - model bench, full sweep and bank check, commit 6a4b638
+     - 833 s
+     - 79
+     - 21.2 min
    * - loop bench, narrow fit
      - 421 s
      - 22
      - 8.4 min, stopped at alignment
 
-The loop bench was not run with the full sweep. Its fit was the model
+Both model bench runs gave the same figures at tt (schematic): lock_adaptive
+1.60 µs, lock_fixed 2.12 µs, same_band 0, range_flag 32, acquisition_window
+0.380, bandwidth 3.97 MHz, jitter 21.07 ps and chain_jitter 19.17 ps. Their
+times differ by the machine's load only. The loop bench was not run with the
+full sweep. Its fit was the model
 bench's own call, so its time is the 861 s above. The narrow fit is now
 bound by the regulator chain's start-up and step run (421 s), and the 22
 ring points finished beside it at 398 s. The loop bench then stopped in its
