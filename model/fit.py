@@ -14,6 +14,9 @@ from model import budget
 BANDS = 32
 TABLE_CODES = (0, 128, 256, 384, 511)
 SHAPE_BANDS = (0, 8, 16, 24, 31)
+BANK_BITS = 5
+FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
+CHECK_BANDS = tuple(b for b in range(BANDS) if b not in FIT_BANDS)
 SEARCH_CODE = 272     # reset value of the search code P_s
 STEP_CODE = 304       # P_s plus bit 5, so one switch moves
 STEP_BAND = 16
@@ -86,6 +89,67 @@ def provisional_table(f_top=1300.0, step=0.0387, vt=0.45, alpha=0.742, codes=TAB
     shape = ((v - vt) / (VREFHI - vt)) ** alpha
     table = np.array([f_top * shape / (1.0 + step * b) for b in range(BANDS)])
     return codes, table
+
+
+# ---------------------------------------------------------------- band bank
+
+def bank_row(band):
+    """Regressors of a band in the bank fit: a constant and its five bits."""
+    return [1.0] + [float((band >> k) & 1) for k in range(BANK_BITS)]
+
+
+def bank_fit(periods):
+    """Constant and unit weights of 1/f = a + sum of b_k over the set bits.
+
+    periods maps band to period. The bank is binary-weighted MIM behind
+    switches, so at a fixed DAC code the period is close to linear in the
+    switched capacitance. The bands must separate all five bits."""
+    bands = sorted(periods)
+    values = np.array([periods[b] for b in bands], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise FitError("bank fit needs positive periods")
+    matrix = np.array([bank_row(b) for b in bands])
+    if np.linalg.matrix_rank(matrix) < BANK_BITS + 1:
+        raise FitError("bands %s cannot separate the bank bits" % bands)
+    solution = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    return float(solution[0]), np.asarray(solution[1:])
+
+
+def bank_frequencies(points, code, fit_bands=FIT_BANDS, bands=BANDS):
+    """Frequency (MHz) of every band at code from the bank fit over fit_bands."""
+    a, weights = bank_fit({b: 1.0 / _point(points, b, code) for b in fit_bands})
+    periods = np.array([np.dot(bank_row(b), np.concatenate(([a], weights)))
+                        for b in range(bands)])
+    if np.any(periods <= 0):
+        raise FitError("bank fit at code %d gives a period below zero" % code)
+    return 1.0 / periods
+
+
+def band_step(freqs, band):
+    """Mean frequency step from band to its neighbours."""
+    neighbours = [n for n in (band - 1, band + 1) if 0 <= n < len(freqs)]
+    return float(np.mean([abs(freqs[band] - freqs[n]) for n in neighbours]))
+
+
+def bank_check(points, code, check_bands=CHECK_BANDS, fit_bands=FIT_BANDS):
+    """Held-out error of the bank fit at code.
+
+    Returns (band, model minus simulated in MHz, the same in % of the
+    simulated band step) for each check band, none of which may be a fit
+    band."""
+    shared = set(check_bands) & set(fit_bands)
+    if shared:
+        raise FitError("bands %s are both fitted and held out" % sorted(shared))
+    model = bank_frequencies(points, code, fit_bands)
+    rows = []
+    for band in check_bands:
+        simulated = _point(points, band, code)
+        steps = [abs(simulated - _point(points, n, code)) for n in (band - 1, band + 1)
+                 if (n, code) in points]
+        step = float(np.mean(steps)) if steps else band_step(model, band)
+        error = float(model[band] - simulated)
+        rows.append((band, error, 100.0 * error / step))
+    return rows
 
 
 # ---------------------------------------------------------------- step responses
@@ -263,10 +327,11 @@ def printed_value(log, name):
     raise FitError("ngspice printed no %s" % name)
 
 
-def regulator_step(corner):
+def regulator_step(corner, noise=True):
     """Run the step deck and fit the references and the regulator.
 
-    Returns a dict of the fitted constants and the ring's operating point."""
+    Returns a dict of the fitted constants and the ring's operating point,
+    with the regulator's noise spectrum unless noise is false."""
     folder = corner.dir / "model_step"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "step.txt").unlink(missing_ok=True)
@@ -276,9 +341,10 @@ def regulator_step(corner):
     t, (vdac, vreg, supply) = spice.read_wrdata(folder / "step.txt", 3)
     params = fit_step_record(t, vdac, vreg, supply, settled)
     params["window_v"] = printed_value(log, "v(vrefhi)") - printed_value(log, "v(vreflo)")
-    freq, density = regulator_noise(corner, params["vreg_v"], params["ring_power_mw"] * 1e-3)
-    params["noise_freq"], params["noise_density"] = freq, density
-    params["vreg_noise_v"] = band_density(freq, density, 3e6, 20e6)
+    if noise:
+        freq, density = regulator_noise(corner, params["vreg_v"], params["ring_power_mw"] * 1e-3)
+        params["noise_freq"], params["noise_density"] = freq, density
+        params["vreg_noise_v"] = band_density(freq, density, 3e6, 20e6)
     params["curve_path"] = folder / "ref_curve.txt"
     write_curve(params["curve_path"], params["curve_ns"] * 1e-9, params["curve_level"],
                 params["tau_tail_ns"] * 1e-9)
@@ -384,54 +450,132 @@ def table_from_bands(points, bands, codes=TABLE_CODES):
     return np.asarray(codes, dtype=float), table
 
 
-def fit(corner, sweep=None, bands=None, jobs=2, log=None):
+def nearest_band(codes, table, target, code=SEARCH_CODE):
+    """Band of the table whose frequency at code lies nearest target (MHz)."""
+    freqs = [frequency(codes, table, b, code) for b in range(len(table))]
+    return int(np.argmin(np.abs(np.asarray(freqs) - target)))
+
+
+def worst_check(rows):
+    """The held-out row with the largest error, from (band, code, MHz, %) rows."""
+    if not rows:
+        raise FitError("no held-out band to check the bank fit")
+    return max(rows, key=lambda row: abs(row[2]))
+
+
+def end_checks(points, codes=(TABLE_CODES[0], TABLE_CODES[-1])):
+    """Bank fit against every other swept band end: (band, code, MHz, %) rows."""
+    return [(band, code, error, share) for code in codes
+            for band, error, share in bank_check(points, code)]
+
+
+def fit(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=None):
     """Model parameters at the corner.
 
     sweep(corner, points, name=..., detail=...) returns {(band, code): f_mhz};
-    by default the tuning bench's sweep. With bands given, only those bands
-    are swept (at every table code), for runs that stay on them, such as a
-    phase step from a preset band. At most jobs ngspice processes run at
-    once, the regulator's and parts of the sweep.
-    log, when given, is called with a line as each block run finishes."""
+    by default the tuning bench's sweep. By default every band is swept at
+    both DAC ends and the shape bands at every table code (sweep_points),
+    and the bank fit over FIT_BANDS is checked against the other band ends.
+
+    With bands given, only those bands are swept at every table code, for
+    runs that stay on them, such as a phase step from a preset band. With
+    near_mhz given, the bank fit at the search code picks the band nearest
+    near_mhz, which is then swept with its neighbours at every table code,
+    so the table is valid on those bands only. noise=False leaves out the
+    regulator's .noise run.
+
+    At most jobs ngspice processes run at once, the regulator's and parts of
+    the sweep. log, when given, is called with a line as each block run
+    finishes and with the bank fit's results."""
     if sweep is None:
         from benches import tuning
         sweep = tuning.sweep
     say = log if log is not None else (lambda text: None)
-    points = sweep_points() if bands is None else [(b, c) for b in bands for c in TABLE_CODES]
-    parts = max(1, min(3 * int(jobs), len(points)))
-    groups = [points[k::parts] for k in range(parts)]
+    jobs = max(1, int(jobs))
     started = time.monotonic()
+    measured, detail, checks = {}, {}, []
+    folders = [0]
 
-    def sweep_part(k):
+    def sweep_part(name, points, title):
         part_detail = {}
-        measured = sweep(corner, groups[k], name="model_sweep%d" % k, detail=part_detail)
-        say("block: ring sweep part %d of %d done, %d points, %.0f s"
-            % (k + 1, parts, len(groups[k]), time.monotonic() - started))
-        return measured, part_detail
+        found = sweep(corner, points, name=name, detail=part_detail)
+        say("block: ring sweep %s done (%s), %d points, %.0f s"
+            % (name, title, len(points), time.monotonic() - started))
+        return found, part_detail
 
     def chain():
-        result = regulator_step(corner)
-        say("block: references, DAC and regulator done (step, operating point, .noise), %.0f s"
-            % (time.monotonic() - started))
+        result = regulator_step(corner, noise=noise)
+        say("block: references, DAC and regulator done (step, operating point%s), %.0f s"
+            % (", .noise" if noise else "", time.monotonic() - started))
         return result
 
     # The regulator chain is the longest run, so it starts first and the
     # sweep parts share out the other simulations.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         regulator = pool.submit(chain)
-        sweeps = [pool.submit(sweep_part, k) for k in range(parts)]
-        measured, detail = {}, {}
-        for future in sweeps:
-            part, part_detail = future.result()
-            measured.update(part)
-            detail.update(part_detail)
+
+        def measure(points, title):
+            points = [p for p in dict.fromkeys(points) if p not in measured]
+            if not points:
+                return
+            parts = max(1, min(3 * jobs, len(points)))
+            futures = []
+            for k in range(parts):
+                futures.append(pool.submit(sweep_part, "model_sweep%d" % folders[0],
+                                           points[k::parts], title))
+                folders[0] += 1
+            for future in futures:
+                part, part_detail = future.result()
+                measured.update(part)
+                detail.update(part_detail)
+
+        if near_mhz is not None:
+            chosen = near_bands(measure, measured, near_mhz, say)
+            codes, table = table_from_bands(measured, chosen)
+        elif bands is not None:
+            measure([(b, c) for b in bands for c in TABLE_CODES], "bands %s" % list(bands))
+            codes, table = table_from_bands(measured, bands)
+        else:
+            measure(sweep_points(), "every band end and the shape bands")
+            codes, table = table_from_ends(measured)
+            checks = end_checks(measured)
+            for code in (TABLE_CODES[0], TABLE_CODES[-1]):
+                band, _, error, share = worst_check([row for row in checks if row[1] == code])
+                say("bank: fit over bands %s at code %d misses the other %d bands by at worst "
+                    "%+.3f MHz (%+.1f %% of the band step) at band %d"
+                    % (",".join(str(b) for b in FIT_BANDS), code, len(CHECK_BANDS), error,
+                       share, band))
         params = regulator.result()
-    if bands is None:
-        codes, table = table_from_ends(measured)
-    else:
-        codes, table = table_from_bands(measured, bands)
+
     params["codes"] = codes
     params["table"] = table
     params["sweep"] = measured
     params["detail"] = detail
+    params["bank_check"] = checks
     return params
+
+
+def near_bands(measure, measured, target, say):
+    """Bands around the one nearest target at the search code, each swept at
+    every table code, starting from a bank fit at the search code.
+
+    The bank fit only guesses the band. The set grows until the nearest band
+    on the swept table has both neighbours swept."""
+    measure([(b, SEARCH_CODE) for b in FIT_BANDS], "fit bands at the search code")
+    model = bank_frequencies(measured, SEARCH_CODE)
+    guess = int(np.argmin(np.abs(model - target)))
+    say("bank: band %d nearest %.0f MHz at code %d by the bank fit (%.1f MHz)"
+        % (guess, target, SEARCH_CODE, model[guess]))
+    chosen = {b for b in (guess - 1, guess, guess + 1) if 0 <= b < BANDS}
+    while True:
+        measure([(b, c) for b in sorted(chosen) for c in TABLE_CODES],
+                "bands %s" % ",".join(str(b) for b in sorted(chosen)))
+        codes, table = table_from_bands(measured, chosen)
+        best = min(sorted(chosen),
+                   key=lambda b: abs(frequency(codes, table, b, SEARCH_CODE) - target))
+        grow = {n for n in (best - 1, best + 1) if 0 <= n < BANDS} - chosen
+        if not grow:
+            say("bank: band %d nearest %.0f MHz at code %d on the swept bands (%.1f MHz)"
+                % (best, target, SEARCH_CODE, frequency(codes, table, best, SEARCH_CODE)))
+            return sorted(chosen)
+        chosen |= grow
