@@ -838,3 +838,18 @@ ring points finished beside it at 398 s. The loop bench then stopped in its
 alignment run, where the ring ran at 978.5 MHz at band 10 and code 280, 313
 codes from the word. The full sweep's preset (code 284) lies four codes
 away, so the narrow fit does not cause it.
+
+7.13 A circuit fault for a model row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first candidate crossed the bank's top two bits in the ring's port list
+(band4 named before band3), so the 8-unit caps followed band4 and the
+16-unit caps band3. A binary search over such a bank misses the targets
+that need 16 to 23 units. The model bench at tt on the patched copy
+(schematic, commit 54dfe00 with the patch) still met every row it meets
+without the patch: words 6, 7 and 8 locked at bands 27, 23 and 17 (27, 15
+and 9 units) in 1.44, 1.32 and 1.49 µs, with no band disagreement and a
+bandwidth of 3.81 MHz. The fit measures every band end, so the model takes
+the crossed bank as it is, and at tt no word needs 16 to 23 units. The
+candidate is not kept as a fault, and the fault that must move a model row
+is still open.
