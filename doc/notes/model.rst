@@ -851,5 +851,6 @@ without the patch: words 6, 7 and 8 locked at bands 27, 23 and 17 (27, 15
 and 9 units) in 1.44, 1.32 and 1.49 µs, with no band disagreement and a
 bandwidth of 3.81 MHz. The fit measures every band end, so the model takes
 the crossed bank as it is, and at tt no word needs 16 to 23 units. The
-candidate is not kept as a fault, and the fault that must move a model row
-is still open.
+patch stays in the fault folder as a listed miss, with no fault entry, so the
+sign-off run does not spend three model benches on it. The fault that must
+move a model row is still open.
