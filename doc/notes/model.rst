@@ -854,3 +854,37 @@ the crossed bank as it is, and at tt no word needs 16 to 23 units. The
 patch stays in the fault folder as a listed miss, with no fault entry, so the
 sign-off run does not spend three model benches on it. The fault that must
 move a model row is still open.
+
+7.14 Model rows after the start-up change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the bias, start sequence and regulator changes (regulator notes,
+sections 17 and 18), the model bench gave the figures below (schematic,
+model bench runs of 8128adc at tt and ff and of its notes-only successor at
+ss).
+
+=====================  =========  =========  =========
+row                    tt         ss         ff
+=====================  =========  =========  =========
+lock_adaptive          1.44 us    1.53 us    2.10 us
+lock_fixed             1.92 us    1.86 us    3.88 us
+same_band              0          0          0
+range_flag             32         8          37
+acquisition_window     0.388      0.350      0.474
+bandwidth              3.15 MHz   4.87 MHz   1.61 MHz
+jitter                 21.8 ps    19.7 ps    25.0 ps
+chain_jitter           20.0 ps    17.7 ps    23.3 ps
+=====================  =========  =========  =========
+
+The bandwidth is the linearised loop at the phase wander of the word-8 lock
+cases. That wander went from 31.2 to 14.4 ps at ss and from 28.0 to 37.2 ps
+at ff, while the chain's noise at vreg moved by under 3 %, so the row now
+rests on a figure that shifts with small changes of the circuits. At ff word
+6 locks on the end band (31, code 211), and its slowest start phase takes
+2.10 us.
+
+One attempt lowered the window by raising the multiplier's Rs from 12.75 to
+12.9 um (about 6 mV lower at ff and -40 C). At ff the model bench then gave
+lock_adaptive 1.84 us, lock_fixed 3.50 us, bandwidth 2.43 MHz and
+range_flag 37. It was not run at tt and ss, where the lower window takes
+about a band from the 800 MHz margin at ss, so it was not kept.
