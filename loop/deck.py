@@ -2,12 +2,9 @@
 # deck.py    ngspice deck of the whole transistor loop
 # ------------------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass, field
 
 from benches import phases
-
-PHASES = 8
 
 # d_cosim vector bits, LSB first, as laid out in loop/cosim.sv
 FROM_ANALOG = (["ref_logic", "rst_n"]
@@ -29,8 +26,14 @@ PROBES = ["fine"] + ["level%d" % k for k in range(LEVEL_BITS)]
 SAVED = ["refpad", "refclk", "clk0", "vreg"]
 SAMPLERS = ["tdc_q%d" % k for k in range(8)]
 
-# analog nets that differ from their logic names
-NETS = {"ring_start": "start"}
+# The bench drives the ring's start input as the start-up sequence leaves it
+# (held at the operating point, released 0.2 ns in), so the logic's own
+# start output only sees its route.
+NETS = {"ring_start": "start_logic"}
+START_RELEASE_NS = 0.2
+
+# regulator nodes set from the operating point with the ring's running load
+REGULATOR_NODES = ["vreg", "xldo.gate", "xldo.shmid", "xldo.vcas"]
 
 # event nodes written to the VCD file
 TRACED = (["dig_" + name for name in TO_ANALOG + PROBES]
@@ -91,7 +94,7 @@ class LoopDeck:
     vdd:            float
     band:           int
     code:           int
-    vreg_ic:        float
+    start_levels:   dict            # regulator node voltages at time zero (.ic)
     ref_edges_ns:   list            # rising reference edges; the first one releases the logic
     stop_ns:        float
     so_path:        str = ""        # empty for the alignment deck, with the logic held at the preset
@@ -114,6 +117,11 @@ class LoopDeck:
             % (self.vdd, self.vdd, self.vdd),
             "vboot    bootsrc 0  pulse(0 %.4g 0.3n 20p 20p %.4gp %.4gp %d)"
             % (self.vdd, self.boot_period_ps / 2 - 20, self.boot_period_ps, self.boot_cycles),
+            "vstart   startsrc 0  pwl(0 %.4g %.4gn %.4g %.4gn 0)"
+            % (self.vdd, START_RELEASE_NS, self.vdd, START_RELEASE_NS + self.timing.edge_ps * 1e-3),
+            "rstart   startsrc start  %.4g" % self.timing.drive_ohm,
+            "cstartl  start_logic 0  %.4gf    $ logic start output route, wire estimate"
+            % self.timing.pin_ff,
             "",
         ])
 
@@ -188,13 +196,14 @@ class LoopDeck:
         return "\n".join(lines)
 
     def initial(self):
-        # Snapshot of a running ring: ph_k lags ph0 by k/8 of a cycle, so the
-        # ring starts in its own mode and needs no start pulse.
-        lines = ["* ---------------------------------------------------------------- preset voltages",
-                 ".ic v(vreg)=%.4g" % self.vreg_ic]
-        for k in range(PHASES):
-            level = self.vreg_ic / 2 * (1 + math.sin(-2 * math.pi * k / PHASES))
-            lines.append(".ic v(ph%d)=%.4g" % (k, level))
+        # The regulator's shunt (31 pF) settles over microseconds from an
+        # operating point with the ring held, so its nodes start where the
+        # running ring's load puts them.
+        missing = [n for n in REGULATOR_NODES if n not in self.start_levels]
+        if missing:
+            raise ValueError("no start level for %s" % ", ".join(missing))
+        lines = ["* ---------------------------------------------------------------- regulator at its running point"]
+        lines += [".ic v(%s)=%.6g" % (n, self.start_levels[n]) for n in REGULATOR_NODES]
         lines.append("")
         return "\n".join(lines)
 
@@ -204,7 +213,9 @@ class LoopDeck:
     def control(self, vcd, waves):
         lines = [
             "* ---------------------------------------------------------------- run",
-            ".option method=trap klu bypass=1",
+            # device bypass takes the operating point to a bias state with the
+            # references near 0.1 V, so it stays off
+            ".option method=trap klu",
             ".save %s" % " ".join("v(%s)" % n for n in self.saved()),
             ".control",
             # ngspice cuts trtol to 1 where XSPICE devices are present, which
@@ -223,3 +234,59 @@ class LoopDeck:
         drive = self.logic() if self.so_path else self.held()
         return "\n".join([preamble, self.supplies(), self.blocks(), drive, self.pins(),
                           self.initial(), self.control(vcd, waves)])
+
+
+# ---------------------------------------------------------------- regulator start levels
+
+LOAD_EXPONENT = 2.0     # ring supply current against vreg, about C V f with f near V
+
+
+def ring_load_deck(preamble, vdd, band, code, stop_ns, step_ps, data, levels=None):
+    """Bias, DAC, regulator, ring and its loaded buffers, started as in the
+    tuning sweep, or from the given regulator levels; writes vreg, the
+    ring's supply current and clk0."""
+    lines = [preamble.rstrip(), ""]
+    lines += phases.supplies(vdd)
+    lines += phases.controls(vdd, code=code, band=band,
+                             start=[(0, 1), (START_RELEASE_NS * 1e-9, 0)])
+    lines += phases.blocks(ring_probe=True)
+    lines += phases.loads()
+    if levels is not None:
+        lines += [".ic v(%s)=%.6g" % (n, levels[n]) for n in REGULATOR_NODES]
+    lines += [
+        ".option method=trap klu",
+        ".control",
+        "tran %.4gp %.4gn" % (step_ps, stop_ns),
+        "wrdata %s v(vreg) i(vring) v(clk0)" % data,
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def regulator_deck(preamble, vdd, code, current_a, vreg_v, exponent=LOAD_EXPONENT):
+    """Operating point of the bias, DAC and regulator with the running ring
+    as a load current drawn from vreg; prints the regulator's nodes.
+
+    This deck only sets the initial conditions of the loop decks, so a
+    behavioural load stands in for the ring."""
+    if not (current_a > 0 and vreg_v > 0):
+        raise ValueError("ring load needs a positive current and voltage")
+    lines = [preamble.rstrip(), ""]
+    lines += phases.supplies(vdd)
+    lines += phases.controls(vdd, code=code, start=None)
+    lines += phases.blocks(upto="ldo")
+    lines += [
+        "bring vreg 0 i=%.6g*pow(abs(v(vreg))/%.6g, %.3g)" % (current_a, vreg_v, exponent),
+        ".option method=trap klu",
+        ".control",
+        "op",
+        "print %s" % " ".join("v(%s)" % n for n in REGULATOR_NODES),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)

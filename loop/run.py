@@ -27,7 +27,10 @@ STEPS_A_CYCLE = 50
 FIRST_EDGE_NS = 30.0          # reference edge that releases the logic
 ALIGN_NS      = 45.0          # alignment run, past that edge
 SETTLED_NS    = 12.0          # last part of the alignment run, for f and vreg
-REALIGN_CODES = 8
+LOAD_RUNS     = ((40.0, 20.0), (30.0, 10.0))   # ring load runs: stop and start of the mean, ns
+PRESET_CODES  = 2             # preset accepted this close to the target
+PRESET_RUNS   = 4             # ring load runs from levels, at most
+PRESET_LIMIT  = 200           # codes that one move may take
 LOCK_CYCLES   = 10            # transistor run started in lock
 STEP_BEFORE   = 3             # step run: cycles in lock ahead of the step
 STEP_AFTER    = 16            # and after it
@@ -214,12 +217,79 @@ class Bench:
         self.band, self.code, self.predicted, self.gain = preset.choose(params, target, band)
         self.period_ns = 1e3 / target
         self.step_ps = STEP_RING * self.period_ns * 1e3
+        self.model_code = self.code
+        self.levels = {}
+        self.ring_gain = self.gain
 
     def deck(self, edges, stop_ns, library=""):
         return deck.LoopDeck(vdd=self.corner.vdd, band=self.band, code=self.code,
-                             vreg_ic=preset.vreg_estimate(self.params, self.code),
+                             start_levels=self.levels[self.code],
                              ref_edges_ns=edges, stop_ns=stop_ns, so_path=str(library),
                              step_ps=self.period_ns * 1e3 / STEPS_A_CYCLE)
+
+    def ring_point(self, code, levels, number):
+        """One ring load run at code and the regulator operating point that
+        its load gives. Without levels the run starts as the tuning sweep
+        does; with them, from those regulator levels, so its load is taken
+        near the final vreg. Returns (levels, ring MHz over the mean)."""
+        stop, start = LOAD_RUNS[0 if levels is None else 1]
+        folder = self.work / "load"
+        name = "ring%d" % number
+        text = deck.ring_load_deck(
+            self.corner.preamble("ring load %d at %s, band %d, code %d" % (
+                number, self.corner.name, self.band, code)),
+            self.corner.vdd, self.band, code, stop, self.period_ns * 1e3 / STEPS_A_CYCLE,
+            name + ".dat", levels)
+        spice.run(text, name, folder, timeout=900)
+        t, (vreg, current, clk0) = spice.read_wrdata(folder / (name + ".dat"), 3)
+        amps, volts = preset.ring_load(t, vreg, current, start * 1e-9, stop * 1e-9)
+        edges = waves.rising(t, clk0, self.corner.vdd / 2)
+        edges = edges[edges >= start * 1e-9]
+        if edges.size < 4:
+            raise LoopError("ring load run %d shows %d ring edges" % (number, edges.size))
+        mhz = 1e-6 * (edges.size - 1) / (edges[-1] - edges[0])
+        text = deck.regulator_deck(
+            self.corner.preamble("regulator operating point %d at %s, code %d" % (
+                number, self.corner.name, code)),
+            self.corner.vdd, code, amps, volts)
+        log = spice.run(text, "regulator%d" % number, folder, timeout=600)
+        found = {n: fit.printed_value(log, "v(%s)" % n) for n in deck.REGULATOR_NODES}
+        self.log("ring load %d at code %d: %.2f MHz, %.3f mA at vreg %.4f V; operating point "
+                 "vreg %.4f V, gate %.4f V, cascode %.4f V" % (
+                     number, code, mhz, amps * 1e3, volts, found["vreg"], found["xldo.gate"],
+                     found["xldo.vcas"]))
+        return found, mhz
+
+    def settle_preset(self):
+        """Move the preset code until the ring, with its regulator at the
+        running point, lies within PRESET_CODES of the target.
+
+        The fitted table comes from the tuning sweep, whose regulator is
+        still settling when the frequency is taken, so the preset is
+        checked on the settled ring. Each move after the first uses the DAC
+        gain seen between the last two runs."""
+        target = WORD * REF_MHZ
+        levels, _ = self.ring_point(self.code, None, 1)
+        seen = []
+        for number in range(2, 2 + PRESET_RUNS):
+            levels, mhz = self.ring_point(self.code, levels, number)
+            self.levels[self.code] = levels
+            seen.append((self.code, mhz))
+            gain = self.gain
+            if len(seen) > 1 and seen[-1][0] != seen[-2][0]:
+                gain = (seen[-1][1] - seen[-2][1]) / (seen[-1][0] - seen[-2][0])
+                if not gain > 0:
+                    raise LoopError("ring frequency fell from code %d to code %d"
+                                    % (seen[-2][0], seen[-1][0]))
+                self.ring_gain = gain
+            change = preset.code_correction(mhz, target, gain, limit=PRESET_LIMIT)
+            if abs(change) <= PRESET_CODES:
+                return
+            if not 0 < self.code + change < preset.DAC_CODES - 1:
+                raise LoopError("preset code %d is outside the DAC" % (self.code + change))
+            self.code += change
+        raise LoopError("preset not within %d codes of the target after %d ring load runs"
+                        % (PRESET_CODES, PRESET_RUNS))
 
     def align(self):
         """Alignment run: the whole deck with the logic held at the preset.
@@ -252,17 +322,17 @@ class Bench:
         if settled.size < 4:
             raise LoopError("alignment run shows %d ring edges at its end" % settled.size)
         measured = 1e-6 * (settled.size - 1) / (settled[-1] - settled[0])
-        change = preset.code_correction(measured, WORD * REF_MHZ, self.gain, limit=160)
+        change = preset.code_correction(measured, WORD * REF_MHZ, self.ring_gain, limit=16)
 
         # delay the reference until the ring reaches the turn, at the ring's
         # frequency around the edge
         local = 1e-6 / np.median(np.diff(ring[(ring > pads[0] - 5e-9) & (ring < pads[0] + 5e-9)]))
         delay = ((zero - phase) % 1.0) / (local * 1e-3)
-        self.log("alignment run: ring at %.2f MHz at code %d (fit %.2f MHz) and %.2f MHz at the "
+        self.log("alignment run: ring at %.2f MHz at code %d (fit: %.2f MHz at code %d) and %.2f MHz at the "
                  "releasing edge, vreg %.4f V, samplers clocked %.0f ps after the reference pad, "
                  "error %+d at phase %.3f; code moved by %+d from the releasing edge, reference "
                  "delayed %.0f ps" % (
-                     measured, self.code, self.predicted, local,
+                     measured, self.code, self.predicted, self.model_code, local,
                      float(np.mean(vreg[t > (ALIGN_NS - SETTLED_NS) * 1e-9])),
                      (samples[0] - pads[0]) * 1e12, decision, phase, change, delay * 1e3))
         return self.code + change, delay
@@ -358,11 +428,9 @@ def transistor_part(corner, params, log=print, band=None):
         % (bench.band, bench.code, bench.predicted, bench.gain))
     log("registers in lock: %s" % ", ".join("%s %d" % item for item in normal.items()))
 
-    # alignment, once more from the measured code when the fit's preset is far off
+    # preset on the settled ring, then one alignment run from it
+    bench.settle_preset()
     code, delay = bench.align()
-    if abs(code - bench.code) > REALIGN_CODES:
-        bench.code = code
-        code, delay = bench.align()
     libraries = parallel([lambda: bench.build("lock", code, normal),
                           lambda: bench.build("step", code, stepped)])
     held_run, step_run = parallel([
@@ -418,15 +486,15 @@ def judge(bench, held_run, step_run, log=print):
 
     # settling run and step run on the model
     folder = bench.work / "model"
-    settle = model_record(params, folder / "settle", bench.band, bench.code, normal,
+    settle = model_record(params, folder / "settle", bench.band, bench.model_code, normal,
                           MODEL_START_PHASE, MODEL_CYCLES)
     model_held, model_peak, lock_ns = model_hold(settle)
     log("settling run (model): from band %d code %d with a phase error of %.2f cycle, lock flag "
         "at %s, last %d cycles: errors %s" % (
-            bench.band, bench.code, MODEL_START_PHASE,
+            bench.band, bench.model_code, MODEL_START_PHASE,
             "%.0f ns" % lock_ns if lock_ns is not None else "never",
             MODEL_HOLD, " ".join("%+d" % e for e in waves.quantised_error(settle["phase"][-MODEL_HOLD:]))))
-    step_model = model_record(params, folder / "step", bench.band, bench.code, stepped,
+    step_model = model_record(params, folder / "step", bench.band, bench.model_code, stepped,
                               MODEL_START_PHASE, MODEL_STEP_CYCLE + 2 + STEP_AFTER + 4,
                               step_cycle=MODEL_STEP_CYCLE, step_ps=bench.step_ps)
     model_index = compare.step_index(step_model["phase"], MODEL_STEP_CYCLE, STEP_RING)

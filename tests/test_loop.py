@@ -385,7 +385,84 @@ def test_sampler_zero_from_one_decision():
         preset.sampler_zero(0.05, 2)
 
 
-def test_vreg_estimate_follows_the_window():
-    params = {"vreg_v": 1.2, "window_v": 0.256}
-    assert preset.vreg_estimate(params, fit.SEARCH_CODE + 100) == pytest.approx(1.25)
-    assert preset.vreg_estimate({}, 256) == pytest.approx(1.2)
+def ring_current(mean_ma, ripple_ma, vreg_v, mhz=800.0, stop_ns=30.0):
+    t = np.arange(0.0, stop_ns * 1e-9, 5e-12)
+    current = 1e-3 * (mean_ma + ripple_ma * np.sin(2 * np.pi * 4 * mhz * 1e6 * t))
+    vreg = vreg_v + 0.01 * np.sin(2 * np.pi * 4 * mhz * 1e6 * t)
+    return t, vreg, current
+
+
+def test_ring_load_is_the_mean_over_whole_cycles():
+    t, vreg, current = ring_current(4.0, 3.0, 1.40)
+    amps, volts = preset.ring_load(t, vreg, current, 10e-9, 30e-9)
+    assert amps == pytest.approx(4.0e-3, rel=2e-3)
+    assert volts == pytest.approx(1.40, abs=1e-4)
+    # the source's current is negative into the ring; the load is its size
+    amps, _ = preset.ring_load(t, vreg, -current, 10e-9, 30e-9)
+    assert amps == pytest.approx(4.0e-3, rel=2e-3)
+    low, _ = preset.ring_load(*ring_current(2.0, 1.5, 1.40), 10e-9, 30e-9)
+    assert low == pytest.approx(2.0e-3, rel=2e-3)
+
+
+def test_ring_load_needs_cycles():
+    t, vreg, current = ring_current(4.0, 3.0, 1.40)
+    with pytest.raises(preset.PresetError):
+        preset.ring_load(t, vreg, current, 40e-9, 50e-9)
+    with pytest.raises(preset.PresetError):
+        preset.ring_load(t, vreg, np.full_like(t, 4e-3), 10e-9, 30e-9)
+
+
+LEVELS = {"vreg": 1.44, "xldo.gate": 0.93, "xldo.shmid": 0.93, "xldo.vcas": 0.83}
+
+
+def test_loop_deck_starts_the_ring_and_sets_the_regulator():
+    text = deck.LoopDeck(vdd=1.8, band=10, code=397, start_levels=LEVELS, ref_edges_ns=[30.0],
+                         stop_ns=45.0).text("* title")
+    assert ".ic v(xldo.shmid)=0.93" in text and ".ic v(vreg)=1.44" in text
+    assert ".ic v(ph" not in text
+    # the bench holds start high at the operating point and the logic's output sees its route
+    assert "vstart   startsrc 0  pwl(0 1.8 0.2n 1.8 0.3n 0)" in text
+    assert "rdrv_ring_start  drv_ring_start start_logic" in text
+    assert "bypass" not in text
+    with pytest.raises(ValueError):
+        deck.LoopDeck(vdd=1.8, band=10, code=397, start_levels={"vreg": 1.44},
+                      ref_edges_ns=[30.0], stop_ns=45.0).text("* title")
+
+
+def test_regulator_deck_loads_vreg():
+    text = deck.regulator_deck("* title", 1.8, 397, 4e-3, 1.44)
+    assert "bring vreg 0 i=0.004*pow(abs(v(vreg))/1.44, 2)" in text
+    assert "xring" not in text and "\nop\n" in text
+    with pytest.raises(ValueError):
+        deck.regulator_deck("* title", 1.8, 397, 0.0, 1.44)
+    ring = deck.ring_load_deck("* title", 1.8, 10, 397, 30.0, 25.0, "ring2.dat", LEVELS)
+    assert "vring vreg vreg_ring 0" in ring and ".ic v(xldo.gate)=0.93" in ring
+    assert "wrdata ring2.dat v(vreg) i(vring) v(clk0)" in ring
+
+
+def fake_bench(ring_mhz, code=277, gain=0.57):
+    bench = run.Bench.__new__(run.Bench)
+    bench.code, bench.gain, bench.ring_gain, bench.levels = code, gain, gain, {}
+    bench.log = lambda text: None
+    bench.ring_point = lambda at, levels, number: ({"vreg": at}, ring_mhz(at))
+    return bench
+
+
+def test_preset_moves_with_the_seen_gain():
+    # settled ring: 740 MHz at code 277, 0.5 MHz a code
+    bench = fake_bench(lambda code: 740.0 + 0.5 * (code - 277))
+    bench.settle_preset()
+    assert abs(bench.code - 397) <= run.PRESET_CODES
+    assert bench.ring_gain == pytest.approx(0.5)
+    assert bench.levels[bench.code] == {"vreg": bench.code}
+    # a ring that runs fast moves the code down
+    bench = fake_bench(lambda code: 860.0 + 0.5 * (code - 277))
+    bench.settle_preset()
+    assert abs(bench.code - 157) <= run.PRESET_CODES
+
+
+def test_preset_fails_when_the_ring_does_not_tune():
+    with pytest.raises(run.LoopError):
+        fake_bench(lambda code: 780.0 - 0.1 * (code - 277)).settle_preset()
+    with pytest.raises(preset.PresetError):
+        fake_bench(lambda code: 100.0).settle_preset()
