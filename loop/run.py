@@ -24,8 +24,8 @@ WORD          = 8
 REF_MHZ       = 100.0
 STEPS_A_CYCLE = 50
 
-FIRST_EDGE_NS = 30.0          # reference edge that releases the logic
-ALIGN_NS      = 45.0          # alignment run, past that edge
+FIRST_EDGE_NS = 20.0          # reference edge that releases the logic
+ALIGN_NS      = 35.0          # alignment run, past that edge
 SETTLED_NS    = 12.0          # last part of the alignment run, for f and vreg
 LOAD_RUNS     = ((40.0, 20.0), (30.0, 10.0))   # ring load runs: stop and start of the mean, ns
 PRESET_CODES  = 2             # preset accepted this close to the target

@@ -25,11 +25,18 @@ form does not fit its time (section 2). Every figure names its run.
    * - Run
      - Circuit
      - Purpose
+   * - ring load
+     - transistors: bias, DAC, regulator, ring and its loaded buffers
+     - 30 or 40 ns at the preset band and code, for the ring's mean supply
+       current and its frequency with the regulator at its running point
+   * - regulator point
+     - transistors: bias, DAC and regulator, the ring's mean current as load
+     - operating point, for the regulator's start levels
    * - alignment
      - transistors, logic held at the preset
-     - 45 ns from the preset band, code and voltages. It gives the ring's
-       phase at the releasing reference edge, the settled ring frequency and
-       one sampler decision.
+     - 35 ns from the preset band, code and start levels. It gives the
+       ring's phase at the releasing reference edge, the settled ring
+       frequency and one sampler decision.
    * - lock
      - transistors, logic co-simulated
      - ten reference cycles started in lock with the filter gains of
@@ -49,12 +56,31 @@ form does not fit its time (section 2). Every figure names its run.
        transistor step run
 
 The preset band is the one the search keeps for word 8 (nearest 800 MHz at
-the search code on the fitted table), and the preset code puts the fitted
-ring nearest 800 MHz. The filter gains and the other registers that scale
+the search code on the fitted table). The preset code starts where the fitted
+ring is nearest 800 MHz and is then moved on the settled ring, as described
+below. The model runs start from the fitted preset code. The filter gains and the other registers that scale
 with the DAC gain come from ``model.run.settings`` at the fitted DAC gain, so
 both loops run the same filter. The step runs hold the acquisition gains in
 both gears, because the tracking gear's response to a phase step outlasts any
 transistor run that fits the bench's time.
+
+Every transistor deck starts as the start-up sequence leaves the ring: the
+bench holds the ring's start input high through 1 kohm at the operating
+point and releases it 0.2 ns into the run, as the tuning sweep does. The
+regulator's shunt capacitor (31 pF through the gate resistor) settles over
+microseconds, so a deck that starts from the operating point with the ring
+held finds vreg still moving long after the ring runs. The regulator nodes
+(vreg, the pass gate, the shunt's midpoint and the cascode bias) are therefore
+set by ``.ic`` to the operating point that the running ring's mean supply
+current gives. A first ring load run starts as the tuning sweep does, and
+its load, scaled with the square of vreg, is drawn from vreg in an operating
+point of the bias, DAC and regulator alone. A second ring load run starts
+from these levels and gives the load and the ring's frequency near the final
+vreg. When the ring then lies more than two codes from 800 MHz, the preset
+code is moved, by the fitted DAC gain the first time and by the gain seen
+between the last two runs after that, and another ring load run follows, up
+to four in all. The behavioural load appears only in the operating point
+that sets these start levels, and no judged run contains it.
 
 The co-simulated top (``loop/cosim.sv``) writes the registers over the bus
 and enables the controller on a 10 GHz bench clock while the analog blocks
@@ -62,8 +88,8 @@ hold the preset. During this boot the samplers' word is replaced by a dither
 of errors -1 and +1, which brings the controller into lock and the tracking
 gear. The reference clocks the controller from the first reference edge on,
 and the outputs follow it from that edge. The lock and step runs start from
-the same preset and voltages as the alignment run, so their ring follows the
-alignment run's up to the releasing edge. That edge is delayed until the
+the same preset and start levels as the alignment run, so their ring follows
+the alignment run's up to the releasing edge. That edge is delayed until the
 ring's phase lies where the samplers turn from -1 to +1, and the logic's
 start code carries the correction that the alignment run's settled frequency
 asks for.
@@ -350,6 +376,35 @@ at code 277 showed that the regulator does not come to the tuning sweep's
 level from these initial conditions. With vreg set to 1.44 V, vreg fell to
 1.05 V within 60 ns and the ring stopped. With the initial condition on vreg
 left out (ring nodes still set), vreg settled at 1.493 V and the ring at
-866 MHz after 25 ns, 53 mV above the sweep's level at this code. The cause
-was not found, and the loop bench was not run to its end on the redesigned
-blocks.
+866 MHz after 25 ns, 53 mV above the sweep's level at this code. The two
+failures below were the cause.
+
+**Device bypass took the operating point to a dead bias.** With
+``bypass=1`` in the loop deck, dynamic gmin stepping failed and true gmin
+stepping converged to a state with pbias at 0.27 V, vrefhi and vreflo at
+0.12 V and vdac at 0.11 V (operating point of the alignment deck at tt, band
+10, code 277, schematic). The bias recovered in the transient and vdac rose
+to 1.05 V within 25 ns, 80 mV above the 0.971 V of a correct operating
+point, because the references' 8 Mohm filters kept the levels of the wrong
+operating point. vreg followed at 1.50 V, which is the 53 mV excess above.
+With vreg set to 1.44 V, vreg fell while vdac was still near 0.1 V and the
+ring stopped. Without bypass (KLU kept) the operating point is the tuning
+deck's. Bypass stays off in every loop deck.
+
+**The regulator settles over microseconds from the held ring.** The tuning
+deck at tt, band 10, code 277, run for 100 ns as a scratch run (schematic),
+had the ring at 810.5 MHz at 12 ns, 795.5 MHz at 20 ns, 773.7 MHz at 30 ns and
+742.5 MHz at 99 ns, with vreg falling from 1.448 V to 1.3965 V. The pass gate
+reached 0.945 V within 12 ns while the shunt's midpoint crept from 0.864 V to
+0.941 V over the 100 ns. A deck that starts as the tuning deck does therefore
+sees the ring fall by about 1 MHz a nanosecond at the releasing edge, and the
+fitted table, taken 12 to 23 ns after the start, lies above the settled ring.
+The regulator nodes now start from the operating point with the running
+ring's load (section 1). From those levels the alignment deck at the same
+point ran the ring at 739.1 MHz over 30 to 45 ns and within 0.6 MHz of that
+from 12 ns on, with vreg at 1.3940 V against 1.3938 V from the operating
+point. The ring load runs gave 740.8 MHz at code 277 and moved the preset to
+code 397 (800.5 MHz, 0.50 MHz a code against the fit's 0.57). A lock run
+from there (scratch, schematic, fitted gain 0.57 MHz a code for the
+registers) counted 8 ring cycles in each of its ten cycles with every
+decoded error at +1, the code between 395 and 397 and 47.3 ps of wander.
