@@ -174,20 +174,30 @@ def read_transistor_run(data, vcd, band, code, vdd, first_edge_ns):
     }
 
 
-def corrections_agree(errors, level, latency=LOGIC_LATENCY, span=1 << (deck.LEVEL_BITS - 4)):
-    """True when the filter level never moves with a decoded error and
-    moves against them on the whole.
+def corrections_agree(errors, level, kp, ki, latency=LOGIC_LATENCY,
+                      span=1 << (deck.LEVEL_BITS - 4)):
+    """True when every move of the filter level is the PI filter's answer to
+    the decoded errors, within the level's resolution of 1/16 code.
 
     errors[j] is the sampled error at reference edge j, which reaches the
-    filter level read in cycle j + latency. level is known modulo span
-    codes, so its moves are wrapped. None when no error was decoded."""
+    filter level read in cycle j + latency. A move answers the error and the
+    change from the one before, -(kp (e[j] - e[j-1]) / 256 + ki e[j] / 4096)
+    codes, so only moves with both errors decoded are judged. level is
+    known modulo span codes, so its moves are wrapped. None when no move
+    is judged."""
     level = np.asarray(level, dtype=float)
     moves = (np.diff(level) + span / 2) % span - span / 2
-    pairs = [(e, moves[j + latency - 1]) for j, e in enumerate(errors)
-             if e is not None and 0 <= j + latency - 1 < moves.size]
-    if not pairs:
+    judged = []
+    for j in range(1, len(errors)):
+        before, error = errors[j - 1], errors[j]
+        index = j + latency - 1
+        if before is None or error is None or not 0 <= index < moves.size:
+            continue
+        expected = -(kp * (error - before) / 256.0 + ki * error / 4096.0)
+        judged.append(abs(moves[index] - expected) <= 1.0 / 16 + 1e-9)
+    if not judged:
         return None
-    return bool(all(e * m <= 0 for e, m in pairs) and sum(e * m for e, m in pairs) < 0)
+    return bool(all(judged))
 
 
 def step_back(phase, codes, index):
@@ -463,7 +473,8 @@ def judge(bench, held_run, step_run, log=print):
                                               held_run["errors"][:cycles],
                                               held_run["counts"][:cycles], WORD, LOCK_CYCLES)
     wander = waves.wander_ps(held_run["phase"][:cycles + 1], bench.period_ns * 1e-9)
-    lock_sign = corrections_agree(held_run["errors"][:cycles], held_run["level"])
+    lock_sign = corrections_agree(held_run["errors"][:cycles], held_run["level"],
+                                  normal["kp_track"], normal["ki_track"])
     log("lock run (transistors): counts %s, decoded errors %s, codes %s, "
         "wander %.1f ps, vreg %.4f V" % (
             " ".join(str(c) for c in held_run["counts"][:cycles]),
@@ -514,7 +525,7 @@ def judge(bench, held_run, step_run, log=print):
         figures["lock_ns"] = lock_ns
     log("form: two runs; locked from the settling run (model, hold of %d cycles: %s, peak error "
         "%d) and the lock and step runs (transistors: lock run %s with peak error %d, filter moves "
-        "against the error %s; step run counts %s, correction of the right sign %s)" % (
+        "as the PI filter answers the errors %s; step run counts %s, correction of the right sign %s)" % (
             MODEL_HOLD, "held" if model_held else "not held", model_peak,
             "held" if lock_held else "not held", lock_peak,
             {True: "yes", False: "no", None: "not seen"}[lock_sign],

@@ -196,18 +196,23 @@ def test_step_registers_hold_the_acquisition_gains():
     assert writes[run.A_KP_TRK] == stepped["kp_acquire"]
 
 
-def test_corrections_agree_with_latency():
-    # errors at edges 0..3 reach the level read three cycles later
+def test_corrections_agree_with_the_pi_filter():
+    # errors at edges 0..3 reach the level read three cycles later; kp 256
+    # moves the level one code an error, ki 4096 one code an error a cycle
     errors = [1, 1, -1, 1]
-    level = [260.0, 260.0, 260.0, 259.9, 259.8, 259.9, 259.8]
-    assert run.corrections_agree(errors, level) is True
-    assert run.corrections_agree([-e for e in errors], level) is False
-    # moves below the level's resolution are allowed, a net move is not optional
-    assert run.corrections_agree([3, 3], [260.0, 260.0, 260.0, 260.0, 259.9375]) is True
-    assert run.corrections_agree([3, 3], [260.0] * 5) is False
+    level = [260.0, 260.0, 260.0, 260.0, 259.0, 262.0, 259.0]
+    assert run.corrections_agree(errors, level, 256, 4096) is True
+    assert run.corrections_agree([-e for e in errors], level, 256, 4096) is False
+    assert run.corrections_agree(errors, level, 256, -4096) is False
+    # the first error's predecessor is unknown, so its move is not judged
+    assert run.corrections_agree([1, 1], [260.0, 260.0, 260.0, 270.0, 269.0], 256, 4096) is True
+    # moves below the level's resolution are allowed, larger misses are not
+    assert run.corrections_agree([1, 1, 1], [260.0] * 6, 84, 32) is True
+    assert run.corrections_agree([1, 1, 1], [260.0, 260.0, 260.0, 260.0, 260.125, 260.125],
+                                 84, 32) is False
     # a level read modulo 64 codes wraps through zero
-    assert run.corrections_agree([1], [0.05, 0.05, 0.05, 63.95]) is True
-    assert run.corrections_agree([None, None], level) is None
+    assert run.corrections_agree([1, 1], [0.5, 0.5, 0.5, 0.5, 63.5], 256, 4096) is True
+    assert run.corrections_agree([None, 1, None], level, 256, 4096) is None
 
 
 def test_step_back_needs_code_and_phase():
