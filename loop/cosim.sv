@@ -48,7 +48,10 @@ module laneclock_cosim
     logic [7:0] tdc_seen;
 
     assign clk      = released ? ref_clk : boot_clk;
-    assign tdc_seen = released ? tdc_q : (dither ? 8'hE1 : 8'hF0);
+    // The dither holds until the first reference edge, because the clock's
+    // switch to the reference is a falling edge at which the decoder would
+    // sample the samplers before their first decision.
+    assign tdc_seen = passing ? tdc_q : (dither ? 8'hE1 : 8'hF0);
 
     // ---------------------------------------------------------------- boot sequencer
 
