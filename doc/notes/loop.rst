@@ -140,11 +140,17 @@ when the time ran out, with the machine loaded by other runs. Run alone, the
 bench therefore runs the model's fit (``model.run.prepare``) and none of the
 model bench's case sets, whose figures the transistor part does not use.
 
-The transistor part took 7.7 minutes of wall time and 10.7 CPU minutes at ff
-(alignment run, two Verilator builds, the lock and step runs in parallel and
-the two model runs). With the 13-minute fit the bench needs about 21 minutes
-a corner on the loaded machine, within its 22 minutes but not within half of
-them.
+On the redesigned blocks, with device bypass off and the regulator's start
+levels, the transistor runs cost more. In the tt run of ``signoff sim``
+(configuration with the loop bench at 30 minutes, commit c72f069) the lock
+run took 249 s of CPU for 121 ns (9109 time points, 34.4 CPU minutes a
+simulated microsecond) and the step run 358 s for 191 ns (31.2). The
+transistor part took 9.6 minutes of wall time, of which the five ring load
+runs and their operating points took 2 minutes and the alignment run 1.5.
+The fit took about 13 minutes, and the whole bench 23.1 minutes of wall time
+and 40.8 CPU minutes, beyond its 22 minutes. The bench needs ``minutes =
+30`` on the loaded machine, and it does not run within half of its time at
+any corner because the fit alone takes more than half.
 
 3 Figures
 ---------
@@ -161,8 +167,9 @@ The bench prints the figures below.
      - 1 when the settling run (model) holds the lock flag over its last 64
        cycles with every decoded error within +-1 (T/16) and 8 ring cycles
        in every reference cycle, the lock run (transistors) does the same over
-       its ten cycles with its counts taken from the ring edges and the
-       filter level never moving with an error, and the step run
+       its ten cycles with its counts taken from the ring edges and every
+       move of the filter level within 1/16 code of the PI filter's answer
+       to the decoded errors, and the step run
        (transistors) counts 8 in every cycle and corrects the step, its DAC
        code falling and the ring's lead coming back to within half the step
    * - peak_error
@@ -408,3 +415,24 @@ code 397 (800.5 MHz, 0.50 MHz a code against the fit's 0.57). A lock run
 from there (scratch, schematic, fitted gain 0.57 MHz a code for the
 registers) counted 8 ring cycles in each of its ten cycles with every
 decoded error at +1, the code between 395 and 397 and 47.3 ps of wander.
+
+**The direction check misread the proportional path.** The lock run's check
+wanted every filter move against the sign of the error that caused it. A PI
+filter moves by -(kp (e[j] - e[j-1]) / 256 + ki e[j] / 4096) codes, so a move
+after a change of error follows the change, not the error. In the tt run on
+commit c72f069 the first judged move was +1.31 codes for an error of +1,
+which is four tracking steps of kp (0.328 code each) from a previous error of
++5, and ``locked`` read 0 with every decoded error at +1 and 8 ring cycles
+in each of the ten cycles. Each move is now compared with the filter's
+answer to its error and the one before, within the level's resolution of
+1/16 code, and only moves whose two errors were both decoded are judged.
+The levels and errors of that run's lock and step records pass the new
+check, and fail it with the errors' sign reversed.
+
+**The decoder sampled the samplers before their first decision.** The
+previous error of +5 came from the co-simulated top. Its clock moves from
+the boot clock to the reference at the release, and the falling edge of that
+switch clocks the decoder, which then took the samplers' word from the
+operating point. In the step run at tt (commit c72f069, acquisition gains)
+this put a kick of -6.5 codes into the level one cycle before the step. The
+top now feeds the boot dither to the decoder until the first reference edge.
