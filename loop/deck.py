@@ -279,7 +279,10 @@ def regulator_deck(preamble, vdd, code, current_a, vreg_v, exponent=LOAD_EXPONEN
     lines += phases.controls(vdd, code=code, start=None)
     lines += phases.blocks(upto="ldo")
     lines += [
-        "bring vreg 0 i=%.6g*pow(abs(v(vreg))/%.6g, %.3g)" % (current_a, vreg_v, exponent),
+        # no load below 0 V, which leaves the operating point no solution
+        # with vreg pulled negative
+        "bring vreg 0 i=%.6g*pow(max(v(vreg), 0)/%.6g, %.3g)" % (current_a, vreg_v, exponent),
+        ".nodeset v(vreg)=%.6g" % vreg_v,
         ".option method=trap klu",
         ".control",
         "op",

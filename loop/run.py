@@ -31,6 +31,7 @@ LOAD_RUNS     = ((40.0, 20.0), (30.0, 10.0))   # ring load runs: stop and start 
 PRESET_CODES  = 2             # preset accepted this close to the target
 PRESET_RUNS   = 4             # ring load runs from levels, at most
 PRESET_LIMIT  = 200           # codes that one move may take
+VREG_SPREAD   = 0.2           # V between a ring load run and its operating point
 LOCK_CYCLES   = 10            # transistor run started in lock
 STEP_BEFORE   = 3             # step run: cycles in lock ahead of the step
 STEP_AFTER    = 16            # and after it
@@ -264,6 +265,10 @@ class Bench:
             self.corner.vdd, code, amps, volts)
         log = spice.run(text, "regulator%d" % number, folder, timeout=600)
         found = {n: fit.printed_value(log, "v(%s)" % n) for n in deck.REGULATOR_NODES}
+        if not (all(0 < v < self.corner.vdd for v in found.values())
+                and abs(found["vreg"] - volts) < VREG_SPREAD):
+            raise LoopError("regulator operating point %d is off: %s" % (number, ", ".join(
+                "%s %.4f V" % item for item in found.items())))
         self.log("ring load %d at code %d: %.2f MHz, %.3f mA at vreg %.4f V; operating point "
                  "vreg %.4f V, gate %.4f V, cascode %.4f V" % (
                      number, code, mhz, amps * 1e3, volts, found["vreg"], found["xldo.gate"],

@@ -436,7 +436,7 @@ def test_loop_deck_starts_the_ring_and_sets_the_regulator():
 
 def test_regulator_deck_loads_vreg():
     text = deck.regulator_deck("* title", 1.8, 397, 4e-3, 1.44)
-    assert "bring vreg 0 i=0.004*pow(abs(v(vreg))/1.44, 2)" in text
+    assert "bring vreg 0 i=0.004*pow(max(v(vreg), 0)/1.44, 2)" in text and ".nodeset v(vreg)=1.44" in text
     assert "xring" not in text and "\nop\n" in text
     with pytest.raises(ValueError):
         deck.regulator_deck("* title", 1.8, 397, 0.0, 1.44)
