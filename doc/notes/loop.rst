@@ -192,9 +192,88 @@ The bench prints the figures below.
 4 Results
 ---------
 
-The table lists the figures of the loop bench on the schematic netlists with
-wire-load estimates, word 8, before the redesigned chain and ring were
-merged. Every figure comes from ``transistor_part`` with the model fitted to
+The table lists the figures of the loop bench on the redesigned blocks, from
+``signoff sim`` of the bench on the schematic netlists with wire-load
+estimates, word 8, in a configuration that gives the loop bench 30 minutes.
+The tt run used commit c72f069, whose lock check (section 5) read 0 from a
+correct filter, and the ss run commit 3a1a3eb. Wall and CPU minutes are those
+of the whole bench, fit included. The ff corner was not run on these commits
+at the time of writing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 10 10 9 12 10 9 24
+
+   * - Corner
+     - locked
+     - peak_error
+     - wander_ps
+     - lock_ns
+     - agreement_pct
+     - cpu_minutes
+     - wall
+     - Commit
+   * - tt
+     - 0
+     - 1
+     - 45.3
+     - 620
+     - 112.0
+     - 40.81
+     - 23.1
+     - c72f069
+   * - ss
+     - 1
+     - 1
+     - 29.9
+     - 600
+     - 100.0
+     - 32.06
+     - 18.0
+     - 3a1a3eb
+
+The table below gives the transistor runs behind these figures. The preset
+code is the fitted one and then the one that the ring load runs settled on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 18 54
+
+   * - Corner
+     - Preset
+     - Settled ring
+     - Lock and step runs (transistors)
+   * - tt
+     - band 10, code 284 (799.8 MHz, 0.574 MHz a code fitted), moved to 397
+     - 744.4 MHz at code 284, 800.3 MHz at code 397, alignment 800.17 MHz
+     - lock run: 8 edges and error +1 in all ten cycles, code 395 to 397,
+       vreg 1.4405 V. Step run: 8 edges in every cycle, first return within
+       1/16 cycle after 2.57 cycles and 7.33 codes of excursion (model: 5.45
+       cycles and 6.00 codes)
+   * - ss
+     - band 3, code 259 (800.0 MHz, 0.432 MHz a code fitted), moved to 409
+     - 740.8 MHz at code 259, 800.1 MHz at code 409, alignment 800.17 MHz
+     - lock run: 8 edges and error -1 in all ten cycles, code 408 to 410,
+       vreg 1.4672 V. Step run: 8 edges in every cycle, first return after
+       13.22 cycles and 2.67 codes of excursion (model: 4.72 cycles and 5.33
+       codes)
+
+The agreement of 20 % is missed at both corners, the transistor loop
+returning faster than the model at tt and slower at ss. The tt step run
+carried the kick of the boot's last sample (section 5) one cycle ahead of
+the step. The ss run, without it, is the first attempt, at 100 %. Two causes
+remain in the records. The fitted table comes from the tuning sweep's
+window, 12 to 23 ns after the start, while the regulator still settles, and
+lies 55 to 60 MHz above the settled ring at the fitted code. Its DAC gain is
+therefore not the settled ring's (0.40 to 0.51 MHz a code at tt and 0.39 to
+0.40 at ss between the ring load runs, against 0.574 and 0.432 fitted), and
+the model runs from the fitted code while the transistors run from the
+settled one. The regulator's slow shunt path also answers a code change over
+hundreds of nanoseconds, which the model's second-order fit of the first
+60 ns after a step does not hold.
+
+Before the redesigned chain and ring were merged, the figures were those
+below. Every figure comes from ``transistor_part`` with the model fitted to
 five or six bands around the chosen one (bands 6 to 11 at tt, 5 to 9 at ss,
 9 to 13 at ff), and was computed from the run's records with the comparison
 and model runs of the commit in the last column. No CPU figure was printed
