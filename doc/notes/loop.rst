@@ -265,7 +265,7 @@ the step. The ss run, without it, is the first attempt, at 100 %. Two causes
 remain in the records. The fitted table comes from the tuning sweep's
 window, 12 to 23 ns after the start, while the regulator still settles, and
 lies 55 to 60 MHz above the settled ring at the fitted code. Its DAC gain is
-therefore not the settled ring's (0.40 to 0.51 MHz a code at tt and 0.39 to
+therefore not the settled ring's (0.39 to 0.51 MHz a code at tt and 0.39 to
 0.40 at ss between the ring load runs, against 0.574 and 0.432 fitted), and
 the model runs from the fitted code while the transistors run from the
 settled one. The regulator's slow shunt path also answers a code change over
