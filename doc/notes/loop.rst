@@ -197,7 +197,7 @@ The table lists the figures of the loop bench on the redesigned blocks, from
 estimates, word 8, in a configuration that gives the loop bench 30 minutes.
 The tt run used commit c72f069, whose lock check (section 5) read 0 from a
 correct filter, and the ss run commit 3a1a3eb. Wall and CPU minutes are those
-of the whole bench, fit included. The ff corner was not run on these commits
+of the whole bench, fit included. The ff run on commit 3a1a3eb had not finished
 at the time of writing.
 
 .. list-table::
