@@ -25,11 +25,18 @@ form does not fit its time (section 2). Every figure names its run.
    * - Run
      - Circuit
      - Purpose
+   * - ring load
+     - transistors: bias, DAC, regulator, ring and its loaded buffers
+     - 30 or 40 ns at the preset band and code, for the ring's mean supply
+       current and its frequency with the regulator at its running point
+   * - regulator point
+     - transistors: bias, DAC and regulator, the ring's mean current as load
+     - operating point, for the regulator's start levels
    * - alignment
      - transistors, logic held at the preset
-     - 45 ns from the preset band, code and voltages. It gives the ring's
-       phase at the releasing reference edge, the settled ring frequency and
-       one sampler decision.
+     - 35 ns from the preset band, code and start levels. It gives the
+       ring's phase at the releasing reference edge, the settled ring
+       frequency and one sampler decision.
    * - lock
      - transistors, logic co-simulated
      - ten reference cycles started in lock with the filter gains of
@@ -49,12 +56,31 @@ form does not fit its time (section 2). Every figure names its run.
        transistor step run
 
 The preset band is the one the search keeps for word 8 (nearest 800 MHz at
-the search code on the fitted table), and the preset code puts the fitted
-ring nearest 800 MHz. The filter gains and the other registers that scale
+the search code on the fitted table). The preset code starts where the fitted
+ring is nearest 800 MHz and is then moved on the settled ring, as described
+below. The model runs start from the fitted preset code. The filter gains and the other registers that scale
 with the DAC gain come from ``model.run.settings`` at the fitted DAC gain, so
 both loops run the same filter. The step runs hold the acquisition gains in
 both gears, because the tracking gear's response to a phase step outlasts any
 transistor run that fits the bench's time.
+
+Every transistor deck starts as the start-up sequence leaves the ring: the
+bench holds the ring's start input high through 1 kohm at the operating
+point and releases it 0.2 ns into the run, as the tuning sweep does. The
+regulator's shunt capacitor (31 pF through the gate resistor) settles over
+microseconds, so a deck that starts from the operating point with the ring
+held finds vreg still moving long after the ring runs. The regulator nodes
+(vreg, the pass gate, the shunt's midpoint and the cascode bias) are therefore
+set by ``.ic`` to the operating point that the running ring's mean supply
+current gives. A first ring load run starts as the tuning sweep does, and
+its load, scaled with the square of vreg, is drawn from vreg in an operating
+point of the bias, DAC and regulator alone. A second ring load run starts
+from these levels and gives the load and the ring's frequency near the final
+vreg. When the ring then lies more than two codes from 800 MHz, the preset
+code is moved, by the fitted DAC gain the first time and by the gain seen
+between the last two runs after that, and another ring load run follows, up
+to four in all. The behavioural load appears only in the operating point
+that sets these start levels, and no judged run contains it.
 
 The co-simulated top (``loop/cosim.sv``) writes the registers over the bus
 and enables the controller on a 10 GHz bench clock while the analog blocks
@@ -62,8 +88,8 @@ hold the preset. During this boot the samplers' word is replaced by a dither
 of errors -1 and +1, which brings the controller into lock and the tracking
 gear. The reference clocks the controller from the first reference edge on,
 and the outputs follow it from that edge. The lock and step runs start from
-the same preset and voltages as the alignment run, so their ring follows the
-alignment run's up to the releasing edge. That edge is delayed until the
+the same preset and start levels as the alignment run, so their ring follows
+the alignment run's up to the releasing edge. That edge is delayed until the
 ring's phase lies where the samplers turn from -1 to +1, and the logic's
 start code carries the correction that the alignment run's settled frequency
 asks for.
@@ -114,11 +140,17 @@ when the time ran out, with the machine loaded by other runs. Run alone, the
 bench therefore runs the model's fit (``model.run.prepare``) and none of the
 model bench's case sets, whose figures the transistor part does not use.
 
-The transistor part took 7.7 minutes of wall time and 10.7 CPU minutes at ff
-(alignment run, two Verilator builds, the lock and step runs in parallel and
-the two model runs). With the 13-minute fit the bench needs about 21 minutes
-a corner on the loaded machine, within its 22 minutes but not within half of
-them.
+On the redesigned blocks, with device bypass off and the regulator's start
+levels, the transistor runs cost more. In the tt run of ``signoff sim``
+(configuration with the loop bench at 30 minutes, commit c72f069) the lock
+run took 249 s of CPU for 121 ns (9109 time points, 34.4 CPU minutes a
+simulated microsecond) and the step run 358 s for 191 ns (31.2). The
+transistor part took 9.6 minutes of wall time, of which the five ring load
+runs and their operating points took 2 minutes and the alignment run 1.5.
+The fit took about 13 minutes, and the whole bench 23.1 minutes of wall time
+and 40.8 CPU minutes, beyond its 22 minutes. The bench needs ``minutes =
+30`` on the loaded machine, and it does not run within half of its time at
+any corner because the fit alone takes more than half.
 
 3 Figures
 ---------
@@ -135,8 +167,9 @@ The bench prints the figures below.
      - 1 when the settling run (model) holds the lock flag over its last 64
        cycles with every decoded error within +-1 (T/16) and 8 ring cycles
        in every reference cycle, the lock run (transistors) does the same over
-       its ten cycles with its counts taken from the ring edges and the
-       filter level never moving with an error, and the step run
+       its ten cycles with its counts taken from the ring edges and every
+       move of the filter level within 1/16 code of the PI filter's answer
+       to the decoded errors, and the step run
        (transistors) counts 8 in every cycle and corrects the step, its DAC
        code falling and the ring's lead coming back to within half the step
    * - peak_error
@@ -159,9 +192,88 @@ The bench prints the figures below.
 4 Results
 ---------
 
-The table lists the figures of the loop bench on the schematic netlists with
-wire-load estimates, word 8, before the redesigned chain and ring were
-merged. Every figure comes from ``transistor_part`` with the model fitted to
+The table lists the figures of the loop bench on the redesigned blocks, from
+``signoff sim`` of the bench on the schematic netlists with wire-load
+estimates, word 8, in a configuration that gives the loop bench 30 minutes.
+The tt run used commit c72f069, whose lock check (section 5) read 0 from a
+correct filter, and the ss run commit 3a1a3eb. Wall and CPU minutes are those
+of the whole bench, fit included. The ff run on commit 3a1a3eb had not finished
+at the time of writing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 10 10 9 12 10 9 24
+
+   * - Corner
+     - locked
+     - peak_error
+     - wander_ps
+     - lock_ns
+     - agreement_pct
+     - cpu_minutes
+     - wall
+     - Commit
+   * - tt
+     - 0
+     - 1
+     - 45.3
+     - 620
+     - 112.0
+     - 40.81
+     - 23.1
+     - c72f069
+   * - ss
+     - 1
+     - 1
+     - 29.9
+     - 600
+     - 100.0
+     - 32.06
+     - 18.0
+     - 3a1a3eb
+
+The table below gives the transistor runs behind these figures. The preset
+code is the fitted one and then the one that the ring load runs settled on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 18 54
+
+   * - Corner
+     - Preset
+     - Settled ring
+     - Lock and step runs (transistors)
+   * - tt
+     - band 10, code 284 (799.8 MHz, 0.574 MHz a code fitted), moved to 397
+     - 744.4 MHz at code 284, 800.3 MHz at code 397, alignment 800.17 MHz
+     - lock run: 8 edges and error +1 in all ten cycles, code 395 to 397,
+       vreg 1.4405 V. Step run: 8 edges in every cycle, first return within
+       1/16 cycle after 2.57 cycles and 7.33 codes of excursion (model: 5.45
+       cycles and 6.00 codes)
+   * - ss
+     - band 3, code 259 (800.0 MHz, 0.432 MHz a code fitted), moved to 409
+     - 740.8 MHz at code 259, 800.1 MHz at code 409, alignment 800.17 MHz
+     - lock run: 8 edges and error -1 in all ten cycles, code 408 to 410,
+       vreg 1.4672 V. Step run: 8 edges in every cycle, first return after
+       13.22 cycles and 2.67 codes of excursion (model: 4.72 cycles and 5.33
+       codes)
+
+The agreement of 20 % is missed at both corners, the transistor loop
+returning faster than the model at tt and slower at ss. The tt step run
+carried the kick of the boot's last sample (section 5) one cycle ahead of
+the step. The ss run, without it, is the first attempt, at 100 %. Two causes
+remain in the records. The fitted table comes from the tuning sweep's
+window, 12 to 23 ns after the start, while the regulator still settles, and
+lies 55 to 60 MHz above the settled ring at the fitted code. Its DAC gain is
+therefore not the settled ring's (0.39 to 0.51 MHz a code at tt and 0.39 to
+0.40 at ss between the ring load runs, against 0.574 and 0.432 fitted), and
+the model runs from the fitted code while the transistors run from the
+settled one. The regulator's slow shunt path also answers a code change over
+hundreds of nanoseconds, which the model's second-order fit of the first
+60 ns after a step does not hold.
+
+Before the redesigned chain and ring were merged, the figures were those
+below. Every figure comes from ``transistor_part`` with the model fitted to
 five or six bands around the chosen one (bands 6 to 11 at tt, 5 to 9 at ss,
 9 to 13 at ff), and was computed from the run's records with the comparison
 and model runs of the commit in the last column. No CPU figure was printed
@@ -350,6 +462,56 @@ at code 277 showed that the regulator does not come to the tuning sweep's
 level from these initial conditions. With vreg set to 1.44 V, vreg fell to
 1.05 V within 60 ns and the ring stopped. With the initial condition on vreg
 left out (ring nodes still set), vreg settled at 1.493 V and the ring at
-866 MHz after 25 ns, 53 mV above the sweep's level at this code. The cause
-was not found, and the loop bench was not run to its end on the redesigned
-blocks.
+866 MHz after 25 ns, 53 mV above the sweep's level at this code. The two
+failures below were the cause.
+
+**Device bypass took the operating point to a dead bias.** With
+``bypass=1`` in the loop deck, dynamic gmin stepping failed and true gmin
+stepping converged to a state with pbias at 0.27 V, vrefhi and vreflo at
+0.12 V and vdac at 0.11 V (operating point of the alignment deck at tt, band
+10, code 277, schematic). The bias recovered in the transient and vdac rose
+to 1.05 V within 25 ns, 80 mV above the 0.971 V of a correct operating
+point, because the references' 8 Mohm filters kept the levels of the wrong
+operating point. vreg followed at 1.50 V, which is the 53 mV excess above.
+With vreg set to 1.44 V, vreg fell while vdac was still near 0.1 V and the
+ring stopped. Without bypass (KLU kept) the operating point is the tuning
+deck's. Bypass stays off in every loop deck.
+
+**The regulator settles over microseconds from the held ring.** The tuning
+deck at tt, band 10, code 277, run for 100 ns as a scratch run (schematic),
+had the ring at 810.5 MHz at 12 ns, 795.5 MHz at 20 ns, 773.7 MHz at 30 ns and
+742.5 MHz at 99 ns, with vreg falling from 1.448 V to 1.3965 V. The pass gate
+reached 0.945 V within 12 ns while the shunt's midpoint crept from 0.864 V to
+0.941 V over the 100 ns. A deck that starts as the tuning deck does therefore
+sees the ring fall by about 1 MHz a nanosecond at the releasing edge, and the
+fitted table, taken 12 to 23 ns after the start, lies above the settled ring.
+The regulator nodes now start from the operating point with the running
+ring's load (section 1). From those levels the alignment deck at the same
+point ran the ring at 739.1 MHz over 30 to 45 ns and within 0.6 MHz of that
+from 12 ns on, with vreg at 1.3940 V against 1.3938 V from the operating
+point. The ring load runs gave 740.8 MHz at code 277 and moved the preset to
+code 397 (800.5 MHz, 0.50 MHz a code against the fit's 0.57). A lock run
+from there (scratch, schematic, fitted gain 0.57 MHz a code for the
+registers) counted 8 ring cycles in each of its ten cycles with every
+decoded error at +1, the code between 395 and 397 and 47.3 ps of wander.
+
+**The direction check misread the proportional path.** The lock run's check
+wanted every filter move against the sign of the error that caused it. A PI
+filter moves by -(kp (e[j] - e[j-1]) / 256 + ki e[j] / 4096) codes, so a move
+after a change of error follows the change, not the error. In the tt run on
+commit c72f069 the first judged move was +1.31 codes for an error of +1,
+which is four tracking steps of kp (0.328 code each) from a previous error of
++5, and ``locked`` read 0 with every decoded error at +1 and 8 ring cycles
+in each of the ten cycles. Each move is now compared with the filter's
+answer to its error and the one before, within the level's resolution of
+1/16 code, and only moves whose two errors were both decoded are judged.
+The levels and errors of that run's lock and step records pass the new
+check, and fail it with the errors' sign reversed.
+
+**The decoder sampled the samplers before their first decision.** The
+previous error of +5 came from the co-simulated top. Its clock moves from
+the boot clock to the reference at the release, and the falling edge of that
+switch clocks the decoder, which then took the samplers' word from the
+operating point. In the step run at tt (commit c72f069, acquisition gains)
+this put a kick of -6.5 codes into the level one cycle before the step. The
+top now feeds the boot dither to the decoder until the first reference edge.
