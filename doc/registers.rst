@@ -112,7 +112,9 @@ fitted gain.
      - [4:0] charge, [9:5] start, [14:10] ring
      - 10, 4, 11
      - Start-up waits in reference cycles, each plus one: references
-       fast-charged, ring start held, ring running before the search.
+       fast-charged (regulator enabled and ring start held from the
+       start), ring start held after the charge, ring running before the
+       search.
    * - 0xD
      - STATUS
      - see below
