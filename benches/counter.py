@@ -125,7 +125,10 @@ def schedule(periods):
         edges += group
         groups.append(group)
         start = group[-1] + READ_AFTER + max(TREE_DELAYS) + 1e-9
-    return bands, edges, groups, start + 1e-9
+    # The count moves up to a ring period after the capture's own delay, past
+    # 5.5 ns at ss and band 31, so the run holds a whole reference period after
+    # the last edge.
+    return bands, edges, groups, max(start, edges[-1] + REF_PERIOD) + 1e-9
 
 
 def main():

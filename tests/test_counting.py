@@ -104,3 +104,16 @@ def test_slow_window_bad_input_fails():
         counting.slow_window([0.0, 1.0], [1.0], 0.5)
     with pytest.raises(MeasureError):
         counting.slow_window([0.0], [1.0], 0.5)
+
+
+# ---------------------------------------------------------------- counter schedule
+
+def test_counter_run_holds_a_reference_period_after_the_last_edge():
+    from benches import counter
+    periods = [1 / 800e6, 1 / 560e6, 1 / 420e6]
+    bands, edges, groups, stop = counter.schedule(periods)
+    assert stop >= edges[-1] + counter.REF_PERIOD
+    assert stop < edges[-1] + 2 * counter.REF_PERIOD
+    assert [band for _, band in bands] == list(counter.BANDS)
+    assert all(len(group) == counter.PHASES + 1 for group in groups)
+    assert all(b > a for a, b in zip(edges[:-1], edges[1:]))
