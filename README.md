@@ -40,47 +40,55 @@ ring runs higher in a 0.2 V window, and the DAC gain at 800 MHz fell from 1.1 to
 1.65 MHz a code to 0.41 to 0.72. Nothing is drawn yet, so every figure comes
 from the schematic with wire-load estimates or from the model fitted to it.
 
-The table gives each row's worst figure over tt, ss and ff, with the corner in
-brackets. Most come from a clean-clone run of `.ci/run` on commit d3f36c6, and
-the rest from development runs of the bench named, at the commit given, because
-that run had not finished every bench when these figures were written.
+The start sequence was then changed so that the ring's start pulse holds
+until vreg has risen: the regulator comes up with the bias, with a start
+assist on its pass gate, and the bias settles inside the charge window down to
+-40 °C. The table gives each row's worst figure over tt, ss and ff, with the
+corner in brackets. Most come from a clean-clone run of `.ci/run` on commit
+685014c, and the rest from development runs of the bench named, at the commit
+given.
 
 | Row | Limit | Worst figure | Source and run | Status |
 |---|---|---|---|---|
-| lowest frequency, band 31 at code 0 | ≤ 600 MHz | 477.4 MHz (ff) | schematic, tuning bench, clean-clone sign-off run of d3f36c6 | met |
-| highest frequency, band 0 at code 511 | ≥ 800 MHz | 967.8 MHz (ss) | schematic, tuning bench, clean-clone sign-off run of d3f36c6 | met |
-| adjacent band overlap | ≥ 0.25 band | 0.91 (ss) | schematic, tuning bench, clean-clone sign-off run of d3f36c6 | met |
-| DAC gain at 800 MHz | ≤ 0.8 MHz a code | 0.708 (ff) | schematic, tuning bench, clean-clone sign-off run of d3f36c6 | met |
-| band margin at the search code | ≥ 2 bands | -4.28 (ff) | schematic, tuning bench, clean-clone sign-off run of d3f36c6 | unmet at ff |
-| drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.067 (ff) | schematic, tuning bench, clean-clone sign-off run of d3f36c6 | unmet at ff |
-| ring start from vreg = 0 | ≤ 200 ns | 156 ns (tt) | schematic, start-up bench, clean-clone sign-off run of d3f36c6 | met |
-| count errors at bands 1, 16 and 31 | 0 | 0 (capture 2.1 to 6.3 ns) | schematic, counter bench, clean-clone sign-off run of d3f36c6 | met |
-| ring start at ss and -40 °C | ≤ 200 ns | no start | schematic, start-up bench, 3635f97 | unmet |
-| lock time, adaptive dwell | ≤ 2 µs | 1.81 µs (ff) | model, clean-clone sign-off run of d3f36c6 | met |
-| lock time, fixed dwell | ≤ 4 µs | 3.67 µs (ff) | model, clean-clone sign-off run of d3f36c6 | met |
-| band disagreements between modes | 0 | 0 | model, clean-clone sign-off run of d3f36c6 | met |
-| range flag misses | 0 | 40 (ss, ff) | model, clean-clone sign-off run of d3f36c6 | unmet |
-| search error over acquisition window | ≤ 1 | 0.452 (ss) | model, clean-clone sign-off run of d3f36c6 | met |
-| loop bandwidth | 2 to 4 MHz | 2.04 to 3.00 MHz | model, clean-clone sign-off run of d3f36c6 | met |
-| integrated jitter at 800 MHz | ≤ 15 ps | 24.6 ps (ff) | model estimate, noise budget, clean-clone sign-off run of d3f36c6 | unmet |
-| regulator chain's jitter | ≤ 7.5 ps | 22.9 ps (ff) | model estimate, noise budget, clean-clone sign-off run of d3f36c6 | unmet |
-| supply-induced jitter | ≤ 10 ps pp | 19.9 ps (ss), 16.3 at ff, 9.7 at tt | schematic, supply bench, clean-clone sign-off run of d3f36c6 | unmet at ss |
-| the same tone on the regulator rail alone | ≤ 5 ps pp | 20.7 ps (ss), 17.3 at ff | schematic, supply bench, clean-clone sign-off run of d3f36c6 | unmet |
-| the same tone on the buffer rail alone | ≤ 3 ps pp | 1.76 ps (ss) | schematic, supply bench, clean-clone sign-off run of d3f36c6 | met |
-| DAC carry glitch | ≤ 1 code | 16.6 codes (tt) | schematic, DAC bench, 5b74b0b | unmet |
-| adjacent phase spacing, 30 samples | ≤ 10 ps | 8.08 ps, 30 of 30 pass (tt) | schematic, spacing bench, 31a278a | met |
-| power at 800 MHz | ≤ 22 mW | 11.14 mW (tt), analog blocks | schematic, power bench, 889dba6 | met |
-| closed loop on transistors | locked, TDC error within ±1 | stops at its alignment run | schematic, loop bench, 0da93a5 | unmet |
-| model against transistors | ≤ 20 % | 52.3 % (ff), first-cut circuits | model and schematic, loop bench, b30c575 | unmet |
-| logic bench failures | 0 | 0 of 28 cases | logic with model, 64b6ce8 | met |
-| unknown outputs after reset | 0 | 0 | Icarus, 64b6ce8 | met |
+| lowest frequency, band 31 at code 0 | ≤ 600 MHz | 481.1 MHz (ff) | schematic, tuning bench, clean-clone run of 685014c | met |
+| highest frequency, band 0 at code 511 | ≥ 800 MHz | 962.7 MHz (ss) | schematic, tuning bench, clean-clone run of 685014c | met |
+| adjacent band overlap | ≥ 0.25 band | 0.91 | schematic, tuning bench, clean-clone run of 685014c | met |
+| DAC gain at 800 MHz | ≤ 0.8 MHz a code | 0.794 (ff) | schematic, tuning bench, clean-clone run of 685014c | met |
+| band margin at the search code | ≥ 2 bands | -5.29 (ff), 2.90 at ss | schematic, tuning bench, clean-clone run of 685014c | unmet at ff |
+| drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.095 (ff) | schematic, tuning bench, clean-clone run of 685014c | unmet at ff |
+| ring start from vreg = 0 | ≤ 200 ns | 172.0 ns (ss) | schematic, start-up bench, clean-clone run of 685014c | met |
+| ring start at ss and -40 °C | ≤ 200 ns | 175.3 ns | schematic, start-up bench, clean-clone run of 685014c | met |
+| count errors at bands 1, 16 and 31 | 0 | 0 at tt and ff (capture 2.1 to 5.3 ns) | schematic, counter bench, clean-clone run of 685014c | met at tt and ff; the ss run ended 5.5 ns after its last edge, before the count moved, and the bench now holds a reference period |
+| lock time, adaptive dwell | ≤ 2 µs | 2.10 µs (ff), 1.53 at ss | model, clean-clone run of 685014c | unmet at ff |
+| lock time, fixed dwell | ≤ 4 µs | 3.88 µs (ff) | model, as above | met |
+| band disagreements between modes | 0 | 0 | model, as above | met |
+| range flag misses | 0 | 37 (ff), 32 at tt | model, as above | unmet |
+| search error over acquisition window | ≤ 1 | 0.474 (ff) | model, as above | met |
+| loop bandwidth | 2 to 4 MHz | 1.61 (ff), 4.87 (ss), 3.15 at tt | model, as above | unmet at ss and ff |
+| integrated jitter at 800 MHz | ≤ 15 ps | 25.0 ps (ff) | model estimate, noise budget, as above | unmet |
+| regulator chain's jitter | ≤ 7.5 ps | 23.3 ps (ff) | model estimate, noise budget, as above | unmet |
+| supply-induced jitter | ≤ 10 ps pp | 21.3 ps (ff), 11.1 at tt | schematic, supply bench, clean-clone run of 685014c | unmet |
+| the same tone on the regulator rail alone | ≤ 5 ps pp | 22.4 ps (ff) | schematic, supply bench, clean-clone run of 685014c | unmet |
+| the same tone on the buffer rail alone | ≤ 3 ps pp | 1.80 ps (ss) | schematic, supply bench, clean-clone run of 685014c | met |
+| DAC carry glitch | ≤ 1 code | 14.2 codes (ss) | schematic, DAC bench, 149b12a | unmet |
+| adjacent phase spacing, 30 samples | ≤ 10 ps | 8.60 ps, 30 of 30 within 10 ps (tt) | schematic, spacing bench, clean-clone run of 685014c | met |
+| power at 800 MHz | ≤ 22 mW | 12.0 mW (tt), analog blocks | schematic, power bench, clean-clone run of 685014c | met |
+| closed loop on transistors | locked, TDC error within ±1 | 8 edges and error ±1 in every one of ten cycles at tt and ss; ff not finished | schematic, loop bench development runs of c72f069 and 3a1a3eb | unmet (run time, lock check at tt, ff) |
+| model against transistors | ≤ 20 % | 112 % (tt), 100 % (ss) | model and schematic, loop bench development runs of c72f069 and 3a1a3eb | unmet |
+| logic bench failures | 0 | 0 of 28 cases | logic with model, 149b12a | met |
+| unknown outputs after reset | 0 | 0 | Icarus, 149b12a | met |
 | setup and hold slack, routing | ≥ 0, 0 | no flow yet | flow | not built |
 
-The regulator chain meets its bandwidth (29.1 MHz at ss), phase margin (58.3°
-at ff), headroom (158 mV at ss), noise (26.7 nV/√Hz from 3 to 50 MHz at ss), DAC
-monotonicity and DNL (0.17 LSB at tt). It misses rail rejection (15.1 dB at ss
-against 30 dB), reference rejection (28.0 dB at ss) and reference settling
-(3 to 4 mV off at 250 ns). These come from the regulator bench at 5b74b0b. The
+The regulator chain meets its bandwidth (33.5 MHz at ss; 26.7 MHz at ff,
+125 °C and 1.71 V in a run of 54dfe00), phase margin (57.4° at ff), headroom
+(157 mV at ss), noise (27.7 nV/√Hz at ss) and reference rejection (33.1 dB at
+ss), from the clean-clone run of 685014c. It misses rail rejection at vreg
+(14.9 dB at ss against 30 dB) and reference settling (3 to
+4 mV off at 250 ns). The DAC is monotonic with a DNL of 0.16 LSB at ss, but at
+ss and -40 °C its switches leave a DNL of 7.97 LSB. The loop's agreement with
+the model misses because the fitted table comes from the tuning sweep 12 to
+23 ns after the start's release, while the regulator still settles over
+microseconds, so the table sits 55 to 60 MHz above the settled ring. The
 crossings runs are recorded in the crossing notes. Every unmet row stands in
 `signoff/pending` with its reason, and the design notes give the causes and
 each attempt.
