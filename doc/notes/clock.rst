@@ -182,3 +182,12 @@ reference phase almost still at band 16 (688 MHz at tt), because 10 ns was
 nearly a whole number of ring periods there. The spacing is now a whole
 number of measured ring periods plus an eighth, so the eight captures fall at
 eight evenly spread phases at every band.
+
+**The counter bench ended before the last count moved.** In the clean-clone
+run of 685014c the bench stopped at ss with "count did not change after the
+edge" at band 31. Its reads were all correct, but the run ended 5.5 ns after
+the last reference edge, and at ss, band 31 the count first moves up to
+5.9 ns after the edge (one ring period of 2.4 ns on top of the capture
+delay). The run now holds a whole reference period after the last edge, and
+the bench at ss then gives 0 count errors with captures from 2.65 to 5.90 ns
+(schematic, run of the fix).

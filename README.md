@@ -58,7 +58,7 @@ given.
 | drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.095 (ff) | schematic, tuning bench, clean-clone run of 685014c | unmet at ff |
 | ring start from vreg = 0 | ≤ 200 ns | 172.0 ns (ss) | schematic, start-up bench, clean-clone run of 685014c | met |
 | ring start at ss and -40 °C | ≤ 200 ns | 175.3 ns | schematic, start-up bench, clean-clone run of 685014c | met |
-| count errors at bands 1, 16 and 31 | 0 | 0 at tt and ff (capture 2.1 to 5.3 ns) | schematic, counter bench, clean-clone run of 685014c | met at tt and ff; the ss run ended 5.5 ns after its last edge, before the count moved, and the bench now holds a reference period |
+| count errors at bands 1, 16 and 31 | 0 | 0 (capture 2.1 to 5.9 ns) | schematic, counter bench, clean-clone run of 685014c at tt and ff, and a run of the bench's fix at ss | met; the clean-clone run at ss ended 5.5 ns after its last edge, before the count moved, and the bench now holds a reference period |
 | lock time, adaptive dwell | ≤ 2 µs | 2.10 µs (ff), 1.53 at ss | model, clean-clone run of 685014c | unmet at ff |
 | lock time, fixed dwell | ≤ 4 µs | 3.88 µs (ff) | model, as above | met |
 | band disagreements between modes | 0 | 0 | model, as above | met |
@@ -168,7 +168,7 @@ its reason, so a run ends SIGNOFF OPEN until that list is empty. The benches
 of the redesigned circuits are slower than the first cut's. The model fit
 sweeps 81 ring points, the tuning bench runs three temperatures and the supply
 bench four 200 ns windows, so those benches were given longer `minutes`, and
-the whole run takes more than an hour on 8 cores. That miss is listed too. The
+the whole run took 94 minutes on 8 cores in the clean-clone run of 685014c. That miss is listed too. The
 design notes in `doc/notes.rst` record every design failure met so far, with
 its cause and fix, and `doc/design_review.rst` lists the review findings with
 the run that covers each.
