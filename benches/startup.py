@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from benches import measure, spice, tuning
+from model import registers
 
 # ---------------------------------------------------------------- sequence
 # Times follow the start-up sequencer at its reset waits (reference cycles of
@@ -15,8 +16,8 @@ from benches import measure, spice, tuning
 # start time runs from the regulator's enable, which is EN.
 EN = 5e-9
 LDO_ON = EN
-CHARGE_OFF = EN + 110e-9
-START_OFF = CHARGE_OFF + 50e-9
+CHARGE_OFF = EN + registers.CHARGE_S
+START_OFF = CHARGE_OFF + registers.START_HOLD_S
 SAMPLE = (EN + 300e-9, EN + 312e-9)
 STOP = SAMPLE[1] + 0.5e-9
 EDGE = 100e-12

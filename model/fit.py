@@ -9,7 +9,7 @@ import time
 import numpy as np
 
 from benches import phases, spice
-from model import budget
+from model import budget, registers
 
 BANDS = 32
 TABLE_CODES = (0, 128, 256, 384, 511)
@@ -28,8 +28,8 @@ VREFHI = 1.4
 # cycles later); the code step waits until 600 ns, because the regulator
 # rings after start-up until about 450 ns at ss
 CHARGE_START = 2e-9
-CHARGE_END = 112e-9
-START_END = 162e-9
+CHARGE_END = CHARGE_START + registers.CHARGE_S
+START_END = CHARGE_END + registers.START_HOLD_S
 STEP_TIME = 600e-9
 STOP_TIME = 670e-9
 CURVE_STEP = 2e-9

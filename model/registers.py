@@ -29,6 +29,15 @@ A_KP_ACQ, A_KI_ACQ, A_KP_TRK, A_KI_TRK = (ADDRESS[n] for n in ("KP_ACQ", "KI_ACQ
 A_TRAVEL, A_PRESET, A_STARTUP = ADDRESS["TRAVEL"], ADDRESS["PRESET"], ADDRESS["STARTUP"]
 A_STATUS, A_CODES, A_COUNT = ADDRESS["STATUS"], ADDRESS["CODES"], ADDRESS["COUNT"]
 
+# ---------------------------------------------------------------- start-up waits
+# Reset values of STARTUP in reference cycles, each wait lasting one more
+# (rtl/regs.sv; tests/test_registers.py compares them). The start-up and
+# fit decks take their timing from here.
+WAIT_CHARGE, WAIT_START, WAIT_RING = 10, 4, 11
+REF_PERIOD_S = 10e-9
+CHARGE_S = (WAIT_CHARGE + 1) * REF_PERIOD_S
+START_HOLD_S = (WAIT_START + 1) * REF_PERIOD_S
+
 # ---------------------------------------------------------------- fields
 MODE_FIXED = 0x0001
 MODE_RESTART_ON_LOSS = 0x0002

@@ -124,7 +124,7 @@ module startup_seq #(
     // ---------------------------------------------------------------- registers
     // The enables are flops of their own, so a state change never glitches them.
     // The regulator comes up with the bias, following the references as they
-    // charge, while start holds the ring; its gate takes about 100 ns to slew
+    // charge, while start holds the ring; its gate takes about 130 ns to slew
     // from the rail, which would leave vreg still at 0 V if it waited for the
     // charge to end. Start is released wait_start + 1 cycles after the charge,
     // with vreg up, so the ring starts from the release and not from the ramp.

@@ -48,3 +48,32 @@ def test_no_private_address_copies(path):
     text = (ROOT / path).read_text()
     assert "import address_map::*;" in text
     assert not LINE.search(text)
+
+
+# ---------------------------------------------------------------- start-up waits
+
+WAIT = re.compile(r"(wait_charge|wait_start|wait_ring)\s*<=\s*5'd(\d+)\s*;")
+
+
+def reset_waits(text):
+    """Reset values of the start-up waits in regs.sv; a missing one is an error."""
+    found = {name: int(value) for name, value in WAIT.findall(text)}
+    if set(found) != {"wait_charge", "wait_start", "wait_ring"}:
+        raise ValueError("start-up waits missing from the register reset")
+    return found
+
+
+def test_start_up_waits_match_the_reset():
+    found = reset_waits((ROOT / "rtl" / "regs.sv").read_text())
+    assert found == {"wait_charge": registers.WAIT_CHARGE, "wait_start": registers.WAIT_START,
+                     "wait_ring": registers.WAIT_RING}
+    assert registers.CHARGE_S == pytest.approx(110e-9)
+    assert registers.START_HOLD_S == pytest.approx(50e-9)
+
+
+def test_changed_or_missing_wait_is_seen():
+    text = (ROOT / "rtl" / "regs.sv").read_text()
+    moved = text.replace("wait_start      <= 5'd4;", "wait_start      <= 5'd9;")
+    assert reset_waits(moved)["wait_start"] == 9
+    with pytest.raises(ValueError):
+        reset_waits(text.replace("wait_ring       <= 5'd11;", ""))
