@@ -190,4 +190,4 @@ the last reference edge, and at ss, band 31 the count first moves up to
 5.9 ns after the edge (one ring period of 2.4 ns on top of the capture
 delay). The run now holds a whole reference period after the last edge, and
 the bench at ss then gives 0 count errors with captures from 2.65 to 5.90 ns
-(schematic, run of the fix).
+(schematic, run of 283b8a9 at ss).

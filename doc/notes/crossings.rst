@@ -193,18 +193,19 @@ reaches the started bias, which the transient at this crossing does not.
 ------------------------------------
 
 After the start sequence and the bias were changed (regulator notes, section
-17), the start-up deck was run again at three crossings (schematic). At ss and
+17), the start-up deck was run again at three crossings (schematic, at
+commit 149b12a with its regulator assist, before the minimum load). At ss and
 -40 C the start-up bench gives a ring start of 175.9 ns, and the row is met.
 A scratch copy of the start-up deck gives 173.3 ns at ff and -40 C with high
 resistors and capacitors, where the ring did not start before, and 169.9 ns
 at ff and -40 C with nominal ones. The DAC bench at ss and -40 C still gives a
-DNL of 7.97 LSB and a non-monotonic output. The references there sit near
+DNL of 7.97 LSB (clean-clone run of 685014c) and a non-monotonic output. The references there sit near
 0.94 and 1.09 V on the DAC's scale, where both halves of every switch have
 under 0.8 V of gate drive from 1.71 V, so the switches' resistance, not the
 references, sets the error.
 
 Two changes of the switches were tried in a scratch copy of the DAC bench's
-operating-point sweep at ss and -40 C (schematic):
+operating-point sweep at ss and -40 C (schematic, on commit 54dfe00):
 
 ==  ==============================================================  ==================
 #   change                                                          DNL, ss and -40 C

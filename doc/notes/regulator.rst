@@ -392,7 +392,7 @@ window (section 13), so vreg stayed at 0 V.
 
 Three changes, judged first in scratch decks of the bias alone (nine points,
 tt, ss and ff at -40, 27 and 125 C) and of the start-up deck, then in the
-start-up bench (schematic, runs of this change at tt, ss and ff):
+start-up bench (schematic, runs of 149b12a at tt, ss and ff):
 
 ==  ===========================================================  =====================================
 #   change                                                       result
@@ -411,7 +411,7 @@ A sink of eight units overshot vreg by 0.25 V; four units overshoot by 30 to
 80 mV before the release. With the pulse on ph0 alone the ring now does not
 start within the run at tt (the run length, 312.5 ns, is printed), so the
 start fault is caught by ring_start. The regulator bench after the change
-(schematic, runs of this change) gives the figures below. The references'
+(schematic, runs of 149b12a, before the minimum load of the next table) gives the figures below. The references'
 rail rejection rose from 29.4, 28.0 and 31.7 dB, and now meets its row. The
 smaller multiplier devices are the only change on that path, and the cause
 of the rise was not traced further.
@@ -432,7 +432,8 @@ At tt the references are still 3.4 and 2.8 mV from their operating point
 
 The regulator's bandwidth at ff, 125 C and 1.71 V stayed at 23.1 MHz, at
 the 2.5 mA end of the window. A minimum load of nbias units on vreg raises
-the pass device's gm there (schematic, regulator bench at ff):
+the pass device's gm there (schematic, regulator bench at ff on 149b12a with
+each load added):
 
 ==  ==========================  ======================  ======================
 #   minimum load                bandwidth, ff 125 C      chain power, tt and ff

@@ -70,7 +70,7 @@ given.
 | supply-induced jitter | ≤ 10 ps pp | 21.3 ps (ff), 11.1 at tt | schematic, supply bench, clean-clone run of 685014c | unmet |
 | the same tone on the regulator rail alone | ≤ 5 ps pp | 22.4 ps (ff) | schematic, supply bench, clean-clone run of 685014c | unmet |
 | the same tone on the buffer rail alone | ≤ 3 ps pp | 1.80 ps (ss) | schematic, supply bench, clean-clone run of 685014c | met |
-| DAC carry glitch | ≤ 1 code | 14.2 codes (ss) | schematic, DAC bench, 149b12a | unmet |
+| DAC carry glitch | ≤ 1 code | 18.0 codes (ff) | schematic, DAC bench, clean-clone run of 685014c | unmet |
 | adjacent phase spacing, 30 samples | ≤ 10 ps | 8.60 ps, 30 of 30 within 10 ps (tt) | schematic, spacing bench, clean-clone run of 685014c | met |
 | power at 800 MHz | ≤ 22 mW | 12.0 mW (tt), analog blocks | schematic, power bench, clean-clone run of 685014c | met |
 | closed loop on transistors | locked, TDC error within ±1 | 8 edges and error ±1 in every one of ten cycles at tt and ss; ff not finished | schematic, loop bench development runs of c72f069 and 3a1a3eb | unmet (run time, lock check at tt, ff) |
@@ -84,8 +84,8 @@ The regulator chain meets its bandwidth (33.5 MHz at ss; 26.7 MHz at ff,
 (157 mV at ss), noise (27.7 nV/√Hz at ss) and reference rejection (33.1 dB at
 ss), from the clean-clone run of 685014c. It misses rail rejection at vreg
 (14.9 dB at ss against 30 dB) and reference settling (3 to
-4 mV off at 250 ns). The DAC is monotonic with a DNL of 0.16 LSB at ss, but at
-ss and -40 °C its switches leave a DNL of 7.97 LSB. The loop's agreement with
+4 mV off at 250 ns). The DAC is monotonic with a DNL of 0.25 LSB at worst (ff), but at ss and
+-40 °C its switches leave a DNL of 7.97 LSB (same run). The loop's agreement with
 the model misses because the fitted table comes from the tuning sweep 12 to
 23 ns after the start's release, while the regulator still settles over
 microseconds, so the table sits 55 to 60 MHz above the settled ring. The
