@@ -22,10 +22,13 @@ HOLD = 30e-9
 CYCLE = 10e-9
 EDGE = 100e-12
 DRIVE = "1k"
+ANCHORS = 8                      # states that the sweep's points start from
+
+STATE_NODE = re.compile(r"^(xbias\.[\w.]+|xldo\.[\w.]+|vrefhi|vreflo|nbias|pbias|vdac|vreg) = (\S+)$", re.M)
 
 
-def sweep_deck(corner):
-    deck = corner.preamble("DAC operating-point sweep over all codes, loaded by the regulator")
+def static_deck(corner, title):
+    deck = corner.preamble(title)
     deck += "vdd vdd 0 {vdd}\nven en 0 {vdd}\nvch charge 0 0\n"
     deck += "xbias en charge vdd 0 nbias pbias vrefhi vreflo bias\n"
     for k in range(BITS):
@@ -34,17 +37,68 @@ def sweep_deck(corner):
     deck += "xldo en vdac nbias vreg vdd 0 ldo\n"
     # stand-in for the ring's average current
     deck += "rring vreg 0 %.6g\n" % (LOAD_VREG / LOAD_CURRENT)
+    return deck
+
+
+def start_deck(corner, anchors):
+    deck = static_deck(corner, "DAC operating points of bias and regulator at the anchor codes")
     deck += ".control\n"
-    previous = 0
-    for code in range(CODES):
+    for code in anchors:
+        deck += "".join("alter vd%d dc = %.4f\n" % (k, corner.vdd * ((code >> k) & 1)) for k in range(BITS))
+        deck += "op\necho state at code %d\nprint all\n" % code
+    deck += ".endc\n.end\n"
+    return deck
+
+
+def start_states(log, anchors):
+    """Node voltages of the bias and the regulator at each anchor code, from
+    printed operating points."""
+    states = {}
+    parts = re.split(r"^state at code (\d+)$", log, flags=re.M)
+    for code, text in zip(parts[1::2], parts[2::2]):
+        found = STATE_NODE.findall(text)
+        names = [name for name, _ in found]
+        if "vrefhi" not in names or "vreflo" not in names or not any(n.startswith("xbias.") for n in names):
+            raise spice.SimError("the operating point at code %s holds no bias node voltages" % code)
+        states[int(code)] = [(name, float(value)) for name, value in found]
+    if sorted(states) != sorted(anchors):
+        raise spice.SimError("bias states found at codes %s, wanted %s" % (sorted(states), sorted(anchors)))
+    return states
+
+
+def sweep_deck(corner, state, codes, path):
+    deck = static_deck(corner, "DAC operating points at codes %d to %d, loaded by the regulator"
+                       % (codes[0], codes[-1]))
+
+    # From a cold start every operating point takes about 400 Newton steps
+    # of gmin stepping, which the reference buffers need. Node sets at the
+    # state of bias and regulator at a nearby code bring that to about 20,
+    # and the tighter tolerance puts each level on the same fully converged
+    # value. Node sets on the ladder itself stop the convergence.
+    deck += "".join(".nodeset v(%s)=%.9g\n" % item for item in state)
+    deck += ".option reltol=1e-5\n"
+    deck += ".control\n"
+    previous = None
+    for code in codes:
         for k in range(BITS):
             bit = (code >> k) & 1
-            if code == 0 or bit != (previous >> k) & 1:
+            if previous is None or bit != (previous >> k) & 1:
                 deck += "alter vd%d dc = %.4f\n" % (k, corner.vdd * bit)
-        deck += "op\nprint v(vdac) >> %s\n" % (corner.dir / "levels.log")
+        deck += "op\nprint v(vdac) >> %s\n" % path
         previous = code
     deck += ".endc\n.end\n"
     return deck
+
+
+def sweep(corner, path):
+    """vdac at every code, in code order, one operating point each."""
+    size = CODES // ANCHORS
+    chunks = [list(range(start, start + size)) for start in range(0, CODES, size)]
+    anchors = [chunk[size // 2] for chunk in chunks]
+    states = start_states(spice.run(start_deck(corner, anchors), "start", corner.dir), anchors)
+    for anchor, chunk in zip(anchors, chunks):
+        spice.run(sweep_deck(corner, states[anchor], chunk, path), "sweep%d" % chunk[0], corner.dir)
+    return read_levels(path)
 
 
 def carry_deck(corner, path):
@@ -108,8 +162,7 @@ def main():
     corner = spice.Corner()
     print("DAC sweep at corner %s, vdd %.3g V, %.4g C" % (corner.name, corner.vdd, corner.temp))
     (corner.dir / "levels.log").unlink(missing_ok=True)
-    spice.run(sweep_deck(corner), "sweep", corner.dir)
-    levels = read_levels(corner.dir / "levels.log")
+    levels = sweep(corner, corner.dir / "levels.log")
     np.savetxt(corner.dir / "levels.txt", levels)
     print("code 0 at %.4f V, code 511 at %.4f V" % (levels[0], levels[-1]))
     dnl, inl, monotonic = regulation.linearity(levels)

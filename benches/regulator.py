@@ -15,8 +15,14 @@ LOCK_CODE = 256
 TONE = 20e6
 SUPPLY_LOW = 1.71
 SUPPLY_HIGH = 1.89
+SUPPLY_STEP = 0.005
+SUPPLY_POINTS = 99               # down to 1.40 V
+SUPPLY_STRIDES = (20, 5, 1)      # grid points per pass, coarse to fine
+DROP = 0.01
 EN_TIME = 10e-9
 CHARGE_TIME = 150e-9
+SETTLE_STOP = 1.2e-6
+SETTLE_STEP = 1e-9               # the references creep over microseconds
 
 # jitter estimate: ring gain, carrier and a type-II loop
 RING_GAIN = 2.1e9
@@ -119,21 +125,58 @@ wrdata {path} onoise_spectrum
     return deck
 
 
-def dropout_deck(corner, vdac, vreg, current):
+def dropout_deck(corner, vdac, vreg, current, supplies):
     deck = corner.preamble("regulator dropout at the top of the window and the largest load")
     deck += "vdd vdd 0 {vdd}\nven en 0 {vdd}\nvch charge 0 0\n"
     deck += bias_block()
     deck += "vdac vdac 0 %.4f\n" % vdac
     deck += "xldo en vdac nbias vreg vdd 0 ldo\n"
     deck += load("", "vreg", vreg, current)
-    deck += """
-.control
-dc vdd {high} 1.4 -0.005
-wrdata {dir}/dropout.dat v(vreg)
-.endc
-.end
-""".format(dir=corner.dir, high=SUPPLY_HIGH)
+    deck += ".control\n"
+    for supply in supplies:
+        deck += "alter vdd dc = %.4f\nop\nprint v(vreg)\n" % supply
+    deck += ".endc\n.end\n"
     return deck
+
+
+def dropout_points(corner, vdac, vreg, current, supplies, name):
+    """vreg at each supply, one operating point each."""
+    log = spice.run(dropout_deck(corner, vdac, vreg, current, supplies), name, corner.dir)
+    found = re.findall(r"^v\(vreg\) = (\S+)$", log, re.M)
+    if len(found) != len(supplies):
+        raise spice.SimError("%s: expected %d vreg values, found %d" % (name, len(supplies), len(found)))
+    return dict(zip(supplies, (float(value) for value in found)))
+
+
+def dropout_sweep(measure):
+    """vreg against the supply on the 5 mV grid from SUPPLY_HIGH down to 1.40 V.
+
+    measure(supplies, name) returns vreg at each of the supplies. Every grid
+    point costs a full operating point, so a coarse pass takes every
+    twentieth point (and the top two, for the slope, and the last), and each
+    finer pass fills in the grid only below the last point still within
+    DROP. The dropout edge is then the whole grid's, unless vreg dips below
+    the level and recovers between two coarse points."""
+    grid = [round(SUPPLY_HIGH - SUPPLY_STEP * k, 4) for k in range(SUPPLY_POINTS)]
+    levels = {}
+    for stride, previous in zip(SUPPLY_STRIDES, (None,) + SUPPLY_STRIDES):
+        if previous is None:
+            wanted = {0, 1, SUPPLY_POINTS - 1} | set(range(0, SUPPLY_POINTS, stride))
+        else:
+            target = levels[grid[0]] - DROP
+            below = [k for k, supply in enumerate(grid) if supply in levels and levels[supply] < target]
+            if not below:
+                break
+            wanted = set(range(max(below[0] - previous, 0), below[0], stride))
+        supplies = [grid[k] for k in sorted(wanted) if grid[k] not in levels]
+        if supplies:
+            found = measure(supplies, "dropout_%d" % round(SUPPLY_STEP * stride * 1e3))
+            if sorted(found) != sorted(supplies):
+                raise regulation.RegulationError("vreg missing at some supplies of the dropout pass")
+            levels.update(found)
+    supplies = np.array(sorted(levels))
+    output = np.array([levels[supply] for supply in supplies])
+    return supplies, output
 
 
 def settle_deck(corner, vreg, current):
@@ -150,11 +193,11 @@ def settle_deck(corner, vreg, current):
     deck += """
 .options method=trap
 .control
-tran 0.2n 1.2u
+tran {step} {stop}
 wrdata {dir}/settle.dat v(vrefhi) v(vreflo)
 .endc
 .end
-""".format(dir=corner.dir)
+""".format(dir=corner.dir, step=SETTLE_STEP, stop=SETTLE_STOP)
     return deck
 
 
@@ -215,11 +258,11 @@ def main():
     spice.figure("psrr_20mhz_db", min(rejections))
 
     # dropout at the window top
-    spice.run(dropout_deck(corner, high, window[1], RING_CURRENT[1]), "dropout", corner.dir)
-    rail_sweep, (output,) = spice.read_wrdata(corner.dir / "dropout.dat", 1)
-    edge = regulation.dropout(rail_sweep, output, 0.01)
+    rail_sweep, output = dropout_sweep(
+        lambda supplies, name: dropout_points(corner, high, window[1], RING_CURRENT[1], supplies, name))
+    edge = regulation.dropout(rail_sweep, output, DROP)
     print("vreg %.4f V at %.2f V supply, 10 mV dropout at %.4f V supply"
-          % (output[0], rail_sweep[0], edge))
+          % (output[-1], rail_sweep[-1], edge))
     spice.figure("headroom_mv", 1e3 * (SUPPLY_LOW - edge))
 
     # noise of the whole chain and reference rejection

@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------------------
+# test_dac_linearity.py    operating-point states of the DAC bench
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from benches import dac_linearity, spice
+
+STATE = """state at code {code}
+charge = 0.000000000e+00
+d0 = 0.000000000e+00
+vrefhi = {high}
+vreflo = 8.952512213e-01
+xbias.wx = 1.481004768e+00
+xldo.vfb = 8.994450000e-01
+xdac.n7 = 8.952510000e-01
+vreg = 1.284920000e+00
+"""
+
+
+def log(*codes):
+    return "Note: op\n" + "".join(STATE.format(code=code, high=1.03 + code * 1e-6) for code in codes)
+
+
+def test_states_by_anchor_keep_bias_and_regulator_nodes_only():
+    states = dac_linearity.start_states(log(32, 96), [32, 96])
+    assert sorted(states) == [32, 96]
+    names = dict(states[96])
+    assert names["vrefhi"] == pytest.approx(1.030096)
+    assert names["xbias.wx"] == pytest.approx(1.481004768)
+    assert "xldo.vfb" in names and "vreg" in names
+    assert "xdac.n7" not in names and "d0" not in names and "charge" not in names
+
+
+def test_states_missing_an_anchor_fail():
+    with pytest.raises(spice.SimError):
+        dac_linearity.start_states(log(32), [32, 96])
+
+
+def test_states_without_references_fail():
+    text = log(32).replace("vrefhi", "vrefhx")
+    with pytest.raises(spice.SimError):
+        dac_linearity.start_states(text, [32])
+
+
+def test_sweep_deck_sets_every_state_node_and_walks_the_codes(tmp_path):
+    class Corner:
+        vdd = 1.8
+        def preamble(self, title):
+            return "* %s\n" % title
+    state = dac_linearity.start_states(log(32), [32])[32]
+    deck = dac_linearity.sweep_deck(Corner(), state, list(range(0, 64)), tmp_path / "levels.log")
+    assert deck.count(".nodeset") == len(state)
+    assert ".nodeset v(xdac" not in deck
+    assert deck.count("\nop\n") == 64
+    # code 63 sets the six low bits, none above
+    assert "alter vd5 dc = 1.8000" in deck and "alter vd6 dc = 1.8000" not in deck
