@@ -19,11 +19,15 @@ REF_EDGE = 100e-12
 REF_HIGH = 1.2e-9
 SETTLE_LIMIT = 1e-9
 DECIDED = 100e-12
+STEP = 2e-12
+MAX_STEP = 10e-12
 
 COARSE = np.arange(-160e-12, 61e-12, 10e-12)
 FINE = np.arange(-5e-12, 5.01e-12, 0.5e-12)
 FAR = (-200e-12, -100e-12, 100e-12, 200e-12)
 GUESS = 30e-12
+COARSE_STRIDE = 4
+BRACKET_POINTS = COARSE_STRIDE - 1
 
 
 def ref_pwl(edges, highs, vdd):
@@ -86,7 +90,7 @@ def deck(corner, ref, stop):
         "cqj qj 0 10f",
         "",
         ".control",
-        "tran 2p %gp 0 4p" % (stop * 1e12),
+        "tran %gp %gp 0 %gp" % (STEP * 1e12, stop * 1e12, MAX_STEP * 1e12),
         "wrdata sampler.txt v(ref_pin) v(ref) v(clka) v(clkb) v(qk) v(qj)",
         ".endc",
         ".end",
@@ -159,12 +163,38 @@ def boundary(offsets, high, rising):
     return 0.5 * (latest + earliest), latest - earliest
 
 
+def inside(grid, high, rising):
+    """The COARSE points between the two grid points that bracket the
+    decision boundary, padded with the nearest points outside the bracket to
+    BRACKET_POINTS."""
+    after = np.asarray(high if rising else ~np.asarray(high), dtype=bool)
+    if after.all() or not after.any():
+        raise MeasureError("decision boundary not inside the coarse sweep")
+    k = int(np.argmax(after))
+    if k == 0:
+        raise MeasureError("decision boundary before the first coarse point")
+    low, high = grid[k - 1], grid[k]
+    spare = [x for x in COARSE if not np.any(np.isclose(x, grid, rtol=0, atol=1e-15))]
+    spare.sort(key=lambda x: (not low < x < high, min(abs(x - low), abs(x - high))))
+    if len(spare) < BRACKET_POINTS:
+        raise MeasureError("too few coarse points for the bracket")
+    return np.sort(spare[:BRACKET_POINTS])
+
+
 def main():
     corner = spice.Corner()
 
-    # coarse pass
-    shifts = np.repeat(COARSE, 2) + GUESS
+    # coarse pass, every fourth point first, then the rest inside each bracket
+    first = np.concatenate([COARSE[:-1:COARSE_STRIDE], COARSE[-1:]])
+    shifts = np.repeat(first, 2) + GUESS
     offsets, results = sweep(corner, "coarse", shifts)
+    fill = [inside(first, results[0][1][parity::2], rising)
+            for parity, rising in ((0, True), (1, False))]
+    more = np.ravel(np.column_stack(fill)) + GUESS
+    offsets_b, results_b = sweep(corner, "bracket", more)
+    shifts = np.concatenate([shifts, more])
+    offsets = np.concatenate([offsets, offsets_b])
+    results = [tuple(np.concatenate([results[k][n], results_b[k][n]]) for n in range(2)) for k in range(2)]
     high = results[0][1]
     rise, _ = boundary(offsets[0::2], high[0::2], True)
     fall, _ = boundary(offsets[1::2], high[1::2], False)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benches.measure import MeasureError
-from benches.sampler import boundary
+from benches.sampler import COARSE, COARSE_STRIDE, boundary, inside
 
 
 def test_boundary_rising_known():
@@ -42,3 +42,32 @@ def test_boundary_one_outcome_fails():
         boundary(offsets, np.ones(3, dtype=bool), True)
     with pytest.raises(MeasureError):
         boundary(offsets, np.zeros(3, dtype=bool), True)
+
+
+def _first():
+    return np.concatenate([COARSE[:-1:COARSE_STRIDE], COARSE[-1:]])
+
+
+def test_bracket_fills_the_points_between_rising():
+    grid = _first()
+    high = grid > -75e-12
+    assert np.round(inside(grid, high, True) * 1e12).tolist() == [-70, -60, -50]
+
+
+def test_bracket_falling_reads_the_other_sense():
+    grid = _first()
+    assert np.round(inside(grid, grid < 5e-12, False) * 1e12).tolist() == [10, 20, 30]
+
+
+def test_bracket_at_the_end_is_padded_from_outside():
+    grid = _first()
+    filled = np.round(inside(grid, grid > 45e-12, True) * 1e12).tolist()
+    assert filled == [20, 30, 50]
+
+
+def test_bracket_with_one_outcome_fails():
+    grid = _first()
+    with pytest.raises(MeasureError):
+        inside(grid, np.ones(grid.size, dtype=bool), True)
+    with pytest.raises(MeasureError):
+        inside(grid, np.zeros(grid.size, dtype=bool), False)
