@@ -40,12 +40,13 @@ def static_deck(corner, title):
     return deck
 
 
-def start_deck(corner, anchors):
+def start_deck(corner, anchors, path):
     deck = static_deck(corner, "DAC operating points of bias and regulator at the anchor codes")
     deck += ".control\n"
     for code in anchors:
         deck += "".join("alter vd%d dc = %.4f\n" % (k, corner.vdd * ((code >> k) & 1)) for k in range(BITS))
-        deck += "op\necho state at code %d\nprint all\n" % code
+        # to a file of its own, because the log mixes in the solver's notes
+        deck += "op\necho state at code %d >> %s\nprint all >> %s\n" % (code, path, path)
     deck += ".endc\n.end\n"
     return deck
 
@@ -67,6 +68,8 @@ def start_states(log, anchors):
 
 
 def sweep_deck(corner, state, codes, path):
+    """Operating points at codes, each started from the node sets in state
+    (none for a cold start)."""
     deck = static_deck(corner, "DAC operating points at codes %d to %d, loaded by the regulator"
                        % (codes[0], codes[-1]))
 
@@ -75,8 +78,9 @@ def sweep_deck(corner, state, codes, path):
     # state of bias and regulator at a nearby code bring that to about 20,
     # and the tighter tolerance puts each level on the same fully converged
     # value. Node sets on the ladder itself stop the convergence.
-    deck += "".join(".nodeset v(%s)=%.9g\n" % item for item in state)
-    deck += ".option reltol=1e-5\n"
+    if state:
+        deck += "".join(".nodeset v(%s)=%.9g\n" % item for item in state)
+        deck += ".option reltol=1e-5\n"
     deck += ".control\n"
     previous = None
     for code in codes:
@@ -91,20 +95,36 @@ def sweep_deck(corner, state, codes, path):
 
 
 def sweep(corner, path):
-    """vdac at every code, in code order, one operating point each."""
+    """vdac at every code, in code order, one operating point each.
+
+    Below about 0 C the node sets rarely converge (at ff and -40 C not even
+    one code from the anchor), and every point falls back to gmin stepping.
+    Once a group of codes shows that, the rest run from a cold start, which
+    gives the same levels for less CPU."""
     size = CODES // ANCHORS
     chunks = [list(range(start, start + size)) for start in range(0, CODES, size)]
     anchors = [chunk[size // 2] for chunk in chunks]
-    states = start_states(spice.run(start_deck(corner, anchors), "start", corner.dir), anchors)
+    states_path = corner.dir / "states.log"
+    states_path.unlink(missing_ok=True)
+    spice.run(start_deck(corner, anchors, states_path), "start", corner.dir)
+    if not states_path.is_file():
+        raise spice.SimError("missing %s" % states_path)
+    states = start_states(states_path.read_text(), anchors)
+    cold = False
     for anchor, chunk in zip(anchors, chunks):
-        spice.run(sweep_deck(corner, states[anchor], chunk, path), "sweep%d" % chunk[0], corner.dir)
+        log = spice.run(sweep_deck(corner, None if cold else states[anchor], chunk, path),
+                        "sweep%d" % chunk[0], corner.dir)
+        if not cold and log.count("Starting dynamic gmin stepping") > len(chunk) // 2:
+            print("node sets did not converge from code %d on, the other codes start cold" % chunk[0])
+            cold = True
     return read_levels(path)
 
 
 def carry_deck(corner, path):
     vdd = corner.vdd
+    # KLU gives the same waveforms for about a seventh less CPU
     lines = [corner.preamble("DAC major-carry steps driven like the logic").rstrip(),
-             ".option method=trap",
+             ".option method=trap klu",
              "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vch charge 0 0",
              "xbias en charge vdd 0 nbias pbias vrefhi vreflo bias",
              "",

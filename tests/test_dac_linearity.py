@@ -55,3 +55,14 @@ def test_sweep_deck_sets_every_state_node_and_walks_the_codes(tmp_path):
     assert deck.count("\nop\n") == 64
     # code 63 sets the six low bits, none above
     assert "alter vd5 dc = 1.8000" in deck and "alter vd6 dc = 1.8000" not in deck
+
+
+def test_cold_sweep_deck_has_no_node_sets_or_tolerance(tmp_path):
+    class Corner:
+        vdd = 1.8
+        def preamble(self, title):
+            return "* %s\n" % title
+    deck = dac_linearity.sweep_deck(Corner(), None, list(range(64, 128)), tmp_path / "levels.log")
+    assert ".nodeset" not in deck and "reltol" not in deck
+    # the first code sets every bit, so a group never leans on the one before
+    assert all("alter vd%d dc = " % k in deck.split("\nop\n")[0] for k in range(9))
