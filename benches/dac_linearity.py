@@ -23,6 +23,7 @@ CYCLE = 10e-9
 EDGE = 100e-12
 DRIVE = "1k"
 ANCHORS = 8                      # states that the sweep's points start from
+TRIAL = 8
 
 STATE_NODE = re.compile(r"^(xbias\.[\w.]+|xldo\.[\w.]+|vrefhi|vreflo|nbias|pbias|vdac|vreg) = (\S+)$", re.M)
 
@@ -110,12 +111,14 @@ def sweep(corner, path):
     if not states_path.is_file():
         raise spice.SimError("missing %s" % states_path)
     states = start_states(states_path.read_text(), anchors)
+    # a few codes first, which tell whether the node sets converge
+    groups = [(anchors[0], chunks[0][:TRIAL]), (anchors[0], chunks[0][TRIAL:])] + list(zip(anchors, chunks))[1:]
     cold = False
-    for anchor, chunk in zip(anchors, chunks):
-        log = spice.run(sweep_deck(corner, None if cold else states[anchor], chunk, path),
-                        "sweep%d" % chunk[0], corner.dir)
-        if not cold and log.count("Starting dynamic gmin stepping") > len(chunk) // 2:
-            print("node sets did not converge from code %d on, the other codes start cold" % chunk[0])
+    for anchor, codes in groups:
+        log = spice.run(sweep_deck(corner, None if cold else states[anchor], codes, path),
+                        "sweep%d" % codes[0], corner.dir)
+        if not cold and log.count("Starting dynamic gmin stepping") > len(codes) // 2:
+            print("node sets did not converge from code %d on, the other codes start cold" % codes[0])
             cold = True
     return read_levels(path)
 
