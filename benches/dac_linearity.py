@@ -98,10 +98,10 @@ def sweep_deck(corner, state, codes, path):
 def sweep(corner, path):
     """vdac at every code, in code order, one operating point each.
 
-    Below about 0 C the node sets rarely converge (at ff and -40 C not even
-    one code from the anchor), and every point falls back to gmin stepping.
-    Once a group of codes shows that, the rest run from a cold start, which
-    gives the same levels for less CPU."""
+    At ff and -40 C the node sets do not converge even one code away from
+    their anchor, and every point falls back to gmin stepping. Once a group
+    of codes shows that, the rest run from a cold start, which gives the
+    same levels for less CPU."""
     size = CODES // ANCHORS
     chunks = [list(range(start, start + size)) for start in range(0, CODES, size)]
     anchors = [chunk[size // 2] for chunk in chunks]

@@ -20,6 +20,8 @@ REF_HIGH = 1.2e-9
 SETTLE_LIMIT = 1e-9
 DECIDED = 100e-12
 STEP = 2e-12
+# Edge times come from the sources' breakpoints, so 10 ps steps moved the
+# aperture by 0.03 ps against 4 ps steps.
 MAX_STEP = 10e-12
 
 COARSE = np.arange(-160e-12, 61e-12, 10e-12)
@@ -173,9 +175,9 @@ def inside(grid, high, rising):
     k = int(np.argmax(after))
     if k == 0:
         raise MeasureError("decision boundary before the first coarse point")
-    low, high = grid[k - 1], grid[k]
+    lower, upper = grid[k - 1], grid[k]
     spare = [x for x in COARSE if not np.any(np.isclose(x, grid, rtol=0, atol=1e-15))]
-    spare.sort(key=lambda x: (not low < x < high, min(abs(x - low), abs(x - high))))
+    spare.sort(key=lambda x: (not lower < x < upper, min(abs(x - lower), abs(x - upper))))
     if len(spare) < BRACKET_POINTS:
         raise MeasureError("too few coarse points for the bracket")
     return np.sort(spare[:BRACKET_POINTS])
