@@ -125,7 +125,7 @@ wrdata {path} onoise_spectrum
     return deck
 
 
-def dropout_deck(corner, vdac, vreg, current, supplies):
+def dropout_deck(corner, vdac, vreg, current, supplies, path):
     deck = corner.preamble("regulator dropout at the top of the window and the largest load")
     deck += "vdd vdd 0 {vdd}\nven en 0 {vdd}\nvch charge 0 0\n"
     deck += bias_block()
@@ -134,15 +134,19 @@ def dropout_deck(corner, vdac, vreg, current, supplies):
     deck += load("", "vreg", vreg, current)
     deck += ".control\n"
     for supply in supplies:
-        deck += "alter vdd dc = %.4f\nop\nprint v(vreg)\n" % supply
+        deck += "alter vdd dc = %.4f\nop\nprint v(vreg) >> %s\n" % (supply, path)
     deck += ".endc\n.end\n"
     return deck
 
 
 def dropout_points(corner, vdac, vreg, current, supplies, name):
     """vreg at each supply, one operating point each."""
-    log = spice.run(dropout_deck(corner, vdac, vreg, current, supplies), name, corner.dir)
-    found = re.findall(r"^v\(vreg\) = (\S+)$", log, re.M)
+    path = corner.dir / ("%s.txt" % name)
+    path.unlink(missing_ok=True)
+    spice.run(dropout_deck(corner, vdac, vreg, current, supplies, path), name, corner.dir)
+    if not path.is_file():
+        raise spice.SimError("missing %s" % path)
+    found = re.findall(r"^v\(vreg\) = (\S+)$", path.read_text(), re.M)
     if len(found) != len(supplies):
         raise spice.SimError("%s: expected %d vreg values, found %d" % (name, len(supplies), len(found)))
     return dict(zip(supplies, (float(value) for value in found)))
