@@ -212,11 +212,18 @@ operating-point sweep at ss and -40 C (schematic, on commit 54dfe00):
 ==  ==============================================================  ==================
 1   the vreflo PMOS of every bit with its well at vreflo            5.71 LSB
 2   every switch twice as wide                                      3.77 LSB
+3   every switch twice as wide and the ladder's unit R at 20 kohm   1.90 LSB
 ==  ==============================================================  ==================
 
 The error halves with the switch resistance, so 0.5 LSB would need switches
-about 16 times wider than now, with their charge at every carry. Neither
-change was kept. A lower reference level (the DAC at a smaller share of the
+about 16 times wider than now, with their charge at every carry. Attempt 3
+halved the switches' share once more by doubling the ladder's unit
+resistor (series resistors 19.19 um, legs 19.15 um, each switch twice as
+wide, termination too). The DAC bench at ss and -40 C (schematic, on
+commit d7b1c51 with the change, ``signoff sim``) gave a DNL of 1.90 LSB, and the
+output still fell at the major carries. The wider switches raised the carry
+glitch there from 16.5 to 28.4 codes, and the ladder's noise at vdac would rise
+by the square root of two, so no change was kept. A lower reference level (the DAC at a smaller share of the
 window, NMOS switches only) or a higher gate drive would remove the cause, and
 neither is built.
 
