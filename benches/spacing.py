@@ -17,10 +17,10 @@ PROBE_BANDS = (8, 24)
 PROBE_STOP = 16e-9
 SETTLE = 14e-9
 CYCLES = 8
-# 100 steps a cycle moved the error by about 0.01 ps from 200 steps on the
-# same mismatch samples, at half the CPU
+# 100 steps a cycle move the error by 0.01 ps from 200 steps on the same
+# mismatch samples, for half the run's CPU
 STEPS = 100
-# analog and clock nodes whose probe operating point seeds the spacing run's
+# nodes set from the probe's operating point
 SEEDED = ["vrefhi", "vreflo", "vdac", "nbias", "pbias", "vreg"] + \
          ["ph%d" % k for k in range(8)] + ["clk%d" % k for k in range(8)]
 

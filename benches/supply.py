@@ -21,7 +21,9 @@ SNAPSHOT       = 25e-9       # stored tail of that run
 SETTLE_STEP    = 1 / (50 * TARGET_MHZ * 1e6)
 LEAD           = 10e-9       # after the snapshot, before the window
 WINDOW         = 4 / TONE
-STEP           = 1 / (200 * TARGET_MHZ * 1e6)
+# The window figures at tt moved by up to 0.07 ps between 200 and 150 steps a
+# cycle, with no trend, and by no more at 100 steps, so the window runs at 100.
+STEP           = 1 / (100 * TARGET_MHZ * 1e6)
 DRIFT_MAX      = 0.003       # quiet frequency change across the window
 WORKERS        = 2
 
@@ -155,7 +157,8 @@ def deck(corner, band, code, toned, control, snapshot=None):
     vdd = corner.vdd
     title = "supply tone at %s, band %d, code %d, tone on %s" % (
         corner.name, band, code, " ".join(toned) or "no rail")
-    lines = [corner.preamble(title).rstrip(), ".option method=trap", "",
+    # KLU solves faster than Sparse 1.3 and gives the same waveforms within 0.2 uV
+    lines = [corner.preamble(title).rstrip(), ".option method=trap klu", "",
              phases.rule("supplies")]
     for rail in RAILS:
         if rail in toned:
@@ -219,24 +222,15 @@ def find_setting(corner):
 
 
 def settled_setting(corner):
-    """Settle at the search's code and at a code that allows for the short
-    runs' high reading, side by side, and keep the nearer one. A code still
-    off target is corrected once more."""
+    """Settle at the search's code moved up by the short runs' high reading,
+    and correct a code still off target once more with the short runs' gain."""
     band, code, gain = find_setting(corner)
-    codes = [code, code + SHORT_RUN_HIGH * TARGET_MHZ / gain]
-    codes = [int(np.clip(round(c), 0, tuning.CODES - 1)) for c in codes]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(settle, corner, band, c, "settle_%d" % c) for c in codes]
-        settled = [job.result() for job in jobs]
-    for c, (f, _) in zip(codes, settled):
-        print("band %d code %d: %.1f MHz settled after %.0f ns" % (band, c, f, SETTLE * 1e9))
-    best = int(np.argmin([abs(f - TARGET_MHZ) for f, _ in settled]))
-    code, (f, snapshot) = codes[best], settled[best]
+    if not gain > 0:
+        raise measure.MeasureError("the short runs' frequency does not rise with the DAC code")
+    code = int(np.clip(round(code + SHORT_RUN_HIGH * TARGET_MHZ / gain), 0, tuning.CODES - 1))
+    f, snapshot = settle(corner, band, code, "settle_%d" % code)
+    print("band %d code %d: %.1f MHz settled after %.0f ns" % (band, code, f, SETTLE * 1e9))
     if abs(f / TARGET_MHZ - 1) > TOLERANCE:
-        if codes[1] != codes[0]:
-            gain = (settled[1][0] - settled[0][0]) / (codes[1] - codes[0])
-        if not gain > 0:
-            raise measure.MeasureError("the settled frequency does not rise with the DAC code")
         code = int(np.clip(round(code + (TARGET_MHZ - f) / gain), 0, tuning.CODES - 1))
         f, snapshot = settle(corner, band, code, "settle_%d" % code)
         print("band %d code %d: %.1f MHz settled after %.0f ns" % (band, code, f, SETTLE * 1e9))
