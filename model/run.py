@@ -751,14 +751,27 @@ def main(argv=None):
     jobs = jobs_from()
     noise_scale = noise_scale_from()
     started = time.monotonic()
-    params = None
     if args.provisional:
         log_line("provisional ring table and plan constants, not a result")
         codes, table = fit.provisional_table()
         params = {"codes": codes, "table": table, "reg_bw_mhz": 40.0, "reg_zeta": 0.6,
                   "vreg_v": 1.2, "ring_power_mw": 8.0}
-    params, figures, lines = model_part(corner, params=params, jobs=jobs, log=log_line,
-                                        noise_scale=noise_scale)
+    else:
+        params = prepare(corner, jobs=jobs, log=log_line)
+
+    # The noise budget needs the fit only, so its ngspice runs go beside the
+    # model's cases, and its lines are printed after them.
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    noise_lines = []
+    noise_run = None
+    if not args.provisional:
+        noise_run = pool.submit(noise.estimate, corner, dict(params), corner.dir / "noise",
+                             jobs=min(jobs, 2), log=noise_lines.append)
+    try:
+        params, figures, lines = model_part(corner, params=params, jobs=jobs, log=log_line,
+                                            noise_scale=noise_scale)
+    finally:
+        pool.shutdown(wait=False, cancel_futures=True)
     names = ("lock_adaptive_us", "lock_fixed_us", "band_disagreements", "range_misses",
              "window_ratio", "bandwidth_mhz")
     for name in names:
@@ -766,11 +779,12 @@ def main(argv=None):
             spice.figure(name, figures[name])
 
     # noise budget, an estimate from .noise and the ring's charge-kick sensitivity
-    if args.provisional:
+    if noise_run is None:
         log_line("noise budget skipped: provisional parameters hold no tuning points")
     else:
-        estimate = noise.estimate(corner, params, corner.dir / "noise", jobs=min(jobs, 2),
-                                  log=log_line)
+        estimate = noise_run.result()
+        for line in noise_lines:
+            log_line(line)
         for name in ("jitter_ps", "spur_dbc", "chain_jitter_ps"):
             spice.figure(name, estimate[name])
 

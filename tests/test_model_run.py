@@ -208,3 +208,24 @@ def test_window_follows_the_regulator_gain():
         pytest.approx(0.2 / 0.7)
     with pytest.raises(run.ModelError):
         run.vreg_window({"window_v": 0.2, "vreg_v": 1.4, "settled_v": 0.0})
+
+
+class Asked(Exception):
+    pass
+
+
+def test_both_benches_ask_for_the_same_fit(monkeypatch):
+    asked = []
+
+    def prepare(corner, **arguments):
+        arguments.pop("log")
+        asked.append(arguments)
+        raise Asked()
+
+    monkeypatch.setattr(run.spice, "Corner", lambda: object())
+    monkeypatch.setattr(run, "prepare", prepare)
+    monkeypatch.setenv("MODEL_JOBS", "3")
+    for argv in ([], ["--loop"]):
+        with pytest.raises(Asked):
+            run.main(argv)
+    assert asked == [{"jobs": 3}, {"jobs": 3}]

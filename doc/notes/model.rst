@@ -148,14 +148,22 @@ its worst error against the other 25 swept bands at each code. The table
 does not use it, because its error is too large for the search (section
 7.12).
 
-The loop bench (``python3 -m model.run --loop``) runs the same fit in a
-narrower form, because its transistor and model runs stay on the preset band
-and take the model's noise out. The bank model at code 272 over the seven
-fit bands picks the band nearest 800 MHz. That band and its neighbours are
-then swept at every table code, and the set grows until the nearest band on
-the swept table has both neighbours swept, so a wrong guess costs time but
-not the result. The other bands copy the nearest swept one. The regulator's
-``.noise`` run is left out.
+A finished fit is stored under ``build/fits``, outside ``build/signoff``,
+which every sign-off run empties. It is named by a SHA-256 key over the
+corner (name, process, supply and temperature), the corner's header and cell
+netlist without their comment lines, the fit's arguments (``jobs``
+included, because it sets how the sweep points are grouped into ngspice
+processes) and the text of ``model/fit.py``, ``model/budget.py``,
+``model/registers.py`` and every ``benches/*.py``. The loop bench
+(``python3 -m model.run --loop``) asks for the same fit, so at a corner where
+the model bench has run it takes the stored one and runs no block
+simulation. Where the model bench has not run, the loop bench fits and
+stores the whole fit itself. A fault patch, a changed cell, another corner
+or a changed source gives another key and a new fit, and a stored file
+whose own key differs from its name is never used. A bench that finds
+another fitting the same key waits on a lock file for it, so the two never
+fit the same corner twice. The netlists of the two benches differ only in
+their first comment line, which names the bench.
 
 The chain's noise enters the model as filtered white noise. A Gaussian
 sequence (seed 7) of 2^16 samples every 5 ns (328 µs) is shaped in the
@@ -224,7 +232,9 @@ when unset, so that the three corners of a sign-off run share the machine.
 The bench prints the corner, each block run as it finishes, the fit, each
 case set as it starts and one line per finished case, then its figures and a
 summary of the lock cases (band, final code and lock time at words 6, 7 and 8
-in both modes).
+in both modes). The noise budget needs the fit only, so its ngspice runs (at
+most two) start as soon as the fit is there and go beside the case sets.
+Its lines are printed after the model's figures.
 
 ``make model`` (``python3 -m model.main``, ``CORNER=tt`` by default) is the
 same bench through ``signoff sim`` with ``MODEL_JOBS`` set to the machine's
