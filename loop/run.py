@@ -30,8 +30,7 @@ ALIGN_NS      = 35.0          # alignment run, past that edge
 SETTLED_NS    = 12.0          # last part of the alignment run, for f and vreg
 LOAD_RUNS     = ((40.0, 20.0), (30.0, 10.0))   # ring load runs: stop and start of the mean, ns
 PRESET_CODES  = 2             # preset accepted this close to the target
-PRESET_RUNS   = 4             # rounds of ring load runs after the first two, at most
-BRACKET       = 1.3           # second code of the first move, as a share of it
+PRESET_RUNS   = 4             # ring load runs from levels, at most
 PRESET_LIMIT  = 200           # codes that one move may take
 VREG_SPREAD   = 0.2           # V between a ring load run and its operating point
 LOCK_CYCLES   = 10            # transistor run started in lock
@@ -283,47 +282,30 @@ class Bench:
 
         The fitted table comes from the tuning sweep, whose regulator is
         still settling when the frequency is taken, so the preset is
-        checked on the settled ring. The settled ring's DAC gain lies 10 to
-        30 % below the fitted one, so the first move also runs a code
-        BRACKET times as far beside it. Each later move uses the gain seen
-        between the two runs nearest the target."""
+        checked on the settled ring. Each move after the first uses the DAC
+        gain seen between the last two runs."""
         target = WORD * REF_MHZ
         levels, _ = self.ring_point(self.code, None, 1)
-        levels, mhz = self.ring_point(self.code, levels, 2)
-        self.levels[self.code] = levels
-        seen = [(self.code, mhz, levels)]
-        number = 3
-        for rounds in range(PRESET_RUNS + 1):
+        seen = []
+        for number in range(2, 2 + PRESET_RUNS):
+            levels, mhz = self.ring_point(self.code, levels, number)
+            self.levels[self.code] = levels
+            seen.append((self.code, mhz))
             gain = self.gain
-            if len(seen) > 1:
-                nearest = sorted(seen, key=lambda point: abs(point[1] - target))
-                code_a, mhz_a, _ = nearest[0]
-                code_b, mhz_b, _ = next(point for point in nearest if point[0] != code_a)
-                gain = (mhz_b - mhz_a) / (code_b - code_a)
+            if len(seen) > 1 and seen[-1][0] != seen[-2][0]:
+                gain = (seen[-1][1] - seen[-2][1]) / (seen[-1][0] - seen[-2][0])
                 if not gain > 0:
                     raise LoopError("ring frequency fell from code %d to code %d"
-                                    % (min(code_a, code_b), max(code_a, code_b)))
+                                    % (seen[-2][0], seen[-1][0]))
                 self.ring_gain = gain
             change = preset.code_correction(mhz, target, gain, limit=PRESET_LIMIT)
             if abs(change) <= PRESET_CODES:
                 return
-            if rounds == PRESET_RUNS:
-                break
-            moves = [change]
-            if len(seen) == 1:
-                moves.append(int(round(BRACKET * change)))
-            codes = [self.code + move for move in moves]
-            if not all(0 < code < preset.DAC_CODES - 1 for code in codes):
-                raise LoopError("preset code %d is outside the DAC" % max(codes, key=abs))
-            runs = parallel([lambda code=code, k=k: self.ring_point(code, levels, number + k)
-                             for k, code in enumerate(codes)])
-            number += len(codes)
-            for code, (found, found_mhz) in zip(codes, runs):
-                self.levels[code] = found
-                seen.append((code, found_mhz, found))
-            self.code, mhz, levels = min(seen, key=lambda point: abs(point[1] - target))
-        raise LoopError("preset not within %d codes of the target after %d rounds of ring load "
-                        "runs" % (PRESET_CODES, PRESET_RUNS))
+            if not 0 < self.code + change < preset.DAC_CODES - 1:
+                raise LoopError("preset code %d is outside the DAC" % (self.code + change))
+            self.code += change
+        raise LoopError("preset not within %d codes of the target after %d ring load runs"
+                        % (PRESET_CODES, PRESET_RUNS))
 
     def align(self):
         """Alignment run: the whole deck with the logic held at the preset.

@@ -4,6 +4,7 @@
 
 import argparse
 import concurrent.futures
+import multiprocessing
 import os
 import shutil
 import subprocess
@@ -736,6 +737,17 @@ def log_line(text):
     print(text, flush=True)
 
 
+def noise_budget(corner, params, folder, jobs):
+    """The noise estimate and its log lines.
+
+    It runs in a process of its own, because the estimate counts the CPU
+    time of its process's children, which would otherwise take in the
+    cases' simulations."""
+    lines = []
+    estimate = noise.estimate(corner, params, folder, jobs=jobs, log=lines.append)
+    return estimate, lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop model bench")
     parser.add_argument("--provisional", action="store_true",
@@ -761,17 +773,18 @@ def main(argv=None):
 
     # The noise budget needs the fit only, so its ngspice runs go beside the
     # model's cases, and its lines are printed after them.
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    noise_lines = []
+    pool = concurrent.futures.ProcessPoolExecutor(
+        max_workers=1, mp_context=multiprocessing.get_context("fork"))
     noise_run = None
     if not args.provisional:
-        noise_run = pool.submit(noise.estimate, corner, dict(params), corner.dir / "noise",
-                             jobs=min(jobs, 2), log=noise_lines.append)
+        noise_run = pool.submit(noise_budget, corner, dict(params), corner.dir / "noise",
+                                min(jobs, 2))
     try:
         params, figures, lines = model_part(corner, params=params, jobs=jobs, log=log_line,
                                             noise_scale=noise_scale)
-    finally:
+    except BaseException:
         pool.shutdown(wait=False, cancel_futures=True)
+        raise
     names = ("lock_adaptive_us", "lock_fixed_us", "band_disagreements", "range_misses",
              "window_ratio", "bandwidth_mhz")
     for name in names:
@@ -782,7 +795,8 @@ def main(argv=None):
     if noise_run is None:
         log_line("noise budget skipped: provisional parameters hold no tuning points")
     else:
-        estimate = noise_run.result()
+        estimate, noise_lines = noise_run.result()
+        pool.shutdown()
         for line in noise_lines:
             log_line(line)
         for name in ("jitter_ps", "spur_dbc", "chain_jitter_ps"):

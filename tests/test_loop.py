@@ -466,24 +466,7 @@ def test_preset_moves_with_the_seen_gain():
     assert abs(bench.code - 157) <= run.PRESET_CODES
 
 
-def test_preset_brackets_the_first_move():
-    # concave ring as the settled one at tt: 745.6 MHz at code 260, 800 MHz near 368
-    ring = lambda code: 745.6 + 3.2 * (code - 260) ** 0.6 if code >= 260 else 745.6
-    bench = fake_bench(ring, code=260, gain=0.593)
-    runs = []
-    inner = bench.ring_point
-    bench.ring_point = lambda at, levels, number: runs.append((at, levels, number)) or inner(
-        at, levels, number)
-    bench.settle_preset()
-    assert abs(ring(bench.code) - 800.0) <= run.PRESET_CODES * bench.ring_gain
-    assert [number for _, _, number in runs] == list(range(1, len(runs) + 1))
-    # runs 3 and 4 start from the levels of run 2 at the fitted code, 1.3 times apart
-    assert runs[2][1] == runs[3][1] == {"vreg": 260}
-    assert runs[3][0] - 260 == round(run.BRACKET * (runs[2][0] - 260))
-    assert len(runs) == 5
-
-
-def test_preset_gives_up_after_its_rounds():
+def test_preset_gives_up_after_its_runs():
     # a ring that jumps across the target never comes within two codes of it
     ring = lambda code: 740.0 + 0.5 * (code - 277) + (14.0 if code >= 390 else 0.0)
     with pytest.raises(run.LoopError):

@@ -229,3 +229,17 @@ def test_both_benches_ask_for_the_same_fit(monkeypatch):
         with pytest.raises(Asked):
             run.main(argv)
     assert asked == [{"jobs": 3}, {"jobs": 3}]
+
+
+def test_noise_budget_returns_its_lines_from_its_own_process(monkeypatch, tmp_path):
+    def estimate(corner, params, folder, jobs, log):
+        log("noise: %d jobs" % jobs)
+        return {"jitter_ps": 2.0 * params["scale"]}
+
+    monkeypatch.setattr(run.noise, "estimate", estimate)
+    import concurrent.futures
+    import multiprocessing
+    with concurrent.futures.ProcessPoolExecutor(
+            max_workers=1, mp_context=multiprocessing.get_context("fork")) as pool:
+        found, lines = pool.submit(run.noise_budget, None, {"scale": 3.0}, tmp_path, 2).result()
+    assert found == {"jitter_ps": 6.0} and lines == ["noise: 2 jobs"]
