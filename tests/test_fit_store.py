@@ -109,3 +109,33 @@ def test_stored_fit_under_another_key_is_not_used(tmp_path):
     # a cut file is no fit
     path.write_bytes(path.read_bytes()[:20])
     assert fit.load_fit(path, key) is None
+
+
+def test_a_second_bench_waits_for_the_fit_in_progress(tmp_path):
+    import fcntl
+    import threading
+    import time
+
+    store = tmp_path / "fits"
+    store.mkdir()
+    corner = corner_in(tmp_path / "loop")
+    key = fit.fit_key(corner, {"jobs": 3})
+    lines, found = [], []
+    run = Counting()
+    with open(store / ("%s.lock" % key), "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        waiter = threading.Thread(target=lambda: found.append(
+            fit.stored_fit(corner, store, log=lines.append, run=run, jobs=3)))
+        waiter.start()
+        for _ in range(200):
+            if lines:
+                break
+            time.sleep(0.01)
+        assert lines and "waiting" in lines[0] and not found
+
+        # the other bench stores its fit and lets go
+        other = Counting()(corner)
+        fit.save_fit(store / ("%s.pickle" % key), key, other)
+    waiter.join(10)
+    assert not run.calls
+    assert np.array_equal(found[0]["table"], other["table"])

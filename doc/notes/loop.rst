@@ -12,8 +12,9 @@ The loop bench is the second bench of the model script. After the model
 part has fitted the model at the corner, ``loop.run.transistor_part(corner,
 params, log)`` runs the corner's whole transistor deck, with
 ``laneclock_ctrl`` compiled by Verilator and co-simulated through d_cosim, and
-compares it with the model. ``python3 -m loop.run`` runs the model's fit and
-then the transistor part on its own (section 2).
+compares it with the model. The fit is the model bench's, taken from the
+store of fits when the model bench has run at the corner (model notes,
+section 3). ``python3 -m loop.run`` runs the same bench.
 
 The bench uses the two-run form of the specification, because the one-run
 form does not fit its time (section 2). Every figure names its run.
@@ -152,6 +153,65 @@ and 40.8 CPU minutes, beyond its 22 minutes. The bench needs ``minutes =
 30`` on the loaded machine, and it does not run within half of its time at
 any corner because the fit alone takes more than half.
 
+The bench now takes the model bench's fit from the store of fits (model
+notes, section 3), so at a corner where the model bench has run it spends no
+time on the fit. Where the model bench has not run, it fits the whole model
+itself (about 15 minutes alone with two jobs), and a model bench that starts
+meanwhile waits for that fit. The step run's logic is compiled during the
+alignment run, and the step run, the longer of the two, starts when the
+alignment run ends while the lock run's logic is compiled beside it, so at
+most two ngspice processes run at once (vlnggen is one).
+
+The tt run of ``signoff sim`` on the tree of 69bcf9f with that compile
+order, taking the stored fit of the model bench run of 69bcf9f
+(``MODEL_JOBS=2``, machine shared with other runs at a load average of 5 to
+7), took 10.5 minutes of wall time and 14.8 CPU minutes. The table gives its
+parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - wall
+     - CPU
+   * - fit, taken from the store
+     - 0 s
+     - 0 s
+   * - five ring load runs and their operating points
+     - about 220 s
+     - not printed
+   * - alignment run, step run's logic compiled beside it
+     - 74 s
+     - not printed
+   * - step run, 191 ns (13072 time points)
+     - about 330 s
+     - 383 s
+   * - lock run's logic and lock run, 121 ns (9062 time points), beside it
+     - 24 s and about 270 s
+     - 273 s for the run
+
+The step run sets the time. On the sign-off run's load of 2 to 4 times the
+10.5 minutes become 21 to 42, against the 11 that half of the bench's 22
+minutes allows, so that goal is not met. Shortening the 20 ns ahead of the
+releasing edge in every run to 12 ns (the boot ends at 8.3 ns) would take
+about 4 % from the step run and a quarter from the alignment run. It was not
+tried.
+
+**The bracketed preset move saved no run.** The settled ring's DAC gain lies
+10 to 30 % below the fitted one, so one attempt ran the first preset move as
+two ring load runs side by side, at the fitted move and at 1.3 times it, and
+took each later move from the two runs nearest 800 MHz. In the tt run of
+8581f5f (same stored fit) they gave 793.74 MHz at code 352 and 808.81 MHz at
+code 380, and the next move went to code 364 (798.42 MHz) and then 368
+(800.38 MHz), the code that the single runs had reached in as many rounds.
+The DAC's steps make the gain vary from 0.39 to 0.54 MHz a code over these
+codes, and a parabola through codes 260, 352 and 380 also points at 364. The
+attempt cost one more ring load run and was not kept. That run took 8.7
+minutes of wall time and 13.2 CPU minutes on a lighter load (ring load runs
+96 s, alignment run 83 s, step run 339 s), which shows how far the machine's
+load moves these times.
+
 3 Figures
 ---------
 
@@ -271,6 +331,20 @@ the model runs from the fitted code while the transistors run from the
 settled one. The regulator's slow shunt path also answers a code change over
 hundreds of nanoseconds, which the model's second-order fit of the first
 60 ns after a step does not hold.
+
+With the whole fit of the model bench in place of the narrow one, the tt run
+on the tree of 69bcf9f (the 22-minute configuration, section 2) presets band 9
+instead of 10, at code 260 (799.9 MHz and 0.593 MHz a code fitted), moved to
+368 on the settled ring (745.6 MHz at code 260, 800.4 MHz at 368, alignment
+800.21 MHz). It gave locked 1, peak_error 1, wander_ps 44.5, lock_ns 610 and
+agreement_pct 300.0 (schematic; model for lock_ns). The lock run counted 8
+ring edges in each of its ten cycles with errors of +1 and -1 and the code
+between 367 and 368. In the step run the phase came back within 1/16 cycle
+for good after 7.33 cycles with a code excursion of 1.67 codes, against 10.41
+cycles and 6.67 codes in the model, whose phase still drifted by 0.009 cycle
+a cycle ahead of the step. The run of 8581f5f, which differs only in the
+preset moves above, printed the same figures. The agreement was not examined
+further in this work.
 
 Before the redesigned chain and ring were merged, the figures were those
 below. Every figure comes from ``transistor_part`` with the model fitted to

@@ -898,3 +898,88 @@ One attempt lowered the window by raising the multiplier's Rs from 12.75 to
 lock_adaptive 1.84 us, lock_fixed 3.50 us, bandwidth 2.43 MHz and
 range_flag 37. It was not run at tt and ss, where the lower window takes
 about a band from the 800 MHz margin at ss, so it was not kept.
+
+7.15 Bench time against half of the bench minutes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone run of 685014c (eight benches at once on 8 cores) the
+model bench took 39 to 43 minutes a corner against its 45, and the loop bench
+was stopped at its 22 minutes at every corner. Each fitted the ring at the
+corner, the model bench with the full fit and the loop bench with the narrow
+one. On that load every ngspice process runs about 2 to 4 times slower than
+alone, so a bench that is to finish within half of its minutes there needs
+roughly a quarter to a half of them alone.
+
+Three changes were made. The fit is stored and shared by both benches
+(section 3), so the loop bench at a corner where the model bench has run
+runs its transistor part only. The noise budget runs beside the model's
+cases in a process of its own. In the loop bench the step run's logic is
+compiled during the alignment run, and the step run starts as soon as that
+run ends (loop notes, section 2).
+
+The table gives the runs at tt, each from ``signoff sim`` of one bench with
+``MODEL_JOBS=2`` on the shared machine (load average 5 to 7 from other runs).
+CPU is that of the bench and every process it started. Every run printed the
+same model figures: lock_adaptive 1.44 us, lock_fixed 1.92 us, same_band 0,
+range_flag 32, acquisition_window 0.388, bandwidth 3.15 MHz, jitter 21.8 ps
+and chain_jitter 20.0 ps (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Run
+     - fit
+     - cases and noise
+     - wall
+     - CPU
+   * - model bench, 69bcf9f, noise after the cases
+     - 959 s
+     - 371 s and 135 s
+     - 24.5 min
+     - 45.0 min
+   * - model bench, 8581f5f, noise beside the cases
+     - 866 s
+     - 398 s together
+     - 21.1 min
+     - 43.5 min
+   * - model bench, be7472f, stored fit of the run above
+     - 0 s
+     - 379 s together
+     - 6.4 min
+     - 14.5 min
+
+In 8581f5f the noise budget ran in a thread, and its log line of CPU time
+(455 s) took in the cases' Icarus runs that ended beside it, because it
+counts the bench's finished child processes. It runs in a process of its own
+since be7472f, where the same line read 188 s.
+
+The fit is 16 of the bench's 24 minutes and about 30 of its 45 CPU minutes.
+Its 79 ring points take 15 to 18 s each on this load and the regulator
+chain's 670 ns step run 7.4 minutes. Spread over the three jobs of the
+sign-off run, 30 CPU minutes are at best 10 minutes of wall time.
+Overlapping the noise budget saved about 110 s of wall time after the fit
+and no CPU. The rest of the difference between the two runs is the load's
+effect on the fit. With the fit unchanged, the bench's 21 to 24 minutes
+here put it near the 39 to 43 minutes of the clean-clone run on the sign-off
+run's load, against the 22 that half of its minutes allows. That is an
+estimate, not a measurement.
+
+Fewer DR1 sweep cases were measured and not taken. The table gives the
+worst hand-over error of the sweep with every case and with half of the
+start phases, from the case and point files of the tt run of 69bcf9f above
+and of the ss and ff runs behind section 7.14.
+
+======  ===========  ===================  ===================
+corner  8 phases     phases 0 to 3/4      phases 1/8 to 7/8
+======  ===========  ===================  ===================
+tt      14.53 MHz    14.53 MHz            14.03 MHz
+ss      13.11 MHz    12.41 MHz            13.11 MHz
+ff      17.79 MHz    17.79 MHz            16.79 MHz
+======  ===========  ===================  ===================
+
+The phases are taken in steps of 1/4. Half of them would save about 150 s
+of the 398 s of cases at tt (about 5 of the 43.5 CPU minutes), and either
+half misses the worst case by 0.5 to 0.7 MHz at one corner. Every second
+shift loses 0.5 MHz at tt as well. No subset kept every worst case, and the saving is small beside the
+fit's, so the sweep keeps every case.
