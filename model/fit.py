@@ -648,12 +648,11 @@ def fit_key(corner, arguments, root=ROOT, patterns=FIT_SOURCES):
 
 def load_fit(path, key):
     """Parameters stored under key at path, or None when absent or not that fit."""
+    # a file that cannot be read is fitted again, whatever went wrong with it
     try:
         with open(path, "rb") as handle:
             stored = pickle.load(handle)
-    except FileNotFoundError:
-        return None
-    except (OSError, EOFError, pickle.UnpicklingError, AttributeError, ValueError):
+    except Exception:
         return None
     if not isinstance(stored, dict) or stored.get("key") != key \
             or not isinstance(stored.get("params"), dict):
