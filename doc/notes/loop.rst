@@ -162,11 +162,10 @@ alignment run, and the step run, the longer of the two, starts when the
 alignment run ends while the lock run's logic is compiled beside it, so at
 most two ngspice processes run at once (vlnggen is one).
 
-The tt run of ``signoff sim`` on the tree of 69bcf9f with that compile
-order, taking the stored fit of the model bench run of 69bcf9f
-(``MODEL_JOBS=2``, machine shared with other runs at a load average of 5 to
-7), took 10.5 minutes of wall time and 14.8 CPU minutes. The table gives its
-parts.
+The tt run of ``signoff sim`` on be7472f, taking the stored fit of the
+model bench run of 8581f5f (``MODEL_JOBS=2``, machine shared with other runs
+at a load average of 5 to 7), took 8.2 minutes of wall time and 12.7 CPU
+minutes. The table gives its parts.
 
 .. list-table::
    :header-rows: 1
@@ -179,20 +178,25 @@ parts.
      - 0 s
      - 0 s
    * - five ring load runs and their operating points
-     - about 220 s
+     - 94 s
      - not printed
    * - alignment run, step run's logic compiled beside it
-     - 74 s
+     - 73 s
      - not printed
    * - step run, 191 ns (13072 time points)
-     - about 330 s
-     - 383 s
+     - 320 s
+     - 312 s
    * - lock run's logic and lock run, 121 ns (9062 time points), beside it
-     - 24 s and about 270 s
-     - 273 s for the run
+     - 18 s and 233 s
+     - 227 s for the run
+
+An earlier run with the same transistor part (the tree of 69bcf9f with this
+compile order, stored fit of the model bench run of 69bcf9f) took 10.5
+minutes and 14.8 CPU minutes on a heavier load, with 220 s for the ring load
+runs, 383 s of CPU for the step run and 273 s for the lock run.
 
 The step run sets the time. On the sign-off run's load of 2 to 4 times the
-10.5 minutes become 21 to 42, against the 11 that half of the bench's 22
+8 to 10.5 minutes become 16 to 42, against the 11 that half of the bench's 22
 minutes allows, so that goal is not met. Shortening the 20 ns ahead of the
 releasing edge in every run to 12 ns (the boot ends at 8.3 ns) would take
 about 4 % from the step run and a quarter from the alignment run. It was not
@@ -202,7 +206,7 @@ tried.
 10 to 30 % below the fitted one, so one attempt ran the first preset move as
 two ring load runs side by side, at the fitted move and at 1.3 times it, and
 took each later move from the two runs nearest 800 MHz. In the tt run of
-8581f5f (same stored fit) they gave 793.74 MHz at code 352 and 808.81 MHz at
+8581f5f (stored fit of the model bench run of 8581f5f) they gave 793.74 MHz at code 352 and 808.81 MHz at
 code 380, and the next move went to code 364 (798.42 MHz) and then 368
 (800.38 MHz), the code that the single runs had reached in as many rounds.
 The DAC's steps make the gain vary from 0.39 to 0.54 MHz a code over these
@@ -333,7 +337,7 @@ hundreds of nanoseconds, which the model's second-order fit of the first
 60 ns after a step does not hold.
 
 With the whole fit of the model bench in place of the narrow one, the tt run
-on the tree of 69bcf9f (the 22-minute configuration, section 2) presets band 9
+of be7472f (the 22-minute configuration, section 2) presets band 9
 instead of 10, at code 260 (799.9 MHz and 0.593 MHz a code fitted), moved to
 368 on the settled ring (745.6 MHz at code 260, 800.4 MHz at 368, alignment
 800.21 MHz). It gave locked 1, peak_error 1, wander_ps 44.5, lock_ns 610 and
@@ -342,9 +346,9 @@ ring edges in each of its ten cycles with errors of +1 and -1 and the code
 between 367 and 368. In the step run the phase came back within 1/16 cycle
 for good after 7.33 cycles with a code excursion of 1.67 codes, against 10.41
 cycles and 6.67 codes in the model, whose phase still drifted by 0.009 cycle
-a cycle ahead of the step. The run of 8581f5f, which differs only in the
-preset moves above, printed the same figures. The agreement was not examined
-further in this work.
+a cycle ahead of the step. The runs of 8581f5f, which differs only in the
+preset moves above, and of the tree of 69bcf9f printed the same figures.
+The agreement was not examined further in this work.
 
 Before the redesigned chain and ring were merged, the figures were those
 below. Every figure comes from ``transistor_part`` with the model fitted to
