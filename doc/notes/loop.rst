@@ -206,15 +206,15 @@ tried.
 10 to 30 % below the fitted one, so one attempt ran the first preset move as
 two ring load runs side by side, at the fitted move and at 1.3 times it, and
 took each later move from the two runs nearest 800 MHz. In the tt run of
-8581f5f (stored fit of the model bench run of 8581f5f) they gave 793.74 MHz at code 352 and 808.81 MHz at
-code 380, and the next move went to code 364 (798.42 MHz) and then 368
-(800.38 MHz), the code that the single runs had reached in as many rounds.
+8581f5f (stored fit of the model bench run of 8581f5f) they gave 793.74 MHz
+at code 352 and 808.81 MHz at code 380, and the next move went to code 364
+(798.42 MHz) and then 368 (800.38 MHz), the code that the single runs had
+reached in as many rounds.
 The DAC's steps make the gain vary from 0.39 to 0.54 MHz a code over these
 codes, and a parabola through codes 260, 352 and 380 also points at 364. The
 attempt cost one more ring load run and was not kept. That run took 8.7
-minutes of wall time and 13.2 CPU minutes on a lighter load (ring load runs
-96 s, alignment run 83 s, step run 339 s), which shows how far the machine's
-load moves these times.
+minutes of wall time and 13.2 CPU minutes (six ring load runs in five rounds
+96 s, alignment run 83 s, step run 339 s).
 
 3 Figures
 ---------
