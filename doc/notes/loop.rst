@@ -195,6 +195,11 @@ compile order, stored fit of the model bench run of 69bcf9f) took 10.5
 minutes and 14.8 CPU minutes on a heavier load, with 220 s for the ring load
 runs, 383 s of CPU for the step run and 273 s for the lock run.
 
+At ss no model bench had run, and the run of f63be7a fitted the whole model
+itself and stored it: 763 s and 24.3 CPU minutes for the fit, 8.5 minutes
+for the transistor part, 21.2 minutes of wall time and 36.5 CPU minutes in
+all.
+
 The step run sets the time. On the sign-off run's load of 2 to 4 times the
 8 to 10.5 minutes become 16 to 42, against the 11 that half of the bench's 22
 minutes allows, so that goal is not met. Shortening the 20 ns ahead of the
@@ -349,6 +354,17 @@ cycles and 6.67 codes in the model, whose phase still drifted by 0.009 cycle
 a cycle ahead of the step. The runs of 8581f5f, which differs only in the
 preset moves above, and of the tree of 69bcf9f printed the same figures.
 The agreement was not examined further in this work.
+
+The ss run of f63be7a, with the whole fit made by the loop bench itself,
+presets band 3 at code 264 (800.0 MHz and 0.436 MHz a code fitted), moved to
+409 on the settled ring (742.3 MHz at code 264, 799.7 MHz at 409, alignment
+799.62 MHz, code moved by +1 from the releasing edge). It gave locked 1,
+peak_error 1, wander_ps 61.8, lock_ns 590 and agreement_pct 21.1 (schematic;
+model for lock_ns). The lock run counted 8 ring edges in each of its ten
+cycles with every error at +1 and the code between 409 and 411. In the step
+run neither record stayed within 1/16 cycle for good, and the first returns
+came after 4.79 cycles (model) and 5.28 cycles (transistors) with code
+excursions of 5.00 and 6.33 codes.
 
 Before the redesigned chain and ring were merged, the figures were those
 below. Every figure comes from ``transistor_part`` with the model fitted to
