@@ -2,6 +2,7 @@
 # run.py    closed loop on transistors against the fitted model
 # ------------------------------------------------------------------------------
 
+import concurrent.futures
 import resource
 import sys
 import threading
@@ -445,15 +446,28 @@ def transistor_part(corner, params, log=print, band=None):
 
     # preset on the settled ring, then one alignment run from it
     bench.settle_preset()
-    code, delay = bench.align()
-    libraries = parallel([lambda: bench.build("lock", code, normal),
-                          lambda: bench.build("step", code, stepped)])
-    held_run, step_run = parallel([
-        lambda: bench.transistors("lock", delay, libraries[0],
-                                  LOCK_CYCLES + LOGIC_LATENCY - 1),
-        lambda: bench.transistors("step", delay, libraries[1], STEP_BEFORE + STEP_AFTER,
-                                  step_cycle=STEP_BEFORE + 1),
-    ])
+
+    # The step run's logic is compiled for the preset code while the
+    # alignment runs, and again only when the alignment moves the code.
+    # The step run is the longer one, so it starts first, and the lock run's
+    # logic is compiled beside it. vlnggen is an ngspice process, so no more
+    # than two run at once.
+    guess = bench.code
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        early = pool.submit(bench.build, "step", guess, stepped)
+        code, delay = bench.align()
+        step_library = early.result()
+
+    def step():
+        library = step_library if code == guess else bench.build("step", code, stepped)
+        return bench.transistors("step", delay, library, STEP_BEFORE + STEP_AFTER,
+                                 step_cycle=STEP_BEFORE + 1)
+
+    def lock():
+        library = bench.build("lock", code, normal)
+        return bench.transistors("lock", delay, library, LOCK_CYCLES + LOGIC_LATENCY - 1)
+
+    step_run, held_run = parallel([step, lock])
     figures = judge(bench, held_run, step_run, log)
     figures["cpu_minutes"] = (cpu_seconds() - started) / 60.0
     log("transistor part: %.1f minutes of wall time" % ((time.time() - wall) / 60.0))

@@ -4,6 +4,7 @@
 
 import argparse
 import concurrent.futures
+import multiprocessing
 import os
 import shutil
 import subprocess
@@ -483,12 +484,18 @@ def disagreements(params, cases, results):
 
 # ---------------------------------------------------------------- model part
 
-def prepare(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=None):
+def prepare(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=None,
+            store=fit.STORE):
     """Fitted parameters at the corner, with the noise estimate added.
 
-    bands, near_mhz and noise narrow the fit as in fit.fit."""
-    params = fit.fit(corner, sweep=sweep, bands=bands, near_mhz=near_mhz, noise=noise, jobs=jobs,
-                     log=log)
+    bands, near_mhz and noise narrow the fit as in fit.fit. With the tuning
+    bench's sweep the fit is kept in store and taken from there by any
+    later call with the same key; store None always fits."""
+    arguments = {"bands": bands, "near_mhz": near_mhz, "noise": noise, "jobs": jobs}
+    if sweep is None and store is not None:
+        params = fit.stored_fit(corner, store, log=log, **arguments)
+    else:
+        params = fit.fit(corner, sweep=sweep, log=log, **arguments)
     params["temp_c"] = corner.temp
     return add_noise(params)
 
@@ -730,6 +737,17 @@ def log_line(text):
     print(text, flush=True)
 
 
+def noise_budget(corner, params, folder, jobs):
+    """The noise estimate and its log lines.
+
+    It runs in a process of its own, because the estimate counts the CPU
+    time of its process's children, which would otherwise take in the
+    cases' simulations."""
+    lines = []
+    estimate = noise.estimate(corner, params, folder, jobs=jobs, log=lines.append)
+    return estimate, lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop model bench")
     parser.add_argument("--provisional", action="store_true",
@@ -745,14 +763,28 @@ def main(argv=None):
     jobs = jobs_from()
     noise_scale = noise_scale_from()
     started = time.monotonic()
-    params = None
     if args.provisional:
         log_line("provisional ring table and plan constants, not a result")
         codes, table = fit.provisional_table()
         params = {"codes": codes, "table": table, "reg_bw_mhz": 40.0, "reg_zeta": 0.6,
                   "vreg_v": 1.2, "ring_power_mw": 8.0}
-    params, figures, lines = model_part(corner, params=params, jobs=jobs, log=log_line,
-                                        noise_scale=noise_scale)
+    else:
+        params = prepare(corner, jobs=jobs, log=log_line)
+
+    # The noise budget needs the fit only, so its ngspice runs go beside the
+    # model's cases, and its lines are printed after them.
+    pool = concurrent.futures.ProcessPoolExecutor(
+        max_workers=1, mp_context=multiprocessing.get_context("fork"))
+    noise_run = None
+    if not args.provisional:
+        noise_run = pool.submit(noise_budget, corner, dict(params), corner.dir / "noise",
+                                min(jobs, 2))
+    try:
+        params, figures, lines = model_part(corner, params=params, jobs=jobs, log=log_line,
+                                            noise_scale=noise_scale)
+    except BaseException:
+        pool.shutdown(wait=False, cancel_futures=True)
+        raise
     names = ("lock_adaptive_us", "lock_fixed_us", "band_disagreements", "range_misses",
              "window_ratio", "bandwidth_mhz")
     for name in names:
@@ -760,11 +792,13 @@ def main(argv=None):
             spice.figure(name, figures[name])
 
     # noise budget, an estimate from .noise and the ring's charge-kick sensitivity
-    if args.provisional:
+    if noise_run is None:
         log_line("noise budget skipped: provisional parameters hold no tuning points")
     else:
-        estimate = noise.estimate(corner, params, corner.dir / "noise", jobs=min(jobs, 2),
-                                  log=log_line)
+        estimate, noise_lines = noise_run.result()
+        pool.shutdown()
+        for line in noise_lines:
+            log_line(line)
         for name in ("jitter_ps", "spur_dbc", "chain_jitter_ps"):
             spice.figure(name, estimate[name])
 
@@ -783,11 +817,8 @@ def loop_bench(corner):
     from loop import run as loop_run
     started, wall = loop_run.cpu_seconds(), time.monotonic()
 
-    # The transistor part stays on the preset band and takes the model's
-    # noise out (loop.run.quiet), so the fit sweeps the bands around the
-    # word only and leaves out the regulator's .noise run.
-    params = prepare(corner, near_mhz=loop_run.WORD * loop_run.REF_MHZ, noise=False,
-                     log=log_line)
+    # the model bench's fit, so that a stored one serves both benches
+    params = prepare(corner, jobs=jobs_from(), log=log_line)
     log_line("fit: %.0f s of wall time, %.1f CPU minutes"
              % (time.monotonic() - wall, (loop_run.cpu_seconds() - started) / 60.0))
     figures = loop_run.transistor_part(corner, params, log=log_line)

@@ -466,6 +466,13 @@ def test_preset_moves_with_the_seen_gain():
     assert abs(bench.code - 157) <= run.PRESET_CODES
 
 
+def test_preset_gives_up_after_its_runs():
+    # a ring that jumps across the target never comes within two codes of it
+    ring = lambda code: 740.0 + 0.5 * (code - 277) + (14.0 if code >= 390 else 0.0)
+    with pytest.raises(run.LoopError):
+        fake_bench(ring).settle_preset()
+
+
 def test_preset_fails_when_the_ring_does_not_tune():
     with pytest.raises(run.LoopError):
         fake_bench(lambda code: 780.0 - 0.1 * (code - 277)).settle_preset()
