@@ -7,11 +7,16 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import measure, phases, spice
+from benches import measure, phases, running, spice
 
 BANDS = 32
 CODES = 512
 SETTLE = 12e-9
+GAP = 2e-9                       # after a band step, before its window
+# The chain's step is trimmed so that the 80 ps band edges never span a whole
+# number of steps (16 ps at code 511), where ngspice lands 1e-23 s short of
+# the edge's end and stops with a time step too small.
+STEP_TRIM = 0.99
 STRETCH = 4
 RANGE_MHZ = (570.0, 840.0)
 
@@ -24,12 +29,17 @@ LOCK_TEMP = 27.0
 DRIFT_TEMPS = (-40.0, 27.0, 125.0)
 WORKERS = 2
 
+# ring load runs that start a chain: stop and start of the mean, s
+LOAD_RUNS = ((16e-9, 8e-9), (8e-9, 1e-9))
+
+# sweep against long runs from the held ring (python3 -m benches.tuning check)
+CHECK_POINTS = ((0, 511), (10, 277), (31, 0))
+CHECK_RUN = 400e-9
+CHECK_TAIL = 50e-9
+CHECK_LIMIT_MHZ = 0.5
+
 
 # ---------------------------------------------------------------- deck
-
-def _levels(value, count, high):
-    return [high * bit for bit in phases.bits(value, count)]
-
 
 def _stop_and_step(band, code, stretch=1):
     # The step is 1/50 of the shortest period that any corner reaches at this
@@ -41,43 +51,57 @@ def _stop_and_step(band, code, stretch=1):
     return SETTLE + window, 1 / (50 * f_bound)
 
 
-def deck(corner, points, folder, stretch=1):
-    """ngspice deck that runs every (band, code) in points and writes one
-    wrdata file per point into folder."""
+def schedule(code, bands, stretch=1):
+    """Band steps of one chained run at one DAC code.
+
+    Returns ([(band, step time, window start, window end)], stop, time step).
+    Each band runs GAP and then its window, and the time step is that of the
+    fastest band, trimmed by STEP_TRIM."""
+    if not bands:
+        raise ValueError("a chain needs at least one band")
+    rows = []
+    time = 0.0
+    for band in bands:
+        stop, _ = _stop_and_step(band, code, stretch)
+        window = stop - SETTLE
+        rows.append((band, time, time + GAP, time + GAP + window))
+        time += GAP + window
+    return rows, time, STEP_TRIM * min(_stop_and_step(band, code)[1] for band in bands)
+
+
+def chain_deck(corner, code, rows, stop, step, levels, ring, data):
+    """ngspice deck of one chained run: the DAC at code, the band stepped as
+    rows give, the regulator and ring started at their running point."""
     vdd = corner.vdd
-    lines = [corner.preamble("tuning sweep at %s" % corner.name).rstrip(),
+    lines = [corner.preamble("tuning chain at %s, code %d" % (corner.name, code)).rstrip(),
              ".option method=trap",
              ""]
     lines += phases.supplies(vdd, rails=["vddl"])
-    lines += phases.controls(vdd, code=0, band=0, edge=80e-12)
+    lines += phases.controls(vdd, code=code, band=[(time, band) for band, time, _, _ in rows],
+                             start=0, edge=80e-12)
     lines += phases.blocks(rails={"ldo": "vddl"})
     lines += phases.loads()
-    lines += ["", ".control"]
-    for band, code in points:
-        stop, step = _stop_and_step(band, code, stretch)
-        for k, level in enumerate(_levels(code, 9, vdd)):
-            lines.append("alter vd%d dc=%g" % (k, level))
-        for k, level in enumerate(_levels(band, 5, vdd)):
-            lines.append("alter vb%d dc=%g" % (k, level))
-        lines += [
-            "tran %g %g 0 %g" % (step, stop, step),
-            "wrdata %s v(clk0) v(vreg) i(vddl)" % (folder / _point_file(band, code)),
-            "destroy all",
-        ]
-    lines += [".endc", ".end", ""]
+    lines += [phases.rule("regulator and ring at their running point")]
+    lines += running.initial(levels, running.REGULATOR_NODES)
+    lines += running.initial(ring, running.RING_NODES)
+    lines += [
+        "",
+        ".control",
+        "tran %g %g 0 %g" % (step, stop, step),
+        "wrdata %s v(clk0) v(vreg) i(vddl)" % data,
+        ".endc",
+        ".end",
+        "",
+    ]
     return "\n".join(lines)
-
-
-def _point_file(band, code):
-    return "point_b%02d_c%03d.txt" % (band, code)
 
 
 # ---------------------------------------------------------------- measurement
 
-def settled_frequency(t, v, level, settle=SETTLE):
-    """Mean frequency of rising crossings after the settling time."""
+def settled_frequency(t, v, level, settle=SETTLE, stop=None):
+    """Mean frequency of rising crossings between settle and stop."""
     t = np.asarray(t, dtype=float)
-    keep = t >= settle
+    keep = (t >= settle) & (t <= (np.inf if stop is None else stop))
     if np.count_nonzero(keep) < 2:
         raise measure.MeasureError("no samples after %g s" % settle)
     return measure.frequency(t[keep], np.asarray(v, dtype=float)[keep], level)
@@ -202,22 +226,73 @@ def dac_gain(f_below, f_above, span):
 
 # ---------------------------------------------------------------- sweep
 
+def chains(points):
+    """Points grouped by DAC code in order of first appearance, each code's
+    bands rising and without repeats."""
+    grouped = {}
+    for band, code in points:
+        grouped.setdefault(code, set()).add(band)
+    return [(code, sorted(bands)) for code, bands in grouped.items()]
+
+
+def split(points, parts):
+    """points shared out into at most parts lists, each code's points kept
+    together, so that every list is one or more whole chains."""
+    groups = sorted(chains(points), key=lambda chain: -len(chain[1]))
+    shares = [[] for _ in range(max(1, min(int(parts), len(groups))))]
+    for code, bands in groups:
+        least = min(shares, key=len)
+        least += [(band, code) for band in bands]
+    return [share for share in shares if share]
+
+
+def running_start(corner, band, code, folder, step):
+    """Regulator levels and ring nodes of the running ring at band and code.
+
+    The first load run starts from the held ring. Its load, scaled to the
+    regulator's operating point, sets the levels of a second run that
+    starts from the ring nodes at the end of the first, and the second
+    run's load gives the levels that are returned."""
+    vdd = corner.vdd
+    levels, ring = None, None
+    for number, (stop, mean_from) in enumerate(LOAD_RUNS, 1):
+        name = "load%d_c%03d" % (number, code)
+        text = running.ring_load_deck(
+            corner.preamble("ring load %d at %s, band %d, code %d" % (number, corner.name, band, code)),
+            vdd, band, code, stop * 1e9, step * 1e12, name + ".dat", levels, ring, snapshot_ns=stop * 1e9)
+        log = spice.run(text, name, folder, timeout=900)
+        ring = running.read_snapshot(log)
+        t, (vreg, current, clock) = spice.read_wrdata(folder / (name + ".dat"), 3)
+        amps, volts = running.running_load(t, vreg, current, clock, vdd / 2, mean_from)
+        name = "regulator%d_c%03d" % (number, code)
+        text = running.regulator_deck(
+            corner.preamble("regulator at the ring load %d at %s, code %d" % (number, corner.name, code)),
+            vdd, code, amps, volts)
+        log = spice.run(text, name, folder, timeout=600)
+        levels = {n: running.printed(log, "v(%s)" % n) for n in running.REGULATOR_NODES}
+        if not all(0 < level < vdd for level in levels.values()):
+            raise spice.SimError("regulator levels at code %d are off: %s" % (
+                code, ", ".join("%s %.4f V" % item for item in levels.items())))
+    return levels, ring
+
+
 def sweep(corner, points, name="tuning", detail=None):
-    """Buffered ring frequency at each (band, code), in MHz.
+    """Settled ring frequency at each (band, code), in MHz.
 
     corner  benches.spice.Corner of the run (models, netlist, folder, vdd)
     points  iterable of (band, code) pairs, band 0 to 31, DAC code 0 to 511
-    name    deck name, so that two callers in one folder keep apart
+    name    folder name, so that two callers in one corner keep apart
     detail  optional dict, filled with (band, code): (mean vreg in V,
             mean regulator supply current in mA) over the measured cycles
 
     Returns {(band, code): f_mhz}. Bias, DAC, regulator, ring and eight
-    buffers run as transistors in one ngspice process. Each point starts
-    from the ring's start pattern with the references settled, and the
-    frequency is taken from clk0 after 12 ns, and points with fewer than two
-    cycles in their window are run once more with a four times longer one.
-    Raises spice.SimError when the simulation fails and measure.MeasureError
-    when a point still does not oscillate."""
+    buffers run as transistors. The points of one code form one chained
+    run in which the band steps upwards, started from the regulator's
+    running point (running_start), and each band is measured on clk0 over
+    its window after GAP. Points with fewer than two cycles in their window
+    are run once more with windows four times as long. Raises
+    spice.SimError when a simulation fails and measure.MeasureError when a
+    point still does not oscillate."""
     points = [(int(b), int(c)) for b, c in points]
     if not points:
         raise ValueError("no points to simulate")
@@ -228,24 +303,29 @@ def sweep(corner, points, name="tuning", detail=None):
     folder.mkdir(parents=True, exist_ok=True)
     result = {}
     for stretch in (1, STRETCH):
-        for band, code in points:
-            (folder / _point_file(band, code)).unlink(missing_ok=True)
-        run_name = name if stretch == 1 else "%s_long" % name
-        spice.run(deck(corner, points, folder, stretch), run_name, folder, timeout=3600)
         short = []
-        for band, code in points:
-            t, (clk, vreg, supply) = spice.read_wrdata(folder / _point_file(band, code), 3)
-            try:
-                f = settled_frequency(t, clk, corner.vdd / 2)
-            except measure.MeasureError as error:
-                if stretch == 1 and "whole cycles" in str(error):
-                    short.append((band, code))
-                    continue
-                raise measure.MeasureError("band %d code %d: %s" % (band, code, error)) from None
-            result[(band, code)] = f / 1e6
-            if detail is not None:
-                keep = t >= SETTLE
-                detail[(band, code)] = (float(np.mean(vreg[keep])), float(-np.mean(supply[keep]) * 1e3))
+        for code, bands in chains(points):
+            rows, stop, step = schedule(code, bands, stretch)
+            data = "chain_c%03d_x%d.txt" % (code, stretch)
+            (folder / data).unlink(missing_ok=True)
+            levels, ring = running_start(corner, bands[0], code, folder, step)
+            spice.run(chain_deck(corner, code, rows, stop, step, levels, ring, data),
+                      "chain_c%03d_x%d" % (code, stretch), folder, timeout=3600)
+            t, (clk, vreg, supply) = spice.read_wrdata(folder / data, 3)
+            for band, _, begin, end in rows:
+                try:
+                    f = settled_frequency(t, clk, corner.vdd / 2, begin, end)
+                except measure.MeasureError as error:
+                    if stretch == 1 and "whole cycles" in str(error):
+                        short.append((band, code))
+                        continue
+                    raise measure.MeasureError("band %d code %d: %s" % (band, code, error)) from None
+                result[(band, code)] = f / 1e6
+                if detail is not None:
+                    edges = measure.crossings(t, clk, corner.vdd / 2)
+                    edges = edges[(edges >= begin) & (edges <= end)]
+                    volts, amps = running.cycle_mean(t, [vreg, -supply], edges)
+                    detail[(band, code)] = (volts, amps * 1e3)
         if not short:
             break
         print("%d points with under two cycles, run again with a %dx window" % (len(short), STRETCH))
@@ -280,6 +360,41 @@ def parallel(jobs):
         return [future.result() for future in [pool.submit(sweep, *job) for job in jobs]]
 
 
+# ---------------------------------------------------------------- settling check
+
+def long_run(corner, band, code, folder):
+    """Frequency (MHz) over the last CHECK_TAIL of a CHECK_RUN run at band
+    and code, started from the held ring."""
+    _, step = _stop_and_step(band, code)
+    name = "long_b%02d_c%03d" % (band, code)
+    text = running.ring_load_deck(
+        corner.preamble("long run at %s, band %d, code %d" % (corner.name, band, code)),
+        corner.vdd, band, code, CHECK_RUN * 1e9, step * 1e12, name + ".dat")
+    spice.run(text, name, folder, timeout=3600)
+    t, (_, _, clock) = spice.read_wrdata(folder / (name + ".dat"), 3)
+    return settled_frequency(t, clock, corner.vdd / 2, CHECK_RUN - CHECK_TAIL) / 1e6
+
+
+def settling_check(corner):
+    """Chained sweep against long runs at CHECK_POINTS; prints each pair and
+    returns the largest difference in MHz."""
+    folder = corner.dir / "settling_check"
+    chained = [(b, code) for band, code in CHECK_POINTS
+               for b in range(max(band - 1, 0), min(band + 2, BANDS))]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        sweeping = pool.submit(sweep, corner, chained, "settling_check")
+        long = [pool.submit(long_run, corner, band, code, folder) for band, code in CHECK_POINTS]
+        f_long = [future.result() for future in long]
+        f_chain = sweeping.result()
+    worst = 0.0
+    for (band, code), reference in zip(CHECK_POINTS, f_long):
+        error = f_chain[(band, code)] - reference
+        worst = max(worst, abs(error))
+        print("band %2d code %3d: sweep %.2f MHz, last %.0f ns of %.0f ns %.2f MHz, %+.2f MHz" % (
+            band, code, f_chain[(band, code)], CHECK_TAIL * 1e9, CHECK_RUN * 1e9, reference, error))
+    return worst
+
+
 # ---------------------------------------------------------------- bench
 
 def main():
@@ -289,13 +404,13 @@ def main():
     detail = {}
 
     # bank ends at the corner, and the search code at the corner and at 27 C
-    jobs = [(corner, ends[:BANDS] + probes, "tuning_a", detail),
-            (corner, ends[BANDS:], "tuning_b", detail)]
+    parts = split(ends + probes, WORKERS)
+    jobs = [(corner, part, "tuning_%d" % k, detail) for k, part in enumerate(parts)]
     if corner.temp != LOCK_TEMP:
         jobs.append((at(corner, LOCK_TEMP), probes, "probes"))
     results = parallel(jobs)
-    f = {**results[0], **results[1]}
-    f_lock = results[2] if corner.temp != LOCK_TEMP else f
+    f = {key: value for result in results[:len(parts)] for key, value in result.items()}
+    f_lock = results[len(parts)] if corner.temp != LOCK_TEMP else f
 
     f_low = [f[(b, 0)] for b in range(BANDS)]
     f_high = [f[(b, CODES - 1)] for b in range(BANDS)]
@@ -355,6 +470,10 @@ def main():
 
 if __name__ == "__main__":
     try:
+        if sys.argv[1:] == ["check"]:
+            worst = settling_check(spice.Corner())
+            print("largest difference %.2f MHz against %.2f allowed" % (worst, CHECK_LIMIT_MHZ))
+            sys.exit(0 if worst <= CHECK_LIMIT_MHZ else 1)
         main()
     except (spice.SimError, measure.MeasureError, ValueError) as error:
         print("tuning failed: %s" % error, file=sys.stderr)

@@ -5,6 +5,8 @@
 from dataclasses import dataclass, field
 
 from benches import phases
+from benches.running import (LOAD_EXPONENT, REGULATOR_NODES, START_RELEASE_NS,
+                             regulator_deck, ring_load_deck)
 
 # d_cosim vector bits, LSB first, as laid out in loop/cosim.sv
 FROM_ANALOG = (["ref_logic", "rst_n"]
@@ -30,10 +32,6 @@ SAMPLERS = ["tdc_q%d" % k for k in range(8)]
 # (held at the operating point, released 0.2 ns in), so the logic's own
 # start output only sees its route.
 NETS = {"ring_start": "start_logic"}
-START_RELEASE_NS = 0.2
-
-# regulator nodes set from the operating point with the ring's running load
-REGULATOR_NODES = ["vreg", "xldo.gate", "xldo.shmid", "xldo.vcas"]
 
 # event nodes written to the VCD file
 TRACED = (["dig_" + name for name in TO_ANALOG + PROBES]
@@ -234,62 +232,3 @@ class LoopDeck:
         drive = self.logic() if self.so_path else self.held()
         return "\n".join([preamble, self.supplies(), self.blocks(), drive, self.pins(),
                           self.initial(), self.control(vcd, waves)])
-
-
-# ---------------------------------------------------------------- regulator start levels
-
-LOAD_EXPONENT = 2.0     # ring supply current against vreg, about C V f with f near V
-
-
-def ring_load_deck(preamble, vdd, band, code, stop_ns, step_ps, data, levels=None):
-    """Bias, DAC, regulator, ring and its loaded buffers, started as in the
-    tuning sweep, or from the given regulator levels; writes vreg, the
-    ring's supply current and clk0."""
-    lines = [preamble.rstrip(), ""]
-    lines += phases.supplies(vdd)
-    lines += phases.controls(vdd, code=code, band=band,
-                             start=[(0, 1), (START_RELEASE_NS * 1e-9, 0)])
-    lines += phases.blocks(ring_probe=True)
-    lines += phases.loads()
-    if levels is not None:
-        lines += [".ic v(%s)=%.6g" % (n, levels[n]) for n in REGULATOR_NODES]
-    lines += [
-        ".option method=trap klu",
-        ".control",
-        "tran %.4gp %.4gn" % (step_ps, stop_ns),
-        "wrdata %s v(vreg) i(vring) v(clk0)" % data,
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def regulator_deck(preamble, vdd, code, current_a, vreg_v, exponent=LOAD_EXPONENT):
-    """Operating point of the bias, DAC and regulator with the running ring
-    as a load current drawn from vreg; prints the regulator's nodes.
-
-    This deck only sets the initial conditions of the loop decks, so a
-    behavioural load stands in for the ring."""
-    if not (current_a > 0 and vreg_v > 0):
-        raise ValueError("ring load needs a positive current and voltage")
-    lines = [preamble.rstrip(), ""]
-    lines += phases.supplies(vdd)
-    lines += phases.controls(vdd, code=code, start=None)
-    lines += phases.blocks(upto="ldo")
-    lines += [
-        # no load below 0 V, which leaves the operating point no solution
-        # with vreg pulled negative
-        "bring vreg 0 i=%.6g*pow(max(v(vreg), 0)/%.6g, %.3g)" % (current_a, vreg_v, exponent),
-        ".nodeset v(vreg)=%.6g" % vreg_v,
-        ".option method=trap klu",
-        ".control",
-        "op",
-        "print %s" % " ".join("v(%s)" % n for n in REGULATOR_NODES),
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)

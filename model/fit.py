@@ -518,11 +518,12 @@ def fit(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=N
             points = [p for p in dict.fromkeys(points) if p not in measured]
             if not points:
                 return
-            parts = max(1, min(3 * jobs, len(points)))
+            # whole chains of one DAC code each, since every chain pays for
+            # its own start at the regulator's running point
+            from benches import tuning
             futures = []
-            for k in range(parts):
-                futures.append(pool.submit(sweep_part, "model_sweep%d" % folders[0],
-                                           points[k::parts], title))
+            for part in tuning.split(points, 3 * jobs):
+                futures.append(pool.submit(sweep_part, "model_sweep%d" % folders[0], part, title))
                 folders[0] += 1
             for future in futures:
                 part, part_detail = future.result()

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import measure, tuning
+from benches import measure, running, tuning
 
 
 class FakeCorner:
@@ -95,25 +95,93 @@ def test_fine_ratio_fails_on_bad_input():
         tuning.fine_ratio_min([400, np.nan], [800, 900])
 
 
-# ---------------------------------------------------------------- deck
+# ---------------------------------------------------------------- chains
 
-def test_deck_sets_bits_lsb_first(tmp_path):
-    text = tuning.deck(FakeCorner(), [(5, 258)], tmp_path)
-    # band 5 = bits 0 and 2, code 258 = bits 1 and 8
-    for k in range(5):
-        level = 1.8 if k in (0, 2) else 0
-        assert "alter vb%d dc=%g\n" % (k, level) in text
-    for k in range(9):
-        level = 1.8 if k in (1, 8) else 0
-        assert "alter vd%d dc=%g\n" % (k, level) in text
-    assert "point_b05_c258.txt" in text
+LEVELS = {"vreg": 1.39, "xldo.gate": 0.93, "xldo.shmid": 0.93, "xldo.vcas": 0.83}
+RING = {name: 0.7 for name in running.RING_NODES}
 
 
-def test_deck_step_gives_fifty_points_a_cycle():
+def test_chains_group_by_code_with_bands_rising():
+    points = [(5, 511), (3, 0), (1, 511), (3, 0), (0, 0)]
+    assert tuning.chains(points) == [(511, [1, 5]), (0, [0, 3])]
+
+
+def test_split_keeps_each_code_whole():
+    points = [(b, 0) for b in range(32)] + [(b, 511) for b in range(32)] + [(b, 272) for b in (0, 8, 16)]
+    parts = tuning.split(points, 6)
+    assert len(parts) == 3
+    assert sorted(p for part in parts for p in part) == sorted(points)
+    for part in parts:
+        assert len({code for _, code in part}) == 1
+    # more parts than points of one code never cuts a chain
+    assert tuning.split([(1, 7), (2, 7)], 4) == [[(1, 7), (2, 7)]]
+    # the two long chains land in different parts
+    two = tuning.split(points, 2)
+    assert sorted(len(part) for part in two) == [32, 35]
+
+
+def test_schedule_steps_and_windows():
+    rows, stop, step = tuning.schedule(0, [0, 31])
+    (b0, t0, begin0, end0), (b1, t1, begin1, end1) = rows
+    assert (b0, b1) == (0, 31) and t0 == 0
+    window = tuning._stop_and_step(0, 0)[0] - tuning.SETTLE
+    assert begin0 == pytest.approx(tuning.GAP) and end0 == pytest.approx(tuning.GAP + window)
+    assert t1 == pytest.approx(end0) and begin1 == pytest.approx(end0 + tuning.GAP)
+    assert stop == pytest.approx(end1)
+    # the time step is that of the fastest band, band 0, trimmed
+    assert step == pytest.approx(tuning.STEP_TRIM * tuning._stop_and_step(0, 0)[1])
+    assert step * 920e6 * 50 == pytest.approx(tuning.STEP_TRIM, rel=1e-3)
+    # no band edge spans a whole number of steps, at the step of code 511 either
+    for code in (0, 272, 511):
+        edges = 80e-12 / tuning.schedule(code, [0, 1])[2]
+        assert abs(edges - round(edges)) > 0.02
+    long_rows, long_stop, long_step = tuning.schedule(0, [0, 31], tuning.STRETCH)
+    assert long_step == step
+    assert long_rows[0][3] - long_rows[0][2] == pytest.approx(tuning.STRETCH * window)
+    with pytest.raises(ValueError):
+        tuning.schedule(0, [])
+
+
+def test_step_gives_fifty_points_a_cycle():
     for band, code, bound in ((0, 511, 1250e6), (31, 0, 920e6 / 1.713), (16, 272, (920e6 + 330e6 * 272 / 511) / 1.368)):
         stop, step = tuning._stop_and_step(band, code)
         assert stop > tuning.SETTLE + 5e-9
         assert step * bound * 50 == pytest.approx(1.0, rel=1e-3)
+
+
+def test_chain_deck_steps_bands_lsb_first(tmp_path):
+    rows, stop, step = tuning.schedule(258, [5, 6])
+    text = tuning.chain_deck(FakeCorner(), 258, rows, stop, step, LEVELS, RING, "chain.txt")
+    # code 258 = bits 1 and 8, held for the whole run
+    for k in range(9):
+        assert "vd%d d%d_s 0 %g\n" % (k, k, 1.8 if k in (1, 8) else 0) in text
+    # band 5 = bits 0 and 2, then band 6 = bits 1 and 2 from the second row
+    assert "vb2 band2_s 0 1.8\n" in text
+    assert "vb3 band3_s 0 0\n" in text
+    assert "vb0 band0_s 0 pwl(0 1.8 %.6gp 1.8" % (rows[1][1] * 1e12) in text
+    assert "vb1 band1_s 0 pwl(0 0 %.6gp 0" % (rows[1][1] * 1e12) in text
+    # the ring runs from time zero, from the regulator's running point
+    assert "vst start_s 0 0\n" in text
+    assert ".ic v(xldo.gate)=0.93" in text and ".ic v(xring.ph7b4)=0.7" in text
+    assert "tran %g %g 0 %g" % (step, stop, step) in text
+    assert "wrdata chain.txt v(clk0) v(vreg) i(vddl)" in text
+
+
+def test_chain_deck_needs_every_start_level():
+    rows, stop, step = tuning.schedule(0, [3])
+    with pytest.raises(ValueError):
+        tuning.chain_deck(FakeCorner(), 0, rows, stop, step, {"vreg": 1.39}, RING, "c.txt")
+    with pytest.raises(ValueError):
+        tuning.chain_deck(FakeCorner(), 0, rows, stop, step, LEVELS, {"ph0": 0.7}, "c.txt")
+
+
+def test_settled_frequency_inside_window():
+    t = np.linspace(0, 40e-9, 40001)
+    v = np.where(t < 20e-9, square(t, 500e6), square(t, 800e6))
+    assert tuning.settled_frequency(t, v, 0.9, 2e-9, 19e-9) == pytest.approx(500e6, rel=2e-3)
+    assert tuning.settled_frequency(t, v, 0.9, 21e-9, 40e-9) == pytest.approx(800e6, rel=2e-3)
+    with pytest.raises(measure.MeasureError):
+        tuning.settled_frequency(t, v, 0.9, 21e-9, 22e-9)
 
 
 def test_sweep_rejects_points_outside_range():
@@ -123,13 +191,6 @@ def test_sweep_rejects_points_outside_range():
         tuning.sweep(FakeCorner(), [(0, 512)])
     with pytest.raises(ValueError):
         tuning.sweep(FakeCorner(), [])
-
-
-def test_stretch_lengthens_window_only():
-    stop, step = tuning._stop_and_step(31, 0)
-    long_stop, long_step = tuning._stop_and_step(31, 0, tuning.STRETCH)
-    assert long_step == step
-    assert long_stop - tuning.SETTLE == pytest.approx(tuning.STRETCH * (stop - tuning.SETTLE))
 
 
 # ---------------------------------------------------------------- band placement

@@ -1,0 +1,159 @@
+# ------------------------------------------------------------------------------
+# running.py    regulator and ring started at their running point
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from benches import measure, phases
+
+# The start-up sequence holds the ring's start input until the references
+# have settled and releases it one logic edge later.
+START_RELEASE_NS = 0.2
+
+# regulator nodes set from the operating point with the ring's running load
+REGULATOR_NODES = ["vreg", "xldo.gate", "xldo.shmid", "xldo.vcas"]
+
+# ring and buffer nodes carried from a running ring into the next deck
+RING_NODES = (["ph%d" % k for k in range(8)]
+              + ["xring.ph%db%d" % (k, bit) for k in range(8) for bit in range(5)]
+              + ["xbuf%d.mid" % k for k in range(8)]
+              + ["clk%d" % k for k in range(8)])
+
+LOAD_EXPONENT = 2.0     # ring supply current against vreg, about C V f with f near V
+
+
+class LoadError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- decks
+
+def initial(levels, nodes):
+    """.ic cards of the given nodes, each of which levels must hold."""
+    missing = [n for n in nodes if n not in levels]
+    if missing:
+        raise LoadError("no start level for %s" % ", ".join(missing))
+    return [".ic v(%s)=%.6g" % (n, levels[n]) for n in nodes]
+
+
+def snapshot_lines(time_ns, nodes=RING_NODES):
+    """Control lines that print each node at time_ns as snapN = value."""
+    return ["meas tran snap%d find v(%s) at=%.6gn" % (k, n, time_ns) for k, n in enumerate(nodes)]
+
+
+def read_snapshot(log, nodes=RING_NODES):
+    """Node voltages printed by snapshot_lines."""
+    return {n: printed(log, "snap%d" % k) for k, n in enumerate(nodes)}
+
+
+def ring_load_deck(preamble, vdd, band, code, stop_ns, step_ps, data, levels=None,
+                   ring=None, snapshot_ns=None):
+    """Bias, DAC, regulator, ring and its loaded buffers; writes vreg, the
+    ring's supply current and clk0.
+
+    Without levels the deck starts as the tuning sweep once did, with the
+    ring held at the operating point and released after START_RELEASE_NS.
+    levels sets the regulator nodes, and ring the ring and buffer nodes
+    with the start input low throughout, so the ring runs from time zero.
+    snapshot_ns prints the ring and buffer nodes at that time."""
+    start = 0 if ring is not None else [(0, 1), (START_RELEASE_NS * 1e-9, 0)]
+    lines = [preamble.rstrip(), ""]
+    lines += phases.supplies(vdd)
+    lines += phases.controls(vdd, code=code, band=band, start=start)
+    lines += phases.blocks(ring_probe=True)
+    lines += phases.loads()
+    if levels is not None:
+        lines += initial(levels, REGULATOR_NODES)
+    if ring is not None:
+        lines += initial(ring, RING_NODES)
+    lines += [
+        ".option method=trap klu",
+        ".control",
+        "tran %.4gp %.4gn" % (step_ps, stop_ns),
+    ]
+    if snapshot_ns is not None:
+        lines += snapshot_lines(snapshot_ns)
+    lines += [
+        "wrdata %s v(vreg) i(vring) v(clk0)" % data,
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def regulator_deck(preamble, vdd, code, current_a, vreg_v, exponent=LOAD_EXPONENT):
+    """Operating point of the bias, DAC and regulator with the running ring
+    as a load current drawn from vreg; prints the regulator's nodes.
+
+    This deck only sets the initial conditions of other decks, so a
+    behavioural load stands in for the ring."""
+    if not (current_a > 0 and vreg_v > 0):
+        raise ValueError("ring load needs a positive current and voltage")
+    lines = [preamble.rstrip(), ""]
+    lines += phases.supplies(vdd)
+    lines += phases.controls(vdd, code=code, start=None)
+    lines += phases.blocks(upto="ldo")
+    lines += [
+        # no load below 0 V, which leaves the operating point no solution
+        # with vreg pulled negative
+        "bring vreg 0 i=%.6g*pow(max(v(vreg), 0)/%.6g, %.3g)" % (current_a, vreg_v, exponent),
+        ".nodeset v(vreg)=%.6g" % vreg_v,
+        ".option method=trap klu",
+        ".control",
+        "op",
+        "print %s" % " ".join("v(%s)" % n for n in REGULATOR_NODES),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- measurement
+
+def printed(log, name):
+    """Value of `name = number` printed by ngspice; raises when absent."""
+    for line in log.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[0].lower() == name.lower() and words[1] == "=":
+            try:
+                return float(words[2])
+            except ValueError:
+                break
+    raise LoadError("ngspice printed no value of %s" % name)
+
+
+def cycle_mean(t, values, edges):
+    """Time average of each series in values from the first to the last edge."""
+    t = np.asarray(t, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or not np.all(np.isfinite(edges)) or edges[-1] <= edges[0]:
+        raise LoadError("need two rising edges for a mean over whole cycles")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise LoadError("edges lie outside the record")
+    means = []
+    for value in values:
+        value = np.asarray(value, dtype=float)
+        if value.shape != t.shape or not np.all(np.isfinite(value)):
+            raise LoadError("series does not match the time axis")
+        inside = (t > edges[0]) & (t < edges[-1])
+        time = np.concatenate(([edges[0]], t[inside], [edges[-1]]))
+        level = np.interp(time, t, value)
+        means.append(float(np.trapezoid(level, time) / (edges[-1] - edges[0])))
+    return means
+
+
+def running_load(t, vreg, current, clock, level, start, stop=None):
+    """Mean ring supply current (A) and vreg (V) over the whole cycles of
+    clock between start and stop (s)."""
+    edges = measure.crossings(t, clock, level)
+    edges = edges[(edges >= start) & (edges <= (t[-1] if stop is None else stop))]
+    if edges.size < 3:
+        raise LoadError("ring shows %d cycles after %g s" % (max(edges.size - 1, 0), start))
+    amps, volts = cycle_mean(t, [np.abs(np.asarray(current, dtype=float)), vreg], edges)
+    if not (amps > 0 and volts > 0):
+        raise LoadError("ring load is not positive")
+    return amps, volts

@@ -1,0 +1,99 @@
+# ------------------------------------------------------------------------------
+# test_running.py    known-answer tests of the running-point helpers
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import running
+
+LEVELS = {"vreg": 1.44, "xldo.gate": 0.93, "xldo.shmid": 0.93, "xldo.vcas": 0.83}
+
+
+# ---------------------------------------------------------------- printed values
+
+def test_printed_reads_value_and_fails_when_absent():
+    log = "v(vreg) = 1.393432e+00\nsnap3               =  7.500e-01 at=  8.000e-09\n"
+    assert running.printed(log, "v(vreg)") == pytest.approx(1.393432)
+    assert running.printed(log, "SNAP3") == pytest.approx(0.75)
+    with pytest.raises(running.LoadError):
+        running.printed(log, "v(xldo.gate)")
+    with pytest.raises(running.LoadError):
+        running.printed("v(vreg) = nan-ish\n", "v(vreg)")
+
+
+def test_snapshot_round_trip():
+    nodes = ["ph0", "xring.ph0b4"]
+    lines = running.snapshot_lines(8.0, nodes)
+    assert lines == ["meas tran snap0 find v(ph0) at=8n", "meas tran snap1 find v(xring.ph0b4) at=8n"]
+    log = "snap0 = 1.2\nsnap1 = 3.5e-01\n"
+    assert running.read_snapshot(log, nodes) == {"ph0": 1.2, "xring.ph0b4": 0.35}
+    with pytest.raises(running.LoadError):
+        running.read_snapshot("snap0 = 1.2\n", nodes)
+
+
+# ---------------------------------------------------------------- cycle means
+
+def test_cycle_mean_known():
+    t = np.linspace(0, 10e-9, 10001)
+    ramp = t / 10e-9
+    # a ramp's mean from 2 to 6 ns is its value at 4 ns
+    assert running.cycle_mean(t, [ramp], [2e-9, 4e-9, 6e-9]) == pytest.approx([0.4])
+    # edges between samples are interpolated
+    square = np.where((t * 1e9) % 1.0 < 0.25, 4.0, 0.0)
+    assert running.cycle_mean(t, [square], [1.0e-9, 5.0e-9])[0] == pytest.approx(1.0, rel=2e-3)
+
+
+def test_cycle_mean_fails_on_bad_input():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(running.LoadError):
+        running.cycle_mean(t, [t], [2e-9])
+    with pytest.raises(running.LoadError):
+        running.cycle_mean(t, [t], [6e-9, 2e-9])
+    with pytest.raises(running.LoadError):
+        running.cycle_mean(t, [t], [2e-9, 12e-9])
+    with pytest.raises(running.LoadError):
+        running.cycle_mean(t, [t[:-1]], [2e-9, 6e-9])
+    bad = t.copy()
+    bad[50] = np.nan
+    with pytest.raises(running.LoadError):
+        running.cycle_mean(t, [bad], [2e-9, 6e-9])
+
+
+def test_running_load_over_whole_cycles():
+    # 1 GHz clock; the current is 5 mA plus a ripple that whole cycles cancel
+    t = np.linspace(0, 20e-9, 20001)
+    clock = np.where((t * 1e9) % 1.0 < 0.5, 1.8, 0.0)
+    current = -(5e-3 + 2e-3 * np.sin(2 * np.pi * 1e9 * t))
+    vreg = 1.4 + 0.01 * np.cos(2 * np.pi * 1e9 * t)
+    amps, volts = running.running_load(t, vreg, current, clock, 0.9, 4e-9)
+    assert amps == pytest.approx(5e-3, rel=1e-3)
+    assert volts == pytest.approx(1.4, rel=1e-4)
+    # the start drops what comes before it
+    late = np.where(t < 10e-9, 1.0, 1.4)
+    assert running.running_load(t, late, current, clock, 0.9, 10.5e-9)[1] == pytest.approx(1.4)
+
+
+def test_running_load_fails_without_cycles():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(running.LoadError):
+        running.running_load(t, np.full_like(t, 1.4), np.full_like(t, 5e-3), np.zeros_like(t), 0.9, 1e-9)
+    clock = np.where((t * 1e9) % 1.0 < 0.5, 1.8, 0.0)
+    with pytest.raises(running.LoadError):
+        running.running_load(t, np.full_like(t, 1.4), np.zeros_like(t), clock, 0.9, 1e-9)
+
+
+# ---------------------------------------------------------------- decks
+
+def test_ring_load_deck_from_running_ring():
+    ring = {name: 0.7 for name in running.RING_NODES}
+    text = running.ring_load_deck("* title", 1.8, 10, 277, 8.0, 22.0, "load2.dat", LEVELS, ring,
+                                  snapshot_ns=8.0)
+    assert "vst start_s 0 0\n" in text
+    assert ".ic v(xldo.vcas)=0.83" in text and ".ic v(xbuf7.mid)=0.7" in text
+    assert "meas tran snap63 find v(clk7) at=8n" in text
+    held = running.ring_load_deck("* title", 1.8, 10, 277, 16.0, 22.0, "load1.dat")
+    assert "vst start_s 0 pwl(0 1.8 200p 1.8 300p 0)" in held
+    assert ".ic" not in held and "meas" not in held
+    with pytest.raises(running.LoadError):
+        running.ring_load_deck("* title", 1.8, 10, 277, 8.0, 22.0, "x.dat", LEVELS, {"ph0": 0.7})
