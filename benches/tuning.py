@@ -12,7 +12,14 @@ from benches import measure, phases, running, spice
 BANDS = 32
 CODES = 512
 SETTLE = 12e-9
-GAP = 2e-9                       # after a band step, before its window
+# Each band runs before its window for GAP, and for GAP_PER_BAND more for
+# every band beyond the first that the step crosses, up to GAP_MAX. The band
+# bits reach the switch gates through 1 kohm and about 1.5 pF, so the first
+# cycle after a step that turns many units is still moving at 2 ns, and a
+# step of eight bands dips vreg by 0.7 mV for about 10 ns.
+GAP = 4e-9
+GAP_PER_BAND = 2e-9
+GAP_MAX = 20e-9
 # The chain's step is trimmed so that the 80 ps band edges never span a whole
 # number of steps (16 ps at code 511), where ngspice lands 1e-23 s short of
 # the edge's end and stops with a time step too small.
@@ -55,17 +62,19 @@ def schedule(code, bands, stretch=1):
     """Band steps of one chained run at one DAC code.
 
     Returns ([(band, step time, window start, window end)], stop, time step).
-    Each band runs GAP and then its window, and the time step is that of the
-    fastest band, trimmed by STEP_TRIM."""
+    Each band runs its gap and then its window, and the time step is that of
+    the fastest band, trimmed by STEP_TRIM."""
     if not bands:
         raise ValueError("a chain needs at least one band")
     rows = []
     time = 0.0
-    for band in bands:
+    for index, band in enumerate(bands):
         stop, _ = _stop_and_step(band, code, stretch)
         window = stop - SETTLE
-        rows.append((band, time, time + GAP, time + GAP + window))
-        time += GAP + window
+        crossed = abs(band - bands[index - 1]) if index else 1
+        gap = min(GAP + GAP_PER_BAND * (crossed - 1), GAP_MAX)
+        rows.append((band, time, time + gap, time + gap + window))
+        time += gap + window
     return rows, time, STEP_TRIM * min(_stop_and_step(band, code)[1] for band in bands)
 
 

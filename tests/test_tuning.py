@@ -126,7 +126,8 @@ def test_schedule_steps_and_windows():
     assert (b0, b1) == (0, 31) and t0 == 0
     window = tuning._stop_and_step(0, 0)[0] - tuning.SETTLE
     assert begin0 == pytest.approx(tuning.GAP) and end0 == pytest.approx(tuning.GAP + window)
-    assert t1 == pytest.approx(end0) and begin1 == pytest.approx(end0 + tuning.GAP)
+    # a step of 31 bands waits the longest gap
+    assert t1 == pytest.approx(end0) and begin1 == pytest.approx(end0 + tuning.GAP_MAX)
     assert stop == pytest.approx(end1)
     # the time step is that of the fastest band, band 0, trimmed
     assert step == pytest.approx(tuning.STEP_TRIM * tuning._stop_and_step(0, 0)[1])
@@ -140,6 +141,16 @@ def test_schedule_steps_and_windows():
     assert long_rows[0][3] - long_rows[0][2] == pytest.approx(tuning.STRETCH * window)
     with pytest.raises(ValueError):
         tuning.schedule(0, [])
+
+
+def test_schedule_gap_grows_with_the_step():
+    rows, _, _ = tuning.schedule(272, [0, 1, 8, 10])
+    gaps = [begin - time for _, time, begin, _ in rows]
+    assert gaps == pytest.approx([tuning.GAP, tuning.GAP, tuning.GAP + 6 * tuning.GAP_PER_BAND,
+                                  tuning.GAP + tuning.GAP_PER_BAND])
+    # downward steps count the same
+    rows, _, _ = tuning.schedule(272, [10, 8])
+    assert rows[1][2] - rows[1][1] == pytest.approx(tuning.GAP + tuning.GAP_PER_BAND)
 
 
 def test_step_gives_fifty_points_a_cycle():
