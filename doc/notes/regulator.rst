@@ -451,7 +451,62 @@ measured against a settled run that holds start at its operating point and
 judges the ring 12 to 21 ns after the release, inside the 58 mV overshoot of
 section 16, so it overstates the error; it is not a row.
 
-18 Open items
+18 Load steps
+-------------
+
+The regulator answers a load step slowly. Its OTA delivers about 110 uA of
+its 220 uA tail into the pass gate, whose 640 ohm and 31 pF shunt it must
+slew, so vreg overshoots after a drop in load and returns as the shunt
+charges. With the ring replaced by a current step from 8.46 to 5.0 mA (tt,
+code 0, schematic, scratch deck) vreg rose above its final value as the
+table shows.
+
+=======  ==============
+time     vreg above end
+=======  ==============
+10 ns    55 mV
+23 ns    27 mV
+50 ns    9 mV
+100 ns   1.4 mV
+300 ns   settled
+=======  ==============
+
+This is the step that the ring makes when its start input is released,
+because the held ring draws 8.46 mA through the start devices (tt, band 10,
+code 277) against about 5 mA running. Runs of 400 ns from the held ring (tt,
+schematic, tuning deck) give the ring frequency over the windows below.
+
+=================  ===========  ===========  ===========  ===========
+point              12-23 ns     50-60 ns     100-110 ns   350-400 ns
+=================  ===========  ===========  ===========  ===========
+band 0, code 511   1131.3 MHz   1067.4 MHz   1049.7 MHz   1045.1 MHz
+band 10, code 277  792.3 MHz    752.3 MHz    741.2 MHz    738.4 MHz
+band 31, code 0    457.5 MHz    433.4 MHz    427.1 MHz    425.4 MHz
+=================  ===========  ===========  ===========  ===========
+
+A band step changes the ring's load far less, because a larger bank
+capacitance lowers the frequency by nearly the same ratio. Two steps were run
+at the search code 272 on the settled ring (tt, schematic, chained tuning
+deck started at the running point), and vreg was averaged over each ring
+cycle.
+
+==============  ===============  ================  ===================  ===================
+step            ring (MHz)       largest change    beyond 1 mV after    beyond 0.1 mV after
+==============  ===============  ================  ===================  ===================
+band 6 to 7     795.8 to 782.4   +0.03 mV          never                never
+band 16 to 8    659.8 to 762.5   -0.70 mV at 1 ns  never                20.7 ns
+==============  ===============  ================  ===================  ===================
+
+The step of one band near 800 MHz leaves vreg within 0.1 mV. The search's
+first step of eight bands dips vreg by 0.7 mV, and the ring runs 1.9 MHz
+slow 2 ns after the step, 0.6 MHz slow at 10 ns and within 0.15 MHz from
+20 ns on.
+
+The band search's dwells see the start's overshoot when the search begins
+soon after the release, and after that only the disturbance of each band
+step.
+
+19 Open items
 -------------
 
 The items below stay open, with their figures in sections 15 and 16.

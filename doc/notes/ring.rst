@@ -236,9 +236,9 @@ c8dfe8d merged. The regulator supply current is read at band 0.
 
 The regulator chain sets a 0.23 V window at tt (1.325 to 1.555 V), against
 the 0.16 V of the plan, which raises the DAC gain by the same ratio but stays
-within 0.8 MHz a code. In the tuning points vreg still moves by about 10 mV
-between 10 and 20 ns after the ring starts, so the measured frequencies carry
-about 1 % of the regulator's settling.
+within 0.8 MHz a code. These figures come from the first form of the sweep,
+which took each point 12 to 23 ns after the start, while vreg was still 27 to
+55 mV above its final value, so they read about 7 % high (section 5).
 
 At ff the window lies at 1.262 to 1.483 V, which puts V\ :sub:`s` near
 1.38 V against 1.30 V in the plan and outside the tolerated 1.277 to 1.330 V.
@@ -260,6 +260,151 @@ settling left vreg 8 mV lower, and came out below band 27. The window at
 code 0 is now 11 ns, and the crossing was not run again. The fast and hot
 crossing (ff, 125 °C, 1.71 V) was not run in the tuning testbench. Its
 figures in section 2 come from the ramp runs with vreg from an ideal source.
+
+The sweep now takes every point on the settled ring. The points of one DAC
+code form one chained run, in which the band steps upwards. Each band runs
+4 ns before its window, and 2 ns more for every band beyond the first that
+the step crosses, up to 20 ns. The window is as long as before.
+
+A chain starts from the regulator's running point, found with the load model
+of the loop deck. A first load run of 16 ns starts from the held ring, and
+its mean ring current from 8 ns on, scaled with the square of vreg, loads
+vreg in an operating point of the bias, DAC and regulator. A second load run
+of 8 ns starts from that point's regulator nodes and from the ring and buffer
+nodes at the end of the first run, with start low, so the ring runs from
+time zero. Its load sets a second operating point, and the chain starts from
+that point's regulator nodes and the second run's ring nodes. The
+behavioural load appears only in the two operating points. A band step moves
+vreg by less than a millivolt (Regulator, DAC and reference notes, section 18), and the wait
+after it covers that disturbance and the band bits' edges at the switch
+gates.
+
+``python3 -m benches.tuning check``, run with the corner's variables that
+signoff sets for a bench, compares the sweep with runs of 400 ns from the
+held ring, whose last 50 ns are taken as settled. Each check point is
+measured inside a chain of its neighbouring bands. The table gives the
+result at tt on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Point
+     - sweep (MHz)
+     - 400 ns run, last 50 ns (MHz)
+     - difference (MHz)
+   * - band 0, code 511
+     - 1045.19
+     - 1045.11
+     - +0.07
+   * - band 10, code 277
+     - 738.60
+     - 738.35
+     - +0.24
+   * - band 31, code 0
+     - 425.50
+     - 425.36
+     - +0.14
+
+The check took 5.3 minutes of wall time and 609 s of CPU on f4d7b54. The
+remaining differences come mostly from bank units that a band step turns
+off, whose plates settle through their weak pull-ups for some tens of
+nanoseconds (section 5).
+
+The table below compares the bench's figures from the earlier sweep (the
+clean-clone run of 685014c) with those of the settled sweep (``signoff sim``
+of the tuning bench on f4d7b54, one corner at a time with two ngspice
+processes). Both are from the schematic with wire estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt before
+     - tt settled
+     - ss before
+     - ss settled
+     - ff before
+     - ff settled
+   * - band 31, code 0 (MHz)
+     - 457.5
+     - 425.7
+     - 408.6
+     - 376.6
+     - 481.1
+     - 445.9
+   * - band 0, code 511 (MHz)
+     - 1139.7
+     - 1045.2
+     - 962.7
+     - 896.2
+     - 1261.4
+     - 1157.0
+   * - least overlap (band)
+     - 0.943
+     - 0.945
+     - 0.912
+     - 0.921
+     - 0.961
+     - 0.965
+   * - band step in 570 to 840 MHz (MHz)
+     - 22.6
+     - 20.5
+     - 23.3
+     - 21.5
+     - 20.7
+     - 18.3
+   * - fine ratio
+     - 1.454
+     - 1.433
+     - 1.319
+     - 1.329
+     - 1.610
+     - 1.589
+   * - DAC gain near 800 MHz (MHz a code)
+     - 0.582
+     - 0.552
+     - 0.430
+     - 0.433
+     - 0.794
+     - 0.717
+   * - band margin at code 272 (bands)
+     - 3.83
+     - 5.55
+     - 2.90
+     - −0.29
+     - −5.29
+     - 0.92
+   * - drift margin (window)
+     - 0.440
+     - 0.452
+     - 0.413
+     - 0.434
+     - 0.095
+     - 0.409
+   * - bench wall time (min)
+     -
+     - 9.1
+     -
+     - 10.4
+     -
+     - 12.2
+   * - bench CPU time (s)
+     -
+     - 887
+     -
+     - 1107
+     -
+     - 1304
+
+The settled ring runs 7 to 8 % slower at both ends of the bank. At ss the
+band margin is now missed, because band 0 runs 794.3 MHz at code 272 and
+125 °C, so 800 MHz lies 0.29 band beyond the fast end of the bank. At ff
+the margin rises to 0.92 band but is still missed, because band 31 runs
+593.5 MHz at code 272, just below 600 MHz. The drift margin is met at every
+corner. The ss and ff runs also sweep the search code at 27 °C, and all
+three times were taken with other simulations sharing the machine.
 
 4 Start-up
 ----------
@@ -305,6 +450,53 @@ the time from the start release to the eighth full-swing cycle of (ph0, ph4).
 
 5 Design failures
 -----------------
+
+**Tuning points taken while the regulator settled.** The sweep started each
+point from the operating point with the ring held, where the start devices
+draw 8.46 mA from vreg against about 5 mA running (tt, band 10, code 277),
+and measured 12 to 23 ns after the release. The regulator then overshoots
+(Regulator, DAC and reference notes, section 18), so every tuning figure, and the model's ring
+table, read about 7 % high. Band 10 at code 277 ran 792.3 MHz in that window
+against 738.4 MHz over the last 50 ns of a 400 ns run. The attempts are
+listed below, each at band 10 and code 277 (tt, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - Start
+     - Result
+   * - 1
+     - regulator nodes by ``.ic`` from one load run (23 ns, held start),
+       ring released after 0.2 ns
+     - 741.5 MHz over 12 to 23 ns, vreg 3 mV high at 12 ns and still
+       0.6 mV high at 60 ns
+   * - 2
+     - as 1, and the ring and buffer nodes from the end of the load run
+       with start low
+     - vreg 2.7 mV high at 8 ns, 739.2 MHz at 40 ns. The load scaled with
+       vreg squared was 4.6 % high, because the ring's current goes with
+       about the 3.5th power of vreg here
+   * - 3
+     - a second load run started as in 2, and its load for the operating
+       point (kept)
+     - 738.60 MHz, 0.24 MHz above the long run, with 4 ns after each
+       band step (0.44 MHz with 2 ns)
+
+**First cycle after a band step.** With 2 ns between a band step and its
+window, the first cycle of the window still moved, because the band bits
+reach the switch and pull-up gates through 1 kohm and about 1.5 pF. At tt
+band 8 at code 272, reached from band 0, ran 786.9 MHz on its first cycle
+and 761.0 to 762.5 MHz after it, and band 16 at code 0 ran 537.0 MHz and
+then 531.3 to 532.3 MHz. A step of eight bands also dips vreg by 0.7 mV for
+about 10 ns. The wait is now 4 ns for a step of one band and 2 ns more for
+every further band, up to 20 ns.
+
+**Chained run stopped at a band step.** At ss the chain at code 511 stopped
+at 126 ns with a time step too small. Its time step (16 ps) divided the
+80 ps band edge, so ngspice landed 2e-23 s short of the edge's end. The
+chain's time step is now 1 % shorter, and the same deck ran through.
 
 **Gain from vreg too high at the first cut's window.** The first ring ran
 800 MHz near vreg = 1.25 V at tt with 2.0 GHz/V, 1.35 MHz a DAC code. Ramp
