@@ -275,9 +275,9 @@ nodes at the end of the first run, with start low, so the ring runs from
 time zero. Its load sets a second operating point, and the chain starts from
 that point's regulator nodes and the second run's ring nodes. The
 behavioural load appears only in the two operating points. A band step moves
-vreg by less than a millivolt (Regulator, DAC and reference notes, section 18), and the wait
-after it covers that disturbance and the band bits' edges at the switch
-gates.
+vreg by less than a millivolt (Regulator, DAC and reference notes,
+section 18), and the wait after it covers that disturbance and the band
+bits' edges at the switch gates.
 
 ``python3 -m benches.tuning check``, run with the corner's variables that
 signoff sets for a bench, compares the sweep with runs of 400 ns from the
@@ -455,8 +455,8 @@ the time from the start release to the eighth full-swing cycle of (ph0, ph4).
 point from the operating point with the ring held, where the start devices
 draw 8.46 mA from vreg against about 5 mA running (tt, band 10, code 277),
 and measured 12 to 23 ns after the release. The regulator then overshoots
-(Regulator, DAC and reference notes, section 18), so every tuning figure, and the model's ring
-table, read about 7 % high. Band 10 at code 277 ran 792.3 MHz in that window
+(Regulator, DAC and reference notes, section 18), so every tuning figure,
+and the model's ring table, read about 7 % high. Band 10 at code 277 ran 792.3 MHz in that window
 against 738.4 MHz over the last 50 ns of a 400 ns run. The attempts are
 listed below, each at band 10 and code 277 (tt, schematic).
 
