@@ -456,9 +456,10 @@ point from the operating point with the ring held, where the start devices
 draw 8.46 mA from vreg against about 5 mA running (tt, band 10, code 277),
 and measured 12 to 23 ns after the release. The regulator then overshoots
 (Regulator, DAC and reference notes, section 18), so every tuning figure,
-and the model's ring table, read about 7 % high. Band 10 at code 277 ran 792.3 MHz in that window
-against 738.4 MHz over the last 50 ns of a 400 ns run. The attempts are
-listed below, each at band 10 and code 277 (tt, schematic).
+and the model's ring table, read about 7 % high. Band 10 at code 277 ran
+792.3 MHz in that window against 738.4 MHz over the last 50 ns of a 400 ns
+run. The attempts are listed below, each at band 10 and code 277 (tt,
+schematic).
 
 .. list-table::
    :header-rows: 1
