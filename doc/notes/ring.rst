@@ -404,7 +404,11 @@ band margin is now missed, because band 0 runs 794.3 MHz at code 272 and
 the margin rises to 0.92 band but is still missed, because band 31 runs
 593.5 MHz at code 272, just below 600 MHz. The drift margin is met at every
 corner. The ss and ff runs also sweep the search code at 27 °C, and all
-three times were taken with other simulations sharing the machine.
+three times were taken with other simulations sharing the machine. The
+earlier sweep, run again at tt from 685014c on the same loaded machine after
+these runs, repeated its figures and took 13.9 minutes of wall time and
+1335 s of CPU, so the settled sweep costs about two thirds as much. A chained
+point needs no start-up of its own.
 
 4 Start-up
 ----------
