@@ -83,7 +83,7 @@ def chain_deck(corner, code, rows, stop, step, levels, ring, data):
     rows give, the regulator and ring started at their running point."""
     vdd = corner.vdd
     lines = [corner.preamble("tuning chain at %s, code %d" % (corner.name, code)).rstrip(),
-             ".option method=trap",
+             ".option method=trap klu",
              ""]
     lines += phases.supplies(vdd, rails=["vddl"])
     lines += phases.controls(vdd, code=code, band=[(time, band) for band, time, _, _ in rows],

@@ -246,7 +246,7 @@ def step_deck(corner, folder):
     """Bias, DAC, regulator and ring at band 16 from power-up, then a code step."""
     vdd = corner.vdd
     lines = [corner.preamble("regulator step and reference settling at %s" % corner.name).rstrip(),
-             ".option method=trap",
+             ".option method=trap klu",
              ""]
     lines += phases.supplies(vdd, rails=["vddl"])
 
