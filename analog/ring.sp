@@ -72,9 +72,10 @@ xsd5  ph5  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32
 xsd6  ph6  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ---------------------------------------------------------------- band bank
-* One bank per node. The 1.9 um MIM unit (8.4 fF typical) gives a step of
-* 2.3 % of frequency at band 0 and 1.4 % at band 31, and a bank ratio near
-* 1.7, which carries the spread that the window leaves. Each unit has its own
+* One bank per node. The 2.15 um MIM unit (10.6 fF typical) gives a step of
+* 2.8 % of frequency at band 0 and 1.6 % at band 31, and a bank ratio near
+* 2.0 on the settled ring, which carries the spread that the window leaves
+* with two bands to spare at ss and ff. Each unit has its own
 * 0.7 um switch (RC near 15 ps against 150 ps edges).
 *
 * A weak PMOS holds each open unit's bottom plate near vreg. Left floating, the
@@ -209,8 +210,8 @@ xs74  ph7b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0
 xu74  ph7b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- fixed load
-* 100 fF on every node places the bank's middle near 680 MHz at vreg = 1.4 V
-* (tt), where the pfet_01v8 overdrive keeps the gain near 1.4 GHz/V at 800 MHz
+* 76 fF on every node places the bank's middle near 650 MHz at the search
+* code (tt), where the pfet_01v8 overdrive keeps the gain near 1.4 GHz/V at 800 MHz
 xcf0  ph0  vss  sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 m=1
 xcf1  ph1  vss  sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 m=1
 xcf2  ph2  vss  sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 m=1

@@ -541,6 +541,31 @@ sits about 0.08 V above the plan there (section 3). The ring keeps its sizes,
 because a slower ring would take the margin from tt (3.02 bands) and ss
 (3.63 bands). The fix belongs to the window references.
 
+**Bank too narrow for the settled ring.** On the settled sweep the bank
+missed the band margin at ss (-0.29 band) and at ff (0.92 band), because the
+spread of the ring over the three corners at the search code is about 1.26
+and the bank's ratio at that code was 1.69. The ring needs a ratio near 1.9
+and a fast end about 6 % faster at ss. The bank unit was raised from 1.9 to
+2.15 um (10.6 fF) and the fixed load lowered from 7.0 to 6.0 um (76 fF), so
+the fixed capacitance falls and the bank's share rises. The tuning bench
+(``signoff sim``, schematic, on the settled sweep with this change) then gave
+the figures below, and every tuning row is met at the three corners.
+
+=====================  =========  =========  =========
+figure                 tt         ss         ff
+=====================  =========  =========  =========
+band 31, code 0        398.0      352.2      417.6     MHz
+band 0, code 511       1132.8     974.9      1248.9    MHz
+least overlap          0.929      0.900      0.954     band
+band step, 570-840     25.5       27.4       23.1      MHz
+DAC gain at 800 MHz    0.563      0.449      0.716     MHz a code
+band margin            7.10       2.40       4.98      bands
+drift margin           0.429      0.442      0.416     window
+=====================  =========  =========  =========
+
+The band step rose by about a quarter, which the search's window row must
+carry (model notes).
+
 **Floating bank plates.** With the switches open, each bottom plate was held
 only by its switch's drain junction, which the plate's swing pumps on every
 cycle against leakage. From the operating point the period at band 0 kept
