@@ -13,7 +13,6 @@ from benches import measure, phases, spice, tuning
 TARGET_MHZ     = 800.0
 TOLERANCE      = 0.015       # settled frequency off target before the code is corrected
 ACCEPT         = 0.05        # settled frequency off target that voids the run
-SHORT_RUN_HIGH = 0.08        # short tuning runs read the ring this much fast
 TONE           = 20e6
 TONE_PP        = 20e-3
 SETTLE         = 250e-9      # quiet run from the operating point to the snapshot
@@ -209,25 +208,24 @@ def window(corner, band, code, toned, snapshot, name):
 # ---------------------------------------------------------------- operating point
 
 def find_setting(corner):
-    """Band and code near 800 MHz from short tuning runs, and the MHz a code."""
+    """Band and code near 800 MHz from the tuning sweep, and the MHz a code."""
     probes = [(b, tuning.SEARCH_CODE) for b in tuning.PROBE_BANDS]
     f = tuning.sweep(corner, probes, name="search_bands")
     band = tuning.search_band(tuning.PROBE_BANDS, [f[p] for p in probes], TARGET_MHZ)
     ends = tuning.sweep(corner, [(band, 0), (band, tuning.CODES - 1)], name="search_ends")
     f_ends = [ends[(band, 0)], ends[(band, tuning.CODES - 1)]]
-    print("band %d spans %.1f to %.1f MHz in short runs" % (band, f_ends[0], f_ends[1]))
+    print("band %d spans %.1f to %.1f MHz in the tuning sweep" % (band, f_ends[0], f_ends[1]))
     code = tuning.lock_code((0, tuning.CODES - 1), f_ends, TARGET_MHZ)
     gain = (f_ends[1] - f_ends[0]) / (tuning.CODES - 1)
     return band, int(np.clip(round(code), 0, tuning.CODES - 1)), gain
 
 
 def settled_setting(corner):
-    """Settle at the search's code moved up by the short runs' high reading,
-    and correct a code still off target once more with the short runs' gain."""
+    """Settle at the code that the tuning sweep gives for 800 MHz, and correct
+    a code still off target once more with the sweep's gain."""
     band, code, gain = find_setting(corner)
     if not gain > 0:
-        raise measure.MeasureError("the short runs' frequency does not rise with the DAC code")
-    code = int(np.clip(round(code + SHORT_RUN_HIGH * TARGET_MHZ / gain), 0, tuning.CODES - 1))
+        raise measure.MeasureError("the sweep's frequency does not rise with the DAC code")
     f, snapshot = settle(corner, band, code, "settle_%d" % code)
     print("band %d code %d: %.1f MHz settled after %.0f ns" % (band, code, f, SETTLE * 1e9))
     if abs(f / TARGET_MHZ - 1) > TOLERANCE:

@@ -328,17 +328,19 @@ its ring near 736 MHz.
 
 The bench now works in three steps.
 
-1. Short tuning runs give the band and code for 800 MHz. Two quiet runs of
-   250 ns from the operating point, at that code and at a code 8 % higher in
-   frequency, measure the settled frequency side by side, and the nearer
-   one is kept. It is corrected once more with the settled DAC gain when it
-   is still more than 1.5 % off. A settled frequency more than 5 % off voids
-   the run.
+1. The tuning sweep, which measures the settled ring (ring notes), gives
+   the band and code for 800 MHz. One quiet run of 250 ns from the
+   operating point measures the settled frequency, and the code is
+   corrected once with the sweep's DAC gain when it is still more than
+   1.5 % off. A settled frequency more than 5 % off voids the run. Before
+   the sweep was settled, the bench moved the code up by the sweep's 8 %
+   high reading and ran a second settle run beside the first.
 2. The last point of the settled run is handed to every later run as
    ``.ic`` on each node, so those runs start with the ring running and
    settled. The quiet twin and the three toned runs start from this point.
 3. After 10 ns each run records clk0 for 200 ns (four tone periods) at
-   200 steps a cycle. Each toned edge is paired with the same edge of the
+   100 steps a cycle, with the KLU solver. Between 200 and 100 steps the
+   figures moved by at most 0.07 ps at tt, all upwards. Each toned edge is paired with the same edge of the
    quiet twin, and their difference is the tone's edge shift. A common
    offset and rate are fitted out together with the tone's sine and cosine,
    and the figure is the peak-to-peak of what is left. ngspice is
