@@ -983,3 +983,56 @@ of the 398 s of cases at tt (about 5 of the 43.5 CPU minutes), and either
 half misses the worst case by 0.5 to 0.7 MHz at one corner. Every second
 shift loses 0.5 MHz at tt as well. No subset kept every worst case, and the saving is small beside the
 fit's, so the sweep keeps every case.
+
+7.16 Model rows on the settled ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fit now takes the settled tuning sweep and the wider bank (ring notes,
+section 5). The model bench gave the figures below at the tracking gain of
+74 (schematic, ``signoff sim`` of the model bench on ab16319 with two jobs at
+each corner).
+
+=====================  =========  =========  =========
+row                    tt         ss         ff
+=====================  =========  =========  =========
+lock_adaptive          1.42 us    1.49 us    1.66 us
+lock_fixed             2.06 us    2.03 us    2.13 us
+same_band              0          0          0
+range_flag             32         11         32
+acquisition_window     0.387      0.480      0.473
+bandwidth              3.32 MHz   4.41 MHz   4.08 MHz
+jitter                 20.6 ps    19.7 ps    23.0 ps
+chain_jitter           18.7 ps    17.7 ps    21.1 ps
+=====================  =========  =========  =========
+
+The adaptive lock time is now met at every corner, because word 6 no longer
+locks on the end band at ff. The bandwidth was above 4 MHz at ss and ff,
+and the tracking gain KP_TRK was lowered in two steps on the stored fits of
+these runs (the fit does not depend on the filter gains). The figures are
+given in the following table.
+
+=========  =========  =========  =========
+KP_TRK     tt         ss         ff
+=========  =========  =========  =========
+74         3.32 MHz   4.41 MHz   4.08 MHz
+70         2.70 MHz   4.00 MHz   3.70 MHz
+68         2.51 MHz   3.97 MHz   2.82 MHz
+=========  =========  =========  =========
+
+KP_TRK 68 is the reset value now. The row is met at every corner, but with
+0.03 MHz to spare at ss, because the linearised bandwidth follows the phase
+wander of the word-8 cases (section 7.14), and the wander moves by a quarter
+between neighbouring gains. At 68 the jitter is 21.0, 20.0 and 23.9 ps and the
+chain's share 19.4, 18.2 and 22.4 ps, so the lower gain costs about 0.5 ps.
+The range flag still misses, because the references are 0.3 % short when
+the search starts (the fit's reference settling tail of 10 us).
+
+The second candidate for the circuit fault reverses the band bits in the
+ring's port list (tests/faults/bank_bits_reversed.patch). On the model bench
+at tt (schematic, on b3ded80 with the patch, before the sweep was settled and
+the bank widened) word 6 ended on band 30 and locked at 7 cycles a reference
+cycle, so lock_adaptive and lock_fixed read 8 us, same_band 696 cases and the
+window 3.93. At ss (on fd8c9f2 with the patch) every lock case still locked
+at its word within 1.63 us (adaptive) and 2.37 us (fixed), and neither the ss
+nor the ff run reached its figures within the bench's 45 minutes on the
+loaded machine. It is not yet a fault entry.
