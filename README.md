@@ -35,63 +35,61 @@ regulator's reference, and so the ring supply.
 
 The regulator chain, the ring's window and the band bank were redesigned after
 the first loop, because the ring's gain from vreg turned every disturbance of
-vreg into jitter. The window's references now follow a pfet_01v8 threshold, the
-ring runs higher in a 0.2 V window, and the DAC gain at 800 MHz fell from 1.1 to
-1.65 MHz a code to 0.41 to 0.72. Nothing is drawn yet, so every figure comes
+vreg into jitter. The window's references follow a pfet_01v8 threshold, and
+the ring runs in a 0.2 V window. The tuning sweep now measures the settled
+ring, started from the regulator's running point. It used to read the ring
+7 to 8 % fast while the regulator settled from the held ring. On the settled
+ring the bank was widened (a 2.15 um unit and a 6.0 um fixed load), and the
+tracking gain was lowered to 68. Nothing is drawn yet, so every figure comes
 from the schematic with wire-load estimates or from the model fitted to it.
 
-The start sequence was then changed so that the ring's start pulse holds
-until vreg has risen: the regulator comes up with the bias, with a start
-assist on its pass gate, and the bias settles inside the charge window down to
--40 °C. The table gives each row's worst figure over tt, ss and ff, with the
-corner in brackets. Most come from a clean-clone run of `.ci/run` on commit
-685014c, and the rest from development runs of the bench named, at the commit
-given.
+The table gives each row's worst figure over tt, ss and ff, with the corner
+in brackets. Every figure comes from a clean-clone run of 4148a77 with an
+empty home folder (`.ci/run`, 51.5 minutes on 8 cores, SIGNOFF OPEN).
 
-| Row | Limit | Worst figure | Source and run | Status |
+| Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
-| lowest frequency, band 31 at code 0 | ≤ 600 MHz | 481.1 MHz (ff) | schematic, tuning bench, clean-clone run of 685014c | met |
-| highest frequency, band 0 at code 511 | ≥ 800 MHz | 962.7 MHz (ss) | schematic, tuning bench, clean-clone run of 685014c | met |
-| adjacent band overlap | ≥ 0.25 band | 0.91 | schematic, tuning bench, clean-clone run of 685014c | met |
-| DAC gain at 800 MHz | ≤ 0.8 MHz a code | 0.794 (ff) | schematic, tuning bench, clean-clone run of 685014c | met |
-| band margin at the search code | ≥ 2 bands | -5.29 (ff), 2.90 at ss | schematic, tuning bench, clean-clone run of 685014c | unmet at ff |
-| drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.095 (ff) | schematic, tuning bench, clean-clone run of 685014c | unmet at ff |
-| ring start from vreg = 0 | ≤ 200 ns | 172.0 ns (ss) | schematic, start-up bench, clean-clone run of 685014c | met |
-| ring start at ss and -40 °C | ≤ 200 ns | 175.3 ns | schematic, start-up bench, clean-clone run of 685014c | met |
-| count errors at bands 1, 16 and 31 | 0 | 0 (capture 2.1 to 5.9 ns) | schematic, counter bench, clean-clone run of 685014c at tt and ff, and a run of the bench's fix at ss | met; the clean-clone run at ss ended 5.5 ns after its last edge, before the count moved, and the bench now holds a reference period |
-| lock time, adaptive dwell | ≤ 2 µs | 2.10 µs (ff), 1.53 at ss | model, clean-clone run of 685014c | unmet at ff |
-| lock time, fixed dwell | ≤ 4 µs | 3.88 µs (ff) | model, as above | met |
-| band disagreements between modes | 0 | 0 | model, as above | met |
-| range flag misses | 0 | 37 (ff), 32 at tt | model, as above | unmet |
-| search error over acquisition window | ≤ 1 | 0.474 (ff) | model, as above | met |
-| loop bandwidth | 2 to 4 MHz | 1.61 (ff), 4.87 (ss), 3.15 at tt | model, as above | unmet at ss and ff |
-| integrated jitter at 800 MHz | ≤ 15 ps | 25.0 ps (ff) | model estimate, noise budget, as above | unmet |
-| regulator chain's jitter | ≤ 7.5 ps | 23.3 ps (ff) | model estimate, noise budget, as above | unmet |
-| supply-induced jitter | ≤ 10 ps pp | 21.3 ps (ff), 11.1 at tt | schematic, supply bench, clean-clone run of 685014c | unmet |
-| the same tone on the regulator rail alone | ≤ 5 ps pp | 22.4 ps (ff) | schematic, supply bench, clean-clone run of 685014c | unmet |
-| the same tone on the buffer rail alone | ≤ 3 ps pp | 1.80 ps (ss) | schematic, supply bench, clean-clone run of 685014c | met |
-| DAC carry glitch | ≤ 1 code | 18.0 codes (ff) | schematic, DAC bench, clean-clone run of 685014c | unmet |
-| adjacent phase spacing, 30 samples | ≤ 10 ps | 8.60 ps, 30 of 30 within 10 ps (tt) | schematic, spacing bench, clean-clone run of 685014c | met |
-| power at 800 MHz | ≤ 22 mW | 12.0 mW (tt), analog blocks | schematic, power bench, clean-clone run of 685014c | met |
-| closed loop on transistors | locked, TDC error within ±1 | 8 edges and error ±1 in every one of ten cycles at tt and ss; ff not finished | schematic, loop bench development runs of c72f069 and 3a1a3eb | unmet (run time, lock check at tt, ff) |
-| model against transistors | ≤ 20 % | 112 % (tt), 100 % (ss) | model and schematic, loop bench development runs of c72f069 and 3a1a3eb | unmet |
-| logic bench failures | 0 | 0 of 28 cases | logic with model, 149b12a | met |
-| unknown outputs after reset | 0 | 0 | Icarus, 149b12a | met |
+| lowest frequency, band 31 at code 0 | ≤ 600 MHz | 417.6 MHz (ff) | schematic, tuning bench | met |
+| highest frequency, band 0 at code 511 | ≥ 800 MHz | 974.9 MHz (ss) | schematic, tuning bench | met |
+| adjacent band overlap | ≥ 0.25 band | 0.90 (ss) | schematic, tuning bench | met |
+| DAC gain at 800 MHz | ≤ 0.8 MHz a code | 0.716 (ff) | schematic, tuning bench | met |
+| band margin at the search code | ≥ 2 bands | 2.40 (ss) | schematic, tuning bench | met |
+| drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.416 (ff) | schematic, tuning bench | met |
+| ring start from vreg = 0 | ≤ 200 ns | 172.2 ns (ss) | schematic, start-up bench | met |
+| ring start at ss and -40 °C | ≤ 200 ns | 175.5 ns | schematic, start-up bench | met |
+| count errors at bands 1, 16 and 31 | 0 | 0 (capture 2.0 to 6.8 ns) | schematic, counter bench | met |
+| lock time, adaptive dwell | ≤ 2 µs | 1.66 µs (ff) | model | met |
+| lock time, fixed dwell | ≤ 4 µs | 2.13 µs (ff) | model | met |
+| band disagreements between modes | 0 | 0 | model | met |
+| range flag misses | 0 | 32 (tt, ff), 11 at ss | model | unmet |
+| search error over acquisition window | ≤ 1 | 0.480 (ss) | model | met |
+| loop bandwidth | 2 to 4 MHz | 2.51 (tt) to 3.97 (ss) | model | met |
+| integrated jitter at 800 MHz | ≤ 15 ps | 23.9 ps (ff) | model estimate, noise budget | unmet |
+| regulator chain's jitter | ≤ 7.5 ps | 22.4 ps (ff) | model estimate, noise budget | unmet |
+| supply-induced jitter | ≤ 10 ps pp | 21.3 ps (ff), 11.0 at tt | schematic, supply bench | unmet |
+| the same tone on the regulator rail alone | ≤ 5 ps pp | 22.5 ps (ff) | schematic, supply bench | unmet |
+| the same tone on the buffer rail alone | ≤ 3 ps pp | 1.93 ps (ss) | schematic, supply bench | met |
+| DAC carry glitch | ≤ 1 code | 18.0 codes (ff) | schematic, DAC bench | unmet |
+| adjacent phase spacing, 30 samples | ≤ 10 ps | 8.56 ps, 30 of 30 within 10 ps (tt) | schematic, spacing bench | met |
+| power at 800 MHz | ≤ 22 mW | 12.05 mW (tt), analog blocks | schematic, power bench | met |
+| closed loop on transistors | locked, TDC error within ±1 | locked at every corner, peak error 1, wander 165 ps (ss) | schematic with the logic co-simulated, loop bench | met |
+| model against transistors | ≤ 20 % | 157 % (tt) | model and schematic, loop bench | unmet |
+| logic bench failures | 0 | 0 of 28 cases | logic with model | met |
+| unknown outputs after reset | 0 | 0 | Icarus | met |
 | setup and hold slack, routing | ≥ 0, 0 | no flow yet | flow | not built |
 
-The regulator chain meets its bandwidth (33.5 MHz at ss; 26.7 MHz at ff,
-125 °C and 1.71 V in a run of 54dfe00), phase margin (57.4° at ff), headroom
-(157 mV at ss), noise (27.7 nV/√Hz at ss) and reference rejection (33.1 dB at
-ss), from the clean-clone run of 685014c. It misses rail rejection at vreg
-(14.9 dB at ss against 30 dB) and reference settling (3 to
-4 mV off at 250 ns). The DAC is monotonic with a DNL of 0.25 LSB at worst (ff), but at ss and
--40 °C its switches leave a DNL of 7.97 LSB (same run). The loop's agreement with
-the model misses because the fitted table comes from the tuning sweep 12 to
-23 ns after the start's release, while the regulator still settles over
-microseconds, so the table sits 55 to 60 MHz above the settled ring. The
-crossings runs are recorded in the crossing notes. Every unmet row stands in
-`signoff/pending` with its reason, and the design notes give the causes and
-each attempt.
+The regulator chain meets its bandwidth (33.5 MHz at ss, 26.7 MHz at ff,
+125 °C and 1.71 V), phase margin (57.4° at ff), headroom (157 mV at ss),
+noise (27.7 nV/√Hz at ss) and reference rejection in the same run. It
+misses rail rejection at vreg (14.9 dB at ss against 30 dB) and reference
+settling (3 to 4 mV off at 250 ns). The DAC is monotonic with a DNL of 0.25
+LSB at worst (ff), but at ss and -40 °C its switches leave a DNL of 7.97 LSB,
+and three recorded attempts on the switches and the ladder did not remove
+it. The model now starts from the same table as the transistors (within
+2 MHz at the preset), but its answer to a reference phase step still differs
+from theirs by more than the 20 % allowed. The crossings runs are recorded
+in the crossing notes. Every unmet row stands in `signoff/pending` with its
+reason, and the design notes give the causes and each attempt.
 
 ## 3 Getting started
 
@@ -164,11 +162,12 @@ the frequency plan and the samplers. Each planted fault is a patch under
 turn a passing row into a failing one.
 
 What is not met or not built yet stands in `signoff/pending`, one row each with
-its reason, so a run ends SIGNOFF OPEN until that list is empty. The benches
-of the redesigned circuits are slower than the first cut's. The model fit
-sweeps 81 ring points, the tuning bench runs three temperatures and the supply
-bench four 200 ns windows, so those benches were given longer `minutes`, and
-the whole run took 94 minutes on 8 cores in the clean-clone run of 685014c. That miss is listed too. The
-design notes in `doc/notes.rst` record every design failure met so far, with
-its cause and fix, and `doc/design_review.rst` lists the review findings with
+its reason, so a run ends SIGNOFF OPEN until that list is empty. The model
+and loop benches at a corner share one fit, stored under `build/fits` by a
+hash of the circuits, the corner and the fit's sources, and the transistor
+decks use the KLU solver. The whole run took 51.5 minutes on 8 cores in the
+clean-clone run of 4148a77, against an aim of 30, and the model bench and a
+few others still take more than half of their `minutes` there. That miss is
+listed too. The design notes in `doc/notes.rst` record every design failure
+met so far, with its cause and fix, and `doc/design_review.rst` lists the review findings with
 the run that covers each.
