@@ -261,6 +261,30 @@ The bench prints the figures below.
 4 Results
 ---------
 
+The loop bench in the clean-clone run of 4148a77 (schematic, ``.ci/run``
+with eight benches at once on 8 cores) took the model bench's stored fit at
+every corner, on the settled tuning sweep and the wider bank (ring notes,
+section 5), with KP_TRK 68 scaled by the fitted DAC gain. Its figures are
+given in the following table.
+
+=========  ======  ==========  ==========  =========  ===========  ==========
+corner     locked  peak error  wander      lock_ns    agreement    wall
+=========  ======  ==========  ==========  =========  ===========  ==========
+tt         1       1           80.8 ps     500        157.1 %      11.3 min
+ss         1       1           165.0 ps    500        112.8 %      9.8 min
+ff         1       1           33.4 ps     620        137.5 %      12.3 min
+=========  ======  ==========  ==========  =========  ===========  ==========
+
+The alignment run found the transistor ring within 2 MHz of the fitted table
+at the preset (798.4 MHz at code 256 against 800.0 MHz fitted at code 261 at
+tt, 798.3 MHz at code 287 against 799.8 MHz at 292 at ss, and 799.9 MHz
+against 800.0 MHz at code 277 at ff), where the earlier sweep left 55 to
+60 MHz. The agreement is still missed, so the offset of the table was not its
+main cause. The wander of 165 ps at ss is about a quarter of the ring's
+period divided by the eight phases, and the peak error stays at one T/16.
+
+The runs below are the earlier ones.
+
 The table lists the figures of the loop bench on the redesigned blocks, from
 ``signoff sim`` of the bench on the schematic netlists with wire-load
 estimates, word 8, in a configuration that gives the loop bench 30 minutes.
