@@ -280,8 +280,8 @@ at the preset (798.4 MHz at code 256 against 800.0 MHz fitted at code 261 at
 tt, 798.3 MHz at code 287 against 799.8 MHz at 292 at ss, and 799.9 MHz
 against 800.0 MHz at code 277 at ff), where the earlier sweep left 55 to
 60 MHz. The agreement is still missed, so the offset of the table was not its
-main cause. The wander of 165 ps at ss is about a quarter of the ring's
-period divided by the eight phases, and the peak error stays at one T/16.
+main cause. The wander at ss (165 ps) is about an eighth of the ring's
+period, while every decoded error stays within one T/16.
 
 The runs below are the earlier ones.
 
