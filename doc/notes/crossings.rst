@@ -227,7 +227,32 @@ by the square root of two, so no change was kept. A lower reference level (the D
 window, NMOS switches only) or a higher gate drive would remove the cause, and
 neither is built.
 
-6 Not run
+6 Tuning on the settled sweep
+-----------------------------
+
+After the tuning sweep was changed to measure the settled ring and the bank
+was widened (ring notes, section 5), the tuning bench was run once at each
+crossing (schematic, ``signoff sim`` on the tree of the clean-clone run of
+4148a77). Every tuning row is met at both, as the following table shows.
+
+=====================  ================  =======================
+figure                 ss, -40 C         ff, 125 C, 1.71 V
+=====================  ================  =======================
+band 31, code 0        296.1 MHz         485.6 MHz
+band 0, code 511       1053.3 MHz        1139.7 MHz
+least overlap          0.941             0.915
+band step, 570-840     29.7 MHz          23.1 MHz
+DAC gain at 800 MHz    0.689 MHz/code    0.431 MHz/code
+band margin            2.46 bands        3.48 bands
+drift margin           0.447             0.403
+=====================  ================  =======================
+
+The pair of bands out of order at ss and -40 C in section 4 does not recur.
+The band step of 29.7 MHz at that crossing is the largest of any run, because
+the bank's share of the node capacitance is largest where the ring is
+slowest.
+
+7 Not run
 ---------
 
 The runs below were not made, because each bench was run one at a time on a
@@ -238,7 +263,7 @@ bench          crossings not run                           blocks left unchecked
 =============  ==========================================  =====================
 dac_linearity  ff_hot, ss_rc_low, ff_rc_high               DAC
 sampler        ss_rc_low, ff_rc_high                       saff, refbuf, clkbuf
-tuning         ff_hot, ss_rc_low, ff_rc_high               ring and band bank
+tuning         ss_rc_low, ff_rc_high (ff_hot in section 6)  ring and band bank
 counter        all four                                    counter, refbuf
 supply         all four                                    buffers
 spacing        all four                                    buffers (mismatch)
