@@ -263,11 +263,11 @@ bench          crossings not run                           blocks left unchecked
 =============  ==========================================  =====================
 dac_linearity  ff_hot, ss_rc_low, ff_rc_high               DAC
 sampler        ss_rc_low, ff_rc_high                       saff, refbuf, clkbuf
-tuning         ss_rc_low, ff_rc_high (ff_hot in section 6)  ring and band bank
+tuning         ss_rc_low, ff_rc_high                       ring and band bank
 counter        all four                                    counter, refbuf
 supply         all four                                    buffers
 spacing        all four                                    buffers (mismatch)
 =============  ==========================================  =====================
 
-The model and loop benches were left out of this round, since the model
+The tuning bench at ff_hot is in section 6. The model and loop benches were left out of this round, since the model
 follows the block benches and the loop is far longer than any of them.
