@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from benches import measure, phases
+from benches import measure, phases, spice
 
 # The start-up sequence holds the ring's start input until the references
 # have settled and releases it one logic edge later.
@@ -43,7 +43,7 @@ def snapshot_lines(time_ns, nodes=RING_NODES):
 
 def read_snapshot(log, nodes=RING_NODES):
     """Node voltages printed by snapshot_lines."""
-    return {n: printed(log, "snap%d" % k) for k, n in enumerate(nodes)}
+    return {n: spice.printed(log, "snap%d" % k) for k, n in enumerate(nodes)}
 
 
 def ring_load_deck(preamble, vdd, band, code, stop_ns, step_ps, data, levels=None,
@@ -113,18 +113,6 @@ def regulator_deck(preamble, vdd, code, current_a, vreg_v, exponent=LOAD_EXPONEN
 
 
 # ---------------------------------------------------------------- measurement
-
-def printed(log, name):
-    """Value of `name = number` printed by ngspice; raises when absent."""
-    for line in log.splitlines():
-        words = line.replace("=", " = ").split()
-        if len(words) >= 3 and words[0].lower() == name.lower() and words[1] == "=":
-            try:
-                return float(words[2])
-            except ValueError:
-                break
-    raise LoadError("ngspice printed no value of %s" % name)
-
 
 def cycle_mean(t, values, edges):
     """Time average of each series in values from the first to the last edge."""

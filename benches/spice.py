@@ -89,6 +89,18 @@ def read_wrdata(path, columns):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
 
 
+def printed(log, name):
+    """Value of `name = number` that ngspice printed in log; raises when absent."""
+    for line in log.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[0].lower() == name.lower() and words[1] == "=":
+            try:
+                return float(words[2])
+            except ValueError:
+                break
+    raise SimError("ngspice printed no value of %s" % name)
+
+
 def figure(name, value, fmt="%.6g"):
     """Print one figure in the form that signoff reads."""
     if value is None or not np.isfinite(value):

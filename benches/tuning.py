@@ -278,7 +278,7 @@ def running_start(corner, band, code, folder, step):
             corner.preamble("regulator at the ring load %d at %s, code %d" % (number, corner.name, code)),
             vdd, code, amps, volts)
         log = spice.run(text, name, folder, timeout=600)
-        levels = {n: running.printed(log, "v(%s)" % n) for n in running.REGULATOR_NODES}
+        levels = {n: spice.printed(log, "v(%s)" % n) for n in running.REGULATOR_NODES}
         if not all(0 < level < vdd for level in levels.values()):
             raise spice.SimError("regulator levels at code %d are off: %s" % (
                 code, ", ".join("%s %.4f V" % item for item in levels.items())))

@@ -265,7 +265,7 @@ class Bench:
                 number, self.corner.name, code)),
             self.corner.vdd, code, amps, volts)
         log = spice.run(text, "regulator%d" % number, folder, timeout=600)
-        found = {n: fit.printed_value(log, "v(%s)" % n) for n in deck.REGULATOR_NODES}
+        found = {n: spice.printed(log, "v(%s)" % n) for n in deck.REGULATOR_NODES}
         if not (all(0 < v < self.corner.vdd for v in found.values())
                 and abs(found["vreg"] - volts) < VREG_SPREAD):
             raise LoopError("regulator operating point %d is off: %s" % (number, ", ".join(

@@ -331,15 +331,6 @@ def regulator_noise(corner, vreg, power_w):
     return np.asarray(freq, dtype=float), np.asarray(density, dtype=float)
 
 
-def printed_value(log, name):
-    """Value of `name = number` printed by ngspice; raises when absent."""
-    for line in log.splitlines():
-        words = line.replace("=", " = ").split()
-        if len(words) >= 3 and words[0].lower() == name.lower() and words[1] == "=":
-            return float(words[2])
-    raise FitError("ngspice printed no %s" % name)
-
-
 def regulator_step(corner, noise=True):
     """Run the step deck and fit the references and the regulator.
 
@@ -349,11 +340,11 @@ def regulator_step(corner, noise=True):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "step.txt").unlink(missing_ok=True)
     log = spice.run(settled_deck(corner, folder), "settled", folder, timeout=600)
-    settled = printed_value(log, "v(vdac)")
+    settled = spice.printed(log, "v(vdac)")
     spice.run(step_deck(corner, folder), "step", folder, timeout=1800)
     t, (vdac, vreg, supply) = spice.read_wrdata(folder / "step.txt", 3)
     params = fit_step_record(t, vdac, vreg, supply, settled)
-    params["window_v"] = printed_value(log, "v(vrefhi)") - printed_value(log, "v(vreflo)")
+    params["window_v"] = spice.printed(log, "v(vrefhi)") - spice.printed(log, "v(vreflo)")
     if noise:
         freq, density = regulator_noise(corner, params["vreg_v"], params["ring_power_mw"] * 1e-3)
         params["noise_freq"], params["noise_density"] = freq, density

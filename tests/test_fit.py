@@ -209,14 +209,6 @@ def test_settling_curve_tail_known():
         fit.settling_curve(t, s, 0.0, 900e-9)
 
 
-def test_printed_value():
-    log = "Circuit: x\nv(vdac) = 1.234500e+00\nv(vrefhi) = 1.4\n"
-    assert fit.printed_value(log, "v(vdac)") == pytest.approx(1.2345)
-    assert fit.printed_value(log, "v(vrefhi)") == pytest.approx(1.4)
-    with pytest.raises(fit.FitError):
-        fit.printed_value(log, "v(vreflo)")
-
-
 def test_fit_step_record_known():
     t = np.arange(0, fit.STOP_TIME, 0.02e-9)
     settled = 1.2

@@ -5,21 +5,9 @@
 import numpy as np
 import pytest
 
-from benches import running
+from benches import running, spice
 
 LEVELS = {"vreg": 1.44, "xldo.gate": 0.93, "xldo.shmid": 0.93, "xldo.vcas": 0.83}
-
-
-# ---------------------------------------------------------------- printed values
-
-def test_printed_reads_value_and_fails_when_absent():
-    log = "v(vreg) = 1.393432e+00\nsnap3               =  7.500e-01 at=  8.000e-09\n"
-    assert running.printed(log, "v(vreg)") == pytest.approx(1.393432)
-    assert running.printed(log, "SNAP3") == pytest.approx(0.75)
-    with pytest.raises(running.LoadError):
-        running.printed(log, "v(xldo.gate)")
-    with pytest.raises(running.LoadError):
-        running.printed("v(vreg) = nan-ish\n", "v(vreg)")
 
 
 def test_snapshot_round_trip():
@@ -28,7 +16,7 @@ def test_snapshot_round_trip():
     assert lines == ["meas tran snap0 find v(ph0) at=8n", "meas tran snap1 find v(xring.ph0b4) at=8n"]
     log = "snap0 = 1.2\nsnap1 = 3.5e-01\n"
     assert running.read_snapshot(log, nodes) == {"ph0": 1.2, "xring.ph0b4": 0.35}
-    with pytest.raises(running.LoadError):
+    with pytest.raises(spice.SimError):
         running.read_snapshot("snap0 = 1.2\n", nodes)
 
 
