@@ -508,7 +508,41 @@ The band search's dwells see the start's overshoot when the search begins
 soon after the release, and after that only the disturbance of each band
 step.
 
-19 Open items
+19 Bench run time
+-----------------
+
+The DAC bench solved 512 operating points, each from gmin stepping, and took
+404 s of CPU at tt. The failures met while it was shortened are listed
+below, each with its cause and fix (schematic, runs at tt on the bench's own
+decks).
+
+* A single ``.dc`` sweep of one code source, with each bit decoded from it,
+  gave the same levels within 0.8 nV but took 0.86 s a code. Newton did not
+  continue from the previous point, even with only the bias connected,
+  because the reference buffers hold their charge. The sweep now solves
+  eight anchor codes in full and starts every other code from the nearest
+  anchor's bias and regulator nodes (``.nodeset``, reltol 1e-5), which takes
+  about 20 Newton steps a code instead of about 400. The bench took 69 s.
+* Node sets on the ladder's own nodes stopped convergence a few codes away
+  from the anchor, so the ladder is left free.
+* Solver notes that ngspice writes to stderr landed inside the node values
+  printed to the log and garbled them. The states and the regulator's
+  dropout points are now written to files of their own.
+* Source stepping landed on another operating point with vrefhi 53 mV high,
+  and the older gmin stepping scattered single codes by up to 97 uV
+  (0.35 LSB). The default gmin stepping matches reltol 1e-6 within 0.5 nV,
+  and the node-set path lands on the same value.
+* At ff, -40 C and 1.89 V the anchor's nodes do not lead to convergence, so
+  the bench falls back to the full solve there, and it still takes about
+  500 s at that corner.
+
+The supply bench's window was kept at four tone periods. A shorter window
+lowers the whole-rail and regulator-rail figures (11.13 ps at four periods,
+10.72 at three, 10.57 at two and 9.63 at one and a half, tt, from the records
+of one run), because the first period holds the regulator's answer to the
+tone switching on, so a shorter window would ease two rows that are missed.
+
+20 Open items
 -------------
 
 The items below stay open, with their figures in sections 15 and 16.
