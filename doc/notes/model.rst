@@ -869,7 +869,7 @@ move a model row is still open.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 After the bias, start sequence and regulator changes (regulator notes,
-sections 17 and 18), the model bench gave the figures below (schematic,
+section 17), the model bench gave the figures below (schematic,
 model bench runs of 8128adc at tt and ff and of its notes-only successor at
 ss).
 
