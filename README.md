@@ -38,7 +38,9 @@ the first loop, because the ring's gain from vreg turned every disturbance of
 vreg into jitter. The window's references follow a pfet_01v8 threshold, and
 the ring runs in a 0.2 V window. The tuning sweep now measures the settled
 ring, started from the regulator's running point. It used to read the ring
-7 to 8 % fast while the regulator settled from the held ring. On the settled
+7 to 8 % fast while the regulator settled from the held ring (schematic,
+tuning bench on f4d7b54 against the clean-clone run of 685014c, ring notes,
+section 4). On the settled
 ring the bank was widened (a 2.15 um unit and a 6.0 um fixed load), and the
 tracking gain was lowered to 68. Nothing is drawn yet, so every figure comes
 from the schematic with wire-load estimates or from the model fitted to it.
@@ -82,7 +84,8 @@ The regulator chain meets its bandwidth (33.5 MHz at ss, 26.7 MHz at ff,
 125 °C and 1.71 V), phase margin (57.4° at ff), headroom (157 mV at ss),
 noise (27.7 nV/√Hz at ss) and reference rejection in the same run. It
 misses rail rejection at vreg (14.9 dB at ss against 30 dB) and reference
-settling (3 to 4 mV off at 250 ns). The DAC is monotonic with a DNL of 0.25
+settling (3 to 4 mV off at 250 ns in the scratch runs of the regulator
+notes, section 11, schematic, where the bench prints only its run length). The DAC is monotonic with a DNL of 0.25
 LSB at worst (ff), but at ss and -40 °C its switches leave a DNL of 7.97 LSB,
 and three recorded attempts on the switches and the ladder did not remove
 it. The model now starts from the same table as the transistors (within
