@@ -40,8 +40,7 @@ the ring runs in a 0.2 V window. The tuning sweep now measures the settled
 ring, started from the regulator's running point. It used to read the ring
 7 to 8 % fast while the regulator settled from the held ring (schematic,
 tuning bench on f4d7b54 against the clean-clone run of 685014c, ring notes,
-section 4). On the settled
-ring the bank was widened (a 2.15 um unit and a 6.0 um fixed load), and the
+section 3). On the settled ring the bank was widened (a 2.15 um unit and a 6.0 um fixed load), and the
 tracking gain was lowered to 68. Nothing is drawn yet, so every figure comes
 from the schematic with wire-load estimates or from the model fitted to it.
 
