@@ -51,7 +51,7 @@ class Corner:
 
 
 def run(deck, name, workdir, timeout=1800):
-    """Write deck as NAME.sp in workdir, run ngspice in batch, return the log.
+    """Write deck as NAME.sp in workdir, run ngspice in batch, return its output.
 
     Any error line, a failed measure or a non-zero exit raises SimError."""
     workdir = Path(workdir)
@@ -59,12 +59,15 @@ def run(deck, name, workdir, timeout=1800):
     path = workdir / ("%s.sp" % name)
     path.write_text(deck)
     log = workdir / ("%s.log" % name)
-    with open(log, "w") as out:
+    notes = workdir / ("%s.err" % name)
+
+    # Solver notes go to stderr unbuffered and can land inside a value printed
+    # on stdout, so the two streams are kept in files of their own.
+    with open(log, "w") as out, open(notes, "w") as err:
         proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
-                              stdout=out, stderr=subprocess.STDOUT,
-                              timeout=timeout)
+                              stdout=out, stderr=err, timeout=timeout)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
+    bad = [line for line in (text + "\n" + notes.read_text(errors="replace")).splitlines()
            if line.lower().startswith(("error", "fatal"))
            or "simulation(s) aborted" in line
            or "failed" in line.lower() and ".meas" in line.lower()

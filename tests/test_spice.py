@@ -2,6 +2,8 @@
 # test_spice.py    reading values that ngspice prints
 # ------------------------------------------------------------------------------
 
+import os
+
 import pytest
 
 from benches import spice
@@ -17,3 +19,29 @@ def test_printed_reads_value_and_fails_when_absent():
         spice.printed(log, "v(vreflo)")
     with pytest.raises(spice.SimError):
         spice.printed("v(vreg) = nan-ish\n", "v(vreg)")
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\n" + script)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", "%s:%s" % (tool.parent, os.environ["PATH"]))
+
+
+def test_run_keeps_solver_notes_out_of_printed_values(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch,
+                 "printf 'v(vdac) = ' ; echo 'Note: trying gmin' >&2 ; echo '1.25'\n")
+    log = spice.run("* deck\n.end\n", "dac", tmp_path / "run")
+    assert spice.printed(log, "v(vdac)") == pytest.approx(1.25)
+    assert "gmin" in (tmp_path / "run" / "dac.err").read_text()
+
+
+def test_run_fails_on_error_in_either_stream(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'v(vdac) = 1.25'; echo 'Error: no node' >&2\n")
+    with pytest.raises(spice.SimError, match="no node"):
+        spice.run("* deck\n.end\n", "dac", tmp_path / "run")
+    fake_ngspice_exit = "echo 'v(vdac) = 1.25'; exit 3\n"
+    (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\n" + fake_ngspice_exit)
+    with pytest.raises(spice.SimError, match="exit 3"):
+        spice.run("* deck\n.end\n", "dac", tmp_path / "run")

@@ -527,7 +527,9 @@ decks).
   from the anchor, so the ladder is left free.
 * Solver notes that ngspice writes to stderr landed inside the node values
   printed to the log and garbled them. The states and the regulator's
-  dropout points are now written to files of their own.
+  dropout points are now written to files of their own, and every bench's
+  ngspice run now keeps stderr in a file of its own (``NAME.err`` beside
+  ``NAME.log``), both read for errors.
 * Source stepping landed on another operating point with vrefhi 53 mV high,
   and the older gmin stepping scattered single codes by up to 97 uV
   (0.35 LSB). The default gmin stepping matches reltol 1e-6 within 0.5 nV,
