@@ -36,22 +36,26 @@ def crossing(rest, index):
     return index + (rest[index] - BAND) / (rest[index] - rest[index + 1])
 
 
-def response(phase, codes, index, before, after):
+def response(phase, codes, index, before, after, span=None):
     """Settling and code excursion after the step at edge index.
 
     The phase is taken against its circular mean over `before` edges ahead
-    of the step. Returns (settle, first, peak): the reference cycles from the
-    step until the phase stays within +-1/16 cycle over the next `after`
-    edges, and until it first comes back within it (both interpolated, None
-    when it never does), and the largest departure of the DAC code from its
-    mean ahead of the step."""
+    of the step. codes must be aligned so that codes[index] is the first
+    code that answers the error sampled at edge index (see aligned_codes).
+    Returns (settle, first, peak): the reference cycles from the step until
+    the phase stays within +-1/16 cycle over the next `after` edges, and
+    until it first comes back within it (both interpolated, None when it
+    never does), and the largest departure of the DAC code over `span`
+    cycles (after by default) from its mean over the `before` cycles that
+    still answer errors sampled ahead of the step."""
     phase = np.asarray(phase, dtype=float)
     codes = np.asarray(codes, dtype=float)
-    if phase.size != codes.size:
-        raise CompareError("phase and code records differ in length")
+    span = after if span is None else span
     if index - before < 0 or index + after > phase.size or before < 2 or after < 2:
         raise CompareError("record too short for %d edges before and %d after edge %d"
                            % (before, after, index))
+    if span < 2 or index + span > codes.size:
+        raise CompareError("code record too short for %d cycles after edge %d" % (span, index))
     ahead = phase[index - before:index]
     angle = 2 * np.pi * ahead
     centre = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) / (2 * np.pi)
@@ -66,8 +70,87 @@ def response(phase, codes, index, before, after):
     else:
         settle = crossing(rest, np.nonzero(outside)[0][-1])
     base = np.mean(codes[index - before:index])
-    peak = float(np.max(np.abs(codes[index:index + after] - base)))
+    peak = float(np.max(np.abs(codes[index:index + span] - base)))
     return settle, first, peak
+
+
+def aligned_codes(codes, latency):
+    """The code record moved earlier by the logic's latency from a sampled
+    edge to the code that answers it, so that entry j answers edge j."""
+    codes = np.asarray(codes, dtype=float)
+    if latency < 0 or codes.size <= latency:
+        raise CompareError("a code record of %d cycles holds no answer after a latency of %d"
+                           % (codes.size, latency))
+    return codes[latency:]
+
+
+# ---------------------------------------------------------------- matched state
+
+def sampler_turn(phase, errors):
+    """Phase of the samplers' turn from error -1 to +1, in the phase record's
+    own cycles, from the errors decoded at its edges.
+
+    Each decoded error e places the phase within [(e - 1)/16, (e + 1)/16)
+    cycle of the turn, so the turn lies in the intersection of those bins,
+    whose middle is returned. None marks an edge without a decoded error."""
+    phase = np.asarray(phase, dtype=float)
+    if len(errors) > phase.size:
+        raise CompareError("more errors than phases")
+    lead = phase[0] + waves.wrap(phase[:len(errors)] - phase[0])
+    low, high = -np.inf, np.inf
+    for value, error in zip(lead, errors):
+        if error is None:
+            continue
+        if error % 2 != 1 or abs(error) > 7:
+            raise CompareError("decoded error %r is not an odd number within +-7" % error)
+        low = max(low, value - (error + 1) / 16.0)
+        high = min(high, value - (error - 1) / 16.0)
+    if not np.isfinite(low) or not np.isfinite(high):
+        raise CompareError("no decoded error to place the samplers' turn")
+    if low >= high:
+        raise CompareError("the decoded errors disagree with the phase record by %.3f cycle"
+                           % (low - high))
+    return (low + high) / 2
+
+
+def matched_edge(phase, locked, lead, errors, first=1):
+    """Edge of a free model record whose state is nearest the transistors'
+    at their step, for the model's step to land on.
+
+    lead is the transistor phase against its samplers' turn at the edges
+    ahead of the step, and errors its decoded errors there (None matches
+    any). The model's phase is against its own turn at 0. A candidate edge
+    has the model locked and erring as the transistors over the edges
+    ahead of it, and its cost is the distance of the last phase and of each
+    change of phase from the transistors'. When no edge errs as the
+    transistors over all their errors, the earliest are dropped one by one.
+    Returns (edge, cost, errors matched)."""
+    phase = np.asarray(phase, dtype=float)
+    locked = np.asarray(locked)
+    lead = np.asarray(lead, dtype=float)
+    if lead.size < 2 or lead.size > len(errors):
+        raise CompareError("the matched state needs two to %d phases" % len(errors))
+    if locked.size != phase.size:
+        raise CompareError("lock flags and phases differ in length")
+    model_errors = waves.quantised_error(phase)
+    drift = np.diff(lead)
+    for count in range(len(errors), lead.size - 1, -1):
+        wanted = list(errors)[len(errors) - count:]
+        best = None
+        for edge in range(max(first, count), phase.size):
+            window = slice(edge - count, edge)
+            if not np.all(locked[window]):
+                continue
+            if any(e is not None and e != m for e, m in zip(wanted, model_errors[window])):
+                continue
+            ahead = phase[edge - lead.size:edge]
+            cost = abs(float(waves.wrap(ahead[-1] - lead[-1])))
+            cost += float(np.sum(np.abs(waves.wrap(np.diff(ahead)) - drift)))
+            if best is None or cost < best[1]:
+                best = (edge, cost, count)
+        if best is not None:
+            return best
+    raise CompareError("no locked model edge errs as the transistors over %d edges" % lead.size)
 
 
 def settling_pair(model, transistors):

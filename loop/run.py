@@ -36,13 +36,14 @@ VREG_SPREAD   = 0.2           # V between a ring load run and its operating poin
 LOCK_CYCLES   = 10            # transistor run started in lock
 STEP_BEFORE   = 3             # step run: cycles in lock ahead of the step
 STEP_AFTER    = 16            # and after it
+STEP_CENTRE   = 3             # edges ahead of the step that place the phase before it
 STEP_RING     = 1.0 / 8       # reference phase step, in ring cycles
 
 MODEL_START_PHASE = 0.5       # settling run: phase error at the start, cycles
 MODEL_CYCLES      = 600
 MODEL_HOLD        = 64        # last cycles of the settling run judged as the hold
 HOLD_MINIMUM      = 32
-MODEL_STEP_CYCLE  = 400
+MODEL_FREE_CYCLES = 600       # model record without a step, searched for the matched state
 
 # STATUS: locked (bit 0), tracking gear (bit 2) and the fine loop (state 5)
 LOCKED, TRACKING, FINE_STATE = 0x0001, 0x0004, 5
@@ -51,6 +52,12 @@ IN_LOCK = (A_STATUS, STATUS_SEQUENCE_MASK | LOCKED | TRACKING,
 
 # sampled at edge j, re-registered at j + 1, decoded at j + 2, filtered at j + 3
 LOGIC_LATENCY = 3
+
+# The modulator's code answers edge j at j + 4 in the transistor records,
+# read 5 ns after each edge, and at j + 5 in the model's trace, which is
+# printed at the edge before the logic updates.
+CODE_LATENCY       = LOGIC_LATENCY + 1
+MODEL_CODE_LATENCY = LOGIC_LATENCY + 2
 
 REGISTER_ADDRESS = {"kp_acquire": A_KP_ACQ, "ki_acquire": A_KI_ACQ, "kp_track": A_KP_TRK,
                     "ki_track": A_KI_TRK, "travel": A_TRAVEL, "preset_gain": A_PRESET}
@@ -338,7 +345,12 @@ class Bench:
         if settled.size < 4:
             raise LoopError("alignment run shows %d ring edges at its end" % settled.size)
         measured = 1e-6 * (settled.size - 1) / (settled[-1] - settled[0])
-        change = preset.code_correction(measured, WORD * REF_MHZ, self.ring_gain, limit=16)
+
+        # The correction uses the fitted DAC gain. The gain between two ring
+        # load runs a few codes apart came out at 0.75 to 0.87 MHz a code
+        # where a code step on the running ring gives 0.55 (tt), and it left
+        # the lock and step runs slow by one to two codes.
+        change = preset.code_correction(measured, WORD * REF_MHZ, self.gain, limit=16)
 
         # delay the reference until the ring reaches the turn, at the ring's
         # frequency around the edge
@@ -502,12 +514,16 @@ def judge(bench, held_run, step_run, log=print):
 
     # step run on transistors, whose first late edge is known
     index = STEP_BEFORE
-    length = min(step_run["phase"].size, step_run["codes"].size)
+    length = min(step_run["phase"].size, len(step_run["errors"]))
     after = min(STEP_AFTER, length - index)
-    step_transistors = compare.response(step_run["phase"][:length], step_run["codes"][:length],
-                                        index, STEP_BEFORE, after)
+    span = after - CODE_LATENCY
+    step_transistors = compare.response(step_run["phase"][:length],
+                                        compare.aligned_codes(step_run["codes"], CODE_LATENCY),
+                                        index, STEP_CENTRE, after, span)
     counts_step = bool(np.all(step_run["counts"] == WORD))
     corrected = step_back(step_run["phase"][:length], step_run["codes"][:length], index)
+    turn = compare.sampler_turn(step_run["phase"][:length], step_run["errors"][:length])
+    lead = waves.wrap(step_run["phase"][index - STEP_CENTRE:index] - turn)
     log("step run (transistors): counts %s, decoded errors %s, codes %s, phase %s" % (
         " ".join(str(c) for c in step_run["counts"]),
         " ".join("b" if e is None else "%+d" % e for e in step_run["errors"]),
@@ -524,12 +540,29 @@ def judge(bench, held_run, step_run, log=print):
             bench.band, bench.model_code, MODEL_START_PHASE,
             "%.0f ns" % lock_ns if lock_ns is not None else "never",
             MODEL_HOLD, " ".join("%+d" % e for e in waves.quantised_error(settle["phase"][-MODEL_HOLD:]))))
+
+    # The model's step lands on the edge whose state is nearest the
+    # transistors' at their step, because the answer of a bang-bang loop to
+    # a step of one sampler bin depends on where in its bin the phase lies
+    # and on the errors that the filter still holds.
+    free = model_record(params, folder / "free", bench.band, bench.model_code, stepped,
+                        MODEL_START_PHASE, MODEL_FREE_CYCLES)
+    edge, cost, matched = compare.matched_edge(free["phase"], free["locked"], lead,
+                                               step_run["errors"][:index])
+    log("matched state: transistor errors %s and phase %s against the samplers' turn ahead of "
+        "the step; model edge %d with the last %d errors alike, phase %s, distance %.3f cycle" % (
+            " ".join("b" if e is None else "%+d" % e for e in step_run["errors"][:index]),
+            " ".join("%.3f" % p for p in lead), edge, matched,
+            " ".join("%.3f" % p for p in waves.wrap(free["phase"][edge - STEP_CENTRE:edge])), cost))
     step_model = model_record(params, folder / "step", bench.band, bench.model_code, stepped,
-                              MODEL_START_PHASE, MODEL_STEP_CYCLE + 2 + STEP_AFTER + 4,
-                              step_cycle=MODEL_STEP_CYCLE, step_ps=bench.step_ps)
-    model_index = compare.step_index(step_model["phase"], MODEL_STEP_CYCLE, STEP_RING)
-    model_response = compare.response(step_model["phase"], step_model["code"], model_index,
-                                      STEP_BEFORE, after)
+                              MODEL_START_PHASE, edge + after + MODEL_CODE_LATENCY + 2,
+                              step_cycle=edge - 1, step_ps=bench.step_ps)
+    model_index = compare.step_index(step_model["phase"], edge - 1, STEP_RING)
+    if model_index != edge:
+        raise LoopError("model step landed on edge %d, not the matched edge %d" % (model_index, edge))
+    model_response = compare.response(step_model["phase"],
+                                      compare.aligned_codes(step_model["code"], MODEL_CODE_LATENCY),
+                                      model_index, STEP_CENTRE, after, span)
     log("step run (model): codes %s, phase %s" % (
         " ".join("%d" % c for c in step_model["code"][model_index - STEP_BEFORE:model_index + after]),
         " ".join("%.3f" % p for p in waves.wrap(step_model["phase"][model_index - STEP_BEFORE:model_index + after]

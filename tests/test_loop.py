@@ -315,7 +315,7 @@ def test_step_index_and_response():
     drifting = (phase - 0.06 * np.arange(phase.size)) % 1.0
     assert compare.step_index(drifting, 5, 0.125) == 6
     with pytest.raises(compare.CompareError):
-        compare.response(phase, codes[:-1], index, 4, 16)
+        compare.response(phase, codes[:index + 15], index, 4, 16)
 
 
 def test_response_never_settles():
@@ -331,6 +331,76 @@ def test_response_first_return_of_an_overshoot():
     assert first == pytest.approx(1.75)
     assert compare.settling_pair((None, 2.0, 1.0), (3.0, 2.5, 1.0)) == (2.0, 2.5, "first return")
     assert compare.settling_pair((4.0, 2.0, 1.0), (3.0, 2.5, 1.0)) == (4.0, 3.0, "for good")
+
+
+def test_excursion_from_the_codes_that_answer_the_edges_before_the_step():
+    # entries 0-3 answer a boot dither of +-1.6 codes, entries 4-6 the errors
+    # ahead of the step at edge 3, entry 7 on the step
+    codes = np.array([257, 260, 257, 260, 260, 260, 260, 257, 256, 256, 257, 256, 256, 256,
+                      256, 256, 256, 256, 256, 259], dtype=float)
+    phase = (0.9 + np.where(np.arange(20) >= 3, 0.125, 0.0)) % 1.0
+    aligned = compare.aligned_codes(codes, 4)
+    assert aligned[0] == 260 and aligned.size == 16
+    _, _, peak = compare.response(phase, aligned, 3, 3, 16, 12)
+    assert peak == pytest.approx(4.0)
+    # against the record read at the step edge, the dither hides a code
+    assert compare.response(phase, codes, 3, 3, 16)[2] == pytest.approx(2.0)
+    with pytest.raises(compare.CompareError):
+        compare.response(phase, aligned, 3, 3, 16)
+    with pytest.raises(compare.CompareError):
+        compare.aligned_codes(codes[:4], 4)
+
+
+def test_sampler_turn_from_the_decoded_errors():
+    drift = -0.015 * np.arange(12)
+    for turn in (0.3, 0.95, -0.2):
+        phase = 5.0 + turn + 0.02 + drift
+        errors = [int(e) for e in waves.quantised_error(phase - turn)]
+        found = compare.sampler_turn(phase, errors)
+        assert abs(waves.wrap(found - turn)) < 1.0 / 16
+        assert waves.quantised_error(phase - found).tolist() == errors
+    phase = 0.32 + drift
+    errors = [int(e) for e in waves.quantised_error(phase - 0.3)]
+    assert compare.sampler_turn(phase, [None] + errors[1:]) == pytest.approx(
+        compare.sampler_turn(phase, errors))
+    with pytest.raises(compare.CompareError):
+        compare.sampler_turn(phase, [-e for e in errors])
+    with pytest.raises(compare.CompareError):
+        compare.sampler_turn(phase, [None] * 12)
+    with pytest.raises(compare.CompareError):
+        compare.sampler_turn(phase, [2] + errors[1:])
+    with pytest.raises(compare.CompareError):
+        compare.sampler_turn(phase[:3], errors)
+
+
+def test_matched_edge_is_the_nearest_state_with_the_same_errors():
+    # A bang-bang cycle of 24 edges: the phase rises 0.01 a cycle from -0.06
+    # to 0.05, then falls from 0.06 to -0.05, in runs of 13 errors of +1
+    # and 11 of -1
+    cycle = np.round(np.concatenate([np.linspace(-0.06, 0.05, 12),
+                                     np.linspace(0.06, -0.05, 12)]), 3)
+    phase = np.tile(cycle, 6)
+    locked = np.ones(phase.size, dtype=int)
+    falling = np.array([0.05, 0.04])
+    edge, cost, count = compare.matched_edge(phase, locked, falling, [1, 1, 1])
+    assert phase[edge - 2:edge].tolist() == pytest.approx([0.05, 0.04])
+    assert count == 3 and cost == pytest.approx(0.0, abs=1e-9)
+    edge, cost, _ = compare.matched_edge(phase, locked, falling[::-1], [1, 1, 1])
+    assert phase[edge - 2:edge].tolist() == pytest.approx([0.04, 0.05])
+    assert cost == pytest.approx(0.0, abs=1e-9)
+    edge, cost, _ = compare.matched_edge(phase, locked, falling, [-1, -1, -1])
+    assert waves.quantised_error(phase[edge - 3:edge]).tolist() == [-1, -1, -1]
+    assert cost > 0.05
+    # unlocked edges are never taken
+    later = np.where(np.arange(phase.size) >= 60, 1, 0)
+    assert compare.matched_edge(phase, later, falling, [1, 1, 1])[0] >= 63
+    # no run of 14 errors of +1: the earliest are dropped down to 13
+    edge, _, count = compare.matched_edge(phase, locked, falling, [1] * 14)
+    assert count == 13 and phase[edge - 1] == pytest.approx(0.0)
+    with pytest.raises(compare.CompareError):
+        compare.matched_edge(phase, locked, falling, [3, 3, 3])
+    with pytest.raises(compare.CompareError):
+        compare.matched_edge(phase, locked[:-1], falling, [1, 1, 1])
 
 
 def test_agreement_is_the_worse_difference_both_ways():
