@@ -134,7 +134,7 @@ def matched_edge(phase, locked, lead, errors, first=1):
         raise CompareError("lock flags and phases differ in length")
     model_errors = waves.quantised_error(phase)
     drift = np.diff(lead)
-    for count in range(len(errors), lead.size - 1, -1):
+    for count in range(len(errors), 0, -1):
         wanted = list(errors)[len(errors) - count:]
         best = None
         for edge in range(max(first, count), phase.size):
@@ -150,7 +150,7 @@ def matched_edge(phase, locked, lead, errors, first=1):
                 best = (edge, cost, count)
         if best is not None:
             return best
-    raise CompareError("no locked model edge errs as the transistors over %d edges" % lead.size)
+    raise CompareError("no locked model edge errs as the transistors at the edge before the step")
 
 
 def settling_pair(model, transistors):

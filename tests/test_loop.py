@@ -397,6 +397,8 @@ def test_matched_edge_is_the_nearest_state_with_the_same_errors():
     # no run of 14 errors of +1: the earliest are dropped down to 13
     edge, _, count = compare.matched_edge(phase, locked, falling, [1] * 14)
     assert count == 13 and phase[edge - 1] == pytest.approx(0.0)
+    # a lone error of -1 never occurs: the last two errors are matched
+    assert compare.matched_edge(phase, locked, falling, [1, -1, 1])[2] == 2
     with pytest.raises(compare.CompareError):
         compare.matched_edge(phase, locked, falling, [3, 3, 3])
     with pytest.raises(compare.CompareError):

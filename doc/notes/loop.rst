@@ -51,10 +51,14 @@ form does not fit its time (section 2). Every figure names its run.
      - model
      - 600 reference cycles from the preset codes with a phase error of
        half a cycle, the last 64 of them judged as the hold
+   * - free model run
+     - model
+     - 600 cycles with the step run's registers and no step, searched for
+       the state of the transistor step run at its step (section 6)
    * - model step
      - model
-     - the same step after 400 cycles, with the same registers as the
-       transistor step run
+     - the same step on the edge of the free model run found there, with the
+       same registers as the transistor step run
 
 The preset band is the one the search keeps for word 8 (nearest 800 MHz at
 the search code on the fitted table). The preset code starts where the fitted
@@ -253,8 +257,9 @@ The bench prints the figures below.
      - model step run against the transistor step run, the worse of the
        relative differences in settling time (the phase back within 1/16
        cycle of its place before the step, for the rest of the 16 cycles)
-       and in the DAC code's largest departure from its mean before the
-       step, against the transistors
+       and in the DAC code's largest departure over the 12 cycles after the
+       step's first answer from its mean over the three cycles before that
+       answer, against the transistors
    * - cpu_minutes
      - CPU time of the transistor part, or of both parts when run alone
 
