@@ -97,7 +97,7 @@ the same preset and start levels as the alignment run, so their ring follows
 the alignment run's up to the releasing edge. That edge is delayed until the
 ring's phase lies where the samplers turn from -1 to +1, and the logic's
 start code carries the correction that the alignment run's settled frequency
-asks for.
+asks for at the fitted DAC gain (section 6).
 
 The model runs leave out the model's noise estimates, because the transistor
 runs that they stand for or are compared with carry no device noise.
@@ -265,6 +265,9 @@ The bench prints the figures below.
 
 4 Results
 ---------
+
+The bench runs on commit d5b246a, with the comparison of section 6, are given
+in that section.
 
 The loop bench in the clean-clone run of 4148a77 (schematic, ``.ci/run``
 with eight benches at once on 8 cores) took the model bench's stored fit at
@@ -638,3 +641,125 @@ switch clocks the decoder, which then took the samplers' word from the
 operating point. In the step run at tt (commit c72f069, acquisition gains)
 this put a kick of -6.5 codes into the level one cycle before the step. The
 top now feeds the boot dither to the decoder until the first reference edge.
+
+6 Agreement with the model
+--------------------------
+
+**What set the figure.** The clean-clone run of 4148a77 gave agreement_pct
+157.1, 112.8 and 137.5 at tt, ss and ff. The table splits each figure into
+its two parts, recomputed from that run's transistor records and model runs
+with the comparison of that commit (the ss figure comes out at 112.5).
+
+=========  ======================  ==========  =====================  ==========
+corner     first return (cycles)   difference  excursion (codes)      difference
+=========  ======================  ==========  =====================  ==========
+tt         5.40 and 7.96           32.2 %      6.00 and 2.33          157.1 %
+ss         4.88 and 2.30           112.5 %     5.67 and 2.67          112.5 %
+ff         9.15 and 9.99           8.4 %       6.33 and 2.67          137.5 %
+=========  ======================  ==========  =====================  ==========
+
+Model first, transistors second in each column. The code excursion set the
+figure at tt and ff, and both parts were equal at ss.
+
+**The comparison did not measure both records the same way.** Three causes
+were found in the records.
+
+1. The modulator's code answers the error sampled at an edge four cycles
+   later in the transistor record, which is read 5 ns after each edge, and
+   five cycles later in the model's trace, which is printed at the edge.
+   The transistor's mean before the step was taken over the three codes
+   that still answered the boot's dither of errors -1 and +1, which moves
+   the code by twice the proportional gain (3.2 codes at KP_ACQ 408). At
+   tt these codes were 257, 259 and 257, and the largest departure (2.33
+   codes) was the rise to 260 that answered the errors ahead of the step,
+   not the step's own fall.
+2. The step is one sampler bin (1/8 ring cycle), so the filter's answer
+   depends on where the phase lies in its bin when the step comes. The
+   model stepped at cycle 400 of its run, wherever its limit cycle then
+   stood. At tt its phase lay 0.05 cycle above the samplers' turn and went
+   to error +3 on the step, while the transistors' lay 0.05 cycle below it
+   and went to error +1.
+3. The transistor step run is three cycles past its release, with the
+   integrator one to two codes below lock (its phase fell by 0.015 cycle
+   a cycle with error -1 at tt), while the model had settled into its limit
+   cycle. The start code was corrected by +2 codes at tt and ss, from the
+   gain between two ring load runs (0.87 and 0.75 MHz a code), where the
+   fitted gain (0.564 and 0.437) gives +3 and +4.
+
+**The regulator's slow path is not seen on a code step.** A scratch deck at
+tt (schematic, band 7, bias, DAC, regulator and ring with its buffers,
+regulator nodes started from the running point) stepped the code from 256
+to 260 at 60 ns. The ring ran at 798.04 MHz before the step, 800.31 MHz 40 ns
+after it and 800.23 MHz from 60 to 390 ns after it, a gain of 0.55 MHz a code
+with no creep. In the step deck's record (band 16, code 272 to 304, model
+bench fit of 4148a77) vreg lies within 0.15 mV (about 1 % of the step) of
+its level at 70 ns from 40 ns after the step at every corner, and at ss it
+still rises by 0.14 mV over the last 30 ns. A second, slow pole-zero pair in
+the regulator model would have little to fit, and it was not made.
+
+**The changes.** The excursion is now taken on the code record moved earlier
+by its latency (four cycles for the transistors, five for the model), over
+the 12 cycles after the step's first answer against the mean of the three
+before it. The model's step lands on the edge of a free model run whose state
+is nearest the transistors' at their step. The samplers' turn in the
+transistor record is placed from its decoded errors, because each error bounds
+the phase to one bin, and the bins' overlap over the run's 20 edges is 0.012
+to 0.019 cycle wide. A candidate edge has the model's lock flag high and the
+transistors' decoded errors over the edges ahead of the step (the earliest
+are dropped when no edge shows them all). Its distance is the sum of the
+differences of the last phase against the turn and of the two phase changes
+ahead of the step. The phase changes carry the ring's offset from lock.
+Matched on the phase alone, the same records gave 101.1, 83.6 and 70.0 %.
+
+The table lists the attempts. Attempts 1 to 3 recompute the figure from the
+transistor records of the clean-clone run of 4148a77, with the model runs
+and comparison of commit d5b246a (schematic, model). Attempt 4 is the bench
+run below.
+
+====  =====================================================  =======  =======  =======
+no.   change                                                 tt       ss       ff
+====  =====================================================  =======  =======  =======
+0     none (clean-clone run of 4148a77)                      157.1 %  112.8 %  137.5 %
+1     code excursion after the logic's latency               32.2 %   112.5 %  60.0 %
+2     1, and the model's step on the matched state           21.6 %   13.9 %   10.0 %
+3     2, and the model ring's gain at the preset set to      24.6 %   33.3 %   10.0 %
+      the gain between the ring load runs
+4     2, and the start code corrected by the fitted gain     19.5 %   16.7 %   10.0 %
+====  =====================================================  =======  =======  =======
+
+Attempt 3 was not kept. It put 0.87 and 0.75 MHz a code into the model's
+table over 16 codes either side of the preset at tt and ss (the ff runs made
+no move). After attempt 2, settling set the tt figure (9.68 against 7.96
+cycles) and the excursion stood at 18 % (4.33 against 3.67 codes).
+
+**Bench runs.** The model bench and then the loop bench were run with
+``signoff sim`` at each corner on commit d5b246a (schematic, ``MODEL_JOBS=2``,
+the loop bench taking the model bench's stored fit). The table gives the loop
+bench's figures, with the model first in the settling and excursion columns.
+
+=========  ======  ==========  ========  =======  =========  ==============  ===========  ==========
+corner     locked  peak error  wander    lock_ns  agreement  settling        excursion    matched
+=========  ======  ==========  ========  =======  =========  ==============  ===========  ==========
+tt         1       1           32.7 ps   500      19.5 %     10.25 / 12.74   4.33 / 3.67  edge 115
+ss         1       1           78.6 ps   500      16.7 %     5.95 / 6.44     2.33 / 2.00  edge 430
+ff         1       1           33.4 ps   620      10.0 %     10.16 / 9.98    3.67 / 3.33  edge 227
+=========  ======  ==========  ========  =======  =========  ==============  ===========  ==========
+
+Both records settled for good at every corner, so no first return was
+compared. The start code moved by +3 at tt and +4 at ss from the releasing
+edge (+2 in the run of 4148a77), and the lock runs' wander fell from 80.8 and
+165.0 ps to 32.7 and 78.6 ps. At ff the preset needed no move, so its
+transistor runs repeat those of 4148a77. The transistor part took 7.1, 6.8 and
+9.9 minutes of wall time and the bench 11.1, 10.5 and 15.8 CPU minutes. The
+model bench's rows at these runs are those of the clean-clone run of
+4148a77. At tt, ss and ff lock_adaptive was 1.42, 1.49 and 1.66 us,
+lock_fixed 2.06, 2.03 and 2.13 us, same_band 0 cases, the acquisition window
+0.387, 0.480 and 0.473 and the bandwidth 2.51, 3.97 and 2.82 MHz, all met.
+The jitter (21.0, 20.0 and 23.9 ps) and range_flag (32, 11 and 32 cases)
+stay unmet as before.
+
+The figure rests on one matched state of a bang-bang loop, and its margin
+is small. Over the eight best-matched edges of the tt and ss runs the figure
+ranged from 8.6 to 27.3 % at tt and from 16.7 to 50.0 % at ss. The excursion
+is two to four codes read in thirds of a code, so one third of a code is 8
+to 17 % of it.
