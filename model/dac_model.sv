@@ -32,13 +32,19 @@ module dac_model #(
     real    noise_ns      = 0.0;
     real    vreg_noise    = 0.0;   // noise now added at vreg, V
 
-    // Measured start-up curve of the DAC output over its settled value, from
-    // bias enable; past its last point it closes on 1 with tau_tail_ns.
-    localparam int CURVE_POINTS = 512;
-    real    curve_ns    [0:CURVE_POINTS-1];
-    real    curve_level [0:CURVE_POINTS-1];
+    // Measured start-up of both references from bias enable, as their
+    // distance from the operating point in units of the window. Past the
+    // last point each closes on zero with its own tail constant. The errors
+    // move the code, not the whole output, because the circuit's window sits
+    // on a pedestal several times its width.
+    localparam int CURVE_POINTS = 1024;
+    real    curve_ns   [0:CURVE_POINTS-1];
+    real    curve_high [0:CURVE_POINTS-1];
+    real    curve_low  [0:CURVE_POINTS-1];
     integer curve_points = 0;
-    real    tau_tail_ns  = 300.0;
+    integer curve_index  = 0;
+    real    tau_high_ns  = 300.0;
+    real    tau_low_ns   = 300.0;
 
     // ---------------------------------------------------------------- state
     real since_ns = 0.0;   // time since bias enable
@@ -74,24 +80,27 @@ module dac_model #(
 
     // ---------------------------------------------------------------- step
     task automatic advance(input real dt_ns);
-        real wn, h;
+        real wn, h, settled;
 
         noise_ns   = noise_ns + dt_ns;
         vreg_noise = noise_at(noise_ns);
 
-        // references
+        // references and DAC
         since_ns = bias_en ? since_ns + dt_ns : 0.0;
-        if (!bias_en)
-            settle = approach(settle, 0.0, dt_ns, tau_fast_ns);
-        else if (curve_points > 1)
-            settle = curve(since_ns);
-        else if (charge)
-            settle = approach(settle, 1.0 + charge_error, dt_ns, tau_fast_ns);
-        else
-            settle = approach(settle, 1.0, dt_ns, tau_slow_ns);
-
-        // DAC
-        vdac = settle * (VREFLO + code / 512.0 * (VREFHI - VREFLO));
+        settled  = VREFLO + code / 512.0 * (VREFHI - VREFLO);
+        if (bias_en && curve_points > 1) begin
+            vdac   = settled + (VREFHI - VREFLO) * code_error(since_ns, code / 512.0);
+            vdac   = (vdac > 0.0) ? vdac : 0.0;
+            settle = vdac / settled;
+        end else begin
+            if (!bias_en)
+                settle = approach(settle, 0.0, dt_ns, tau_fast_ns);
+            else if (charge)
+                settle = approach(settle, 1.0 + charge_error, dt_ns, tau_fast_ns);
+            else
+                settle = approach(settle, 1.0, dt_ns, tau_slow_ns);
+            vdac = settle * settled;
+        end
 
         // regulator
         if (!ldo_en) begin
@@ -108,34 +117,48 @@ module dac_model #(
         end
     endtask
 
-    function automatic real curve(input real t_ns);
-        int i;
-        if (t_ns >= curve_ns[curve_points - 1])
-            return 1.0 + (curve_level[curve_points - 1] - 1.0)
-                       * $exp(-(t_ns - curve_ns[curve_points - 1]) / tau_tail_ns);
-        i = 0;
-        while (i < curve_points - 2 && t_ns > curve_ns[i + 1])
-            i = i + 1;
-        return curve_level[i] + (curve_level[i + 1] - curve_level[i])
-                              * (t_ns - curve_ns[i]) / (curve_ns[i + 1] - curve_ns[i]);
+    // Window share by which the DAC output at code share x lies off its
+    // settled level. The cursor is kept between calls, because time only
+    // moves forward within a case.
+    function automatic real code_error(input real t_ns, input real x);
+        real high, low, w;
+        if (t_ns >= curve_ns[curve_points - 1]) begin
+            high = curve_high[curve_points - 1]
+                 * $exp(-(t_ns - curve_ns[curve_points - 1]) / tau_high_ns);
+            low  = curve_low[curve_points - 1]
+                 * $exp(-(t_ns - curve_ns[curve_points - 1]) / tau_low_ns);
+        end else begin
+            if (t_ns < curve_ns[curve_index])
+                curve_index = 0;
+            while (curve_index < curve_points - 2 && t_ns > curve_ns[curve_index + 1])
+                curve_index = curve_index + 1;
+            w    = (t_ns - curve_ns[curve_index])
+                 / (curve_ns[curve_index + 1] - curve_ns[curve_index]);
+            high = curve_high[curve_index] + w * (curve_high[curve_index + 1] - curve_high[curve_index]);
+            low  = curve_low[curve_index] + w * (curve_low[curve_index + 1] - curve_low[curve_index]);
+        end
+        return low + x * (high - low);
     endfunction
 
-    // File format: point count, tail time constant in ns, then one line a
-    // point with the time from bias enable in ns and the level.
+    // File format: point count and the two tail constants in ns, then one
+    // line a point with the time from bias enable in ns and the errors of
+    // vrefhi and vreflo.
     task automatic load(input string path);
         int  fd, n;
         fd = $fopen(path, "r");
         if (fd == 0)
             $fatal(1, "dac_model: cannot open curve %s", path);
-        n = $fscanf(fd, "%d %f", curve_points, tau_tail_ns);
-        if (n != 2 || curve_points < 2 || curve_points > CURVE_POINTS || tau_tail_ns <= 0.0)
+        n = $fscanf(fd, "%d %f %f", curve_points, tau_high_ns, tau_low_ns);
+        if (n != 3 || curve_points < 2 || curve_points > CURVE_POINTS
+                || tau_high_ns <= 0.0 || tau_low_ns <= 0.0)
             $fatal(1, "dac_model: bad curve header in %s", path);
         for (int i = 0; i < curve_points; i++) begin
-            n = $fscanf(fd, "%f %f", curve_ns[i], curve_level[i]);
-            if (n != 2)
+            n = $fscanf(fd, "%f %f %f", curve_ns[i], curve_high[i], curve_low[i]);
+            if (n != 3)
                 $fatal(1, "dac_model: short curve in %s", path);
         end
         $fclose(fd);
+        curve_index = 0;
     endtask
 
     // File format: sample count and step in ns, then one value in volts a line.
@@ -163,6 +186,7 @@ module dac_model #(
 
     task automatic clear();
         since_ns = 0.0;
+        curve_index = 0;
         settle = 0.0;
         vdac   = 0.0;
         vreg   = 0.0;

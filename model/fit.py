@@ -39,6 +39,12 @@ STEP_TIME = 600e-9
 STOP_TIME = 670e-9
 CURVE_STEP = 2e-9
 
+# The reference filters' pole near 10 kHz leaves a tail of several 10 us, far
+# past the step deck, so a deck of the bias and DAC alone runs past the range
+# cases' 11 us and gives each reference's tail constant.
+TAIL_STOP = 12e-6
+TAIL_FROM = 3e-6
+
 # Fits are kept under build/ outside build/signoff, which every sign-off run
 # empties, so a later bench at the same corner can take the fit of an
 # earlier one. The key covers the circuits, the corner, the arguments and
@@ -213,30 +219,78 @@ def fit_second_order(t, y):
     return bandwidth, zeta
 
 
-def settling_curve(t, s, start, stop, step=CURVE_STEP):
-    """Start-up curve of the reference level s(t) from start to stop.
+def tail_constant(t, error, start):
+    """Time constant of the exponential decay of error(t) after start (s).
 
-    Returns (times from start in seconds, levels, tail time constant). The
-    tail constant closes the last level on 1 at the slope of the last 50 ns,
-    or is 100 ns when that slope points away from 1."""
+    error is the distance from the settled level. The amplitude is solved
+    for each trial constant and the best fit kept; a tail that no exponential
+    follows within 5 % of its first value is refused."""
     t = np.asarray(t, dtype=float)
-    s = np.asarray(s, dtype=float)
-    if t.shape != s.shape or t.size < 10 or not np.all(np.isfinite(s)):
-        raise FitError("settling record is empty or not finite")
+    error = np.asarray(error, dtype=float)
+    if t.shape != error.shape or not np.all(np.isfinite(error)):
+        raise FitError("tail record is not finite")
+    keep = t >= start
+    if np.count_nonzero(keep) < 10:
+        raise FitError("tail record has too few samples after %g s" % start)
+    times, values = t[keep] - start, error[keep]
+    scale = np.max(np.abs(values))
+    if scale <= 0:
+        raise FitError("tail record is flat")
+    best = (np.inf, None)
+    for tau in np.logspace(-8, -3, 1001):
+        shape = np.exp(-times / tau)
+        amplitude = float(np.dot(shape, values) / np.dot(shape, shape))
+        residual = float(np.sqrt(np.mean((values - amplitude * shape) ** 2)))
+        if residual < best[0]:
+            best = (residual, tau)
+    if best[0] > 0.05 * scale:
+        raise FitError("tail is no exponential (%.1f %% rms off)" % (100 * best[0] / scale))
+    return float(best[1])
+
+
+def reference_curve(t, high, low, settled, start, stop, step=CURVE_STEP):
+    """Errors of both references from start to stop, in units of the window.
+
+    high and low are the records of vrefhi and vreflo, settled their
+    operating points (high, low). Returns (times from start in seconds,
+    error of vrefhi, error of vreflo)."""
+    t = np.asarray(t, dtype=float)
+    high = np.asarray(high, dtype=float)
+    low = np.asarray(low, dtype=float)
+    if t.shape != high.shape or t.shape != low.shape or t.size < 10 \
+            or not np.all(np.isfinite(high)) or not np.all(np.isfinite(low)):
+        raise FitError("reference record is empty or not finite")
     if t[0] > start or t[-1] < stop:
-        raise FitError("settling record does not span %g to %g s" % (start, stop))
+        raise FitError("reference record does not span %g to %g s" % (start, stop))
+    window = settled[0] - settled[1]
+    if not window > 0:
+        raise FitError("settled window %.4f V is not positive" % window)
     times = np.arange(start, stop + step / 2, step)
-    levels = np.interp(times, t, s)
-    tail = (t >= stop - 50e-9) & (t <= stop)
-    slope = np.polyfit(t[tail], s[tail], 1)[0]
-    gap = 1.0 - levels[-1]
-    tau = gap / slope if slope != 0 and gap / slope > 0 else 100e-9
-    return times - start, levels, float(min(max(tau, 10e-9), 10e-6))
+    return (times - start, (np.interp(times, t, high) - settled[0]) / window,
+            (np.interp(times, t, low) - settled[1]) / window)
 
 
-def write_curve(path, times, levels, tau):
-    lines = ["%d %.6g" % (len(times), tau * 1e9)]
-    lines += ["%.4f %.6f" % (t * 1e9, v) for t, v in zip(times, levels)]
+def dac_error(curve, code, time):
+    """Distance of the DAC output at code from its settled value (V), at time
+    from bias enable.
+
+    curve holds the fitted errors and tails; past its last point each
+    reference closes on its operating point with its own tail constant."""
+    times = np.asarray(curve["curve_ns"], dtype=float) * 1e-9
+    errors = []
+    for name, tau in (("curve_high", "tau_high_ns"), ("curve_low", "tau_low_ns")):
+        points = np.asarray(curve[name], dtype=float)
+        if time <= times[-1]:
+            errors.append(float(np.interp(time, times, points)))
+        else:
+            errors.append(float(points[-1] * math.exp(-(time - times[-1]) / (curve[tau] * 1e-9))))
+    return curve["window_v"] * (errors[1] + code / 512.0 * (errors[0] - errors[1]))
+
+
+def write_curve(path, curve):
+    lines = ["%d %.6g %.6g" % (len(curve["curve_ns"]), curve["tau_high_ns"], curve["tau_low_ns"])]
+    lines += ["%.4f %.7f %.7f" % row
+              for row in zip(curve["curve_ns"], curve["curve_high"], curve["curve_low"])]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -261,8 +315,32 @@ def step_deck(corner, folder):
     lines += phases.loads()
     lines += [".control",
               "tran 20p %g 0 20p" % STOP_TIME,
-              "linearize v(vdac) v(vreg) i(vddl)",
+              "linearize v(vdac) v(vreg) i(vddl) v(vrefhi) v(vreflo)",
               "wrdata %s v(vdac) v(vreg) i(vddl)" % (folder / "step.txt"),
+              "wrdata %s v(vrefhi) v(vreflo)" % (folder / "references.txt"),
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def tail_deck(corner, folder):
+    """Bias and DAC at the search code from enable, in the sequencer's order,
+    long enough for the references' tail."""
+    vdd = corner.vdd
+    lines = [corner.preamble("reference tail at %s" % corner.name).rstrip(),
+             ".option method=trap",
+             ""]
+    lines += phases.supplies(vdd)
+    lines += phases.controls(vdd, code=SEARCH_CODE, regulator=None, start=None,
+                             enable=[(0, 0), (CHARGE_START, 1)],
+                             charge=[(0, 0), (CHARGE_START, 1), (CHARGE_END, 0)],
+                             edge=80e-12)
+    lines += phases.blocks(upto="dac")
+    lines += ["cgate vdac 0 20f",
+              ".control",
+              "tran 1n %g 0 10n" % TAIL_STOP,
+              "wrdata %s v(vrefhi) v(vreflo)" % (folder / "tail.txt"),
               ".endc",
               ".end",
               ""]
@@ -345,6 +423,7 @@ def regulator_step(corner, noise=True):
     t, (vdac, vreg, supply) = spice.read_wrdata(folder / "step.txt", 3)
     params = fit_step_record(t, vdac, vreg, supply, settled)
     params["window_v"] = spice.printed(log, "v(vrefhi)") - spice.printed(log, "v(vreflo)")
+    params.update(reference_settling(corner, folder, log))
     if noise:
         freq, density = regulator_noise(corner, params["vreg_v"], params["ring_power_mw"] * 1e-3)
         params["noise_freq"], params["noise_density"] = freq, density
@@ -353,12 +432,47 @@ def regulator_step(corner, noise=True):
     return params
 
 
+def reference_settling(corner, folder, settled_log):
+    """Both references from the step run, with tail constants from the tail
+    deck; returns the curve fields of the parameters.
+
+    settled_log is the settled deck's log, with the operating points."""
+    settled = (spice.printed(settled_log, "v(vrefhi)"), spice.printed(settled_log, "v(vreflo)"))
+    t, (high, low) = spice.read_wrdata(folder / "references.txt", 2)
+    (folder / "tail.txt").unlink(missing_ok=True)
+    spice.run(tail_deck(corner, folder), "tail", folder, timeout=600)
+    tail_t, (tail_high, tail_low) = spice.read_wrdata(folder / "tail.txt", 2)
+    return fit_reference_record(t, high, low, settled, spice.printed(settled_log, "v(vdac)"),
+                                tail_t, tail_high, tail_low)
+
+
+def fit_reference_record(t, high, low, settled, settled_dac, tail_t, tail_high, tail_low):
+    """Curve fields from the step run's references and the tail run.
+
+    settled is (vrefhi, vreflo) at their operating point and settled_dac the
+    DAC output there at the search code. The curve ends before the code step;
+    each tail constant comes from the tail run after TAIL_FROM."""
+    times, error_high, error_low = reference_curve(t, high, low, settled, CHARGE_START,
+                                                   STEP_TIME - 1e-9)
+    curve = {
+        "curve_ns": times * 1e9,
+        "curve_high": error_high,
+        "curve_low": error_low,
+        "tau_high_ns": 1e9 * tail_constant(tail_t, np.asarray(tail_high) - settled[0], TAIL_FROM),
+        "tau_low_ns": 1e9 * tail_constant(tail_t, np.asarray(tail_low) - settled[1], TAIL_FROM),
+        "window_v": settled[0] - settled[1],
+    }
+    curve["tau_tail_ns"] = max(curve["tau_high_ns"], curve["tau_low_ns"])
+    curve["level_at_search"] = 1.0 + dac_error(curve, SEARCH_CODE, 300e-9) \
+        / settled_dac
+    return curve
+
+
 def place_curve(params, folder):
     """Write the fitted start-up curve into folder for the model to read."""
     folder.mkdir(parents=True, exist_ok=True)
     params["curve_path"] = folder / "ref_curve.txt"
-    write_curve(params["curve_path"], params["curve_ns"] * 1e-9, params["curve_level"],
-                params["tau_tail_ns"] * 1e-9)
+    write_curve(params["curve_path"], params)
 
 
 def _window_mean(t, v, start, stop):
@@ -380,15 +494,16 @@ def _binned(t, v, start, stop, width):
 
 
 def fit_step_record(t, vdac, vreg, supply, settled):
-    """Reference start-up curve, regulator step and ring operating point.
+    """Regulator step, ring operating point and the DAC output's share of
+    its settled value when the search starts.
 
     settled is the DAC output at the search code with the references at
     their operating point."""
     t = np.asarray(t, dtype=float)
     if not 0.5 < settled < 2.0:
         raise FitError("settled DAC output %.3f V is out of range" % settled)
-    times, levels, tau = settling_curve(t, np.asarray(vdac) / settled, CHARGE_START,
-                                        STEP_TIME - 1e-9)
+    if t[0] > CHARGE_START or t[-1] < STOP_TIME - 1e-9:
+        raise FitError("step record does not span the run")
 
     # Bin the ring's ripple away over 1 ns, and fit the first 60 ns only,
     # because the references still creep after that. The level before the
@@ -403,11 +518,8 @@ def fit_step_record(t, vdac, vreg, supply, settled):
 
     current = -_window_mean(t, supply, STEP_TIME - 30e-9, STEP_TIME - 1e-9)
     return {
-        "curve_ns": times * 1e9,
-        "curve_level": levels,
-        "tau_tail_ns": tau * 1e9,
         "settled_v": settled,
-        "level_at_search": float(np.interp(300e-9, times, levels)),
+        "level_at_search": float(np.interp(CHARGE_START + 300e-9, t, vdac) / settled),
         "reg_bw_mhz": bandwidth / 1e6,
         "reg_zeta": zeta,
         "vreg_v": before,

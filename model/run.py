@@ -671,6 +671,11 @@ def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6,
                                  "fixed" if case.fixed else "adaptive", flagged,
                                  result["locked"], result["cycles_mean"]))
     say("range: %d cases at %.1f and %.1f MHz ends, %d misses" % (len(ranged), low, high, misses))
+    if params.get("curve_path") is not None:
+        judged = RANGE_CYCLES / CYCLES_US * 1e-6
+        offsets = [fit.dac_error(params, code, judged) / params["window_v"] * 512 for code in (0, 511)]
+        say("range: at %.0f us the DAC output lies %+.2f and %+.2f codes off its settled level at "
+            "codes 0 and 511 (fitted reference curve)" % ((judged * 1e6,) + tuple(offsets)))
     figures["range_misses"] = misses
 
     # bandwidth from the linearised bang-bang gain

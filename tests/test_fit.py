@@ -198,15 +198,102 @@ def test_fit_second_order_rejects_garbage():
         fit.fit_second_order(t, y)
 
 
-def test_settling_curve_tail_known():
-    t = np.arange(0, 600e-9, 0.5e-9)
-    s = 1 - 0.1 * np.exp(-t / 200e-9)
-    times, levels, tau = fit.settling_curve(t, s, 0.0, 500e-9)
-    assert times[0] == 0 and times[-1] == pytest.approx(500e-9)
-    assert levels[-1] == pytest.approx(1 - 0.1 * math.exp(-2.5), rel=1e-4)
-    assert tau == pytest.approx(200e-9, rel=0.15)
+def test_tail_constant_known():
+    t = np.arange(0, 12e-6, 10e-9)
+    error = -1.8e-3 * np.exp(-t / 16e-6)
+    assert fit.tail_constant(t, error, 3e-6) == pytest.approx(16e-6, rel=0.02)
+    assert fit.tail_constant(t, -error, 3e-6) == pytest.approx(16e-6, rel=0.02)
+    fast = 2e-3 * np.exp(-t / 0.5e-6)
+    assert fit.tail_constant(t, fast, 0.0) == pytest.approx(0.5e-6, rel=0.02)
+
+
+def test_tail_constant_refuses_garbage():
+    t = np.arange(0, 12e-6, 10e-9)
     with pytest.raises(fit.FitError):
-        fit.settling_curve(t, s, 0.0, 900e-9)
+        fit.tail_constant(t, np.sin(2 * math.pi * t / 1e-6) * 1e-3, 3e-6)
+    with pytest.raises(fit.FitError):
+        fit.tail_constant(t, np.zeros_like(t), 3e-6)
+    with pytest.raises(fit.FitError):
+        fit.tail_constant(t, np.full_like(t, np.nan), 3e-6)
+    with pytest.raises(fit.FitError):
+        fit.tail_constant(t, np.ones_like(t), 20e-6)
+
+
+def reference_records(high_error=-1.7e-3, low_error=-1.2e-3, tau_high=16e-6, tau_low=15e-6):
+    """Step run and tail run of references that start at half their level and
+    settle to a fixed error by 200 ns, then decay with the filter's constant."""
+    settled = (1.036, 0.895)
+    t = np.arange(0, fit.STOP_TIME, 0.1e-9)
+    ramp = np.clip((t - fit.CHARGE_START) / 200e-9, 0, 1)
+    high = settled[0] * (0.5 + 0.5 * ramp) + high_error * ramp * np.exp(-t / tau_high)
+    low = settled[1] * (0.5 + 0.5 * ramp) + low_error * ramp * np.exp(-t / tau_low)
+    tail_t = np.arange(0, fit.TAIL_STOP, 10e-9)
+    tail_high = settled[0] + high_error * np.exp(-tail_t / tau_high)
+    tail_low = settled[1] + low_error * np.exp(-tail_t / tau_low)
+    return t, high, low, settled, tail_t, tail_high, tail_low
+
+
+def test_reference_record_known():
+    t, high, low, settled, tail_t, tail_high, tail_low = reference_records()
+    window = settled[0] - settled[1]
+    dac = settled[1] + fit.SEARCH_CODE / 512 * window
+    curve = fit.fit_reference_record(t, high, low, settled, dac, tail_t, tail_high, tail_low)
+    assert curve["tau_high_ns"] == pytest.approx(16e3, rel=0.02)
+    assert curve["tau_low_ns"] == pytest.approx(15e3, rel=0.02)
+    assert curve["curve_ns"][0] == 0 and curve["curve_ns"][1] == pytest.approx(2.0)
+    # at 11 us each reference keeps its own error; the code sets the mix
+    for code, error in ((0, -1.2e-3 * math.exp(-11 / 15)), (511, None)):
+        if error is None:
+            share = 511 / 512
+            error = -1.2e-3 * math.exp(-11 / 15) \
+                + share * (-1.7e-3 * math.exp(-11 / 16) + 1.2e-3 * math.exp(-11 / 15))
+        assert fit.dac_error(curve, code, 11e-6) == pytest.approx(error, rel=0.02)
+    # early on the curve is the record itself
+    assert fit.dac_error(curve, 0, 100e-9) == pytest.approx(
+        np.interp(fit.CHARGE_START + 100e-9, t, low) - settled[1], abs=2e-6)
+    share = fit.SEARCH_CODE / 512
+    expect = 1 + (-1.2e-3 * math.exp(-0.302 / 15)
+                  + share * (-1.7e-3 * math.exp(-0.302 / 16) + 1.2e-3 * math.exp(-0.302 / 15))) / dac
+    assert curve["level_at_search"] == pytest.approx(expect, abs=1e-5)
+
+
+def test_reference_record_swapped_references_move_the_ends():
+    t, high, low, settled, tail_t, tail_high, tail_low = reference_records()
+    swapped = reference_records(high_error=-1.2e-3, low_error=-1.7e-3)
+    dac = 0.97
+    one = fit.fit_reference_record(t, high, low, settled, dac, tail_t, tail_high, tail_low)
+    two = fit.fit_reference_record(*swapped[:4], dac, *swapped[4:])
+    assert fit.dac_error(one, 511, 11e-6) < fit.dac_error(two, 511, 11e-6)
+    assert fit.dac_error(one, 0, 11e-6) > fit.dac_error(two, 0, 11e-6)
+
+
+def test_reference_record_fails_on_short_or_bad_input():
+    t, high, low, settled, tail_t, tail_high, tail_low = reference_records()
+    cut = t < 400e-9
+    with pytest.raises(fit.FitError):
+        fit.fit_reference_record(t[cut], high[cut], low[cut], settled, 0.97, tail_t, tail_high,
+                                 tail_low)
+    with pytest.raises(fit.FitError):
+        fit.fit_reference_record(t, high, low, (0.895, 1.036), 0.97, tail_t, tail_high, tail_low)
+    bad = high.copy()
+    bad[50] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_reference_record(t, bad, low, settled, 0.97, tail_t, tail_high, tail_low)
+    with pytest.raises(fit.FitError):
+        fit.fit_reference_record(t, high, low, settled, 0.97, tail_t[:5], tail_high[:5],
+                                 tail_low[:5])
+
+
+def test_write_curve_format(tmp_path):
+    curve = {"curve_ns": np.array([0.0, 2.0, 4.0]), "curve_high": np.array([-1.0, -0.5, -0.01]),
+             "curve_low": np.array([-1.0, -0.4, -0.02]), "tau_high_ns": 16000.0,
+             "tau_low_ns": 15000.0}
+    path = tmp_path / "curve.txt"
+    fit.write_curve(path, curve)
+    lines = path.read_text().splitlines()
+    assert lines[0].split() == ["3", "16000", "15000"]
+    assert [float(w) for w in lines[2].split()] == pytest.approx([2.0, -0.5, -0.4])
+    assert len(lines) == 4
 
 
 def test_fit_step_record_known():
@@ -221,7 +308,7 @@ def test_fit_step_record_known():
     assert found["reg_bw_mhz"] == pytest.approx(30, rel=0.05)
     assert found["reg_zeta"] == pytest.approx(0.8, abs=0.05)
     assert found["ring_power_mw"] == pytest.approx(1.21 * 2, rel=0.01)
-    assert found["level_at_search"] == pytest.approx(1 - math.exp(-298 / 30), abs=1e-3)
+    assert found["level_at_search"] == pytest.approx(1 - math.exp(-300 / 30), abs=1e-3)
     with pytest.raises(fit.FitError):
         fit.fit_step_record(t, vdac, np.full_like(t, 1.21), supply, settled)
 

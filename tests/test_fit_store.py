@@ -33,7 +33,8 @@ class Counting:
     def __call__(self, corner, log=None, **arguments):
         self.calls.append(arguments)
         params = {"table": np.arange(6.0) + len(self.calls), "curve_ns": np.array([0.0, 2.0]),
-                  "curve_level": np.array([0.5, 1.0]), "tau_tail_ns": 40.0}
+                  "curve_high": np.array([-0.5, -0.01]), "curve_low": np.array([-0.5, -0.02]),
+                  "tau_high_ns": 40.0, "tau_low_ns": 50.0}
         fit.place_curve(params, corner.dir / "model_step")
         return params
 
