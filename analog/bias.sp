@@ -93,11 +93,11 @@ xfcl   flo    vss                 sky130_fd_pr__cap_mim_m3_1 w=20   l=20   m=2 m
 * ------------------------------------------------------------------ fast charge
 * While charge is high each buffer follows its divided core node and charges
 * its filter capacitor from its output. At the release the buffer input
-* moves to the filter, which then holds the core level to within the
-* buffer's offset. The switches open about 30 ns after charge falls, so the
-* buffers have settled. They are transmission gates, because a single device
-* near 1 V with its body at a rail barely conducts, and their two halves are
-* equally wide, so that their release charges cancel.
+* moves to the filter. The switches open about 60 ns after charge falls, so
+* the buffers have settled. They are transmission gates, because a single
+* device near 1 V with its body at a rail barely conducts. The release
+* leaves each filter 1 to 3 mV off the core (the buffer's offset and the
+* switches' charge), which the filter gear below removes.
 xchp   chb    chf    vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xchn   chb    chf    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdlp   dly    chb    vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=5    ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -119,6 +119,48 @@ xlsf   lin    cdb    flo    vdd   sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32 
 xlsfn  lin    cdf    flo    vss   sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xlso   flo    cdf    vreflo vdd   sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=2 mult=2
 xlson  flo    cdb    vreflo vss   sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=2 mult=2
+
+* ------------------------------------------------------------------ filter gear
+* From the release to about 1 us after enable a PMOS bypasses each filter
+* resistor, so the filter settles on the core with a time constant near
+* 85 ns. The 10 kHz pole alone would still hold half the release error at
+* the 10 us lock time-out.
+
+* timer, about 0.26 uA into 0.4 pF, cleared while charge is on
+xtmp   tmr    pbias  vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtmr   tmr    enb    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtmc   tmr    cdb    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtmcap tmr    vss                 sky130_fd_pr__cap_mim_m3_1 w=14   l=14
+xti1p  tmb    tmr    vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xti1n  tmb    tmr    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xti2p  tdone  tmb    vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xti2n  tdone  tmb    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* gear while neither charge nor timer
+xgnp1  gmid   cdb    vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xgnp2  gear   tdone  gmid   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xgnn1  gear   cdb    vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgnn2  gear   tdone  vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgbp   gearb  gear   vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xgbn   gearb  gear   vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bypass, body at the core side
+xghp   wxd    gearb  fhi    wxd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xglp   wld    gearb  flo    wld   sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* The dummy turns on one gate delay after the bypass opens and takes back
+* its release charge. Widths set at tt for under 10 uV on either reference.
+xgdp   gd     gearb  vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xgdn   gd     gearb  vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xghd   fhi    gd     fhi    wxd   sky130_fd_pr__pfet_01v8 w=0.94 l=0.15 ad=0.27 as=0.27 pd=2.46 ps=2.46
+xgld   flo    gd     flo    wld   sky130_fd_pr__pfet_01v8 w=1.35 l=0.15 ad=0.39 as=0.39 pd=3.28 ps=3.28
+
+* The switches' drains leak about 140 pA from each filter node at 125 C,
+* 1.1 mV across 8 Mohm, which the bypass would remove and the filter then
+* slowly restore. These off devices return it from the core through their
+* 17.5 um2 drains.
+xhlk   fhi    wx     wx     wx    sky130_fd_pr__pfet_01v8 w=0.42 l=10   ad=17.5 as=0.12 pd=16.8 ps=1.42
+xllk   flo    wl     wl     wl    sky130_fd_pr__pfet_01v8 w=0.42 l=10   ad=17.5 as=0.12 pd=16.8 ps=1.42
 
 * ------------------------------------------------------------------ vrefhi buffer
 * Follower of NMOS pair, PMOS mirror and a PMOS source into the DAC. The

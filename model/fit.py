@@ -40,10 +40,12 @@ STOP_TIME = 670e-9
 CURVE_STEP = 2e-9
 
 # The reference filters' pole near 10 kHz leaves a tail of several 10 us, far
-# past the step deck, so a deck of the bias and DAC alone runs past the range
-# cases' 11 us and gives each reference's tail constant.
+# past the step deck, so a deck without the ring runs past the range cases'
+# 11 us. The curve follows the step run up to the code step and this deck
+# after it, and the tail constants come from its last 9 us.
 TAIL_STOP = 12e-6
 TAIL_FROM = 3e-6
+TAIL_FLOOR = 20e-6
 
 # Fits are kept under build/ outside build/signoff, which every sign-off run
 # empties, so a later bench at the same corner can take the fit of an
@@ -219,12 +221,13 @@ def fit_second_order(t, y):
     return bandwidth, zeta
 
 
-def tail_constant(t, error, start):
+def tail_constant(t, error, start, floor=TAIL_FLOOR):
     """Time constant of the exponential decay of error(t) after start (s).
 
-    error is the distance from the settled level. The amplitude is solved
-    for each trial constant and the best fit kept; a tail that no exponential
-    follows within 5 % of its first value is refused."""
+    error is the distance from the settled level (V). The amplitude is
+    solved for each trial constant and the best fit kept. A tail larger
+    than floor that no exponential follows within 5 % of its first value is
+    refused; below floor the best constant is taken as it is."""
     t = np.asarray(t, dtype=float)
     error = np.asarray(error, dtype=float)
     if t.shape != error.shape or not np.all(np.isfinite(error)):
@@ -243,9 +246,24 @@ def tail_constant(t, error, start):
         residual = float(np.sqrt(np.mean((values - amplitude * shape) ** 2)))
         if residual < best[0]:
             best = (residual, tau)
-    if best[0] > 0.05 * scale:
+    if scale > floor and best[0] > 0.05 * scale:
         raise FitError("tail is no exponential (%.1f %% rms off)" % (100 * best[0] / scale))
     return float(best[1])
+
+
+def carried(t, error, join):
+    """Share of a difference at join that a filter state still holds at t.
+
+    It is the decay of the record's own error from join on, never rising,
+    so a later kick does not bring an old difference back."""
+    t = np.asarray(t, dtype=float)
+    error = np.asarray(error, dtype=float)
+    start = float(np.interp(join, t, error))
+    after = t > join
+    if abs(start) < 1e-12:
+        return t[after], np.zeros(np.count_nonzero(after))
+    share = np.minimum.accumulate(np.clip(np.abs(error[after] / start), 0.0, 1.0))
+    return t[after], share
 
 
 def reference_curve(t, high, low, settled, start, stop, step=CURVE_STEP):
@@ -324,20 +342,25 @@ def step_deck(corner, folder):
     return "\n".join(lines)
 
 
-def tail_deck(corner, folder):
-    """Bias and DAC at the search code from enable, in the sequencer's order,
-    long enough for the references' tail."""
+def tail_deck(corner, folder, load_ohm):
+    """Bias, DAC at the search code and regulator from enable, in the
+    sequencer's order, long enough for the references' tail.
+
+    A resistor draws the ring's average current. The tolerance is tight,
+    because the tail is judged to a few microvolts."""
     vdd = corner.vdd
     lines = [corner.preamble("reference tail at %s" % corner.name).rstrip(),
-             ".option method=trap",
+             ".option method=trap reltol=1e-4",
              ""]
     lines += phases.supplies(vdd)
-    lines += phases.controls(vdd, code=SEARCH_CODE, regulator=None, start=None,
+    lines += phases.controls(vdd, code=SEARCH_CODE, start=None,
                              enable=[(0, 0), (CHARGE_START, 1)],
                              charge=[(0, 0), (CHARGE_START, 1), (CHARGE_END, 0)],
+                             regulator=[(0, 0), (CHARGE_START, 1)],
                              edge=80e-12)
-    lines += phases.blocks(upto="dac")
-    lines += ["cgate vdac 0 20f",
+    lines += phases.blocks(upto="ldo")
+    lines += ["* stand-in for the ring's average current",
+              "rring vreg 0 %.6g" % load_ohm,
               ".control",
               "tran 1n %g 0 10n" % TAIL_STOP,
               "wrdata %s v(vrefhi) v(vreflo)" % (folder / "tail.txt"),
@@ -423,7 +446,8 @@ def regulator_step(corner, noise=True):
     t, (vdac, vreg, supply) = spice.read_wrdata(folder / "step.txt", 3)
     params = fit_step_record(t, vdac, vreg, supply, settled)
     params["window_v"] = spice.printed(log, "v(vrefhi)") - spice.printed(log, "v(vreflo)")
-    params.update(reference_settling(corner, folder, log))
+    params.update(reference_settling(corner, folder, log,
+                                     params["vreg_v"] ** 2 / (params["ring_power_mw"] * 1e-3)))
     if noise:
         freq, density = regulator_noise(corner, params["vreg_v"], params["ring_power_mw"] * 1e-3)
         params["noise_freq"], params["noise_density"] = freq, density
@@ -432,39 +456,59 @@ def regulator_step(corner, noise=True):
     return params
 
 
-def reference_settling(corner, folder, settled_log):
-    """Both references from the step run, with tail constants from the tail
-    deck; returns the curve fields of the parameters.
+def reference_settling(corner, folder, settled_log, load_ohm):
+    """Both references from the step run and the tail run; returns the curve
+    fields of the parameters.
 
-    settled_log is the settled deck's log, with the operating points."""
+    settled_log is the settled deck's log, with the operating points, and
+    load_ohm the resistor that stands in for the ring in the tail run."""
     settled = (spice.printed(settled_log, "v(vrefhi)"), spice.printed(settled_log, "v(vreflo)"))
     t, (high, low) = spice.read_wrdata(folder / "references.txt", 2)
     (folder / "tail.txt").unlink(missing_ok=True)
-    spice.run(tail_deck(corner, folder), "tail", folder, timeout=600)
+    spice.run(tail_deck(corner, folder, load_ohm), "tail", folder, timeout=600)
     tail_t, (tail_high, tail_low) = spice.read_wrdata(folder / "tail.txt", 2)
     return fit_reference_record(t, high, low, settled, spice.printed(settled_log, "v(vdac)"),
                                 tail_t, tail_high, tail_low)
+
+
+def tail_grid(join, stop=TAIL_STOP):
+    """Curve times after join: dense over the filter gear, then sparse."""
+    return np.concatenate([np.arange(join + 5e-9, join + 500e-9, 5e-9),
+                           np.arange(join + 500e-9, 2e-6, 50e-9),
+                           np.arange(2e-6, stop - 100e-9, 200e-9)])
 
 
 def fit_reference_record(t, high, low, settled, settled_dac, tail_t, tail_high, tail_low):
     """Curve fields from the step run's references and the tail run.
 
     settled is (vrefhi, vreflo) at their operating point and settled_dac the
-    DAC output there at the search code. The curve ends before the code step;
-    each tail constant comes from the tail run after TAIL_FROM."""
-    times, error_high, error_low = reference_curve(t, high, low, settled, CHARGE_START,
-                                                   STEP_TIME - 1e-9)
-    curve = {
-        "curve_ns": times * 1e9,
-        "curve_high": error_high,
-        "curve_low": error_low,
-        "tau_high_ns": 1e9 * tail_constant(tail_t, np.asarray(tail_high) - settled[0], TAIL_FROM),
-        "tau_low_ns": 1e9 * tail_constant(tail_t, np.asarray(tail_low) - settled[1], TAIL_FROM),
-        "window_v": settled[0] - settled[1],
-    }
+    DAC output there at the search code. Both runs start at bias enable. Up
+    to the code step the curve is the step run. After it the curve is the
+    tail run, plus the step run's distance from it at the join, carried as
+    the tail run's own error decays (carried). Each tail constant past the
+    curve comes from the tail run after TAIL_FROM."""
+    join = STEP_TIME - 1e-9
+    times, error_high, error_low = reference_curve(t, high, low, settled, CHARGE_START, join)
+    window = settled[0] - settled[1]
+    grid = tail_grid(join)
+    tail_t = np.asarray(tail_t, dtype=float)
+    if tail_t.size < 10 or tail_t[0] > CHARGE_START or tail_t[-1] < grid[-1]:
+        raise FitError("tail record does not span the run")
+    curve = {"curve_ns": np.concatenate([times, grid - CHARGE_START]) * 1e9,
+             "window_v": window}
+    for name, step_error, record, level in (("high", error_high, tail_high, settled[0]),
+                                            ("low", error_low, tail_low, settled[1])):
+        record = np.asarray(record, dtype=float)
+        if record.shape != tail_t.shape or not np.all(np.isfinite(record)):
+            raise FitError("tail record of vref%s is not finite" % name[0:2])
+        error = (record - level) / window
+        difference = step_error[-1] - float(np.interp(join, tail_t, error))
+        after, share = carried(tail_t, error, join)
+        later = np.interp(grid, tail_t, error) + difference * np.interp(grid, after, share)
+        curve["curve_" + name] = np.concatenate([step_error, later])
+        curve["tau_%s_ns" % name] = 1e9 * tail_constant(tail_t, record - level, TAIL_FROM)
     curve["tau_tail_ns"] = max(curve["tau_high_ns"], curve["tau_low_ns"])
-    curve["level_at_search"] = 1.0 + dac_error(curve, SEARCH_CODE, 300e-9) \
-        / settled_dac
+    curve["level_at_search"] = 1.0 + dac_error(curve, SEARCH_CODE, 300e-9) / settled_dac
     return curve
 
 

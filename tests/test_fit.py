@@ -257,6 +257,38 @@ def test_reference_record_known():
     assert curve["level_at_search"] == pytest.approx(expect, abs=1e-5)
 
 
+def test_reference_record_carries_the_step_runs_difference():
+    # the step run sits 0.3 mV lower than the tail run on vreflo; the
+    # difference decays as the tail run's own error does
+    t, high, low, settled, tail_t, tail_high, tail_low = reference_records()
+    window = settled[0] - settled[1]
+    shifted = low - 0.3e-3 * np.exp(-t / 15e-6)
+    curve = fit.fit_reference_record(t, high, shifted, settled, 0.97, tail_t, tail_high, tail_low)
+    expect = (-1.2e-3 - 0.3e-3) * math.exp(-11 / 15)
+    assert fit.dac_error(curve, 0, 11e-6) == pytest.approx(expect, rel=0.03)
+    # a fast gear in the tail run takes the difference with it, and its
+    # later kick does not bring it back
+    gear = np.where(tail_t < 0.65e-6, tail_low - settled[1],
+                    -1.2e-3 * np.exp(-(tail_t - 0.65e-6) / 80e-9) * (tail_t < 0.95e-6)
+                    + 20e-6 * np.exp(-tail_t / 15e-6) * (tail_t >= 0.95e-6))
+    curve = fit.fit_reference_record(t, high, shifted, settled, 0.97, tail_t, tail_high,
+                                     settled[1] + gear)
+    assert fit.dac_error(curve, 0, 5e-6) == pytest.approx(20e-6 * math.exp(-5 / 15), abs=4e-6)
+    last = curve["curve_ns"][-1] * 1e-9 + fit.CHARGE_START
+    assert curve["curve_low"][-1] * window == pytest.approx(20e-6 * math.exp(-last / 15e-6),
+                                                            abs=4e-6)
+
+
+def test_carried_share_never_rises():
+    t = np.arange(0, 2e-6, 1e-9)
+    error = np.where(t < 1e-6, np.exp(-t / 100e-9), 0.5)
+    after, share = fit.carried(t, error, 0.2e-6)
+    assert np.interp(0.4e-6, after, share) == pytest.approx(math.exp(-2), rel=0.02)
+    assert np.all(np.diff(share) <= 0)
+    assert share[-1] == pytest.approx(math.exp(-8), rel=0.02)
+    assert np.all(fit.carried(t, np.zeros_like(t), 0.2e-6)[1] == 0)
+
+
 def test_reference_record_swapped_references_move_the_ends():
     t, high, low, settled, tail_t, tail_high, tail_low = reference_records()
     swapped = reference_records(high_error=-1.2e-3, low_error=-1.7e-3)
