@@ -149,7 +149,7 @@ xghp   wxd    gearb  fhi    wxd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 
 xglp   wld    gearb  flo    wld   sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * The dummy turns on one gate delay after the bypass opens and takes back
-* its release charge. Widths set at tt for under 10 uV on either reference.
+* its release charge. Widths set for under 16 uV on either reference.
 xgdp   gd     gearb  vdd    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xgdn   gd     gearb  vss    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xghd   fhi    gd     fhi    wxd   sky130_fd_pr__pfet_01v8 w=0.94 l=0.15 ad=0.27 as=0.27 pd=2.46 ps=2.46

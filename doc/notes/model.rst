@@ -33,11 +33,13 @@ The blocks follow their equations.
        within half a cycle after k/8. start holds the phase at the start
        phase.
    * - ``dac_model``
-     - vdac = s(t) (vreflo + code/512 (vrefhi − vreflo)), where s(t) is the
-       measured start-up curve of the references from bias enable. The
-       regulator is the fitted second-order response to vdac. The chain's
-       noise is added at vreg from a seeded sequence shaped to its fitted
-       spectrum. ldo_en low pulls vreg to 0 V.
+     - vdac = vreflo + code/512 (vrefhi − vreflo) + (vrefhi − vreflo)
+       (e_lo(t) + code/512 (e_hi(t) − e_lo(t))), where e_hi and e_lo are the
+       measured distances of the two references from their operating
+       points, in units of the window, from bias enable. The regulator is
+       the fitted second-order response to vdac. The chain's noise is added
+       at vreg from a seeded sequence shaped to its fitted spectrum. ldo_en
+       low pulls vreg to 0 V.
    * - ``tdc_model``
      - tdc_q[k] = level of ph_k at the reference edge, presented 0.5 ns later.
    * - ``counter_model``
@@ -125,8 +127,13 @@ listed cells.
    * - start-up and step
      - Bias, DAC, regulator, ring at band 16 and eight loaded buffers, from
        power-up in the sequencer's order, with the DAC stepped from 272 to 304
-       at 600 ns. It gives the reference start-up curve, the regulator's
+       at 600 ns. It gives both references up to the step, the regulator's
        second-order fit over the first 60 ns of the step and the ring's power.
+   * - reference tail
+     - Bias, DAC and regulator into a resistor for the ring's current, in
+       the same order, for 12 us. Past the code step the reference curve
+       follows this run, and each reference's tail constant comes from its
+       last 9 us (section 7.17).
    * - operating point
      - The settled DAC output and window at code 272.
    * - regulator noise
@@ -1036,3 +1043,82 @@ window 3.93. At ss (on fd8c9f2 with the patch) every lock case still locked
 at its word within 1.63 us (adaptive) and 2.37 us (fixed), and neither the ss
 nor the ff run reached its figures within the bench's 45 minutes on the
 loaded machine. It is not yet a fault entry.
+
+7.17 Reference tail and the filter gear
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The range cases are judged 11 us after enable, and at tt every miss of
+section 7.16 was the ring's whole range sitting 2.5 to 3 MHz below the
+fitted table. A scratch run at tt of bias, DAC at code 272 and regulator
+into a resistor, in the sequencer's order for 40 us (schematic, on
+27877e7), put vrefhi and vreflo 0.96 and 0.79 mV below their operating
+points at 11 us, with a tail constant of 16.3 us. That is 3.50 and 2.86
+codes of the 140.8 mV window at codes 511 and 0. The model's curve gave
+0.95 and 0.68 codes there, for two reasons. The fit closed the curve on its
+last 50 ns with a constant clamped at 10 us. The model also applied the
+curve as a share of the whole DAC output, whose pedestal is 2.5 windows in
+the model (1.0 V under a 0.4 V window) and 6.4 windows in the circuit
+(0.895 V under 0.141 V), so a share understates the error in codes by a
+factor of 2.1 to 2.5.
+
+The fit now keeps both references as their distance from the operating
+point in units of the window. Up to the code step they come from the step
+run. After it they come from a 12 us tail run of bias, DAC and regulator
+into a resistor for the ring's current, plus the step run's distance from
+it at the join, carried as the tail run's own error decays. Each reference
+closes past 12 us with a tail constant fitted to the tail run's last 9 us.
+The model moves the code by the two errors, so each end of the range sees
+its own reference.
+
+The table gives the model bench's figures with this fit, first on the
+circuits of 27877e7 and then with the filter gear of the regulator notes,
+section 11, attempt 7 (schematic, ``signoff sim`` of the model bench at each
+corner, one job on c3ea78b and two on 607808b, KP_TRK reset value 68).
+
+=====================  ===============  ===============  ===============  ===============
+row                    tt, c3ea78b      tt, 607808b      ss, 607808b      ff, 607808b
+=====================  ===============  ===============  ===============  ===============
+range_flag             48               0                0                0
+lock_adaptive          1.50 us          1.45 us          1.40 us          1.64 us
+lock_fixed             2.11 us          1.99 us          1.81 us          2.09 us
+same_band              0                0                0                0
+acquisition_window     0.441            0.435            0.449            0.517
+bandwidth              1.51 MHz         4.30 MHz         3.86 MHz         2.63 MHz
+jitter                 21.02 ps         21.07 ps         19.91 ps         23.98 ps
+chain_jitter           19.36 ps         19.41 ps         18.17 ps         22.45 ps
+=====================  ===============  ===============  ===============  ===============
+
+On c3ea78b the DAC output lay 4.09 and 5.32 codes below its settled level
+at codes 0 and 511 at 11 us by the fitted curve, and every case 0.5 to
+1.5 MHz inside the top end or outside the bottom end missed. With the gear
+the fitted curves put it within 0.05 code of its settled level at 11 us at
+every corner, and every range case ends as it should.
+
+Two rows moved against the clean-clone run of 4148a77 (README figures),
+whose model applied the old curve. The acquisition window at ff went from
+0.473 to 0.517, because the search now starts while the gear is still
+pulling the references in (up to 2.6 mV off at 250 ns, section 11 of the
+regulator notes), which the old curve understated. The bandwidth at tt went
+from 2.51 to 4.30 MHz, above the row's 4 MHz. The row's bandwidth follows
+the phase wander of the word-8 lock cases, and the references' drift during
+the hold raised that wander. It was 36.6 ps on c3ea78b, whose fitted curve
+drifts by about 0.2 code a microsecond then, and is 15.6 ps with the gear.
+Lower tracking gains bring the bandwidth back and cost chain jitter, as the
+table shows (KP_TRK scanned on the stored fits of 607808b with the word-8
+lock cases of the model, chain jitter from the noise budget's spectra at the
+same gains, estimates).
+
+========  ==========  ==========  ==========  ==========  ==========  ==========
+KP_TRK    bw tt       bw ss       bw ff       chain tt    chain ss    chain ff
+========  ==========  ==========  ==========  ==========  ==========  ==========
+68        4.30 MHz    3.86 MHz    2.63 MHz    19.34 ps    18.17 ps    22.45 ps
+64        3.99 MHz    3.27 MHz    2.29 MHz    19.85 ps    18.61 ps    23.26 ps
+62        3.63 MHz    2.82 MHz    2.26 MHz    20.31 ps    18.87 ps    23.90 ps
+60        3.21 MHz    2.65 MHz    2.15 MHz    20.66 ps    19.17 ps    24.63 ps
+========  ==========  ==========  ==========  ==========  ==========  ==========
+
+The chain jitter at tt in this table comes from a separate run of the noise
+budget on the stored fit (19.34 ps), which differs from the bench's 19.41 ps.
+The reset value stays at 68, so the chain jitter is unchanged and the
+bandwidth row is missed at tt by 0.30 MHz. The transistor loop bench, the
+supply bench and the spacing bench were not run on the gear.

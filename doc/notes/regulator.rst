@@ -181,6 +181,12 @@ slower than the run.
 5   attempt 2 with the DAC at 0.7 of the window, followers restored,     -3.9 and -3.3 mV (tt),
     wider switches                                                       +3.8 and +0.4 mV (ss),
                                                                          -2.9 and -3.2 mV (ff)
+6   attempt 5, then a PMOS across each filter resistor until a timer     +0.28 and +0.62 mV
+    about 1 us after enable (filter gear), the buffer input and the      (tt, settled by
+    precharge switches 1 and 2 um wide                                   239 ns)
+7   attempt 5 with the filter gear, the switches as in attempt 5, and    -2.57 and -2.63 mV (tt),
+    a leakage return on each filter node (kept)                          +2.15 and -0.84 mV (ss),
+                                                                         -1.50 and -2.40 mV (ff)
 ==  ==================================================================  ==================
 
 Attempt 1 failed for two reasons. The copy loaded pbias with about 1 pF, which
@@ -193,6 +199,75 @@ release as the beta multiplier settles. The allowed error is 0.5 % of the
 DAC's window, 0.7 mV. The row stays unmet. The errors come from the core's own
 slow settling and from the buffer offset frozen into the filter, and neither
 shrinks with a longer delay before the release.
+
+Since the multiplier change of section 17 the core is within a few microvolts
+of its operating point 250 ns after enable at tt (scratch deck of bias, DAC
+at code 272 and regulator into a resistor, 40 us). What the release leaves
+in the filters is then the whole error, -1.9 and -1.6 mV at tt, and the
+10 kHz pole keeps half of it for 11 us (tail constant 16.3 us, -0.96 and
+-0.79 mV at 11 us). That is what moved the range ends of the loop model
+(model notes, section 7.17).
+
+The filter gear of attempts 6 and 7 closes a PMOS across each 8 Mohm
+resistor from the release until a timer ends, so each filter settles on the
+divided core with a time constant near 85 ns, set by the core's source
+impedance. The timer ends at 1.09, 1.45 and 0.81 us after enable at tt, ss
+and ff. The failures met on the way, each in a scratch deck of bias, DAC and
+regulator at the corner named, were these.
+
+* A transmission gate as the bypass left a kick of -0.15 to -0.74 mV when it
+  opened (tt), because its NMOS barely conducts near 1 V and its full gate
+  swing couples. The bypass is a PMOS with its body at the core side.
+* A dummy gated with the bypass's own edge took its charge back through the
+  bypass, which was still on, and did nothing. The dummy's gate is now one
+  inverter later, and its width was set so that each reference moves by
+  under 16 uV at tt, ss and ff.
+* At ss (125 C) the gear settled the filters 1.1 mV above their operating
+  point, because the switches' drains leak about 140 pA from each filter
+  node and the 8 Mohm turns that into an offset, which the bypass removes
+  and the filter then restores over 16 us. A long-channel PMOS held off,
+  with a 17.5 um2 drain on the filter node and its well on the core node,
+  returns the current (within 10 uV at tt, ss and ff).
+* Wells of the switches at the references forward-biased while the
+  references came up, and the filters started 10 to 1000 mV off.
+* An 8 um switch that moved the buffer input to the filter at the end of
+  the gear kicked the references by 1.5 to 3.8 mV (tt, ss, ff).
+
+In attempt 6 the buffer followed the core until the end of the gear, so the
+DAC saw the settled core from about 200 ns on, and the row was met at tt
+(239 ns, regulator bench on the scratch copy). Its 1 um switch from the
+filter to the buffer input, on in lock, put its own noise on the buffer
+input, and with 1 and 2 um switches throughout the rail rejection at the
+references fell to 29.8 dB and the vreg noise rose to 29.7 nV/rtHz (tt).
+With the lock switch back at 8 um and only the others small, the
+rejection was 33.3 dB at tt. Attempt 7 keeps every switch as in attempt 5
+and adds the gear and the leakage return. The regulator bench gave the
+figures below (schematic, ``signoff sim`` at each corner, attempt 5 on
+27877e7 and attempt 7 on 607808b).
+
+======================================  =============  =============  =============
+figure                                  tt             ss             ff
+======================================  =============  =============  =============
+ref_settle_ns, attempt 5                1190 (bound)   1190 (bound)   1190 (bound)
+ref_settle_ns, attempt 7                353            408            381
+ref_psrr_20mhz_db, attempt 5            36.9           33.1           41.9
+ref_psrr_20mhz_db, attempt 7            37.9           34.0           39.8
+noise_nv, attempt 5                     25.2           27.7           22.1
+noise_nv, attempt 7                     25.1           27.6           22.1
+psrr_20mhz_db, attempt 5                26.1           14.9           21.4
+psrr_20mhz_db, attempt 7                26.1           14.7           21.3
+headroom_mv, attempt 5                  174.6          156.8          181.0
+headroom_mv, attempt 7                  174.6          155.3          181.0
+======================================  =============  =============  =============
+
+At ss the window moved up by 1.1 mV, because the filters no longer sit
+below the core by the leakage offset, and the rejection at vreg fell by
+0.2 dB. At ff the rejection at the references fell from 41.9 to 39.8 dB. The DAC bench at tt (16.5 codes of carry glitch, DNL 0.17 LSB,
+monotonic) and the start-up bench at tt and ss (ring_start 170.4 and
+172.2 ns, 175.4 ns at ss and -40 C) gave the figures of attempt 5 again.
+The row stays unmet with attempt 7, at 353 to 408 ns. After the gear the
+references stay within 16 uV (0.06 code) of their operating point at every
+corner (scratch decks, 3 us), against 0.96 mV at 11 us before.
 
 12 DAC carry glitch
 -------------------
