@@ -1120,5 +1120,12 @@ KP_TRK    bw tt       bw ss       bw ff       chain tt    chain ss    chain ff
 The chain jitter at tt in this table comes from a separate run of the noise
 budget on the stored fit (19.34 ps), which differs from the bench's 19.41 ps.
 The reset value stays at 68, so the chain jitter is unchanged and the
-bandwidth row is missed at tt by 0.30 MHz. The transistor loop bench, the
+bandwidth row is missed at tt by 0.30 MHz.
+
+The loop bench at tt on 41be954 (stored fit of 607808b, schematic) locked
+with a peak error of 1 (T/16) and a wander of 80.9 ps, as before, but the
+agreement on the phase step came out at 214.3 % against 157 % in the
+clean-clone run of 4148a77. The model settled for good after 11.55 cycles
+with a peak excursion of 7.33 codes, the transistors after 8.06 cycles and
+2.33 codes. The cause was not traced. The loop bench at ss and ff, the
 supply bench and the spacing bench were not run on the gear.
