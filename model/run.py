@@ -49,7 +49,7 @@ V_THRESHOLD = 0.5
 # limit of 48 codes at 0.6 MHz a code, and the preset gain in quarter codes
 # per count of 3.125 MHz at the 32-cycle cap.
 GAIN_MHZ = 0.65
-FILTER_GAINS = {"kp_acquire": 354, "ki_acquire": 177, "kp_track": 68, "ki_track": 28}
+FILTER_GAINS = {"kp_acquire": 354, "ki_acquire": 177, "kp_track": 62, "ki_track": 28}
 TRAVEL_MHZ = 48 * 0.6
 COUNT_MHZ = REF_MHZ / 32
 

@@ -147,7 +147,7 @@ def test_block_models_known(tmp_path):
 def test_settings_scale_with_the_dac_gain():
     slow = run.settings(0.325)
     fast = run.settings(1.3)
-    assert fast == {"kp_acquire": 177, "ki_acquire": 88, "kp_track": 34, "ki_track": 14,
+    assert fast == {"kp_acquire": 177, "ki_acquire": 88, "kp_track": 31, "ki_track": 14,
                     "travel": 22, "preset_gain": 10}
     assert slow["kp_acquire"] == 708 and slow["travel"] == 89 and slow["preset_gain"] == 38
     with pytest.raises(run.ModelError):

@@ -1119,8 +1119,11 @@ KP_TRK    bw tt       bw ss       bw ff       chain tt    chain ss    chain ff
 
 The chain jitter at tt in this table comes from a separate run of the noise
 budget on the stored fit (19.34 ps), which differs from the bench's 19.41 ps.
-The reset value stays at 68, so the chain jitter is unchanged and the
-bandwidth row is missed at tt by 0.30 MHz.
+KP_TRK 62 is now the reset value (rtl/regs.sv, the model's filter gains and
+the register table). It leaves 0.37 MHz below the row's top at tt and
+0.26 MHz above its bottom at ff, where 64 would leave 0.01 MHz at tt. The
+chain jitter rises by 0.7 to 1.5 ps on a row that is missed at every corner
+anyway.
 
 The loop bench at tt on 41be954 (stored fit of 607808b, schematic) locked
 with a peak error of 1 (T/16) and a wander of 80.9 ps, as before, but the
