@@ -5,14 +5,15 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benches import spice
+from benches import running, spice
 from benches.counting import count_errors, expected_counts, sample_word
-from benches.measure import MeasureError, crossings, frequency
-from benches.phases import core, level_source
+from benches.measure import MeasureError, crossings
+from benches.phases import core, level_source, rule
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -22,9 +23,21 @@ PHASES = 8
 REF_PERIOD = 10e-9
 REF_EDGE = 100e-12
 TREE_DELAYS = (0.3e-9, 1.5e-9)
-SETTLE = 12e-9
-PROBE = 15e-9
+LEAD = 2e-9              # running start to the first reference edge
 READ_AFTER = 2e-9
+# The count moves up to two and a half ring periods after the reference
+# edge plus the capture's own delay, so each run holds three periods and
+# 1 ns after its last edge.
+TAIL_PERIODS = 3
+# Time steps a ring period. The counted run keeps the step of the last
+# load run, so both see the same ring frequency and the edges keep their
+# phases. At 25 steps the counts and captures matched those at 50 steps.
+STEPS = 25
+# first load run: 50 steps a period of a bound on the ring's speed at the
+# search code, which falls by about 2.3 % a band
+LOAD_BOUND = 1.3e9
+BAND_SLOPE = 0.023
+WORKERS = 2
 
 # clock gates of one sampler (4 um tail, four precharge PMOS), eight times
 SAMPLER_CLOCK = [
@@ -50,14 +63,17 @@ def kit_cells(names, folder):
     return path
 
 
-def deck(corner, bands, ref_edges, stop, step, flops=True):
+def deck(corner, band, point, ref_edges, stop, step):
+    """One band, started at the ring's running point."""
     vdd = corner.vdd
     # KLU solves faster than Sparse 1.3 and gives the same waveforms within 0.2 uV
-    lines = [corner.preamble("counter: ring, buffers, counter and the logic's flops at %s" % corner.name).rstrip(),
+    lines = [corner.preamble("counter: ring, buffers, counter and the logic's flops at %s, band %d"
+                             % (corner.name, band)).rstrip(),
              ".option method=trap klu",
-             ".include %s" % kit_cells(["sky130_fd_sc_hd__dfxtp_1"], corner.dir),
+             ".include %s" % (Path(corner.dir) / "kitcells.spice"),
              ""]
-    lines += core(corner, SEARCH_CODE, bands, counter="real")
+    lines += core(corner, SEARCH_CODE, [(0, band)], counter="real", start=None)
+    lines += [rule("running point")] + running.start_lines(point) + [""]
     lines += ["* ---------------------------------------------------------------- reference and counter enable"]
     lines += level_source("ce", "cnt_en", vdd, [(0, 1)])
     lines += ["vref ref_s 0 pwl(%s)" % pulses(ref_edges, vdd),
@@ -69,16 +85,15 @@ def deck(corner, bands, ref_edges, stop, step, flops=True):
     lines += ["* count route to the logic (wire estimate)"]
     lines += ["ccnt%d cnt%d 0 10f" % (k, k) for k in range(5)]
     probes = ["v(ref_in)", "v(clk0)"] + ["v(cnt%d)" % k for k in range(5)]
-    if flops:
-        lines += ["", "* ---------------------------------------------------------------- logic flops",
-                  "* clocked from the reference through the estimated clock-tree delay"]
-        for n, tree in enumerate(TREE_DELAYS):
-            lines += ["vtree%d tree%d_s 0 pwl(%s)" % (n, n, pulses([e + tree for e in ref_edges], vdd)),
-                      "rtree%d tree%d_s tree%d 50" % (n, n, n)]
-            for k in range(5):
-                lines.append("xflop%d_%d tree%d cnt%d 0 0 vdd vdd read%d_%d sky130_fd_sc_hd__dfxtp_1"
-                             % (n, k, n, k, n, k))
-                probes.append("v(read%d_%d)" % (n, k))
+    lines += ["", "* ---------------------------------------------------------------- logic flops",
+              "* clocked from the reference through the estimated clock-tree delay"]
+    for n, tree in enumerate(TREE_DELAYS):
+        lines += ["vtree%d tree%d_s 0 pwl(%s)" % (n, n, pulses([e + tree for e in ref_edges], vdd)),
+                  "rtree%d tree%d_s tree%d 50" % (n, n, n)]
+        for k in range(5):
+            lines.append("xflop%d_%d tree%d cnt%d 0 0 vdd vdd read%d_%d sky130_fd_sc_hd__dfxtp_1"
+                         % (n, k, n, k, n, k))
+            probes.append("v(read%d_%d)" % (n, k))
     lines += ["", ".control",
               "tran %g %g 0 %g" % (step, stop, step),
               "wrdata counter.txt %s" % " ".join(probes),
@@ -97,62 +112,67 @@ def pulses(edges, vdd):
     return " ".join(points)
 
 
-def probe_frequencies(corner):
-    """Ring frequency at each band with the reference idle."""
-    bands = [(PROBE * n, band) for n, band in enumerate(BANDS)]
-    text, columns = deck(corner, bands, [], PROBE * len(BANDS), 15e-12, flops=False)
-    spice.run(text, "probe", corner.dir)
-    t, columns = spice.read_wrdata(corner.dir / "counter.txt", columns)
-    (corner.dir / "counter.txt").rename(corner.dir / "probe.txt")
-    result = []
-    for n in range(len(BANDS)):
-        keep = (t > PROBE * n + PROBE / 2) & (t < PROBE * (n + 1))
-        result.append(frequency(t[keep], columns[1][keep], corner.vdd / 2))
-    return result
+def schedule(period):
+    """PHASES + 1 reference edges from LEAD, spaced by a whole number of ring
+    periods plus an eighth, the whole number chosen to keep the spacing near
+    REF_PERIOD, so that the captures fall at PHASES evenly spread ring
+    phases. Returns the edges and the stop time."""
+    if not period > 0:
+        raise MeasureError("ring period must be positive")
+    spacing = period * (np.round(REF_PERIOD / period) + 1.0 / PHASES)
+    edges = LEAD + spacing * np.arange(PHASES + 1)
+    tail = max(READ_AFTER + max(TREE_DELAYS), TAIL_PERIODS * period) + 1e-9
+    return edges, edges[-1] + tail
 
 
-def schedule(periods):
-    """Band steps and reference edges: after SETTLE at each band, PHASES + 1
-    edges spaced by a whole number of ring periods plus an eighth, the whole
-    number chosen to keep the spacing near REF_PERIOD, so that the captures
-    fall at PHASES evenly spread ring phases."""
-    bands, edges, groups = [], [], []
-    start = 0.0
-    for band, period in zip(BANDS, periods):
-        bands.append((start, band))
-        first = start + SETTLE
-        spacing = period * (np.round(REF_PERIOD / period) + 1.0 / PHASES)
-        group = [first + n * spacing for n in range(PHASES + 1)]
-        edges += group
-        groups.append(group)
-        start = group[-1] + READ_AFTER + max(TREE_DELAYS) + 1e-9
-    # The count moves up to a ring period after the capture's own delay, past
-    # 5.5 ns at ss and band 31, so the run holds a whole reference period after
-    # the last edge.
-    return bands, edges, groups, max(start, edges[-1] + REF_PERIOD) + 1e-9
+def ring_phases(ring, edges):
+    """Phase of the ring (0 to 1, from a rising clk0 edge) at each reference edge."""
+    ring = np.asarray(ring, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    index = np.searchsorted(ring, edges)
+    if ring.size < 2 or np.any(index < 1) or np.any(index >= ring.size):
+        raise MeasureError("a reference edge lies outside the ring's edges")
+    return (edges - ring[index - 1]) / (ring[index] - ring[index - 1])
+
+
+def phase_gap(phases):
+    """Largest gap between ring phases, taken round the cycle."""
+    phases = np.sort(np.mod(np.asarray(phases, dtype=float), 1.0))
+    if phases.size < 2:
+        raise MeasureError("need two phases")
+    return float(max(np.max(np.diff(phases)), phases[0] + 1 - phases[-1]))
+
+
+def run_band(corner, band):
+    """Running start and counted run of one band: frequency, edges, waves."""
+    folder = Path(corner.dir) / ("band%02d" % band)
+    step = (1 + BAND_SLOPE * band) / (50 * LOAD_BOUND)
+    point = running.start(corner, band, SEARCH_CODE, folder, step, steps=STEPS)
+    edges, stop = schedule(1 / point.frequency)
+    text, columns = deck(corner, band, point, edges, stop, point.step)
+    (folder / "counter.txt").unlink(missing_ok=True)
+    spice.run(text, "counter", folder, timeout=3600)
+    t, waves = spice.read_wrdata(folder / "counter.txt", columns)
+    return point.frequency, edges, t, waves
 
 
 def main():
     corner = spice.Corner()
     vdd = corner.vdd
-    f_probe = probe_frequencies(corner)
-    periods = [1 / f for f in f_probe]
-    bands, edges, groups, stop = schedule(periods)
-    step = min(periods) / 50
-    text, columns = deck(corner, bands, edges, stop, step)
-    spice.run(text, "counter", corner.dir, timeout=3600)
-    t, waves = spice.read_wrdata(corner.dir / "counter.txt", columns)
-    pin, clk, cnt, reads = waves[0], waves[1], waves[2:7], waves[7:]
-
-    pin_edges = crossings(t, pin, vdd / 2, "rise")
-    if pin_edges.size != len(edges):
-        raise MeasureError("%d reference edges seen for %d sent" % (pin_edges.size, len(edges)))
-    ring = crossings(t, clk, vdd / 2, "rise")
+    kit_cells(["sky130_fd_sc_hd__dfxtp_1"], corner.dir)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = [pool.submit(run_band, corner, band) for band in BANDS]
+        runs = [job.result() for job in runs]
 
     errors = 0
     first, last = [], []
-    for band, group in zip(BANDS, groups):
-        group = np.asarray(group)
+    for band, (f_start, group, t, waves) in zip(BANDS, runs):
+        pin, clk, cnt, reads = waves[0], waves[1], waves[2:7], waves[7:]
+        pin_edges = crossings(t, pin, vdd / 2, "rise")
+        if pin_edges.size != group.size:
+            raise MeasureError("band %d: %d reference edges seen for %d sent" % (band, pin_edges.size, group.size))
+        ring = crossings(t, clk, vdd / 2, "rise")
+
         allowed = [expected_counts(ring, a, b) for a, b in zip(group[:-2], group[1:-1])]
         for n, tree in enumerate(TREE_DELAYS):
             words = sample_word(t, reads[5 * n:5 * n + 5], vdd / 2, group[1:] + tree + READ_AFTER)
@@ -169,10 +189,10 @@ def main():
             first.append(moved.min() - edge)
             last.append(moved.max() - edge)
         inside = ring[(ring > group[0]) & (ring < group[-1])]
-        print("band %2d: %.1f MHz, reference phases over the ring period: %s" % (
-            band, (inside.size - 1) / (inside[-1] - inside[0]) / 1e6,
-            " ".join("%.2f" % (((e - group[0]) % (1 / f_probe[BANDS.index(band)])) * f_probe[BANDS.index(band)])
-                     for e in group[:-1])))
+        phases = ring_phases(ring, group[:-1])
+        print("band %2d: %.1f MHz at the start, %.1f MHz across the edges, ring phases %s, largest gap %.3f" % (
+            band, f_start / 1e6, (inside.size - 1) / (inside[-1] - inside[0]) / 1e6,
+            " ".join("%.2f" % phase for phase in phases), phase_gap(phases)))
 
     spice.figure("count_errors", errors, "%d")
     spice.figure("capture_min_ns", min(first) * 1e9)

@@ -169,10 +169,11 @@ def core(corner, code, bands, samplers="dummy", counter="dummy", start=0.2e-9, r
     with the reference on the net ref, which the caller must drive. rails
     maps bias, dac, ldo, clkbuf, saff and counter to their own supply nets,
     which the caller must drive, and then the ring current is read in the
-    source vring."""
+    source vring. start is the release of the held ring, or None for a deck
+    started at a running point, whose start input stays low."""
     vdd = corner.vdd
     lines = supplies(vdd)
-    lines += controls(vdd, code, bands, start=[(0, 1), (start, 0)])
+    lines += controls(vdd, code, bands, start=0 if start is None else [(0, 1), (start, 0)])
     lines += blocks(rails=rails, ring_probe=bool(rails))
     lines += loads(samplers, counter, rails=rails)
     return lines

@@ -2,6 +2,9 @@
 # running.py    regulator and ring started at their running point
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
+from typing import NamedTuple
+
 import numpy as np
 
 from benches import measure, phases, spice
@@ -20,6 +23,9 @@ RING_NODES = (["ph%d" % k for k in range(8)]
               + ["clk%d" % k for k in range(8)])
 
 LOAD_EXPONENT = 2.0     # ring supply current against vreg, about C V f with f near V
+
+# load runs of a running start: stop and start of the mean, s
+LOAD_RUNS = ((16e-9, 8e-9), (8e-9, 1e-9))
 
 
 class LoadError(ValueError):
@@ -145,3 +151,68 @@ def running_load(t, vreg, current, clock, level, start, stop=None):
     if not (amps > 0 and volts > 0):
         raise LoadError("ring load is not positive")
     return amps, volts
+
+
+# ---------------------------------------------------------------- running start
+
+class Point(NamedTuple):
+    levels: dict        # regulator nodes, V
+    ring: dict          # ring and buffer nodes, V
+    frequency: float    # clk0 over the last load run's mean, Hz
+    amps: float         # ring supply current over that mean, A
+    volts: float        # vreg over that mean, V
+    step: float         # time step of the last load run, s
+
+
+def load_run(corner, band, code, folder, name, stop, mean_from, step, levels=None, ring=None):
+    """One ring load run: the ring nodes at its end, and the mean current,
+    vreg and clk0 frequency over its whole cycles from mean_from."""
+    vdd = corner.vdd
+    text = ring_load_deck(
+        corner.preamble("ring load %s at %s, band %d, code %d" % (name, corner.name, band, code)),
+        vdd, band, code, stop * 1e9, step * 1e12, name + ".dat", levels, ring, snapshot_ns=stop * 1e9)
+    log = spice.run(text, name, folder, timeout=900)
+    ring = read_snapshot(log)
+    t, (vreg, current, clock) = spice.read_wrdata(Path(folder) / (name + ".dat"), 3)
+    amps, volts = running_load(t, vreg, current, clock, vdd / 2, mean_from)
+    edges = measure.crossings(t, clock, vdd / 2)
+    edges = edges[edges >= mean_from]
+    return ring, amps, volts, (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def regulator_levels(corner, code, folder, name, amps, volts):
+    """Regulator nodes at the operating point with the ring's running load."""
+    vdd = corner.vdd
+    text = regulator_deck(corner.preamble("regulator at ring load %s at %s, code %d" % (name, corner.name, code)),
+                          vdd, code, amps, volts)
+    log = spice.run(text, name, folder, timeout=600)
+    levels = {n: spice.printed(log, "v(%s)" % n) for n in REGULATOR_NODES}
+    if not all(0 < level < vdd for level in levels.values()):
+        raise spice.SimError("regulator levels at code %d are off: %s" % (
+            code, ", ".join("%s %.4f V" % item for item in levels.items())))
+    return levels
+
+
+def start(corner, band, code, folder, step, name="start", runs=LOAD_RUNS, steps=None):
+    """Running point of the regulator and ring at band and code.
+
+    The first load run starts from the held ring. Its load sets the
+    regulator's operating point, which with the ring nodes at the end of
+    that run starts the next load run, and so on. The levels returned come
+    from the last run's load, and the ring nodes from its end, so a deck
+    started from them has the ring settled at its first edge. step is the
+    time step of the first run, and with steps every later run takes that
+    many steps a period of the run before it."""
+    levels, ring = None, None
+    for number, (stop, mean_from) in enumerate(runs, 1):
+        if steps and number > 1:
+            step = 1 / (steps * frequency)
+        ring, amps, volts, frequency = load_run(corner, band, code, folder, "%s_load%d" % (name, number),
+                                                stop, mean_from, step, levels, ring)
+        levels = regulator_levels(corner, code, folder, "%s_regulator%d" % (name, number), amps, volts)
+    return Point(levels, ring, frequency, amps, volts, step)
+
+
+def start_lines(point):
+    """.ic cards that start a deck at a running point."""
+    return initial(point.levels, REGULATOR_NODES) + initial(point.ring, RING_NODES)

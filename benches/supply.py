@@ -4,21 +4,18 @@
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from benches import measure, phases, spice, tuning
+from benches import measure, phases, running, spice, tuning
 
 TARGET_MHZ     = 800.0
 TOLERANCE      = 0.015       # settled frequency off target before the code is corrected
 ACCEPT         = 0.05        # settled frequency off target that voids the run
 TONE           = 20e6
 TONE_PP        = 20e-3
-SETTLE         = 250e-9      # quiet run from the operating point to the snapshot
-SNAPSHOT       = 25e-9       # stored tail of that run
-SETTLE_STEP    = 1 / (50 * TARGET_MHZ * 1e6)
-LEAD           = 10e-9       # after the snapshot, before the window
+LOAD_STEP      = 1 / (50 * TARGET_MHZ * 1e6)
+LEAD           = 10e-9       # tone on to the window
 WINDOW         = 4 / TONE
 # The window figures at tt moved by up to 0.07 ps between 200 and 150 steps a
 # cycle, with no trend, and by no more at 100 steps, so the window runs at 100.
@@ -101,58 +98,9 @@ def drift(edges, span):
     return float(f_last / f_first - 1)
 
 
-# ---------------------------------------------------------------- snapshot
-
-def read_snapshot(path):
-    """Node voltages at the last point of an ngspice ASCII raw file.
-
-    Branch currents and device-internal nodes are left out."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimError("missing raw file %s" % path)
-    lines = path.read_text(errors="replace").splitlines()
-    try:
-        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise spice.SimError("%s is not an ASCII raw file" % path) from None
-    names, kinds = [], []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) < 3:
-            raise spice.SimError("%s: garbled variable line %r" % (path, line))
-        names.append(fields[1])
-        kinds.append(fields[2])
-    body = [l for l in lines[values:] if l.strip()]
-    if len(body) < count or len(body) % count:
-        raise spice.SimError("%s: incomplete last point" % path)
-    last = body[-count:]
-    numbers = [last[0].split()[1]] + [l.split()[0] for l in last[1:]]
-    snapshot = {}
-    for name, kind, text in zip(names, kinds, numbers):
-        if kind != "voltage" or "#" in name:
-            continue
-        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
-        value = float(text)
-        if not np.isfinite(value):
-            raise spice.SimError("%s: node %s is not finite" % (path, node))
-        snapshot[node] = value
-    if not snapshot:
-        raise spice.SimError("%s holds no node voltage" % path)
-    return snapshot
-
-
-def initial_conditions(snapshot):
-    # rails and driver nodes are set by their sources
-    skip = set(RAILS) | {"0"}
-    return [".ic v(%s)=%.9g" % (node, value) for node, value in sorted(snapshot.items())
-            if node not in skip and not node.endswith("_s")]
-
-
 # ---------------------------------------------------------------- deck
 
-def deck(corner, band, code, toned, control, snapshot=None):
+def deck(corner, band, code, toned, control, point=None):
     vdd = corner.vdd
     title = "supply tone at %s, band %d, code %d, tone on %s" % (
         corner.name, band, code, " ".join(toned) or "no rail")
@@ -165,42 +113,32 @@ def deck(corner, band, code, toned, control, snapshot=None):
         else:
             lines.append("v%s %s 0 %g" % (rail, rail, vdd))
     lines.append("")
-    # a restored run starts with the ring running
-    start = 0 if snapshot else [(0, 1), (0.2e-9, 0)]
+    # a run from the running point starts with the ring running
+    start = 0 if point else [(0, 1), (0.2e-9, 0)]
     lines += phases.controls(vdd, code, band, start=start, edge=80e-12)
     lines += phases.blocks(rails=BLOCK_RAILS)
     lines += phases.loads(rails=BLOCK_RAILS)
-    if snapshot:
-        lines += [phases.rule("snapshot of the settled quiet run")]
-        lines += initial_conditions(snapshot) + [""]
+    if point:
+        lines += [phases.rule("running point")]
+        lines += running.start_lines(point) + [""]
     lines += [".control"] + control + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def settle(corner, band, code, name):
-    """Quiet run from the operating point: settled frequency and snapshot."""
-    folder = corner.dir / name
-    edges_file, raw = folder / "clk0.dat", folder / "settled.raw"
-    for path in (edges_file, raw):
-        path.unlink(missing_ok=True)
-    control = ["set filetype=ascii",
-               "tran %g %g %g %g" % (SETTLE_STEP, SETTLE, SETTLE - SNAPSHOT, SETTLE_STEP),
-               "wrdata %s v(clk0)" % edges_file,
-               "write %s" % raw]
-    spice.run(deck(corner, band, code, (), control), name, folder, timeout=3600)
-    t, (clk,) = spice.read_wrdata(edges_file, 1)
-    f = measure.frequency(t, clk, corner.vdd / 2)
-    return f / 1e6, read_snapshot(raw)
+def settle(corner, band, code):
+    """Running point at band and code, and its frequency in MHz."""
+    point = running.start(corner, band, code, corner.dir / ("start_%d" % code), LOAD_STEP)
+    return point.frequency / 1e6, point
 
 
-def window(corner, band, code, toned, snapshot, name):
-    """Edges of clk0 in the window of a run restored from the snapshot."""
+def window(corner, band, code, toned, point, name):
+    """Edges of clk0 in the window of a run from the running point."""
     folder = corner.dir / name
     path = folder / "clk0.dat"
     path.unlink(missing_ok=True)
     control = ["tran %g %g %g %g" % (STEP, LEAD + WINDOW, LEAD, STEP),
                "wrdata %s v(clk0)" % path]
-    spice.run(deck(corner, band, code, toned, control, snapshot), name, folder, timeout=3600)
+    spice.run(deck(corner, band, code, toned, control, point), name, folder, timeout=3600)
     t, (clk,) = spice.read_wrdata(path, 1)
     return measure.crossings(t, clk, corner.vdd / 2, "rise")
 
@@ -221,20 +159,20 @@ def find_setting(corner):
 
 
 def settled_setting(corner):
-    """Settle at the code that the tuning sweep gives for 800 MHz, and correct
-    a code still off target once more with the sweep's gain."""
+    """Running point at the code that the tuning sweep gives for 800 MHz,
+    with a code still off target corrected once more with the sweep's gain."""
     band, code, gain = find_setting(corner)
     if not gain > 0:
         raise measure.MeasureError("the sweep's frequency does not rise with the DAC code")
-    f, snapshot = settle(corner, band, code, "settle_%d" % code)
-    print("band %d code %d: %.1f MHz settled after %.0f ns" % (band, code, f, SETTLE * 1e9))
+    f, point = settle(corner, band, code)
+    print("band %d code %d: %.1f MHz at the running point" % (band, code, f))
     if abs(f / TARGET_MHZ - 1) > TOLERANCE:
         code = int(np.clip(round(code + (TARGET_MHZ - f) / gain), 0, tuning.CODES - 1))
-        f, snapshot = settle(corner, band, code, "settle_%d" % code)
-        print("band %d code %d: %.1f MHz settled after %.0f ns" % (band, code, f, SETTLE * 1e9))
+        f, point = settle(corner, band, code)
+        print("band %d code %d: %.1f MHz at the running point" % (band, code, f))
     if abs(f / TARGET_MHZ - 1) > ACCEPT:
         raise measure.MeasureError("settled ring at %.1f MHz, not near %.0f MHz" % (f, TARGET_MHZ))
-    return band, code, snapshot
+    return band, code, point
 
 
 # ---------------------------------------------------------------- bench
@@ -243,13 +181,14 @@ def main():
     corner = spice.Corner()
     print("supply bench at corner %s (transistors, noiseless: deterministic supply-induced jitter)"
           % corner.name)
-    band, code, snapshot = settled_setting(corner)
+    band, code, point = settled_setting(corner)
 
-    # quiet twin and toned runs from one snapshot; ngspice is deterministic,
-    # so whatever the quiet run still does is removed edge by edge
+    # quiet twin and toned runs from one running point; ngspice is
+    # deterministic, so whatever the quiet run still does is removed edge
+    # by edge
     runs = [(QUIET, ())] + [(name, toned) for name, toned in CASES]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(window, corner, band, code, toned, snapshot, name)
+        jobs = [pool.submit(window, corner, band, code, toned, point, name)
                 for name, toned in runs]
         edges = dict(zip([name for name, _ in runs], [job.result() for job in jobs]))
 

@@ -108,12 +108,32 @@ def test_slow_window_bad_input_fails():
 
 # ---------------------------------------------------------------- counter schedule
 
-def test_counter_run_holds_a_reference_period_after_the_last_edge():
+def test_counter_edges_sweep_the_ring_phase():
     from benches import counter
-    periods = [1 / 800e6, 1 / 560e6, 1 / 420e6]
-    bands, edges, groups, stop = counter.schedule(periods)
-    assert stop >= edges[-1] + counter.REF_PERIOD
-    assert stop < edges[-1] + 2 * counter.REF_PERIOD
-    assert [band for _, band in bands] == list(counter.BANDS)
-    assert all(len(group) == counter.PHASES + 1 for group in groups)
-    assert all(b > a for a, b in zip(edges[:-1], edges[1:]))
+    for period in (1 / 1000e6, 1 / 650e6, 1 / 420e6):
+        edges, stop = counter.schedule(period)
+        assert edges.size == counter.PHASES + 1 and edges[0] == pytest.approx(counter.LEAD)
+        spacing = np.diff(edges)
+        assert np.allclose(spacing, spacing[0]) and abs(spacing[0] - counter.REF_PERIOD) <= period / 2
+        assert (spacing[0] / period) % 1 == pytest.approx(1 / counter.PHASES)
+        assert stop >= edges[-1] + counter.TAIL_PERIODS * period
+        assert stop >= edges[-1] + counter.READ_AFTER + max(counter.TREE_DELAYS)
+    with pytest.raises(MeasureError):
+        counter.schedule(0.0)
+
+
+def test_ring_phases_known_and_gap():
+    from benches import counter
+    ring = np.arange(20) * 1.0e-9
+    phases = counter.ring_phases(ring, [2.25e-9, 5.5e-9, 7.0e-9 + 1e-15])
+    assert phases == pytest.approx([0.25, 0.5, 0.0], abs=1e-5)
+    assert counter.phase_gap([0.0, 0.25, 0.5, 0.75]) == pytest.approx(0.25)
+    # the gap round the cycle counts, in either order
+    assert counter.phase_gap([0.07, 0.24, 0.12]) == pytest.approx(0.83)
+    assert counter.phase_gap([0.24, 0.12, 0.07]) == pytest.approx(0.83)
+    with pytest.raises(MeasureError):
+        counter.ring_phases(ring, [25e-9])
+    with pytest.raises(MeasureError):
+        counter.ring_phases(ring, [-1e-9])
+    with pytest.raises(MeasureError):
+        counter.phase_gap([0.5])

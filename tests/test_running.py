@@ -85,3 +85,36 @@ def test_ring_load_deck_from_running_ring():
     assert ".ic" not in held and "meas" not in held
     with pytest.raises(running.LoadError):
         running.ring_load_deck("* title", 1.8, 10, 277, 8.0, 22.0, "x.dat", LEVELS, {"ph0": 0.7})
+
+
+# ---------------------------------------------------------------- running start
+
+def test_start_chains_its_load_runs(monkeypatch):
+    calls = []
+
+    def load_run(corner, band, code, folder, name, stop, mean_from, step, levels=None, ring=None):
+        calls.append((name, stop, mean_from, step, levels, ring))
+        number = len(calls)
+        return {"ring": number}, 5e-3 / number, 1.4, 800e6 / number
+
+    def regulator_levels(corner, code, folder, name, amps, volts):
+        return {"load": amps}
+
+    monkeypatch.setattr(running, "load_run", load_run)
+    monkeypatch.setattr(running, "regulator_levels", regulator_levels)
+    point = running.start(None, 10, 277, "folder", 20e-12, steps=25)
+    assert [call[0] for call in calls] == ["start_load1", "start_load2"]
+    assert calls[0][3:] == (20e-12, None, None)
+    # the second run starts from the first one's levels and ring, at 25 steps of its period
+    assert calls[1][3] == pytest.approx(1 / (25 * 800e6))
+    assert calls[1][4:] == ({"load": 5e-3}, {"ring": 1})
+    assert point.levels == {"load": 2.5e-3} and point.ring == {"ring": 2}
+    assert point.frequency == pytest.approx(400e6) and point.step == pytest.approx(50e-12)
+
+
+def test_start_lines_need_every_node():
+    point = running.Point(LEVELS, {name: 0.7 for name in running.RING_NODES}, 8e8, 5e-3, 1.4, 20e-12)
+    lines = running.start_lines(point)
+    assert lines[0] == ".ic v(vreg)=1.44" and len(lines) == 4 + len(running.RING_NODES)
+    with pytest.raises(running.LoadError):
+        running.start_lines(point._replace(ring={"ph0": 0.7}))

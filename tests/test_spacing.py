@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------
-# test_spacing.py    band choice of the spacing and power benches
+# test_spacing.py    band choice and decks of the spacing and power benches
 # ------------------------------------------------------------------------------
 
 import pytest
 
 from benches.measure import MeasureError
-from benches.spacing import SEEDED, band_for, deck, operating_point
-from benches.spice import SimError
+from benches.running import REGULATOR_NODES, RING_NODES, LoadError
+from benches.spacing import band_for, gap, nearest_band, window_deck
 
 
 def test_band_for_known():
@@ -28,7 +28,31 @@ def test_band_for_bad_input_fails():
         band_for((0.0, 1.0e-9))
 
 
-# ---------------------------------------------------------------- operating point
+# ---------------------------------------------------------------- settled band
+
+def test_nearest_band_known():
+    # 1.0 ns at band 0 and 3.2 % of it a band: 1.25 ns lies at band 7.8
+    assert nearest_band(1.0e-9, 0) == 8
+    assert nearest_band(1.0e-9 * (1 + 0.032 * 8), 8) == 8
+    # a faster band 6 moves the choice up, a slower one down
+    assert nearest_band(1.0e-9 * 1.192 * 0.9, 6) > 8 > nearest_band(1.0e-9 * 1.192 * 1.1, 6)
+
+
+def test_nearest_band_clips_and_fails():
+    assert nearest_band(2.0e-9, 0) == 0
+    assert nearest_band(0.5e-9, 0) == 31
+    with pytest.raises(MeasureError):
+        nearest_band(0.0, 6)
+    with pytest.raises(MeasureError):
+        nearest_band(1.0e-9, 40)
+
+
+def test_gap_grows_with_the_step():
+    assert gap(0) == 0
+    assert gap(1) == pytest.approx(4e-9) and gap(-1) == pytest.approx(4e-9)
+    assert gap(3) == pytest.approx(8e-9)
+    assert gap(30) == pytest.approx(20e-9)
+
 
 class FakeCorner:
     name = "tt"
@@ -38,43 +62,13 @@ class FakeCorner:
         return "* %s\n" % title
 
 
-def write_probe(path, times):
-    # wrdata layout: a time and a value column for every node
-    rows = []
-    for n, time in enumerate(times):
-        row = []
-        for k in range(len(SEEDED)):
-            row += [time, 0.1 * k + n]
-        rows.append(" ".join("%.9g" % value for value in row))
-    path.write_text("\n".join(rows) + "\n")
-
-
-def test_operating_point_takes_the_first_row(tmp_path):
-    write_probe(tmp_path / "operating.txt", [0.0, 1e-12, 2e-12])
-    point = operating_point(tmp_path / "operating.txt")
-    assert list(point) == SEEDED
-    assert point["vrefhi"] == pytest.approx(0.0)
-    assert point["vreg"] == pytest.approx(0.5)
-    assert point["clk7"] == pytest.approx(0.1 * (len(SEEDED) - 1))
-
-
-def test_operating_point_bad_input_fails(tmp_path):
-    with pytest.raises(SimError):
-        operating_point(tmp_path / "missing.txt")
-    write_probe(tmp_path / "late.txt", [1e-12, 2e-12])
-    with pytest.raises(MeasureError):
-        operating_point(tmp_path / "late.txt")
-    (tmp_path / "short.txt").write_text("0 1.2 0 0.4\n1e-12 1.2 1e-12 0.4\n")
-    with pytest.raises(SimError):
-        operating_point(tmp_path / "short.txt")
-
-
-def test_nodeset_and_operating_file_only_where_asked():
-    runs = [(8, 16e-9, 16e-12, "probe8.txt"), (24, 16e-9, 16e-12, "probe24.txt")]
-    probe = deck(FakeCorner(), runs, operating="operating.txt")
-    assert probe.count("wrdata operating.txt v(vrefhi)") == 1
-    assert probe.index("wrdata operating.txt") < probe.index("tran", probe.index("probe8.txt"))
-    assert ".nodeset" not in probe
-    run = deck(FakeCorner(), runs[:1], {"vreg": 1.39, "ph0": 0.2})
-    assert ".nodeset v(ph0)=0.2" in run and ".nodeset v(vreg)=1.39" in run
-    assert "operating.txt" not in run
+def test_window_starts_at_the_running_point():
+    levels = {name: 1.0 for name in REGULATOR_NODES}
+    ring = {name: 0.5 for name in RING_NODES}
+    text = window_deck(FakeCorner(), 5, levels, ring, 14e-9, 12.5e-12)
+    assert "vst start_s 0 0\n" in text
+    assert ".ic v(xldo.gate)=1" in text and ".ic v(xring.ph7b4)=0.5" in text
+    assert "vb0 band0_s 0 1.8" in text and "vb1 band1_s 0 0" in text and "vb2 band2_s 0 1.8" in text
+    assert "tran 1.25e-11 1.4e-08 0 1.25e-11" in text
+    with pytest.raises(LoadError):
+        window_deck(FakeCorner(), 5, levels, {"ph0": 0.5}, 14e-9, 12.5e-12)

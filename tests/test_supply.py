@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import measure, spice, supply
+from benches import measure, running, supply
 
 PERIOD = 1 / 800e6
 TONE = 20e6
@@ -92,59 +92,6 @@ def test_drift_known_and_signed():
         supply.drift(index[:3] * PERIOD, 1 / TONE)
 
 
-# ---------------------------------------------------------------- snapshot
-
-RAW = """Title: * snapshot
-Date: today
-Plotname: Transient Analysis
-Flags: real
-No. Variables: 5
-No. Points: 2
-Variables:
-\t0\ttime\ttime
-\t1\tv(vreg)\tvoltage
-\t2\tv(xldo.gate)\tvoltage
-\t3\ti(vvddr)\tcurrent
-\t4\tv(xring.m#dbody)\tvoltage
-Values:
- 0\t1.0e-09
-\t1.40
-\t0.95
-\t-3e-03
-\t0.10
-
- 1\t2.0e-09
-\t1.39
-\t0.94
-\t-3e-03
-\t0.10
-"""
-
-
-def test_snapshot_takes_the_last_point_of_node_voltages(tmp_path):
-    path = tmp_path / "settled.raw"
-    path.write_text(RAW)
-    snapshot = supply.read_snapshot(path)
-    assert snapshot == {"vreg": 1.39, "xldo.gate": 0.94}
-    assert supply.initial_conditions({**snapshot, "vddr": 1.8, "d0_s": 0.0}) == [
-        ".ic v(vreg)=1.39", ".ic v(xldo.gate)=0.94"]
-
-
-def test_missing_or_garbled_snapshot_fails(tmp_path):
-    with pytest.raises(spice.SimError):
-        supply.read_snapshot(tmp_path / "none.raw")
-    path = tmp_path / "cut.raw"
-    path.write_text(RAW.rsplit("\n", 3)[0])
-    with pytest.raises(spice.SimError):
-        supply.read_snapshot(path)
-    path.write_text(RAW.replace("Values:", "Numbers:"))
-    with pytest.raises(spice.SimError):
-        supply.read_snapshot(path)
-    path.write_text(RAW.replace("1.39", "nan"))
-    with pytest.raises(spice.SimError):
-        supply.read_snapshot(path)
-
-
 # ---------------------------------------------------------------- deck
 
 class FakeCorner:
@@ -156,10 +103,13 @@ class FakeCorner:
 
 
 def test_tone_goes_on_the_named_rails_only():
-    text = supply.deck(FakeCorner(), 7, 272, ("vddr",), ["tran 1p 1n"], {"vreg": 1.39})
+    levels = {name: 1.39 for name in running.REGULATOR_NODES}
+    point = running.Point(levels, {name: 0.6 for name in running.RING_NODES}, 8e8, 5e-3, 1.39, 25e-12)
+    text = supply.deck(FakeCorner(), 7, 272, ("vddr",), ["tran 1p 1n"], point)
     assert "vvddr vddr 0 sin(1.8 0.01 2e+07)" in text
     assert "vvddb vddb 0 1.8" in text and "vvdd vdd 0 1.8" in text
-    assert ".ic v(vreg)=1.39" in text
+    assert ".ic v(vreg)=1.39" in text and ".ic v(clk7)=0.6" in text
+    assert "vst start_s 0 0\n" in text
     assert "xldo ldo_en vdac nbias vreg vddr 0 ldo" in text
     assert "xbuf0 ph0 clk0 vddb 0 clkbuf" in text
     quiet = supply.deck(FakeCorner(), 7, 272, (), ["tran 1p 1n"])
