@@ -23,6 +23,10 @@ PHASES = 8
 REF_PERIOD = 10e-9
 REF_EDGE = 100e-12
 TREE_DELAYS = (0.3e-9, 1.5e-9)
+# The counter is enabled after the operating point, because with clk0
+# anywhere between the rails the TSPC stages left the operating point no
+# solution that gmin or source stepping could find.
+ENABLE = 0.5e-9
 LEAD = 2e-9              # running start to the first reference edge
 READ_AFTER = 2e-9
 # The count moves up to two and a half ring periods after the reference
@@ -31,12 +35,17 @@ READ_AFTER = 2e-9
 TAIL_PERIODS = 3
 # Time steps a ring period. The counted run keeps the step of the last
 # load run, so both see the same ring frequency and the edges keep their
-# phases. At 25 steps the counts and captures matched those at 50 steps.
-STEPS = 25
+# phases. A longer step saves nothing, because the truncation error then
+# sets the step near 22 ps and each step takes more iterations.
+STEPS = 50
 # first load run: 50 steps a period of a bound on the ring's speed at the
 # search code, which falls by about 2.3 % a band
 LOAD_BOUND = 1.3e9
 BAND_SLOPE = 0.023
+# The second load run still settles from the first one's load, and its ring
+# ran 0.3 to 0.5 % fast, which moved the edges off their phases by 0.03 of a
+# period each. A third run, from the second one's levels, places the edges.
+LOAD_RUNS = running.LOAD_RUNS + ((8e-9, 1e-9),)
 WORKERS = 2
 
 # clock gates of one sampler (4 um tail, four precharge PMOS), eight times
@@ -75,7 +84,7 @@ def deck(corner, band, point, ref_edges, stop, step):
     lines += core(corner, SEARCH_CODE, [(0, band)], counter="real", start=None)
     lines += [rule("running point")] + running.start_lines(point) + [""]
     lines += ["* ---------------------------------------------------------------- reference and counter enable"]
-    lines += level_source("ce", "cnt_en", vdd, [(0, 1)])
+    lines += level_source("ce", "cnt_en", vdd, [(0, 0), (ENABLE, 1)])
     lines += ["vref ref_s 0 pwl(%s)" % pulses(ref_edges, vdd),
               "rref ref_s ref_in 50",
               "xrefbuf ref_in ref vdd 0 refbuf",
@@ -147,7 +156,7 @@ def run_band(corner, band):
     """Running start and counted run of one band: frequency, edges, waves."""
     folder = Path(corner.dir) / ("band%02d" % band)
     step = (1 + BAND_SLOPE * band) / (50 * LOAD_BOUND)
-    point = running.start(corner, band, SEARCH_CODE, folder, step, steps=STEPS)
+    point = running.start(corner, band, SEARCH_CODE, folder, step, runs=LOAD_RUNS, steps=STEPS)
     edges, stop = schedule(1 / point.frequency)
     text, columns = deck(corner, band, point, edges, stop, point.step)
     (folder / "counter.txt").unlink(missing_ok=True)

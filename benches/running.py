@@ -16,6 +16,11 @@ START_RELEASE_NS = 0.2
 # regulator nodes set from the operating point with the ring's running load
 REGULATOR_NODES = ["vreg", "xldo.gate", "xldo.shmid", "xldo.vcas"]
 
+# Bias and DAC nodes given as .nodeset from the same operating point. Without
+# them every deck started at the running point found its operating point by
+# gmin stepping, which took about 5 s of a 10 s load run.
+GUIDED_NODES = ["nbias", "pbias", "vrefhi", "vreflo", "vdac"]
+
 # ring and buffer nodes carried from a running ring into the next deck
 RING_NODES = (["ph%d" % k for k in range(8)]
               + ["xring.ph%db%d" % (k, bit) for k in range(8) for bit in range(5)]
@@ -40,6 +45,11 @@ def initial(levels, nodes):
     if missing:
         raise LoadError("no start level for %s" % ", ".join(missing))
     return [".ic v(%s)=%.6g" % (n, levels[n]) for n in nodes]
+
+
+def guides(levels):
+    """.nodeset cards of the GUIDED_NODES that levels holds."""
+    return [".nodeset v(%s)=%.6g" % (n, levels[n]) for n in GUIDED_NODES if n in levels]
 
 
 def snapshot_lines(time_ns, nodes=RING_NODES):
@@ -69,7 +79,7 @@ def ring_load_deck(preamble, vdd, band, code, stop_ns, step_ps, data, levels=Non
     lines += phases.blocks(ring_probe=True)
     lines += phases.loads()
     if levels is not None:
-        lines += initial(levels, REGULATOR_NODES)
+        lines += initial(levels, REGULATOR_NODES) + guides(levels)
     if ring is not None:
         lines += initial(ring, RING_NODES)
     lines += [
@@ -109,7 +119,7 @@ def regulator_deck(preamble, vdd, code, current_a, vreg_v, exponent=LOAD_EXPONEN
         ".option method=trap klu",
         ".control",
         "op",
-        "print %s" % " ".join("v(%s)" % n for n in REGULATOR_NODES),
+        "print %s" % " ".join("v(%s)" % n for n in REGULATOR_NODES + GUIDED_NODES),
         "quit",
         ".endc",
         ".end",
@@ -186,7 +196,7 @@ def regulator_levels(corner, code, folder, name, amps, volts):
     text = regulator_deck(corner.preamble("regulator at ring load %s at %s, code %d" % (name, corner.name, code)),
                           vdd, code, amps, volts)
     log = spice.run(text, name, folder, timeout=600)
-    levels = {n: spice.printed(log, "v(%s)" % n) for n in REGULATOR_NODES}
+    levels = {n: spice.printed(log, "v(%s)" % n) for n in REGULATOR_NODES + GUIDED_NODES}
     if not all(0 < level < vdd for level in levels.values()):
         raise spice.SimError("regulator levels at code %d are off: %s" % (
             code, ", ".join("%s %.4f V" % item for item in levels.items())))
@@ -214,5 +224,5 @@ def start(corner, band, code, folder, step, name="start", runs=LOAD_RUNS, steps=
 
 
 def start_lines(point):
-    """.ic cards that start a deck at a running point."""
-    return initial(point.levels, REGULATOR_NODES) + initial(point.ring, RING_NODES)
+    """.ic and .nodeset cards that start a deck at a running point."""
+    return initial(point.levels, REGULATOR_NODES) + guides(point.levels) + initial(point.ring, RING_NODES)

@@ -21,9 +21,11 @@ CYCLES = 8
 STEPS = 100
 # running start
 FIRST_BAND = 6
-HELD_FAST = 1.075         # held ring 8 to 16 ns after its release, against settled
+HELD_FAST = 1.09          # held ring 5 to 16 ns after its release, against settled
 BAND_SLOPE = 0.032        # period added by one band, as a share of band 0's
-LOAD_RUNS = ((16e-9, 8e-9), (7e-9, 1e-9))
+# The held ring's frequency moves by under 0.5 % from 5 to 16 ns after its
+# release, so the first load run stops at 10 ns.
+LOAD_RUNS = ((10e-9, 5e-9), (6e-9, 1e-9))
 LOAD_STEP = 1 / (50 * 1.2e9)
 # A band step reaches the bank's gates through 1 kohm and about 1.5 pF, so
 # the ring waits 4 ns after a step of one band and 2 ns more for every
@@ -109,7 +111,8 @@ def window_deck(corner, band, levels, ring, stop, step):
              ".option method=trap klu", ""]
     lines += core(corner, SEARCH_CODE, [(0, band)], start=None)
     lines += [rule("running point")]
-    lines += running.initial(levels, running.REGULATOR_NODES) + running.initial(ring, running.RING_NODES)
+    lines += running.initial(levels, running.REGULATOR_NODES) + running.guides(levels)
+    lines += running.initial(ring, running.RING_NODES)
     lines += ["", ".control",
               "tran %g %g 0 %g" % (step, stop, step),
               "wrdata phases.txt %s" % " ".join("v(clk%d)" % k for k in range(8)),

@@ -22,6 +22,9 @@ WINDOW         = 4 / TONE
 STEP           = 1 / (100 * TARGET_MHZ * 1e6)
 DRIFT_MAX      = 0.003       # quiet frequency change across the window
 WORKERS        = 2
+# 800 MHz lies between bands 2 and 8 at the search code at every corner and
+# crossing, so the search chain stops at band 16
+SEARCH_BANDS   = (0, 8, 16)
 
 RAILS = ("vdd", "vddr", "vddb")
 BLOCK_RAILS = {"bias": "vddr", "dac": "vddr", "ldo": "vddr", "clkbuf": "vddb"}
@@ -147,11 +150,12 @@ def window(corner, band, code, toned, point, name):
 
 def find_setting(corner):
     """Band and code near 800 MHz from the tuning sweep, and the MHz a code."""
-    probes = [(b, tuning.SEARCH_CODE) for b in tuning.PROBE_BANDS]
+    probes = [(b, tuning.SEARCH_CODE) for b in SEARCH_BANDS]
     f = tuning.sweep(corner, probes, name="search_bands")
-    band = tuning.search_band(tuning.PROBE_BANDS, [f[p] for p in probes], TARGET_MHZ)
-    ends = tuning.sweep(corner, [(band, 0), (band, tuning.CODES - 1)], name="search_ends")
-    f_ends = [ends[(band, 0)], ends[(band, tuning.CODES - 1)]]
+    band = tuning.search_band(SEARCH_BANDS, [f[p] for p in probes], TARGET_MHZ)
+    low, high = tuning.parallel([(corner, [(band, 0)], "search_low"),
+                                 (corner, [(band, tuning.CODES - 1)], "search_high")])
+    f_ends = [low[(band, 0)], high[(band, tuning.CODES - 1)]]
     print("band %d spans %.1f to %.1f MHz in the tuning sweep" % (band, f_ends[0], f_ends[1]))
     code = tuning.lock_code((0, tuning.CODES - 1), f_ends, TARGET_MHZ)
     gain = (f_ends[1] - f_ends[0]) / (tuning.CODES - 1)

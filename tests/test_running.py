@@ -118,3 +118,15 @@ def test_start_lines_need_every_node():
     assert lines[0] == ".ic v(vreg)=1.44" and len(lines) == 4 + len(running.RING_NODES)
     with pytest.raises(running.LoadError):
         running.start_lines(point._replace(ring={"ph0": 0.7}))
+
+
+def test_guided_nodes_go_in_as_nodeset_only_where_known():
+    ring = {name: 0.7 for name in running.RING_NODES}
+    levels = {**LEVELS, "nbias": 0.61, "vdac": 1.05}
+    text = running.ring_load_deck("* title", 1.8, 10, 277, 8.0, 22.0, "load2.dat", levels, ring)
+    assert ".nodeset v(nbias)=0.61" in text and ".nodeset v(vdac)=1.05" in text
+    assert ".ic v(nbias)" not in text and ".nodeset v(pbias)" not in text
+    bare = running.ring_load_deck("* title", 1.8, 10, 277, 8.0, 22.0, "load2.dat", LEVELS, ring)
+    assert ".nodeset" not in bare
+    deck = running.regulator_deck("* title", 1.8, 277, 5e-3, 1.4)
+    assert "print v(vreg) v(xldo.gate) v(xldo.shmid) v(xldo.vcas) v(nbias)" in deck
