@@ -190,8 +190,11 @@ def main():
             print("band %2d tree %.1f ns: reads %s, allowed %s, errors %d" % (
                 band, tree * 1e9, " ".join(map(str, words)),
                 " ".join("%d/%d" % pair for pair in allowed), bad))
+        # The first capture follows the counter's enable and only sets the
+        # base of the count: at ss the strobe left over from the operating
+        # point moved the count 0.5 ns after that edge.
         changes = [crossings(t, bit, vdd / 2, "both") for bit in cnt]
-        for edge in group:
+        for edge in group[1:]:
             moved = np.concatenate([c[(c > edge) & (c < edge + REF_PERIOD)] for c in changes])
             if moved.size == 0:
                 raise MeasureError("band %d: count did not change after the edge at %.2f ns" % (band, edge * 1e9))

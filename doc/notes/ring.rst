@@ -607,3 +607,36 @@ frequency that its upper band reaches within the window.
 single cycle and the bench stopped. A point with fewer than two cycles is now
 run once more with a window four times as long, and a ring that still shows
 none fails the bench.
+
+6 Counter and spacing benches
+-----------------------------
+
+The counter and spacing testbenches start every measured run at the ring's
+running point, as the tuning sweep does (section 5). A load run of bias, DAC,
+regulator, ring and loaded buffers from the held ring gives the ring's mean
+supply current, and an operating point of bias, DAC and regulator with that
+current drawn from vreg gives vreg and the regulator's inner nodes. The next
+load run starts from those levels as ``.ic``, with the bias and DAC nodes as
+``.nodeset`` and the ring and buffer nodes taken at the end of the run before,
+and start stays low. The measured run starts in the same way from the last
+load run.
+
+The counter bench gives each of bands 1, 16 and 31 its own start of three load
+runs (16, 8 and 8 ns) and its own counted run, two bands at a time. The third
+load run starts from the second one's levels, so it runs at the counted run's
+frequency, and the reference edges are placed from it. The first edge comes
+2 ns after the start, and each of the next eight follows by a whole number of
+ring periods plus an eighth, near 10 ns. The counter is enabled at 0.5 ns.
+Each counted run ends three ring periods and 1 ns after its last edge, and at
+least 3.5 ns after it, once the later flop has read the last count. The bench
+prints the ring phase at each reference edge, taken from the counted run's own
+clk0 edges.
+
+The spacing bench chooses the band on the settled ring. The first load run,
+from the held ring at band 6, reads the ring about 9 % fast, and from that
+reading and a band step of 3.2 % of band 0's period it guesses the band
+nearest 800 MHz. The second load run runs on that band, after a wait of 4 ns
+and 2 ns more for every further band when it differs from band 6, and its
+frequency chooses the band. The window starts from the second run's levels and
+nodes, on the chosen band, 1 ns after the start or after the same wait when the
+band changed again, and it holds eight cycles at 100 steps a cycle.
