@@ -16,9 +16,8 @@ START_RELEASE_NS = 0.2
 # regulator nodes set from the operating point with the ring's running load
 REGULATOR_NODES = ["vreg", "xldo.gate", "xldo.shmid", "xldo.vcas"]
 
-# Bias and DAC nodes given as .nodeset from the same operating point. Without
-# them every deck started at the running point found its operating point by
-# gmin stepping, which took about 5 s of a 10 s load run.
+# Bias and DAC nodes given as .nodeset from the same operating point, because
+# without them every deck started at the running point needed gmin stepping.
 GUIDED_NODES = ["nbias", "pbias", "vrefhi", "vreflo", "vdac"]
 
 # ring and buffer nodes carried from a running ring into the next deck

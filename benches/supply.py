@@ -22,8 +22,8 @@ WINDOW         = 4 / TONE
 STEP           = 1 / (100 * TARGET_MHZ * 1e6)
 DRIFT_MAX      = 0.003       # quiet frequency change across the window
 WORKERS        = 2
-# 800 MHz lies between bands 2 and 8 at the search code at every corner and
-# crossing, so the search chain stops at band 16
+# The period is linear in the band code, and band 16 runs below 800 MHz at
+# the search code at every corner and crossing, so the search stops there.
 SEARCH_BANDS   = (0, 8, 16)
 
 RAILS = ("vdd", "vddr", "vddb")

@@ -640,3 +640,116 @@ and 2 ns more for every further band when it differs from band 6, and its
 frequency chooses the band. The window starts from the second run's levels and
 nodes, on the chosen band, 1 ns after the start or after the same wait when the
 band changed again, and it holds eight cycles at 100 steps a cycle.
+
+The counter figures are given in the next table (schematic, ``signoff sim`` on
+this worktree, the column before from the same command on the tree of commit
+27877e7). The largest phase gap is the widest span of ring phase that no
+reference edge of a band falls in, from the counted run's own clk0 edges, and
+an even sweep of eight phases gives 0.125. The capture times are taken from
+the second edge of each band on, for the reason given below.
+
+=================================  ==============  ==============  ==============  ==============
+figure                             tt before       tt              ss              ff
+=================================  ==============  ==============  ==============  ==============
+count_errors                       0               0               0               0
+capture_min_ns, capture_max_ns     2.15, 4.26      2.16, 5.68      2.57, 6.85      2.03, 4.85
+ring at band 1, 16, 31 (MHz)       965, 643, 490   939, 642, 489   832, 553, 414   999, 704, 548
+largest phase gap, band 1          0.302           0.127           0.128           0.128
+largest phase gap, band 16         0.204           0.130           0.127           0.136
+largest phase gap, band 31         0.825           0.132           0.128           0.138
+=================================  ==============  ==============  ==============  ==============
+
+Before the change the edges of band 31 fell at ring phases 0.83 to 0.01 only,
+and the latest capture was not reached. With the sweep complete, the capture
+at tt moves out to 5.68 ns (band 31, two and a half ring periods after the
+edge plus the capture's delay), and at ss to 6.85 ns, inside the 1 to 7 ns
+that the logic's read allows. Every count read was correct before and after.
+
+The spacing figures are given in the next table (schematic, mismatch samples
+of ``signoff sim --samples``, two at tt and three at ss and ff). The period
+change is that of clk0 from the window's first cycle to its last.
+
+==========  ======  ===============================  ===============================  ===================
+corner      sample  before: band, MHz, error_ps      after: band, MHz, error_ps       after: period change
+==========  ======  ===============================  ===============================  ===================
+tt          1       8, 789.1, 4.26                   5, 803.4, 2.49                   +0.012 %
+tt          2       10, 791.0, 6.13                  7, 804.6, 4.10                   -0.006 %
+ss          1                                        2, 787.2, 2.06                   +0.135 %
+ss          2                                        3, 787.4, 3.72                   0.000 %
+ss          3                                        3, 789.5, 3.50                   +0.026 %
+ff          1                                        8, 790.1, 2.87                   +0.030 %
+ff          2                                        11, 795.1, 4.72                  +0.021 %
+ff          3                                        10, 798.9, 4.27                  +0.027 %
+==========  ======  ===============================  ===============================  ===================
+
+Before the change the window lay 14 to 26 ns after the release, where the
+period grew by 3.1 % from its first cycle to its last in both samples at tt,
+and the figure fell by 1.8 to 2.0 ps once the ring was settled. The band steps
+are about 25 MHz near 800 MHz, so the chosen band runs within half a step of
+it.
+
+The failures met on the way are listed below, with cause and fix (schematic,
+tt unless named).
+
+**Counter without an operating point.** With the ring nodes set by ``.ic`` and
+clk0 between the rails, the counter's TSPC stages left the operating point no
+solution at bands 1 and 31. Gmin and source stepping failed, and ngspice's
+transient operating point had run for over 10 minutes of CPU at band 1 when
+the run was stopped. The counter is now enabled 0.5 ns after the start, and
+every band finds its operating point by gmin stepping.
+
+**Edges off their phases after two load runs.** The second load run still
+settled from the first one's load, so vreg rose by 3.2 mV and the period fell
+by 0.4 % across its 8 ns at band 1. Its frequency read 0.33 to 0.49 % above
+the counted run's, and the edges drifted by 0.03 of a period each, which left
+largest phase gaps of 0.30 to 0.34. A third load run from the second one's
+levels reads the counted run's frequency within 0.03 % (939.0 against
+939.2 MHz at band 1), and the largest gap is 0.127 to 0.138 at every corner.
+
+**Capture read at the counter's enable.** At ss the strobe left over from the
+operating point moved the count 0.47 ns after the first edge of band 1, which
+the bench read as a capture at 0.47 ns. The first capture of a band only sets
+the base of the count, so the capture times are now taken from the second edge
+on, and the eight later edges still cover the eight phases. The figures of the
+tt, ss and ff runs above were taken again from their own waveforms in this way
+(tt and ff unchanged, ss 2.57 ns against 0.47 ns before).
+
+**Longer time step.** At 25 steps a ring period the counted run took as much
+CPU as at 50 (15 ns of band 1: 51.5 s with a 39 ps limit, 48.8 s with 20 ps),
+because the truncation error held the step near 22 ps and each step then took
+more iterations. The counted runs keep 50 steps a period of their own band.
+The spacing window at 50 steps a cycle ran the ring at 842.1 MHz against
+803.5 MHz at 100 steps (sample 1, the same deck), so it keeps 100 steps.
+
+**Operating points by gmin stepping.** Every deck started at the running point
+found its operating point by gmin stepping. The bias and DAC nodes of the
+regulator's operating point are now given as ``.nodeset``, and the decks
+without a counter converge without stepping, which saved about 1 s a spacing
+sample.
+
+The CPU time of each bench is given in the next table, from ``/usr/bin/time``
+of the whole ``signoff sim`` run. The machine was shared with other
+simulations (load average 6 to 10 on eight cores) for every run, so the times
+are those of a loaded machine. The counter bench runs two bands at a time.
+
+======================  =====================  =====================  ==============
+bench and corner        before: CPU, wall      after: CPU, wall       CPU ratio
+======================  =====================  =====================  ==============
+counter, tt             531.6 s, 8:50          501.6 s, 5:17          0.94
+counter, ss                                    437.2 s, 4:54
+counter, ff                                    680.0 s, 6:59
+spacing, tt, 2 samples  90.8 s, 1:30           65.9 s, 1:06           0.73
+spacing, ss, 3 samples                         107.2 s, 1:13
+spacing, ff, 3 samples                         167.7 s, 1:48
+======================  =====================  =====================  ==============
+
+The aim was a third of the counter's CPU and two thirds of a spacing sample's,
+and neither is reached. The counter's 27 counted reference periods, at about
+1.5 s of CPU a nanosecond of the counter deck, take about 400 s of the 500,
+and the starts about 100 s. The bench before spent its extra on the probe and
+on a 12 ns wait at each band, so the counted runs themselves set the floor. A
+spacing sample now takes about 33 s against 44 s, of which the held load run
+takes about 11 s, the second load run 7 s, the two operating points 3 s and
+the window 12 s. At ff the band nearest 800 MHz lies two to five bands from
+band 6, so the second load run waits up to 12 ns, and a sample takes about
+55 s.
