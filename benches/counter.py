@@ -191,8 +191,8 @@ def main():
                 band, tree * 1e9, " ".join(map(str, words)),
                 " ".join("%d/%d" % pair for pair in allowed), bad))
         # The first capture follows the counter's enable and only sets the
-        # base of the count: at ss the strobe left over from the operating
-        # point moved the count 0.5 ns after that edge.
+        # base of the count, and at ss the strobe left over from the
+        # operating point moved the count 0.5 ns after that edge.
         changes = [crossings(t, bit, vdd / 2, "both") for bit in cnt]
         for edge in group[1:]:
             moved = np.concatenate([c[(c > edge) & (c < edge + REF_PERIOD)] for c in changes])

@@ -329,52 +329,69 @@ its ring near 736 MHz.
 The bench now works in three steps.
 
 1. The tuning sweep, which measures the settled ring (ring notes), gives
-   the band and code for 800 MHz. One quiet run of 250 ns from the
-   operating point measures the settled frequency, and the code is
-   corrected once with the sweep's DAC gain when it is still more than
-   1.5 % off. A settled frequency more than 5 % off voids the run. Before
-   the sweep was settled, the bench moved the code up by the sweep's 8 %
-   high reading and ran a second settle run beside the first.
-2. The last point of the settled run is handed to every later run as
-   ``.ic`` on each node, so those runs start with the ring running and
-   settled. The quiet twin and the three toned runs start from this point.
+   the band and code for 800 MHz from a chain of bands 0, 8 and 16 at the
+   search code and one chain at each DAC end of the chosen band, the two
+   ends side by side. The ring is then started at its running point at that
+   band and code (ring notes, section 6): two load runs, the first from the
+   held ring, each followed by the regulator's operating point with the
+   ring's mean current as its load. The code is corrected once with the
+   sweep's DAC gain when the second load run's frequency is more than 1.5 %
+   off, and more than 5 % off voids the run.
+2. The quiet twin and the three toned runs start from the running point,
+   with vreg, the regulator's inner nodes and the ring and buffer nodes set
+   by ``.ic`` and the bias and DAC nodes by ``.nodeset``.
 3. After 10 ns each run records clk0 for 200 ns (four tone periods) at
    100 steps a cycle, with the KLU solver. Between 200 and 100 steps the
-   figures moved by at most 0.07 ps at tt, all upwards. Each toned edge is paired with the same edge of the
-   quiet twin, and their difference is the tone's edge shift. A common
-   offset and rate are fitted out together with the tone's sine and cosine,
-   and the figure is the peak-to-peak of what is left. ngspice is
-   deterministic, so any drift left in the quiet run cancels edge by edge.
-   The quiet run's frequency must change by less than 0.3 % across the
-   window.
+   figures moved by at most 0.07 ps at tt, all upwards. Each toned edge is
+   paired with the same edge of the quiet twin, and their difference is the
+   tone's edge shift. A common offset and rate are fitted out together with
+   the tone's sine and cosine, and the figure is the peak-to-peak of what is
+   left. ngspice is deterministic, so any drift left in the quiet run
+   cancels edge by edge. The quiet run's frequency must change by less than
+   0.3 % across the window.
+
+Before the running start, one quiet run of 250 ns from the held ring ended
+in a snapshot of every node, and the window runs started from it. Those
+windows did not lie in the regulator's settling tail: at tt the quiet twin
+changed its frequency by -0.004 % across the window, as it does now, and it
+ran at 802.79 MHz against 802.78 MHz now. The running start takes the place
+of the 250 ns run.
 
 The figures are given in the following table (schematic, noiseless, so they
-are the deterministic supply-induced jitter).
+are the deterministic supply-induced jitter, ``signoff sim`` on this tree, the
+column before from the same command on the tree of commit 27877e7).
 
-=========================  ===============  ==========  ==========  =====
-figure                     tone on          tt          tone part   limit
-=========================  ===============  ==========  ==========  =====
-jitter_pp_ps               vdd, vddr, vddb  10.06 ps    8.37 ps     10 ps
-regulator_rail_pp_ps       vddr             10.37 ps    8.85 ps     5 ps
-buffer_rail_pp_ps          vddb             1.62 ps     1.60 ps     3 ps
-=========================  ===============  ==========  ==========  =====
+=========================  ===============  ==========  ==========  ==========  ==========  =====
+figure                     tone on          tt before   tt          ss          ff          limit
+=========================  ===============  ==========  ==========  ==========  ==========  =====
+jitter_pp_ps               vdd, vddr, vddb  11.02 ps    10.92 ps    12.23 ps    FFJ ps    10 ps
+regulator_rail_pp_ps       vddr             11.75 ps    11.84 ps    12.99 ps    FFR ps    5 ps
+buffer_rail_pp_ps          vddb             1.73 ps     1.74 ps     1.91 ps     FFB ps     3 ps
+band, code                                  7, 263      7, 263      2, 245      FFBC
+quiet twin (MHz)                            802.79      802.78      802.28      FFQ
+=========================  ===============  ==========  ==========  ==========  ==========  =====
 
-The tone part is the peak-to-peak of the 20 MHz component alone. The run
-was at band 9 and code 355, where the quiet twin ran at 793.9 MHz, changed
-its frequency by -0.003 % across the window and had 1.17 ps of edge error
-against a straight grid, so the snapshot hands over a settled ring. Its
-settle step ran the two codes one after the other (735.8 MHz at code 245,
-792.7 MHz at code 355).
+The tone part, the peak-to-peak of the 20 MHz component alone, is 9.75,
+10.68 and 1.66 ps at tt and 10.59, 11.42 and 1.84 ps at ss.
 
-At tt the bench took about 22 minutes on the shared machine: 2.5 for the
-search, 3 for each settle run and 6 for each pair of window runs at 200
-steps a cycle. signoff stopped it at its 20-minute limit before the second
-pair had ended, and that pair was then run from the bench's own decks
-outside signoff. With the two settle runs side by side, a later run at tt,
-stopped once its window runs had begun, reached the snapshot after 4.6
-minutes (735.9 and 792.7 MHz at codes 245 and 355), so the bench should
-take about 17 minutes a corner.
-The ss and ff corners were not run.
+The CPU time of the bench is given in the next table, from ``/usr/bin/time``
+of the whole ``signoff sim`` run, on a machine shared with other simulations
+(load average 6 to 10 on eight cores).
+
+=============  =====================  =====================
+corner         before: CPU, wall      after: CPU, wall
+=============  =====================  =====================
+tt             850.5 s, 9:29          736.6 s, 7:00
+ss                                    753.0 s, 7:15
+ff                                    FFT
+=============  =====================  =====================
+
+The aim was a third of the CPU, and it is not reached. The four window runs
+take about 560 s at tt, before and after. The search takes about 150 s of
+CPU, before and after, but now about 110 s of wall time with its ends side by
+side, and the 250 ns settle run (121 s) became a start of about 25 s. A window at 50 steps a cycle would
+halve its steps, but the spacing window ran its ring 5 % fast at that step
+(ring notes, section 6), so the windows keep 100 steps.
 
 The buffers meet their share. The regulator's path gives twice its 5 ps, in
 line with the rail rejection of section 9 at the ring's gain, and the whole
