@@ -364,15 +364,20 @@ column before from the same command on the tree of commit 27877e7).
 =========================  ===============  ==========  ==========  ==========  ==========  =====
 figure                     tone on          tt before   tt          ss          ff          limit
 =========================  ===============  ==========  ==========  ==========  ==========  =====
-jitter_pp_ps               vdd, vddr, vddb  11.02 ps    10.92 ps    12.23 ps    FFJ ps    10 ps
-regulator_rail_pp_ps       vddr             11.75 ps    11.84 ps    12.99 ps    FFR ps    5 ps
-buffer_rail_pp_ps          vddb             1.73 ps     1.74 ps     1.91 ps     FFB ps     3 ps
-band, code                                  7, 263      7, 263      2, 245      FFBC
-quiet twin (MHz)                            802.79      802.78      802.28      FFQ
+jitter_pp_ps               vdd, vddr, vddb  11.02 ps    10.92 ps    12.23 ps    21.48 ps    10 ps
+regulator_rail_pp_ps       vddr             11.75 ps    11.84 ps    12.99 ps    22.64 ps    5 ps
+buffer_rail_pp_ps          vddb             1.73 ps     1.74 ps     1.91 ps     1.83 ps     3 ps
+band, code                                  7, 263      7, 263      2, 245      10, 258
+quiet twin (MHz)                            802.79      802.78      802.28      803.04
 =========================  ===============  ==========  ==========  ==========  ==========  =====
 
 The tone part, the peak-to-peak of the 20 MHz component alone, is 9.75,
-10.68 and 1.66 ps at tt and 10.59, 11.42 and 1.84 ps at ss.
+10.68 and 1.66 ps at tt, 10.59, 11.42 and 1.84 ps at ss and 18.44, 19.60 and
+1.34 ps at ff. The quiet twin changed its frequency across the window by
+-0.004, +0.002 and +0.003 % at tt, ss and ff. The clean-clone run of commit
+4148a77, before the change, gave 11.0, 12.3 and 21.3 ps for the whole rail
+and 11.8, 13.0 and 22.5 ps for the regulator rail, so the running start
+moves no figure by more than 0.2 ps.
 
 The CPU time of the bench is given in the next table, from ``/usr/bin/time``
 of the whole ``signoff sim`` run, on a machine shared with other simulations
@@ -383,15 +388,16 @@ corner         before: CPU, wall      after: CPU, wall
 =============  =====================  =====================
 tt             850.5 s, 9:29          736.6 s, 7:00
 ss                                    753.0 s, 7:15
-ff                                    FFT
+ff                                    932.3 s, 8:51
 =============  =====================  =====================
 
 The aim was a third of the CPU, and it is not reached. The four window runs
 take about 560 s at tt, before and after. The search takes about 150 s of
-CPU, before and after, but now about 110 s of wall time with its ends side by
-side, and the 250 ns settle run (121 s) became a start of about 25 s. A window at 50 steps a cycle would
-halve its steps, but the spacing window ran its ring 5 % fast at that step
-(ring notes, section 6), so the windows keep 100 steps.
+CPU, before and after, but now about 110 s of wall time with its ends side
+by side, and the 250 ns settle run (121 s) became a start of about 25 s. A
+window at 50 steps a cycle would halve its steps, but the spacing window ran
+its ring 5 % fast at that step (ring notes, section 6), so the windows keep
+100 steps.
 
 The buffers meet their share. The regulator's path gives twice its 5 ps, in
 line with the rail rejection of section 9 at the ring's gain, and the whole
