@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import running, spice
-from benches.counting import count_errors, expected_counts, sample_word
+from benches.counting import count_errors, expected_counts, phase_gap, ring_phases, sample_word
 from benches.measure import MeasureError, crossings
 from benches.phases import core, level_source, rule
 
@@ -132,24 +132,6 @@ def schedule(period):
     edges = LEAD + spacing * np.arange(PHASES + 1)
     tail = max(READ_AFTER + max(TREE_DELAYS), TAIL_PERIODS * period) + 1e-9
     return edges, edges[-1] + tail
-
-
-def ring_phases(ring, edges):
-    """Phase of the ring (0 to 1, from a rising clk0 edge) at each reference edge."""
-    ring = np.asarray(ring, dtype=float)
-    edges = np.asarray(edges, dtype=float)
-    index = np.searchsorted(ring, edges)
-    if ring.size < 2 or np.any(index < 1) or np.any(index >= ring.size):
-        raise MeasureError("a reference edge lies outside the ring's edges")
-    return (edges - ring[index - 1]) / (ring[index] - ring[index - 1])
-
-
-def phase_gap(phases):
-    """Largest gap between ring phases, taken round the cycle."""
-    phases = np.sort(np.mod(np.asarray(phases, dtype=float), 1.0))
-    if phases.size < 2:
-        raise MeasureError("need two phases")
-    return float(max(np.max(np.diff(phases)), phases[0] + 1 - phases[-1]))
 
 
 def run_band(corner, band):

@@ -51,6 +51,26 @@ def expected_counts(ring_edges, start, stop):
     return int(np.floor(cycles)), int(np.ceil(cycles))
 
 
+def ring_phases(ring, edges):
+    """Phase of the ring (0 to 1, from a rising clk0 edge) at each reference edge."""
+    ring = np.asarray(ring, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if not (np.all(np.isfinite(ring)) and np.all(np.isfinite(edges))):
+        raise MeasureError("edge times must be finite")
+    index = np.searchsorted(ring, edges)
+    if ring.size < 2 or np.any(index < 1) or np.any(index >= ring.size):
+        raise MeasureError("a reference edge lies outside the ring's edges")
+    return (edges - ring[index - 1]) / (ring[index] - ring[index - 1])
+
+
+def phase_gap(phases):
+    """Largest gap between ring phases, taken round the cycle."""
+    phases = np.sort(np.mod(np.asarray(phases, dtype=float), 1.0))
+    if phases.size < 2:
+        raise MeasureError("need two phases")
+    return float(max(np.max(np.diff(phases)), phases[0] + 1 - phases[-1]))
+
+
 def count_errors(words, allowed, modulus=32):
     """Consecutive word differences (modulo) that are outside their allowed pair.
 

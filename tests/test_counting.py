@@ -123,17 +123,18 @@ def test_counter_edges_sweep_the_ring_phase():
 
 
 def test_ring_phases_known_and_gap():
-    from benches import counter
     ring = np.arange(20) * 1.0e-9
-    phases = counter.ring_phases(ring, [2.25e-9, 5.5e-9, 7.0e-9 + 1e-15])
+    phases = counting.ring_phases(ring, [2.25e-9, 5.5e-9, 7.0e-9 + 1e-15])
     assert phases == pytest.approx([0.25, 0.5, 0.0], abs=1e-5)
-    assert counter.phase_gap([0.0, 0.25, 0.5, 0.75]) == pytest.approx(0.25)
+    assert counting.phase_gap([0.0, 0.25, 0.5, 0.75]) == pytest.approx(0.25)
     # the gap round the cycle counts, in either order
-    assert counter.phase_gap([0.07, 0.24, 0.12]) == pytest.approx(0.83)
-    assert counter.phase_gap([0.24, 0.12, 0.07]) == pytest.approx(0.83)
+    assert counting.phase_gap([0.07, 0.24, 0.12]) == pytest.approx(0.83)
+    assert counting.phase_gap([0.24, 0.12, 0.07]) == pytest.approx(0.83)
     with pytest.raises(MeasureError):
-        counter.ring_phases(ring, [25e-9])
+        counting.ring_phases(ring, [25e-9])
     with pytest.raises(MeasureError):
-        counter.ring_phases(ring, [-1e-9])
+        counting.ring_phases(ring, [-1e-9])
     with pytest.raises(MeasureError):
-        counter.phase_gap([0.5])
+        counting.ring_phases(np.where(ring > 5e-9, np.nan, ring), [2.25e-9])
+    with pytest.raises(MeasureError):
+        counting.phase_gap([0.5])

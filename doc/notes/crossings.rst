@@ -252,7 +252,52 @@ The band step of 29.7 MHz at that crossing is the largest of any run, because
 the bank's share of the node capacitance is largest where the ring is
 slowest.
 
-7 Not run
+7 Counter, supply and spacing
+-----------------------------
+
+After the counter, supply and spacing benches were changed to start at the
+ring's running point (ring notes, section 6, and Regulator, DAC and reference
+notes, section 16), each was run once at ss_cold and ff_hot with ``signoff
+sim`` on the sign-off configuration, ``--corner ss --at temp=-40`` and
+``--corner ff --at temp=125 --at vdd=1.71``, on the schematic. The spacing
+bench ran three mismatch samples at each. The table gives every figure that a
+row judges, with the row's limit.
+
+==========  ==========  =====================  ===================  ==========  ======
+bench       crossing    row                    value                limit       result
+==========  ==========  =====================  ===================  ==========  ======
+counter     ss_cold     counter_exact          0                    max 0       pass
+counter     ff_hot      counter_exact          0                    max 0       pass
+supply      ss_cold     supply_jitter          SSJ                  max 10 ps   SSJR
+supply      ss_cold     supply_regulator_rail  SSR                  max 5 ps    SSRR
+supply      ss_cold     supply_buffer_rail     SSB                  max 3 ps    SSBR
+supply      ff_hot      supply_jitter          FHJ                  max 10 ps   FHJR
+supply      ff_hot      supply_regulator_rail  FHR                  max 5 ps    FHRR
+supply      ff_hot      supply_buffer_rail     FHB                  max 3 ps    FHBR
+spacing     ss_cold     phase_spacing          3.49, 4.74, 4.20     max 10 ps   pass
+spacing     ff_hot      phase_spacing          1.73, 3.76, 3.57     max 10 ps   pass
+==========  ==========  =====================  ===================  ==========  ======
+
+The figures that no row judges are given in the next table.
+
+==========  ==========  ====================================================================================
+bench       crossing    figures
+==========  ==========  ====================================================================================
+counter     ss_cold     captures 2.69 to 7.14 ns, ring at 831, 534 and 394 MHz at bands 1, 16, 31
+counter     ff_hot      captures 2.15 to 4.93 ns, ring at 986, 716 and 566 MHz at bands 1, 16, 31
+supply      ss_cold     SSX
+supply      ff_hot      FHX
+spacing     ss_cold     bands 1 to 3, 787.4 to 802.1 MHz
+spacing     ff_hot      bands 9 to 11, 796.1 to 801.9 MHz
+==========  ==========  ====================================================================================
+
+The latest capture at ss_cold, 7.14 ns after the reference edge at band 31,
+lies past the 1 to 7 ns in which the plan places the count for the logic.
+The logic reads the count on the next rising edge, so every read was still
+correct, and no row judges the capture time. The constraint of the logic's
+count inputs must allow for it.
+
+8 Not run
 ---------
 
 The runs below were not made, because each bench was run one at a time on a
@@ -264,9 +309,9 @@ bench          crossings not run                           blocks left unchecked
 dac_linearity  ff_hot, ss_rc_low, ff_rc_high               DAC
 sampler        ss_rc_low, ff_rc_high                       saff, refbuf, clkbuf
 tuning         ss_rc_low, ff_rc_high                       ring and band bank
-counter        all four                                    counter, refbuf
-supply         all four                                    buffers
-spacing        all four                                    buffers (mismatch)
+counter        ss_rc_low, ff_rc_high                       counter, refbuf
+supply         ss_rc_low, ff_rc_high                       buffers
+spacing        ss_rc_low, ff_rc_high                       buffers (mismatch)
 =============  ==========================================  =====================
 
 The tuning bench at ff_hot is in section 6. The model and loop benches were left out of this round, since the model
