@@ -268,12 +268,12 @@ bench       crossing    row                    value                limit       
 ==========  ==========  =====================  ===================  ==========  ======
 counter     ss_cold     counter_exact          0                    max 0       pass
 counter     ff_hot      counter_exact          0                    max 0       pass
-supply      ss_cold     supply_jitter          SSJ                  max 10 ps   SSJR
-supply      ss_cold     supply_regulator_rail  SSR                  max 5 ps    SSRR
-supply      ss_cold     supply_buffer_rail     SSB                  max 3 ps    SSBR
-supply      ff_hot      supply_jitter          FHJ                  max 10 ps   FHJR
-supply      ff_hot      supply_regulator_rail  FHR                  max 5 ps    FHRR
-supply      ff_hot      supply_buffer_rail     FHB                  max 3 ps    FHBR
+supply      ss_cold     supply_jitter          25.10                max 10 ps   miss
+supply      ss_cold     supply_regulator_rail  26.28                max 5 ps    miss
+supply      ss_cold     supply_buffer_rail     2.87                 max 3 ps    pass
+supply      ff_hot      supply_jitter          10.36                max 10 ps   miss
+supply      ff_hot      supply_regulator_rail  11.53                max 5 ps    miss
+supply      ff_hot      supply_buffer_rail     1.33                 max 3 ps    pass
 spacing     ss_cold     phase_spacing          3.49, 4.74, 4.20     max 10 ps   pass
 spacing     ff_hot      phase_spacing          1.73, 3.76, 3.57     max 10 ps   pass
 ==========  ==========  =====================  ===================  ==========  ======
@@ -285,17 +285,26 @@ bench       crossing    figures
 ==========  ==========  ====================================================================================
 counter     ss_cold     captures 2.69 to 7.14 ns, ring at 831, 534 and 394 MHz at bands 1, 16, 31
 counter     ff_hot      captures 2.15 to 4.93 ns, ring at 986, 716 and 566 MHz at bands 1, 16, 31
-supply      ss_cold     SSX
-supply      ff_hot      FHX
+supply      ss_cold     band 2, code 261, quiet twin 806.9 MHz, tone parts 23.13, 24.32 and 2.73 ps
+supply      ff_hot      band 10, code 242, quiet twin 802.3 MHz, tone parts 8.59, 9.77 and 1.26 ps
 spacing     ss_cold     bands 1 to 3, 787.4 to 802.1 MHz
 spacing     ff_hot      bands 9 to 11, 796.1 to 801.9 MHz
 ==========  ==========  ====================================================================================
 
-The latest capture at ss_cold, 7.14 ns after the reference edge at band 31,
-lies past the 1 to 7 ns in which the plan places the count for the logic.
-The logic reads the count on the next rising edge, so every read was still
-correct, and no row judges the capture time. The constraint of the logic's
-count inputs must allow for it.
+The counter and the spacing meet their rows at both crossings, and every
+count read was correct. The latest capture at ss_cold, 7.14 ns after the
+reference edge at band 31, lies past the 1 to 7 ns in which the plan places
+the count for the logic. The logic reads the count on the next rising edge,
+so the reads still hold, and no row judges the capture time, but the
+constraint of the logic's count inputs must allow for it.
+
+The supply rows miss at both crossings, as they do at the sign-off corners
+(Regulator, DAC and reference notes, section 16). At ss_cold the whole rail
+gives 25.1 ps and the regulator's rail alone 26.3 ps, twice the figures at
+ss, in line with the regulator's 15.2 dB of rail rejection there (section 3).
+The buffer rail gives 2.87 ps at ss_cold, within its 3 ps but with the least
+margin of any run. At ff_hot the whole rail gives 10.4 ps. No circuit was
+changed for these runs, and the rail rejection stays open.
 
 8 Not run
 ---------
