@@ -693,9 +693,9 @@ tt unless named).
 
 **Counter without an operating point.** With the ring nodes set by ``.ic`` and
 clk0 between the rails, the counter's TSPC stages left the operating point no
-solution at bands 1 and 31. Gmin and source stepping failed, and ngspice's
-transient operating point had run for over 10 minutes of CPU at band 1 when
-the run was stopped. The counter is now enabled 0.5 ns after the start, and
+solution at band 1. Gmin and source stepping failed, and ngspice's transient
+operating point had run for over 10 minutes of CPU when the run was stopped,
+with band 31 as slow and band 16 done in 3.3 minutes. The counter is now enabled 0.5 ns after the start, and
 every band finds its operating point by gmin stepping.
 
 **Edges off their phases after two load runs.** The second load run still
