@@ -45,7 +45,9 @@ BAND_SLOPE = 0.023
 # The second load run still settles from the first one's load, and its ring
 # ran 0.3 to 0.5 % fast, which moved the edges off their phases by 0.03 of a
 # period each. A third run, from the second one's levels, places the edges.
-LOAD_RUNS = running.LOAD_RUNS + ((8e-9, 1e-9),)
+# The later runs last 10 ns, so that band 31 at 394 MHz (ss, -40 C) shows
+# three whole periods after the first 1 ns.
+LOAD_RUNS = (running.LOAD_RUNS[0], (10e-9, 1e-9), (10e-9, 1e-9))
 WORKERS = 2
 
 # clock gates of one sampler (4 um tail, four precharge PMOS), eight times

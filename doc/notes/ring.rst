@@ -622,7 +622,7 @@ and start stays low. The measured run starts in the same way from the last
 load run.
 
 The counter bench gives each of bands 1, 16 and 31 its own start of three load
-runs (16, 8 and 8 ns) and its own counted run, two bands at a time. The third
+runs (16, 10 and 10 ns) and its own counted run, two bands at a time. The third
 load run starts from the second one's levels, so it runs at the counted run's
 frequency, and the reference edges are placed from it. The first edge comes
 2 ns after the start, and each of the next eight follows by a whole number of
@@ -720,6 +720,14 @@ because the truncation error held the step near 22 ps and each step then took
 more iterations. The counted runs keep 50 steps a period of their own band.
 The spacing window at 50 steps a cycle ran the ring at 842.1 MHz against
 803.5 MHz at 100 steps (sample 1, the same deck), so it keeps 100 steps.
+
+**Too few cycles in a short load run.** The tuning sweep's settling check
+(``python3 -m benches.tuning check``, tt) stopped at band 30 and code 0, where
+the ring ran at 405 MHz and its second load run of 8 ns showed one whole
+period after its first 1 ns. The counter's load runs after the first were
+8 ns long as well, which holds two or three periods at band 31 at ss and
+-40 C (394 MHz), so they now last 10 ns. The tuning sweep's own load runs are
+unchanged, and its check still stops there.
 
 **Operating points by gmin stepping.** Every deck started at the running point
 found its operating point by gmin stepping. The bias and DAC nodes of the
