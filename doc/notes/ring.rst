@@ -659,6 +659,11 @@ largest phase gap, band 16         0.204           0.130           0.127        
 largest phase gap, band 31         0.825           0.132           0.128           0.138
 =================================  ==============  ==============  ==============  ==============
 
+These runs had load runs of 16, 8 and 8 ns, and so had the crossing runs
+(crossing notes, section 7). The tt run was made again with the final 10 ns
+runs (below): 0 count errors, captures from 2.28 to 5.51 ns and largest phase
+gaps of 0.127, 0.130 and 0.144 at bands 1, 16 and 31.
+
 Before the change the edges of band 31 fell at ring phases 0.83 to 0.01 only,
 and the latest capture was not reached. With the sweep complete, the capture
 at tt moves out to 5.68 ns (band 31, two and a half ring periods after the
@@ -744,6 +749,7 @@ are those of a loaded machine. The counter bench runs two bands at a time.
 bench and corner        before: CPU, wall      after: CPU, wall       CPU ratio
 ======================  =====================  =====================  ==============
 counter, tt             531.6 s, 8:50          501.6 s, 5:17          0.94
+counter, tt, 10 ns                             558.8 s, 6:57          1.05
 counter, ss                                    437.2 s, 4:54
 counter, ff                                    680.0 s, 6:59
 spacing, tt, 2 samples  90.8 s, 1:30           65.9 s, 1:06           0.73
@@ -754,7 +760,8 @@ spacing, ff, 3 samples                         167.7 s, 1:48
 The aim was a third of the counter's CPU and two thirds of a spacing sample's,
 and neither is reached. The counter's 27 counted reference periods, at about
 1.5 s of CPU a nanosecond of the counter deck, take about 400 s of the 500,
-and the starts about 100 s. The bench before spent its extra on the probe and
+and the starts about 100 s. The final run with 10 ns load runs took 558.8 s,
+within the spread of the loaded machine. The bench before spent its extra on the probe and
 on a 12 ns wait at each band, so the counted runs themselves set the floor. A
 spacing sample now takes about 33 s against 44 s, of which the held load run
 takes about 11 s, the second load run 7 s, the two operating points 3 s and
