@@ -760,8 +760,8 @@ spacing, ff, 3 samples                         167.7 s, 1:48
 The aim was a third of the counter's CPU and two thirds of a spacing sample's,
 and neither is reached. The counter's 27 counted reference periods, at about
 1.5 s of CPU a nanosecond of the counter deck, take about 400 s of the 500,
-and the starts about 100 s. The final run with 10 ns load runs took 558.8 s,
-within the spread of the loaded machine. The bench before spent its extra on the probe and
+and the starts about 100 s. The final run with 10 ns load runs took 558.8 s
+on the same loaded machine. The bench before spent its extra on the probe and
 on a 12 ns wait at each band, so the counted runs themselves set the floor. A
 spacing sample now takes about 33 s against 44 s, of which the held load run
 takes about 11 s, the second load run 7 s, the two operating points 3 s and
