@@ -291,10 +291,15 @@ spacing     ss_cold     bands 1 to 3, 787.4 to 802.1 MHz
 spacing     ff_hot      bands 9 to 11, 796.1 to 801.9 MHz
 ==========  ==========  ====================================================================================
 
+The counter runs above had load runs of 16, 8 and 8 ns. The ss_cold run was
+made again with the final 10 ns load runs (ring notes, section 6), and gave 0
+count errors, captures from 2.59 to 6.92 ns and largest phase gaps of 0.128
+to 0.132, with the edges at other ring phases than before.
+
 The counter and the spacing meet their rows at both crossings, and every
 count read was correct. The latest capture at ss_cold, 7.14 ns after the
-reference edge at band 31, lies past the 1 to 7 ns in which the plan places
-the count for the logic. The logic reads the count on the next rising edge,
+reference edge at band 31 in the first run, lies past the 1 to 7 ns in which
+the plan places the count for the logic. The logic reads the count on the next rising edge,
 so the reads still hold, and no row judges the capture time, but the
 constraint of the logic's count inputs must allow for it.
 
