@@ -607,3 +607,164 @@ frequency that its upper band reaches within the window.
 single cycle and the bench stopped. A point with fewer than two cycles is now
 run once more with a window four times as long, and a ring that still shows
 none fails the bench.
+
+6 Counter and spacing benches
+-----------------------------
+
+The counter and spacing testbenches start every measured run at the ring's
+running point, as the tuning sweep does (section 5). A load run of bias, DAC,
+regulator, ring and loaded buffers from the held ring gives the ring's mean
+supply current, and an operating point of bias, DAC and regulator with that
+current drawn from vreg gives vreg and the regulator's inner nodes. The next
+load run starts from those levels as ``.ic``, with the bias and DAC nodes as
+``.nodeset`` and the ring and buffer nodes taken at the end of the run before,
+and start stays low. The measured run starts in the same way from the last
+load run.
+
+The counter bench gives each of bands 1, 16 and 31 its own start of three load
+runs (16, 10 and 10 ns) and its own counted run, two bands at a time. The third
+load run starts from the second one's levels, so it runs at the counted run's
+frequency, and the reference edges are placed from it. The first edge comes
+2 ns after the start, and each of the next eight follows by a whole number of
+ring periods plus an eighth, near 10 ns. The counter is enabled at 0.5 ns.
+Each counted run ends three ring periods and 1 ns after its last edge, and at
+least 3.5 ns after it, once the later flop has read the last count. The bench
+prints the ring phase at each reference edge, taken from the counted run's own
+clk0 edges.
+
+The spacing bench chooses the band on the settled ring. The first load run,
+from the held ring at band 6, reads the ring about 9 % fast, and from that
+reading and a band step of 3.2 % of band 0's period it guesses the band
+nearest 800 MHz. The second load run runs on that band, after a wait of 4 ns
+and 2 ns more for every further band when it differs from band 6, and its
+frequency chooses the band. The window starts from the second run's levels and
+nodes, on the chosen band, 1 ns after the start or after the same wait when the
+band changed again, and it holds eight cycles at 100 steps a cycle.
+
+The counter figures are given in the next table (schematic, ``signoff sim`` on
+this worktree, the column before from the same command on the tree of commit
+27877e7). The largest phase gap is the widest span of ring phase that no
+reference edge of a band falls in, from the counted run's own clk0 edges, and
+an even sweep of eight phases gives 0.125. The capture times are taken from
+the second edge of each band on, for the reason given below.
+
+=================================  ==============  ==============  ==============  ==============
+figure                             tt before       tt              ss              ff
+=================================  ==============  ==============  ==============  ==============
+count_errors                       0               0               0               0
+capture_min_ns, capture_max_ns     2.15, 4.26      2.16, 5.68      2.57, 6.85      2.03, 4.85
+ring at band 1, 16, 31 (MHz)       965, 643, 490   939, 642, 489   832, 553, 414   999, 704, 548
+largest phase gap, band 1          0.302           0.127           0.128           0.128
+largest phase gap, band 16         0.204           0.130           0.127           0.136
+largest phase gap, band 31         0.825           0.132           0.128           0.138
+=================================  ==============  ==============  ==============  ==============
+
+These runs had load runs of 16, 8 and 8 ns, and so had the crossing runs
+(crossing notes, section 7). The tt run was made again with the final 10 ns
+runs (below): 0 count errors, captures from 2.28 to 5.51 ns and largest phase
+gaps of 0.127, 0.130 and 0.144 at bands 1, 16 and 31.
+
+Before the change the edges of band 31 fell at ring phases 0.83 to 0.01 only,
+and the latest capture was not reached. With the sweep complete, the capture
+at tt moves out to 5.68 ns (band 31, two and a half ring periods after the
+edge plus the capture's delay), and at ss to 6.85 ns, inside the 1 to 7 ns
+that the logic's read allows. Every count read was correct before and after.
+
+The spacing figures are given in the next table (schematic, mismatch samples
+of ``signoff sim --samples``, two at tt and three at ss and ff). The period
+change is that of clk0 from the window's first cycle to its last.
+
+==========  ======  ===============================  ===============================  ===================
+corner      sample  before: band, MHz, error_ps      after: band, MHz, error_ps       after: period change
+==========  ======  ===============================  ===============================  ===================
+tt          1       8, 789.1, 4.26                   5, 803.4, 2.49                   +0.012 %
+tt          2       10, 791.0, 6.13                  7, 804.6, 4.10                   -0.006 %
+ss          1                                        2, 787.2, 2.06                   +0.135 %
+ss          2                                        3, 787.4, 3.72                   0.000 %
+ss          3                                        3, 789.5, 3.50                   +0.026 %
+ff          1                                        8, 790.1, 2.87                   +0.030 %
+ff          2                                        11, 795.1, 4.72                  +0.021 %
+ff          3                                        10, 798.9, 4.27                  +0.027 %
+==========  ======  ===============================  ===============================  ===================
+
+Before the change the window lay 14 to 26 ns after the release, where the
+period grew by 3.1 % from its first cycle to its last in both samples at tt,
+and the figure fell by 1.8 to 2.0 ps once the ring was settled. The band steps
+are about 25 MHz near 800 MHz, so the chosen band runs within half a step of
+it.
+
+The failures met on the way are listed below, with cause and fix (schematic,
+tt unless named).
+
+**Counter without an operating point.** With the ring nodes set by ``.ic`` and
+clk0 between the rails, the counter's TSPC stages left the operating point no
+solution at band 1. Gmin and source stepping failed, and ngspice's transient
+operating point had run for over 10 minutes of CPU when the run was stopped,
+with band 31 as slow and band 16 done in 3.3 minutes. The counter is now enabled 0.5 ns after the start, and
+every band finds its operating point by gmin stepping.
+
+**Edges off their phases after two load runs.** The second load run still
+settled from the first one's load, so vreg rose by 3.2 mV and the period fell
+by 0.4 % across its 8 ns at band 1. Its frequency read 0.33 to 0.49 % above
+the counted run's, and the edges drifted by 0.03 of a period each, which left
+largest phase gaps of 0.30 to 0.34. A third load run from the second one's
+levels reads the counted run's frequency within 0.03 % (939.0 against
+939.2 MHz at band 1), and the largest gap is 0.127 to 0.138 at every corner.
+
+**Capture read at the counter's enable.** At ss the strobe left over from the
+operating point moved the count 0.47 ns after the first edge of band 1, which
+the bench read as a capture at 0.47 ns. The first capture of a band only sets
+the base of the count, so the capture times are now taken from the second edge
+on, and the eight later edges still cover the eight phases. The figures of the
+tt, ss and ff runs above were taken again from their own waveforms in this way
+(tt and ff unchanged, ss 2.57 ns against 0.47 ns before).
+
+**Longer time step.** At 25 steps a ring period the counted run took as much
+CPU as at 50 (15 ns of band 1: 51.5 s with a 39 ps limit, 48.8 s with 20 ps),
+because the truncation error held the step near 22 ps and each step then took
+more iterations. The counted runs keep 50 steps a period of their own band.
+The spacing window at 50 steps a cycle ran the ring at 842.1 MHz against
+803.5 MHz at 100 steps (sample 1, the same deck), so it keeps 100 steps.
+
+**Too few cycles in a short load run.** The tuning sweep's settling check
+(``python3 -m benches.tuning check``, tt) stopped at band 30 and code 0, where
+the ring ran at 405 MHz and its second load run of 8 ns showed one whole
+period after its first 1 ns. The counter's load runs after the first were
+8 ns long as well, which holds two or three periods at band 31 at ss and
+-40 C (394 MHz), so they now last 10 ns. The tuning sweep's own load runs are
+unchanged, and its check still stops there.
+
+**Operating points by gmin stepping.** Every deck started at the running point
+found its operating point by gmin stepping. The bias and DAC nodes of the
+regulator's operating point are now given as ``.nodeset``, and the decks
+without a counter converge without stepping, which saved about 1 s a spacing
+sample.
+
+The CPU time of each bench is given in the next table, from ``/usr/bin/time``
+of the whole ``signoff sim`` run. The machine was shared with other
+simulations (load average 6 to 10 on eight cores) for every run, so the times
+are those of a loaded machine. The counter bench runs two bands at a time.
+
+======================  =====================  =====================  ==============
+bench and corner        before: CPU, wall      after: CPU, wall       CPU ratio
+======================  =====================  =====================  ==============
+counter, tt             531.6 s, 8:50          501.6 s, 5:17          0.94
+counter, tt, 10 ns                             558.8 s, 6:57          1.05
+counter, ss                                    437.2 s, 4:54
+counter, ff                                    680.0 s, 6:59
+spacing, tt, 2 samples  90.8 s, 1:30           65.9 s, 1:06           0.73
+spacing, ss, 3 samples                         107.2 s, 1:13
+spacing, ff, 3 samples                         167.7 s, 1:48
+======================  =====================  =====================  ==============
+
+The aim was a third of the counter's CPU and two thirds of a spacing sample's,
+and neither is reached. The counter's 27 counted reference periods, at about
+1.5 s of CPU a nanosecond of the counter deck, take about 400 s of the 500,
+and the starts about 100 s. The final run with 10 ns load runs took 558.8 s
+on the same loaded machine. The bench before spent its extra on the probe and
+on a 12 ns wait at each band, so the counted runs themselves set the floor. A
+spacing sample now takes about 33 s against 44 s, of which the held load run
+takes about 11 s, the second load run 7 s, the two operating points 3 s and
+the window 12 s. At ff the band nearest 800 MHz lies two to five bands from
+band 6, so the second load run waits up to 12 ns, and a sample takes about
+55 s.
