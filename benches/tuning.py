@@ -363,12 +363,6 @@ def at(corner, temp):
     return corner if float(temp) == corner.temp else AtTemperature(corner, temp)
 
 
-def parallel(jobs):
-    """Run sweep(*job) for each job, WORKERS at a time, in order."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return [future.result() for future in [pool.submit(sweep, *job) for job in jobs]]
-
-
 # ---------------------------------------------------------------- settling check
 
 def long_run(corner, band, code, folder):
@@ -406,20 +400,67 @@ def settling_check(corner):
 
 # ---------------------------------------------------------------- bench
 
+def drift_points(corner_temp, lock_bands, gain_points, known):
+    """Points still to run at each temperature: {temp: [(band, code)]}.
+
+    Each lock band is needed at both DAC ends at every drift temperature and
+    the corner's own, the gain points at the corner's. known maps a
+    temperature to the points that other runs measure there."""
+    lock_bands = list(lock_bands)
+    if not lock_bands or not all(0 <= band < BANDS for band in lock_bands):
+        raise ValueError("lock bands %s are not bands 0 to %d" % (lock_bands, BANDS - 1))
+    codes = (0, CODES - 1)
+    wanted = {(band, code) for band in lock_bands for code in codes}
+    plan = {}
+    for temp in sorted(set(DRIFT_TEMPS) | {corner_temp}):
+        points = sorted(wanted - set(known.get(temp, ())))
+        if temp == corner_temp:
+            points += list(gain_points)
+        if points:
+            plan[temp] = points
+    return plan
+
+
 def main():
     corner = spice.Corner()
-    ends = [(b, c) for b in range(BANDS) for c in (0, CODES - 1)]
+    ends = {code: [(b, code) for b in range(BANDS)] for code in (0, CODES - 1)}
     probes = [(b, SEARCH_CODE) for b in PROBE_BANDS]
     detail = {}
 
-    # bank ends at the corner, and the search code at the corner and at 27 C
-    parts = split(ends + probes, WORKERS)
-    jobs = [(corner, part, "tuning_%d" % k, detail) for k, part in enumerate(parts)]
-    if corner.temp != LOCK_TEMP:
-        jobs.append((at(corner, LOCK_TEMP), probes, "probes"))
-    results = parallel(jobs)
-    f = {key: value for result in results[:len(parts)] for key, value in result.items()}
-    f_lock = results[len(parts)] if corner.temp != LOCK_TEMP else f
+    # Every chain is a task of its own. The probes go first, because the drift
+    # and gain points wait for them and the two bank ends do not.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        probe_run = pool.submit(sweep, corner, probes, "tuning_probes", detail)
+        lock_run = None
+        if corner.temp != LOCK_TEMP:
+            lock_run = pool.submit(sweep, at(corner, LOCK_TEMP), probes, "probes")
+        end_runs = [pool.submit(sweep, corner, points, "tuning_c%03d" % code, detail)
+                    for code, points in ends.items()]
+
+        f_probe = probe_run.result()
+        f_lock = lock_run.result() if lock_run is not None else f_probe
+        probe_f = [f_probe[p] for p in probes]
+        lock_f = [f_lock[p] for p in probes]
+        gain_band = int(np.clip(round(band_position(PROBE_BANDS, probe_f, GAIN_MHZ)), 0, BANDS - 1))
+        gain_points = [(gain_band, SEARCH_CODE - GAIN_SPAN), (gain_band, SEARCH_CODE + GAIN_SPAN)]
+        lock_bands = {target: search_band(PROBE_BANDS, lock_f, target) for target in TARGETS_MHZ}
+
+        # lock codes from the DAC ends, across which f is close to linear
+        known = {LOCK_TEMP: f_lock, corner.temp: probes + ends[0] + ends[CODES - 1]}
+        drift_runs = []
+        for temp, points in drift_points(corner.temp, lock_bands.values(), gain_points,
+                                         known).items():
+            for code, bands in chains(points):
+                drift_runs.append((temp, pool.submit(
+                    sweep, at(corner, temp), [(b, code) for b in bands],
+                    "drift_%+04d_c%03d" % (round(temp), code))))
+
+        f = dict(f_probe)
+        for run in end_runs:
+            f.update(run.result())
+        known = {LOCK_TEMP: dict(f_lock), corner.temp: f}
+        for temp, run in drift_runs:
+            known.setdefault(temp, {}).update(run.result())
 
     f_low = [f[(b, 0)] for b in range(BANDS)]
     f_high = [f[(b, CODES - 1)] for b in range(BANDS)]
@@ -428,32 +469,12 @@ def main():
         print("%4d  %13.1f  %15.1f  %.3f/%.3f  %.2f/%.2f" % (
             b, f_low[b], f_high[b], detail[(b, 0)][0], detail[(b, CODES - 1)][0],
             detail[(b, 0)][1], detail[(b, CODES - 1)][1]))
-
-    probe_f = [f[p] for p in probes]
-    lock_f = [f_lock[p] for p in probes]
     print("code %d: %s MHz at bands %s (corner), %s MHz at %g C" % (
         SEARCH_CODE, " ".join("%.1f" % x for x in probe_f), PROBE_BANDS,
         " ".join("%.1f" % x for x in lock_f), LOCK_TEMP))
 
     # DAC gain near 800 MHz, and lock codes of the two targets at three temperatures
-    gain_band = int(np.clip(round(band_position(PROBE_BANDS, probe_f, GAIN_MHZ)), 0, BANDS - 1))
-    gain_points = [(gain_band, SEARCH_CODE - GAIN_SPAN), (gain_band, SEARCH_CODE + GAIN_SPAN)]
-    lock_bands = {target: search_band(PROBE_BANDS, lock_f, target) for target in TARGETS_MHZ}
-    # lock codes from the DAC ends, across which f is close to linear
     codes = (0, CODES - 1)
-    known = {LOCK_TEMP: f_lock, corner.temp: f}
-    jobs = []
-    for temp in sorted(set(DRIFT_TEMPS) | {corner.temp}):
-        points = sorted({(b, c) for b in lock_bands.values() for c in codes} - set(known.get(temp, {})))
-        if temp == corner.temp:
-            points += gain_points
-        if points:
-            jobs.append((at(corner, temp), points, "drift_%+04d" % round(temp)))
-    measured = dict(zip([job[0].temp for job in jobs], parallel(jobs)))
-    for temp in measured:
-        known[temp] = {**known.get(temp, {}), **measured[temp]}
-    f = known[corner.temp]
-
     gain = dac_gain(f[gain_points[0]], f[gain_points[1]], 2 * GAIN_SPAN)
     print("band %d: %.1f and %.1f MHz at codes %d and %d" % (
         gain_band, f[gain_points[0]], f[gain_points[1]], gain_points[0][1], gain_points[1][1]))

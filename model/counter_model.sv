@@ -14,13 +14,21 @@ module counter_model (
 
     initial cnt = '0;
 
+    // Floor in plain arithmetic, because $floor is a system call in Icarus and
+    // costs more than the rest of a model step.
+    function real floor_of(input real x);
+        longint n;
+        n = longint'(x);
+        return (n > x) ? n - 1 : n;
+    endfunction
+
     // Count rising edges of ph0, that is integer crossings of the ring phase.
     // A powered-down counter is cleared and reads zero.
     task automatic advance(input real earlier, input real later);
         if (!en)
             edges = 0;
         else
-            edges = edges + int'($floor(later)) - int'($floor(earlier));
+            edges = edges + int'(floor_of(later)) - int'(floor_of(earlier));
     endtask
 
     task automatic sample();

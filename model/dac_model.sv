@@ -39,6 +39,7 @@ module dac_model #(
     real    curve_level [0:CURVE_POINTS-1];
     integer curve_points = 0;
     real    tau_tail_ns  = 300.0;
+    integer curve_index  = 0;
 
     // ---------------------------------------------------------------- state
     real since_ns = 0.0;   // time since bias enable
@@ -46,6 +47,14 @@ module dac_model #(
     real vdac   = 0.0;
     real vreg   = 0.0;
     real slope  = 0.0;   // dvreg/dt in V/ns
+
+    // Floor in plain arithmetic, because $floor is a system call in Icarus and
+    // costs more than the rest of a model step.
+    function real floor_of(input real x);
+        longint n;
+        n = longint'(x);
+        return (n > x) ? n - 1 : n;
+    endfunction
 
     function automatic real approach(input real x, input real target, input real dt_ns,
                                      input real tau_ns);
@@ -66,8 +75,8 @@ module dac_model #(
         if (noise_samples < 2)
             return 0.0;
         position = t_ns / noise_step_ns;
-        position = position - noise_samples * $floor(position / noise_samples);
-        i        = int'($floor(position));
+        position = position - noise_samples * floor_of(position / noise_samples);
+        i        = int'(floor_of(position));
         fraction = position - i;
         return noise_table[i] + fraction * (noise_table[(i + 1) % noise_samples] - noise_table[i]);
     endfunction
@@ -113,9 +122,13 @@ module dac_model #(
         if (t_ns >= curve_ns[curve_points - 1])
             return 1.0 + (curve_level[curve_points - 1] - 1.0)
                        * $exp(-(t_ns - curve_ns[curve_points - 1]) / tau_tail_ns);
-        i = 0;
-        while (i < curve_points - 2 && t_ns > curve_ns[i + 1])
-            i = i + 1;
+        // The search goes on from the last segment, because the time only
+        // rises between enables.
+        if (curve_index > 0 && !(t_ns > curve_ns[curve_index]))
+            curve_index = 0;
+        while (curve_index < curve_points - 2 && t_ns > curve_ns[curve_index + 1])
+            curve_index = curve_index + 1;
+        i = curve_index;
         return curve_level[i] + (curve_level[i + 1] - curve_level[i])
                               * (t_ns - curve_ns[i]) / (curve_ns[i + 1] - curve_ns[i]);
     endfunction
@@ -163,6 +176,7 @@ module dac_model #(
 
     task automatic clear();
         since_ns = 0.0;
+        curve_index = 0;
         settle = 0.0;
         vdac   = 0.0;
         vreg   = 0.0;

@@ -57,7 +57,7 @@ COUNT_MHZ = REF_MHZ / 32
 # room for the other corners of a sign-off run.
 DEFAULT_JOBS = 3
 NOISE_SEED = 7
-CHUNK_CASES = 24
+CHUNK_CASES = 48
 
 
 class ModelError(RuntimeError):

@@ -14,6 +14,14 @@ module tdc_model (
 
     initial q = '0;
 
+    // Floor in plain arithmetic, because $floor is a system call in Icarus and
+    // costs more than the rest of a model step.
+    function real floor_of(input real x);
+        longint n;
+        n = longint'(x);
+        return (n > x) ? n - 1 : n;
+    endfunction
+
     // Sample every phase at the reference edge; the outputs follow later by
     // present(), as the real samplers resolve within 1 ns.
     task automatic sample(input real phase, input real freq_mhz);
@@ -23,7 +31,7 @@ module tdc_model (
             offset = $dist_normal(seed, 0, 1000000) / 1.0e6 * jitter_ps * 1.0e-6 * freq_mhz;
         for (int k = 0; k < 8; k++) begin
             position = phase + offset - k / 8.0;
-            position = position - $floor(position);
+            position = position - floor_of(position);
             held[k]  = position < 0.5;
         end
     endtask

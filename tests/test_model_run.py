@@ -144,6 +144,53 @@ def test_block_models_known(tmp_path):
     assert "freq 1000.000 714.286" in out
 
 
+EDGES_TB = """
+`timescale 1ps/1fs
+module edges_tb;
+    logic [7:0] q;
+    logic [4:0] cnt;
+    logic       en = 1'b1;
+    tdc_model u_tdc (.q(q));
+    counter_model u_counter (.en(en), .cnt(cnt));
+    dac_model u_dac (.bias_en(1'b1), .charge(1'b0), .ldo_en(1'b0), .code(9'd0));
+    initial begin
+        u_tdc.sample(-0.9, 800.0);
+        u_tdc.present();
+        $display("tdc %b", q);
+        u_counter.advance(-1.3, 0.4);
+        u_counter.advance(0.4, 2.2);
+        u_counter.sample();
+        u_counter.present();
+        $display("count %0d", cnt);
+        u_dac.curve_points   = 3;
+        u_dac.curve_ns[0]    = 0.0;  u_dac.curve_level[0] = 0.0;
+        u_dac.curve_ns[1]    = 10.0; u_dac.curve_level[1] = 0.5;
+        u_dac.curve_ns[2]    = 20.0; u_dac.curve_level[2] = 0.9;
+        $display("curve %0.4f %0.4f %0.4f %0.4f %0.4f", u_dac.curve(5.0), u_dac.curve(15.0),
+                 u_dac.curve(10.0), u_dac.curve(2.0), u_dac.curve(15.0));
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_block_models_below_zero_and_out_of_order(tmp_path):
+    root = Path(__file__).resolve().parent.parent / "model"
+    bench = tmp_path / "edges_tb.sv"
+    bench.write_text(EDGES_TB)
+    image = tmp_path / "edges.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "edges_tb", "-o", str(image), str(bench)]
+                   + [str(root / n) for n in ("tdc_model.sv", "counter_model.sv", "dac_model.sv")],
+                   check=True)
+    out = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
+    # phase -0.9 is 0.1 of a cycle, as at 7.1
+    assert "tdc 11100001" in out
+    # edges at -1 and 0, then at 1 and 2
+    assert "count 4" in out
+    # the curve's segments found again after an earlier time
+    assert "curve 0.2500 0.7000 0.5000 0.1000 0.7000" in out
+
+
 def test_settings_scale_with_the_dac_gain():
     slow = run.settings(0.325)
     fast = run.settings(1.3)

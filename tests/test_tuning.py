@@ -313,3 +313,36 @@ def test_at_temperature_overrides_header(tmp_path):
     text = cold.preamble("tuning")
     assert text.startswith("* tuning\n") and text.rstrip().endswith(".temp -40")
     assert cold.dir != corner.dir and cold.vdd == corner.vdd
+
+
+# ---------------------------------------------------------------- drift plan
+
+def test_drift_points_at_tt_run_the_gain_points_only_at_the_corner():
+    ends = [(b, c) for b in range(32) for c in (0, 511)]
+    gain = [(7, 240), (7, 304)]
+    plan = tuning.drift_points(27.0, [20, 7], gain, {27.0: ends})
+    assert plan[27.0] == gain
+    for temp in (-40.0, 125.0):
+        assert plan[temp] == [(7, 0), (7, 511), (20, 0), (20, 511)]
+    assert sorted(plan) == [-40.0, 27.0, 125.0]
+
+
+def test_drift_points_away_from_27_run_the_lock_bands_there():
+    ends = [(b, c) for b in range(32) for c in (0, 511)]
+    probes = {(b, 272): 700.0 for b in (0, 8, 16, 24, 31)}
+    plan = tuning.drift_points(-40.0, [21, 8], [(8, 240), (8, 304)],
+                               {27.0: probes, -40.0: ends})
+    assert plan[-40.0] == [(8, 240), (8, 304)]
+    assert plan[27.0] == plan[125.0] == [(8, 0), (8, 511), (21, 0), (21, 511)]
+    # a corner at an odd temperature adds its own
+    odd = tuning.drift_points(85.0, [3], [], {})
+    assert sorted(odd) == [-40.0, 27.0, 85.0, 125.0]
+    assert odd[85.0] == [(3, 0), (3, 511)]
+
+
+def test_drift_points_need_real_lock_bands():
+    with pytest.raises(ValueError):
+        tuning.drift_points(27.0, [], [(7, 240)], {})
+    with pytest.raises(ValueError):
+        tuning.drift_points(27.0, [7, 32], [(7, 240)], {})
+
