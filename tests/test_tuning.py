@@ -346,3 +346,114 @@ def test_drift_points_need_real_lock_bands():
     with pytest.raises(ValueError):
         tuning.drift_points(27.0, [7, 32], [(7, 240)], {})
 
+
+
+# ---------------------------------------------------------------- stored chains
+
+NETLIST = """* cells of some bench
+.subckt ring vreg vss start b0
+xinv a b vreg vss inverter
++ w=1
+.ends ring
+.subckt inverter a b vdd vss
+m1 b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends inverter
+.subckt bias en vdd nbias
+r1 en nbias 1k
+.ends bias
+.subckt unused a b
+r1 a b 1k
+.ends unused
+"""
+
+
+def test_used_text_follows_calls_and_skips_the_rest():
+    deck = "* deck\nxring vreg 0 start b0 ring\nxm a b c d sky130_fd_pr__pfet_01v8 w=1\n"
+    text = tuning.used_text(NETLIST, [deck])
+    assert ".subckt ring" in text and ".subckt inverter" in text
+    assert "bias" not in text and "unused" not in text
+    # the continued card is one line
+    assert "xinv a b vreg vss inverter w=1" in text
+    assert tuning.used_text(NETLIST, ["xbias en vdd nbias bias\n"]).count(".subckt") == 1
+
+
+def test_subcircuits_fail_on_a_broken_netlist():
+    with pytest.raises(Exception):
+        tuning.subcircuits(tuning.logical_lines(".subckt a x\nr1 x 0 1\n"))
+    with pytest.raises(Exception):
+        tuning.subcircuits(tuning.logical_lines(".ends a\n"))
+    with pytest.raises(Exception):
+        tuning.subcircuits(tuning.logical_lines(".subckt a x\n.subckt b y\n.ends b\n.ends a\n"))
+
+
+class FileCorner(FakeCorner):
+    def __init__(self, folder, netlist=NETLIST, temp=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.header.write_text("* tt\n.param vdd=1.8\n")
+        self.netlist.write_text(netlist)
+        self.temp = temp
+
+    def preamble(self, title):
+        text = "* %s\n.include %s\n.include %s\n" % (title, self.header, self.netlist)
+        return text + (".temp %g\n" % self.temp if self.temp is not None else "")
+
+
+def test_chain_key_moves_with_what_sets_the_chain(tmp_path):
+    corner = FileCorner(tmp_path / "a")
+    key = tuning.chain_key(corner, 0, [0, 1, 2], 1)
+    # another folder, title comment and an unused cell give the same key
+    other = FileCorner(tmp_path / "b", netlist="* cells of another bench\n" + NETLIST
+                       + ".subckt saff a b\nr1 a b 1k\n.ends saff\n")
+    assert tuning.chain_key(other, 0, [0, 1, 2], 1) == key
+    # the code, the bands, the stretch and the temperature each move it
+    assert tuning.chain_key(corner, 511, [0, 1, 2], 1) != key
+    assert tuning.chain_key(corner, 0, [0, 1], 1) != key
+    assert tuning.chain_key(corner, 0, [0, 1, 2], 4) != key
+    assert tuning.chain_key(FileCorner(tmp_path / "c", temp=-40), 0, [0, 1, 2], 1) != key
+    # so does a change inside a called cell
+    changed = FileCorner(tmp_path / "d", netlist=NETLIST.replace("w=1 l=0.15", "w=2 l=0.15"))
+    assert tuning.chain_key(changed, 0, [0, 1, 2], 1) != key
+
+
+def test_chain_key_fails_on_a_missing_file(tmp_path):
+    corner = FileCorner(tmp_path)
+    corner.netlist.unlink()
+    with pytest.raises(Exception):
+        tuning.chain_key(corner, 0, [0, 1], 1)
+
+
+def test_stored_chain_runs_once_and_rereads(tmp_path):
+    corner = FileCorner(tmp_path)
+    runs = []
+
+    def run():
+        runs.append(1)
+        return {0: (791.8, 1.285, 3.53), 1: None}
+
+    store = tmp_path / "store"
+    first = tuning.stored_chain(corner, 0, [0, 1], 1, run, store=store)
+    second = tuning.stored_chain(corner, 0, [0, 1], 1, run, store=store)
+    assert first == second == {0: (791.8, 1.285, 3.53), 1: None}
+    assert len(runs) == 1
+    # another chain runs on its own
+    tuning.stored_chain(corner, 511, [0, 1], 1, run, store=store)
+    assert len(runs) == 2
+    # a garbled file is run again
+    for path in store.glob("*.pickle"):
+        path.write_bytes(b"garbled")
+    assert tuning.stored_chain(corner, 0, [0, 1], 1, run, store=store) == first
+    assert len(runs) == 3
+
+
+def test_stored_chain_keeps_no_failed_run(tmp_path):
+    corner = FileCorner(tmp_path)
+
+    def fail():
+        raise measure.MeasureError("band 3 code 0: no oscillation")
+
+    store = tmp_path / "store"
+    with pytest.raises(measure.MeasureError):
+        tuning.stored_chain(corner, 0, [3], 1, fail, store=store)
+    assert not list(store.glob("*.pickle"))
