@@ -119,9 +119,10 @@ listed cells.
      - Result
    * - ring sweep
      - The tuning bench's sweep over every band at codes 0 and 511 and bands
-       0, 8, 16, 24 and 31 at codes 128, 256 and 384, in two ngspice
-       processes. The inner codes of the other bands follow the shape of the
-       measured ones.
+       0, 8, 16, 24 and 31 at codes 128, 256 and 384, one chained run a
+       code. The inner codes of the other bands follow the shape of the
+       measured ones. A chain that the tuning bench has run at the corner is
+       taken from its store (section 7.15.1).
    * - start-up and step
      - Bias, DAC, regulator, ring at band 16 and eight loaded buffers, from
        power-up in the sequencer's order, with the DAC stepped from 272 to 304
@@ -983,6 +984,132 @@ of the 398 s of cases at tt (about 5 of the 43.5 CPU minutes), and either
 half misses the worst case by 0.5 to 0.7 MHz at one corner. Every second
 shift loses 0.5 MHz at tt as well. No subset kept every worst case, and the saving is small beside the
 fit's, so the sweep keeps every case.
+
+7.15.1 Case and chain time on the settled ring
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the clean-clone run of 4148a77 (twelve benches on 8 cores) the model
+bench took 24.2 to 25.6 minutes a corner and the tuning bench 16.4 to 22.1,
+against the 22.5 minutes that half of their 45 allows. Both benches were run
+again alone at tt with ``signoff sim`` and ``MODEL_JOBS=2``, on the machine
+shared with other runs at a load average of 4 to 9. The table gives each
+step. An ngspice run is given by its wall time, which is close to its CPU
+time because it runs on one thread. A case group is given by the CPU time of
+all its Icarus runs, made one after another from the case files of the
+27877e7 run. The same deck can take up to 15 % more or less time from one run
+to the next with the machine's load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Step at tt
+     - 27877e7
+     - 2816c2b
+     - d5b3299
+   * - regulator step deck, 670 ns
+     - 258 s
+     - 255 s
+     - 298 s
+   * - settled references and ``.noise``
+     - 2 s
+     - 2 s
+     - 2 s
+   * - ring chains at codes 0 and 511, 32 bands each, with their starts
+     - 413 s
+     - 431 s
+     - stored
+   * - ring chains at codes 128, 256 and 384, five bands each
+     - 271 s
+     - 304 s
+     - 253 s
+   * - lock and near-band cases, 144
+     - 58 s
+     - 40 s
+     - 40 s
+   * - DR1 sweep cases, 2176
+     - 592 s
+     - 384 s
+     - 384 s
+   * - range cases, 100
+     - 62 s
+     - 59 s
+     - 59 s
+   * - noise budget, CPU of its own process
+     - 205 s
+     - 187 s
+     - 197 s
+   * - model bench, wall and CPU
+     - 16.2 min, 32.0 min
+     - 13.3 min, 27.4 min
+     - 10.0 min, 20.7 min
+   * - tuning bench, wall and CPU
+     - 10.8 min, 14.2 min
+     - not run
+     - 7.2 min, 14.2 min
+
+Icarus runs ``$floor``, like every system function, through its VPI layer,
+where one call costs more than the rest of a model step. The counter and
+the noise lookup called it four times a step and the TDC eight times a
+reference cycle. The DAC model also
+searched its start-up curve from the first point at every step of the first
+600 ns of a case. The floor is now taken in plain arithmetic and the curve
+search goes on from the segment of the last step, which cuts the DR1 sweep
+cases by a third and the lock cases by 30 %. A case chunk now holds up to 48
+cases, so the DR1 sweep reads the 2^16-sample noise sequence (0.3 s) in 46
+chunks instead of 91. Every case gave the same result. The 101 case files of
+the 27877e7 run were run again with both models and printed the same result
+lines, and the model bench of 2816c2b printed every line of the earlier run
+apart from times and the order of the case lines.
+
+The tuning bench and the fit run the same two chains at a corner, the 32
+bands at codes 0 and 511, and their data files were identical byte for byte
+at all three corners in the clean-clone run. Each chain is now stored under
+``build/fits/chains``, named by a SHA-256 key over the corner's deck preamble
+(with every included file replaced by its text without comments, cut to the
+subcircuits that the chain's decks reach), the code, the bands, the window
+stretch and the text of the tuning, running-point, deck, ngspice and
+measurement sources. The tuning bench runs these chains when it comes first
+and the fit takes them, or the other way round. A bench that asks for a
+chain that another is running waits on a lock file for it. The model's cells
+that the sweep does not reach (samplers, counter, reference buffer) stay out
+of the key, so the two benches' netlists give the same key. The column of
+d5b3299 is the model bench run after the tuning bench in the same tree.
+
+The tuning bench measures the same chains in the same decks as before and
+prints the same lines (d5b3299 against 27877e7 at tt). Its chains now run
+one by one on its two workers, the search-code probes first, because the
+drift and gain chains wait for them and the bank ends do not. This cuts its
+wall time by a third and leaves its CPU as it was.
+
+At ss and ff both benches of d5b3299 were run alone once, the tuning bench
+first and then the model bench in the same tree, which took the two
+bank-end chains from the store. Each printed the same lines as in the
+clean-clone run of 4148a77, apart from times, the order of the case lines
+and the job count. Every model and tuning figure is therefore unchanged at
+all three corners (schematic). The times are given in the following table.
+
+======  =======================  =======================
+corner  tuning bench, wall, CPU  model bench, wall, CPU
+======  =======================  =======================
+tt      7.2 min, 14.2 min        10.0 min, 20.7 min
+ss      8.3 min, 15.9 min        11.1 min, 23.1 min
+ff      6.7 min, 13.2 min        8.2 min, 17.7 min
+======  =======================  =======================
+
+No DR1 case, run length or case set was changed, and no case ends earlier
+than before. The regulator step deck, now the longest single run of the fit,
+and the noise budget's two ring runs were left as they are. In the
+clean-clone run the twelve benches share the cores, so a bench's time there
+follows its CPU time more than its wall time alone. The model bench's CPU at
+tt fell by 14 % on its own and by 35 % where it takes the bank-end chains of
+the tuning bench. It should then take about 17 minutes a corner there if its
+time follows its CPU, and about 20 minutes if the regulator step deck (13.6
+minutes on that load) sets the fit. The tuning bench's CPU is unchanged
+where it runs the shared chains itself. Where the fit has run them it
+should fall by about half, because the two chains took 492 of its 851 s of
+ngspice time at tt. These are estimates, not measurements, and no
+clean-clone run was made.
 
 7.16 Model rows on the settled ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -594,8 +594,15 @@ bank, and 1.5 µm units still gave a 38 MHz step from band 0 to band 1 near
 **Tuning bench too slow.** The first deck took 25 s a point (27 minutes a
 corner). The step now follows a frequency bound for each band and code, the
 settling wait is 12 ns and the buffer loads are merged into two gates a phase.
-The bank ends at the corner run as two decks in parallel, and the search-code
-and drift points follow in a second pair.
+Each chain of one DAC code is a task of its own on two workers. The
+search-code probes go first, because the drift and gain chains wait for them,
+and the two bank ends run beside them. At tt alone (``signoff sim``, load
+average 4 to 9 from other runs) the bench took 7.2 minutes of wall time
+against 10.8 minutes when the bank ends and the probes ran as two decks and
+the drift points as a second pair, with the same 14.2 CPU minutes and the
+same lines printed. Each chain is also stored for the model fit at the same
+corner, which runs the same two bank-end chains (model notes, section
+7.15.1).
 
 **Band step at ff.** At ff no band reached 570 to 840 MHz at either DAC end,
 so a step taken only from the DAC ends found no pair and stopped the bench.
