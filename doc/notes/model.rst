@@ -1097,6 +1097,15 @@ ss      8.3 min, 15.9 min        11.1 min, 23.1 min
 ff      6.7 min, 13.2 min        8.2 min, 17.7 min
 ======  =======================  =======================
 
+At tt the two benches of 1056d6a, whose chain key differs from d5b3299 only
+in how a subcircuit call is read, were also run in the other order in a
+fresh tree, at a load average of 8. The model bench ran every chain and took
+17.6 minutes and 32.4 CPU minutes. Each of its steps took a quarter to a
+half longer than in the 27877e7 run, so times alone on this machine are good
+to about that much. The tuning bench then took both bank-end chains from the
+store and took 4.5 minutes and 6.3 CPU minutes. Both printed the same lines
+as the 27877e7 runs.
+
 No DR1 case, run length or case set was changed, and no case ends earlier
 than before. The regulator step deck, now the longest single run of the fit,
 and the noise budget's two ring runs were left as they are. In the
@@ -1106,9 +1115,8 @@ tt fell by 14 % on its own and by 35 % where it takes the bank-end chains of
 the tuning bench. It should then take about 17 minutes a corner there if its
 time follows its CPU, and about 20 minutes if the regulator step deck (13.6
 minutes on that load) sets the fit. The tuning bench's CPU is unchanged
-where it runs the shared chains itself. Where the fit has run them it
-should fall by about half, because the two chains took 492 of its 851 s of
-ngspice time at tt. These are estimates, not measurements, and no
+where it runs the shared chains itself, and falls by more than half where
+the fit has run them. These are estimates, not measurements, and no
 clean-clone run was made.
 
 7.16 Model rows on the settled ring
