@@ -2,8 +2,13 @@
 # tuning.py    ring frequency over bands and DAC codes
 # ------------------------------------------------------------------------------
 
+import fcntl
+import hashlib
+import os
+import pickle
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -38,6 +43,14 @@ WORKERS = 2
 
 # ring load runs that start a chain: stop and start of the mean, s
 LOAD_RUNS = ((16e-9, 8e-9), (8e-9, 1e-9))
+
+# Chains are stored under build/ outside build/signoff, which every sign-off
+# run empties, so the tuning bench and the model fit at one corner run each
+# shared chain once. The key covers the sources below, the corner's files and
+# the chain itself.
+STORE = spice.ROOT / "build" / "fits" / "chains"
+STORE_SOURCES = ("benches/tuning.py", "benches/running.py", "benches/phases.py",
+                 "benches/spice.py", "benches/measure.py")
 
 # sweep against long runs from the held ring (python3 -m benches.tuning check)
 CHECK_POINTS = ((0, 511), (10, 277), (31, 0))
@@ -314,32 +327,190 @@ def sweep(corner, points, name="tuning", detail=None):
     for stretch in (1, STRETCH):
         short = []
         for code, bands in chains(points):
-            rows, stop, step = schedule(code, bands, stretch)
-            data = "chain_c%03d_x%d.txt" % (code, stretch)
-            (folder / data).unlink(missing_ok=True)
-            levels, ring = running_start(corner, bands[0], code, folder, step)
-            spice.run(chain_deck(corner, code, rows, stop, step, levels, ring, data),
-                      "chain_c%03d_x%d" % (code, stretch), folder, timeout=3600)
-            t, (clk, vreg, supply) = spice.read_wrdata(folder / data, 3)
-            for band, _, begin, end in rows:
-                try:
-                    f = settled_frequency(t, clk, corner.vdd / 2, begin, end)
-                except measure.MeasureError as error:
-                    if stretch == 1 and "whole cycles" in str(error):
-                        short.append((band, code))
-                        continue
-                    raise measure.MeasureError("band %d code %d: %s" % (band, code, error)) from None
-                result[(band, code)] = f / 1e6
+            measured = stored_chain(corner, code, bands, stretch,
+                                    lambda: run_chain(corner, code, bands, stretch, folder))
+            for band in bands:
+                if measured[band] is None:
+                    short.append((band, code))
+                    continue
+                f_mhz, volts, milliamps = measured[band]
+                result[(band, code)] = f_mhz
                 if detail is not None:
-                    edges = measure.crossings(t, clk, corner.vdd / 2)
-                    edges = edges[(edges >= begin) & (edges <= end)]
-                    volts, amps = running.cycle_mean(t, [vreg, -supply], edges)
-                    detail[(band, code)] = (volts, amps * 1e3)
+                    detail[(band, code)] = (volts, milliamps)
         if not short:
             break
         print("%d points with under two cycles, run again with a %dx window" % (len(short), STRETCH))
         points = short
     return result
+
+
+def run_chain(corner, code, bands, stretch, folder):
+    """One chained run: {band: (MHz, mean vreg in V, mean regulator mA)}, or
+    None for a band with under two cycles in a first, unstretched window."""
+    rows, stop, step = schedule(code, bands, stretch)
+    data = "chain_c%03d_x%d.txt" % (code, stretch)
+    (folder / data).unlink(missing_ok=True)
+    levels, ring = running_start(corner, bands[0], code, folder, step)
+    spice.run(chain_deck(corner, code, rows, stop, step, levels, ring, data),
+              "chain_c%03d_x%d" % (code, stretch), folder, timeout=3600)
+    t, (clk, vreg, supply) = spice.read_wrdata(folder / data, 3)
+    measured = {}
+    for band, _, begin, end in rows:
+        try:
+            f = settled_frequency(t, clk, corner.vdd / 2, begin, end)
+        except measure.MeasureError as error:
+            if stretch == 1 and "whole cycles" in str(error):
+                measured[band] = None
+                continue
+            raise measure.MeasureError("band %d code %d: %s" % (band, code, error)) from None
+        edges = measure.crossings(t, clk, corner.vdd / 2)
+        edges = edges[(edges >= begin) & (edges <= end)]
+        volts, amps = running.cycle_mean(t, [vreg, -supply], edges)
+        measured[band] = (f / 1e6, volts, amps * 1e3)
+    return measured
+
+
+# ---------------------------------------------------------------- stored chains
+
+def logical_lines(text):
+    """SPICE lines with continuations joined and comment lines left out."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subcircuits(lines):
+    """({name: block lines}, lines outside every block) of a netlist."""
+    blocks, outside, name = {}, [], None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if name is not None or len(words) < 2:
+                raise spice.SimError("subcircuit inside %s or without a name" % name)
+            name = words[1]
+            blocks[name] = [line]
+        elif words[0] == ".ends":
+            if name is None:
+                raise spice.SimError(".ends without .subckt")
+            blocks[name].append(line)
+            name = None
+        elif name is not None:
+            blocks[name].append(line)
+        else:
+            outside.append(line)
+    if name is not None:
+        raise spice.SimError("subcircuit %s has no .ends" % name)
+    return blocks, outside
+
+
+def instanced(lines):
+    """Names of the subcircuits that the x cards of lines call."""
+    names = set()
+    for line in lines:
+        words = line.lower().split()
+        if not words[0].startswith("x"):
+            continue
+        plain = []
+        for k, word in enumerate(words[1:], 1):
+            if "=" in word or (k + 1 < len(words) and words[k + 1].startswith("=")):
+                break
+            plain.append(word)
+        if plain:
+            names.add(plain[-1])
+    return names
+
+
+def used_text(netlist, decks):
+    """The part of a netlist that decks can reach: its lines outside every
+    subcircuit, and the subcircuits that the decks call, directly or not."""
+    blocks, outside = subcircuits(logical_lines(netlist))
+    wanted = set()
+    calls = set().union(*(instanced(logical_lines(deck)) for deck in decks))
+    while calls:
+        name = calls.pop()
+        if name in blocks and name not in wanted:
+            wanted.add(name)
+            calls |= instanced(blocks[name][1:-1])
+    return "\n".join(outside + [line for name in sorted(wanted) for line in blocks[name]])
+
+
+def key_decks(corner, code, bands, stretch):
+    """The chain's decks with stand-in start levels, for their calls only."""
+    rows, stop, step = schedule(code, bands, stretch)
+    levels = {n: 0.0 for n in running.REGULATOR_NODES}
+    ring = {n: 0.0 for n in running.RING_NODES}
+    preamble = corner.preamble("key")
+    return [running.ring_load_deck(preamble, corner.vdd, bands[0], code, 16.0, 20.0, "key.dat",
+                                   levels, ring, snapshot_ns=16.0),
+            running.regulator_deck(preamble, corner.vdd, code, 4e-3, 1.3),
+            chain_deck(corner, code, rows, stop, step, levels, ring, "key.txt")]
+
+
+def chain_key(corner, code, bands, stretch, root=spice.ROOT, sources=STORE_SOURCES):
+    """Hash of all that a chain's result depends on.
+
+    The corner enters as its deck preamble, in which every included file is
+    replaced by its text without comments, cut to what the chain's decks
+    call. Titles and folders do not enter."""
+    digest = hashlib.sha256()
+
+    def add(label, text):
+        data = text.encode()
+        digest.update(("%s %d\n" % (label, len(data))).encode())
+        digest.update(data)
+
+    decks = key_decks(corner, code, bands, stretch)
+    for line in logical_lines(corner.preamble("key")):
+        words = line.split(None, 1)
+        if words[0].lower() == ".include":
+            path = Path(words[1].strip().strip("'\""))
+            if not path.is_file():
+                raise spice.SimError("missing %s" % path)
+            add("include", used_text(path.read_text(errors="replace"), decks))
+        else:
+            add("line", line)
+    add("chain", "vdd %r code %d bands %s stretch %d" % (corner.vdd, code, list(bands), stretch))
+    for name in sources:
+        path = Path(root) / name
+        if not path.is_file():
+            raise spice.SimError("missing source %s" % path)
+        add("source " + name, path.read_text(errors="replace"))
+    return digest.hexdigest()
+
+
+def stored_chain(corner, code, bands, stretch, run, store=None):
+    """run()'s result for the chain, taken from store when a chain with the
+    same key is there, else run and stored. A caller that finds another
+    running the same key waits for it."""
+    store = Path(STORE if store is None else store)
+    store.mkdir(parents=True, exist_ok=True)
+    key = chain_key(corner, code, bands, stretch)
+    path = store / ("%s.pickle" % key)
+    with open(store / ("%s.lock" % key), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        # a file that cannot be read is run again, whatever went wrong with it
+        try:
+            with open(path, "rb") as handle:
+                stored = pickle.load(handle)
+            if stored["key"] == key and sorted(stored["bands"]) == sorted(bands):
+                print("chain at code %d, %d bands, x%d: stored run %s" % (
+                    code, len(bands), stretch, key[:12]), flush=True)
+                return stored["bands"]
+        except Exception:
+            pass
+        measured = run()
+        partial = path.with_name("%s.%d.part" % (path.name, os.getpid()))
+        with open(partial, "wb") as handle:
+            pickle.dump({"key": key, "bands": measured}, handle)
+        os.replace(partial, path)
+        return measured
 
 
 # ---------------------------------------------------------------- temperature
@@ -361,12 +532,6 @@ class AtTemperature:
 
 def at(corner, temp):
     return corner if float(temp) == corner.temp else AtTemperature(corner, temp)
-
-
-def parallel(jobs):
-    """Run sweep(*job) for each job, WORKERS at a time, in order."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return [future.result() for future in [pool.submit(sweep, *job) for job in jobs]]
 
 
 # ---------------------------------------------------------------- settling check
@@ -406,20 +571,67 @@ def settling_check(corner):
 
 # ---------------------------------------------------------------- bench
 
+def drift_points(corner_temp, lock_bands, gain_points, known):
+    """Points still to run at each temperature: {temp: [(band, code)]}.
+
+    Each lock band is needed at both DAC ends at every drift temperature and
+    the corner's own, the gain points at the corner's. known maps a
+    temperature to the points that other runs measure there."""
+    lock_bands = list(lock_bands)
+    if not lock_bands or not all(0 <= band < BANDS for band in lock_bands):
+        raise ValueError("lock bands %s are not bands 0 to %d" % (lock_bands, BANDS - 1))
+    codes = (0, CODES - 1)
+    wanted = {(band, code) for band in lock_bands for code in codes}
+    plan = {}
+    for temp in sorted(set(DRIFT_TEMPS) | {corner_temp}):
+        points = sorted(wanted - set(known.get(temp, ())))
+        if temp == corner_temp:
+            points += list(gain_points)
+        if points:
+            plan[temp] = points
+    return plan
+
+
 def main():
     corner = spice.Corner()
-    ends = [(b, c) for b in range(BANDS) for c in (0, CODES - 1)]
+    ends = {code: [(b, code) for b in range(BANDS)] for code in (0, CODES - 1)}
     probes = [(b, SEARCH_CODE) for b in PROBE_BANDS]
     detail = {}
 
-    # bank ends at the corner, and the search code at the corner and at 27 C
-    parts = split(ends + probes, WORKERS)
-    jobs = [(corner, part, "tuning_%d" % k, detail) for k, part in enumerate(parts)]
-    if corner.temp != LOCK_TEMP:
-        jobs.append((at(corner, LOCK_TEMP), probes, "probes"))
-    results = parallel(jobs)
-    f = {key: value for result in results[:len(parts)] for key, value in result.items()}
-    f_lock = results[len(parts)] if corner.temp != LOCK_TEMP else f
+    # Every chain is a task of its own. The probes go first, because the drift
+    # and gain points wait for them and the two bank ends do not.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        probe_run = pool.submit(sweep, corner, probes, "tuning_probes", detail)
+        lock_run = None
+        if corner.temp != LOCK_TEMP:
+            lock_run = pool.submit(sweep, at(corner, LOCK_TEMP), probes, "probes")
+        end_runs = [pool.submit(sweep, corner, points, "tuning_c%03d" % code, detail)
+                    for code, points in ends.items()]
+
+        f_probe = probe_run.result()
+        f_lock = lock_run.result() if lock_run is not None else f_probe
+        probe_f = [f_probe[p] for p in probes]
+        lock_f = [f_lock[p] for p in probes]
+        gain_band = int(np.clip(round(band_position(PROBE_BANDS, probe_f, GAIN_MHZ)), 0, BANDS - 1))
+        gain_points = [(gain_band, SEARCH_CODE - GAIN_SPAN), (gain_band, SEARCH_CODE + GAIN_SPAN)]
+        lock_bands = {target: search_band(PROBE_BANDS, lock_f, target) for target in TARGETS_MHZ}
+
+        # lock codes from the DAC ends, across which f is close to linear
+        known = {LOCK_TEMP: f_lock, corner.temp: probes + ends[0] + ends[CODES - 1]}
+        drift_runs = []
+        for temp, points in drift_points(corner.temp, lock_bands.values(), gain_points,
+                                         known).items():
+            for code, bands in chains(points):
+                drift_runs.append((temp, pool.submit(
+                    sweep, at(corner, temp), [(b, code) for b in bands],
+                    "drift_%+04d_c%03d" % (round(temp), code))))
+
+        f = dict(f_probe)
+        for run in end_runs:
+            f.update(run.result())
+        known = {LOCK_TEMP: dict(f_lock), corner.temp: f}
+        for temp, run in drift_runs:
+            known.setdefault(temp, {}).update(run.result())
 
     f_low = [f[(b, 0)] for b in range(BANDS)]
     f_high = [f[(b, CODES - 1)] for b in range(BANDS)]
@@ -428,32 +640,12 @@ def main():
         print("%4d  %13.1f  %15.1f  %.3f/%.3f  %.2f/%.2f" % (
             b, f_low[b], f_high[b], detail[(b, 0)][0], detail[(b, CODES - 1)][0],
             detail[(b, 0)][1], detail[(b, CODES - 1)][1]))
-
-    probe_f = [f[p] for p in probes]
-    lock_f = [f_lock[p] for p in probes]
     print("code %d: %s MHz at bands %s (corner), %s MHz at %g C" % (
         SEARCH_CODE, " ".join("%.1f" % x for x in probe_f), PROBE_BANDS,
         " ".join("%.1f" % x for x in lock_f), LOCK_TEMP))
 
     # DAC gain near 800 MHz, and lock codes of the two targets at three temperatures
-    gain_band = int(np.clip(round(band_position(PROBE_BANDS, probe_f, GAIN_MHZ)), 0, BANDS - 1))
-    gain_points = [(gain_band, SEARCH_CODE - GAIN_SPAN), (gain_band, SEARCH_CODE + GAIN_SPAN)]
-    lock_bands = {target: search_band(PROBE_BANDS, lock_f, target) for target in TARGETS_MHZ}
-    # lock codes from the DAC ends, across which f is close to linear
     codes = (0, CODES - 1)
-    known = {LOCK_TEMP: f_lock, corner.temp: f}
-    jobs = []
-    for temp in sorted(set(DRIFT_TEMPS) | {corner.temp}):
-        points = sorted({(b, c) for b in lock_bands.values() for c in codes} - set(known.get(temp, {})))
-        if temp == corner.temp:
-            points += gain_points
-        if points:
-            jobs.append((at(corner, temp), points, "drift_%+04d" % round(temp)))
-    measured = dict(zip([job[0].temp for job in jobs], parallel(jobs)))
-    for temp in measured:
-        known[temp] = {**known.get(temp, {}), **measured[temp]}
-    f = known[corner.temp]
-
     gain = dac_gain(f[gain_points[0]], f[gain_points[1]], 2 * GAIN_SPAN)
     print("band %d: %.1f and %.1f MHz at codes %d and %d" % (
         gain_band, f[gain_points[0]], f[gain_points[1]], gain_points[0][1], gain_points[1][1]))

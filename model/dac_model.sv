@@ -53,6 +53,14 @@ module dac_model #(
     real vreg   = 0.0;
     real slope  = 0.0;   // dvreg/dt in V/ns
 
+    // Floor in plain arithmetic, because $floor is a system call in Icarus and
+    // costs more than the rest of a model step.
+    function real floor_of(input real x);
+        longint n;
+        n = longint'(x);
+        return (n > x) ? n - 1 : n;
+    endfunction
+
     function automatic real approach(input real x, input real target, input real dt_ns,
                                      input real tau_ns);
         return target + (x - target) * $exp(-dt_ns / tau_ns);
@@ -72,8 +80,8 @@ module dac_model #(
         if (noise_samples < 2)
             return 0.0;
         position = t_ns / noise_step_ns;
-        position = position - noise_samples * $floor(position / noise_samples);
-        i        = int'($floor(position));
+        position = position - noise_samples * floor_of(position / noise_samples);
+        i        = int'(floor_of(position));
         fraction = position - i;
         return noise_table[i] + fraction * (noise_table[(i + 1) % noise_samples] - noise_table[i]);
     endfunction

@@ -313,3 +313,149 @@ def test_at_temperature_overrides_header(tmp_path):
     text = cold.preamble("tuning")
     assert text.startswith("* tuning\n") and text.rstrip().endswith(".temp -40")
     assert cold.dir != corner.dir and cold.vdd == corner.vdd
+
+
+# ---------------------------------------------------------------- drift plan
+
+def test_drift_points_at_tt_run_the_gain_points_only_at_the_corner():
+    ends = [(b, c) for b in range(32) for c in (0, 511)]
+    gain = [(7, 240), (7, 304)]
+    plan = tuning.drift_points(27.0, [20, 7], gain, {27.0: ends})
+    assert plan[27.0] == gain
+    for temp in (-40.0, 125.0):
+        assert plan[temp] == [(7, 0), (7, 511), (20, 0), (20, 511)]
+    assert sorted(plan) == [-40.0, 27.0, 125.0]
+
+
+def test_drift_points_away_from_27_run_the_lock_bands_there():
+    ends = [(b, c) for b in range(32) for c in (0, 511)]
+    probes = {(b, 272): 700.0 for b in (0, 8, 16, 24, 31)}
+    plan = tuning.drift_points(-40.0, [21, 8], [(8, 240), (8, 304)],
+                               {27.0: probes, -40.0: ends})
+    assert plan[-40.0] == [(8, 240), (8, 304)]
+    assert plan[27.0] == plan[125.0] == [(8, 0), (8, 511), (21, 0), (21, 511)]
+    # a corner at an odd temperature adds its own
+    odd = tuning.drift_points(85.0, [3], [], {})
+    assert sorted(odd) == [-40.0, 27.0, 85.0, 125.0]
+    assert odd[85.0] == [(3, 0), (3, 511)]
+
+
+def test_drift_points_need_real_lock_bands():
+    with pytest.raises(ValueError):
+        tuning.drift_points(27.0, [], [(7, 240)], {})
+    with pytest.raises(ValueError):
+        tuning.drift_points(27.0, [7, 32], [(7, 240)], {})
+
+
+
+# ---------------------------------------------------------------- stored chains
+
+NETLIST = """* cells of some bench
+.subckt ring vreg vss start b0
+xinv a b vreg vss inverter
++ w=1
+.ends ring
+.subckt inverter a b vdd vss
+m1 b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends inverter
+.subckt bias en vdd nbias
+r1 en nbias 1k
+.ends bias
+.subckt unused a b
+r1 a b 1k
+.ends unused
+"""
+
+
+def test_used_text_follows_calls_and_skips_the_rest():
+    deck = "* deck\nxring vreg 0 start b0 ring\nxm a b c d sky130_fd_pr__pfet_01v8 w=1\n"
+    text = tuning.used_text(NETLIST, [deck])
+    assert ".subckt ring" in text and ".subckt inverter" in text
+    assert "bias" not in text and "unused" not in text
+    # the continued card is one line
+    assert "xinv a b vreg vss inverter w=1" in text
+    assert tuning.used_text(NETLIST, ["xbias en vdd nbias bias\n"]).count(".subckt") == 1
+    # parameters written with spaces round the equals sign
+    assert tuning.instanced(["xb en vdd nbias bias m = 2 w =1"]) == {"bias"}
+
+
+def test_subcircuits_fail_on_a_broken_netlist():
+    with pytest.raises(Exception):
+        tuning.subcircuits(tuning.logical_lines(".subckt a x\nr1 x 0 1\n"))
+    with pytest.raises(Exception):
+        tuning.subcircuits(tuning.logical_lines(".ends a\n"))
+    with pytest.raises(Exception):
+        tuning.subcircuits(tuning.logical_lines(".subckt a x\n.subckt b y\n.ends b\n.ends a\n"))
+
+
+class FileCorner(FakeCorner):
+    def __init__(self, folder, netlist=NETLIST, temp=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.header.write_text("* tt\n.param vdd=1.8\n")
+        self.netlist.write_text(netlist)
+        self.temp = temp
+
+    def preamble(self, title):
+        text = "* %s\n.include %s\n.include %s\n" % (title, self.header, self.netlist)
+        return text + (".temp %g\n" % self.temp if self.temp is not None else "")
+
+
+def test_chain_key_moves_with_what_sets_the_chain(tmp_path):
+    corner = FileCorner(tmp_path / "a")
+    key = tuning.chain_key(corner, 0, [0, 1, 2], 1)
+    # another folder, title comment and an unused cell give the same key
+    other = FileCorner(tmp_path / "b", netlist="* cells of another bench\n" + NETLIST
+                       + ".subckt saff a b\nr1 a b 1k\n.ends saff\n")
+    assert tuning.chain_key(other, 0, [0, 1, 2], 1) == key
+    # the code, the bands, the stretch and the temperature each move it
+    assert tuning.chain_key(corner, 511, [0, 1, 2], 1) != key
+    assert tuning.chain_key(corner, 0, [0, 1], 1) != key
+    assert tuning.chain_key(corner, 0, [0, 1, 2], 4) != key
+    assert tuning.chain_key(FileCorner(tmp_path / "c", temp=-40), 0, [0, 1, 2], 1) != key
+    # so does a change inside a called cell
+    changed = FileCorner(tmp_path / "d", netlist=NETLIST.replace("w=1 l=0.15", "w=2 l=0.15"))
+    assert tuning.chain_key(changed, 0, [0, 1, 2], 1) != key
+
+
+def test_chain_key_fails_on_a_missing_file(tmp_path):
+    corner = FileCorner(tmp_path)
+    corner.netlist.unlink()
+    with pytest.raises(Exception):
+        tuning.chain_key(corner, 0, [0, 1], 1)
+
+
+def test_stored_chain_runs_once_and_rereads(tmp_path):
+    corner = FileCorner(tmp_path)
+    runs = []
+
+    def run():
+        runs.append(1)
+        return {0: (791.8, 1.285, 3.53), 1: None}
+
+    store = tmp_path / "store"
+    first = tuning.stored_chain(corner, 0, [0, 1], 1, run, store=store)
+    second = tuning.stored_chain(corner, 0, [0, 1], 1, run, store=store)
+    assert first == second == {0: (791.8, 1.285, 3.53), 1: None}
+    assert len(runs) == 1
+    # another chain runs on its own
+    tuning.stored_chain(corner, 511, [0, 1], 1, run, store=store)
+    assert len(runs) == 2
+    # a garbled file is run again
+    for path in store.glob("*.pickle"):
+        path.write_bytes(b"garbled")
+    assert tuning.stored_chain(corner, 0, [0, 1], 1, run, store=store) == first
+    assert len(runs) == 3
+
+
+def test_stored_chain_keeps_no_failed_run(tmp_path):
+    corner = FileCorner(tmp_path)
+
+    def fail():
+        raise measure.MeasureError("band 3 code 0: no oscillation")
+
+    store = tmp_path / "store"
+    with pytest.raises(measure.MeasureError):
+        tuning.stored_chain(corner, 0, [3], 1, fail, store=store)
+    assert not list(store.glob("*.pickle"))
