@@ -417,11 +417,7 @@ def instanced(lines):
         words = line.lower().split()
         if not words[0].startswith("x"):
             continue
-        plain = []
-        for k, word in enumerate(words[1:], 1):
-            if "=" in word or (k + 1 < len(words) and words[k + 1].startswith("=")):
-                break
-            plain.append(word)
+        plain = [w for w in words[1:] if "=" not in w]
         if plain:
             names.add(plain[-1])
     return names

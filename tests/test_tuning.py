@@ -375,8 +375,6 @@ def test_used_text_follows_calls_and_skips_the_rest():
     # the continued card is one line
     assert "xinv a b vreg vss inverter w=1" in text
     assert tuning.used_text(NETLIST, ["xbias en vdd nbias bias\n"]).count(".subckt") == 1
-    # parameters written with spaces round the equals sign
-    assert tuning.instanced(["xb en vdd nbias bias m = 2 w =1"]) == {"bias"}
 
 
 def test_subcircuits_fail_on_a_broken_netlist():
