@@ -2,13 +2,8 @@
 # tuning.py    ring frequency over bands and DAC codes
 # ------------------------------------------------------------------------------
 
-import fcntl
-import hashlib
-import os
-import pickle
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -43,14 +38,6 @@ WORKERS = 2
 
 # ring load runs that start a chain: stop and start of the mean, s
 LOAD_RUNS = ((16e-9, 8e-9), (8e-9, 1e-9))
-
-# Chains are stored under build/ outside build/signoff, which every sign-off
-# run empties, so the tuning bench and the model fit at one corner run each
-# shared chain once. The key covers the sources below, the corner's files and
-# the chain itself.
-STORE = spice.ROOT / "build" / "fits" / "chains"
-STORE_SOURCES = ("benches/tuning.py", "benches/running.py", "benches/phases.py",
-                 "benches/spice.py", "benches/measure.py")
 
 # sweep against long runs from the held ring (python3 -m benches.tuning check)
 CHECK_POINTS = ((0, 511), (10, 277), (31, 0))
@@ -327,186 +314,32 @@ def sweep(corner, points, name="tuning", detail=None):
     for stretch in (1, STRETCH):
         short = []
         for code, bands in chains(points):
-            measured = stored_chain(corner, code, bands, stretch,
-                                    lambda: run_chain(corner, code, bands, stretch, folder))
-            for band in bands:
-                if measured[band] is None:
-                    short.append((band, code))
-                    continue
-                f_mhz, volts, milliamps = measured[band]
-                result[(band, code)] = f_mhz
+            rows, stop, step = schedule(code, bands, stretch)
+            data = "chain_c%03d_x%d.txt" % (code, stretch)
+            (folder / data).unlink(missing_ok=True)
+            levels, ring = running_start(corner, bands[0], code, folder, step)
+            spice.run(chain_deck(corner, code, rows, stop, step, levels, ring, data),
+                      "chain_c%03d_x%d" % (code, stretch), folder, timeout=3600)
+            t, (clk, vreg, supply) = spice.read_wrdata(folder / data, 3)
+            for band, _, begin, end in rows:
+                try:
+                    f = settled_frequency(t, clk, corner.vdd / 2, begin, end)
+                except measure.MeasureError as error:
+                    if stretch == 1 and "whole cycles" in str(error):
+                        short.append((band, code))
+                        continue
+                    raise measure.MeasureError("band %d code %d: %s" % (band, code, error)) from None
+                result[(band, code)] = f / 1e6
                 if detail is not None:
-                    detail[(band, code)] = (volts, milliamps)
+                    edges = measure.crossings(t, clk, corner.vdd / 2)
+                    edges = edges[(edges >= begin) & (edges <= end)]
+                    volts, amps = running.cycle_mean(t, [vreg, -supply], edges)
+                    detail[(band, code)] = (volts, amps * 1e3)
         if not short:
             break
         print("%d points with under two cycles, run again with a %dx window" % (len(short), STRETCH))
         points = short
     return result
-
-
-def run_chain(corner, code, bands, stretch, folder):
-    """One chained run: {band: (MHz, mean vreg in V, mean regulator mA)}, or
-    None for a band with under two cycles in a first, unstretched window."""
-    rows, stop, step = schedule(code, bands, stretch)
-    data = "chain_c%03d_x%d.txt" % (code, stretch)
-    (folder / data).unlink(missing_ok=True)
-    levels, ring = running_start(corner, bands[0], code, folder, step)
-    spice.run(chain_deck(corner, code, rows, stop, step, levels, ring, data),
-              "chain_c%03d_x%d" % (code, stretch), folder, timeout=3600)
-    t, (clk, vreg, supply) = spice.read_wrdata(folder / data, 3)
-    measured = {}
-    for band, _, begin, end in rows:
-        try:
-            f = settled_frequency(t, clk, corner.vdd / 2, begin, end)
-        except measure.MeasureError as error:
-            if stretch == 1 and "whole cycles" in str(error):
-                measured[band] = None
-                continue
-            raise measure.MeasureError("band %d code %d: %s" % (band, code, error)) from None
-        edges = measure.crossings(t, clk, corner.vdd / 2)
-        edges = edges[(edges >= begin) & (edges <= end)]
-        volts, amps = running.cycle_mean(t, [vreg, -supply], edges)
-        measured[band] = (f / 1e6, volts, amps * 1e3)
-    return measured
-
-
-# ---------------------------------------------------------------- stored chains
-
-def logical_lines(text):
-    """SPICE lines with continuations joined and comment lines left out."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def subcircuits(lines):
-    """({name: block lines}, lines outside every block) of a netlist."""
-    blocks, outside, name = {}, [], None
-    for line in lines:
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            if name is not None or len(words) < 2:
-                raise spice.SimError("subcircuit inside %s or without a name" % name)
-            name = words[1]
-            blocks[name] = [line]
-        elif words[0] == ".ends":
-            if name is None:
-                raise spice.SimError(".ends without .subckt")
-            blocks[name].append(line)
-            name = None
-        elif name is not None:
-            blocks[name].append(line)
-        else:
-            outside.append(line)
-    if name is not None:
-        raise spice.SimError("subcircuit %s has no .ends" % name)
-    return blocks, outside
-
-
-def instanced(lines):
-    """Names of the subcircuits that the x cards of lines call."""
-    names = set()
-    for line in lines:
-        words = line.lower().split()
-        if not words[0].startswith("x"):
-            continue
-        plain = [w for w in words[1:] if "=" not in w]
-        if plain:
-            names.add(plain[-1])
-    return names
-
-
-def used_text(netlist, decks):
-    """The part of a netlist that decks can reach: its lines outside every
-    subcircuit, and the subcircuits that the decks call, directly or not."""
-    blocks, outside = subcircuits(logical_lines(netlist))
-    wanted = set()
-    calls = set().union(*(instanced(logical_lines(deck)) for deck in decks))
-    while calls:
-        name = calls.pop()
-        if name in blocks and name not in wanted:
-            wanted.add(name)
-            calls |= instanced(blocks[name][1:-1])
-    return "\n".join(outside + [line for name in sorted(wanted) for line in blocks[name]])
-
-
-def key_decks(corner, code, bands, stretch):
-    """The chain's decks with stand-in start levels, for their calls only."""
-    rows, stop, step = schedule(code, bands, stretch)
-    levels = {n: 0.0 for n in running.REGULATOR_NODES}
-    ring = {n: 0.0 for n in running.RING_NODES}
-    preamble = corner.preamble("key")
-    return [running.ring_load_deck(preamble, corner.vdd, bands[0], code, 16.0, 20.0, "key.dat",
-                                   levels, ring, snapshot_ns=16.0),
-            running.regulator_deck(preamble, corner.vdd, code, 4e-3, 1.3),
-            chain_deck(corner, code, rows, stop, step, levels, ring, "key.txt")]
-
-
-def chain_key(corner, code, bands, stretch, root=spice.ROOT, sources=STORE_SOURCES):
-    """Hash of all that a chain's result depends on.
-
-    The corner enters as its deck preamble, in which every included file is
-    replaced by its text without comments, cut to what the chain's decks
-    call. Titles and folders do not enter."""
-    digest = hashlib.sha256()
-
-    def add(label, text):
-        data = text.encode()
-        digest.update(("%s %d\n" % (label, len(data))).encode())
-        digest.update(data)
-
-    decks = key_decks(corner, code, bands, stretch)
-    for line in logical_lines(corner.preamble("key")):
-        words = line.split(None, 1)
-        if words[0].lower() == ".include":
-            path = Path(words[1].strip().strip("'\""))
-            if not path.is_file():
-                raise spice.SimError("missing %s" % path)
-            add("include", used_text(path.read_text(errors="replace"), decks))
-        else:
-            add("line", line)
-    add("chain", "vdd %r code %d bands %s stretch %d" % (corner.vdd, code, list(bands), stretch))
-    for name in sources:
-        path = Path(root) / name
-        if not path.is_file():
-            raise spice.SimError("missing source %s" % path)
-        add("source " + name, path.read_text(errors="replace"))
-    return digest.hexdigest()
-
-
-def stored_chain(corner, code, bands, stretch, run, store=None):
-    """run()'s result for the chain, taken from store when a chain with the
-    same key is there, else run and stored. A caller that finds another
-    running the same key waits for it."""
-    store = Path(STORE if store is None else store)
-    store.mkdir(parents=True, exist_ok=True)
-    key = chain_key(corner, code, bands, stretch)
-    path = store / ("%s.pickle" % key)
-    with open(store / ("%s.lock" % key), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        # a file that cannot be read is run again, whatever went wrong with it
-        try:
-            with open(path, "rb") as handle:
-                stored = pickle.load(handle)
-            if stored["key"] == key and sorted(stored["bands"]) == sorted(bands):
-                print("chain at code %d, %d bands, x%d: stored run %s" % (
-                    code, len(bands), stretch, key[:12]), flush=True)
-                return stored["bands"]
-        except Exception:
-            pass
-        measured = run()
-        partial = path.with_name("%s.%d.part" % (path.name, os.getpid()))
-        with open(partial, "wb") as handle:
-            pickle.dump({"key": key, "bands": measured}, handle)
-        os.replace(partial, path)
-        return measured
 
 
 # ---------------------------------------------------------------- temperature
