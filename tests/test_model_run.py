@@ -163,11 +163,12 @@ module edges_tb;
         u_counter.present();
         $display("count %0d", cnt);
         u_dac.curve_points   = 3;
-        u_dac.curve_ns[0]    = 0.0;  u_dac.curve_level[0] = 0.0;
-        u_dac.curve_ns[1]    = 10.0; u_dac.curve_level[1] = 0.5;
-        u_dac.curve_ns[2]    = 20.0; u_dac.curve_level[2] = 0.9;
-        $display("curve %0.4f %0.4f %0.4f %0.4f %0.4f", u_dac.curve(5.0), u_dac.curve(15.0),
-                 u_dac.curve(10.0), u_dac.curve(2.0), u_dac.curve(15.0));
+        u_dac.curve_ns[0] = 0.0;  u_dac.curve_high[0] = 0.0; u_dac.curve_low[0] = 0.0;
+        u_dac.curve_ns[1] = 10.0; u_dac.curve_high[1] = 0.5; u_dac.curve_low[1] = 0.1;
+        u_dac.curve_ns[2] = 20.0; u_dac.curve_high[2] = 0.9; u_dac.curve_low[2] = 0.3;
+        $display("curve %0.4f %0.4f %0.4f %0.4f %0.4f", u_dac.code_error(5.0, 1.0),
+                 u_dac.code_error(15.0, 1.0), u_dac.code_error(10.0, 1.0),
+                 u_dac.code_error(2.0, 1.0), u_dac.code_error(15.0, 0.0));
         $finish;
     end
 endmodule
@@ -188,7 +189,7 @@ def test_block_models_below_zero_and_out_of_order(tmp_path):
     # edges at -1 and 0, then at 1 and 2
     assert "count 4" in out
     # the curve's segments found again after an earlier time
-    assert "curve 0.2500 0.7000 0.5000 0.1000 0.7000" in out
+    assert "curve 0.2500 0.7000 0.5000 0.1000 0.2000" in out
 
 
 def test_settings_scale_with_the_dac_gain():
