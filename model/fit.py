@@ -3,11 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import concurrent.futures
-import fcntl
-import hashlib
 import math
-import os
-import pickle
 import time
 from pathlib import Path
 
@@ -52,8 +48,6 @@ TAIL_FLOOR = 20e-6
 # earlier one. The key covers the circuits, the corner, the arguments and
 # the sources of the fit and its sweep.
 ROOT = Path(__file__).resolve().parent.parent
-STORE = ROOT / "build" / "fits"
-FIT_SOURCES = ("model/fit.py", "model/budget.py", "model/registers.py", "benches/*.py")
 
 
 class FitError(ValueError):
@@ -746,102 +740,3 @@ def near_bands(measure, measured, target, say):
                 % (best, target, SEARCH_CODE, frequency(codes, table, best, SEARCH_CODE)))
             return sorted(chosen)
         chosen |= grow
-
-
-# ---------------------------------------------------------------- stored fits
-
-def circuit_text(path):
-    """Text of a SPICE file without its comment lines.
-
-    The netlist of each bench opens with a comment naming the bench, so the
-    comments are left out of the key."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError("missing %s" % path)
-    lines = path.read_text(errors="replace").splitlines()
-    return "\n".join(line.rstrip() for line in lines if not line.lstrip().startswith("*"))
-
-
-def source_files(root=ROOT, patterns=FIT_SOURCES):
-    files = []
-    for pattern in patterns:
-        found = sorted(root.glob(pattern))
-        if not found:
-            raise FitError("no source matches %s under %s" % (pattern, root))
-        files += found
-    return files
-
-
-def fit_key(corner, arguments, root=ROOT, patterns=FIT_SOURCES):
-    """Hash of all that a fit depends on.
-
-    arguments are the fit's own, by name. The corner's header and netlist
-    enter without their comments, and the sources of the fit and of the
-    ring sweep in full."""
-    digest = hashlib.sha256()
-
-    def add(label, text):
-        data = text.encode()
-        digest.update(("%s %d\n" % (label, len(data))).encode())
-        digest.update(data)
-
-    add("corner", "%s %s %r %r" % (corner.name, corner.process, corner.vdd, corner.temp))
-    add("header", circuit_text(corner.header))
-    add("netlist", circuit_text(corner.netlist))
-    add("arguments", repr(sorted(arguments.items())))
-    for path in source_files(root, patterns):
-        add("source " + path.relative_to(root).as_posix(), path.read_text(errors="replace"))
-    return digest.hexdigest()
-
-
-def load_fit(path, key):
-    """Parameters stored under key at path, or None when absent or not that fit."""
-    # a file that cannot be read is fitted again, whatever went wrong with it
-    try:
-        with open(path, "rb") as handle:
-            stored = pickle.load(handle)
-    except Exception:
-        return None
-    if not isinstance(stored, dict) or stored.get("key") != key \
-            or not isinstance(stored.get("params"), dict):
-        return None
-    return stored["params"]
-
-
-def save_fit(path, key, params):
-    # written aside and renamed, so a reader never sees half a file
-    kept = {name: value for name, value in params.items() if name != "curve_path"}
-    partial = path.with_name("%s.%d.part" % (path.name, os.getpid()))
-    with open(partial, "wb") as handle:
-        pickle.dump({"key": key, "params": kept}, handle)
-    os.replace(partial, path)
-
-
-def stored_fit(corner, store=STORE, log=None, run=None, **arguments):
-    """The fit at the corner, taken from store when one with the same key is
-    there, else fitted and stored.
-
-    arguments go to fit() and into the key. A bench that finds another one
-    fitting the same key waits for it. run stands in for fit() in tests."""
-    say = log if log is not None else (lambda text: None)
-    run = fit if run is None else run
-    key = fit_key(corner, arguments)
-    store = Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    path = store / ("%s.pickle" % key)
-    with open(store / ("%s.lock" % key), "w") as lock:
-        try:
-            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            say("fit: another bench is fitting this corner with key %s, waiting for it" % key[:12])
-            fcntl.flock(lock, fcntl.LOCK_EX)
-        params = load_fit(path, key)
-        if params is not None:
-            say("fit: stored fit %s taken from %s" % (key[:12], path))
-            place_curve(params, corner.dir / "model_step")
-            return params
-        say("fit: no stored fit with key %s, fitting" % key[:12])
-        params = run(corner, log=log, **arguments)
-        save_fit(path, key, params)
-        say("fit: stored as %s" % path)
-        return params

@@ -484,18 +484,12 @@ def disagreements(params, cases, results):
 
 # ---------------------------------------------------------------- model part
 
-def prepare(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=None,
-            store=fit.STORE):
+def prepare(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=None):
     """Fitted parameters at the corner, with the noise estimate added.
 
-    bands, near_mhz and noise narrow the fit as in fit.fit. With the tuning
-    bench's sweep the fit is kept in store and taken from there by any
-    later call with the same key; store None always fits."""
-    arguments = {"bands": bands, "near_mhz": near_mhz, "noise": noise, "jobs": jobs}
-    if sweep is None and store is not None:
-        params = fit.stored_fit(corner, store, log=log, **arguments)
-    else:
-        params = fit.fit(corner, sweep=sweep, log=log, **arguments)
+    bands, near_mhz and noise narrow the fit as in fit.fit."""
+    params = fit.fit(corner, sweep=sweep, bands=bands, near_mhz=near_mhz, noise=noise, jobs=jobs,
+                     log=log)
     params["temp_c"] = corner.temp
     return add_noise(params)
 
@@ -822,8 +816,11 @@ def loop_bench(corner):
     from loop import run as loop_run
     started, wall = loop_run.cpu_seconds(), time.monotonic()
 
-    # the model bench's fit, so that a stored one serves both benches
-    params = prepare(corner, jobs=jobs_from(), log=log_line)
+    # The transistor part stays on the preset band and takes the model's
+    # noise out (loop.run.quiet), so the fit sweeps the bands around the
+    # word only and leaves out the regulator's .noise run.
+    params = prepare(corner, near_mhz=loop_run.WORD * loop_run.REF_MHZ, noise=False,
+                     jobs=jobs_from(), log=log_line)
     log_line("fit: %.0f s of wall time, %.1f CPU minutes"
              % (time.monotonic() - wall, (loop_run.cpu_seconds() - started) / 60.0))
     figures = loop_run.transistor_part(corner, params, log=log_line)

@@ -262,7 +262,7 @@ class Asked(Exception):
     pass
 
 
-def test_both_benches_ask_for_the_same_fit(monkeypatch):
+def test_each_bench_fits_for_itself(monkeypatch):
     asked = []
 
     def prepare(corner, **arguments):
@@ -276,7 +276,8 @@ def test_both_benches_ask_for_the_same_fit(monkeypatch):
     for argv in ([], ["--loop"]):
         with pytest.raises(Asked):
             run.main(argv)
-    assert asked == [{"jobs": 3}, {"jobs": 3}]
+    # the loop bench narrows its own fit to the word's bands, with no .noise
+    assert asked == [{"jobs": 3}, {"jobs": 3, "near_mhz": 800.0, "noise": False}]
 
 
 def test_noise_budget_returns_its_lines_from_its_own_process(monkeypatch, tmp_path):

@@ -12,9 +12,9 @@ The loop bench is the second bench of the model script. After the model
 part has fitted the model at the corner, ``loop.run.transistor_part(corner,
 params, log)`` runs the corner's whole transistor deck, with
 ``laneclock_ctrl`` compiled by Verilator and co-simulated through d_cosim, and
-compares it with the model. The fit is the model bench's, taken from the
-store of fits when the model bench has run at the corner (model notes,
-section 3). ``python3 -m loop.run`` runs the same bench.
+compares it with the model. The bench makes its own fit, narrowed to the
+bands around the word and without the regulator's ``.noise`` run, because
+benches share no results. ``python3 -m loop.run`` runs the same bench.
 
 The bench uses the two-run form of the specification, because the one-run
 form does not fit its time (section 2). Every figure names its run.
@@ -157,11 +157,10 @@ and 40.8 CPU minutes, beyond its 22 minutes. The bench needs ``minutes =
 30`` on the loaded machine, and it does not run within half of its time at
 any corner because the fit alone takes more than half.
 
-The bench now takes the model bench's fit from the store of fits (model
-notes, section 3), so at a corner where the model bench has run it spends no
-time on the fit. Where the model bench has not run, it fits the whole model
-itself (about 15 minutes alone with two jobs), and a model bench that starts
-meanwhile waits for that fit. The step run's logic is compiled during the
+For a while the bench took the model bench's fit from a store of fits
+under ``build``, which spent no time on the fit where the model bench had
+run. Benches share no results, so the store was taken out again and the
+bench fits the bands around the word itself. The step run's logic is compiled during the
 alignment run, and the step run, the longer of the two, starts when the
 alignment run ends while the lock run's logic is compiled beside it, so at
 most two ngspice processes run at once (vlnggen is one).

@@ -123,8 +123,7 @@ listed cells.
      - The tuning bench's sweep over every band at codes 0 and 511 and bands
        0, 8, 16, 24 and 31 at codes 128, 256 and 384, one chained run a
        code. The inner codes of the other bands follow the shape of the
-       measured ones. A chain that the tuning bench has run at the corner is
-       taken from its store (section 7.15.1).
+       measured ones.
    * - start-up and step
      - Bias, DAC, regulator, ring at band 16 and eight loaded buffers, from
        power-up in the sequencer's order, with the DAC stepped from 272 to 304
@@ -156,22 +155,12 @@ its worst error against the other 25 swept bands at each code. The table
 does not use it, because its error is too large for the search (section
 7.12).
 
-A finished fit is stored under ``build/fits``, outside ``build/signoff``,
-which every sign-off run empties. It is named by a SHA-256 key over the
-corner (name, process, supply and temperature), the corner's header and cell
-netlist without their comment lines, the fit's arguments (``jobs``
-included, because it sets how the sweep points are grouped into ngspice
-processes) and the text of ``model/fit.py``, ``model/budget.py``,
-``model/registers.py`` and every ``benches/*.py``. The loop bench
-(``python3 -m model.run --loop``) asks for the same fit, so at a corner where
-the model bench has run it takes the stored one and runs no block
-simulation. Where the model bench has not run, the loop bench fits and
-stores the whole fit itself. A fault patch, a changed cell, another corner
-or a changed source gives another key and a new fit, and a stored file
-whose own key differs from its name is never used. A bench that finds
-another fitting the same key waits on a lock file for it, so the two never
-fit the same corner twice. The netlists of the two benches differ only in
-their first comment line, which names the bench.
+Every bench fits for itself, because benches share no results and no
+cache is kept between runs. A store of fits under ``build/fits``, shared by
+the model and loop benches, and a store of tuning chains shared with the
+tuning bench (section 7.15.1) were both taken out again for that reason. The
+loop bench narrows its fit to the bands around word 8 and leaves out the
+regulator's ``.noise`` run.
 
 The chain's noise enters the model as filtered white noise. A Gaussian
 sequence (seed 7) of 2^16 samples every 5 ns (328 µs) is shaped in the
@@ -1082,6 +1071,8 @@ chain that another is running waits on a lock file for it. The model's cells
 that the sweep does not reach (samplers, counter, reference buffer) stay out
 of the key, so the two benches' netlists give the same key. The column of
 d5b3299 is the model bench run after the tuning bench in the same tree.
+The store was taken out again, because benches share no results, so both
+benches run both chains.
 
 The tuning bench measures the same chains in the same decks as before and
 prints the same lines (d5b3299 against 27877e7 at tt). Its chains now run

@@ -600,9 +600,8 @@ and the two bank ends run beside them. At tt alone (``signoff sim``, load
 average 4 to 9 from other runs) the bench took 7.2 minutes of wall time
 against 10.8 minutes when the bank ends and the probes ran as two decks and
 the drift points as a second pair, with the same 14.2 CPU minutes and the
-same lines printed. Each chain is also stored for the model fit at the same
-corner, which runs the same two bank-end chains (model notes, section
-7.15.1).
+same lines printed. The model fit runs the same two bank-end chains for
+itself, because benches share no results (model notes, section 7.15.1).
 
 **Band step at ff.** At ff no band reached 570 to 840 MHz at either DAC end,
 so a step taken only from the DAC ends found no pair and stopped the bench.

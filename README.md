@@ -164,9 +164,8 @@ the frequency plan and the samplers. Each planted fault is a patch under
 turn a passing row into a failing one.
 
 What is not met or not built yet stands in `signoff/pending`, one row each with
-its reason, so a run ends SIGNOFF OPEN until that list is empty. The model
-and loop benches at a corner share one fit, stored under `build/fits` by a
-hash of the circuits, the corner and the fit's sources, and the transistor
+its reason, so a run ends SIGNOFF OPEN until that list is empty. Every bench
+makes its own fit and shares no result with another, and the transistor
 decks use the KLU solver. The whole run took 51.5 minutes on 8 cores in the
 clean-clone run of 4148a77, against an aim of 30, and the model bench and a
 few others still take more than half of their `minutes` there. That miss is
