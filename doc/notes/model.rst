@@ -1036,3 +1036,65 @@ window 3.93. At ss (on fd8c9f2 with the patch) every lock case still locked
 at its word within 1.63 us (adaptive) and 2.37 us (fixed), and neither the ss
 nor the ff run reached its figures within the bench's 45 minutes on the
 loaded machine. It is not yet a fault entry.
+
+7.17 DAC bits and band bits reversed as faults
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The third candidate reverses the data bits in the DAC's port list
+(tests/faults/dac_bits_reversed.patch), as a bus written from d8 down. Codes
+128, 256 and 384 then reach the ladder as 2, 1 and 3, and the fitted table is
+flat up to code 384 (791.8, 793.3, 792.7 and 794.1 MHz at band 0, against
+1132.8 MHz at code 511). The fit refuses it before any case runs. The search
+code 272 reaches the ladder as 17 and the step code 304 as 25, so the
+regulator's step is 8 codes, and vreg moved 3.2 mV against the 5 mV that the
+step fit needs. The bench exits with an error and signoff reports every
+model row as not measured, which is a crash and not a catch (tt, schematic,
+``signoff sim`` of the model bench on 2533f2e with the patch, two jobs, 596 s
+of wall time). The patch stays in the fault folder as a listed miss.
+
+A DAC slip reaches the model only through the table's five codes, the step
+run and the operating point. Where the table keeps its slope at the search
+code, the registers follow the fitted gain and the loop runs as on the clean
+circuits. Where the slope is near zero, the filter and preset gains clip at
+their register limits. No lock case is then expected to hold lock in the
+tracking gear, so the bench has no bandwidth and ends with an error. Neither
+case gives a catch, and no further DAC slip was run.
+
+The band bits reversed in the ring's port list
+(tests/faults/bank_bits_reversed.patch) were run again on the settled ring
+and the wider bank (schematic, ``signoff sim`` of the model bench on 2533f2e
+with the patch, two jobs, one corner at a time). The search ends far from
+the target band on words that need more units than the band it keeps. The
+fine loop then locks at the neighbouring word, or runs near it without a
+lock flag. The lock cases gave the
+results below.
+
+=====================================  ===============  ===============
+result                                 tt               ss
+=====================================  ===============  ===============
+units needed by words 6, 7 and 8       20, 13, 7        13, 7, 3
+band kept for words 6, 7 and 8         28, 28, 28       28, 28, 16
+word 6                                 no lock flag     locks at 7
+word 7                                 locks at 8       1.10 / 1.85 us
+word 8                                 1.12 / 1.84 us   1.71 / 2.38 us
+lock cases not at the word             52 / 54          32 / 26
+=====================================  ===============  ===============
+
+The units are those of the clean bank at the search code, read from the
+fitted table with the band bits put back in order. The times are the worst of
+the eight start phases and the counts are out of 72 cases, adaptive before
+fixed. Band 28 holds 7 units (807.2 MHz at tt and 706.0 MHz at ss at the
+search code). A case that does not lock at its word counts as the case length
+of 8 us, so lock_adaptive and lock_fixed fail at both corners, against 2 and
+4 us. The word-8 cases held lock in the tracking gear, so the bench can still
+give a bandwidth. The fitted registers were kp_acquire 408 and 525, kp_track
+78 and 101, and preset_gain 22 and 29 at tt and ss.
+
+The reversed bank also lengthens the bench. The sweep cases span the nearest
+band's two neighbours in band code, which the reversed bank puts far apart in
+frequency. The sweep has 6384 cases at tt and 5264 at ss, against 2192 and
+2496 on the clean bank, and a case that does not lock runs its full length.
+The fit took 7.5 minutes at tt and 11 minutes at ss, and the cases then ran
+at about 150 a minute with two jobs on the loaded machine. The tt run was
+stopped after 2112 cases, 15 minutes into the bench, so it printed no
+figures.
