@@ -1066,8 +1066,7 @@ and the wider bank (schematic, ``signoff sim`` of the model bench on 2533f2e
 with the patch, two jobs, one corner at a time). The search ends far from
 the target band on words that need more units than the band it keeps. The
 fine loop then locks at the neighbouring word, or runs near it without a
-lock flag. The lock cases gave the
-results below.
+lock flag. The lock cases gave the results below.
 
 =====================================  ===============  ===============
 result                                 tt               ss
@@ -1090,11 +1089,30 @@ of 8 us, so lock_adaptive and lock_fixed fail at both corners, against 2 and
 give a bandwidth. The fitted registers were kp_acquire 408 and 525, kp_track
 78 and 101, and preset_gain 22 and 29 at tt and ss.
 
+At ss the bench ran to its end, and signoff gave the rows below. The clean
+lock, same_band, range_flag and window figures are those of section 7.16 at
+KP_TRK 74, and the clean bandwidth and jitter those at 68.
+
+=====================  =========  =========
+row                    patched    clean
+=====================  =========  =========
+lock_adaptive          8 us       1.49 us
+lock_fixed             8 us       2.03 us
+same_band              212        0
+range_flag             14         11
+acquisition_window     3.26       0.480
+bandwidth              4.09 MHz   3.97 MHz
+jitter                 20.0 ps    20.0 ps
+=====================  =========  =========
+
 The reversed bank also lengthens the bench. The sweep cases span the nearest
 band's two neighbours in band code, which the reversed bank puts far apart in
 frequency. The sweep has 6384 cases at tt and 5264 at ss, against 2192 and
 2496 on the clean bank, and a case that does not lock runs its full length.
-The fit took 7.5 minutes at tt and 11 minutes at ss, and the cases then ran
-at about 150 a minute with two jobs on the loaded machine. The tt run was
-stopped after 2112 cases, 15 minutes into the bench, so it printed no
-figures.
+The ss bench took 1926 s of wall time (11 minutes of fit, then the cases at
+150 to 300 a minute with two jobs on the loaded machine), against the model
+bench's 45 minutes. The tt run was stopped after 2112 cases, 15 minutes into
+the bench, so it printed no figures. The ff corner was not run. Until it is,
+the patch is not a fault entry. When ff fails as well, lock_adaptive is the
+row to name, because it is met on the clean circuits at every corner and
+read 8 us at ss.
