@@ -1068,26 +1068,28 @@ the target band on words that need more units than the band it keeps. The
 fine loop then locks at the neighbouring word, or runs near it without a
 lock flag. The lock cases gave the results below.
 
-=====================================  ===============  ===============
-result                                 tt               ss
-=====================================  ===============  ===============
-units needed by words 6, 7 and 8       20, 13, 7        13, 7, 3
-band kept for words 6, 7 and 8         28, 28, 28       28, 28, 16
-word 6                                 no lock flag     locks at 7
-word 7                                 locks at 8       1.10 / 1.85 us
-word 8                                 1.12 / 1.84 us   1.71 / 2.38 us
-lock cases not at the word             52 / 54          32 / 26
-=====================================  ===============  ===============
+=====================================  ===============  ===============  ===============
+result                                 tt               ss               ff
+=====================================  ===============  ===============  ===============
+units needed by words 6, 7 and 8       20, 13, 7        13, 7, 3         26, 17, 11
+band kept for words 6, 7 and 8         28, 28, 28       28, 28, 16       30, 30, 28/24
+word 6                                 no lock flag     locks at 7       locks at 7
+word 7                                 locks at 8       1.10 / 1.85 us   1.32 / 2.18 us
+word 8                                 1.12 / 1.84 us   1.71 / 2.38 us   no lock flag
+lock cases not at the word             52 / 54          32 / 26          48 / 48
+=====================================  ===============  ===============  ===============
 
 The units are those of the clean bank at the search code, read from the
 fitted table with the band bits put back in order. The times are the worst of
 the eight start phases and the counts are out of 72 cases, adaptive before
 fixed. Band 28 holds 7 units (807.2 MHz at tt and 706.0 MHz at ss at the
-search code). A case that does not lock at its word counts as the case length
-of 8 us, so lock_adaptive and lock_fixed fail at both corners, against 2 and
-4 us. The word-8 cases held lock in the tracking gear, so the bench can still
-give a bandwidth. The fitted registers were kp_acquire 408 and 525, kp_track
-78 and 101, and preset_gain 22 and 29 at tt and ss.
+search code), band 30 holds 15 and band 24 holds 3 (word 8 at ff ends on
+band 28 adaptive and band 24 fixed). A case that does not lock at its word
+counts as the case length of 8 us, so lock_adaptive and lock_fixed fail at
+every corner, against 2 and 4 us. At every corner the cases of one word held
+lock in the tracking gear, so the bench can still give a bandwidth. The
+fitted registers were kp_acquire 408, 525 and 327, kp_track 78, 101 and 63,
+and preset_gain 22, 29 and 18 at tt, ss and ff.
 
 At ss the bench ran to its end, and signoff gave the rows below. The clean
 lock, same_band, range_flag and window figures are those of section 7.16 at
@@ -1107,12 +1109,15 @@ jitter                 20.0 ps    20.0 ps
 
 The reversed bank also lengthens the bench. The sweep cases span the nearest
 band's two neighbours in band code, which the reversed bank puts far apart in
-frequency. The sweep has 6384 cases at tt and 5264 at ss, against 2192 and
-2496 on the clean bank, and a case that does not lock runs its full length.
+frequency. The sweep has 6384, 5264 and 5344 cases at tt, ss and ff, against
+2192, 2496 and 1712 on the clean bank, and a case that does not lock runs its
+full length.
 The ss bench took 1926 s of wall time (11 minutes of fit, then the cases at
 150 to 300 a minute with two jobs on the loaded machine), against the model
 bench's 45 minutes. The tt run was stopped after 2112 cases, 15 minutes into
-the bench, so it printed no figures. The ff corner was not run. Until it is,
-the patch is not a fault entry. When ff fails as well, lock_adaptive is the
-row to name, because it is met on the clean circuits at every corner and
-read 8 us at ss.
+the bench, and the ff run after 242 cases, 12.5 minutes into it, once the
+lock cases had finished, so neither printed its figures. The lock rows at tt
+and ff are read from the lock cases above, not from a finished bench. A
+fault entry naming lock_adaptive, which is met on the clean circuits at
+every corner, therefore still needs finished benches at tt and ff within the
+model bench's minutes.
