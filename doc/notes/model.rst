@@ -1258,3 +1258,88 @@ clean-clone run of 4148a77. The model settled for good after 11.55 cycles
 with a peak excursion of 7.33 codes, the transistors after 8.06 cycles and
 2.33 codes. The cause was not traced. The loop bench at ss and ff, the
 supply bench and the spacing bench were not run on the gear.
+
+7.18 DAC bits and band bits reversed as faults
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The third candidate reverses the data bits in the DAC's port list
+(tests/faults/dac_bits_reversed.patch), as a bus written from d8 down. Codes
+128, 256 and 384 then reach the ladder as 2, 1 and 3, and the fitted table is
+flat up to code 384 (791.8, 793.3, 792.7 and 794.1 MHz at band 0, against
+1132.8 MHz at code 511). The fit refuses it before any case runs. The search
+code 272 reaches the ladder as 17 and the step code 304 as 25, so the
+regulator's step is 8 codes, and vreg moved 3.2 mV against the 5 mV that the
+step fit needs. The bench exits with an error and signoff reports every
+model row as not measured, which is a crash and not a catch (tt, schematic,
+``signoff sim`` of the model bench on 2533f2e with the patch, two jobs, 596 s
+of wall time). The patch stays in the fault folder as a listed miss.
+
+A DAC slip reaches the model only through the table's five codes, the step
+run and the operating point. Where the table keeps its slope at the search
+code, the registers follow the fitted gain and the loop runs as on the clean
+circuits. Where the slope is near zero, the filter and preset gains clip at
+their register limits. No lock case is then expected to hold lock in the
+tracking gear, so the bench has no bandwidth and ends with an error. Neither
+case gives a catch, and no further DAC slip was run.
+
+The band bits reversed in the ring's port list
+(tests/faults/bank_bits_reversed.patch) were run again on the settled ring
+and the wider bank (schematic, ``signoff sim`` of the model bench on 2533f2e
+with the patch, two jobs, one corner at a time). The search ends far from
+the target band on words that need more units than the band it keeps. The
+fine loop then locks at the neighbouring word, or runs near it without a
+lock flag. The lock cases gave the results below.
+
+=====================================  ===============  ===============  ===============
+result                                 tt               ss               ff
+=====================================  ===============  ===============  ===============
+units needed by words 6, 7 and 8       20, 13, 7        13, 7, 3         26, 17, 11
+band kept for words 6, 7 and 8         28, 28, 28       28, 28, 16       30, 30, 28/24
+word 6                                 no lock flag     locks at 7       locks at 7
+word 7                                 locks at 8       1.10 / 1.85 us   1.32 / 2.18 us
+word 8                                 1.12 / 1.84 us   1.71 / 2.38 us   no lock flag
+lock cases not at the word             52 / 54          32 / 26          48 / 48
+=====================================  ===============  ===============  ===============
+
+The units are those of the clean bank at the search code, read from the
+fitted table with the band bits put back in order. The times are the worst of
+the eight start phases and the counts are out of 72 cases, adaptive before
+fixed. Band 28 holds 7 units (807.2 MHz at tt and 706.0 MHz at ss at the
+search code), band 30 holds 15 and band 24 holds 3 (word 8 at ff ends on
+band 28 adaptive and band 24 fixed). A case that does not lock at its word
+counts as the case length of 8 us, so lock_adaptive and lock_fixed fail at
+every corner, against 2 and 4 us. At every corner the cases of one word held
+lock in the tracking gear, so the bench can still give a bandwidth. The
+fitted registers were kp_acquire 408, 525 and 327, kp_track 78, 101 and 63,
+and preset_gain 22, 29 and 18 at tt, ss and ff.
+
+At ss the bench ran to its end, and signoff gave the rows below. The clean
+lock, same_band, range_flag and window figures are those of section 7.16 at
+KP_TRK 74, and the clean bandwidth and jitter those at 68.
+
+=====================  =========  =========
+row                    patched    clean
+=====================  =========  =========
+lock_adaptive          8 us       1.49 us
+lock_fixed             8 us       2.03 us
+same_band              212        0
+range_flag             14         11
+acquisition_window     3.26       0.480
+bandwidth              4.09 MHz   3.97 MHz
+jitter                 20.0 ps    20.0 ps
+=====================  =========  =========
+
+The reversed bank also lengthens the bench. The sweep cases span the nearest
+band's two neighbours in band code, which the reversed bank puts far apart in
+frequency. The sweep has 6384, 5264 and 5344 cases at tt, ss and ff, against
+2192, 2496 and 1712 on the clean bank, and a case that does not lock runs its
+full length.
+The ss bench took 1926 s of wall time (11 minutes of fit, then the cases at
+150 to 300 a minute with two jobs on the loaded machine), against the model
+bench's 45 minutes. The tt run was stopped after 2112 cases, 15 minutes into
+the bench, and the ff run after 242 cases, 12.5 minutes into it, once the
+lock cases had finished, so neither printed its figures. The lock rows at tt
+and ff are read from the lock cases above, not from a finished bench. A
+fault entry naming lock_adaptive, which is met on the clean circuits at
+every corner, therefore still needs finished benches at tt and ff within the
+model bench's minutes.
