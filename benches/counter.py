@@ -185,7 +185,9 @@ def main():
             first.append(moved.min() - edge)
             last.append(moved.max() - edge)
         inside = ring[(ring > group[0]) & (ring < group[-1])]
-        phases = ring_phases(ring, group[:-1])
+        # the first edge only sets the count's base and may come before
+        # the ring's first rising edge at the slowest band
+        phases = ring_phases(ring, group[1:])
         print("band %2d: %.1f MHz at the start, %.1f MHz across the edges, ring phases %s, largest gap %.3f" % (
             band, f_start / 1e6, (inside.size - 1) / (inside[-1] - inside[0]) / 1e6,
             " ".join("%.2f" % phase for phase in phases), phase_gap(phases)))

@@ -153,8 +153,10 @@ def find_setting(corner):
     probes = [(b, tuning.SEARCH_CODE) for b in SEARCH_BANDS]
     f = tuning.sweep(corner, probes, name="search_bands")
     band = tuning.search_band(SEARCH_BANDS, [f[p] for p in probes], TARGET_MHZ)
-    low, high = tuning.parallel([(corner, [(band, 0)], "search_low"),
-                                 (corner, [(band, tuning.CODES - 1)], "search_high")])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        low = pool.submit(tuning.sweep, corner, [(band, 0)], "search_low")
+        high = pool.submit(tuning.sweep, corner, [(band, tuning.CODES - 1)], "search_high")
+        low, high = low.result(), high.result()
     f_ends = [low[(band, 0)], high[(band, tuning.CODES - 1)]]
     print("band %d spans %.1f to %.1f MHz in the tuning sweep" % (band, f_ends[0], f_ends[1]))
     code = tuning.lock_code((0, tuning.CODES - 1), f_ends, TARGET_MHZ)
