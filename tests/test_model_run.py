@@ -127,15 +127,20 @@ endmodule
 """
 
 
-def test_block_models_known(tmp_path):
+def run_models(tmp_path, top, text, models):
     root = Path(__file__).resolve().parent.parent / "model"
-    bench = tmp_path / "blocks_tb.sv"
-    bench.write_text(BLOCKS_TB)
-    image = tmp_path / "blocks.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "blocks_tb", "-o", str(image), str(bench)]
-                   + [str(root / n) for n in ("tdc_model.sv", "counter_model.sv", "ring_model.sv")],
-                   check=True)
-    out = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
+    bench = tmp_path / ("%s.sv" % top)
+    bench.write_text(text)
+    image = tmp_path / ("%s.vvp" % top)
+    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), str(bench)]
+                   + [str(root / n) for n in models], check=True)
+    return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                          check=True).stdout
+
+
+def test_block_models_known(tmp_path):
+    out = run_models(tmp_path, "blocks_tb", BLOCKS_TB,
+                     ("tdc_model.sv", "counter_model.sv", "ring_model.sv"))
     # phase 0.1 of a cycle: ph0 high, ph1 not yet risen, ph5 to ph7 still high
     assert "tdc 11100001" in out
     # 3 edges, then 30 more, modulo 32
@@ -176,14 +181,8 @@ endmodule
 
 
 def test_block_models_below_zero_and_out_of_order(tmp_path):
-    root = Path(__file__).resolve().parent.parent / "model"
-    bench = tmp_path / "edges_tb.sv"
-    bench.write_text(EDGES_TB)
-    image = tmp_path / "edges.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "edges_tb", "-o", str(image), str(bench)]
-                   + [str(root / n) for n in ("tdc_model.sv", "counter_model.sv", "dac_model.sv")],
-                   check=True)
-    out = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
+    out = run_models(tmp_path, "edges_tb", EDGES_TB,
+                     ("tdc_model.sv", "counter_model.sv", "dac_model.sv"))
     # phase -0.9 is 0.1 of a cycle, as at 7.1
     assert "tdc 11100001" in out
     # edges at -1 and 0, then at 1 and 2

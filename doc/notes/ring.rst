@@ -740,6 +740,19 @@ period after its first 1 ns. The counter's load runs after the first were
 -40 C (394 MHz), so they now last 10 ns. The tuning sweep's own load runs are
 unchanged, and its check still stops there.
 
+**First reference edge before the first ring edge.** In the clean-clone run
+of c536f98 the counter bench stopped at ss, band 31, because the ring's
+phase was asked at the first reference edge (2 ns), which came before the
+ring's first rising edge at 353 MHz. That edge only sets the count's base,
+so the phases are now read at the capture edges, the second edge on. Every
+count of that run had been read correctly.
+
+**A helper taken from the tuning bench.** The supply bench ran its two DAC-end
+searches through a helper of the tuning bench that the tuning bench had
+dropped when its chains were scheduled one by one, so all three supply runs
+of the same clean-clone run stopped at once. The supply bench now runs the
+two searches side by side itself.
+
 **Operating points by gmin stepping.** Every deck started at the running point
 found its operating point by gmin stepping. The bias and DAC nodes of the
 regulator's operating point are now given as ``.nodeset``, and the decks
