@@ -36,62 +36,63 @@ regulator's reference, and so the ring supply.
 The regulator chain, the ring's window and the band bank were redesigned after
 the first loop, because the ring's gain from vreg turned every disturbance of
 vreg into jitter. The window's references follow a pfet_01v8 threshold, and
-the ring runs in a 0.2 V window. The tuning sweep now measures the settled
-ring, started from the regulator's running point. It used to read the ring
-7 to 8 % fast while the regulator settled from the held ring (schematic,
-tuning bench on f4d7b54 against the clean-clone run of 685014c, ring notes,
-section 3). On the settled ring the bank was widened (a 2.15 um unit and a 6.0 um fixed load), and the
-tracking gain was lowered to 68. Nothing is drawn yet, so every figure comes
-from the schematic with wire-load estimates or from the model fitted to it.
+the ring runs in a 0.2 V window. The tuning sweep and the counter, supply and
+spacing benches measure the settled ring, started from the regulator's
+running point (ring notes, sections 3 and 6). The reference filters change
+gear about 1 µs after the bias enable, so the references no longer creep
+through the search (regulator notes, section 11), and the tracking gain was
+lowered to 62 to keep the loop bandwidth below 4 MHz on the quieter hold
+(model notes, 7.17). Nothing is drawn yet, so every figure comes from the
+schematic with wire-load estimates or from the model fitted to it.
 
 The table gives each row's worst figure over tt, ss and ff, with the corner
-in brackets. Every figure comes from a clean-clone run of 4148a77 with an
-empty home folder (`.ci/run`, 51.5 minutes on 8 cores, SIGNOFF OPEN).
+in brackets. Every figure comes from the clean-clone run of 4fe6025 with an
+empty home folder (`.ci/run` on 8 cores, SIGNOFF OPEN).
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
 | lowest frequency, band 31 at code 0 | ≤ 600 MHz | 417.6 MHz (ff) | schematic, tuning bench | met |
-| highest frequency, band 0 at code 511 | ≥ 800 MHz | 974.9 MHz (ss) | schematic, tuning bench | met |
+| highest frequency, band 0 at code 511 | ≥ 800 MHz | 976.8 MHz (ss) | schematic, tuning bench | met |
 | adjacent band overlap | ≥ 0.25 band | 0.90 (ss) | schematic, tuning bench | met |
 | DAC gain at 800 MHz | ≤ 0.8 MHz a code | 0.716 (ff) | schematic, tuning bench | met |
-| band margin at the search code | ≥ 2 bands | 2.40 (ss) | schematic, tuning bench | met |
-| drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.416 (ff) | schematic, tuning bench | met |
+| band margin at the search code | ≥ 2 bands | 2.48 (ss) | schematic, tuning bench | met |
+| drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.409 (ff) | schematic, tuning bench | met |
 | ring start from vreg = 0 | ≤ 200 ns | 172.2 ns (ss) | schematic, start-up bench | met |
-| ring start at ss and -40 °C | ≤ 200 ns | 175.5 ns | schematic, start-up bench | met |
-| count errors at bands 1, 16 and 31 | 0 | 0 (capture 2.0 to 6.8 ns) | schematic, counter bench | met |
-| lock time, adaptive dwell | ≤ 2 µs | 1.66 µs (ff) | model | met |
-| lock time, fixed dwell | ≤ 4 µs | 2.13 µs (ff) | model | met |
+| ring start at ss and -40 °C | ≤ 200 ns | 175.4 ns | schematic, start-up bench | met |
+| count errors at bands 1, 16 and 31 | 0 | 0 (capture 2.0 to 6.6 ns) | schematic, counter bench | met |
+| lock time, adaptive dwell | ≤ 2 µs | 1.64 µs (ff) | model | met |
+| lock time, fixed dwell | ≤ 4 µs | 2.09 µs (ff) | model | met |
 | band disagreements between modes | 0 | 0 | model | met |
-| range flag misses | 0 | 32 (tt, ff), 11 at ss | model | unmet |
-| search error over acquisition window | ≤ 1 | 0.480 (ss) | model | met |
-| loop bandwidth | 2 to 4 MHz | 2.51 (tt) to 3.97 (ss) | model | met |
-| integrated jitter at 800 MHz | ≤ 15 ps | 23.9 ps (ff) | model estimate, noise budget | unmet |
-| regulator chain's jitter | ≤ 7.5 ps | 22.4 ps (ff) | model estimate, noise budget | unmet |
-| supply-induced jitter | ≤ 10 ps pp | 21.3 ps (ff), 11.0 at tt | schematic, supply bench | unmet |
-| the same tone on the regulator rail alone | ≤ 5 ps pp | 22.5 ps (ff) | schematic, supply bench | unmet |
-| the same tone on the buffer rail alone | ≤ 3 ps pp | 1.93 ps (ss) | schematic, supply bench | met |
+| range flag misses | 0 | 0 | model | met |
+| search error over acquisition window | ≤ 1 | 0.517 (ff) | model | met |
+| loop bandwidth | 2 to 4 MHz | 2.26 (ff) to 3.63 (tt) | model | met |
+| integrated jitter at 800 MHz | ≤ 15 ps | 25.2 ps (ff) | model estimate, noise budget | unmet |
+| regulator chain's jitter | ≤ 7.5 ps | 23.9 ps (ff) | model estimate, noise budget | unmet |
+| supply-induced jitter | ≤ 10 ps pp | 20.9 ps (ff), 9.8 at tt | schematic, supply bench | unmet |
+| the same tone on the regulator rail alone | ≤ 5 ps pp | 22.3 ps (ff) | schematic, supply bench | unmet |
+| the same tone on the buffer rail alone | ≤ 3 ps pp | 1.92 ps (ss) | schematic, supply bench | met |
 | DAC carry glitch | ≤ 1 code | 18.0 codes (ff) | schematic, DAC bench | unmet |
-| adjacent phase spacing, 30 samples | ≤ 10 ps | 8.56 ps, 30 of 30 within 10 ps (tt) | schematic, spacing bench | met |
+| adjacent phase spacing, 30 samples | ≤ 10 ps | 6.37 ps, 30 of 30 within 10 ps (tt) | schematic, spacing bench | met |
 | power at 800 MHz | ≤ 22 mW | 12.05 mW (tt), analog blocks | schematic, power bench | met |
-| closed loop on transistors | locked, TDC error within ±1 | locked at every corner, peak error 1, wander 165 ps (ss) | schematic with the logic co-simulated, loop bench | met |
-| model against transistors | ≤ 20 % | 157 % (tt) | model and schematic, loop bench | unmet |
+| closed loop on transistors | locked, TDC error within ±1 | locked at every corner, peak error 1 | schematic with the logic co-simulated, loop bench | met |
+| model against transistors | ≤ 20 % | 18.2 % (tt), 16.7 % (ss), 10.0 % (ff) | model and schematic, loop bench | met |
 | logic bench failures | 0 | 0 of 28 cases | logic with model | met |
 | unknown outputs after reset | 0 | 0 | Icarus | met |
 | setup and hold slack, routing | ≥ 0, 0 | no flow yet | flow | not built |
 
-The regulator chain meets its bandwidth (33.5 MHz at ss, 26.7 MHz at ff,
-125 °C and 1.71 V), phase margin (57.4° at ff), headroom (157 mV at ss),
-noise (27.7 nV/√Hz at ss) and reference rejection in the same run. It
-misses rail rejection at vreg (14.9 dB at ss against 30 dB) and reference
-settling (3 to 4 mV off at 250 ns in the scratch runs of the regulator
-notes, section 11, schematic, where the bench prints only its run length). The DAC is monotonic with a DNL of 0.25
-LSB at worst (ff), but at ss and -40 °C its switches leave a DNL of 7.97 LSB,
-and three recorded attempts on the switches and the ladder did not remove
-it. The model now starts from the same table as the transistors (within
-2 MHz at the preset), but its answer to a reference phase step still differs
-from theirs by more than the 20 % allowed. The crossings runs are recorded
-in the crossing notes. Every unmet row stands in `signoff/pending` with its
-reason, and the design notes give the causes and each attempt.
+The regulator chain meets its bandwidth (33.5 MHz at ss, 26.8 MHz at ff,
+125 °C and 1.71 V), phase margin (57.4° at ff), headroom (155 mV at ss),
+noise (27.6 nV/√Hz at ss) and reference rejection in the same run. It
+misses rail rejection at vreg (14.7 dB at ss against 30 dB) and reference
+settling (408 ns at ss against 250 ns). The DAC is monotonic with a DNL of
+0.25 LSB at worst (ff), but at ss and -40 °C its switches leave a DNL of
+7.97 LSB, and three recorded attempts on the switches and the ladder did not
+remove it. The model's answer to a reference phase step now agrees with the
+transistors' within 20 % at every corner, once both are compared from the
+same state and the code is read after the logic's latency (loop notes,
+section 6). The crossings runs are recorded in the crossing notes. Every
+unmet row stands in `signoff/pending` with its reason, and the design notes
+give the causes and each attempt.
 
 ## 3 Getting started
 
@@ -166,9 +167,10 @@ turn a passing row into a failing one.
 What is not met or not built yet stands in `signoff/pending`, one row each with
 its reason, so a run ends SIGNOFF OPEN until that list is empty. Every bench
 makes its own fit and shares no result with another, and the transistor
-decks use the KLU solver. The whole run took 51.5 minutes on 8 cores in the
-clean-clone run of 4148a77, against an aim of 30, and the model bench and a
-few others still take more than half of their `minutes` there. That miss is
+decks use the KLU solver. The whole run took 57 minutes on 8 cores in the
+clean-clone run of 4fe6025, against an aim of 30, and the model, tuning,
+counter, supply and loop benches still take more than half of their
+`minutes` there. That miss is
 listed too. The design notes in `doc/notes.rst` record every design failure
 met so far, with its cause and fix, and `doc/design_review.rst` lists the review findings with
 the run that covers each.
