@@ -167,7 +167,7 @@ turn a passing row into a failing one.
 What is not met or not built yet stands in `signoff/pending`, one row each with
 its reason, so a run ends SIGNOFF OPEN until that list is empty. Every bench
 makes its own fit and shares no result with another, and the transistor
-decks use the KLU solver. The whole run took 57 minutes on 8 cores in the
+decks use the KLU solver. The whole run took 58 minutes on 8 cores in the
 clean-clone run of 4fe6025, against an aim of 30, and the model, tuning,
 counter, supply and loop benches still take more than half of their
 `minutes` there. That miss is
