@@ -437,8 +437,8 @@ def regulator_step(corner, noise=True):
     log = spice.run(settled_deck(corner, folder), "settled", folder, timeout=600)
     settled = spice.printed(log, "v(vdac)")
     spice.run(step_deck(corner, folder), "step", folder, timeout=1800)
-    t, (vdac, vreg, supply) = spice.read_wrdata(folder / "step.txt", 3)
-    params = fit_step_record(t, vdac, vreg, supply, settled)
+    t, (_, vreg, supply) = spice.read_wrdata(folder / "step.txt", 3)
+    params = fit_step_record(t, vreg, supply, settled)
     params["window_v"] = spice.printed(log, "v(vrefhi)") - spice.printed(log, "v(vreflo)")
     params.update(reference_settling(corner, folder, log,
                                      params["vreg_v"] ** 2 / (params["ring_power_mw"] * 1e-3)))
@@ -531,9 +531,8 @@ def _binned(t, v, start, stop, width):
     return np.array(centres), np.array(means)
 
 
-def fit_step_record(t, vdac, vreg, supply, settled):
-    """Regulator step, ring operating point and the DAC output's share of
-    its settled value when the search starts.
+def fit_step_record(t, vreg, supply, settled):
+    """Regulator step and ring operating point.
 
     settled is the DAC output at the search code with the references at
     their operating point."""
@@ -557,7 +556,6 @@ def fit_step_record(t, vdac, vreg, supply, settled):
     current = -_window_mean(t, supply, STEP_TIME - 30e-9, STEP_TIME - 1e-9)
     return {
         "settled_v": settled,
-        "level_at_search": float(np.interp(CHARGE_START + 300e-9, t, vdac) / settled),
         "reg_bw_mhz": bandwidth / 1e6,
         "reg_zeta": zeta,
         "vreg_v": before,

@@ -104,8 +104,8 @@ def read_blocks(folder, vdd):
     codes, table = fit.table_from_ends(read_sweep(folder, vdd))
     log = (folder / "model_step" / "settled.log").read_text()
     settled = spice.printed(log, "v(vdac)")
-    t, (vdac, vreg, supply) = spice.read_wrdata(folder / "model_step" / "step.txt", 3)
-    params = fit.fit_step_record(t, vdac, vreg, supply, settled)
+    t, (_, vreg, supply) = spice.read_wrdata(folder / "model_step" / "step.txt", 3)
+    params = fit.fit_step_record(t, vreg, supply, settled)
     params["window_v"] = spice.printed(log, "v(vrefhi)") - spice.printed(log, "v(vreflo)")
     freq, (density,) = spice.read_wrdata(folder / "model_noise" / "noise.txt", 1)
     params["noise_freq"], params["noise_density"] = freq, density

@@ -331,18 +331,16 @@ def test_write_curve_format(tmp_path):
 def test_fit_step_record_known():
     t = np.arange(0, fit.STOP_TIME, 0.02e-9)
     settled = 1.2
-    vdac = settled * (1 - np.exp(-np.maximum(t - fit.CHARGE_START, 0) / 30e-9))
     omega = 2 * math.pi * 30e6 / budget.shape_3db(0.8)
     vreg = 1.21 + 0.025 * fit.second_order_step(t - fit.STEP_TIME, omega, 0.8) * (t >= fit.STEP_TIME)
     vreg = vreg + 0.003 * np.sin(2 * math.pi * 800e6 * t)
     supply = np.full_like(t, -2e-3)
-    found = fit.fit_step_record(t, vdac, vreg, supply, settled)
+    found = fit.fit_step_record(t, vreg, supply, settled)
     assert found["reg_bw_mhz"] == pytest.approx(30, rel=0.05)
     assert found["reg_zeta"] == pytest.approx(0.8, abs=0.05)
     assert found["ring_power_mw"] == pytest.approx(1.21 * 2, rel=0.01)
-    assert found["level_at_search"] == pytest.approx(1 - math.exp(-300 / 30), abs=1e-3)
     with pytest.raises(fit.FitError):
-        fit.fit_step_record(t, vdac, np.full_like(t, 1.21), supply, settled)
+        fit.fit_step_record(t, np.full_like(t, 1.21), supply, settled)
 
 
 def test_write_table_format(tmp_path):
