@@ -4,6 +4,7 @@
 
 SHELL   := /bin/bash
 CONFIG  := signoff/laneclock.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 export TMPDIR ?= /tmp
 
@@ -27,8 +28,12 @@ unit:
 
 test: build unit signoff
 
+# every configuration runs, and any verdict but PASS or OPEN fails the target
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 # ---------------------------------------------------------------- benches one at a time
 

@@ -84,7 +84,7 @@ def deck(corner, band, point, ref_edges, stop, step):
              ".include %s" % (Path(corner.dir) / "kitcells.spice"),
              ""]
     lines += core(corner, SEARCH_CODE, [(0, band)], counter="real", start=None)
-    lines += [rule("running point")] + running.start_lines(point) + [""]
+    lines += [rule("running point")] + running.start_lines(point.levels, point.ring) + [""]
     lines += ["* ---------------------------------------------------------------- reference and counter enable"]
     lines += level_source("ce", "cnt_en", vdd, [(0, 0), (ENABLE, 1)])
     lines += ["vref ref_s 0 pwl(%s)" % pulses(ref_edges, vdd),

@@ -222,6 +222,6 @@ def start(corner, band, code, folder, step, name="start", runs=LOAD_RUNS, steps=
     return Point(levels, ring, frequency, amps, volts, step)
 
 
-def start_lines(point):
+def start_lines(levels, ring):
     """.ic and .nodeset cards that start a deck at a running point."""
-    return initial(point.levels, REGULATOR_NODES) + guides(point.levels) + initial(point.ring, RING_NODES)
+    return initial(levels, REGULATOR_NODES) + guides(levels) + initial(ring, RING_NODES)

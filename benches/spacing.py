@@ -111,8 +111,7 @@ def window_deck(corner, band, levels, ring, stop, step):
              ".option method=trap klu", ""]
     lines += core(corner, SEARCH_CODE, [(0, band)], start=None)
     lines += [rule("running point")]
-    lines += running.initial(levels, running.REGULATOR_NODES) + running.guides(levels)
-    lines += running.initial(ring, running.RING_NODES)
+    lines += running.start_lines(levels, ring)
     lines += ["", ".control",
               "tran %g %g 0 %g" % (step, stop, step),
               "wrdata phases.txt %s" % " ".join("v(clk%d)" % k for k in range(8)),

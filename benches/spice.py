@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -109,4 +110,17 @@ def figure(name, value, fmt="%.6g"):
     if value is None or not np.isfinite(value):
         raise SimError("figure %s has no finite value" % name)
     print(("%s = " + fmt) % (name, value))
+    sys.stdout.flush()
+
+
+def cpu_seconds():
+    """CPU time of this process and every child it has waited for, s."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_cpu(bench):
+    """Last line of a bench: its CPU, ngspice and every other child included."""
+    print("%s bench cpu: %.1f min" % (bench, cpu_seconds() / 60.0))
     sys.stdout.flush()

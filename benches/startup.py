@@ -23,7 +23,7 @@ STOP = SAMPLE[1] + 0.5e-9
 EDGE = 100e-12
 
 BAND = 16
-CODE = 272
+CODE = registers.SEARCH_CODE
 CYCLES = 8
 # 50 steps a cycle of the fastest ring that any corner gives at this band and code
 STEP = tuning._stop_and_step(BAND, CODE)[1]

@@ -123,7 +123,7 @@ def deck(corner, band, code, toned, control, point=None):
     lines += phases.loads(rails=BLOCK_RAILS)
     if point:
         lines += [phases.rule("running point")]
-        lines += running.start_lines(point) + [""]
+        lines += running.start_lines(point.levels, point.ring) + [""]
     lines += [".control"] + control + [".endc", ".end", ""]
     return "\n".join(lines)
 

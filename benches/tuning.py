@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches import measure, phases, running, spice
+from model import registers
 
 BANDS = 32
 CODES = 512
@@ -27,7 +28,7 @@ STEP_TRIM = 0.99
 STRETCH = 4
 RANGE_MHZ = (570.0, 840.0)
 
-SEARCH_CODE = 272                # reset value of the search code P_s
+SEARCH_CODE = registers.SEARCH_CODE
 TARGETS_MHZ = (600.0, 800.0)
 GAIN_MHZ = 800.0
 GAIN_SPAN = 32                   # codes either side of the search code
@@ -35,9 +36,6 @@ PROBE_BANDS = (0, 8, 16, 24, 31)
 LOCK_TEMP = 27.0
 DRIFT_TEMPS = (-40.0, 27.0, 125.0)
 WORKERS = 2
-
-# ring load runs that start a chain: stop and start of the mean, s
-LOAD_RUNS = ((16e-9, 8e-9), (8e-9, 1e-9))
 
 # sweep against long runs from the held ring (python3 -m benches.tuning check)
 CHECK_POINTS = ((0, 511), (10, 277), (31, 0))
@@ -91,8 +89,7 @@ def chain_deck(corner, code, rows, stop, step, levels, ring, data):
     lines += phases.blocks(rails={"ldo": "vddl"})
     lines += phases.loads()
     lines += [phases.rule("regulator and ring at their running point")]
-    lines += running.initial(levels, running.REGULATOR_NODES)
-    lines += running.initial(ring, running.RING_NODES)
+    lines += running.start_lines(levels, ring)
     lines += [
         "",
         ".control",
@@ -255,36 +252,6 @@ def split(points, parts):
     return [share for share in shares if share]
 
 
-def running_start(corner, band, code, folder, step):
-    """Regulator levels and ring nodes of the running ring at band and code.
-
-    The first load run starts from the held ring. Its load, scaled to the
-    regulator's operating point, sets the levels of a second run that
-    starts from the ring nodes at the end of the first, and the second
-    run's load gives the levels that are returned."""
-    vdd = corner.vdd
-    levels, ring = None, None
-    for number, (stop, mean_from) in enumerate(LOAD_RUNS, 1):
-        name = "load%d_c%03d" % (number, code)
-        text = running.ring_load_deck(
-            corner.preamble("ring load %d at %s, band %d, code %d" % (number, corner.name, band, code)),
-            vdd, band, code, stop * 1e9, step * 1e12, name + ".dat", levels, ring, snapshot_ns=stop * 1e9)
-        log = spice.run(text, name, folder, timeout=900)
-        ring = running.read_snapshot(log)
-        t, (vreg, current, clock) = spice.read_wrdata(folder / (name + ".dat"), 3)
-        amps, volts = running.running_load(t, vreg, current, clock, vdd / 2, mean_from)
-        name = "regulator%d_c%03d" % (number, code)
-        text = running.regulator_deck(
-            corner.preamble("regulator at the ring load %d at %s, code %d" % (number, corner.name, code)),
-            vdd, code, amps, volts)
-        log = spice.run(text, name, folder, timeout=600)
-        levels = {n: spice.printed(log, "v(%s)" % n) for n in running.REGULATOR_NODES}
-        if not all(0 < level < vdd for level in levels.values()):
-            raise spice.SimError("regulator levels at code %d are off: %s" % (
-                code, ", ".join("%s %.4f V" % item for item in levels.items())))
-    return levels, ring
-
-
 def sweep(corner, points, name="tuning", detail=None):
     """Settled ring frequency at each (band, code), in MHz.
 
@@ -297,7 +264,7 @@ def sweep(corner, points, name="tuning", detail=None):
     Returns {(band, code): f_mhz}. Bias, DAC, regulator, ring and eight
     buffers run as transistors. The points of one code form one chained
     run in which the band steps upwards, started from the regulator's
-    running point (running_start), and each band is measured on clk0 over
+    running point (running.start), and each band is measured on clk0 over
     its window after GAP. Points with fewer than two cycles in their window
     are run once more with windows four times as long. Raises
     spice.SimError when a simulation fails and measure.MeasureError when a
@@ -317,7 +284,8 @@ def sweep(corner, points, name="tuning", detail=None):
             rows, stop, step = schedule(code, bands, stretch)
             data = "chain_c%03d_x%d.txt" % (code, stretch)
             (folder / data).unlink(missing_ok=True)
-            levels, ring = running_start(corner, bands[0], code, folder, step)
+            point = running.start(corner, bands[0], code, folder, step, name="c%03d" % code)
+            levels, ring = point.levels, point.ring
             spice.run(chain_deck(corner, code, rows, stop, step, levels, ring, data),
                       "chain_c%03d_x%d" % (code, stretch), folder, timeout=3600)
             t, (clk, vreg, supply) = spice.read_wrdata(folder / data, 3)

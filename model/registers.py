@@ -38,6 +38,15 @@ REF_PERIOD_S = 10e-9
 CHARGE_S = (WAIT_CHARGE + 1) * REF_PERIOD_S
 START_HOLD_S = (WAIT_START + 1) * REF_PERIOD_S
 
+# ---------------------------------------------------------------- operating point
+# Reset values of SEARCH and DELTA (rtl/regs.sv; tests/test_registers.py
+# compares them). Every bench, the fit and the model take the search code
+# P_s and the fine loop's start code P_f = P_s - delta from here.
+SEARCH_CODE = 272
+DELTA = 20
+FINE_START_CODE = SEARCH_CODE - DELTA
+WORD_TOP = 8                    # the highest word, 800 MHz, where power and spacing are judged
+
 # ---------------------------------------------------------------- fields
 MODE_FIXED = 0x0001
 MODE_RESTART_ON_LOSS = 0x0002

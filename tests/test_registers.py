@@ -77,3 +77,30 @@ def test_changed_or_missing_wait_is_seen():
     assert reset_waits(moved)["wait_start"] == 9
     with pytest.raises(ValueError):
         reset_waits(text.replace("wait_ring       <= 5'd11;", ""))
+
+
+# ---------------------------------------------------------------- operating point
+
+CODE = re.compile(r"(search_code|delta)\s*<=\s*9'd(\d+)\s*;")
+
+
+def reset_codes(text):
+    """Reset values of the search code and delta in regs.sv; a missing one is an error."""
+    found = {name: int(value) for name, value in CODE.findall(text)}
+    if set(found) != {"search_code", "delta"}:
+        raise ValueError("search code or delta missing from the register reset")
+    return found
+
+
+def test_operating_point_matches_the_reset():
+    found = reset_codes((ROOT / "rtl" / "regs.sv").read_text())
+    assert found == {"search_code": registers.SEARCH_CODE, "delta": registers.DELTA}
+    assert registers.FINE_START_CODE == registers.SEARCH_CODE - registers.DELTA
+
+
+def test_changed_or_missing_code_is_seen():
+    text = (ROOT / "rtl" / "regs.sv").read_text()
+    moved = text.replace("search_code     <= 9'd272;", "search_code     <= 9'd300;")
+    assert reset_codes(moved)["search_code"] == 300
+    with pytest.raises(ValueError):
+        reset_codes(text.replace("delta           <= 9'd20;", ""))

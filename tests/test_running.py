@@ -113,11 +113,11 @@ def test_start_chains_its_load_runs(monkeypatch):
 
 
 def test_start_lines_need_every_node():
-    point = running.Point(LEVELS, {name: 0.7 for name in running.RING_NODES}, 8e8, 5e-3, 1.4, 20e-12)
-    lines = running.start_lines(point)
+    ring = {name: 0.7 for name in running.RING_NODES}
+    lines = running.start_lines(LEVELS, ring)
     assert lines[0] == ".ic v(vreg)=1.44" and len(lines) == 4 + len(running.RING_NODES)
     with pytest.raises(running.LoadError):
-        running.start_lines(point._replace(ring={"ph0": 0.7}))
+        running.start_lines(LEVELS, {"ph0": 0.7})
 
 
 def test_guided_nodes_go_in_as_nodeset_only_where_known():

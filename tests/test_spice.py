@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import os
+import subprocess
+import sys
 
 import pytest
 
@@ -45,3 +47,19 @@ def test_run_fails_on_error_in_either_stream(tmp_path, monkeypatch):
     (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\n" + fake_ngspice_exit)
     with pytest.raises(spice.SimError, match="exit 3"):
         spice.run("* deck\n.end\n", "dac", tmp_path / "run")
+
+
+# ---------------------------------------------------------------- cpu
+
+def test_cpu_counts_a_finished_child():
+    before = spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    spent = spice.cpu_seconds() - before
+    assert 0.05 < spent < 30
+
+
+def test_cpu_line_names_the_bench(capsys):
+    spice.print_cpu("tuning")
+    line = capsys.readouterr().out.strip()
+    assert line.startswith("tuning bench cpu: ") and line.endswith(" min")
+    assert float(line.split()[3]) >= 0
