@@ -269,3 +269,128 @@ The table lists the findings that held.
        at both ends of each dwell.
      - Model rows acquisition_window and lock_adaptive, with the target swept
        across two bands.
+
+4 Review of the corners landing
+-------------------------------
+
+The corners landing was reproduced from a clean clone, its model lock cases
+were run again with a 400-cycle hold, and its noise budget was recomputed on
+its own spectra with other latencies and noise powers. A second reviewer then
+read the revised plan for contradictions between its parts and budgets. The
+table lists the findings that held. Where the covering run is not built yet,
+the table names the part of the plan that builds it, and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR12
+     - In 86 to 100 of 144 lock cases a TDC error leaves ±1 after the lock
+       flag, and the frequency is up to 2.9 MHz off at the flag. Timed to the
+       last error outside ±1, adaptive lock takes 2.04 to 2.29 µs.
+     - serious
+     - The flag rises only on a settled loop, the lock rows are judged over a
+       hold of at least 400 cycles, and the fine acquisition is shortened.
+     - Pending: the settled lock flag and the model's long hold, built with
+       the two-cycle logic.
+   * - LR13
+     - The transistor lock run holds ten cycles, and the 32-cycle hold comes
+       from the quiet model. The lock codes never cross a major carry.
+     - serious
+     - A transistor hold of at least 32 cycles judged on the transistors
+       alone, and one hold at code 384 ± 2 outside CI.
+     - Pending: the loop bench's 32-cycle hold and the carry run, built with
+       the supply path.
+   * - LR14
+     - Four cycles of latency leave 20.4 ps from the chain where a linear
+       loop of the same bandwidth leaves 11.7 ps, and the limit cycle's tone
+       misses the spur row.
+     - serious
+     - At most two cycles from the sampling edge to the DAC code, and the
+       noise budget takes its latency from the logic.
+     - Pending: the logic bench's latency case and the noise budget at every
+       corner, built with the two-cycle logic.
+   * - LR15
+     - The chain's noise must fall to about a fifth of its power for the
+       chain_jitter row with the bandwidth held at 3.2 to 3.8 MHz.
+     - serious
+     - The ladder's unit resistor, the OTA's and followers' transconductance
+       and the divider's resistors, within the power left.
+     - Pending: rows chain_jitter and jitter at every corner, built with the
+       supply path.
+   * - LR16
+     - The rail reaches vreg through the references and the pass path, and
+       at the window top the pass device has 0.2 to 0.3 V for both devices
+       of its cascode (14.7 dB at ss).
+     - serious
+     - A high impedance from the rail at the window top, cold and hot.
+     - Pending: rows regulator_rejection and supply_regulator_rail, and the
+       supply bench's two rails toned apart, built with the supply path.
+   * - LR17
+     - The clean-clone run took 324 core-minutes of CPU, over 160 minutes on
+       two cores against CI's 120, before the extracted ring.
+     - serious
+     - Settled states from operating points, the whole run within 200
+       core-minutes, every bench within half of its minutes.
+     - The CPU line that ``.ci/run`` prints in every clean-clone run, and
+       each bench's own CPU line.
+   * - LR18
+     - The power, spacing and counter benches run at code 256, not at the
+       lock point, and power never checks its frequency.
+     - moderate
+     - One source for the search code and the lock point, and power and
+       spacing at 800 MHz within 1 % at the lock point.
+     - Power, spacing and counter benches, which print their band, code and
+       frequency, and ``tests/test_registers.py`` for the search code.
+   * - LR19
+     - The supply bench's toned run measures a decaying +2.7 ps offset of its
+       own start.
+     - moderate
+     - A lead long enough for the chain to settle with the tone on.
+     - Supply bench, which prints the drift of the edge shift's mean from the
+       first to the last tone period.
+   * - LR20
+     - A quarter of the chain's noise reaches 7.5 ps only because a quieter
+       loop widens past 4 MHz with fixed gains.
+     - serious
+     - A fifth of the noise power with the bandwidth held, and the bandwidth
+       and lock rows judged again with the new chain.
+     - Pending: rows bandwidth, lock_adaptive and lock_fixed in the run of the
+       new chain.
+   * - LR21
+     - The integrator preset from the count is already in place, and the
+       references' 353 to 408 ns leave 0.49 µs for a settled acquisition.
+     - serious
+     - A frequency-aided start of the fine loop, the TDC phase in the count,
+       and the references' settling in the same budget.
+     - Pending: the model's settled lock rows at every corner, built with the
+       two-cycle logic.
+   * - LR22
+     - A 400-cycle model hold and a 32-cycle transistor hold add about 13 to
+       15 CPU minutes a corner to a run already near its limit.
+     - serious
+     - The drawn ring's run aims at 150 core-minutes, leaving room for both
+       holds within 200.
+     - The CPU line of ``.ci/run`` in each clean-clone run.
+   * - LR23
+     - A longer pass device moves the gate pole toward the regulator's
+       crossover and slows the start assist, and the headroom was checked hot
+       only.
+     - serious
+     - Regulator bandwidth, margin and headroom and ring_start judged at ss
+       and -40 °C as well.
+     - Start-up bench, row ring_start_cold; pending: the regulator rows at
+       ss and -40 °C, built with the supply path.
+   * - LR24
+     - With the window top near 1.55 V the OTA cannot take unity gain, and
+       the power left is about 6 mW once the logic is counted.
+     - serious
+     - The 1/0.7 divider stays, and the noise levers stay within 6 mW.
+     - Pending: the power bench at the lock point with the flow's logic
+       power (goal total_power_mw), built with the flow.
