@@ -21,8 +21,11 @@ SUPPLY_STRIDES = (20, 5, 1)      # grid points per pass, coarse to fine
 DROP = 0.01
 EN_TIME = 10e-9
 CHARGE_TIME = 150e-9
-SETTLE_STOP = 1.2e-6
-SETTLE_STEP = 1e-9               # the references creep over microseconds
+# A run of 500 ns reads settling times up to 440 ns exactly, because a
+# reference still outside its band in the run's last tenth gives the run's
+# length as a lower bound. The references' long tail is not needed here.
+SETTLE_STOP = 500e-9
+SETTLE_STEP = 1e-9
 
 # jitter estimate: ring gain, carrier and a type-II loop
 RING_GAIN = 2.1e9
@@ -195,7 +198,7 @@ def settle_deck(corner, vreg, current):
     deck += "xldo en vdac nbias vreg vdd 0 ldo\n"
     deck += load("", "vreg", vreg, current)
     deck += """
-.options method=trap
+.options method=trap klu
 .control
 tran {step} {stop}
 wrdata {dir}/settle.dat v(vrefhi) v(vreflo)
@@ -312,4 +315,6 @@ if __name__ == "__main__":
         main()
     except (spice.SimError, regulation.RegulationError, OSError) as error:
         print("regulator bench failed: %s" % error)
+        spice.print_cpu("regulator")
         sys.exit(1)
+    spice.print_cpu("regulator")
