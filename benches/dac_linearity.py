@@ -4,6 +4,7 @@
 
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -30,6 +31,7 @@ STATE_NODE = re.compile(r"^(xbias\.[\w.]+|xldo\.[\w.]+|vrefhi|vreflo|nbias|pbias
 
 def static_deck(corner, title):
     deck = corner.preamble(title)
+    deck += ".option klu\n"
     deck += "vdd vdd 0 {vdd}\nven en 0 {vdd}\nvch charge 0 0\n"
     deck += "xbias en charge vdd 0 nbias pbias vrefhi vreflo bias\n"
     for k in range(BITS):
@@ -95,6 +97,15 @@ def sweep_deck(corner, state, codes, path):
     return deck
 
 
+def gmin_steps(log, notes):
+    """Operating points that fell back to gmin stepping, from the log and
+    the solver's notes, which ngspice writes to stderr."""
+    notes = Path(notes)
+    if not notes.is_file():
+        raise spice.SimError("missing solver notes %s" % notes)
+    return (log + notes.read_text(errors="replace")).count("Starting dynamic gmin stepping")
+
+
 def sweep(corner, path):
     """vdac at every code, in code order, one operating point each.
 
@@ -115,9 +126,9 @@ def sweep(corner, path):
     groups = [(anchors[0], chunks[0][:TRIAL]), (anchors[0], chunks[0][TRIAL:])] + list(zip(anchors, chunks))[1:]
     cold = False
     for anchor, codes in groups:
-        log = spice.run(sweep_deck(corner, None if cold else states[anchor], codes, path),
-                        "sweep%d" % codes[0], corner.dir)
-        if not cold and log.count("Starting dynamic gmin stepping") > len(codes) // 2:
+        name = "sweep%d" % codes[0]
+        log = spice.run(sweep_deck(corner, None if cold else states[anchor], codes, path), name, corner.dir)
+        if not cold and gmin_steps(log, corner.dir / ("%s.err" % name)) > len(codes) // 2:
             print("node sets did not converge from code %d on, the other codes start cold" % codes[0])
             cold = True
     return read_levels(path)
@@ -212,4 +223,6 @@ if __name__ == "__main__":
         main()
     except (spice.SimError, regulation.RegulationError, OSError) as error:
         print("DAC bench failed: %s" % error)
+        spice.print_cpu("dac_linearity")
         sys.exit(1)
+    spice.print_cpu("dac_linearity")

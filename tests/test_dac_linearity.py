@@ -66,3 +66,13 @@ def test_cold_sweep_deck_has_no_node_sets_or_tolerance(tmp_path):
     assert ".nodeset" not in deck and "reltol" not in deck
     # the first code sets every bit, so a group never leans on the one before
     assert all("alter vd%d dc = " % k in deck.split("\nop\n")[0] for k in range(9))
+
+
+def test_gmin_steps_are_read_from_the_solver_notes(tmp_path):
+    notes = tmp_path / "sweep0.err"
+    notes.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" * 3)
+    assert dac_linearity.gmin_steps("v(vdac) = 0.9\n", notes) == 3
+    notes.write_text("")
+    assert dac_linearity.gmin_steps("Note: Starting dynamic gmin stepping\n", notes) == 1
+    with pytest.raises(spice.SimError):
+        dac_linearity.gmin_steps("", tmp_path / "absent.err")
