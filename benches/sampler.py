@@ -91,6 +91,7 @@ def deck(corner, ref, stop):
         "cqk qk 0 10f",
         "cqj qj 0 10f",
         "",
+        ".option klu",
         ".control",
         "tran %gp %gp 0 %gp" % (STEP * 1e12, stop * 1e12, MAX_STEP * 1e12),
         "wrdata sampler.txt v(ref_pin) v(ref) v(clka) v(clkb) v(qk) v(qj)",
@@ -244,4 +245,6 @@ if __name__ == "__main__":
         main()
     except (spice.SimError, MeasureError) as error:
         print("sampler failed: %s" % error)
+        spice.print_cpu("sampler")
         sys.exit(1)
+    spice.print_cpu("sampler")
