@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -33,6 +34,16 @@ LATCH_WAIT = 100e-9
 LATCH_STOP = LATCH_WAIT + 50e-9 + 40e-9
 OFFSET = 1e-3
 
+# Runs whose ring is held still for a long stretch are split in two. The held
+# part runs at HELD_STEP up to SPLIT and keeps its record from CHECK, where
+# ph0 must be still. Its end state starts the running part at STEP. The
+# latched run's check starts before the start pulse, which would stop a ring
+# that had escaped by itself.
+HELD_STEP = 100e-12
+SPLIT = {"sequence": START_OFF - 5e-9, "latched": LATCH_WAIT + 45e-9}
+CHECK = {"sequence": START_OFF - 15e-9, "latched": LATCH_WAIT - 10e-9}
+STILL = 0.1                      # largest ph0 swing after CHECK, share of the supply
+
 
 # ---------------------------------------------------------------- deck
 
@@ -48,11 +59,16 @@ def _pulse(t0, t1, low, high):
     return [(0, low), (t0, low), (t0 + EDGE, high), (t1, high), (t1 + EDGE, low)]
 
 
-def deck(corner, mode, folder):
-    """Deck for one of three runs: 'sequence' (from zero through the
-    sequencer's steps), 'settled' (references and regulator settled at the
-    same band and code) or 'latched' (ring released from its latched pattern)."""
-    vdd = corner.vdd
+def shifted(points, origin):
+    """pwl points seen from origin: the level at origin, then the later points."""
+    times = [time for time, _ in points]
+    levels = [level for _, level in points]
+    start = float(np.interp(origin, times, levels))
+    return [(0, start)] + [(time - origin, level) for time, level in points if time > origin]
+
+
+def sources(mode, vdd):
+    """pwl points of en, charge, ldo_en and start, and the stop time of a run."""
     if mode == "sequence":
         en, charge = _step(EN, 0, vdd), _pulse(EN, CHARGE_OFF, 0, vdd)
         ldo_en, start = _step(LDO_ON, 0, vdd), _pulse(LDO_ON, START_OFF, 0, vdd)
@@ -67,6 +83,29 @@ def deck(corner, mode, folder):
         stop = LATCH_STOP
     else:
         raise ValueError("unknown start-up run %r" % mode)
+    return (en, charge, ldo_en, start), stop
+
+
+def deck(corner, mode, folder, part="whole", state=None):
+    """Deck for one of three runs: 'sequence' (from zero through the
+    sequencer's steps), 'settled' (references and regulator settled at the
+    same band and code) or 'latched' (ring released from its latched pattern).
+
+    part 'held' runs a split run up to its SPLIT and writes every node, and
+    'running' goes on from there, started from the node levels in state."""
+    vdd = corner.vdd
+    (en, charge, ldo_en, start), stop = sources(mode, vdd)
+    name, step, first = mode, STEP, 0
+    if part == "held":
+        name, step, stop, first = mode + "_held", HELD_STEP, SPLIT[mode], CHECK[mode]
+    elif part == "running":
+        if not state:
+            raise ValueError("the running part needs the held part's node levels")
+        origin = SPLIT[mode]
+        en, charge, ldo_en, start = (shifted(points, origin) for points in (en, charge, ldo_en, start))
+        stop -= origin
+    elif part != "whole":
+        raise ValueError("unknown part %r" % part)
 
     # KLU gives the same waveforms for about a fifth less CPU
     lines = [corner.preamble("start-up %s run at %s" % (mode, corner.name)).rstrip(),
@@ -100,7 +139,11 @@ def deck(corner, mode, folder):
         "xring   vreg 0 start band0 band1 band2 band3 band4"
         " ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring",
     ]
-    if mode == "latched":
+    if part == "running":
+        lines += ["",
+                  "* ---------------------------------------------------------------- held part's end"]
+        lines += [".ic v(%s)=%.9g" % item for item in sorted(state.items())]
+    elif mode == "latched":
         # Both halves equal, stages alternating, ph0 1 mV above ph4. The high
         # level is the regulator's nominal output at this code.
         high = 1.06 + 0.34 * CODE / 511
@@ -110,12 +153,49 @@ def deck(corner, mode, folder):
                   ".ic v(ph2)=0 v(ph6)=0 v(ph7)=%.3f v(ph3)=%.3f" % (high, high)]
     lines += ["",
               ".control",
-              "tran %g %g 0 %g" % (STEP, stop, STEP),
-              "wrdata %s v(ph0) v(vreg) v(vdac)" % (folder / ("%s.txt" % mode)),
-              ".endc",
+              "tran %g %g %g %g" % (step, stop, first, step)]
+    if part == "held":
+        lines += ["set wr_vecnames",
+                  "wrdata %s all" % (folder / ("%s.txt" % name))]
+    else:
+        lines += ["wrdata %s v(ph0) v(vreg) v(vdac)" % (folder / ("%s.txt" % name))]
+    lines += [".endc",
               ".end",
               ""]
     return "\n".join(lines)
+
+
+def read_state(path, node="ph0", supply="vreg"):
+    """Node levels at the end of a held part, and the swing of node against
+    the supply over the part that it kept.
+
+    The file holds time and value pairs with a header of names. Branch
+    currents and device-internal nodes are left out of the levels."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimError("missing held state %s" % path)
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise spice.SimError("%s holds fewer than two time points" % path)
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise spice.SimError("%s: %s" % (path, error))
+    if data.ndim != 2 or data.shape[1] != len(names) or len(names) % 2:
+        raise spice.SimError("%s: names and columns differ" % path)
+    levels = {}
+    for k in range(1, len(names), 2):
+        name = names[k].lower()
+        if name == "time" or "#" in name:
+            continue
+        levels[name] = float(data[-1, k])
+    for wanted in (node, supply):
+        if wanted not in levels:
+            raise spice.SimError("%s holds no %s" % (path, wanted))
+    column = {names[k].lower(): k for k in range(1, len(names), 2)}
+    swing = np.ptp(data[:, column[node]]) / max(float(np.max(data[:, column[supply]])), 0.3)
+    return levels, float(swing)
 
 
 # ---------------------------------------------------------------- measurement
@@ -164,13 +244,32 @@ def window_frequency(t, v, supply, window):
 
 # ---------------------------------------------------------------- bench
 
+def _simulate(corner, mode, folder, part="whole", state=None):
+    name = {"held": mode + "_held"}.get(part, mode)
+    (folder / ("%s.txt" % name)).unlink(missing_ok=True)
+    spice.run(deck(corner, mode, folder, part, state), name, folder, timeout=1800)
+    return folder / ("%s.txt" % name)
+
+
 def _run(corner, mode):
     folder = corner.dir / "startup"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ("%s.txt" % mode)).unlink(missing_ok=True)
-    spice.run(deck(corner, mode, folder), mode, folder, timeout=1800)
-    t, (ph0, vreg, vdac) = spice.read_wrdata(folder / ("%s.txt" % mode), 3)
-    return t, ph0, vreg, vdac
+    origin = 0.0
+    if mode in SPLIT:
+        state, swing = read_state(_simulate(corner, mode, folder, "held"))
+        if swing < STILL:
+            path = _simulate(corner, mode, folder, "running", state)
+            origin = SPLIT[mode]
+        else:
+            # A ring that moved while it should be held is run whole, so that
+            # its start is seen.
+            print("ph0 swung %.2f of the supply between %.0f and %.0f ns in the %s run; it runs whole"
+                  % (swing, CHECK[mode] * 1e9, SPLIT[mode] * 1e9, mode))
+            path = _simulate(corner, mode, folder)
+    else:
+        path = _simulate(corner, mode, folder)
+    t, (ph0, vreg, vdac) = spice.read_wrdata(path, 3)
+    return t + origin, ph0, vreg, vdac
 
 
 def main():
@@ -225,7 +324,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
     except (spice.SimError, measure.MeasureError, ValueError) as error:
         print("startup failed: %s" % error, file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    spice.print_cpu("startup")
+    sys.exit(status)

@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import measure, startup
+from benches import measure, spice, startup
 
 
 class FakeCorner:
@@ -103,3 +103,77 @@ def test_latched_deck_offsets_one_half(tmp_path):
     assert ".ic v(ph0)=0.001 v(ph4)=0" in text
     with pytest.raises(ValueError):
         startup.deck(FakeCorner(), "warm", tmp_path)
+
+
+# ---------------------------------------------------------------- split runs
+
+def test_shifted_keeps_the_level_at_the_origin():
+    step = [(0, 0), (5e-9, 0), (5.1e-9, 1.8)]
+    assert startup.shifted(step, 160e-9) == [(0, 1.8)]
+    assert startup.shifted(step, 5.05e-9) == [(0, pytest.approx(0.9)), (pytest.approx(0.05e-9), 1.8)]
+    pulse = [(0, 0), (5e-9, 0), (5.1e-9, 1.8), (165e-9, 1.8), (165.1e-9, 0)]
+    shifted = startup.shifted(pulse, 160e-9)
+    assert shifted[0] == (0, 1.8)
+    assert [time for time, _ in shifted[1:]] == [pytest.approx(5e-9), pytest.approx(5.1e-9)]
+
+
+def test_running_part_starts_from_the_held_state(tmp_path):
+    state = {"ph0": 0.11, "vreg": 1.44, "xring.ph0b4": 0.02}
+    text = startup.deck(FakeCorner(), "sequence", tmp_path, "running", state)
+    assert ".ic v(ph0)=0.11" in text and ".ic v(xring.ph0b4)=0.02" in text
+    source = {line.split()[0]: line for line in text.splitlines() if line.startswith(("ven", "vst"))}
+    release = startup.START_OFF - startup.SPLIT["sequence"]
+    assert level(source["ven"], 0) == 1.8
+    assert level(source["vst"], 0) == 1.8 and level(source["vst"], release + 1e-9) == 0
+    stop = float(re.search(r"^tran \S+ (\S+)", text, re.M)[1])
+    assert stop == pytest.approx(startup.STOP - startup.SPLIT["sequence"])
+    latched = startup.deck(FakeCorner(), "latched", tmp_path, "running", state)
+    assert "v(ph4)=0" not in latched
+    with pytest.raises(ValueError):
+        startup.deck(FakeCorner(), "sequence", tmp_path, "running", None)
+
+
+def test_held_part_keeps_its_end_only(tmp_path):
+    text = startup.deck(FakeCorner(), "latched", tmp_path, "held")
+    words = re.search(r"^tran (.*)$", text, re.M)[1].split()
+    stop, first, step = (float(word) for word in words[1:])
+    assert stop == pytest.approx(startup.SPLIT["latched"])
+    assert first < startup.LATCH_WAIT < stop
+    assert step == pytest.approx(startup.HELD_STEP)
+    assert "wrdata" in text and text.rstrip().count(" all\n") == 1
+
+
+def write_state(path, rows):
+    header = " time  ph0  time  vdd#branch  time  vreg  time  xring.ph0b4"
+    path.write_text("\n".join([header] + rows) + "\n")
+    return path
+
+
+def test_read_state_takes_the_last_row_without_branches(tmp_path):
+    path = write_state(tmp_path / "held.txt", [
+        "0 0.02 0 -1e-3 0 1.40 0 0.5",
+        "1e-9 0.30 1e-9 -2e-3 1e-9 1.50 1e-9 0.6"])
+    levels, swing = startup.read_state(path)
+    assert levels == {"ph0": 0.30, "vreg": 1.50, "xring.ph0b4": 0.6}
+    assert swing == pytest.approx(0.28 / 1.50)
+
+
+def test_read_state_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(spice.SimError):
+        startup.read_state(tmp_path / "absent.txt")
+    path = write_state(tmp_path / "short.txt", ["0 0.02 0 -1e-3 0 1.40 0 0.5"])
+    with pytest.raises(spice.SimError):
+        startup.read_state(path)
+    path = write_state(tmp_path / "garbled.txt", [
+        "0 0.02 0 -1e-3 0 1.40 0 0.5",
+        "1e-9 0.30 1e-9 -2e-3 1e-9 x.50 1e-9 0.6"])
+    with pytest.raises(spice.SimError):
+        startup.read_state(path)
+    path = write_state(tmp_path / "cut.txt", [
+        "0 0.02 0 -1e-3 0 1.40 0 0.5",
+        "1e-9 0.30 1e-9 -2e-3 1e-9 1.50"])
+    with pytest.raises(spice.SimError):
+        startup.read_state(path)
+    with pytest.raises(spice.SimError):
+        startup.read_state(write_state(tmp_path / "nosupply.txt", [
+            "0 0.02 0 -1e-3 0 1.40 0 0.5", "1e-9 0.30 1e-9 -2e-3 1e-9 1.50 1e-9 0.6"]), supply="vdd")
