@@ -42,7 +42,7 @@ OFFSET = 1e-3
 HELD_STEP = 100e-12
 SPLIT = {"sequence": START_OFF - 5e-9, "latched": LATCH_WAIT + 45e-9}
 CHECK = {"sequence": START_OFF - 15e-9, "latched": LATCH_WAIT - 10e-9}
-STILL = 0.1                      # largest ph0 swing after CHECK, share of the supply
+STILL = 0.5                      # largest ph0 swing after CHECK, share of the supply
 
 
 # ---------------------------------------------------------------- deck

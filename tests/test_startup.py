@@ -177,3 +177,15 @@ def test_read_state_missing_or_garbled_fails(tmp_path):
     with pytest.raises(spice.SimError):
         startup.read_state(write_state(tmp_path / "nosupply.txt", [
             "0 0.02 0 -1e-3 0 1.40 0 0.5", "1e-9 0.30 1e-9 -2e-3 1e-9 1.50 1e-9 0.6"]), supply="vdd")
+
+
+def test_a_running_ring_fails_the_still_check_and_a_held_one_passes(tmp_path):
+    t = np.linspace(0, 10e-9, 101)
+    running = 0.7 + 0.7 * np.sin(2 * np.pi * 800e6 * t)
+    held = 0.09 + 0.06 * (t > 5e-9)
+    for wave, still in ((running, False), (held, True)):
+        rows = ["%g %g %g 1.4" % (time, level, time) for time, level in zip(t, wave)]
+        path = tmp_path / "held.txt"
+        path.write_text("\n".join([" time  ph0  time  vreg"] + rows) + "\n")
+        _, swing = startup.read_state(path)
+        assert (swing < startup.STILL) == still
