@@ -191,3 +191,28 @@ the last reference edge, and at ss, band 31 the count first moves up to
 delay). The run now holds a whole reference period after the last edge, and
 the bench at ss then gives 0 count errors with captures from 2.65 to 5.90 ns
 (schematic, run of 283b8a9 at ss).
+
+4 Sampler bench run time
+------------------------
+
+The sampler bench runs three decks (coarse, bracket and fine passes of 29,
+14 and 96 ns), and each sweep point is simulated once. The decks now use
+KLU, which leaves every figure unchanged. The fine pass holds the whole
+0.5 ps sweep in one deck already, and its points follow each other at
+1.5 ring periods because each decision must start from the state that the
+last one left. The table gives the bench's CPU and figures on the
+schematic, each from one run of the bench alone (the machine carried other
+simulations, with a load average of 7 to 11 on 8 cores).
+
+======  ==========  =======  ================  ===============  ===========  ==========
+Corner  Commit      CPU (s)  q_settle_max_ns   q_settle_min_ns  aperture_ps  decisions
+======  ==========  =======  ================  ===============  ===========  ==========
+tt      cc27629     84.3     0.693             0.390            -42.38       0
+tt      bb5e6db     69.3     0.693             0.390            -42.38       0
+ss      bb5e6db     54.0     0.792             0.523            -59.38       0
+ff      bb5e6db     64.8     0.498             0.294            -25.10       0
+======  ==========  =======  ================  ===============  ===========  ==========
+
+The metastable window is 0 ps in every run. The bench stays above its aim
+of 1 minute of CPU a corner at tt. The next lever is one ngspice process for
+the three passes, which would save two loads of the models (about 3 s each).
