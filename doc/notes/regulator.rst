@@ -642,6 +642,102 @@ lowers the whole-rail and regulator-rail figures (11.13 ps at four periods,
 of one run), because the first period holds the regulator's answer to the
 tone switching on, so a shorter window would ease two rows that are missed.
 
+The chain's own benches were trimmed again for CPU without changing a
+definition, a sweep point or a figure. Each now prints its CPU, ngspice
+included, as its last line.
+
+* The start-up bench's sequence and latched runs hold the ring still for
+  their first 160 and 145 ns. That part now runs at a 100 ps step and
+  writes every node at its end, and the rest of the run starts from those
+  levels (``.ic`` on every node) at the ring's step of 50 a cycle. The held
+  part keeps its record from 10 ns before its end (from 90 ns in the
+  latched run, before the start pulse), and a ph0 that swings more than
+  half of vreg there sends the run back to the whole deck, so a ring that
+  escapes by itself is still seen. A latched or held ring moves ph0 by up
+  to 0.15 V there (ss), and a running ring swings it fully. The sequence
+  run still starts from vreg and every ring node at 0 V.
+* The split moves no figure. A whole sequence deck and the split deck gave
+  the same ring_start (170.522 ns) and the same vreg at 160 ns (1.4428 V)
+  in scratch runs at tt with every cell in one netlist. ``signoff sim``,
+  whose netlist holds the bench's cells alone, gave 170.386 ns before and
+  after, so the 0.136 ns between the two comes from the order of the cells
+  in the netlist.
+* The regulator bench's settling run ends at 500 ns instead of 1.2 us. It
+  reads a settling time exactly up to 440 ns, and the figures are unchanged
+  (354.3 ns at tt, 407.8 ns at ss). Its other decks are operating points,
+  AC and ``.noise``.
+* The DAC bench's operating points run on KLU. At tt a 64-code deck took
+  4.0 and 4.3 s with KLU against 4.5 and 5.2 s without, run in turn, and
+  eight codes at ff took 10.5 s against 14.3 s. The levels agree within
+  0.1 uV.
+
+The DAC bench was meant to start every code cold once the first eight codes
+needed gmin stepping, but it counted the solver's notes in the log, and
+since those notes go to stderr the switch never happened. It now reads
+both. At ff and -40 C every code still needs gmin stepping, from the node
+sets or from a cold start alike, at about 1 s a code. The cause was found in
+scratch decks at ff. The switch drivers' outputs (xdac.e0 to xdac.e8) start
+Newton at 0 V, and a driver whose output must sit at the rail does not
+converge from there. With node sets on the drivers as well, the anchor code
+converged without gmin stepping, but a driver's node set that is wrong for
+the code fails again, so each code would need a deck of its own. Several
+copies of the chain in one deck ran slower than the same codes in turn
+(eight copies took 61 s against about 10 s), because ngspice's subcircuit
+expansion grows faster than the copies. A ``.dc`` sweep of a Gray-coded
+code source landed on wrong operating points (5.9 mV at code 1). At ss and
+-40 C the node sets converge, and the bench takes about 1.5 minutes there.
+
+The table gives each bench's CPU, ngspice included, and its figures on the
+schematic. The tt runs before and after were made the same way, the start-up
+bench by ``signoff sim`` (tt and tt at -40 C side by side, so its CPU covers
+both) and the others alone with the corner's header and the cells in one
+netlist. The other corners were run the second way. The machine carried
+other simulations throughout (load average 7 to 11 on 8 cores), which
+inflates CPU by up to a third: the DAC's unchanged carry run took 24 s in
+one run and 33 s in another.
+
+=============  ===============  =======  =======  =====================================================
+Bench          Corner           Commit   CPU (s)  Figures
+=============  ===============  =======  =======  =====================================================
+startup        tt, tt -40 C     cc27629  253.5    ring_start 170.39 and 169.90 ns, latch_start 161.51
+                                                  and 161.68 ns, first sample 7.139 and 6.386 %
+startup        tt, tt -40 C     1cdc1c6  158.0    ring_start 170.39 and 169.90 ns, latch_start 161.51
+                                                  and 161.69 ns, first sample 7.139 and 6.385 %
+startup        ss               f134e34  83.1     ring_start 172.44 ns, latch_start 163.47 ns,
+                                                  first sample 7.03 %
+startup        ss -40 C         f134e34  76.6     ring_start 175.26 ns, latch_start 163.89 ns,
+                                                  first sample 4.82 %
+startup        ff               f134e34  82.6     ring_start 170.04 ns, latch_start 160.35 ns,
+                                                  first sample 6.95 %
+regulator      tt               cc27629  25.4     bandwidth 41.31 MHz, margin 58.09 deg, rail 26.11 dB,
+                                                  headroom 174.6 mV, noise 25.14 nV/rtHz,
+                                                  reference rail 36.68 dB, settling 354.3 ns
+regulator      tt               1fc24ae  25.8     the same figures
+regulator      ss               1fc24ae  23.3     bandwidth 33.65 MHz, margin 61.48 deg, rail 14.77 dB,
+                                                  headroom 155.6 mV, noise 27.59 nV/rtHz,
+                                                  reference rail 33.11 dB, settling 407.8 ns
+regulator      ff               1fc24ae  30.5     bandwidth 47.70 MHz, margin 57.64 deg, rail 20.82 dB,
+                                                  headroom 176.7 mV, noise 22.02 nV/rtHz,
+                                                  reference rail 40.30 dB, settling 379.9 ns
+regulator      ff 125 C 1.71 V  1fc24ae  22.0     bandwidth 26.68 MHz, margin 62.59 deg
+dac_linearity  tt               cc27629  79.9     DNL 0.171 LSB, INL 0.363 LSB, monotonic, carry glitch
+                                                  16.62 codes
+dac_linearity  tt               27f009a  89.3     the same figures
+dac_linearity  ss               27f009a  86.0     DNL 0.163 LSB, INL 0.326 LSB, monotonic, carry glitch
+                                                  14.31 codes
+dac_linearity  ss -40 C         27f009a  92.5     DNL 7.97 LSB, INL 10.53 LSB, not monotonic, carry
+                                                  glitch 16.56 codes
+dac_linearity  ff               27f009a  581.9    DNL 0.256 LSB, INL 0.295 LSB, monotonic, carry glitch
+                                                  18.25 codes
+=============  ===============  =======  =======  =====================================================
+
+Every figure keeps its side of its limit. Reference settling, rail
+rejection, the carry glitch and the DAC's rows at ss and -40 C stay missed
+as before. The start-up bench now takes 1.3 to 1.4 minutes a corner and the
+regulator bench under half a minute. The DAC bench at ff stays near
+10 minutes, far above its aim of 2 minutes a corner, for the reason given
+above.
+
 20 Open items
 -------------
 
