@@ -6,9 +6,10 @@ SHELL   := /bin/bash
 CONFIG  := signoff/laneclock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all build lint unit test signoff model loop logic-bench tuning supply spacing power startup counter sampler regulator dac_linearity clean
+.PHONY: all build layout lint unit test signoff model loop logic-bench tuning supply spacing power startup counter sampler regulator dac_linearity clean
 
 all: build
 
@@ -16,6 +17,12 @@ all: build
 
 build: lint
 	@echo "build: logic linted; benches build their own models from source"
+
+# ---------------------------------------------------------------- layout
+
+layout:
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/ring.py build/layout/ring.gds
 
 lint:
 	verilator --lint-only -Wall -Wno-MULTITOP rtl/*.sv --top-module laneclock_ctrl
@@ -26,7 +33,7 @@ lint:
 unit:
 	python3 -m pytest -q tests
 
-test: build unit signoff
+test: build unit layout signoff
 
 # every configuration runs, and any verdict but PASS or OPEN fails the target
 signoff:

@@ -221,15 +221,7 @@ xcf5  ph5  vss  sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 m=1
 xcf6  ph6  vss  sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 m=1
 xcf7  ph7  vss  sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 m=1
 
-* ---------------------------------------------------------------- wire estimate
-* stage-to-stage route plus the run across a 31-unit bank, met2/met3
-cw0   ph0  vss  15f
-cw1   ph1  vss  15f
-cw2   ph2  vss  15f
-cw3   ph3  vss  15f
-cw4   ph4  vss  15f
-cw5   ph5  vss  15f
-cw6   ph6  vss  15f
-cw7   ph7  vss  15f
+* ---------------------------------------------------------------- wiring
+* The extracted layout carries the wiring load, so none is given here.
 
 .ends ring
