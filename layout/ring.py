@@ -32,9 +32,15 @@ SLICES = 8
 BANK_X = 0.75                      # bank origin in the slice
 UNIT   = 2.15                      # MIM unit
 FIXED  = 6.0                       # fixed load
-TRACK_Y0, TRACK_PITCH, TRACK_W = 10.2, 0.8, 0.3
-BAND_Y0, BAND_PITCH, BAND_W = 35.0, 0.8, 0.3
-BANK_Y = 48.5
+TRACK_Y0, TRACK_PITCH, TRACK_W = 10.2, 0.7, 0.3
+P_Y      = 23.8                    # PMOS row
+VREG_Y   = 34.5                    # vreg tap rail
+HOLD_Y   = 35.2                    # hold devices
+BAND_Y0, BAND_PITCH, BAND_W = 39.0, 0.8, 0.3
+RAIL_Y   = 43.1                    # switch vss rail
+SWITCH_Y = 43.6                    # switches
+JOG_Y    = 51.6                    # bit line jogs
+BANK_Y   = 52.5
 
 # bit line columns: x in the bank (gaps between unit columns and the plate strips)
 LINE_BANK = {3: -0.4, 0: 2.575, 2: 5.575, 1: 8.575, 4: 11.475}
@@ -164,8 +170,9 @@ def tap_strip(kind, x1, y1, x2, y2, metal=True, span=None):
             box("met1", mid - 0.2, y1, mid + 0.2, y2)
 
 
-def mim(x, y, size, top_net_metal=True):
+def mim(x, y, size):
     box("capm", x, y, x + size, y + size)
+    box("met4", x, y, x + size, y + size)
     count = int((size - 0.3 + 0.2) / 0.4)
     offset = (size - (count * 0.4 - 0.2)) / 2
     for i in range(count):
@@ -176,14 +183,14 @@ def mim(x, y, size, top_net_metal=True):
 
 # ---------------------------------------------------------------- node slice
 def track_y(name):
-    order = ["start", "dummy_low"] + [f"ph{k}" for k in range(8)] + ["dummy_high"]
+    order = ["start"] + [name for k in range(8) for name in (f"shield{k}", f"ph{k}")] + ["shield8"]
     return TRACK_Y0 + TRACK_PITCH * order.index(name) + TRACK_W / 2
 
 
 def node_slice(k):
     x = k * SLICE
     gate_a, out, gate_b, start_x = x + 4.5, x + 6.3, x + 7.45, x + 1.4
-    n_drain_y, p_drain_y = 2.2, 21.2
+    n_drain_y, p_drain_y = 2.2, P_Y + 1.4
 
     # NMOS row: start or dummy, main inverter, keeper
     start_cols, start_bar, start_at = mos(x + 0.6, 1.0, 8, 0.15, 3, False, contacts=[start_x - x - 0.6])
@@ -201,13 +208,13 @@ def node_slice(k):
     stack(gate_b, 1.0 + keep_bar, "li", "met3")
 
     # PMOS row: main inverter, keeper
-    p_y = 19.8
+    p_y = P_Y
     mp_cols, mp_bar, mp_at = mos(x + 3.2, p_y, 10, 0.15, 4, True, bar="low", contacts=[gate_a - x - 3.2])
     kp_cols, kp_bar, kp_at = mos(x + 7.0, p_y, 8, 0.15, 1, True, bar="low", contacts=[gate_b - x - 7.0])
     for cols, at, x_dev, w in ((mp_cols, mp_at, 3.2, 10), (kp_cols, kp_at, 7.0, 8)):
         for n, centre in enumerate(cols):
             if n % 2 == 0:
-                li_rect(at, centre - 0.085, w - 0.5, centre + 0.085, 30.5 - p_y)
+                li_rect(at, centre - 0.085, w - 0.5, centre + 0.085, VREG_Y - p_y)
             else:
                 stack(x + x_dev + centre, p_drain_y, "li", "met2")
     box("met2", x + 3.2, p_drain_y - 0.2, x + 7.75, p_drain_y + 0.2)
@@ -218,43 +225,43 @@ def node_slice(k):
     box("met3", gate_a - 0.15, 1.0 + main_bar - 0.25, gate_a + 0.15, p_y + mp_bar + 0.25)
     box("met3", gate_b - 0.15, 1.0 + keep_bar - 0.25, gate_b + 0.15, p_y + kp_bar + 0.25)
     box("met3", out - 0.15, n_drain_y - 0.25, out + 0.15, p_drain_y + 0.25)
-    box("met3", start_x - 0.15, 1.0 + start_bar - 0.25, start_x + 0.15, track_y("dummy_low") + 0.25)
+    box("met3", start_x - 0.15, 1.0 + start_bar - 0.25, start_x + 0.15, track_y("shield0") + 0.25)
     stack(gate_a, track_y(f"ph{(k + 3) % 8}"), "met2", "met3")
     stack(gate_b, track_y(f"ph{(k + 4) % 8}"), "met2", "met3")
     stack(out, track_y(f"ph{k}"), "met2", "met3")
-    stack(start_x, track_y("start" if k in (0, 7) else "dummy_low"), "met2", "met3")
+    stack(start_x, track_y("start" if k in (0, 7) else "shield0"), "met2", "met3")
     stack(out, n_drain_y, "met2", "met3")
     stack(out, p_drain_y, "met2", "met4")
 
     # hold devices (PMOS) and switches (NMOS), one column a bit
     for bit, q in LINE_SWITCH.items():
         q += x
-        _, hold_bar, hold_at = mos(q - 0.07, 31.2, 0.42, 2.0, 1, True, gates="y", contacts=[2.1])
-        box("li", q + 0.055, 30.5, q + 0.225, 31.3)
-        stack(q + 0.14, 31.2 + 2.45, "li", "met2")
-        stack(q + 0.715, 31.2 + 2.1, "li", "met2")
+        _, hold_bar, hold_at = mos(q - 0.07, HOLD_Y, 0.42, 2.0, 1, True, gates="y", contacts=[2.1])
+        box("li", q + 0.055, VREG_Y, q + 0.225, HOLD_Y + 0.1)
+        stack(q + 0.14, HOLD_Y + 2.45, "li", "met2")
+        stack(q + 0.715, HOLD_Y + 2.1, "li", "met2")
 
         fingers = 2 ** bit
-        cols, sw_bar, sw_at = mos(q - 0.35, 39.6, 0.7, 0.15, fingers, False, gates="y",
+        cols, sw_bar, sw_at = mos(q - 0.35, SWITCH_Y, 0.7, 0.15, fingers, False, gates="y",
                                   contacts=[0.3 + 0.075 + n * 0.44 for n in range(fingers)])
         height = cols[-1] + 0.15
-        tap_strip("p", q - 0.95, 39.1, q - 0.66, 39.6 + height, metal=False, span=(39.4, 39.6 + height))
+        tap_strip("p", q - 0.95, RAIL_Y, q - 0.66, SWITCH_Y + height, metal=False, span=(RAIL_Y + 0.5, SWITCH_Y + height))
         for n, centre in enumerate(cols):
             if n % 2 == 0:
                 li_rect(sw_at, centre - 0.085, -0.55, centre + 0.085, 0.1)
             else:
-                stack(q, 39.6 + centre, "li", "met2")
-        stack(q + 0.715, 39.6 + 0.375, "li", "met2")
+                stack(q, SWITCH_Y + centre, "li", "met2")
+        stack(q + 0.715, SWITCH_Y + 0.375, "li", "met2")
         band_y = BAND_Y0 + BAND_PITCH * bit + BAND_W / 2
-        box("met2", q + 0.575, 31.2 + 2.1, q + 0.855, 39.6 + 0.375)
+        box("met2", q + 0.575, HOLD_Y + 2.1, q + 0.855, SWITCH_Y + 0.375)
         stack(q + 0.715, band_y, "met2", "met3")
 
         # bit line: down from its plate, a jog, then switch and hold drains
         p = x + BANK_X + LINE_BANK[bit]
         plate_y = {0: 0, 1: 0, 2: 3.75, 3: 7.5, 4: 14.25}[bit]
-        box("met2", p - 0.15, 47.6, p + 0.15, BANK_Y + plate_y + 1.075 + 0.2)
-        box("met2", min(p, q) - 0.15, 47.6, max(p, q) + 0.15, 47.9)
-        box("met2", q - 0.15, 31.2 + 2.45, q + 0.15, 47.9)
+        box("met2", p - 0.15, JOG_Y, p + 0.15, BANK_Y + plate_y + 1.075 + 0.2)
+        box("met2", min(p, q) - 0.15, JOG_Y, max(p, q) + 0.15, JOG_Y + 0.3)
+        box("met2", q - 0.15, HOLD_Y + 2.45, q + 0.15, JOG_Y + 0.3)
         stack(p, BANK_Y + plate_y + 1.075, "met2", "met3")
 
     # band bank: bottom plates on met3, units and top plate on met4
@@ -270,8 +277,15 @@ def node_slice(k):
         high = max(rows[r] for _, r in cells) + UNIT
         box("met3", bx + plates[bit][0], by + low - 0.14, bx + plates[bit][1], by + high + 0.14)
     mim(bx + 2.575, by + 27.0, FIXED)
-    box("met4", bx - 0.1, by - 0.1, bx + 11.25, by + 27.0 + FIXED + 0.1)
-    box("met4", out - 0.5, p_drain_y - 0.25, out + 0.5, by + 0.5)
+
+    # top plate: one met4 strap a unit column, joined below the bank, so that
+    # little met4 lies over the bottom plates
+    for column in range(4):
+        centre = bx + 3.0 * column + UNIT / 2
+        reach = 27.0 + FIXED if column in (1, 2) else rows[-1] + UNIT
+        box("met4", centre - 0.3, by - 1.0, centre + 0.3, by + reach)
+    box("met4", bx + UNIT / 2 - 0.3, by - 1.0, bx + 9.0 + UNIT / 2 + 0.3, by - 0.4)
+    box("met4", out - 0.5, p_drain_y - 0.25, out + 0.5, by - 0.4)
 
 
 # ---------------------------------------------------------------- array
@@ -289,11 +303,11 @@ tap_strip("p", ring_x1, ring_y2 - 0.5, ring_x2, ring_y2, span=inside)
 tap_strip("p", ring_x1, ring_y1, ring_x1 + 0.5, ring_y2)
 tap_strip("p", ring_x2 - 0.5, ring_y1, ring_x2, ring_y2)
 tap_strip("p", ring_x1, 0.0, ring_x2, 0.5, span=inside)
-tap_strip("p", ring_x1, 38.9, ring_x2, 39.3, span=inside)
-box("met1", ring_x1, 38.8, ring_x2, 39.4)
+tap_strip("p", ring_x1, RAIL_Y - 0.2, ring_x2, RAIL_Y + 0.2, span=inside)
+box("met1", ring_x1, RAIL_Y - 0.3, ring_x2, RAIL_Y + 0.3)
 
-# dummy tracks and the fixed load's plate reach the ring
-for name in ("dummy_low", "dummy_high"):
+# shield tracks and the fixed load's plate reach the ring
+for name in [f"shield{k}" for k in range(9)]:
     y = track_y(name)
     box("met2", ring_x1, y - TRACK_W / 2, ring_x2, y + TRACK_W / 2)
     for x in (ring_x1 + 0.25, ring_x2 - 0.25):
@@ -312,12 +326,12 @@ for bit in range(5):
     box("met3", -0.6, y, WIDTH - 0.2, y + BAND_W)
 
 # well and its tap rail on vreg
-box("nwell", -0.6, 19.0, WIDTH - 0.2, 34.2)
-tap_strip("n", -0.2, 30.3, WIDTH - 0.6, 30.7)
+box("nwell", -0.6, P_Y - 0.8, WIDTH - 0.2, HOLD_Y + 3.0)
+tap_strip("n", -0.2, VREG_Y - 0.2, WIDTH - 0.6, VREG_Y + 0.2)
 
 # ---------------------------------------------------------------- ports
 label("met1", ring_x1 + 0.25, 10.0, "vss")
-label("met1", 1.0, 30.5, "vreg")
+label("met1", 1.0, VREG_Y, "vreg")
 label("met2", -0.3, track_y("start"), "start")
 for bit in range(5):
     label("met3", -0.3, BAND_Y0 + BAND_PITCH * bit + BAND_W / 2, f"band{bit}")
