@@ -9,7 +9,7 @@ CORNER  ?= tt
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all build layout lint unit test signoff model loop logic-bench tuning supply spacing power startup counter sampler regulator dac_linearity clean
+.PHONY: all build layout capacitance lint unit test signoff model loop logic-bench tuning supply spacing power startup counter sampler regulator dac_linearity clean
 
 all: build
 
@@ -23,6 +23,11 @@ build: lint
 layout:
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/ring.py build/layout/ring.gds
+
+# each ring node's extracted wiring load against the former 15 fF estimate
+capacitance: layout
+	signoff extract signoff/ring.toml ring
+	python3 -m layout.capacitance build/extracted/ring.spice
 
 lint:
 	verilator --lint-only -Wall -Wno-MULTITOP rtl/*.sv --top-module laneclock_ctrl
