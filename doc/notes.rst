@@ -12,6 +12,7 @@ cause and its fix or the item left open.
    :maxdepth: 1
 
    notes/ring
+   notes/layout
    notes/regulator
    notes/clock
    notes/logic

@@ -14,7 +14,9 @@ one inverter, so the stages are (ph0, ph4), (ph5, ph1), (ph2, ph6) and
 (ph7, ph3), and the crossing from stage 4 to stage 1 closes the ring. Every
 node carries the same load: a fixed 100 fF MIM capacitor, a 5-bit bank of
 1.9 µm MIM units with a 0.7 µm NMOS switch per unit, a 24 µm start NMOS (gate
-grounded where it is a dummy) and a 15 fF wire estimate.
+grounded where it is a dummy) and, until the ring was drawn, a 15 fF wire
+estimate. The drawn ring's wiring now comes from its extraction (layout
+notes).
 
 While start is high, ph0 and ph7 are held low and ph4 follows ph7 to vreg.
 That pattern is a point of the running cycle, so the ring leaves it in the

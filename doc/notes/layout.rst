@@ -1,0 +1,144 @@
+.. ------------------------------------------------------------------------------
+.. layout.rst    ring layout, its extraction and its failures
+.. ------------------------------------------------------------------------------
+
+Ring layout notes
+=================
+
+1 Floorplan
+-----------
+
+The ring is drawn by one klayout.db script (``make layout`` writes
+``build/layout/ring.gds``), which places every device of the ring schematic
+with plain polygons on the kit's layers. It is built from eight equal node
+slices, 13.2 µm apart, one for each of ph0 to ph7, so every node has the same
+devices, the same bank and the same wiring. A p-tap guard ring on vss
+surrounds the array, and the cell measures 109.1 by 89.1 µm (9715 µm²).
+
+From the bottom, each slice holds these rows:
+
+* NMOS row: start device or its dummy (3 × 8/0.15), main NMOS (4 × 5/0.3) and
+  keeper NMOS, sources on a p-tap rail, drains joined on met2.
+* Bus: 18 met2 tracks across the whole array, 0.7 µm apart. The eight ring
+  nodes alternate with nine vss shields, and the start track lies below the
+  first shield.
+* PMOS row in one n-well: main PMOS (4 × 10/0.15) and keeper PMOS, sources on
+  the vreg n-tap rail, drains joined on met2.
+* Hold PMOS devices (0.42/2), one a bit, in the same n-well above the rail.
+* The five band lines on met3, then a p-tap rail with met1 on vss.
+* Bank switches (0.7/0.15 fingers), one column a bit, each with its own p-tap
+  strip.
+* The MIM bank (31 units of 2.15 µm in four columns) and the fixed 6 × 6 µm
+  load, whose bottom plate is a vss met3 strip shared by all slices.
+
+Three met3 straps cross the bus in every slice: the node's own output and the
+gates of the main and keeper inverters, which land on tracks k + 3 and k + 4.
+Every strap spans the same rows and every track the whole array, so each node
+has one track, one output strap and two gate straps of equal length, and
+only the via positions differ between slices. Every ring track lies between
+two vss shields, so ph0 and ph7 see the same neighbours as the inner nodes.
+The output strap climbs to met4 at the PMOS drains, and a met4 spine carries
+the node up to its bank.
+
+The bank's bottom plates are met3, one for each bit, 1.6 µm apart, and each
+plate reaches its switch column through one met2 bit line in a gap between
+unit columns or beside the plates. The top plates are met4 squares over the
+units, joined by one met4 strap a unit column. A met4 sheet over the whole
+bank was drawn first and gave the same node capacitance, but it covered the
+bottom plates without need. The start devices of ph0 and ph7 take their
+gates from the start track, the others from the first shield.
+
+The picture below (``doc/plots/ring_layout.png``, from ``layout/plot.py``)
+shows the cell with its implants and contacts hidden.
+
+.. image:: ../plots/ring_layout.png
+   :width: 100%
+
+2 Sign-off of the drawn ring
+----------------------------
+
+The ring has its own configuration of kind analog, ``signoff/ring.toml``, at
+the macro's tt, ss and ff corners. It checks DRC with the kit's KLayout deck
+and with Magic's full rules, LVS by Magic and netgen, and one row on the ring
+alone. The row's deck (``benches/ring_top.sp``) runs the extracted ring at
+band 0 with vreg from an ideal source at the top of the window that the
+window plan gives for the corner (1.474, 1.557 and 1.377 V at tt, ss and ff,
+ring notes, section 2), every phase loaded by both stages of a phase buffer,
+and measures four periods after the fourth rising edge of ph0. Its limit is
+the upper end of the range budget (architecture, section 5), at least
+840 MHz at the DAC's top code, because the ring alone must reach it before
+the regulator and the DAC can.
+
+The table gives the row's figures. The extracted ring runs at 0.85 of the
+bare schematic at tt (1165.7 MHz without wire estimates) and at 0.88 to 0.90
+of the schematic with its former 15 fF estimates.
+
+=======  ====================  ==========================  ==============
+corner   extracted ring (MHz)  schematic with 15 fF (MHz)  ratio
+=======  ====================  ==========================  ==============
+tt       989.4                 1110.3                      0.891
+ss       932.8                 1032.8                      0.903
+ff       981.9                 1121.0                      0.876
+=======  ====================  ==========================  ==============
+
+These figures come from ``signoff sim signoff/ring.toml ring_top --corner
+CORNER`` on commit f407b56 and, for the estimates, from the same deck on the
+schematic of that commit's parent with its wire estimates restored
+(``--schematic``).
+
+3 Extracted capacitance
+-----------------------
+
+Magic extracts capacitance only (parasitics "c"), and ``make capacitance``
+prints each node's wiring load from ``build/extracted/ring.spice``, split by
+what lies on its far side. The table gives the figures of commit f407b56.
+
+====  ============  ==================  =====================  ==========
+node  other (fF)    other nodes (fF)    own bank plates (fF)   total (fF)
+====  ============  ==================  =====================  ==========
+ph0   40.61         9.14                23.78                  73.54
+ph1   39.70         10.05               23.78                  73.53
+ph2   39.69         10.05               23.78                  73.53
+ph3   39.74         10.04               23.78                  73.56
+ph4   39.68         10.06               23.78                  73.51
+ph5   39.67         10.06               23.78                  73.51
+ph6   39.67         10.06               23.78                  73.51
+ph7   40.52         9.17                23.78                  73.47
+====  ============  ==================  =====================  ==========
+
+Every node carries 73.5 fF against the schematic's former estimate of 15 fF,
+and the nodes differ by 0.125 % of their mean (ph3 highest, ph7 lowest). The
+part to the node's own bottom plates (0.77 fF a unit) lies in series with the
+bank's switches, so it loads the node fully only where a bit is on. ph0 and
+ph7 carry 0.9 fF less towards other nodes and as much more towards vss, from
+the straps at the ends of the array.
+
+4 Faults
+--------
+
+A planted fault (``tests/faults/ring_gate_floating.patch``) leaves out the via
+from the bit-2 gate spine of slice 5 to the band2 line, so that bit's switch
+and hold device have floating gates. The fault entry of the ring's
+configuration rebuilds the GDS in the copy, and LVS must fail on it.
+
+5 Design failures
+-----------------
+
+**Open NMOS sources.** The first extraction did not match: the main and keeper
+NMOS sources of every slice were open. The li strip from each source column
+to the vss rail ended 25 nm short of the li over the column's contacts, which
+starts 0.08 µm below the first contact, at 0.125 µm into a 5 µm or 4 µm wide
+device. The strips now reach 0.5 µm into the diffusion of every device.
+
+**Overlapping tap contacts.** The first DRC run found licon.1, licon.2,
+licon.3, ct.1 and ct.2 errors where tap strips cross: the guard ring's
+corners, the rails that meet its sides and the switches' tap strips that meet
+their rail. Each strip drew its own contacts along its whole length, so the
+contacts overlapped. A strip now takes contacts only where it does not cross
+another.
+
+**Gate contacts too close.** The same run found li.3 errors, where the gate
+contact li of a bank switch came 0.165 µm from the drain li (0.17 µm rule),
+and Magic found licon.9 with psdm.5a, where the poly contact of a hold PMOS lay
+0.230 µm from its p-diffusion (0.235 µm rule). The gate bar of every device
+now starts 0.2 µm from the diffusion instead of 0.15 µm, which clears both.

@@ -143,6 +143,7 @@ The repository is organised by block, as the table shows.
 | Folder | Contents |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a block: bias, dac, ldo, ring, clkbuf, saff, counter, refbuf |
+| `layout/` | the ring's layout script, its picture and the extracted wiring load of each node |
 | `rtl/` | the control logic `laneclock_ctrl` in SystemVerilog, one module a file |
 | `model/` | real-number SystemVerilog models of the analog blocks, their fit, the model bench and the noise budget |
 | `benches/` | transistor benches in Python that write and run plain ngspice decks, with the edge and band measurements |
