@@ -18,6 +18,10 @@ all: build
 build: lint
 	@echo "build: logic linted; benches build their own models from source"
 
+lint:
+	verilator --lint-only -Wall -Wno-MULTITOP rtl/*.sv --top-module laneclock_ctrl
+	yosys -q -p "read_slang rtl/*.sv --top laneclock_ctrl; synth -top laneclock_ctrl; check -assert"
+
 # ---------------------------------------------------------------- layout
 
 layout:
@@ -28,10 +32,6 @@ layout:
 capacitance: layout
 	signoff extract signoff/ring.toml ring
 	python3 -m layout.capacitance build/extracted/ring.spice
-
-lint:
-	verilator --lint-only -Wall -Wno-MULTITOP rtl/*.sv --top-module laneclock_ctrl
-	yosys -q -p "read_slang rtl/*.sv --top laneclock_ctrl; synth -top laneclock_ctrl; check -assert"
 
 # ---------------------------------------------------------------- tests
 
