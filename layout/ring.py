@@ -183,7 +183,7 @@ def mim(x, y, size):
 
 # ---------------------------------------------------------------- node slice
 def track_y(name):
-    order = ["start"] + [name for k in range(8) for name in (f"shield{k}", f"ph{k}")] + ["shield8"]
+    order = ["start"] + [track for k in range(8) for track in (f"shield{k}", f"ph{k}")] + ["shield8"]
     return TRACK_Y0 + TRACK_PITCH * order.index(name) + TRACK_W / 2
 
 
