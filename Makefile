@@ -9,7 +9,7 @@ CORNER  ?= tt
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all build layout capacitance lint unit test signoff model loop logic-bench tuning supply spacing power startup counter sampler regulator dac_linearity clean
+.PHONY: all build layout netlist capacitance lint unit test signoff model loop logic-bench tuning supply spacing power startup counter sampler regulator dac_linearity clean
 
 all: build
 
@@ -28,17 +28,22 @@ layout:
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/ring.py build/layout/ring.gds
 
+# Magic's netlist of the ring with parallel fingers and units merged, which
+# every bench that holds the ring simulates
+netlist: layout
+	signoff extract signoff/ring.toml ring -D extracted= --to build/layout/magic
+	python3 -m layout.merge build/layout/magic/ring.spice build/layout/ring.spice
+
 # each ring node's extracted wiring load against the former 15 fF estimate
-capacitance: layout
-	signoff extract signoff/ring.toml ring
-	python3 -m layout.capacitance build/extracted/ring.spice
+capacitance: netlist
+	python3 -m layout.capacitance build/layout/ring.spice
 
 # ---------------------------------------------------------------- tests
 
 unit:
 	python3 -m pytest -q tests
 
-test: build unit layout signoff
+test: build unit netlist signoff
 
 # every configuration runs, and any verdict but PASS or OPEN fails the target
 signoff:
