@@ -36,7 +36,7 @@ xl7 ph7 vdd load
 
 * ---------------------------------------------------------------- run
 * start falls at 1 ns; four periods after the fourth rising edge of ph0
-.options method=trap
+.options method=trap klu
 .tran 20p 12n 0 20p
 .meas tran first WHEN v(ph0)='vtop/2' RISE=4
 .meas tran last  WHEN v(ph0)='vtop/2' RISE=8
