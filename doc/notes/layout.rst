@@ -90,8 +90,8 @@ schematic of that commit's parent with its wire estimates restored
 -----------------------
 
 Magic extracts capacitance only (parasitics "c"), and ``make capacitance``
-prints each node's wiring load from ``build/extracted/ring.spice``, split by
-what lies on its far side. The table gives the figures of commit f407b56.
+prints each node's wiring load from the extracted netlist, split by what lies
+on its far side. The table gives the figures of commit f407b56.
 
 ====  ============  ==================  =====================  ==========
 node  other (fF)    other nodes (fF)    own bank plates (fF)   total (fF)
@@ -113,15 +113,50 @@ bank's switches, so it loads the node fully only where a bit is on. ph0 and
 ph7 carry 0.9 fF less towards other nodes and as much more towards vss, from
 the straps at the ends of the array.
 
-4 Faults
+4 Return to the loop
+--------------------
+
+Magic writes every finger and every MIM unit as its own instance, 648 in all
+against 168 after parallel devices are merged. ``make netlist`` extracts the
+ring and writes ``build/layout/ring.spice``, the same netlist with each group
+of parallel fingers or units as one instance with m (and mult equal to m, as
+in the schematic). Both configurations name it as the ring's extracted
+netlist, so every bench that holds the ring simulates it, with all of
+Magic's capacitance. On the ring's own deck at tt it gives the same
+989.41 MHz as Magic's netlist, in 2.1 s of analysis against 9.0 s, and 1.9 s
+on the schematic.
+
+The table gives the start-up bench at tt (``signoff sim
+signoff/laneclock.toml startup --corner tt``, two ngspice runs at a time on a
+shared machine), before the layout (commit cc27629, schematic with wire
+estimates) and on the extracted ring.
+
+==========================  ===============  ===============  ==========
+run                         ring start (ns)  at -40 °C (ns)   CPU (s)
+==========================  ===============  ===============  ==========
+schematic, cc27629          170.39           169.90           288.2
+Magic's netlist, 6b13e4e    171.44           170.92           675.2
+merged netlist, f8dd2c3     171.44           170.92           274.9
+==========================  ===============  ===============  ==========
+
+5 Faults
 --------
 
 A planted fault (``tests/faults/ring_gate_floating.patch``) leaves out the via
 from the bit-2 gate spine of slice 5 to the band2 line, so that bit's switch
 and hold device have floating gates. The fault entry of the ring's
-configuration rebuilds the GDS in the copy, and LVS must fail on it.
+configuration rebuilds the GDS in the copy, and LVS fails on it (band2 lacks
+one NMOS and one PMOS gate).
 
-5 Design failures
+The macro's start fault (``tests/faults/start_one_node.patch``) used to change
+the schematic alone. Once the benches simulate the extracted ring, a schematic
+change no longer reaches them, and the extraction then no longer matches, so
+the patch now moves slice 7's start gate to the first shield in the layout as
+well, and its fault entry rebuilds the netlist. On a copy with the patch, the
+start-up bench at tt gave a ring start of 312.5 ns, the end of its run
+(limit 200 ns).
+
+6 Design failures
 -----------------
 
 **Open NMOS sources.** The first extraction did not match: the main and keeper

@@ -124,9 +124,10 @@ words 6, 7 and 8 in both modes, and the figures. A missed row is printed, not
 made a make failure. `MODEL_JOBS` sets the number of parallel simulations (all
 cores by default), and `CORNER=ss` picks another corner.
 
-The tests build everything from source, run the unit tests and then
-`signoff run signoff/laneclock.toml` over every bench at the tt, ss and ff
-corners:
+The tests build everything from source, run the unit tests, draw and extract
+the ring, and then run `signoff run signoff/laneclock.toml` over every bench at
+the tt, ss and ff corners and `signoff run signoff/ring.toml` on the drawn
+ring:
 
 ```
 make test
