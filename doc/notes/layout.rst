@@ -44,8 +44,8 @@ The bank's bottom plates are met3, one for each bit, 1.6 µm apart, and each
 plate reaches its switch column through one met2 bit line in a gap between
 unit columns or beside the plates. The top plates are met4 squares over the
 units, joined by one met4 strap a unit column. A met4 sheet over the whole
-bank was drawn first and gave the same node capacitance, but it covered the
-bottom plates without need. The start devices of ph0 and ph7 take their
+bank was drawn first. It gave way to the straps in the same change that added
+the shields, and the node's total stayed at 73.5 fF. The start devices of ph0 and ph7 take their
 gates from the start track, the others from the first shield.
 
 The picture below (``doc/plots/ring_layout.png``, from ``layout/plot.py``)
@@ -82,7 +82,7 @@ ff       981.9                 1121.0                      0.876
 =======  ====================  ==========================  ==============
 
 These figures come from ``signoff sim signoff/ring.toml ring_top --corner
-CORNER`` on commit f407b56 and, for the estimates, from the same deck on the
+CORNER`` on commit f8cbf06 and, for the estimates, from the same deck on the
 schematic of that commit's parent with its wire estimates restored
 (``--schematic``).
 
@@ -91,7 +91,8 @@ schematic of that commit's parent with its wire estimates restored
 
 Magic extracts capacitance only (parasitics "c"), and ``make capacitance``
 prints each node's wiring load from the extracted netlist, split by what lies
-on its far side. The table gives the figures of commit f407b56.
+on its far side. The table gives the figures of the layout of commit f407b56,
+which is unchanged since.
 
 ====  ============  ==================  =====================  ==========
 node  other (fF)    other nodes (fF)    own bank plates (fF)   total (fF)
@@ -110,8 +111,9 @@ Every node carries 73.5 fF against the schematic's former estimate of 15 fF,
 and the nodes differ by 0.125 % of their mean (ph3 highest, ph7 lowest). The
 part to the node's own bottom plates (0.77 fF a unit) lies in series with the
 bank's switches, so it loads the node fully only where a bit is on. ph0 and
-ph7 carry 0.9 fF less towards other nodes and as much more towards vss, from
-the straps at the ends of the array.
+ph7 carry 0.9 fF less towards other nodes and as much more towards other
+nets, which fits their having a ring track beyond only one of their two
+shields.
 
 4 Return to the loop
 --------------------
