@@ -144,9 +144,8 @@ merged netlist, f8dd2c3     171.44           170.92           274.9
 The spacing bench at tt on the merged netlist (``signoff sim
 signoff/laneclock.toml spacing --corner tt``, commit 08351fd) met the phase
 spacing row on all 30 samples, with 7.51 ps at worst against 10 ps (6.37 ps on
-the schematic in the clean-clone run of 4fe6025). The bands nearest 800 MHz
-fell to 0 to 6, against about 8 on the schematic, because the drawn ring is
-slower. The run took 1421 s of CPU.
+the schematic in the clean-clone run of 4fe6025). The samples chose bands 0 to 6 for
+800 MHz, at the fast end of the bank, because the drawn ring is slower. The run took 1421 s of CPU.
 
 5 Faults
 --------
