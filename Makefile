@@ -6,9 +6,10 @@ SHELL   := /bin/bash
 CONFIG  := signoff/laneclock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all build lint unit test signoff model loop logic-bench tuning supply spacing power startup counter sampler regulator dac_linearity clean
+.PHONY: all build layout netlist capacitance lint unit test signoff model loop logic-bench tuning supply spacing power startup counter sampler regulator dac_linearity clean
 
 all: build
 
@@ -21,12 +22,28 @@ lint:
 	verilator --lint-only -Wall -Wno-MULTITOP rtl/*.sv --top-module laneclock_ctrl
 	yosys -q -p "read_slang rtl/*.sv --top laneclock_ctrl; synth -top laneclock_ctrl; check -assert"
 
+# ---------------------------------------------------------------- layout
+
+layout:
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/ring.py build/layout/ring.gds
+
+# Magic's netlist of the ring with parallel fingers and units merged, which
+# every bench that holds the ring simulates
+netlist: layout
+	signoff extract signoff/ring.toml ring -D extracted= --to build/layout/magic
+	python3 -m layout.merge build/layout/magic/ring.spice build/layout/ring.spice
+
+# each ring node's extracted wiring load against the former 15 fF estimate
+capacitance: netlist
+	python3 -m layout.capacitance build/layout/ring.spice
+
 # ---------------------------------------------------------------- tests
 
 unit:
 	python3 -m pytest -q tests
 
-test: build unit signoff
+test: build unit netlist signoff
 
 # every configuration runs, and any verdict but PASS or OPEN fails the target
 signoff:

@@ -124,9 +124,10 @@ words 6, 7 and 8 in both modes, and the figures. A missed row is printed, not
 made a make failure. `MODEL_JOBS` sets the number of parallel simulations (all
 cores by default), and `CORNER=ss` picks another corner.
 
-The tests build everything from source, run the unit tests and then
-`signoff run signoff/laneclock.toml` over every bench at the tt, ss and ff
-corners:
+The tests build everything from source, run the unit tests, draw and extract
+the ring, and then run `signoff run signoff/laneclock.toml` over every bench at
+the tt, ss and ff corners and `signoff run signoff/ring.toml` on the drawn
+ring:
 
 ```
 make test
@@ -143,6 +144,7 @@ The repository is organised by block, as the table shows.
 | Folder | Contents |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a block: bias, dac, ldo, ring, clkbuf, saff, counter, refbuf |
+| `layout/` | the ring's layout script, its picture and the extracted wiring load of each node |
 | `rtl/` | the control logic `laneclock_ctrl` in SystemVerilog, one module a file |
 | `model/` | real-number SystemVerilog models of the analog blocks, their fit, the model bench and the noise budget |
 | `benches/` | transistor benches in Python that write and run plain ngspice decks, with the edge and band measurements |
