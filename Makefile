@@ -56,10 +56,10 @@ signoff:
 
 # the main job: search and lock at words 6, 7 and 8 in both modes on the model,
 # with progress as it runs; a missed row is printed, not a make failure
-model:
+model: netlist
 	@python3 -m model.main --corner $(CORNER)
 
-tuning supply spacing power startup counter sampler regulator dac_linearity loop:
+tuning supply spacing power startup counter sampler regulator dac_linearity loop: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic-bench:
