@@ -738,6 +738,58 @@ regulator bench under half a minute. The DAC bench at ff stays near
 10 minutes, far above its aim of 2 minutes a corner, for the reason given
 above.
 
+One ``.dc`` sweep for the DAC bench was tried once more in scratch decks at
+ff (-40 C, 1.89 V) on the schematic cells of d3f6ffc, with KLU, the bench's
+load and its references. A source vcode was swept from 0.5 in steps of 1, and
+each bit came from a behavioural source of v(vcode) times vdd. The sweep
+does not continue from the previous code, so it saves nothing. The table
+gives each deck with the points after the first that fell back to a full
+operating-point solve, and its CPU.
+
+==========================================================  ========  =======
+Scratch deck at ff                                          Fallback  CPU (s)
+==========================================================  ========  =======
+whole chain, codes 0 to 31                                  31 of 31  38.2
+the same, sweep iteration limit (itl2) 200                  31 of 31  60.1
+the same, itl2 1000                                         31 of 31  295.9
+the same, bias and regulator node sets from code 0          31 of 31  144.8
+the same, 1 Tohm on every node                              31 of 31  50.2
+the same, 1 kohm on vcode and on every bench source         31 of 31  37.9
+whole chain, code 0 held over 9 points                      2 of 8    5.6
+bias alone, nothing swept, 31 points                        2 of 30   1.8
+DAC alone between fixed references, codes 0 to 15           15 of 15  16.6
+the same, drivers as ideal inverting sources                0 of 15   1.1
+the same, real drivers for bits 4 to 8 only, vcode loaded   0 of 15   0.6
+the same, each code held for two points                     29 of 31  22.8
+the same, bits ramped over 4 points a code                  33 of 64  32.4
+the same, absolute current tolerance 1 uA                   14 of 15  1.7
+the same, code 0 held over 9 points                         0 of 8    1.3
+the same, code 1 held over 9 points                         8 of 8    11.7
+one driver alone, input at 1.8 to 1.89 V in 10 points       2 of 9    0.4
+==========================================================  ========  =======
+
+The fallbacks follow the bit drivers whose output is low. With vcode loaded
+by 1 kohm, the DAC alone fell back exactly at the codes that set a bit with a
+real driver (8 of 15 with real drivers on bits 0 and 8, 12 of 15 on bits 0
+and 1). With nothing swept it fell back at every point of codes 1, 2, 3 and
+256, so Newton fails even from its own solution there, and a lone driver
+with its output low does so at some points as well. Such an output sits
+30 nV above ground (xdac.e0 at code 1), and a pull-up or pull-down of
+1 Gohm on it changed nothing. A longer iteration limit only spends more
+Newton steps before the same fallback. Looser tolerances or a shunt on
+every node made the DAC's fallbacks cheap, but not the whole chain's, whose
+fallback restarts the bias and the regulator from zero. A shunt would also
+load the 8 Mohm reference filters, so neither is used.
+
+The DAC bench therefore keeps its separate operating points. The bench at
+d3f6ffc, run by ``signoff sim signoff/laneclock.toml dac_linearity --corner
+tt`` (which runs tt at -40 C as well), printed 1.2 minutes of CPU at tt
+(DNL 0.171 LSB, INL 0.365 LSB, monotonic, carry glitch 16.53 codes) and
+1.1 minutes at tt and -40 C (DNL 1.054 LSB, INL 0.977 LSB, not monotonic,
+carry glitch 14.85 codes), 141 s together. At ff it still takes about
+10 minutes against its aim of 2 minutes a corner. Why Newton stalls on the
+drivers with their output low at ff and -40 C is not yet known.
+
 20 Open items
 -------------
 
