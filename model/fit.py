@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import phases, spice
+from benches import phases, running, spice
 from model import budget, registers
 
 BANDS = 32
@@ -24,21 +24,23 @@ STEP_BAND = 16
 VREFLO = 1.0          # window ends assumed by the model's code-to-vreg map
 VREFHI = 1.4
 
-# step deck timing, after the start-up sequencer's reset waits (bias, charge,
-# regulator and start together, charge released after 11 cycles, start 5
-# cycles later); the code step waits until 600 ns, because the regulator
-# rings after start-up until about 450 ns at ss
+# tail deck timing, in the start-up sequencer's order (bias, charge and
+# regulator together, charge released after 11 cycles)
 CHARGE_START = 2e-9
 CHARGE_END = CHARGE_START + registers.CHARGE_S
-START_END = CHARGE_END + registers.START_HOLD_S
-STEP_TIME = 600e-9
-STOP_TIME = 670e-9
 CURVE_STEP = 2e-9
+CURVE_JOIN = 599e-9
 
-# The reference filters' pole near 10 kHz leaves a tail of several 10 us, far
-# past the step deck, so a deck without the ring runs past the range cases'
-# 11 us. The curve follows the step run up to the code step and this deck
-# after it, and the tail constants come from its last 9 us.
+# step deck timing from the running point
+STEP_TIME = 32e-9
+STOP_TIME = 95e-9
+
+# The reference filters' pole near 10 kHz leaves a tail of several 10 us, so
+# a deck without the ring runs from enable past the range cases' 11 us. The
+# curve follows it at CURVE_STEP up to CURVE_JOIN and more sparsely after,
+# and the tail constants come from its last 9 us. A resistor stands in for
+# the ring from enable on, which moves the references by at most 0.3 codes
+# after 150 ns against a deck with the ring started in order.
 TAIL_STOP = 12e-6
 TAIL_FROM = 3e-6
 TAIL_FLOOR = 20e-6
@@ -245,21 +247,6 @@ def tail_constant(t, error, start, floor=TAIL_FLOOR):
     return float(best[1])
 
 
-def carried(t, error, join):
-    """Share of a difference at join that a filter state still holds at t.
-
-    It is the decay of the record's own error from join on, never rising,
-    so a later kick does not bring an old difference back."""
-    t = np.asarray(t, dtype=float)
-    error = np.asarray(error, dtype=float)
-    start = float(np.interp(join, t, error))
-    after = t > join
-    if abs(start) < 1e-12:
-        return t[after], np.zeros(np.count_nonzero(after))
-    share = np.minimum.accumulate(np.clip(np.abs(error[after] / start), 0.0, 1.0))
-    return t[after], share
-
-
 def reference_curve(t, high, low, settled, start, stop, step=CURVE_STEP):
     """Errors of both references from start to stop, in units of the window.
 
@@ -308,28 +295,26 @@ def write_curve(path, curve):
 
 # ---------------------------------------------------------------- step run
 
-def step_deck(corner, folder):
-    """Bias, DAC, regulator and ring at band 16 from power-up, then a code step."""
+def step_deck(corner, folder, point):
+    """Bias, DAC, regulator and ring at band 16 and the search code, started
+    at their running point, then a code step."""
+    from benches import tuning
     vdd = corner.vdd
-    lines = [corner.preamble("regulator step and reference settling at %s" % corner.name).rstrip(),
+    step = tuning.edge_safe(0.99 / (50 * point.frequency))
+    lines = [corner.preamble("regulator step at %s" % corner.name).rstrip(),
              ".option method=trap klu",
              ""]
     lines += phases.supplies(vdd, rails=["vddl"])
-
-    # the start-up sequencer's order
     lines += phases.controls(vdd, code=[(0, SEARCH_CODE), (STEP_TIME, STEP_CODE)], band=STEP_BAND,
-                             enable=[(0, 0), (CHARGE_START, 1)],
-                             charge=[(0, 0), (CHARGE_START, 1), (CHARGE_END, 0)],
-                             regulator=[(0, 0), (CHARGE_START, 1)],
-                             start=[(0, 0), (CHARGE_START, 1), (START_END, 0)],
-                             edge=80e-12)
+                             start=0, edge=80e-12)
     lines += phases.blocks(rails={"ldo": "vddl"})
     lines += phases.loads()
-    lines += [".control",
-              "tran 20p %g 0 20p" % STOP_TIME,
-              "linearize v(vdac) v(vreg) i(vddl) v(vrefhi) v(vreflo)",
+    lines += [phases.rule("regulator and ring at their running point")]
+    lines += running.start_lines(point.levels, point.ring)
+    lines += ["",
+              ".control",
+              "tran %g %g 0 %g" % (step, STOP_TIME, step),
               "wrdata %s v(vdac) v(vreg) i(vddl)" % (folder / "step.txt"),
-              "wrdata %s v(vrefhi) v(vreflo)" % (folder / "references.txt"),
               ".endc",
               ".end",
               ""]
@@ -431,12 +416,15 @@ def regulator_step(corner, noise=True):
 
     Returns a dict of the fitted constants and the ring's operating point,
     with the regulator's noise spectrum unless noise is false."""
+    from benches import tuning
     folder = corner.dir / "model_step"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "step.txt").unlink(missing_ok=True)
     log = spice.run(settled_deck(corner, folder), "settled", folder, timeout=600)
     settled = spice.printed(log, "v(vdac)")
-    spice.run(step_deck(corner, folder), "step", folder, timeout=1800)
+    point = running.start(corner, STEP_BAND, SEARCH_CODE, folder,
+                          tuning.schedule(SEARCH_CODE, [STEP_BAND])[2], name="step", steps=50)
+    spice.run(step_deck(corner, folder, point), "step", folder, timeout=1800)
     t, (_, vreg, supply) = spice.read_wrdata(folder / "step.txt", 3)
     params = fit_step_record(t, vreg, supply, settled)
     params["window_v"] = spice.printed(log, "v(vrefhi)") - spice.printed(log, "v(vreflo)")
@@ -451,17 +439,16 @@ def regulator_step(corner, noise=True):
 
 
 def reference_settling(corner, folder, settled_log, load_ohm):
-    """Both references from the step run and the tail run; returns the curve
-    fields of the parameters.
+    """Both references from the tail run; returns the curve fields of the
+    parameters.
 
     settled_log is the settled deck's log, with the operating points, and
     load_ohm the resistor that stands in for the ring in the tail run."""
     settled = (spice.printed(settled_log, "v(vrefhi)"), spice.printed(settled_log, "v(vreflo)"))
-    t, (high, low) = spice.read_wrdata(folder / "references.txt", 2)
     (folder / "tail.txt").unlink(missing_ok=True)
     spice.run(tail_deck(corner, folder, load_ohm), "tail", folder, timeout=600)
     tail_t, (tail_high, tail_low) = spice.read_wrdata(folder / "tail.txt", 2)
-    return fit_reference_record(t, high, low, settled, spice.printed(settled_log, "v(vdac)"),
+    return fit_reference_record(settled, spice.printed(settled_log, "v(vdac)"),
                                 tail_t, tail_high, tail_low)
 
 
@@ -472,34 +459,29 @@ def tail_grid(join, stop=TAIL_STOP):
                            np.arange(2e-6, stop - 100e-9, 200e-9)])
 
 
-def fit_reference_record(t, high, low, settled, settled_dac, tail_t, tail_high, tail_low):
-    """Curve fields from the step run's references and the tail run.
+def fit_reference_record(settled, settled_dac, tail_t, tail_high, tail_low):
+    """Curve fields from the tail run's references.
 
     settled is (vrefhi, vreflo) at their operating point and settled_dac the
-    DAC output there at the search code. Both runs start at bias enable. Up
-    to the code step the curve is the step run. After it the curve is the
-    tail run, plus the step run's distance from it at the join, carried as
-    the tail run's own error decays (carried). Each tail constant past the
-    curve comes from the tail run after TAIL_FROM."""
-    join = STEP_TIME - 1e-9
-    times, error_high, error_low = reference_curve(t, high, low, settled, CHARGE_START, join)
+    DAC output there at the search code. The run starts at bias enable. The
+    curve takes it every CURVE_STEP up to CURVE_JOIN and on tail_grid after,
+    and each tail constant past the curve comes from the run after
+    TAIL_FROM."""
+    join = CURVE_JOIN
+    times, error_high, error_low = reference_curve(tail_t, tail_high, tail_low, settled,
+                                                   CHARGE_START, join)
     window = settled[0] - settled[1]
     grid = tail_grid(join)
     tail_t = np.asarray(tail_t, dtype=float)
-    if tail_t.size < 10 or tail_t[0] > CHARGE_START or tail_t[-1] < grid[-1]:
+    if tail_t[-1] < grid[-1]:
         raise FitError("tail record does not span the run")
     curve = {"curve_ns": np.concatenate([times, grid - CHARGE_START]) * 1e9,
              "window_v": window}
-    for name, step_error, record, level in (("high", error_high, tail_high, settled[0]),
-                                            ("low", error_low, tail_low, settled[1])):
+    for name, early, record, level in (("high", error_high, tail_high, settled[0]),
+                                       ("low", error_low, tail_low, settled[1])):
         record = np.asarray(record, dtype=float)
-        if record.shape != tail_t.shape or not np.all(np.isfinite(record)):
-            raise FitError("tail record of vref%s is not finite" % name[0:2])
-        error = (record - level) / window
-        difference = step_error[-1] - float(np.interp(join, tail_t, error))
-        after, share = carried(tail_t, error, join)
-        later = np.interp(grid, tail_t, error) + difference * np.interp(grid, after, share)
-        curve["curve_" + name] = np.concatenate([step_error, later])
+        later = np.interp(grid, tail_t, (record - level) / window)
+        curve["curve_" + name] = np.concatenate([early, later])
         curve["tau_%s_ns" % name] = 1e9 * tail_constant(tail_t, record - level, TAIL_FROM)
     curve["tau_tail_ns"] = max(curve["tau_high_ns"], curve["tau_low_ns"])
     curve["level_at_search"] = 1.0 + dac_error(curve, SEARCH_CODE, 300e-9) / settled_dac
@@ -539,13 +521,10 @@ def fit_step_record(t, vreg, supply, settled):
     t = np.asarray(t, dtype=float)
     if not 0.5 < settled < 2.0:
         raise FitError("settled DAC output %.3f V is out of range" % settled)
-    if t[0] > CHARGE_START or t[-1] < STOP_TIME - 1e-9:
+    if t[0] > STEP_TIME - 30e-9 or t[-1] < STOP_TIME - 1e-9:
         raise FitError("step record does not span the run")
 
-    # Bin the ring's ripple away over 1 ns, and fit the first 60 ns only,
-    # because the references still creep after that. The level before the
-    # step is taken over its last 10 ns, because a regulator that rings after
-    # start-up is still settling earlier.
+    # Bin the ring's ripple away over 1 ns and fit the first 60 ns.
     before = _window_mean(t, vreg, STEP_TIME - 10e-9, STEP_TIME - 1e-9)
     after = _window_mean(t, vreg, STEP_TIME + 40e-9, STEP_TIME + 60e-9)
     if abs(after - before) < 5e-3:

@@ -7,6 +7,7 @@ import math
 import numpy as np
 import pytest
 
+from benches import running
 from model import budget, fit
 
 
@@ -220,24 +221,21 @@ def test_tail_constant_refuses_garbage():
 
 
 def reference_records(high_error=-1.7e-3, low_error=-1.2e-3, tau_high=16e-6, tau_low=15e-6):
-    """Step run and tail run of references that start at half their level and
-    settle to a fixed error by 200 ns, then decay with the filter's constant."""
+    """Tail run of references that start at half their level and settle to
+    a fixed error by 200 ns, then decay with the filter's constant."""
     settled = (1.036, 0.895)
-    t = np.arange(0, fit.STOP_TIME, 0.1e-9)
+    t = np.concatenate([np.arange(0, 1e-6, 0.5e-9), np.arange(1e-6, fit.TAIL_STOP, 10e-9)])
     ramp = np.clip((t - fit.CHARGE_START) / 200e-9, 0, 1)
     high = settled[0] * (0.5 + 0.5 * ramp) + high_error * ramp * np.exp(-t / tau_high)
     low = settled[1] * (0.5 + 0.5 * ramp) + low_error * ramp * np.exp(-t / tau_low)
-    tail_t = np.arange(0, fit.TAIL_STOP, 10e-9)
-    tail_high = settled[0] + high_error * np.exp(-tail_t / tau_high)
-    tail_low = settled[1] + low_error * np.exp(-tail_t / tau_low)
-    return t, high, low, settled, tail_t, tail_high, tail_low
+    return settled, t, high, low
 
 
 def test_reference_record_known():
-    t, high, low, settled, tail_t, tail_high, tail_low = reference_records()
+    settled, t, high, low = reference_records()
     window = settled[0] - settled[1]
     dac = settled[1] + fit.SEARCH_CODE / 512 * window
-    curve = fit.fit_reference_record(t, high, low, settled, dac, tail_t, tail_high, tail_low)
+    curve = fit.fit_reference_record(settled, dac, t, high, low)
     assert curve["tau_high_ns"] == pytest.approx(16e3, rel=0.02)
     assert curve["tau_low_ns"] == pytest.approx(15e3, rel=0.02)
     assert curve["curve_ns"][0] == 0 and curve["curve_ns"][1] == pytest.approx(2.0)
@@ -248,72 +246,43 @@ def test_reference_record_known():
             error = -1.2e-3 * math.exp(-11 / 15) \
                 + share * (-1.7e-3 * math.exp(-11 / 16) + 1.2e-3 * math.exp(-11 / 15))
         assert fit.dac_error(curve, code, 11e-6) == pytest.approx(error, rel=0.02)
-    # early on the curve is the record itself
-    assert fit.dac_error(curve, 0, 100e-9) == pytest.approx(
-        np.interp(fit.CHARGE_START + 100e-9, t, low) - settled[1], abs=2e-6)
+    # early on the curve is the record itself, on both sides of the join
+    for time in (100e-9, fit.CURVE_JOIN + 100e-9):
+        assert fit.dac_error(curve, 0, time) == pytest.approx(
+            np.interp(fit.CHARGE_START + time, t, low) - settled[1], abs=2e-6)
     share = fit.SEARCH_CODE / 512
     expect = 1 + (-1.2e-3 * math.exp(-0.302 / 15)
                   + share * (-1.7e-3 * math.exp(-0.302 / 16) + 1.2e-3 * math.exp(-0.302 / 15))) / dac
     assert curve["level_at_search"] == pytest.approx(expect, abs=1e-5)
 
 
-def test_reference_record_carries_the_step_runs_difference():
-    # the step run sits 0.3 mV lower than the tail run on vreflo; the
-    # difference decays as the tail run's own error does
-    t, high, low, settled, tail_t, tail_high, tail_low = reference_records()
-    window = settled[0] - settled[1]
-    shifted = low - 0.3e-3 * np.exp(-t / 15e-6)
-    curve = fit.fit_reference_record(t, high, shifted, settled, 0.97, tail_t, tail_high, tail_low)
-    expect = (-1.2e-3 - 0.3e-3) * math.exp(-11 / 15)
-    assert fit.dac_error(curve, 0, 11e-6) == pytest.approx(expect, rel=0.03)
-    # a fast gear in the tail run takes the difference with it, and its
-    # later kick does not bring it back
-    gear = np.where(tail_t < 0.65e-6, tail_low - settled[1],
-                    -1.2e-3 * np.exp(-(tail_t - 0.65e-6) / 80e-9) * (tail_t < 0.95e-6)
-                    + 20e-6 * np.exp(-tail_t / 15e-6) * (tail_t >= 0.95e-6))
-    curve = fit.fit_reference_record(t, high, shifted, settled, 0.97, tail_t, tail_high,
-                                     settled[1] + gear)
-    assert fit.dac_error(curve, 0, 5e-6) == pytest.approx(20e-6 * math.exp(-5 / 15), abs=4e-6)
-    last = curve["curve_ns"][-1] * 1e-9 + fit.CHARGE_START
-    assert curve["curve_low"][-1] * window == pytest.approx(20e-6 * math.exp(-last / 15e-6),
-                                                            abs=4e-6)
-
-
-def test_carried_share_never_rises():
-    t = np.arange(0, 2e-6, 1e-9)
-    error = np.where(t < 1e-6, np.exp(-t / 100e-9), 0.5)
-    after, share = fit.carried(t, error, 0.2e-6)
-    assert np.interp(0.4e-6, after, share) == pytest.approx(math.exp(-2), rel=0.02)
-    assert np.all(np.diff(share) <= 0)
-    assert share[-1] == pytest.approx(math.exp(-8), rel=0.02)
-    assert np.all(fit.carried(t, np.zeros_like(t), 0.2e-6)[1] == 0)
-
-
 def test_reference_record_swapped_references_move_the_ends():
-    t, high, low, settled, tail_t, tail_high, tail_low = reference_records()
+    settled, t, high, low = reference_records()
     swapped = reference_records(high_error=-1.2e-3, low_error=-1.7e-3)
     dac = 0.97
-    one = fit.fit_reference_record(t, high, low, settled, dac, tail_t, tail_high, tail_low)
-    two = fit.fit_reference_record(*swapped[:4], dac, *swapped[4:])
+    one = fit.fit_reference_record(settled, dac, t, high, low)
+    two = fit.fit_reference_record(swapped[0], dac, *swapped[1:])
     assert fit.dac_error(one, 511, 11e-6) < fit.dac_error(two, 511, 11e-6)
     assert fit.dac_error(one, 0, 11e-6) > fit.dac_error(two, 0, 11e-6)
 
 
 def test_reference_record_fails_on_short_or_bad_input():
-    t, high, low, settled, tail_t, tail_high, tail_low = reference_records()
+    settled, t, high, low = reference_records()
     cut = t < 400e-9
     with pytest.raises(fit.FitError):
-        fit.fit_reference_record(t[cut], high[cut], low[cut], settled, 0.97, tail_t, tail_high,
-                                 tail_low)
+        fit.fit_reference_record(settled, 0.97, t[cut], high[cut], low[cut])
+    cut = t < 11e-6
     with pytest.raises(fit.FitError):
-        fit.fit_reference_record(t, high, low, (0.895, 1.036), 0.97, tail_t, tail_high, tail_low)
+        fit.fit_reference_record(settled, 0.97, t[cut], high[cut], low[cut])
+    with pytest.raises(fit.FitError):
+        fit.fit_reference_record((0.895, 1.036), 0.97, t, high, low)
     bad = high.copy()
     bad[50] = np.nan
     with pytest.raises(fit.FitError):
-        fit.fit_reference_record(t, bad, low, settled, 0.97, tail_t, tail_high, tail_low)
+        fit.fit_reference_record(settled, 0.97, t, bad, low)
+    late = t + 5e-9
     with pytest.raises(fit.FitError):
-        fit.fit_reference_record(t, high, low, settled, 0.97, tail_t[:5], tail_high[:5],
-                                 tail_low[:5])
+        fit.fit_reference_record(settled, 0.97, late, high, low)
 
 
 def test_write_curve_format(tmp_path):
@@ -398,3 +367,29 @@ def test_fit_near_a_word_sweeps_few_bands(monkeypatch):
     band = fit.nearest_band(params["codes"], params["table"], 800.0)
     assert all((band, c) in params["sweep"] for c in fit.TABLE_CODES)
     assert params["table"][band, -1] == pytest.approx(bank_mhz(band, 511))
+
+
+class StepCorner:
+    name = "tt"
+    vdd = 1.8
+
+    def preamble(self, title):
+        return "* %s\n" % title
+
+
+def test_step_deck_starts_at_the_running_point(tmp_path):
+    levels = {name: 0.9 for name in running.REGULATOR_NODES}
+    ring = {name: 0.7 for name in running.RING_NODES}
+    point = running.Point(levels, ring, 700e6, 4e-3, 1.3, 25e-12)
+    text = fit.step_deck(StepCorner(), tmp_path, point)
+    # the ring runs from time zero, no power-up sequence
+    assert "vst start_s 0 0\n" in text and "ven bias_en_s 0 1.8\n" in text
+    assert ".ic v(xldo.gate)=0.9" in text and ".ic v(xring.ph7b4)=0.7" in text
+    # 272 to 304 sets bit 5 at the step and leaves the other bits
+    assert "vd5 d5_s 0 pwl(0 0 %.6gp 0" % (fit.STEP_TIME * 1e12) in text
+    assert "vd4 d4_s 0 1.8\n" in text and "vd8 d8_s 0 1.8\n" in text
+    step = float(text.split("\ntran ")[1].split()[0])
+    assert step * 700e6 * 50 == pytest.approx(1.0, rel=0.03)
+    assert "wrdata %s v(vdac) v(vreg) i(vddl)" % (tmp_path / "step.txt") in text
+    with pytest.raises(ValueError):
+        fit.step_deck(StepCorner(), tmp_path, point._replace(ring={"ph0": 0.7}))
