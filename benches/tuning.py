@@ -26,6 +26,15 @@ GAP_MAX = 20e-9
 # the edge's end and stops with a time step too small.
 STEP_TRIM = 0.99
 STRETCH = 4
+EDGE = 80e-12
+
+# Once the chain's first band has run in its start, each window holds
+# WINDOW_CYCLES periods of a bound that lengthens the first band's period by
+# PERIOD_SLOPE a band (the bank's own slope is 0.030 to 0.032 at tt), and the
+# step gives STEPS_PER_CYCLE points a cycle of the first band, the fastest.
+WINDOW_CYCLES   = 4
+PERIOD_SLOPE    = 0.04
+STEPS_PER_CYCLE = 50
 RANGE_MHZ = (570.0, 840.0)
 
 SEARCH_CODE = registers.SEARCH_CODE
@@ -74,6 +83,35 @@ def schedule(code, bands, stretch=1):
         rows.append((band, time, time + gap, time + gap + window))
         time += gap + window
     return rows, time, STEP_TRIM * min(_stop_and_step(band, code)[1] for band in bands)
+
+
+def measured_schedule(code, bands, frequency, stretch=1):
+    """Band steps of one chained run, timed from the first band's measured
+    frequency (Hz) at its running point.
+
+    Returns rows, stop and time step as schedule does. Each band's window
+    holds WINDOW_CYCLES periods of its bound, times stretch."""
+    if not bands:
+        raise ValueError("a chain needs at least one band")
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError("the first band needs a positive frequency, not %r" % (frequency,))
+    rows = []
+    time = 0.0
+    for index, band in enumerate(bands):
+        period = (1 + PERIOD_SLOPE * max(band - bands[0], 0)) / frequency
+        window = WINDOW_CYCLES * period * stretch
+        crossed = abs(band - bands[index - 1]) if index else 1
+        gap = min(GAP + GAP_PER_BAND * (crossed - 1), GAP_MAX)
+        rows.append((band, time, time + gap, time + gap + window))
+        time += gap + window
+    return rows, time, edge_safe(STEP_TRIM / (STEPS_PER_CYCLE * frequency))
+
+
+def edge_safe(step, edge=EDGE):
+    """step, shortened where a band edge would span a whole number of steps."""
+    while abs(edge / step - round(edge / step)) < 0.02:
+        step *= 0.98
+    return step
 
 
 def chain_deck(corner, code, rows, stop, step, levels, ring, data):
@@ -265,8 +303,9 @@ def sweep(corner, points, name="tuning", detail=None):
     buffers run as transistors. The points of one code form one chained
     run in which the band steps upwards, started from the regulator's
     running point (running.start), and each band is measured on clk0 over
-    its window after GAP. Points with fewer than two cycles in their window
-    are run once more with windows four times as long. Raises
+    its window after GAP, timed by measured_schedule. Points with fewer
+    than two cycles in their window are run once more with windows four
+    times as long. Raises
     spice.SimError when a simulation fails and measure.MeasureError when a
     point still does not oscillate."""
     points = [(int(b), int(c)) for b, c in points]
@@ -281,10 +320,11 @@ def sweep(corner, points, name="tuning", detail=None):
     for stretch in (1, STRETCH):
         short = []
         for code, bands in chains(points):
-            rows, stop, step = schedule(code, bands, stretch)
             data = "chain_c%03d_x%d.txt" % (code, stretch)
             (folder / data).unlink(missing_ok=True)
-            point = running.start(corner, bands[0], code, folder, step, name="c%03d" % code)
+            point = running.start(corner, bands[0], code, folder, schedule(code, bands)[2],
+                                  name="c%03d" % code, steps=STEPS_PER_CYCLE)
+            rows, stop, step = measured_schedule(code, bands, point.frequency, stretch)
             levels, ring = point.levels, point.ring
             spice.run(chain_deck(corner, code, rows, stop, step, levels, ring, data),
                       "chain_c%03d_x%d" % (code, stretch), folder, timeout=3600)
@@ -464,6 +504,7 @@ def main():
     spice.figure("dac_gain_mhz", gain)
     spice.figure("band_margin", band_margin(PROBE_BANDS, probe_f))
     spice.figure("drift_margin", drift_margin(locked))
+    spice.print_cpu("tuning")
 
 
 if __name__ == "__main__":

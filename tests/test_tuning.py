@@ -160,6 +160,39 @@ def test_step_gives_fifty_points_a_cycle():
         assert step * bound * 50 == pytest.approx(1.0, rel=1e-3)
 
 
+def test_measured_schedule_holds_four_cycles_of_the_bound():
+    frequency = 800e6
+    rows, stop, step = tuning.measured_schedule(0, [0, 1, 31], frequency)
+    windows = [end - begin for _, _, begin, end in rows]
+    bound = [(1 + tuning.PERIOD_SLOPE * band) / frequency for band in (0, 1, 31)]
+    assert windows == pytest.approx([tuning.WINDOW_CYCLES * period for period in bound])
+    assert windows[0] == pytest.approx(5e-9)
+    assert [begin - time for _, time, begin, _ in rows] == pytest.approx(
+        [tuning.GAP, tuning.GAP, tuning.GAP_MAX])
+    assert stop == pytest.approx(rows[-1][3])
+    # fifty points a cycle of the first band, and twice as long a step at half the speed
+    assert step * frequency * 50 == pytest.approx(tuning.STEP_TRIM, rel=0.03)
+    slow = tuning.measured_schedule(0, [0, 1, 31], frequency / 2)
+    assert slow[2] == pytest.approx(2 * step, rel=0.03)
+    assert slow[1] > stop
+    stretched = tuning.measured_schedule(0, [0, 1, 31], frequency, tuning.STRETCH)[0]
+    assert stretched[0][3] - stretched[0][2] == pytest.approx(tuning.STRETCH * windows[0])
+    for bad in (0.0, -1e9, float("nan")):
+        with pytest.raises(ValueError):
+            tuning.measured_schedule(0, [0], bad)
+    with pytest.raises(ValueError):
+        tuning.measured_schedule(0, [], frequency)
+
+
+def test_edge_safe_keeps_the_band_edge_off_whole_steps():
+    assert tuning.edge_safe(23e-12) == 23e-12
+    for step in (16e-12, 20e-12, 40e-12, 80e-12, 26.7e-12):
+        safe = tuning.edge_safe(step)
+        edges = tuning.EDGE / safe
+        assert abs(edges - round(edges)) >= 0.02
+        assert step * 0.9 < safe < step
+
+
 def test_chain_deck_steps_bands_lsb_first(tmp_path):
     rows, stop, step = tuning.schedule(258, [5, 6])
     text = tuning.chain_deck(FakeCorner(), 258, rows, stop, step, LEVELS, RING, "chain.txt")
