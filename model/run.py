@@ -809,6 +809,7 @@ def main(argv=None):
     missing = [name for name in names if name not in figures]
     if missing:
         raise ModelError("no value for %s" % ", ".join(missing))
+    spice.print_cpu("model")
 
 
 def loop_bench(corner):
@@ -826,6 +827,7 @@ def loop_bench(corner):
     figures = loop_run.transistor_part(corner, params, log=log_line)
     figures["cpu_minutes"] = (loop_run.cpu_seconds() - started) / 60.0
     loop_run.print_figures(figures)
+    spice.print_cpu("loop")
     return 0
 
 
