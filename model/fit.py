@@ -329,7 +329,7 @@ def tail_deck(corner, folder, load_ohm):
     because the tail is judged to a few microvolts."""
     vdd = corner.vdd
     lines = [corner.preamble("reference tail at %s" % corner.name).rstrip(),
-             ".option method=trap reltol=1e-4",
+             ".option method=trap reltol=1e-4 klu",
              ""]
     lines += phases.supplies(vdd)
     lines += phases.controls(vdd, code=SEARCH_CODE, start=None,

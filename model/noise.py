@@ -122,7 +122,7 @@ def isf_deck(corner, folder, vreg, band, period, kicked=True):
     name = "isf" if kicked else "clean"
     lines = [corner.preamble("ring impulse sensitivity at band %d, vreg %.4f V%s"
                              % (band, vreg, "" if kicked else ", no kicks")).rstrip(),
-             ".option method=trap",
+             ".option method=trap klu",
              ""]
     lines += phases.supplies(vdd)
     lines += ["vreg vreg 0 %.6f" % vreg, ""]
