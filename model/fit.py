@@ -300,7 +300,7 @@ def step_deck(corner, folder, point):
     at their running point, then a code step."""
     from benches import tuning
     vdd = corner.vdd
-    step = tuning.edge_safe(0.99 / (50 * point.frequency))
+    step = tuning.edge_safe(tuning.STEP_TRIM / (tuning.STEPS_PER_CYCLE * point.frequency))
     lines = [corner.preamble("regulator step at %s" % corner.name).rstrip(),
              ".option method=trap klu",
              ""]
@@ -423,7 +423,8 @@ def regulator_step(corner, noise=True):
     log = spice.run(settled_deck(corner, folder), "settled", folder, timeout=600)
     settled = spice.printed(log, "v(vdac)")
     point = running.start(corner, STEP_BAND, SEARCH_CODE, folder,
-                          tuning.schedule(SEARCH_CODE, [STEP_BAND])[2], name="step", steps=50)
+                          tuning.schedule(SEARCH_CODE, [STEP_BAND])[2], name="step",
+                          steps=tuning.STEPS_PER_CYCLE)
     spice.run(step_deck(corner, folder, point), "step", folder, timeout=1800)
     t, (_, vreg, supply) = spice.read_wrdata(folder / "step.txt", 3)
     params = fit_step_record(t, vreg, supply, settled)
