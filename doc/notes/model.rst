@@ -124,16 +124,17 @@ listed cells.
        0, 8, 16, 24 and 31 at codes 128, 256 and 384, one chained run a
        code. The inner codes of the other bands follow the shape of the
        measured ones.
-   * - start-up and step
-     - Bias, DAC, regulator, ring at band 16 and eight loaded buffers, from
-       power-up in the sequencer's order, with the DAC stepped from 272 to 304
-       at 600 ns. It gives both references up to the step, the regulator's
-       second-order fit over the first 60 ns of the step and the ring's power.
+   * - regulator step
+     - Bias, DAC, regulator, ring at band 16 and eight loaded buffers,
+       started at their running point at code 272 (``benches/running.py``),
+       with the DAC stepped to 304 at 32 ns. It gives the regulator's
+       second-order fit over the first 60 ns of the step and the ring's
+       power over the 30 ns before it.
    * - reference tail
-     - Bias, DAC and regulator into a resistor for the ring's current, in
-       the same order, for 12 us. Past the code step the reference curve
-       follows this run, and each reference's tail constant comes from its
-       last 9 us (section 7.17).
+     - Bias, DAC and regulator into a resistor for the ring's current, from
+       bias enable in the sequencer's order, for 12 us. The reference curve
+       follows this run from enable, and each reference's tail constant
+       comes from its last 9 us (sections 7.17 and 7.19).
    * - operating point
      - The settled DAC output and window at code 272.
    * - regulator noise
@@ -146,7 +147,7 @@ V_char = (vreg − 0.5 V)/1.5. Ring flicker noise, sampler noise and reference
 jitter are not modelled.
 
 The sweep is split into three parts a parallel simulation, and the
-regulator chain runs first beside them, because it is the longest single run.
+regulator chain runs first beside them.
 
 The bank is binary-weighted, so at a fixed code the period should be close
 to linear in the switched capacitance, 1/f = a + Σ b_k·bit_k. The bench fits
@@ -1343,3 +1344,81 @@ and ff are read from the lock cases above, not from a finished bench. A
 fault entry naming lock_adaptive, which is met on the clean circuits at
 every corner, therefore still needs finished benches at tt and ff within the
 model bench's minutes.
+
+7.19 Bench CPU against the CI budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The regulator step now starts from the running point of band 16 at code 272
+(``benches/running.py``) and steps the code at 32 ns, so its deck holds
+95 ns of the running ring instead of 670 ns from power-up. The fitted step
+did not move. On the tt runs below it gave 20.92 MHz and a damping of 0.725
+both times, and the ring's power 6.300 against 6.299 mW at a vreg 0.1 mV
+higher. The references' start-up curve, which the old deck gave up to the
+code step, now comes from the tail run alone, whose resistor draws the
+ring's current from bias enable on. In the run of cc27629 at tt the two
+records differed by at most 0.3 codes after 150 ns, 0.15 codes at 250 ns
+and 0.07 codes at 300 ns, where the references lay 4.6 and 2.2 codes off
+their operating point. A scratch run with the resistor switched on at the
+ring's release put them 1.7 codes off at 250 ns, so the plain resistor was
+kept.
+
+Every ring chain of the fit and of the tuning bench is now timed from the
+frequency that its start measures at the chain's first band, which is its
+fastest. Each window holds four periods of a bound that adds 0.04 of the
+first band's period a band (the bank adds 0.030 to 0.032 at tt), and the
+step gives 50 points a cycle of the first band. The windows used to hold
+three cycles of the slowest sign-off corner and the step 50 points of the
+fastest, so at tt a window at code 0 held 4.4 to 8.7 cycles with 58 to 117
+points each. In the chains of cc27629 at tt, the mean over the first four
+cycles of each window differed from that over the whole window by at most
+0.33 MHz (0.11 MHz rms) over the 64 band ends. The settling check of the
+ring notes (section 3) puts the earlier sweep 0.07 to 0.24 MHz above runs
+of 400 ns, so the shorter window is of the same accuracy. The tail deck and
+the ring's impulse decks of the noise budget use KLU.
+
+The table gives the model bench before and after these changes at tt
+(schematic, ``signoff sim`` of the model bench with ``MODEL_JOBS=2`` on the
+shared machine at a load average of 7 to 9). CPU is the bench's last line,
+which counts ngspice, Icarus and the noise budget's process.
+
+=====================  ===============  ===============
+row                    tt, cc27629      tt, 8587fc4
+=====================  ===============  ===============
+lock_adaptive          1.45 us          1.44 us
+lock_fixed             1.99 us          1.99 us
+same_band              0                0
+range_flag             0                0
+acquisition_window     0.435            0.432
+bandwidth              3.56 MHz         3.86 MHz
+jitter                 21.81 ps         21.55 ps
+chain_jitter           20.39 ps         20.11 ps
+spur                   -34.0 dBc        -33.9 dBc
+sweep cases            2176             2192
+fit, wall              606 s            397 s
+bench, wall            17.9 min         11.6 min
+bench, CPU             31.8 min         24.2 min
+=====================  ===============  ===============
+
+The bandwidth moved by more than the other rows. The fitted DAC gain at
+band 7 fell from 0.564 to 0.561 MHz a code, because the table's points moved
+by up to 0.3 MHz with the shorter windows. That raised KP_TRK from 71 to 72,
+and the word-8 lock cases' wander fell from 16.96 to 15.91 ps, which raises
+the linearised bang-bang gain. The row follows that wander, which moves by
+about a quarter between neighbouring gains (section 7.16), so the move lies
+within the row's own spread on a refitted table. It stays inside 2 to
+4 MHz.
+
+The regulator chain now takes 80 s of wall time against 342 s, and the fit
+397 s against 606 s. The noise budget's ngspice runs took 168 s of CPU
+against 245 s. The cases were not changed. They ran for 298 s on two jobs,
+so they account for at most 10 of the 24 CPU minutes (483 s on a lighter
+load in section 7.15.1), and the fit for most of the rest. The bench
+therefore still misses its aim of 12 CPU minutes a corner, even before the
+extracted ring slows its ring decks.
+The model bench's transistor runs wrote 122075 time points against 164453
+before (the regulator step 4022 against 33501, the chains 52352 against
+66299), a measure of their work that the machine's load does not change.
+The loop bench's narrow fit runs the same regulator step and chain timing,
+so its fit loses the 670 ns deck (328 s of wall time in the tt run of
+cc27629) and about a fifth of its chains' time points. The loop bench was
+not run.

@@ -264,7 +264,9 @@ figures in section 2 come from the ramp runs with vreg from an ideal source.
 The sweep now takes every point on the settled ring. The points of one DAC
 code form one chained run, in which the band steps upwards. Each band runs
 4 ns before its window, and 2 ns more for every band beyond the first that
-the step crosses, up to 20 ns. The window is as long as before.
+the step crosses, up to 20 ns. The window and the time step are set from
+the frequency that the chain's start measures at its first band, as the end
+of this section describes.
 
 A chain starts from the regulator's running point, found with the load model
 of the loop deck. A first load run of 16 ns starts from the held ring, and
@@ -409,6 +411,48 @@ earlier sweep, run again at tt from 685014c on the same loaded machine after
 these runs, repeated its figures and took 13.9 minutes of wall time and
 1335 s of CPU, so the settled sweep costs about two thirds as much. A chained
 point needs no start-up of its own.
+
+Each chain is now timed from the frequency that its start's second load run
+measures at the chain's first band, which is the chain's fastest. A window
+holds four periods of a bound that adds 0.04 of the first band's period a
+band (the bank adds 0.030 to 0.032 at tt), and the time step gives 50 points
+a cycle of the first band. The second load run also takes 50 points a cycle
+of the first. Before, every window held three cycles of the slowest
+sign-off corner and the step gave 50 points a cycle of the fastest, so at tt
+a window at code 0 held 4.4 to 8.7 cycles. The 64 band ends moved by at most
+0.4 MHz (0.13 MHz rms) against the earlier windows, inside the 0.07 to
+0.24 MHz by which the earlier sweep already differed from runs of 400 ns.
+
+The table compares the tuning bench before and after that change at tt
+(schematic, ``signoff sim`` of the tuning bench on the shared machine). CPU
+is that of the bench and every ngspice run. The time points are the rows
+that the bench's transistor runs wrote, which the machine's load does not
+change.
+
+=====================  ===============  ===============
+figure                 tt, cc27629      tt, 8587fc4
+=====================  ===============  ===============
+f_lowest_mhz           398.05           398.01
+f_highest_mhz          1132.79          1132.45
+overlap_min            0.9289           0.9292
+band_step_max_mhz      25.50            25.24
+fine_ratio_min         1.4307           1.4304
+dac_gain_mhz           0.5631           0.5615
+band_margin            7.097            7.095
+drift_margin           0.4207           0.4216
+time points            74162            60057
+load average           about 8          11 to 14
+wall                   6.6 min          6.6 min
+CPU                    12.1 min         12.2 min
+=====================  ===============  ===============
+
+The chains' time points fell by 22 %, but the bench's CPU did not fall,
+because the machine's load rose between the two runs and every ngspice
+step took longer. The two bank-end chains took 204 and 183 s before and
+192 and 182 s after, with 27 and 18 % fewer points. Of the bench's 45
+ngspice runs, 36 are the chains' starts, which were not changed and took
+about a third of its time. The bench misses its aim of 5 CPU minutes a
+corner on this machine.
 
 4 Start-up
 ----------
