@@ -1415,6 +1415,7 @@ so they account for at most 10 of the 24 CPU minutes (483 s on a lighter
 load in section 7.15.1), and the fit for most of the rest. The bench
 therefore still misses its aim of 12 CPU minutes a corner, even before the
 extracted ring slows its ring decks.
+
 The model bench's transistor runs wrote 122075 time points against 164453
 before (the regulator step 4022 against 33501, the chains 52352 against
 66299), a measure of their work that the machine's load does not change.
