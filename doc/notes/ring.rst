@@ -454,6 +454,28 @@ ngspice runs, 36 are the chains' starts, which were not changed and took
 about a third of its time. The bench misses its aim of 5 CPU minutes a
 corner on this machine.
 
+At ss and ff the bench of 8587fc4 was run once each and was not run before
+the change. The table gives its figures beside the clean-clone run of
+4fe6025, whose circuits are the same. Every row stays met.
+
+=====================  ============  ============  ============  ============
+figure                 ss, 4fe6025   ss, 8587fc4   ff, 4fe6025   ff, 8587fc4
+=====================  ============  ============  ============  ============
+f_lowest_mhz                         353.19        417.6         417.51
+f_highest_mhz          976.8         975.77                      1248.91
+overlap_min            0.90          0.901                       0.954
+dac_gain_mhz                         0.4582        0.716         0.7194
+band_margin            2.48          2.452                       4.977
+drift_margin                         0.4346        0.409         0.4088
+CPU                                  11.8 min                    13.8 min
+=====================  ============  ============  ============  ============
+
+Only the corner's worst figures of the clean-clone run are on record, so
+some cells are empty. The fastest point, band 0 at code 511 at ss, moved by
+1.0 MHz (0.1 %). It is the first band of its chain and is measured right
+after the start, where the shorter window weighs the start's last settling
+more. The DAC gain at ff rose by 0.5 %, which is 0.2 MHz over its 64 codes.
+
 4 Start-up
 ----------
 
