@@ -472,9 +472,9 @@ CPU                                  11.8 min                    13.8 min
 
 Only the corner's worst figures of the clean-clone run are on record, so
 some cells are empty. The fastest point, band 0 at code 511 at ss, moved by
-1.0 MHz (0.1 %). It is the first band of its chain and is measured right
-after the start, where the shorter window weighs the start's last settling
-more. The DAC gain at ff rose by 0.5 %, which is 0.2 MHz over its 64 codes.
+1.0 MHz (0.1 %). It is the first band of its chain, measured right after
+the start, and the cause was not traced further. The DAC gain at ff rose by
+0.5 %, which is 0.2 MHz over its 64 codes.
 
 4 Start-up
 ----------
