@@ -1416,6 +1416,32 @@ load in section 7.15.1), and the fit for most of the rest. The bench
 therefore still misses its aim of 12 CPU minutes a corner, even before the
 extracted ring slows its ring decks.
 
+At ss and ff the bench of 8587fc4 was run once each and was not run before
+the change. The table gives its figures beside the clean-clone run of
+4fe6025 (README figures, whose circuits are the same), where the README
+gives the corner's worst figure. Every row stays on the side of its limit
+where it was.
+
+=====================  ============  ============  ============  ============
+row                    ss, 4fe6025   ss, 8587fc4   ff, 4fe6025   ff, 8587fc4
+=====================  ============  ============  ============  ============
+lock_adaptive                        1.38 us       1.64 us       1.61 us
+lock_fixed                           1.81 us       2.09 us       2.10 us
+same_band              0             0             0             0
+range_flag             0             0             0             0
+acquisition_window                   0.382         0.517         0.514
+bandwidth                            3.06 MHz      2.26 MHz      2.75 MHz
+jitter                               20.24 ps      25.2 ps       25.15 ps
+chain_jitter                         18.71 ps      23.9 ps       23.82 ps
+spur                                 -33.9 dBc                   -34.0 dBc
+bench, wall                          11.7 min                    10.0 min
+bench, CPU                           21.3 min                    19.5 min
+=====================  ============  ============  ============  ============
+
+The bandwidth at ff rose by 0.49 MHz against the clean-clone run, by the
+same mechanism as at tt, and stays inside 2 to 4 MHz. At ss it lies
+0.24 MHz above the 2.82 MHz of section 7.17.
+
 The model bench's transistor runs wrote 122075 time points against 164453
 before (the regulator step 4022 against 33501, the chains 52352 against
 66299), a measure of their work that the machine's load does not change.
