@@ -1438,9 +1438,11 @@ bench, wall                          11.7 min                    10.0 min
 bench, CPU                           21.3 min                    19.5 min
 =====================  ============  ============  ============  ============
 
-The bandwidth at ff rose by 0.49 MHz against the clean-clone run, by the
-same mechanism as at tt, and stays inside 2 to 4 MHz. At ss it lies
-0.24 MHz above the 2.82 MHz of section 7.17.
+The bandwidth at ff rose by 0.49 MHz against the clean-clone run and stays
+inside 2 to 4 MHz. The row follows the word-8 lock cases' wander, 21.47 ps
+now, whose value in that run is not on record, so the cause was not traced
+further. At ss the bandwidth lies 0.24 MHz above the 2.82 MHz of section
+7.17.
 
 The model bench's transistor runs wrote 122075 time points against 164453
 before (the regulator step 4022 against 33501, the chains 52352 against
