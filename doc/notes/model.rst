@@ -1416,14 +1416,14 @@ load in section 7.15.1), and the fit for most of the rest. The bench
 therefore still misses its aim of 12 CPU minutes a corner, even before the
 extracted ring slows its ring decks.
 
-At ss and ff the bench of 8587fc4 was run once each and was not run before
-the change. The table gives its figures beside the clean-clone run of
+At ss and ff the bench of ecc3263, which runs the same decks as 8587fc4,
+was run once each and was not run before the change. The table gives its figures beside the clean-clone run of
 4fe6025 (README figures, whose circuits are the same), where the README
 gives the corner's worst figure. Every row stays on the side of its limit
 where it was.
 
 =====================  ============  ============  ============  ============
-row                    ss, 4fe6025   ss, 8587fc4   ff, 4fe6025   ff, 8587fc4
+row                    ss, 4fe6025   ss, ecc3263   ff, 4fe6025   ff, ecc3263
 =====================  ============  ============  ============  ============
 lock_adaptive                        1.38 us       1.64 us       1.61 us
 lock_fixed                           1.81 us       2.09 us       2.10 us

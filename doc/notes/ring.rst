@@ -454,12 +454,12 @@ ngspice runs, 36 are the chains' starts, which were not changed and took
 about a third of its time. The bench misses its aim of 5 CPU minutes a
 corner on this machine.
 
-At ss and ff the bench of 8587fc4 was run once each and was not run before
-the change. The table gives its figures beside the clean-clone run of
+At ss and ff the bench of ecc3263, which runs the same decks as 8587fc4,
+was run once each and was not run before the change. The table gives its figures beside the clean-clone run of
 4fe6025, whose circuits are the same. Every row stays met.
 
 =====================  ============  ============  ============  ============
-figure                 ss, 4fe6025   ss, 8587fc4   ff, 4fe6025   ff, 8587fc4
+figure                 ss, 4fe6025   ss, ecc3263   ff, 4fe6025   ff, ecc3263
 =====================  ============  ============  ============  ============
 f_lowest_mhz                         353.19        417.6         417.51
 f_highest_mhz          976.8         975.77                      1248.91
