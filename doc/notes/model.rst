@@ -1417,10 +1417,10 @@ therefore still misses its aim of 12 CPU minutes a corner, even before the
 extracted ring slows its ring decks.
 
 At ss and ff the bench of ecc3263, which runs the same decks as 8587fc4,
-was run once each and was not run before the change. The table gives its figures beside the clean-clone run of
-4fe6025 (README figures, whose circuits are the same), where the README
-gives the corner's worst figure. Every row stays on the side of its limit
-where it was.
+was run once each and was not run before the change. The table gives
+its figures beside the clean-clone run of 4fe6025 (README figures, whose
+circuits are the same), where the README gives the corner's worst figure.
+Every row stays on the side of its limit where it was.
 
 =====================  ============  ============  ============  ============
 row                    ss, 4fe6025   ss, ecc3263   ff, 4fe6025   ff, ecc3263

@@ -455,8 +455,9 @@ about a third of its time. The bench misses its aim of 5 CPU minutes a
 corner on this machine.
 
 At ss and ff the bench of ecc3263, which runs the same decks as 8587fc4,
-was run once each and was not run before the change. The table gives its figures beside the clean-clone run of
-4fe6025, whose circuits are the same. Every row stays met.
+was run once each and was not run before the change. The table gives
+its figures beside the clean-clone run of 4fe6025, whose circuits are the
+same. Every row stays met.
 
 =====================  ============  ============  ============  ============
 figure                 ss, 4fe6025   ss, ecc3263   ff, 4fe6025   ff, ecc3263
