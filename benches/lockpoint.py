@@ -1,0 +1,268 @@
+# ------------------------------------------------------------------------------
+# lockpoint.py    band and code at which the loop locks
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from benches import measure, running, spice
+from model import registers
+
+BANDS = 32
+CODES = 512
+TARGET = registers.WORD_TOP * 100e6
+SEARCH_CODE = registers.SEARCH_CODE
+
+# first run, from the regulator's operating point at a typical ring load
+FIRST_BAND = 6
+TYPICAL_LOAD = (4e-3, 1.4)          # ring current (A) and vreg (V)
+FIRST_RUN = (8e-9, 4e-9)            # stop and start of the mean, s
+
+# first guesses, corrected by the runs that follow
+BAND_SLOPE = 0.032                  # period a band adds, as a share of band 0's
+DAC_GAIN = 0.65e6                   # Hz a code near 800 MHz
+
+# A band step reaches the bank's gates through 1 kohm and about 1.5 pF, so
+# the ring waits 4 ns after a step of one band and 2 ns more for every
+# further band.
+GAP = 4e-9
+GAP_PER_BAND = 2e-9
+GAP_MAX = 20e-9
+PERIODS = 3                         # ring periods measured on each band
+LEAD = 1e-9                         # code run, start to its mean
+# 50 steps a period read the ring 0.1 % slower than 100 and 200 steps (tt,
+# band 7, code 260)
+STEPS = 50
+
+TOLERANCE = 0.003                   # off target before the code is corrected
+ACCEPT = 0.01                       # off target that voids a bench
+CORRECTIONS = 2
+
+
+class LockPoint(NamedTuple):
+    band: int
+    code: int
+    frequency: float                # last run at band and code, Hz
+    search_frequency: float         # band at the search code, Hz
+    point: running.Point            # levels that started the last run, ring nodes at its end
+    result: object                  # what the last run returned besides
+
+
+class CodeRun(NamedTuple):
+    frequency: float                # Hz
+    amps: float                     # ring current, A
+    volts: float                    # vreg, V
+    ring: dict                      # ring and buffer nodes at the end of the run
+    result: object = None
+
+
+# ---------------------------------------------------------------- measurement
+
+def _pairs(first, second, names):
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < 2:
+        raise measure.MeasureError("need at least two %s with a frequency each" % names)
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise measure.MeasureError("%s or frequencies hold a non-finite value" % names)
+    if np.any(second <= 0):
+        raise measure.MeasureError("frequencies must be positive")
+    return first, second
+
+
+def band_position(bands, frequencies, target=TARGET):
+    """Fractional band at which the ring reaches target, from the straight
+    line of period against band through the last two bands given."""
+    bands, frequencies = _pairs(bands, frequencies, "bands")
+    (b0, b1), (t0, t1) = bands[-2:], 1 / frequencies[-2:]
+    if b0 == b1 or (t1 - t0) / (b1 - b0) <= 0:
+        raise measure.MeasureError("the period does not rise with the band code")
+    return float(b0 + (1 / target - t0) * (b1 - b0) / (t1 - t0))
+
+
+def search_band(bands, frequencies, target=TARGET):
+    """Band on which the search ends: the last one at or above target."""
+    position = band_position(bands, frequencies, target)
+    band = int(np.floor(position + 1e-9))
+    if not 0 <= band < BANDS - 1:
+        raise measure.MeasureError("target lies at band %.2f, where the search leaves the search code"
+                                   % position)
+    return band
+
+
+def band_frequency(bands, frequencies, band):
+    """Frequency of band from the period line through the last two bands."""
+    bands, frequencies = _pairs(bands, frequencies, "bands")
+    (b0, b1), (t0, t1) = bands[-2:], 1 / frequencies[-2:]
+    if b0 == b1:
+        raise measure.MeasureError("two different bands are needed")
+    return float(1 / (t0 + (band - b0) * (t1 - t0) / (b1 - b0)))
+
+
+def first_band(frequency, band, target=TARGET, slope=BAND_SLOPE):
+    """Band the search is expected to end on, from the frequency of one band."""
+    if not (np.isfinite(frequency) and frequency > 0 and 0 <= band < BANDS and slope > 0):
+        raise measure.MeasureError("need a positive frequency and slope and a band of the bank")
+    base = 1 / (frequency * (1 + slope * band))
+    position = (1 / (target * base) - 1) / slope
+    return int(np.clip(np.floor(position), 0, BANDS - 2))
+
+
+def next_code(codes, frequencies, target=TARGET, gain=DAC_GAIN):
+    """DAC code expected to put one band at target.
+
+    One point takes the given gain, and two or more the secant through the
+    last two."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.ndim != 1 or codes.shape != frequencies.shape or codes.size == 0:
+        raise measure.MeasureError("need one frequency for each code")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(frequencies))):
+        raise measure.MeasureError("codes or frequencies hold a non-finite value")
+    if codes.size > 1:
+        (c0, c1), (f0, f1) = codes[-2:], frequencies[-2:]
+        if c0 == c1:
+            raise measure.MeasureError("the last two codes are the same")
+        gain = (f1 - f0) / (c1 - c0)
+    if not gain > 0:
+        raise measure.MeasureError("the frequency does not rise with the DAC code")
+    code = codes[-1] + (target - frequencies[-1]) / gain
+    return int(np.clip(np.round(code), 0, CODES - 1))
+
+
+def gap(step):
+    """Wait after a step of the band code by step, before the ring is measured."""
+    crossed = abs(int(step))
+    return 0.0 if crossed == 0 else min(GAP + GAP_PER_BAND * (crossed - 1), GAP_MAX)
+
+
+def missed(frequency, target=TARGET, accept=ACCEPT):
+    """True where frequency lies further than accept from target."""
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise measure.MeasureError("frequency must be positive and finite")
+    return abs(frequency / target - 1) > accept
+
+
+# ---------------------------------------------------------------- runs
+
+def regulator_levels(corner, code, folder, name, amps, volts, guide=None):
+    """Regulator nodes at the operating point with the ring's running load,
+    as running.regulator_levels gives them.
+
+    guide holds the levels of an earlier point, given as .nodeset, which
+    spares the operating point its gmin stepping."""
+    if not guide:
+        return running.regulator_levels(corner, code, folder, name, amps, volts)
+    vdd = corner.vdd
+    text = running.regulator_deck(corner.preamble("regulator at ring load %s at %s, code %d"
+                                                  % (name, corner.name, code)), vdd, code, amps, volts)
+    hints = [".nodeset v(%s)=%.6g" % (node, guide[node])
+             for node in running.REGULATOR_NODES[1:] + running.GUIDED_NODES if node in guide]
+    text = text.replace(".option method=trap klu", "\n".join(hints + [".option method=trap klu"]), 1)
+    log = spice.run(text, name, folder, timeout=600)
+    levels = {node: spice.printed(log, "v(%s)" % node) for node in running.REGULATOR_NODES + running.GUIDED_NODES}
+    if not all(0 < level < vdd for level in levels.values()):
+        raise spice.SimError("regulator levels at code %d are off: %s" % (
+            code, ", ".join("%s %.4f V" % item for item in levels.items())))
+    return levels
+
+
+def _run(corner, bands, code, folder, name, stop, step, levels, ring):
+    """Ring load run with the band stepped as bands (time, band) give."""
+    # The deck keeps four digits of the stop time, and ngspice may end a hair
+    # before it, so the ring nodes are read 1 ps earlier.
+    stop = float("%.4g" % (stop * 1e9)) * 1e-9
+    data = Path(folder) / (name + ".dat")
+    data.unlink(missing_ok=True)
+    title = "ring load %s at %s, code %d, bands %s" % (
+        name, corner.name, code, " ".join("%d" % band for _, band in bands))
+    text = running.ring_load_deck(corner.preamble(title), corner.vdd, bands, code, stop * 1e9, step * 1e12,
+                                  data.name, levels, ring, snapshot_ns=stop * 1e9 - 1e-3)
+    log = spice.run(text, name, folder, timeout=900)
+    t, (vreg, current, clock) = spice.read_wrdata(data, 3)
+    return running.read_snapshot(log), t, vreg, current, clock
+
+
+def _mean(corner, t, vreg, current, clock, start, stop):
+    """Frequency, ring current and vreg over the whole cycles from start to stop."""
+    amps, volts = running.running_load(t, vreg, current, clock, corner.vdd / 2, start, stop)
+    edges = measure.crossings(t, clock, corner.vdd / 2)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    return (edges.size - 1) / (edges[-1] - edges[0]), amps, volts
+
+
+def load_code_run(corner, folder, band, code, levels, ring, wait):
+    """Ring load run on band at code, measured from wait + LEAD."""
+    stop = wait + LEAD + PERIODS * 1.1 / TARGET
+    ring, t, vreg, current, clock = _run(corner, [(0, band)], code, folder, "lock_code%03d" % code,
+                                         stop, 1 / (STEPS * TARGET), levels, ring)
+    return CodeRun(*_mean(corner, t, vreg, current, clock, wait + LEAD, stop), ring)
+
+
+def find(corner, folder, code_run=None):
+    """Lock point of word 8 on the settled ring, with its running point.
+
+    code_run(band, code, levels, ring, wait) runs the chosen band at a code
+    from the regulator's levels and the ring's nodes, and returns a CodeRun
+    whose frequency must be read after wait. Without it a short ring load
+    run is used."""
+    folder = Path(folder)
+    step = 1 / (STEPS * TARGET)
+    periods = PERIODS * 1.1 / TARGET
+    if code_run is None:
+        def code_run(band, code, levels, ring, wait):
+            return load_code_run(corner, folder, band, code, levels, ring, wait)
+
+    # first band, held ring on a typical load
+    levels = regulator_levels(corner, SEARCH_CODE, folder, "lock_regulator0", *TYPICAL_LOAD)
+    stop, since = FIRST_RUN
+    ring, t, vreg, current, clock = _run(corner, [(0, FIRST_BAND)], SEARCH_CODE, folder, "lock_first",
+                                         stop, step, levels, None)
+    f_first, amps, volts = _mean(corner, t, vreg, current, clock, since, stop)
+    levels = regulator_levels(corner, SEARCH_CODE, folder, "lock_regulator1", amps, volts, levels)
+    guess = first_band(f_first, FIRST_BAND)
+
+    # two bands at the search code, ending on the likelier one
+    order = (guess + 1, guess)
+    steps_at, windows, time, before = [], [], 0.0, FIRST_BAND
+    for band in order:
+        begin = time + gap(band - before)
+        windows.append((begin, begin + periods))
+        steps_at.append((time, band))
+        time, before = begin + periods, band
+    ring, t, vreg, current, clock = _run(corner, steps_at, SEARCH_CODE, folder, "lock_search",
+                                         time, step, levels, ring)
+    measured = [_mean(corner, t, vreg, current, clock, begin, end) for begin, end in windows]
+    f_search = [f for f, _, _ in measured]
+    band = search_band(order[::-1], f_search[::-1])
+    f_band = band_frequency(order[::-1], f_search[::-1], band)
+    _, amps, volts = measured[order.index(band)] if band in order else measured[-1]
+    print("lock point: band %d held %.1f MHz, bands %d and %d at code %d %.1f and %.1f MHz, band %d chosen"
+          % (FIRST_BAND, f_first / 1e6, order[1], order[0], SEARCH_CODE, f_search[1] / 1e6,
+             f_search[0] / 1e6, band))
+
+    # code runs on the chosen band
+    history = [(SEARCH_CODE, f_band)]
+    code = next_code([SEARCH_CODE], [f_band])
+    before = order[-1]
+    for _ in range(1 + CORRECTIONS):
+        levels = regulator_levels(corner, code, folder, "lock_regulator_c%03d" % code, amps, volts, levels)
+        run, last = code_run(band, code, levels, ring, gap(band - before)), code
+        ring, before = run.ring, band
+        if run.amps > 0 and run.volts > 0:
+            amps, volts = run.amps, run.volts
+        history = [entry for entry in history if entry[0] != code] + [(code, run.frequency)]
+        print("lock point: band %d at code %d %.2f MHz" % (band, code, run.frequency / 1e6))
+        if abs(run.frequency / TARGET - 1) <= TOLERANCE:
+            break
+        following = next_code(*zip(*history))
+        if following == code:
+            break
+        code = following
+    if missed(run.frequency):
+        raise measure.MeasureError("band %d at code %d runs at %.1f MHz, not within %.0f %% of %.0f MHz"
+                                   % (band, last, run.frequency / 1e6, 100 * ACCEPT, TARGET / 1e6))
+    point = running.Point(levels, ring, run.frequency, amps, volts, step)
+    return LockPoint(band, last, run.frequency, f_band, point, run.result)

@@ -1,0 +1,241 @@
+# ------------------------------------------------------------------------------
+# test_lockpoint.py    band and code choice of the lock point
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import lockpoint
+from benches.measure import MeasureError
+
+
+def bank(band, base=1.0e-9, slope=0.032):
+    """Frequency of a ring whose period is linear in the band code."""
+    return 1 / (base * (1 + slope * band))
+
+
+# ---------------------------------------------------------------- band
+
+def test_band_position_known():
+    # 1.0 ns at band 0 and 1.1 ns at band 10: 1.25 ns lies at band 25
+    assert lockpoint.band_position([0, 10], [1e9, 1 / 1.1e-9]) == pytest.approx(25)
+    assert lockpoint.band_position([4, 5], [bank(4), bank(5)], bank(7.5)) == pytest.approx(7.5)
+
+
+def test_search_band_is_the_last_one_at_or_above_target():
+    bands, f = [4, 5], [bank(4), bank(5)]
+    assert lockpoint.search_band(bands, f, bank(7.5)) == 7
+    assert lockpoint.search_band(bands, f, bank(7.0)) == 7
+    assert lockpoint.search_band(bands, f, bank(6.99)) == 6
+    # a faster target moves the band down, never up
+    assert lockpoint.search_band(bands, f, bank(2.2)) == 2
+
+
+def test_search_band_order_of_the_bands_does_not_matter():
+    assert lockpoint.search_band([5, 4], [bank(5), bank(4)], bank(7.5)) == 7
+
+
+def test_search_band_factor_of_two():
+    # the same ring twice as fast reaches the target far up the bank
+    f = [bank(4), bank(5)]
+    assert lockpoint.search_band([4, 5], np.multiply(f, 2), 2 * bank(7.5)) == 7
+    with pytest.raises(MeasureError):
+        lockpoint.search_band([4, 5], np.multiply(f, 2), bank(7.5))
+
+
+def test_search_band_outside_the_bank_fails():
+    f = [bank(4), bank(5)]
+    with pytest.raises(MeasureError):
+        lockpoint.search_band([4, 5], f, bank(-1))
+    with pytest.raises(MeasureError):
+        lockpoint.search_band([4, 5], f, bank(31.5))
+
+
+def test_period_falling_with_the_band_fails():
+    with pytest.raises(MeasureError):
+        lockpoint.search_band([4, 5], [bank(5), bank(4)], bank(7))
+
+
+@pytest.mark.parametrize("bands, f", [([4], [1e9]), ([4, 5], [1e9]), ([4, 5], [1e9, np.nan]),
+                                      ([4, 5], [1e9, 0.0]), ([4, 4], [1e9, 0.9e9])])
+def test_garbled_band_input_fails(bands, f):
+    with pytest.raises(MeasureError):
+        lockpoint.search_band(bands, f, 8e8)
+
+
+def test_band_frequency_known():
+    assert lockpoint.band_frequency([4, 5], [bank(4), bank(5)], 9) == pytest.approx(bank(9))
+    assert lockpoint.band_frequency([5, 4], [bank(5), bank(4)], 5) == pytest.approx(bank(5))
+    with pytest.raises(MeasureError):
+        lockpoint.band_frequency([4, 4], [bank(4), bank(4)], 5)
+
+
+def test_first_band_known():
+    # 1.0 ns at band 0 and 3.2 % a band: 1.25 ns lies at band 7.8
+    assert lockpoint.first_band(1e9, 0, 800e6) == 7
+    assert lockpoint.first_band(bank(6), 6, 800e6) == 7
+    # a faster reading moves the guess up, a slower one down
+    assert lockpoint.first_band(bank(6) * 1.05, 6, 800e6) > 7 > lockpoint.first_band(bank(6) * 0.95, 6, 800e6)
+    with pytest.raises(MeasureError):
+        lockpoint.first_band(0.0, 6)
+    with pytest.raises(MeasureError):
+        lockpoint.first_band(1e9, 40)
+
+
+# ---------------------------------------------------------------- code
+
+def test_next_code_from_one_point_takes_the_gain():
+    # 13 MHz fast at 0.65 MHz a code: 20 codes down
+    assert lockpoint.next_code([272], [813e6], 800e6, 0.65e6) == 252
+    assert lockpoint.next_code([272], [787e6], 800e6, 0.65e6) == 292
+
+
+def test_next_code_from_two_points_takes_the_secant():
+    # 0.5 MHz a code through 272 and 252
+    assert lockpoint.next_code([272, 252], [813e6, 803e6], 800e6) == 246
+    assert lockpoint.next_code([252, 272], [803e6, 813e6], 800e6) == 246
+    # a gain twice as large moves the code half as far
+    assert lockpoint.next_code([272, 252], [823e6, 803e6], 800e6) == 249
+
+
+def test_next_code_clips_to_the_dac():
+    assert lockpoint.next_code([10], [900e6], 800e6, 0.65e6) == 0
+    assert lockpoint.next_code([500], [700e6], 800e6, 0.65e6) == 511
+
+
+def test_next_code_wrong_sign_fails():
+    with pytest.raises(MeasureError):
+        lockpoint.next_code([272, 252], [803e6, 813e6], 800e6)
+    with pytest.raises(MeasureError):
+        lockpoint.next_code([272], [813e6], 800e6, -0.65e6)
+
+
+@pytest.mark.parametrize("codes, f", [([], []), ([272, 252], [813e6]), ([272], [np.nan]),
+                                      ([272, 272], [813e6, 803e6])])
+def test_garbled_code_input_fails(codes, f):
+    with pytest.raises(MeasureError):
+        lockpoint.next_code(codes, f, 800e6)
+
+
+# ---------------------------------------------------------------- checks
+
+def test_missed_within_one_percent():
+    assert not lockpoint.missed(807.9e6, 800e6)
+    assert not lockpoint.missed(792.1e6, 800e6)
+    assert lockpoint.missed(808.1e6, 800e6)
+    assert lockpoint.missed(791.9e6, 800e6)
+    assert lockpoint.missed(400e6, 800e6)
+    with pytest.raises(MeasureError):
+        lockpoint.missed(np.nan)
+    with pytest.raises(MeasureError):
+        lockpoint.missed(-800e6)
+
+
+def test_gap_grows_with_the_step():
+    assert lockpoint.gap(0) == 0
+    assert lockpoint.gap(1) == pytest.approx(4e-9) and lockpoint.gap(-1) == pytest.approx(4e-9)
+    assert lockpoint.gap(3) == pytest.approx(8e-9)
+    assert lockpoint.gap(30) == pytest.approx(20e-9)
+
+
+# ---------------------------------------------------------------- search on a model ring
+
+class Ring:
+    """Ring whose period is linear in the band and whose frequency rises
+    by gain a code, seen through fake load runs."""
+
+    def __init__(self, base=1.0e-9, gain=0.6e6):
+        self.base, self.gain = base, gain
+        self.runs = []
+
+    def frequency(self, band, code):
+        return bank(band, self.base) + self.gain * (code - lockpoint.SEARCH_CODE)
+
+    def run(self, corner, bands, code, folder, name, stop, step, levels, ring):
+        self.runs.append((name, [band for _, band in bands], code))
+        t = np.arange(0, stop, step / 4)
+        band = np.zeros(t.size)
+        for time, value in bands:
+            band[t >= time] = value
+        phase = np.cumsum(self.frequency(band, code)) * (step / 4)
+        clock = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+        return {"ph0": 0.5}, t, np.full(t.size, 1.4), np.full(t.size, -4e-3), clock
+
+
+class Corner:
+    name = "tt"
+    vdd = 1.8
+
+
+@pytest.mark.parametrize("base, gain", [(1.0e-9, 0.6e6), (0.97e-9, 0.7e6), (1.03e-9, 0.5e6)])
+def test_find_locks_on_the_search_band(monkeypatch, base, gain):
+    ring = Ring(base, gain)
+    monkeypatch.setattr(lockpoint, "_run", ring.run)
+    monkeypatch.setattr(lockpoint, "regulator_levels",
+                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
+    point = lockpoint.find(Corner(), "folder")
+    expected = max(b for b in range(32) if ring.frequency(b, lockpoint.SEARCH_CODE) >= lockpoint.TARGET)
+    assert point.band == expected
+    assert abs(point.frequency / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
+    assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
+    assert point.point.levels == {"code": point.code}
+    assert ring.runs[1][0] == "lock_search" and ring.runs[-1][1] == [point.band]
+
+
+def test_find_fails_where_no_code_reaches_the_target(monkeypatch):
+    ring = Ring(1.0e-9, 0.01e6)
+    monkeypatch.setattr(lockpoint, "_run", ring.run)
+    monkeypatch.setattr(lockpoint, "regulator_levels", lambda *args: {})
+    with pytest.raises(MeasureError):
+        lockpoint.find(Corner(), "folder")
+
+
+def test_find_takes_the_benchs_own_code_run(monkeypatch):
+    ring = Ring(1.0e-9, 0.6e6)
+    monkeypatch.setattr(lockpoint, "_run", ring.run)
+    monkeypatch.setattr(lockpoint, "regulator_levels",
+                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
+    seen = []
+
+    def window(band, code, levels, ring_nodes, wait):
+        seen.append((band, code, levels["code"], wait))
+        return lockpoint.CodeRun(ring.frequency(band, code), 4e-3, 1.4, {"ph0": 0.6}, "window %d" % len(seen))
+
+    point = lockpoint.find(Corner(), "folder", window)
+    assert [name for name, _, _ in ring.runs] == ["lock_first", "lock_search"]
+    assert all(levels == code for _, code, levels, _ in seen)
+    assert point.result == "window %d" % len(seen) and point.code == seen[-1][1]
+    assert point.point.ring == {"ph0": 0.6}
+    # the search ends on the chosen band here, so the first window needs no wait
+    assert seen[0][3] == 0
+
+
+class DeckCorner(Corner):
+    def preamble(self, title):
+        return "* %s\n" % title
+
+
+def test_regulator_levels_guided_by_an_earlier_point(monkeypatch):
+    decks = []
+    names = lockpoint.running.REGULATOR_NODES + lockpoint.running.GUIDED_NODES
+    log = "".join("v(%s) = %g\n" % (name, 0.5 + 0.1 * k) for k, name in enumerate(names))
+    monkeypatch.setattr(lockpoint.spice, "run", lambda text, name, folder, timeout: decks.append(text) or log)
+    guide = {name: 0.7 for name in names}
+    levels = lockpoint.regulator_levels(DeckCorner(), 260, "folder", "op", 4e-3, 1.4, guide)
+    assert levels["vreg"] == pytest.approx(0.5) and levels["vdac"] == pytest.approx(0.5 + 0.1 * (len(names) - 1))
+    assert ".nodeset v(xldo.gate)=0.7" in decks[0] and ".nodeset v(vdac)=0.7" in decks[0]
+    # vreg keeps the node set of the load's own level
+    assert ".nodeset v(vreg)=1.4" in decks[0] and ".nodeset v(vreg)=0.7" not in decks[0]
+    assert decks[0].index(".nodeset v(vdac)") < decks[0].index(".control")
+
+
+def test_regulator_levels_garbled_or_off_fail(monkeypatch):
+    names = lockpoint.running.REGULATOR_NODES + lockpoint.running.GUIDED_NODES
+    guide = {name: 0.7 for name in names}
+    monkeypatch.setattr(lockpoint.spice, "run", lambda *args, **kwargs: "v(vreg) = 1.39\n")
+    with pytest.raises(lockpoint.spice.SimError):
+        lockpoint.regulator_levels(DeckCorner(), 260, "folder", "op", 4e-3, 1.4, guide)
+    log = "".join("v(%s) = %g\n" % (name, 2.5) for name in names)
+    monkeypatch.setattr(lockpoint.spice, "run", lambda *args, **kwargs: log)
+    with pytest.raises(lockpoint.spice.SimError):
+        lockpoint.regulator_levels(DeckCorner(), 260, "folder", "op", 4e-3, 1.4, guide)
