@@ -6,26 +6,30 @@ import sys
 
 import numpy as np
 
-from benches import spice
+from benches import lockpoint, running, spice
 from benches.measure import MeasureError, frequency
-from benches.phases import core, level_source
-from benches.spacing import SEARCH_CODE, pick_band
+from benches.phases import core, level_source, rule
 
 RAILS = ("bias", "dac", "ldo", "clkbuf", "saff", "refbuf", "counter")
-SETTLE = 15e-9
-WINDOW = 20e-9
+STEPS = 50
 REF_PERIOD = 10e-9
 REF_EDGE = 100e-12
+# The ring starts at its lock point, so the window opens after 1 ns and
+# spans one reference period, which holds one decision of every sampler.
+LEAD = 1e-9
+WINDOW = REF_PERIOD
 
 
-def deck(corner, band):
+def deck(corner, lock, stop):
     vdd = corner.vdd
     period = REF_PERIOD * 1e12
     # KLU gives the same waveforms for about a third less CPU
-    lines = [corner.preamble("power: analog blocks in lock at %s" % corner.name).rstrip(),
+    lines = [corner.preamble("power: analog blocks in lock at %s, band %d, code %d"
+                             % (corner.name, lock.band, lock.code)).rstrip(),
              ".option method=trap klu", ""]
-    lines += core(corner, SEARCH_CODE, [(0, band)], samplers="real", counter="real",
+    lines += core(corner, lock.code, [(0, lock.band)], samplers="real", counter="real", start=None,
                   rails={name: "vdd_%s" % name for name in RAILS})
+    lines += [rule("lock point")] + running.start_lines(lock.point.levels, lock.point.ring) + [""]
     lines += ["* ---------------------------------------------------------------- block supplies"]
     lines += ["vdd_%s vdd_%s 0 %g" % (name, name, vdd) for name in RAILS]
     lines += ["", "* ---------------------------------------------------------------- reference, counter off"]
@@ -37,8 +41,7 @@ def deck(corner, band):
               "* count route to the logic (wire estimate)"]
     lines += ["ccnt%d cnt%d 0 10f" % (k, k) for k in range(5)]
     probes = ["v(clk0)", "i(vring)"] + ["i(vdd_%s)" % name for name in RAILS]
-    stop = SETTLE + WINDOW
-    step = 1 / (50 * 800e6)
+    step = 1 / (STEPS * lockpoint.TARGET)
     lines += ["", ".control",
               "tran %g %g 0 %g" % (step, stop, step),
               "wrdata power.txt %s" % " ".join(probes),
@@ -57,20 +60,28 @@ def mean_power(t, current, vdd, start, stop):
 def main():
     corner = spice.Corner()
     vdd = corner.vdd
-    band = pick_band(corner)
+    lock = lockpoint.find(corner, corner.dir)
 
-    text, columns = deck(corner, band)
+    start, stop = LEAD, LEAD + WINDOW
+    text, columns = deck(corner, lock, stop)
+    (corner.dir / "power.txt").unlink(missing_ok=True)
     spice.run(text, "power", corner.dir)
     t, waves = spice.read_wrdata(corner.dir / "power.txt", columns)
     clk0, ring = waves[0], waves[1]
-    start, stop = SETTLE, SETTLE + WINDOW
-    f = frequency(t[t >= start], clk0[t >= start], vdd / 2)
+    inside = (t >= start) & (t <= stop)
+    f = frequency(t[inside], clk0[inside], vdd / 2)
+    print("band %d at code %d: %.2f MHz in the window, %.2f MHz in the last load run"
+          % (lock.band, lock.code, f / 1e6, lock.frequency / 1e6))
+    if lockpoint.missed(f):
+        raise MeasureError("window at %.2f MHz, not within %.0f %% of %.0f MHz"
+                           % (f / 1e6, 100 * lockpoint.ACCEPT, lockpoint.TARGET / 1e6))
     blocks = {name: mean_power(t, current, vdd, start, stop) for name, current in zip(RAILS, waves[2:])}
 
     # the ring draws through the regulator, so its share of the rail is vdd times its current
     ring_mw = -mean_power(t, ring, vdd, start, stop)
-    print("band %d at code %d" % (band, SEARCH_CODE))
     spice.figure("f_mhz", f / 1e6)
+    spice.figure("band", lock.band, "%d")
+    spice.figure("code", lock.code, "%d")
     spice.figure("ring_mw", ring_mw)
     spice.figure("regulator_mw", blocks["ldo"] - ring_mw)
     spice.figure("dac_bias_mw", blocks["dac"] + blocks["bias"])
@@ -78,6 +89,7 @@ def main():
     spice.figure("samplers_mw", blocks["saff"] + blocks["refbuf"])
     spice.figure("counter_mw", blocks["counter"])
     spice.figure("total_mw", sum(blocks.values()))
+    spice.print_cpu("power")
 
 
 if __name__ == "__main__":
