@@ -14,11 +14,12 @@ from benches import running, spice
 from benches.counting import count_errors, expected_counts, phase_gap, ring_phases, sample_word
 from benches.measure import MeasureError, crossings
 from benches.phases import core, level_source, rule
+from model import registers
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 BANDS = (1, 16, 31)
-SEARCH_CODE = 256
+SEARCH_CODE = registers.SEARCH_CODE
 PHASES = 8
 REF_PERIOD = 10e-9
 REF_EDGE = 100e-12
@@ -188,13 +189,14 @@ def main():
         # the first edge only sets the count's base and may come before
         # the ring's first rising edge at the slowest band
         phases = ring_phases(ring, group[1:])
-        print("band %2d: %.1f MHz at the start, %.1f MHz across the edges, ring phases %s, largest gap %.3f" % (
-            band, f_start / 1e6, (inside.size - 1) / (inside[-1] - inside[0]) / 1e6,
-            " ".join("%.2f" % phase for phase in phases), phase_gap(phases)))
+        print("band %2d at code %d: %.1f MHz at the start, %.1f MHz across the edges, ring phases %s, "
+              "largest gap %.3f" % (band, SEARCH_CODE, f_start / 1e6, (inside.size - 1) / (inside[-1] - inside[0]) / 1e6,
+                                    " ".join("%.2f" % phase for phase in phases), phase_gap(phases)))
 
     spice.figure("count_errors", errors, "%d")
     spice.figure("capture_min_ns", min(first) * 1e9)
     spice.figure("capture_max_ns", max(last) * 1e9)
+    spice.print_cpu("counter")
 
 
 if __name__ == "__main__":
