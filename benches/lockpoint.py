@@ -22,7 +22,7 @@ FIRST_RUN = (8e-9, 4e-9)            # stop and start of the mean, s
 
 # first guesses, corrected by the runs that follow
 BAND_SLOPE = 0.032                  # period a band adds, as a share of band 0's
-DAC_GAIN = 0.65e6                   # Hz a code near 800 MHz
+DAC_GAIN = 0.58e6                   # Hz a code near 800 MHz, 0.46 to 0.75 from ss to ff
 
 # A band step reaches the bank's gates through 1 kohm and about 1.5 pF, so
 # the ring waits 4 ns after a step of one band and 2 ns more for every
