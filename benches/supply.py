@@ -7,24 +7,19 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import measure, phases, running, spice, tuning
+from benches import lockpoint, measure, phases, running, spice
 
-TARGET_MHZ     = 800.0
-TOLERANCE      = 0.015       # settled frequency off target before the code is corrected
-ACCEPT         = 0.05        # settled frequency off target that voids the run
 TONE           = 20e6
 TONE_PP        = 20e-3
-LOAD_STEP      = 1 / (50 * TARGET_MHZ * 1e6)
-LEAD           = 10e-9       # tone on to the window
-WINDOW         = 4 / TONE
+# The chain answers the tone's start with an offset of the edge shift that
+# decays over 25 to 50 ns, so the tone runs 60 ns before the window opens.
+LEAD           = 60e-9
+WINDOW         = 2 / TONE
 # The window figures at tt moved by up to 0.07 ps between 200 and 150 steps a
 # cycle, with no trend, and by no more at 100 steps, so the window runs at 100.
-STEP           = 1 / (100 * TARGET_MHZ * 1e6)
+STEPS          = 100
 DRIFT_MAX      = 0.003       # quiet frequency change across the window
 WORKERS        = 2
-# The period is linear in the band code, and band 16 runs below 800 MHz at
-# the search code at every corner and crossing, so the search stops there.
-SEARCH_BANDS   = (0, 8, 16)
 
 RAILS = ("vdd", "vddr", "vddb")
 BLOCK_RAILS = {"bias": "vddr", "dac": "vddr", "ldo": "vddr", "clkbuf": "vddb"}
@@ -48,14 +43,11 @@ def _edges(edges, name):
     return edges
 
 
-def edge_shift(toned, quiet, tone=TONE):
-    """Shift of each toned edge against the same edge of the quiet twin.
+def paired_shift(toned, quiet, tone=TONE):
+    """Quiet edge times and the shift of the toned edge paired with each.
 
     The edges are paired by nearness, and every quiet edge must have its own
-    toned edge within a quarter period. A common offset and a common rate
-    are removed by a least-squares fit that also carries the tone's sine and
-    cosine, so that the tone itself does not bias the rate. Returns
-    (quiet edge times, shift)."""
+    toned edge within a quarter period."""
     toned = _edges(toned, "toned run")
     quiet = _edges(quiet, "quiet run")
     period = float(np.median(np.diff(quiet)))
@@ -71,6 +63,16 @@ def edge_shift(toned, quiet, tone=TONE):
         raise measure.MeasureError("toned and quiet edges do not pair within a quarter period")
     if quiet[-1] - quiet[0] < 1 / tone:
         raise measure.MeasureError("the window is shorter than one tone period")
+    return quiet, shift
+
+
+def edge_shift(toned, quiet, tone=TONE):
+    """Shift of each toned edge against the same edge of the quiet twin.
+
+    A common offset and a common rate are removed by a least-squares fit
+    that also carries the tone's sine and cosine, so that the tone itself
+    does not bias the rate. Returns (quiet edge times, shift)."""
+    quiet, shift = paired_shift(toned, quiet, tone)
     phase = 2 * np.pi * tone * (quiet - quiet[0])
     time = quiet - quiet[0]
     basis = np.column_stack([np.ones_like(time), time, np.sin(phase), np.cos(phase)])
@@ -85,6 +87,17 @@ def shift_pp(toned, quiet, tone=TONE):
     basis = np.column_stack([np.sin(phase), np.cos(phase)])
     coeff = np.linalg.lstsq(basis, shift - shift.mean(), rcond=None)[0]
     return float(shift.max() - shift.min()), float(2 * np.hypot(*coeff))
+
+
+def shift_means(toned, quiet, tone=TONE):
+    """Mean edge shift over the first and over the last tone period, before
+    any offset or rate is removed."""
+    time, shift = paired_shift(toned, quiet, tone)
+    first = shift[time < time[0] + 1 / tone]
+    last = shift[time > time[-1] - 1 / tone]
+    if time[-1] - time[0] < 2 / tone * 0.95 or first.size < 3 or last.size < 3:
+        raise measure.MeasureError("the window holds fewer than two tone periods")
+    return float(first.mean()), float(last.mean())
 
 
 def drift(edges, span):
@@ -128,57 +141,17 @@ def deck(corner, band, code, toned, control, point=None):
     return "\n".join(lines)
 
 
-def settle(corner, band, code):
-    """Running point at band and code, and its frequency in MHz."""
-    point = running.start(corner, band, code, corner.dir / ("start_%d" % code), LOAD_STEP)
-    return point.frequency / 1e6, point
-
-
 def window(corner, band, code, toned, point, name):
     """Edges of clk0 in the window of a run from the running point."""
     folder = corner.dir / name
     path = folder / "clk0.dat"
     path.unlink(missing_ok=True)
-    control = ["tran %g %g %g %g" % (STEP, LEAD + WINDOW, LEAD, STEP),
+    step = 1 / (STEPS * lockpoint.TARGET)
+    control = ["tran %g %g %g %g" % (step, LEAD + WINDOW, LEAD, step),
                "wrdata %s v(clk0)" % path]
     spice.run(deck(corner, band, code, toned, control, point), name, folder, timeout=3600)
     t, (clk,) = spice.read_wrdata(path, 1)
     return measure.crossings(t, clk, corner.vdd / 2, "rise")
-
-
-# ---------------------------------------------------------------- operating point
-
-def find_setting(corner):
-    """Band and code near 800 MHz from the tuning sweep, and the MHz a code."""
-    probes = [(b, tuning.SEARCH_CODE) for b in SEARCH_BANDS]
-    f = tuning.sweep(corner, probes, name="search_bands")
-    band = tuning.search_band(SEARCH_BANDS, [f[p] for p in probes], TARGET_MHZ)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        low = pool.submit(tuning.sweep, corner, [(band, 0)], "search_low")
-        high = pool.submit(tuning.sweep, corner, [(band, tuning.CODES - 1)], "search_high")
-        low, high = low.result(), high.result()
-    f_ends = [low[(band, 0)], high[(band, tuning.CODES - 1)]]
-    print("band %d spans %.1f to %.1f MHz in the tuning sweep" % (band, f_ends[0], f_ends[1]))
-    code = tuning.lock_code((0, tuning.CODES - 1), f_ends, TARGET_MHZ)
-    gain = (f_ends[1] - f_ends[0]) / (tuning.CODES - 1)
-    return band, int(np.clip(round(code), 0, tuning.CODES - 1)), gain
-
-
-def settled_setting(corner):
-    """Running point at the code that the tuning sweep gives for 800 MHz,
-    with a code still off target corrected once more with the sweep's gain."""
-    band, code, gain = find_setting(corner)
-    if not gain > 0:
-        raise measure.MeasureError("the sweep's frequency does not rise with the DAC code")
-    f, point = settle(corner, band, code)
-    print("band %d code %d: %.1f MHz at the running point" % (band, code, f))
-    if abs(f / TARGET_MHZ - 1) > TOLERANCE:
-        code = int(np.clip(round(code + (TARGET_MHZ - f) / gain), 0, tuning.CODES - 1))
-        f, point = settle(corner, band, code)
-        print("band %d code %d: %.1f MHz at the running point" % (band, code, f))
-    if abs(f / TARGET_MHZ - 1) > ACCEPT:
-        raise measure.MeasureError("settled ring at %.1f MHz, not near %.0f MHz" % (f, TARGET_MHZ))
-    return band, code, point
 
 
 # ---------------------------------------------------------------- bench
@@ -187,7 +160,8 @@ def main():
     corner = spice.Corner()
     print("supply bench at corner %s (transistors, noiseless: deterministic supply-induced jitter)"
           % corner.name)
-    band, code, point = settled_setting(corner)
+    lock = lockpoint.find(corner, corner.dir / "lock")
+    band, code, point = lock.band, lock.code, lock.point
 
     # quiet twin and toned runs from one running point; ngspice is
     # deterministic, so whatever the quiet run still does is removed edge
@@ -200,16 +174,24 @@ def main():
 
     quiet = edges[QUIET]
     quiet = quiet[quiet >= LEAD]
-    change = drift(quiet, 1 / TONE)
-    print("quiet run: %.2f MHz, %d edges in %.0f ns, frequency change %+.3f %% across the window"
-          % ((quiet.size - 1) / (quiet[-1] - quiet[0]) / 1e6, quiet.size, WINDOW * 1e9, 100 * change))
+    f = (quiet.size - 1) / (quiet[-1] - quiet[0])
+    change = drift(quiet, WINDOW / 4)
+    print("quiet run: band %d at code %d, %.2f MHz, %d edges in %.0f ns, frequency change %+.3f %% "
+          "across the window" % (band, code, f / 1e6, quiet.size, WINDOW * 1e9, 100 * change))
+    if lockpoint.missed(f):
+        raise measure.MeasureError("quiet ring at %.2f MHz, not within %.0f %% of %.0f MHz"
+                                   % (f / 1e6, 100 * lockpoint.ACCEPT, lockpoint.TARGET / 1e6))
     if abs(change) > DRIFT_MAX:
         raise measure.MeasureError("quiet ring not settled: %+.3f %% across the window" % (100 * change))
     for name, toned in CASES:
         total, tone = shift_pp(edges[name], quiet)
-        print("%s: tone on %s, shift %.3f ps pp, %.3f ps pp at %.0f MHz"
-              % (name, " ".join(toned), total * 1e12, tone * 1e12, TONE / 1e6))
+        first, last = shift_means(edges[name], quiet)
+        print("%s: tone on %s, shift %.3f ps pp, %.3f ps pp at %.0f MHz, mean %+.3f ps over the first "
+              "tone period and %+.3f ps over the last, drift %+.3f ps"
+              % (name, " ".join(toned), total * 1e12, tone * 1e12, TONE / 1e6, first * 1e12, last * 1e12,
+                 (last - first) * 1e12))
         spice.figure(name, total * 1e12)
+    spice.print_cpu("supply")
 
 
 if __name__ == "__main__":

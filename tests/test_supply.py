@@ -92,6 +92,32 @@ def test_drift_known_and_signed():
         supply.drift(index[:3] * PERIOD, 1 / TONE)
 
 
+def test_shift_means_see_a_decaying_offset():
+    toned, quiet = twin(span=2 / TONE, drift=False)
+    first, last = supply.shift_means(toned, quiet)
+    assert first == pytest.approx(last, abs=0.05e-12)
+    # +2.7 ps decaying over 15 ns raises the first period's mean, and the
+    # same offset with the other sign lowers it
+    for sign in (1, -1):
+        offset = sign * 2.7e-12 * np.exp(-(quiet - quiet[0]) / 15e-9)
+        first, last = supply.shift_means(toned + offset, quiet)
+        assert sign * (first - last) > 0.3e-12
+    # twice the offset gives twice the difference
+    small = supply.shift_means(toned + 1e-12 * np.exp(-(quiet - quiet[0]) / 15e-9), quiet)
+    large = supply.shift_means(toned + 2e-12 * np.exp(-(quiet - quiet[0]) / 15e-9), quiet)
+    assert large[0] - large[1] == pytest.approx(2 * (small[0] - small[1]), rel=0.05)
+
+
+def test_shift_means_need_two_tone_periods():
+    toned, quiet = twin(span=1.5 / TONE, drift=False)
+    with pytest.raises(measure.MeasureError):
+        supply.shift_means(toned, quiet)
+    toned, quiet = twin(span=2 / TONE, drift=False)
+    toned[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        supply.shift_means(toned, quiet)
+
+
 # ---------------------------------------------------------------- deck
 
 class FakeCorner:
