@@ -154,7 +154,7 @@ def main():
     corner = spice.Corner()
     vdd = corner.vdd
     kit_cells(["sky130_fd_sc_hd__dfxtp_1"], corner.dir)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(WORKERS)) as pool:
         runs = [pool.submit(run_band, corner, band) for band in BANDS]
         runs = [job.result() for job in runs]
 

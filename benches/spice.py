@@ -124,3 +124,14 @@ def print_cpu(bench):
     """Last line of a bench: its CPU, ngspice and every other child included."""
     print("%s bench cpu: %.1f min" % (bench, cpu_seconds() / 60.0))
     sys.stdout.flush()
+
+
+def workers(default, environ=None):
+    """Parallel simulations of a bench: MODEL_JOBS when set, else default."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("MODEL_JOBS", "").strip()
+    if not text:
+        return default
+    if not text.isdigit() or int(text) < 1:
+        raise SimError("MODEL_JOBS must be a whole number above zero, not %r" % text)
+    return int(text)

@@ -167,7 +167,7 @@ def main():
     # deterministic, so whatever the quiet run still does is removed edge
     # by edge
     runs = [(QUIET, ())] + [(name, toned) for name, toned in CASES]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(WORKERS)) as pool:
         jobs = [pool.submit(window, corner, band, code, toned, point, name)
                 for name, toned in runs]
         edges = dict(zip([name for name, _ in runs], [job.result() for job in jobs]))

@@ -63,3 +63,12 @@ def test_cpu_line_names_the_bench(capsys):
     line = capsys.readouterr().out.strip()
     assert line.startswith("tuning bench cpu: ") and line.endswith(" min")
     assert float(line.split()[3]) >= 0
+
+
+def test_workers_from_model_jobs():
+    assert spice.workers(2, {}) == 2
+    assert spice.workers(2, {"MODEL_JOBS": " 1 "}) == 1
+    assert spice.workers(1, {"MODEL_JOBS": "8"}) == 8
+    for bad in ("0", "-2", "two", "1.5"):
+        with pytest.raises(spice.SimError):
+            spice.workers(2, {"MODEL_JOBS": bad})
