@@ -12,8 +12,9 @@ from benches import lockpoint, measure, phases, running, spice
 TONE           = 20e6
 TONE_PP        = 20e-3
 # The chain answers the tone's start with an offset of the edge shift that
-# decays over 25 to 50 ns, so the tone runs 60 ns before the window opens.
-LEAD           = 60e-9
+# decays for about 110 ns at tt, so the tone runs 120 ns before the window
+# opens.
+LEAD           = 120e-9
 WINDOW         = 2 / TONE
 # The window figures at tt moved by up to 0.07 ps between 200 and 150 steps a
 # cycle, with no trend, and by no more at 100 steps, so the window runs at 100.
