@@ -653,4 +653,74 @@ The items below stay open, with their figures in sections 15 and 16.
 * The carry glitch (section 12).
 * The window law with a gain of 1.5 on Vsg (section 14).
 * Power of the chain, 3.3 to 3.5 mW against the 1.5 mW budget.
-* The supply figures (section 16).
+* The supply figures (sections 16 and 21).
+
+21 Supply bench at the lock point
+---------------------------------
+
+The supply bench now runs at the lock point of word 8 (ring notes, section
+7), the band that the search picks at the search code and the code that puts
+it at 800 MHz, in place of the tuning sweep's band and code. The quiet twin
+must run within 1 % of 800 MHz, or the bench stops with an error.
+
+The toned runs used to start 10 ns before their window, and the chain's
+answer to the tone switching on put a decaying offset into the edge shift.
+The bench now prints, for each toned run, the mean edge shift over the first
+and the last tone period of the window, before any offset or rate is removed.
+A first run with the tone on 60 ns before a window of two tone periods (tt,
+commit 9e32c53) still showed that offset. With the tone and its harmonic
+fitted out, the mean shift of the whole-rail run over the window's four
+quarters was -4.37, -3.74, -3.50 and -3.55 ps, so it stops moving about
+110 ns after the tone starts. The first tone period then read 10.05 ps peak
+to peak and the second 9.46 ps. The tone now runs 120 ns before the window.
+
+The window holds two tone periods. At 800 MHz every tone period holds 40
+ring edges at the same tone phases, so a settled response gives the same
+peak-to-peak over one period as over four, and the drift of the mean is read
+between the window's two periods. With the 120 ns lead the mean moved by
+-0.18, -0.15 and -0.03 ps from the first period to the second (whole rail,
+regulator rail and buffer rail, tt), and the two periods alone read 9.84 and
+9.51 ps for the whole rail and 10.65 and 10.50 ps for the regulator rail, so
+the figure still holds up to 0.3 ps of the start.
+
+The figures before and after are given in the next table (schematic,
+``signoff sim``, before on the tree of commit cc27629 and after on 6d1d23c).
+The drift is that of the mean edge shift from the window's first tone period
+to its last.
+
+=========================  ===========  ===========  ===========  ===========  =======
+figure                     tt before    tt           ss           ff           limit
+=========================  ===========  ===========  ===========  ===========  =======
+band, code                 7, 263       7, 259       2, 237       10, 255
+quiet twin (MHz)           802.79       800.52       800.58       800.71
+jitter_pp_ps               9.81         9.84         10.24        14.87        10 ps
+regulator_rail_pp_ps       10.88        10.65        11.04        16.49        5 ps
+buffer_rail_pp_ps          1.75         1.73         1.85         1.74         3 ps
+drift, whole rail (ps)                  -0.18        +0.03        -0.01
+CPU (s)                    708          536          431          583
+=========================  ===========  ===========  ===========  ===========  =======
+
+Every figure stays on its side of the limit at tt. The whole rail rises by
+0.03 ps and the regulator rail falls by 0.23 ps. The tone part alone rises
+from 8.52 to 9.63 ps for the whole rail and from 9.52 to 10.52 ps for the
+regulator rail, because the old window opened while the chain's answer to
+the tone was still building up, and the offset that it carried raised the
+total instead.
+
+At ss and ff the bench was run after the change only. Against the
+clean-clone run of 4fe6025, the whole rail falls from 11.68 to 10.24 ps at ss
+and from 20.90 to 14.87 ps at ff, and the regulator rail from 12.59 to
+11.04 ps and from 22.33 to 16.49 ps. Every figure stays on its side of its
+limit. The fall at ff is larger than the start's share seen at tt, and
+without a run of the old bench at ff on this tree the parts of the lead, the
+shorter window and the lock point's code (255 against 258) are not
+separated.
+
+The CPU times come from ``/usr/bin/time`` of the whole ``signoff sim`` run
+with one worker (``MODEL_JOBS=1``, and for the run before an export of
+cc27629 with its two worker counts set to one) on a machine shared with other
+simulations (load average 8 to 12 on eight cores). The lock point replaces the tuning
+sweep's three chains and two starts, and the four window runs hold 220 ns
+each against 210 ns before. The bench still takes about twice the four
+minutes of its share, because the four windows are 880 ns at 100 steps a
+cycle.

@@ -787,3 +787,149 @@ takes about 11 s, the second load run 7 s, the two operating points 3 s and
 the window 12 s. At ff the band nearest 800 MHz lies two to five bands from
 band 6, so the second load run waits up to 12 ns, and a sample takes about
 55 s.
+
+7 Lock point
+------------
+
+The power, spacing and supply benches run the ring at the lock point of word
+8. The search holds the DAC at the search code (272) and ends on the last band
+that still runs at or above 800 MHz, and the fine loop then moves the code
+until that band runs at 800 MHz. The lock point is that band and code on the
+settled ring at the bench's corner, and every bench run finds it for itself
+in a few short runs.
+
+1. An operating point of bias, DAC and regulator at the search code with a
+   ring load of 4 mA at 1.4 V, and a load run of 8 ns from it with the ring
+   held and released at band 6. The mean over its last 4 ns and a band step
+   of 3.2 % of band 0's period place the band that the search is expected
+   to end on.
+2. The regulator's operating point with that run's mean load, and one run
+   from it on the placed band and the band above, ending on the placed one.
+   Each band is read over 3.3 periods of 800 MHz after a wait of 4 ns for a
+   step of one band and 2 ns for every further band. The period is linear in
+   the band code, so the line through the two bands gives the search's band
+   and its frequency at the search code.
+3. The code for 800 MHz from a DAC gain of 0.58 MHz a code, the regulator's
+   operating point at that code, and a run on the chosen band from it. A run
+   more than 0.3 % off target is followed by one at the code that the secant
+   through the last two points gives, at most twice, and a bench stops with
+   an error when its last run is more than 1 % off.
+
+Every operating point after the first is given the bias and regulator nodes
+of the one before as ``.nodeset``, which spares it the gmin stepping (about
+1 s of CPU a point). The spacing bench uses its own window as the code run,
+so a sample runs its window once unless the code is corrected. The power and
+supply benches start their measured runs from the levels that started the
+last code run and the ring nodes at its end. Those levels differ from an
+operating point with the last run's own load by 0.5 mV at the pass device's
+gate and 12 µV at vreg (tt).
+
+The lock runs take 50 steps a period of 800 MHz. The same code run read
+801.06, 801.86 and 802.17 MHz at 50, 100 and 200 steps a period (tt, band 7,
+code 260), so the spacing and supply windows at 100 steps run within 0.1 % of
+the lock runs' frequency. The DAC gain measured by the code runs was
+0.46 MHz a code at ss, 0.55 at tt and 0.75 at ff.
+
+The power bench's window opens 1 ns after the start and lasts one reference
+period, which holds one decision of every sampler. A 30 ns run of the same
+deck read 12.378, 12.351 and 12.339 mW over its three reference periods and
+12.355 mW over all of them (tt), so the window reads within 0.04 mW. The
+figures before and after the change are given in the next table (schematic,
+``signoff sim`` at one corner, the column before on the tree of commit
+cc27629 and the others on 8185ac5).
+
+=====================  ================  ================  ================  ================
+figure                 tt before         tt                ss                ff
+=====================  ================  ================  ================  ================
+band, code             10, 256           7, 260            2, 238            10, 252
+f_mhz                  777.06            801.36            800.27            798.15
+ring_mw                6.938             6.454             5.945             6.277
+regulator_mw           0.885             1.616             1.559             1.756
+dac_bias_mw            1.693             1.694             1.687             1.801
+buffers_mw             2.371             2.445             2.263             2.698
+samplers_mw            0.163             0.168             0.149             0.195
+total_mw               12.051            12.378            11.605            12.728
+=====================  ================  ================  ================  ================
+
+The total rises by 0.33 mW at tt, within the 22 mW row. The regulator's own
+share rises from 0.49 to 0.90 mA, because the window before lay 15 to 35 ns
+after the held ring's release, while vreg fell back from its overshoot and
+the output capacitor supplied about 0.45 mA of the ring's current (58 mV over
+40 ns on 315 pF). The ring now draws 3.59 mA from a settled vreg of 1.387 V.
+
+The spacing figures of the 30 mismatch samples at tt are given in the next
+table (schematic, ``signoff sim``, before on the tree of commit cc27629 and
+after on be5329e).
+
+===================  ======================  ======================
+figure               before                  after
+===================  ======================  ======================
+f_mhz                783.68 to 809.61        798.29 to 801.76
+band, code           3 to 11, 256            3 to 11, 223 to 272
+error_ps             1.74 to 6.37            1.74 to 6.47
+worst sample         6, band 8, 785.5 MHz    6, band 7, code 240
+===================  ======================  ======================
+
+The samples moved by -0.31 to +0.38 ps each, and their mean by +0.02 ps
+(3.36 to 3.38 ps), because each now runs on its own band and code at
+800 MHz. The worst sample moved by 0.10 ps with one bank unit fewer on each
+node. In 23 samples the first code run was within 0.3 %, four needed one
+correction and three needed two.
+
+At ss the 30 samples ran at 797.76 to 802.33 MHz on bands 0 to 4 and codes
+213 to 271, with errors of 1.51 to 5.47 ps. At ff the first ten samples ran at 797.83 to
+802.30 MHz on bands 7 to 16 and codes 253 to 266, with errors of 2.35 to
+7.09 ps. Every sample is within the 10 ps row at the three corners. The
+other 20 samples at ff were not run.
+
+The counter bench now holds the DAC at the search code of the registers,
+272, in place of 256, and prints each band's code and frequency. Its figures
+are given in the next table (schematic, ``signoff sim``, before on the tree
+of commit cc27629 and after on eccf07a).
+
+==============================  ===================  ===================  ===================  ====================
+figure                          tt before            tt                   ss                   ff
+==============================  ===================  ===================  ===================  ====================
+code                            256                  272                  272                  272
+ring at band 1, 16, 31 (MHz)    939.0, 641.5, 489.0  949.4, 649.0, 494.9  841.5, 559.3, 419.2  1013.5, 714.5, 556.0
+count_errors                    0                    0                    0                    0
+capture_min_ns, capture_max_ns  2.28, 5.50           2.23, 5.52           2.62, 6.54           1.94, 4.77
+==============================  ===================  ===================  ===================  ====================
+
+The 16 codes more raise the ring by 1.1 to 1.2 % at every band, and the
+latest capture moves by 0.03 ns at tt.
+
+The CPU time of each run is given in the next table, from ``/usr/bin/time``
+of the whole ``signoff sim`` run with one core (``-j 1``) and one worker
+(``MODEL_JOBS=1``). Other simulations shared the machine throughout (load
+average 8 to 12 on eight cores), so the times are those of a loaded machine
+and vary by about 15 % from run to run.
+
+=======================  ========  ===============  ===============
+bench and corner         commit    CPU              wall
+=======================  ========  ===============  ===============
+power, tt, before        cc27629   92.8 s           1:33
+power, tt                8185ac5   51.1 s           1:06
+power, ss                8185ac5   46.8 s           0:54
+power, ff                8185ac5   120.3 s          2:15
+spacing, tt, before      cc27629   1057 s           19:33
+spacing, tt              be5329e   1042 s           18:28
+spacing, ss              be5329e   988 s            17:24
+spacing, ff, 10 samples  be5329e   651 s            10:53
+counter, tt, before      cc27629   532 s            5:45
+counter, tt              eccf07a   461 s            8:12
+counter, ss              eccf07a   418 s            7:50
+counter, ff              eccf07a   771 s            13:38
+=======================  ========  ===============  ===============
+
+The power bench takes about half its CPU of before at tt and ss, within the
+minute that its share of the run allows, and twice that at ff, where the
+power deck alone took 56 s of wall time. A spacing sample takes about as
+long as before, 35 s on average, against the 8 s that four minutes for 30
+samples would allow. In a sample without a correction (sample 3, 24 s) the
+three operating points took 4 s, the first run 5 s, the run on two bands
+10 s and the window 8 s, and every correction adds one operating point and
+one window. At ff a sample took 65 s, because the bands near 800 MHz lie
+up to ten bands from band 6 and the run on two bands then waits up to 20 ns. The counter
+was not shortened, and its 27 counted reference periods still set its floor
+(section 6).
