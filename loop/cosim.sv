@@ -4,17 +4,19 @@
 
 `timescale 1ns/1ps
 
-// loop_boot_pkg is written for each run by loop/cosim.py. It holds the boot
-// writes (WRITES of {addr[3:0], data[15:0]}, the first in BOOT[19:0]), the
-// status read that marks the end of the start-up waits (STATUS_ADDR,
-// STATUS_MASK, STATUS_VALUE) and the preset output pattern (PRESET).
+// loop_boot_pkg is written for each corner by loop/cosim.py. It holds the
+// boot writes of the lock run and of the step run (WRITES of {addr[3:0],
+// data[15:0]} in BOOT and BOOT_STEP, the first in bits 19:0), the status
+// read that marks the end of the start-up waits (STATUS_ADDR, STATUS_MASK,
+// STATUS_VALUE) and the preset output pattern (PRESET). The deck picks the
+// step run's writes with a constant input, so one library serves both runs.
 //
 // The bit order of both vectors is fixed by loop/deck.py, which lists the
 // bridge nodes MSB first as d_cosim expects.
 module laneclock_cosim
     import loop_boot_pkg::*;
 (
-    input  logic [15:0] from_analog,
+    input  logic [16:0] from_analog,
     output logic [31:0] to_analog
 );
 
@@ -25,12 +27,14 @@ module laneclock_cosim
     logic [7:0] tdc_q;
     logic [4:0] cnt;
     logic       boot_clk;
+    logic       step_gains;
 
-    assign ref_clk  = from_analog[0];
-    assign rst_n    = from_analog[1];
-    assign tdc_q    = from_analog[9:2];
-    assign cnt      = from_analog[14:10];
-    assign boot_clk = from_analog[15];
+    assign ref_clk    = from_analog[0];
+    assign rst_n      = from_analog[1];
+    assign tdc_q      = from_analog[9:2];
+    assign cnt        = from_analog[14:10];
+    assign boot_clk   = from_analog[15];
+    assign step_gains = from_analog[16];
 
     // ---------------------------------------------------------------- clock
     // The boot runs on a fast bench clock while the analog blocks hold their
@@ -55,13 +59,16 @@ module laneclock_cosim
 
     // ---------------------------------------------------------------- boot sequencer
 
-    logic        enable;
-    logic        bus_wr;
-    logic [3:0]  bus_addr;
-    logic [15:0] bus_wdata;
-    logic [15:0] bus_rdata;
-    logic [4:0]  step;
-    logic [20:0] outputs;
+    logic         enable;
+    logic         bus_wr;
+    logic [3:0]   bus_addr;
+    logic [15:0]  bus_wdata;
+    logic [15:0]  bus_rdata;
+    logic [4:0]   step;
+    logic [20:0]  outputs;
+    logic [319:0] writes;
+
+    assign writes = step_gains ? BOOT_STEP : BOOT;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -75,8 +82,8 @@ module laneclock_cosim
             dither    <= 1'b0;
         end else if (int'(step) < WRITES) begin
             bus_wr    <= 1'b1;
-            bus_addr  <= BOOT[20 * step + 16 +: 4];
-            bus_wdata <= BOOT[20 * step +: 16];
+            bus_addr  <= writes[20 * step + 16 +: 4];
+            bus_wdata <= writes[20 * step +: 16];
             step      <= step + 5'd1;
         end else begin
             bus_wr    <= 1'b0;

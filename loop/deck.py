@@ -5,14 +5,12 @@
 from dataclasses import dataclass, field
 
 from benches import phases
-from benches.running import (LOAD_EXPONENT, REGULATOR_NODES, START_RELEASE_NS,
-                             regulator_deck, ring_load_deck)
+from benches import running
+from benches.running import GUIDED_NODES, REGULATOR_NODES
 
 # d_cosim vector bits, LSB first, as laid out in loop/cosim.sv
-FROM_ANALOG = (["ref_logic", "rst_n"]
-               + ["tdc_q%d" % k for k in range(8)]
-               + ["cnt%d" % k for k in range(5)]
-               + ["boot_clk"])
+SENSED = ["tdc_q%d" % k for k in range(8)] + ["cnt%d" % k for k in range(5)]
+FROM_ANALOG = ["ref_logic", "rst_n"] + SENSED + ["boot_clk", "step_gains"]
 TO_ANALOG = (["bias_en", "charge", "ldo_en", "ring_start", "cnt_en"]
              + ["band%d" % k for k in range(5)]
              + ["d%d" % k for k in range(9)]
@@ -28,9 +26,8 @@ PROBES = ["fine"] + ["level%d" % k for k in range(LEVEL_BITS)]
 SAVED = ["refpad", "refclk", "clk0", "vreg"]
 SAMPLERS = ["tdc_q%d" % k for k in range(8)]
 
-# The bench drives the ring's start input as the start-up sequence leaves it
-# (held at the operating point, released 0.2 ns in), so the logic's own
-# start output only sees its route.
+# The bench drives the ring's start input itself, so the logic's own start
+# output only sees its route.
 NETS = {"ring_start": "start_logic"}
 
 # event nodes written to the VCD file
@@ -92,12 +89,14 @@ class LoopDeck:
     vdd:            float
     band:           int
     code:           int
-    start_levels:   dict            # regulator node voltages at time zero (.ic)
+    start_levels:   dict            # regulator nodes (.ic) and bias nodes (.nodeset)
     ref_edges_ns:   list            # rising reference edges; the first one releases the logic
     stop_ns:        float
+    ring:           dict            # ring and buffer node voltages at time zero (.ic)
     so_path:        str = ""        # empty for the alignment deck, with the logic held at the preset
+    step_gains:     bool = False    # the logic boots with the step run's registers
     step_ps:        float = 25.0
-    boot_cycles:    int = 80
+    boot_cycles:    int = 64        # the controller is released after 54
     boot_period_ps: float = 100.0
     timing:         Timing = field(default_factory=Timing)
 
@@ -113,10 +112,14 @@ class LoopDeck:
             # a falling edge is needed for the logic's asynchronous reset to act
             "vrstn    rstsrc  0  pwl(0 %.4g 0.05n %.4g 0.07n 0 0.2n 0 0.22n %.4g)"
             % (self.vdd, self.vdd, self.vdd),
-            "vboot    bootsrc 0  pulse(0 %.4g 0.3n 20p 20p %.4gp %.4gp %d)"
-            % (self.vdd, self.boot_period_ps / 2 - 20, self.boot_period_ps, self.boot_cycles),
-            "vstart   startsrc 0  pwl(0 %.4g %.4gn %.4g %.4gn 0)"
-            % (self.vdd, START_RELEASE_NS, self.vdd, START_RELEASE_NS + self.timing.edge_ps * 1e-3),
+            # Every corner of a pulse is a breakpoint after which ngspice cuts
+            # its step tenfold, so the boot clock is a triangle. Square edges
+            # put 183 time points a nanosecond into the boot, against 46 after it.
+            "vboot    bootsrc 0  pulse(0 %.4g 0.3n %.4gp %.4gp 0 %.4gp %d)"
+            % (self.vdd, self.boot_period_ps / 2, self.boot_period_ps / 2, self.boot_period_ps,
+               self.boot_cycles),
+            # the ring starts running, so its start input is never asserted
+            "vstart   startsrc 0  0",
             "rstart   startsrc start  %.4g" % self.timing.drive_ohm,
             "cstartl  start_logic 0  %.4gf    $ logic start output route, wire estimate"
             % self.timing.pin_ff,
@@ -137,7 +140,7 @@ class LoopDeck:
     def pins(self):
         # each logic input is one flop's D gate pair plus its route
         lines = []
-        for name in FROM_ANALOG[2:-1]:
+        for name in SENSED:
             lines.append("xpinn_%s  0 %s 0 0  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
                          "ad=0.12 as=0.12 pd=1.42 ps=1.42" % (name, name))
             lines.append("xpinp_%s  vdd %s vdd vdd  sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 "
@@ -161,14 +164,15 @@ class LoopDeck:
     def logic(self):
         timing = self.timing
         half = self.vdd / 2
-        ins = ["refpad", "rstsrc"] + FROM_ANALOG[2:-1] + ["bootsrc"]
+        ins = ["rstsrc"] + SENSED + ["bootsrc", "gainsrc"]
         preset = preset_pattern(self.band, self.code)
         high = [n for i, n in enumerate(TO_ANALOG) if (preset >> i) & 1]
         low = [n for n in TO_ANALOG if n not in high]
         lines = [
             "* ---------------------------------------------------------------- logic, co-simulated",
+            "vgains gainsrc 0  %.4g" % (self.vdd if self.step_gains else 0),
             "abclk  [refpad] [dig_ref_logic]  bclock",
-            "abin   [%s] [%s]  bpin" % (" ".join(ins[1:]),
+            "abin   [%s] [%s]  bpin" % (" ".join(ins),
                                         " ".join("dig_" + n for n in FROM_ANALOG[1:])),
             ".model bclock adc_bridge in_low=%.4g in_high=%.4g rise_delay=%.4gn fall_delay=%.4gn"
             % (half, half, timing.clock_tree_ns, timing.clock_tree_ns),
@@ -197,11 +201,13 @@ class LoopDeck:
         # The regulator's shunt (31 pF) settles over microseconds from an
         # operating point with the ring held, so its nodes start where the
         # running ring's load puts them.
-        missing = [n for n in REGULATOR_NODES if n not in self.start_levels]
+        missing = [n for n in GUIDED_NODES if n not in self.start_levels]
         if missing:
-            raise ValueError("no start level for %s" % ", ".join(missing))
-        lines = ["* ---------------------------------------------------------------- regulator at its running point"]
-        lines += [".ic v(%s)=%.6g" % (n, self.start_levels[n]) for n in REGULATOR_NODES]
+            raise ValueError("no operating point for %s" % ", ".join(missing))
+        lines = ["* ---------------------------------------------------------------- running point"]
+        lines += running.initial(self.start_levels, REGULATOR_NODES)
+        lines += running.guides(self.start_levels)
+        lines += running.initial(self.ring, running.RING_NODES)
         lines.append("")
         return "\n".join(lines)
 
@@ -211,9 +217,10 @@ class LoopDeck:
     def control(self, vcd, waves):
         lines = [
             "* ---------------------------------------------------------------- run",
-            # device bypass takes the operating point to a bias state with the
-            # references near 0.1 V, so it stays off
-            ".option method=trap klu",
+            # Device bypass needs the bias nodes guided by .nodeset. Without
+            # them it took the operating point to a dead bias, with the
+            # references near 0.1 V.
+            ".option method=trap klu bypass=1",
             ".save %s" % " ".join("v(%s)" % n for n in self.saved()),
             ".control",
             # ngspice cuts trtol to 1 where XSPICE devices are present, which
