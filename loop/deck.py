@@ -217,10 +217,9 @@ class LoopDeck:
     def control(self, vcd, waves):
         lines = [
             "* ---------------------------------------------------------------- run",
-            # Device bypass needs the bias nodes guided by .nodeset. Without
-            # them it took the operating point to a dead bias, with the
-            # references near 0.1 V.
-            ".option method=trap klu bypass=1",
+            # Device bypass stays off. It shifts the ring's frequency by about
+            # 0.02 %, which moved the lock run's wander from 35.0 to 20.6 ps.
+            ".option method=trap klu",
             ".save %s" % " ".join("v(%s)" % n for n in self.saved()),
             ".control",
             # ngspice cuts trtol to 1 where XSPICE devices are present, which

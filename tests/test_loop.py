@@ -514,7 +514,7 @@ def test_loop_deck_starts_from_the_running_point():
     assert "rdrv_ring_start  drv_ring_start start_logic" in text
     # a triangle boot clock, whose only breakpoints are its turns
     assert "vboot    bootsrc 0  pulse(0 1.8 0.3n 50p 50p 0 100p 64)" in text
-    assert ".option method=trap klu bypass=1" in text
+    assert ".option method=trap klu\n" in text and "bypass" not in text
 
 
 def test_loop_deck_needs_every_start_level():

@@ -28,15 +28,16 @@ form does not fit its time (section 2). Every figure names its run.
      - Purpose
    * - ring load
      - transistors: bias, DAC, regulator, ring and its loaded buffers
-     - 30 or 40 ns at the preset band and code, for the ring's mean supply
-       current and its frequency with the regulator at its running point
+     - 16 ns from the held ring, then 8 ns from the running point at each
+       preset code, for the ring's mean supply current, its frequency and
+       its nodes at the end of the run
    * - regulator point
      - transistors: bias, DAC and regulator, the ring's mean current as load
      - operating point, for the regulator's start levels
    * - alignment
      - transistors, logic held at the preset
-     - 35 ns from the preset band, code and start levels. It gives the
-       ring's phase at the releasing reference edge, the settled ring
+     - 14 ns from the running point at the preset band and code. It gives
+       the ring's phase at the releasing reference edge, the settled ring
        frequency and one sampler decision.
    * - lock
      - transistors, logic co-simulated
@@ -69,30 +70,39 @@ both loops run the same filter. The step runs hold the acquisition gains in
 both gears, because the tracking gear's response to a phase step outlasts any
 transistor run that fits the bench's time.
 
-Every transistor deck starts as the start-up sequence leaves the ring: the
-bench holds the ring's start input high through 1 kohm at the operating
-point and releases it 0.2 ns into the run, as the tuning sweep does. The
+Every judged transistor deck starts at the ring's running point. The
 regulator's shunt capacitor (31 pF through the gate resistor) settles over
 microseconds, so a deck that starts from the operating point with the ring
 held finds vreg still moving long after the ring runs. The regulator nodes
 (vreg, the pass gate, the shunt's midpoint and the cascode bias) are therefore
 set by ``.ic`` to the operating point that the running ring's mean supply
-current gives. A first ring load run starts as the tuning sweep does, and
-its load, scaled with the square of vreg, is drawn from vreg in an operating
-point of the bias, DAC and regulator alone. A second ring load run starts
-from these levels and gives the load and the ring's frequency near the final
-vreg. When the ring then lies more than two codes from 800 MHz, the preset
-code is moved, by the fitted DAC gain the first time and by the gain seen
-between the last two runs after that, and another ring load run follows, up
-to four in all. The behavioural load appears only in the operating point
-that sets these start levels, and no judged run contains it.
+current gives, the bias and DAC nodes are given as ``.nodeset`` from the same
+operating point, and the ring and buffer nodes are set by ``.ic`` to their
+voltages at the end of the last ring load run. The ring's start input stays
+low, so the ring runs from time zero.
+
+The first ring load run starts from the held ring, as the tuning sweep once
+did, and its load, scaled with the square of vreg, is drawn from vreg in an
+operating point of the bias, DAC and regulator alone. A second ring load run
+starts running from these levels and gives the load and the ring's frequency
+at the final vreg. When the ring then lies more than two codes from 800 MHz,
+the preset code is moved, by the fitted DAC gain the first time and by the
+gain seen between the last two runs after that. The regulator is first
+brought to the new code by an operating point with the last load, and
+another ring load run follows from there, up to four in all. The
+behavioural load appears only in the operating points that set these start
+levels, and no judged run contains it. The ring load runs and the operating
+points are those of ``benches.running``.
 
 The co-simulated top (``loop/cosim.sv``) writes the registers over the bus
 and enables the controller on a 10 GHz bench clock while the analog blocks
 hold the preset. During this boot the samplers' word is replaced by a dither
 of errors -1 and +1, which brings the controller into lock and the tracking
-gear. The reference clocks the controller from the first reference edge on,
-and the outputs follow it from that edge. The lock and step runs start from
+gear. The boot clock stops at 8.3 ns, and the first reference edge comes at
+10 ns plus the alignment's delay. The reference clocks the controller from
+that edge on, and the outputs follow it from there. One Verilator library
+serves both runs. It holds the lock run's and the step run's register
+writes, and a constant deck input picks the set at the boot. The lock and step runs start from
 the same preset and start levels as the alignment run, so their ring follows
 the alignment run's up to the releasing edge. That edge is delayed until the
 ring's phase lies where the samplers turn from -1 to +1, and the logic's
@@ -136,6 +146,67 @@ of 32 cycles and a phase step with its response would need about 0.9 us, so
 minutes with the model part included. The bench therefore uses the two-run
 form.
 
+The lock and step runs set the cost of the transistor part. Every other
+transistor run only brings the deck to the state in which these two start,
+so each is kept as short as its measurement allows, and every whole deck
+starts at the running point (section 1). The table compares the runs at tt
+before and after that change, from ``signoff sim`` of the bench on cc27629
+and on 1fcc091 (schematic, ``MODEL_JOBS=2``, machine shared with other
+runs). Each entry gives the simulated time, the time points and the CPU
+time of the transient where ngspice printed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Run
+     - cc27629
+     - 1fcc091
+   * - ring load runs
+     - 40, 30 and 30 ns, with three operating points
+     - 16, 8 and 8 ns, with three operating points
+   * - alignment
+     - 35 ns, 2977 points, 60 s
+     - 12 ns, 691 points, 10 s
+   * - logic builds
+     - three, the step run's twice because the code moved
+     - one
+   * - lock run
+     - 141 ns, 9150 points, 199 s
+     - 129 ns, 7333 points, 137 s
+   * - step run
+     - 211 ns, 13122 points, 285 s
+     - 199 ns, 11334 points, 200 s
+   * - transistor part
+     - 11.5 CPU minutes, 7.7 minutes of wall time
+     - 6.5 CPU minutes, 4.3 minutes of wall time
+   * - fit
+     - 12.8 CPU minutes, 457 s of wall time
+     - 10.7 CPU minutes, 369 s of wall time
+
+Four changes gave the saving. The boot clock's square pulses put a
+breakpoint at every corner, after which ngspice cuts its step tenfold, and
+the boot held 183 time points a nanosecond against 46 after it. A triangle
+clock of 64 cycles (the controller is released after 54) holds 45. With the
+ring started running, the first reference edge comes at 8 ns instead of
+20 ns, and the alignment run measures the ring from 1 ns to the end of its
+12 ns. Device bypass took 20 to 23 % from the alignment deck's transient in
+two runs side by side. One library serves both co-simulated runs, which
+saves two builds of about 18 s each.
+
+The shorter windows keep their accuracy. The alignment run's frequency is
+taken over about nine ring cycles whose edges are interpolated within 1 ps,
+so within 0.1 MHz (0.2 code). The ring load runs give their frequency over
+about six cycles, within 0.2 MHz. Device bypass moved the clk0 edges of the
+tt alignment deck by at most 2.1 ps over 12 ns and vreg by 0.05 mV, with the
+same operating point, which is 0.02 % of the ring's frequency and a third of
+a code.
+
+A lock run of 32 reference cycles would take 34 cycles of transient, 220 ns
+more than today's. At the lock run's measured 1.06 s of CPU a nanosecond at
+tt, that adds about 3.9 CPU minutes, which puts the transistor part near
+10.4 CPU minutes a corner.
+
 The whole model part does not fit either. ``signoff sim`` of the bench at ss,
 with ``python3 -m loop.run`` running ``model.run.model_part`` ahead of the
 transistor part on commit 1458b62, was stopped at its 22 minutes: the fit took
@@ -160,10 +231,8 @@ any corner because the fit alone takes more than half.
 For a while the bench took the model bench's fit from a store of fits
 under ``build``, which spent no time on the fit where the model bench had
 run. Benches share no results, so the store was taken out again and the
-bench fits the bands around the word itself. The step run's logic is compiled during the
-alignment run, and the step run, the longer of the two, starts when the
-alignment run ends while the lock run's logic is compiled beside it, so at
-most two ngspice processes run at once (vlnggen is one).
+bench fits the bands around the word itself. The step and lock runs run side
+by side, so at most two ngspice processes run at once.
 
 The tt run of ``signoff sim`` on be7472f, taking the stored fit of the
 model bench run of 8581f5f (``MODEL_JOBS=2``, machine shared with other runs
@@ -600,7 +669,8 @@ point, because the references' 8 Mohm filters kept the levels of the wrong
 operating point. vreg followed at 1.50 V, which is the 53 mV excess above.
 With vreg set to 1.44 V, vreg fell while vdac was still near 0.1 V and the
 ring stopped. Without bypass (KLU kept) the operating point is the tuning
-deck's. Bypass stays off in every loop deck.
+deck's. Bypass stayed off in every loop deck until the decks started at the
+running point with the bias and DAC nodes guided by ``.nodeset`` (section 2).
 
 **The regulator settles over microseconds from the held ring.** The tuning
 deck at tt, band 10, code 277, run for 100 ns as a scratch run (schematic),
