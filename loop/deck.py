@@ -5,8 +5,8 @@
 from dataclasses import dataclass, field
 
 from benches import phases
-from benches import running
-from benches.running import GUIDED_NODES, REGULATOR_NODES
+from benches.running import (LOAD_EXPONENT, REGULATOR_NODES, START_RELEASE_NS,
+                             regulator_deck, ring_load_deck)
 
 # d_cosim vector bits, LSB first, as laid out in loop/cosim.sv
 SENSED = ["tdc_q%d" % k for k in range(8)] + ["cnt%d" % k for k in range(5)]
@@ -26,8 +26,9 @@ PROBES = ["fine"] + ["level%d" % k for k in range(LEVEL_BITS)]
 SAVED = ["refpad", "refclk", "clk0", "vreg"]
 SAMPLERS = ["tdc_q%d" % k for k in range(8)]
 
-# The bench drives the ring's start input itself, so the logic's own start
-# output only sees its route.
+# The bench drives the ring's start input as the start-up sequence leaves it
+# (held at the operating point, released 0.2 ns in), so the logic's own
+# start output only sees its route.
 NETS = {"ring_start": "start_logic"}
 
 # event nodes written to the VCD file
@@ -89,10 +90,9 @@ class LoopDeck:
     vdd:            float
     band:           int
     code:           int
-    start_levels:   dict            # regulator nodes (.ic) and bias nodes (.nodeset)
+    start_levels:   dict            # regulator node voltages at time zero (.ic)
     ref_edges_ns:   list            # rising reference edges; the first one releases the logic
     stop_ns:        float
-    ring:           dict            # ring and buffer node voltages at time zero (.ic)
     so_path:        str = ""        # empty for the alignment deck, with the logic held at the preset
     step_gains:     bool = False    # the logic boots with the step run's registers
     step_ps:        float = 25.0
@@ -118,8 +118,8 @@ class LoopDeck:
             "vboot    bootsrc 0  pulse(0 %.4g 0.3n %.4gp %.4gp 0 %.4gp %d)"
             % (self.vdd, self.boot_period_ps / 2, self.boot_period_ps / 2, self.boot_period_ps,
                self.boot_cycles),
-            # the ring starts running, so its start input is never asserted
-            "vstart   startsrc 0  0",
+            "vstart   startsrc 0  pwl(0 %.4g %.4gn %.4g %.4gn 0)"
+            % (self.vdd, START_RELEASE_NS, self.vdd, START_RELEASE_NS + self.timing.edge_ps * 1e-3),
             "rstart   startsrc start  %.4g" % self.timing.drive_ohm,
             "cstartl  start_logic 0  %.4gf    $ logic start output route, wire estimate"
             % self.timing.pin_ff,
@@ -201,13 +201,11 @@ class LoopDeck:
         # The regulator's shunt (31 pF) settles over microseconds from an
         # operating point with the ring held, so its nodes start where the
         # running ring's load puts them.
-        missing = [n for n in GUIDED_NODES if n not in self.start_levels]
+        missing = [n for n in REGULATOR_NODES if n not in self.start_levels]
         if missing:
-            raise ValueError("no operating point for %s" % ", ".join(missing))
-        lines = ["* ---------------------------------------------------------------- running point"]
-        lines += running.initial(self.start_levels, REGULATOR_NODES)
-        lines += running.guides(self.start_levels)
-        lines += running.initial(self.ring, running.RING_NODES)
+            raise ValueError("no start level for %s" % ", ".join(missing))
+        lines = ["* ---------------------------------------------------------------- regulator at its running point"]
+        lines += [".ic v(%s)=%.6g" % (n, self.start_levels[n]) for n in REGULATOR_NODES]
         lines.append("")
         return "\n".join(lines)
 
@@ -217,8 +215,8 @@ class LoopDeck:
     def control(self, vcd, waves):
         lines = [
             "* ---------------------------------------------------------------- run",
-            # Device bypass stays off. It shifts the ring's frequency by about
-            # 0.02 %, which moved the lock run's wander from 35.0 to 20.6 ps.
+            # device bypass takes the operating point to a bias state with the
+            # references near 0.1 V, so it stays off
             ".option method=trap klu",
             ".save %s" % " ".join("v(%s)" % n for n in self.saved()),
             ".control",

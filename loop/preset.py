@@ -38,6 +38,33 @@ def choose(params, target_mhz, band=None):
     return band, code, float(freqs[code]), float(gain)
 
 
+def ring_load(t, vreg, current, start, stop):
+    """Mean ring supply current (A) and mean vreg (V) over whole ring cycles
+    between start and stop (s), counted from the current's peaks."""
+    t = np.asarray(t, dtype=float)
+    vreg = np.asarray(vreg, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 10:
+        raise PresetError("no ring current between %g and %g s" % (start, stop))
+    t, vreg, current = t[keep], vreg[keep], current[keep]
+
+    # whole cycles: from the first to the last crossing of the mean, rising
+    level = current.mean()
+    rises = np.nonzero((current[:-1] < level) & (current[1:] >= level))[0]
+    if rises.size < 3:
+        raise PresetError("ring current shows %d cycles between %g and %g s"
+                          % (max(rises.size - 1, 0), start, stop))
+    span = slice(rises[0], rises[-1] + 1)
+    time = t[span]
+    width = time[-1] - time[0]
+    mean_current = np.trapezoid(current[span], time) / width
+    mean_vreg = np.trapezoid(vreg[span], time) / width
+    if not (mean_current > 0 and mean_vreg > 0):
+        raise PresetError("ring load is not positive")
+    return float(mean_current), float(mean_vreg)
+
+
 def code_correction(measured_mhz, target_mhz, mhz_per_code, limit=16):
     """Whole DAC codes that move the measured ring onto the target, or 0 within half a code."""
     if not mhz_per_code > 0 or not np.isfinite(measured_mhz):

@@ -6,11 +6,10 @@ import resource
 import sys
 import threading
 import time
-from typing import NamedTuple
 
 import numpy as np
 
-from benches import running, spice
+from benches import spice
 from loop import compare, cosim, deck, preset, waves
 from model import fit
 from model import run as model_run
@@ -25,12 +24,12 @@ WORD          = 8
 REF_MHZ       = 100.0
 STEPS_A_CYCLE = 50
 
-FIRST_EDGE_NS = 8.0           # reference edge that releases the logic, after the boot
-ALIGN_AFTER   = 4.0           # alignment run past that edge, ns
-SETTLED_FROM  = 1.0           # alignment run: start of the frequency and vreg means, ns
-LOAD_RUNS     = ((16.0, 8.0), (8.0, 1.0))     # ring load runs: stop and start of the mean, ns
+FIRST_EDGE_NS = 20.0          # reference edge that releases the logic
+ALIGN_NS      = 35.0          # alignment run, past that edge
+SETTLED_NS    = 12.0          # last part of the alignment run, for f and vreg
+LOAD_RUNS     = ((40.0, 20.0), (30.0, 10.0))   # ring load runs: stop and start of the mean, ns
 PRESET_CODES  = 2             # preset accepted this close to the target
-PRESET_RUNS   = 4             # ring load runs judged for the preset, at most
+PRESET_RUNS   = 4             # ring load runs from levels, at most
 PRESET_LIMIT  = 200           # codes that one move may take
 VREG_SPREAD   = 0.2           # V between a ring load run and its operating point
 LOCK_CYCLES   = 10            # transistor run started in lock
@@ -65,14 +64,6 @@ REGISTER_ADDRESS = {"kp_acquire": A_KP_ACQ, "ki_acquire": A_KI_ACQ, "kp_track": 
 
 class LoopError(RuntimeError):
     pass
-
-
-class Running(NamedTuple):
-    code: int
-    levels: dict        # regulator nodes at the operating point with the ring's load, V
-    ring: dict          # ring and buffer nodes at the end of the load run, V
-    amps: float         # ring supply current over the load run's mean, A
-    volts: float        # vreg over that mean, V
 
 
 def cpu_seconds():
@@ -245,47 +236,51 @@ class Bench:
         self.period_ns = 1e3 / target
         self.step_ps = STEP_RING * self.period_ns * 1e3
         self.model_code = self.code
-        self.start = None
+        self.levels = {}
         self.ring_gain = self.gain
 
     def deck(self, edges, stop_ns, library=""):
         return deck.LoopDeck(vdd=self.corner.vdd, band=self.band, code=self.code,
-                             start_levels=self.start.levels, ring=self.start.ring,
+                             start_levels=self.levels[self.code],
                              ref_edges_ns=edges, stop_ns=stop_ns, so_path=str(library),
                              step_ps=self.period_ns * 1e3 / STEPS_A_CYCLE)
 
-    def ring_point(self, code, start, number):
+    def ring_point(self, code, levels, number):
         """One ring load run at code and the regulator operating point that
-        its load gives.
-
-        Without start the run begins from the held ring. With start it
-        begins running from that point's regulator and ring nodes, and a
-        start at another code first has its regulator levels taken at this
-        code with the same load. Returns (Running, ring MHz over the mean)."""
+        its load gives. Without levels the run starts as the tuning sweep
+        does; with them, from those regulator levels, so its load is taken
+        near the final vreg. Returns (levels, ring MHz over the mean)."""
+        stop, start = LOAD_RUNS[0 if levels is None else 1]
         folder = self.work / "load"
-        step = self.period_ns * 1e-9 / STEPS_A_CYCLE
-        stop, mean_from = LOAD_RUNS[0 if start is None else 1]
-        levels, ring = None, None
-        if start is not None:
-            levels, ring = start.levels, start.ring
-            if start.code != code:
-                levels = self.regulator(code, start.amps, start.volts, "moved%d" % number)
-        ring, amps, volts, hertz = running.load_run(self.corner, self.band, code, folder,
-                                                    "load%d" % number, stop * 1e-9,
-                                                    mean_from * 1e-9, step, levels, ring)
-        levels = self.regulator(code, amps, volts, "regulator%d" % number)
+        name = "ring%d" % number
+        text = deck.ring_load_deck(
+            self.corner.preamble("ring load %d at %s, band %d, code %d" % (
+                number, self.corner.name, self.band, code)),
+            self.corner.vdd, self.band, code, stop, self.period_ns * 1e3 / STEPS_A_CYCLE,
+            name + ".dat", levels)
+        spice.run(text, name, folder, timeout=900)
+        t, (vreg, current, clk0) = spice.read_wrdata(folder / (name + ".dat"), 3)
+        amps, volts = preset.ring_load(t, vreg, current, start * 1e-9, stop * 1e-9)
+        edges = waves.rising(t, clk0, self.corner.vdd / 2)
+        edges = edges[edges >= start * 1e-9]
+        if edges.size < 4:
+            raise LoopError("ring load run %d shows %d ring edges" % (number, edges.size))
+        mhz = 1e-6 * (edges.size - 1) / (edges[-1] - edges[0])
+        text = deck.regulator_deck(
+            self.corner.preamble("regulator operating point %d at %s, code %d" % (
+                number, self.corner.name, code)),
+            self.corner.vdd, code, amps, volts)
+        log = spice.run(text, "regulator%d" % number, folder, timeout=600)
+        found = {n: spice.printed(log, "v(%s)" % n) for n in deck.REGULATOR_NODES}
+        if not (all(0 < v < self.corner.vdd for v in found.values())
+                and abs(found["vreg"] - volts) < VREG_SPREAD):
+            raise LoopError("regulator operating point %d is off: %s" % (number, ", ".join(
+                "%s %.4f V" % item for item in found.items())))
         self.log("ring load %d at code %d: %.2f MHz, %.3f mA at vreg %.4f V; operating point "
                  "vreg %.4f V, gate %.4f V, cascode %.4f V" % (
-                     number, code, hertz * 1e-6, amps * 1e3, volts, levels["vreg"],
-                     levels["xldo.gate"], levels["xldo.vcas"]))
-        return Running(code, levels, ring, amps, volts), hertz * 1e-6
-
-    def regulator(self, code, amps, volts, name):
-        levels = running.regulator_levels(self.corner, code, self.work / "load", name, amps, volts)
-        if abs(levels["vreg"] - volts) >= VREG_SPREAD:
-            raise LoopError("regulator operating point %s is off: %s" % (name, ", ".join(
-                "%s %.4f V" % item for item in levels.items())))
-        return levels
+                     number, code, mhz, amps * 1e3, volts, found["vreg"], found["xldo.gate"],
+                     found["xldo.vcas"]))
+        return found, mhz
 
     def settle_preset(self):
         """Move the preset code until the ring, with its regulator at the
@@ -296,16 +291,11 @@ class Bench:
         checked on the settled ring. Each move after the first uses the DAC
         gain seen between the last two runs."""
         target = WORD * REF_MHZ
-
-        # The held ring's load, scaled to the final vreg, leaves the first
-        # running run 1 to 3 mV above its next operating point and 1 to 2
-        # MHz fast, so that run only takes the load and no move is judged on it.
-        point, _ = self.ring_point(self.code, None, 1)
-        point, _ = self.ring_point(self.code, point, 2)
+        levels, _ = self.ring_point(self.code, None, 1)
         seen = []
-        for number in range(3, 3 + PRESET_RUNS):
-            point, mhz = self.ring_point(self.code, point, number)
-            self.start = point
+        for number in range(2, 2 + PRESET_RUNS):
+            levels, mhz = self.ring_point(self.code, levels, number)
+            self.levels[self.code] = levels
             seen.append((self.code, mhz))
             gain = self.gain
             if len(seen) > 1 and seen[-1][0] != seen[-2][0]:
@@ -332,7 +322,7 @@ class Bench:
         that the logic applies from that edge, and one sampler decision that
         places the turn from error -1 to +1."""
         folder = self.work / "align"
-        text = self.deck([FIRST_EDGE_NS], FIRST_EDGE_NS + ALIGN_AFTER).text(
+        text = self.deck([FIRST_EDGE_NS], ALIGN_NS).text(
             self.corner.preamble("loop alignment at %s, logic held at the preset" % self.corner.name))
         spice.run(text, "align", folder, timeout=1800)
         t, columns = spice.read_wrdata(folder / "loop.dat", len(deck.SAVED) + len(deck.SAMPLERS))
@@ -350,7 +340,7 @@ class Bench:
         decision = tdc_errors(bits, pads + 3e-9)[0]
         phase = float(waves.ring_phase(pads, ring)[0])
         zero = preset.sampler_zero(phase, decision)
-        settled = ring[ring > SETTLED_FROM * 1e-9]
+        settled = ring[ring > (ALIGN_NS - SETTLED_NS) * 1e-9]
         if settled.size < 4:
             raise LoopError("alignment run shows %d ring edges at its end" % settled.size)
         measured = 1e-6 * (settled.size - 1) / (settled[-1] - settled[0])
@@ -370,7 +360,7 @@ class Bench:
                  "error %+d at phase %.3f; code moved by %+d from the releasing edge, reference "
                  "delayed %.0f ps" % (
                      measured, self.code, self.predicted, self.model_code, local,
-                     float(np.mean(vreg[t > SETTLED_FROM * 1e-9])),
+                     float(np.mean(vreg[t > (ALIGN_NS - SETTLED_NS) * 1e-9])),
                      (samples[0] - pads[0]) * 1e12, decision, phase, change, delay * 1e3))
         return self.code + change, delay
 

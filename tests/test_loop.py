@@ -5,7 +5,6 @@
 import numpy as np
 import pytest
 
-from benches import running
 from benches.spice import SimError
 from loop import compare, cosim, deck, preset, waves
 from loop import run
@@ -172,20 +171,6 @@ def test_boot_package_holds_the_step_runs_writes():
         cosim.boot_package(lock, (0xD, 0xC0, 0x80), 0x5, [(0x8, 408), (0x4, 0x8009)])
     with pytest.raises(SimError):
         cosim.boot_package(lock, (0xD, 0xC0, 0x80), 0x5, lock[:1])
-
-
-def test_logic_deck_picks_the_register_set():
-    def text(step_gains):
-        return loop_deck(so_path="cosim.so", step_gains=step_gains).text("* title")
-    assert "vgains gainsrc 0  1.8" in text(True)
-    assert "vgains gainsrc 0  0" in text(False)
-    bridge = next(line for line in text(True).splitlines() if line.startswith("abin"))
-    ins, outs = bridge.split("]")[0], bridge.split("]")[1]
-    assert ins.split()[-1] == "gainsrc" and outs.split()[-1] == "dig_step_gains"
-    # the co-simulated top takes the select as its top input bit
-    control = next(line for line in text(True).splitlines() if line.startswith("actrl"))
-    assert control.split("[")[1].split()[0] == "dig_step_gains"
-    assert text(True).count("xpinn_") == len(deck.SENSED) == 13
 
 
 def test_preset_pattern_bits():
@@ -492,46 +477,66 @@ def test_sampler_zero_from_one_decision():
         preset.sampler_zero(0.05, 2)
 
 
-LEVELS = {"vreg": 1.44, "xldo.gate": 0.93, "xldo.shmid": 0.93, "xldo.vcas": 0.83,
-          "nbias": 0.7, "pbias": 1.1, "vrefhi": 1.3, "vreflo": 0.9, "vdac": 0.97}
-RING = {name: 0.7 for name in running.RING_NODES}
+def ring_current(mean_ma, ripple_ma, vreg_v, mhz=800.0, stop_ns=30.0):
+    t = np.arange(0.0, stop_ns * 1e-9, 5e-12)
+    current = 1e-3 * (mean_ma + ripple_ma * np.sin(2 * np.pi * 4 * mhz * 1e6 * t))
+    vreg = vreg_v + 0.01 * np.sin(2 * np.pi * 4 * mhz * 1e6 * t)
+    return t, vreg, current
 
 
-def loop_deck(**changes):
-    values = dict(vdd=1.8, band=10, code=397, start_levels=LEVELS, ring=RING, ref_edges_ns=[8.0],
-                  stop_ns=12.0)
-    values.update(changes)
-    return deck.LoopDeck(**values)
+def test_ring_load_is_the_mean_over_whole_cycles():
+    t, vreg, current = ring_current(4.0, 3.0, 1.40)
+    amps, volts = preset.ring_load(t, vreg, current, 10e-9, 30e-9)
+    assert amps == pytest.approx(4.0e-3, rel=2e-3)
+    assert volts == pytest.approx(1.40, abs=1e-4)
+    # the source's current is negative into the ring; the load is its size
+    amps, _ = preset.ring_load(t, vreg, -current, 10e-9, 30e-9)
+    assert amps == pytest.approx(4.0e-3, rel=2e-3)
+    low, _ = preset.ring_load(*ring_current(2.0, 1.5, 1.40), 10e-9, 30e-9)
+    assert low == pytest.approx(2.0e-3, rel=2e-3)
 
 
-def test_loop_deck_starts_from_the_running_point():
-    text = loop_deck().text("* title")
+def test_ring_load_needs_cycles():
+    t, vreg, current = ring_current(4.0, 3.0, 1.40)
+    with pytest.raises(preset.PresetError):
+        preset.ring_load(t, vreg, current, 40e-9, 50e-9)
+    with pytest.raises(preset.PresetError):
+        preset.ring_load(t, vreg, np.full_like(t, 4e-3), 10e-9, 30e-9)
+
+
+LEVELS = {"vreg": 1.44, "xldo.gate": 0.93, "xldo.shmid": 0.93, "xldo.vcas": 0.83}
+
+
+def test_loop_deck_starts_the_ring_and_sets_the_regulator():
+    text = deck.LoopDeck(vdd=1.8, band=10, code=397, start_levels=LEVELS, ref_edges_ns=[30.0],
+                         stop_ns=45.0).text("* title")
     assert ".ic v(xldo.shmid)=0.93" in text and ".ic v(vreg)=1.44" in text
-    assert ".ic v(ph0)=0.7" in text and ".ic v(xbuf7.mid)=0.7" in text
-    assert ".nodeset v(vdac)=0.97" in text and ".nodeset v(pbias)=1.1" in text
-    # the ring is never held, and the logic's start output only sees its route
-    assert "vstart   startsrc 0  0\n" in text
+    assert ".ic v(ph" not in text
+    # the bench holds start high at the operating point and the logic's output sees its route
+    assert "vstart   startsrc 0  pwl(0 1.8 0.2n 1.8 0.3n 0)" in text
     assert "rdrv_ring_start  drv_ring_start start_logic" in text
-    # a triangle boot clock, whose only breakpoints are its turns
-    assert "vboot    bootsrc 0  pulse(0 1.8 0.3n 50p 50p 0 100p 64)" in text
-    assert ".option method=trap klu\n" in text and "bypass" not in text
-
-
-def test_loop_deck_needs_every_start_level():
-    for name in ("xldo.gate", "vdac"):
-        levels = {key: value for key, value in LEVELS.items() if key != name}
-        with pytest.raises(ValueError):
-            loop_deck(start_levels=levels).text("* title")
+    assert "bypass" not in text
     with pytest.raises(ValueError):
-        loop_deck(ring={"ph0": 0.7}).text("* title")
+        deck.LoopDeck(vdd=1.8, band=10, code=397, start_levels={"vreg": 1.44},
+                      ref_edges_ns=[30.0], stop_ns=45.0).text("* title")
+
+
+def test_regulator_deck_loads_vreg():
+    text = deck.regulator_deck("* title", 1.8, 397, 4e-3, 1.44)
+    assert "bring vreg 0 i=0.004*pow(max(v(vreg), 0)/1.44, 2)" in text and ".nodeset v(vreg)=1.44" in text
+    assert "xring" not in text and "\nop\n" in text
+    with pytest.raises(ValueError):
+        deck.regulator_deck("* title", 1.8, 397, 0.0, 1.44)
+    ring = deck.ring_load_deck("* title", 1.8, 10, 397, 30.0, 25.0, "ring2.dat", LEVELS)
+    assert "vring vreg vreg_ring 0" in ring and ".ic v(xldo.gate)=0.93" in ring
+    assert "wrdata ring2.dat v(vreg) i(vring) v(clk0)" in ring
 
 
 def fake_bench(ring_mhz, code=277, gain=0.57):
     bench = run.Bench.__new__(run.Bench)
-    bench.code, bench.gain, bench.ring_gain, bench.start = code, gain, gain, None
+    bench.code, bench.gain, bench.ring_gain, bench.levels = code, gain, gain, {}
     bench.log = lambda text: None
-    bench.ring_point = lambda at, start, number: (run.Running(at, {"vreg": at}, {}, 4e-3, 1.4),
-                                                  ring_mhz(at))
+    bench.ring_point = lambda at, levels, number: ({"vreg": at}, ring_mhz(at))
     return bench
 
 
@@ -541,7 +546,7 @@ def test_preset_moves_with_the_seen_gain():
     bench.settle_preset()
     assert abs(bench.code - 397) <= run.PRESET_CODES
     assert bench.ring_gain == pytest.approx(0.5)
-    assert bench.start.code == bench.code and bench.start.levels == {"vreg": bench.code}
+    assert bench.levels[bench.code] == {"vreg": bench.code}
     # a ring that runs fast moves the code down
     bench = fake_bench(lambda code: 860.0 + 0.5 * (code - 277))
     bench.settle_preset()
@@ -562,46 +567,22 @@ def test_preset_fails_when_the_ring_does_not_tune():
         fake_bench(lambda code: 100.0).settle_preset()
 
 
-def test_ring_point_moves_the_regulator_before_a_run_at_a_new_code(monkeypatch, tmp_path):
-    calls = []
-
-    def load_run(corner, band, code, folder, name, stop, mean_from, step, levels, ring):
-        calls.append(("load", code, None if levels is None else levels["vreg"], stop))
-        return {"ph0": 0.6}, 3.6e-3, 1.39 + 0.001 * (code - 256), 7.98e8
-
-    def regulator_levels(corner, code, folder, name, amps, volts):
-        calls.append(("regulator", code, amps, volts))
-        return dict(LEVELS, vreg=1.38 + 0.001 * (code - 256))
-
-    monkeypatch.setattr(running, "load_run", load_run)
-    monkeypatch.setattr(running, "regulator_levels", regulator_levels)
-    bench = fake_bench(lambda code: 800.0, code=256)
-    del bench.ring_point
-    bench.corner = type("Corner", (), {"vdd": 1.8})()
-    bench.work, bench.band, bench.period_ns = tmp_path, 7, 1.25
-
-    held, mhz = bench.ring_point(256, None, 1)
-    assert mhz == pytest.approx(798.0)
-    assert calls == [("load", 256, None, 16e-9), ("regulator", 256, 3.6e-3, 1.39)]
-    assert held == run.Running(256, dict(LEVELS, vreg=1.38), {"ph0": 0.6}, 3.6e-3, 1.39)
-
-    # at another code the old load first sets the regulator at the new code
-    calls.clear()
-    moved, _ = bench.ring_point(260, held, 2)
-    assert calls[0] == ("regulator", 260, 3.6e-3, 1.39)
-    assert calls[1] == ("load", 260, pytest.approx(1.384), 8e-9)
-    assert moved.code == 260 and moved.volts == pytest.approx(1.394)
-
-    # the same code runs on from the point's own levels
-    calls.clear()
-    bench.ring_point(256, held, 3)
-    assert [call[0] for call in calls] == ["load", "regulator"]
-
-    # an operating point far from the run's vreg fails
-    monkeypatch.setattr(running, "regulator_levels",
-                        lambda corner, code, folder, name, amps, volts: dict(LEVELS, vreg=1.1))
-    with pytest.raises(run.LoopError):
-        bench.ring_point(256, held, 4)
+def test_logic_deck_picks_the_register_set():
+    def text(step_gains):
+        loop = deck.LoopDeck(vdd=1.8, band=10, code=397, start_levels=LEVELS, ref_edges_ns=[20.0],
+                             stop_ns=30.0, so_path="cosim.so", step_gains=step_gains)
+        return loop.text("* title")
+    assert "vgains gainsrc 0  1.8" in text(True)
+    assert "vgains gainsrc 0  0" in text(False)
+    bridge = next(line for line in text(True).splitlines() if line.startswith("abin"))
+    ins, outs = bridge.split("]")[0], bridge.split("]")[1]
+    assert ins.split()[-1] == "gainsrc" and outs.split()[-1] == "dig_step_gains"
+    # the co-simulated top takes the select as its top input bit
+    control = next(line for line in text(True).splitlines() if line.startswith("actrl"))
+    assert control.split("[")[1].split()[0] == "dig_step_gains"
+    assert text(True).count("xpinn_") == len(deck.SENSED) == 13
+    # a triangle boot clock, whose only breakpoints are its turns
+    assert "vboot    bootsrc 0  pulse(0 1.8 0.3n 50p 50p 0 100p 64)" in text(False)
 
 
 def test_figures_end_with_the_bench_cpu(capsys):
