@@ -28,16 +28,15 @@ form does not fit its time (section 2). Every figure names its run.
      - Purpose
    * - ring load
      - transistors: bias, DAC, regulator, ring and its loaded buffers
-     - 16 ns from the held ring, then 8 ns from the running point at each
-       preset code, for the ring's mean supply current, its frequency and
-       its nodes at the end of the run
+     - 30 or 40 ns at the preset band and code, for the ring's mean supply
+       current and its frequency with the regulator at its running point
    * - regulator point
      - transistors: bias, DAC and regulator, the ring's mean current as load
      - operating point, for the regulator's start levels
    * - alignment
      - transistors, logic held at the preset
-     - 14 ns from the running point at the preset band and code. It gives
-       the ring's phase at the releasing reference edge, the settled ring
+     - 35 ns from the preset band, code and start levels. It gives the
+       ring's phase at the releasing reference edge, the settled ring
        frequency and one sampler decision.
    * - lock
      - transistors, logic co-simulated
@@ -70,39 +69,34 @@ both loops run the same filter. The step runs hold the acquisition gains in
 both gears, because the tracking gear's response to a phase step outlasts any
 transistor run that fits the bench's time.
 
-Every judged transistor deck starts at the ring's running point. The
+Every transistor deck starts as the start-up sequence leaves the ring: the
+bench holds the ring's start input high through 1 kohm at the operating
+point and releases it 0.2 ns into the run, as the tuning sweep does. The
 regulator's shunt capacitor (31 pF through the gate resistor) settles over
 microseconds, so a deck that starts from the operating point with the ring
 held finds vreg still moving long after the ring runs. The regulator nodes
 (vreg, the pass gate, the shunt's midpoint and the cascode bias) are therefore
 set by ``.ic`` to the operating point that the running ring's mean supply
-current gives, the bias and DAC nodes are given as ``.nodeset`` from the same
-operating point, and the ring and buffer nodes are set by ``.ic`` to their
-voltages at the end of the last ring load run. The ring's start input stays
-low, so the ring runs from time zero.
-
-The first ring load run starts from the held ring, as the tuning sweep once
-did, and its load, scaled with the square of vreg, is drawn from vreg in an
-operating point of the bias, DAC and regulator alone. A second ring load run
-starts running from these levels and gives the load and the ring's frequency
-at the final vreg. When the ring then lies more than two codes from 800 MHz,
-the preset code is moved, by the fitted DAC gain the first time and by the
-gain seen between the last two runs after that. The regulator is first
-brought to the new code by an operating point with the last load, and
-another ring load run follows from there, up to four in all. The
-behavioural load appears only in the operating points that set these start
-levels, and no judged run contains it. The ring load runs and the operating
-points are those of ``benches.running``.
+current gives. A first ring load run starts as the tuning sweep does, and
+its load, scaled with the square of vreg, is drawn from vreg in an operating
+point of the bias, DAC and regulator alone. A second ring load run starts
+from these levels and gives the load and the ring's frequency near the final
+vreg. When the ring then lies more than two codes from 800 MHz, the preset
+code is moved, by the fitted DAC gain the first time and by the gain seen
+between the last two runs after that, and another ring load run follows, up
+to four in all. The behavioural load appears only in the operating point
+that sets these start levels, and no judged run contains it.
 
 The co-simulated top (``loop/cosim.sv``) writes the registers over the bus
 and enables the controller on a 10 GHz bench clock while the analog blocks
 hold the preset. During this boot the samplers' word is replaced by a dither
 of errors -1 and +1, which brings the controller into lock and the tracking
-gear. The boot clock stops at 8.3 ns, and the first reference edge comes at
-10 ns plus the alignment's delay. The reference clocks the controller from
-that edge on, and the outputs follow it from there. One Verilator library
-serves both runs. It holds the lock run's and the step run's register
-writes, and a constant deck input picks the set at the boot. The lock and step runs start from
+gear. The boot clock is a triangle of 64 cycles, and the controller is
+released after 54. The reference clocks the controller from the first
+reference edge on, and the outputs follow it from that edge. One Verilator
+library serves both co-simulated runs. It holds the lock run's and the step
+run's register writes, and a constant deck input picks the set at the boot.
+The lock and step runs start from
 the same preset and start levels as the alignment run, so their ring follows
 the alignment run's up to the releasing edge. That edge is delayed until the
 ring's phase lies where the samplers turn from -1 to +1, and the logic's
@@ -146,66 +140,79 @@ of 32 cycles and a phase step with its response would need about 0.9 us, so
 minutes with the model part included. The bench therefore uses the two-run
 form.
 
-The lock and step runs set the cost of the transistor part. Every other
-transistor run only brings the deck to the state in which these two start,
-so each is kept as short as its measurement allows, and every whole deck
-starts at the running point (section 1). The table compares the runs at tt
-before and after that change, from ``signoff sim`` of the bench on cc27629
-and on 1fcc091 (schematic, ``MODEL_JOBS=2``, machine shared with other
-runs). Each entry gives the simulated time, the time points and the CPU
-time of the transient where ngspice printed it.
+The lock and step runs set the cost of the transistor part. The table
+compares the runs at tt in three states of the bench: cc27629, 1fcc091,
+whose decks all started at the ring's running point, and c7cc2e2, which keeps
+the held-ring start and two of the changes. Each comes from ``signoff sim``
+of the bench (schematic, ``MODEL_JOBS=2``, machine shared with other runs).
+Each entry gives the simulated time, the time points and the CPU time of the
+transient where ngspice printed it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 39 39
+   :widths: 19 27 27 27
 
    * - Run
      - cc27629
      - 1fcc091
+     - c7cc2e2
    * - ring load runs
-     - 40, 30 and 30 ns, with three operating points
-     - 16, 8 and 8 ns, with three operating points
+     - 40, 30 and 30 ns
+     - 16, 8 and 8 ns
+     - 40, 30 and 30 ns
    * - alignment
      - 35 ns, 2977 points, 60 s
      - 12 ns, 691 points, 10 s
+     - 35 ns, 1980 points, 39 s
    * - logic builds
-     - three, the step run's twice because the code moved
+     - three
+     - one
      - one
    * - lock run
      - 141 ns, 9150 points, 199 s
      - 129 ns, 7333 points, 137 s
+     - 141 ns, 8080 points, 174 s
    * - step run
      - 211 ns, 13122 points, 285 s
      - 199 ns, 11334 points, 200 s
+     - 211 ns, 12045 points, 245 s
    * - transistor part
      - 11.5 CPU minutes, 7.7 minutes of wall time
      - 6.5 CPU minutes, 4.3 minutes of wall time
+     - 9.5 CPU minutes, 6.3 minutes of wall time
    * - fit
      - 12.8 CPU minutes, 457 s of wall time
      - 10.7 CPU minutes, 369 s of wall time
+     - 8.6 CPU minutes, 272 s of wall time
 
-Four changes gave the saving. The boot clock's square pulses put a
-breakpoint at every corner, after which ngspice cuts its step tenfold, and
-the boot held 183 time points a nanosecond against 46 after it. A triangle
-clock of 64 cycles (the controller is released after 54) holds 45. With the
-ring started running, the first reference edge comes at 8 ns instead of
-20 ns, and the alignment run measures the ring from 1 ns to the end of its
-12 ns. Device bypass took 20 to 23 % from the alignment deck's transient in
-two runs side by side. One library serves both co-simulated runs, which
-saves two builds of about 18 s each.
+The boot clock's square pulses put a breakpoint at every corner, after which
+ngspice cuts its step tenfold, and the boot held 183 time points a
+nanosecond against 46 after it. A triangle clock of 64 cycles holds 45. One
+library for both co-simulated runs saves two builds of about 18 s each, or
+one when the alignment leaves the code where it was. Both changes leave the
+ring's state at the releasing edge as it was.
 
-The shorter windows keep their accuracy. The alignment run's frequency is
-taken over about nine ring cycles whose edges are interpolated within 1 ps,
-so within 0.1 MHz (0.2 code). The ring load runs give their frequency over
-about six cycles, within 0.2 MHz. Device bypass moved the clk0 edges of the
-tt alignment deck by at most 2.1 ps over 12 ns and vreg by 0.05 mV, with the
-same operating point, which is 0.02 % of the ring's frequency and a third of
-a code.
+In 1fcc091 every whole deck started at the ring's running point. The
+regulator nodes were set by ``.ic`` to the operating point with the ring's
+mean current, the bias and DAC nodes were guided by ``.nodeset``, and the
+ring and buffer nodes were set by ``.ic`` to their voltages at the end of the
+last ring load run (``benches.running``), with the start input low
+throughout. The first reference edge came at 8 ns instead of 20 ns, and the
+alignment run measured the ring over its last 11 of 12 ns, about nine cycles
+whose edges are interpolated within 1 ps, so within 0.1 MHz (0.2 code). The
+ring load runs gave their frequency over about six cycles, within 0.2 MHz.
+That run also had device bypass on (section 5). Without bypass the same
+transistor part took 8.3 CPU minutes (eda09a9 at tt on the fit of the run of
+1fcc091, kept in a scratch file). The running start moved the transistors'
+state at the step, and the agreement row was missed at tt and could not be
+computed at ss (section 6), so the held-ring start was kept.
 
 A lock run of 32 reference cycles would take 34 cycles of transient, 220 ns
-more than today's. At the lock run's measured 1.06 s of CPU a nanosecond at
-tt, that adds about 3.9 CPU minutes, which puts the transistor part near
-10.4 CPU minutes a corner.
+more than today's. At the lock run's 1.23 s of CPU a nanosecond in the run of
+c7cc2e2, that adds about 4.5 CPU minutes, which puts the transistor part near
+14 CPU minutes a corner. The fit's own CPU moved from 12.8 to 8.6 minutes
+between these runs with no change to it, which shows how far the machine's
+load moves a CPU figure.
 
 The whole model part does not fit either. ``signoff sim`` of the bench at ss,
 with ``python3 -m loop.run`` running ``model.run.model_part`` ahead of the
@@ -333,6 +340,31 @@ The bench prints the figures below.
 
 4 Results
 ---------
+
+The table gives the bench's figures and CPU before and after the changes of
+section 2, from ``signoff sim`` of the bench (schematic, ``MODEL_JOBS=2``,
+machine shared with other runs). The CPU is the bench's own line, fit
+included. lock_ns comes from the model, every other figure from the
+transistors or from both.
+
+=========  =======  =========  ======  ==========  ========  =======  =========
+corner     commit   CPU (min)  locked  peak error  wander    lock_ns  agreement
+=========  =======  =========  ======  ==========  ========  =======  =========
+tt         cc27629  24.3       1       1           31.4 ps   500      18.2 %
+tt         1fcc091  17.2       1       1           20.6 ps   500      69.2 %
+tt         c7cc2e2  18.1       1       1           31.4 ps   500      9.1 %
+ss         c7cc2e2  16.2       1       1           68.2 ps   500      16.5 %
+=========  =======  =========  ======  ==========  ========  =======  =========
+
+The agreement moved from 18.2 to 9.1 % at tt on c7cc2e2. The triangle boot
+clock changes the time steps while the held ring starts, and the
+transistors reached the step 0.011 cycle lower against the samplers' turn,
+with the same decoded errors, codes and lock run. The model's step then
+landed on edge 310 instead of 433, and its code excursion fell from 4.33 to
+4.00 codes against the transistors' 3.67. This lies inside the spread of
+8.6 to 27.3 % over the eight best-matched edges at tt (section 6). The
+clean-clone run of 4fe6025 gave 16.7 % at ss and 10.0 % at ff, with locked 1
+and a peak error of 1 at both. The ff run of c7cc2e2 was not made.
 
 The bench runs on commit d5b246a, with the comparison of section 6, are given
 in that section.
@@ -669,8 +701,18 @@ point, because the references' 8 Mohm filters kept the levels of the wrong
 operating point. vreg followed at 1.50 V, which is the 53 mV excess above.
 With vreg set to 1.44 V, vreg fell while vdac was still near 0.1 V and the
 ring stopped. Without bypass (KLU kept) the operating point is the tuning
-deck's. Bypass stayed off in every loop deck until the decks started at the
-running point with the bias and DAC nodes guided by ``.nodeset`` (section 2).
+deck's. Bypass stays off in every loop deck.
+
+**Device bypass shifted the ring.** With the decks started at the running
+point and the bias and DAC nodes guided by ``.nodeset`` (section 2), bypass
+gave the same operating point and took 20 to 23 % from the transient of the
+tt alignment deck (two runs side by side, schematic, commit 1fcc091). It
+moved the clk0 edges by up to 2.1 ps over 12 ns, 0.02 % of the ring's
+frequency. The lock run of the same start state showed a wander of 20.6 ps
+with bypass and 35.0 ps without it, with the same decoded errors and codes,
+and the step run's phase moved by up to 0.005 cycle (transistor part of
+eda09a9 at tt on the fit of the run of 1fcc091, kept in a scratch file). The
+wander is to be judged on the transistors alone, so bypass stays off.
 
 **The regulator settles over microseconds from the held ring.** The tuning
 deck at tt, band 10, code 277, run for 100 ns as a scratch run (schematic),
@@ -832,3 +874,24 @@ is small. Over the eight best-matched edges of the tt and ss runs the figure
 ranged from 8.6 to 27.3 % at tt and from 16.7 to 50.0 % at ss. The excursion
 is two to four codes read in thirds of a code, so one third of a code is 8
 to 17 % of it.
+
+**The running start moved the state at the step.** With every deck started
+at the running point (1fcc091, section 2), the ring load runs at tt kept the
+fitted preset (band 7, code 259, 799.66 MHz on the settled ring), and the
+alignment run moved the logic's code by +1, where the held start of cc27629
+had moved the preset to 256 and the logic's code by +3. The transistors
+reached the step with errors of +1 and their phase 0.009, 0.006 and 0.005
+cycle above the samplers' turn, against -1 and -0.014, -0.030 and -0.040 in
+cc27629. The nearest model state was edge 60 of the free model run, 11 cycles
+after its lock flag rose, where the model's code moved by 1.33 codes against
+the transistors' 4.33, and agreement_pct read 69.2 against 18.2. Device
+bypass made no difference to it (section 5). At ss (eda09a9) the step came
+with the phase 0.054 cycle below the turn, the transistors decoded +1 after
+it, and neither record came back within 1/16 cycle in 16 cycles, so the
+bench stopped without figures. A scratch run at tt that still judged a
+preset move on the first running ring load run reached code 261, moved the
+logic's code by -2 and gave 3.8. The figure therefore follows the state in
+which the step lands more than the decks themselves, and the held-ring start
+of cc27629 was restored (c7cc2e2). The running start can come back once the
+comparison no longer rests on one state at the step.
+
