@@ -9,10 +9,8 @@ from benches.running import (LOAD_EXPONENT, REGULATOR_NODES, START_RELEASE_NS,
                              regulator_deck, ring_load_deck)
 
 # d_cosim vector bits, LSB first, as laid out in loop/cosim.sv
-FROM_ANALOG = (["ref_logic", "rst_n"]
-               + ["tdc_q%d" % k for k in range(8)]
-               + ["cnt%d" % k for k in range(5)]
-               + ["boot_clk"])
+SENSED = ["tdc_q%d" % k for k in range(8)] + ["cnt%d" % k for k in range(5)]
+FROM_ANALOG = ["ref_logic", "rst_n"] + SENSED + ["boot_clk", "step_gains"]
 TO_ANALOG = (["bias_en", "charge", "ldo_en", "ring_start", "cnt_en"]
              + ["band%d" % k for k in range(5)]
              + ["d%d" % k for k in range(9)]
@@ -96,8 +94,9 @@ class LoopDeck:
     ref_edges_ns:   list            # rising reference edges; the first one releases the logic
     stop_ns:        float
     so_path:        str = ""        # empty for the alignment deck, with the logic held at the preset
+    step_gains:     bool = False    # the logic boots with the step run's registers
     step_ps:        float = 25.0
-    boot_cycles:    int = 80
+    boot_cycles:    int = 64        # the controller is released after 54
     boot_period_ps: float = 100.0
     timing:         Timing = field(default_factory=Timing)
 
@@ -113,8 +112,12 @@ class LoopDeck:
             # a falling edge is needed for the logic's asynchronous reset to act
             "vrstn    rstsrc  0  pwl(0 %.4g 0.05n %.4g 0.07n 0 0.2n 0 0.22n %.4g)"
             % (self.vdd, self.vdd, self.vdd),
-            "vboot    bootsrc 0  pulse(0 %.4g 0.3n 20p 20p %.4gp %.4gp %d)"
-            % (self.vdd, self.boot_period_ps / 2 - 20, self.boot_period_ps, self.boot_cycles),
+            # Every corner of a pulse is a breakpoint after which ngspice cuts
+            # its step tenfold, so the boot clock is a triangle. Square edges
+            # put 183 time points a nanosecond into the boot, against 46 after it.
+            "vboot    bootsrc 0  pulse(0 %.4g 0.3n %.4gp %.4gp 0 %.4gp %d)"
+            % (self.vdd, self.boot_period_ps / 2, self.boot_period_ps / 2, self.boot_period_ps,
+               self.boot_cycles),
             "vstart   startsrc 0  pwl(0 %.4g %.4gn %.4g %.4gn 0)"
             % (self.vdd, START_RELEASE_NS, self.vdd, START_RELEASE_NS + self.timing.edge_ps * 1e-3),
             "rstart   startsrc start  %.4g" % self.timing.drive_ohm,
@@ -137,7 +140,7 @@ class LoopDeck:
     def pins(self):
         # each logic input is one flop's D gate pair plus its route
         lines = []
-        for name in FROM_ANALOG[2:-1]:
+        for name in SENSED:
             lines.append("xpinn_%s  0 %s 0 0  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
                          "ad=0.12 as=0.12 pd=1.42 ps=1.42" % (name, name))
             lines.append("xpinp_%s  vdd %s vdd vdd  sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 "
@@ -161,14 +164,15 @@ class LoopDeck:
     def logic(self):
         timing = self.timing
         half = self.vdd / 2
-        ins = ["refpad", "rstsrc"] + FROM_ANALOG[2:-1] + ["bootsrc"]
+        ins = ["rstsrc"] + SENSED + ["bootsrc", "gainsrc"]
         preset = preset_pattern(self.band, self.code)
         high = [n for i, n in enumerate(TO_ANALOG) if (preset >> i) & 1]
         low = [n for n in TO_ANALOG if n not in high]
         lines = [
             "* ---------------------------------------------------------------- logic, co-simulated",
+            "vgains gainsrc 0  %.4g" % (self.vdd if self.step_gains else 0),
             "abclk  [refpad] [dig_ref_logic]  bclock",
-            "abin   [%s] [%s]  bpin" % (" ".join(ins[1:]),
+            "abin   [%s] [%s]  bpin" % (" ".join(ins),
                                         " ".join("dig_" + n for n in FROM_ANALOG[1:])),
             ".model bclock adc_bridge in_low=%.4g in_high=%.4g rise_delay=%.4gn fall_delay=%.4gn"
             % (half, half, timing.clock_tree_ns, timing.clock_tree_ns),

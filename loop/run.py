@@ -2,7 +2,6 @@
 # run.py    closed loop on transistors against the fitted model
 # ------------------------------------------------------------------------------
 
-import concurrent.futures
 import resource
 import sys
 import threading
@@ -365,17 +364,20 @@ class Bench:
                      (samples[0] - pads[0]) * 1e12, decision, phase, change, delay * 1e3))
         return self.code + change, delay
 
-    def build(self, name, code, values):
+    def build(self, code, values, step_values):
         """The logic starts at code, the analog blocks at the preset code."""
-        return cosim.build(self.work / ("cosim_" + name), boot_writes(self.band, code, values),
-                           IN_LOCK, deck.preset_pattern(self.band, self.code))
+        return cosim.build(self.work / "cosim", boot_writes(self.band, code, values),
+                           IN_LOCK, deck.preset_pattern(self.band, self.code),
+                           boot_writes(self.band, code, step_values))
 
     def transistors(self, name, delay, library, cycles, step_cycle=0):
         first = FIRST_EDGE_NS + delay
         edges = deck.reference_edges(first, first + cycles * 10.0 + 1.0, 10.0, step_cycle,
                                      self.step_ps)
         stop = first + cycles * 10.0 + 1.0
-        text = self.deck(edges, stop, library).text(
+        loop = self.deck(edges, stop, library)
+        loop.step_gains = step_cycle > 0
+        text = loop.text(
             self.corner.preamble("loop %s run at %s: whole transistor deck, laneclock_ctrl "
                                  "co-simulated" % (name, self.corner.name)))
         folder = self.work / name
@@ -458,25 +460,16 @@ def transistor_part(corner, params, log=print, band=None):
 
     # preset on the settled ring, then one alignment run from it
     bench.settle_preset()
+    code, delay = bench.align()
 
-    # The step run's logic is compiled for the preset code while the
-    # alignment runs, and again only when the alignment moves the code.
-    # The step run is the longer one, so it starts first, and the lock run's
-    # logic is compiled beside it. vlnggen is an ngspice process, so no more
-    # than two run at once.
-    guess = bench.code
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        early = pool.submit(bench.build, "step", guess, stepped)
-        code, delay = bench.align()
-        step_library = early.result()
+    # one library for both runs, which pick their registers by a deck input
+    library = bench.build(code, normal, stepped)
 
     def step():
-        library = step_library if code == guess else bench.build("step", code, stepped)
         return bench.transistors("step", delay, library, STEP_BEFORE + STEP_AFTER,
                                  step_cycle=STEP_BEFORE + 1)
 
     def lock():
-        library = bench.build("lock", code, normal)
         return bench.transistors("lock", delay, library, LOCK_CYCLES + LOGIC_LATENCY - 1)
 
     step_run, held_run = parallel([step, lock])
@@ -601,9 +594,11 @@ FORMATS = {"locked": "%d", "peak_error": "%d", "wander_ps": "%.1f", "lock_ns": "
 
 
 def print_figures(figures):
+    """The figures in the form that signoff reads, then the bench's CPU as its last line."""
     for name in FORMATS:
         if name in figures:
             spice.figure(name, figures[name], FORMATS[name])
+    spice.print_cpu("loop")
 
 
 # ---------------------------------------------------------------- standalone bench

@@ -158,6 +158,21 @@ def test_boot_package_rejects_bad_writes():
         cosim.boot_package([(0, 1)], (0xD, 0x0F, 0x80), 0)
 
 
+def test_boot_package_holds_the_step_runs_writes():
+    lock = [(0x4, 0x8009), (0x8, 68)]
+    step = [(0x4, 0x8009), (0x8, 408)]
+    text = cosim.boot_package(lock, (0xD, 0xC0, 0x80), 0x5, step)
+    assert "BOOT         = 320'h%x;" % ((0x8 << 36) | (68 << 20) | (0x4 << 16) | 0x8009) in text
+    assert "BOOT_STEP    = 320'h%x;" % ((0x8 << 36) | (408 << 20) | (0x4 << 16) | 0x8009) in text
+    # without its own writes the step run boots as the lock run
+    alone = cosim.boot_package(lock, (0xD, 0xC0, 0x80), 0x5)
+    assert "BOOT_STEP    = 320'h%x;" % ((0x8 << 36) | (68 << 20) | (0x4 << 16) | 0x8009) in alone
+    with pytest.raises(SimError):
+        cosim.boot_package(lock, (0xD, 0xC0, 0x80), 0x5, [(0x8, 408), (0x4, 0x8009)])
+    with pytest.raises(SimError):
+        cosim.boot_package(lock, (0xD, 0xC0, 0x80), 0x5, lock[:1])
+
+
 def test_preset_pattern_bits():
     pattern = deck.preset_pattern(band=9, code=256)
     names = deck.TO_ANALOG
@@ -550,3 +565,30 @@ def test_preset_fails_when_the_ring_does_not_tune():
         fake_bench(lambda code: 780.0 - 0.1 * (code - 277)).settle_preset()
     with pytest.raises(preset.PresetError):
         fake_bench(lambda code: 100.0).settle_preset()
+
+
+def test_logic_deck_picks_the_register_set():
+    def text(step_gains):
+        loop = deck.LoopDeck(vdd=1.8, band=10, code=397, start_levels=LEVELS, ref_edges_ns=[20.0],
+                             stop_ns=30.0, so_path="cosim.so", step_gains=step_gains)
+        return loop.text("* title")
+    assert "vgains gainsrc 0  1.8" in text(True)
+    assert "vgains gainsrc 0  0" in text(False)
+    bridge = next(line for line in text(True).splitlines() if line.startswith("abin"))
+    ins, outs = bridge.split("]")[0], bridge.split("]")[1]
+    assert ins.split()[-1] == "gainsrc" and outs.split()[-1] == "dig_step_gains"
+    # the co-simulated top takes the select as its top input bit
+    control = next(line for line in text(True).splitlines() if line.startswith("actrl"))
+    assert control.split("[")[1].split()[0] == "dig_step_gains"
+    assert text(True).count("xpinn_") == len(deck.SENSED) == 13
+    # a triangle boot clock, whose only breakpoints are its turns
+    assert "vboot    bootsrc 0  pulse(0 1.8 0.3n 50p 50p 0 100p 64)" in text(False)
+
+
+def test_figures_end_with_the_bench_cpu(capsys):
+    run.print_figures({"locked": 1, "agreement_pct": 12.34})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["locked = 1", "agreement_pct = 12.3"]
+    assert lines[-1].startswith("loop bench cpu: ") and lines[-1].endswith(" min")
+    with pytest.raises(SimError):
+        run.print_figures({"agreement_pct": float("nan")})
