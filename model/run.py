@@ -827,7 +827,6 @@ def loop_bench(corner):
     figures = loop_run.transistor_part(corner, params, log=log_line)
     figures["cpu_minutes"] = (loop_run.cpu_seconds() - started) / 60.0
     loop_run.print_figures(figures)
-    spice.print_cpu("loop")
     return 0
 
 
