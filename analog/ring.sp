@@ -72,20 +72,21 @@ xsd5  ph5  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32
 xsd6  ph6  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ---------------------------------------------------------------- band bank
-* One bank per node. The 2.15 um MIM unit (10.6 fF typical) gives a step of
-* 2.8 % of frequency at band 0 and 1.6 % at band 31, and a bank ratio near
-* 2.0 on the settled ring, which carries the spread that the window leaves
-* with two bands to spare at ss and ff. Each unit has its own
+* One bank per node. The 2.065 um MIM unit (9.8 fF typical) and the 0.7 fF of
+* wiring that each unit's bottom plate adds in the drawn ring give a step of
+* about 2.7 % of frequency at band 0 and 1.6 % at band 31, and a bank ratio
+* near 2.0 on the settled ring, which carries the spread that the window
+* leaves with two bands to spare at ss and ff. Each unit has its own
 * 0.7 um switch (RC near 15 ps against 150 ps edges).
 *
 * A weak PMOS holds each open unit's bottom plate near vreg. Left floating, the
 * plate is pumped by its switch's drain junction on every cycle and bled by
 * leakage, and the frequency then creeps for well over 100 ns after each band change.
-xc00  ph0  ph0b0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=1
-xc01  ph0  ph0b1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2
-xc02  ph0  ph0b2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4
-xc03  ph0  ph0b3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8
-xc04  ph0  ph0b4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16
+xc00  ph0  ph0b0 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=1
+xc01  ph0  ph0b1 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=2
+xc02  ph0  ph0b2 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=4
+xc03  ph0  ph0b3 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=8
+xc04  ph0  ph0b4 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=16
 xs00  ph0b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu00  ph0b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs01  ph0b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
@@ -97,11 +98,11 @@ xu03  ph0b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122
 xs04  ph0b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu04  ph0b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xc10  ph1  ph1b0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=1
-xc11  ph1  ph1b1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2
-xc12  ph1  ph1b2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4
-xc13  ph1  ph1b3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8
-xc14  ph1  ph1b4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16
+xc10  ph1  ph1b0 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=1
+xc11  ph1  ph1b1 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=2
+xc12  ph1  ph1b2 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=4
+xc13  ph1  ph1b3 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=8
+xc14  ph1  ph1b4 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=16
 xs10  ph1b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu10  ph1b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs11  ph1b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
@@ -113,11 +114,11 @@ xu13  ph1b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122
 xs14  ph1b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu14  ph1b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xc20  ph2  ph2b0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=1
-xc21  ph2  ph2b1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2
-xc22  ph2  ph2b2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4
-xc23  ph2  ph2b3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8
-xc24  ph2  ph2b4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16
+xc20  ph2  ph2b0 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=1
+xc21  ph2  ph2b1 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=2
+xc22  ph2  ph2b2 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=4
+xc23  ph2  ph2b3 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=8
+xc24  ph2  ph2b4 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=16
 xs20  ph2b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu20  ph2b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs21  ph2b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
@@ -129,11 +130,11 @@ xu23  ph2b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122
 xs24  ph2b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu24  ph2b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xc30  ph3  ph3b0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=1
-xc31  ph3  ph3b1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2
-xc32  ph3  ph3b2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4
-xc33  ph3  ph3b3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8
-xc34  ph3  ph3b4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16
+xc30  ph3  ph3b0 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=1
+xc31  ph3  ph3b1 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=2
+xc32  ph3  ph3b2 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=4
+xc33  ph3  ph3b3 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=8
+xc34  ph3  ph3b4 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=16
 xs30  ph3b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu30  ph3b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs31  ph3b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
@@ -145,11 +146,11 @@ xu33  ph3b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122
 xs34  ph3b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu34  ph3b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xc40  ph4  ph4b0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=1
-xc41  ph4  ph4b1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2
-xc42  ph4  ph4b2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4
-xc43  ph4  ph4b3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8
-xc44  ph4  ph4b4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16
+xc40  ph4  ph4b0 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=1
+xc41  ph4  ph4b1 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=2
+xc42  ph4  ph4b2 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=4
+xc43  ph4  ph4b3 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=8
+xc44  ph4  ph4b4 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=16
 xs40  ph4b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu40  ph4b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs41  ph4b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
@@ -161,11 +162,11 @@ xu43  ph4b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122
 xs44  ph4b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu44  ph4b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xc50  ph5  ph5b0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=1
-xc51  ph5  ph5b1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2
-xc52  ph5  ph5b2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4
-xc53  ph5  ph5b3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8
-xc54  ph5  ph5b4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16
+xc50  ph5  ph5b0 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=1
+xc51  ph5  ph5b1 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=2
+xc52  ph5  ph5b2 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=4
+xc53  ph5  ph5b3 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=8
+xc54  ph5  ph5b4 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=16
 xs50  ph5b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu50  ph5b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs51  ph5b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
@@ -177,11 +178,11 @@ xu53  ph5b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122
 xs54  ph5b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu54  ph5b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xc60  ph6  ph6b0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=1
-xc61  ph6  ph6b1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2
-xc62  ph6  ph6b2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4
-xc63  ph6  ph6b3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8
-xc64  ph6  ph6b4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16
+xc60  ph6  ph6b0 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=1
+xc61  ph6  ph6b1 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=2
+xc62  ph6  ph6b2 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=4
+xc63  ph6  ph6b3 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=8
+xc64  ph6  ph6b4 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=16
 xs60  ph6b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu60  ph6b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs61  ph6b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
@@ -193,11 +194,11 @@ xu63  ph6b3 band3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122
 xs64  ph6b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu64  ph6b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xc70  ph7  ph7b0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=1
-xc71  ph7  ph7b1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2
-xc72  ph7  ph7b2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4
-xc73  ph7  ph7b3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8
-xc74  ph7  ph7b4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16
+xc70  ph7  ph7b0 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=1
+xc71  ph7  ph7b1 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=2
+xc72  ph7  ph7b2 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=4
+xc73  ph7  ph7b3 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=8
+xc74  ph7  ph7b4 sky130_fd_pr__cap_mim_m3_1 w=2.065 l=2.065 m=16
 xs70  ph7b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=1 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98
 xu70  ph7b0 band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs71  ph7b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=2 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98
@@ -210,16 +211,17 @@ xs74  ph7b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0
 xu74  ph7b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- fixed load
-* 76 fF on every node places the bank's middle near 650 MHz at the search
-* code (tt), where the pfet_01v8 overdrive keeps the gain near 1.4 GHz/V at 800 MHz
-xcf0  ph0  vss  sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 m=1
-xcf1  ph1  vss  sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 m=1
-xcf2  ph2  vss  sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 m=1
-xcf3  ph3  vss  sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 m=1
-xcf4  ph4  vss  sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 m=1
-xcf5  ph5  vss  sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 m=1
-xcf6  ph6  vss  sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 m=1
-xcf7  ph7  vss  sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 m=1
+* 38 fF on every node, with about 50 fF of drawn wiring outside the bank,
+* places the bank's middle near 650 MHz at the search code (tt), where the
+* pfet_01v8 overdrive keeps the gain near 1.4 GHz/V at 800 MHz
+xcf0  ph0  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
+xcf1  ph1  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
+xcf2  ph2  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
+xcf3  ph3  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
+xcf4  ph4  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
+xcf5  ph5  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
+xcf6  ph6  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
+xcf7  ph7  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
 
 * ---------------------------------------------------------------- wiring
 * The extracted layout carries the wiring load, so none is given here.

@@ -30,8 +30,8 @@ METALS = ["li", "met1", "met2", "met3", "met4"]
 SLICE  = 13.2                      # node slice pitch
 SLICES = 8
 BANK_X = 0.75                      # bank origin in the slice
-UNIT   = 2.15                      # MIM unit
-FIXED  = 6.0                       # fixed load
+UNIT   = 2.065                     # MIM unit
+FIXED  = 4.2                       # fixed load
 TRACK_Y0, TRACK_PITCH, TRACK_W = 10.2, 0.7, 0.3
 P_Y      = 23.8                    # PMOS row
 VREG_Y   = 34.5                    # vreg tap rail
@@ -171,10 +171,11 @@ def tap_strip(kind, x1, y1, x2, y2, metal=True, span=None):
 
 
 def mim(x, y, size):
+    x, y = snap(x), snap(y)
     box("capm", x, y, x + size, y + size)
     box("met4", x, y, x + size, y + size)
     count = int((size - 0.3 + 0.2) / 0.4)
-    offset = (size - (count * 0.4 - 0.2)) / 2
+    offset = snap((size - (count * 0.4 - 0.2)) / 2)
     for i in range(count):
         for j in range(count):
             box("via3", x + offset + 0.4 * i, y + offset + 0.4 * j,
@@ -276,7 +277,7 @@ def node_slice(k):
         low = min(rows[r] for _, r in cells)
         high = max(rows[r] for _, r in cells) + UNIT
         box("met3", bx + plates[bit][0], by + low - 0.14, bx + plates[bit][1], by + high + 0.14)
-    mim(bx + 2.575, by + 27.0, FIXED)
+    mim(bx + 4.5 + (UNIT - FIXED) / 2, by + 27.0, FIXED)
 
     # top plate: one met4 strap a unit column, joined below the bank, so that
     # little met4 lies over the bottom plates
@@ -314,7 +315,7 @@ for name in [f"shield{k}" for k in range(9)]:
         stack(x, y, "met1", "met2")
 box("met3", ring_x1, BANK_Y + 27.0 - 0.14, ring_x2, TOP)
 for x in (ring_x1 + 0.25, ring_x2 - 0.25):
-    for y in (BANK_Y + 28.0, BANK_Y + 31.0):
+    for y in (BANK_Y + 28.0, BANK_Y + 26.0 + FIXED):
         stack(x, y, "met1", "met3")
 
 # bus tracks, start and bands
