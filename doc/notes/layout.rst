@@ -13,7 +13,7 @@ The ring is drawn by one klayout.db script (``make layout`` writes
 with plain polygons on the kit's layers. It is built from eight equal node
 slices, 13.2 µm apart, one for each of ph0 to ph7, so every node has the same
 devices, the same bank and the same wiring. A p-tap guard ring on vss
-surrounds the array, and the cell measures 109.1 by 89.1 µm (9715 µm²).
+surrounds the array, and the cell measures 109.1 by 87.3 µm (9519 µm²).
 
 From the bottom, each slice holds these rows:
 
@@ -28,8 +28,9 @@ From the bottom, each slice holds these rows:
 * The five band lines on met3, then a p-tap rail with met1 on vss.
 * Bank switches (0.7/0.15 fingers), one column a bit, each with its own p-tap
   strip.
-* The MIM bank (31 units of 2.15 µm in four columns) and the fixed 6 × 6 µm
-  load, whose bottom plate is a vss met3 strip shared by all slices.
+* The MIM bank (31 units of 2.065 µm in four columns) and the fixed 4.2 × 4.2 µm
+  load, centred under the two middle top-plate straps. Its bottom plate is a
+  vss met3 strip shared by all slices.
 
 Three met3 straps cross the bus in every slice: the node's own output and the
 gates of the main and keeper inverters, which land on tracks k + 3 and k + 4.
@@ -86,34 +87,51 @@ CORNER`` on commit f8cbf06 and, for the estimates, from the same deck on the
 schematic of that commit's parent with its wire estimates restored
 (``--schematic``).
 
+Once the fixed load and the bank unit were cut to take the wiring back (ring
+notes, section 7), the row gave the figures below, from ``signoff run
+signoff/ring.toml`` on commit 0c959d7 (extracted ring, DRC, LVS and the fault
+passed). The ratio is taken against the same schematic with estimates.
+
+=======  ====================  ==========================  ==============
+corner   extracted ring (MHz)  schematic with 15 fF (MHz)  ratio
+=======  ====================  ==========================  ==============
+tt       1114.8                1110.3                      1.004
+ss       1059.1                1032.8                      1.025
+ff       1099.6                1121.0                      0.981
+=======  ====================  ==========================  ==============
+
 3 Extracted capacitance
 -----------------------
 
 Magic extracts capacitance only (parasitics "c"), and ``make capacitance``
 prints each node's wiring load from the extracted netlist, split by what lies
-on its far side. The table gives the figures of the layout of commit f407b56,
-which is unchanged since.
+on its far side. The table gives the figures of the layout of commit 0c959d7
+(fixed load 4.2 µm, unit 2.065 µm) beside the schematic's former estimate and
+the total of the earlier layout (commit f407b56, fixed load 6.0 µm, unit
+2.15 µm, unchanged until 0c959d7).
 
-====  ============  ==================  =====================  ==========
-node  other (fF)    other nodes (fF)    own bank plates (fF)   total (fF)
-====  ============  ==================  =====================  ==========
-ph0   40.61         9.14                23.78                  73.54
-ph1   39.70         10.05               23.78                  73.53
-ph2   39.69         10.05               23.78                  73.53
-ph3   39.74         10.04               23.78                  73.56
-ph4   39.68         10.06               23.78                  73.51
-ph5   39.67         10.06               23.78                  73.51
-ph6   39.67         10.06               23.78                  73.51
-ph7   40.52         9.17                23.78                  73.47
-====  ============  ==================  =====================  ==========
+====  ========  ======  ===========  ===========  ==========  ===========
+node  estimate  other   other nodes  own bank     total       total before
+      (fF)      (fF)    (fF)         plates (fF)  (fF)        (fF)
+====  ========  ======  ===========  ===========  ==========  ===========
+ph0   15        38.78   9.04         23.08        70.90       73.54
+ph1   15        37.98   9.85         23.08        70.90       73.53
+ph2   15        37.97   9.85         23.08        70.90       73.53
+ph3   15        38.02   9.84         23.08        70.93       73.56
+ph4   15        37.96   9.85         23.08        70.89       73.51
+ph5   15        37.95   9.85         23.08        70.88       73.51
+ph6   15        37.95   9.86         23.08        70.89       73.51
+ph7   15        38.69   9.07         23.08        70.83       73.47
+====  ========  ======  ===========  ===========  ==========  ===========
 
-Every node carries 73.5 fF against the schematic's former estimate of 15 fF,
-and the nodes differ by 0.125 % of their mean (ph3 highest, ph7 lowest). The
-part to the node's own bottom plates (0.77 fF a unit) lies in series with the
-bank's switches, so it loads the node fully only where a bit is on. ph0 and
-ph7 carry 0.9 fF less towards other nodes and as much more towards other
-nets, which fits their having a ring track beyond only one of their two
-shields.
+Every node carries 70.9 fF against the schematic's former estimate of 15 fF,
+and the nodes differ by 0.141 % of their mean (ph3 highest, ph7 lowest). The
+smaller fixed MIM and units took 1.7 fF from the part towards other nets and
+0.7 fF from the part towards the bottom plates. The part to the node's own bottom plates (0.74 fF a unit) lies
+in series with the bank's switches, so it loads the node fully only where a
+bit is on, and it then adds to the unit's own MIM. ph0 and ph7 carry 0.8 fF
+less towards other nodes and as much more towards other nets, which fits
+their having a ring track beyond only one of their two shields.
 
 4 Return to the loop
 --------------------
@@ -139,7 +157,11 @@ run                         ring start (ns)  at -40 °C (ns)   CPU (s)
 schematic, cc27629          170.39           169.90           288.2
 Magic's netlist, 6b13e4e    171.44           170.92           675.2
 merged netlist, f8dd2c3     171.44           170.92           274.9
+re-centred bank, 0c959d7    170.28           169.81           148.7
 ==========================  ===============  ===============  ==========
+
+The last row's CPU is the user time of the whole ``signoff sim`` run from
+``/usr/bin/time``, ngspice included.
 
 The spacing bench at tt on the merged netlist (``signoff sim
 signoff/laneclock.toml spacing --corner tt``, commit 08351fd) met the phase
@@ -185,3 +207,13 @@ contact li of a bank switch came 0.165 µm from the drain li (0.17 µm rule),
 and Magic found licon.9 with psdm.5a, where the poly contact of a hold PMOS lay
 0.230 µm from its p-diffusion (0.235 µm rule). The gate bar of every device
 now starts 0.2 µm from the diffusion instead of 0.15 µm, which clears both.
+
+**Fixed MIM and top-plate vias off the grid.** In the first draw of the
+re-centred bank the fixed MIM of one slice came out 4.205 µm wide, because its
+origin (3.4325 µm into the bank) was off the 5 nm grid and its two edges
+snapped apart. Once the origin was snapped, the first DRC run found via3.1 and
+via3.2 errors in the bank's units and Magic's MiM contact width rule, because
+the vias' offset inside a 2.065 µm unit (0.3325 µm) was off the grid as well,
+so each via snapped to 0.195 or 0.205 µm. The offset is now snapped too, and
+DRC passes. The extraction was the same before and after the via fix, apart
+from its title line.
