@@ -74,10 +74,12 @@ xsd6  ph6  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32
 * ---------------------------------------------------------------- band bank
 * One bank per node. The 2.065 um MIM unit (9.8 fF typical) and the 0.7 fF of
 * wiring that each unit's bottom plate adds in the drawn ring give a step of
-* about 2.7 % of frequency at band 0 and 1.6 % at band 31, and a bank ratio
-* near 2.0 on the settled ring, which carries the spread that the window
-* leaves with two bands to spare at ss and ff. Each unit has its own
-* 0.7 um switch (RC near 15 ps against 150 ps edges).
+* about 2.4 % of frequency at band 0 and 1.2 % at band 31 (tt), and a bank
+* ratio of 1.8 to 2.0 on the settled ring, which carries the spread that the
+* window leaves with three bands to spare at ss and ff. The carries step by up
+* to twice as much, because an open bit keeps part of its load through its
+* plate's wiring. Each unit has its own 0.7 um switch (RC near 15 ps against
+* 150 ps edges).
 *
 * A weak PMOS holds each open unit's bottom plate near vreg. Left floating, the
 * plate is pumped by its switch's drain junction on every cycle and bled by

@@ -55,8 +55,8 @@ to m, so the kit draws its mismatch for the whole device.
        search code (tt)
    * - bank unit
      - MIM 2.065 × 2.065, switch 0.7 / 0.15
-     - with its 0.74 fF of bottom-plate wiring, keeps the band step near
-       840 MHz below 30 MHz
+     - with its 0.74 fF of bottom-plate wiring, a step of 2.4 % at band 0
+       and 1.2 % at band 31 (tt), twice that at a carry (section 7)
    * - bottom-plate pull-up
      - 0.42 / 2 PMOS, gate on the band bit
      - holds each open unit's plate near vreg
