@@ -330,3 +330,60 @@ spacing        ss_rc_low, ff_rc_high                       buffers (mismatch)
 
 The tuning bench at ff_hot is in section 6. The model and loop benches were left out of this round, since the model
 follows the block benches and the loop is far longer than any of them.
+
+9 Tuning and start-up on the extracted ring
+-------------------------------------------
+
+Once the benches simulate the extracted ring and its fixed load and bank unit
+were cut for the drawn wiring (ring notes, section 7), the tuning and start-up
+benches were run once at ss_cold and ff_hot on the layout of commit 0c959d7.
+The runs used the sign-off configuration with ``signoff sim
+signoff/laneclock.toml BENCH --corner ss --at temp=-40`` and ``--corner ff
+--at temp=125 --at vdd=1.71``, so the resistor and capacitor corners are those
+of ss and ff. Every figure below comes from the extracted ring with the other
+blocks as schematics. The table gives every figure that a row judges, with
+the row's limit.
+
+==========  ==========  ==============  ==========  ==============  ======
+bench       crossing    row             value       limit           result
+==========  ==========  ==============  ==========  ==============  ======
+startup     ss_cold     ring_start      175.0       max 200 ns      pass
+startup     ff_hot      ring_start      170.0       max 200 ns      pass
+tuning      ss_cold     range_low       307.4       max 600 MHz     pass
+tuning      ss_cold     range_high      1077.8      min 800 MHz     pass
+tuning      ss_cold     band_overlap    0.933       min 0.25 band   pass
+tuning      ss_cold     dac_gain        0.689       max 0.8         pass
+tuning      ss_cold     band_margin     3.17        min 2 bands     pass
+tuning      ss_cold     drift_margin    0.398       min 0.1         pass
+tuning      ff_hot      range_low       492.1       max 600 MHz     pass
+tuning      ff_hot      range_high      1125.4      min 800 MHz     pass
+tuning      ff_hot      band_overlap    0.892       min 0.25 band   pass
+tuning      ff_hot      dac_gain        0.430       max 0.8         pass
+tuning      ff_hot      band_margin     2.86        min 2 bands     pass
+tuning      ff_hot      drift_margin    0.388       min 0.1         pass
+==========  ==========  ==============  ==========  ==============  ======
+
+The figures that no row judges are given in the next table, beside those of
+the schematic with estimates (section 6). The ring gain is the DAC gain times
+511 over the measured window.
+
+=====================  ================  ================  =================  =================
+figure                 ss_cold           ff_hot            ss_cold,           ff_hot,
+                                                           schematic          schematic
+=====================  ================  ================  =================  =================
+window (V)             1.343 to 1.554    1.202 to 1.386
+band near 800 MHz      3                 10
+ring gain (GHz/V)      1.67              1.19
+band step (MHz)        34.5              28.8              29.7               23.1
+band margin (bands)    3.17              2.86              2.46               3.48
+fine ratio             1.614             1.311
+bench CPU (s)          663               728
+=====================  ================  ================  =================  =================
+
+Every row is met at both crossings, and the ring starts at least 25 ns
+inside its limit at each. The band margin of the re-centred ring is 2.86
+bands at ff_hot, where 600 MHz lies near the slow end of the bank, and 3.17
+at ss_cold, where 800 MHz lies near the fast end. The band step of 34.5 MHz at ss_cold is the largest of
+any run and misses the 30 MHz of the range budget, for the reason given in
+the ring notes (section 7). The start-up runs took 77 s (ss_cold) and 102 s
+(ff_hot) of CPU.
