@@ -334,9 +334,8 @@ follows the block benches and the loop is far longer than any of them.
 9 Tuning and start-up on the extracted ring
 -------------------------------------------
 
-Once the benches simulate the extracted ring and its fixed load and bank unit
-were cut for the drawn wiring (ring notes, section 7), the tuning and start-up
-benches were run once at ss_cold and ff_hot on the layout of commit 0c959d7.
+After the ring's fixed load and bank unit were cut for its drawn wiring (ring
+notes, section 7), the tuning and start-up benches were run once at ss_cold and ff_hot on the layout of commit 0c959d7.
 The runs used the sign-off configuration with ``signoff sim
 signoff/laneclock.toml BENCH --corner ss --at temp=-40`` and ``--corner ff
 --at temp=125 --at vdd=1.71``, so the resistor and capacitor corners are those

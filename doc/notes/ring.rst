@@ -915,6 +915,11 @@ layout, with less wiring on each bit line or wiring in proportion to the
 bit's weight. The search's window row must carry the larger step until then
 (model notes).
 
+The start-up bench on the same ring (``signoff sim signoff/laneclock.toml
+startup --corner tt``, commit 0c959d7) gave a ring start of 170.3 ns, and
+169.8 ns at −40 °C, against 171.4 and 170.9 ns before (layout notes,
+section 4). The crossings are in the crossing notes, section 9.
+
 The attempts on the plan are listed below (extracted ring, tuning bench).
 
 =======  ==============================  ==============================================
