@@ -106,12 +106,14 @@ image puts it:
 | Verilator 5 | the co-simulated logic in the transistor loop, and lint |
 | Icarus Verilog 13 | the loop model, the logic bench and the reset test |
 | Yosys with read_slang | synthesis check of the logic |
-| sky130A under `$PDK_ROOT` | device models (`libs.tech/combined`) and standard cells |
+| KLayout's Python module (`$PYTHON_EXE`) | the ring's layout script and its picture |
+| Magic and netgen | the ring's DRC, extraction and LVS, run by `signoff` |
+| sky130A under `$PDK_ROOT` | device models (`libs.tech/combined`), standard cells and the DRC decks |
 | Python 3 with NumPy and pytest | benches, fits, the noise budget and their tests |
 | matplotlib (optional) | only to redraw the committed plots under `doc/plots/` |
 
 On a fresh machine, the main job runs the loop model at the typical corner. It
-simulates the block benches at tt, fits the model, estimates the noise budget
+draws and extracts the ring, simulates the block benches at tt, fits the model, estimates the noise budget
 and then runs the search and lock for words 6, 7 and 8 in both dwell modes:
 
 ```
