@@ -174,26 +174,52 @@ def parse_output(text):
 
 # ---------------------------------------------------------------- build and run
 
-def build(workdir):
-    """Compile the model, the bench and the RTL with Icarus into workdir."""
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        raise ModelError("iverilog or vvp is missing")
-    workdir.mkdir(parents=True, exist_ok=True)
+def sources():
+    """Model, bench and RTL sources in compile order."""
     # The case runner sits apart from the model blocks, so that a bench
     # compiling model/*.sv gets no second top.
     # The RTL goes first, because the benches import its address package.
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv")) \
+    files = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv")) \
         + [ROOT / "model" / "bench" / "model_bench.sv"]
-    if not any(p.name == "laneclock_ctrl.sv" for p in sources):
+    if not any(p.name == "laneclock_ctrl.sv" for p in files):
         raise ModelError("rtl/laneclock_ctrl.sv is missing")
-    image = workdir / "model_bench.vvp"
-    proc = subprocess.run(["iverilog", "-g2012", "-s", "model_bench", "-o", str(image)]
-                          + [str(p) for p in sources],
-                          capture_output=True, text=True)
+    return files
+
+
+def build(workdir, simulator="verilator"):
+    """Compile the model, the bench and the RTL into workdir; return the image.
+
+    simulator is verilator (an executable) or icarus (a vvp image)."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    if simulator == "icarus":
+        if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+            raise ModelError("iverilog or vvp is missing")
+        image = workdir / "model_bench.vvp"
+        command = ["iverilog", "-g2012", "-s", "model_bench", "-o", str(image)]
+    elif simulator == "verilator":
+        if shutil.which("verilator") is None:
+            raise ModelError("verilator is missing")
+        image = workdir / "verilator" / "model_bench"
+        # Every delay of the model is a tenth of the reference period and never
+        # zero, so Verilator's zero-delay scheduling is switched off.
+        command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-j", "1",
+                   "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "model_bench",
+                   "--Mdir", str(image.parent), "-o", image.name]
+    else:
+        raise ModelError("unknown simulator %r" % simulator)
+    proc = subprocess.run(command + [str(p) for p in sources()], capture_output=True, text=True)
     (workdir / "build.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise ModelError("model build failed: %s" % proc.stderr.strip()[:500])
+    if proc.returncode != 0 or not image.exists():
+        raise ModelError("model build failed: %s" % proc.stderr.strip()[-500:])
     return image
+
+
+def runner(image):
+    """Command that runs a built image."""
+    image = Path(image).resolve()
+    if image.suffix == ".vvp":
+        return ["vvp", "-n", str(image)]
+    return [str(image)]
 
 
 def plusargs(params, table_path, seed, noise_path=None):
@@ -274,7 +300,7 @@ def run_cases(image, cases, params, workdir, name, jobs=2, seed=1, timeout=1500,
         case_path = workdir / ("%s_%d.cases" % (name, k))
         log_path = workdir / ("%s_%d.log" % (name, k))
         case_path.write_text("".join(c.line() + "\n" for c in chunk))
-        command = ["vvp", "-n", str(image), "+cases=%s" % case_path] \
+        command = runner(image) + ["+cases=%s" % case_path] \
             + plusargs(params, table_path, seed, noise_path)
         with open(log_path, "w") as log:
             try:

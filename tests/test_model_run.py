@@ -101,6 +101,33 @@ def test_model_locks_at_the_word(tmp_path):
         assert results[case.index]["cycles_mean"] == pytest.approx(case.word, abs=0.01)
 
 
+
+def test_verilator_matches_icarus_case_by_case(tmp_path):
+    params = provisional()
+    noise = np.random.default_rng(3).normal(0.0, 2e-4, 4096)
+    params["noise_path"] = tmp_path / "noise.txt"
+    params["noise_path"].write_text("%d 5.0\n" % noise.size
+                                    + "".join("%.9g\n" % v for v in noise))
+    cases = [run.Case(0, 8, 0, 0.3, run_cycles=300, hold_cycles=32),
+             run.Case(1, 6, 1, 0.7, shift_mhz=12.5, run_cycles=300, hold_cycles=32),
+             run.Case(2, 8, 0, 0.1, override=1, band=9, code=260, run_cycles=120,
+                      hold_cycles=0, step_cycle=60, step_ps=40.0, trace=1),
+             run.Case(3, 9, 1, 0.5, shift_mhz=-600.0, run_cycles=200, hold_cycles=0)]
+    logs = {}
+    for simulator in ("icarus", "verilator"):
+        folder = tmp_path / simulator
+        image = run.build(folder, simulator=simulator)
+        results, traces, _ = run.run_cases(image, cases, params, folder, "same", jobs=1)
+        assert len(results) == len(cases) and traces[2]
+        logs[simulator] = (folder / "same_0.log").read_text()
+    assert logs["icarus"] == logs["verilator"]
+
+
+def test_build_refuses_an_unknown_simulator(tmp_path):
+    with pytest.raises(run.ModelError):
+        run.build(tmp_path, simulator="none")
+
+
 BLOCKS_TB = """
 `timescale 1ps/1fs
 module blocks_tb;

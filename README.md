@@ -103,8 +103,8 @@ image puts it:
 |---|---|
 | `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim | every transistor bench and the loop with the logic co-simulated |
-| Verilator 5 | the co-simulated logic in the transistor loop, and lint |
-| Icarus Verilog 13 | the loop model, the logic bench and the reset test |
+| Verilator 5 | the loop model's cases, the co-simulated logic in the transistor loop, and lint |
+| Icarus Verilog 13 | the logic bench, the reset test and the loop model's cross-check |
 | Yosys with read_slang | synthesis check of the logic |
 | sky130A under `$PDK_ROOT` | device models (`libs.tech/combined`) and standard cells |
 | Python 3 with NumPy and pytest | benches, fits, the noise budget and their tests |
