@@ -119,7 +119,11 @@ def test_verilator_matches_icarus_case_by_case(tmp_path):
         image = run.build(folder, simulator=simulator)
         results, traces, _ = run.run_cases(image, cases, params, folder, "same", jobs=1)
         assert len(results) == len(cases) and traces[2]
-        logs[simulator] = (folder / "same_0.log").read_text()
+        # the simulators' own closing messages differ and are left out
+        logs[simulator] = [line for path in sorted(folder.glob("same_*.log"))
+                           for line in path.read_text().splitlines()
+                           if line.split(" ", 1)[0] in ("gains", "result", "trace", "done")]
+    assert len(logs["icarus"]) > len(cases) + 60
     assert logs["icarus"] == logs["verilator"]
 
 
