@@ -1451,3 +1451,86 @@ The loop bench's narrow fit runs the same regulator step and chain timing,
 so its fit loses the 670 ns deck (328 s of wall time in the tt run of
 cc27629) and about a fifth of its chains' time points. The loop bench was
 not run.
+
+7.20 Model cases on Verilator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench now compiles the model, its case runner and the logic with
+Verilator (``--binary --timing``) and runs every case on that executable.
+The compile takes about 17 s of CPU at each corner. Icarus stays as the
+second simulator of the same sources. A unit test runs four short cases on
+both builds, among them a phase step with its trace lines and a word outside
+the ring's range, and requires the gains, result and trace lines to be equal
+character by character.
+
+Both builds gave the same output for every case in the tt runs below, which
+simulate the extracted ring. The fit was the same in both runs (identical
+ring table and vreg noise sequence), and the 144 lock, 2400 sweep and 100
+range result lines were identical, as was every line that the bench prints
+apart from its timing. The cases took 22 s of wall time with two jobs, the
+compile included, against 310 s on Icarus. The progress lines of
+``make model`` are unchanged.
+
+The table gives the model bench before and after the change at tt
+(``signoff sim`` of the model bench with ``MODEL_JOBS=2`` on the shared
+machine). The run before is f1c8a36 and the run after is the code of
+ada4a92. CPU is the bench's last line.
+
+=====================  ===============  ===============
+row                    tt, f1c8a36      tt, ada4a92
+=====================  ===============  ===============
+lock_adaptive          1.46 us          1.46 us
+lock_fixed             1.99 us          1.99 us
+same_band              0                0
+range_flag             0                0
+acquisition_window     0.453            0.453
+bandwidth              3.55 MHz         3.55 MHz
+jitter                 21.31 ps         21.31 ps
+chain_jitter           19.96 ps         19.96 ps
+spur                   -34.0 dBc        -34.0 dBc
+sweep cases            2400             2400
+cases, wall            310 s            22 s
+bench, wall            10.2 min         6.5 min
+bench, CPU             21.4 min         12.9 min
+=====================  ===============  ===============
+
+The ss and ff runs of the same code follow. They were not run on Icarus,
+because the tt runs already compare the two simulators case by case.
+
+=====================  ============  ============
+row                    ss, ada4a92   ff, ada4a92
+=====================  ============  ============
+lock_adaptive          1.97 us       1.63 us
+lock_fixed             3.99 us       2.16 us
+same_band              0             0
+range_flag             0             0
+acquisition_window     0.327         0.538
+bandwidth              4.24 MHz      2.59 MHz
+jitter                 19.19 ps      24.81 ps
+chain_jitter           17.72 ps      23.57 ps
+spur                   -33.9 dBc     -34.0 dBc
+sweep cases            1536          1744
+bench, wall            5.0 min       7.4 min
+bench, CPU             10.1 min      14.6 min
+=====================  ============  ============
+
+The bandwidth at ss misses its limit of 4 MHz, and both lock times at ss lie
+within 0.03 us of theirs. The cause is the extracted ring, not the
+simulator. At ss it spans 331.2 to 881.2 MHz, against 976.8 MHz at the top
+on the schematic, so word 8 locks on band 0 at code 314 to 316. The fitted
+DAC gain there is 0.417 MHz a code, which raises kp_track to 97, and the
+linearised bandwidth follows. The schematic ring gave 3.06 MHz, 1.38 us and
+1.81 us at ss (section 7.19). The fix is a ring whose band 0 reaches well
+above 800 MHz at ss on the extracted layout (ring notes), and the model
+bench was not changed for it.
+
+The bench still misses 12 CPU minutes at tt by 0.9 minutes and at ff by
+2.6. What remains is the fit and the noise budget. At tt the regulator chain
+took 89 s of wall time, the five ring chains ran until 324 s on two jobs,
+and the noise budget's ngspice runs took 122 s of CPU (211 s in the run
+before, on a heavier load). Fewer shape bands were weighed and kept. Read
+from bands 0, 16 and 31 of the tt table, the shape would miss the measured
+bands 8 and 24 at codes 128 to 384 by up to 1.37 MHz, and by 0.43 MHz from
+bands 0, 8, 24 and 31, against 0.33 MHz for the shorter windows of section
+7.19. Each shape chain would still pay its own start, so the saving would
+be under a minute.
