@@ -742,7 +742,8 @@ def step_response(params, workdir, band, code, start_phase, step_ps, word=8, ste
     workdir = Path(workdir)
     if "ring_jitter_ps" not in params:
         raise ModelError("parameters lack the noise estimate; use prepare()")
-    image = build(workdir)
+    # A single short case runs faster on Icarus than Verilator compiles.
+    image = build(workdir, simulator="icarus")
     case = Case(0, word, 0, start_phase, override=1, band=band, code=code, run_cycles=cycles,
                 hold_cycles=0, step_cycle=step_cycle, step_ps=step_ps, trace=1)
     if registers is None:

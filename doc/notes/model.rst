@@ -1461,7 +1461,9 @@ The compile takes about 17 s of CPU at each corner. Icarus stays as the
 second simulator of the same sources. A unit test runs four short cases on
 both builds, among them a phase step with its trace lines and a word outside
 the ring's range, and requires the gains, result and trace lines to be equal
-character by character.
+character by character. The loop bench's three model runs of a phase step
+stay on Icarus, because each is a single short case and three Verilator
+compiles would cost about 50 s of CPU.
 
 Both builds gave the same output for every case in the tt runs below, which
 simulate the extracted ring. The fit was the same in both runs (identical
