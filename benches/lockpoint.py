@@ -36,6 +36,15 @@ LEAD = 1e-9                         # code run, start to its mean
 # band 7, code 260)
 STEPS = 50
 
+# Nominal lock band and DAC gain (Hz a code) of each process, from the lock
+# point runs without mismatch. Both are first guesses only, so a moved ring
+# costs a correction and never a wrong answer.
+PLAN = {
+    "tt": (3,  0.55e6),
+    "ss": (0,  0.46e6),
+    "ff": (5,  0.75e6),
+}
+
 TOLERANCE = 0.003                   # off target before the code is corrected
 ACCEPT = 0.01                       # off target that voids a bench
 CORRECTIONS = 2
@@ -130,6 +139,13 @@ def next_code(codes, frequencies, target=TARGET, gain=DAC_GAIN):
         raise measure.MeasureError("the frequency does not rise with the DAC code")
     code = codes[-1] + (target - frequencies[-1]) / gain
     return int(np.clip(np.round(code), 0, CODES - 1))
+
+
+def shifted(frequency, band, other, slope=BAND_SLOPE):
+    """Frequency of band other, from that of band on a period line of the given slope."""
+    if not (np.isfinite(frequency) and frequency > 0 and slope > 0):
+        raise measure.MeasureError("need a positive frequency and slope")
+    return float(frequency * (1 + slope * band) / (1 + slope * other))
 
 
 def gap(step):
@@ -258,6 +274,59 @@ def find(corner, folder, code_run=None):
         if abs(run.frequency / TARGET - 1) <= TOLERANCE:
             break
         following = next_code(*zip(*history))
+        if following == code:
+            break
+        code = following
+    if missed(run.frequency):
+        raise measure.MeasureError("band %d at code %d runs at %.1f MHz, not within %.0f %% of %.0f MHz"
+                                   % (band, last, run.frequency / 1e6, 100 * ACCEPT, TARGET / 1e6))
+    point = running.Point(levels, ring, run.frequency, amps, volts, step)
+    return LockPoint(band, last, run.frequency, f_band, point, run.result)
+
+
+def find_from_plan(corner, folder, code_run=None):
+    """Lock point of word 8 from the nominal plan of the corner's process.
+
+    One load run on the planned band at the search code chooses the band,
+    and code_run, as in find, is the check run at the code for 800 MHz. A
+    process without a plan takes the full search of find."""
+    if corner.process not in PLAN:
+        return find(corner, folder, code_run)
+    folder = Path(folder)
+    step = 1 / (STEPS * TARGET)
+    planned, gain = PLAN[corner.process]
+    if code_run is None:
+        def code_run(band, code, levels, ring, wait):
+            return load_code_run(corner, folder, band, code, levels, ring, wait)
+
+    # planned band at the search code, held ring on a typical load
+    levels = regulator_levels(corner, SEARCH_CODE, folder, "lock_regulator0", *TYPICAL_LOAD)
+    stop, since = FIRST_RUN
+    ring, t, vreg, current, clock = _run(corner, [(0, planned)], SEARCH_CODE, folder, "lock_first",
+                                         stop, step, levels, None)
+    f_planned, amps, volts = _mean(corner, t, vreg, current, clock, since, stop)
+    band = first_band(f_planned, planned)
+    f_band = shifted(f_planned, planned, band)
+    print("lock point: band %d at code %d %.1f MHz, band %d chosen"
+          % (planned, SEARCH_CODE, f_planned / 1e6, band))
+
+    # check runs on the chosen band
+    # The planned run is not settled, so corrections take the corner's gain
+    # from the first check run and the secant through the last two after it.
+    history = []
+    code = next_code([SEARCH_CODE], [f_band], gain=gain)
+    before = planned
+    for _ in range(1 + CORRECTIONS):
+        levels = regulator_levels(corner, code, folder, "lock_regulator_c%03d" % code, amps, volts, levels)
+        run, last = code_run(band, code, levels, ring, gap(band - before)), code
+        ring, before = run.ring, band
+        if run.amps > 0 and run.volts > 0:
+            amps, volts = run.amps, run.volts
+        history = [entry for entry in history if entry[0] != code] + [(code, run.frequency)]
+        print("lock point: band %d at code %d %.2f MHz" % (band, code, run.frequency / 1e6))
+        if abs(run.frequency / TARGET - 1) <= TOLERANCE:
+            break
+        following = next_code(*zip(*history), gain=gain)
         if following == code:
             break
         code = following

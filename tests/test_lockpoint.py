@@ -131,6 +131,16 @@ def test_missed_within_one_percent():
         lockpoint.missed(-800e6)
 
 
+def test_shifted_follows_the_period_line():
+    assert lockpoint.shifted(bank(4), 4, 6) == pytest.approx(bank(6))
+    assert lockpoint.shifted(bank(6), 6, 4) == pytest.approx(bank(4))
+    # a higher band is slower, and a steeper line moves it further
+    assert lockpoint.shifted(bank(4), 4, 6, 0.064) < lockpoint.shifted(bank(4), 4, 6) < bank(4)
+    for frequency, slope in ((0.0, 0.032), (np.nan, 0.032), (1e9, 0.0)):
+        with pytest.raises(MeasureError):
+            lockpoint.shifted(frequency, 4, 6, slope)
+
+
 def test_gap_grows_with_the_step():
     assert lockpoint.gap(0) == 0
     assert lockpoint.gap(1) == pytest.approx(4e-9) and lockpoint.gap(-1) == pytest.approx(4e-9)
@@ -164,6 +174,7 @@ class Ring:
 
 class Corner:
     name = "tt"
+    process = "tt"
     vdd = 1.8
 
 
@@ -239,3 +250,48 @@ def test_regulator_levels_garbled_or_off_fail(monkeypatch):
     monkeypatch.setattr(lockpoint.spice, "run", lambda *args, **kwargs: log)
     with pytest.raises(lockpoint.spice.SimError):
         lockpoint.regulator_levels(DeckCorner(), 260, "folder", "op", 4e-3, 1.4, guide)
+
+
+# ---------------------------------------------------------------- lock point from the plan
+
+def fake_window(ring, seen):
+    def window(band, code, levels, ring_nodes, wait):
+        seen.append((band, code, wait))
+        return lockpoint.CodeRun(ring.frequency(band, code), 0.0, 0.0, {"ph0": 0.6}, "window %d" % len(seen))
+    return window
+
+
+@pytest.mark.parametrize("base, gain", [(1.0e-9, 0.6e6), (0.95e-9, 0.4e6), (1.05e-9, 0.8e6)])
+def test_find_from_plan_locks_on_the_search_band(monkeypatch, base, gain):
+    ring, seen = Ring(base, gain), []
+    monkeypatch.setattr(lockpoint, "_run", ring.run)
+    monkeypatch.setattr(lockpoint, "regulator_levels",
+                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
+    point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
+    expected = max(b for b in range(32) if ring.frequency(b, lockpoint.SEARCH_CODE) >= lockpoint.TARGET)
+    assert point.band == expected
+    assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
+    assert [name for name, _, _ in ring.runs] == ["lock_first"]
+    assert ring.runs[0][1:] == ([lockpoint.PLAN["tt"][0]], lockpoint.SEARCH_CODE)
+    assert point.result == "window %d" % len(seen) and len(seen) <= 1 + lockpoint.CORRECTIONS
+    # the first window waits for the band to move off the planned one
+    assert seen[0][2] == lockpoint.gap(point.band - lockpoint.PLAN["tt"][0])
+
+
+def test_find_from_plan_without_a_plan_takes_the_full_search(monkeypatch):
+    ring, seen = Ring(), []
+    monkeypatch.setattr(lockpoint, "_run", ring.run)
+    monkeypatch.setattr(lockpoint, "regulator_levels",
+                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
+    corner = Corner()
+    corner.process = "sf"
+    lockpoint.find_from_plan(corner, "folder", fake_window(ring, seen))
+    assert [name for name, _, _ in ring.runs] == ["lock_first", "lock_search"]
+
+
+def test_find_from_plan_fails_where_no_code_reaches_the_target(monkeypatch):
+    ring = Ring(1.0e-9, 0.01e6)
+    monkeypatch.setattr(lockpoint, "_run", ring.run)
+    monkeypatch.setattr(lockpoint, "regulator_levels", lambda *args: {})
+    with pytest.raises(MeasureError):
+        lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, []))
