@@ -11,7 +11,9 @@ from benches.measure import MeasureError, crossings, frequency, spacing_error
 from benches.phases import core, rule
 
 TARGET = lockpoint.TARGET
-CYCLES = 8
+# Four cycles read the error within 0.03 ps and the frequency within 0.1 MHz
+# of eight, on the same windows of three mismatch samples (tt)
+CYCLES = 4
 # 100 steps a cycle move the error by 0.01 ps from 200 steps on the same
 # mismatch samples, for half the run's CPU
 STEPS = 100
@@ -57,7 +59,7 @@ def window(corner, band, code, levels, ring, wait):
 
 def main():
     corner = spice.Corner()
-    lock = lockpoint.find(corner, corner.dir, lambda *args: window(corner, *args))
+    lock = lockpoint.find_from_plan(corner, corner.dir, lambda *args: window(corner, *args))
 
     phase_edges, f = lock.result, lock.frequency
     error = spacing_error(phase_edges, 1 / f)
