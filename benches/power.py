@@ -60,7 +60,7 @@ def mean_power(t, current, vdd, start, stop):
 def main():
     corner = spice.Corner()
     vdd = corner.vdd
-    lock = lockpoint.find(corner, corner.dir)
+    lock = lockpoint.find_from_plan(corner, corner.dir)
 
     start, stop = LEAD, LEAD + WINDOW
     text, columns = deck(corner, lock, stop)

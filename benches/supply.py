@@ -161,7 +161,7 @@ def main():
     corner = spice.Corner()
     print("supply bench at corner %s (transistors, noiseless: deterministic supply-induced jitter)"
           % corner.name)
-    lock = lockpoint.find(corner, corner.dir / "lock")
+    lock = lockpoint.find_from_plan(corner, corner.dir / "lock")
     band, code, point = lock.band, lock.code, lock.point
 
     # quiet twin and toned runs from one running point; ngspice is
