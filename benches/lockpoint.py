@@ -45,11 +45,6 @@ PLAN = {
     "ff": (5,  0.75e6),
 }
 
-# The planned run, unsettled and seen from up to three bands away, fits a
-# flatter line than the settled bank (0.019 to 0.028 on the extracted ring at
-# tt, 30 mismatch samples).
-PLAN_SLOPE = 0.024
-
 TOLERANCE = 0.003                   # off target before the code is corrected
 ACCEPT = 0.01                       # off target that voids a bench
 CORRECTIONS = 2
@@ -310,8 +305,8 @@ def find_from_plan(corner, folder, code_run=None):
     ring, t, vreg, current, clock = _run(corner, [(0, planned)], SEARCH_CODE, folder, "lock_first",
                                          stop, step, levels, None)
     f_planned, amps, volts = _mean(corner, t, vreg, current, clock, since, stop)
-    band = first_band(f_planned, planned, slope=PLAN_SLOPE)
-    f_band = shifted(f_planned, planned, band, PLAN_SLOPE)
+    band = first_band(f_planned, planned)
+    f_band = shifted(f_planned, planned, band)
     print("lock point: band %d at code %d %.1f MHz, band %d chosen"
           % (planned, SEARCH_CODE, f_planned / 1e6, band))
 

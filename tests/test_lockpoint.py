@@ -264,7 +264,6 @@ def fake_window(ring, seen):
 @pytest.mark.parametrize("base, gain", [(1.0e-9, 0.6e6), (0.95e-9, 0.4e6), (1.05e-9, 0.8e6)])
 def test_find_from_plan_locks_on_the_search_band(monkeypatch, base, gain):
     ring, seen = Ring(base, gain), []
-    monkeypatch.setattr(lockpoint, "PLAN_SLOPE", 0.032)
     monkeypatch.setattr(lockpoint, "_run", ring.run)
     monkeypatch.setattr(lockpoint, "regulator_levels",
                         lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
@@ -277,15 +276,6 @@ def test_find_from_plan_locks_on_the_search_band(monkeypatch, base, gain):
     assert point.result == "window %d" % len(seen) and len(seen) <= 1 + lockpoint.CORRECTIONS
     # the first window waits for the band to move off the planned one
     assert seen[0][2] == lockpoint.gap(point.band - lockpoint.PLAN["tt"][0])
-
-
-def test_find_from_plan_with_a_flatter_plan_slope_still_locks(monkeypatch):
-    ring, seen = Ring(1.0e-9, 0.6e6), []
-    monkeypatch.setattr(lockpoint, "_run", ring.run)
-    monkeypatch.setattr(lockpoint, "regulator_levels",
-                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
-    point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
-    assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
 
 
 def test_find_from_plan_without_a_plan_takes_the_full_search(monkeypatch):
