@@ -1002,3 +1002,102 @@ one window. At ff a sample took 65 s, because the bands near 800 MHz lie
 up to ten bands from band 6 and the run on two bands then waits up to 20 ns. The counter
 was not shortened, and its 27 counted reference periods still set its floor
 (section 6).
+
+8 Lock point from the plan
+--------------------------
+
+The power, spacing and supply benches take the lock point from a nominal
+plan of each process, which gives the band that the search is expected to
+end on and the DAC gain near 800 MHz. A load run of 8 ns, from the
+regulator's operating point at the typical load of section 7 with the ring
+held and released on the planned band at the search code, is averaged over
+its last 4 ns. The band line of section 7 (3.2 % of band 0's period a band)
+moves that reading to the band on which the search ends, and the plan's gain
+gives the code for 800 MHz. The regulator's operating point at the run's load
+then starts the check run on that band and code, which in the spacing bench
+is the window itself. A check run more than 0.3 % off target is corrected
+once with the plan's gain and then with the secant through the last two check
+runs, and a bench still stops with an error when its last run is more than
+1 % off. A process without a plan runs the search of section 7.
+
+The plan is given in the next table. The bands at tt and ff are those that
+the search of section 7 chose on the extracted ring without mismatch, and
+the gains are those of the code runs in section 7 (schematic). The band at
+ss was not measured on the extracted ring. It was placed five bands below tt
+as on the schematic and clipped to the bank.
+
+=======  ============  ======================
+process  planned band  DAC gain (MHz a code)
+=======  ============  ======================
+tt       3             0.55
+ss       0             0.46
+ff       5             0.75
+=======  ============  ======================
+
+The spacing window now holds four cycles in place of eight. On the windows
+of three mismatch samples at tt, the first four cycles read the error within
+0.03 ps and the frequency within 0.1 MHz of all eight.
+
+The single load run reads the ring about 0.3 % fast on its own band, and the
+band line is only an estimate away from it. Of the 30 samples at tt, 7 were
+within 0.3 % at their first check run, 21 needed one correction and 2 needed
+two. In 5 samples the chosen band ran 0.1 to 0.6 % below 800 MHz at the
+search code (from the secant through its check runs), so the search of
+section 7 would have ended one band lower. The spacing figure does not follow
+the band at that scale, and sample 1, which moved from band 1 to band 2,
+moved by -0.16 ps. A flatter band line of 2.4 % was tried on the same 30
+samples. It placed 12 samples on a band that ran below 800 MHz at the search
+code, because the bands above the planned one need the steeper line, and it
+saved no CPU (613 s against 566 s), so it was not kept.
+
+The spacing figures and CPU are given in the next table (extracted ring,
+``signoff sim`` with ``--samples`` at one corner). The run before is that of
+an export of commit 70ca227, with the search of section 7 and eight cycles.
+The CPU comes from ``/usr/bin/time`` of the whole run, with one core (``-j
+1``) for the runs of 3 and 10 samples and two for the runs of 30, on a
+machine shared with other simulations.
+
+======  =======  =======  ================  ======  ==========  ============  =======  ============
+corner  commit   samples  f_mhz             band    code        error_ps      CPU (s)  a sample (s)
+======  =======  =======  ================  ======  ==========  ============  =======  ============
+tt      70ca227  3        800.93 to 801.87  1 to 3  240 to 256  3.32 to 3.88  116      38.6
+tt      9a349b3  30       797.66 to 802.17  0 to 6  231 to 296  1.35 to 7.15  566      18.9
+ss      41e6770  10       799.10 to 799.86  0       242 to 379  1.60 to 6.10  232      23.2
+ff      41e6770  10       798.76 to 801.86  3 to 9  224 to 286  2.68 to 8.30  427      42.7
+======  =======  =======  ================  ======  ==========  ============  =======  ============
+
+The three samples of the run before moved by -0.16, +0.12 and +0.02 ps at
+tt, and every sample stays within the 10 ps row at the three corners. At ss
+band 0 ran at 759.5 to 816.4 MHz at the search code, below 800 MHz in 8 of
+the 10 samples, so the search ends on band 0 and the code climbs to 379.
+The search of section 7 stops with an error on such a sample, because no
+band reaches 800 MHz at the search code. The band margin of the tuning bench
+covers this case and was not run here. At ff a sample takes more than twice
+the CPU of a sample at tt for the same number of runs, and 9 of the 10
+samples needed one correction.
+
+A spacing sample at tt now takes 19 s against 39 s, still above the 8 s that
+four minutes for 30 samples allow. The planned run and its two operating
+points are fixed, and each correction adds an operating point and a window.
+
+The power figures are given in the next table (extracted ring, ``signoff
+sim`` at one corner with one core and one worker, before on an export of
+commit 70ca227 and after on 41e6770).
+
+============  =========  ======  ======  =========  ======
+figure        tt before  tt      ss      ff before  ff
+============  =========  ======  ======  =========  ======
+band, code    3, 260     3, 262  0, 316  5, 256     5, 258
+f_mhz         800.46     799.99  799.90  798.08     798.67
+ring_mw       6.442      6.439   6.316   6.302      6.303
+regulator_mw  1.616      1.592   1.544   1.742      1.749
+buffers_mw    2.443      2.443   2.260   2.698      2.688
+samplers_mw   0.167      0.158   0.157   0.198      0.192
+total_mw      12.363     12.340  11.965  12.743     12.734
+CPU (s)       43.9       34.9    29.6    83.7       70.4
+============  =========  ======  ======  =========  ======
+
+The total moves by 0.02 mW at tt and 0.01 mW at ff, within the 22 mW row.
+At ff the power deck itself takes most of the bench's CPU, so the plan saves
+13 s of 84. The counter bench was not changed. Its 27 counted reference
+periods still set its floor (section 6).
