@@ -909,7 +909,7 @@ moves are not separated.
 
 The windows keep 100 steps a cycle. The same bench at 50 steps, from the
 same lock point at tt, gave the figures of the next table. The whole rail
-crossed its 10 ps limit and the buffer rail fell by a third, so 50 steps are
+crossed its 10 ps limit and the buffer rail fell by more than a third, so 50 steps are
 too coarse for these figures.
 
 ======================  =========  ========

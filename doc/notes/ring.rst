@@ -1080,6 +1080,13 @@ A spacing sample at tt now takes 19 s against 39 s, still above the 8 s that
 four minutes for 30 samples allow. The planned run and its two operating
 points are fixed, and each correction adds an operating point and a window.
 
+**Held run at band 6 at ss.** On the extracted ring the search of section 7
+stopped at ss before its first reading, in the power bench of an export of
+commit 70ca227 (``signoff sim`` at ss). Its held run at band 6 showed one
+ring cycle after 4 ns, so no frequency was read. The plan starts ss at band
+0, where the same run read 787.1 MHz, and the power, spacing and supply
+benches ran at ss after the change.
+
 The power figures are given in the next table (extracted ring, ``signoff
 sim`` at one corner with one core and one worker, before on an export of
 commit 70ca227 and after on 41e6770).
