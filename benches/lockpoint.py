@@ -37,8 +37,8 @@ LEAD = 1e-9                         # code run, start to its mean
 STEPS = 50
 
 # Nominal lock band and DAC gain (Hz a code) of each process, from the lock
-# point runs without mismatch. Both are first guesses only, so a moved ring
-# costs a correction and never a wrong answer.
+# point runs without mismatch. Both are first guesses, and a ring that has
+# moved costs a correction run.
 PLAN = {
     "tt": (3,  0.55e6),
     "ss": (0,  0.46e6),
