@@ -36,13 +36,14 @@ LEAD = 1e-9                         # code run, start to its mean
 # band 7, code 260)
 STEPS = 50
 
-# Nominal lock band and DAC gain (Hz a code) of each process, from the lock
-# point runs without mismatch. Both are first guesses, and a ring that has
-# moved costs a correction run.
+# Nominal lock band and DAC gain (Hz a code) of each process on the
+# re-centred extracted ring (ring notes, section 8), from the power bench at
+# tt and ff and the model bench at ss without mismatch. Both are first
+# guesses, and a ring that has moved costs a correction run.
 PLAN = {
-    "tt": (3,  0.55e6),
-    "ss": (0,  0.46e6),
-    "ff": (5,  0.75e6),
+    "tt": (7,  0.57e6),
+    "ss": (3,  0.46e6),
+    "ff": (9,  0.72e6),
 }
 
 TOLERANCE = 0.003                   # off target before the code is corrected
@@ -310,14 +311,43 @@ def find_from_plan(corner, folder, code_run=None):
     print("lock point: band %d at code %d %.1f MHz, band %d chosen"
           % (planned, SEARCH_CODE, f_planned / 1e6, band))
 
-    # check runs on the chosen band
-    # The planned run is not settled, so corrections take the corner's gain
-    # from the first check run and the secant through the last two after it.
+    # check runs on the chosen band, and on the band below where the chosen
+    # one needs a code above the search code, because the search keeps the
+    # last band that reaches 800 MHz at the search code
+    before = planned
+    for _ in range(2):
+        run, last, ring, levels, amps, volts = _check_runs(
+            corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts)
+        before = band
+        if not below_search(last, band):
+            break
+        f_band = shifted(run.frequency, band, band - 1) + gain * (SEARCH_CODE - last)
+        band -= 1
+        print("lock point: band %d needs code %d above the search code, band %d taken"
+              % (band + 1, last, band))
+    if missed(run.frequency):
+        raise measure.MeasureError("band %d at code %d runs at %.1f MHz, not within %.0f %% of %.0f MHz"
+                                   % (band, last, run.frequency / 1e6, 100 * ACCEPT, TARGET / 1e6))
+    point = running.Point(levels, ring, run.frequency, amps, volts, step)
+    return LockPoint(band, last, run.frequency, f_band, point, run.result)
+
+
+def below_search(code, band, search=SEARCH_CODE):
+    """True where band reaches 800 MHz only above the search code, so the
+    search would have kept the band below it."""
+    return band > 0 and code > search
+
+
+def _check_runs(corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts):
+    """Code runs on band until it is within TOLERANCE of 800 MHz.
+
+    The planned run is not settled, so corrections take the corner's gain
+    from the first check run and the secant through the last two after it."""
     history = []
     code = next_code([SEARCH_CODE], [f_band], gain=gain)
-    before = planned
     for _ in range(1 + CORRECTIONS):
-        levels = regulator_levels(corner, code, folder, "lock_regulator_c%03d" % code, amps, volts, levels)
+        levels = regulator_levels(corner, code, folder, "lock_regulator_b%02d_c%03d" % (band, code),
+                                  amps, volts, levels)
         run, last = code_run(band, code, levels, ring, gap(band - before)), code
         ring, before = run.ring, band
         if run.amps > 0 and run.volts > 0:
@@ -330,8 +360,4 @@ def find_from_plan(corner, folder, code_run=None):
         if following == code:
             break
         code = following
-    if missed(run.frequency):
-        raise measure.MeasureError("band %d at code %d runs at %.1f MHz, not within %.0f %% of %.0f MHz"
-                                   % (band, last, run.frequency / 1e6, 100 * ACCEPT, TARGET / 1e6))
-    point = running.Point(levels, ring, run.frequency, amps, volts, step)
-    return LockPoint(band, last, run.frequency, f_band, point, run.result)
+    return run, last, ring, levels, amps, volts

@@ -295,3 +295,35 @@ def test_find_from_plan_fails_where_no_code_reaches_the_target(monkeypatch):
     monkeypatch.setattr(lockpoint, "regulator_levels", lambda *args: {})
     with pytest.raises(MeasureError):
         lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, []))
+
+
+def test_below_search_keeps_the_band_only_at_or_below_the_search_code():
+    code = lockpoint.SEARCH_CODE
+    assert lockpoint.below_search(code + 5, 4) and not lockpoint.below_search(code - 5, 4)
+    assert not lockpoint.below_search(code, 4)
+    # band 0 has no band below it
+    assert not lockpoint.below_search(code + 40, 0)
+
+
+class SteepRing(Ring):
+    """Ring whose bands step more than the lock point's band line, so the
+    first pick from the planned band lands one band too slow."""
+
+    def frequency(self, band, code):
+        return 1 / (self.base * (1 + 0.045 * np.asarray(band))) + self.gain * (code - lockpoint.SEARCH_CODE)
+
+
+def test_find_from_plan_steps_back_a_band_that_needs_a_code_above_the_search_code(monkeypatch):
+    ring, seen = SteepRing(0.8407e-9, 0.6e6), []
+    planned = lockpoint.PLAN["tt"][0]
+    expected = max(b for b in range(32) if ring.frequency(b, lockpoint.SEARCH_CODE) >= lockpoint.TARGET)
+    picked = lockpoint.first_band(ring.frequency(planned, lockpoint.SEARCH_CODE), planned)
+    assert picked == expected + 1
+    monkeypatch.setattr(lockpoint, "_run", ring.run)
+    monkeypatch.setattr(lockpoint, "regulator_levels",
+                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
+    point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
+    assert point.band == expected
+    assert point.code <= lockpoint.SEARCH_CODE
+    assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
+    assert [band for band, _, _ in seen][0] == expected + 1 and seen[-1][0] == expected
