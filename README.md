@@ -31,6 +31,17 @@ regulator's reference, and so the ring supply.
  vdd --> ldo (PMOS pass, 5T OTA, MIM) --vreg--> ring (4 stages, band bank) --ph[7:0]--> clkbuf x8 --clk[7:0]--> 60 fF spines
 ```
 
+The ring and its band bank are drawn by one klayout.db script
+(`layout/ring.py`) as eight equal node slices, 13.2 µm apart, with the ring's
+cross-connections on a bus of equal met2 tracks, each between two vss
+shields, so every node has the same devices, bank, route length and
+neighbours. The cell measures 109.1 by 87.3 µm (9519 µm²). Magic extracts it
+with capacitance only, netgen matches it to `analog/ring.sp`, and every bench
+that holds the ring simulates the extracted netlist. The picture below comes
+from `layout/plot.py`.
+
+![Ring layout](doc/plots/ring_layout.png)
+
 ## 2 Results
 
 The regulator chain, the ring's window and the band bank were redesigned after
