@@ -113,9 +113,9 @@ def sampler_turn(phase, errors):
     return (low + high) / 2
 
 
-def matched_edge(phase, locked, lead, errors, first=1):
-    """Edge of a free model record whose state is nearest the transistors'
-    at their step, for the model's step to land on.
+def matched_edges(phase, locked, lead, errors, first=1, states=1, separation=0.0):
+    """Edges of a free model record whose state is nearest the transistors'
+    at their step, for the model's step to land on, nearest first.
 
     lead is the transistor phase against its samplers' turn at the edges
     ahead of the step, and errors its decoded errors there (None matches
@@ -124,7 +124,9 @@ def matched_edge(phase, locked, lead, errors, first=1):
     ahead of it, and its cost is the distance of the last phase and of each
     change of phase from the transistors'. When no edge errs as the
     transistors over all their errors, the earliest are dropped one by one.
-    Returns (edge, cost, errors matched)."""
+    Up to `states` edges are returned, each with a last phase at least
+    `separation` cycle from those of the nearer ones. Returns a list of
+    (edge, cost, errors matched)."""
     phase = np.asarray(phase, dtype=float)
     locked = np.asarray(locked)
     lead = np.asarray(lead, dtype=float)
@@ -132,11 +134,13 @@ def matched_edge(phase, locked, lead, errors, first=1):
         raise CompareError("the matched state needs two to %d phases" % len(errors))
     if locked.size != phase.size:
         raise CompareError("lock flags and phases differ in length")
+    if states < 1:
+        raise CompareError("at least one matched state is needed")
     model_errors = waves.quantised_error(phase)
     drift = np.diff(lead)
     for count in range(len(errors), 0, -1):
         wanted = list(errors)[len(errors) - count:]
-        best = None
+        found = []
         for edge in range(max(first, count), phase.size):
             window = slice(edge - count, edge)
             if not np.all(locked[window]):
@@ -146,11 +150,46 @@ def matched_edge(phase, locked, lead, errors, first=1):
             ahead = phase[edge - lead.size:edge]
             cost = abs(float(waves.wrap(ahead[-1] - lead[-1])))
             cost += float(np.sum(np.abs(waves.wrap(np.diff(ahead)) - drift)))
-            if best is None or cost < best[1]:
-                best = (edge, cost, count)
-        if best is not None:
-            return best
+            found.append((cost, edge))
+        if not found:
+            continue
+        chosen = []
+        for cost, edge in sorted(found):
+            if all(abs(float(waves.wrap(phase[edge - 1] - phase[other - 1]))) >= separation
+                   for other, _, _ in chosen):
+                chosen.append((edge, cost, count))
+            if len(chosen) == states:
+                break
+        return chosen
     raise CompareError("no locked model edge errs as the transistors at the edge before the step")
+
+
+def matched_edge(phase, locked, lead, errors, first=1):
+    """The nearest of matched_edges: (edge, cost, errors matched)."""
+    return matched_edges(phase, locked, lead, errors, first)[0]
+
+
+def mean_response(responses, transistors, record):
+    """Mean settling and excursion of model responses from several states,
+    with the transistors' settling of the same kind.
+
+    responses and transistors are (settle, first, peak) as response() gives
+    them. Settling for good is compared when every record settles for good,
+    else the first return. A record that never comes back counts as the
+    record length, so the figure is then a lower bound. Returns (model
+    settle, model peak, transistor settle, kind, bound), where bound is
+    True for such a lower bound."""
+    if not responses:
+        raise CompareError("no model response to average")
+    both = list(responses) + [transistors]
+    kind = "for good" if all(r[0] is not None for r in both) else "first return"
+    settles = [r[0] if kind == "for good" else r[1] for r in both]
+    if all(value is None for value in settles[:-1]) and settles[-1] is None:
+        raise CompareError("neither record settles")
+    bound = any(value is None for value in settles)
+    settles = [record if value is None else value for value in settles]
+    return (float(np.mean(settles[:-1])), float(np.mean([r[2] for r in responses])),
+            settles[-1], kind, bound)
 
 
 def settling_pair(model, transistors):

@@ -43,6 +43,8 @@ MODEL_CYCLES      = 600
 MODEL_HOLD        = 64        # last cycles of the settling run judged as the hold
 HOLD_MINIMUM      = 32
 MODEL_FREE_CYCLES = 600       # model record without a step, searched for the matched state
+MATCHED_STATES    = 5         # model steps, one from each matched state
+MATCHED_SPACING   = 0.004     # cycles between the last phases of two matched states
 
 # STATUS: locked (bit 0), tracking gear (bit 2) and the fine loop (state 5)
 LOCKED, TRACKING, FINE_STATE = 0x0001, 0x0004, 5
@@ -534,32 +536,46 @@ def judge(bench, held_run, step_run, log=print):
             "%.0f ns" % lock_ns if lock_ns is not None else "never",
             MODEL_HOLD, " ".join("%+d" % e for e in waves.quantised_error(settle["phase"][-MODEL_HOLD:]))))
 
-    # The model's step lands on the edge whose state is nearest the
-    # transistors' at their step, because the answer of a bang-bang loop to
-    # a step of one sampler bin depends on where in its bin the phase lies
-    # and on the errors that the filter still holds.
+    # The model's step lands on each of the few edges whose state is
+    # nearest the transistors' at their step, because the answer of a
+    # bang-bang loop to a step of one sampler bin depends on where in its
+    # bin the phase lies and on the errors that the filter still holds. The
+    # mean over those states is compared, so one state's place in its bin
+    # does not decide the figure.
     free = model_record(params, folder / "free", bench.band, bench.model_code, stepped,
                         MODEL_START_PHASE, MODEL_FREE_CYCLES)
-    edge, cost, matched = compare.matched_edge(free["phase"], free["locked"], lead,
-                                               step_run["errors"][:index])
-    log("matched state: transistor errors %s and phase %s against the samplers' turn ahead of "
-        "the step; model edge %d with the last %d errors alike, phase %s, distance %.3f cycle" % (
-            " ".join("b" if e is None else "%+d" % e for e in step_run["errors"][:index]),
-            " ".join("%.3f" % p for p in lead), edge, matched,
-            " ".join("%.3f" % p for p in waves.wrap(free["phase"][edge - STEP_CENTRE:edge])), cost))
-    step_model = model_record(params, folder / "step", bench.band, bench.model_code, stepped,
-                              MODEL_START_PHASE, edge + after + MODEL_CODE_LATENCY + 2,
-                              step_cycle=edge - 1, step_ps=bench.step_ps)
-    model_index = compare.step_index(step_model["phase"], edge - 1, STEP_RING)
-    if model_index != edge:
-        raise LoopError("model step landed on edge %d, not the matched edge %d" % (model_index, edge))
-    model_response = compare.response(step_model["phase"],
-                                      compare.aligned_codes(step_model["code"], MODEL_CODE_LATENCY),
-                                      model_index, STEP_CENTRE, after, span)
-    log("step run (model): codes %s, phase %s" % (
-        " ".join("%d" % c for c in step_model["code"][model_index - STEP_BEFORE:model_index + after]),
-        " ".join("%.3f" % p for p in waves.wrap(step_model["phase"][model_index - STEP_BEFORE:model_index + after]
-                                                - step_model["phase"][model_index - STEP_BEFORE]))))
+    matches = compare.matched_edges(free["phase"], free["locked"], lead,
+                                    step_run["errors"][:index], states=MATCHED_STATES,
+                                    separation=MATCHED_SPACING)
+    log("matched states: transistor errors %s and phase %s against the samplers' turn ahead of "
+        "the step" % (" ".join("b" if e is None else "%+d" % e for e in step_run["errors"][:index]),
+                      " ".join("%.3f" % p for p in lead)))
+    responses = []
+    for number, (edge, cost, matched) in enumerate(matches):
+        step_model = model_record(params, folder / ("step%d" % number), bench.band,
+                                  bench.model_code, stepped, MODEL_START_PHASE,
+                                  edge + after + MODEL_CODE_LATENCY + 2,
+                                  step_cycle=edge - 1, step_ps=bench.step_ps)
+        model_index = compare.step_index(step_model["phase"], edge - 1, STEP_RING)
+        if model_index != edge:
+            raise LoopError("model step landed on edge %d, not the matched edge %d"
+                            % (model_index, edge))
+        model_response = compare.response(step_model["phase"],
+                                          compare.aligned_codes(step_model["code"],
+                                                                MODEL_CODE_LATENCY),
+                                          model_index, STEP_CENTRE, after, span)
+        responses.append(model_response)
+        shown = lambda value: "none" if value is None else "%.2f" % value
+        window = slice(model_index - STEP_BEFORE, model_index + after)
+        log("step run %d (model): edge %d with the last %d errors alike, phase %s, distance "
+            "%.3f cycle; settling for good %s, first return %s cycles, peak code excursion "
+            "%.2f codes; codes %s, phase %s" % (
+                number, edge, matched,
+                " ".join("%.3f" % p for p in waves.wrap(free["phase"][edge - STEP_CENTRE:edge])),
+                cost, shown(model_response[0]), shown(model_response[1]), model_response[2],
+                " ".join("%d" % c for c in step_model["code"][window]),
+                " ".join("%.3f" % p for p in waves.wrap(step_model["phase"][window]
+                                                        - step_model["phase"][window.start]))))
 
     figures = {}
     locked = bool(model_held and lock_held and counts_step and corrected and lock_sign is not False)
@@ -575,16 +591,23 @@ def judge(bench, held_run, step_run, log=print):
             "held" if lock_held else "not held", lock_peak,
             {True: "yes", False: "no", None: "not seen"}[lock_sign],
             "exact" if counts_step else "not exact", "yes" if corrected else "no"))
-    model_settle, settle, kind = compare.settling_pair(model_response, step_transistors)
     shown = lambda value: "none" if value is None else "%.2f" % value
-    log("step of %.1f ps: settling for good %s and %s cycles, first return %s and %s cycles, "
-        "peak code excursion %.2f and %.2f codes (model and transistors); settling compared %s"
-        % (bench.step_ps, shown(model_response[0]), shown(step_transistors[0]),
-           shown(model_response[1]), shown(step_transistors[1]), model_response[2],
-           step_transistors[2], kind))
-    if None in (model_settle, settle):
+    nearest = compare.settling_pair(responses[0], step_transistors)
+    nearest_pct = compare.agreement_pct((nearest[0], responses[0][2]),
+                                        (nearest[1], step_transistors[2]), after)
+    model_settle, model_peak, settle, kind, bound = compare.mean_response(
+        responses, step_transistors, after)
+    settles = [r[0] if kind == "for good" else r[1] for r in responses]
+    log("step of %.1f ps: transistors settle for good %s, first return %s cycles, peak code "
+        "excursion %.2f codes; model mean over %d matched states settles %s in %.2f cycles "
+        "(%s), peak code excursion %.2f codes (%.2f to %.2f); nearest state alone %.1f %%"
+        % (bench.step_ps, shown(step_transistors[0]), shown(step_transistors[1]),
+           step_transistors[2], len(responses), kind, model_settle,
+           " ".join(shown(v) for v in settles), model_peak,
+           min(r[2] for r in responses), max(r[2] for r in responses), nearest_pct))
+    if bound:
         log("a record did not settle within %d cycles; agreement_pct is a lower bound" % after)
-    figures["agreement_pct"] = compare.agreement_pct((model_settle, model_response[2]),
+    figures["agreement_pct"] = compare.agreement_pct((model_settle, model_peak),
                                                      (settle, step_transistors[2]), after)
     return figures
 
