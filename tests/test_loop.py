@@ -420,6 +420,45 @@ def test_matched_edge_is_the_nearest_state_with_the_same_errors():
         compare.matched_edge(phase, locked[:-1], falling, [1, 1, 1])
 
 
+def test_matched_edges_are_nearest_first_and_spaced():
+    cycle = np.round(np.concatenate([np.linspace(-0.06, 0.05, 12),
+                                     np.linspace(0.06, -0.05, 12)]), 3)
+    phase = np.tile(cycle, 6)
+    locked = np.ones(phase.size, dtype=int)
+    falling = np.array([0.05, 0.04])
+    chosen = compare.matched_edges(phase, locked, falling, [1, 1, 1], states=3, separation=0.005)
+    assert len(chosen) == 3
+    costs = [cost for _, cost, _ in chosen]
+    assert costs == sorted(costs) and costs[0] == pytest.approx(0.0, abs=1e-9)
+    last = [phase[edge - 1] for edge, _, _ in chosen]
+    assert all(abs(a - b) >= 0.005 for i, a in enumerate(last) for b in last[i + 1:])
+    # without spacing, the same state in the next bang-bang cycles comes next
+    repeated = compare.matched_edges(phase, locked, falling, [1, 1, 1], states=3)
+    assert [phase[edge - 1] for edge, _, _ in repeated] == pytest.approx([0.04] * 3)
+    assert compare.matched_edge(phase, locked, falling, [1, 1, 1]) == chosen[0]
+    with pytest.raises(compare.CompareError):
+        compare.matched_edges(phase, locked, falling, [1, 1, 1], states=0)
+
+
+def test_mean_response_over_states():
+    transistors = (10.0, 8.0, 4.0)
+    settle, peak, theirs, kind, bound = compare.mean_response(
+        [(12.0, 9.0, 3.0), (16.0, 9.0, 5.0)], transistors, 16)
+    assert (settle, peak, theirs, kind, bound) == (14.0, 4.0, 10.0, "for good", False)
+    # one state never settles for good: first returns are compared
+    settle, _, theirs, kind, bound = compare.mean_response(
+        [(None, 6.0, 3.0), (12.0, 10.0, 3.0)], transistors, 16)
+    assert (settle, theirs, kind, bound) == (8.0, 8.0, "first return", False)
+    # a state never comes back: the record length stands in, as a lower bound
+    settle, _, _, _, bound = compare.mean_response(
+        [(None, None, 3.0), (12.0, 10.0, 3.0)], transistors, 16)
+    assert settle == 13.0 and bound
+    with pytest.raises(compare.CompareError):
+        compare.mean_response([], transistors, 16)
+    with pytest.raises(compare.CompareError):
+        compare.mean_response([(None, None, 3.0)], (None, None, 4.0), 16)
+
+
 def test_agreement_is_the_worse_difference_both_ways():
     assert compare.agreement_pct((5.0, 10.0), (4.0, 10.0)) == pytest.approx(25.0)
     assert compare.agreement_pct((4.0, 12.0), (4.0, 10.0)) == pytest.approx(20.0)
