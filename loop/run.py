@@ -550,6 +550,7 @@ def judge(bench, held_run, step_run, log=print):
     log("matched states: transistor errors %s and phase %s against the samplers' turn ahead of "
         "the step" % (" ".join("b" if e is None else "%+d" % e for e in step_run["errors"][:index]),
                       " ".join("%.3f" % p for p in lead)))
+    shown = lambda value: "none" if value is None else "%.2f" % value
     responses = []
     for number, (edge, cost, matched) in enumerate(matches):
         step_model = model_record(params, folder / ("step%d" % number), bench.band,
@@ -565,7 +566,6 @@ def judge(bench, held_run, step_run, log=print):
                                                                 MODEL_CODE_LATENCY),
                                           model_index, STEP_CENTRE, after, span)
         responses.append(model_response)
-        shown = lambda value: "none" if value is None else "%.2f" % value
         window = slice(model_index - STEP_BEFORE, model_index + after)
         log("step run %d (model): edge %d with the last %d errors alike, phase %s, distance "
             "%.3f cycle; settling for good %s, first return %s cycles, peak code excursion "
@@ -591,23 +591,25 @@ def judge(bench, held_run, step_run, log=print):
             "held" if lock_held else "not held", lock_peak,
             {True: "yes", False: "no", None: "not seen"}[lock_sign],
             "exact" if counts_step else "not exact", "yes" if corrected else "no"))
-    shown = lambda value: "none" if value is None else "%.2f" % value
-    nearest = compare.settling_pair(responses[0], step_transistors)
-    nearest_pct = compare.agreement_pct((nearest[0], responses[0][2]),
-                                        (nearest[1], step_transistors[2]), after)
-    model_settle, model_peak, settle, kind, bound = compare.mean_response(
+    try:
+        nearest = compare.settling_pair(responses[0], step_transistors)
+        nearest_pct = "%.1f %%" % compare.agreement_pct((nearest[0], responses[0][2]),
+                                                        (nearest[1], step_transistors[2]), after)
+    except compare.CompareError:
+        nearest_pct = "not comparable"
+    model_settle, mean_peak, settle, kind, bound = compare.mean_response(
         responses, step_transistors, after)
     settles = [r[0] if kind == "for good" else r[1] for r in responses]
     log("step of %.1f ps: transistors settle for good %s, first return %s cycles, peak code "
         "excursion %.2f codes; model mean over %d matched states settles %s in %.2f cycles "
-        "(%s), peak code excursion %.2f codes (%.2f to %.2f); nearest state alone %.1f %%"
+        "(%s), peak code excursion %.2f codes (%.2f to %.2f); nearest state alone %s"
         % (bench.step_ps, shown(step_transistors[0]), shown(step_transistors[1]),
            step_transistors[2], len(responses), kind, model_settle,
-           " ".join(shown(v) for v in settles), model_peak,
+           " ".join(shown(v) for v in settles), mean_peak,
            min(r[2] for r in responses), max(r[2] for r in responses), nearest_pct))
     if bound:
         log("a record did not settle within %d cycles; agreement_pct is a lower bound" % after)
-    figures["agreement_pct"] = compare.agreement_pct((model_settle, model_peak),
+    figures["agreement_pct"] = compare.agreement_pct((model_settle, mean_peak),
                                                      (settle, step_transistors[2]), after)
     return figures
 
