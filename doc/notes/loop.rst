@@ -895,3 +895,39 @@ which the step lands more than the decks themselves, and the held-ring start
 of cc27629 was restored (c7cc2e2). The running start can come back once the
 comparison no longer rests on one state at the step.
 
+
+6.1 Mean over matched states on the extracted ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone sign-off run of main (a5b024f, extracted and re-centred ring)
+gave agreement_pct 37.3 % at tt, 53.5 % at ss and 70.0 % at ff, each from the
+one model state nearest the transistors' at the step. The model's step now
+lands on each of up to five matched edges of the free model run, nearest
+first, whose last phases lie at least 0.004 cycle apart. The figure compares
+the transistors' settling and excursion with the mean of the model's over
+those states. The nearest state's own figure is still logged.
+
+The loop bench was run with ``MODEL_JOBS=2 signoff sim signoff/laneclock.toml
+loop`` at tt and ss on commit 83cffdc (extracted ring, model). The
+transistor records repeat those of the clean-clone run exactly. The table
+gives the figures, transistors first in the settling and excursion columns.
+
+======  ======  =========  ========  ===================  ===========  ===========  =========
+corner  states  agreement  nearest   settling, cycles     excursion    model range  bench CPU
+======  ======  =========  ========  ===================  ===========  ===========  =========
+tt      5       23.0 %     37.3 %    10.32 / 12.69        3.67 / 3.87  10.82-14.17  13.9 min
+ss      2       24.8 %     53.5 %    7.69 / 9.59          3.67 / 3.33  7.39-11.79   11.8 min
+======  ======  =========  ========  ===================  ===========  ===========  =========
+
+The clean-clone run's bench took 17.4 and 14.7 CPU minutes at tt and ss. At
+ss only two edges of the free run err as the transistors did (+1, -1, -1)
+at distinct phases, because the model's limit cycle repeats its states. The
+row stays missed at both corners. Every model state at tt settles later than
+the transistors, so the gap is not the choice of state. Ahead of the step at
+tt the transistors' phase fell by 0.020 and 0.013 cycle a cycle and the
+model's by 0.010 to 0.012 at every matched state. After the step the model's
+phase kept rising for five cycles, up to 0.04 cycle above the transistors'
+peak, before its code's answer turned it. The transistor step run starts
+three cycles past the logic's release, with its integrator one to two codes
+below lock (section 6), which is the likely source of the faster drift.
+Attempt 2 tests it.
