@@ -925,9 +925,9 @@ at distinct phases, because the model's limit cycle repeats its states. The
 row stays missed at both corners. Every model state at tt settles later than
 the transistors, so the gap is not the choice of state. Ahead of the step at
 tt the transistors' phase fell by 0.020 and 0.013 cycle a cycle and the
-model's by 0.010 to 0.012 at every matched state. After the step the model's
+model's by 0.007 to 0.012 at every matched state. After the step the model's
 phase kept rising for five cycles, up to 0.04 cycle above the transistors'
 peak, before its code's answer turned it. The transistor step run starts
 three cycles past the logic's release, with its integrator one to two codes
 below lock (section 6), which is the likely source of the faster drift.
-Attempt 2 tests it.
+Section 6.2 tests it.
