@@ -931,3 +931,27 @@ peak, before its code's answer turned it. The transistor step run starts
 three cycles past the logic's release, with its integrator one to two codes
 below lock (section 6), which is the likely source of the faster drift.
 Section 6.2 tests it.
+
+6.2 Six cycles ahead of the step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor step run now holds six cycles in lock ahead of the step
+(STEP_BEFORE), so that their integrator comes nearer lock. The loop bench was
+run as in section 6.1 on commit 3d0c5d1 (extracted ring, model). The table
+gives the figures, transistors first.
+
+======  ======  =========  ========  ===================  ===========  ===========  =========
+corner  states  agreement  nearest   settling, cycles     excursion    model range  bench CPU
+======  ======  =========  ========  ===================  ===========  ===========  =========
+tt      5       51.7 %     16.0 %    13.79 / 14.01        4.00 / 6.07  3.67-8.00    16.4 min
+ss      4       17.2 %     14.5 %    11.37 / 12.81        5.33 / 6.25  5.00-9.33    14.2 min
+======  ======  =========  ========  ===================  ===========  ===========  =========
+
+At tt two model states did not settle for good within 16 cycles, so first
+returns were compared. The ss row is met, and the tt row is missed on the
+excursion, which one model state (8.00 codes) with its step close to a
+filter swing sets. The settling now agrees within 2 % at tt and 13 % at ss,
+so the transistors' faster settling in section 6.1 came from the state of
+their integrator at the step. The excursion's spread over the model states
+remains wider than the row's limit, and the longer step run costs about 2.5
+CPU minutes at each corner.
