@@ -949,8 +949,7 @@ ss      4       17.2 %     14.5 %    11.37 / 12.81        5.33 / 6.25  5.00-9.33
 
 At tt two model states did not settle for good within 16 cycles, so first
 returns were compared. The ss row is met, and the tt row is missed on the
-excursion, which one model state (8.00 codes) with its step close to a
-filter swing sets. The settling now agrees within 2 % at tt and 13 % at ss,
+excursion, whose model mean is raised by one state at 8.00 codes. The settling now agrees within 2 % at tt and 13 % at ss,
 so the transistors' faster settling in section 6.1 came from the state of
 their integrator at the step. The excursion's spread over the model states
 remains wider than the row's limit, and the longer step run costs about 2.5
