@@ -51,6 +51,12 @@ V_THRESHOLD = 0.5
 GAIN_MHZ = 0.65
 FILTER_GAINS = {"kp_acquire": 354, "ki_acquire": 177, "kp_track": 62, "ki_track": 28}
 TRAVEL_MHZ = 48 * 0.6
+
+# The regulator chain's noise is nearly fixed in DAC codes at every corner,
+# so kp_track is held at 0.28 code or more. Scaled down by a fast corner's
+# DAC gain, the tracking step falls below the noise's excursion and the
+# bang-bang loop slews.
+KP_TRACK_FLOOR = 72
 COUNT_MHZ = REF_MHZ / 32
 
 # Parallel simulations: MODEL_JOBS, else a share of the machine that leaves
@@ -97,6 +103,7 @@ def settings(mhz_per_code):
     scale = GAIN_MHZ / mhz_per_code
     values = {name: min(4095, max(1, int(round(value * scale))))
               for name, value in FILTER_GAINS.items()}
+    values["kp_track"] = max(values["kp_track"], KP_TRACK_FLOOR)
     values["travel"] = min(511, max(1, int(round(TRAVEL_MHZ / mhz_per_code))))
     values["preset_gain"] = min(255, max(1, int(round(4 * COUNT_MHZ / mhz_per_code))))
     return values
