@@ -1536,3 +1536,53 @@ bands 8 and 24 at codes 128 to 384 by up to 1.37 MHz, and by 0.43 MHz from
 bands 0, 8, 24 and 31, against 0.33 MHz for the shorter windows of section
 7.19. Each shape chain would still pay its own start, so the saving would
 be under a minute.
+
+7.21 Tracking gain at ff on the extracted ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone run of a5b024f (``signoff sim`` of the model bench on the
+extracted, re-centred ring) gave a bandwidth of 1.58 MHz at ff, below its
+limit of 2 MHz, against 3.43 MHz at tt and 3.62 MHz at ss. The wander of
+the word-8 lock cases was 32.84 ps rms at ff, against 18.69 ps at tt and
+18.02 ps at ss. Read case by case, nine of the sixteen ff cases lie at
+11.9 to 18.6 ps (16.94 ps rms), as at the other corners, and seven lie at
+24.2 to 60.4 ps. The loop is the same at ff except for its step in codes.
+The regulator chain's noise is nearly fixed in DAC codes at every corner,
+because a code moves vreg by 0.271, 0.275 and 0.270 mV at ff, tt and ss.
+The registers scale kp_track with the DAC gain alone, so the fitted gain of
+0.712 MHz a code at ff gives kp_track 57 (0.223 code), against 74 (0.289
+code) at tt and 94 (0.367 code) at ss. At ff the tracking step falls below
+the noise's excursion in some cases, the loop slews there, and the lower
+bang-bang gain of the larger wander lowers the bandwidth again.
+
+The fix holds kp_track at 72 (0.28 code) or more. It changes only a corner
+whose DAC gain exceeds 0.64 MHz a code, so the registers at tt and ss are
+unchanged, and the register file's reset value follows it from 62 to 72.
+The table gives the rows at ff before and after (``MODEL_JOBS=2 signoff sim
+signoff/laneclock.toml model --corner ff``, model on the extracted ring).
+The run before is the clean-clone run of a5b024f and the run after is the
+code of 121e535, with the reset value still at 62, which the bench does not
+use because every case writes its registers.
+
+=====================  ===============  ===============
+row                    ff, a5b024f      ff, 121e535
+=====================  ===============  ===============
+lock_adaptive          1.67 us          1.67 us
+lock_fixed             2.10 us          2.10 us
+same_band              0                0
+range_flag             0                0
+acquisition_window     0.542            0.542
+bandwidth              1.58 MHz         3.94 MHz
+kp_track               57               72
+word-8 wander          32.84 ps         19.71 ps
+cases above 30 ps      7 of 16          1 of 16
+limit cycle, peak      9.91 ps          12.52 ps
+jitter                 25.14 ps         22.54 ps
+spur                   -33.9 dBc        -31.9 dBc
+bench, CPU             22.4 min         15.7 min
+=====================  ===============  ===============
+
+Every model row is met at ff. The bandwidth lies 0.06 MHz under its upper
+limit, so a floor near 66 would centre it better and was not run. The
+larger step raises the limit-cycle tone by 2 dB, and the spur row, already
+missed, moves further from its limit.
