@@ -1556,7 +1556,7 @@ the noise's excursion in some cases, the loop slews there, and the lower
 bang-bang gain of the larger wander lowers the bandwidth again.
 
 The fix holds kp_track at 72 (0.28 code) or more. It changes only a corner
-whose DAC gain exceeds 0.64 MHz a code, so the registers at tt and ss are
+whose DAC gain exceeds 0.56 MHz a code, so the registers at tt and ss are
 unchanged, and the register file's reset value follows it from 62 to 72.
 The table gives the rows at ff before and after (``MODEL_JOBS=2 signoff sim
 signoff/laneclock.toml model --corner ff``, model on the extracted ring).
