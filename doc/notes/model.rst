@@ -1586,3 +1586,8 @@ Every model row is met at ff. The bandwidth lies 0.06 MHz under its upper
 limit, so a floor near 66 would centre it better and was not run. The
 larger step raises the limit-cycle tone by 2 dB, and the spur row, already
 missed, moves further from its limit.
+
+The tt run of 3c4a6d8 (``MODEL_JOBS=1``) gave kp_track 74 and every row
+exactly as the clean-clone run of a5b024f, with a bandwidth of 3.43 MHz and
+a wander of 18.69 ps. The ss corner, whose kp_track of 94 lies above the
+floor, was not run again.
