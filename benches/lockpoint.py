@@ -260,24 +260,10 @@ def find(corner, folder, code_run=None):
           % (FIRST_BAND, f_first / 1e6, order[1], order[0], SEARCH_CODE, f_search[1] / 1e6,
              f_search[0] / 1e6, band))
 
-    # code runs on the chosen band
-    history = [(SEARCH_CODE, f_band)]
-    code = next_code([SEARCH_CODE], [f_band])
-    before = order[-1]
-    for _ in range(1 + CORRECTIONS):
-        levels = regulator_levels(corner, code, folder, "lock_regulator_c%03d" % code, amps, volts, levels)
-        run, last = code_run(band, code, levels, ring, gap(band - before)), code
-        ring, before = run.ring, band
-        if run.amps > 0 and run.volts > 0:
-            amps, volts = run.amps, run.volts
-        history = [entry for entry in history if entry[0] != code] + [(code, run.frequency)]
-        print("lock point: band %d at code %d %.2f MHz" % (band, code, run.frequency / 1e6))
-        if abs(run.frequency / TARGET - 1) <= TOLERANCE:
-            break
-        following = next_code(*zip(*history))
-        if following == code:
-            break
-        code = following
+    # code runs on the chosen band, from the settled search run
+    run, last, ring, levels, amps, volts = _check_runs(
+        corner, folder, code_run, band, order[-1], f_band, DAC_GAIN, ring, levels, amps, volts,
+        settled=True)
     if missed(run.frequency):
         raise measure.MeasureError("band %d at code %d runs at %.1f MHz, not within %.0f %% of %.0f MHz"
                                    % (band, last, run.frequency / 1e6, 100 * ACCEPT, TARGET / 1e6))
@@ -338,12 +324,14 @@ def below_search(code, band, search=SEARCH_CODE):
     return band > 0 and code > search
 
 
-def _check_runs(corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts):
+def _check_runs(corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts,
+                settled=False):
     """Code runs on band until it is within TOLERANCE of 800 MHz.
 
-    The planned run is not settled, so corrections take the corner's gain
-    from the first check run and the secant through the last two after it."""
-    history = []
+    f_band is the band's frequency at the search code. Where it comes from a
+    settled run it joins the secant; otherwise corrections take gain from
+    the first check run and the secant through the last two after it."""
+    history = [(SEARCH_CODE, f_band)] if settled else []
     code = next_code([SEARCH_CODE], [f_band], gain=gain)
     for _ in range(1 + CORRECTIONS):
         levels = regulator_levels(corner, code, folder, "lock_regulator_b%02d_c%03d" % (band, code),

@@ -2,7 +2,6 @@
 # run.py    closed loop on transistors against the fitted model
 # ------------------------------------------------------------------------------
 
-import resource
 import sys
 import threading
 import time
@@ -68,10 +67,7 @@ class LoopError(RuntimeError):
     pass
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+cpu_seconds = spice.cpu_seconds
 
 
 # ---------------------------------------------------------------- registers

@@ -581,11 +581,6 @@ def chain_part(corner, workdir, code, current):
     return _finite("chain frequency", freq, positive=True), _finite("chain density", density) ** 2
 
 
-def _cpu_seconds():
-    used = os.times()
-    return used.user + used.system + used.children_user + used.children_system
-
-
 def _parallel(tasks, jobs):
     """Run callables, at most jobs at once; re-raise the first failure."""
     results, failures = [None] * len(tasks), []
@@ -627,7 +622,7 @@ def estimate(corner, params, workdir, jobs=2, log=print, gains=None, latency=LAT
     dither; by default found from the budget itself.
     Returns a dict of figures (ps, dBc) and the spectra for plotting."""
     _need(params, "codes", "table", "detail", "window_v", "reg_bw_mhz", "reg_zeta")
-    started = _cpu_seconds()
+    started = spice.cpu_seconds()
     workdir = Path(workdir)
     ring_dir, chain_dir = workdir / "ring", workdir / "chain"
     for folder in (ring_dir, chain_dir):
@@ -676,7 +671,7 @@ def estimate(corner, params, workdir, jobs=2, log=print, gains=None, latency=LAT
     spur = spur_dbc(terms["limit_peak_s"])
     f_ring = 1.0 / ring["period"]
     corner_hz = flicker_corner(ring["freq"], ring["flicker"], ring["white"])
-    cpu = _cpu_seconds() - started
+    cpu = spice.cpu_seconds() - started
 
     log("noise: ring at %.1f MHz with vreg held, ISF from %d kicks of %.1f fC, edge shift "
         "%.3f to %.3f ps/fC (%.3f ps/fC rms), period jitter %.3f ps (white, estimate)"

@@ -170,22 +170,27 @@ The repository is organised by block, as the table shows.
 ## 5 Sign-off
 
 `signoff` is the project's sign-off command, and only a last line of SIGNOFF
-PASS is signed off. `signoff run signoff/laneclock.toml` judges every row of
-the specification at the tt, ss and ff corners, and the project's own rows at
-the crossings where a block first failed. The configuration is of kind models,
-because the macro's model is the fitted real-number loop model rather than
-Liberty. Block rows of the project's own guard the regulator chain, the DAC,
-the frequency plan and the samplers. Each planted fault is a patch under
-`tests/faults/` that the check applies to a copy of the project, and each must
-turn a passing row into a failing one.
+PASS is signed off. `make test` runs every configuration in `signoff/`.
+`signoff run signoff/laneclock.toml` judges every row of the specification at
+the tt, ss and ff corners, and the project's own rows at the crossings where a
+block first failed. The configuration is of kind models, because the macro's
+model is the fitted real-number loop model rather than Liberty, and its ring
+cell takes the ring's layout and the merged extracted netlist, so every bench
+that holds the ring simulates the drawn ring. `signoff run signoff/ring.toml`
+is of kind analog for the ring alone. It requires zero DRC errors in the
+kit's KLayout deck and in Magic, an LVS match by Magic and netgen, and the row
+ring_top from a short deck on the extracted netlist. Block rows of the
+project's own guard the regulator chain, the DAC, the frequency plan and the
+samplers. Each planted fault is a patch under `tests/faults/` that the check
+applies to a copy of the project, and each must turn a passing item into a
+failing one. The layout fault leaves one bank bit's gate spine without its
+via, which LVS must catch.
 
 What is not met or not built yet stands in `signoff/pending`, one row each with
 its reason, so a run ends SIGNOFF OPEN until that list is empty. Every bench
-makes its own fit and shares no result with another, and the transistor
-decks use the KLU solver. The whole run took 58 minutes on 8 cores in the
-clean-clone run of 4fe6025, against an aim of 30, and the model, tuning,
-counter, supply and loop benches still take more than half of their
-`minutes` there. That miss is
-listed too. The design notes in `doc/notes.rst` record every design failure
-met so far, with its cause and fix, and `doc/design_review.rst` lists the review findings with
-the run that covers each.
+makes its own fit and shares no result with another, and each prints its CPU
+as its last line. The whole run's CPU, which `.ci/run` prints, is over its aim
+(section 2.2), and that miss is listed too. The design notes in
+`doc/notes.rst` record every design failure met so far, with its cause and
+fix, and `doc/design_review.rst` lists the review findings with the run that
+covers each.
