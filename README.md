@@ -44,49 +44,54 @@ from `layout/plot.py`.
 
 ## 2 Results
 
-The regulator chain, the ring's window and the band bank were redesigned after
-the first loop, because the ring's gain from vreg turned every disturbance of
-vreg into jitter. The window's references follow a pfet_01v8 threshold, and
-the ring runs in a 0.2 V window. The tuning sweep and the counter, supply and
-spacing benches measure the settled ring, started from the regulator's
-running point (ring notes, sections 3 and 6). The reference filters change
-gear about 1 µs after the bias enable, so the references no longer creep
-through the search (regulator notes, section 11), and the tracking gain was
-lowered to 62 to keep the loop bandwidth below 4 MHz on the quieter hold
-(model notes, 7.17). Nothing is drawn yet, so every figure comes from the
-schematic with wire-load estimates or from the model fitted to it.
+The ring and its band bank are drawn, extracted and returned to the loop, so
+every bench that holds the ring simulates Magic's extracted netlist
+(capacitance only), with the other blocks as schematics. The drawn wiring
+loads each ring node with about 71 fF where the schematic carried a 15 fF
+estimate, so the fixed load was cut from 6.0 to 4.2 µm and the bank unit from
+2.15 to 2.065 µm, which re-centred the band plan with the window unchanged
+(ring notes, section 8). At ff the tracking gain is held at 72 or more,
+because scaled by the DAC gain alone it fell below the regulator chain's
+noise in codes and the loop slewed (model notes, 7.21). The power, spacing and supply benches run at the lock
+point of word 8 (the band that the search keeps at the search code and the
+code for 800 MHz), which each finds for itself and asserts within 1 %, and
+the search code comes from the logic's reset value through one register
+table. The supply bench's tone now leads its window by 120 ns, where the
+mean edge shift has stopped moving.
 
 The table gives each row's worst figure over tt, ss and ff, with the corner
-in brackets. Every figure comes from the clean-clone run of 4fe6025 with an
-empty home folder (`.ci/run` on 8 cores, SIGNOFF OPEN).
+in brackets. Every figure comes from the clean-clone run of 48201cb with an
+empty home folder (`.ci/run` on 8 cores). "Extracted" means the extracted
+ring with the other blocks as schematics.
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
-| lowest frequency, band 31 at code 0 | ≤ 600 MHz | 417.6 MHz (ff) | schematic, tuning bench | met |
-| highest frequency, band 0 at code 511 | ≥ 800 MHz | 976.8 MHz (ss) | schematic, tuning bench | met |
-| adjacent band overlap | ≥ 0.25 band | 0.90 (ss) | schematic, tuning bench | met |
-| DAC gain at 800 MHz | ≤ 0.8 MHz a code | 0.716 (ff) | schematic, tuning bench | met |
-| band margin at the search code | ≥ 2 bands | 2.48 (ss) | schematic, tuning bench | met |
-| drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.409 (ff) | schematic, tuning bench | met |
-| ring start from vreg = 0 | ≤ 200 ns | 172.2 ns (ss) | schematic, start-up bench | met |
-| ring start at ss and -40 °C | ≤ 200 ns | 175.4 ns | schematic, start-up bench | met |
-| count errors at bands 1, 16 and 31 | 0 | 0 (capture 2.0 to 6.6 ns) | schematic, counter bench | met |
-| lock time, adaptive dwell | ≤ 2 µs | 1.64 µs (ff) | model | met |
-| lock time, fixed dwell | ≤ 4 µs | 2.09 µs (ff) | model | met |
+| lowest frequency, band 31 at code 0 | ≤ 600 MHz | 421.4 MHz (ff) | extracted, tuning bench | met |
+| highest frequency, band 0 at code 511 | ≥ 800 MHz | 1001.4 MHz (ss) | extracted, tuning bench | met |
+| adjacent band overlap | ≥ 0.25 band | 0.88 (ss) | extracted, tuning bench | met |
+| DAC gain at 800 MHz | ≤ 0.8 MHz a code | 0.724 (ff) | extracted, tuning bench | met |
+| band margin at the search code | ≥ 2 bands | 3.34 (ss) | extracted, tuning bench | met |
+| drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.397 (ss, ff) | extracted, tuning bench | met |
+| ring start from vreg = 0 | ≤ 200 ns | 171.8 ns (ss) | extracted, start-up bench | met |
+| ring start at ss and -40 °C | ≤ 200 ns | 175.0 ns | extracted, start-up bench | met |
+| ring alone at band 0 and the window top | ≥ 840 MHz | 1059 MHz (ss) | extracted, ring configuration | met |
+| count errors at bands 1, 16 and 31 | 0 | 0 (capture 2.1 to 6.3 ns) | extracted, counter bench | met |
+| lock time, adaptive dwell | ≤ 2 µs | 1.67 µs (ff) | model | met |
+| lock time, fixed dwell | ≤ 4 µs | 2.10 µs (ff) | model | met |
 | band disagreements between modes | 0 | 0 | model | met |
 | range flag misses | 0 | 0 | model | met |
-| search error over acquisition window | ≤ 1 | 0.517 (ff) | model | met |
-| loop bandwidth | 2 to 4 MHz | 2.26 (ff) to 3.63 (tt) | model | met |
-| integrated jitter at 800 MHz | ≤ 15 ps | 25.2 ps (ff) | model estimate, noise budget | unmet |
-| regulator chain's jitter | ≤ 7.5 ps | 23.9 ps (ff) | model estimate, noise budget | unmet |
-| supply-induced jitter | ≤ 10 ps pp | 20.9 ps (ff), 9.8 at tt | schematic, supply bench | unmet |
-| the same tone on the regulator rail alone | ≤ 5 ps pp | 22.3 ps (ff) | schematic, supply bench | unmet |
-| the same tone on the buffer rail alone | ≤ 3 ps pp | 1.92 ps (ss) | schematic, supply bench | met |
+| search error over acquisition window | ≤ 1 | 0.542 (ff) | model | met |
+| loop bandwidth | 2 to 4 MHz | 3.43 (tt) to 3.94 (ff) | model | met |
+| integrated jitter at 800 MHz | ≤ 15 ps | 22.5 ps (ff) | model estimate, noise budget | unmet |
+| regulator chain's jitter | ≤ 7.5 ps | 20.6 ps (ff) | model estimate, noise budget | unmet |
+| supply-induced jitter | ≤ 10 ps pp | 17.7 ps (ff), 8.6 at tt | extracted, supply bench | unmet |
+| the same tone on the regulator rail alone | ≤ 5 ps pp | 18.8 ps (ff) | extracted, supply bench | unmet |
+| the same tone on the buffer rail alone | ≤ 3 ps pp | 2.03 ps (ff) | extracted, supply bench | met |
 | DAC carry glitch | ≤ 1 code | 18.0 codes (ff) | schematic, DAC bench | unmet |
-| adjacent phase spacing, 30 samples | ≤ 10 ps | 6.37 ps, 30 of 30 within 10 ps (tt) | schematic, spacing bench | met |
-| power at 800 MHz | ≤ 22 mW | 12.05 mW (tt), analog blocks | schematic, power bench | met |
-| closed loop on transistors | locked, TDC error within ±1 | locked at every corner, peak error 1 | schematic with the logic co-simulated, loop bench | met |
-| model against transistors | ≤ 20 % | 18.2 % (tt), 16.7 % (ss), 10.0 % (ff) | model and schematic, loop bench | met |
+| adjacent phase spacing, 30 samples | ≤ 10 ps | 5.36 ps, 30 of 30 within 10 ps (tt) | extracted, spacing bench | met |
+| power at 800 MHz | ≤ 22 mW | 12.21 mW at 800.0 MHz (tt), analog blocks | extracted, power bench | met |
+| closed loop on transistors | locked, TDC error within ±1 | locked at every corner, peak error 1 | extracted with the logic co-simulated, loop bench | met |
+| model against transistors | ≤ 20 % | 23.0 % (tt), 24.8 % (ss), 56.0 % (ff) | model and extracted, loop bench | unmet |
 | logic bench failures | 0 | 0 of 28 cases | logic with model | met |
 | unknown outputs after reset | 0 | 0 | Icarus | met |
 | setup and hold slack, routing | ≥ 0, 0 | no flow yet | flow | not built |
@@ -98,12 +103,61 @@ misses rail rejection at vreg (14.7 dB at ss against 30 dB) and reference
 settling (408 ns at ss against 250 ns). The DAC is monotonic with a DNL of
 0.25 LSB at worst (ff), but at ss and -40 °C its switches leave a DNL of
 7.97 LSB, and three recorded attempts on the switches and the ladder did not
-remove it. The model's answer to a reference phase step now agrees with the
-transistors' within 20 % at every corner, once both are compared from the
-same state and the code is read after the logic's latency (loop notes,
-section 6). The crossings runs are recorded in the crossing notes. Every
-unmet row stands in `signoff/pending` with its reason, and the design notes
-give the causes and each attempt.
+remove it. Every unmet row stands in `signoff/pending` with its reason, and
+the design notes give the causes and each attempt.
+
+### 2.1 The drawn ring
+
+The next table compares the ring alone on the schematic with its former
+15 fF wire estimates and on the extracted layout before and after the bank
+was re-centred, with vreg from a bench source at the window plan's search
+level and top. Frequencies are in MHz, and the gain from vreg is scaled to
+800 MHz. The figures come from scratch copies of the ring_top deck on the
+commits that the ring notes name (section 8), extracted or schematic as the
+table says.
+
+| Corner | Ring | Band 0 | Band 16 | Band 31 | Band 0 at the top | GHz/V |
+|---|---|---|---|---|---|---|
+| tt | schematic with 15 fF | 985.4 | 656.9 | 502.1 | 1110.3 | 1.36 |
+| tt | extracted, 6.0 and 2.15 µm | 877.8 | 596.8 | 465.2 | 989.4 | 1.37 |
+| tt | extracted, 4.2 and 2.065 µm | 989.8 | 664.0 | 514.8 | 1114.8 | 1.36 |
+| ss | schematic with 15 fF | 945.0 | 614.0 | 460.7 | 1032.7 | 1.00 |
+| ss | extracted, 4.2 and 2.065 µm | 969.5 | 631.1 | 478.7 | 1059.0 | 1.00 |
+| ff | schematic with 15 fF | 943.9 | 651.7 | 506.9 | 1120.1 | 2.02 |
+| ff | extracted, 4.2 and 2.065 µm | 925.9 | 646.1 | 511.5 | 1098.8 | 2.02 |
+
+Each node carries 70.9 fF of extracted wiring, 23.1 fF of it to its own
+bank's bottom plates, and the nodes differ by about 0.1 % (`make
+capacitance`, layout notes, section 3). The gain from vreg at 800 MHz is that
+of the schematic within 0.02 GHz/V, because it follows the pfet_01v8
+overdrive that the window sets. The band step at the bank's carries (30.9,
+32.6 and 28.4 MHz at tt, ss and ff) exceeds the 30 MHz of the range budget,
+because an open bit's bottom-plate wiring keeps part of its load. The
+overlap and band margin rows are met, and the fix belongs to the bank's bit
+lines.
+
+### 2.2 Run time
+
+The whole run took 44 minutes on 8 cores and 291.8 core-minutes of CPU,
+which `.ci/run` prints, against an aim of 150 and a limit of 200. The table
+gives the CPU of each bench, summed over its corners, crossings and samples,
+as each bench printed it in that run. Under the run's load every ngspice
+process runs slower than alone, so the figures are up to twice those of a
+bench run alone.
+
+| Bench | CPU (core-minutes) | Runs |
+|---|---|---|
+| model | 59.8 | 3 |
+| loop | 57.5 | 3 |
+| tuning | 53.1 | 3 |
+| supply | 36.2 | 3 |
+| counter | 35.2 | 3 |
+| spacing | 15.4 | 30 samples at tt |
+| dac_linearity | 14.4 | 4, of which ff took 10.2 |
+| startup | 8.1 | 4 |
+| sampler | 4.5 | 3 |
+| regulator | 1.5 | 4 |
+| power | 0.9 | 1 |
 
 ## 3 Getting started
 
