@@ -225,19 +225,11 @@ def find(corner, folder, code_run=None):
     from the regulator's levels and the ring's nodes, and returns a CodeRun
     whose frequency must be read after wait. Without it a short ring load
     run is used."""
-    folder = Path(folder)
-    step = 1 / (STEPS * TARGET)
+    folder, step, code_run = _setup(corner, folder, code_run)
     periods = PERIODS * 1.1 / TARGET
-    if code_run is None:
-        def code_run(band, code, levels, ring, wait):
-            return load_code_run(corner, folder, band, code, levels, ring, wait)
 
     # first band, held ring on a typical load
-    levels = regulator_levels(corner, SEARCH_CODE, folder, "lock_regulator0", *TYPICAL_LOAD)
-    stop, since = FIRST_RUN
-    ring, t, vreg, current, clock = _run(corner, [(0, FIRST_BAND)], SEARCH_CODE, folder, "lock_first",
-                                         stop, step, levels, None)
-    f_first, amps, volts = _mean(corner, t, vreg, current, clock, since, stop)
+    ring, levels, f_first, amps, volts = _first_run(corner, folder, FIRST_BAND, step)
     levels = regulator_levels(corner, SEARCH_CODE, folder, "lock_regulator1", amps, volts, levels)
     guess = first_band(f_first, FIRST_BAND)
 
@@ -264,11 +256,7 @@ def find(corner, folder, code_run=None):
     run, last, ring, levels, amps, volts = _check_runs(
         corner, folder, code_run, band, order[-1], f_band, DAC_GAIN, ring, levels, amps, volts,
         settled=True)
-    if missed(run.frequency):
-        raise measure.MeasureError("band %d at code %d runs at %.1f MHz, not within %.0f %% of %.0f MHz"
-                                   % (band, last, run.frequency / 1e6, 100 * ACCEPT, TARGET / 1e6))
-    point = running.Point(levels, ring, run.frequency, amps, volts, step)
-    return LockPoint(band, last, run.frequency, f_band, point, run.result)
+    return _lock_point(band, last, run, f_band, levels, ring, amps, volts, step)
 
 
 def find_from_plan(corner, folder, code_run=None):
@@ -279,19 +267,11 @@ def find_from_plan(corner, folder, code_run=None):
     process without a plan takes the full search of find."""
     if corner.process not in PLAN:
         return find(corner, folder, code_run)
-    folder = Path(folder)
-    step = 1 / (STEPS * TARGET)
+    folder, step, code_run = _setup(corner, folder, code_run)
     planned, gain = PLAN[corner.process]
-    if code_run is None:
-        def code_run(band, code, levels, ring, wait):
-            return load_code_run(corner, folder, band, code, levels, ring, wait)
 
     # planned band at the search code, held ring on a typical load
-    levels = regulator_levels(corner, SEARCH_CODE, folder, "lock_regulator0", *TYPICAL_LOAD)
-    stop, since = FIRST_RUN
-    ring, t, vreg, current, clock = _run(corner, [(0, planned)], SEARCH_CODE, folder, "lock_first",
-                                         stop, step, levels, None)
-    f_planned, amps, volts = _mean(corner, t, vreg, current, clock, since, stop)
+    ring, levels, f_planned, amps, volts = _first_run(corner, folder, planned, step)
     band = first_band(f_planned, planned)
     f_band = shifted(f_planned, planned, band)
     print("lock point: band %d at code %d %.1f MHz, band %d chosen"
@@ -311,11 +291,7 @@ def find_from_plan(corner, folder, code_run=None):
         band -= 1
         print("lock point: band %d needs code %d above the search code, band %d taken"
               % (band + 1, last, band))
-    if missed(run.frequency):
-        raise measure.MeasureError("band %d at code %d runs at %.1f MHz, not within %.0f %% of %.0f MHz"
-                                   % (band, last, run.frequency / 1e6, 100 * ACCEPT, TARGET / 1e6))
-    point = running.Point(levels, ring, run.frequency, amps, volts, step)
-    return LockPoint(band, last, run.frequency, f_band, point, run.result)
+    return _lock_point(band, last, run, f_band, levels, ring, amps, volts, step)
 
 
 def below_search(code, band, search=SEARCH_CODE):
@@ -349,3 +325,32 @@ def _check_runs(corner, folder, code_run, band, before, f_band, gain, ring, leve
             break
         code = following
     return run, last, ring, levels, amps, volts
+
+
+def _setup(corner, folder, code_run):
+    """Folder, time step and code run of a lock point search."""
+    folder = Path(folder)
+    if code_run is None:
+        def code_run(band, code, levels, ring, wait):
+            return load_code_run(corner, folder, band, code, levels, ring, wait)
+    return folder, 1 / (STEPS * TARGET), code_run
+
+
+def _first_run(corner, folder, band, step):
+    """Held ring on a typical load, band at the search code: ring nodes,
+    regulator levels, frequency, current and vreg."""
+    levels = regulator_levels(corner, SEARCH_CODE, folder, "lock_regulator0", *TYPICAL_LOAD)
+    stop, since = FIRST_RUN
+    ring, t, vreg, current, clock = _run(corner, [(0, band)], SEARCH_CODE, folder, "lock_first",
+                                         stop, step, levels, None)
+    frequency, amps, volts = _mean(corner, t, vreg, current, clock, since, stop)
+    return ring, levels, frequency, amps, volts
+
+
+def _lock_point(band, code, run, f_band, levels, ring, amps, volts, step):
+    """The lock point of the last code run, which must lie within ACCEPT of 800 MHz."""
+    if missed(run.frequency):
+        raise measure.MeasureError("band %d at code %d runs at %.1f MHz, not within %.0f %% of %.0f MHz"
+                                   % (band, code, run.frequency / 1e6, 100 * ACCEPT, TARGET / 1e6))
+    point = running.Point(levels, ring, run.frequency, amps, volts, step)
+    return LockPoint(band, code, run.frequency, f_band, point, run.result)
