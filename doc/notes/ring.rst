@@ -1249,3 +1249,18 @@ The total moves by 0.02 mW at tt and 0.01 mW at ff, within the 22 mW row.
 At ff the power deck itself takes most of the bench's CPU, so the plan saves
 13 s of 84. The counter bench was not changed. Its 27 counted reference
 periods still set its floor (section 6).
+
+9.1 A band one too slow
+^^^^^^^^^^^^^^^^^^^^^^^
+
+On the re-centred ring the power bench at ss chose band 4 and locked it at
+code 293 (797.9 MHz). The band comes from one unsettled run on the planned
+band and a line of 3.2 % a band, and the step from band 3 to band 4 at ss is
+larger than that, so band 4 runs below 800 MHz at the search code and the
+search would have kept band 3. A band that needs a code above the search
+code now gives way to the band below, whose code is estimated from the last
+run and checked by its own code runs. The same bench then chose band 3 at
+code 225 (799.1 MHz, 11.56 mW), where the model bench locks word 8 on band 3
+at code 232 (``signoff sim signoff/laneclock.toml power --corner ss`` on
+8d335ec, and again on c3153b8 with the same figure). The plan's bands were
+moved to those of the re-centred ring (7, 3 and 9 at tt, ss and ff).
