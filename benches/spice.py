@@ -6,11 +6,13 @@ import os
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+STARTED = time.monotonic()
 
 
 class SimError(RuntimeError):
@@ -120,9 +122,16 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def wall_seconds():
+    """Wall time since this process started, s."""
+    return time.monotonic() - STARTED
+
+
 def print_cpu(bench):
-    """Last line of a bench: its CPU, ngspice and every other child included."""
-    print("%s bench cpu: %.1f min" % (bench, cpu_seconds() / 60.0))
+    """Last line of a bench: its CPU, ngspice and every other child included,
+    and its wall time."""
+    print("%s bench cpu: %.1f min, wall %.1f min" % (bench, cpu_seconds() / 60.0,
+                                                    wall_seconds() / 60.0))
     sys.stdout.flush()
 
 

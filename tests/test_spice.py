@@ -5,6 +5,7 @@
 import os
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -72,3 +73,12 @@ def test_workers_from_model_jobs():
     for bad in ("0", "-2", "two", "1.5"):
         with pytest.raises(spice.SimError):
             spice.workers(2, {"MODEL_JOBS": bad})
+
+
+def test_wall_time_follows_the_clock(capsys):
+    before = spice.wall_seconds()
+    time.sleep(0.3)
+    assert 0.28 < spice.wall_seconds() - before < 0.6
+    spice.print_cpu("power")
+    words = capsys.readouterr().out.split()
+    assert words[4:6] == ["min,", "wall"] and float(words[6]) >= 0
