@@ -31,6 +31,19 @@ LOAD_EXPONENT = 2.0     # ring supply current against vreg, about C V f with f n
 # load runs of a running start: stop and start of the mean, s
 LOAD_RUNS = ((16e-9, 8e-9), (8e-9, 1e-9))
 
+# The ring's mean current goes with about the 3.5th power of vreg near the
+# window, so the load that a run's operating point draws follows that law.
+RUNNING_EXPONENT = 3.5
+
+# regulator and guided nodes that a run prints at its opening and closing point
+POINT_NODES = REGULATOR_NODES + GUIDED_NODES
+
+# an operating point's load and the run's own mean agree within this share
+LOAD_AGREEMENT = 2e-4
+
+# last running point of each corner in this process, the guess for the next start
+_neighbours = {}
+
 
 class LoadError(ValueError):
     pass
@@ -127,6 +140,79 @@ def regulator_deck(preamble, vdd, code, current_a, vreg_v, exponent=LOAD_EXPONEN
     return "\n".join(lines)
 
 
+def load_point_deck(preamble, vdd, band, code, stop_ns, step_ps, data, load=None, guide=None,
+                    ring=None, mean_from_ns=None):
+    """Bias, DAC, regulator, ring and loaded buffers in one load run, whose
+    operating point draws a set load from vreg.
+
+    load is the ring's mean current (A) at a vreg (V). A source that is on
+    only in the operating point replaces the ring's own current at vreg by
+    that current, scaled with RUNNING_EXPONENT, so the regulator starts at
+    its running point without .ic cards. guide gives .nodeset levels and
+    ring the ring and buffer nodes, with the start input low throughout.
+    With mean_from_ns the run ends with the operating point at its own mean
+    load over whole clk0 cycles from that time, whose nodes are printed."""
+    amps, volts = load if load is not None else (0.0, 1.0)
+    if load is not None and not (amps > 0 and volts > 0):
+        raise LoadError("ring load needs a positive current and voltage")
+    start = 0 if ring is not None else [(0, 1), (START_RELEASE_NS * 1e-9, 0)]
+    lines = [preamble.rstrip(), ""]
+    lines += phases.supplies(vdd)
+    lines += phases.controls(vdd, code=code, band=band, start=start)
+    lines += phases.blocks(ring_probe=True)
+    lines += phases.loads()
+    lines += [
+        phases.rule("ring load in the operating point"),
+        "vloadon loadon 0 pwl(0 1 1p 0)",
+        "vloadset loadset 0 %.9g" % amps,
+        "vloadvolts loadvolts 0 %.9g" % volts,
+        "vloadgain loadgain 0 %d" % (load is not None),
+        "bload vreg 0 i=v(loadon)*v(loadgain)*(v(loadset)*pow(max(v(vreg), 0)/v(loadvolts), %.3g)"
+        " - i(vring))" % RUNNING_EXPONENT,
+        "",
+    ]
+    if guide is not None:
+        lines += [".nodeset v(%s)=%.9g" % (n, guide[n]) for n in POINT_NODES if n in guide]
+    if ring is not None:
+        lines += initial(ring, RING_NODES)
+    level = vdd / 2
+    lines += [
+        ".option method=trap klu",
+        ".control",
+        "tran %.4gp %.4gn" % (step_ps, stop_ns),
+        "wrdata %s v(vreg) i(vring) v(clk0)" % data,
+    ]
+    lines += snapshot_lines(stop_ns)
+    lines += ["print %s" % " ".join("v(%s)[0]" % n for n in POINT_NODES)]
+    if mean_from_ns is not None:
+        lines += [
+            "meas tran edge_first when v(clk0)=%g rise=1 td=%.6gn" % (level, mean_from_ns),
+            "meas tran edge_last when v(clk0)=%g rise=last" % level,
+            "let ring_amps = abs(i(vring))",
+            "let ring_charge = integ(ring_amps)",
+            "let vreg_area = integ(v(vreg))",
+            "meas tran charge_first find ring_charge at=$&edge_first",
+            "meas tran charge_last find ring_charge at=$&edge_last",
+            "meas tran area_first find vreg_area at=$&edge_first",
+            "meas tran area_last find vreg_area at=$&edge_last",
+            "let load_amps = (charge_last - charge_first) / (edge_last - edge_first)",
+            "let load_volts = (area_last - area_first) / (edge_last - edge_first)",
+            "print load_amps load_volts",
+            "alter vloadset dc = load_amps",
+            "alter vloadvolts dc = load_volts",
+            "alter vloadgain dc = 1",
+        ]
+        # the ring is held in the closing point, where it converges at once
+        if ring is not None:
+            lines += ["alter vst dc = %g" % vdd]
+        lines += [
+            "op",
+            "print %s" % " ".join("v(%s)" % n for n in POINT_NODES),
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 # ---------------------------------------------------------------- measurement
 
 def cycle_mean(t, values, edges):
@@ -173,20 +259,39 @@ class Point(NamedTuple):
     step: float         # time step of the last load run, s
 
 
-def load_run(corner, band, code, folder, name, stop, mean_from, step, levels=None, ring=None):
-    """One ring load run: the ring nodes at its end, and the mean current,
-    vreg and clk0 frequency over its whole cycles from mean_from."""
+def load_run(corner, band, code, folder, name, stop, mean_from, step, load=None, guide=None, ring=None,
+             closing=False):
+    """One ring load run: the ring nodes at its end, the regulator and guided
+    nodes at its opening point, and the mean current, vreg and clk0
+    frequency over its whole cycles from mean_from. closing adds the
+    levels of the operating point at that mean load, else None."""
     vdd = corner.vdd
-    text = ring_load_deck(
+    text = load_point_deck(
         corner.preamble("ring load %s at %s, band %d, code %d" % (name, corner.name, band, code)),
-        vdd, band, code, stop * 1e9, step * 1e12, name + ".dat", levels, ring, snapshot_ns=stop * 1e9)
+        vdd, band, code, stop * 1e9, step * 1e12, name + ".dat", load, guide, ring,
+        mean_from * 1e9 if closing else None)
     log = spice.run(text, name, folder, timeout=900)
     ring = read_snapshot(log)
+    opening = {n: spice.printed(log, "v(%s)[0]" % n) for n in POINT_NODES}
     t, (vreg, current, clock) = spice.read_wrdata(Path(folder) / (name + ".dat"), 3)
     amps, volts = running_load(t, vreg, current, clock, vdd / 2, mean_from)
     edges = measure.crossings(t, clock, vdd / 2)
     edges = edges[edges >= mean_from]
-    return ring, amps, volts, (edges.size - 1) / (edges[-1] - edges[0])
+    levels = None
+    if closing:
+        # the operating point must have drawn the load measured here
+        drawn = spice.printed(log, "load_amps")
+        if abs(drawn / amps - 1) > LOAD_AGREEMENT:
+            raise spice.SimError("%s: closing point drew %.6g A against a mean of %.6g A" % (name, drawn, amps))
+        levels = {n: spice.printed(log, "v(%s)" % n) for n in POINT_NODES}
+        _check_levels(levels, vdd, code)
+    return ring, opening, levels, amps, volts, (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def _check_levels(levels, vdd, code):
+    if not all(0 < level < vdd for level in levels.values()):
+        raise spice.SimError("regulator levels at code %d are off: %s" % (
+            code, ", ".join("%s %.4f V" % item for item in levels.items())))
 
 
 def regulator_levels(corner, code, folder, name, amps, volts):
@@ -196,29 +301,37 @@ def regulator_levels(corner, code, folder, name, amps, volts):
                           vdd, code, amps, volts)
     log = spice.run(text, name, folder, timeout=600)
     levels = {n: spice.printed(log, "v(%s)" % n) for n in REGULATOR_NODES + GUIDED_NODES}
-    if not all(0 < level < vdd for level in levels.values()):
-        raise spice.SimError("regulator levels at code %d are off: %s" % (
-            code, ", ".join("%s %.4f V" % item for item in levels.items())))
+    _check_levels(levels, vdd, code)
     return levels
 
 
 def start(corner, band, code, folder, step, name="start", runs=LOAD_RUNS, steps=None):
     """Running point of the regulator and ring at band and code.
 
-    The first load run starts from the held ring. Its load sets the
-    regulator's operating point, which with the ring nodes at the end of
-    that run starts the next load run, and so on. The levels returned come
-    from the last run's load, and the ring nodes from its end, so a deck
-    started from them has the ring settled at its first edge. step is the
-    time step of the first run, and with steps every later run takes that
-    many steps a period of the run before it."""
-    levels, ring = None, None
+    The first load run starts from the held ring, and each later one from
+    the ring nodes at the end of the run before, with the start input low.
+    Each run's operating point draws the mean load of the run before from
+    vreg, and the first run's that of the last start at this corner, if
+    any. The last run closes with the operating point at its own mean
+    load, which gives the levels returned, and its end gives the ring
+    nodes, so a deck started from them has the ring settled at its first
+    edge. step is the time step of the first run, and with steps every
+    later run takes that many steps a period of the run before it."""
+    if not runs:
+        raise ValueError("a running start needs at least one load run")
+    key = getattr(corner, "name", None)
+    known = _neighbours.get(key)
+    load, guide = (known[1:], known[0]) if known else (None, None)
+    ring = None
     for number, (stop, mean_from) in enumerate(runs, 1):
         if steps and number > 1:
             step = 1 / (steps * frequency)
-        ring, amps, volts, frequency = load_run(corner, band, code, folder, "%s_load%d" % (name, number),
-                                                stop, mean_from, step, levels, ring)
-        levels = regulator_levels(corner, code, folder, "%s_regulator%d" % (name, number), amps, volts)
+        closing = number == len(runs)
+        ring, guide, levels, amps, volts, frequency = load_run(
+            corner, band, code, folder, "%s_load%d" % (name, number), stop, mean_from, step,
+            load, guide, ring, closing)
+        load = (amps, volts)
+    _neighbours[key] = (levels, amps, volts)
     return Point(levels, ring, frequency, amps, volts, step)
 
 

@@ -92,24 +92,55 @@ def test_ring_load_deck_from_running_ring():
 def test_start_chains_its_load_runs(monkeypatch):
     calls = []
 
-    def load_run(corner, band, code, folder, name, stop, mean_from, step, levels=None, ring=None):
-        calls.append((name, stop, mean_from, step, levels, ring))
+    def load_run(corner, band, code, folder, name, stop, mean_from, step, load=None, guide=None,
+                 ring=None, closing=False):
+        calls.append((name, stop, mean_from, step, load, guide, ring, closing))
         number = len(calls)
-        return {"ring": number}, 5e-3 / number, 1.4, 800e6 / number
+        levels = {"closing": number} if closing else None
+        return {"ring": number}, {"opening": number}, levels, 5e-3 / number, 1.4, 800e6 / number
 
-    def regulator_levels(corner, code, folder, name, amps, volts):
-        return {"load": amps}
+    class Corner:
+        name = "test start"
 
     monkeypatch.setattr(running, "load_run", load_run)
-    monkeypatch.setattr(running, "regulator_levels", regulator_levels)
-    point = running.start(None, 10, 277, "folder", 20e-12, steps=25)
+    monkeypatch.setattr(running, "_neighbours", {})
+    point = running.start(Corner(), 10, 277, "folder", 20e-12, steps=25)
     assert [call[0] for call in calls] == ["start_load1", "start_load2"]
-    assert calls[0][3:] == (20e-12, None, None)
-    # the second run starts from the first one's levels and ring, at 25 steps of its period
+    assert calls[0][3:] == (20e-12, None, None, None, False)
+    # the second run starts from the first one's load, opening levels and ring,
+    # at 25 steps of its period, and closes with the operating point
     assert calls[1][3] == pytest.approx(1 / (25 * 800e6))
-    assert calls[1][4:] == ({"load": 5e-3}, {"ring": 1})
-    assert point.levels == {"load": 2.5e-3} and point.ring == {"ring": 2}
+    assert calls[1][4:] == ((5e-3, 1.4), {"opening": 1}, {"ring": 1}, True)
+    assert point.levels == {"closing": 2} and point.ring == {"ring": 2}
+    assert point.amps == pytest.approx(2.5e-3)
     assert point.frequency == pytest.approx(400e6) and point.step == pytest.approx(50e-12)
+
+    # the next start at the same corner opens from this one's load and levels
+    calls.clear()
+    running.start(Corner(), 11, 277, "folder", 20e-12, runs=((16e-9, 8e-9),))
+    assert calls[0][4:] == ((2.5e-3, 1.4), {"closing": 2}, None, True)
+    with pytest.raises(ValueError):
+        running.start(Corner(), 11, 277, "folder", 20e-12, runs=())
+
+
+def test_load_point_deck_draws_its_load_in_the_operating_point_only():
+    ring = {name: 0.7 for name in running.RING_NODES}
+    text = running.load_point_deck("* title", 1.8, 10, 277, 10.0, 22.0, "load2.dat", (5e-3, 1.4),
+                                   {"vreg": 1.41, "nbias": 0.61}, ring, mean_from_ns=1.0)
+    assert "vloadon loadon 0 pwl(0 1 1p 0)\n" in text
+    assert "vloadset loadset 0 0.005\n" in text and "vloadgain loadgain 0 1\n" in text
+    assert "pow(max(v(vreg), 0)/v(loadvolts), 3.5) - i(vring))" in text
+    assert ".nodeset v(vreg)=1.41" in text and ".ic v(vreg)" not in text
+    assert ".ic v(xring.ph7b4)=0.7" in text and "vst start_s 0 0\n" in text
+    # the closing point takes the mean over whole cycles from 1 ns, with the ring held
+    assert "meas tran edge_first when v(clk0)=0.9 rise=1 td=1n" in text
+    assert text.index("alter vloadset dc = load_amps") < text.index("alter vst dc = 1.8") < text.index("\nop\n")
+    # without a load the source stays off, and without mean_from_ns no closing point
+    bare = running.load_point_deck("* title", 1.8, 10, 277, 16.0, 22.0, "load1.dat")
+    assert "vloadgain loadgain 0 0\n" in bare and "vst start_s 0 pwl(" in bare
+    assert "\nop\n" not in bare and ".nodeset" not in bare
+    with pytest.raises(running.LoadError):
+        running.load_point_deck("* title", 1.8, 10, 277, 16.0, 22.0, "l.dat", (0.0, 1.4))
 
 
 def test_start_lines_need_every_node():
