@@ -97,7 +97,8 @@ def test_fine_ratio_fails_on_bad_input():
 
 # ---------------------------------------------------------------- chains
 
-LEVELS = {"vreg": 1.39, "xldo.gate": 0.93, "xldo.shmid": 0.93, "xldo.vcas": 0.83}
+LEVELS = {"vreg": 1.39, "xldo.gate": 0.93, "xldo.shmid": 0.93, "xldo.vcas": 0.83,
+          "nbias": 0.61, "vdac": 1.02}
 RING = {name: 0.7 for name in running.RING_NODES}
 
 
@@ -196,9 +197,9 @@ def test_edge_safe_keeps_the_band_edge_off_whole_steps():
 def test_chain_deck_steps_bands_lsb_first(tmp_path):
     rows, stop, step = tuning.schedule(258, [5, 6])
     text = tuning.chain_deck(FakeCorner(), 258, rows, stop, step, LEVELS, RING, "chain.txt")
-    # code 258 = bits 1 and 8, held for the whole run
-    for k in range(9):
-        assert "vd%d d%d_s 0 %g\n" % (k, k, 1.8 if k in (1, 8) else 0) in text
+    # the bias and DAC stand as sources at their running levels
+    assert "vnbias nbias 0 0.61\n" in text and "vvdac vdac 0 1.02\n" in text
+    assert "xdac" not in text and "xbias" not in text and "vd0 " not in text
     # band 5 = bits 0 and 2, then band 6 = bits 1 and 2 from the second row
     assert "vb2 band2_s 0 1.8\n" in text
     assert "vb3 band3_s 0 0\n" in text
@@ -207,6 +208,7 @@ def test_chain_deck_steps_bands_lsb_first(tmp_path):
     # the ring runs from time zero, from the regulator's running point
     assert "vst start_s 0 0\n" in text
     assert ".ic v(xldo.gate)=0.93" in text and ".ic v(xring.ph7b4)=0.7" in text
+    assert ".nodeset" not in text
     assert "tran %g %g 0 %g" % (step, stop, step) in text
     assert "wrdata chain.txt v(clk0) v(vreg) i(vddl)" in text
 
@@ -217,6 +219,9 @@ def test_chain_deck_needs_every_start_level():
         tuning.chain_deck(FakeCorner(), 0, rows, stop, step, {"vreg": 1.39}, RING, "c.txt")
     with pytest.raises(ValueError):
         tuning.chain_deck(FakeCorner(), 0, rows, stop, step, LEVELS, {"ph0": 0.7}, "c.txt")
+    with pytest.raises(ValueError):
+        tuning.chain_deck(FakeCorner(), 0, rows, stop, step,
+                          {k: v for k, v in LEVELS.items() if k != "vdac"}, RING, "c.txt")
 
 
 def test_settled_frequency_inside_window():
