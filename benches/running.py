@@ -2,6 +2,8 @@
 # running.py    regulator and ring started at their running point
 # ------------------------------------------------------------------------------
 
+import threading
+from collections import defaultdict
 from pathlib import Path
 from typing import NamedTuple
 
@@ -38,11 +40,24 @@ RUNNING_EXPONENT = 3.5
 # regulator and guided nodes that a run prints at its opening and closing point
 POINT_NODES = REGULATOR_NODES + GUIDED_NODES
 
+# bias and DAC outputs that feed the regulator
+HELD_NODES = ("nbias", "vdac")
+
+# ring nodes on the vreg rail, scaled with vreg when a start borrows a ring
+RAIL_PREFIXES = ("ph", "xring.")
+
 # an operating point's load and the run's own mean agree within this share
 LOAD_AGREEMENT = 2e-4
 
-# last running point of each corner in this process, the guess for the next start
+# Last running point of each corner in this process, the guess for the next
+# start, and the latest of any corner. A held ring's operating point without
+# such a guess falls to gmin stepping.
 _neighbours = {}
+
+# Two starts at one corner and band run one after the other, so that the
+# later one borrows the ring of the first.
+_band_locks = defaultdict(threading.Lock)
+_locks_guard = threading.Lock()
 
 
 class LoadError(ValueError):
@@ -140,8 +155,23 @@ def regulator_deck(preamble, vdd, code, current_a, vreg_v, exponent=LOAD_EXPONEN
     return "\n".join(lines)
 
 
+def held_blocks(levels, rails=None, ring_probe=False):
+    """Regulator, ring and buffers, with the bias and DAC outputs held by
+    sources at levels. A bias and DAC whose inputs stay put only hold DC
+    levels, and dropping their 193 devices takes about 44 % off a run."""
+    missing = [n for n in HELD_NODES if n not in levels]
+    if missing:
+        raise LoadError("no running level for %s" % ", ".join(missing))
+    lines = [phases.rule("bias and DAC outputs at their running levels")]
+    lines += ["v%s %s 0 %.9g" % (n, n, levels[n]) for n in HELD_NODES]
+    lines += [""]
+    lines += [card for card in phases.blocks(rails=rails, ring_probe=ring_probe)
+              if not card.startswith(("xbias", "xdac"))]
+    return lines
+
+
 def load_point_deck(preamble, vdd, band, code, stop_ns, step_ps, data, load=None, guide=None,
-                    ring=None, mean_from_ns=None):
+                    ring=None, mean_from_ns=None, held=None):
     """Bias, DAC, regulator, ring and loaded buffers in one load run, whose
     operating point draws a set load from vreg.
 
@@ -151,16 +181,22 @@ def load_point_deck(preamble, vdd, band, code, stop_ns, step_ps, data, load=None
     its running point without .ic cards. guide gives .nodeset levels and
     ring the ring and buffer nodes, with the start input low throughout.
     With mean_from_ns the run ends with the operating point at its own mean
-    load over whole clk0 cycles from that time, whose nodes are printed."""
+    load over whole clk0 cycles from that time, whose nodes are printed.
+    held gives the bias and DAC outputs, which then stand as sources."""
     amps, volts = load if load is not None else (0.0, 1.0)
     if load is not None and not (amps > 0 and volts > 0):
         raise LoadError("ring load needs a positive current and voltage")
     start = 0 if ring is not None else [(0, 1), (START_RELEASE_NS * 1e-9, 0)]
     lines = [preamble.rstrip(), ""]
     lines += phases.supplies(vdd)
-    lines += phases.controls(vdd, code=code, band=band, start=start)
-    lines += phases.blocks(ring_probe=True)
+    if held is None:
+        lines += phases.controls(vdd, code=code, band=band, start=start)
+        lines += phases.blocks(ring_probe=True)
+    else:
+        lines += phases.controls(vdd, band=band, enable=None, charge=None, start=start)
+        lines += held_blocks(held, ring_probe=True)
     lines += phases.loads()
+    nodes = POINT_NODES if held is None else REGULATOR_NODES
     lines += [
         phases.rule("ring load in the operating point"),
         "vloadon loadon 0 pwl(0 1 1p 0)",
@@ -172,7 +208,7 @@ def load_point_deck(preamble, vdd, band, code, stop_ns, step_ps, data, load=None
         "",
     ]
     if guide is not None:
-        lines += [".nodeset v(%s)=%.9g" % (n, guide[n]) for n in POINT_NODES if n in guide]
+        lines += [".nodeset v(%s)=%.9g" % (n, guide[n]) for n in nodes if n in guide]
     if ring is not None:
         lines += initial(ring, RING_NODES)
     level = vdd / 2
@@ -183,7 +219,7 @@ def load_point_deck(preamble, vdd, band, code, stop_ns, step_ps, data, load=None
         "wrdata %s v(vreg) i(vring) v(clk0)" % data,
     ]
     lines += snapshot_lines(stop_ns)
-    lines += ["print %s" % " ".join("v(%s)[0]" % n for n in POINT_NODES)]
+    lines += ["print %s" % " ".join("v(%s)[0]" % n for n in nodes)]
     if mean_from_ns is not None:
         lines += [
             "meas tran edge_first when v(clk0)=%g rise=1 td=%.6gn" % (level, mean_from_ns),
@@ -207,7 +243,7 @@ def load_point_deck(preamble, vdd, band, code, stop_ns, step_ps, data, load=None
             lines += ["alter vst dc = %g" % vdd]
         lines += [
             "op",
-            "print %s" % " ".join("v(%s)" % n for n in POINT_NODES),
+            "print %s" % " ".join("v(%s)" % n for n in nodes),
         ]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -260,19 +296,22 @@ class Point(NamedTuple):
 
 
 def load_run(corner, band, code, folder, name, stop, mean_from, step, load=None, guide=None, ring=None,
-             closing=False):
+             closing=False, held=None):
     """One ring load run: the ring nodes at its end, the regulator and guided
     nodes at its opening point, and the mean current, vreg and clk0
     frequency over its whole cycles from mean_from. closing adds the
-    levels of the operating point at that mean load, else None."""
+    levels of the operating point at that mean load, else None. With held
+    the bias and DAC stand as sources, and their levels come from held."""
     vdd = corner.vdd
     text = load_point_deck(
         corner.preamble("ring load %s at %s, band %d, code %d" % (name, corner.name, band, code)),
         vdd, band, code, stop * 1e9, step * 1e12, name + ".dat", load, guide, ring,
-        mean_from * 1e9 if closing else None)
+        mean_from * 1e9 if closing else None, held)
     log = spice.run(text, name, folder, timeout=900)
+    nodes = POINT_NODES if held is None else REGULATOR_NODES
+    fixed = {} if held is None else {n: held[n] for n in GUIDED_NODES}
     ring = read_snapshot(log)
-    opening = {n: spice.printed(log, "v(%s)[0]" % n) for n in POINT_NODES}
+    opening = {**{n: spice.printed(log, "v(%s)[0]" % n) for n in nodes}, **fixed}
     t, (vreg, current, clock) = spice.read_wrdata(Path(folder) / (name + ".dat"), 3)
     amps, volts = running_load(t, vreg, current, clock, vdd / 2, mean_from)
     edges = measure.crossings(t, clock, vdd / 2)
@@ -283,9 +322,18 @@ def load_run(corner, band, code, folder, name, stop, mean_from, step, load=None,
         drawn = spice.printed(log, "load_amps")
         if abs(drawn / amps - 1) > LOAD_AGREEMENT:
             raise spice.SimError("%s: closing point drew %.6g A against a mean of %.6g A" % (name, drawn, amps))
-        levels = {n: spice.printed(log, "v(%s)" % n) for n in POINT_NODES}
+        levels = {**{n: spice.printed(log, "v(%s)" % n) for n in nodes}, **fixed}
         _check_levels(levels, vdd, code)
     return ring, opening, levels, amps, volts, (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def borrowed_ring(ring, levels, code, known_code, codes=512):
+    """Ring nodes of a start at known_code, scaled to the vreg that code
+    should give. vdac is taken linear in the code between the references,
+    and vreg follows vdac by the known point's ratio."""
+    span = levels["vrefhi"] - levels["vreflo"]
+    ratio = ((levels["vreflo"] + span * code / codes) / (levels["vreflo"] + span * known_code / codes))
+    return {n: level * ratio if n.startswith(RAIL_PREFIXES) else level for n, level in ring.items()}
 
 
 def _check_levels(levels, vdd, code):
@@ -309,29 +357,48 @@ def start(corner, band, code, folder, step, name="start", runs=LOAD_RUNS, steps=
     """Running point of the regulator and ring at band and code.
 
     The first load run starts from the held ring, and each later one from
-    the ring nodes at the end of the run before, with the start input low.
-    Each run's operating point draws the mean load of the run before from
-    vreg, and the first run's that of the last start at this corner, if
-    any. The last run closes with the operating point at its own mean
+    the ring nodes at the end of the run before, with the start input low
+    and the bias and DAC held at the first run's levels. Each run's
+    operating point draws the mean load of the run before from vreg, and
+    the first run's that of the last start at this corner, or at another
+    corner before the first, if any. Where a
+    start at this band has run already at this corner, its ring, scaled to
+    this code, and its load open the last run, and the runs before are
+    left out. The last run closes with the operating point at its own mean
     load, which gives the levels returned, and its end gives the ring
     nodes, so a deck started from them has the ring settled at its first
     edge. step is the time step of the first run, and with steps every
     later run takes that many steps a period of the run before it."""
     if not runs:
         raise ValueError("a running start needs at least one load run")
-    key = getattr(corner, "name", None)
-    known = _neighbours.get(key)
-    load, guide = (known[1:], known[0]) if known else (None, None)
+    with _locks_guard:
+        lock = _band_locks[(getattr(corner, "name", None), band)]
+    with lock:
+        return _start(corner, band, code, folder, step, name, runs, steps)
+
+
+def _start(corner, band, code, folder, step, name, runs, steps):
+    known = _neighbours.setdefault(getattr(corner, "name", None), {})
+    last = known.get("last", _neighbours.get("latest"))
+    load, guide = (last[1:], last[0]) if last else (None, None)
     ring = None
+    if band in known and len(runs) > 1:
+        guide, ring, amps, volts, known_code = known[band]
+        ring = borrowed_ring(ring, guide, code, known_code)
+        load = (amps, volts)
+        runs = runs[-1:]
+    held = None
     for number, (stop, mean_from) in enumerate(runs, 1):
         if steps and number > 1:
             step = 1 / (steps * frequency)
         closing = number == len(runs)
         ring, guide, levels, amps, volts, frequency = load_run(
             corner, band, code, folder, "%s_load%d" % (name, number), stop, mean_from, step,
-            load, guide, ring, closing)
+            load, guide, ring, closing, held)
         load = (amps, volts)
-    _neighbours[key] = (levels, amps, volts)
+        held = held or {n: guide[n] for n in GUIDED_NODES}
+    known["last"] = _neighbours["latest"] = (levels, amps, volts)
+    known[band] = (levels, ring, amps, volts, code)
     return Point(levels, ring, frequency, amps, volts, step)
 
 

@@ -50,9 +50,6 @@ WORKERS = 2
 # ss and -40 C shows three whole periods after its first nanosecond.
 LOAD_RUNS = ((16e-9, 8e-9), (10e-9, 1e-9))
 
-# bias and DAC outputs that the chain holds at their running levels
-HELD_NODES = ("nbias", "vdac")
-
 # sweep against long runs from the held ring (python3 -m benches.tuning check)
 CHECK_POINTS = ((0, 511), (10, 277), (31, 0))
 CHECK_RUN = 400e-9
@@ -123,26 +120,16 @@ def edge_safe(step, edge=EDGE):
 
 def chain_deck(corner, code, rows, stop, step, levels, ring, data):
     """ngspice deck of one chained run: the band stepped as rows give, the
-    regulator and ring started at their running point at code.
-
-    The bias and DAC hold DC levels for the whole chain, so their levels
-    at the running point drive the regulator as sources, which takes 44 %
-    off the chain's CPU and leaves clk0 within 1 ps over 60 ns."""
+    regulator and ring started at their running point at code, with the
+    bias and DAC outputs held at its levels."""
     vdd = corner.vdd
-    missing = [n for n in HELD_NODES if n not in levels]
-    if missing:
-        raise running.LoadError("no running level for %s" % ", ".join(missing))
     lines = [corner.preamble("tuning chain at %s, code %d" % (corner.name, code)).rstrip(),
              ".option method=trap klu",
              ""]
     lines += phases.supplies(vdd, rails=["vddl"])
     lines += phases.controls(vdd, band=[(time, band) for band, time, _, _ in rows],
                              enable=None, charge=None, start=0, edge=80e-12)
-    lines += [phases.rule("bias and DAC at code %d" % code)]
-    lines += ["v%s %s 0 %.9g" % (n, n, levels[n]) for n in HELD_NODES]
-    lines += [""]
-    lines += [card for card in phases.blocks(rails={"ldo": "vddl"})
-              if not card.startswith(("xbias", "xdac"))]
+    lines += running.held_blocks(levels, rails={"ldo": "vddl"})
     lines += phases.loads()
     lines += [phases.rule("regulator and ring at their running point")]
     lines += running.initial(levels, running.REGULATOR_NODES) + running.initial(ring, running.RING_NODES)
@@ -473,13 +460,13 @@ def main():
 
         # lock codes from the DAC ends, across which f is close to linear
         known = {LOCK_TEMP: f_lock, corner.temp: probes + ends[0] + ends[CODES - 1]}
+        # The points of one temperature form one task, so that each later
+        # chain's start borrows the ring of the first at the same band.
         drift_runs = []
         for temp, points in drift_points(corner.temp, lock_bands.values(), gain_points,
                                          known).items():
-            for code, bands in chains(points):
-                drift_runs.append((temp, pool.submit(
-                    sweep, at(corner, temp), [(b, code) for b in bands],
-                    "drift_%+04d_c%03d" % (round(temp), code))))
+            drift_runs.append((temp, pool.submit(
+                sweep, at(corner, temp), points, "drift_%+04d" % round(temp))))
 
         f = dict(f_probe)
         for run in end_runs:

@@ -93,32 +93,52 @@ def test_start_chains_its_load_runs(monkeypatch):
     calls = []
 
     def load_run(corner, band, code, folder, name, stop, mean_from, step, load=None, guide=None,
-                 ring=None, closing=False):
-        calls.append((name, stop, mean_from, step, load, guide, ring, closing))
+                 ring=None, closing=False, held=None):
+        calls.append((name, stop, mean_from, step, load, guide, ring, closing, held))
         number = len(calls)
-        levels = {"closing": number} if closing else None
-        return {"ring": number}, {"opening": number}, levels, 5e-3 / number, 1.4, 800e6 / number
+        opening = {n: 0.1 * number for n in running.POINT_NODES}
+        levels = {**opening, "vrefhi": 1.1, "vreflo": 0.9} if closing else None
+        return {"ph0": 0.7, "clk0": 1.8}, opening, levels, 5e-3 / number, 1.4, 800e6 / number
 
     class Corner:
         name = "test start"
 
     monkeypatch.setattr(running, "load_run", load_run)
     monkeypatch.setattr(running, "_neighbours", {})
-    point = running.start(Corner(), 10, 277, "folder", 20e-12, steps=25)
+    point = running.start(Corner(), 10, 256, "folder", 20e-12, steps=25)
     assert [call[0] for call in calls] == ["start_load1", "start_load2"]
-    assert calls[0][3:] == (20e-12, None, None, None, False)
+    assert calls[0][3:] == (20e-12, None, None, None, False, None)
     # the second run starts from the first one's load, opening levels and ring,
-    # at 25 steps of its period, and closes with the operating point
+    # at 25 steps of its period, holds the first run's bias and DAC levels
+    # and closes with the operating point
     assert calls[1][3] == pytest.approx(1 / (25 * 800e6))
-    assert calls[1][4:] == ((5e-3, 1.4), {"opening": 1}, {"ring": 1}, True)
-    assert point.levels == {"closing": 2} and point.ring == {"ring": 2}
+    first = {n: 0.1 for n in running.POINT_NODES}
+    assert calls[1][4:8] == ((5e-3, 1.4), first, {"ph0": 0.7, "clk0": 1.8}, True)
+    assert calls[1][8] == {n: 0.1 for n in running.GUIDED_NODES}
+    assert point.levels["vreg"] == pytest.approx(0.2) and point.ring == {"ph0": 0.7, "clk0": 1.8}
     assert point.amps == pytest.approx(2.5e-3)
     assert point.frequency == pytest.approx(400e6) and point.step == pytest.approx(50e-12)
 
-    # the next start at the same corner opens from this one's load and levels
+    # the next start at another band opens from this one's load and levels
     calls.clear()
-    running.start(Corner(), 11, 277, "folder", 20e-12, runs=((16e-9, 8e-9),))
-    assert calls[0][4:] == ((2.5e-3, 1.4), {"closing": 2}, None, True)
+    running.start(Corner(), 11, 256, "folder", 20e-12)
+    assert calls[0][4:6] == ((2.5e-3, 1.4), point.levels) and calls[0][6] is None
+    # one at the same band runs only the last run, from this ring scaled to its code
+    calls.clear()
+    running.start(Corner(), 10, 384, "folder", 20e-12)
+    assert [call[0] for call in calls] == ["start_load1"]
+    assert calls[0][1:4] == (8e-9, 1e-9, 20e-12) and calls[0][7] is True
+    # vdac 1.0 at code 256 and 1.05 at code 384 between 0.9 and 1.1 V
+    assert calls[0][6] == {"ph0": pytest.approx(0.7 * 1.05), "clk0": 1.8}
+    # the first start at another corner takes the latest load and levels, not its ring
+    calls.clear()
+
+    class Cold:
+        name = "test start at -40 C"
+
+    running.start(Cold(), 10, 256, "folder", 20e-12)
+    assert [call[0] for call in calls] == ["start_load1", "start_load2"]
+    assert calls[0][4][0] == pytest.approx(5e-3) and calls[0][6] is None
     with pytest.raises(ValueError):
         running.start(Corner(), 11, 277, "folder", 20e-12, runs=())
 
