@@ -43,6 +43,11 @@ POINT_NODES = REGULATOR_NODES + GUIDED_NODES
 # bias and DAC outputs that feed the regulator
 HELD_NODES = ("nbias", "vdac")
 
+# A start borrows the ring of the start at its band nearest in code, within
+# BORROW_SPAN codes. Borrowed across the whole window, the bank plates at
+# band 0 left the chain's first band 0.8 MHz fast (tt, code 0 to 511).
+BORROW_SPAN = 300
+
 # ring nodes on the vreg rail, scaled with vreg when a start borrows a ring
 RAIL_PREFIXES = ("ph", "xring.")
 
@@ -361,8 +366,8 @@ def start(corner, band, code, folder, step, name="start", runs=LOAD_RUNS, steps=
     and the bias and DAC held at the first run's levels. Each run's
     operating point draws the mean load of the run before from vreg, and
     the first run's that of the last start at this corner, or at another
-    corner before the first, if any. Where a
-    start at this band has run already at this corner, its ring, scaled to
+    corner before the first, if any. Where a start at this band and within
+    BORROW_SPAN codes has run already at this corner, its ring, scaled to
     this code, and its load open the last run, and the runs before are
     left out. The last run closes with the operating point at its own mean
     load, which gives the levels returned, and its end gives the ring
@@ -382,8 +387,9 @@ def _start(corner, band, code, folder, step, name, runs, steps):
     last = known.get("last", _neighbours.get("latest"))
     load, guide = (last[1:], last[0]) if last else (None, None)
     ring = None
-    if band in known and len(runs) > 1:
-        guide, ring, amps, volts, known_code = known[band]
+    near = [point for point in known.get(band, []) if abs(point[4] - code) <= BORROW_SPAN]
+    if near and len(runs) > 1:
+        guide, ring, amps, volts, known_code = min(near, key=lambda point: abs(point[4] - code))
         ring = borrowed_ring(ring, guide, code, known_code)
         load = (amps, volts)
         runs = runs[-1:]
@@ -398,7 +404,7 @@ def _start(corner, band, code, folder, step, name, runs, steps):
         load = (amps, volts)
         held = held or {n: guide[n] for n in GUIDED_NODES}
     known["last"] = _neighbours["latest"] = (levels, amps, volts)
-    known[band] = (levels, ring, amps, volts, code)
+    known.setdefault(band, []).append((levels, ring, amps, volts, code))
     return Point(levels, ring, frequency, amps, volts, step)
 
 

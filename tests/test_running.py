@@ -136,9 +136,13 @@ def test_start_chains_its_load_runs(monkeypatch):
     class Cold:
         name = "test start at -40 C"
 
-    running.start(Cold(), 10, 256, "folder", 20e-12)
+    running.start(Cold(), 10, 511, "folder", 20e-12)
     assert [call[0] for call in calls] == ["start_load1", "start_load2"]
     assert calls[0][4][0] == pytest.approx(5e-3) and calls[0][6] is None
+    # a start at the same band but far off in code runs both load runs
+    calls.clear()
+    running.start(Cold(), 10, 0, "folder", 20e-12)
+    assert [call[0] for call in calls] == ["start_load1", "start_load2"]
     with pytest.raises(ValueError):
         running.start(Corner(), 11, 277, "folder", 20e-12, runs=())
 
@@ -161,6 +165,20 @@ def test_load_point_deck_draws_its_load_in_the_operating_point_only():
     assert "\nop\n" not in bare and ".nodeset" not in bare
     with pytest.raises(running.LoadError):
         running.load_point_deck("* title", 1.8, 10, 277, 16.0, 22.0, "l.dat", (0.0, 1.4))
+
+
+def test_load_point_deck_holds_bias_and_dac_as_sources():
+    ring = {name: 0.7 for name in running.RING_NODES}
+    held = {"nbias": 0.61, "vdac": 1.02, "pbias": 0.5}
+    text = running.load_point_deck("* title", 1.8, 10, 277, 10.0, 22.0, "load2.dat", (5e-3, 1.4),
+                                   None, ring, 1.0, held)
+    assert "vnbias nbias 0 0.61\n" in text and "vvdac vdac 0 1.02\n" in text
+    assert "xbias" not in text and "xdac" not in text and "vd0 " not in text
+    assert "vring vreg vreg_ring 0" in text and "xldo ldo_en vdac nbias vreg vdd 0 ldo" in text
+    # only the regulator's own nodes are left to print
+    assert "print v(vreg) v(xldo.gate) v(xldo.shmid) v(xldo.vcas)\n" in text
+    with pytest.raises(running.LoadError):
+        running.load_point_deck("* title", 1.8, 10, 277, 10.0, 22.0, "l.dat", held={"nbias": 0.61})
 
 
 def test_start_lines_need_every_node():
