@@ -272,18 +272,16 @@ the step crosses, up to 20 ns. The window and the time step are set from
 the frequency that the chain's start measures at its first band, as the end
 of this section describes.
 
-A chain starts from the regulator's running point, found with the load model
-of the loop deck. A first load run of 16 ns starts from the held ring, and
-its mean ring current from 8 ns on, scaled with the square of vreg, loads
-vreg in an operating point of the bias, DAC and regulator. A second load run
-of 8 ns starts from that point's regulator nodes and from the ring and buffer
-nodes at the end of the first run, with start low, so the ring runs from
-time zero. Its load sets a second operating point, and the chain starts from
-that point's regulator nodes and the second run's ring nodes. The
-behavioural load appears only in the two operating points. A band step moves
-vreg by less than a millivolt (Regulator, DAC and reference notes,
-section 18), and the wait after it covers that disturbance and the band
-bits' edges at the switch gates.
+A chain starts from the regulator's running point (section 10). A first
+load run of 16 ns starts from the held ring, and a second one of 10 ns starts
+from the ring and buffer nodes at the end of the first, with start low, so
+the ring runs from time zero. The operating point of each run draws the
+mean ring current of the run before from vreg, and the second run closes
+with an operating point at its own mean load, whose regulator nodes and
+ring nodes start the chain. The behavioural load appears only in these
+operating points. A band step moves vreg by less than a millivolt
+(Regulator, DAC and reference notes, section 18), and the wait after it
+covers that disturbance and the band bits' edges at the switch gates.
 
 ``python3 -m benches.tuning check``, run with the corner's variables that
 signoff sets for a bench, compares the sweep with runs of 400 ns from the
@@ -808,8 +806,8 @@ The spacing window at 50 steps a cycle ran the ring at 842.1 MHz against
 the ring ran at 405 MHz and its second load run of 8 ns showed one whole
 period after its first 1 ns. The counter's load runs after the first were
 8 ns long as well, which holds two or three periods at band 31 at ss and
--40 C (394 MHz), so they now last 10 ns. The tuning sweep's own load runs are
-unchanged, and its check still stops there.
+-40 C (394 MHz), so they now last 10 ns. The tuning sweep's second load run
+now lasts 10 ns as well, and its check runs through (section 10).
 
 **First reference edge before the first ring edge.** In the clean-clone run
 of c536f98 the counter bench stopped at ss, band 31, because the ring's
@@ -1264,3 +1262,199 @@ code 225 (799.1 MHz, 11.56 mW), where the model bench locks word 8 on band 3
 at code 232 (``signoff sim signoff/laneclock.toml power --corner ss`` on
 8d335ec, and again on c3153b8 with the same figure). The plan's bands were
 moved to those of the re-centred ring (7, 3 and 9 at tt, ss and ff).
+
+10 Running point and tuning cost
+--------------------------------
+
+10.1 Running point
+^^^^^^^^^^^^^^^^^^
+
+The counter bench, the model fit and the tuning bench start the ring at its
+running point through one start. Each load run is a single ngspice run of
+bias, DAC, regulator, ring and loaded buffers. A behavioural source on vreg
+is on only in the run's operating point, through a gate that falls within
+1 ps of time zero, and there it replaces the ring's own current by a set
+current scaled with the 3.5th power of vreg. The regulator therefore starts
+at its running point without ``.ic`` cards and without a deck of its own.
+The last load run closes with an operating point at its own mean load, with
+the ring held. That load is the integral of the ring current between the
+first and the last rising clk0 edge after the mean's start, over the time
+between them, and the bench stops when it differs from its own mean of the
+waveform by more than 0.02 %.
+
+Load runs after the first hold the bias and DAC outputs (nbias and vdac) as
+sources at the first run's levels, which removes 193 of about 456 devices.
+The tuning chains hold them in the same way at their running point's
+levels. The bias and DAC inputs do not move during these runs, so their
+outputs hold DC levels.
+
+The first load run of a start draws the load of the last start at the same
+corner, and its operating point takes that start's regulator and guided
+nodes as ``.nodeset``. The first start at a corner takes them from the
+latest start at any corner. A start whose band has already been started at
+the same corner, within 300 DAC codes, borrows that ring scaled to its own
+code (vdac taken linear in the code) and that load, and runs only the last
+load run. Two starts at one corner and band run one after the other, so that
+the later one can borrow.
+
+The next table compares the ngspice runs of a start.
+
+======================================  ==================================  ==================================
+item                                    before (3460a53)                    after (59bb599)
+======================================  ==================================  ==================================
+start at a new band                     2 load runs, 2 regulator decks      2 load runs
+start that borrows a ring               2 load runs, 2 regulator decks      1 load run
+runs with gmin stepping, tuning at tt   27 of 45                            6 of 24, in the bench's first
+                                                                            start and at -40 and 125 °C
+======================================  ==================================  ==================================
+
+10.2 Measurements behind the start
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The figures below come from scratch copies of the tuning decks of 3460a53
+at tt on the extracted ring, run alone or two at a time.
+
+* In the chain at code 0 the ring drew 2.6601 mA at 1.28537 V over its first
+  band, where the second load run had read 2.6723 mA at 1.28709 V. The square
+  law of the regulator deck put the load 0.19 % high, and the 3.5th power
+  puts it within 0.01 %.
+* A load 2 % high in the chain's operating point read the first band
+  1.28 MHz fast and the fifth band, about 40 ns later, still 0.46 MHz fast.
+  The load must therefore be right within about 0.2 %.
+* The held ring's operating point converged in 25 iterations with
+  ``.nodeset`` on the regulator and guided nodes, against 2292 with gmin
+  stepping.
+* The first 60 ns of the chain at code 0 took 10.9 s of ngspice time with
+  the bias and DAC as sources, against 19.5 s with their transistors, on the
+  same 3449 time points. The clk0 edges moved by at most 0.92 ps and vreg by
+  at most 0.034 mV.
+* A start at -40 °C, band 7 and code 511 that borrowed the ring of code 0 and
+  ran one load run closed at a load 0.08 % (unscaled ring) and 0.13 %
+  (scaled ring) below that of two load runs.
+
+10.3 Levers measured and not kept
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The levers below were measured on the tt runs of this section and dropped.
+
+======================================  ===============================================
+lever                                   result
+======================================  ===============================================
+three cycles a window in place of four  the first three cycles of every window read
+                                        within 0.13 MHz (0.03 MHz rms) of the whole
+                                        window, but a window of exactly three periods
+                                        held two rising edges at band 0, code 272, and
+                                        that point was run again four times as long
+wait after a band step cut by 0.5 ns    bands read up to 0.49 MHz off (0.15 MHz rms at
+                                        code 511)
+twice the time step at band 31          1125 accepted and 348 rejected points against
+                                        1712 and 167, and no less CPU, because the
+                                        truncation error sets the step
+``.option bypass=1``                    band 31 moved by 0.22 MHz, no less CPU
+borrowed ring across 511 codes          band 0 at code 511 read 0.8 MHz fast, hence
+                                        the limit of 300 codes
+======================================  ===============================================
+
+The temperature points were not tried as alters of one netlist, and the
+chains of one temperature still run as decks of their own.
+
+10.4 First band of a chain
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first band of a chain is read right after its start, so it carries
+whatever the start leaves unsettled. Two chain decks at tt were run again
+with their first band held for 60 ns, the one of 3460a53 and the one of
+the new start, and the next table gives clk0 and vreg over the first band's
+window and over the last 10 ns (MHz, mV).
+
+==============================  ========  ================  ================
+case                            start     4 to 9 ns         50 to 60 ns
+==============================  ========  ================  ================
+-40 °C, band 7, code 511        3460a53   979.78, 1508.31   979.53, 1508.12
+-40 °C, band 7, code 511        536dc97   979.19, 1508.07   979.44, 1508.07
+125 °C, band 7, code 511        3460a53   926.90, 1465.32   926.58, 1465.01
+125 °C, band 7, code 511        8fa5394   926.43, 1464.86   926.47, 1464.90
+==============================  ========  ================  ================
+
+The start of 3460a53 left vreg 0.2 to 0.3 mV high, because its load followed
+the square of vreg, and its first bands read 0.25 to 0.4 MHz fast. The new
+start leaves vreg within 0.05 mV of where it stays, but the ring itself
+still drifts by up to 0.25 MHz over some tens of nanoseconds, while the bank
+plates of the open bits settle through their pull-ups. The first bands
+therefore differ between the two starts by up to 0.64 MHz, with the settled
+value between them.
+
+10.5 Figures and CPU
+^^^^^^^^^^^^^^^^^^^^
+
+The next table gives the tuning bench before and after the change, from
+``signoff sim signoff/laneclock.toml tuning --corner CORNER`` on the
+extracted ring with the other blocks as schematics, two ngspice processes
+at a time. CPU is the bench's own last line. Every run after the change
+and the tt run before it shared the machine with other simulations (load
+average 7 to 10 on eight cores), like CI's run. The ss and ff columns
+before are those of section 8 (0c959d7), whose CPU is the user time of the
+whole run on a shared machine, and they were not run again.
+
+=====================  ==========  ==========  ==========  ==========  ==========  ==========
+figure                 tt before   tt after    ss before   ss after    ff before   ff after
+=====================  ==========  ==========  ==========  ==========  ==========  ==========
+commit                 3460a53     59bb599     0c959d7     59bb599     0c959d7     59bb599
+f_lowest_mhz           408.17      408.21      367.0       366.96      421.5       421.44
+f_highest_mhz          1136.54     1136.54     1002.0      1001.22     1225.0      1224.53
+overlap_min            0.9140      0.9143      0.880       0.8808      0.942       0.9418
+band_step_max_mhz      30.87       30.74       32.6        32.35       28.4        28.37
+fine_ratio_min         1.4283      1.4280      1.324       1.3241      1.586       1.5866
+dac_gain_mhz           0.5694      0.5716      0.460       0.4523      0.723       0.7275
+band_margin            7.415       7.409       3.35        3.332       4.88        4.880
+drift_margin           0.4408      0.4408      0.396       0.3971      0.397       0.3975
+ngspice runs           45          24
+CPU (min)              13.2        5.9         12.5        6.4         16.3        7.2
+=====================  ==========  ==========  ==========  ==========  ==========  ==========
+
+Every row keeps its side of its limit, and the band step stays above the
+30 MHz of the range budget at tt and ss (section 8). Of the 79 points that
+the tt run measures, the 70 that are not the first band of their chain
+agree with 3460a53 within 0.29 MHz (0.09 MHz rms, 67 within 0.2 MHz), and
+two runs of the new chain whose starts differ agree within 0.27 MHz
+(0.05 to 0.08 MHz rms), which is the spread that the time grid leaves. The
+nine first bands differ by up to 0.69 MHz (0.34 MHz rms), for the reason of
+section 10.4. The vreg column agrees within 0.36 mV and the regulator
+current within 0.014 mA. The DAC gain rests on two first bands, whose
+start error of 0.3 MHz each moves it by up to 0.01 MHz a code, and that
+explains its moves at ss and ff.
+
+The bench misses its aim of 4 CPU minutes a corner alone. Under load it
+took 5.9 to 7.2 minutes. The two bank-end chains take about half of it
+and each start that borrows no ring about 20 s under that load.
+
+10.6 Settling check
+^^^^^^^^^^^^^^^^^^^
+
+``python3 -m benches.tuning check`` now runs through at tt, because the
+second load run of a chain's start lasts 10 ns. The next table gives it on
+59bb599 (tt, extracted ring) beside the same check on 3460a53 with only its
+second load run lengthened to 10 ns. The reference is the last 50 ns of a
+run of 400 ns from the held ring, which settles within about 250 ns (band 0
+at code 511 read 1137.97, 1137.51, 1137.41 and 1137.39 MHz over the 50 ns
+from 150, 200, 250 and 300 ns).
+
+====================  ================  ==============================  ====================
+point                 400 ns run (MHz)  sweep, 3460a53 and 10 ns (MHz)  sweep, 59bb599 (MHz)
+====================  ================  ==============================  ====================
+band 0, code 511      1137.39           1136.96 (−0.44)                 1136.33 (−1.06)
+band 10, code 277     756.88            757.41 (+0.53)                  757.35 (+0.47)
+band 31, code 0       407.88            407.96 (+0.08)                  407.78 (−0.09)
+====================  ================  ==============================  ====================
+
+Both sweeps miss the check's 0.5 MHz, and the new start misses it by more.
+Band 0 at code 511 is the first band of its chain, where every bank bit is
+open, and it is read 26 to 30 ns after the ring's release. The former start
+ran vreg about 40 mV high through its first load run, and its ring came out
+nearer its settled frequency. The new start holds vreg within 0.05 mV, and the
+ring then approaches its settled frequency from below for longer than the
+chain's first window, as in section 10.4. Band 10 is the second band of its
+chain and reads 0.5 MHz fast after either start, because the plates of the bit
+that the step opens settle through their pull-ups. The fix belongs to the
+plates' settling in the sweep (a start that presets the open plates, or a
+longer first wait), and the check stays open.
