@@ -1355,8 +1355,12 @@ borrowed ring across 511 codes          band 0 at code 511 read 0.8 MHz fast, he
                                         the limit of 300 codes
 ======================================  ===============================================
 
-The temperature points were not tried as alters of one netlist, and the
-chains of one temperature still run as decks of their own.
+In one ngspice run, ``option temp=T`` (or ``set temp=T``) before the next
+analysis re-evaluates the kit's models, and ``reset`` returns to the
+netlist's temperature. The drain current of one nfet_01v8 at −40 and 125 °C
+matched that of decks with a ``.temp`` card to six digits. The drift chains
+still run as decks of their own, because each starts from its own running
+point as ``.ic`` cards, which an alter cannot set.
 
 10.4 First band of a chain
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
