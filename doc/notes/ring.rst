@@ -1432,6 +1432,12 @@ The bench misses its aim of 4 CPU minutes a corner alone. Under load it
 took 5.9 to 7.2 minutes. The two bank-end chains take about half of it
 and each start that borrows no ring about 20 s under that load.
 
+The counter bench starts each band with three load runs through the same
+start. On 59bb599 at tt (``signoff sim``, same load) it gave 0 count errors,
+captures from 2.20 to 5.51 ns and largest phase gaps of 0.127 to 0.131, in
+8.1 CPU minutes. The model and loop benches, whose fits run the same
+starts and sweep, were not run on this change.
+
 10.6 Settling check
 ^^^^^^^^^^^^^^^^^^^
 
