@@ -305,14 +305,14 @@ def sweep(corner, points, name="tuning", detail=None):
             mean regulator supply current in mA) over the measured cycles
 
     Returns {(band, code): f_mhz}. Bias, DAC, regulator, ring and eight
-    buffers run as transistors. The points of one code form one chained
-    run in which the band steps upwards, started from the regulator's
-    running point (running.start), and each band is measured on clk0 over
-    its window after GAP, timed by measured_schedule. Points with fewer
-    than two cycles in their window are run once more with windows four
-    times as long. Raises
-    spice.SimError when a simulation fails and measure.MeasureError when a
-    point still does not oscillate."""
+    buffers run as transistors in the start, and the chain holds the bias
+    and DAC outputs at the start's levels. The points of one code form one
+    chained run in which the band steps upwards, started from the
+    regulator's running point (running.start), and each band is measured
+    on clk0 over its window after GAP, timed by measured_schedule. Points
+    with fewer than two cycles in their window are run once more with
+    windows four times as long. Raises spice.SimError when a simulation
+    fails and measure.MeasureError when a point still does not oscillate."""
     points = [(int(b), int(c)) for b, c in points]
     if not points:
         raise ValueError("no points to simulate")
