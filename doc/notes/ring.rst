@@ -1347,6 +1347,9 @@ three cycles a window in place of four  the first three cycles of every window r
                                         that point was run again four times as long
 wait after a band step cut by 0.5 ns    bands read up to 0.49 MHz off (0.15 MHz rms at
                                         code 511)
+band bits through 100 ohm, 2 ns wait    bands at code 511 read 0.25 MHz fast on average
+                                        and up to 0.83 MHz, because the plates of the
+                                        bits that a step opens are still settling
 twice the time step at band 31          1125 accepted and 348 rejected points against
                                         1712 and 167, and no less CPU, because the
                                         truncation error sets the step
