@@ -46,6 +46,10 @@ LOCK_TEMP = 27.0
 DRIFT_TEMPS = (-40.0, 27.0, 125.0)
 WORKERS = 2
 
+# Load runs of a chain's start. The second lasts 10 ns, so that band 31 at
+# ss and -40 C shows three whole periods after its first nanosecond.
+LOAD_RUNS = ((16e-9, 8e-9), (10e-9, 1e-9))
+
 # sweep against long runs from the held ring (python3 -m benches.tuning check)
 CHECK_POINTS = ((0, 511), (10, 277), (31, 0))
 CHECK_RUN = 400e-9
@@ -115,19 +119,20 @@ def edge_safe(step, edge=EDGE):
 
 
 def chain_deck(corner, code, rows, stop, step, levels, ring, data):
-    """ngspice deck of one chained run: the DAC at code, the band stepped as
-    rows give, the regulator and ring started at their running point."""
+    """ngspice deck of one chained run: the band stepped as rows give, the
+    regulator and ring started at their running point at code, with the
+    bias and DAC outputs held at its levels."""
     vdd = corner.vdd
     lines = [corner.preamble("tuning chain at %s, code %d" % (corner.name, code)).rstrip(),
              ".option method=trap klu",
              ""]
     lines += phases.supplies(vdd, rails=["vddl"])
-    lines += phases.controls(vdd, code=code, band=[(time, band) for band, time, _, _ in rows],
-                             start=0, edge=80e-12)
-    lines += phases.blocks(rails={"ldo": "vddl"})
+    lines += phases.controls(vdd, band=[(time, band) for band, time, _, _ in rows],
+                             enable=None, charge=None, start=0, edge=80e-12)
+    lines += running.held_blocks(levels, rails={"ldo": "vddl"})
     lines += phases.loads()
     lines += [phases.rule("regulator and ring at their running point")]
-    lines += running.start_lines(levels, ring)
+    lines += running.initial(levels, running.REGULATOR_NODES) + running.initial(ring, running.RING_NODES)
     lines += [
         "",
         ".control",
@@ -300,14 +305,14 @@ def sweep(corner, points, name="tuning", detail=None):
             mean regulator supply current in mA) over the measured cycles
 
     Returns {(band, code): f_mhz}. Bias, DAC, regulator, ring and eight
-    buffers run as transistors. The points of one code form one chained
-    run in which the band steps upwards, started from the regulator's
-    running point (running.start), and each band is measured on clk0 over
-    its window after GAP, timed by measured_schedule. Points with fewer
-    than two cycles in their window are run once more with windows four
-    times as long. Raises
-    spice.SimError when a simulation fails and measure.MeasureError when a
-    point still does not oscillate."""
+    buffers run as transistors in the start, and the chain holds the bias
+    and DAC outputs at the start's levels. The points of one code form one
+    chained run in which the band steps upwards, started from the
+    regulator's running point (running.start), and each band is measured
+    on clk0 over its window after GAP, timed by measured_schedule. Points
+    with fewer than two cycles in their window are run once more with
+    windows four times as long. Raises spice.SimError when a simulation
+    fails and measure.MeasureError when a point still does not oscillate."""
     points = [(int(b), int(c)) for b, c in points]
     if not points:
         raise ValueError("no points to simulate")
@@ -323,7 +328,7 @@ def sweep(corner, points, name="tuning", detail=None):
             data = "chain_c%03d_x%d.txt" % (code, stretch)
             (folder / data).unlink(missing_ok=True)
             point = running.start(corner, bands[0], code, folder, schedule(code, bands)[2],
-                                  name="c%03d" % code, steps=STEPS_PER_CYCLE)
+                                  name="c%03d" % code, runs=LOAD_RUNS, steps=STEPS_PER_CYCLE)
             rows, stop, step = measured_schedule(code, bands, point.frequency, stretch)
             levels, ring = point.levels, point.ring
             spice.run(chain_deck(corner, code, rows, stop, step, levels, ring, data),
@@ -455,13 +460,13 @@ def main():
 
         # lock codes from the DAC ends, across which f is close to linear
         known = {LOCK_TEMP: f_lock, corner.temp: probes + ends[0] + ends[CODES - 1]}
+        # The points of one temperature form one task, so that each later
+        # chain's start borrows the ring of the first at the same band.
         drift_runs = []
         for temp, points in drift_points(corner.temp, lock_bands.values(), gain_points,
                                          known).items():
-            for code, bands in chains(points):
-                drift_runs.append((temp, pool.submit(
-                    sweep, at(corner, temp), [(b, code) for b in bands],
-                    "drift_%+04d_c%03d" % (round(temp), code))))
+            drift_runs.append((temp, pool.submit(
+                sweep, at(corner, temp), points, "drift_%+04d" % round(temp))))
 
         f = dict(f_probe)
         for run in end_runs:

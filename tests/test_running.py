@@ -92,24 +92,93 @@ def test_ring_load_deck_from_running_ring():
 def test_start_chains_its_load_runs(monkeypatch):
     calls = []
 
-    def load_run(corner, band, code, folder, name, stop, mean_from, step, levels=None, ring=None):
-        calls.append((name, stop, mean_from, step, levels, ring))
+    def load_run(corner, band, code, folder, name, stop, mean_from, step, load=None, guide=None,
+                 ring=None, closing=False, held=None):
+        calls.append((name, stop, mean_from, step, load, guide, ring, closing, held))
         number = len(calls)
-        return {"ring": number}, 5e-3 / number, 1.4, 800e6 / number
+        opening = {n: 0.1 * number for n in running.POINT_NODES}
+        levels = {**opening, "vrefhi": 1.1, "vreflo": 0.9} if closing else None
+        return {"ph0": 0.7, "clk0": 1.8}, opening, levels, 5e-3 / number, 1.4, 800e6 / number
 
-    def regulator_levels(corner, code, folder, name, amps, volts):
-        return {"load": amps}
+    class Corner:
+        name = "test start"
 
     monkeypatch.setattr(running, "load_run", load_run)
-    monkeypatch.setattr(running, "regulator_levels", regulator_levels)
-    point = running.start(None, 10, 277, "folder", 20e-12, steps=25)
+    monkeypatch.setattr(running, "_neighbours", {})
+    point = running.start(Corner(), 10, 256, "folder", 20e-12, steps=25)
     assert [call[0] for call in calls] == ["start_load1", "start_load2"]
-    assert calls[0][3:] == (20e-12, None, None)
-    # the second run starts from the first one's levels and ring, at 25 steps of its period
+    assert calls[0][3:] == (20e-12, None, None, None, False, None)
+    # the second run starts from the first one's load, opening levels and ring,
+    # at 25 steps of its period, holds the first run's bias and DAC levels
+    # and closes with the operating point
     assert calls[1][3] == pytest.approx(1 / (25 * 800e6))
-    assert calls[1][4:] == ({"load": 5e-3}, {"ring": 1})
-    assert point.levels == {"load": 2.5e-3} and point.ring == {"ring": 2}
+    first = {n: 0.1 for n in running.POINT_NODES}
+    assert calls[1][4:8] == ((5e-3, 1.4), first, {"ph0": 0.7, "clk0": 1.8}, True)
+    assert calls[1][8] == {n: 0.1 for n in running.GUIDED_NODES}
+    assert point.levels["vreg"] == pytest.approx(0.2) and point.ring == {"ph0": 0.7, "clk0": 1.8}
+    assert point.amps == pytest.approx(2.5e-3)
     assert point.frequency == pytest.approx(400e6) and point.step == pytest.approx(50e-12)
+
+    # the next start at another band opens from this one's load and levels
+    calls.clear()
+    running.start(Corner(), 11, 256, "folder", 20e-12)
+    assert calls[0][4:6] == ((2.5e-3, 1.4), point.levels) and calls[0][6] is None
+    # one at the same band runs only the last run, from this ring scaled to its code
+    calls.clear()
+    running.start(Corner(), 10, 384, "folder", 20e-12)
+    assert [call[0] for call in calls] == ["start_load1"]
+    assert calls[0][1:4] == (8e-9, 1e-9, 20e-12) and calls[0][7] is True
+    # vdac 1.0 at code 256 and 1.05 at code 384 between 0.9 and 1.1 V
+    assert calls[0][6] == {"ph0": pytest.approx(0.7 * 1.05), "clk0": 1.8}
+    # the first start at another corner takes the latest load and levels, not its ring
+    calls.clear()
+
+    class Cold:
+        name = "test start at -40 C"
+
+    running.start(Cold(), 10, 511, "folder", 20e-12)
+    assert [call[0] for call in calls] == ["start_load1", "start_load2"]
+    assert calls[0][4][0] == pytest.approx(5e-3) and calls[0][6] is None
+    # a start at the same band but far off in code runs both load runs
+    calls.clear()
+    running.start(Cold(), 10, 0, "folder", 20e-12)
+    assert [call[0] for call in calls] == ["start_load1", "start_load2"]
+    with pytest.raises(ValueError):
+        running.start(Corner(), 11, 277, "folder", 20e-12, runs=())
+
+
+def test_load_point_deck_draws_its_load_in_the_operating_point_only():
+    ring = {name: 0.7 for name in running.RING_NODES}
+    text = running.load_point_deck("* title", 1.8, 10, 277, 10.0, 22.0, "load2.dat", (5e-3, 1.4),
+                                   {"vreg": 1.41, "nbias": 0.61}, ring, mean_from_ns=1.0)
+    assert "vloadon loadon 0 pwl(0 1 1p 0)\n" in text
+    assert "vloadset loadset 0 0.005\n" in text and "vloadgain loadgain 0 1\n" in text
+    assert "pow(max(v(vreg), 0)/v(loadvolts), 3.5) - i(vring))" in text
+    assert ".nodeset v(vreg)=1.41" in text and ".ic v(vreg)" not in text
+    assert ".ic v(xring.ph7b4)=0.7" in text and "vst start_s 0 0\n" in text
+    # the closing point takes the mean over whole cycles from 1 ns, with the ring held
+    assert "meas tran edge_first when v(clk0)=0.9 rise=1 td=1n" in text
+    assert text.index("alter vloadset dc = load_amps") < text.index("alter vst dc = 1.8") < text.index("\nop\n")
+    # without a load the source stays off, and without mean_from_ns no closing point
+    bare = running.load_point_deck("* title", 1.8, 10, 277, 16.0, 22.0, "load1.dat")
+    assert "vloadgain loadgain 0 0\n" in bare and "vst start_s 0 pwl(" in bare
+    assert "\nop\n" not in bare and ".nodeset" not in bare
+    with pytest.raises(running.LoadError):
+        running.load_point_deck("* title", 1.8, 10, 277, 16.0, 22.0, "l.dat", (0.0, 1.4))
+
+
+def test_load_point_deck_holds_bias_and_dac_as_sources():
+    ring = {name: 0.7 for name in running.RING_NODES}
+    held = {"nbias": 0.61, "vdac": 1.02, "pbias": 0.5}
+    text = running.load_point_deck("* title", 1.8, 10, 277, 10.0, 22.0, "load2.dat", (5e-3, 1.4),
+                                   None, ring, 1.0, held)
+    assert "vnbias nbias 0 0.61\n" in text and "vvdac vdac 0 1.02\n" in text
+    assert "xbias" not in text and "xdac" not in text and "vd0 " not in text
+    assert "vring vreg vreg_ring 0" in text and "xldo ldo_en vdac nbias vreg vdd 0 ldo" in text
+    # only the regulator's own nodes are left to print
+    assert "print v(vreg) v(xldo.gate) v(xldo.shmid) v(xldo.vcas)\n" in text
+    with pytest.raises(running.LoadError):
+        running.load_point_deck("* title", 1.8, 10, 277, 10.0, 22.0, "l.dat", held={"nbias": 0.61})
 
 
 def test_start_lines_need_every_node():
