@@ -76,10 +76,11 @@ xsd6  ph6  vss   vss vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 mult=3 m=3 ad=2.32
 * wiring that each unit's bottom plate adds in the drawn ring give a step of
 * about 2.4 % of frequency at band 0 and 1.2 % at band 31 (tt), and a bank
 * ratio of 1.8 to 2.0 on the settled ring, which carries the spread that the
-* window leaves with three bands to spare at ss and ff. The carries step by up
-* to twice as much, because an open bit keeps part of its load through its
-* plate's wiring. Each unit has its own 0.7 um switch (RC near 15 ps against
-* 150 ps edges).
+* window leaves with three bands to spare at ss and ff. An open bit keeps part
+* of its load through its hold device and its plate's wiring, which are much
+* the same for every bit, so the drawn bank adds about 3 fF of node-to-plate
+* wiring to each of bits 0 to 2 to keep the carries near the other steps. Each
+* unit has its own 0.7 um switch (RC near 15 ps against 150 ps edges).
 *
 * A weak PMOS holds each open unit's bottom plate near vreg. Left floating, the
 * plate is pumped by its switch's drain junction on every cycle and bled by
@@ -213,17 +214,17 @@ xs74  ph7b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0
 xu74  ph7b4 band4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- fixed load
-* 38 fF on every node, with about 50 fF of drawn wiring outside the bank,
+* 34 fF on every node, with about 50 fF of drawn wiring outside the bank,
 * places the bank's middle near 650 MHz at the search code (tt), where the
 * pfet_01v8 overdrive keeps the gain near 1.4 GHz/V at 800 MHz
-xcf0  ph0  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
-xcf1  ph1  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
-xcf2  ph2  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
-xcf3  ph3  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
-xcf4  ph4  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
-xcf5  ph5  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
-xcf6  ph6  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
-xcf7  ph7  vss  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
+xcf0  ph0  vss  sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 m=1
+xcf1  ph1  vss  sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 m=1
+xcf2  ph2  vss  sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 m=1
+xcf3  ph3  vss  sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 m=1
+xcf4  ph4  vss  sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 m=1
+xcf5  ph5  vss  sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 m=1
+xcf6  ph6  vss  sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 m=1
+xcf7  ph7  vss  sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 m=1
 
 * ---------------------------------------------------------------- wiring
 * The extracted layout carries the wiring load, so none is given here.

@@ -31,7 +31,7 @@ SLICE  = 13.2                      # node slice pitch
 SLICES = 8
 BANK_X = 0.75                      # bank origin in the slice
 UNIT   = 2.065                     # MIM unit
-FIXED  = 4.2                       # fixed load
+FIXED  = 4.0                       # fixed load
 TRACK_Y0, TRACK_PITCH, TRACK_W = 10.2, 0.7, 0.3
 P_Y      = 23.8                    # PMOS row
 VREG_Y   = 34.5                    # vreg tap rail
@@ -40,11 +40,19 @@ BAND_Y0, BAND_PITCH, BAND_W = 39.0, 0.8, 0.3
 RAIL_Y   = 43.1                    # switch vss rail
 SWITCH_Y = 43.6                    # switches
 JOG_Y    = 51.6                    # bit line jogs
-BANK_Y   = 52.5
+TRIM     = 7.0                     # trim band below the bank
+GAP      = 2.7                     # extra gap above the first unit row
+BANK_Y   = 52.5 + TRIM
+ROWS     = [0] + [y + GAP for y in (3.75, 7.5, 10.5, 14.25, 17.25, 20.25, 23.25)]
+FIXED_Y  = 27.0 + GAP              # fixed load in the bank
 
 # bit line columns: x in the bank (gaps between unit columns and the plate strips)
 LINE_BANK = {3: -0.4, 0: 2.575, 2: 5.575, 1: 8.575, 4: 11.475}
 LINE_SWITCH = {3: 1.0, 0: 3.64, 2: 6.28, 1: 8.92, 4: 11.56}
+
+# trim tabs in the bank: x1, y1, x2, y2 of each bit's extra plate
+TABS = {0: (0.2, -TRIM - 0.14, 4.6, 0.0), 1: (6.2, -TRIM - 0.14, 11.0, 0.0),
+        2: (-0.14, UNIT + 1.34, 11.29, ROWS[1])}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -259,15 +267,15 @@ def node_slice(k):
 
         # bit line: down from its plate, a jog, then switch and hold drains
         p = x + BANK_X + LINE_BANK[bit]
-        plate_y = {0: 0, 1: 0, 2: 3.75, 3: 7.5, 4: 14.25}[bit]
-        box("met2", p - 0.15, JOG_Y, p + 0.15, BANK_Y + plate_y + 1.075 + 0.2)
+        land_y = BANK_Y - TRIM + 0.3 if bit in (0, 1) else BANK_Y + ROWS[{2: 1, 3: 2, 4: 4}[bit]] + 1.075
+        box("met2", p - 0.15, JOG_Y, p + 0.15, land_y + 0.2)
         box("met2", min(p, q) - 0.15, JOG_Y, max(p, q) + 0.15, JOG_Y + 0.3)
         box("met2", q - 0.15, HOLD_Y + 2.45, q + 0.15, JOG_Y + 0.3)
-        stack(p, BANK_Y + plate_y + 1.075, "met2", "met3")
+        stack(p, land_y, "met2", "met3")
 
     # band bank: bottom plates on met3, units and top plate on met4
     bx, by = x + BANK_X, BANK_Y
-    rows = [0, 3.75, 7.5, 10.5, 14.25, 17.25, 20.25, 23.25]
+    rows = ROWS
     units = {0: [(0, 0)], 1: [(2, 0), (3, 0)], 2: [(c, 1) for c in range(4)],
              3: [(c, r) for r in (2, 3) for c in range(4)], 4: [(c, r) for r in (4, 5, 6, 7) for c in range(4)]}
     plates = {0: (-0.14, 2.85), 1: (5.86, 11.29), 2: (-0.14, 11.29), 3: (-0.65, 11.29), 4: (-0.14, 11.8)}
@@ -277,16 +285,23 @@ def node_slice(k):
         low = min(rows[r] for _, r in cells)
         high = max(rows[r] for _, r in cells) + UNIT
         box("met3", bx + plates[bit][0], by + low - 0.14, bx + plates[bit][1], by + high + 0.14)
-    mim(bx + 4.5 + (UNIT - FIXED) / 2, by + 27.0, FIXED)
+    mim(bx + 4.5 + (UNIT - FIXED) / 2, by + FIXED_Y, FIXED)
 
-    # top plate: one met4 strap a unit column, joined below the bank, so that
-    # little met4 lies over the bottom plates
+    # trim tabs: bottom-plate met3 under node met4, in parallel with the low
+    # bits' units. They make up for the hold device, whose load on an open
+    # plate is the same for every bit and would otherwise weaken the low bits.
+    for bit, (x1, y1, x2, y2) in TABS.items():
+        box("met3", bx + x1, by + y1, bx + x2, by + y2)
+    box("met4", bx, by - TRIM, bx + 3.0 * 3 + UNIT, by - 0.4)
+    box("met4", bx, by + UNIT + 0.4, bx + 3.0 * 3 + UNIT, by + rows[1] - 0.4)
+
+    # top plate: one met4 strap a unit column, so that little met4 lies over
+    # the bottom plates
     for column in range(4):
         centre = bx + 3.0 * column + UNIT / 2
-        reach = 27.0 + FIXED if column in (1, 2) else rows[-1] + UNIT
+        reach = FIXED_Y + FIXED if column in (1, 2) else rows[-1] + UNIT
         box("met4", centre - 0.3, by - 1.0, centre + 0.3, by + reach)
-    box("met4", bx + UNIT / 2 - 0.3, by - 1.0, bx + 9.0 + UNIT / 2 + 0.3, by - 0.4)
-    box("met4", out - 0.5, p_drain_y - 0.25, out + 0.5, by - 0.4)
+    box("met4", out - 0.5, p_drain_y - 0.25, out + 0.5, by - TRIM + 0.5)
 
 
 # ---------------------------------------------------------------- array
@@ -294,7 +309,7 @@ for k in range(SLICES):
     node_slice(k)
 
 WIDTH = SLICES * SLICE
-TOP = BANK_Y + 27.0 + FIXED + 0.14
+TOP = BANK_Y + FIXED_Y + FIXED + 0.14
 
 # guard ring and rails on vss
 ring_x1, ring_x2, ring_y1, ring_y2 = -2.0, WIDTH + 1.2, -1.6, TOP + 1.6
@@ -313,9 +328,9 @@ for name in [f"shield{k}" for k in range(9)]:
     box("met2", ring_x1, y - TRACK_W / 2, ring_x2, y + TRACK_W / 2)
     for x in (ring_x1 + 0.25, ring_x2 - 0.25):
         stack(x, y, "met1", "met2")
-box("met3", ring_x1, BANK_Y + 27.0 - 0.14, ring_x2, TOP)
+box("met3", ring_x1, BANK_Y + FIXED_Y - 0.14, ring_x2, TOP)
 for x in (ring_x1 + 0.25, ring_x2 - 0.25):
-    for y in (BANK_Y + 28.0, BANK_Y + 26.0 + FIXED):
+    for y in (BANK_Y + FIXED_Y + 1.0, BANK_Y + FIXED_Y - 1.0 + FIXED):
         stack(x, y, "met1", "met3")
 
 # bus tracks, start and bands
