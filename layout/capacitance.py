@@ -6,6 +6,7 @@ import re
 import sys
 
 NODES = [f"ph{k}" for k in range(8)]
+BITS = 5
 ESTIMATE = 15e-15                  # wire estimate the schematic carried
 SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -69,6 +70,24 @@ def node_loads(caps):
     return loads
 
 
+def plate_loads(caps):
+    """Each bank plate's wiring: to its own node, in parallel with its units,
+    and to every other net."""
+    plates = {(node, bit): {"own": 0.0, "other": 0.0} for node in NODES for bit in range(BITS)}
+    for a, b, farads in caps:
+        for near, far in ((a, b), (b, a)):
+            match = re.fullmatch(r"(ph\d)b(\d)", near)
+            if not match or far == near:
+                continue
+            key = (match.group(1), int(match.group(2)))
+            if key in plates:
+                plates[key]["own" if far == match.group(1) else "other"] += farads
+    for (node, bit), load in plates.items():
+        if load["own"] + load["other"] <= 0:
+            raise ExtractError(f"bank plate {node}b{bit} carries no wiring capacitance")
+    return plates
+
+
 def spread(loads):
     """Largest minus smallest total over their mean, with the two nodes."""
     totals = {node: load["total"] for node, load in loads.items()}
@@ -78,7 +97,7 @@ def spread(loads):
     return (totals[high] - totals[low]) / mean, high, low
 
 
-def report(loads):
+def report(loads, plates):
     rows = [f"{'node':6}{'other':>10}{'phases':>10}{'bank':>10}{'total':>10}{'/ 15 fF':>10}"]
     for node in NODES:
         load = loads[node]
@@ -88,6 +107,13 @@ def report(loads):
     mean = sum(load["total"] for load in loads.values()) / len(loads)
     rows.append(f"mean_total_ff = {mean * 1e15:.2f}")
     rows.append(f"spread_pct = {share * 100:.3f}   ({high} highest, {low} lowest)")
+
+    # plates, mean over the nodes
+    rows.append(f"{'plate':6}{'own':>10}{'other':>10}")
+    for bit in range(BITS):
+        own = sum(plates[node, bit]["own"] for node in NODES) / len(NODES)
+        other = sum(plates[node, bit]["other"] for node in NODES) / len(NODES)
+        rows.append(f"{'b' + str(bit):6}{own * 1e15:10.2f}{other * 1e15:10.2f}")
     return "\n".join(rows)
 
 
@@ -100,7 +126,8 @@ def main(argv):
         print(f"capacitance: cannot read {path}: {error.strerror}", file=sys.stderr)
         return 1
     try:
-        print(report(node_loads(capacitors(text))))
+        caps = capacitors(text)
+        print(report(node_loads(caps), plate_loads(caps)))
     except ExtractError as error:
         print(f"capacitance: {path}: {error}", file=sys.stderr)
         return 1

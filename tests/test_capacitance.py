@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from layout.capacitance import ExtractError, capacitors, main, node_loads, spread, value
+from layout.capacitance import ExtractError, capacitors, main, node_loads, plate_loads, spread, value
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "ring_extracted.spice")
 F = 1e-15
@@ -44,6 +44,27 @@ def test_known_loads():
     assert load["ph6"]["bank"] == pytest.approx(4 * F)
 
 
+def test_known_plate_loads():
+    with open(CASE) as handle:
+        plates = plate_loads(capacitors(handle.read()))
+    # every plate has bit + 1 fF to vss; ph0b4 has 3 to ph0, ph1b4 1 to ph0,
+    # and ph6b0 4 to ph6 written with the node second
+    assert plates["ph0", 4]["own"] == pytest.approx(3 * F)
+    assert plates["ph0", 4]["other"] == pytest.approx(5 * F)
+    assert plates["ph1", 4]["own"] == pytest.approx(0)
+    assert plates["ph1", 4]["other"] == pytest.approx(6 * F)
+    assert plates["ph6", 0]["own"] == pytest.approx(4 * F)
+    assert plates["ph6", 0]["other"] == pytest.approx(1 * F)
+    assert plates["ph3", 2]["other"] == pytest.approx(3 * F)
+
+
+def test_missing_plate_fails():
+    with open(CASE) as handle:
+        text = handle.read().replace("Cb32 ph3b2 vss 3e-15\n", "")
+    with pytest.raises(ExtractError, match="ph3b2"):
+        plate_loads(capacitors(text))
+
+
 def test_spread_both_orders():
     load = loads()
     share, high, low = spread(load)
@@ -77,4 +98,6 @@ def test_main_missing_or_garbled_file_fails(tmp_path, capsys):
     garbled.write_text(".subckt ring ph0 vss\nC0 ph0 vss lots\n.ends ring\n")
     assert main(["capacitance", str(garbled)]) == 1
     assert main(["capacitance", CASE]) == 0
-    assert "spread_pct" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "spread_pct" in out
+    assert "b4          0.38      5.12" in out
