@@ -13,7 +13,7 @@ The ring is drawn by one klayout.db script (``make layout`` writes
 with plain polygons on the kit's layers. It is built from eight equal node
 slices, 13.2 µm apart, one for each of ph0 to ph7, so every node has the same
 devices, the same bank and the same wiring. A p-tap guard ring on vss
-surrounds the array, and the cell measures 109.1 by 87.3 µm (9519 µm²).
+surrounds the array, and the cell measures 109.1 by 96.8 µm (10555 µm²).
 
 From the bottom, each slice holds these rows:
 
@@ -28,7 +28,8 @@ From the bottom, each slice holds these rows:
 * The five band lines on met3, then a p-tap rail with met1 on vss.
 * Bank switches (0.7/0.15 fingers), one column a bit, each with its own p-tap
   strip.
-* The MIM bank (31 units of 2.065 µm in four columns) and the fixed 4.2 × 4.2 µm
+* A trim band of 7.0 µm with the tabs of bits 0 and 1 (see below).
+* The MIM bank (31 units of 2.065 µm in four columns) and the fixed 4.0 × 4.0 µm
   load, centred under the two middle top-plate straps. Its bottom plate is a
   vss met3 strip shared by all slices.
 
@@ -48,6 +49,16 @@ units, joined by one met4 strap a unit column. A met4 sheet over the whole
 bank was drawn first. It gave way to the straps in the same change that added
 the shields, and the node's total stayed at 73.5 fF. The start devices of ph0 and ph7 take their
 gates from the start track, the others from the first shield.
+
+An open bit keeps the load of its hold device, which is the same for every
+bit, so the small bits switch less than their share of the bank. Bits 0
+to 2 therefore carry trim tabs, which are extensions of their bottom plates
+in met3 under a node met4 sheet, with no capm. The tabs of bits 0 and 1 fill
+the trim band below the bank (4.4 and 4.8 µm wide), and that of bit 2 fills
+a row gap widened by 2.7 µm under its own units. Each adds about 3 fF from
+the plate to its own node, in parallel with the bit's units (section 3).
+Every tab keeps 1.34 µm from the capm of another bit and 0.4 µm from other
+wide met3, and each node sheet keeps 0.4 µm from the units' met4.
 
 The picture below (``doc/plots/ring_layout.png``, from ``layout/plot.py``)
 shows the cell with its implants and contacts hidden.
@@ -90,48 +101,73 @@ schematic of that commit's parent with its wire estimates restored
 Once the fixed load and the bank unit were cut to take the wiring back (ring
 notes, section 8), the row gave the figures below, from ``signoff run
 signoff/ring.toml`` on commit 0c959d7 (extracted ring, DRC, LVS and the fault
-passed). The ratio is taken against the same schematic with estimates.
+passed). The ratio is taken against the same schematic with estimates. The
+last column comes from the same run on commit e92b0db, with the trim tabs
+and the fixed load of 4.0 µm, which also passed.
 
-=======  ====================  ==========================  ==============
-corner   extracted ring (MHz)  schematic with 15 fF (MHz)  ratio
-=======  ====================  ==========================  ==============
-tt       1114.8                1110.3                      1.004
-ss       1059.1                1032.8                      1.025
-ff       1099.6                1121.0                      0.981
-=======  ====================  ==========================  ==============
+=======  ====================  ==========================  ==============  ===============
+corner   extracted ring (MHz)  schematic with 15 fF (MHz)  ratio           trim tabs (MHz)
+=======  ====================  ==========================  ==============  ===============
+tt       1114.8                1110.3                      1.004           1115.0
+ss       1059.1                1032.8                      1.025           1060.9
+ff       1099.6                1121.0                      0.981           1098.3
+=======  ====================  ==========================  ==============  ===============
 
 3 Extracted capacitance
 -----------------------
 
 Magic extracts capacitance only (parasitics "c"), and ``make capacitance``
 prints each node's wiring load from the extracted netlist, split by what lies
-on its far side. The table gives the figures of the layout of commit 0c959d7
-(fixed load 4.2 µm, unit 2.065 µm) beside the schematic's former estimate and
-the total of the earlier layout (commit f407b56, fixed load 6.0 µm, unit
-2.15 µm, unchanged until 0c959d7).
+on its far side, and each bank plate's wiring. The table gives the figures of
+the layout of commit e92b0db (trim tabs, fixed load 4.0 µm, unit 2.065 µm)
+beside the schematic's former estimate and the total of the layout of commit
+0c959d7 (fixed load 4.2 µm, no tabs).
 
-====  ========  ======  ===========  ===========  ==========  ===========
-node  estimate  other   other nodes  own bank     total       total before
+====  ========  ======  ===========  ===========  ==========  ===============
+node  estimate  other   other nodes  own bank     total       total, 0c959d7
       (fF)      (fF)    (fF)         plates (fF)  (fF)        (fF)
-====  ========  ======  ===========  ===========  ==========  ===========
-ph0   15        38.78   9.04         23.08        70.90       73.54
-ph1   15        37.98   9.85         23.08        70.90       73.53
-ph2   15        37.97   9.85         23.08        70.90       73.53
-ph3   15        38.02   9.84         23.08        70.93       73.56
-ph4   15        37.96   9.85         23.08        70.89       73.51
-ph5   15        37.95   9.85         23.08        70.88       73.51
-ph6   15        37.95   9.86         23.08        70.89       73.51
-ph7   15        38.69   9.07         23.08        70.83       73.47
-====  ========  ======  ===========  ===========  ==========  ===========
+====  ========  ======  ===========  ===========  ==========  ===============
+ph0   15        39.04   9.36         32.84        81.24       70.90
+ph1   15        37.97   10.49        32.84        81.30       70.90
+ph2   15        37.97   10.49        32.84        81.30       70.90
+ph3   15        38.02   10.48        32.84        81.33       70.93
+ph4   15        37.95   10.49        32.84        81.29       70.89
+ph5   15        37.95   10.50        32.84        81.29       70.88
+ph6   15        37.95   10.50        32.84        81.29       70.89
+ph7   15        38.94   9.39         32.84        81.17       70.83
+====  ========  ======  ===========  ===========  ==========  ===============
 
-Every node carries 70.9 fF against the schematic's former estimate of 15 fF,
-and the nodes differ by 0.141 % of their mean (ph3 highest, ph7 lowest). The
-smaller fixed MIM and units took 1.7 fF from the part towards other nets and
-0.7 fF from the part towards the bottom plates. The part to the node's own bottom plates (0.74 fF a unit) lies
-in series with the bank's switches, so it loads the node fully only where a
-bit is on, and it then adds to the unit's own MIM. ph0 and ph7 carry 0.8 fF
-less towards other nodes and as much more towards other nets, which fits
-their having a ring track beyond only one of their two shields.
+Every node carries 81.3 fF against the schematic's former estimate of 15 fF,
+and the nodes differ by 0.200 % of their mean (ph3 highest, ph7 lowest). The
+part to the node's own bottom plates lies in series with the bank's switches,
+so it loads the node fully only where a bit is on, and it then adds to the
+bit's units. The tabs raised it from 23.1 to 32.8 fF. The node sheets of
+neighbouring slices face each other across 2.1 µm, which added 0.32 fF
+towards each neighbour, so every node gained 0.64 fF towards other nodes and
+ph0 and ph7 half of that. ph0 and ph7
+carry 1.1 fF less towards other nodes and as much more towards other nets,
+which fits their having a ring track beyond only one of their two shields.
+
+The next table gives each plate's wiring as the mean over the eight nodes,
+towards its own node and towards every other net (other plates, band lines,
+vss and vreg).
+
+=====  ========  ==========  ================  ==================
+bit    units     own node,   other nets,       own node, other
+                 0c959d7     0c959d7 (fF)      nets, e92b0db (fF)
+                 (fF)
+=====  ========  ==========  ================  ==================
+0      1         0.75        2.92              3.76, 4.36
+1      2         1.37        3.42              4.58, 4.92
+2      4         2.75        4.79              6.20, 6.92
+3      8         5.89        6.83              5.95, 8.08
+4      16        12.32       9.82              12.36, 11.14
+=====  ========  ==========  ================  ==================
+
+The tabs add 3.0, 3.2 and 3.5 fF towards their own nodes on bits 0, 1 and 2,
+and 1.4 to 2.1 fF towards other nets, mostly to vss below the tabs and to the
+neighbouring plates. The effect on the band steps is given in the ring
+notes, section 8.1.
 
 4 Return to the loop
 --------------------
@@ -188,6 +224,16 @@ start-up bench at tt gave a ring start of 312.5 ns, the end of its run
 
 6 Design failures
 -----------------
+
+**Trim tabs too close to the units.** The first draw of the trim tabs put
+the tab of bit 2 0.3 µm above the plates of bits 0 and 1, and that of bit 0
+1.2 µm from the units of bit 1. The kit's KLayout deck found m3.3cd (0.4 µm
+between met3 wider than 3 µm), and Magic found met3.3d and capm.11 (1.34 µm
+from a capm to met3 of another net), and once those were cleared, m4.5ab and
+met4.5b, where the node sheet in the widened row gap lay 0.3 µm from the
+units' met4. The tab of bit 2 now starts 1.34 µm above the capm of row 0,
+which needed the row gap widened from 1.8 to 2.7 µm, the tab of bit 0 ends
+1.4 µm from the units of bit 1, and the sheet keeps 0.4 µm. DRC then passed.
 
 **Open NMOS sources.** The first extraction did not match: the main and keeper
 NMOS sources of every slice were open. The li strip from each source column

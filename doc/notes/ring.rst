@@ -1133,7 +1133,8 @@ startup --corner tt``, commit 0c959d7) gave a ring start of 170.3 ns, and
 169.8 ns at −40 °C, against 171.4 and 170.9 ns before (layout notes,
 section 4). The crossings are in the crossing notes, section 9.
 
-The attempts on the plan are listed below (extracted ring, tuning bench).
+The attempts on the plan are listed below (extracted ring, tuning bench
+or the scratch deck as each row says).
 
 =======  ==============================  ==============================================
 attempt  fixed load and unit             result
@@ -1142,7 +1143,121 @@ attempt  fixed load and unit             result
 1        4.2 and 2.065 µm (0c959d7)      every row met at tt, ss and ff, least band
                                          margin 3.35 (ss), band step 30.9 MHz at tt
                                          and 32.6 MHz at ss
+2        trim tabs, 6.0 µm trim band,    scratch deck at ss: largest step 3.34 %
+         bit-2 tab 0.3 µm from row 0,    (band 3 to 4), band 0 at 1050.1 MHz, but
+         4.2 and 2.065 µm                DRC failed (layout notes, section 6), not kept
+3        tabs at the DRC spacings,       scratch deck at ss: largest step 3.25 %
+         7.0 µm trim band, 4.2 and       (band 3 to 4), band 0 at 1047.9 MHz, 1.05 %
+         2.065 µm                        slower than attempt 1, kept with the fixed
+                                         load of attempt 4
+4        attempt 3 with 4.0 and          scratch deck at ss: largest step 3.28 %,
+         2.065 µm (e92b0db)              band 0 at 1060.8 MHz; tuning bench: every
+                                         row met, band step 28.2, 27.9 and 26.6 MHz
+                                         at tt, ss and ff (section 8.1)
 =======  ==============================  ==============================================
+
+8.1 Band step at the carries
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The bank steps evenly only when the capacitance that each bit switches is in
+the ratio of the bits' weights. For units and node wiring C in series with a
+plate load C\ :sub:`p`, a bit switches C²/(C + C\ :sub:`p`). The plate load
+has two parts that are much the same for every bit: the plate's wiring to
+other nets and the hold PMOS, whose channel is on while the bit is open. A
+small-signal run of the devices at ss with the plate at vreg gave 3.58 fF for
+the hold device and 0.51 fF for the switch of bit 0 (4.9 fF for the sixteen
+fingers of bit 4). Bit 0 therefore carried about 7 fF against 12.7 fF of unit
+and node wiring, and bit 4 about 18 fF against 203 fF.
+
+Two scratch netlists of the extraction of 0c959d7 separated the two parts.
+Each removes one of them from every node, and each ran in the scratch deck of
+section 8 (ring alone at ss and the window top). The next table gives the
+relative steps in per cent.
+
+=============================  ======  ======  ======  ========  ========
+netlist                        0 to 1  7 to 8  8 to 9  15 to 16  16 to 17
+=============================  ======  ======  ======  ========  ========
+extracted, 0c959d7             2.39    4.39    2.00    4.29      1.78
+no plate wiring to other nets  2.83    3.90    2.42    3.70      2.02
+no hold devices                2.82    3.69    2.32    3.37      2.06
+=============================  ======  ======  ======  ========  ========
+
+With no plate wiring at all the carry into band 8 still steps by 3.90 %, so
+less wiring on the bit lines cannot meet the row alone. By an estimate from
+the extracted capacitance and the device figures above, padding the upper
+bits' plates to vss until every bit keeps the share of bit 0 would add about
+90 fF to the plate of bit 4 and leave about a third of the bank's
+capacitance on the node at band 0, which the fast end cannot spare.
+
+The bank now adds wiring from each low bit's plate to its own node instead,
+in parallel with its units, which raises what that bit switches. Trim tabs
+on bits 0, 1 and 2 add 3.0, 3.2 and 3.5 fF each (layout notes, sections 1
+and 3), and bits 3 and 4 are unchanged. The tabs slowed band 0 by 1.05 % at
+ss, so the fixed load went from 4.2 to 4.0 µm (34.4 fF at tt), which
+returned band 0 and band 16 to their speeds of before. The unit is
+unchanged.
+
+The scratch deck then gave the steps below at ss and the window top, over
+all 32 bands (commit e92b0db, extracted ring). Steps are in per cent and
+frequencies in MHz.
+
+====================  ==========  ==========
+figure                0c959d7     e92b0db
+====================  ==========  ==========
+step 0 to 1           2.39        2.92
+step 1 to 2           3.09        3.20
+step 3 to 4           3.78        3.28
+step 7 to 8           4.39        2.80
+step 15 to 16         4.29        2.97
+largest step          4.39        3.28
+band 0                1059.0      1060.8
+band 31               526.6       522.5
+ratio, band 0 to 31   2.011       2.030
+====================  ==========  ==========
+
+The tuning bench on the same ring gave the figures below (``signoff sim
+signoff/laneclock.toml tuning --corner CORNER`` on e92b0db, the ring
+extracted, the other blocks as schematics), beside those of 0c959d7 from
+section 8. The gain band is the band nearest 800 MHz at the search code.
+
+==================  ==============  ==========  ==========  ==========  ==================
+row or figure       limit           tt          ss          ff          0c959d7, tt/ss/ff
+==================  ==============  ==========  ==========  ==========  ==================
+range_low           max 600 MHz     403.8       363.9       415.9       408.2/367.0/421.5
+range_high          min 800 MHz     1137.6      1003.0      1223.5      1137.4/1002.0/1225.0
+band_overlap        min 0.25 band   0.920       0.896       0.945       0.914/0.880/0.942
+dac_gain            max 0.8         0.560       0.449       0.718       0.569/0.460/0.723
+band_margin         min 2 bands     7.42        3.40        5.15        7.41/3.35/4.88
+drift_margin        min 0.1 window  0.438       0.402       0.407       0.439/0.396/0.397
+band step           max 30 MHz      28.2        27.9        26.6        30.9/32.6/28.4
+fine ratio                          1.429       1.324       1.587       1.429/1.324/1.586
+gain band                           7           3           10          7/3/10
+==================  ==============  ==========  ==========  ==========  ==================
+
+Every row is met at the three corners, and the band step is now within the
+30 MHz of the range budget. At ss and ff the largest step is that from band 0
+to band 1 at code 0 (3.33 and 3.17 %), where the bank's capacitance is least,
+and no longer a carry. The largest carry at ss is that into band 4 (2.89 %).
+The band table of the tt run was not kept, so its gain band comes from the
+ring alone at tt with vreg at the search code (1.392 V), where 800 MHz lies
+between band 7 (802.8 MHz) and band 8 (787.2 MHz), against 819.2 and
+787.0 MHz on 0c959d7. At ss and −40 °C (``--at temp=-40``) the
+bench gave a band step of 33.8 MHz against 34.5 MHz on 0c959d7, with every
+other row met (band margin 3.21, overlap 0.932, DAC gain 0.684 MHz a code,
+drift margin 0.403). Its largest steps are those of bit 0 near the fast end
+at code 0, 4.02 % from band 0 to band 1 and 3.68 % from band 2 to band 3,
+which the bench applies at 840 MHz, and the largest carry is 3.61 % into
+band 2. The bank is now close to linear there, so the remaining excess
+follows from the bank's ratio over its least capacitance at band 0 and not
+from the carries. A smaller unit or a larger fixed load would lower it at
+the cost of the band margin at ss, and neither was tried.
+
+The bench took 955, 872 and 1097 s of CPU at tt, ss and ff and 884 s at ss
+and −40 °C (user time of the whole ``signoff sim`` run from
+``/usr/bin/time``), with its two ngspice processes held to one core by
+``taskset`` on a machine shared with other simulations, and 16:16, 14:52,
+19:05 and 15:00 of wall time. The bench printed 14.7 and 18.5 minutes at ss
+and ff.
 
 9 Lock point from the plan
 --------------------------
