@@ -22,9 +22,15 @@ LEVEL_BITS = 10
 PROBES = ["fine"] + ["level%d" % k for k in range(LEVEL_BITS)]
 
 # analog nets written for the measurements, in wrdata column order; the
-# alignment deck adds the sampler outputs
+# alignment deck adds the sampler outputs and the ring's supply current
 SAVED = ["refpad", "refclk", "clk0", "vreg"]
 SAMPLERS = ["tdc_q%d" % k for k in range(8)]
+RING_CURRENT = "i(vring)"
+
+# Nodes held by a voltage source take no .ic, because KLU has no matrix
+# entry to set them with.
+SOURCE_NODES = ({"vdd", "refsrc", "rstsrc", "bootsrc", "startsrc", "gainsrc"}
+                | {"drv_" + name for name in TO_ANALOG})
 
 # The bench drives the ring's start input as the start-up sequence leaves it
 # (held at the operating point, released 0.2 ns in), so the logic's own
@@ -85,6 +91,14 @@ def reference_pwl(edges_ns, vdd, period_ns=10.0, edge_ps=100.0):
     return "pwl(%s)" % " ".join(points)
 
 
+def snapshot_cards(voltages):
+    """.ic cards that start a deck from the node voltages of another run's end."""
+    nodes = sorted(n for n in voltages if n not in SOURCE_NODES)
+    if "vreg" not in nodes or not any(n.startswith("xring.") for n in nodes):
+        raise ValueError("snapshot holds no regulator or ring nodes")
+    return [".ic v(%s)=%.9g" % (n, voltages[n]) for n in nodes]
+
+
 @dataclass
 class LoopDeck:
     vdd:            float
@@ -94,6 +108,8 @@ class LoopDeck:
     ref_edges_ns:   list            # rising reference edges; the first one releases the logic
     stop_ns:        float
     so_path:        str = ""        # empty for the alignment deck, with the logic held at the preset
+    snapshot:       dict = None     # every node at the end of an alignment run, which this deck continues
+    raw_path:       str = ""        # alignment deck: every node written here for the next deck's snapshot
     step_gains:     bool = False    # the logic boots with the step run's registers
     step_ps:        float = 25.0
     boot_cycles:    int = 64        # the controller is released after 54
@@ -106,7 +122,8 @@ class LoopDeck:
         return "\n".join([
             "* ---------------------------------------------------------------- supplies and reference",
             "vdd      vdd     0  %.4g" % self.vdd,
-            "vrefsrc  refsrc  0  %s" % reference_pwl(self.ref_edges_ns, self.vdd),
+            "vrefsrc  refsrc  0  %s" % (reference_pwl(self.ref_edges_ns, self.vdd)
+                                        if self.ref_edges_ns else "0"),
             "rrefsrc  refsrc  refpad  50",
             "cpad     refpad  0  150f    $ pad and routing, wire estimate",
             # a falling edge is needed for the logic's asynchronous reset to act
@@ -118,16 +135,22 @@ class LoopDeck:
             "vboot    bootsrc 0  pulse(0 %.4g 0.3n %.4gp %.4gp 0 %.4gp %d)"
             % (self.vdd, self.boot_period_ps / 2, self.boot_period_ps / 2, self.boot_period_ps,
                self.boot_cycles),
-            "vstart   startsrc 0  pwl(0 %.4g %.4gn %.4g %.4gn 0)"
-            % (self.vdd, START_RELEASE_NS, self.vdd, START_RELEASE_NS + self.timing.edge_ps * 1e-3),
+            self.start_source(),
             "rstart   startsrc start  %.4g" % self.timing.drive_ohm,
             "cstartl  start_logic 0  %.4gf    $ logic start output route, wire estimate"
             % self.timing.pin_ff,
             "",
         ])
 
+    def start_source(self):
+        # a deck continued from a snapshot finds the ring running
+        if self.snapshot is not None:
+            return "vstart   startsrc 0  0"
+        return ("vstart   startsrc 0  pwl(0 %.4g %.4gn %.4g %.4gn 0)"
+                % (self.vdd, START_RELEASE_NS, self.vdd, START_RELEASE_NS + self.timing.edge_ps * 1e-3))
+
     def blocks(self):
-        lines = phases.blocks()
+        lines = phases.blocks(ring_probe=True)
         lines += [
             "* reference buffer",
             "xrefbuf  refpad refclk vdd 0  refbuf",
@@ -198,6 +221,10 @@ class LoopDeck:
         return "\n".join(lines)
 
     def initial(self):
+        if self.snapshot is not None:
+            lines = ["* ---------------------------------------------------------------- every node at the alignment run's end"]
+            return "\n".join(lines + snapshot_cards(self.snapshot) + [""])
+
         # The regulator's shunt (31 pF) settles over microseconds from an
         # operating point with the ring held, so its nodes start where the
         # running ring's load puts them.
@@ -210,7 +237,9 @@ class LoopDeck:
         return "\n".join(lines)
 
     def saved(self):
-        return SAVED if self.so_path else SAVED + SAMPLERS
+        if self.so_path:
+            return ["v(%s)" % n for n in SAVED]
+        return ["v(%s)" % n for n in SAVED + SAMPLERS] + [RING_CURRENT]
 
     def control(self, vcd, waves):
         lines = [
@@ -218,15 +247,21 @@ class LoopDeck:
             # device bypass takes the operating point to a bias state with the
             # references near 0.1 V, so it stays off
             ".option method=trap klu",
-            ".save %s" % " ".join("v(%s)" % n for n in self.saved()),
+        ]
+        # the snapshot needs every node, so a deck that writes one saves all
+        if not self.raw_path:
+            lines.append(".save %s" % " ".join(self.saved()))
+        lines += [
             ".control",
             # ngspice cuts trtol to 1 where XSPICE devices are present, which
             # doubles the time points, and the bridges' edges are breakpoints
             # anyway, so the default of 7 is restored
             "set xtrtol=7",
             "tran %.4gp %.4gn" % (self.step_ps, self.stop_ns),
-            "wrdata %s %s" % (waves, " ".join("v(%s)" % n for n in self.saved())),
+            "wrdata %s %s" % (waves, " ".join(self.saved())),
         ]
+        if self.raw_path:
+            lines += ["set filetype=binary", "write %s" % self.raw_path]
         if self.so_path:
             lines.append("eprvcd %s > %s" % (" ".join(TRACED), vcd))
         lines += ["rusage trantime tranpoints traniter", "quit", ".endc", ".end", ""]

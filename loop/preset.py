@@ -65,16 +65,6 @@ def ring_load(t, vreg, current, start, stop):
     return float(mean_current), float(mean_vreg)
 
 
-def code_correction(measured_mhz, target_mhz, mhz_per_code, limit=16):
-    """Whole DAC codes that move the measured ring onto the target, or 0 within half a code."""
-    if not mhz_per_code > 0 or not np.isfinite(measured_mhz):
-        raise PresetError("no usable ring frequency or DAC gain")
-    codes = (target_mhz - measured_mhz) / mhz_per_code
-    if abs(codes) > limit:
-        raise PresetError("ring at %.1f MHz is %.0f codes from the target" % (measured_mhz, codes))
-    return int(round(codes)) if abs(codes) > 0.5 else 0
-
-
 # ---------------------------------------------------------------- start phase
 
 def sampler_zero(phase, error):

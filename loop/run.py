@@ -5,6 +5,7 @@
 import sys
 import threading
 import time
+from typing import NamedTuple
 
 import numpy as np
 
@@ -23,16 +24,24 @@ WORD          = 8
 REF_MHZ       = 100.0
 STEPS_A_CYCLE = 50
 
-FIRST_EDGE_NS = 20.0          # reference edge that releases the logic
-ALIGN_NS      = 35.0          # alignment run, past that edge
-SETTLED_NS    = 12.0          # last part of the alignment run, for f and vreg
+ALIGN_EDGE_NS = 14.0          # alignment run: reference edge for one sampler decision
+ALIGN_NS      = 30.0          # alignment run, ending in the snapshot
+MOVED_NS      = 40.0          # a later alignment run after a move of more than MOVED_CODES
+MOVED_CODES   = 2
+SETTLED_NS    = 8.0           # last part of the alignment run, for f, load and phase
+BOOT_NS       = 7.0           # lock and step runs: the logic's boot ahead of the releasing edge
 LOAD_RUNS     = ((40.0, 20.0), (30.0, 10.0))   # ring load runs: stop and start of the mean, ns
-PRESET_CODES  = 2             # preset accepted this close to the target
-PRESET_RUNS   = 4             # ring load runs from levels, at most
+TUNE_SPREAD   = 1.0           # MHz that the ring may move against a code move
+PRESET_CODES  = 1             # best preset accepted this close to the target
+PRESET_RUNS   = 4             # alignment runs, at most
 PRESET_LIMIT  = 200           # codes that one move may take
 VREG_SPREAD   = 0.2           # V between a ring load run and its operating point
 LOCK_CYCLES   = 10            # transistor run started in lock
-STEP_BEFORE   = 3             # step run: cycles in lock ahead of the step
+
+# The step comes six cycles after the release, so that the code and the
+# regulator already answer the fine loop's errors, four cycles late, rather
+# than the boot's dither.
+STEP_BEFORE   = 6             # step run: cycles in lock ahead of the step
 STEP_AFTER    = 16            # and after it
 STEP_CENTRE   = 3             # edges ahead of the step that place the phase before it
 STEP_RING     = 1.0 / 8       # reference phase step, in ring cycles
@@ -220,6 +229,21 @@ def step_back(phase, codes, index):
 
 # ---------------------------------------------------------------- runs
 
+class Alignment(NamedTuple):
+    """One alignment run: the settled ring at a held code and its end state."""
+
+    code:       int
+    mhz:        float           # clk0 over the last SETTLED_NS
+    amps:       float           # ring supply current over the same cycles
+    volts:      float           # vreg over the same cycles
+    zero:       float           # ring phase at the pad at which the samplers turn from -1 to +1
+    pad_delay:  float           # reference pad crossing after the source edge, s
+    last_edge:  float           # last clk0 rising edge, s
+    period:     float           # ring period over the last SETTLED_NS, s
+    end:        float           # time of the snapshot, s
+    snapshot:   dict            # every node at the end
+
+
 class Bench:
     """One corner's transistor part: alignment, then the lock and step runs."""
 
@@ -234,36 +258,16 @@ class Bench:
         self.period_ns = 1e3 / target
         self.step_ps = STEP_RING * self.period_ns * 1e3
         self.model_code = self.code
-        self.levels = {}
-        self.ring_gain = self.gain
+        self.alignment = None
+        self.release_ns = None
 
-    def deck(self, edges, stop_ns, library=""):
-        return deck.LoopDeck(vdd=self.corner.vdd, band=self.band, code=self.code,
-                             start_levels=self.levels[self.code],
-                             ref_edges_ns=edges, stop_ns=stop_ns, so_path=str(library),
-                             step_ps=self.period_ns * 1e3 / STEPS_A_CYCLE)
+    @property
+    def time_step_ps(self):
+        return self.period_ns * 1e3 / STEPS_A_CYCLE
 
-    def ring_point(self, code, levels, number):
-        """One ring load run at code and the regulator operating point that
-        its load gives. Without levels the run starts as the tuning sweep
-        does; with them, from those regulator levels, so its load is taken
-        near the final vreg. Returns (levels, ring MHz over the mean)."""
-        stop, start = LOAD_RUNS[0 if levels is None else 1]
+    def regulator_point(self, code, amps, volts, number):
+        """Regulator nodes at the operating point with the ring's running load."""
         folder = self.work / "load"
-        name = "ring%d" % number
-        text = deck.ring_load_deck(
-            self.corner.preamble("ring load %d at %s, band %d, code %d" % (
-                number, self.corner.name, self.band, code)),
-            self.corner.vdd, self.band, code, stop, self.period_ns * 1e3 / STEPS_A_CYCLE,
-            name + ".dat", levels)
-        spice.run(text, name, folder, timeout=900)
-        t, (vreg, current, clk0) = spice.read_wrdata(folder / (name + ".dat"), 3)
-        amps, volts = preset.ring_load(t, vreg, current, start * 1e-9, stop * 1e-9)
-        edges = waves.rising(t, clk0, self.corner.vdd / 2)
-        edges = edges[edges >= start * 1e-9]
-        if edges.size < 4:
-            raise LoopError("ring load run %d shows %d ring edges" % (number, edges.size))
-        mhz = 1e-6 * (edges.size - 1) / (edges[-1] - edges[0])
         text = deck.regulator_deck(
             self.corner.preamble("regulator operating point %d at %s, code %d" % (
                 number, self.corner.name, code)),
@@ -274,107 +278,161 @@ class Bench:
                 and abs(found["vreg"] - volts) < VREG_SPREAD):
             raise LoopError("regulator operating point %d is off: %s" % (number, ", ".join(
                 "%s %.4f V" % item for item in found.items())))
-        self.log("ring load %d at code %d: %.2f MHz, %.3f mA at vreg %.4f V; operating point "
-                 "vreg %.4f V, gate %.4f V, cascode %.4f V" % (
-                     number, code, mhz, amps * 1e3, volts, found["vreg"], found["xldo.gate"],
-                     found["xldo.vcas"]))
-        return found, mhz
+        self.log("regulator operating point %d at code %d with %.3f mA at vreg %.4f V: vreg %.4f V, "
+                 "gate %.4f V, cascode %.4f V" % (number, code, amps * 1e3, volts, found["vreg"],
+                                                  found["xldo.gate"], found["xldo.vcas"]))
+        return found
 
-    def settle_preset(self):
-        """Move the preset code until the ring, with its regulator at the
-        running point, lies within PRESET_CODES of the target.
+    def ring_point(self, code):
+        """Regulator levels at code from two ring load runs.
 
-        The fitted table comes from the tuning sweep, whose regulator is
-        still settling when the frequency is taken, so the preset is
-        checked on the settled ring. Each move after the first uses the DAC
-        gain seen between the last two runs."""
-        target = WORD * REF_MHZ
-        levels, _ = self.ring_point(self.code, None, 1)
-        seen = []
-        for number in range(2, 2 + PRESET_RUNS):
-            levels, mhz = self.ring_point(self.code, levels, number)
-            self.levels[self.code] = levels
-            seen.append((self.code, mhz))
-            gain = self.gain
-            if len(seen) > 1 and seen[-1][0] != seen[-2][0]:
-                gain = (seen[-1][1] - seen[-2][1]) / (seen[-1][0] - seen[-2][0])
-                if not gain > 0:
-                    raise LoopError("ring frequency fell from code %d to code %d"
-                                    % (seen[-2][0], seen[-1][0]))
-                self.ring_gain = gain
-            change = preset.code_correction(mhz, target, gain, limit=PRESET_LIMIT)
-            if abs(change) <= PRESET_CODES:
-                return
-            if not 0 < self.code + change < preset.DAC_CODES - 1:
-                raise LoopError("preset code %d is outside the DAC" % (self.code + change))
-            self.code += change
-        raise LoopError("preset not within %d codes of the target after %d ring load runs"
-                        % (PRESET_CODES, PRESET_RUNS))
+        The first starts as the tuning sweep does. The second starts from
+        the levels that the first one's load gives, so its load is taken
+        near the final vreg, and its own load sets the levels returned."""
+        folder = self.work / "load"
+        levels = None
+        for number, (stop, start) in enumerate(LOAD_RUNS, 1):
+            name = "ring%d" % number
+            text = deck.ring_load_deck(
+                self.corner.preamble("ring load %d at %s, band %d, code %d" % (
+                    number, self.corner.name, self.band, code)),
+                self.corner.vdd, self.band, code, stop, self.time_step_ps, name + ".dat", levels)
+            spice.run(text, name, folder, timeout=900)
+            t, (vreg, current, clk0) = spice.read_wrdata(folder / (name + ".dat"), 3)
+            amps, volts = preset.ring_load(t, vreg, current, start * 1e-9, stop * 1e-9)
+            edges = waves.rising(t, clk0, self.corner.vdd / 2)
+            edges = edges[edges >= start * 1e-9]
+            if edges.size < 4:
+                raise LoopError("ring load run %d shows %d ring edges" % (number, edges.size))
+            self.log("ring load %d at code %d: %.2f MHz, %.3f mA at vreg %.4f V" % (
+                number, code, 1e-6 * (edges.size - 1) / (edges[-1] - edges[0]), amps * 1e3, volts))
+            levels = self.regulator_point(code, amps, volts, number)
+        return levels
 
-    def align(self):
-        """Alignment run: the whole deck with the logic held at the preset.
+    def align(self, code, number, levels=None, before=None):
+        """Alignment run: the whole deck with the logic held at code.
 
-        The runs that follow start from the same preset and voltages, so
-        their ring follows this run's up to the releasing edge. It gives the
-        ring's phase there, the settled ring frequency for a code correction
-        that the logic applies from that edge, and one sampler decision that
-        places the turn from error -1 to +1."""
-        folder = self.work / "align"
-        text = self.deck([FIRST_EDGE_NS], ALIGN_NS).text(
-            self.corner.preamble("loop alignment at %s, logic held at the preset" % self.corner.name))
+        The first run starts from the regulator levels and takes one sampler
+        decision, which places the turn from error -1 to +1. A later run
+        continues from the end of the run before, with the code moved and no
+        reference edge. Each gives the ring's frequency over its last
+        SETTLED_NS and every node at its end, from which the next alignment
+        run or the lock and step runs continue."""
+        folder = self.work / ("align%d" % number)
+        edges = [ALIGN_EDGE_NS] if before is None else []
+
+        # the regulator takes about 40 ns to settle a move of several codes
+        stop = ALIGN_NS if before is None or abs(code - before.code) <= MOVED_CODES else MOVED_NS
+        loop = deck.LoopDeck(vdd=self.corner.vdd, band=self.band, code=code, start_levels=levels,
+                             snapshot=None if before is None else before.snapshot,
+                             ref_edges_ns=edges, stop_ns=stop,
+                             step_ps=self.time_step_ps, raw_path="snapshot.raw")
+        text = loop.text(self.corner.preamble("loop alignment %d at %s, logic held at code %d" % (
+            number, self.corner.name, code)))
         spice.run(text, "align", folder, timeout=1800)
-        t, columns = spice.read_wrdata(folder / "loop.dat", len(deck.SAVED) + len(deck.SAMPLERS))
+        t, columns = spice.read_wrdata(folder / "loop.dat", len(deck.SAVED) + len(deck.SAMPLERS) + 1)
         refpad, refclk, clk0, vreg = columns[:len(deck.SAVED)]
+        current = columns[-1]
         half = self.corner.vdd / 2
-        pads = waves.rising(t, refpad, half)
-        samples = waves.rising(t, refclk, half)
         ring = waves.rising(t, clk0, half)
-        if samples.size != 1 or pads.size != 1:
-            raise LoopError("alignment run shows %d reference edges at the samplers" % samples.size)
+
+        # settled ring and its load over whole cycles at the end
+        settled = ring[ring > (stop - SETTLED_NS) * 1e-9]
+        if settled.size < 4:
+            raise LoopError("alignment run %d shows %d ring edges at its end" % (number, settled.size))
+        period = (settled[-1] - settled[0]) / (settled.size - 1)
+        amps, volts = preset.ring_load(t, vreg, current, settled[0], t[-1])
+        snapshot = waves.raw_last_voltages(folder / "snapshot.raw")
+        (folder / "snapshot.raw").unlink()
+        fitted = fit.frequency(self.params["codes"], self.params["table"], self.band, code)
+        if before is not None:
+            run = before._replace(code=code, mhz=1e-6 / period, amps=amps, volts=volts,
+                                  last_edge=float(settled[-1]), period=float(period),
+                                  end=float(t[-1]), snapshot=snapshot)
+            self.log("alignment run %d, continuing run %d: ring at %.2f MHz at code %d (fit: %.2f "
+                     "MHz), %.3f mA at vreg %.4f V" % (number, number - 1, run.mhz, code, fitted,
+                                                       amps * 1e3, volts))
+            return run
 
         # one sampler decision places the turn from -1 to +1 within 1/16 cycle
+        pads = waves.rising(t, refpad, half)
+        samples = waves.rising(t, refclk, half)
+        if samples.size != 1 or pads.size != 1:
+            raise LoopError("alignment run shows %d reference edges at the samplers" % samples.size)
         bits = {"dig_tdc_q%d" % k: (t, (column > half).astype(int))
-                for k, column in enumerate(columns[len(deck.SAVED):])}
+                for k, column in enumerate(columns[len(deck.SAVED):-1])}
         decision = tdc_errors(bits, pads + 3e-9)[0]
         phase = float(waves.ring_phase(pads, ring)[0])
         zero = preset.sampler_zero(phase, decision)
-        settled = ring[ring > (ALIGN_NS - SETTLED_NS) * 1e-9]
-        if settled.size < 4:
-            raise LoopError("alignment run shows %d ring edges at its end" % settled.size)
-        measured = 1e-6 * (settled.size - 1) / (settled[-1] - settled[0])
+        run = Alignment(code, 1e-6 / period, amps, volts, zero, pads[0] - ALIGN_EDGE_NS * 1e-9,
+                        float(settled[-1]), float(period), float(t[-1]), snapshot)
+        self.log("alignment run %d: ring at %.2f MHz at code %d (fit: %.2f MHz), %.3f mA at vreg "
+                 "%.4f V, samplers clocked %.0f ps after the reference pad, error %+d at phase %.3f"
+                 % (number, run.mhz, code, fitted, amps * 1e3, volts,
+                    (samples[0] - pads[0]) * 1e12, decision, phase % 1.0))
+        return run
 
-        # The correction uses the fitted DAC gain. The gain between two ring
-        # load runs a few codes apart came out at 0.75 to 0.87 MHz a code
-        # where a code step on the running ring gives 0.55 (tt), and it left
-        # the lock and step runs slow by one to two codes.
-        change = preset.code_correction(measured, WORD * REF_MHZ, self.gain, limit=16)
+    def find_preset(self):
+        """Hold the logic at codes until the settled ring lies within half a
+        code of the target, so that the lock and step runs release the logic
+        at the code it was held at.
 
-        # delay the reference until the ring reaches the turn, at the ring's
-        # frequency around the edge
-        local = 1e-6 / np.median(np.diff(ring[(ring > pads[0] - 5e-9) & (ring < pads[0] + 5e-9)]))
-        delay = ((zero - phase) % 1.0) / (local * 1e-3)
-        self.log("alignment run: ring at %.2f MHz at code %d (fit: %.2f MHz at code %d) and %.2f MHz at the "
-                 "releasing edge, vreg %.4f V, samplers clocked %.0f ps after the reference pad, "
-                 "error %+d at phase %.3f; code moved by %+d from the releasing edge, reference "
-                 "delayed %.0f ps" % (
-                     measured, self.code, self.predicted, self.model_code, local,
-                     float(np.mean(vreg[t > (ALIGN_NS - SETTLED_NS) * 1e-9])),
-                     (samples[0] - pads[0]) * 1e12, decision, phase, change, delay * 1e3))
-        return self.code + change, delay
+        The fitted table comes from the tuning sweep, whose regulator is
+        still settling when the frequency is taken, so the code is found on
+        the settled ring. Each move uses the fitted DAC gain, and two
+        adjacent codes on either side of the target end the search at the
+        nearer one."""
+        target = WORD * REF_MHZ
+        code, gain = self.code, self.gain
+        run = self.align(code, 1, levels=self.ring_point(code))
+        runs = {code: run}
+        for number in range(2, PRESET_RUNS + 1):
+            below = [c for c in runs if runs[c].mhz <= target]
+            above = [c for c in runs if runs[c].mhz > target]
+            change = (target - run.mhz) / gain
+            if abs(change) <= 0.5 or (below and above and min(above) - max(below) == 1):
+                break
+            if abs(change) > PRESET_LIMIT:
+                raise LoopError("ring at %.1f MHz is %.0f codes from the target" % (run.mhz, change))
+            following = code + int(round(change))
+            if following in runs:
+                break
+            if not 0 < following < preset.DAC_CODES - 1:
+                raise LoopError("preset code %d is outside the DAC" % following)
+            moved = self.align(following, number, before=run)
+            seen = (moved.mhz - run.mhz) / (following - code)
+            if seen < 0 and abs(moved.mhz - run.mhz) > TUNE_SPREAD:
+                raise LoopError("ring frequency fell from code %d to code %d" % (code, following))
+            gain = seen if 0.5 <= seen / self.gain <= 2.0 else self.gain
+            code, run = following, moved
+            runs[code] = run
+        best = min(runs, key=lambda c: abs(runs[c].mhz - target))
+        if abs(runs[best].mhz - target) > PRESET_CODES * gain:
+            raise LoopError("preset not within %d codes of the target after %d alignment runs"
+                            % (PRESET_CODES, len(runs)))
+        self.code, self.alignment = best, runs[best]
+        self.release_ns = release_time(self.alignment, BOOT_NS * 1e-9) * 1e9
+        self.log("preset: code %d, ring at %.2f MHz (%+.2f codes from %.0f MHz at %.3f MHz a "
+                 "code); lock and step runs continue from the end of its alignment run with the "
+                 "releasing edge %.3f ns in" % (best, runs[best].mhz,
+                                                (target - runs[best].mhz) / gain, target, gain,
+                                                self.release_ns))
 
-    def build(self, code, values, step_values):
-        """The logic starts at code, the analog blocks at the preset code."""
-        return cosim.build(self.work / "cosim", boot_writes(self.band, code, values),
+    def build(self, values, step_values):
+        """The logic starts at the preset code, where the ring was held."""
+        return cosim.build(self.work / "cosim", boot_writes(self.band, self.code, values),
                            IN_LOCK, deck.preset_pattern(self.band, self.code),
-                           boot_writes(self.band, code, step_values))
+                           boot_writes(self.band, self.code, step_values))
 
-    def transistors(self, name, delay, library, cycles, step_cycle=0):
-        first = FIRST_EDGE_NS + delay
-        edges = deck.reference_edges(first, first + cycles * 10.0 + 1.0, 10.0, step_cycle,
-                                     self.step_ps)
-        stop = first + cycles * 10.0 + 1.0
-        loop = self.deck(edges, stop, library)
-        loop.step_gains = step_cycle > 0
+    def transistors(self, name, library, cycles, step_cycle=0):
+        # the run ends once the codes of the last cycle are out, 5 ns after its edge
+        first = self.release_ns
+        stop = first + (cycles - 1) * 10.0 + 6.0
+        edges = deck.reference_edges(first, stop, 10.0, step_cycle, self.step_ps)
+        loop = deck.LoopDeck(vdd=self.corner.vdd, band=self.band, code=self.code,
+                             start_levels=None, snapshot=self.alignment.snapshot,
+                             ref_edges_ns=edges, stop_ns=stop, so_path=str(library),
+                             step_ps=self.time_step_ps, step_gains=step_cycle > 0)
         text = loop.text(
             self.corner.preamble("loop %s run at %s: whole transistor deck, laneclock_ctrl "
                                  "co-simulated" % (name, self.corner.name)))
@@ -383,9 +441,20 @@ class Bench:
         seconds, points = transient_cost(log)
         record = read_transistor_run(folder / "loop.dat", folder / "loop.vcd", self.band,
                                      self.code, self.corner.vdd, first)
-        record["cost"] = (seconds, points, stop - first)
+        record["cost"] = (seconds, points, stop)
         record["first"] = first
         return record
+
+
+def release_time(alignment, earliest):
+    """Time after the snapshot (s), no earlier than earliest, of the reference
+    source edge whose pad crossing finds the ring at the samplers' turn, with
+    the ring carried on at its settled period."""
+    if not alignment.period > 0 or earliest < 0:
+        raise LoopError("release needs a ring period and a time after the snapshot")
+    first = (alignment.last_edge + alignment.zero * alignment.period
+             - alignment.end - alignment.pad_delay)
+    return earliest + (first - earliest) % alignment.period
 
 
 def parallel(jobs):
@@ -456,19 +525,18 @@ def transistor_part(corner, params, log=print, band=None):
         % (bench.band, bench.code, bench.predicted, bench.gain))
     log("registers in lock: %s" % ", ".join("%s %d" % item for item in normal.items()))
 
-    # preset on the settled ring, then one alignment run from it
-    bench.settle_preset()
-    code, delay = bench.align()
+    # code on the settled ring, whose last alignment run the lock and step runs continue
+    bench.find_preset()
 
     # one library for both runs, which pick their registers by a deck input
-    library = bench.build(code, normal, stepped)
+    library = bench.build(normal, stepped)
 
     def step():
-        return bench.transistors("step", delay, library, STEP_BEFORE + STEP_AFTER,
+        return bench.transistors("step", library, STEP_BEFORE + STEP_AFTER,
                                  step_cycle=STEP_BEFORE + 1)
 
     def lock():
-        return bench.transistors("lock", delay, library, LOCK_CYCLES + LOGIC_LATENCY - 1)
+        return bench.transistors("lock", library, LOCK_CYCLES + LOGIC_LATENCY - 1)
 
     step_run, held_run = parallel([step, lock])
     figures = judge(bench, held_run, step_run, log)

@@ -99,6 +99,49 @@ def bus_at(signals, names, when):
     return total
 
 
+# ---------------------------------------------------------------- raw snapshot
+
+def raw_last_voltages(path):
+    """Node voltages at the last point of an ngspice binary raw file.
+
+    Returns {node: volts} for every voltage vector named v(node), with
+    device-internal nodes (names holding #) left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError("missing raw file %s" % path)
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise WaveError("%s: not a binary raw file" % path)
+    lines = data[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    for line in lines:
+        key, _, value = line.partition(":")
+        fields.setdefault(key.strip(), value.strip())
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+    except (KeyError, ValueError):
+        raise WaveError("%s: no variable or point count" % path) from None
+    if fields.get("Flags", "").split()[:1] != ["real"]:
+        raise WaveError("%s: only real data is read" % path)
+    rows = [line.split() for line in lines[start:start + count]]
+    if len(rows) != count or any(len(row) < 3 for row in rows) or points < 1:
+        raise WaveError("%s: variable list is cut short" % path)
+    values = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if values.size < count * points:
+        raise WaveError("%s: holds %d of %d values" % (path, values.size, count * points))
+    last = values[count * (points - 1):count * points]
+    voltages = {}
+    for (_, name, kind), value in zip((row[:3] for row in rows), last):
+        if kind == "voltage" and name.startswith("v(") and name.endswith(")") and "#" not in name:
+            voltages[name[2:-1]] = float(value)
+    if not voltages or not all(np.isfinite(v) for v in voltages.values()):
+        raise WaveError("%s: no finite node voltage at its last point" % path)
+    return voltages
+
+
 # ---------------------------------------------------------------- lock
 
 def lock_time(signal, end):

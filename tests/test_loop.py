@@ -501,14 +501,6 @@ def test_preset_choice_from_the_fitted_table():
         preset.choose(params, 2000.0, band=10)
 
 
-def test_code_correction():
-    assert preset.code_correction(796.0, 800.0, 1.0) == 4
-    assert preset.code_correction(803.2, 800.0, 1.6) == -2
-    assert preset.code_correction(800.4, 800.0, 1.0) == 0
-    with pytest.raises(preset.PresetError):
-        preset.code_correction(700.0, 800.0, 1.0)
-
-
 def test_sampler_zero_from_one_decision():
     assert preset.sampler_zero(0.40, 3) == pytest.approx(0.2125)
     assert preset.sampler_zero(0.05, -1) == pytest.approx(0.1125)
@@ -574,39 +566,137 @@ def test_regulator_deck_loads_vreg():
     assert "wrdata ring2.dat v(vreg) i(vring) v(clk0)" in ring
 
 
+def fake_alignment(code, mhz):
+    return run.Alignment(code, mhz, 3.7e-3, 1.40, 0.25, 60e-12, 27.5e-9, 1.25e-9, 28e-9,
+                         {"vreg": 1.40})
+
+
 def fake_bench(ring_mhz, code=277, gain=0.57):
     bench = run.Bench.__new__(run.Bench)
-    bench.code, bench.gain, bench.ring_gain, bench.levels = code, gain, gain, {}
+    bench.code, bench.gain = code, gain
     bench.log = lambda text: None
-    bench.ring_point = lambda at, levels, number: ({"vreg": at}, ring_mhz(at))
+    bench.aligned = []
+    bench.ring_point = lambda at: {"vreg": float(at)}
+
+    def align(at, number, levels=None, before=None):
+        bench.aligned.append((at, levels, None if before is None else before.code))
+        return fake_alignment(at, ring_mhz(at))
+
+    bench.align = align
     return bench
 
 
-def test_preset_moves_with_the_seen_gain():
-    # settled ring: 740 MHz at code 277, 0.5 MHz a code
-    bench = fake_bench(lambda code: 740.0 + 0.5 * (code - 277))
-    bench.settle_preset()
-    assert abs(bench.code - 397) <= run.PRESET_CODES
-    assert bench.ring_gain == pytest.approx(0.5)
-    assert bench.levels[bench.code] == {"vreg": bench.code}
-    # a ring that runs fast moves the code down
+def test_preset_moves_with_the_fitted_gain():
+    # settled ring: 740 MHz at code 277, 0.57 MHz a code as fitted
+    bench = fake_bench(lambda code: 740.0 + 0.57 * (code - 277))
+    bench.find_preset()
+    assert bench.code == 382 and bench.alignment.code == 382
+    # the first run starts from the levels at its code, each later one from the run before
+    assert bench.aligned == [(277, {"vreg": 277.0}, None), (382, None, 277)]
+    # a ring that runs fast moves the code down, the second time by the gain seen
     bench = fake_bench(lambda code: 860.0 + 0.5 * (code - 277))
-    bench.settle_preset()
-    assert abs(bench.code - 157) <= run.PRESET_CODES
+    bench.find_preset()
+    assert [c for c, _, _ in bench.aligned] == [277, 172, 157]
+
+
+def test_preset_ends_at_the_nearer_of_two_adjacent_codes():
+    # a DAC step of 1.3 MHz leaves 800 MHz between codes 302 and 303, nearer 302
+    ring = lambda code: 740.0 + 0.8 * (code - 227) - (0.5 if code <= 302 else 0.0)
+    bench = fake_bench(ring, code=227, gain=0.8)
+    bench.find_preset()
+    assert [c for c, _, _ in bench.aligned] == [227, 303, 302]
+    assert bench.code == 302 and bench.alignment.mhz == pytest.approx(799.5)
 
 
 def test_preset_gives_up_after_its_runs():
-    # a ring that jumps across the target never comes within two codes of it
+    # a ring that jumps across the target never comes within a code of it
     ring = lambda code: 740.0 + 0.5 * (code - 277) + (14.0 if code >= 390 else 0.0)
     with pytest.raises(run.LoopError):
-        fake_bench(ring).settle_preset()
+        fake_bench(ring).find_preset()
 
 
 def test_preset_fails_when_the_ring_does_not_tune():
     with pytest.raises(run.LoopError):
-        fake_bench(lambda code: 780.0 - 0.1 * (code - 277)).settle_preset()
-    with pytest.raises(preset.PresetError):
-        fake_bench(lambda code: 100.0).settle_preset()
+        fake_bench(lambda code: 780.0 - 0.1 * (code - 277)).find_preset()
+    with pytest.raises(run.LoopError):
+        fake_bench(lambda code: 100.0).find_preset()
+
+
+def test_release_finds_the_ring_at_the_samplers_turn():
+    # last clk0 edge 0.5 ns before the snapshot, turn a quarter cycle after an edge
+    alignment = fake_alignment(300, 800.0)
+    release = run.release_time(alignment, 8e-9)
+    assert 8e-9 <= release < 8e-9 + alignment.period
+    pad = alignment.end + release + alignment.pad_delay
+    phase = ((pad - alignment.last_edge) / alignment.period) % 1.0
+    assert phase == pytest.approx(alignment.zero, abs=1e-6)
+    # a later turn is a later edge, not an earlier one
+    later = run.release_time(alignment._replace(zero=0.5), 8e-9)
+    assert (later - release) % alignment.period == pytest.approx(0.25 * alignment.period)
+    with pytest.raises(run.LoopError):
+        run.release_time(alignment._replace(period=0.0), 8e-9)
+
+
+def write_raw(path, names, rows, flags="real"):
+    header = ["Title: * test", "Plotname: Transient Analysis", "Flags: %s" % flags,
+              "No. Variables: %d" % len(names), "No. Points: %d" % len(rows), "Variables:"]
+    header += ["\t%d\t%s\t%s" % (k, name, "time" if k == 0 else
+                                  "current" if name.startswith("i(") else "voltage")
+               for k, name in enumerate(names)]
+    data = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
+
+
+RAW_NAMES = ["time", "v(vreg)", "v(xring.ph0b1)", "i(vdd)", "v(m.xring.x1.msky130_fd_pr__nfet_01v8#body)"]
+
+
+def test_raw_snapshot_is_the_last_point(tmp_path):
+    path = tmp_path / "snap.raw"
+    write_raw(path, RAW_NAMES, [[0.0, 1.2, 0.1, -1e-3, 0.0], [28e-9, 1.4, 0.7, -2e-3, 0.5]])
+    assert waves.raw_last_voltages(path) == {"vreg": 1.4, "xring.ph0b1": 0.7}
+
+
+def test_raw_snapshot_fails_on_a_bad_file(tmp_path):
+    path = tmp_path / "snap.raw"
+    with pytest.raises(waves.WaveError):
+        waves.raw_last_voltages(path)
+    write_raw(path, RAW_NAMES, [[0.0, 1.2, 0.1, -1e-3, 0.0], [28e-9, 1.4, 0.7, -2e-3, 0.5]])
+    path.write_bytes(path.read_bytes()[:-16])
+    with pytest.raises(waves.WaveError):
+        waves.raw_last_voltages(path)
+    write_raw(path, RAW_NAMES, [[0.0, 1.2, 0.1, -1e-3, 0.0]], flags="complex")
+    with pytest.raises(waves.WaveError):
+        waves.raw_last_voltages(path)
+    path.write_text("Title: * test\nNo. Variables: 2\n")
+    with pytest.raises(waves.WaveError):
+        waves.raw_last_voltages(path)
+
+
+SNAPSHOT = {"vreg": 1.40, "xring.ph0b1": 0.7, "ph0": 1.1, "vdd": 1.8, "refsrc": 0.0,
+            "drv_d0": 1.8, "start": 0.0}
+
+
+def test_snapshot_deck_continues_the_alignment_run():
+    text = deck.LoopDeck(vdd=1.8, band=8, code=293, start_levels=None, snapshot=SNAPSHOT,
+                         ref_edges_ns=[8.4], stop_ns=130.0, so_path="cosim.so").text("* title")
+    assert ".ic v(xring.ph0b1)=0.7" in text and ".ic v(ph0)=1.1" in text
+    # nodes held by a source take no .ic
+    assert ".ic v(vdd)" not in text and ".ic v(refsrc)" not in text and ".ic v(drv_d0)" not in text
+    # the ring is running, so its start input stays low
+    assert "vstart   startsrc 0  0\n" in text
+    assert ".ic v(xldo.gate)" not in text and ".save v(refpad)" in text
+    with pytest.raises(ValueError):
+        deck.LoopDeck(vdd=1.8, band=8, code=293, start_levels=None, snapshot={"vreg": 1.4},
+                      ref_edges_ns=[8.4], stop_ns=130.0, so_path="cosim.so").text("* title")
+
+
+def test_alignment_deck_writes_every_node():
+    text = deck.LoopDeck(vdd=1.8, band=8, code=293, start_levels=LEVELS, ref_edges_ns=[14.0],
+                         stop_ns=28.0, raw_path="snapshot.raw").text("* title")
+    assert ".save" not in text and "write snapshot.raw" in text
+    assert "wrdata loop.dat v(refpad) v(refclk) v(clk0) v(vreg) v(tdc_q0)" in text
+    assert text.split("wrdata loop.dat")[1].splitlines()[0].endswith("v(tdc_q7) i(vring)")
+    assert "vring vreg vreg_ring 0" in text
 
 
 def test_logic_deck_picks_the_register_set():
