@@ -28,25 +28,27 @@ form does not fit its time (section 2). Every figure names its run.
      - Purpose
    * - ring load
      - transistors: bias, DAC, regulator, ring and its loaded buffers
-     - 30 or 40 ns at the preset band and code, for the ring's mean supply
-       current and its frequency with the regulator at its running point
+     - 40 ns and then 30 ns at the preset band and fitted code, for the
+       ring's mean supply current near the regulator's running point
    * - regulator point
      - transistors: bias, DAC and regulator, the ring's mean current as load
      - operating point, for the regulator's start levels
    * - alignment
-     - transistors, logic held at the preset
-     - 35 ns from the preset band, code and start levels. It gives the
-       ring's phase at the releasing reference edge, the settled ring
-       frequency and one sampler decision.
+     - transistors, logic held at a code
+     - up to four runs. The first (30 ns) starts from the start levels at
+       the fitted code and takes one sampler decision. Each later run
+       continues from the end of the one before with the held code moved
+       (30 ns, or 40 ns after a move of more than two codes). Each gives the
+       ring frequency over its last 8 ns and every node at its end.
    * - lock
      - transistors, logic co-simulated
-     - ten reference cycles started in lock with the filter gains of
-       lock, for the count, the phase error and the direction of the
-       filter's moves
+     - continued from the kept alignment run, ten reference cycles in lock
+       with the filter gains of lock, for the count, the phase error and
+       the direction of the filter's moves
    * - step
      - transistors, logic co-simulated
-     - three cycles in lock, then the reference edge late by 1/8 of a ring
-       cycle and 16 cycles of response
+     - continued from the same run, six cycles in lock, then the reference
+       edge late by 1/8 of a ring cycle and 16 cycles of response
    * - settling
      - model
      - 600 reference cycles from the preset codes with a phase error of
@@ -69,23 +71,33 @@ both loops run the same filter. The step runs hold the acquisition gains in
 both gears, because the tracking gear's response to a phase step outlasts any
 transistor run that fits the bench's time.
 
-Every transistor deck starts as the start-up sequence leaves the ring: the
-bench holds the ring's start input high through 1 kohm at the operating
-point and releases it 0.2 ns into the run, as the tuning sweep does. The
-regulator's shunt capacitor (31 pF through the gate resistor) settles over
-microseconds, so a deck that starts from the operating point with the ring
-held finds vreg still moving long after the ring runs. The regulator nodes
-(vreg, the pass gate, the shunt's midpoint and the cascode bias) are therefore
-set by ``.ic`` to the operating point that the running ring's mean supply
-current gives. A first ring load run starts as the tuning sweep does, and
-its load, scaled with the square of vreg, is drawn from vreg in an operating
-point of the bias, DAC and regulator alone. A second ring load run starts
-from these levels and gives the load and the ring's frequency near the final
-vreg. When the ring then lies more than two codes from 800 MHz, the preset
-code is moved, by the fitted DAC gain the first time and by the gain seen
-between the last two runs after that, and another ring load run follows, up
-to four in all. The behavioural load appears only in the operating point
-that sets these start levels, and no judged run contains it.
+The ring load runs and the first alignment run start as the start-up
+sequence leaves the ring: the bench holds the ring's start input high
+through 1 kohm at the operating point and releases it 0.2 ns into the run,
+as the tuning sweep does. The regulator's shunt capacitor (31 pF through the
+gate resistor) settles over microseconds, so a deck that starts from the
+operating point with the ring held finds vreg still moving long after the
+ring runs. The regulator nodes (vreg, the pass gate, the shunt's midpoint
+and the cascode bias) are therefore set by ``.ic`` to the operating point
+that the running ring's mean supply current gives. A first ring load run
+starts as the tuning sweep does, and its load, scaled with the square of
+vreg, is drawn from vreg in an operating point of the bias, DAC and
+regulator alone. A second ring load run starts from these levels, and its
+load sets the start levels of the first alignment run. The behavioural load
+appears only in the operating points that set these start levels, and no
+judged run contains it.
+
+Each alignment run writes every node at its last point to an ngspice raw
+file, and the next deck starts from these voltages by ``.ic`` on every
+circuit node except those held by a voltage source. A deck continued in this
+way finds the ring and the regulator where the run before left them, with
+the ring's start input low. The first alignment run holds the fitted code.
+When the ring then lies more than half a code from 800 MHz, the next run
+moves the held code, by the fitted DAC gain the first time and by the gain
+seen over the move before after that. The search ends within half a code,
+or when two adjacent codes lie on either side of 800 MHz, at the nearer one.
+That code becomes the preset, and the lock and step runs continue from the
+end of its alignment run.
 
 The co-simulated top (``loop/cosim.sv``) writes the registers over the bus
 and enables the controller on a 10 GHz bench clock while the analog blocks
@@ -96,12 +108,13 @@ released after 54. The reference clocks the controller from the first
 reference edge on, and the outputs follow it from that edge. One Verilator
 library serves both co-simulated runs. It holds the lock run's and the step
 run's register writes, and a constant deck input picks the set at the boot.
-The lock and step runs start from
-the same preset and start levels as the alignment run, so their ring follows
-the alignment run's up to the releasing edge. That edge is delayed until the
-ring's phase lies where the samplers turn from -1 to +1, and the logic's
-start code carries the correction that the alignment run's settled frequency
-asks for at the fitted DAC gain (section 6).
+The boot takes the first 6.7 ns of the lock and step runs, and the
+releasing edge comes no earlier than 7 ns. It is placed where the ring's
+phase, carried on at the period of the alignment run's last 8 ns, reaches
+the samplers' turn from -1 to +1 that the first alignment run's decision
+found. The logic starts at the preset code, which the analog blocks held
+through the alignment runs, so the DAC does not move at the release
+(section 6.3).
 
 The model runs leave out the model's noise estimates, because the transistor
 runs that they stand for or are compared with carry no device noise.
@@ -283,8 +296,8 @@ The step run sets the time. On the sign-off run's load of 2 to 4 times the
 8 to 10.5 minutes become 16 to 42, against the 11 that half of the bench's 22
 minutes allows, so that goal is not met. Shortening the 20 ns ahead of the
 releasing edge in every run to 12 ns (the boot ends at 8.3 ns) would take
-about 4 % from the step run and a quarter from the alignment run. It was not
-tried.
+about 4 % from the step run and a quarter from the alignment run. The runs
+of section 2.1 continue from the alignment run's end instead.
 
 **The bracketed preset move saved no run.** The settled ring's DAC gain lies
 10 to 30 % below the fitted one, so one attempt ran the first preset move as
@@ -299,6 +312,86 @@ codes, and a parabola through codes 260, 352 and 380 also points at 364. The
 attempt cost one more ring load run and was not kept. That run took 8.7
 minutes of wall time and 13.2 CPU minutes (six ring load runs in five rounds
 96 s, alignment run 83 s, step run 339 s).
+
+2.1 Runs continued from the alignment run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock and step runs now continue from every node at the end of the kept
+alignment run (section 1). They no longer spend 20 ns on the ring's start
+and the regulator's first swing, the logic's boot takes their first 7 ns,
+and each run ends 5 ns after the last reference edge whose codes it reads.
+The operating point of a continued deck converges without gmin stepping.
+The second ring load run and the alignment run of the earlier bench became
+up to four alignment runs, the step run holds six cycles ahead of the step
+instead of three (section 6.3), and every co-simulated deck carries the
+0 V probe of the ring's supply current.
+
+A continued deck follows the run that it continues. A scratch alignment
+deck at tt (extracted ring, band 8, code 289) ran 24 ns and wrote its raw
+file, and a second deck continued it for 12 ns. Its clk0 edges lay within
+1.3 ps of those of one 36 ns run of the same deck, and vreg ended equal
+within 0.01 mV.
+
+The loop's figures are counts, decoded errors, codes and settling in
+reference cycles, so they need each ring edge to a small part of the
+samplers' bin of 1/16 cycle (78 ps at 800 MHz). The decks keep 50 steps a
+ring cycle as the largest step. The same 36 ns deck at 25 steps a cycle took
+2330 time points against 1981, with clk0 edges within 1.3 ps, because the
+truncation error near the ring's edges sets the step and the larger bound
+only adds rejected steps. Saving every node for the raw file added 0.5 s of
+CPU to a 30 ns alignment run of 59 s.
+
+Each whole deck pays about 18 s of CPU on this machine's load before its
+first time point, mostly for parsing and for expanding the kit's model
+subcircuit at each of about 900 transistors (an alignment deck took 59.4 s
+of CPU in all and 41.7 s in its transient). The
+lock and step runs cost 1.2 to 1.6 s of CPU a simulated nanosecond. The
+table compares ``signoff sim`` of the bench at tt before and after (extracted
+ring, ``MODEL_JOBS=2``, machine shared with other runs at a load average of
+8). The CPU is the bench's own line, fit included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Part
+     - 3460a53
+     - 5d5e112
+   * - fit
+     - 7.3 CPU minutes, 252 s
+     - 5.9 CPU minutes, 215 s
+   * - ring load runs and operating points
+     - two runs, 40 and 30 ns
+     - two runs, 40 and 30 ns
+   * - alignment
+     - one run, 35 ns
+     - three runs, 30, 40 and 30 ns, at codes 289, 293 and 294
+   * - lock run
+     - 141 ns, 7963 points, 162 s
+     - 124 ns, 7042 points, 189 s
+   * - step run
+     - 211 ns, 11930 points, 264 s
+     - 224 ns, 12631 points, 359 s
+   * - transistor part
+     - 8.9 CPU minutes, 6.2 minutes of wall time
+     - 12.4 CPU minutes, 9.7 minutes of wall time
+   * - bench
+     - 16.2 CPU minutes
+     - 18.4 CPU minutes
+   * - figures
+     - locked 1, peak error 1, wander 54.4 ps, lock_ns 500, agreement 23.0 %
+     - locked 1, peak error 1, wander 22.0 ps, lock_ns 500, agreement 13.3 %
+
+The step run of 5d5e112 took 26.7 CPU minutes a simulated microsecond
+against 23.0 before and 21.6 in a scratch run of the same deck an hour
+earlier, so about a fifth of its CPU is the machine's load. The bench's
+goal of 4 CPU minutes for the transistor part is not met. The lock run (ten
+cycles and the logic's two cycles of latency) and the step run (six cycles
+and 16 of response) hold 320 ns of whole-deck transient after the boot,
+which alone comes to about 6.5 CPU minutes at 1.2 s a nanosecond. The code
+search adds two whole decks at tt. The wall time of the bench, 13 minutes
+on this load, is over the 11 minutes that half of its 22 allows, and the
+step run alone takes about 6 of them.
 
 3 Figures
 ---------
@@ -954,3 +1047,75 @@ so the transistors' faster settling in section 6.1 came from the state of
 their integrator at the step. The excursion's spread over the model states
 remains wider than the row's limit, and the longer step run costs about 2.5
 CPU minutes at each corner.
+
+
+6.3 Lock and step runs at the held code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the runs of sections 6.1 and 6.2 the analog blocks held the preset code
+up to the releasing edge, and the logic started at that code plus the
+correction that the alignment run's frequency asked for (+4 codes at tt in
+the clean-clone run). The regulator answers such a step over about 40 ns,
+so the transistors met the step with the ring still slow and their phase
+falling by 0.013 to 0.020 cycle a cycle, while every model state lay in the
+model's own limit cycle around lock.
+
+The bench now holds the logic's outputs at a code until the ring lies
+within half a code of 800 MHz, in alignment runs that each continue from
+the end of the one before, and the logic starts at that code (section 1).
+The lock and step runs continue from the end of its alignment run, so the
+integrator starts within half a code of lock, with the ring and the
+regulator settled there. At tt the alignment runs found 797.79 MHz at code
+289, 799.72 MHz at 293 and 800.23 MHz at 294, and the transistors' phase
+moved by less than 0.003 cycle a cycle ahead of the step, against 0.013 to
+0.020 before.
+
+With three cycles ahead of the step, as before, a scratch run of the
+transistor part at tt (the tree of 5d5e112 with STEP_BEFORE at 3, on the
+bench's own fit) gave 30.4 %. The excursion agreed at 4.33 codes on both
+sides, and the first return did not (7.25 cycles on the transistors against
+a model mean of 5.04). The code answers an error four cycles late, so in
+the first three cycles after the release the modulator still answered the
+boot's dither, and the regulator moved the ring one to two cycles after the
+code. The transistors' phase kept rising for three cycles after the step,
+while every matched model state had answered its own errors for several
+cycles and its phase fell from the first edge after the step. The step now
+comes six cycles after the release, so that both records answer errors of
+the fine loop when it comes.
+
+The loop bench was run with ``MODEL_JOBS=2 signoff sim signoff/laneclock.toml
+loop`` at each corner on commit 5d5e112 (extracted ring, model). The table
+gives the figures, transistors first in the settling and excursion columns.
+Neither record settled for good within 16 cycles at tt, because both
+overshoot past 1/16 cycle, so first returns were compared there.
+
+======  ===========  =========  ========  ===================  ===========  ===========  =========
+corner  preset code  agreement  nearest   first return         excursion    model range  bench CPU
+======  ===========  =========  ========  ===================  ===========  ===========  =========
+tt      294          13.3 %     14.1 %    6.13 / 5.37          4.00 / 4.53  4.33-4.67    18.4 min
+ss      299          11.7 %     2.1 %     12.87 / 13.68        9.67 / 8.53  5.00-10.33   13.6 min
+ff      267          16.4 %     18.6 %    4.87 / 5.67          3.67 / 3.33  3.00-3.67    22.8 min
+======  ===========  =========  ========  ===================  ===========  ===========  =========
+
+Every row is met with five matched states. The alignment runs moved the code
+from 289 to 294 at tt and from 293 to 299 at ss, and left 267 at ff, where
+the first run found 800.00 MHz. At ss the transistors settled for good after
+12.87 cycles and four of the five model states after 12.34 to 14.91 cycles.
+The fifth, whose last phase lay 0.057 cycle below the samplers' turn, did not
+come back within the record and counts as 16 cycles, so the ss figure is a
+lower bound. Without that state the settling and the excursion agree within
+3 %. The other figures stay on the same side of their limits as in the
+clean-clone run of 48201cb: locked 1 and a peak error of 1 at every corner,
+lock_ns 500, 580 and 500 ns, and a wander of 22.0, 8.1 and 22.4 ps against
+54.4, 79.5 and 5.6 ps there. The wander fell at tt and ss because the lock
+run now starts at the code of lock and no longer slews from a code step.
+At ff the code did not move in either run. The releasing edge now put the
+phase on the other side of the samplers' turn, so the lock run decoded +1
+in all ten cycles (-1 in the clean-clone run), and its wander rose from 5.6
+to 22.4 ps.
+
+The transistor part took 12.4, 9.0 and 11.0 CPU minutes at tt, ss and ff
+(10.0, 8.5 and 11.6 in the clean-clone run, on a heavier load), and 9.7, 6.9
+and 7.8 minutes of wall time, so the whole bench took 13.3, 9.6 and 14.3
+minutes. The six cycles ahead of the step cost 30 ns of transient in the
+step run, and the code search two alignment runs at tt and ss (section 2.1).
