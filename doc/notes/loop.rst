@@ -393,6 +393,24 @@ search adds two whole decks at tt. The wall time of the bench, 13 minutes
 on this load, is over the 11 minutes that half of its 22 allows, and the
 step run alone takes about 6 of them.
 
+The next table gives the bench at every corner before and after. The
+clean-clone run of 48201cb ran every bench at once under ``.ci/run``, and the
+other runs are ``signoff sim`` of the bench alone on the shared machine
+(extracted ring). Figures are locked, peak error, wander (ps), lock_ns and
+agreement_pct, and the CPU is the bench's own line.
+
+======  ========================  =========  ===================================
+corner  run                       bench CPU  figures
+======  ========================  =========  ===================================
+tt      48201cb, clean clone      17.3 min   1, 1, 54.4, 500, 23.0 %
+tt      3460a53, alone            16.2 min   1, 1, 54.4, 500, 23.0 %
+tt      5d5e112, alone            18.4 min   1, 1, 22.0, 500, 13.3 %
+ss      48201cb, clean clone      14.8 min   1, 1, 79.5, 580, 24.8 %
+ss      5d5e112, alone            13.6 min   1, 1, 8.1, 580, 11.7 %
+ff      48201cb, clean clone      25.4 min   1, 1, 5.6, 500, 56.0 %
+ff      5d5e112, alone            22.8 min   1, 1, 22.4, 500, 16.4 %
+======  ========================  =========  ===================================
+
 3 Figures
 ---------
 
