@@ -1132,6 +1132,14 @@ phase on the other side of the samplers' turn, so the lock run decoded +1
 in all ten cycles (-1 in the clean-clone run), and its wander rose from 5.6
 to 22.4 ps.
 
+The search needs its half a code. A scratch run of the transistor part at
+tt (the tree of ac91a13 with the search ended within 0.75 code and every
+later alignment run at 30 ns, on the bench's own fit) kept code 293 at
+799.72 MHz. The transistors' phase then fell by 0.003 to 0.005 cycle a
+cycle ahead of the step, and agreement_pct read 26.7 % (first return 3.94
+against 4.53 cycles, excursion 3.00 against 3.80 codes), with 8.7 CPU
+minutes for the transistor part.
+
 The transistor part took 12.4, 9.0 and 11.0 CPU minutes at tt, ss and ff
 (10.0, 8.5 and 11.6 in the clean-clone run, on a heavier load), and 9.7, 6.9
 and 7.8 minutes of wall time, so the whole bench took 13.3, 9.6 and 14.3
