@@ -20,8 +20,8 @@ BAND    = (10e3, 50e6)
 LATENCY = 4
 
 # ring kicks
-KICKS           = 32
-KICK_CYCLES     = 4
+KICKS           = 16
+KICK_CYCLES     = 3
 KICK_CHARGE     = 6e-15
 KICK_WIDTH      = 4e-12
 SETTLE          = 8e-9

@@ -41,8 +41,8 @@ average current there are interpolated from the tuning points of that band.
 ~~~~~~~~~~~~~~~~~~~~
 
 The ring with its eight buffers and their clock loads runs from a source at
-the lock point's vreg. Thirty-two triangles of 6 fC and 4 ps are injected into
-ph0, four cycles apart and stepped by 1/32 of a cycle, so they sample the
+the lock point's vreg. Sixteen triangles of 6 fC and 4 ps are injected into
+ph0, three cycles apart and stepped by 1/16 of a cycle, so they sample the
 whole cycle once. A second run of the same deck without the kicks is the
 reference. The edges of ph0 in both runs are paired one by one, and the mean
 difference over the edges between two kicks, less that before the kick, is
