@@ -45,6 +45,17 @@ TAIL_STOP = 12e-6
 TAIL_FROM = 3e-6
 TAIL_FLOOR = 20e-6
 
+# A fit without the tail (the loop bench's) runs the references from enable
+# past the filter gear only and holds their last error, because its model
+# runs end at 6 us, where the tail has moved the DAC by under 0.03 codes.
+START_STOP = 2.2e-6
+HELD_TAIL_NS = 1e9
+
+# The narrow fit's bands are swept at the inner table codes only, which
+# bracket every lock code met so far (267 to 293), and the ends are added
+# where the target needs them.
+NEAR_CODES = TABLE_CODES[1:-1]
+
 # Fits are kept under build/ outside build/signoff, which every sign-off run
 # empties, so a later bench at the same corner can take the fit of an
 # earlier one. The key covers the circuits, the corner, the arguments and
@@ -321,9 +332,10 @@ def step_deck(corner, folder, point):
     return "\n".join(lines)
 
 
-def tail_deck(corner, folder, load_ohm):
+def tail_deck(corner, folder, load_ohm, stop=TAIL_STOP, name="tail"):
     """Bias, DAC at the search code and regulator from enable, in the
-    sequencer's order, long enough for the references' tail.
+    sequencer's order, until stop (by default long enough for the
+    references' tail).
 
     A resistor draws the ring's average current. The tolerance is tight,
     because the tail is judged to a few microvolts."""
@@ -341,25 +353,8 @@ def tail_deck(corner, folder, load_ohm):
     lines += ["* stand-in for the ring's average current",
               "rring vreg 0 %.6g" % load_ohm,
               ".control",
-              "tran 1n %g 0 10n" % TAIL_STOP,
-              "wrdata %s v(vrefhi) v(vreflo)" % (folder / "tail.txt"),
-              ".endc",
-              ".end",
-              ""]
-    return "\n".join(lines)
-
-
-def settled_deck(corner, folder):
-    """Operating point of the references and DAC at the search code, enabled."""
-    vdd = corner.vdd
-    lines = [corner.preamble("settled references at %s" % corner.name).rstrip()]
-    lines += phases.supplies(vdd)
-    lines += phases.controls(vdd, code=SEARCH_CODE, regulator=None, start=None)
-    lines += phases.blocks(upto="dac")
-    lines += ["cgate vdac 0 20f",
-              ".control",
-              "op",
-              "print v(vdac) v(vrefhi) v(vreflo)",
+              "tran 1n %g 0 10n" % stop,
+              "wrdata %s v(vrefhi) v(vreflo)" % (folder / ("%s.txt" % name)),
               ".endc",
               ".end",
               ""]
@@ -411,26 +406,31 @@ def regulator_noise(corner, vreg, power_w):
     return np.asarray(freq, dtype=float), np.asarray(density, dtype=float)
 
 
-def regulator_step(corner, noise=True):
+def regulator_step(corner, noise=True, tail=True):
     """Run the step deck and fit the references and the regulator.
 
     Returns a dict of the fitted constants and the ring's operating point,
-    with the regulator's noise spectrum unless noise is false."""
+    with the regulator's noise spectrum unless noise is false. Without tail
+    the references run only to START_STOP."""
     from benches import tuning
     folder = corner.dir / "model_step"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "step.txt").unlink(missing_ok=True)
-    log = spice.run(settled_deck(corner, folder), "settled", folder, timeout=600)
-    settled = spice.printed(log, "v(vdac)")
     point = running.start(corner, STEP_BAND, SEARCH_CODE, folder,
                           tuning.schedule(SEARCH_CODE, [STEP_BAND])[2], name="step",
                           steps=tuning.STEPS_PER_CYCLE)
+
+    # The running point's operating point holds the references and the DAC
+    # output at the search code, so no deck of their own is run.
+    levels = point.levels
+    settled = (levels["vrefhi"], levels["vreflo"])
     spice.run(step_deck(corner, folder, point), "step", folder, timeout=1800)
     t, (_, vreg, supply) = spice.read_wrdata(folder / "step.txt", 3)
-    params = fit_step_record(t, vreg, supply, settled)
-    params["window_v"] = spice.printed(log, "v(vrefhi)") - spice.printed(log, "v(vreflo)")
-    params.update(reference_settling(corner, folder, log,
-                                     params["vreg_v"] ** 2 / (params["ring_power_mw"] * 1e-3)))
+    params = fit_step_record(t, vreg, supply, levels["vdac"])
+    params["window_v"] = settled[0] - settled[1]
+    params.update(reference_settling(corner, folder, settled, levels["vdac"],
+                                     params["vreg_v"] ** 2 / (params["ring_power_mw"] * 1e-3),
+                                     tail))
     if noise:
         freq, density = regulator_noise(corner, params["vreg_v"], params["ring_power_mw"] * 1e-3)
         params["noise_freq"], params["noise_density"] = freq, density
@@ -439,18 +439,20 @@ def regulator_step(corner, noise=True):
     return params
 
 
-def reference_settling(corner, folder, settled_log, load_ohm):
-    """Both references from the tail run; returns the curve fields of the
+def reference_settling(corner, folder, settled, settled_dac, load_ohm, tail=True):
+    """Both references from enable; returns the curve fields of the
     parameters.
 
-    settled_log is the settled deck's log, with the operating points, and
-    load_ohm the resistor that stands in for the ring in the tail run."""
-    settled = (spice.printed(settled_log, "v(vrefhi)"), spice.printed(settled_log, "v(vreflo)"))
-    (folder / "tail.txt").unlink(missing_ok=True)
-    spice.run(tail_deck(corner, folder, load_ohm), "tail", folder, timeout=600)
-    tail_t, (tail_high, tail_low) = spice.read_wrdata(folder / "tail.txt", 2)
-    return fit_reference_record(settled, spice.printed(settled_log, "v(vdac)"),
-                                tail_t, tail_high, tail_low)
+    settled is (vrefhi, vreflo) at their operating point, settled_dac the
+    DAC output there and load_ohm the resistor that stands in for the ring.
+    Without tail the run stops at START_STOP."""
+    name, stop = ("tail", TAIL_STOP) if tail else ("start", START_STOP)
+    (folder / ("%s.txt" % name)).unlink(missing_ok=True)
+    spice.run(tail_deck(corner, folder, load_ohm, stop, name), name, folder, timeout=600)
+    tail_t, (tail_high, tail_low) = spice.read_wrdata(folder / ("%s.txt" % name), 2)
+    if tail:
+        return fit_reference_record(settled, settled_dac, tail_t, tail_high, tail_low)
+    return start_record(settled, settled_dac, tail_t, tail_high, tail_low)
 
 
 def tail_grid(join, stop=TAIL_STOP):
@@ -485,6 +487,31 @@ def fit_reference_record(settled, settled_dac, tail_t, tail_high, tail_low):
         curve["curve_" + name] = np.concatenate([early, later])
         curve["tau_%s_ns" % name] = 1e9 * tail_constant(tail_t, record - level, TAIL_FROM)
     curve["tau_tail_ns"] = max(curve["tau_high_ns"], curve["tau_low_ns"])
+    curve["level_at_search"] = 1.0 + dac_error(curve, SEARCH_CODE, 300e-9) / settled_dac
+    return curve
+
+
+def start_record(settled, settled_dac, start_t, start_high, start_low, stop=START_STOP):
+    """Curve fields from a run of the references that ends at stop.
+
+    The curve is that of fit_reference_record up to stop, and past it each
+    reference keeps its last error (tail constants of HELD_TAIL_NS)."""
+    times, error_high, error_low = reference_curve(start_t, start_high, start_low, settled,
+                                                   CHARGE_START, CURVE_JOIN)
+    window = settled[0] - settled[1]
+    grid = tail_grid(CURVE_JOIN, stop)
+    start_t = np.asarray(start_t, dtype=float)
+    if start_t[-1] < grid[-1]:
+        raise FitError("reference record does not span the run")
+    curve = {"curve_ns": np.concatenate([times, grid - CHARGE_START]) * 1e9,
+             "window_v": window,
+             "tau_high_ns": HELD_TAIL_NS,
+             "tau_low_ns": HELD_TAIL_NS,
+             "tau_tail_ns": HELD_TAIL_NS}
+    for name, early, record, level in (("high", error_high, start_high, settled[0]),
+                                       ("low", error_low, start_low, settled[1])):
+        later = np.interp(grid, start_t, (np.asarray(record, dtype=float) - level) / window)
+        curve["curve_" + name] = np.concatenate([early, later])
     curve["level_at_search"] = 1.0 + dac_error(curve, SEARCH_CODE, 300e-9) / settled_dac
     return curve
 
@@ -607,7 +634,7 @@ def end_checks(points, codes=(TABLE_CODES[0], TABLE_CODES[-1])):
             for band, error, share in bank_check(points, code)]
 
 
-def fit(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=None):
+def fit(corner, sweep=None, bands=None, near_mhz=None, noise=True, tail=True, jobs=2, log=None):
     """Model parameters at the corner.
 
     sweep(corner, points, name=..., detail=...) returns {(band, code): f_mhz};
@@ -617,10 +644,11 @@ def fit(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=N
 
     With bands given, only those bands are swept at every table code, for
     runs that stay on them, such as a phase step from a preset band. With
-    near_mhz given, the bank fit at the search code picks the band nearest
-    near_mhz, which is then swept with its neighbours at every table code,
-    so the table is valid on those bands only. noise=False leaves out the
-    regulator's .noise run.
+    near_mhz given, the bank fit at the search code picks the bands around
+    near_mhz, which are then swept at the inner table codes (near_bands),
+    so the table is valid on those bands and near their lock code only.
+    noise=False leaves out the regulator's .noise run, and tail=False the
+    references' tail (reference_settling).
 
     At most jobs ngspice processes run at once, the regulator's and parts of
     the sweep. log, when given, is called with a line as each block run
@@ -642,7 +670,7 @@ def fit(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=N
         return found, part_detail
 
     def chain():
-        result = regulator_step(corner, noise=noise)
+        result = regulator_step(corner, noise=noise, tail=tail)
         say("block: references, DAC and regulator done (step, operating point%s), %.0f s"
             % (", .noise" if noise else "", time.monotonic() - started))
         return result
@@ -669,8 +697,8 @@ def fit(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=N
                 detail.update(part_detail)
 
         if near_mhz is not None:
-            chosen = near_bands(measure, measured, near_mhz, say)
-            codes, table = table_from_bands(measured, chosen)
+            chosen, near_codes = near_bands(measure, measured, near_mhz, say)
+            codes, table = table_from_bands(measured, chosen, near_codes)
         elif bands is not None:
             measure([(b, c) for b in bands for c in TABLE_CODES], "bands %s" % list(bands))
             codes, table = table_from_bands(measured, bands)
@@ -694,27 +722,40 @@ def fit(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=N
     return params
 
 
-def near_bands(measure, measured, target, say):
-    """Bands around the one nearest target at the search code, each swept at
-    every table code, starting from a bank fit at the search code.
+def near_bands(measure, measured, target, say, codes=NEAR_CODES):
+    """Bands around target at the search code, each swept at codes, starting
+    from a bank fit at the search code; returns (bands, codes).
 
-    The bank fit only guesses the band. The set grows until the nearest band
-    on the swept table has both neighbours swept."""
+    The bank fit only guesses. The two bands whose fitted frequencies
+    bracket the target are swept with one neighbour each, and the set grows
+    until the nearest band on the swept table has both neighbours swept.
+    Where that band's table reaches the target outside the swept codes,
+    the DAC end on that side is swept too."""
     measure([(b, SEARCH_CODE) for b in FIT_BANDS], "fit bands at the search code")
     model = bank_frequencies(measured, SEARCH_CODE)
     guess = int(np.argmin(np.abs(model - target)))
     say("bank: band %d nearest %.0f MHz at code %d by the bank fit (%.1f MHz)"
         % (guess, target, SEARCH_CODE, model[guess]))
-    chosen = {b for b in (guess - 1, guess, guess + 1) if 0 <= b < BANDS}
+
+    # the period rises with the band, so the band below the target is the next one
+    other = guess + 1 if model[guess] > target else guess - 1
+    pair = sorted({guess, int(np.clip(other, 0, BANDS - 1))})
+    chosen = {b for b in range(pair[0] - 1, pair[-1] + 2) if 0 <= b < BANDS}
+    codes = sorted(codes)
     while True:
-        measure([(b, c) for b in sorted(chosen) for c in TABLE_CODES],
+        measure([(b, c) for b in sorted(chosen) for c in codes],
                 "bands %s" % ",".join(str(b) for b in sorted(chosen)))
-        codes, table = table_from_bands(measured, chosen)
+        table_codes, table = table_from_bands(measured, chosen, codes)
         best = min(sorted(chosen),
-                   key=lambda b: abs(frequency(codes, table, b, SEARCH_CODE) - target))
+                   key=lambda b: abs(frequency(table_codes, table, b, SEARCH_CODE) - target))
+        row = table[best]
+        ends = [end for end, outside in ((TABLE_CODES[0], target < row[0]),
+                                         (TABLE_CODES[-1], target > row[-1]))
+                if outside and end not in codes]
         grow = {n for n in (best - 1, best + 1) if 0 <= n < BANDS} - chosen
-        if not grow:
+        if not grow and not ends:
             say("bank: band %d nearest %.0f MHz at code %d on the swept bands (%.1f MHz)"
-                % (best, target, SEARCH_CODE, frequency(codes, table, best, SEARCH_CODE)))
-            return sorted(chosen)
+                % (best, target, SEARCH_CODE, frequency(table_codes, table, best, SEARCH_CODE)))
+            return sorted(chosen), tuple(codes)
         chosen |= grow
+        codes = sorted(set(codes) | set(ends))

@@ -517,12 +517,13 @@ def disagreements(params, cases, results):
 
 # ---------------------------------------------------------------- model part
 
-def prepare(corner, sweep=None, bands=None, near_mhz=None, noise=True, jobs=2, log=None):
+def prepare(corner, sweep=None, bands=None, near_mhz=None, noise=True, tail=True, jobs=2,
+            log=None):
     """Fitted parameters at the corner, with the noise estimate added.
 
-    bands, near_mhz and noise narrow the fit as in fit.fit."""
-    params = fit.fit(corner, sweep=sweep, bands=bands, near_mhz=near_mhz, noise=noise, jobs=jobs,
-                     log=log)
+    bands, near_mhz, noise and tail narrow the fit as in fit.fit."""
+    params = fit.fit(corner, sweep=sweep, bands=bands, near_mhz=near_mhz, noise=noise, tail=tail,
+                     jobs=jobs, log=log)
     params["temp_c"] = corner.temp
     return add_noise(params)
 
@@ -853,8 +854,9 @@ def loop_bench(corner):
 
     # The transistor part stays on the preset band and takes the model's
     # noise out (loop.run.quiet), so the fit sweeps the bands around the
-    # word only and leaves out the regulator's .noise run.
-    params = prepare(corner, near_mhz=loop_run.WORD * loop_run.REF_MHZ, noise=False,
+    # word only and leaves out the regulator's .noise run. Its model runs
+    # end at 6 us, so the references' tail is left to the model bench.
+    params = prepare(corner, near_mhz=loop_run.WORD * loop_run.REF_MHZ, noise=False, tail=False,
                      jobs=jobs_from(), log=log_line)
     log_line("fit: %.0f s of wall time, %.1f CPU minutes"
              % (time.monotonic() - wall, (loop_run.cpu_seconds() - started) / 60.0))

@@ -145,12 +145,13 @@ class Sweeper:
 
 def test_near_bands_finds_the_band_of_the_target():
     sweeper = Sweeper()
-    chosen = fit.near_bands(sweeper, sweeper.measured, 800.0, lambda text: None)
+    chosen, codes = fit.near_bands(sweeper, sweeper.measured, 800.0, lambda text: None)
     freqs = [bank_mhz(b, fit.SEARCH_CODE) for b in range(fit.BANDS)]
     best = int(np.argmin(np.abs(np.asarray(freqs) - 800.0)))
     assert best in chosen and best - 1 in chosen and best + 1 in chosen
     assert sweeper.asked[0] == [(b, fit.SEARCH_CODE) for b in fit.FIT_BANDS]
-    codes, table = fit.table_from_bands(sweeper.measured, chosen)
+    assert codes == fit.NEAR_CODES and len(sweeper.asked) == 2
+    codes, table = fit.table_from_bands(sweeper.measured, chosen, codes)
     assert fit.nearest_band(codes, table, 800.0) == best
 
 
@@ -158,13 +159,23 @@ def test_near_bands_grows_past_a_wrong_guess():
     offset = {(b, fit.SEARCH_CODE): 60.0 for b in fit.FIT_BANDS}
     sweeper = Sweeper(offset)
     lines = []
-    chosen = fit.near_bands(sweeper, sweeper.measured, 800.0, lines.append)
-    codes, table = fit.table_from_bands(sweeper.measured, chosen)
+    chosen, codes = fit.near_bands(sweeper, sweeper.measured, 800.0, lines.append)
+    codes, table = fit.table_from_bands(sweeper.measured, chosen, codes)
     best = fit.nearest_band(codes, table, 800.0)
     assert best - 1 in chosen and best + 1 in chosen
     assert len(sweeper.asked) > 2
     guess = int(lines[0].split()[2])
     assert guess != best
+
+
+def test_near_bands_adds_a_dac_end_only_where_the_target_needs_it():
+    # the inner codes read 200 MHz fast, so the target lies below code 128
+    offset = {(b, c): 200.0 for b in range(fit.BANDS) for c in fit.NEAR_CODES}
+    sweeper = Sweeper(offset)
+    chosen, codes = fit.near_bands(sweeper, sweeper.measured, 800.0, lambda text: None)
+    assert 0 in codes and 511 not in codes
+    assert all((b, 0) in sweeper.measured for b in chosen)
+    assert not any(c == 511 for _, c in sweeper.measured)
 
 
 def test_frequency_falls_with_band_in_provisional_table():
@@ -285,6 +296,34 @@ def test_reference_record_fails_on_short_or_bad_input():
         fit.fit_reference_record(settled, 0.97, late, high, low)
 
 
+def test_start_record_holds_the_last_error():
+    settled, t, high, low = reference_records()
+    window = settled[0] - settled[1]
+    dac = settled[1] + fit.SEARCH_CODE / 512 * window
+    cut = t <= fit.START_STOP
+    curve = fit.start_record(settled, dac, t[cut], high[cut], low[cut])
+    full = fit.fit_reference_record(settled, dac, t, high, low)
+    assert curve["tau_high_ns"] == curve["tau_low_ns"] == fit.HELD_TAIL_NS
+    assert curve["curve_ns"][-1] < fit.START_STOP * 1e9
+    assert curve["level_at_search"] == pytest.approx(full["level_at_search"], abs=1e-9)
+    # on the run both curves are the record; past it the error stays put
+    for time in (300e-9, 1.5e-6):
+        assert fit.dac_error(curve, 511, time) == pytest.approx(
+            fit.dac_error(full, 511, time), abs=1e-7)
+    last = -1.2e-3 * math.exp(-curve["curve_ns"][-1] / 15e3)
+    assert fit.dac_error(curve, 0, 6e-6) == pytest.approx(last, rel=1e-3)
+    assert fit.dac_error(curve, 0, 6e-6) < fit.dac_error(full, 0, 6e-6)
+
+
+def test_start_record_fails_on_a_short_run():
+    settled, t, high, low = reference_records()
+    cut = t < 1.5e-6
+    with pytest.raises(fit.FitError):
+        fit.start_record(settled, 0.97, t[cut], high[cut], low[cut])
+    with pytest.raises(fit.FitError):
+        fit.start_record((0.895, 1.036), 0.97, t, high, low)
+
+
 def test_write_curve_format(tmp_path):
     curve = {"curve_ns": np.array([0.0, 2.0, 4.0]), "curve_high": np.array([-1.0, -0.5, -0.01]),
              "curve_low": np.array([-1.0, -0.4, -0.02]), "tau_high_ns": 16000.0,
@@ -337,8 +376,8 @@ def test_table_from_bands_copies_the_nearest():
 def fake_fit(monkeypatch, **options):
     asked, noise_flags, lines = [], [], []
 
-    def regulator_step(corner, noise=True):
-        noise_flags.append(noise)
+    def regulator_step(corner, noise=True, tail=True):
+        noise_flags.append((noise, tail))
         return {"vreg_v": 1.3}
 
     def sweep(corner, points, name, detail):
@@ -354,19 +393,21 @@ def fake_fit(monkeypatch, **options):
 def test_fit_sweeps_every_band_end_and_reports_the_bank(monkeypatch):
     params, asked, noise_flags, lines = fake_fit(monkeypatch)
     assert sorted(asked) == sorted(fit.sweep_points())
-    assert noise_flags == [True]
+    assert noise_flags == [(True, True)]
     assert len(params["bank_check"]) == 2 * len(fit.CHECK_BANDS)
     assert params["table"][13, 0] == pytest.approx(bank_mhz(13, 0))
     assert sum(line.startswith("bank:") for line in lines) == 2
 
 
 def test_fit_near_a_word_sweeps_few_bands(monkeypatch):
-    params, asked, noise_flags, _ = fake_fit(monkeypatch, near_mhz=800.0, noise=False)
-    assert noise_flags == [False]
+    params, asked, noise_flags, _ = fake_fit(monkeypatch, near_mhz=800.0, noise=False,
+                                             tail=False)
+    assert noise_flags == [(False, False)]
     assert len(asked) == len(set(asked)) < 30
     band = fit.nearest_band(params["codes"], params["table"], 800.0)
-    assert all((band, c) in params["sweep"] for c in fit.TABLE_CODES)
-    assert params["table"][band, -1] == pytest.approx(bank_mhz(band, 511))
+    assert all((band, c) in params["sweep"] for c in fit.NEAR_CODES)
+    assert {c for _, c in asked} == {fit.SEARCH_CODE} | set(fit.NEAR_CODES)
+    assert params["table"][band, -1] == pytest.approx(bank_mhz(band, 384))
 
 
 class StepCorner:

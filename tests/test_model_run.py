@@ -314,7 +314,9 @@ def test_each_bench_fits_for_itself(monkeypatch):
         with pytest.raises(Asked):
             run.main(argv)
     # the loop bench narrows its own fit to the word's bands, with no .noise
-    assert asked == [{"jobs": 3}, {"jobs": 3, "near_mhz": 800.0, "noise": False}]
+    # and no reference tail
+    assert asked == [{"jobs": 3},
+                     {"jobs": 3, "near_mhz": 800.0, "noise": False, "tail": False}]
 
 
 def test_noise_budget_returns_its_lines_from_its_own_process(monkeypatch, tmp_path):
