@@ -50,6 +50,18 @@ the kick's edge shift. The first 1.5 cycles after a kick are skipped while the
 amplitude recovers. The sensitivity g(x) is the edge shift per injected charge
 (s/C) against the phase x of ph0, with x = 0 at the rising mid-swing crossing.
 
+The run used to hold thirty-two kicks four cycles apart. Its kicked and
+clean records of the tt run of 48201cb (CI, extracted ring, lock point at
+800.1 MHz) were read again to size the shorter run. The sixteen even kicks,
+which fall 1/16 of a cycle apart as the shorter run's do, gave 0.1083 ps/fC
+rms against 0.1076 ps/fC from all thirty-two, with the same extremes of
+−0.181 and +0.165 ps/fC. Skipping 1.5, 2.0 or 2.5 cycles after each kick gave
+the same rms within 0.0001 ps/fC, and edges up to three cycles after a kick
+moved no kick's shift by more than 0.001 ps/fC. The ISF is therefore known
+to about 1 % of its rms. The ring devices' share of the total printed as
+0.00 ps at every corner of that run, so the run was cut to sixteen kicks
+three cycles apart. It lasts 73 ns at 800 MHz instead of 173 ns.
+
 1.2 Device noise
 ~~~~~~~~~~~~~~~~
 
