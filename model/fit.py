@@ -361,6 +361,23 @@ def tail_deck(corner, folder, load_ohm, stop=TAIL_STOP, name="tail"):
     return "\n".join(lines)
 
 
+def settled_deck(corner, folder):
+    """Operating point of the references and DAC at the search code, enabled."""
+    vdd = corner.vdd
+    lines = [corner.preamble("settled references at %s" % corner.name).rstrip()]
+    lines += phases.supplies(vdd)
+    lines += phases.controls(vdd, code=SEARCH_CODE, regulator=None, start=None)
+    lines += phases.blocks(upto="dac")
+    lines += ["cgate vdac 0 20f",
+              ".control",
+              "op",
+              "print v(vdac) v(vrefhi) v(vreflo)",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
 def noise_deck(corner, folder, load_ohm):
     """Output noise of the regulator with bias and DAC at the search code.
 
@@ -416,19 +433,21 @@ def regulator_step(corner, noise=True, tail=True):
     folder = corner.dir / "model_step"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "step.txt").unlink(missing_ok=True)
+
+    # The running point's operating point holds the references 1.8 uV off
+    # this deck's at tt, which moves the fitted tail and with it every case,
+    # so the references keep an operating point of their own.
+    log = spice.run(settled_deck(corner, folder), "settled", folder, timeout=600)
+    settled = (spice.printed(log, "v(vrefhi)"), spice.printed(log, "v(vreflo)"))
+    settled_dac = spice.printed(log, "v(vdac)")
     point = running.start(corner, STEP_BAND, SEARCH_CODE, folder,
                           tuning.schedule(SEARCH_CODE, [STEP_BAND])[2], name="step",
                           steps=tuning.STEPS_PER_CYCLE)
-
-    # The running point's operating point holds the references and the DAC
-    # output at the search code, so no deck of their own is run.
-    levels = point.levels
-    settled = (levels["vrefhi"], levels["vreflo"])
     spice.run(step_deck(corner, folder, point), "step", folder, timeout=1800)
     t, (_, vreg, supply) = spice.read_wrdata(folder / "step.txt", 3)
-    params = fit_step_record(t, vreg, supply, levels["vdac"])
+    params = fit_step_record(t, vreg, supply, settled_dac)
     params["window_v"] = settled[0] - settled[1]
-    params.update(reference_settling(corner, folder, settled, levels["vdac"],
+    params.update(reference_settling(corner, folder, settled, settled_dac,
                                      params["vreg_v"] ** 2 / (params["ring_power_mw"] * 1e-3),
                                      tail))
     if noise:
