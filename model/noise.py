@@ -21,7 +21,7 @@ LATENCY = 4
 
 # ring kicks
 KICKS           = 16
-KICK_CYCLES     = 3
+KICK_CYCLES     = 4
 KICK_CHARGE     = 6e-15
 KICK_WIDTH      = 4e-12
 SETTLE          = 8e-9
