@@ -161,7 +161,7 @@ cache is kept between runs. A store of fits under ``build/fits``, shared by
 the model and loop benches, and a store of tuning chains shared with the
 tuning bench (section 7.15.1) were both taken out again for that reason. The
 loop bench narrows its fit to the bands around word 8 and leaves out the
-regulator's ``.noise`` run.
+regulator's ``.noise`` run and the references' tail (section 7.22).
 
 The chain's noise enters the model as filtered white noise. A Gaussian
 sequence (seed 7) of 2^16 samples every 5 ns (328 µs) is shaped in the

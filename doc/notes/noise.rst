@@ -42,7 +42,7 @@ average current there are interpolated from the tuning points of that band.
 
 The ring with its eight buffers and their clock loads runs from a source at
 the lock point's vreg. Sixteen triangles of 6 fC and 4 ps are injected into
-ph0, three cycles apart and stepped by 1/16 of a cycle, so they sample the
+ph0, four cycles apart and stepped by 1/16 of a cycle, so they sample the
 whole cycle once. A second run of the same deck without the kicks is the
 reference. The edges of ph0 in both runs are paired one by one, and the mean
 difference over the edges between two kicks, less that before the kick, is
@@ -50,17 +50,26 @@ the kick's edge shift. The first 1.5 cycles after a kick are skipped while the
 amplitude recovers. The sensitivity g(x) is the edge shift per injected charge
 (s/C) against the phase x of ph0, with x = 0 at the rising mid-swing crossing.
 
-The run used to hold thirty-two kicks four cycles apart. Its kicked and
-clean records of the tt run of 48201cb (CI, extracted ring, lock point at
-800.1 MHz) were read again to size the shorter run. The sixteen even kicks,
-which fall 1/16 of a cycle apart as the shorter run's do, gave 0.1083 ps/fC
-rms against 0.1076 ps/fC from all thirty-two, with the same extremes of
-−0.181 and +0.165 ps/fC. Skipping 1.5, 2.0 or 2.5 cycles after each kick gave
-the same rms within 0.0001 ps/fC, and edges up to three cycles after a kick
-moved no kick's shift by more than 0.001 ps/fC. The ISF is therefore known
-to about 1 % of its rms. The ring devices' share of the total printed as
-0.00 ps at every corner of that run, so the run was cut to sixteen kicks
-three cycles apart. It lasts 73 ns at 800 MHz instead of 173 ns.
+The run used to hold thirty-two kicks and lasted 173 ns at 800 MHz, with
+28096 time points in each of its two transients. Sixteen kicks need 93 ns
+and 15082 points. The table compares the sensitivity of both at the lock
+point, the thirty-two kicks from the clean-clone run of 48201cb and the
+sixteen from runs of the same decks on 671f121 (extracted ring).
+
+=========  ======================  ======================
+corner     32 kicks, rms (range)   16 kicks, rms (range)
+=========  ======================  ======================
+tt         0.108 (−0.181, 0.165)   0.102 (−0.165, 0.167)
+ss         0.110 (−0.159, 0.194)   0.109 (−0.160, 0.192)
+=========  ======================  ======================
+
+Values are in ps/fC. The sixteen kicks miss the steep flank just after the
+rising crossing, so the rms reads up to 6 % low. The ring devices' share of
+the total printed as 0.00 ps at every corner of the 48201cb run, so no
+figure of the budget moves. At tt and ss the budget printed every figure as
+before to six digits (model notes, section 7.22). Kicks three cycles apart
+were tried first (section 3.5).
+
 
 1.2 Device noise
 ~~~~~~~~~~~~~~~~
@@ -482,3 +491,16 @@ quantisation and limit cycle. The chain's budget of 7.5 ps needs about half
 of the present density at vreg (a quarter of the power) below the loop's
 bandwidth, or a ring gain about half as large. Both rows stay unmet until
 the chain changes.
+
+3.5 Kicks three cycles apart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sixteen kicks three cycles apart (73 ns at 800 MHz, 11881 time points) were
+tried first, because the records of 48201cb showed no kick's shift moving by
+more than 0.0016 ps/fC when only the edges up to three cycles after it were
+read. In the model bench at ss on 88a8924 the run split the shift of the two
+kicks next to the falling crossing as 0.311 and 0.065 ps/fC, where the
+thirty-two kick run gave 0.191 and 0.188, and the split moved with the
+cycles skipped after a kick (0.288 to 0.350 for one to two cycles). The
+cause was not traced. Four cycles apart give 0.192 and 0.186 at ss, and
+they were kept.
