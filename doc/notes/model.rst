@@ -1591,3 +1591,106 @@ The tt run of 3c4a6d8 (``MODEL_JOBS=1``) gave kp_track 74 and every row
 exactly as the clean-clone run of a5b024f, with a bandwidth of 3.43 MHz and
 a wander of 18.69 ps. The ss corner, whose kp_track of 94 lies above the
 floor, was not run again.
+
+7.22 Bench CPU on the extracted ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench took 15.0 CPU minutes at tt on 3460a53, against an aim of
+7 a corner alone (``MODEL_JOBS=1 signoff sim signoff/laneclock.toml model
+--corner tt``, extracted ring), and printed every figure of the clean-clone
+run of 48201cb unchanged. The next table gives the wall time of its ngspice
+runs by block, read from the file times of each deck. With one job the runs
+follow one another, so their sum lies close to the bench's CPU. The machine
+carried other work at a load average of 6 to 9 during both runs, which
+slowed the unchanged sweep by 28 % in the second.
+
+===============================================  =====  ==============  ==============
+block                                            decks  tt, 3460a53     tt, 88a8924
+===============================================  =====  ==============  ==============
+references, DAC and regulator (step, .noise)     8      106 s           91 s
+ring sweep, running start of each chain          20     114 s           136 s
+ring sweep, chains of 32, 32 and 3 × 5 points    5      476 s           608 s
+noise budget, kicked and clean ring              2      165 s           78 s
+noise budget, frozen ring and chain              2      7 s             7 s
+model compile and 2356 cases (Verilator)         0      about 45 s      about 45 s
+===============================================  =====  ==============  ==============
+
+The ring's sensitivity now comes from sixteen kicks (noise notes, section
+1.1). Its kicked and clean runs write 15082 time points each against 28096,
+a measure of their work that the load does not change. The runs of
+88a8924 at tt and ss still held the kicks three cycles apart (11881 points),
+which was then changed to four (noise notes, section 3.5), and the run of
+671f121 at ff holds them four apart. Every figure of the budget printed as
+before to six digits at all three corners.
+
+The references and the DAC output were also taken from the operating point
+that the running start of the step run already solves, which would drop the
+settled deck. That deck holds the regulator, which the settled deck leaves
+out, and puts vreflo 1.8 µV higher at tt. The tail is judged to a few
+microvolts, so its fitted constant moved from 35481 to 28510 ns, every case
+moved with the DAC's curve, and the bandwidth rose from 3.43 to 3.64 MHz
+(run of 98a8222). With the bandwidth at ff 0.06 MHz under its limit, the
+settled deck, which costs 2 s, was kept.
+
+These levers were weighed and not run.
+
+* Band ends from the bank fit. The fit over bands 0, 1, 2, 4, 8, 16 and 31
+  misses band 7 at code 511, word 8's band at tt, by −3.04 MHz, about one
+  count of the search's 32-cycle cap, and its check against the other band
+  ends is itself a line of the fit. Every band end stays swept.
+* Fewer shape bands. Read from bands 0, 16 and 31, the tables of 48201cb
+  miss bands 8 and 24 at codes 128 to 384 by up to 2.2, 2.2 and 2.6 MHz at
+  tt, ss and ff, which is of the same order.
+* A shorter lead before the regulator's code step (32 to 12 ns, about 14 s
+  of CPU). vreg still falls by 75 µV over the lead's last 20 ns at tt, so
+  the fitted step and every case would move as above.
+* The fit's ``.noise`` and the noise budget's chain ``.noise`` in one run,
+  or the tail run and the ``.noise`` in one run. Each saves one start of
+  bias, DAC and regulator, about 3 s.
+
+The loop bench's narrow fit now runs the references from enable to 2.2 µs
+only, past the filter gear, and holds their last error after it, because
+its model runs end at 6 µs, where the tail moves the DAC output by under
+0.03 codes. The model bench alone runs the tail. The narrow fit sweeps the
+two bands whose bank-fitted frequencies bracket the target, with one
+neighbour each, at codes 128, 256 and 384, and adds a DAC end only where the
+nearest band needs it. Within those codes the table is that of the five
+codes, and the loop's lock codes lay at 267 to 293 in the run of 48201cb.
+That run swept three bands at all five codes in five chains after the guess,
+and at ff, where the bank fit guessed one band too fast, five more.
+
+The next table gives every row of the bench before and after, each from
+one ``MODEL_JOBS=1 signoff sim`` run on the extracted ring at a load average
+of 6 to 9 from other work. The clean-clone columns come from the CI run of
+48201cb (``.ci/run``, three jobs a bench, 8 cores fully loaded), whose
+circuits and model part are those of 3460a53.
+
+=====================  ========  =========  =========  =========  =========  =========
+row                    tt        tt         ss         ss         ff         ff
+                       3460a53   88a8924    48201cb    88a8924    48201cb    671f121
+=====================  ========  =========  =========  =========  =========  =========
+lock_adaptive          1.42 us   1.42 us    1.42 us    1.42 us    1.67 us    1.67 us
+lock_fixed             2.07 us   2.07 us    1.88 us    1.88 us    2.10 us    2.10 us
+same_band              0         0          0          0          0          0
+range_flag             0         0          0          0          0          0
+acquisition_window     0.507     0.507      0.520      0.520      0.542      0.542
+bandwidth              3.427     3.427      3.622      3.622      3.936      3.936
+jitter                 20.80 ps  20.80 ps   19.78 ps   19.78 ps   22.54 ps   22.54 ps
+chain_jitter           19.41 ps  19.41 ps   18.35 ps   18.35 ps   20.60 ps   20.60 ps
+spur                   −33.9     −33.9      −33.9      −33.9      −31.9      −31.9
+noise budget, ngspice  169 s     77 s       210 s      76 s       178 s      93 s
+bench, wall            14.5 min  15.4 min   15.0 min   11.1 min   14.4 min   15.7 min
+bench, CPU             15.0 min  15.7 min   18.0 min   11.5 min   21.5 min   15.8 min
+=====================  ========  =========  =========  =========  =========  =========
+
+Every figure printed as in the run before, so every row stays on its side
+of its limit, the bandwidth at ff included. The bench's CPU did not fall at
+tt, because the unchanged sweep ran 28 % slower on the heavier load of the
+second run. The changes save about 90 s of CPU a corner in the noise budget.
+The bench still misses its 7 minutes a corner by far, because the ring
+sweep takes about 590 s of its 900 s at tt alone, 114 s in the twenty load
+runs and operating points of the five running starts and 476 s in the five
+chains, of which the gaps after each band step take a third in the end
+chains and two thirds in the inner ones.
+The sweep's points are what the table needs (above), so the rest must come
+from a cheaper ``tuning.sweep`` and ``running.start``.
