@@ -66,9 +66,9 @@ ss         0.110 (−0.159, 0.194)   0.109 (−0.160, 0.192)
 Values are in ps/fC. The sixteen kicks miss the steep flank just after the
 rising crossing, so the rms reads up to 6 % low. The ring devices' share of
 the total printed as 0.00 ps at every corner of the 48201cb run, so no
-figure of the budget moves. At tt and ss the budget printed every figure as
-before to six digits (model notes, section 7.22). Kicks three cycles apart
-were tried first (section 3.5).
+figure of the budget moves. The model bench printed every figure of the
+budget as before to six digits at tt, ss and ff (model notes, section 7.22).
+Kicks three cycles apart were tried first (section 3.5).
 
 
 1.2 Device noise
