@@ -1659,6 +1659,29 @@ codes, and the loop's lock codes lay at 267 to 293 in the run of 48201cb.
 That run swept three bands at all five codes in five chains after the guess,
 and at ff, where the bank fit guessed one band too fast, five more.
 
+The loop bench at tt on 701d344 (``MODEL_JOBS=1 signoff sim
+signoff/laneclock.toml loop --corner tt``, extracted ring) swept bands 6 to
+9 at the three codes and needed no more. Its fit took 4.3 CPU minutes
+against 7.3 in the clean-clone run of 48201cb, on a lighter load. The preset
+stayed at band 8, code 289 and 799.9 MHz, but the DAC gain there moved in
+its fourth digit, because each chain now starts on band 6, and kp_track
+fell from 74 to 73. The table gives the loop's figures.
+
+=====================  ===============  ===============
+figure                 tt, 48201cb      tt, 701d344
+=====================  ===============  ===============
+locked                 1                1
+peak_error             1                1
+wander_ps              54.4             54.4
+lock_ns                500              500
+agreement_pct          23.0             23.3
+fit, CPU               7.3 min          4.3 min
+bench, CPU             17.3 min         13.7 min
+=====================  ===============  ===============
+
+The agreement row was missed before and stays missed. The loop bench was
+not run at ss and ff.
+
 The next table gives every row of the bench before and after, each from
 one ``MODEL_JOBS=1 signoff sim`` run on the extracted ring at a load average
 of 6 to 9 from other work. The clean-clone columns come from the CI run of
