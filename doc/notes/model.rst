@@ -1659,7 +1659,7 @@ codes, and the loop's lock codes lay at 267 to 293 in the run of 48201cb.
 That run swept three bands at all five codes in five chains after the guess,
 and at ff, where the bank fit guessed one band too fast, five more.
 
-The loop bench at tt on 701d344 (``MODEL_JOBS=1 signoff sim
+The loop bench at tt on 671f121 (``MODEL_JOBS=1 signoff sim
 signoff/laneclock.toml loop --corner tt``, extracted ring) swept bands 6 to
 9 at the three codes and needed no more. Its fit took 4.3 CPU minutes
 against 7.3 in the clean-clone run of 48201cb, on a lighter load. The preset
@@ -1668,7 +1668,7 @@ its fourth digit, because each chain now starts on band 6, and kp_track
 fell from 74 to 73. The table gives the loop's figures.
 
 =====================  ===============  ===============
-figure                 tt, 48201cb      tt, 701d344
+figure                 tt, 48201cb      tt, 671f121
 =====================  ===============  ===============
 locked                 1                1
 peak_error             1                1
