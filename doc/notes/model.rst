@@ -1648,6 +1648,42 @@ These levers were weighed and not run.
   or the tail run and the ``.noise`` in one run. Each saves one start of
   bias, DAC and regulator, about 3 s.
 
+The next table gives every row of the bench before and after, each from
+one ``MODEL_JOBS=1 signoff sim`` run on the extracted ring at a load average
+of 6 to 9 from other work. The clean-clone columns come from the CI run of
+48201cb (``.ci/run``, three jobs a bench, 8 cores fully loaded), whose
+circuits and model part are those of 3460a53.
+
+=====================  ========  =========  =========  =========  =========  =========
+row                    tt        tt         ss         ss         ff         ff
+                       3460a53   88a8924    48201cb    88a8924    48201cb    671f121
+=====================  ========  =========  =========  =========  =========  =========
+lock_adaptive          1.42 us   1.42 us    1.42 us    1.42 us    1.67 us    1.67 us
+lock_fixed             2.07 us   2.07 us    1.88 us    1.88 us    2.10 us    2.10 us
+same_band              0         0          0          0          0          0
+range_flag             0         0          0          0          0          0
+acquisition_window     0.507     0.507      0.520      0.520      0.542      0.542
+bandwidth              3.427     3.427      3.622      3.622      3.936      3.936
+jitter                 20.80 ps  20.80 ps   19.78 ps   19.78 ps   22.54 ps   22.54 ps
+chain_jitter           19.41 ps  19.41 ps   18.35 ps   18.35 ps   20.60 ps   20.60 ps
+spur                   −33.9     −33.9      −33.9      −33.9      −31.9      −31.9
+noise budget, ngspice  169 s     77 s       210 s      76 s       178 s      93 s
+bench, wall            14.5 min  15.4 min   15.0 min   11.1 min   14.4 min   15.7 min
+bench, CPU             15.0 min  15.7 min   18.0 min   11.5 min   21.5 min   15.8 min
+=====================  ========  =========  =========  =========  =========  =========
+
+Every figure printed as in the run before, so every row stays on its side
+of its limit, the bandwidth at ff included. The bench's CPU did not fall at
+tt, because the unchanged sweep ran 28 % slower on the heavier load of the
+second run. The changes save about 90 s of CPU a corner in the noise budget.
+The bench still misses its 7 minutes a corner by far, because the ring
+sweep takes about 590 s of its 900 s at tt alone, 114 s in the twenty load
+runs and operating points of the five running starts and 476 s in the five
+chains, of which the gaps after each band step take a third in the end
+chains and two thirds in the inner ones. The sweep's points are what the
+table needs (above), so the rest must come from a cheaper ``tuning.sweep``
+and ``running.start``.
+
 The loop bench's narrow fit now runs the references from enable to 2.2 µs
 only, past the filter gear, and holds their last error after it, because
 its model runs end at 6 µs, where the tail moves the DAC output by under
@@ -1681,39 +1717,3 @@ bench, CPU             17.3 min         13.7 min
 
 The agreement row was missed before and stays missed. The loop bench was
 not run at ss and ff.
-
-The next table gives every row of the bench before and after, each from
-one ``MODEL_JOBS=1 signoff sim`` run on the extracted ring at a load average
-of 6 to 9 from other work. The clean-clone columns come from the CI run of
-48201cb (``.ci/run``, three jobs a bench, 8 cores fully loaded), whose
-circuits and model part are those of 3460a53.
-
-=====================  ========  =========  =========  =========  =========  =========
-row                    tt        tt         ss         ss         ff         ff
-                       3460a53   88a8924    48201cb    88a8924    48201cb    671f121
-=====================  ========  =========  =========  =========  =========  =========
-lock_adaptive          1.42 us   1.42 us    1.42 us    1.42 us    1.67 us    1.67 us
-lock_fixed             2.07 us   2.07 us    1.88 us    1.88 us    2.10 us    2.10 us
-same_band              0         0          0          0          0          0
-range_flag             0         0          0          0          0          0
-acquisition_window     0.507     0.507      0.520      0.520      0.542      0.542
-bandwidth              3.427     3.427      3.622      3.622      3.936      3.936
-jitter                 20.80 ps  20.80 ps   19.78 ps   19.78 ps   22.54 ps   22.54 ps
-chain_jitter           19.41 ps  19.41 ps   18.35 ps   18.35 ps   20.60 ps   20.60 ps
-spur                   −33.9     −33.9      −33.9      −33.9      −31.9      −31.9
-noise budget, ngspice  169 s     77 s       210 s      76 s       178 s      93 s
-bench, wall            14.5 min  15.4 min   15.0 min   11.1 min   14.4 min   15.7 min
-bench, CPU             15.0 min  15.7 min   18.0 min   11.5 min   21.5 min   15.8 min
-=====================  ========  =========  =========  =========  =========  =========
-
-Every figure printed as in the run before, so every row stays on its side
-of its limit, the bandwidth at ff included. The bench's CPU did not fall at
-tt, because the unchanged sweep ran 28 % slower on the heavier load of the
-second run. The changes save about 90 s of CPU a corner in the noise budget.
-The bench still misses its 7 minutes a corner by far, because the ring
-sweep takes about 590 s of its 900 s at tt alone, 114 s in the twenty load
-runs and operating points of the five running starts and 476 s in the five
-chains, of which the gaps after each band step take a third in the end
-chains and two thirds in the inner ones.
-The sweep's points are what the table needs (above), so the rest must come
-from a cheaper ``tuning.sweep`` and ``running.start``.
