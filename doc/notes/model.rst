@@ -1601,27 +1601,30 @@ The model bench took 15.0 CPU minutes at tt on 3460a53, against an aim of
 run of 48201cb unchanged. The next table gives the wall time of its ngspice
 runs by block, read from the file times of each deck. With one job the runs
 follow one another, so their sum lies close to the bench's CPU. The machine
-carried other work at a load average of 6 to 9 during both runs, which
-slowed the unchanged sweep by 28 % in the second.
+carried other work, and the unchanged sweep took 481 to 744 s with the
+load, so only the changed blocks can be compared.
 
-===============================================  =====  ==============  ==============
-block                                            decks  tt, 3460a53     tt, 88a8924
-===============================================  =====  ==============  ==============
-references, DAC and regulator (step, .noise)     8      106 s           91 s
-ring sweep, running start of each chain          20     114 s           136 s
-ring sweep, chains of 32, 32 and 3 × 5 points    5      476 s           608 s
-noise budget, kicked and clean ring              2      165 s           78 s
-noise budget, frozen ring and chain              2      7 s             7 s
-model compile and 2356 cases (Verilator)         0      about 45 s      about 45 s
-===============================================  =====  ==============  ==============
+=============================================  =====  =========  =========  =========
+block                                          decks  tt,        tt,        tt,
+                                                      3460a53    88a8924    068ddd7
+=============================================  =====  =========  =========  =========
+references, DAC and regulator (step, .noise)   8      106 s      91 s       58 s
+ring sweep, running start of each chain        20     114 s      136 s      96 s
+ring sweep, chains of 32, 32 and 3 × 5 points  5      476 s      608 s      385 s
+noise budget, kicked and clean ring            2      165 s      78 s       92 s
+noise budget, frozen ring and chain            2      7 s        7 s        7 s
+model compile and 2356 cases (Verilator)       0      about 45   about 45   about 45
+load average during the run                           6 to 8     8 to 9     4 to 6
+=============================================  =====  =========  =========  =========
 
 The ring's sensitivity now comes from sixteen kicks (noise notes, section
 1.1). Its kicked and clean runs write 15082 time points each against 28096,
 a measure of their work that the load does not change. The runs of
 88a8924 at tt and ss still held the kicks three cycles apart (11881 points),
-which was then changed to four (noise notes, section 3.5), and the run of
-671f121 at ff holds them four apart. Every figure of the budget printed as
-before to six digits at all three corners.
+which was then changed to four (noise notes, section 3.5). The runs of
+671f121 at ff and of 068ddd7 at tt hold them four apart, with the same
+code. Every figure of the budget printed as before to six digits at all
+three corners.
 
 The references and the DAC output were also taken from the operating point
 that the running start of the step run already solves, which would drop the
@@ -1656,7 +1659,7 @@ circuits and model part are those of 3460a53.
 
 =====================  ========  =========  =========  =========  =========  =========
 row                    tt        tt         ss         ss         ff         ff
-                       3460a53   88a8924    48201cb    88a8924    48201cb    671f121
+                       3460a53   068ddd7    48201cb    88a8924    48201cb    671f121
 =====================  ========  =========  =========  =========  =========  =========
 lock_adaptive          1.42 us   1.42 us    1.42 us    1.42 us    1.67 us    1.67 us
 lock_fixed             2.07 us   2.07 us    1.88 us    1.88 us    2.10 us    2.10 us
@@ -1667,15 +1670,16 @@ bandwidth              3.427     3.427      3.622      3.622      3.936      3.9
 jitter                 20.80 ps  20.80 ps   19.78 ps   19.78 ps   22.54 ps   22.54 ps
 chain_jitter           19.41 ps  19.41 ps   18.35 ps   18.35 ps   20.60 ps   20.60 ps
 spur                   −33.9     −33.9      −33.9      −33.9      −31.9      −31.9
-noise budget, ngspice  169 s     77 s       210 s      76 s       178 s      93 s
-bench, wall            14.5 min  15.4 min   15.0 min   11.1 min   14.4 min   15.7 min
-bench, CPU             15.0 min  15.7 min   18.0 min   11.5 min   21.5 min   15.8 min
+noise budget, ngspice  169 s     99 s       210 s      76 s       178 s      93 s
+bench, wall            14.5 min  10.7 min   15.0 min   11.1 min   14.4 min   15.7 min
+bench, CPU             15.0 min  11.3 min   18.0 min   11.5 min   21.5 min   15.8 min
 =====================  ========  =========  =========  =========  =========  =========
 
 Every figure printed as in the run before, so every row stays on its side
-of its limit, the bandwidth at ff included. The bench's CPU did not fall at
-tt, because the unchanged sweep ran 28 % slower on the heavier load of the
-second run. The changes save about 90 s of CPU a corner in the noise budget.
+of its limit, the bandwidth at ff included. The bench's CPU at tt fell from
+15.0 to 11.3 minutes, but most of that is the lighter load (the unchanged
+sweep took 481 against 590 s). The changes save about 70 s of CPU a corner
+in the noise budget, from 28096 to 15082 time points in each ring run.
 The bench still misses its 7 minutes a corner by far, because the ring
 sweep takes about 590 s of its 900 s at tt alone, 114 s in the twenty load
 runs and operating points of the five running starts and 476 s in the five
