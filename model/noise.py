@@ -20,7 +20,7 @@ BAND    = (10e3, 50e6)
 LATENCY = 4
 
 # ring kicks
-KICKS           = 32
+KICKS           = 16
 KICK_CYCLES     = 4
 KICK_CHARGE     = 6e-15
 KICK_WIDTH      = 4e-12
