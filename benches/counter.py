@@ -5,7 +5,6 @@
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -49,7 +48,13 @@ BAND_SLOPE = 0.023
 # The later runs last 10 ns, so that band 31 at 394 MHz (ss, -40 C) shows
 # three whole periods after the first 1 ns.
 LOAD_RUNS = (running.LOAD_RUNS[0], (10e-9, 1e-9), (10e-9, 1e-9))
-WORKERS = 2
+
+# The bands follow each other in one counted run. A band step barely moves
+# the ring's load, because the bank's capacitance and the frequency change
+# by nearly the same ratio, so the ring runs within 2 MHz of its settled
+# frequency 2 ns after the step.
+SWITCH_LEAD = 2e-9
+SEGMENT = 12e-9          # each further band in the frequency run
 
 # clock gates of one sampler (4 um tail, four precharge PMOS), eight times
 SAMPLER_CLOCK = [
@@ -75,16 +80,18 @@ def kit_cells(names, folder):
     return path
 
 
-def deck(corner, band, point, ref_edges, stop, step):
-    """One band, started at the ring's running point."""
+def deck(corner, bands, point, ref_edges, stop, step):
+    """The counted run, started at the running point of the first band.
+
+    bands is a list of (time, band), so one run can hold every band."""
     vdd = corner.vdd
     # KLU solves faster than Sparse 1.3 and gives the same waveforms within 0.2 uV
-    lines = [corner.preamble("counter: ring, buffers, counter and the logic's flops at %s, band %d"
-                             % (corner.name, band)).rstrip(),
+    lines = [corner.preamble("counter: ring, buffers, counter and the logic's flops at %s, bands %s"
+                             % (corner.name, " ".join(str(band) for _, band in bands))).rstrip(),
              ".option method=trap klu",
              ".include %s" % (Path(corner.dir) / "kitcells.spice"),
              ""]
-    lines += core(corner, SEARCH_CODE, [(0, band)], counter="real", start=None)
+    lines += core(corner, SEARCH_CODE, bands, counter="real", start=None)
     lines += [rule("running point")] + running.start_lines(point.levels, point.ring) + [""]
     lines += ["* ---------------------------------------------------------------- reference and counter enable"]
     lines += level_source("ce", "cnt_en", vdd, [(0, 0), (ENABLE, 1)])
@@ -124,49 +131,99 @@ def pulses(edges, vdd):
     return " ".join(points)
 
 
-def schedule(period):
-    """PHASES + 1 reference edges from LEAD, spaced by a whole number of ring
+def schedule(period, lead=LEAD):
+    """PHASES + 1 reference edges from lead, spaced by a whole number of ring
     periods plus an eighth, the whole number chosen to keep the spacing near
     REF_PERIOD, so that the captures fall at PHASES evenly spread ring
-    phases. Returns the edges and the stop time."""
+    phases. Returns the edges and the end of their reads."""
     if not period > 0:
         raise MeasureError("ring period must be positive")
     spacing = period * (np.round(REF_PERIOD / period) + 1.0 / PHASES)
-    edges = LEAD + spacing * np.arange(PHASES + 1)
+    edges = lead + spacing * np.arange(PHASES + 1)
     tail = max(READ_AFTER + max(TREE_DELAYS), TAIL_PERIODS * period) + 1e-9
     return edges, edges[-1] + tail
 
 
-def run_band(corner, band):
-    """Running start and counted run of one band: frequency, edges, waves."""
-    folder = Path(corner.dir) / ("band%02d" % band)
-    step = (1 + BAND_SLOPE * band) / (50 * LOAD_BOUND)
-    point = running.start(corner, band, SEARCH_CODE, folder, step, runs=LOAD_RUNS, steps=STEPS)
-    edges, stop = schedule(1 / point.frequency)
-    text, columns = deck(corner, band, point, edges, stop, point.step)
+def chain(frequencies):
+    """Band switches and reference edges of one counted run over every band.
+
+    Each band keeps its own schedule. The next band is switched in once the
+    last reads are done, and its first edge follows SWITCH_LEAD later, but
+    never sooner than a reference period after the last edge, so that every
+    count change still falls in the window of its own edge. Returns the
+    switch times, the edge groups and the stop time."""
+    if not all(np.isfinite(f) and f > 0 for f in frequencies):
+        raise MeasureError("ring frequencies must be positive")
+    switches, groups, lead = [0.0], [], LEAD
+    for number, frequency in enumerate(frequencies):
+        edges, end = schedule(1 / frequency, lead)
+        groups.append(edges)
+        if number < len(frequencies) - 1:
+            switches.append(end)
+            lead = max(end + SWITCH_LEAD, edges[-1] + REF_PERIOD)
+    return switches, groups, end
+
+
+def frequency_run(corner, folder, point, bands):
+    """Ring frequency of each further band, switched in turn from the
+    running point of the first at the counted run's step.
+
+    Each band runs for SEGMENT and is measured after SWITCH_LEAD, which is
+    where its first edge falls in the counted run."""
+    vdd = corner.vdd
+    steps = [(n * SEGMENT, band) for n, band in enumerate(bands)]
+    name = "bands"
+    text = running.ring_load_deck(
+        corner.preamble("ring at bands %s from the running point at %s, code %d"
+                        % (" ".join(map(str, bands)), corner.name, SEARCH_CODE)),
+        vdd, steps, SEARCH_CODE, len(bands) * SEGMENT * 1e9, point.step * 1e12, name + ".dat",
+        point.levels, point.ring)
+    (Path(folder) / (name + ".dat")).unlink(missing_ok=True)
+    spice.run(text, name, folder, timeout=900)
+    t, (_, _, clock) = spice.read_wrdata(Path(folder) / (name + ".dat"), 3)
+    edges = crossings(t, clock, vdd / 2, "rise")
+    found = []
+    for n, band in enumerate(bands):
+        inside = edges[(edges >= n * SEGMENT + SWITCH_LEAD) & (edges <= (n + 1) * SEGMENT)]
+        if inside.size < 3:
+            raise MeasureError("band %d shows %d ring edges in its segment" % (band, inside.size))
+        found.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return found
+
+
+def run_bands(corner):
+    """Running start at the first band, the other bands' frequencies, and
+    the counted run over every band: start frequencies, edge groups, waves."""
+    folder = Path(corner.dir) / "bands"
+    step = (1 + BAND_SLOPE * BANDS[0]) / (50 * LOAD_BOUND)
+    point = running.start(corner, BANDS[0], SEARCH_CODE, folder, step, runs=LOAD_RUNS, steps=STEPS)
+    frequencies = [point.frequency] + frequency_run(corner, folder, point, BANDS[1:])
+    switches, groups, stop = chain(frequencies)
+    edges = np.concatenate(groups)
+    text, columns = deck(corner, list(zip(switches, BANDS)), point, edges, stop, point.step)
     (folder / "counter.txt").unlink(missing_ok=True)
     spice.run(text, "counter", folder, timeout=3600)
     t, waves = spice.read_wrdata(folder / "counter.txt", columns)
-    return point.frequency, edges, t, waves
+    return frequencies, groups, t, waves
 
 
 def main():
     corner = spice.Corner()
     vdd = corner.vdd
     kit_cells(["sky130_fd_sc_hd__dfxtp_1"], corner.dir)
-    with ThreadPoolExecutor(max_workers=spice.workers(WORKERS)) as pool:
-        runs = [pool.submit(run_band, corner, band) for band in BANDS]
-        runs = [job.result() for job in runs]
+    frequencies, groups, t, waves = run_bands(corner)
+
+    pin, clk, cnt, reads = waves[0], waves[1], waves[2:7], waves[7:]
+    pin_edges = crossings(t, pin, vdd / 2, "rise")
+    sent = sum(group.size for group in groups)
+    if pin_edges.size != sent:
+        raise MeasureError("%d reference edges seen for %d sent" % (pin_edges.size, sent))
+    ring = crossings(t, clk, vdd / 2, "rise")
+    changes = [crossings(t, bit, vdd / 2, "both") for bit in cnt]
 
     errors = 0
     first, last = [], []
-    for band, (f_start, group, t, waves) in zip(BANDS, runs):
-        pin, clk, cnt, reads = waves[0], waves[1], waves[2:7], waves[7:]
-        pin_edges = crossings(t, pin, vdd / 2, "rise")
-        if pin_edges.size != group.size:
-            raise MeasureError("band %d: %d reference edges seen for %d sent" % (band, pin_edges.size, group.size))
-        ring = crossings(t, clk, vdd / 2, "rise")
-
+    for band, f_start, group in zip(BANDS, frequencies, groups):
         allowed = [expected_counts(ring, a, b) for a, b in zip(group[:-2], group[1:-1])]
         for n, tree in enumerate(TREE_DELAYS):
             words = sample_word(t, reads[5 * n:5 * n + 5], vdd / 2, group[1:] + tree + READ_AFTER)
@@ -175,10 +232,9 @@ def main():
             print("band %2d tree %.1f ns: reads %s, allowed %s, errors %d" % (
                 band, tree * 1e9, " ".join(map(str, words)),
                 " ".join("%d/%d" % pair for pair in allowed), bad))
-        # The first capture follows the counter's enable and only sets the
-        # base of the count, and at ss the strobe left over from the
-        # operating point moved the count 0.5 ns after that edge.
-        changes = [crossings(t, bit, vdd / 2, "both") for bit in cnt]
+        # The first capture of a band only sets the base of the count. After
+        # the enable at ss the strobe left over from the operating point moved
+        # the count 0.5 ns after that edge.
         for edge in group[1:]:
             moved = np.concatenate([c[(c > edge) & (c < edge + REF_PERIOD)] for c in changes])
             if moved.size == 0:
