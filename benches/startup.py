@@ -38,8 +38,9 @@ OFFSET = 1e-3
 # part runs at HELD_STEP up to SPLIT and keeps its record from CHECK, where
 # ph0 must be still. Its end state starts the running part at STEP. The
 # latched run's check starts before the start pulse, which would stop a ring
-# that had escaped by itself.
-HELD_STEP = 100e-12
+# that had escaped by itself. The held part's step is only a cap on the
+# solver's own, and 500 ps gave the figures of 100 ps within 0.002 ns.
+HELD_STEP = 500e-12
 SPLIT = {"sequence": START_OFF - 5e-9, "latched": LATCH_WAIT + 45e-9}
 CHECK = {"sequence": START_OFF - 15e-9, "latched": LATCH_WAIT - 10e-9}
 STILL = 0.5                      # largest ph0 swing after CHECK, share of the supply
