@@ -5,11 +5,12 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benches import running, spice
+from benches import phases, running, spice
 from benches.counting import count_errors, expected_counts, phase_gap, ring_phases, sample_word
 from benches.measure import MeasureError, crossings
 from benches.phases import core, level_source, rule
@@ -49,12 +50,27 @@ BAND_SLOPE = 0.023
 # three whole periods after the first 1 ns.
 LOAD_RUNS = (running.LOAD_RUNS[0], (10e-9, 1e-9), (10e-9, 1e-9))
 
-# The bands follow each other in one counted run. A band step barely moves
-# the ring's load, because the bank's capacitance and the frequency change
-# by nearly the same ratio, so the ring runs within 2 MHz of its settled
-# frequency 2 ns after the step.
-SWITCH_LEAD = 2e-9
-SEGMENT = 12e-9          # each further band in the frequency run
+WORKERS = 2
+
+# Bands 16 and 31 start from the running point of band 1. A band step barely
+# moves the ring's load, because the bank's capacitance and the frequency
+# change by nearly the same ratio, so each further band needs one short run
+# for its frequency and load, not a running start of its own.
+SEGMENT = 18e-9
+MEASURE_FROM = 6e-9
+
+# The flops' own run: the count bits only move between reads, and the
+# reads fall 2 ns after each flop's clock.
+READS_STEP = 100e-12
+JOIN_GAP = 5e-9
+
+# The logic's flops read the recorded count in a deck of their own, and
+# only their D inputs (X5 and X21 of the kit cell) load the count bits in
+# the counted run. The flops held a quarter of the counted run's devices.
+FLOP_INPUT = [
+    "sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15",
+    "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+]
 
 # clock gates of one sampler (4 um tail, four precharge PMOS), eight times
 SAMPLER_CLOCK = [
@@ -80,10 +96,8 @@ def kit_cells(names, folder):
     return path
 
 
-def deck(corner, bands, point, ref_edges, stop, step):
-    """The counted run, started at the running point of the first band.
-
-    bands is a list of (time, band), so one run can hold every band."""
+def deck(corner, bands, point, ref_edges, stop, step, data="counter.txt"):
+    """The counted run from a running point, bands given as (time, band)."""
     vdd = corner.vdd
     # KLU solves faster than Sparse 1.3 and gives the same waveforms within 0.2 uV
     lines = [corner.preamble("counter: ring, buffers, counter and the logic's flops at %s, bands %s"
@@ -103,9 +117,53 @@ def deck(corner, bands, point, ref_edges, stop, step):
               "xsampp vdd ref vdd vdd %s" % SAMPLER_CLOCK[1]]
     lines += ["* count route to the logic (wire estimate)"]
     lines += ["ccnt%d cnt%d 0 10f" % (k, k) for k in range(5)]
+    lines += ["* D inputs of the logic's flops, two on each bit"]
+    for n in range(len(TREE_DELAYS)):
+        for k in range(5):
+            lines += ["xdinp%d_%d vdd cnt%d din%d_%d vdd %s" % (n, k, k, n, k, FLOP_INPUT[0]),
+                      "xdinn%d_%d 0 cnt%d din%d_%d 0 %s" % (n, k, k, n, k, FLOP_INPUT[1])]
     probes = ["v(ref_in)", "v(clk0)"] + ["v(cnt%d)" % k for k in range(5)]
-    lines += ["", "* ---------------------------------------------------------------- logic flops",
+    lines += ["", ".control",
+              "tran %g %g 0 %g" % (step, stop, step),
+              "wrdata %s %s" % (data, " ".join(probes)),
+              ".endc", ".end", ""]
+    return "\n".join(lines), len(probes)
+
+
+def trace(t, v, tolerance=1e-3):
+    """PWL points of a recorded wave that keep every step beyond tolerance (V)."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size < 2 or v.shape != t.shape or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("a recorded wave needs finite values on a rising time axis")
+    keep = np.zeros(t.size, dtype=bool)
+    keep[[0, -1]] = True
+    moving = np.abs(np.diff(v)) > tolerance
+    keep[:-1] |= moving
+    keep[1:] |= moving
+    points, last = [], None
+    for time, level in zip(t[keep], v[keep]):
+        text = "%.12g" % time
+        if text != last:
+            points.append("%s %.6g" % (text, level))
+            last = text
+    return " ".join(points)
+
+
+def reads_deck(corner, t, counts, ref_edges, stop, step):
+    """The logic's flops reading the count bits recorded in the counted run."""
+    vdd = corner.vdd
+    lines = [corner.preamble("counter reads: the logic's flops on the recorded count at %s" % corner.name).rstrip(),
+             ".option method=trap klu",
+             ".include %s" % (Path(corner.dir) / "kitcells.spice"),
+             "",
+             rule("supply"),
+             "vdd vdd 0 %g" % vdd,
+             "",
+             rule("count bits of the counted run")]
+    lines += ["vcnt%d cnt%d 0 pwl(%s)" % (k, k, trace(t, wave)) for k, wave in enumerate(counts)]
+    lines += ["", rule("logic flops"),
               "* clocked from the reference through the estimated clock-tree delay"]
+    probes = []
     for n, tree in enumerate(TREE_DELAYS):
         lines += ["vtree%d tree%d_s 0 pwl(%s)" % (n, n, pulses([e + tree for e in ref_edges], vdd)),
                   "rtree%d tree%d_s tree%d 50" % (n, n, n)]
@@ -115,7 +173,7 @@ def deck(corner, bands, point, ref_edges, stop, step):
             probes.append("v(read%d_%d)" % (n, k))
     lines += ["", ".control",
               "tran %g %g 0 %g" % (step, stop, step),
-              "wrdata counter.txt %s" % " ".join(probes),
+              "wrdata reads.txt %s" % " ".join(probes),
               ".endc", ".end", ""]
     return "\n".join(lines), len(probes)
 
@@ -144,97 +202,144 @@ def schedule(period, lead=LEAD):
     return edges, edges[-1] + tail
 
 
-def chain(frequencies):
-    """Band switches and reference edges of one counted run over every band.
-
-    Each band keeps its own schedule. The next band is switched in once the
-    last reads are done, and its first edge follows SWITCH_LEAD later, but
-    never sooner than a reference period after the last edge, so that every
-    count change still falls in the window of its own edge. Returns the
-    switch times, the edge groups and the stop time."""
-    if not all(np.isfinite(f) and f > 0 for f in frequencies):
-        raise MeasureError("ring frequencies must be positive")
-    switches, groups, lead = [0.0], [], LEAD
-    for number, frequency in enumerate(frequencies):
-        edges, end = schedule(1 / frequency, lead)
-        groups.append(edges)
-        if number < len(frequencies) - 1:
-            switches.append(end)
-            lead = max(end + SWITCH_LEAD, edges[-1] + REF_PERIOD)
-    return switches, groups, end
+def band_step(step, band):
+    """The first band's time step scaled to another band by the band slope,
+    which keeps at least 50 steps a period of the slower ring."""
+    return step * (1 + BAND_SLOPE * band) / (1 + BAND_SLOPE * BANDS[0])
 
 
-def frequency_run(corner, folder, point, bands):
-    """Ring frequency of each further band, switched in turn from the
-    running point of the first at the counted run's step.
+def joined(runs, gap=JOIN_GAP):
+    """Times of several runs laid end to end, each gap after the one before.
 
-    Each band runs for SEGMENT and is measured after SWITCH_LEAD, which is
-    where its first edge falls in the counted run."""
+    runs holds (t, waves, edges, stop) of each run. Returns the joined time
+    axis and waves, the offset of every run, and the joined edges and stop."""
+    if not runs:
+        raise MeasureError("no runs to join")
+    times, columns, offsets, edges = [], None, [], []
+    offset = 0.0
+    for t, waves, marks, stop in runs:
+        t = np.asarray(t, dtype=float)
+        if t.size < 2 or t[0] < 0 or np.any(np.diff(t) <= 0) or not stop > 0:
+            raise MeasureError("a run's time axis must rise from 0")
+        if columns is None:
+            columns = [[] for _ in waves]
+        if len(waves) != len(columns):
+            raise MeasureError("the runs hold different numbers of waves")
+        times.append(t + offset)
+        for column, wave in zip(columns, waves):
+            column.append(np.asarray(wave, dtype=float))
+        offsets.append(offset)
+        edges.append(np.asarray(marks, dtype=float) + offset)
+        offset += max(stop, t[-1]) + gap
+    return (np.concatenate(times), [np.concatenate(column) for column in columns],
+            offsets, np.concatenate(edges), offset - gap)
+
+
+def frequency_deck(corner, point, bands, steps):
+    """Each further band run in turn from the first band's running point,
+    one transient a band with its own step, in one ngspice run."""
     vdd = corner.vdd
-    steps = [(n * SEGMENT, band) for n, band in enumerate(bands)]
-    name = "bands"
-    text = running.ring_load_deck(
-        corner.preamble("ring at bands %s from the running point at %s, code %d"
-                        % (" ".join(map(str, bands)), corner.name, SEARCH_CODE)),
-        vdd, steps, SEARCH_CODE, len(bands) * SEGMENT * 1e9, point.step * 1e12, name + ".dat",
-        point.levels, point.ring)
-    (Path(folder) / (name + ".dat")).unlink(missing_ok=True)
-    spice.run(text, name, folder, timeout=900)
-    t, (_, _, clock) = spice.read_wrdata(Path(folder) / (name + ".dat"), 3)
-    edges = crossings(t, clock, vdd / 2, "rise")
+    lines = [corner.preamble("ring at bands %s from the running point of band %d at %s, code %d"
+                             % (" ".join(map(str, bands)), BANDS[0], corner.name, SEARCH_CODE)).rstrip(), ""]
+    lines += phases.supplies(vdd)
+    lines += phases.controls(vdd, code=SEARCH_CODE, band=bands[0], start=0)
+    lines += phases.blocks(ring_probe=True)
+    lines += phases.loads()
+    lines += [rule("running point")] + running.start_lines(point.levels, point.ring) + [""]
+    lines += [".option method=trap klu", ".control"]
+    for band, step in zip(bands, steps):
+        lines += ["alter vb%d dc = %g" % (k, vdd * bit) for k, bit in enumerate(phases.bits(band, 5))]
+        lines += ["tran %.6gp %.6gn" % (step * 1e12, SEGMENT * 1e9),
+                  "wrdata band%02d.dat v(vreg) i(vring) v(clk0)" % band]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def band_points(corner, folder, point, bands, steps):
+    """Frequency and running point of each further band.
+
+    The frequency is the mean over the last part of each band's run, after
+    MEASURE_FROM, and the regulator's levels come from an operating point
+    with that part's mean load. The ring nodes stay those of the first band."""
+    vdd = corner.vdd
+    for band in bands:
+        (Path(folder) / ("band%02d.dat" % band)).unlink(missing_ok=True)
+    spice.run(frequency_deck(corner, point, bands, steps), "bands", folder, timeout=900)
     found = []
-    for n, band in enumerate(bands):
-        inside = edges[(edges >= n * SEGMENT + SWITCH_LEAD) & (edges <= (n + 1) * SEGMENT)]
-        if inside.size < 3:
-            raise MeasureError("band %d shows %d ring edges in its segment" % (band, inside.size))
-        found.append((inside.size - 1) / (inside[-1] - inside[0]))
+    for band in bands:
+        t, (vreg, current, clock) = spice.read_wrdata(Path(folder) / ("band%02d.dat" % band), 3)
+        edges = crossings(t, clock, vdd / 2, "rise")
+        edges = edges[edges >= MEASURE_FROM]
+        if edges.size < 3:
+            raise MeasureError("band %d shows %d ring edges after %.0f ns" % (band, edges.size, MEASURE_FROM * 1e9))
+        frequency = (edges.size - 1) / (edges[-1] - edges[0])
+        amps, volts = running.running_load(t, vreg, current, clock, vdd / 2, MEASURE_FROM)
+        levels = running.regulator_levels(corner, SEARCH_CODE, folder, "regulator%02d" % band, amps, volts)
+        found.append((frequency, point._replace(levels=levels, frequency=frequency, amps=amps, volts=volts)))
     return found
 
 
+def counted(corner, folder, band, point, step):
+    """One band's counted run from its running point: edges, stop and waves."""
+    edges, stop = schedule(1 / point.frequency)
+    name = "counter%02d" % band
+    text, columns = deck(corner, [(0, band)], point, edges, stop, step, name + ".txt")
+    (Path(folder) / (name + ".txt")).unlink(missing_ok=True)
+    spice.run(text, name, folder, timeout=3600)
+    t, waves = spice.read_wrdata(Path(folder) / (name + ".txt"), columns)
+    return t, waves, edges, stop
+
+
 def run_bands(corner):
-    """Running start at the first band, the other bands' frequencies, and
-    the counted run over every band: start frequencies, edge groups, waves."""
+    """Running start at the first band, the other bands' points from it, a
+    counted run at each band and the flops' reads of all of them."""
     folder = Path(corner.dir) / "bands"
     step = (1 + BAND_SLOPE * BANDS[0]) / (50 * LOAD_BOUND)
     point = running.start(corner, BANDS[0], SEARCH_CODE, folder, step, runs=LOAD_RUNS, steps=STEPS)
-    frequencies = [point.frequency] + frequency_run(corner, folder, point, BANDS[1:])
-    switches, groups, stop = chain(frequencies)
-    edges = np.concatenate(groups)
-    text, columns = deck(corner, list(zip(switches, BANDS)), point, edges, stop, point.step)
-    (folder / "counter.txt").unlink(missing_ok=True)
-    spice.run(text, "counter", folder, timeout=3600)
-    t, waves = spice.read_wrdata(folder / "counter.txt", columns)
-    return frequencies, groups, t, waves
+    steps = [point.step] + [band_step(point.step, band) for band in BANDS[1:]]
+    points = [point] + [found for _, found in band_points(corner, folder, point, BANDS[1:], steps[1:])]
+
+    with ThreadPoolExecutor(max_workers=spice.workers(WORKERS)) as pool:
+        jobs = [pool.submit(counted, corner, folder, band, start, step)
+                for band, start, step in zip(BANDS, points, steps)]
+        runs = [job.result() for job in jobs]
+
+    # the flops read every band's count in one run, the bands laid end to end
+    t, waves, offsets, edges, stop = joined([(t, waves[2:7], marks, end) for t, waves, marks, end in runs])
+    text, columns = reads_deck(corner, t, waves, edges, stop, READS_STEP)
+    (folder / "reads.txt").unlink(missing_ok=True)
+    spice.run(text, "reads", folder, timeout=1800)
+    t_reads, reads = spice.read_wrdata(folder / "reads.txt", columns)
+    return [p.frequency for p in points], runs, offsets, t_reads, reads
 
 
 def main():
     corner = spice.Corner()
     vdd = corner.vdd
     kit_cells(["sky130_fd_sc_hd__dfxtp_1"], corner.dir)
-    frequencies, groups, t, waves = run_bands(corner)
-
-    pin, clk, cnt, reads = waves[0], waves[1], waves[2:7], waves[7:]
-    pin_edges = crossings(t, pin, vdd / 2, "rise")
-    sent = sum(group.size for group in groups)
-    if pin_edges.size != sent:
-        raise MeasureError("%d reference edges seen for %d sent" % (pin_edges.size, sent))
-    ring = crossings(t, clk, vdd / 2, "rise")
-    changes = [crossings(t, bit, vdd / 2, "both") for bit in cnt]
+    frequencies, runs, offsets, t_reads, reads = run_bands(corner)
 
     errors = 0
     first, last = [], []
-    for band, f_start, group in zip(BANDS, frequencies, groups):
+    for band, f_start, (t, waves, group, _), offset in zip(BANDS, frequencies, runs, offsets):
+        pin, clk, cnt = waves[0], waves[1], waves[2:7]
+        pin_edges = crossings(t, pin, vdd / 2, "rise")
+        if pin_edges.size != group.size:
+            raise MeasureError("band %d: %d reference edges seen for %d sent" % (band, pin_edges.size, group.size))
+        ring = crossings(t, clk, vdd / 2, "rise")
+
         allowed = [expected_counts(ring, a, b) for a, b in zip(group[:-2], group[1:-1])]
         for n, tree in enumerate(TREE_DELAYS):
-            words = sample_word(t, reads[5 * n:5 * n + 5], vdd / 2, group[1:] + tree + READ_AFTER)
+            words = sample_word(t_reads, reads[5 * n:5 * n + 5], vdd / 2, group[1:] + offset + tree + READ_AFTER)
             bad = count_errors(words, allowed)
             errors += bad
             print("band %2d tree %.1f ns: reads %s, allowed %s, errors %d" % (
                 band, tree * 1e9, " ".join(map(str, words)),
                 " ".join("%d/%d" % pair for pair in allowed), bad))
-        # The first capture of a band only sets the base of the count. After
-        # the enable at ss the strobe left over from the operating point moved
-        # the count 0.5 ns after that edge.
+        # The first capture follows the counter's enable and only sets the
+        # base of the count, and at ss the strobe left over from the
+        # operating point moved the count 0.5 ns after that edge.
+        changes = [crossings(t, bit, vdd / 2, "both") for bit in cnt]
         for edge in group[1:]:
             moved = np.concatenate([c[(c > edge) & (c < edge + REF_PERIOD)] for c in changes])
             if moved.size == 0:
@@ -244,10 +349,10 @@ def main():
         inside = ring[(ring > group[0]) & (ring < group[-1])]
         # the first edge only sets the count's base and may come before
         # the ring's first rising edge at the slowest band
-        phases = ring_phases(ring, group[1:])
+        spread = ring_phases(ring, group[1:])
         print("band %2d at code %d: %.1f MHz at the start, %.1f MHz across the edges, ring phases %s, "
               "largest gap %.3f" % (band, SEARCH_CODE, f_start / 1e6, (inside.size - 1) / (inside[-1] - inside[0]) / 1e6,
-                                    " ".join("%.2f" % phase for phase in phases), phase_gap(phases)))
+                                    " ".join("%.2f" % phase for phase in spread), phase_gap(spread)))
 
     spice.figure("count_errors", errors, "%d")
     spice.figure("capture_min_ns", min(first) * 1e9)

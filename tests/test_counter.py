@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_counter.py    band chain of the counter bench
+# test_counter.py    schedules and joined records of the counter bench
 # ------------------------------------------------------------------------------
 
 import numpy as np
@@ -9,34 +9,66 @@ from benches import counter
 from benches.measure import MeasureError
 
 
-def test_chain_known_answer():
-    # 1 GHz then 500 MHz: spacings of 10.125 and 10.25 ns
-    switches, groups, stop = counter.chain([1e9, 0.5e9])
-    assert switches == pytest.approx([0, 87.5e-9])
-    assert groups[0][0] == pytest.approx(2e-9)
-    assert np.diff(groups[0]) == pytest.approx(np.full(8, 10.125e-9))
-    # the second band waits a whole reference period after the last edge
-    assert groups[1][0] == pytest.approx(93e-9)
-    assert np.diff(groups[1]) == pytest.approx(np.full(8, 10.25e-9))
-    assert stop == pytest.approx(182e-9)
+def test_schedule_known_answer():
+    # 1 GHz: ten periods and an eighth between edges, reads end 4.5 ns later
+    edges, stop = counter.schedule(1e-9)
+    assert edges[0] == pytest.approx(2e-9)
+    assert np.diff(edges) == pytest.approx(np.full(8, 10.125e-9))
+    assert stop == pytest.approx(edges[-1] + 4.5e-9)
+    # 500 MHz: three periods and 1 ns after the last edge
+    edges, stop = counter.schedule(2e-9)
+    assert np.diff(edges) == pytest.approx(np.full(8, 10.25e-9))
+    assert stop == pytest.approx(edges[-1] + 7e-9)
 
 
-def test_chain_order_follows_the_bands():
-    switches, groups, _ = counter.chain([0.5e9, 1e9])
-    assert np.diff(groups[0])[0] == pytest.approx(10.25e-9)
-    assert np.diff(groups[1])[0] == pytest.approx(10.125e-9)
-    assert switches[1] == pytest.approx(groups[0][-1] + 7e-9)
-
-
-def test_chain_edges_cover_the_phases():
-    _, groups, _ = counter.chain([0.9e9, 0.66e9, 0.5e9])
-    for group, frequency in zip(groups, [0.9e9, 0.66e9, 0.5e9]):
-        phases = np.mod((group[1:] - group[1]) * frequency, 1)
+def test_schedule_covers_the_phases():
+    for frequency in (0.96e9, 0.66e9, 0.39e9):
+        edges, _ = counter.schedule(1 / frequency)
+        phases = np.mod((edges[1:] - edges[1]) * frequency, 1)
         assert np.sort(phases) == pytest.approx(np.arange(8) / 8, abs=1e-9)
+    with pytest.raises(MeasureError):
+        counter.schedule(0)
 
 
-def test_chain_bad_frequency_fails():
+def test_band_step_grows_with_the_band():
+    step = 20e-12
+    assert counter.band_step(step, counter.BANDS[0]) == pytest.approx(step)
+    assert counter.band_step(step, 31) == pytest.approx(step * 1.713 / 1.023)
+    assert counter.band_step(step, 16) < counter.band_step(step, 31)
+
+
+def test_joined_lays_runs_end_to_end():
+    first = (np.array([0, 1e-9, 2e-9]), [np.array([0, 1, 1.0])], np.array([0.5e-9]), 2e-9)
+    second = (np.array([0, 3e-9]), [np.array([1, 0.0])], np.array([1e-9, 2e-9]), 3e-9)
+    t, waves, offsets, edges, stop = counter.joined([first, second], gap=1e-9)
+    assert offsets == pytest.approx([0, 3e-9])
+    assert t == pytest.approx([0, 1e-9, 2e-9, 3e-9, 6e-9])
+    assert waves[0] == pytest.approx([0, 1, 1, 1, 0])
+    assert edges == pytest.approx([0.5e-9, 4e-9, 5e-9])
+    assert stop == pytest.approx(6e-9)
+    # the other order moves the offsets
+    _, _, offsets, _, _ = counter.joined([second, first], gap=1e-9)
+    assert offsets == pytest.approx([0, 4e-9])
+
+
+def test_joined_bad_runs_fail():
+    good = (np.array([0, 1e-9]), [np.zeros(2)], np.array([0.5e-9]), 1e-9)
     with pytest.raises(MeasureError):
-        counter.chain([1e9, 0.0])
+        counter.joined([])
     with pytest.raises(MeasureError):
-        counter.chain([-1e9])
+        counter.joined([good, (np.array([0, 1e-9]), [np.zeros(2), np.zeros(2)], np.array([0.5e-9]), 1e-9)])
+    with pytest.raises(MeasureError):
+        counter.joined([(np.array([1e-9, 0]), [np.zeros(2)], np.array([0.5e-9]), 1e-9)])
+
+
+def test_trace_keeps_the_edges():
+    t = np.linspace(0, 10e-9, 101)
+    v = np.where(t > 5e-9, 1.8, 0.0)
+    points = np.array(counter.trace(t, v).split(), dtype=float).reshape(-1, 2)
+    # both ends and the two points around the step
+    assert points[:, 0] == pytest.approx([0, 5e-9, 5.1e-9, 10e-9])
+    assert np.interp(t, points[:, 0], points[:, 1]) == pytest.approx(v)
+    with pytest.raises(MeasureError):
+        counter.trace(t, np.full(101, np.nan))
+    with pytest.raises(MeasureError):
+        counter.trace(t[::-1], v)
