@@ -21,8 +21,11 @@ SETTLE_LIMIT = 1e-9
 DECIDED = 100e-12
 STEP = 2e-12
 # Edge times come from the sources' breakpoints, so 10 ps steps moved the
-# aperture by 0.03 ps against 4 ps steps.
+# aperture by 0.03 ps against 4 ps steps. The coarse and bracket passes only
+# place the fine one and run at 20 ps. The fine pass keeps 10 ps, because at
+# 20 ps the latest settling of the sweep came 50 ps sooner.
 MAX_STEP = 10e-12
+PLACING_STEP = 20e-12
 
 COARSE = np.arange(-160e-12, 61e-12, 10e-12)
 FINE = np.arange(-5e-12, 5.01e-12, 0.5e-12)
@@ -41,7 +44,7 @@ def ref_pwl(edges, highs, vdd):
     return " ".join("%.4fp %.4g" % (time * 1e12, level) for time, level in points)
 
 
-def deck(corner, ref, stop):
+def deck(corner, ref, stop, max_step=MAX_STEP):
     vdd = corner.vdd
     half = RING_PERIOD / 2 - RING_EDGE
     lines = [
@@ -93,7 +96,7 @@ def deck(corner, ref, stop):
         "",
         ".option klu",
         ".control",
-        "tran %gp %gp 0 %gp" % (STEP * 1e12, stop * 1e12, MAX_STEP * 1e12),
+        "tran %gp %gp 0 %gp" % (STEP * 1e12, stop * 1e12, max_step * 1e12),
         "wrdata sampler.txt v(ref_pin) v(ref) v(clka) v(clkb) v(qk) v(qj)",
         ".endc",
         ".end",
@@ -109,7 +112,7 @@ def waves(corner, name):
     return t, pin, ref, clka - clkb, qk, qj
 
 
-def sweep(corner, name, shifts):
+def sweep(corner, name, shifts, max_step=MAX_STEP):
     """One sample a ring period and a half: even samples near a rising crossing
     of clk_k over clk_k+4, odd ones near the falling crossing, each at the
     ring-source edge plus a shift. Returns offsets against the crossing at the
@@ -123,7 +126,7 @@ def sweep(corner, name, shifts):
     pins = np.array([RING_PERIOD * (2 + 1.5 * n) + 100e-12 + RING_EDGE / 2 + shift
                      for n, shift in enumerate(shifts)])
     stop = pins[-1] + REF_HIGH + 0.4e-9
-    spice.run(deck(corner, ref_pwl(pins, [REF_HIGH] * len(pins), vdd), stop), name, corner.dir)
+    spice.run(deck(corner, ref_pwl(pins, [REF_HIGH] * len(pins), vdd), stop, max_step), name, corner.dir)
     return analyse(corner, name, pins.size)
 
 
@@ -190,11 +193,11 @@ def main():
     # coarse pass, every fourth point first, then the rest inside each bracket
     first = np.concatenate([COARSE[:-1:COARSE_STRIDE], COARSE[-1:]])
     shifts = np.repeat(first, 2) + GUESS
-    offsets, results = sweep(corner, "coarse", shifts)
+    offsets, results = sweep(corner, "coarse", shifts, PLACING_STEP)
     fill = [inside(first, results[0][1][parity::2], rising)
             for parity, rising in ((0, True), (1, False))]
     more = np.ravel(np.column_stack(fill)) + GUESS
-    offsets_b, results_b = sweep(corner, "bracket", more)
+    offsets_b, results_b = sweep(corner, "bracket", more, PLACING_STEP)
     shifts = np.concatenate([shifts, more])
     offsets = np.concatenate([offsets, offsets_b])
     results = [tuple(np.concatenate([results[k][n], results_b[k][n]]) for n in range(2)) for k in range(2)]
