@@ -34,9 +34,9 @@ READ_AFTER = 2e-9
 # edge plus the capture's own delay, so each run holds three periods and
 # 1 ns after its last edge.
 TAIL_PERIODS = 3
-# Time steps a ring period. The counted run keeps the step of the last
-# load run, so both see the same ring frequency and the edges keep their
-# phases. A longer step saves nothing, because the truncation error then
+# Time steps a ring period. Each counted run keeps the step of the run that
+# gave its frequency, so both see the same ring frequency and the edges keep
+# their phases. A longer step saves nothing, because the truncation error then
 # sets the step near 22 ps and each step takes more iterations.
 STEPS = 50
 # first load run: 50 steps a period of a bound on the ring's speed at the
@@ -59,14 +59,13 @@ WORKERS = 2
 SEGMENT = 18e-9
 MEASURE_FROM = 6e-9
 
-# The flops' own run: the count bits only move between reads, and the
-# reads fall 2 ns after each flop's clock.
+# The logic's flops read the recorded count in a run of their own, and only
+# their D inputs (X5 and X21 of the kit cell) load the count bits in the
+# counted runs, where the flops held a quarter of the devices. The count
+# bits move only between the flops' clock edges, so the flops' run needs no
+# finer step than 100 ps.
 READS_STEP = 100e-12
 JOIN_GAP = 5e-9
-
-# The logic's flops read the recorded count in a deck of their own, and
-# only their D inputs (X5 and X21 of the kit cell) load the count bits in
-# the counted run. The flops held a quarter of the counted run's devices.
 FLOP_INPUT = [
     "sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15",
     "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",

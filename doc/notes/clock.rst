@@ -216,3 +216,89 @@ ff      bb5e6db     64.8     0.498             0.294            -25.10       0
 The metastable window is 0 ps in every run. The bench stays above its aim
 of 1 minute of CPU a corner at tt. The next lever is one ngspice process for
 the three passes, which would save two loads of the models (about 3 s each).
+
+5 Counter bench run time
+------------------------
+
+The counter bench counts at bands 1, 16 and 31 with the DAC at the search
+code. Band 1 gets the running start of three load runs (16, 10 and 10 ns)
+and three regulator operating points. Bands 16 and 31 start from that
+running point with their own band word, one transient each in a single
+ngspice run (``bands.sp``, 18 ns, a step of 50 a period of the band's bound).
+Its clk0 edges after 6 ns give the band's frequency, and its mean load over
+the same part gives the regulator's operating point that starts the band's
+counted run. The ring nodes stay those of band 1, because a band step
+barely moves the ring's load (Regulator, DAC and reference notes, section
+18). Each band then has its own counted run at its own step, as before, with
+the edges placed from the frequency above.
+
+The logic's flops no longer sit in the counted runs. There the count bits
+carry only the flops' D inputs (X5 and X21 of sky130_fd_sc_hd__dfxtp_1, two
+on each bit), and one further run (``reads.sp``) drives the ten flops from
+the three recorded counts, laid end to end 5 ns apart, with the same clock
+tree delays and a step cap of 100 ps. The count bits only move between the
+flops' clock edges, so the ideal sources lose nothing that a read depends
+on. The flops had held about a quarter of the counted runs' devices.
+
+The table gives the bench's CPU and figures at tt on the extracted ring, from
+``signoff sim signoff/laneclock.toml counter --corner tt`` with one worker
+(``MODEL_JOBS=1``). The machine carried other simulations throughout (load
+average 7 to 9 on eight cores). The second row chained the three bands in
+one counted run, switching the band word between them, and the third moved
+the flops out of that run (the tree of 95c34c8 with the change to the flops,
+not committed). Frequencies are those that place the edges, then the mean
+across the edges, in MHz.
+
+=======  ==============  =====  ======  ============  ========================  ==================
+Commit   Runs            Decks  CPU     Captures      Bands 1, 16 and 31        Largest phase gap
+                                (min)   (ns)          (MHz)
+=======  ==============  =====  ======  ============  ========================  ==================
+3460a53  three starts    21     8.4     2.261, 5.451  956.6, 656.0, 507.5       0.128, 0.131, 0.140
+95c34c8  one chain       8      8.5     2.261, 5.433  956.6, 655.3, 507.9       0.128, 0.137, 0.129
+(none)   chain, flops    9      6.8     2.262, 5.439  956.6, 655.3, 507.9       0.128, 0.137, 0.129
+0f1765c  one start       13     7.6     2.262, 5.386  956.6, 656.2, 507.9       0.128, 0.131, 0.135
+=======  ==============  =====  ======  ============  ========================  ==================
+
+Every run read every count correctly (count_errors 0). The chain saved two
+running starts but gave nothing, because one step serves every band in a
+single transient. At band 1's step the counted run took 15317 time points,
+against 12585 for the three runs at their own steps. The final bench keeps
+the separate counted runs and the one running start. Its CPU reads higher
+than that of the chain without flops, although it solves fewer points with
+the same devices, and the difference of 0.8 minutes lies within what the
+machine's load moves a run. The latest capture moved from 5.45 to 5.39 ns,
+because band 31's edges fall at other ring phases once its start comes from
+band 1.
+
+The aim of 2.5 minutes a corner is not reached. The three counted runs must
+each hold nine reference edges about 10 ns apart at 50 steps a ring period,
+and their 12585 time points at about 20 ms each take about 4.5 of the 7.6
+minutes. The running start and the band runs take about 1.2 minutes, and
+the reads about 10 s.
+
+6 Sampler bench step
+--------------------
+
+The coarse and bracket passes of the sampler bench only place the fine
+pass, so they now run at a step cap of 20 ps, and the fine pass keeps 10 ps.
+The table gives the CPU and figures at tt on the schematic, from ``signoff
+sim -j 1 signoff/laneclock.toml sampler --corner tt`` with other simulations
+on the machine. The second row ran all three passes at 20 ps and was not
+kept.
+
+====================  =======  =========  ================  ===============  ===========  =========
+Step caps             Commit   CPU (min)  q_settle_max_ns   q_settle_min_ns  aperture_ps  decisions
+====================  =======  =========  ================  ===============  ===========  =========
+10 ps in every pass   3460a53  1.3        0.693             0.390            -42.38       0
+20 ps in every pass            0.9        0.643             0.390            -41.80       0
+20, 20 and 10 ps      146cb5d  1.1        0.683             0.390            -42.39       0
+====================  =======  =========  ================  ===============  ===========  =========
+
+With every pass at 20 ps the latest settling came 50 ps sooner and the
+aperture moved by 0.6 ps, more than the fine pass's 0.5 ps grid, so the fine
+pass keeps its step. With the placing passes at 20 ps the coarse boundary
+moved from -44.5 to -44.2 ps, which shifts every fine point by 0.3 ps against
+the crossing. The latest settling, which comes from the point nearest the
+boundary, then reads 0.683 ns against 0.693 ns. The metastable window is 0 ps
+in every run. The bench stays above its aim of 1 minute a corner at tt,
+because the fine pass's 96 ns at 10 ps take most of it.

@@ -927,3 +927,44 @@ The quiet twin and the toned runs were kept as four decks. Four copies of
 the circuit in one deck would save three model loads against about 100 s of
 CPU in each window, and would run the four windows on one core in place of
 two. The cost of a model load was not measured.
+
+23 DAC and regulator bench run time
+-----------------------------------
+
+At ff (-40 C, 1.89 V) every code of the DAC sweep still falls back to gmin
+stepping, which costs about 1.2 s of CPU a code and about 10 minutes for the
+bench. Three more solver settings were tried in scratch decks, each on codes
+64 to 79 of the bench's own cold sweep deck at ff (the clean-clone run of
+48201cb, schematic cells), one ngspice run at a time.
+The table gives the fallbacks, the CPU and the largest change of vdac
+against the bench's own deck.
+
+=====================================  ==========================  =======  =============
+Deck                                   Fallbacks                   CPU (s)  vdac change
+=====================================  ==========================  =======  =============
+the bench's deck                       16 of 16 (6 to true gmin)   19.2
+``noopiter``                           16 of 16 (6 to true gmin)   18.8     0
+``gminsteps=10`` (stepwise gmin)       16 of 16, source stepping   12.2     +17.2 uV
+``noopiter gminsteps=10``              16 of 16, source stepping   13.4     +17.2 uV
+``gmin=1e-11``                         16 of 16 (15 to true gmin)  21.7     +66 to +68 uV
+=====================================  ==========================  =======  =============
+
+Skipping the first Newton attempt saves nothing, because the dynamic gmin
+stepping that follows takes most of the iterations. Stepwise gmin stepping
+fails at every code and hands over to source stepping, which lands 17 uV
+(0.06 LSB) above the full solve on 13 of the 16 codes and on it at the
+other three, so the levels would scatter the DNL. A tenfold device gmin
+raises every level by about 67 uV and converges no better. None of them is
+used, and the DAC bench is unchanged.
+
+The bench's own CPU at tt was measured again on this tree (``signoff sim
+signoff/laneclock.toml dac_linearity --corner tt``, commit 3460a53, the tt and
+tt at -40 C runs side by side): 1.2 minutes each, with DNL 0.171 LSB, INL
+0.365 LSB, monotonic and a carry glitch of 16.53 codes at tt, and DNL
+1.054 LSB, not monotonic and 14.85 codes at tt and -40 C.
+
+The regulator bench was not changed. On the same tree it took 0.3 minutes
+at tt and 0.2 minutes at tt, 125 C and 1.71 V, within its aim of half a
+minute, with the figures of the clean-clone run at tt (bandwidth 41.26 MHz,
+margin 58.16 deg, rail 26.12 dB, headroom 174.6 mV, noise 25.14 nV/rtHz,
+reference rail 37.90 dB, settling 353.3 ns).

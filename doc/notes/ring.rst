@@ -1264,3 +1264,32 @@ code 225 (799.1 MHz, 11.56 mW), where the model bench locks word 8 on band 3
 at code 232 (``signoff sim signoff/laneclock.toml power --corner ss`` on
 8d335ec, and again on c3153b8 with the same figure). The plan's bands were
 moved to those of the re-centred ring (7, 3 and 9 at tt, ss and ff).
+
+10 Start-up bench run time
+--------------------------
+
+The start-up bench runs five decks at each corner. The sequence and latched
+runs hold the ring still for their first 155 and 145 ns, and that held part
+runs as a deck of its own whose end state starts the running part at the
+ring's step (Regulator, DAC and reference notes, section 19). The held part's
+step cap is now 500 ps in place of 100 ps. It only bounds the solver's own
+step, which the truncation error still shortens around the enables and the
+start pulse, and the check of a still ph0 over the last 10 ns before the
+split is unchanged. The running parts and the settled run keep 50 steps a period.
+
+The table gives the bench's CPU and figures on the extracted ring, from
+``signoff sim -j 1 signoff/laneclock.toml startup --corner tt`` (one run at
+a time, the tt run and the row's run at tt and -40 C), with other
+simulations on the machine.
+
+=======  =========  =========  ===============  ================  ================
+Commit   Run        CPU (min)  ring_start (ns)  latch_start (ns)  first sample (%)
+=======  =========  =========  ===============  ================  ================
+3460a53  tt         1.7        170.281          161.396           7.190
+3460a53  tt, -40 C  1.5        169.815          161.579           6.435
+0e312a0  tt         1.2        170.279          161.396           7.190
+0e312a0  tt, -40 C  1.3        169.805          161.579           6.431
+=======  =========  =========  ===============  ================  ================
+
+Every figure moves by at most 0.01 ns or 0.004 %. The sequence's running
+part (157.5 ns at about 25 ps) now takes most of the bench's CPU.
