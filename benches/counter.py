@@ -55,9 +55,12 @@ WORKERS = 2
 # Bands 16 and 31 start from the running point of band 1. A band step barely
 # moves the ring's load, because the bank's capacitance and the frequency
 # change by nearly the same ratio, so each further band needs one short run
-# for its frequency and load, not a running start of its own.
-SEGMENT = 18e-9
-MEASURE_FROM = 6e-9
+# for its frequency, not a running start of its own. Its ring still speeds
+# up by 1.5 % over the first 10 ns (ff, band 31), so its frequency is read
+# from SETTLED on, and its counted run, which starts from the same point,
+# places its first edge there.
+SEGMENT = 24e-9
+SETTLED = 12e-9
 
 # The logic's flops read the recorded count in a run of their own, and only
 # their D inputs (X5 and X21 of the kit cell) load the count bits in the
@@ -254,33 +257,27 @@ def frequency_deck(corner, point, bands, steps):
     return "\n".join(lines)
 
 
-def band_points(corner, folder, point, bands, steps):
-    """Frequency and running point of each further band.
-
-    The frequency is the mean over the last part of each band's run, after
-    MEASURE_FROM, and the regulator's levels come from an operating point
-    with that part's mean load. The ring nodes stay those of the first band."""
+def band_frequencies(corner, folder, point, bands, steps):
+    """Ring frequency of each further band after SETTLED, from the first
+    band's running point."""
     vdd = corner.vdd
     for band in bands:
         (Path(folder) / ("band%02d.dat" % band)).unlink(missing_ok=True)
     spice.run(frequency_deck(corner, point, bands, steps), "bands", folder, timeout=900)
     found = []
     for band in bands:
-        t, (vreg, current, clock) = spice.read_wrdata(Path(folder) / ("band%02d.dat" % band), 3)
+        t, (_, _, clock) = spice.read_wrdata(Path(folder) / ("band%02d.dat" % band), 3)
         edges = crossings(t, clock, vdd / 2, "rise")
-        edges = edges[edges >= MEASURE_FROM]
+        edges = edges[edges >= SETTLED]
         if edges.size < 3:
-            raise MeasureError("band %d shows %d ring edges after %.0f ns" % (band, edges.size, MEASURE_FROM * 1e9))
-        frequency = (edges.size - 1) / (edges[-1] - edges[0])
-        amps, volts = running.running_load(t, vreg, current, clock, vdd / 2, MEASURE_FROM)
-        levels = running.regulator_levels(corner, SEARCH_CODE, folder, "regulator%02d" % band, amps, volts)
-        found.append((frequency, point._replace(levels=levels, frequency=frequency, amps=amps, volts=volts)))
+            raise MeasureError("band %d shows %d ring edges after %.0f ns" % (band, edges.size, SETTLED * 1e9))
+        found.append((edges.size - 1) / (edges[-1] - edges[0]))
     return found
 
 
-def counted(corner, folder, band, point, step):
-    """One band's counted run from its running point: edges, stop and waves."""
-    edges, stop = schedule(1 / point.frequency)
+def counted(corner, folder, band, point, step, lead):
+    """One band's counted run from a running point: edges, stop and waves."""
+    edges, stop = schedule(1 / point.frequency, lead)
     name = "counter%02d" % band
     text, columns = deck(corner, [(0, band)], point, edges, stop, step, name + ".txt")
     (Path(folder) / (name + ".txt")).unlink(missing_ok=True)
@@ -290,17 +287,19 @@ def counted(corner, folder, band, point, step):
 
 
 def run_bands(corner):
-    """Running start at the first band, the other bands' points from it, a
-    counted run at each band and the flops' reads of all of them."""
+    """Running start at the first band, the other bands' frequencies from its
+    running point, a counted run at each band and the flops' reads of all."""
     folder = Path(corner.dir) / "bands"
     step = (1 + BAND_SLOPE * BANDS[0]) / (50 * LOAD_BOUND)
     point = running.start(corner, BANDS[0], SEARCH_CODE, folder, step, runs=LOAD_RUNS, steps=STEPS)
     steps = [point.step] + [band_step(point.step, band) for band in BANDS[1:]]
-    points = [point] + [found for _, found in band_points(corner, folder, point, BANDS[1:], steps[1:])]
+    points = [point] + [point._replace(frequency=frequency)
+                        for frequency in band_frequencies(corner, folder, point, BANDS[1:], steps[1:])]
+    leads = [LEAD] + [SETTLED] * (len(BANDS) - 1)
 
     with ThreadPoolExecutor(max_workers=spice.workers(WORKERS)) as pool:
-        jobs = [pool.submit(counted, corner, folder, band, start, step)
-                for band, start, step in zip(BANDS, points, steps)]
+        jobs = [pool.submit(counted, corner, folder, band, start, step, lead)
+                for band, start, step, lead in zip(BANDS, points, steps, leads)]
         runs = [job.result() for job in jobs]
 
     # the flops read every band's count in one run, the bands laid end to end
