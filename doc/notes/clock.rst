@@ -222,15 +222,15 @@ the three passes, which would save two loads of the models (about 3 s each).
 
 The counter bench counts at bands 1, 16 and 31 with the DAC at the search
 code. Band 1 gets the running start of three load runs (16, 10 and 10 ns)
-and three regulator operating points. Bands 16 and 31 start from that
-running point with their own band word, one transient each in a single
-ngspice run (``bands.sp``, 18 ns, a step of 50 a period of the band's bound).
-Its clk0 edges after 6 ns give the band's frequency, and its mean load over
-the same part gives the regulator's operating point that starts the band's
-counted run. The ring nodes stay those of band 1, because a band step
-barely moves the ring's load (Regulator, DAC and reference notes, section
-18). Each band then has its own counted run at its own step, as before, with
-the edges placed from the frequency above.
+and three regulator operating points. Bands 16 and 31 start from that same
+running point with their own band word, because a band step barely moves
+the ring's load (Regulator, DAC and reference notes, section 18). One ngspice
+run (``bands.sp``) holds a 24 ns transient for each of them at its own step
+of 50 a period of the band's bound, and the clk0 edges after 12 ns give the
+band's frequency. The ring still speeds up by about 1.5 % over the first
+10 ns after the band changes (ff, band 31), so each of these bands' counted
+runs starts from the same point and places its first edge at 12 ns, where
+the ring has settled. Band 1's counted run keeps its first edge at 2 ns.
 
 The logic's flops no longer sit in the counted runs. There the count bits
 carry only the flops' D inputs (X5 and X21 of sky130_fd_sc_hd__dfxtp_1, two

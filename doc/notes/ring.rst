@@ -1293,3 +1293,20 @@ Commit   Run        CPU (min)  ring_start (ns)  latch_start (ns)  first sample (
 
 Every figure moves by at most 0.01 ns or 0.004 %. The sequence's running
 part (157.5 ns at about 25 ps) now takes most of the bench's CPU.
+
+At the other corners the bench was run after the change only, in the same
+way, and the next table sets its figures beside those of the clean-clone run
+of 48201cb (before, then after), whose CPU was taken under CI's load.
+
+=========  ================  ===============  ================  ================  ================
+Run        CPU before (min)  CPU after (min)  ring_start (ns)   latch_start (ns)  first sample (%)
+=========  ================  ===============  ================  ================  ================
+ss         2.0               1.3              171.842, 171.841  163.102, 163.102  6.857, 6.855
+ss, -40 C  1.7               1.1              175.041, 175.091  163.539, 163.539  4.278, 4.278
+ff         2.2               1.5              170.090, 170.089  160.406, 160.406  6.730, 6.732
+=========  ================  ===============  ================  ================  ================
+
+Every figure stays on its side of its limit. The start at ss and -40 C moved
+by 0.05 ns, the largest move, which is 0.03 % of the figure and 25 ns from
+the 200 ns limit. The row's run at ff and -40 C repeats the ff corner itself
+and took 1.3 minutes.
