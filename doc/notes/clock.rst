@@ -302,3 +302,17 @@ the crossing. The latest settling, which comes from the point nearest the
 boundary, then reads 0.683 ns against 0.693 ns. The metastable window is 0 ps
 in every run. The bench stays above its aim of 1 minute a corner at tt,
 because the fine pass's 96 ns at 10 ps take most of it.
+
+At ss and ff the bench was run after the change only, in the same way. The
+next table sets its figures beside those of the clean-clone run of 48201cb
+(before, then after), whose CPU was taken under CI's load.
+
+======  =========  ================  ===============  ===============  =========
+Corner  CPU (min)  q_settle_max_ns   q_settle_min_ns  aperture_ps      decisions
+======  =========  ================  ===============  ===============  =========
+ss      1.5, 1.0   0.844, 0.852      0.523, 0.523     -59.10, -59.08   0, 0
+ff      1.5, 1.0   0.494, 0.492      0.294, 0.294     -25.41, -25.44   0, 0
+======  =========  ================  ===============  ===============  =========
+
+Every figure stays on its side of its limit, and the latest settling moves by
+at most 9 ps, as the fine grid's place against the boundary explains at tt.
