@@ -54,13 +54,11 @@ WORKERS = 2
 
 # Bands 16 and 31 start from the running point of band 1. A band step barely
 # moves the ring's load, because the bank's capacitance and the frequency
-# change by nearly the same ratio, so each further band needs one short run
-# for its frequency, not a running start of its own. Its ring still speeds
-# up by 1.5 % over the first 10 ns (ff, band 31), so its frequency is read
-# from SETTLED on, and its counted run, which starts from the same point,
-# places its first edge there.
-SEGMENT = 24e-9
-SETTLED = 12e-9
+# change by nearly the same ratio, so each further band takes the last two
+# load runs of a running start (stop and start of the mean, s), not all.
+# Counted from band 1's own levels, the ring at band 31 slowed by 0.1 % over
+# the counted run, which left a phase gap of 0.17.
+BAND_RUNS = ((12e-9, 2e-9), (10e-9, 1e-9))
 
 # The logic's flops read the recorded count in a run of their own, and only
 # their D inputs (X5 and X21 of the kit cell) load the count bits in the
@@ -237,12 +235,12 @@ def joined(runs, gap=JOIN_GAP):
             offsets, np.concatenate(edges), offset - gap)
 
 
-def frequency_deck(corner, point, bands, steps):
-    """Each further band run in turn from the first band's running point,
-    one transient a band with its own step, in one ngspice run."""
+def frequency_deck(corner, point, bands, steps, stop, data):
+    """Each band run in turn from one running point, one transient a band
+    with its own step, in one ngspice run."""
     vdd = corner.vdd
-    lines = [corner.preamble("ring at bands %s from the running point of band %d at %s, code %d"
-                             % (" ".join(map(str, bands)), BANDS[0], corner.name, SEARCH_CODE)).rstrip(), ""]
+    lines = [corner.preamble("ring at bands %s from a running point at %s, code %d"
+                             % (" ".join(map(str, bands)), corner.name, SEARCH_CODE)).rstrip(), ""]
     lines += phases.supplies(vdd)
     lines += phases.controls(vdd, code=SEARCH_CODE, band=bands[0], start=0)
     lines += phases.blocks(ring_probe=True)
@@ -251,33 +249,49 @@ def frequency_deck(corner, point, bands, steps):
     lines += [".option method=trap klu", ".control"]
     for band, step in zip(bands, steps):
         lines += ["alter vb%d dc = %g" % (k, vdd * bit) for k, bit in enumerate(phases.bits(band, 5))]
-        lines += ["tran %.6gp %.6gn" % (step * 1e12, SEGMENT * 1e9),
-                  "wrdata band%02d.dat v(vreg) i(vring) v(clk0)" % band]
+        lines += ["tran %.6gp %.6gn" % (step * 1e12, stop * 1e9),
+                  "wrdata %s v(vreg) i(vring) v(clk0)" % (data % band)]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def band_frequencies(corner, folder, point, bands, steps):
-    """Ring frequency of each further band after SETTLED, from the first
-    band's running point."""
+def band_runs(corner, folder, point, bands, steps, stop, name):
+    """Each band's record of vreg, ring current and clk0 from one running point."""
+    data = name + "%02d.dat"
+    for band in bands:
+        (Path(folder) / (data % band)).unlink(missing_ok=True)
+    spice.run(frequency_deck(corner, point, bands, steps, stop, data), name, folder, timeout=900)
+    return [spice.read_wrdata(Path(folder) / (data % band), 3) for band in bands]
+
+
+def band_points(corner, folder, point, bands, steps):
+    """Running point and frequency of each further band, from the first band's.
+
+    The first run of each band from the first band's running point gives the
+    band's load and so the regulator's levels. A second run from those
+    levels, the start of the band's counted run, gives the frequency that
+    places its edges, as the last load run of a running start does."""
     vdd = corner.vdd
-    for band in bands:
-        (Path(folder) / ("band%02d.dat" % band)).unlink(missing_ok=True)
-    spice.run(frequency_deck(corner, point, bands, steps), "bands", folder, timeout=900)
     found = []
-    for band in bands:
-        t, (_, _, clock) = spice.read_wrdata(Path(folder) / ("band%02d.dat" % band), 3)
+    first = band_runs(corner, folder, point, bands, steps, BAND_RUNS[0][0], "bands")
+    for band, step, (t, (vreg, current, clock)) in zip(bands, steps, first):
+        amps, volts = running.running_load(t, vreg, current, clock, vdd / 2, BAND_RUNS[0][1])
+        levels = running.regulator_levels(corner, SEARCH_CODE, folder, "regulator%02d" % band, amps, volts)
+        start = point._replace(levels=levels)
+        (t, (vreg, current, clock)), = band_runs(corner, folder, start, [band], [step], BAND_RUNS[1][0],
+                                                 "band%02d_" % band)
         edges = crossings(t, clock, vdd / 2, "rise")
-        edges = edges[edges >= SETTLED]
+        edges = edges[edges >= BAND_RUNS[1][1]]
         if edges.size < 3:
-            raise MeasureError("band %d shows %d ring edges after %.0f ns" % (band, edges.size, SETTLED * 1e9))
-        found.append((edges.size - 1) / (edges[-1] - edges[0]))
+            raise MeasureError("band %d shows %d ring edges in its second run" % (band, edges.size))
+        frequency = (edges.size - 1) / (edges[-1] - edges[0])
+        found.append(start._replace(frequency=frequency, amps=amps, volts=volts, step=step))
     return found
 
 
-def counted(corner, folder, band, point, step, lead):
-    """One band's counted run from a running point: edges, stop and waves."""
-    edges, stop = schedule(1 / point.frequency, lead)
+def counted(corner, folder, band, point, step):
+    """One band's counted run from its running point: edges, stop and waves."""
+    edges, stop = schedule(1 / point.frequency)
     name = "counter%02d" % band
     text, columns = deck(corner, [(0, band)], point, edges, stop, step, name + ".txt")
     (Path(folder) / (name + ".txt")).unlink(missing_ok=True)
@@ -293,13 +307,11 @@ def run_bands(corner):
     step = (1 + BAND_SLOPE * BANDS[0]) / (50 * LOAD_BOUND)
     point = running.start(corner, BANDS[0], SEARCH_CODE, folder, step, runs=LOAD_RUNS, steps=STEPS)
     steps = [point.step] + [band_step(point.step, band) for band in BANDS[1:]]
-    points = [point] + [point._replace(frequency=frequency)
-                        for frequency in band_frequencies(corner, folder, point, BANDS[1:], steps[1:])]
-    leads = [LEAD] + [SETTLED] * (len(BANDS) - 1)
+    points = [point] + band_points(corner, folder, point, BANDS[1:], steps[1:])
 
     with ThreadPoolExecutor(max_workers=spice.workers(WORKERS)) as pool:
-        jobs = [pool.submit(counted, corner, folder, band, start, step, lead)
-                for band, start, step, lead in zip(BANDS, points, steps, leads)]
+        jobs = [pool.submit(counted, corner, folder, band, start, step)
+                for band, start, step in zip(BANDS, points, steps)]
         runs = [job.result() for job in jobs]
 
     # the flops read every band's count in one run, the bands laid end to end
