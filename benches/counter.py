@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import phases, running, spice
+from benches import running, spice
 from benches.counting import count_errors, expected_counts, phase_gap, ring_phases, sample_word
 from benches.measure import MeasureError, crossings
 from benches.phases import core, level_source, rule
@@ -55,10 +55,11 @@ WORKERS = 2
 # Bands 16 and 31 start from the running point of band 1. A band step barely
 # moves the ring's load, because the bank's capacitance and the frequency
 # change by nearly the same ratio, so each further band takes the last two
-# load runs of a running start (stop and start of the mean, s), not all.
-# Counted from band 1's own levels, the ring at band 31 slowed by 0.1 % over
-# the counted run, which left a phase gap of 0.17.
-BAND_RUNS = ((12e-9, 2e-9), (10e-9, 1e-9))
+# load runs of a running start, not all three. Each run starts from the ring
+# nodes at the end of the one before, because a band's counted run started
+# with band 1's nodes ran 0.5 % off the frequency of a 10 ns run started the
+# same way.
+BAND_RUNS = LOAD_RUNS[1:]
 
 # The logic's flops read the recorded count in a run of their own, and only
 # their D inputs (X5 and X21 of the kit cell) load the count bits in the
@@ -235,58 +236,19 @@ def joined(runs, gap=JOIN_GAP):
             offsets, np.concatenate(edges), offset - gap)
 
 
-def frequency_deck(corner, point, bands, steps, stop, data):
-    """Each band run in turn from one running point, one transient a band
-    with its own step, in one ngspice run."""
-    vdd = corner.vdd
-    lines = [corner.preamble("ring at bands %s from a running point at %s, code %d"
-                             % (" ".join(map(str, bands)), corner.name, SEARCH_CODE)).rstrip(), ""]
-    lines += phases.supplies(vdd)
-    lines += phases.controls(vdd, code=SEARCH_CODE, band=bands[0], start=0)
-    lines += phases.blocks(ring_probe=True)
-    lines += phases.loads()
-    lines += [rule("running point")] + running.start_lines(point.levels, point.ring) + [""]
-    lines += [".option method=trap klu", ".control"]
-    for band, step in zip(bands, steps):
-        lines += ["alter vb%d dc = %g" % (k, vdd * bit) for k, bit in enumerate(phases.bits(band, 5))]
-        lines += ["tran %.6gp %.6gn" % (step * 1e12, stop * 1e9),
-                  "wrdata %s v(vreg) i(vring) v(clk0)" % (data % band)]
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+def band_point(corner, folder, band, point, step):
+    """Running point of a further band, reached from the first band's.
 
-
-def band_runs(corner, folder, point, bands, steps, stop, name):
-    """Each band's record of vreg, ring current and clk0 from one running point."""
-    data = name + "%02d.dat"
-    for band in bands:
-        (Path(folder) / (data % band)).unlink(missing_ok=True)
-    spice.run(frequency_deck(corner, point, bands, steps, stop, data), name, folder, timeout=900)
-    return [spice.read_wrdata(Path(folder) / (data % band), 3) for band in bands]
-
-
-def band_points(corner, folder, point, bands, steps):
-    """Running point and frequency of each further band, from the first band's.
-
-    The first run of each band from the first band's running point gives the
-    band's load and so the regulator's levels. A second run from those
-    levels, the start of the band's counted run, gives the frequency that
-    places its edges, as the last load run of a running start does."""
-    vdd = corner.vdd
-    found = []
-    first = band_runs(corner, folder, point, bands, steps, BAND_RUNS[0][0], "bands")
-    for band, step, (t, (vreg, current, clock)) in zip(bands, steps, first):
-        amps, volts = running.running_load(t, vreg, current, clock, vdd / 2, BAND_RUNS[0][1])
-        levels = running.regulator_levels(corner, SEARCH_CODE, folder, "regulator%02d" % band, amps, volts)
-        start = point._replace(levels=levels)
-        (t, (vreg, current, clock)), = band_runs(corner, folder, start, [band], [step], BAND_RUNS[1][0],
-                                                 "band%02d_" % band)
-        edges = crossings(t, clock, vdd / 2, "rise")
-        edges = edges[edges >= BAND_RUNS[1][1]]
-        if edges.size < 3:
-            raise MeasureError("band %d shows %d ring edges in its second run" % (band, edges.size))
-        frequency = (edges.size - 1) / (edges[-1] - edges[0])
-        found.append(start._replace(frequency=frequency, amps=amps, volts=volts, step=step))
-    return found
+    These are the second and third load runs of a running start, the first
+    of them from the first band's running point in place of the held ring."""
+    levels, ring = point.levels, point.ring
+    for number, (stop, mean_from) in enumerate(BAND_RUNS, 1):
+        name = "band%02d_load%d" % (band, number)
+        ring, amps, volts, frequency = running.load_run(corner, band, SEARCH_CODE, folder, name,
+                                                        stop, mean_from, step, levels, ring)
+        levels = running.regulator_levels(corner, SEARCH_CODE, folder, "band%02d_regulator%d" % (band, number),
+                                          amps, volts)
+    return running.Point(levels, ring, frequency, amps, volts, step)
 
 
 def counted(corner, folder, band, point, step):
@@ -307,7 +269,7 @@ def run_bands(corner):
     step = (1 + BAND_SLOPE * BANDS[0]) / (50 * LOAD_BOUND)
     point = running.start(corner, BANDS[0], SEARCH_CODE, folder, step, runs=LOAD_RUNS, steps=STEPS)
     steps = [point.step] + [band_step(point.step, band) for band in BANDS[1:]]
-    points = [point] + band_points(corner, folder, point, BANDS[1:], steps[1:])
+    points = [point] + [band_point(corner, folder, band, point, step) for band, step in zip(BANDS[1:], steps[1:])]
 
     with ThreadPoolExecutor(max_workers=spice.workers(WORKERS)) as pool:
         jobs = [pool.submit(counted, corner, folder, band, start, step)
