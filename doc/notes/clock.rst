@@ -222,15 +222,13 @@ the three passes, which would save two loads of the models (about 3 s each).
 
 The counter bench counts at bands 1, 16 and 31 with the DAC at the search
 code. Band 1 gets the running start of three load runs (16, 10 and 10 ns)
-and three regulator operating points. Bands 16 and 31 start from that same
-running point with their own band word, because a band step barely moves
-the ring's load (Regulator, DAC and reference notes, section 18). One ngspice
-run (``bands.sp``) holds a 24 ns transient for each of them at its own step
-of 50 a period of the band's bound, and the clk0 edges after 12 ns give the
-band's frequency. The ring still speeds up by about 1.5 % over the first
-10 ns after the band changes (ff, band 31), so each of these bands' counted
-runs starts from the same point and places its first edge at 12 ns, where
-the ring has settled. Band 1's counted run keeps its first edge at 2 ns.
+and three regulator operating points. A band step barely moves the ring's
+load (Regulator, DAC and reference notes, section 18), so bands 16 and 31
+skip the load run from the held ring. Each takes the second and third load
+runs of a running start, the first of them from band 1's running point with
+the band's own word, at 50 steps a period of the band's bound. Every band's
+counted run then starts from the levels and ring nodes of its own last load
+run, as before.
 
 The logic's flops no longer sit in the counted runs. There the count bits
 carry only the flops' D inputs (X5 and X21 of sky130_fd_sc_hd__dfxtp_1, two
@@ -242,39 +240,48 @@ on. The flops had held about a quarter of the counted runs' devices.
 
 The table gives the bench's CPU and figures at tt on the extracted ring, from
 ``signoff sim signoff/laneclock.toml counter --corner tt`` with one worker
-(``MODEL_JOBS=1``). The machine carried other simulations throughout (load
-average 7 to 9 on eight cores). The second row chained the three bands in
-one counted run, switching the band word between them, and the third moved
-the flops out of that run (the tree of 95c34c8 with the change to the flops,
-not committed). Frequencies are those that place the edges, then the mean
-across the edges, in MHz.
+(``MODEL_JOBS=1``), one run at a time. The machine carried other
+simulations throughout (load average 7 to 9 on eight cores), which moves the
+CPU of one run by up to a fifth. The frequencies are those that place each
+band's edges.
 
-=======  ==============  =====  ======  ============  ========================  ==================
-Commit   Runs            Decks  CPU     Captures      Bands 1, 16 and 31        Largest phase gap
-                                (min)   (ns)          (MHz)
-=======  ==============  =====  ======  ============  ========================  ==================
-3460a53  three starts    21     8.4     2.261, 5.451  956.6, 656.0, 507.5       0.128, 0.131, 0.140
-95c34c8  one chain       8      8.5     2.261, 5.433  956.6, 655.3, 507.9       0.128, 0.137, 0.129
-(none)   chain, flops    9      6.8     2.262, 5.439  956.6, 655.3, 507.9       0.128, 0.137, 0.129
-0f1765c  one start       13     7.6     2.262, 5.386  956.6, 656.2, 507.9       0.128, 0.131, 0.135
-=======  ==============  =====  ======  ============  ========================  ==================
+==============================  =======  =====  =========  ============  =====================  ===================
+Runs                            Commit   Decks  CPU (min)  Captures      Bands 1, 16, 31 (MHz)  Largest phase gap
+==============================  =======  =====  =========  ============  =====================  ===================
+three running starts            3460a53  21     8.4        2.261, 5.451  956.6, 656.0, 507.5    0.128, 0.131, 0.140
+bands chained in one run        95c34c8  8      8.5        2.261, 5.433  956.6, 655.3, 507.9    0.128, 0.137, 0.129
+the same, flops in a run                 9      6.8        2.262, 5.439  956.6, 655.3, 507.9    0.128, 0.137, 0.129
+one run a band, band 1's nodes  0f1765c  13     7.6        2.262, 5.386  956.6, 656.2, 507.9    0.128, 0.131, 0.135
+the same, from band 1's levels  c9a65ea  12     5.8        2.262, 5.534  956.6, 656.5, 508.2    0.128, 0.154, 0.168
+two load runs, band 1's nodes   0201fb9  15     6.3        2.262, 5.449  956.6, 655.0, 505.0    0.128, 0.144, 0.154
+two load runs in turn           eb08079  18     6.2        2.262, 5.303  956.6, 656.1, 507.3    0.128, 0.126, 0.127
+==============================  =======  =====  =========  ============  =====================  ===================
 
-Every run read every count correctly (count_errors 0). The chain saved two
-running starts but gave nothing, because one step serves every band in a
-single transient. At band 1's step the counted run took 15317 time points,
-against 12585 for the three runs at their own steps. The final bench keeps
-the separate counted runs and the one running start. Its CPU reads higher
-than that of the chain without flops, although it solves fewer points with
-the same devices, and the difference of 0.8 minutes lies within what the
-machine's load moves a run. The latest capture moved from 5.45 to 5.39 ns,
-because band 31's edges fall at other ring phases once its start comes from
-band 1.
+Every run read every count correctly (count_errors 0). Chaining the bands
+in one counted run saved two running starts but cost as much again, because
+one step then serves every band. At band 1's step that run took 15317 time
+points against 12585 for three runs at their own steps. Moving the flops
+out saved about a fifth.
+
+The runs between started bands 16 and 31 with fewer load runs, and each
+left the edges off their even spread. With one 18 ns run a band from band
+1's running point (0f1765c), the regulator's levels at that run's load and
+band 1's ring nodes, the ring ran 0.14 % below the placing frequency at ff
+(band 31, 562.1 against 561.3 MHz) and the largest gap reached 0.179.
+Counted from band 1's own levels with the first edge at 12 ns (c9a65ea), the
+ring slowed by 0.1 % across the counted run at tt and the gap reached 0.168.
+With two load runs that both started from band 1's ring nodes (0201fb9), the
+second of them read band 31 0.5 % slow, because the ring nodes of band 1 do
+not fit the bank of band 31. The final bench starts each load run from the
+nodes at the end of the one before, as a running start does, and its gaps
+are those of an even sweep. The latest capture moved from 5.45 to 5.30 ns,
+because the edges of band 31 fall at other ring phases, and the capture
+lies up to two and a half ring periods after its edge.
 
 The aim of 2.5 minutes a corner is not reached. The three counted runs must
 each hold nine reference edges about 10 ns apart at 50 steps a ring period,
-and their 12585 time points at about 20 ms each take about 4.5 of the 7.6
-minutes. The running start and the band runs take about 1.2 minutes, and
-the reads about 10 s.
+and their 12585 time points take about 4.5 of the 6.2 minutes. The load runs
+and operating points take about 1.5 minutes and the reads about 10 s.
 
 6 Sampler bench step
 --------------------
