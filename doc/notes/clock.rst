@@ -280,8 +280,9 @@ lies up to two and a half ring periods after its edge.
 
 The aim of 2.5 minutes a corner is not reached. The three counted runs must
 each hold nine reference edges about 10 ns apart at 50 steps a ring period,
-and their 12585 time points take about 4.5 of the 6.2 minutes. The load runs
-and operating points take about 1.5 minutes and the reads about 10 s.
+and their 12585 time points take about four fifths of the bench's time
+(from the decks' file times), the load runs and operating points most of
+the rest and the reads about 15 s.
 
 6 Sampler bench step
 --------------------
