@@ -260,7 +260,7 @@ two load runs in turn           eb08079  18     6.2        2.262, 5.303  956.6, 
 Every run read every count correctly (count_errors 0). Chaining the bands
 in one counted run saved two running starts but cost as much again, because
 one step then serves every band. At band 1's step that run took 15317 time
-points against 12585 for three runs at their own steps. Moving the flops
+points against about 12600 for three runs at their own steps. Moving the flops
 out saved about a fifth.
 
 The runs between started bands 16 and 31 with fewer load runs, and each
@@ -280,7 +280,7 @@ lies up to two and a half ring periods after its edge.
 
 The aim of 2.5 minutes a corner is not reached. The three counted runs must
 each hold nine reference edges about 10 ns apart at 50 steps a ring period,
-and their 12585 time points take about four fifths of the bench's time
+and their 12589 time points take about four fifths of the bench's time
 (from the decks' file times), the load runs and operating points most of
 the rest and the reads about 15 s.
 
