@@ -278,6 +278,23 @@ are those of an even sweep. The latest capture moved from 5.45 to 5.30 ns,
 because the edges of band 31 fall at other ring phases, and the capture
 lies up to two and a half ring periods after its edge.
 
+At ss and ff the final bench was run in the same way. The next table sets
+its figures beside those of the clean-clone run of 48201cb, whose CPU was
+taken under CI's load and runs about a third above that of a bench alone.
+
+======  =======  =========  =============  =====================  ===================
+Corner  Run      CPU (min)  Captures (ns)  Bands 1, 16, 31 (MHz)  Largest phase gap
+======  =======  =========  =============  =====================  ===================
+ss      48201cb  9.0        2.469, 6.319   866.3, 574.8, 435.5    0.128, 0.131, 0.130
+ss      eb08079  4.1        2.472, 6.400   866.3, 574.9, 435.5    0.127, 0.130, 0.126
+ff      48201cb  15.5       2.071, 4.819   997.0, 708.4, 561.0    0.128, 0.131, 0.127
+ff      eb08079  8.3        2.074, 4.760   997.0, 708.5, 561.1    0.127, 0.133, 0.126
+======  =======  =========  =============  =====================  ===================
+
+Every count was read correctly at both corners, and the captures stay inside
+the 1 to 7 ns that the logic's count inputs allow. The latest capture moves
+by up to 0.08 ns with the ring phases at which the edges fall.
+
 The aim of 2.5 minutes a corner is not reached. The three counted runs must
 each hold nine reference edges about 10 ns apart at 50 steps a ring period,
 and their 12589 time points take about four fifths of the bench's time
