@@ -263,8 +263,8 @@ def counted(corner, folder, band, point, step):
 
 
 def run_bands(corner):
-    """Running start at the first band, the other bands' frequencies from its
-    running point, a counted run at each band and the flops' reads of all."""
+    """Running start at the first band, the other bands' running points
+    reached from it, a counted run at each band and the flops' reads of all."""
     folder = Path(corner.dir) / "bands"
     step = (1 + BAND_SLOPE * BANDS[0]) / (50 * LOAD_BOUND)
     point = running.start(corner, BANDS[0], SEARCH_CODE, folder, step, runs=LOAD_RUNS, steps=STEPS)
