@@ -386,3 +386,41 @@ at ss_cold, where 800 MHz lies near the fast end. The band step of 34.5 MHz at s
 any run and misses the 30 MHz of the range budget, for the reason given in
 the ring notes (section 8). The start-up runs took 77 s (ss_cold) and 102 s
 (ff_hot) of CPU.
+
+10 Counter on the extracted ring
+--------------------------------
+
+The counter bench of commit 51381dc (clock notes, section 5) was run once at
+each of the four crossings of section 1, on the extracted ring with the other
+blocks as schematics. As section 2 describes, the runs used a scratch copy of
+the configuration under build/ whose only change is in its corners. The
+copy keeps tt, ss and ff, which rows name, and adds the four crossings, so
+``signoff sim -j 1 build/crossings/laneclock.toml counter --corner NAME``
+ran each with the crossing's own resistor and capacitor corner. The headers
+that it wrote hold the crossing's process, temperature, supply and passive
+corners. The runs were made one at a time with one worker, on a machine
+shared with other simulations. The table gives the row's figure, with its
+limit of 0, and the figures that no row judges.
+
+==========  ============  =============  =====================  ===================  =========
+crossing    count_errors  captures (ns)  bands 1, 16, 31 (MHz)  largest phase gap    CPU (min)
+==========  ============  =============  =====================  ===================  =========
+ss_cold     0             2.49 to 6.83   867.2, 557.7, 416.4    0.126, 0.128, 0.129  7.4
+ff_hot      0             2.12 to 4.86   984.7, 719.9, 578.3    0.127, 0.126, 0.127  5.2
+ss_rc_low   0             2.45 to 5.11   943.3, 692.3, 557.2    0.126, 0.126, 0.127  5.0
+ff_rc_high  0             2.23 to 6.48   859.0, 547.4, 407.8    0.131, 0.132, 0.127  7.8
+==========  ============  =============  =====================  ===================  =========
+
+Every count was read correctly at the four crossings, so counter_exact is
+met on the extracted ring at each. The frequencies are those that place
+each band's edges, and the gaps show the eight reference edges of each band
+evenly spread over the ring period.
+
+The latest capture at ss_cold is 6.83 ns, inside the 1 to 7 ns that the
+logic's count inputs are given, where the schematic with its wire estimates
+had read 7.14 ns and then 6.92 ns (section 7). The ring at ff_rc_high runs
+14 % below the ff corner at band 1 (859.0 against 997.0 MHz), where only
+the resistor and capacitor corners differ (high against low). The parts of
+the bank's MIM units and of the chain's resistors in that fall were not
+separated. Its band 31 at 407.8 MHz gives the second latest capture,
+6.48 ns.
