@@ -34,9 +34,9 @@ READ_AFTER = 2e-9
 # edge plus the capture's own delay, so each run holds three periods and
 # 1 ns after its last edge.
 TAIL_PERIODS = 3
-# Time steps a ring period. The counted run keeps the step of the last
-# load run, so both see the same ring frequency and the edges keep their
-# phases. A longer step saves nothing, because the truncation error then
+# Time steps a ring period. Each counted run keeps the step of the run that
+# gave its frequency, so both see the same ring frequency and the edges keep
+# their phases. A longer step saves nothing, because the truncation error then
 # sets the step near 22 ps and each step takes more iterations.
 STEPS = 50
 # first load run: 50 steps a period of a bound on the ring's speed at the
@@ -49,7 +49,29 @@ BAND_SLOPE = 0.023
 # The later runs last 10 ns, so that band 31 at 394 MHz (ss, -40 C) shows
 # three whole periods after the first 1 ns.
 LOAD_RUNS = (running.LOAD_RUNS[0], (10e-9, 1e-9), (10e-9, 1e-9))
+
 WORKERS = 2
+
+# Bands 16 and 31 start from the running point of band 1. A band step barely
+# moves the ring's load, because the bank's capacitance and the frequency
+# change by nearly the same ratio, so each further band takes the last two
+# load runs of a running start, not all three. Each run starts from the ring
+# nodes at the end of the one before, because a band's counted run started
+# with band 1's nodes ran 0.5 % off the frequency of a 10 ns run started the
+# same way.
+BAND_RUNS = LOAD_RUNS[1:]
+
+# The logic's flops read the recorded count in a run of their own, and only
+# their D inputs (X5 and X21 of the kit cell) load the count bits in the
+# counted runs, where the flops held a quarter of the devices. The count
+# bits move only between the flops' clock edges, so the flops' run needs no
+# finer step than 100 ps.
+READS_STEP = 100e-12
+JOIN_GAP = 5e-9
+FLOP_INPUT = [
+    "sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15",
+    "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+]
 
 # clock gates of one sampler (4 um tail, four precharge PMOS), eight times
 SAMPLER_CLOCK = [
@@ -75,16 +97,16 @@ def kit_cells(names, folder):
     return path
 
 
-def deck(corner, band, point, ref_edges, stop, step):
-    """One band, started at the ring's running point."""
+def deck(corner, bands, point, ref_edges, stop, step, data="counter.txt"):
+    """The counted run from a running point, bands given as (time, band)."""
     vdd = corner.vdd
     # KLU solves faster than Sparse 1.3 and gives the same waveforms within 0.2 uV
-    lines = [corner.preamble("counter: ring, buffers, counter and the logic's flops at %s, band %d"
-                             % (corner.name, band)).rstrip(),
+    lines = [corner.preamble("counter: ring, buffers, counter and the logic's flops at %s, bands %s"
+                             % (corner.name, " ".join(str(band) for _, band in bands))).rstrip(),
              ".option method=trap klu",
              ".include %s" % (Path(corner.dir) / "kitcells.spice"),
              ""]
-    lines += core(corner, SEARCH_CODE, [(0, band)], counter="real", start=None)
+    lines += core(corner, SEARCH_CODE, bands, counter="real", start=None)
     lines += [rule("running point")] + running.start_lines(point.levels, point.ring) + [""]
     lines += ["* ---------------------------------------------------------------- reference and counter enable"]
     lines += level_source("ce", "cnt_en", vdd, [(0, 0), (ENABLE, 1)])
@@ -96,9 +118,53 @@ def deck(corner, band, point, ref_edges, stop, step):
               "xsampp vdd ref vdd vdd %s" % SAMPLER_CLOCK[1]]
     lines += ["* count route to the logic (wire estimate)"]
     lines += ["ccnt%d cnt%d 0 10f" % (k, k) for k in range(5)]
+    lines += ["* D inputs of the logic's flops, two on each bit"]
+    for n in range(len(TREE_DELAYS)):
+        for k in range(5):
+            lines += ["xdinp%d_%d vdd cnt%d din%d_%d vdd %s" % (n, k, k, n, k, FLOP_INPUT[0]),
+                      "xdinn%d_%d 0 cnt%d din%d_%d 0 %s" % (n, k, k, n, k, FLOP_INPUT[1])]
     probes = ["v(ref_in)", "v(clk0)"] + ["v(cnt%d)" % k for k in range(5)]
-    lines += ["", "* ---------------------------------------------------------------- logic flops",
+    lines += ["", ".control",
+              "tran %g %g 0 %g" % (step, stop, step),
+              "wrdata %s %s" % (data, " ".join(probes)),
+              ".endc", ".end", ""]
+    return "\n".join(lines), len(probes)
+
+
+def trace(t, v, tolerance=1e-3):
+    """PWL points of a recorded wave that keep every step beyond tolerance (V)."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size < 2 or v.shape != t.shape or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("a recorded wave needs finite values on a rising time axis")
+    keep = np.zeros(t.size, dtype=bool)
+    keep[[0, -1]] = True
+    moving = np.abs(np.diff(v)) > tolerance
+    keep[:-1] |= moving
+    keep[1:] |= moving
+    points, last = [], None
+    for time, level in zip(t[keep], v[keep]):
+        text = "%.12g" % time
+        if text != last:
+            points.append("%s %.6g" % (text, level))
+            last = text
+    return " ".join(points)
+
+
+def reads_deck(corner, t, counts, ref_edges, stop, step):
+    """The logic's flops reading the count bits recorded in the counted run."""
+    vdd = corner.vdd
+    lines = [corner.preamble("counter reads: the logic's flops on the recorded count at %s" % corner.name).rstrip(),
+             ".option method=trap klu",
+             ".include %s" % (Path(corner.dir) / "kitcells.spice"),
+             "",
+             rule("supply"),
+             "vdd vdd 0 %g" % vdd,
+             "",
+             rule("count bits of the counted run")]
+    lines += ["vcnt%d cnt%d 0 pwl(%s)" % (k, k, trace(t, wave)) for k, wave in enumerate(counts)]
+    lines += ["", rule("logic flops"),
               "* clocked from the reference through the estimated clock-tree delay"]
+    probes = []
     for n, tree in enumerate(TREE_DELAYS):
         lines += ["vtree%d tree%d_s 0 pwl(%s)" % (n, n, pulses([e + tree for e in ref_edges], vdd)),
                   "rtree%d tree%d_s tree%d 50" % (n, n, n)]
@@ -108,7 +174,7 @@ def deck(corner, band, point, ref_edges, stop, step):
             probes.append("v(read%d_%d)" % (n, k))
     lines += ["", ".control",
               "tran %g %g 0 %g" % (step, stop, step),
-              "wrdata counter.txt %s" % " ".join(probes),
+              "wrdata reads.txt %s" % " ".join(probes),
               ".endc", ".end", ""]
     return "\n".join(lines), len(probes)
 
@@ -124,44 +190,111 @@ def pulses(edges, vdd):
     return " ".join(points)
 
 
-def schedule(period):
-    """PHASES + 1 reference edges from LEAD, spaced by a whole number of ring
+def schedule(period, lead=LEAD):
+    """PHASES + 1 reference edges from lead, spaced by a whole number of ring
     periods plus an eighth, the whole number chosen to keep the spacing near
     REF_PERIOD, so that the captures fall at PHASES evenly spread ring
-    phases. Returns the edges and the stop time."""
+    phases. Returns the edges and the end of their reads."""
     if not period > 0:
         raise MeasureError("ring period must be positive")
     spacing = period * (np.round(REF_PERIOD / period) + 1.0 / PHASES)
-    edges = LEAD + spacing * np.arange(PHASES + 1)
+    edges = lead + spacing * np.arange(PHASES + 1)
     tail = max(READ_AFTER + max(TREE_DELAYS), TAIL_PERIODS * period) + 1e-9
     return edges, edges[-1] + tail
 
 
-def run_band(corner, band):
-    """Running start and counted run of one band: frequency, edges, waves."""
-    folder = Path(corner.dir) / ("band%02d" % band)
-    step = (1 + BAND_SLOPE * band) / (50 * LOAD_BOUND)
-    point = running.start(corner, band, SEARCH_CODE, folder, step, runs=LOAD_RUNS, steps=STEPS)
+def band_step(step, band):
+    """The first band's time step scaled to another band by the band slope,
+    which keeps at least 50 steps a period of the slower ring."""
+    return step * (1 + BAND_SLOPE * band) / (1 + BAND_SLOPE * BANDS[0])
+
+
+def joined(runs, gap=JOIN_GAP):
+    """Times of several runs laid end to end, each gap after the one before.
+
+    runs holds (t, waves, edges, stop) of each run. Returns the joined time
+    axis and waves, the offset of every run, and the joined edges and stop."""
+    if not runs:
+        raise MeasureError("no runs to join")
+    times, columns, offsets, edges = [], None, [], []
+    offset = 0.0
+    for t, waves, marks, stop in runs:
+        t = np.asarray(t, dtype=float)
+        if t.size < 2 or t[0] < 0 or np.any(np.diff(t) <= 0) or not stop > 0:
+            raise MeasureError("a run's time axis must rise from 0")
+        if columns is None:
+            columns = [[] for _ in waves]
+        if len(waves) != len(columns):
+            raise MeasureError("the runs hold different numbers of waves")
+        times.append(t + offset)
+        for column, wave in zip(columns, waves):
+            column.append(np.asarray(wave, dtype=float))
+        offsets.append(offset)
+        edges.append(np.asarray(marks, dtype=float) + offset)
+        offset += max(stop, t[-1]) + gap
+    return (np.concatenate(times), [np.concatenate(column) for column in columns],
+            offsets, np.concatenate(edges), offset - gap)
+
+
+def band_point(corner, folder, band, point, step):
+    """Running point of a further band, reached from the first band's.
+
+    These are the second and third load runs of a running start, the first
+    of them from the first band's running point in place of the held ring."""
+    levels, ring = point.levels, point.ring
+    for number, (stop, mean_from) in enumerate(BAND_RUNS, 1):
+        name = "band%02d_load%d" % (band, number)
+        ring, amps, volts, frequency = running.load_run(corner, band, SEARCH_CODE, folder, name,
+                                                        stop, mean_from, step, levels, ring)
+        levels = running.regulator_levels(corner, SEARCH_CODE, folder, "band%02d_regulator%d" % (band, number),
+                                          amps, volts)
+    return running.Point(levels, ring, frequency, amps, volts, step)
+
+
+def counted(corner, folder, band, point, step):
+    """One band's counted run from its running point: edges, stop and waves."""
     edges, stop = schedule(1 / point.frequency)
-    text, columns = deck(corner, band, point, edges, stop, point.step)
-    (folder / "counter.txt").unlink(missing_ok=True)
-    spice.run(text, "counter", folder, timeout=3600)
-    t, waves = spice.read_wrdata(folder / "counter.txt", columns)
-    return point.frequency, edges, t, waves
+    name = "counter%02d" % band
+    text, columns = deck(corner, [(0, band)], point, edges, stop, step, name + ".txt")
+    (Path(folder) / (name + ".txt")).unlink(missing_ok=True)
+    spice.run(text, name, folder, timeout=3600)
+    t, waves = spice.read_wrdata(Path(folder) / (name + ".txt"), columns)
+    return t, waves, edges, stop
+
+
+def run_bands(corner):
+    """Running start at the first band, the other bands' running points
+    reached from it, a counted run at each band and the flops' reads of all."""
+    folder = Path(corner.dir) / "bands"
+    step = (1 + BAND_SLOPE * BANDS[0]) / (50 * LOAD_BOUND)
+    point = running.start(corner, BANDS[0], SEARCH_CODE, folder, step, runs=LOAD_RUNS, steps=STEPS)
+    steps = [point.step] + [band_step(point.step, band) for band in BANDS[1:]]
+    points = [point] + [band_point(corner, folder, band, point, step) for band, step in zip(BANDS[1:], steps[1:])]
+
+    with ThreadPoolExecutor(max_workers=spice.workers(WORKERS)) as pool:
+        jobs = [pool.submit(counted, corner, folder, band, start, step)
+                for band, start, step in zip(BANDS, points, steps)]
+        runs = [job.result() for job in jobs]
+
+    # the flops read every band's count in one run, the bands laid end to end
+    t, waves, offsets, edges, stop = joined([(t, waves[2:7], marks, end) for t, waves, marks, end in runs])
+    text, columns = reads_deck(corner, t, waves, edges, stop, READS_STEP)
+    (folder / "reads.txt").unlink(missing_ok=True)
+    spice.run(text, "reads", folder, timeout=1800)
+    t_reads, reads = spice.read_wrdata(folder / "reads.txt", columns)
+    return [p.frequency for p in points], runs, offsets, t_reads, reads
 
 
 def main():
     corner = spice.Corner()
     vdd = corner.vdd
     kit_cells(["sky130_fd_sc_hd__dfxtp_1"], corner.dir)
-    with ThreadPoolExecutor(max_workers=spice.workers(WORKERS)) as pool:
-        runs = [pool.submit(run_band, corner, band) for band in BANDS]
-        runs = [job.result() for job in runs]
+    frequencies, runs, offsets, t_reads, reads = run_bands(corner)
 
     errors = 0
     first, last = [], []
-    for band, (f_start, group, t, waves) in zip(BANDS, runs):
-        pin, clk, cnt, reads = waves[0], waves[1], waves[2:7], waves[7:]
+    for band, f_start, (t, waves, group, _), offset in zip(BANDS, frequencies, runs, offsets):
+        pin, clk, cnt = waves[0], waves[1], waves[2:7]
         pin_edges = crossings(t, pin, vdd / 2, "rise")
         if pin_edges.size != group.size:
             raise MeasureError("band %d: %d reference edges seen for %d sent" % (band, pin_edges.size, group.size))
@@ -169,7 +302,7 @@ def main():
 
         allowed = [expected_counts(ring, a, b) for a, b in zip(group[:-2], group[1:-1])]
         for n, tree in enumerate(TREE_DELAYS):
-            words = sample_word(t, reads[5 * n:5 * n + 5], vdd / 2, group[1:] + tree + READ_AFTER)
+            words = sample_word(t_reads, reads[5 * n:5 * n + 5], vdd / 2, group[1:] + offset + tree + READ_AFTER)
             bad = count_errors(words, allowed)
             errors += bad
             print("band %2d tree %.1f ns: reads %s, allowed %s, errors %d" % (
@@ -188,10 +321,10 @@ def main():
         inside = ring[(ring > group[0]) & (ring < group[-1])]
         # the first edge only sets the count's base and may come before
         # the ring's first rising edge at the slowest band
-        phases = ring_phases(ring, group[1:])
+        spread = ring_phases(ring, group[1:])
         print("band %2d at code %d: %.1f MHz at the start, %.1f MHz across the edges, ring phases %s, "
               "largest gap %.3f" % (band, SEARCH_CODE, f_start / 1e6, (inside.size - 1) / (inside[-1] - inside[0]) / 1e6,
-                                    " ".join("%.2f" % phase for phase in phases), phase_gap(phases)))
+                                    " ".join("%.2f" % phase for phase in spread), phase_gap(spread)))
 
     spice.figure("count_errors", errors, "%d")
     spice.figure("capture_min_ns", min(first) * 1e9)

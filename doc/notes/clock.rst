@@ -216,3 +216,128 @@ ff      bb5e6db     64.8     0.498             0.294            -25.10       0
 The metastable window is 0 ps in every run. The bench stays above its aim
 of 1 minute of CPU a corner at tt. The next lever is one ngspice process for
 the three passes, which would save two loads of the models (about 3 s each).
+
+5 Counter bench run time
+------------------------
+
+The counter bench counts at bands 1, 16 and 31 with the DAC at the search
+code. Band 1 gets the running start of three load runs (16, 10 and 10 ns)
+and three regulator operating points. A band step barely moves the ring's
+load (Regulator, DAC and reference notes, section 18), so bands 16 and 31
+skip the load run from the held ring. Each takes the second and third load
+runs of a running start, the first of them from band 1's running point with
+the band's own word, at 50 steps a period of the band's bound. Every band's
+counted run then starts from the levels and ring nodes of its own last load
+run, as before.
+
+The logic's flops no longer sit in the counted runs. There the count bits
+carry only the flops' D inputs (X5 and X21 of sky130_fd_sc_hd__dfxtp_1, two
+on each bit), and one further run (``reads.sp``) drives the ten flops from
+the three recorded counts, laid end to end 5 ns apart, with the same clock
+tree delays and a step cap of 100 ps. The count bits only move between the
+flops' clock edges, so the ideal sources lose nothing that a read depends
+on. The flops had held about a quarter of the counted runs' devices.
+
+The table gives the bench's CPU and figures at tt on the extracted ring, from
+``signoff sim signoff/laneclock.toml counter --corner tt`` with one worker
+(``MODEL_JOBS=1``), one run at a time. The machine carried other
+simulations throughout (load average 7 to 9 on eight cores), which moves the
+CPU of one run by up to a fifth. The frequencies are those that place each
+band's edges.
+
+==============================  =======  =====  =========  ============  =====================  ===================
+Runs                            Commit   Decks  CPU (min)  Captures      Bands 1, 16, 31 (MHz)  Largest phase gap
+==============================  =======  =====  =========  ============  =====================  ===================
+three running starts            3460a53  21     8.4        2.261, 5.451  956.6, 656.0, 507.5    0.128, 0.131, 0.140
+bands chained in one run        95c34c8  8      8.5        2.261, 5.433  956.6, 655.3, 507.9    0.128, 0.137, 0.129
+the same, flops in a run                 9      6.8        2.262, 5.439  956.6, 655.3, 507.9    0.128, 0.137, 0.129
+one run a band, band 1's nodes  0f1765c  13     7.6        2.262, 5.386  956.6, 656.2, 507.9    0.128, 0.131, 0.135
+the same, from band 1's levels  c9a65ea  12     5.8        2.262, 5.534  956.6, 656.5, 508.2    0.128, 0.154, 0.168
+two load runs, band 1's nodes   0201fb9  15     6.3        2.262, 5.449  956.6, 655.0, 505.0    0.128, 0.144, 0.154
+two load runs in turn           eb08079  18     6.2        2.262, 5.303  956.6, 656.1, 507.3    0.128, 0.126, 0.127
+==============================  =======  =====  =========  ============  =====================  ===================
+
+Every run read every count correctly (count_errors 0). Chaining the bands
+in one counted run saved two running starts but cost as much again, because
+one step then serves every band. At band 1's step that run took 15317 time
+points against about 12600 for three runs at their own steps. Moving the flops
+out saved about a fifth.
+
+The runs between started bands 16 and 31 with fewer load runs, and each
+left the edges off their even spread. With one 18 ns run a band from band
+1's running point (0f1765c), the regulator's levels at that run's load and
+band 1's ring nodes, the ring ran 0.14 % below the placing frequency at ff
+(band 31, 562.1 against 561.3 MHz) and the largest gap reached 0.179.
+Counted from band 1's own levels with the first edge at 12 ns (c9a65ea), the
+ring slowed by 0.1 % across the counted run at tt and the gap reached 0.168.
+With two load runs that both started from band 1's ring nodes (0201fb9), the
+second of them read band 31 0.5 % slow, because the ring nodes of band 1 do
+not fit the bank of band 31. The final bench starts each load run from the
+nodes at the end of the one before, as a running start does, and its gaps
+are those of an even sweep. The latest capture moved from 5.45 to 5.30 ns,
+because the edges of band 31 fall at other ring phases, and the capture
+lies up to two and a half ring periods after its edge.
+
+At ss and ff the final bench was run in the same way. The next table sets
+its figures beside those of the clean-clone run of 48201cb, whose CPU was
+taken under CI's load and runs about a third above that of a bench alone.
+
+======  =======  =========  =============  =====================  ===================
+Corner  Run      CPU (min)  Captures (ns)  Bands 1, 16, 31 (MHz)  Largest phase gap
+======  =======  =========  =============  =====================  ===================
+ss      48201cb  9.0        2.469, 6.319   866.3, 574.8, 435.5    0.128, 0.131, 0.130
+ss      eb08079  4.1        2.472, 6.400   866.3, 574.9, 435.5    0.127, 0.130, 0.126
+ff      48201cb  15.5       2.071, 4.819   997.0, 708.4, 561.0    0.128, 0.131, 0.127
+ff      eb08079  8.3        2.074, 4.760   997.0, 708.5, 561.1    0.127, 0.133, 0.126
+======  =======  =========  =============  =====================  ===================
+
+Every count was read correctly at both corners, and the captures stay inside
+the 1 to 7 ns that the logic's count inputs allow. The latest capture moves
+by up to 0.08 ns with the ring phases at which the edges fall.
+
+The aim of 2.5 minutes a corner is not reached. The three counted runs must
+each hold nine reference edges about 10 ns apart at 50 steps a ring period,
+and their 12589 time points take about four fifths of the bench's time
+(from the decks' file times), the load runs and operating points most of
+the rest and the reads about 15 s.
+
+6 Sampler bench step
+--------------------
+
+The coarse and bracket passes of the sampler bench only place the fine
+pass, so they now run at a step cap of 20 ps, and the fine pass keeps 10 ps.
+The table gives the CPU and figures at tt on the schematic, from ``signoff
+sim -j 1 signoff/laneclock.toml sampler --corner tt`` with other simulations
+on the machine. The second row ran all three passes at 20 ps and was not
+kept.
+
+====================  =======  =========  ================  ===============  ===========  =========
+Step caps             Commit   CPU (min)  q_settle_max_ns   q_settle_min_ns  aperture_ps  decisions
+====================  =======  =========  ================  ===============  ===========  =========
+10 ps in every pass   3460a53  1.3        0.693             0.390            -42.38       0
+20 ps in every pass            0.9        0.643             0.390            -41.80       0
+20, 20 and 10 ps      146cb5d  1.1        0.683             0.390            -42.39       0
+====================  =======  =========  ================  ===============  ===========  =========
+
+With every pass at 20 ps the latest settling came 50 ps sooner and the
+aperture moved by 0.6 ps, more than the fine pass's 0.5 ps grid, so the fine
+pass keeps its step. With the placing passes at 20 ps the coarse boundary
+moved from -44.5 to -44.2 ps, which shifts every fine point by 0.3 ps against
+the crossing. The latest settling, which comes from the point nearest the
+boundary, then reads 0.683 ns against 0.693 ns. The metastable window is 0 ps
+in every run. The bench stays above its aim of 1 minute a corner at tt,
+because the fine pass's 96 ns at 10 ps take most of it.
+
+At ss and ff the bench was run after the change only, in the same way. The
+next table sets its figures beside those of the clean-clone run of 48201cb
+(before, then after), whose CPU was taken under CI's load.
+
+======  =========  ================  ===============  ===============  =========
+Corner  CPU (min)  q_settle_max_ns   q_settle_min_ns  aperture_ps      decisions
+======  =========  ================  ===============  ===============  =========
+ss      1.5, 1.0   0.844, 0.852      0.523, 0.523     -59.10, -59.08   0, 0
+ff      1.5, 1.0   0.494, 0.492      0.294, 0.294     -25.41, -25.44   0, 0
+======  =========  ================  ===============  ===============  =========
+
+Every figure stays on its side of its limit, and the latest settling moves by
+at most 9 ps, as the fine grid's place against the boundary explains at tt.

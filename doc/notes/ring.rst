@@ -1586,3 +1586,49 @@ chain and reads 0.5 MHz fast after either start, because the plates of the bit
 that the step opens settle through their pull-ups. The fix belongs to the
 plates' settling in the sweep (a start that presets the open plates, or a
 longer first wait), and the check stays open.
+
+11 Start-up bench run time
+--------------------------
+
+The start-up bench runs five decks at each corner. The sequence and latched
+runs hold the ring still for their first 155 and 145 ns, and that held part
+runs as a deck of its own whose end state starts the running part at the
+ring's step (Regulator, DAC and reference notes, section 19). The held part's
+step cap is now 500 ps in place of 100 ps. It only bounds the solver's own
+step, which the truncation error still shortens around the enables and the
+start pulse, and the check of a still ph0 over the last 10 ns before the
+split is unchanged. The running parts and the settled run keep 50 steps a period.
+
+The table gives the bench's CPU and figures on the extracted ring, from
+``signoff sim -j 1 signoff/laneclock.toml startup --corner tt`` (one run at
+a time, the tt run and the row's run at tt and -40 C), with other
+simulations on the machine.
+
+=======  =========  =========  ===============  ================  ================
+Commit   Run        CPU (min)  ring_start (ns)  latch_start (ns)  first sample (%)
+=======  =========  =========  ===============  ================  ================
+3460a53  tt         1.7        170.281          161.396           7.190
+3460a53  tt, -40 C  1.5        169.815          161.579           6.435
+0e312a0  tt         1.2        170.279          161.396           7.190
+0e312a0  tt, -40 C  1.3        169.805          161.579           6.431
+=======  =========  =========  ===============  ================  ================
+
+Every figure moves by at most 0.01 ns or 0.004 %. The sequence's running
+part (157.5 ns at about 25 ps) now takes most of the bench's CPU.
+
+At the other corners the bench was run after the change only, in the same
+way, and the next table sets its figures beside those of the clean-clone run
+of 48201cb (before, then after), whose CPU was taken under CI's load.
+
+=========  ================  ===============  ================  ================  ================
+Run        CPU before (min)  CPU after (min)  ring_start (ns)   latch_start (ns)  first sample (%)
+=========  ================  ===============  ================  ================  ================
+ss         2.0               1.3              171.842, 171.841  163.102, 163.102  6.857, 6.855
+ss, -40 C  1.7               1.1              175.041, 175.091  163.539, 163.539  4.278, 4.278
+ff         2.2               1.5              170.090, 170.089  160.406, 160.406  6.730, 6.732
+=========  ================  ===============  ================  ================  ================
+
+Every figure stays on its side of its limit. The start at ss and -40 C moved
+by 0.05 ns, the largest move, which is 0.03 % of the figure and 25 ns from
+the 200 ns limit. The row's run at ff and -40 C repeats the ff corner itself
+and took 1.3 minutes.
