@@ -46,7 +46,10 @@ PLAN = {
     "ff": (9,  0.72e6),
 }
 
-TOLERANCE = 0.003                   # off target before the code is corrected
+# A check run within ACCEPT of the target ends the search, because the
+# benches' figures do not follow the frequency at that scale. The band
+# choice still takes the code estimated for the target itself.
+TOLERANCE = 0.01                    # off target before the code is corrected
 ACCEPT = 0.01                       # off target that voids a bench
 CORRECTIONS = 2
 
@@ -253,7 +256,7 @@ def find(corner, folder, code_run=None):
              f_search[0] / 1e6, band))
 
     # code runs on the chosen band, from the settled search run
-    run, last, ring, levels, amps, volts = _check_runs(
+    run, last, ring, levels, amps, volts, _ = _check_runs(
         corner, folder, code_run, band, order[-1], f_band, DAC_GAIN, ring, levels, amps, volts,
         settled=True)
     return _lock_point(band, last, run, f_band, levels, ring, amps, volts, step)
@@ -281,16 +284,19 @@ def find_from_plan(corner, folder, code_run=None):
     # one needs a code above the search code, because the search keeps the
     # last band that reaches 800 MHz at the search code
     before = planned
-    for _ in range(2):
-        run, last, ring, levels, amps, volts = _check_runs(
-            corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts)
+    for turn in range(2):
+        run, last, ring, levels, amps, volts, needed = _check_runs(
+            corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts,
+            step_back=turn == 0)
         before = band
-        if not below_search(last, band):
+        if not below_search(needed, band):
             break
-        f_band = shifted(run.frequency, band, band - 1) + gain * (SEARCH_CODE - last)
         band -= 1
+        # the planned band's own reading beats the band line across a carry
+        f_band = (f_planned if band == planned
+                  else shifted(run.frequency, band + 1, band) + gain * (SEARCH_CODE - last))
         print("lock point: band %d needs code %d above the search code, band %d taken"
-              % (band + 1, last, band))
+              % (band + 1, needed, band))
     return _lock_point(band, last, run, f_band, levels, ring, amps, volts, step)
 
 
@@ -301,12 +307,15 @@ def below_search(code, band, search=SEARCH_CODE):
 
 
 def _check_runs(corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts,
-                settled=False):
+                settled=False, step_back=False):
     """Code runs on band until it is within TOLERANCE of 800 MHz.
 
     f_band is the band's frequency at the search code. Where it comes from a
     settled run it joins the secant; otherwise corrections take gain from
-    the first check run and the secant through the last two after it."""
+    the first check run and the secant through the last two after it. With
+    step_back the runs stop as soon as the band needs a code above the
+    search code. Returns the last run and its state, and the code estimated
+    for 800 MHz."""
     history = [(SEARCH_CODE, f_band)] if settled else []
     code = next_code([SEARCH_CODE], [f_band], gain=gain)
     for _ in range(1 + CORRECTIONS):
@@ -318,13 +327,13 @@ def _check_runs(corner, folder, code_run, band, before, f_band, gain, ring, leve
             amps, volts = run.amps, run.volts
         history = [entry for entry in history if entry[0] != code] + [(code, run.frequency)]
         print("lock point: band %d at code %d %.2f MHz" % (band, code, run.frequency / 1e6))
-        if abs(run.frequency / TARGET - 1) <= TOLERANCE:
+        needed = next_code(*zip(*history), gain=gain)
+        if abs(run.frequency / TARGET - 1) <= TOLERANCE or needed == code:
             break
-        following = next_code(*zip(*history), gain=gain)
-        if following == code:
+        if step_back and below_search(needed, band):
             break
-        code = following
-    return run, last, ring, levels, amps, volts
+        code = needed
+    return run, last, ring, levels, amps, volts, needed
 
 
 def _setup(corner, folder, code_run):

@@ -327,3 +327,42 @@ def test_find_from_plan_steps_back_a_band_that_needs_a_code_above_the_search_cod
     assert point.code <= lockpoint.SEARCH_CODE
     assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
     assert [band for band, _, _ in seen][0] == expected + 1 and seen[-1][0] == expected
+
+
+def test_step_back_stops_on_the_first_run_that_needs_a_code_above_the_search_code(monkeypatch):
+    ring, seen = SteepRing(0.8407e-9, 0.6e6), []
+    expected = max(b for b in range(32) if ring.frequency(b, lockpoint.SEARCH_CODE) >= lockpoint.TARGET)
+    monkeypatch.setattr(lockpoint, "_run", ring.run)
+    monkeypatch.setattr(lockpoint, "regulator_levels",
+                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
+    point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
+    assert [band for band, _, _ in seen].count(expected + 1) == 1
+    assert len(seen) == 2 and point.band == expected
+
+
+class NearRing(Ring):
+    """Ring whose band above the planned one lands within the tolerance at
+    its first code but needs a code above the search code."""
+
+    def frequency(self, band, code):
+        band = np.asarray(band)
+        slow = np.where(band > lockpoint.PLAN["tt"][0], 0.006, 0.0)
+        return (bank(band, self.base) * (1 - slow)
+                + self.gain * (code - lockpoint.SEARCH_CODE))
+
+
+def test_a_run_within_the_tolerance_still_steps_back_a_band(monkeypatch):
+    planned = lockpoint.PLAN["tt"][0]
+    # band planned + 1 reads 0.3 % above 800 MHz on the band line at the search code
+    base = 1 / (800e6 * 1.003 * (1 + 0.032 * (planned + 1)))
+    ring, seen = NearRing(base, 0.6e6), []
+    assert ring.frequency(planned + 1, lockpoint.SEARCH_CODE) < lockpoint.TARGET
+    assert ring.frequency(planned, lockpoint.SEARCH_CODE) > lockpoint.TARGET
+    monkeypatch.setattr(lockpoint, "_run", ring.run)
+    monkeypatch.setattr(lockpoint, "regulator_levels",
+                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
+    point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
+    assert seen[0][0] == planned + 1
+    assert abs(ring.frequency(planned + 1, seen[0][1]) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
+    # back on the planned band, its own first reading sets the code
+    assert point.band == planned and len(seen) == 2
