@@ -36,15 +36,26 @@ LEAD = 1e-9                         # code run, start to its mean
 # band 7, code 260)
 STEPS = 50
 
-# Nominal lock band and DAC gain (Hz a code) of each process on the
-# re-centred extracted ring (ring notes, section 8), from the power bench at
-# tt and ff and the model bench at ss without mismatch. Both are first
-# guesses, and a ring that has moved costs a correction run.
+# Nominal plan of each process on the re-centred extracted ring (ring notes,
+# sections 8 and 9): the band that the search keeps, the DAC gain near
+# 800 MHz (Hz a code), the code that puts that band at 800 MHz, and the step
+# from that band to the one above at the search code, as a share of the
+# frequency (None takes the band line). tt and ss sit just below a carry of
+# the bank, where the step is larger than the band line gives. All are first
+# guesses, and a ring that has moved costs a check run.
 PLAN = {
-    "tt": (7,  0.57e6),
-    "ss": (3,  0.46e6),
-    "ff": (9,  0.72e6),
+    "tt": (7,  0.57e6, 234, 0.040),
+    "ss": (3,  0.46e6, 225, 0.040),
+    "ff": (10, 0.72e6, 264, None),
 }
+
+# The first run starts from the held ring and reads it 0.16 to 0.55 % fast
+# (tt, band 7), so its frequency is taken FIRST_BIAS low. A first run on the
+# planned band within FIRST_ACCEPT of the target after that is the lock
+# point of a bench without its own check run, which keeps the settled ring
+# well within ACCEPT.
+FIRST_BIAS = 0.004
+FIRST_ACCEPT = 0.004
 
 # A check run within ACCEPT of the target ends the search, because the
 # benches' figures do not follow the frequency at that scale. The band
@@ -265,39 +276,78 @@ def find(corner, folder, code_run=None):
 def find_from_plan(corner, folder, code_run=None):
     """Lock point of word 8 from the nominal plan of the corner's process.
 
-    One load run on the planned band at the search code chooses the band,
-    and code_run, as in find, is the check run at the code for 800 MHz. A
+    One load run on the planned band at the planned code chooses the band.
+    Without code_run that run is the lock point where it lands on the band
+    that the search keeps and within FIRST_ACCEPT of 800 MHz; otherwise
+    code_run, as in find, is the check run at the code for 800 MHz. A
     process without a plan takes the full search of find."""
     if corner.process not in PLAN:
         return find(corner, folder, code_run)
+    own_run = code_run is not None
     folder, step, code_run = _setup(corner, folder, code_run)
-    planned, gain = PLAN[corner.process]
+    planned, gain, planned_code, step_up = PLAN[corner.process]
 
-    # planned band at the search code, held ring on a typical load
-    ring, levels, f_planned, amps, volts = _first_run(corner, folder, planned, step)
-    band = first_band(f_planned, planned)
-    f_band = shifted(f_planned, planned, band)
-    print("lock point: band %d at code %d %.1f MHz, band %d chosen"
-          % (planned, SEARCH_CODE, f_planned / 1e6, band))
+    # planned band at the planned code, held ring on a typical load
+    first = _first_run(corner, folder, planned, step, planned_code)
+    ring, levels, f_planned, amps, volts = first
+    f_settled = f_planned / (1 + FIRST_BIAS)
+    f_search = f_settled + gain * (SEARCH_CODE - planned_code)
+    band, f_band = plan_band(f_search, planned, step_up)
+    print("lock point: band %d at code %d %.1f MHz, taken as %.1f MHz and %.1f MHz at the search code, "
+          "band %d chosen" % (planned, planned_code, f_planned / 1e6, f_settled / 1e6, f_search / 1e6, band))
 
     # check runs on the chosen band, and on the band below where the chosen
     # one needs a code above the search code, because the search keeps the
     # last band that reaches 800 MHz at the search code
     before = planned
     for turn in range(2):
+        if band == planned and not own_run and not missed(f_settled, accept=FIRST_ACCEPT):
+            return _from_first(corner, folder, band, planned_code, f_search, first, step)
         run, last, ring, levels, amps, volts, needed = _check_runs(
             corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts,
             step_back=turn == 0)
         before = band
-        if not below_search(needed, band):
+        if turn == 1 or not below_search(needed, band):
             break
         band -= 1
-        # the planned band's own reading beats the band line across a carry
-        f_band = (f_planned if band == planned
-                  else shifted(run.frequency, band + 1, band) + gain * (SEARCH_CODE - last))
         print("lock point: band %d needs code %d above the search code, band %d taken"
               % (band + 1, needed, band))
+        # the planned band's own reading beats the band line across a carry
+        if band == planned:
+            f_band = f_search
+            if not own_run:
+                (ring, _, _, amps, volts), before = first, planned
+        else:
+            f_band = shifted(run.frequency, band + 1, band) + gain * (SEARCH_CODE - last)
     return _lock_point(band, last, run, f_band, levels, ring, amps, volts, step)
+
+
+def plan_band(f_search, planned, step_up=None, target=TARGET):
+    """Band that the search keeps, and its frequency at the search code,
+    from the planned band's frequency there. step_up is the step to the
+    band above as a share of the frequency, or None for the band line."""
+    if not (np.isfinite(f_search) and f_search > 0):
+        raise measure.MeasureError("frequency at the search code must be positive")
+    if step_up is None or f_search < target:
+        band = first_band(f_search, planned, target)
+        return band, shifted(f_search, planned, band)
+    if not step_up > 0:
+        raise measure.MeasureError("the step to the band above must be positive")
+    above = f_search / (1 + step_up)
+    if planned == BANDS - 2 or above < target:
+        return planned, f_search
+    band = first_band(above, planned + 1, target)
+    return band, shifted(above, planned + 1, band)
+
+
+def _from_first(corner, folder, band, code, f_search, first, step):
+    """Lock point from the first run, with the regulator at its load."""
+    ring, levels, frequency, amps, volts = first
+    levels = regulator_levels(corner, code, folder, "lock_regulator_b%02d_c%03d" % (band, code),
+                              amps, volts, levels)
+    print("lock point: band %d at code %d %.2f MHz in the first run" % (band, code, frequency / 1e6))
+    point = running.Point(levels, ring, frequency, amps, volts, step)
+    return LockPoint(band, code, frequency, f_search, point, None)
 
 
 def below_search(code, band, search=SEARCH_CODE):
@@ -345,12 +395,12 @@ def _setup(corner, folder, code_run):
     return folder, 1 / (STEPS * TARGET), code_run
 
 
-def _first_run(corner, folder, band, step):
-    """Held ring on a typical load, band at the search code: ring nodes,
-    regulator levels, frequency, current and vreg."""
-    levels = regulator_levels(corner, SEARCH_CODE, folder, "lock_regulator0", *TYPICAL_LOAD)
+def _first_run(corner, folder, band, step, code=SEARCH_CODE):
+    """Held ring on a typical load, band at code: ring nodes, regulator
+    levels, frequency, current and vreg."""
+    levels = regulator_levels(corner, code, folder, "lock_regulator0", *TYPICAL_LOAD)
     stop, since = FIRST_RUN
-    ring, t, vreg, current, clock = _run(corner, [(0, band)], SEARCH_CODE, folder, "lock_first",
+    ring, t, vreg, current, clock = _run(corner, [(0, band)], code, folder, "lock_first",
                                          stop, step, levels, None)
     frequency, amps, volts = _mean(corner, t, vreg, current, clock, since, stop)
     return ring, levels, frequency, amps, volts

@@ -272,7 +272,7 @@ def test_find_from_plan_locks_on_the_search_band(monkeypatch, base, gain):
     assert point.band == expected
     assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
     assert [name for name, _, _ in ring.runs] == ["lock_first"]
-    assert ring.runs[0][1:] == ([lockpoint.PLAN["tt"][0]], lockpoint.SEARCH_CODE)
+    assert ring.runs[0][1:] == ([lockpoint.PLAN["tt"][0]], lockpoint.PLAN["tt"][2])
     assert point.result == "window %d" % len(seen) and len(seen) <= 1 + lockpoint.CORRECTIONS
     # the first window waits for the band to move off the planned one
     assert seen[0][2] == lockpoint.gap(point.band - lockpoint.PLAN["tt"][0])
@@ -290,7 +290,8 @@ def test_find_from_plan_without_a_plan_takes_the_full_search(monkeypatch):
 
 
 def test_find_from_plan_fails_where_no_code_reaches_the_target(monkeypatch):
-    ring = Ring(1.0e-9, 0.01e6)
+    # bands 7 and 8 run at 811 and 790 MHz whatever the code
+    ring = Ring(1 / (811e6 * (1 + 0.032 * 7)), 0.01e6)
     monkeypatch.setattr(lockpoint, "_run", ring.run)
     monkeypatch.setattr(lockpoint, "regulator_levels", lambda *args: {})
     with pytest.raises(MeasureError):
@@ -340,24 +341,23 @@ def test_step_back_stops_on_the_first_run_that_needs_a_code_above_the_search_cod
     assert len(seen) == 2 and point.band == expected
 
 
-class NearRing(Ring):
-    """Ring whose band above the planned one lands within the tolerance at
-    its first code but needs a code above the search code."""
+class TableRing(Ring):
+    """Ring with the given frequencies at the search code on some bands."""
+
+    def __init__(self, table, base=1.0e-9, gain=0.6e6):
+        super().__init__(base, gain)
+        self.table = table
 
     def frequency(self, band, code):
         band = np.asarray(band)
-        slow = np.where(band > lockpoint.PLAN["tt"][0], 0.006, 0.0)
-        return (bank(band, self.base) * (1 - slow)
-                + self.gain * (code - lockpoint.SEARCH_CODE))
+        at_search = np.vectorize(lambda b: self.table.get(int(b), bank(b, self.base)))(band)
+        return at_search + self.gain * (code - lockpoint.SEARCH_CODE)
 
 
 def test_a_run_within_the_tolerance_still_steps_back_a_band(monkeypatch):
     planned = lockpoint.PLAN["tt"][0]
-    # band planned + 1 reads 0.3 % above 800 MHz on the band line at the search code
-    base = 1 / (800e6 * 1.003 * (1 + 0.032 * (planned + 1)))
-    ring, seen = NearRing(base, 0.6e6), []
-    assert ring.frequency(planned + 1, lockpoint.SEARCH_CODE) < lockpoint.TARGET
-    assert ring.frequency(planned, lockpoint.SEARCH_CODE) > lockpoint.TARGET
+    # the plan's step puts band planned + 1 at 803.5 MHz, but it runs at 797 MHz
+    ring, seen = TableRing({planned: 840e6, planned + 1: 797e6}), []
     monkeypatch.setattr(lockpoint, "_run", ring.run)
     monkeypatch.setattr(lockpoint, "regulator_levels",
                         lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
@@ -366,3 +366,72 @@ def test_a_run_within_the_tolerance_still_steps_back_a_band(monkeypatch):
     assert abs(ring.frequency(planned + 1, seen[0][1]) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
     # back on the planned band, its own first reading sets the code
     assert point.band == planned and len(seen) == 2
+    assert abs(point.frequency / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
+
+
+# ---------------------------------------------------------------- the plan's band and first run
+
+def test_plan_band_takes_the_step_to_the_band_above():
+    # 832 MHz at the search code and a 4 % step put the band above at exactly 800 MHz
+    assert lockpoint.plan_band(831e6, 7, 0.04) == (7, 831e6)
+    band, f = lockpoint.plan_band(833e6, 7, 0.04)
+    assert band == 8 and f == pytest.approx(833e6 / 1.04)
+    # the band line alone puts 821 MHz one band up at 800 MHz
+    assert lockpoint.plan_band(822e6, 7, None)[0] == 8
+    # a slow reading moves down the band line, whatever the step
+    assert lockpoint.plan_band(790e6, 7, 0.04)[0] == lockpoint.plan_band(790e6, 7, None)[0] == 6
+    assert lockpoint.plan_band(790e6, 7, 0.04)[1] == pytest.approx(790e6 * (1 + 0.032 * 7) / (1 + 0.032 * 6))
+
+
+def test_plan_band_garbled_input_fails():
+    for f, step in ((0.0, 0.04), (np.nan, 0.04), (833e6, -0.04), (833e6, 0.0)):
+        with pytest.raises(MeasureError):
+            lockpoint.plan_band(f, 7, step)
+
+
+def test_first_run_is_the_lock_point_without_a_check_run(monkeypatch):
+    planned, gain, code, step_up = lockpoint.PLAN["tt"]
+    # the first run reads 800.5 MHz once its bias is taken off
+    reading = 800.5e6 * (1 + lockpoint.FIRST_BIAS)
+    ring = TableRing({planned: reading + gain * (lockpoint.SEARCH_CODE - code)}, gain=gain)
+    operating = []
+
+    def levels(corner, code, folder, name, amps, volts, guide=None):
+        operating.append((code, amps, volts))
+        return {"code": code}
+
+    monkeypatch.setattr(lockpoint, "_run", ring.run)
+    monkeypatch.setattr(lockpoint, "regulator_levels", levels)
+    point = lockpoint.find_from_plan(Corner(), "folder")
+    assert [name for name, _, _ in ring.runs] == ["lock_first"]
+    assert (point.band, point.code) == (planned, code)
+    assert point.frequency == pytest.approx(reading, rel=2e-3)
+    # the second operating point takes the first run's own load
+    assert len(operating) == 2 and operating[1][0] == code
+    assert operating[1][1:] == pytest.approx((4e-3, 1.4))
+
+
+@pytest.mark.parametrize("offset", [+0.006, -0.006])
+def test_first_run_off_by_more_than_its_limit_takes_a_check_run(monkeypatch, offset):
+    planned, gain, code, step_up = lockpoint.PLAN["tt"]
+    reading = 800e6 * (1 + lockpoint.FIRST_BIAS) * (1 + offset)
+    ring = TableRing({planned: reading + gain * (lockpoint.SEARCH_CODE - code)}, gain=gain)
+    monkeypatch.setattr(lockpoint, "_run", ring.run)
+    monkeypatch.setattr(lockpoint, "regulator_levels",
+                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
+    point = lockpoint.find_from_plan(Corner(), "folder")
+    assert [name for name, _, _ in ring.runs][0] == "lock_first" and len(ring.runs) >= 2
+    assert ring.runs[1][0].startswith("lock_code")
+    assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
+
+
+def test_slow_planned_band_gives_way_to_the_band_below(monkeypatch):
+    planned, gain, code, step_up = lockpoint.PLAN["tt"]
+    # below 800 MHz at the search code, so the search goes on to the band below
+    ring = TableRing({planned: 797e6, planned - 1: 820e6}, gain=gain)
+    monkeypatch.setattr(lockpoint, "_run", ring.run)
+    monkeypatch.setattr(lockpoint, "regulator_levels",
+                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
+    point = lockpoint.find_from_plan(Corner(), "folder")
+    assert point.band == planned - 1 and len(ring.runs) >= 2
+    assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
