@@ -49,11 +49,11 @@ PLAN = {
     "ff": (10, 0.72e6, 264, None),
 }
 
-# The first run starts from the held ring and reads it 0.16 to 0.55 % fast
-# (tt, band 7), so its frequency is taken FIRST_BIAS low. A first run on the
-# planned band within FIRST_ACCEPT of the target after that is the lock
-# point of a bench without its own check run, which keeps the settled ring
-# well within ACCEPT.
+# The first run starts from the held ring and reads it 0.2 to 0.6 % faster
+# than the settled ring at the same code (tt, ss and ff), so its frequency is
+# taken FIRST_BIAS low. A first run on the planned band within FIRST_ACCEPT
+# of the target after that is the lock point of a bench without its own
+# check run, which keeps the settled ring within ACCEPT.
 FIRST_BIAS = 0.004
 FIRST_ACCEPT = 0.004
 

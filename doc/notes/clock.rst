@@ -216,3 +216,73 @@ ff      bb5e6db     64.8     0.498             0.294            -25.10       0
 The metastable window is 0 ps in every run. The bench stays above its aim
 of 1 minute of CPU a corner at tt. The next lever is one ngspice process for
 the three passes, which would save two loads of the models (about 3 s each).
+
+5 Power and spacing bench run time
+----------------------------------
+
+The power and spacing benches find the lock point of word 8 as the ring
+notes describe (sections 9 and 10). The power bench now takes it from the
+first load run where that run lands on the planned band within 0.4 % of
+800 MHz, so three decks come before the power deck in place of ten at tt.
+The power deck itself is unchanged and takes about 20 s of CPU at tt.
+
+The power figures are given in the next table (extracted ring, ``signoff
+sim`` at one corner with one core, on a machine that carried other
+simulations with a load average of 7 to 9 on eight cores).
+
+=============  =========  =========  =========  =========
+figure         tt before  tt         ss         ff
+=============  =========  =========  =========  =========
+commit         3460a53    d6384cd    d6384cd    d6384cd
+band, code     7, 234     7, 234     3, 225     10, 264
+f_mhz          800.00     798.24     797.66     797.25
+ring_mw        6.287      6.265      5.883      6.354
+regulator_mw   1.621      1.612      1.574      1.728
+dac_bias_mw    1.695      1.694      1.687      1.801
+buffers_mw     2.441      2.433      2.253      2.699
+samplers_mw    0.168      0.167      0.157      0.192
+counter_mw     0.001      0.001      0.001      0.071
+total_mw       12.213     12.173     11.556     12.844
+CPU (min)      0.9        0.5        0.4        1.1
+=============  =========  =========  =========  =========
+
+At tt the lock point keeps its band and code, and the total falls by
+0.04 mW. The deck now starts from the first run's ring nodes and the
+regulator's operating point at that run's load, which was still settling,
+and in the 11 ns of the deck the ring runs 0.22 % slower than from a check
+run. At ss the run of c3153b8 gave 11.56 mW at the same band and code
+(ring notes, section 9.1). No run of the power bench at ff was made on the
+re-centred ring before. Every total stays far within the 22 mW row, and
+every window within 1 % of 800 MHz.
+
+The spacing bench keeps its window as the lock point's check run. A check
+run within 1 % of 800 MHz now ends the search, and a band that needs a code
+above the search code gives way after one run, so the 30 samples at tt ran
+41 windows in place of 74. The figures are given in the next table
+(extracted ring, ``signoff sim --samples 30`` with two cores, the CPU the
+sum of what each sample printed). The run before is the clean-clone run of
+48201cb under CI's load, whose lock point is that of 3460a53.
+
+=======  =========  ================  ==============  =========  ==============
+commit   windows    f_mhz             error_ps        worst      CPU (min)
+=======  =========  ================  ==============  =========  ==============
+48201cb  74         797.60 to 802.00  1.547 to 5.362  sample 26  15.4
+d6384cd  41         792.62 to 806.63  1.329 to 5.863  sample 26  9.0
+=======  =========  ================  ==============  =========  ==============
+
+Every sample stays within the 10 ps row. The error of a sample moved by
+0.17 ps in size on average and by up to 0.67 ps, because its window runs at
+another code and from another start. Sample 26 locked at code 217 in place
+of 215 and moved from 5.362 to 5.863 ps, and sample 2, at code 227 in place
+of 223, from 5.167 to 4.502 ps. The same sample gave 5.001 ps at code 225
+and 4.514 ps at code 221 in runs of three samples made while the lock point
+was changed, so a sample's figure carries about half a picosecond that
+follows the window's code and start, not the mismatch.
+
+A sample still takes about 18 s of CPU against the 8 s that 4 minutes for
+30 samples allow. Every sample pays the regulator's first operating point
+(2 s, with gmin stepping), the first load run (5 to 6 s) and an operating
+point and window for each check run (about 1 and 7 s). Each chain deck
+spends about 2 s on loading and expanding its netlist, and four Newton
+iterations a time point at the rest, so fewer decks alone cannot reach the
+aim.

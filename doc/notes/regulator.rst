@@ -927,3 +927,82 @@ The quiet twin and the toned runs were kept as four decks. Four copies of
 the circuit in one deck would save three model loads against about 100 s of
 CPU in each window, and would run the four windows on one core in place of
 two. The cost of a model load was not measured.
+
+23 Supply bench run time
+------------------------
+
+The supply bench now takes its lock point from the first load run where
+that run lands on the planned band within 0.4 % of 800 MHz (ring notes,
+section 10), so three decks come before the windows in place of ten at tt
+and ss. The four windows are unchanged and take about 95 % of the bench's
+CPU. Each is a deck of its own with 220 ns at 100 steps a cycle.
+
+The figures and CPU are given in the next table (extracted ring, ``signoff
+sim`` at one corner with two workers, on a machine that carried other
+simulations with a load average of 7 to 9 on eight cores). The columns of
+48201cb are those of the clean-clone run under CI's load.
+
+======================  =========  =========  =========  =========  =========  =========
+figure                  tt before  tt         ss before  ss         ff before  ff
+======================  =========  =========  =========  =========  =========  =========
+commit                  3460a53    d6384cd    48201cb    d6384cd    48201cb    d6384cd
+band, code              7, 234     7, 234     3, 225     3, 225     10, 264    10, 264
+quiet twin (MHz)        799.22     799.21     798.77     798.77     799.16     799.16
+jitter_pp_ps            8.638      8.752      10.695     10.767     17.656     17.617
+regulator_rail_pp_ps    9.545      9.587      11.516     11.544     18.786     18.564
+buffer_rail_pp_ps       1.647      1.753      1.885      1.850      2.032      1.827
+drift, whole rail (ps)  -0.138     -0.143     +0.013     +0.010     -0.055     -0.052
+CPU (min)               10.4       9.4        11.1       8.6        13.1       11.4
+======================  =========  =========  =========  =========  =========  =========
+
+The lock point is the same band and code as before at every corner, and the
+quiet twin runs within 0.01 MHz of its former frequency. The tone parts
+agree within 0.03 ps (8.659, 9.510 and 1.675 ps against 8.670, 9.533 and
+1.672 ps at tt, 10.621, 11.427 and 1.858 ps against 10.608, 11.422 and
+1.858 ps at ss, 17.275, 18.432 and 1.385 ps against 17.295, 18.434 and
+1.371 ps at ff). The totals move by -0.22 to +0.11 ps, the most on the
+buffer rail at ff (2.032 to 1.827 ps), where the total exceeds the tone
+part by about 0.45 ps. The twin and the toned runs now start from the first
+run's ring nodes and the regulator's operating point at that run's load,
+which was still settling, and what remains outside the tone follows that
+start edge by edge. Every figure keeps its side of its limit.
+
+The lock point's code moves the figures more than that. An earlier setting
+of the plan locked tt at code 237 (800.95 MHz), where the tone parts fell
+to 8.127, 8.986 and 1.675 ps and the totals to 8.185, 8.981 and 1.775 ps,
+so three codes move the regulator's path by about 0.5 ps while the buffer
+rail stays. The planned codes are therefore those of the search's last
+check runs, so that the figures are compared at the same code.
+
+The lock point's CPU at tt fell from 32 to 9 s (ring notes, section 10),
+which the machine's load hides in the bench's total. The levers for the
+windows were measured as follows, and none was kept.
+
+* The quiet twin and the three toned copies in one netlist, each copy a
+  subcircuit on rails of its own (tt, code 234, 50 steps a cycle, one
+  ngspice run with ``rusage``). Subcircuit expansion took 56.5 s and
+  parsing 18.6 s, against about 1.2 and 0.4 s for one copy alone, and the
+  run took 584 s of CPU, about what the four decks at 100 steps took in
+  the run of 3460a53. The shared time axis did not rescue the coarse step:
+  the whole rail read 10.11 ps and the regulator rail 10.85 ps, against
+  8.64 and 9.54 ps.
+* The quiet twin left out, with each toned run against a straight line
+  through the twin's own edges (the records of the run of 3460a53). The
+  twin's edges depart from a line by 0.49 ps peak to peak and from a
+  parabola by 0.24 ps, and the buffer rail moved from 1.647 to 1.909 ps,
+  so the twin stays.
+* The whole-rail run replaced by the sum of the regulator-rail and
+  buffer-rail shifts, edge by edge (same records). The sum read 8.576 ps
+  against 8.638 ps measured, with 0.23 ps peak to peak between them, which
+  the tone on vdd (the dummy loads) and the rails acting together must
+  account for. The run stays, because its error at ff is not known.
+* Device bypass (``.option bypass=1``) cut the Newton iterations of a load
+  run by 4 % (1813 against 1893), a gain that the machine's load hid, so
+  it was not kept.
+
+The bench therefore stays near 10 minutes of CPU a corner, against its aim
+of 3. A window's CPU goes into device evaluation (about 75 % of the
+analysis time in the runs above), at about four Newton iterations a time
+point, so the remaining levers are the 120 ns lead and the window of two
+tone periods, which the settling of section 21 sets. A step between 50 and
+100 a cycle was not tried.

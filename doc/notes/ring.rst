@@ -1264,3 +1264,76 @@ code 225 (799.1 MHz, 11.56 mW), where the model bench locks word 8 on band 3
 at code 232 (``signoff sim signoff/laneclock.toml power --corner ss`` on
 8d335ec, and again on c3153b8 with the same figure). The plan's bands were
 moved to those of the re-centred ring (7, 3 and 9 at tt, ss and ff).
+
+10 Lock point in one load run
+-----------------------------
+
+The plan of section 9 now also holds, for each process, the code that puts
+the planned band at 800 MHz and, at tt and ss, the step from the planned
+band to the band above at the search code. The first load run (8 ns from
+the held ring, averaged over its last 4 ns) runs on the planned band at the
+planned code in place of the search code. The regulator is still settling
+from the held start there, and the run reads the ring 0.41 % fast at tt and
+code 234 against the supply bench's quiet twin at the same code (802.48
+against 799.21 MHz), so its reading is taken 0.4 % low. The plan's gain
+then moves the reading to the search code, where the band is chosen as
+follows.
+
+* Below 800 MHz, the band line of section 7 places a lower band.
+* Where the band above, one plan step slower, still reaches 800 MHz, the
+  band line from that band places the band.
+* Otherwise the planned band is kept.
+
+A bench without a check run of its own (power and supply) takes the first
+run as the lock point when the planned band is kept and the corrected
+reading lies within 0.4 % of 800 MHz. Only the regulator's operating point
+at the run's mean load is added, and the first run's ring nodes start the
+bench's own deck. In every other case check runs follow as in section 9,
+with three changes.
+
+* A check run within 1 % of 800 MHz ends the runs, where 0.3 % did before,
+  because no figure of these benches follows the frequency at that scale.
+* The band choice takes the code estimated for 800 MHz from the check runs,
+  not the code last run, so a run that lands within 1 % below the search
+  code can still give way to the band below.
+* A band whose estimated code lies above the search code gives way after
+  its first check run. Where the band below is the planned one, its own
+  first reading sets the code in place of the band line.
+
+The step of 4.0 % comes from the check runs of the clean-clone run of
+48201cb (secant through each band's two runs): band 7 at 822.4 MHz and
+band 8 at 790.4 MHz at the search code at tt, and band 3 at 822.4 MHz and
+band 4 at 790.2 MHz at ss. The band line gives 2.6 % for both steps,
+because each crosses a carry of the bank (section 8), so the run of 48201cb
+chose band 8 at tt and band 4 at ss and spent two check runs on each before
+it gave way. At ff the plan now starts on band 10, where that run ended.
+The planned codes (234, 225 and 264) are those of its last check runs.
+
+The decks of the lock point are given in the next table (extracted ring).
+The CPU of each deck was read from the children's resource use around each
+ngspice run of the power bench at tt, run alone with the corner's header
+and cells of ``signoff sim``, and the other rows count the decks that the
+benches wrote.
+
+=======  ======  =======  ===============================  =====  =======
+bench    corner  commit   lock point                       decks  CPU (s)
+=======  ======  =======  ===============================  =====  =======
+power    tt      3460a53  band 7, code 234, 799.59 MHz     10     32.2
+power    tt      d6384cd  band 7, code 234, 802.48 MHz     3      8.7
+supply   ss      48201cb  band 3, code 225, 799.09 MHz     10
+supply   ss      d6384cd  band 3, code 225, 803.21 MHz     3
+supply   ff      48201cb  band 10, code 264, 798.51 MHz    4
+supply   ff      d6384cd  band 10, code 264, 800.81 MHz    3
+=======  ======  =======  ===============================  =====  =======
+
+The frequencies after the change are first-run readings, 0.21 to 0.56 %
+above the supply bench's quiet twin at the same code. Every bench locked on the band and code
+of the run before, and its own deck runs within 1 % of 800 MHz (clock
+notes, section 5, and regulator notes, section 23).
+
+The spacing bench keeps its window as the check run, because its figure
+must come from a running start. Over the 30 samples at tt the check runs
+fell from 74 (1 to 5 a sample) in the clean-clone run of 48201cb to 41 (1 to
+3 a sample) on d6384cd, and 20 samples locked at their first window. The
+lock points now lie from 792.6 to 806.6 MHz, where they lay from 797.6 to
+802.0 MHz. The spacing figures are given in the clock notes (section 5).
