@@ -50,12 +50,11 @@ PLAN = {
 }
 
 # The first run starts from the held ring and reads it 0.2 to 0.6 % faster
-# than the settled ring at the same code (tt, ss and ff), so its frequency is
-# taken FIRST_BIAS low. A first run on the planned band within FIRST_ACCEPT
-# of the target after that is the lock point of a bench without its own
-# check run, which keeps the settled ring within ACCEPT.
+# than the settled ring at the same code at tt, ss and ff, so its frequency
+# is taken FIRST_BIAS low for the band choice and the first check code. It
+# never stands as the lock point, because at ff, 125 C and 1.71 V it read
+# 0.8 % slow and at ss and -40 C 2 % fast.
 FIRST_BIAS = 0.004
-FIRST_ACCEPT = 0.004
 
 # A check run within ACCEPT of the target ends the search, because the
 # benches' figures do not follow the frequency at that scale. The band
@@ -276,20 +275,16 @@ def find(corner, folder, code_run=None):
 def find_from_plan(corner, folder, code_run=None):
     """Lock point of word 8 from the nominal plan of the corner's process.
 
-    One load run on the planned band at the planned code chooses the band.
-    Without code_run that run is the lock point where it lands on the band
-    that the search keeps and within FIRST_ACCEPT of 800 MHz; otherwise
-    code_run, as in find, is the check run at the code for 800 MHz. A
+    One load run on the planned band at the planned code chooses the band,
+    and code_run, as in find, is the check run at the code for 800 MHz. A
     process without a plan takes the full search of find."""
     if corner.process not in PLAN:
         return find(corner, folder, code_run)
-    own_run = code_run is not None
     folder, step, code_run = _setup(corner, folder, code_run)
     planned, gain, planned_code, step_up = PLAN[corner.process]
 
     # planned band at the planned code, held ring on a typical load
-    first = _first_run(corner, folder, planned, step, planned_code)
-    ring, levels, f_planned, amps, volts = first
+    ring, levels, f_planned, amps, volts = _first_run(corner, folder, planned, step, planned_code)
     f_settled = f_planned / (1 + FIRST_BIAS)
     f_search = f_settled + gain * (SEARCH_CODE - planned_code)
     band, f_band = plan_band(f_search, planned, step_up)
@@ -301,8 +296,6 @@ def find_from_plan(corner, folder, code_run=None):
     # last band that reaches 800 MHz at the search code
     before = planned
     for turn in range(2):
-        if band == planned and not own_run and not missed(f_settled, accept=FIRST_ACCEPT):
-            return _from_first(corner, folder, band, planned_code, f_search, first, step)
         run, last, ring, levels, amps, volts, needed = _check_runs(
             corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts,
             step_back=turn == 0)
@@ -313,12 +306,8 @@ def find_from_plan(corner, folder, code_run=None):
         print("lock point: band %d needs code %d above the search code, band %d taken"
               % (band + 1, needed, band))
         # the planned band's own reading beats the band line across a carry
-        if band == planned:
-            f_band = f_search
-            if not own_run:
-                (ring, _, _, amps, volts), before = first, planned
-        else:
-            f_band = shifted(run.frequency, band + 1, band) + gain * (SEARCH_CODE - last)
+        f_band = (f_search if band == planned
+                  else shifted(run.frequency, band + 1, band) + gain * (SEARCH_CODE - last))
     return _lock_point(band, last, run, f_band, levels, ring, amps, volts, step)
 
 
@@ -338,16 +327,6 @@ def plan_band(f_search, planned, step_up=None, target=TARGET):
         return planned, f_search
     band = first_band(above, planned + 1, target)
     return band, shifted(above, planned + 1, band)
-
-
-def _from_first(corner, folder, band, code, f_search, first, step):
-    """Lock point from the first run, with the regulator at its load."""
-    ring, levels, frequency, amps, volts = first
-    levels = regulator_levels(corner, code, folder, "lock_regulator_b%02d_c%03d" % (band, code),
-                              amps, volts, levels)
-    print("lock point: band %d at code %d %.2f MHz in the first run" % (band, code, frequency / 1e6))
-    point = running.Point(levels, ring, frequency, amps, volts, step)
-    return LockPoint(band, code, frequency, f_search, point, None)
 
 
 def below_search(code, band, search=SEARCH_CODE):

@@ -389,10 +389,10 @@ def test_plan_band_garbled_input_fails():
             lockpoint.plan_band(f, 7, step)
 
 
-def test_first_run_is_the_lock_point_without_a_check_run(monkeypatch):
+def test_first_run_on_target_still_takes_one_check_run(monkeypatch):
     planned, gain, code, step_up = lockpoint.PLAN["tt"]
-    # the first run reads 800.5 MHz once its bias is taken off
-    reading = 800.5e6 * (1 + lockpoint.FIRST_BIAS)
+    # the first run reads 800 MHz once its bias is taken off
+    reading = 800e6 * (1 + lockpoint.FIRST_BIAS)
     ring = TableRing({planned: reading + gain * (lockpoint.SEARCH_CODE - code)}, gain=gain)
     operating = []
 
@@ -403,12 +403,10 @@ def test_first_run_is_the_lock_point_without_a_check_run(monkeypatch):
     monkeypatch.setattr(lockpoint, "_run", ring.run)
     monkeypatch.setattr(lockpoint, "regulator_levels", levels)
     point = lockpoint.find_from_plan(Corner(), "folder")
-    assert [name for name, _, _ in ring.runs] == ["lock_first"]
-    assert (point.band, point.code) == (planned, code)
-    assert point.frequency == pytest.approx(reading, rel=2e-3)
-    # the second operating point takes the first run's own load
-    assert len(operating) == 2 and operating[1][0] == code
-    assert operating[1][1:] == pytest.approx((4e-3, 1.4))
+    assert [name for name, _, _ in ring.runs] == ["lock_first", "lock_code%03d" % point.code]
+    assert point.band == planned and abs(point.code - code) <= 1
+    # the check run's operating point takes the first run's own load
+    assert len(operating) == 2 and operating[1][1:] == pytest.approx((4e-3, 1.4))
 
 
 @pytest.mark.parametrize("offset", [+0.006, -0.006])
