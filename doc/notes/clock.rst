@@ -221,10 +221,10 @@ the three passes, which would save two loads of the models (about 3 s each).
 ----------------------------------
 
 The power and spacing benches find the lock point of word 8 as the ring
-notes describe (sections 9 and 10). The power bench now takes it from the
-first load run where that run lands on the planned band within 0.4 % of
-800 MHz, so three decks come before the power deck in place of ten at tt.
-The power deck itself is unchanged and takes about 20 s of CPU at tt.
+notes describe (sections 9 and 10). The lock point now starts from the
+planned code, and at tt one check run follows the first load run, so four
+decks come before the power deck in place of ten. The power deck itself is
+unchanged and takes 14 to 20 s of CPU at tt, as the machine's load varies.
 
 The power figures are given in the next table (extracted ring, ``signoff
 sim`` at one corner with one core, on a machine that carried other
@@ -233,27 +233,27 @@ simulations with a load average of 7 to 9 on eight cores).
 =============  =========  =========  =========  =========
 figure         tt before  tt         ss         ff
 =============  =========  =========  =========  =========
-commit         3460a53    d6384cd    d6384cd    d6384cd
-band, code     7, 234     7, 234     3, 225     10, 264
-f_mhz          800.00     798.24     797.66     797.25
-ring_mw        6.287      6.265      5.883      6.354
-regulator_mw   1.621      1.612      1.574      1.728
-dac_bias_mw    1.695      1.694      1.687      1.801
-buffers_mw     2.441      2.433      2.253      2.699
-samplers_mw    0.168      0.167      0.157      0.192
-counter_mw     0.001      0.001      0.001      0.071
-total_mw       12.213     12.173     11.556     12.844
-CPU (min)      0.9        0.5        0.4        1.1
+commit         3460a53    c0d9263    c0d9263    c0d9263
+band, code     7, 234     7, 235     3, 225     10, 267
+f_mhz          800.00     798.96     797.73     799.43
+ring_mw        6.287      6.277      5.885      6.380
+regulator_mw   1.621      1.605      1.573      1.724
+dac_bias_mw    1.695      1.695      1.687      1.801
+buffers_mw     2.441      2.440      2.259      2.698
+samplers_mw    0.168      0.167      0.149      0.193
+counter_mw     0.001      0.017      0.001      0.001
+total_mw       12.213     12.200     11.554     12.797
+CPU (min)      0.9        0.4        0.4        1.2 
 =============  =========  =========  =========  =========
 
-At tt the lock point keeps its band and code, and the total falls by
-0.04 mW. The deck now starts from the first run's ring nodes and the
-regulator's operating point at that run's load, which was still settling,
-and in the 11 ns of the deck the ring runs 0.22 % slower than from a check
-run. At ss the run of c3153b8 gave 11.56 mW at the same band and code
-(ring notes, section 9.1). No run of the power bench at ff was made on the
-re-centred ring before. Every total stays far within the 22 mW row, and
-every window within 1 % of 800 MHz.
+At tt the check run lands on code 235 in place of 234, and the total falls
+by 0.013 mW. The powered-down counter drew 0.017 mW there in place of
+0.001 mW, and why was not looked into. At ss the run of c3153b8 gave 11.56 mW at the
+same band and code (ring notes, section 9.1). No run of the power bench at
+ff was made on the re-centred ring before. Every total stays far within
+the 22 mW row, and every window within 1 % of 800 MHz. The lock point
+taken from the first run alone (d6384cd, later withdrawn, ring notes,
+section 10) gave 12.173 mW at tt with the window at 798.24 MHz.
 
 The spacing bench keeps its window as the lock point's check run. A check
 run within 1 % of 800 MHz now ends the search, and a band that needs a code

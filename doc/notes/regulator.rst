@@ -931,11 +931,12 @@ two. The cost of a model load was not measured.
 23 Supply bench run time
 ------------------------
 
-The supply bench now takes its lock point from the first load run where
-that run lands on the planned band within 0.4 % of 800 MHz (ring notes,
-section 10), so three decks come before the windows in place of ten at tt
-and ss. The four windows are unchanged and take about 95 % of the bench's
-CPU. Each is a deck of its own with 220 ns at 100 steps a cycle.
+The supply bench's lock point now starts from the planned code, and one
+check run follows the first load run where that run lands on the band that
+the search keeps (ring notes, section 10), so four decks come before the
+windows in place of ten at tt and ss. The four windows are unchanged and
+take about 95 % of the bench's CPU. Each is a deck of its own with 220 ns at
+100 steps a cycle.
 
 The figures and CPU are given in the next table (extracted ring, ``signoff
 sim`` at one corner with two workers, on a machine that carried other
@@ -945,38 +946,39 @@ simulations with a load average of 7 to 9 on eight cores). The columns of
 ======================  =========  =========  =========  =========  =========  =========
 figure                  tt before  tt         ss before  ss         ff before  ff
 ======================  =========  =========  =========  =========  =========  =========
-commit                  3460a53    d6384cd    48201cb    d6384cd    48201cb    d6384cd
-band, code              7, 234     7, 234     3, 225     3, 225     10, 264    10, 264
-quiet twin (MHz)        799.22     799.21     798.77     798.77     799.16     799.16
-jitter_pp_ps            8.638      8.752      10.695     10.767     17.656     17.617
-regulator_rail_pp_ps    9.545      9.587      11.516     11.544     18.786     18.564
-buffer_rail_pp_ps       1.647      1.753      1.885      1.850      2.032      1.827
-drift, whole rail (ps)  -0.138     -0.143     +0.013     +0.010     -0.055     -0.052
-CPU (min)               10.4       9.4        11.1       8.6        13.1       11.4
+commit                  3460a53    c0d9263    48201cb    c0d9263    48201cb    c0d9263
+band, code              7, 234     7, 235     3, 225     3, 225     10, 264    10, 267
+quiet twin (MHz)        799.22     799.79     798.77     798.77     799.16     801.29
+jitter_pp_ps            8.638      8.147      10.695     10.891     17.656     16.523
+regulator_rail_pp_ps    9.545      9.031      11.516     11.714     18.786     18.021
+buffer_rail_pp_ps       1.647      1.742      1.885      1.922      2.032      1.757
+drift, whole rail (ps)  -0.138     -0.161     +0.013     +0.017     -0.055     -0.045
+CPU (min)               10.4       7.8        11.1       8.4        13.1       11.5
 ======================  =========  =========  =========  =========  =========  =========
 
-The lock point is the same band and code as before at every corner, and the
-quiet twin runs within 0.01 MHz of its former frequency. The tone parts
-agree within 0.03 ps (8.659, 9.510 and 1.675 ps against 8.670, 9.533 and
-1.672 ps at tt, 10.621, 11.427 and 1.858 ps against 10.608, 11.422 and
-1.858 ps at ss, 17.275, 18.432 and 1.385 ps against 17.295, 18.434 and
-1.371 ps at ff). The totals move by -0.22 to +0.11 ps, the most on the
-buffer rail at ff (2.032 to 1.827 ps), where the total exceeds the tone
-part by about 0.45 ps. The twin and the toned runs now start from the first
-run's ring nodes and the regulator's operating point at that run's load,
-which was still settling, and what remains outside the tone follows that
-start edge by edge. Every figure keeps its side of its limit.
+The figures follow the lock point's code more than anything else here. At
+tt the check run now lands on code 235 in place of 234, and the whole rail
+and the regulator rail fall by about 0.5 ps, with tone parts of 8.040,
+8.928 and 1.716 ps against 8.670, 9.533 and 1.672 ps. A setting of the plan
+made while the lock point was changed locked tt at code 237 and gave
+8.185, 8.981 and 1.775 ps, close to code 235. The same bench at code 234,
+with the lock point taken from the first run (d6384cd, later withdrawn,
+ring notes, section 10), gave 8.752, 9.587 and 1.753 ps with tone parts
+within 0.03 ps of the run before, and at ss and ff, at the codes of the run
+before, it gave tone parts within 0.02 ps of that run as well. A change of
+one code near 234 thus moves the regulator's path by about 0.5 ps while the
+buffer rail stays. The bench reports the figure at the code where its
+check run lands, and the cause of the step was not looked for. At ss the
+check run lands on the code of the run before, the tone parts agree within
+0.02 ps (10.625, 11.432 and 1.855 ps against 10.608, 11.422 and 1.858 ps),
+and the totals rise by up to 0.20 ps, which the start of the runs, not the
+tone, accounts for. At ff the check run lands on code 267 in place of 264,
+and the whole rail falls by 1.13 ps, the regulator rail by 0.77 ps and the
+buffer rail by 0.28 ps (tone parts 16.526, 17.668 and 1.288 ps against
+17.295, 18.434 and 1.371 ps). Every figure keeps its side of its limit.
 
-The lock point's code moves the figures more than that. An earlier setting
-of the plan locked tt at code 237 (800.95 MHz), where the tone parts fell
-to 8.127, 8.986 and 1.675 ps and the totals to 8.185, 8.981 and 1.775 ps,
-so three codes move the regulator's path by about 0.5 ps while the buffer
-rail stays. The planned codes are therefore those of the search's last
-check runs, so that the figures are compared at the same code.
-
-The lock point's CPU at tt fell from 32 to 9 s (ring notes, section 10),
-which the machine's load hides in the bench's total. The levers for the
-windows were measured as follows, and none was kept.
+The lock point's CPU at tt fell from 32 to 9 s (ring notes, section 10). The levers for the windows were measured as follows, and none was
+kept.
 
 * The quiet twin and the three toned copies in one netlist, each copy a
   subcircuit on rails of its own (tt, code 234, 50 steps a cycle, one
@@ -1000,7 +1002,7 @@ windows were measured as follows, and none was kept.
   run by 4 % (1813 against 1893), a gain that the machine's load hid, so
   it was not kept.
 
-The bench therefore stays near 10 minutes of CPU a corner, against its aim
+The bench therefore stays at 8 to 12 minutes of CPU a corner, against its aim
 of 3. A window's CPU goes into device evaluation (about 75 % of the
 analysis time in the runs above), at about four Newton iterations a time
 point, so the remaining levers are the 120 ns lead and the window of two

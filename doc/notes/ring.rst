@@ -1265,8 +1265,8 @@ at code 232 (``signoff sim signoff/laneclock.toml power --corner ss`` on
 8d335ec, and again on c3153b8 with the same figure). The plan's bands were
 moved to those of the re-centred ring (7, 3 and 9 at tt, ss and ff).
 
-10 Lock point in one load run
------------------------------
+10 Lock point from the planned code
+-----------------------------------
 
 The plan of section 9 now also holds, for each process, the code that puts
 the planned band at 800 MHz and, at tt and ss, the step from the planned
@@ -1284,12 +1284,7 @@ follows.
   band line from that band places the band.
 * Otherwise the planned band is kept.
 
-A bench without a check run of its own (power and supply) takes the first
-run as the lock point when the planned band is kept and the corrected
-reading lies within 0.4 % of 800 MHz. Only the regulator's operating point
-at the run's mean load is added, and the first run's ring nodes start the
-bench's own deck. In every other case check runs follow as in section 9,
-with three changes.
+Check runs then follow as in section 9, with three changes.
 
 * A check run within 1 % of 800 MHz ends the runs, where 0.3 % did before,
   because no figure of these benches follows the frequency at that scale.
@@ -1309,27 +1304,34 @@ chose band 8 at tt and band 4 at ss and spent two check runs on each before
 it gave way. At ff the plan now starts on band 10, where that run ended.
 The planned codes (234, 225 and 264) are those of its last check runs.
 
+A first run within 0.4 % of 800 MHz on the kept band once stood as the lock
+point itself, with only the regulator's operating point at its load added,
+so the power and supply benches ran three decks before their own. That was
+withdrawn after the supply bench's first crossing run, because the first
+run's bias changes with the corner. At ff, 125 C and 1.71 V it read
+802.2 MHz at code 264, taken as 799.0 MHz, and the quiet twin then ran at
+808.4 MHz, so the bench stopped with its frequency 1.05 % off. At ss and
+-40 C it read 799.9 MHz at code 225, where the check run read 786.6 MHz at
+code 232. One check run now always follows the first run.
+
 The decks of the lock point are given in the next table (extracted ring).
 The CPU of each deck was read from the children's resource use around each
 ngspice run of the power bench at tt, run alone with the corner's header
 and cells of ``signoff sim``, and the other rows count the decks that the
-benches wrote.
+benches wrote. The unchanged power deck took 20.0 s in the run before and
+14.1 s in the run after, so the machine's load accounts for about 10 s of
+the fall.
 
 =======  ======  =======  ===============================  =====  =======
 bench    corner  commit   lock point                       decks  CPU (s)
 =======  ======  =======  ===============================  =====  =======
 power    tt      3460a53  band 7, code 234, 799.59 MHz     10     32.2
-power    tt      d6384cd  band 7, code 234, 802.48 MHz     3      8.7
+power    tt      c0d9263  band 7, code 235, 798.49 MHz     4      9.1
 supply   ss      48201cb  band 3, code 225, 799.09 MHz     10
-supply   ss      d6384cd  band 3, code 225, 803.21 MHz     3
+supply   ss      c0d9263  band 3, code 225, 797.36 MHz     4
 supply   ff      48201cb  band 10, code 264, 798.51 MHz    4
-supply   ff      d6384cd  band 10, code 264, 800.81 MHz    3
+supply   ff      c0d9263  band 10, code 267, 799.19 MHz    4
 =======  ======  =======  ===============================  =====  =======
-
-The frequencies after the change are first-run readings, 0.21 to 0.56 %
-above the supply bench's quiet twin at the same code. Every bench locked on the band and code
-of the run before, and its own deck runs within 1 % of 800 MHz (clock
-notes, section 5, and regulator notes, section 23).
 
 The spacing bench keeps its window as the check run, because its figure
 must come from a running start. Over the 30 samples at tt the check runs
@@ -1337,3 +1339,5 @@ fell from 74 (1 to 5 a sample) in the clean-clone run of 48201cb to 41 (1 to
 3 a sample) on d6384cd, and 20 samples locked at their first window. The
 lock points now lie from 792.6 to 806.6 MHz, where they lay from 797.6 to
 802.0 MHz. The spacing figures are given in the clock notes (section 5).
+The withdrawal of the first run as a lock point leaves the spacing bench
+unchanged, because it always ran its window as a check run.
