@@ -56,10 +56,13 @@ PLAN = {
 # 0.8 % slow and at ss and -40 C 2 % fast.
 FIRST_BIAS = 0.004
 
-# A check run within ACCEPT of the target ends the search, because the
-# benches' figures do not follow the frequency at that scale. The band
-# choice still takes the code estimated for the target itself.
-TOLERANCE = 0.01                    # off target before the code is corrected
+# A bench's own check run within ACCEPT of the target ends the search,
+# because the figures do not follow the frequency at that scale. A load run
+# must come within TOLERANCE, because the bench's own deck runs later and
+# must still land within ACCEPT (at ff, 125 C and 1.71 V a check run at
+# 807.4 MHz was followed by a quiet twin at 808.4 MHz). The band choice
+# takes the code estimated for the target itself.
+TOLERANCE = 0.005                   # off target before a load run's code is corrected
 ACCEPT = 0.01                       # off target that voids a bench
 CORRECTIONS = 2
 
@@ -280,6 +283,7 @@ def find_from_plan(corner, folder, code_run=None):
     process without a plan takes the full search of find."""
     if corner.process not in PLAN:
         return find(corner, folder, code_run)
+    tolerance = TOLERANCE if code_run is None else ACCEPT
     folder, step, code_run = _setup(corner, folder, code_run)
     planned, gain, planned_code, step_up = PLAN[corner.process]
 
@@ -298,7 +302,7 @@ def find_from_plan(corner, folder, code_run=None):
     for turn in range(2):
         run, last, ring, levels, amps, volts, needed = _check_runs(
             corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts,
-            step_back=turn == 0)
+            step_back=turn == 0, tolerance=tolerance)
         before = band
         if turn == 1 or not below_search(needed, band):
             break
@@ -336,8 +340,8 @@ def below_search(code, band, search=SEARCH_CODE):
 
 
 def _check_runs(corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts,
-                settled=False, step_back=False):
-    """Code runs on band until it is within TOLERANCE of 800 MHz.
+                settled=False, step_back=False, tolerance=TOLERANCE):
+    """Code runs on band until it is within tolerance of 800 MHz.
 
     f_band is the band's frequency at the search code. Where it comes from a
     settled run it joins the secant; otherwise corrections take gain from
@@ -357,7 +361,7 @@ def _check_runs(corner, folder, code_run, band, before, f_band, gain, ring, leve
         history = [entry for entry in history if entry[0] != code] + [(code, run.frequency)]
         print("lock point: band %d at code %d %.2f MHz" % (band, code, run.frequency / 1e6))
         needed = next_code(*zip(*history), gain=gain)
-        if abs(run.frequency / TARGET - 1) <= TOLERANCE or needed == code:
+        if abs(run.frequency / TARGET - 1) <= tolerance or needed == code:
             break
         if step_back and below_search(needed, band):
             break

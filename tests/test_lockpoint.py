@@ -270,7 +270,7 @@ def test_find_from_plan_locks_on_the_search_band(monkeypatch, base, gain):
     point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
     expected = max(b for b in range(32) if ring.frequency(b, lockpoint.SEARCH_CODE) >= lockpoint.TARGET)
     assert point.band == expected
-    assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
+    assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.ACCEPT
     assert [name for name, _, _ in ring.runs] == ["lock_first"]
     assert ring.runs[0][1:] == ([lockpoint.PLAN["tt"][0]], lockpoint.PLAN["tt"][2])
     assert point.result == "window %d" % len(seen) and len(seen) <= 1 + lockpoint.CORRECTIONS
@@ -326,7 +326,7 @@ def test_find_from_plan_steps_back_a_band_that_needs_a_code_above_the_search_cod
     point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
     assert point.band == expected
     assert point.code <= lockpoint.SEARCH_CODE
-    assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
+    assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.ACCEPT
     assert [band for band, _, _ in seen][0] == expected + 1 and seen[-1][0] == expected
 
 
@@ -363,10 +363,10 @@ def test_a_run_within_the_tolerance_still_steps_back_a_band(monkeypatch):
                         lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
     point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
     assert seen[0][0] == planned + 1
-    assert abs(ring.frequency(planned + 1, seen[0][1]) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
+    assert abs(ring.frequency(planned + 1, seen[0][1]) / lockpoint.TARGET - 1) < lockpoint.ACCEPT
     # back on the planned band, its own first reading sets the code
     assert point.band == planned and len(seen) == 2
-    assert abs(point.frequency / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
+    assert abs(point.frequency / lockpoint.TARGET - 1) < lockpoint.ACCEPT
 
 
 # ---------------------------------------------------------------- the plan's band and first run
@@ -433,3 +433,25 @@ def test_slow_planned_band_gives_way_to_the_band_below(monkeypatch):
     point = lockpoint.find_from_plan(Corner(), "folder")
     assert point.band == planned - 1 and len(ring.runs) >= 2
     assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
+
+
+def test_load_runs_come_closer_than_the_benchs_own_check_runs(monkeypatch):
+    planned, gain, code, step_up = lockpoint.PLAN["tt"]
+    monkeypatch.setattr(lockpoint, "FIRST_BIAS", 0.0)
+    # a flat ring puts the first check run 0.58 % fast
+    table = {planned: 805.6e6 + 0.1e6 * (lockpoint.SEARCH_CODE - code)}
+    monkeypatch.setattr(lockpoint, "regulator_levels",
+                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
+
+    ring = TableRing(table, gain=0.1e6)
+    monkeypatch.setattr(lockpoint, "_run", ring.run)
+    point = lockpoint.find_from_plan(Corner(), "folder")
+    checks = [name for name, _, _ in ring.runs][1:]
+    assert len(checks) == 2
+    assert abs(ring.frequency(planned, int(checks[0][-3:])) / lockpoint.TARGET - 1) > lockpoint.TOLERANCE
+    assert abs(point.frequency / lockpoint.TARGET - 1) <= lockpoint.TOLERANCE
+
+    ring, seen = TableRing(table, gain=0.1e6), []
+    monkeypatch.setattr(lockpoint, "_run", ring.run)
+    point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
+    assert len(seen) == 1 and abs(point.frequency / lockpoint.TARGET - 1) <= lockpoint.ACCEPT
