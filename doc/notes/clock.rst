@@ -228,7 +228,9 @@ unchanged and takes 14 to 20 s of CPU at tt, as the machine's load varies.
 
 The power figures are given in the next table (extracted ring, ``signoff
 sim`` at one corner with one core, on a machine that carried other
-simulations with a load average of 7 to 9 on eight cores).
+simulations with a load average of 7 to 9 on eight cores). The check runs
+of c0d9263 landed within 0.33 % of 800 MHz, so its figures stand for
+8f0b335, which corrects a load run only beyond 0.5 %.
 
 =============  =========  =========  =========  =========
 figure         tt before  tt         ss         ff

@@ -941,7 +941,9 @@ take about 95 % of the bench's CPU. Each is a deck of its own with 220 ns at
 The figures and CPU are given in the next table (extracted ring, ``signoff
 sim`` at one corner with two workers, on a machine that carried other
 simulations with a load average of 7 to 9 on eight cores). The columns of
-48201cb are those of the clean-clone run under CI's load.
+48201cb are those of the clean-clone run under CI's load. The check runs of
+c0d9263 landed within 0.33 % of 800 MHz, so its figures stand for 8f0b335,
+which corrects a load run only beyond 0.5 %.
 
 ======================  =========  =========  =========  =========  =========  =========
 figure                  tt before  tt         ss before  ss         ff before  ff

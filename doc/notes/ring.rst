@@ -1286,8 +1286,11 @@ follows.
 
 Check runs then follow as in section 9, with three changes.
 
-* A check run within 1 % of 800 MHz ends the runs, where 0.3 % did before,
-  because no figure of these benches follows the frequency at that scale.
+* A check run ends the runs within 1 % of 800 MHz where it is the bench's
+  own deck (the spacing window), and within 0.5 % where it is a load run,
+  because the power and supply decks run after it and must land within
+  1 % themselves. 0.3 % did before. No figure of these benches follows the
+  frequency at that scale.
 * The band choice takes the code estimated for 800 MHz from the check runs,
   not the code last run, so a run that lands within 1 % below the search
   code can still give way to the band below.
@@ -1312,7 +1315,12 @@ run's bias changes with the corner. At ff, 125 C and 1.71 V it read
 802.2 MHz at code 264, taken as 799.0 MHz, and the quiet twin then ran at
 808.4 MHz, so the bench stopped with its frequency 1.05 % off. At ss and
 -40 C it read 799.9 MHz at code 225, where the check run read 786.6 MHz at
-code 232. One check run now always follows the first run.
+code 232. One check run now always follows the first run. The same
+crossing then showed that 1 % is too wide for a load run. Its check run
+landed at 807.39 MHz on code 265, where the quiet twin had run at
+808.38 MHz on code 264, so a load run must now land within 0.5 %. Every
+check run of the power and supply benches at tt, ss and ff on c0d9263
+landed within 0.33 %, so those runs stand for commit 8f0b335 as well.
 
 The decks of the lock point are given in the next table (extracted ring).
 The CPU of each deck was read from the children's resource use around each
