@@ -263,7 +263,9 @@ above the search code gives way after one run, so the 30 samples at tt ran
 41 windows in place of 74. The figures are given in the next table
 (extracted ring, ``signoff sim --samples 30`` with two cores, the CPU the
 sum of what each sample printed). The run before is the clean-clone run of
-48201cb under CI's load, whose lock point is that of 3460a53.
+48201cb under CI's load, whose lock point is that of 3460a53. The run
+after is of d6384cd, whose lock point takes the same path as that of
+8f0b335 for a bench with its own check run.
 
 =======  =========  ================  ==============  =========  ==============
 commit   windows    f_mhz             error_ps        worst      CPU (min)

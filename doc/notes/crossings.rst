@@ -386,3 +386,64 @@ at ss_cold, where 800 MHz lies near the fast end. The band step of 34.5 MHz at s
 any run and misses the 30 MHz of the range budget, for the reason given in
 the ring notes (section 8). The start-up runs took 77 s (ss_cold) and 102 s
 (ff_hot) of CPU.
+
+10 Supply and spacing on the extracted ring
+-------------------------------------------
+
+The supply and spacing benches were run at ss_cold and ff_hot on the
+extracted, re-centred ring, with the lock point of the ring notes (section
+10). The runs used a scratch copy of the configuration under build/ with
+the four crossings of section 1 added as corners and nothing else changed,
+because ``--at`` cannot set the resistor and capacitor corners and several
+rows name the tt corner. Each run was ``signoff sim`` of one bench at one
+crossing, the supply bench with two workers and the spacing bench with
+three samples on one core, one run at a time. Every figure comes from the
+extracted ring with the other blocks as schematics.
+
+The supply run at ss_cold and the spacing runs are of commit d6384cd,
+whose lock point differs from that of 8f0b335 only where a first run lands
+within 0.4 % of 800 MHz or a load run lands 0.5 to 1 % off. No run below
+did either except the supply run at ff_hot, which stopped with an error
+(ring notes, section 10) and was made again on 8f0b335. The table gives
+every figure that a row judges, with the row's limit.
+
+==========  ==========  =====================  ===================  ==========  ======
+bench       crossing    row                    value                limit       result
+==========  ==========  =====================  ===================  ==========  ======
+supply      ss_cold     supply_jitter          22.18                max 10 ps   miss
+supply      ss_cold     supply_regulator_rail  23.15                max 5 ps    miss
+supply      ss_cold     supply_buffer_rail     2.86                 max 3 ps    pass
+supply      ff_hot      supply_jitter          6.72                 max 10 ps   pass
+supply      ff_hot      supply_regulator_rail  8.01                 max 5 ps    miss
+supply      ff_hot      supply_buffer_rail     1.32                 max 3 ps    pass
+spacing     ss_cold     phase_spacing          3.46, 5.09, 3.84     max 10 ps   pass
+spacing     ff_hot      phase_spacing          3.17, 4.66, 3.34     max 10 ps   pass
+==========  ==========  =====================  ===================  ==========  ======
+
+The figures that no row judges are given in the next table.
+
+==========  ==========  ==================================================================================
+bench       crossing    figures
+==========  ==========  ==================================================================================
+supply      ss_cold     band 3, code 261, quiet twin 805.17 MHz, tone parts 21.58, 22.70 and 2.73 ps,
+                        drift +2.10, +2.10 and -0.01 ps
+supply      ff_hot      band 10, code 255, quiet twin 804.43 MHz, tone parts 6.69, 7.91 and 1.26 ps,
+                        drift -0.07, -0.06 and -0.01 ps
+spacing     ss_cold     bands 2 and 3, codes 233 to 266, 796.1 to 805.9 MHz
+spacing     ff_hot      bands 9 and 10, codes 238 to 253, 801.6 to 805.5 MHz
+==========  ==========  ==================================================================================
+
+The spacing bench meets its row at both crossings. The regulator rail
+misses at both, and the whole rail misses at ss_cold and is met at ff_hot
+(the schematic gave 25.10 and 10.36 ps there, section 7). The buffer rail
+again has the least margin at ss_cold (2.86 against 3 ps). The supply run
+at ff_hot took 8.8 minutes of CPU and the one at ss_cold 9.5 minutes.
+
+**Drift of the mean edge shift at ss_cold.** At ss_cold the mean edge shift
+of the whole rail and the regulator rail moves by 2.10 ps from the window's
+first tone period to its second, against 0.16 ps or less at the sign-off
+corners, so the chain has not settled with the tone on 120 ns after it
+starts, and the figure still holds part of the start. The 120 ns lead was
+not changed for this run, and why the cold chain settles more slowly was
+not looked into. The ss_rc_low and ff_rc_high crossings were not run for
+either bench, for want of time.
