@@ -931,9 +931,9 @@ two. The cost of a model load was not measured.
 23 Supply bench run time
 ------------------------
 
-The supply bench's lock point now starts from the planned code, and one
-check run follows the first load run where that run lands on the band that
-the search keeps (ring notes, section 10), so four decks come before the
+The supply bench's lock point now starts from the planned code, and where
+the first load run lands on the band that the search keeps, one check run
+follows it (ring notes, section 10). Four decks then come before the
 windows in place of ten at tt and ss. The four windows are unchanged and
 take about 95 % of the bench's CPU. Each is a deck of its own with 220 ns at
 100 steps a cycle.
@@ -979,17 +979,17 @@ and the whole rail falls by 1.13 ps, the regulator rail by 0.77 ps and the
 buffer rail by 0.28 ps (tone parts 16.526, 17.668 and 1.288 ps against
 17.295, 18.434 and 1.371 ps). Every figure keeps its side of its limit.
 
-The lock point's CPU at tt fell from 32 to 9 s (ring notes, section 10). The levers for the windows were measured as follows, and none was
-kept.
+The lock point's CPU at tt fell from 32 to 9 s (ring notes, section 10).
+The levers for the windows were measured as follows, and none was kept.
 
 * The quiet twin and the three toned copies in one netlist, each copy a
   subcircuit on rails of its own (tt, code 234, 50 steps a cycle, one
   ngspice run with ``rusage``). Subcircuit expansion took 56.5 s and
   parsing 18.6 s, against about 1.2 and 0.4 s for one copy alone, and the
   run took 584 s of CPU, about what the four decks at 100 steps took in
-  the run of 3460a53. The shared time axis did not rescue the coarse step:
-  the whole rail read 10.11 ps and the regulator rail 10.85 ps, against
-  8.64 and 9.54 ps.
+  the run of 3460a53. The shared time axis did not rescue the coarse step,
+  because the whole rail read 10.11 ps and the regulator rail 10.85 ps,
+  against 8.64 and 9.54 ps.
 * The quiet twin left out, with each toned run against a straight line
   through the twin's own edges (the records of the run of 3460a53). The
   twin's edges depart from a line by 0.49 ps peak to peak and from a

@@ -1299,9 +1299,9 @@ Check runs then follow as in section 9, with three changes.
   first reading sets the code in place of the band line.
 
 The step of 4.0 % comes from the check runs of the clean-clone run of
-48201cb (secant through each band's two runs): band 7 at 822.4 MHz and
-band 8 at 790.4 MHz at the search code at tt, and band 3 at 822.4 MHz and
-band 4 at 790.2 MHz at ss. The band line gives 2.6 % for both steps,
+48201cb, whose secants through each band's two runs put band 7 at
+822.4 MHz and band 8 at 790.4 MHz at the search code at tt, and band 3 at
+822.4 MHz and band 4 at 790.2 MHz at ss. The band line gives 2.6 % for both steps,
 because each crosses a carry of the bank (section 8), so the run of 48201cb
 chose band 8 at tt and band 4 at ss and spent two check runs on each before
 it gave way. At ff the plan now starts on band 10, where that run ended.
