@@ -390,7 +390,7 @@ the ring notes (section 8). The start-up runs took 77 s (ss_cold) and 102 s
 10 Supply and spacing on the extracted ring
 -------------------------------------------
 
-The supply and spacing benches were run at ss_cold and ff_hot on the
+The supply and spacing benches were run at the four crossings on the
 extracted, re-centred ring, with the lock point of the ring notes (section
 10). The runs used a scratch copy of the configuration under build/ with
 the four crossings of section 1 added as corners and nothing else changed,
@@ -404,7 +404,8 @@ The supply run at ss_cold and the spacing runs are of commit d6384cd,
 whose lock point differs from that of 8f0b335 only where a first run lands
 within 0.4 % of 800 MHz or a load run lands 0.5 to 1 % off. No run below
 did either except the supply run at ff_hot, which stopped with an error
-(ring notes, section 10) and was made again on 8f0b335. The table gives
+(ring notes, section 10) and was made again on 8f0b335. The runs at
+ss_rc_low and ff_rc_high are of 8f0b335. The table gives
 every figure that a row judges, with the row's limit.
 
 ==========  ==========  =====================  ===================  ==========  ======
@@ -416,8 +417,14 @@ supply      ss_cold     supply_buffer_rail     2.86                 max 3 ps    
 supply      ff_hot      supply_jitter          6.72                 max 10 ps   pass
 supply      ff_hot      supply_regulator_rail  8.01                 max 5 ps    miss
 supply      ff_hot      supply_buffer_rail     1.32                 max 3 ps    pass
+supply      ss_rc_low   supply_jitter          8.06                 max 10 ps   pass
+supply      ss_rc_low   supply_regulator_rail  8.79                 max 5 ps    miss
+supply      ss_rc_low   supply_buffer_rail     1.88                 max 3 ps    pass
+supply      ff_rc_high  supply_jitter          no value             max 10 ps   fail
 spacing     ss_cold     phase_spacing          3.46, 5.09, 3.84     max 10 ps   pass
 spacing     ff_hot      phase_spacing          3.17, 4.66, 3.34     max 10 ps   pass
+spacing     ss_rc_low   phase_spacing          2.84, 4.67, 3.00     max 10 ps   pass
+spacing     ff_rc_high  phase_spacing          no value in 2 of 3   max 10 ps   fail
 ==========  ==========  =====================  ===================  ==========  ======
 
 The figures that no row judges are given in the next table.
@@ -429,15 +436,30 @@ supply      ss_cold     band 3, code 261, quiet twin 805.17 MHz, tone parts 21.5
                         drift +2.10, +2.10 and -0.01 ps
 supply      ff_hot      band 10, code 255, quiet twin 804.43 MHz, tone parts 6.69, 7.91 and 1.26 ps,
                         drift -0.07, -0.06 and -0.01 ps
+supply      ss_rc_low   band 7, code 192, quiet twin 802.13 MHz, tone parts 7.94, 8.68 and 1.84 ps,
+                        drift -0.22, -0.20 and -0.01 ps
 spacing     ss_cold     bands 2 and 3, codes 233 to 266, 796.1 to 805.9 MHz
 spacing     ff_hot      bands 9 and 10, codes 238 to 253, 801.6 to 805.5 MHz
+spacing     ss_rc_low   bands 6 and 7, codes 180 to 198, 799.2 to 801.7 MHz
 ==========  ==========  ==================================================================================
 
-The spacing bench meets its row at both crossings. The regulator rail
-misses at both, and the whole rail misses at ss_cold and is met at ff_hot
-(the schematic gave 25.10 and 10.36 ps there, section 7). The buffer rail
-again has the least margin at ss_cold (2.86 against 3 ps). The supply run
-at ff_hot took 8.8 minutes of CPU and the one at ss_cold 9.5 minutes.
+The spacing bench meets its row at three crossings. The regulator rail
+misses at every crossing where it was measured, and the whole rail misses
+at ss_cold and is met at ff_hot and ss_rc_low (the schematic gave 25.10
+and 10.36 ps at ss_cold and ff_hot, section 7). The buffer rail again has
+the least margin at ss_cold (2.86 against 3 ps). The supply runs took 7.8
+to 9.5 minutes of CPU.
+
+**Lock point at ff_rc_high.** Both benches stopped in the lock point's
+first run at ff_rc_high (the supply bench and two of the three spacing
+samples). On the planned band 10 at code 264 the ring ran near 640 MHz,
+with rising edges of clk0 at 0.62, 2.25, 3.82, 5.38 and 6.93 ns, so the
+mean from 4 to 8 ns held one whole cycle and the run was refused. The
+planned band runs far below 800 MHz at this crossing, and 4 ns then hold
+fewer than the two whole cycles that the mean needs. A first run that
+averages over a number of cycles rather than a fixed time would remove the
+cause. It was not made, because every figure of this round at tt, ss and
+ff would have to be taken again, so these rows stay open at ff_rc_high.
 
 **Drift of the mean edge shift at ss_cold.** At ss_cold the mean edge shift
 of the whole rail and the regulator rail moves by 2.10 ps from the window's
@@ -445,5 +467,4 @@ first tone period to its second, against 0.16 ps or less at the sign-off
 corners, so the chain has not settled with the tone on 120 ns after it
 starts, and the figure still holds part of the start. The 120 ns lead was
 not changed for this run, and why the cold chain settles more slowly was
-not looked into. The ss_rc_low and ff_rc_high crossings were not run for
-either bench, for want of time.
+not looked into.
