@@ -36,17 +36,33 @@ LEAD = 1e-9                         # code run, start to its mean
 # band 7, code 260)
 STEPS = 50
 
-# Nominal lock band and DAC gain (Hz a code) of each process on the
-# re-centred extracted ring (ring notes, section 8), from the power bench at
-# tt and ff and the model bench at ss without mismatch. Both are first
-# guesses, and a ring that has moved costs a correction run.
+# Nominal plan of each process on the re-centred extracted ring (ring notes,
+# sections 8 and 9): the band that the search keeps, the DAC gain near
+# 800 MHz (Hz a code), the code that puts that band at 800 MHz, and the step
+# from that band to the one above at the search code, as a share of the
+# frequency (None takes the band line). tt and ss sit just below a carry of
+# the bank, where the step is larger than the band line gives. All are first
+# guesses, and a ring that has moved costs a check run.
 PLAN = {
-    "tt": (7,  0.57e6),
-    "ss": (3,  0.46e6),
-    "ff": (9,  0.72e6),
+    "tt": (7,  0.57e6, 234, 0.040),
+    "ss": (3,  0.46e6, 225, 0.040),
+    "ff": (10, 0.72e6, 264, None),
 }
 
-TOLERANCE = 0.003                   # off target before the code is corrected
+# The first run starts from the held ring and reads it 0.2 to 0.6 % faster
+# than the settled ring at the same code at tt, ss and ff, so its frequency
+# is taken FIRST_BIAS low for the band choice and the first check code. It
+# never stands as the lock point, because at ff, 125 C and 1.71 V it read
+# 0.8 % slow and at ss and -40 C 2 % fast.
+FIRST_BIAS = 0.004
+
+# A bench's own check run within ACCEPT of the target ends the search,
+# because the figures do not follow the frequency at that scale. A load run
+# must come within TOLERANCE, because the bench's own deck runs later and
+# must still land within ACCEPT (at ff, 125 C and 1.71 V a check run at
+# 807.4 MHz was followed by a quiet twin at 808.4 MHz). The band choice
+# takes the code estimated for the target itself.
+TOLERANCE = 0.005                   # off target before a load run's code is corrected
 ACCEPT = 0.01                       # off target that voids a bench
 CORRECTIONS = 2
 
@@ -253,7 +269,7 @@ def find(corner, folder, code_run=None):
              f_search[0] / 1e6, band))
 
     # code runs on the chosen band, from the settled search run
-    run, last, ring, levels, amps, volts = _check_runs(
+    run, last, ring, levels, amps, volts, _ = _check_runs(
         corner, folder, code_run, band, order[-1], f_band, DAC_GAIN, ring, levels, amps, volts,
         settled=True)
     return _lock_point(band, last, run, f_band, levels, ring, amps, volts, step)
@@ -262,36 +278,59 @@ def find(corner, folder, code_run=None):
 def find_from_plan(corner, folder, code_run=None):
     """Lock point of word 8 from the nominal plan of the corner's process.
 
-    One load run on the planned band at the search code chooses the band,
+    One load run on the planned band at the planned code chooses the band,
     and code_run, as in find, is the check run at the code for 800 MHz. A
     process without a plan takes the full search of find."""
     if corner.process not in PLAN:
         return find(corner, folder, code_run)
+    tolerance = TOLERANCE if code_run is None else ACCEPT
     folder, step, code_run = _setup(corner, folder, code_run)
-    planned, gain = PLAN[corner.process]
+    planned, gain, planned_code, step_up = PLAN[corner.process]
 
-    # planned band at the search code, held ring on a typical load
-    ring, levels, f_planned, amps, volts = _first_run(corner, folder, planned, step)
-    band = first_band(f_planned, planned)
-    f_band = shifted(f_planned, planned, band)
-    print("lock point: band %d at code %d %.1f MHz, band %d chosen"
-          % (planned, SEARCH_CODE, f_planned / 1e6, band))
+    # planned band at the planned code, held ring on a typical load
+    ring, levels, f_planned, amps, volts = _first_run(corner, folder, planned, step, planned_code)
+    f_settled = f_planned / (1 + FIRST_BIAS)
+    f_search = f_settled + gain * (SEARCH_CODE - planned_code)
+    band, f_band = plan_band(f_search, planned, step_up)
+    print("lock point: band %d at code %d %.1f MHz, taken as %.1f MHz and %.1f MHz at the search code, "
+          "band %d chosen" % (planned, planned_code, f_planned / 1e6, f_settled / 1e6, f_search / 1e6, band))
 
     # check runs on the chosen band, and on the band below where the chosen
     # one needs a code above the search code, because the search keeps the
     # last band that reaches 800 MHz at the search code
     before = planned
-    for _ in range(2):
-        run, last, ring, levels, amps, volts = _check_runs(
-            corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts)
+    for turn in range(2):
+        run, last, ring, levels, amps, volts, needed = _check_runs(
+            corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts,
+            step_back=turn == 0, tolerance=tolerance)
         before = band
-        if not below_search(last, band):
+        if turn == 1 or not below_search(needed, band):
             break
-        f_band = shifted(run.frequency, band, band - 1) + gain * (SEARCH_CODE - last)
         band -= 1
         print("lock point: band %d needs code %d above the search code, band %d taken"
-              % (band + 1, last, band))
+              % (band + 1, needed, band))
+        # the planned band's own reading beats the band line across a carry
+        f_band = (f_search if band == planned
+                  else shifted(run.frequency, band + 1, band) + gain * (SEARCH_CODE - last))
     return _lock_point(band, last, run, f_band, levels, ring, amps, volts, step)
+
+
+def plan_band(f_search, planned, step_up=None, target=TARGET):
+    """Band that the search keeps, and its frequency at the search code,
+    from the planned band's frequency there. step_up is the step to the
+    band above as a share of the frequency, or None for the band line."""
+    if not (np.isfinite(f_search) and f_search > 0):
+        raise measure.MeasureError("frequency at the search code must be positive")
+    if step_up is None or f_search < target:
+        band = first_band(f_search, planned, target)
+        return band, shifted(f_search, planned, band)
+    if not step_up > 0:
+        raise measure.MeasureError("the step to the band above must be positive")
+    above = f_search / (1 + step_up)
+    if planned == BANDS - 2 or above < target:
+        return planned, f_search
+    band = first_band(above, planned + 1, target)
+    return band, shifted(above, planned + 1, band)
 
 
 def below_search(code, band, search=SEARCH_CODE):
@@ -301,12 +340,15 @@ def below_search(code, band, search=SEARCH_CODE):
 
 
 def _check_runs(corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts,
-                settled=False):
-    """Code runs on band until it is within TOLERANCE of 800 MHz.
+                settled=False, step_back=False, tolerance=TOLERANCE):
+    """Code runs on band until it is within tolerance of 800 MHz.
 
     f_band is the band's frequency at the search code. Where it comes from a
     settled run it joins the secant; otherwise corrections take gain from
-    the first check run and the secant through the last two after it."""
+    the first check run and the secant through the last two after it. With
+    step_back the runs stop as soon as the band needs a code above the
+    search code. Returns the last run and its state, and the code estimated
+    for 800 MHz."""
     history = [(SEARCH_CODE, f_band)] if settled else []
     code = next_code([SEARCH_CODE], [f_band], gain=gain)
     for _ in range(1 + CORRECTIONS):
@@ -318,13 +360,13 @@ def _check_runs(corner, folder, code_run, band, before, f_band, gain, ring, leve
             amps, volts = run.amps, run.volts
         history = [entry for entry in history if entry[0] != code] + [(code, run.frequency)]
         print("lock point: band %d at code %d %.2f MHz" % (band, code, run.frequency / 1e6))
-        if abs(run.frequency / TARGET - 1) <= TOLERANCE:
+        needed = next_code(*zip(*history), gain=gain)
+        if abs(run.frequency / TARGET - 1) <= tolerance or needed == code:
             break
-        following = next_code(*zip(*history), gain=gain)
-        if following == code:
+        if step_back and below_search(needed, band):
             break
-        code = following
-    return run, last, ring, levels, amps, volts
+        code = needed
+    return run, last, ring, levels, amps, volts, needed
 
 
 def _setup(corner, folder, code_run):
@@ -336,12 +378,12 @@ def _setup(corner, folder, code_run):
     return folder, 1 / (STEPS * TARGET), code_run
 
 
-def _first_run(corner, folder, band, step):
-    """Held ring on a typical load, band at the search code: ring nodes,
-    regulator levels, frequency, current and vreg."""
-    levels = regulator_levels(corner, SEARCH_CODE, folder, "lock_regulator0", *TYPICAL_LOAD)
+def _first_run(corner, folder, band, step, code=SEARCH_CODE):
+    """Held ring on a typical load, band at code: ring nodes, regulator
+    levels, frequency, current and vreg."""
+    levels = regulator_levels(corner, code, folder, "lock_regulator0", *TYPICAL_LOAD)
     stop, since = FIRST_RUN
-    ring, t, vreg, current, clock = _run(corner, [(0, band)], SEARCH_CODE, folder, "lock_first",
+    ring, t, vreg, current, clock = _run(corner, [(0, band)], code, folder, "lock_first",
                                          stop, step, levels, None)
     frequency, amps, volts = _mean(corner, t, vreg, current, clock, since, stop)
     return ring, levels, frequency, amps, volts

@@ -341,3 +341,77 @@ ff      1.5, 1.0   0.494, 0.492      0.294, 0.294     -25.41, -25.44   0, 0
 
 Every figure stays on its side of its limit, and the latest settling moves by
 at most 9 ps, as the fine grid's place against the boundary explains at tt.
+
+7 Power and spacing bench run time
+----------------------------------
+
+The power and spacing benches find the lock point of word 8 as the ring
+notes describe (sections 9 and 12). The lock point now starts from the
+planned code, and at tt one check run follows the first load run, so four
+decks come before the power deck in place of ten. The power deck itself is
+unchanged and takes 14 to 20 s of CPU at tt, as the machine's load varies.
+
+The power figures are given in the next table (extracted ring, ``signoff
+sim`` at one corner with one core, on a machine that carried other
+simulations with a load average of 7 to 9 on eight cores). The check runs
+of c0d9263 landed within 0.33 % of 800 MHz, so its figures stand for
+8f0b335, which corrects a load run only beyond 0.5 %.
+
+=============  =========  =========  =========  =========
+figure         tt before  tt         ss         ff
+=============  =========  =========  =========  =========
+commit         3460a53    c0d9263    c0d9263    c0d9263
+band, code     7, 234     7, 235     3, 225     10, 267
+f_mhz          800.00     798.96     797.73     799.43
+ring_mw        6.287      6.277      5.885      6.380
+regulator_mw   1.621      1.605      1.573      1.724
+dac_bias_mw    1.695      1.695      1.687      1.801
+buffers_mw     2.441      2.440      2.259      2.698
+samplers_mw    0.168      0.167      0.149      0.193
+counter_mw     0.001      0.017      0.001      0.001
+total_mw       12.213     12.200     11.554     12.797
+CPU (min)      0.9        0.4        0.4        1.2 
+=============  =========  =========  =========  =========
+
+At tt the check run lands on code 235 in place of 234, and the total falls
+by 0.013 mW. The powered-down counter drew 0.017 mW there in place of
+0.001 mW, and why was not looked into. At ss the run of c3153b8 gave 11.56 mW at the
+same band and code (ring notes, section 9.1). No run of the power bench at
+ff was made on the re-centred ring before. Every total stays far within
+the 22 mW row, and every window within 1 % of 800 MHz. The lock point
+taken from the first run alone (d6384cd, later withdrawn, ring notes,
+section 12) gave 12.173 mW at tt with the window at 798.24 MHz.
+
+The spacing bench keeps its window as the lock point's check run. A check
+run within 1 % of 800 MHz now ends the search, and a band that needs a code
+above the search code gives way after one run, so the 30 samples at tt ran
+41 windows in place of 74. The figures are given in the next table
+(extracted ring, ``signoff sim --samples 30`` with two cores, the CPU the
+sum of what each sample printed). The run before is the clean-clone run of
+48201cb under CI's load, whose lock point is that of 3460a53. The run
+after is of d6384cd, whose lock point takes the same path as that of
+8f0b335 for a bench with its own check run.
+
+=======  =========  ================  ==============  =========  ==============
+commit   windows    f_mhz             error_ps        worst      CPU (min)
+=======  =========  ================  ==============  =========  ==============
+48201cb  74         797.60 to 802.00  1.547 to 5.362  sample 26  15.4
+d6384cd  41         792.62 to 806.63  1.329 to 5.863  sample 26  9.0
+=======  =========  ================  ==============  =========  ==============
+
+Every sample stays within the 10 ps row. The error of a sample moved by
+0.17 ps in size on average and by up to 0.67 ps, because its window runs at
+another code and from another start. Sample 26 locked at code 217 in place
+of 215 and moved from 5.362 to 5.863 ps, and sample 2, at code 227 in place
+of 223, from 5.167 to 4.502 ps. The same sample gave 5.001 ps at code 225
+and 4.514 ps at code 221 in runs of three samples made while the lock point
+was changed, so a sample's figure carries about half a picosecond that
+follows the window's code and start, not the mismatch.
+
+A sample still takes about 18 s of CPU against the 8 s that 4 minutes for
+30 samples allow. Every sample pays the regulator's first operating point
+(2 s, with gmin stepping), the first load run (5 to 6 s) and an operating
+point and window for each check run (about 1 and 7 s). Each chain deck
+spends about 2 s on loading and expanding its netlist, and four Newton
+iterations a time point at the rest, so fewer decks alone cannot reach the
+aim.

@@ -968,3 +968,86 @@ at tt and 0.2 minutes at tt, 125 C and 1.71 V, within its aim of half a
 minute, with the figures of the clean-clone run at tt (bandwidth 41.26 MHz,
 margin 58.16 deg, rail 26.12 dB, headroom 174.6 mV, noise 25.14 nV/rtHz,
 reference rail 37.90 dB, settling 353.3 ns).
+
+24 Supply bench run time
+------------------------
+
+The supply bench's lock point now starts from the planned code, and where
+the first load run lands on the band that the search keeps, one check run
+follows it (ring notes, section 12). Four decks then come before the
+windows in place of ten at tt and ss. The four windows are unchanged and
+take about 95 % of the bench's CPU. Each is a deck of its own with 220 ns at
+100 steps a cycle.
+
+The figures and CPU are given in the next table (extracted ring, ``signoff
+sim`` at one corner with two workers, on a machine that carried other
+simulations with a load average of 7 to 9 on eight cores). The columns of
+48201cb are those of the clean-clone run under CI's load. The check runs of
+c0d9263 landed within 0.33 % of 800 MHz, so its figures stand for 8f0b335,
+which corrects a load run only beyond 0.5 %.
+
+======================  =========  =========  =========  =========  =========  =========
+figure                  tt before  tt         ss before  ss         ff before  ff
+======================  =========  =========  =========  =========  =========  =========
+commit                  3460a53    c0d9263    48201cb    c0d9263    48201cb    c0d9263
+band, code              7, 234     7, 235     3, 225     3, 225     10, 264    10, 267
+quiet twin (MHz)        799.22     799.79     798.77     798.77     799.16     801.29
+jitter_pp_ps            8.638      8.147      10.695     10.891     17.656     16.523
+regulator_rail_pp_ps    9.545      9.031      11.516     11.714     18.786     18.021
+buffer_rail_pp_ps       1.647      1.742      1.885      1.922      2.032      1.757
+drift, whole rail (ps)  -0.138     -0.161     +0.013     +0.017     -0.055     -0.045
+CPU (min)               10.4       7.8        11.1       8.4        13.1       11.5
+======================  =========  =========  =========  =========  =========  =========
+
+The figures follow the lock point's code more than anything else here. At
+tt the check run now lands on code 235 in place of 234, and the whole rail
+and the regulator rail fall by about 0.5 ps, with tone parts of 8.040,
+8.928 and 1.716 ps against 8.670, 9.533 and 1.672 ps. A setting of the plan
+made while the lock point was changed locked tt at code 237 and gave
+8.185, 8.981 and 1.775 ps, close to code 235. The same bench at code 234,
+with the lock point taken from the first run (d6384cd, later withdrawn,
+ring notes, section 12), gave 8.752, 9.587 and 1.753 ps with tone parts
+within 0.03 ps of the run before, and at ss and ff, at the codes of the run
+before, it gave tone parts within 0.02 ps of that run as well. A change of
+one code near 234 thus moves the regulator's path by about 0.5 ps while the
+buffer rail stays. The bench reports the figure at the code where its
+check run lands, and the cause of the step was not looked for. At ss the
+check run lands on the code of the run before, the tone parts agree within
+0.02 ps (10.625, 11.432 and 1.855 ps against 10.608, 11.422 and 1.858 ps),
+and the totals rise by up to 0.20 ps, which the start of the runs, not the
+tone, accounts for. At ff the check run lands on code 267 in place of 264,
+and the whole rail falls by 1.13 ps, the regulator rail by 0.77 ps and the
+buffer rail by 0.28 ps (tone parts 16.526, 17.668 and 1.288 ps against
+17.295, 18.434 and 1.371 ps). Every figure keeps its side of its limit.
+
+The lock point's CPU at tt fell from 32 to 9 s (ring notes, section 12).
+The levers for the windows were measured as follows, and none was kept.
+
+* The quiet twin and the three toned copies in one netlist, each copy a
+  subcircuit on rails of its own (tt, code 234, 50 steps a cycle, one
+  ngspice run with ``rusage``). Subcircuit expansion took 56.5 s and
+  parsing 18.6 s, against about 1.2 and 0.4 s for one copy alone, and the
+  run took 584 s of CPU, about what the four decks at 100 steps took in
+  the run of 3460a53. The shared time axis did not rescue the coarse step,
+  because the whole rail read 10.11 ps and the regulator rail 10.85 ps,
+  against 8.64 and 9.54 ps.
+* The quiet twin left out, with each toned run against a straight line
+  through the twin's own edges (the records of the run of 3460a53). The
+  twin's edges depart from a line by 0.49 ps peak to peak and from a
+  parabola by 0.24 ps, and the buffer rail moved from 1.647 to 1.909 ps,
+  so the twin stays.
+* The whole-rail run replaced by the sum of the regulator-rail and
+  buffer-rail shifts, edge by edge (same records). The sum read 8.576 ps
+  against 8.638 ps measured, with 0.23 ps peak to peak between them, which
+  the tone on vdd (the dummy loads) and the rails acting together must
+  account for. The run stays, because its error at ff is not known.
+* Device bypass (``.option bypass=1``) cut the Newton iterations of a load
+  run by 4 % (1813 against 1893), a gain that the machine's load hid, so
+  it was not kept.
+
+The bench therefore stays at 8 to 12 minutes of CPU a corner, against its aim
+of 3. A window's CPU goes into device evaluation (about 75 % of the
+analysis time in the runs above), at about four Newton iterations a time
+point, so the remaining levers are the 120 ns lead and the window of two
+tone periods, which the settling of section 21 sets. A step between 50 and
+100 a cycle was not tried.

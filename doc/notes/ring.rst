@@ -1632,3 +1632,88 @@ Every figure stays on its side of its limit. The start at ss and -40 C moved
 by 0.05 ns, the largest move, which is 0.03 % of the figure and 25 ns from
 the 200 ns limit. The row's run at ff and -40 C repeats the ff corner itself
 and took 1.3 minutes.
+
+12 Lock point from the planned code
+-----------------------------------
+
+The plan of section 9 now also holds, for each process, the code that puts
+the planned band at 800 MHz and, at tt and ss, the step from the planned
+band to the band above at the search code. The first load run (8 ns from
+the held ring, averaged over its last 4 ns) runs on the planned band at the
+planned code in place of the search code. The regulator is still settling
+from the held start there, and the run reads the ring 0.41 % fast at tt and
+code 234 against the supply bench's quiet twin at the same code (802.48
+against 799.21 MHz), so its reading is taken 0.4 % low. The plan's gain
+then moves the reading to the search code, where the band is chosen as
+follows.
+
+* Below 800 MHz, the band line of section 7 places a lower band.
+* Where the band above, one plan step slower, still reaches 800 MHz, the
+  band line from that band places the band.
+* Otherwise the planned band is kept.
+
+Check runs then follow as in section 9, with three changes.
+
+* A check run ends the runs within 1 % of 800 MHz where it is the bench's
+  own deck (the spacing window), and within 0.5 % where it is a load run,
+  because the power and supply decks run after it and must land within
+  1 % themselves. 0.3 % did before. No figure of these benches follows the
+  frequency at that scale.
+* The band choice takes the code estimated for 800 MHz from the check runs,
+  not the code last run, so a run that lands within 1 % below the search
+  code can still give way to the band below.
+* A band whose estimated code lies above the search code gives way after
+  its first check run. Where the band below is the planned one, its own
+  first reading sets the code in place of the band line.
+
+The step of 4.0 % comes from the check runs of the clean-clone run of
+48201cb, whose secants through each band's two runs put band 7 at
+822.4 MHz and band 8 at 790.4 MHz at the search code at tt, and band 3 at
+822.4 MHz and band 4 at 790.2 MHz at ss. The band line gives 2.6 % for both steps,
+because each crosses a carry of the bank (section 8), so the run of 48201cb
+chose band 8 at tt and band 4 at ss and spent two check runs on each before
+it gave way. At ff the plan now starts on band 10, where that run ended.
+The planned codes (234, 225 and 264) are those of its last check runs.
+
+A first run within 0.4 % of 800 MHz on the kept band once stood as the lock
+point itself, with only the regulator's operating point at its load added,
+so the power and supply benches ran three decks before their own. That was
+withdrawn after the supply bench's first crossing run, because the first
+run's bias changes with the corner. At ff, 125 C and 1.71 V it read
+802.2 MHz at code 264, taken as 799.0 MHz, and the quiet twin then ran at
+808.4 MHz, so the bench stopped with its frequency 1.05 % off. At ss and
+-40 C it read 799.9 MHz at code 225, where the check run read 786.6 MHz at
+code 232. One check run now always follows the first run. The same
+crossing then showed that 1 % is too wide for a load run. Its check run
+landed at 807.39 MHz on code 265, where the quiet twin had run at
+808.38 MHz on code 264, so a load run must now land within 0.5 %. Every
+check run of the power and supply benches at tt, ss and ff on c0d9263
+landed within 0.33 %, so those runs stand for commit 8f0b335 as well.
+
+The decks of the lock point are given in the next table (extracted ring).
+The CPU of each deck was read from the children's resource use around each
+ngspice run of the power bench at tt, run alone with the corner's header
+and cells of ``signoff sim``, and the other rows count the decks that the
+benches wrote. The unchanged power deck took 20.0 s in the run before and
+14.1 s in the run after, so the machine's load accounts for about 10 s of
+the fall.
+
+=======  ======  =======  ===============================  =====  =======
+bench    corner  commit   lock point                       decks  CPU (s)
+=======  ======  =======  ===============================  =====  =======
+power    tt      3460a53  band 7, code 234, 799.59 MHz     10     32.2
+power    tt      c0d9263  band 7, code 235, 798.49 MHz     4      9.1
+supply   ss      48201cb  band 3, code 225, 799.09 MHz     10
+supply   ss      c0d9263  band 3, code 225, 797.36 MHz     4
+supply   ff      48201cb  band 10, code 264, 798.51 MHz    4
+supply   ff      c0d9263  band 10, code 267, 799.19 MHz    4
+=======  ======  =======  ===============================  =====  =======
+
+The spacing bench keeps its window as the check run, because its figure
+must come from a running start. Over the 30 samples at tt the check runs
+fell from 74 (1 to 5 a sample) in the clean-clone run of 48201cb to 41 (1 to
+3 a sample) on d6384cd, and 20 samples locked at their first window. The
+lock points now lie from 792.6 to 806.6 MHz, where they lay from 797.6 to
+802.0 MHz. The spacing figures are given in the clock notes (section 7).
+The withdrawal of the first run as a lock point leaves the spacing bench
+unchanged, because it always ran its window as a check run.
