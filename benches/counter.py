@@ -241,13 +241,14 @@ def band_point(corner, folder, band, point, step):
 
     These are the second and third load runs of a running start, the first
     of them from the first band's running point in place of the held ring."""
-    levels, ring = point.levels, point.ring
+    load, guide, ring = (point.amps, point.volts), point.levels, point.ring
+    held = {n: point.levels[n] for n in running.GUIDED_NODES}
     for number, (stop, mean_from) in enumerate(BAND_RUNS, 1):
         name = "band%02d_load%d" % (band, number)
-        ring, amps, volts, frequency = running.load_run(corner, band, SEARCH_CODE, folder, name,
-                                                        stop, mean_from, step, levels, ring)
-        levels = running.regulator_levels(corner, SEARCH_CODE, folder, "band%02d_regulator%d" % (band, number),
-                                          amps, volts)
+        ring, guide, levels, amps, volts, frequency = running.load_run(
+            corner, band, SEARCH_CODE, folder, name, stop, mean_from, step, load, guide, ring,
+            closing=number == len(BAND_RUNS), held=held)
+        load = (amps, volts)
     return running.Point(levels, ring, frequency, amps, volts, step)
 
 

@@ -88,7 +88,7 @@ fitted gain.
    * - 0x8
      - KP_TRK
      - [11:0]
-     - 72
+     - 63
      - Proportional gain of the tracking gear, 2^-8 code per T/16.
    * - 0x9
      - KI_TRK

@@ -53,10 +53,10 @@ FILTER_GAINS = {"kp_acquire": 354, "ki_acquire": 177, "kp_track": 62, "ki_track"
 TRAVEL_MHZ = 48 * 0.6
 
 # The regulator chain's noise is nearly fixed in DAC codes at every corner,
-# so kp_track is held at 0.28 code or more. Scaled down by a fast corner's
+# so kp_track is held at 0.25 code or more. Scaled down by a fast corner's
 # DAC gain, the tracking step falls below the noise's excursion and the
 # bang-bang loop slews.
-KP_TRACK_FLOOR = 72
+KP_TRACK_FLOOR = 63
 COUNT_MHZ = REF_MHZ / 32
 
 # Parallel simulations: MODEL_JOBS, else a share of the machine that leaves

@@ -61,7 +61,7 @@ module regs
             cap_fine        <= 6'd32;
             kp_acquire      <= 12'd354;
             ki_acquire      <= 12'd177;
-            kp_track        <= 12'd72;
+            kp_track        <= 12'd63;
             ki_track        <= 12'd28;
             travel          <= 9'd44;
             preset_gain     <= 8'd19;

@@ -233,7 +233,7 @@ def test_settings_scale_with_the_dac_gain():
 
 
 def test_kp_track_holds_its_floor_only_at_a_fast_corner():
-    assert run.settings(0.712)["kp_track"] == 72
+    assert run.settings(0.712)["kp_track"] == 63
     assert run.settings(0.546)["kp_track"] == 74
     assert run.settings(0.429)["kp_track"] == 94
     assert run.settings(0.712)["ki_track"] == 26
