@@ -301,6 +301,15 @@ and their 12589 time points take about four fifths of the bench's time
 (from the decks' file times), the load runs and operating points most of
 the rest and the reads about 15 s.
 
+The running point's load runs now carry their own operating points
+(ring notes, section 10), so the second and third load runs of bands 16 and
+31 take the new load runs with the bias and DAC held as sources at band 1's
+levels, and the regulator decks between them are gone. The bench at tt on
+0be88c2 (``MODEL_JOBS=1 signoff sim signoff/laneclock.toml counter --corner
+tt``, extracted ring) counted every band correctly, with captures from
+2.145 to 5.427 ns, a largest phase gap of 0.126 at band 31, and 8.3 CPU
+minutes on a machine loaded by other runs.
+
 6 Sampler bench step
 --------------------
 

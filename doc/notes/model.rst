@@ -1721,3 +1721,36 @@ bench, CPU             17.3 min         13.7 min
 
 The agreement row was missed before and stays missed. The loop bench was
 not run at ss and ff.
+
+7.23 Tracking gain at ff on the trimmed bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bank's trim tabs and the fixed load of 4.0 µm (ring notes, section 8.1)
+moved word 8 at ff from code 266 to 277 on band 10, and the fitted DAC gain
+from 0.712 to 0.706 MHz a code. The wander of the word-8 lock cases in the
+tracking gear fell from 19.71 to 17.66 ps, and the bandwidth, which goes
+with kp_track times the DAC gain over the wander, rose from 3.94 to
+4.39 MHz, above its limit of 4 MHz. The other model rows stayed met. The
+floor of kp_track (section 7.21) was lowered in steps, each a run of
+``MODEL_JOBS=3 signoff sim signoff/laneclock.toml model --corner ff`` on
+the merge of the cheaper running point, the trimmed bank and the leaner fit
+(c8c437d and 655896f, extracted ring, model). The table gives the figures.
+
+=========  ========  ==========  ===========  ==========  ========  =========
+floor      kp_track  wander, ps  bandwidth    limit cycle jitter    bench CPU
+=========  ========  ==========  ===========  ==========  ========  =========
+72         72        17.66       4.39 MHz     12.42 ps    22.38 ps  not kept
+66         66        17.21       4.13 MHz     11.38 ps    23.06 ps  10.6 min
+63         63        18.75       3.55 MHz     10.86 ps    23.55 ps  11.9 min
+60         60        21.50       2.80 MHz     10.35 ps    24.17 ps  17.1 min
+=========  ========  ==========  ===========  ==========  ========  =========
+
+The floor is now 63 (0.246 code), which puts the ff bandwidth near those of
+tt and ss (3.43 and 3.62 MHz in the clean-clone run of 48201cb), whose
+scaled kp_track lies above it, so their registers are unchanged. At 60 the
+wander already rises, as it did at 57 in section 7.21, because the tracking
+step falls below the noise's excursion in some cases. The register file's
+reset value follows the floor from 72 to 63. The jitter row, already
+missed, moves from 22.38 to 23.55 ps at ff with the smaller step, and the
+spur row from -31.9 to -33.1 dBc. The lock rows were the same in every run
+(1.58 and 2.12 us).
