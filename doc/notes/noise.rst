@@ -504,3 +504,17 @@ thirty-two kick run gave 0.191 and 0.188, and the split moved with the
 cycles skipped after a kick (0.288 to 0.350 for one to two cycles). The
 cause was not traced. Four cycles apart give 0.192 and 0.186 at ss, and
 they were kept.
+
+3.6 Ring devices' share
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The budget prints the ring devices' share as 0.00 ps and a free-running
+L(1 MHz) of -171.5 dBc/Hz at tt (-173.2 dBc/Hz at ff), while the same run
+gives a thermal period jitter of 0.076 ps at 800 MHz. A white period jitter
+of 0.076 ps corresponds to about -115 dBc/Hz at 1 MHz by the usual relation
+L(Δf) = f0³σ²/Δf², so the conversion from the sensitivity and the device
+noise to the ring's phase noise loses about five orders of magnitude. The
+step at fault has not been traced. Filtered by the loop above its bandwidth
+of about 3.5 MHz, a ring at -115 dBc/Hz would add about 0.3 ps to the total,
+so the jitter rows, missed by the chain's share, keep their verdict, but the
+ring's flicker part is not known until the conversion is mended.
