@@ -93,7 +93,7 @@ fitted gain.
    * - 0x9
      - KI_TRK
      - [11:0]
-     - 28
+     - 24
      - Integral gain of the tracking gear, 2^-12 code per T/16.
    * - 0xA
      - TRAVEL

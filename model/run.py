@@ -45,11 +45,11 @@ V_THRESHOLD = 0.5
 # Registers that scale with the DAC gain, set from the fitted gain as the
 # transistor loop bench sets them: filter gains for GAIN_MHZ a code (kp in
 # 2^-8 and ki in 2^-12 code per T/16), which are the reset values and place
-# the tracking bandwidth near 3 MHz with the plan's chain noise, the travel
+# the tracking bandwidth near 3 MHz with the extracted ring's wander, the travel
 # limit of 48 codes at 0.6 MHz a code, and the preset gain in quarter codes
 # per count of 3.125 MHz at the 32-cycle cap.
 GAIN_MHZ = 0.65
-FILTER_GAINS = {"kp_acquire": 354, "ki_acquire": 177, "kp_track": 62, "ki_track": 28}
+FILTER_GAINS = {"kp_acquire": 354, "ki_acquire": 177, "kp_track": 53, "ki_track": 24}
 TRAVEL_MHZ = 48 * 0.6
 
 # The regulator chain's noise is nearly fixed in DAC codes at every corner,

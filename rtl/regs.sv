@@ -62,7 +62,7 @@ module regs
             kp_acquire      <= 12'd354;
             ki_acquire      <= 12'd177;
             kp_track        <= 12'd63;
-            ki_track        <= 12'd28;
+            ki_track        <= 12'd24;
             travel          <= 9'd44;
             preset_gain     <= 8'd19;
             wait_charge     <= 5'd10;

@@ -194,7 +194,7 @@ def test_filter_gains_follow_dac_gain():
     base[run.A_KP_TRK] = max(base[run.A_KP_TRK], model_run.KP_TRACK_FLOOR)
     assert run.filter_gains(model_run.GAIN_MHZ) == base
     assert run.filter_gains(2 * model_run.GAIN_MHZ)[run.A_KP_TRK] == model_run.KP_TRACK_FLOOR
-    assert run.filter_gains(model_run.GAIN_MHZ / 2)[run.A_KP_TRK] == 124
+    assert run.filter_gains(model_run.GAIN_MHZ / 2)[run.A_KP_TRK] == 106
     doubled = run.filter_gains(2 * model_run.GAIN_MHZ)
     assert doubled[run.A_KP_ACQ] == base[run.A_KP_ACQ] // 2
     assert doubled[run.A_KI_TRK] == base[run.A_KI_TRK] // 2

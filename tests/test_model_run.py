@@ -226,17 +226,17 @@ def test_settings_scale_with_the_dac_gain():
     slow = run.settings(0.325)
     fast = run.settings(1.3)
     assert fast == {"kp_acquire": 177, "ki_acquire": 88, "kp_track": run.KP_TRACK_FLOOR,
-                    "ki_track": 14, "travel": 22, "preset_gain": 10}
+                    "ki_track": 12, "travel": 22, "preset_gain": 10}
     assert slow["kp_acquire"] == 708 and slow["travel"] == 89 and slow["preset_gain"] == 38
     with pytest.raises(run.ModelError):
         run.settings(0.0)
 
 
-def test_kp_track_holds_its_floor_only_at_a_fast_corner():
+def test_kp_track_holds_its_floor_except_at_a_slow_corner():
     assert run.settings(0.712)["kp_track"] == 63
-    assert run.settings(0.546)["kp_track"] == 74
-    assert run.settings(0.429)["kp_track"] == 94
-    assert run.settings(0.712)["ki_track"] == 26
+    assert run.settings(0.546)["kp_track"] == 63
+    assert run.settings(0.429)["kp_track"] == 80
+    assert run.settings(0.712)["ki_track"] == 22
 
 
 def test_settings_at_the_plan_gain_are_the_reset_values():

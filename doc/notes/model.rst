@@ -1754,3 +1754,37 @@ reset value follows the floor from 72 to 63. The jitter row, already
 missed, moves from 22.38 to 23.55 ps at ff with the smaller step, and the
 spur row from -31.9 to -33.1 dBc. The lock rows were the same in every run
 (1.58 and 2.12 us).
+
+7.24 Tracking gains for the extracted ring's wander
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone run of 09ace2b (``.ci/run``, extracted ring, model) gave a
+bandwidth of 4.28 MHz at ss, above its limit, with 3.67 MHz at tt and
+3.55 MHz at ff. On the trimmed bank the word-8 lock cases wander less
+(14.37 ps rms at ss and 16.63 ps at tt, against 18.02 and 18.69 ps in the
+run of 48201cb), so the bang-bang gain and with it the bandwidth rose at
+every corner. The tracking gains at the plan's DAC gain were lowered by
+0.85, kp_track from 62 to 53 and ki_track from 28 to 24, so that their
+ratio and the phase margin stay, and the floor of section 7.23 holds
+kp_track at 63 at tt and ff. The register file's reset value of ki_track
+follows from 28 to 24, and that of kp_track stays at the floor. The table
+gives the model rows before (the clean-clone run of 09ace2b) and after
+(``MODEL_JOBS=2 signoff sim signoff/laneclock.toml model`` at each corner
+on the code that follows 09ace2b with only the gains changed,
+extracted ring, model).
+
+==================  ===============  ===============  ===============
+row                 tt               ss               ff
+==================  ===============  ===============  ===============
+kp_track, ki_track  72, 33 / 63, 28  90, 41 / 77, 35  63, 26 / 63, 22
+bandwidth           3.67 / 2.58 MHz  4.28 / 3.51 MHz  3.55 / 3.17 MHz
+lock_adaptive       1.45 / 1.45 us   1.38 / 1.39 us   1.58 / 1.63 us
+lock_fixed          2.03 / 2.01 us   1.94 / 2.05 us   2.12 / 2.13 us
+jitter              21.45 / 22.69    21.10 / 22.15    23.55 / 23.52
+spur                -34.0 / -35.1    -33.9 / -35.2    -33.1 / -33.1
+==================  ===============  ===============  ===============
+
+Jitter is in ps and the spur in dBc. Every other model row stays met. The
+bandwidth now lies between 2.58 and 3.51 MHz, the jitter row, already
+missed, rises by up to 1.6 ps at tt with the narrower loop, and the spur's
+stretch figure is met at tt and ss.

@@ -35,7 +35,11 @@ The ring and its band bank are drawn by one klayout.db script
 (`layout/ring.py`) as eight equal node slices, 13.2 µm apart, with the ring's
 cross-connections on a bus of equal met2 tracks, each between two vss
 shields, so every node has the same devices, bank, route length and
-neighbours. The cell measures 109.1 by 87.3 µm (9519 µm²). Magic extracts it
+neighbours. Short met3 tabs on the bottom plates of bits 0 to 2, under a
+met4 sheet of their node, add 3.0 to 3.5 fF from each plate to the node, so
+that the low bits switch their full share of the band step against the load
+that an open bit's hold device leaves. The cell measures 109.1
+by 96.8 µm (10555 µm²). Magic extracts it
 with capacitance only, netgen matches it to `analog/ring.sp`, and every bench
 that holds the ring simulates the extracted netlist. The picture below comes
 from `layout/plot.py`.
