@@ -51,51 +51,58 @@ from `layout/plot.py`.
 The ring and its band bank are drawn, extracted and returned to the loop, so
 every bench that holds the ring simulates Magic's extracted netlist
 (capacitance only), with the other blocks as schematics. The drawn wiring
-loads each ring node with about 71 fF where the schematic carried a 15 fF
-estimate, so the fixed load was cut from 6.0 to 4.2 µm and the bank unit from
+loads each ring node with about 81 fF where the schematic carried a 15 fF
+estimate, so the fixed load was cut from 6.0 to 4.0 µm and the bank unit from
 2.15 to 2.065 µm, which re-centred the band plan with the window unchanged
-(ring notes, section 8). At ff the tracking gain is held at 72 or more,
-because scaled by the DAC gain alone it fell below the regulator chain's
-noise in codes and the loop slewed (model notes, 7.21). The power, spacing and supply benches run at the lock
-point of word 8 (the band that the search keeps at the search code and the
-code for 800 MHz), which each finds for itself and asserts within 1 %, and
-the search code comes from the logic's reset value through one register
-table. The supply bench's tone now leads its window by 120 ns, where the
-mean edge shift has stopped moving.
+(ring notes, sections 8 and 8.1). Trim tabs on the low bits' bottom plates
+bring the band step at the bank's carries under the range budget. On the
+trimmed bank the model's lock cases wander less, so the tracking gains were
+lowered by 0.85, with kp_track held at 63 or more because below it the
+tracking step falls under the regulator chain's noise in codes and the loop
+slews (model notes, 7.21, 7.23 and 7.24). The power, spacing and supply
+benches run at the lock point of word 8 (the band that the search keeps at
+the search code and the code for 800 MHz), which each finds for itself from
+the planned band and code and asserts within 1 %, and the search code comes
+from the logic's reset value through one register table. The supply bench's
+tone leads its window by 120 ns, where the mean edge shift has stopped
+moving. The running point of every ring deck comes from load runs that carry
+their own operating point, with the bias and DAC held as sources at their
+levels after the first, which halved the tuning bench's CPU (ring notes,
+section 10).
 
 The table gives each row's worst figure over tt, ss and ff, with the corner
-in brackets. Every figure comes from the clean-clone run of 48201cb with an
+in brackets. Every figure comes from the clean-clone run of 82ae5dc with an
 empty home folder (`.ci/run` on 8 cores). "Extracted" means the extracted
 ring with the other blocks as schematics.
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
-| lowest frequency, band 31 at code 0 | ≤ 600 MHz | 421.4 MHz (ff) | extracted, tuning bench | met |
-| highest frequency, band 0 at code 511 | ≥ 800 MHz | 1001.4 MHz (ss) | extracted, tuning bench | met |
-| adjacent band overlap | ≥ 0.25 band | 0.88 (ss) | extracted, tuning bench | met |
-| DAC gain at 800 MHz | ≤ 0.8 MHz a code | 0.724 (ff) | extracted, tuning bench | met |
-| band margin at the search code | ≥ 2 bands | 3.34 (ss) | extracted, tuning bench | met |
-| drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.397 (ss, ff) | extracted, tuning bench | met |
+| lowest frequency, band 31 at code 0 | ≤ 600 MHz | 415.9 MHz (ff) | extracted, tuning bench | met |
+| highest frequency, band 0 at code 511 | ≥ 800 MHz | 1003.0 MHz (ss) | extracted, tuning bench | met |
+| adjacent band overlap | ≥ 0.25 band | 0.89 (ss) | extracted, tuning bench | met |
+| DAC gain at 800 MHz | ≤ 0.8 MHz a code | 0.720 (ff) | extracted, tuning bench | met |
+| band margin at the search code | ≥ 2 bands | 3.39 (ss) | extracted, tuning bench | met |
+| drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.401 (ss) | extracted, tuning bench | met |
 | ring start from vreg = 0 | ≤ 200 ns | 171.8 ns (ss) | extracted, start-up bench | met |
-| ring start at ss and -40 °C | ≤ 200 ns | 175.0 ns | extracted, start-up bench | met |
-| ring alone at band 0 and the window top | ≥ 840 MHz | 1059 MHz (ss) | extracted, ring configuration | met |
-| count errors at bands 1, 16 and 31 | 0 | 0 (capture 2.1 to 6.3 ns) | extracted, counter bench | met |
-| lock time, adaptive dwell | ≤ 2 µs | 1.67 µs (ff) | model | met |
-| lock time, fixed dwell | ≤ 4 µs | 2.10 µs (ff) | model | met |
+| ring start at ss and -40 °C | ≤ 200 ns | 175.1 ns | extracted, start-up bench | met |
+| ring alone at band 0 and the window top | ≥ 840 MHz | 1061 MHz (ss) | extracted, ring configuration | met |
+| count errors at bands 1, 16 and 31 | 0 | 0 (capture 2.0 to 6.4 ns) | extracted, counter bench | met |
+| lock time, adaptive dwell | ≤ 2 µs | 1.58 µs (ff) | model | met |
+| lock time, fixed dwell | ≤ 4 µs | 2.12 µs (ff) | model | met |
 | band disagreements between modes | 0 | 0 | model | met |
 | range flag misses | 0 | 0 | model | met |
-| search error over acquisition window | ≤ 1 | 0.542 (ff) | model | met |
-| loop bandwidth | 2 to 4 MHz | 3.43 (tt) to 3.94 (ff) | model | met |
-| integrated jitter at 800 MHz | ≤ 15 ps | 22.5 ps (ff) | model estimate, noise budget | unmet |
-| regulator chain's jitter | ≤ 7.5 ps | 20.6 ps (ff) | model estimate, noise budget | unmet |
-| supply-induced jitter | ≤ 10 ps pp | 17.7 ps (ff), 8.6 at tt | extracted, supply bench | unmet |
-| the same tone on the regulator rail alone | ≤ 5 ps pp | 18.8 ps (ff) | extracted, supply bench | unmet |
-| the same tone on the buffer rail alone | ≤ 3 ps pp | 2.03 ps (ff) | extracted, supply bench | met |
+| search error over acquisition window | ≤ 1 | 0.532 (ff) | model | met |
+| loop bandwidth | 2 to 4 MHz | 2.09 (tt) to 3.59 (ss) | model | met |
+| integrated jitter at 800 MHz | ≤ 15 ps | 23.5 ps (ff) | model estimate, noise budget | unmet |
+| regulator chain's jitter | ≤ 7.5 ps | 22.1 ps (ff) | model estimate, noise budget | unmet |
+| supply-induced jitter | ≤ 10 ps pp | 15.6 ps (ff), 9.3 at tt | extracted, supply bench | unmet |
+| the same tone on the regulator rail alone | ≤ 5 ps pp | 17.2 ps (ff) | extracted, supply bench | unmet |
+| the same tone on the buffer rail alone | ≤ 3 ps pp | 1.89 ps (ss) | extracted, supply bench | met |
 | DAC carry glitch | ≤ 1 code | 18.0 codes (ff) | schematic, DAC bench | unmet |
-| adjacent phase spacing, 30 samples | ≤ 10 ps | 5.36 ps, 30 of 30 within 10 ps (tt) | extracted, spacing bench | met |
-| power at 800 MHz | ≤ 22 mW | 12.21 mW at 800.0 MHz (tt), analog blocks | extracted, power bench | met |
+| adjacent phase spacing, 30 samples | ≤ 10 ps | 5.38 ps, 30 of 30 within 10 ps (tt) | extracted, spacing bench | met |
+| power at 800 MHz | ≤ 22 mW | 12.34 mW at 797.7 MHz (tt), analog blocks | extracted, power bench | met |
 | closed loop on transistors | locked, TDC error within ±1 | locked at every corner, peak error 1 | extracted with the logic co-simulated, loop bench | met |
-| model against transistors | ≤ 20 % | 23.0 % (tt), 24.8 % (ss), 56.0 % (ff) | model and extracted, loop bench | unmet |
+| model against transistors | ≤ 20 % | 14.3 % (tt), 30.8 % (ss), 24.9 % (ff) | model and extracted, loop bench | unmet |
 | logic bench failures | 0 | 0 of 28 cases | logic with model | met |
 | unknown outputs after reset | 0 | 0 | Icarus | met |
 | setup and hold slack, routing | ≥ 0, 0 | no flow yet | flow | not built |
@@ -130,38 +137,47 @@ table says.
 | ff | schematic with 15 fF | 943.9 | 651.7 | 506.9 | 1120.1 | 2.02 |
 | ff | extracted, 4.2 and 2.065 µm | 925.9 | 646.1 | 511.5 | 1098.8 | 2.02 |
 
-Each node carries 70.9 fF of extracted wiring, 23.1 fF of it to its own
-bank's bottom plates, and the nodes differ by about 0.1 % (`make
-capacitance`, layout notes, section 3). The gain from vreg at 800 MHz is that
-of the schematic within 0.02 GHz/V, because it follows the pfet_01v8
-overdrive that the window sets. The band step at the bank's carries (30.9,
-32.6 and 28.4 MHz at tt, ss and ff) exceeds the 30 MHz of the range budget,
-because an open bit's bottom-plate wiring keeps part of its load. The
-overlap and band margin rows are met, and the fix belongs to the bank's bit
-lines.
+Each node carries 81.3 fF of extracted wiring on the trimmed bank (70.9 fF
+before the trim tabs), 32.8 fF of it to its own bank's bottom plates, and the
+nodes differ by about 0.2 % (`make capacitance`, layout notes, section 3).
+The gain from vreg at 800 MHz is that of the schematic within 0.02 GHz/V,
+because it follows the pfet_01v8 overdrive that the window sets. With the
+tabs and the fixed load at 4.0 µm the ring alone at band 0 and the window top
+runs at 1115.0, 1060.9 and 1098.3 MHz at tt, ss and ff, and the largest band
+step inside 570 to 840 MHz is 27.9, 28.1 and 26.5 MHz (tuning bench,
+clean-clone run of 82ae5dc), within the 30 MHz of the range budget. At ss
+and -40 °C it is 33.8 MHz, between bands 0 and 1 where the bank's
+capacitance is least (ring notes, section 8.1).
 
 ### 2.2 Run time
 
-The whole run took 44 minutes on 8 cores and 291.8 core-minutes of CPU,
-which `.ci/run` prints, against an aim of 150 and a limit of 200. The table
-gives the CPU of each bench, summed over its corners, crossings and samples,
-as each bench printed it in that run. Under the run's load every ngspice
-process runs slower than alone, so the figures are up to twice those of a
-bench run alone.
+The whole run took 34 minutes on 8 cores and 203.6 core-minutes of CPU,
+which `.ci/run` prints, against an aim of 150 and a limit of 200 (291.8 in
+the run of 48201cb). The table gives the CPU of each bench, summed over its
+corners, crossings and samples, and its longest run's wall time, as each
+bench printed them in that run. Under the run's load every ngspice process
+runs slower than alone, by up to about 1.8 times.
 
-| Bench | CPU (core-minutes) | Runs |
-|---|---|---|
-| model | 59.8 | 3 |
-| loop | 57.5 | 3 |
-| tuning | 53.1 | 3 |
-| supply | 36.2 | 3 |
-| counter | 35.2 | 3 |
-| spacing | 15.4 | 30 samples at tt |
-| dac_linearity | 14.4 | 4, of which ff took 10.2 |
-| startup | 8.1 | 4 |
-| sampler | 4.5 | 3 |
-| regulator | 1.5 | 4 |
-| power | 0.9 | 1 |
+| Bench | CPU (core-minutes) | Longest run (minutes) | Half of its limit | Runs |
+|---|---|---|---|---|
+| loop | 40.3 | 12.4 (ff) | 11 | 3 |
+| supply | 36.8 | 11.0 | 22.5 | 3 |
+| model | 31.4 | 8.1 | 22.5 | 3 |
+| tuning | 29.7 | 11.7 | 22.5 | 3 |
+| counter | 24.1 | 12.3 | 22.5 | 3 |
+| spacing | 12.7 | 1.0 | 10 | 30 samples at tt |
+| dac_linearity | 11.7 | 8.4 (ff) | 22.5 | 4 |
+| startup | 7.7 | 3.8 | 15 | 4 |
+| sampler | 3.5 | 1.2 | 15 | 3 |
+| regulator | 1.2 | 0.4 | 22.5 | 4 |
+| power | 0.5 | 0.8 | 22.5 | 1 |
+
+Most of the saving came from fewer ngspice runs, since every run pays about
+11 ms a kit transistor to expand the models before its first time point, and
+from operating points that converge without gmin stepping. The loop bench's
+lock and step runs hold about 320 ns of the whole transistor deck, which
+bounds it near 6 CPU minutes a corner, and its ff run is over half of its
+limit. Both misses stand in `signoff/pending`.
 
 ## 3 Getting started
 
