@@ -67,8 +67,9 @@ from the logic's reset value through one register table. The supply bench's
 tone leads its window by 120 ns, where the mean edge shift has stopped
 moving. The running point of every ring deck comes from load runs that carry
 their own operating point, with the bias and DAC held as sources at their
-levels after the first, which halved the tuning bench's CPU (ring notes,
-section 10).
+levels after the first, which took the tuning bench from 53.1 to 29.7 CPU
+minutes over its three corners (clean-clone runs of 48201cb and 82ae5dc,
+extracted ring, ring notes, section 10).
 
 The table gives each row's worst figure over tt, ss and ff, with the corner
 in brackets. Every figure comes from the clean-clone run of 82ae5dc with an
@@ -139,11 +140,13 @@ table says.
 
 Each node carries 81.3 fF of extracted wiring on the trimmed bank (70.9 fF
 before the trim tabs), 32.8 fF of it to its own bank's bottom plates, and the
-nodes differ by about 0.2 % (`make capacitance`, layout notes, section 3).
+nodes differ by about 0.2 % (`make capacitance` on the layout of e646a0a, unchanged since, extracted, layout
+notes, section 3).
 The gain from vreg at 800 MHz is that of the schematic within 0.02 GHz/V,
 because it follows the pfet_01v8 overdrive that the window sets. With the
 tabs and the fixed load at 4.0 µm the ring alone at band 0 and the window top
-runs at 1115.0, 1060.9 and 1098.3 MHz at tt, ss and ff, and the largest band
+runs at 1115.0, 1060.9 and 1098.3 MHz at tt, ss and ff (ring configuration,
+extracted), and the largest band
 step inside 570 to 840 MHz is 27.9, 28.1 and 26.5 MHz (tuning bench,
 clean-clone run of 82ae5dc), within the 30 MHz of the range budget. At ss
 and -40 °C it is 33.8 MHz, between bands 0 and 1 where the bank's
