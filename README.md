@@ -103,7 +103,7 @@ ring with the other blocks as schematics.
 | adjacent phase spacing, 30 samples | ≤ 10 ps | 5.38 ps, 30 of 30 within 10 ps (tt) | extracted, spacing bench | met |
 | power at 800 MHz | ≤ 22 mW | 12.34 mW at 797.7 MHz (tt), analog blocks | extracted, power bench | met |
 | closed loop on transistors | locked, TDC error within ±1 | locked at every corner, peak error 1 | extracted with the logic co-simulated, loop bench | met |
-| model against transistors | ≤ 20 % | 14.3 % (tt), 30.8 % (ss), 24.9 % (ff) | model and extracted, loop bench | unmet |
+| model against transistors | ≤ 20 % | 14.3 % (tt, a lower bound), 2.9 % (ss), 24.4 % (ff); 30.8 % at ss in the run of 82ae5dc | model and extracted, loop bench | unmet |
 | logic bench failures | 0 | 0 of 28 cases | logic with model | met |
 | unknown outputs after reset | 0 | 0 | Icarus | met |
 | setup and hold slack, routing | ≥ 0, 0 | no flow yet | flow | not built |
@@ -154,33 +154,33 @@ capacitance is least (ring notes, section 8.1).
 
 ### 2.2 Run time
 
-The whole run took 34 minutes on 8 cores and 203.6 core-minutes of CPU,
-which `.ci/run` prints, against an aim of 150 and a limit of 200 (291.8 in
-the run of 48201cb). The table gives the CPU of each bench, summed over its
-corners, crossings and samples, and its longest run's wall time, as each
-bench printed them in that run. Under the run's load every ngspice process
-runs slower than alone, by up to about 1.8 times.
+The clean-clone run of 1137184 took 30 minutes on 8 cores and 181.6
+core-minutes of CPU, which `.ci/run` prints, within the limit of 200 but over
+the aim of 150 (203.6 in the run of 82ae5dc and 291.8 in that of 48201cb, on
+the same code for every bench but the load of the machine). The table gives
+the CPU of each bench in the run of 1137184, summed over its corners and
+samples, and its longest run's wall time, as each bench printed them. Under
+the run's load every ngspice process runs slower than alone.
 
 | Bench | CPU (core-minutes) | Longest run (minutes) | Half of its limit | Runs |
 |---|---|---|---|---|
-| loop | 40.3 | 12.4 (ff) | 11 | 3 |
-| supply | 36.8 | 11.0 | 22.5 | 3 |
-| model | 31.4 | 8.1 | 22.5 | 3 |
-| tuning | 29.7 | 11.7 | 22.5 | 3 |
-| counter | 24.1 | 12.3 | 22.5 | 3 |
-| spacing | 12.7 | 1.0 | 10 | 30 samples at tt |
-| dac_linearity | 11.7 | 8.4 (ff) | 22.5 | 4 |
-| startup | 7.7 | 3.8 | 15 | 4 |
-| sampler | 3.5 | 1.2 | 15 | 3 |
-| regulator | 1.2 | 0.4 | 22.5 | 4 |
-| power | 0.5 | 0.8 | 22.5 | 1 |
+| loop | 35.3 | 10.4 | 11 | 3 |
+| supply | 33.1 | 10.1 | 22.5 | 3 |
+| model | 31.0 | 8.2 | 22.5 | 3 |
+| tuning | 25.5 | 10.0 | 22.5 | 3 |
+| counter | 21.8 | 11.5 | 22.5 | 3 |
+| dac_linearity | 11.0 | 8.1 (ff) | 22.5 | 4 |
+| spacing | 10.3 | 1.0 | 10 | 30 samples at tt |
+| startup | 5.9 | 2.6 | 15 | 4 |
+| sampler | 2.6 | 0.9 | 15 | 3 |
+| regulator | 1.0 | 0.4 | 22.5 | 4 |
+| power | 0.5 | 0.7 | 22.5 | 1 |
 
 Most of the saving came from fewer ngspice runs, since every run pays about
 11 ms a kit transistor to expand the models before its first time point, and
 from operating points that converge without gmin stepping. The loop bench's
 lock and step runs hold about 320 ns of the whole transistor deck, which
-bounds it near 6 CPU minutes a corner, and its ff run is over half of its
-limit. Both misses stand in `signoff/pending`.
+bounds it near 6 CPU minutes a corner. The aim stands in `signoff/pending`.
 
 ## 3 Getting started
 
