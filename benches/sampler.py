@@ -33,6 +33,7 @@ FAR = (-200e-12, -100e-12, 100e-12, 200e-12)
 GUESS = 30e-12
 COARSE_STRIDE = 4
 BRACKET_POINTS = COARSE_STRIDE - 1
+IDLE_SAMPLERS = 6
 
 
 def ref_pwl(edges, highs, vdd):
@@ -81,8 +82,9 @@ def deck(corner, ref, stop, max_step=MAX_STEP):
         "xsk clka clkb ref qk vdd 0 saff",
         "xsj clkb clka ref qj vdd 0 saff",
     ]
-    for k in range(6):
-        lines.append("xs%d vdd 0 ref qs%d vdd 0 saff" % (k, k))
+    # The six idle samplers see the same inputs, so one instance with m=6
+    # loads the reference exactly as they do, for about half the CPU.
+    lines.append("xsidle vdd 0 ref qidle vdd 0 saff m=%d" % IDLE_SAMPLERS)
     lines += [
         "* counter reference input dummy",
         "xdnr 0 ref 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches.measure import MeasureError
+from benches import sampler
 from benches.sampler import COARSE, COARSE_STRIDE, boundary, inside
 
 
@@ -71,3 +72,17 @@ def test_bracket_with_one_outcome_fails():
         inside(grid, np.ones(grid.size, dtype=bool), True)
     with pytest.raises(MeasureError):
         inside(grid, np.zeros(grid.size, dtype=bool), False)
+
+
+def test_idle_samplers_are_one_instance_of_six(tmp_path, monkeypatch):
+    class Corner:
+        vdd = 1.8
+        dir = tmp_path
+        def preamble(self, title):
+            return "* %s\n" % title
+    monkeypatch.setattr(sampler, "kit_cells", lambda cells, folder: folder / "kitcells.spice")
+    lines = sampler.deck(Corner(), "0 0 1n 1.8", 5e-9).splitlines()
+    on_reference = [line for line in lines if line.startswith("xs") and " ref " in line]
+    assert len(on_reference) == 3
+    idle = [line for line in on_reference if line.startswith("xsidle")]
+    assert idle == ["xsidle vdd 0 ref qidle vdd 0 saff m=6"]
