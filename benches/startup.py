@@ -31,7 +31,8 @@ STEP = tuning._stop_and_step(BAND, CODE)[1]
 
 # latched pattern: start held off for LATCH_WAIT, then pulsed like the sequencer
 LATCH_WAIT = 100e-9
-LATCH_STOP = LATCH_WAIT + 50e-9 + 40e-9
+# 25 ns after the pulse holds about twice the 8 cycles that every corner needs
+LATCH_STOP = LATCH_WAIT + 50e-9 + 25e-9
 OFFSET = 1e-3
 
 # Runs whose ring is held still for a long stretch are split in two. The held

@@ -105,6 +105,16 @@ def test_latched_deck_offsets_one_half(tmp_path):
         startup.deck(FakeCorner(), "warm", tmp_path)
 
 
+
+def test_latched_run_ends_25_ns_after_the_start_pulse(tmp_path):
+    text = startup.deck(FakeCorner(), "latched", tmp_path, "running", {"ph0": 0.1})
+    tran = [line.split() for line in text.splitlines() if line.startswith("tran ")][0]
+    stop = float(tran[2]) + startup.SPLIT["latched"]
+    assert stop == pytest.approx(startup.LATCH_WAIT + 75e-9)
+    # the slowest corner's eighth cycle, 13.5 ns after the pulse, fits twice
+    assert stop - (startup.LATCH_WAIT + 50e-9) >= 2 * 12.5e-9
+
+
 # ---------------------------------------------------------------- split runs
 
 def test_shifted_keeps_the_level_at_the_origin():
