@@ -23,8 +23,10 @@ HOLD = 30e-9
 CYCLE = 10e-9
 EDGE = 100e-12
 DRIVE = "1k"
-ANCHORS = 8                      # states that the sweep's points start from
-TRIAL = 8
+ANCHOR = 256                     # code whose bias state starts every point
+
+# bit drivers inside the DAC, as ngspice names the kit's devices
+INVERTERS = ("m.xdac.xi%dn.msky130_fd_pr__nfet_01v8", "m.xdac.xi%dp.msky130_fd_pr__pfet_01v8")
 
 STATE_NODE = re.compile(r"^(xbias\.[\w.]+|xldo\.[\w.]+|vrefhi|vreflo|nbias|pbias|vdac|vreg) = (\S+)$", re.M)
 
@@ -43,11 +45,31 @@ def static_deck(corner, title):
     return deck
 
 
+def driver_guess(code, vdd, previous=None):
+    """alter lines that give each bit's inverter its settled drain and gate
+    voltages as the starting point of the next operating point (only the bits
+    that changed since previous)."""
+    lines = []
+    for k in range(BITS):
+        bit = (code >> k) & 1
+        if previous is not None and bit == (previous >> k) & 1:
+            continue
+        # vds, vgs, vbs of the n and p device, in their own polarity
+        if bit:
+            guesses = ((0.0, vdd), (-vdd, 0.0))
+        else:
+            guesses = ((vdd, 0.0), (0.0, -vdd))
+        for device, (vds, vgs) in zip(INVERTERS, guesses):
+            lines.append("alter @%s[ic] = [ %.4f %.4f 0 ]\n" % (device % k, vds, vgs))
+    return "".join(lines)
+
+
 def start_deck(corner, anchors, path):
     deck = static_deck(corner, "DAC operating points of bias and regulator at the anchor codes")
     deck += ".control\n"
     for code in anchors:
         deck += "".join("alter vd%d dc = %.4f\n" % (k, corner.vdd * ((code >> k) & 1)) for k in range(BITS))
+        deck += driver_guess(code, corner.vdd)
         # to a file of its own, because the log mixes in the solver's notes
         deck += "op\necho state at code %d >> %s\nprint all >> %s\n" % (code, path, path)
     deck += ".endc\n.end\n"
@@ -72,18 +94,21 @@ def start_states(log, anchors):
 
 def sweep_deck(corner, state, codes, path):
     """Operating points at codes, each started from the node sets in state
-    (none for a cold start)."""
+    and from the settled bit drivers of its code."""
     deck = static_deck(corner, "DAC operating points at codes %d to %d, loaded by the regulator"
                        % (codes[0], codes[-1]))
 
-    # From a cold start every operating point takes about 400 Newton steps
-    # of gmin stepping, which the reference buffers need. Node sets at the
-    # state of bias and regulator at a nearby code bring that to about 20,
-    # and the tighter tolerance puts each level on the same fully converged
-    # value. Node sets on the ladder itself stop the convergence.
-    if state:
-        deck += "".join(".nodeset v(%s)=%.9g\n" % item for item in state)
-        deck += ".option reltol=1e-5\n"
+    # From a cold start every operating point takes hundreds of Newton steps
+    # of gmin stepping. Node sets at the bias and regulator state of one code
+    # and the bit inverters' own voltages at each code bring that to about
+    # ten at every corner. Without the inverters' guess the points at ff and
+    # -40 C fall back to gmin stepping even at the anchor code. Node sets on
+    # the ladder itself stop the convergence. The tighter tolerance puts each
+    # level on the same fully converged value.
+    if not state:
+        raise spice.SimError("the sweep needs the bias state of its anchor code")
+    deck += "".join(".nodeset v(%s)=%.9g\n" % item for item in state)
+    deck += ".option reltol=1e-5\n"
     deck += ".control\n"
     previous = None
     for code in codes:
@@ -91,7 +116,11 @@ def sweep_deck(corner, state, codes, path):
             bit = (code >> k) & 1
             if previous is None or bit != (previous >> k) & 1:
                 deck += "alter vd%d dc = %.4f\n" % (k, corner.vdd * bit)
-        deck += "op\nprint v(vdac) >> %s\n" % path
+        deck += driver_guess(code, corner.vdd, previous)
+        # Every op keeps its plot, and each later op walks them all, so the
+        # plot goes once its level is printed. Kept, they make 512 points
+        # cost about four times the CPU.
+        deck += "op\nprint v(vdac) >> %s\ndestroy all\n" % path
         previous = code
     deck += ".endc\n.end\n"
     return deck
@@ -107,30 +136,17 @@ def gmin_steps(log, notes):
 
 
 def sweep(corner, path):
-    """vdac at every code, in code order, one operating point each.
-
-    At ff and -40 C the node sets do not converge even one code away from
-    their anchor, and every point falls back to gmin stepping. Once a group
-    of codes shows that, the rest run from a cold start, which gives the
-    same levels for less CPU."""
-    size = CODES // ANCHORS
-    chunks = [list(range(start, start + size)) for start in range(0, CODES, size)]
-    anchors = [chunk[size // 2] for chunk in chunks]
+    """vdac at every code, in code order, one operating point each, all in
+    one deck started from the bias state at ANCHOR."""
     states_path = corner.dir / "states.log"
     states_path.unlink(missing_ok=True)
-    spice.run(start_deck(corner, anchors, states_path), "start", corner.dir)
+    spice.run(start_deck(corner, [ANCHOR], states_path), "start", corner.dir)
     if not states_path.is_file():
         raise spice.SimError("missing %s" % states_path)
-    states = start_states(states_path.read_text(), anchors)
-    # a few codes first, which tell whether the node sets converge
-    groups = [(anchors[0], chunks[0][:TRIAL]), (anchors[0], chunks[0][TRIAL:])] + list(zip(anchors, chunks))[1:]
-    cold = False
-    for anchor, codes in groups:
-        name = "sweep%d" % codes[0]
-        log = spice.run(sweep_deck(corner, None if cold else states[anchor], codes, path), name, corner.dir)
-        if not cold and gmin_steps(log, corner.dir / ("%s.err" % name)) > len(codes) // 2:
-            print("node sets did not converge from code %d on, the other codes start cold" % codes[0])
-            cold = True
+    state = start_states(states_path.read_text(), [ANCHOR])[ANCHOR]
+    log = spice.run(sweep_deck(corner, state, list(range(CODES)), path), "sweep", corner.dir)
+    print("%d of %d operating points fell back to gmin stepping"
+          % (gmin_steps(log, corner.dir / "sweep.err"), CODES))
     return read_levels(path)
 
 

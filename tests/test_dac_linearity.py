@@ -18,6 +18,13 @@ vreg = 1.284920000e+00
 """
 
 
+class FakeCorner:
+    vdd = 1.8
+
+    def preamble(self, title):
+        return "* %s\n" % title
+
+
 def log(*codes):
     return "Note: op\n" + "".join(STATE.format(code=code, high=1.03 + code * 1e-6) for code in codes)
 
@@ -57,15 +64,38 @@ def test_sweep_deck_sets_every_state_node_and_walks_the_codes(tmp_path):
     assert "alter vd5 dc = 1.8000" in deck and "alter vd6 dc = 1.8000" not in deck
 
 
-def test_cold_sweep_deck_has_no_node_sets_or_tolerance(tmp_path):
-    class Corner:
-        vdd = 1.8
-        def preamble(self, title):
-            return "* %s\n" % title
-    deck = dac_linearity.sweep_deck(Corner(), None, list(range(64, 128)), tmp_path / "levels.log")
-    assert ".nodeset" not in deck and "reltol" not in deck
-    # the first code sets every bit, so a group never leans on the one before
-    assert all("alter vd%d dc = " % k in deck.split("\nop\n")[0] for k in range(9))
+def test_sweep_deck_without_a_state_fails(tmp_path):
+    with pytest.raises(spice.SimError):
+        dac_linearity.sweep_deck(FakeCorner(), [], list(range(64, 128)), tmp_path / "levels.log")
+
+
+def test_driver_guess_follows_each_bit_in_its_own_polarity():
+    lines = dac_linearity.driver_guess(0b10, 1.8).splitlines()
+    assert len(lines) == 18
+    n0, p0, n1, p1 = lines[0], lines[1], lines[2], lines[3]
+    # bit 0 low: the inverter output sits at vdd
+    assert n0 == "alter @m.xdac.xi0n.msky130_fd_pr__nfet_01v8[ic] = [ 1.8000 0.0000 0 ]"
+    assert p0 == "alter @m.xdac.xi0p.msky130_fd_pr__pfet_01v8[ic] = [ 0.0000 -1.8000 0 ]"
+    # bit 1 high: the output sits at ground
+    assert n1 == "alter @m.xdac.xi1n.msky130_fd_pr__nfet_01v8[ic] = [ 0.0000 1.8000 0 ]"
+    assert p1 == "alter @m.xdac.xi1p.msky130_fd_pr__pfet_01v8[ic] = [ -1.8000 0.0000 0 ]"
+
+
+def test_driver_guess_after_a_carry_sets_only_the_changed_bits():
+    lines = dac_linearity.driver_guess(128, 1.8, previous=127).splitlines()
+    assert len(lines) == 16
+    assert not any("xi8" in line for line in lines)
+    assert dac_linearity.driver_guess(5, 1.8, previous=5) == ""
+
+
+def test_sweep_deck_guesses_the_drivers_and_drops_each_plot(tmp_path):
+    state = dac_linearity.start_states(log(32), [32])[32]
+    deck = dac_linearity.sweep_deck(FakeCorner(), state, list(range(0, 4)), tmp_path / "levels.log")
+    points = deck.split(".control\n")[1].split("\nop\n")
+    assert len(points) == 5
+    # the first point sets every driver, the second only bit 0
+    assert points[0].count("[ic]") == 18 and points[1].count("[ic]") == 2
+    assert deck.count("destroy all") == 4
 
 
 def test_gmin_steps_are_read_from_the_solver_notes(tmp_path):
