@@ -135,22 +135,26 @@ def gmin_steps(log, notes):
     return (log + notes.read_text(errors="replace")).count("Starting dynamic gmin stepping")
 
 
-def sweep(corner, path):
-    """vdac at every code, in code order, one operating point each, all in
-    one deck started from the bias state at ANCHOR."""
+def anchor_state(corner):
+    """Bias and regulator node voltages at ANCHOR, from a cold operating point."""
     states_path = corner.dir / "states.log"
     states_path.unlink(missing_ok=True)
     spice.run(start_deck(corner, [ANCHOR], states_path), "start", corner.dir)
     if not states_path.is_file():
         raise spice.SimError("missing %s" % states_path)
-    state = start_states(states_path.read_text(), [ANCHOR])[ANCHOR]
+    return start_states(states_path.read_text(), [ANCHOR])[ANCHOR]
+
+
+def sweep(corner, state, path):
+    """vdac at every code, in code order, one operating point each, all in
+    one deck started from the anchor's state."""
     log = spice.run(sweep_deck(corner, state, list(range(CODES)), path), "sweep", corner.dir)
     print("%d of %d operating points fell back to gmin stepping"
           % (gmin_steps(log, corner.dir / "sweep.err"), CODES))
     return read_levels(path)
 
 
-def carry_deck(corner, path):
+def carry_deck(corner, path, state):
     vdd = corner.vdd
     # KLU gives the same waveforms for about a seventh less CPU
     lines = [corner.preamble("DAC major-carry steps driven like the logic").rstrip(),
@@ -174,7 +178,11 @@ def carry_deck(corner, path):
               "* stand-in for the ring's average current",
               "rring vreg 0 %.6g" % (LOAD_VREG / LOAD_CURRENT),
               "",
+              "* first operating point from the anchor's state"]
+    lines += [".nodeset v(%s)=%.9g" % item for item in state]
+    lines += ["",
               ".control",
+              driver_guess(CARRY_SEQUENCE[0], vdd).rstrip(),
               "tran 10p %g 0 20p" % (START + len(CARRY_SEQUENCE) * HOLD),
               "wrdata %s v(vdac) v(vrefhi) v(vreflo)" % path,
               ".endc",
@@ -212,7 +220,8 @@ def main():
     corner = spice.Corner()
     print("DAC sweep at corner %s, vdd %.3g V, %.4g C" % (corner.name, corner.vdd, corner.temp))
     (corner.dir / "levels.log").unlink(missing_ok=True)
-    levels = sweep(corner, corner.dir / "levels.log")
+    state = anchor_state(corner)
+    levels = sweep(corner, state, corner.dir / "levels.log")
     np.savetxt(corner.dir / "levels.txt", levels)
     print("code 0 at %.4f V, code 511 at %.4f V" % (levels[0], levels[-1]))
     dnl, inl, monotonic = regulation.linearity(levels)
@@ -224,7 +233,7 @@ def main():
     lsb = (levels[-1] - levels[0]) / (CODES - 1)
     path = corner.dir / "carry.dat"
     path.unlink(missing_ok=True)
-    spice.run(carry_deck(corner, path), "carry", corner.dir, timeout=1800)
+    spice.run(carry_deck(corner, path, state), "carry", corner.dir, timeout=1800)
     time, (vdac, high, low) = spice.read_wrdata(path, 3)
     worst, steps = carry_glitch(time, vdac, lsb)
     for first, second, excursion in steps:
