@@ -46,6 +46,16 @@ SPLIT = {"sequence": START_OFF - 5e-9, "latched": LATCH_WAIT + 45e-9}
 CHECK = {"sequence": START_OFF - 15e-9, "latched": LATCH_WAIT - 10e-9}
 STILL = 0.5                      # largest ph0 swing after CHECK, share of the supply
 
+# The sequence run goes on in three parts. The ring starts at STEP until
+# 205 ns after the regulator's enable, past the row's limit, and the first
+# search sample is taken at STEP from 10 ns before its window. In between
+# only the regulator settles under the running ring, so that part coasts at
+# COAST_STEP, which moved the first sample's error by about 0.015 points.
+# Each part starts from the node levels at the end of the last.
+COAST = (LDO_ON + 205e-9, SAMPLE[0] - 10e-9)
+COAST_STEP = 2 * STEP
+PARTS = {"sequence": ("running", "coasting", "sampling"), "latched": ("running",)}
+
 
 # ---------------------------------------------------------------- deck
 
@@ -88,26 +98,43 @@ def sources(mode, vdd):
     return (en, charge, ldo_en, start), stop
 
 
+def span(mode, part):
+    """Start, stop and step of one part of a split run."""
+    stop = sources(mode, 0)[1]
+    if part == "running" and mode == "sequence":
+        return SPLIT[mode], COAST[0], STEP
+    if part == "running" and mode in SPLIT:
+        return SPLIT[mode], stop, STEP
+    if part == "coasting" and mode == "sequence":
+        return COAST[0], COAST[1], COAST_STEP
+    if part == "sampling" and mode == "sequence":
+        return COAST[1], stop, STEP
+    raise ValueError("the %s run has no %s part" % (mode, part))
+
+
+def part_name(mode, part):
+    return {"whole": mode, "running": mode}.get(part, "%s_%s" % (mode, part))
+
+
 def deck(corner, mode, folder, part="whole", state=None):
     """Deck for one of three runs: 'sequence' (from zero through the
     sequencer's steps), 'settled' (references and regulator settled at the
     same band and code) or 'latched' (ring released from its latched pattern).
 
-    part 'held' runs a split run up to its SPLIT and writes every node, and
-    'running' goes on from there, started from the node levels in state."""
+    part 'held' runs a split run up to its SPLIT and writes every node. The
+    later parts ('running', then 'coasting' and 'sampling' for the sequence)
+    go on from there, each started from the node levels in state."""
     vdd = corner.vdd
     (en, charge, ldo_en, start), stop = sources(mode, vdd)
-    name, step, first = mode, STEP, 0
+    name, step, first = part_name(mode, part), STEP, 0
     if part == "held":
-        name, step, stop, first = mode + "_held", HELD_STEP, SPLIT[mode], CHECK[mode]
-    elif part == "running":
-        if not state:
-            raise ValueError("the running part needs the held part's node levels")
-        origin = SPLIT[mode]
-        en, charge, ldo_en, start = (shifted(points, origin) for points in (en, charge, ldo_en, start))
-        stop -= origin
+        step, stop, first = HELD_STEP, SPLIT[mode], CHECK[mode]
     elif part != "whole":
-        raise ValueError("unknown part %r" % part)
+        origin, end, step = span(mode, part)
+        if not state:
+            raise ValueError("the %s part needs the node levels of the part before" % part)
+        en, charge, ldo_en, start = (shifted(points, origin) for points in (en, charge, ldo_en, start))
+        stop = end - origin
 
     # KLU gives the same waveforms for about a fifth less CPU
     lines = [corner.preamble("start-up %s run at %s" % (mode, corner.name)).rstrip(),
@@ -141,9 +168,9 @@ def deck(corner, mode, folder, part="whole", state=None):
         "xring   vreg 0 start band0 band1 band2 band3 band4"
         " ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring",
     ]
-    if part == "running":
+    if part not in ("whole", "held"):
         lines += ["",
-                  "* ---------------------------------------------------------------- held part's end"]
+                  "* ---------------------------------------------------------------- last part's end"]
         lines += [".ic v(%s)=%.9g" % item for item in sorted(state.items())]
     elif mode == "latched":
         # Both halves equal, stages alternating, ph0 1 mV above ph4. The high
@@ -161,6 +188,8 @@ def deck(corner, mode, folder, part="whole", state=None):
                   "wrdata %s all" % (folder / ("%s.txt" % name))]
     else:
         lines += ["wrdata %s v(ph0) v(vreg) v(vdac)" % (folder / ("%s.txt" % name))]
+    if part != PARTS.get(mode, ("whole",))[-1] and part not in ("whole", "held"):
+        lines += ["wrnodev %s" % (folder / ("%s.ic" % name))]
     lines += [".endc",
               ".end",
               ""]
@@ -198,6 +227,33 @@ def read_state(path, node="ph0", supply="vreg"):
     column = {names[k].lower(): k for k in range(1, len(names), 2)}
     swing = np.ptp(data[:, column[node]]) / max(float(np.max(data[:, column[supply]])), 0.3)
     return levels, float(swing)
+
+
+def read_ic(path):
+    """Node levels that ngspice's wrnodev wrote at the end of a part, as
+    .ic lines. Device-internal nodes are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimError("missing end state %s" % path)
+    levels = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.replace("=", " = ").split()
+        if len(words) != 4 or words[0].lower() != ".ic" or words[2] != "=" \
+                or not words[1].lower().startswith("v(") or not words[1].endswith(")"):
+            raise spice.SimError("%s: unreadable line %r" % (path, line))
+        name = words[1][2:-1].lower()
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise spice.SimError("%s: unreadable line %r" % (path, line))
+        if "#" not in name:
+            levels[name] = value
+    for wanted in ("ph0", "vreg"):
+        if wanted not in levels:
+            raise spice.SimError("%s holds no %s" % (path, wanted))
+    return levels
 
 
 # ---------------------------------------------------------------- measurement
@@ -247,31 +303,46 @@ def window_frequency(t, v, supply, window):
 # ---------------------------------------------------------------- bench
 
 def _simulate(corner, mode, folder, part="whole", state=None):
-    name = {"held": mode + "_held"}.get(part, mode)
-    (folder / ("%s.txt" % name)).unlink(missing_ok=True)
+    name = part_name(mode, part)
+    for suffix in (".txt", ".ic"):
+        (folder / (name + suffix)).unlink(missing_ok=True)
     spice.run(deck(corner, mode, folder, part, state), name, folder, timeout=1800)
     return folder / ("%s.txt" % name)
+
+
+def joined(pieces):
+    """Waveforms of consecutive parts as one record. Each part's first point
+    repeats the last part's end and is dropped."""
+    t = np.concatenate([piece[0] if k == 0 else piece[0][1:] for k, piece in enumerate(pieces)])
+    if np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("the parts of a split run overlap in time")
+    columns = [np.concatenate([piece[1][n] if k == 0 else piece[1][n][1:] for k, piece in enumerate(pieces)])
+               for n in range(len(pieces[0][1]))]
+    return t, columns
 
 
 def _run(corner, mode):
     folder = corner.dir / "startup"
     folder.mkdir(parents=True, exist_ok=True)
-    origin = 0.0
-    if mode in SPLIT:
-        state, swing = read_state(_simulate(corner, mode, folder, "held"))
-        if swing < STILL:
-            path = _simulate(corner, mode, folder, "running", state)
-            origin = SPLIT[mode]
-        else:
-            # A ring that moved while it should be held is run whole, so that
-            # its start is seen.
-            print("ph0 swung %.2f of the supply between %.0f and %.0f ns in the %s run; it runs whole"
-                  % (swing, CHECK[mode] * 1e9, SPLIT[mode] * 1e9, mode))
-            path = _simulate(corner, mode, folder)
-    else:
-        path = _simulate(corner, mode, folder)
-    t, (ph0, vreg, vdac) = spice.read_wrdata(path, 3)
-    return t + origin, ph0, vreg, vdac
+    if mode not in SPLIT:
+        t, (ph0, vreg, vdac) = spice.read_wrdata(_simulate(corner, mode, folder), 3)
+        return t, ph0, vreg, vdac
+    state, swing = read_state(_simulate(corner, mode, folder, "held"))
+    if swing >= STILL:
+        # A ring that moved while it should be held is run whole, so that
+        # its start is seen.
+        print("ph0 swung %.2f of the supply between %.0f and %.0f ns in the %s run; it runs whole"
+              % (swing, CHECK[mode] * 1e9, SPLIT[mode] * 1e9, mode))
+        t, (ph0, vreg, vdac) = spice.read_wrdata(_simulate(corner, mode, folder), 3)
+        return t, ph0, vreg, vdac
+    pieces = []
+    for part in PARTS[mode]:
+        t, columns = spice.read_wrdata(_simulate(corner, mode, folder, part, state), 3)
+        pieces.append((t + span(mode, part)[0], columns))
+        if part != PARTS[mode][-1]:
+            state = read_ic(folder / ("%s.ic" % part_name(mode, part)))
+    t, (ph0, vreg, vdac) = joined(pieces)
+    return t, ph0, vreg, vdac
 
 
 def main():

@@ -136,7 +136,8 @@ def test_running_part_starts_from_the_held_state(tmp_path):
     assert level(source["ven"], 0) == 1.8
     assert level(source["vst"], 0) == 1.8 and level(source["vst"], release + 1e-9) == 0
     stop = float(re.search(r"^tran \S+ (\S+)", text, re.M)[1])
-    assert stop == pytest.approx(startup.STOP - startup.SPLIT["sequence"])
+    assert stop == pytest.approx(startup.COAST[0] - startup.SPLIT["sequence"])
+    assert "wrnodev" in text
     latched = startup.deck(FakeCorner(), "latched", tmp_path, "running", state)
     assert "v(ph4)=0" not in latched
     with pytest.raises(ValueError):
@@ -199,3 +200,60 @@ def test_a_running_ring_fails_the_still_check_and_a_held_one_passes(tmp_path):
         path.write_text("\n".join([" time  ph0  time  vreg"] + rows) + "\n")
         _, swing = startup.read_state(path)
         assert (swing < startup.STILL) == still
+
+
+# ---------------------------------------------------------------- coasting
+
+
+def test_sequence_parts_tile_the_run_and_only_the_middle_coasts():
+    spans = [startup.span("sequence", part) for part in startup.PARTS["sequence"]]
+    assert spans[0][0] == startup.SPLIT["sequence"] and spans[-1][1] == pytest.approx(startup.STOP)
+    assert spans[0][1] == spans[1][0] and spans[1][1] == spans[2][0]
+    assert [step for _, _, step in spans] == [startup.STEP, 2 * startup.STEP, startup.STEP]
+    # the ring starts and the first sample is taken at the full step
+    assert spans[0][1] - startup.LDO_ON >= 200e-9
+    assert spans[2][0] <= startup.SAMPLE[0] - 10e-9
+    with pytest.raises(ValueError):
+        startup.span("latched", "coasting")
+
+
+def test_later_parts_start_from_the_state_and_the_last_writes_none(tmp_path):
+    state = {"ph0": 0.5, "vreg": 1.4}
+    coasting = startup.deck(FakeCorner(), "sequence", tmp_path, "coasting", state)
+    sampling = startup.deck(FakeCorner(), "sequence", tmp_path, "sampling", state)
+    assert ".ic v(ph0)=0.5" in coasting and "wrnodev" in coasting and "sequence_coasting.txt" in coasting
+    assert ".ic v(vreg)=1.4" in sampling and "wrnodev" not in sampling
+    tran = [line.split() for line in coasting.splitlines() if line.startswith("tran ")][0]
+    assert float(tran[4]) == pytest.approx(2 * startup.STEP)
+    with pytest.raises(ValueError):
+        startup.deck(FakeCorner(), "sequence", tmp_path, "sampling", {})
+
+
+def test_read_ic_takes_node_levels(tmp_path):
+    path = tmp_path / "sequence.ic"
+    path.write_text("* Intermediate Transient Solution\n* Recorded at simulation time: 5e-08\n"
+                    ".ic v(vdd) = 1.8\n.ic v(ph0) = 0.113233\n.ic v(VREG) = 1.44635\n"
+                    ".ic v(xring.xm1#dbody) = 0.2\n")
+    levels = startup.read_ic(path)
+    assert levels == {"vdd": 1.8, "ph0": pytest.approx(0.113233), "vreg": pytest.approx(1.44635)}
+
+
+def test_read_ic_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(spice.SimError):
+        startup.read_ic(tmp_path / "absent.ic")
+    path = tmp_path / "sequence.ic"
+    path.write_text(".ic v(ph0) = 0.1\n")
+    with pytest.raises(spice.SimError):
+        startup.read_ic(path)
+    path.write_text(".ic v(ph0) = 0.1\n.ic v(vreg) = 1.4x\n")
+    with pytest.raises(spice.SimError):
+        startup.read_ic(path)
+
+
+def test_joined_drops_each_repeated_first_point():
+    first = (np.array([0.0, 1.0, 2.0]), [np.array([0.0, 1.0, 2.0])])
+    second = (np.array([2.0, 3.0]), [np.array([2.5, 3.0])])
+    t, (v,) = startup.joined([first, second])
+    assert list(t) == [0.0, 1.0, 2.0, 3.0] and list(v) == [0.0, 1.0, 2.0, 3.0]
+    with pytest.raises(measure.MeasureError):
+        startup.joined([first, (np.array([1.0, 2.0, 3.0]), [np.array([1.0, 2.0, 3.0])])])
