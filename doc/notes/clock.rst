@@ -424,3 +424,79 @@ point and window for each check run (about 1 and 7 s). Each chain deck
 spends about 2 s on loading and expanding its netlist, and four Newton
 iterations a time point at the rest, so fewer decks alone cannot reach the
 aim.
+
+8 Sampler and start-up bench run time
+-------------------------------------
+
+The six idle samplers on the reference have the same inputs (vdd and
+ground) in the sampler bench, so their waveforms are identical. They are
+now one instance with m=6, which loads the reference with the same devices
+scaled by six. On the fine pass at tt (the deck of the clean-clone run of
+1137184) this took the CPU from 41.1 to 19.2 s, with the same 11302 time
+points and every written node within 2.3 uV of the deck with six instances.
+The next table gives the sampler bench's CPU and figures on the schematic.
+The run before at tt is of 8b55228, and those at ss and ff are of the
+clean-clone run of 1137184 under CI's load. The runs after are ``signoff sim
+signoff/laneclock.toml sampler --corner C`` on a536cf5, on a machine that
+carried other simulations (a load average of 5 to 9 on eight cores).
+
+======  =======  =========  ================  ===============  ===========  =========
+Corner  Commit   CPU (min)  q_settle_max_ns   q_settle_min_ns  aperture_ps  decisions
+======  =======  =========  ================  ===============  ===========  =========
+tt      8b55228  0.9        0.682922          0.389579         -42.39       0
+tt      a536cf5  0.4        0.682922          0.389579         -42.39       0
+ss      1137184  0.9        0.852383          0.522953         -59.0821     0
+ss      a536cf5  0.3        0.852383          0.522953         -59.0821     0
+ff      1137184  0.9        0.492427          0.293979         -25.4447     0
+ff      a536cf5  0.4        0.492427          0.293979         -25.4447     0
+======  =======  =========  ================  ===============  ===========  =========
+
+Every figure is unchanged to the printed digits, and the metastable window
+is 0 ps in every run.
+
+The start-up bench runs five decks. Run one at a time from copies of its
+decks at tt, the running sequence part (160 to 317.5 ns at 25 ps) took 32.1 of its 56 s of CPU, the latched run's
+running part 10.1 s, the settled run 7.3 s and the two held parts 6.4 s.
+Two changes were made:
+
+* The latched run ends 25 ns after the start pulse in place of 40 ns. Its
+  ring makes its eighth full cycle 10 to 14 ns after the pulse at every
+  corner, so the run still holds about twice that.
+* The sequence run's running part ends 205 ns after the regulator's enable,
+  past the row's limit, and the run then goes on at twice the step up to
+  10 ns before the first search sample's window, where it returns to 25 ps.
+  Only the regulator's settling under the running ring matters in that
+  stretch, and no frequency is taken from it. Each part starts from the
+  node levels that ngspice's ``wrnodev`` writes at the end of the last (six
+  digits). At tt the three parts took 25.4 s of CPU against 32.1 s.
+
+The coasting step moves the first sample's frequency by about 0.1 MHz, so
+first_sample_error_pct moves by 0.001 to 0.023 points. A run with the last
+part starting 5 ns before the window moved it by 0.014 points at tt, and
+10 ns was kept. The settled and latched runs' operating points fall back
+to gmin stepping at tt (about 2 s of CPU each), and node sets from the held
+sequence state did not change that, so they were left as they are.
+
+The next table gives the start-up bench's CPU and figures on the extracted
+ring. The runs before at tt are of 8b55228 and those at ss and ff of the
+clean-clone run of 1137184 under CI's load. The runs after are ``signoff sim
+-j 2 signoff/laneclock.toml startup --corner C`` on 4920015, which also runs
+the same corner at -40 C, on the loaded machine described above.
+
+===========  =======  =========  =============  ==============  ======================
+Corner       Commit   CPU (min)  ring_start_ns  latch_start_ns  first_sample_error_pct
+===========  =======  =========  =============  ==============  ======================
+tt           8b55228  1.1        170.276        161.394         7.19045
+tt           4920015  0.8        170.276        161.394         7.20138
+tt, -40 C    8b55228  1.1        169.802        161.576         6.43159
+tt, -40 C    4920015  0.8        169.802        161.576         6.44822
+ss           1137184  1.4        171.826        163.086         6.8701
+ss           4920015  0.7        171.826        163.086         6.87164
+ss, -40 C    1137184  1.3        175.074        163.523         4.2737
+ss, -40 C    4920015  0.8        175.074        163.523         4.29617
+ff           1137184  1.7        170.097        160.414         6.72262
+ff           4920015  0.8        170.097        160.414         6.73731
+===========  =======  =========  =============  ==============  ======================
+
+The start and latch figures are unchanged, and ring_start stays within its
+200 ns row at every corner.

@@ -1051,3 +1051,89 @@ analysis time in the runs above), at about four Newton iterations a time
 point, so the remaining levers are the 120 ns lead and the window of two
 tone periods, which the settling of section 21 sets. A step between 50 and
 100 a cycle was not tried.
+
+25 DAC sweep from one anchor
+----------------------------
+
+At ff and -40 C every point of the DAC sweep fell back to gmin stepping
+(section 23), which took the bench to 7.9 CPU minutes in the clean-clone
+run of 1137184. The cause is the bit inverters. From the cold start of an
+operating point the Newton iteration does not find their outputs, and node
+sets on the bias and regulator do not change that. In a scratch deck at ff,
+node sets on the nine inverter outputs at their settled levels brought the
+operating point at code 32 to 9 Newton iterations. Without them it fell
+back to gmin stepping, with node sets on the bias, the regulator and the
+switch outputs of the same code as well.
+
+Node sets are fixed for a deck, so the bench now gives the guess through
+each inverter device's initial-condition vector (``ic``, the drain, gate and
+body voltages), set with ``alter`` before every operating point. It only
+places the first Newton iterate, as a node set does, and leaves the
+solution unchanged. With node sets from the bias and regulator state at
+code 256 and this guess, every code converges in about ten iterations at
+every corner. The sweep is therefore one deck of 512 operating points after
+one cold operating point at the anchor, and the carry run's first
+operating point is started the same way. Each ``op`` in ngspice keeps its
+plot, and every later ``op`` walks all of them, so the deck destroys each
+plot once its level is printed. With the plots kept, 160 codes took 16.6 s
+of CPU in place of 4.2 s.
+
+Two ways of starting each code from its neighbour's solution were tried
+first, and neither works in this setup:
+
+* A ``dc`` sweep of one code source that drives the nine bits through B
+  sources. The ngspice start-up file that signoff writes selects the hs
+  compatibility mode, in which every point of a ``dc`` sweep is solved as a
+  cold operating point. A sweep of an unconnected source at tt fell back to
+  gmin stepping at 5 of 5 points. Without that mode 2 of 4 unchanged points
+  still fell back, and with B-source bits the fallback landed on wrong
+  operating points (0.829 V at code 2 against 0.896 V).
+* ``op`` after ``op``. Each one starts from the devices' default junction
+  voltages, whatever the last solution was.
+
+The levels were compared with those of the sweep before, code by code. The
+next table gives the largest difference at each corner. The runs before
+are the clean-clone run of 1137184, whose levels at tt a run of 8b55228
+repeated exactly. The runs after
+are ``signoff sim -j 2 signoff/laneclock.toml dac_linearity --corner C``
+on this branch (schematic cells).
+
+==============  ================  ============
+Corner          Largest change    In LSB
+==============  ================  ============
+tt              0.136 uV          0.0005
+tt, -40 C       0.115 uV          0.0004
+ss              0.156 uV          0.0006
+ss, -40 C       0.147 uV          0.0005
+ff              0.120 uV          0.0004
+==============  ================  ============
+
+Both sweeps converge each level to a relative tolerance of 1e-5, which
+leaves about this much. The DNL at the carries of codes 64 to 448 is the
+same to four decimals at tt and ff (0.2520 LSB at 256 and 0.2035 LSB at 384
+at ff), and the largest DNL at ss moved from 0.162811 to 0.162383 LSB.
+
+The bench's CPU and figures are given in the next table, before and after.
+The runs after were made on a machine that carried other simulations (a
+load average of 5 to 8 on eight cores), and the CPU is the bench's own last
+line. The runs before at ss, ff and ss at -40 C are those of the clean-clone
+run under CI's load.
+
+===========  =======  =========  ========  ========  =========  ============
+Corner       Commit   CPU (min)  DNL       INL       Monotonic  Carry glitch
+===========  =======  =========  ========  ========  =========  ============
+tt           8b55228  1.1        0.170792  0.365084  1          16.5305
+tt           8ec4548  0.6        0.170792  0.365083  1          16.5300
+tt, -40 C    8ec4548  0.6        1.05352   0.976764  0          14.8454
+ss           1137184  1.0        0.162811  0.326811  1          14.2147
+ss           d3f55af  0.7        0.162383  0.326813  1          14.2147
+ss, -40 C    1137184  1.0        7.97142   10.5293   0          16.4886
+ss, -40 C    d3f55af  0.7        7.97142   10.5293   0          16.4886
+ff           1137184  7.9        0.251996  0.296373  1          18.0464
+ff           8ec4548  0.6        0.251999  0.296376  1          18.0464
+===========  =======  =========  ========  ========  =========  ============
+
+Every figure stays on its side of its limit. The carry glitch at tt moved by
+0.0005 codes, and at tt and -40 C from 14.846 to 14.845 codes, because the
+carry run's first operating point now comes from the anchor's state. No
+point of any sweep fell back to gmin stepping.
