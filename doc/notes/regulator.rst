@@ -1126,14 +1126,15 @@ tt           8b55228  1.1        0.170792  0.365084  1          16.5305
 tt           8ec4548  0.6        0.170792  0.365083  1          16.5300
 tt, -40 C    8ec4548  0.6        1.05352   0.976764  0          14.8454
 ss           1137184  1.0        0.162811  0.326811  1          14.2147
-ss           d3f55af  0.7        0.162383  0.326813  1          14.2147
+ss           8ec4548  0.6        0.162383  0.326813  1          14.2147
 ss, -40 C    1137184  1.0        7.97142   10.5293   0          16.4886
-ss, -40 C    d3f55af  0.7        7.97142   10.5293   0          16.4886
+ss, -40 C    8ec4548  0.6        7.97142   10.5293   0          16.4875
 ff           1137184  7.9        0.251996  0.296373  1          18.0464
 ff           8ec4548  0.6        0.251999  0.296376  1          18.0464
 ===========  =======  =========  ========  ========  =========  ============
 
-Every figure stays on its side of its limit. The carry glitch at tt moved by
-0.0005 codes, and at tt and -40 C from 14.846 to 14.845 codes, because the
-carry run's first operating point now comes from the anchor's state. No
-point of any sweep fell back to gmin stepping.
+Every figure stays on its side of its limit. The carry glitch moved by at
+most 0.0011 codes (16.4886 to 16.4875 at ss and -40 C), because the carry
+run's first operating point now comes from the anchor's state and lands
+within the solver's tolerance of the old one. No point of any sweep fell
+back to gmin stepping.
