@@ -50,8 +50,9 @@ STILL = 0.5                      # largest ph0 swing after CHECK, share of the s
 # 205 ns after the regulator's enable, past the row's limit, and the first
 # search sample is taken at STEP from 10 ns before its window. In between
 # only the regulator settles under the running ring, so that part coasts at
-# COAST_STEP, which moved the first sample's error by about 0.015 points.
-# Each part starts from the node levels at the end of the last.
+# COAST_STEP, which moved the first sample's error by 0.001 to 0.023 points.
+# Each part starts from the node levels at the end of the last, which
+# wrnodev writes to six digits.
 COAST = (LDO_ON + 205e-9, SAMPLE[0] - 10e-9)
 COAST_STEP = 2 * STEP
 PARTS = {"sequence": ("running", "coasting", "sampling"), "latched": ("running",)}

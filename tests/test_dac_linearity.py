@@ -106,3 +106,14 @@ def test_gmin_steps_are_read_from_the_solver_notes(tmp_path):
     assert dac_linearity.gmin_steps("Note: Starting dynamic gmin stepping\n", notes) == 1
     with pytest.raises(spice.SimError):
         dac_linearity.gmin_steps("", tmp_path / "absent.err")
+
+
+def test_carry_deck_starts_from_the_anchor_and_the_first_code(tmp_path):
+    state = dac_linearity.start_states(log(256), [256])[256]
+    deck = dac_linearity.carry_deck(FakeCorner(), tmp_path / "carry.dat", state)
+    assert deck.count(".nodeset") == len(state)
+    control = deck.split(".control\n")[1]
+    guess = control.split("\ntran ")[0]
+    # code 127: bits 0 to 6 high, so their inverters' n devices are on
+    assert "xi6n.msky130_fd_pr__nfet_01v8[ic] = [ 0.0000 1.8000 0 ]" in guess
+    assert "xi7n.msky130_fd_pr__nfet_01v8[ic] = [ 1.8000 0.0000 0 ]" in guess
