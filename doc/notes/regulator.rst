@@ -1094,9 +1094,9 @@ first, and neither works in this setup:
 The levels were compared with those of the sweep before, code by code. The
 next table gives the largest difference at each corner. The runs before
 are the clean-clone run of 1137184, whose levels at tt a run of 8b55228
-repeated exactly. The runs after
-are ``signoff sim -j 2 signoff/laneclock.toml dac_linearity --corner C``
-on this branch (schematic cells).
+repeated exactly, and at tt and -40 C that run of 8b55228. The runs after
+are ``signoff sim -j 2 signoff/laneclock.toml dac_linearity --corner C`` on
+d3f55af, whose sweep the later commits keep (schematic cells).
 
 ==============  ================  ============
 Corner          Largest change    In LSB
