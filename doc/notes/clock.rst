@@ -455,9 +455,9 @@ Every figure is unchanged to the printed digits, and the metastable window
 is 0 ps in every run.
 
 The start-up bench runs five decks. Run one at a time from copies of its
-decks at tt, the running sequence part (160 to 317.5 ns at 25 ps) took 32.1 of its 56 s of CPU, the latched run's
-running part 10.1 s, the settled run 7.3 s and the two held parts 6.4 s.
-Two changes were made:
+decks at tt, the running sequence part (160 to 317.5 ns at 25 ps) took 32.1
+of its 56 s of CPU, the latched run's running part 10.1 s, the settled run
+7.3 s and the two held parts 6.4 s. Two changes were made:
 
 * The latched run ends 25 ns after the start pulse in place of 40 ns. Its
   ring makes its eighth full cycle 10 to 14 ns after the pulse at every
@@ -470,11 +470,11 @@ Two changes were made:
   node levels that ngspice's ``wrnodev`` writes at the end of the last (six
   digits). At tt the three parts took 25.4 s of CPU against 32.1 s.
 
-The coasting step moves the first sample's frequency by about 0.1 MHz, so
-first_sample_error_pct moves by 0.001 to 0.023 points. A run with the last
+The coasting step moves the first sample's frequency by 0.01 to 0.14 MHz,
+so first_sample_error_pct moves by 0.001 to 0.023 points. A run with the last
 part starting 5 ns before the window moved it by 0.014 points at tt, and
 10 ns was kept. The settled and latched runs' operating points fall back
-to gmin stepping at tt (about 2 s of CPU each), and node sets from the held
+to gmin stepping at tt (2 to 3 s of CPU each), and node sets from the held
 sequence state did not change that, so they were left as they are.
 
 The next table gives the start-up bench's CPU and figures on the extracted
