@@ -13,7 +13,7 @@ import numpy as np
 from benches import running, spice
 from benches.counting import count_errors, expected_counts, phase_gap, ring_phases, sample_word
 from benches.measure import MeasureError, crossings
-from benches.phases import core, level_source, rule
+from benches.phases import controls, level_source, loads, rule, supplies
 from model import registers
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -98,7 +98,10 @@ def kit_cells(names, folder):
 
 
 def deck(corner, bands, point, ref_edges, stop, step, data="counter.txt"):
-    """The counted run from a running point, bands given as (time, band)."""
+    """The counted run from a running point, bands given as (time, band).
+
+    The bias and DAC outputs stand as sources at the point's levels, as in
+    the load runs that gave its frequency."""
     vdd = corner.vdd
     # KLU solves faster than Sparse 1.3 and gives the same waveforms within 0.2 uV
     lines = [corner.preamble("counter: ring, buffers, counter and the logic's flops at %s, bands %s"
@@ -106,8 +109,13 @@ def deck(corner, bands, point, ref_edges, stop, step, data="counter.txt"):
              ".option method=trap klu",
              ".include %s" % (Path(corner.dir) / "kitcells.spice"),
              ""]
-    lines += core(corner, SEARCH_CODE, bands, counter="real", start=None)
-    lines += [rule("running point")] + running.start_lines(point.levels, point.ring) + [""]
+    lines += supplies(vdd)
+    lines += controls(vdd, band=bands, enable=None, charge=None, start=0)
+    lines += running.held_blocks(point.levels)
+    lines += loads(counter="real")
+    lines += [rule("running point")]
+    lines += running.initial(point.levels, running.REGULATOR_NODES) + running.initial(point.ring, running.RING_NODES)
+    lines += [""]
     lines += ["* ---------------------------------------------------------------- reference and counter enable"]
     lines += level_source("ce", "cnt_en", vdd, [(0, 0), (ENABLE, 1)])
     lines += ["vref ref_s 0 pwl(%s)" % pulses(ref_edges, vdd),

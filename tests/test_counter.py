@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import counter
+from benches import counter, running
 from benches.measure import MeasureError
 
 
@@ -72,3 +72,40 @@ def test_trace_keeps_the_edges():
         counter.trace(t, np.full(101, np.nan))
     with pytest.raises(MeasureError):
         counter.trace(t[::-1], v)
+
+
+# ---------------------------------------------------------------- counted deck
+
+class Corner:
+    name = "tt"
+    vdd = 1.8
+    dir = "/tmp"
+
+    def preamble(self, title):
+        return "* %s\n" % title
+
+
+def running_point(nbias=0.71, vdac=0.97):
+    levels = {**{n: 0.9 for n in running.REGULATOR_NODES}, "nbias": nbias, "vdac": vdac,
+              "pbias": 0.61, "vrefhi": 1.04, "vreflo": 0.9}
+    ring = {n: 0.5 for n in running.RING_NODES}
+    return running.Point(levels, ring, 950e6, 1e-3, 1.39, 21e-12)
+
+
+def test_counted_deck_holds_the_bias_and_dac():
+    text, columns = counter.deck(Corner(), [(0, 16)], running_point(), [2e-9, 12e-9], 20e-9, 21e-12)
+    lines = text.splitlines()
+    assert "vnbias nbias 0 0.71" in lines and "vvdac vdac 0 0.97" in lines
+    assert not any(line.startswith(("xbias", "xdac", "vd0", "ven")) for line in lines)
+    assert not any(line.startswith(".nodeset") for line in lines)
+    # band 16 on the band bits, the ring from its running nodes
+    assert "vb4 band4_s 0 1.8" in lines and "vb0 band0_s 0 0" in lines
+    assert ".ic v(xring.ph7b4)=0.5" in lines and ".ic v(vreg)=0.9" in lines
+    assert columns == 7
+
+
+def test_counted_deck_needs_the_held_levels():
+    point = running_point()
+    del point.levels["vdac"]
+    with pytest.raises(running.LoadError):
+        counter.deck(Corner(), [(0, 1)], point, [2e-9], 10e-9, 21e-12)
