@@ -5,7 +5,6 @@
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +12,7 @@ import numpy as np
 from benches import running, spice
 from benches.counting import count_errors, expected_counts, phase_gap, ring_phases, sample_word
 from benches.measure import MeasureError, crossings
-from benches.phases import controls, level_source, loads, rule, supplies
+from benches.phases import bits, controls, level_source, loads, rule, supplies
 from model import registers
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -34,6 +33,9 @@ READ_AFTER = 2e-9
 # edge plus the capture's own delay, so each run holds three periods and
 # 1 ns after its last edge.
 TAIL_PERIODS = 3
+# conductance that holds a running node in its band's operating point
+CLAMP_SIEMENS = 1e3
+
 # Time steps a ring period. Each counted run keeps the step of the run that
 # gave its frequency, so both see the same ring frequency and the edges keep
 # their phases. A longer step saves nothing, because the truncation error then
@@ -49,8 +51,6 @@ BAND_SLOPE = 0.023
 # The later runs last 10 ns, so that band 31 at 394 MHz (ss, -40 C) shows
 # three whole periods after the first 1 ns.
 LOAD_RUNS = (running.LOAD_RUNS[0], (10e-9, 1e-9), (10e-9, 1e-9))
-
-WORKERS = 2
 
 # Bands 16 and 31 start from the running point of band 1. A band step barely
 # moves the ring's load, because the bank's capacitance and the frequency
@@ -97,28 +97,38 @@ def kit_cells(names, folder):
     return path
 
 
-def deck(corner, bands, point, ref_edges, stop, step, data="counter.txt"):
-    """The counted run from a running point, bands given as (time, band).
-
-    The bias and DAC outputs stand as sources at the point's levels, as in
-    the load runs that gave its frequency."""
+def deck(corner, runs):
+    """The counted run of every band in one ngspice process, each band from
+    its own running point. runs holds (band, point, ref_edges, stop, step,
+    data) of each band, and each band's transient writes its own data."""
     vdd = corner.vdd
+    first_band, first, first_edges = runs[0][:3]
+    clamped = running.REGULATOR_NODES + running.RING_NODES
     # KLU solves faster than Sparse 1.3 and gives the same waveforms within 0.2 uV
     lines = [corner.preamble("counter: ring, buffers, counter and the logic's flops at %s, bands %s"
-                             % (corner.name, " ".join(str(band) for _, band in bands))).rstrip(),
+                             % (corner.name, " ".join(str(run[0]) for run in runs))).rstrip(),
              ".option method=trap klu",
              ".include %s" % (Path(corner.dir) / "kitcells.spice"),
              ""]
     lines += supplies(vdd)
-    lines += controls(vdd, band=bands, enable=None, charge=None, start=0)
-    lines += running.held_blocks(point.levels)
+    lines += controls(vdd, band=first_band, enable=None, charge=None, start=0)
+    lines += running.held_blocks(first.levels)
     lines += loads(counter="real")
-    lines += [rule("running point")]
-    lines += running.initial(point.levels, running.REGULATOR_NODES) + running.initial(point.ring, running.RING_NODES)
+
+    # An .ic card would start every band from the first band's nodes, so a
+    # clamp that is on only in the operating point holds each node at a
+    # source that is altered before each band.
+    lines += [rule("running point, clamped in the operating point"),
+              "vclampon clampon 0 pwl(0 1 1p 0)"]
+    levels = clamp_levels(first, clamped)
+    for k, node in enumerate(clamped):
+        lines += ["vclamp%d clamp%d 0 %.9g" % (k, k, levels[k]),
+                  "bclamp%d %s 0 i=v(clampon)*%g*(v(%s)-v(clamp%d))" % (k, node, CLAMP_SIEMENS, node, k)]
     lines += [""]
-    lines += ["* ---------------------------------------------------------------- reference and counter enable"]
+
+    lines += [rule("reference and counter enable")]
     lines += level_source("ce", "cnt_en", vdd, [(0, 0), (ENABLE, 1)])
-    lines += ["vref ref_s 0 pwl(%s)" % pulses(ref_edges, vdd),
+    lines += ["vref ref_s 0 pwl(%s)" % pwl(pulses(first_edges, vdd)),
               "rref ref_s ref_in 50",
               "xrefbuf ref_in ref vdd 0 refbuf",
               "* clock gates of the eight samplers",
@@ -126,17 +136,33 @@ def deck(corner, bands, point, ref_edges, stop, step, data="counter.txt"):
               "xsampp vdd ref vdd vdd %s" % SAMPLER_CLOCK[1]]
     lines += ["* count route to the logic (wire estimate)"]
     lines += ["ccnt%d cnt%d 0 10f" % (k, k) for k in range(5)]
-    lines += ["* D inputs of the logic's flops, two on each bit"]
-    for n in range(len(TREE_DELAYS)):
-        for k in range(5):
-            lines += ["xdinp%d_%d vdd cnt%d din%d_%d vdd %s" % (n, k, k, n, k, FLOP_INPUT[0]),
-                      "xdinn%d_%d 0 cnt%d din%d_%d 0 %s" % (n, k, k, n, k, FLOP_INPUT[1])]
+    lines += ["* D inputs of the logic's flops, one device for the flops of both trees"]
+    flops = len(TREE_DELAYS)
+    lines += ["xdinp%d vdd cnt%d dinp%d vdd %s mult=%d m=%d" % (k, k, k, FLOP_INPUT[0], flops, flops) for k in range(5)]
+    lines += ["xdinn%d 0 cnt%d dinn%d 0 %s mult=%d m=%d" % (k, k, k, FLOP_INPUT[1], flops, flops) for k in range(5)]
+
     probes = ["v(ref_in)", "v(clk0)"] + ["v(cnt%d)" % k for k in range(5)]
-    lines += ["", ".control",
-              "tran %g %g 0 %g" % (step, stop, step),
-              "wrdata %s %s" % (data, " ".join(probes)),
-              ".endc", ".end", ""]
+    lines += ["", ".control"]
+    for index, (band, point, edges, stop, step, data) in enumerate(runs):
+        if index:
+            lines += ["alter vb%d dc = %g" % (k, vdd * bit) for k, bit in enumerate(bits(band, 5))]
+            lines += ["alter v%s dc = %.9g" % (n, point.levels[n]) for n in running.HELD_NODES]
+            lines += ["alter vclamp%d dc = %.9g" % item for item in enumerate(clamp_levels(point, clamped))]
+            lines += ["alter @vref[pwl] = [ %s ]" % pwl(pulses(edges, vdd))]
+        lines += ["tran %g %g 0 %g" % (step, stop, step),
+                  "wrdata %s %s" % (data, " ".join(probes)),
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines), len(probes)
+
+
+def clamp_levels(point, nodes):
+    """Running point's level of each clamped node."""
+    known = {**point.levels, **point.ring}
+    missing = [n for n in nodes if n not in known]
+    if missing:
+        raise running.LoadError("no start level for %s" % ", ".join(missing))
+    return [known[n] for n in nodes]
 
 
 def trace(t, v, tolerance=1e-3):
@@ -174,7 +200,7 @@ def reads_deck(corner, t, counts, ref_edges, stop, step):
               "* clocked from the reference through the estimated clock-tree delay"]
     probes = []
     for n, tree in enumerate(TREE_DELAYS):
-        lines += ["vtree%d tree%d_s 0 pwl(%s)" % (n, n, pulses([e + tree for e in ref_edges], vdd)),
+        lines += ["vtree%d tree%d_s 0 pwl(%s)" % (n, n, pwl(pulses([e + tree for e in ref_edges], vdd))),
                   "rtree%d tree%d_s tree%d 50" % (n, n, n)]
         for k in range(5):
             lines.append("xflop%d_%d tree%d cnt%d 0 0 vdd vdd read%d_%d sky130_fd_sc_hd__dfxtp_1"
@@ -188,14 +214,19 @@ def reads_deck(corner, t, counts, ref_edges, stop, step):
 
 
 def pulses(edges, vdd):
-    """PWL of rising edges at the given times, each high for half a reference period."""
-    points = ["0 0"]
+    """PWL points of rising edges at the given times, each high for half a
+    reference period."""
+    points = [(0.0, 0)]
     for edge in edges:
-        for time, level in ((edge - REF_EDGE / 2, 0), (edge + REF_EDGE / 2, vdd),
-                            (edge + REF_PERIOD / 2 - REF_EDGE / 2, vdd),
-                            (edge + REF_PERIOD / 2 + REF_EDGE / 2, 0)):
-            points.append("%.6gp %g" % (time * 1e12, level))
-    return " ".join(points)
+        points += [(edge - REF_EDGE / 2, 0), (edge + REF_EDGE / 2, vdd),
+                   (edge + REF_PERIOD / 2 - REF_EDGE / 2, vdd),
+                   (edge + REF_PERIOD / 2 + REF_EDGE / 2, 0)]
+    return points
+
+
+def pwl(points):
+    """PWL text of (time, level) points, times in ps."""
+    return " ".join("%.6gp %g" % (time * 1e12, level) for time, level in points)
 
 
 def schedule(period, lead=LEAD):
@@ -260,15 +291,21 @@ def band_point(corner, folder, band, point, step):
     return running.Point(levels, ring, frequency, amps, volts, step)
 
 
-def counted(corner, folder, band, point, step):
-    """One band's counted run from its running point: edges, stop and waves."""
-    edges, stop = schedule(1 / point.frequency)
-    name = "counter%02d" % band
-    text, columns = deck(corner, [(0, band)], point, edges, stop, step, name + ".txt")
-    (Path(folder) / (name + ".txt")).unlink(missing_ok=True)
-    spice.run(text, name, folder, timeout=3600)
-    t, waves = spice.read_wrdata(Path(folder) / (name + ".txt"), columns)
-    return t, waves, edges, stop
+def counted(corner, folder, points, steps):
+    """Every band's counted run from its running point: edges, stop and
+    waves of each band."""
+    runs = []
+    for band, point, step in zip(BANDS, points, steps):
+        edges, stop = schedule(1 / point.frequency)
+        runs.append((band, point, edges, stop, step, "counter%02d.txt" % band))
+        (Path(folder) / runs[-1][-1]).unlink(missing_ok=True)
+    text, columns = deck(corner, runs)
+    spice.run(text, "counter", folder, timeout=3600)
+    records = []
+    for band, _, edges, stop, _, data in runs:
+        t, waves = spice.read_wrdata(Path(folder) / data, columns)
+        records.append((t, waves, edges, stop))
+    return records
 
 
 def run_bands(corner):
@@ -279,11 +316,7 @@ def run_bands(corner):
     point = running.start(corner, BANDS[0], SEARCH_CODE, folder, step, runs=LOAD_RUNS, steps=STEPS)
     steps = [point.step] + [band_step(point.step, band) for band in BANDS[1:]]
     points = [point] + [band_point(corner, folder, band, point, step) for band, step in zip(BANDS[1:], steps[1:])]
-
-    with ThreadPoolExecutor(max_workers=spice.workers(WORKERS)) as pool:
-        jobs = [pool.submit(counted, corner, folder, band, start, step)
-                for band, start, step in zip(BANDS, points, steps)]
-        runs = [job.result() for job in jobs]
+    runs = counted(corner, folder, points, steps)
 
     # the flops read every band's count in one run, the bands laid end to end
     t, waves, offsets, edges, stop = joined([(t, waves[2:7], marks, end) for t, waves, marks, end in runs])

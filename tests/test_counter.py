@@ -93,19 +93,46 @@ def running_point(nbias=0.71, vdac=0.97):
 
 
 def test_counted_deck_holds_the_bias_and_dac():
-    text, columns = counter.deck(Corner(), [(0, 16)], running_point(), [2e-9, 12e-9], 20e-9, 21e-12)
+    runs = [(16, running_point(), [2e-9, 12e-9], 20e-9, 28e-12, "counter16.txt")]
+    text, columns = counter.deck(Corner(), runs)
     lines = text.splitlines()
     assert "vnbias nbias 0 0.71" in lines and "vvdac vdac 0 0.97" in lines
-    assert not any(line.startswith(("xbias", "xdac", "vd0", "ven")) for line in lines)
-    assert not any(line.startswith(".nodeset") for line in lines)
-    # band 16 on the band bits, the ring from its running nodes
+    assert not any(line.startswith(("xbias", "xdac", "vd0", "ven", ".ic", ".nodeset")) for line in lines)
+    # band 16 on the band bits, every running node clamped in the operating point
     assert "vb4 band4_s 0 1.8" in lines and "vb0 band0_s 0 0" in lines
-    assert ".ic v(xring.ph7b4)=0.5" in lines and ".ic v(vreg)=0.9" in lines
+    clamps = [line for line in lines if line.startswith("bclamp")]
+    assert len(clamps) == len(running.REGULATOR_NODES) + len(running.RING_NODES)
+    assert "bclamp0 vreg 0 i=v(clampon)*1000*(v(vreg)-v(clamp0))" in lines
+    assert "vclampon clampon 0 pwl(0 1 1p 0)" in lines
+    assert lines.count("tran 2.8e-11 2e-08 0 2.8e-11") == 1
     assert columns == 7
 
 
-def test_counted_deck_needs_the_held_levels():
+def test_counted_deck_alters_each_later_band():
+    runs = [(1, running_point(), [2e-9], 10e-9, 21e-12, "counter01.txt"),
+            (31, running_point(nbias=0.72), [3e-9], 12e-9, 35e-12, "counter31.txt")]
+    runs[1][1].ring["ph3"] = 1.25
+    lines = counter.deck(Corner(), runs)[0].splitlines()
+    control = lines[lines.index(".control"):]
+    assert "vb0 band0_s 0 1.8" in lines and "vb4 band4_s 0 0" in lines
+    first, second = control.index("wrdata counter01.txt v(ref_in) v(clk0) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4)"), \
+        control.index("tran 3.5e-11 1.2e-08 0 3.5e-11")
+    altered = control[first:second]
+    assert ["alter vb%d dc = 1.8" % k for k in range(5)] == [line for line in altered if line.startswith("alter vb")]
+    assert "alter vnbias dc = 0.72" in altered
+    ring = running.RING_NODES.index("ph3") + len(running.REGULATOR_NODES)
+    assert "alter vclamp%d dc = 1.25" % ring in altered
+    assert "alter @vref[pwl] = [ 0p 0 2950p 0 3050p 1.8 7950p 1.8 8050p 0 ]" in altered
+    assert control[second + 1].startswith("wrdata counter31.txt")
+
+
+def test_counted_deck_needs_every_level():
     point = running_point()
     del point.levels["vdac"]
     with pytest.raises(running.LoadError):
-        counter.deck(Corner(), [(0, 1)], point, [2e-9], 10e-9, 21e-12)
+        counter.deck(Corner(), [(1, point, [2e-9], 10e-9, 21e-12, "counter01.txt")])
+    point = running_point()
+    del point.ring["clk7"]
+    with pytest.raises(running.LoadError):
+        counter.deck(Corner(), [(1, running_point(), [2e-9], 10e-9, 21e-12, "counter01.txt"),
+                                (16, point, [2e-9], 10e-9, 28e-12, "counter16.txt")])
