@@ -64,9 +64,11 @@ BAND_RUNS = LOAD_RUNS[1:]
 # The logic's flops read the recorded count in a run of their own, and only
 # their D inputs (X5 and X21 of the kit cell) load the count bits in the
 # counted runs, where the flops held a quarter of the devices. The count
-# bits move only between the flops' clock edges, so the flops' run needs no
-# finer step than 100 ps.
-READS_STEP = 100e-12
+# bits move only between the flops' clock edges, and every source edge is a
+# breakpoint, so the flops' run takes a step cap of 250 ps and drops
+# count-bit wiggles under 20 mV. It gave the same reads as 100 ps and 1 mV.
+READS_STEP = 250e-12
+READS_TOLERANCE = 0.02
 JOIN_GAP = 5e-9
 FLOP_INPUT = [
     "sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15",
@@ -195,7 +197,7 @@ def reads_deck(corner, t, counts, ref_edges, stop, step):
              "vdd vdd 0 %g" % vdd,
              "",
              rule("count bits of the counted run")]
-    lines += ["vcnt%d cnt%d 0 pwl(%s)" % (k, k, trace(t, wave)) for k, wave in enumerate(counts)]
+    lines += ["vcnt%d cnt%d 0 pwl(%s)" % (k, k, trace(t, wave, READS_TOLERANCE)) for k, wave in enumerate(counts)]
     lines += ["", rule("logic flops"),
               "* clocked from the reference through the estimated clock-tree delay"]
     probes = []

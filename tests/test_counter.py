@@ -136,3 +136,14 @@ def test_counted_deck_needs_every_level():
     with pytest.raises(running.LoadError):
         counter.deck(Corner(), [(1, running_point(), [2e-9], 10e-9, 21e-12, "counter01.txt"),
                                 (16, point, [2e-9], 10e-9, 28e-12, "counter16.txt")])
+
+
+def test_pulses_known_answer():
+    points = counter.pulses([2e-9], 1.8)
+    assert np.array(points) == pytest.approx(np.array([[0, 0], [1.95e-9, 0], [2.05e-9, 1.8],
+                                                       [6.95e-9, 1.8], [7.05e-9, 0]]))
+    assert counter.pwl(points) == "0p 0 1950p 0 2050p 1.8 6950p 1.8 7050p 0"
+    # each edge rises at its own time, later edges later
+    rises = [time for (time, level), (_, before) in zip(points[1:], points[:-1]) if level > before]
+    assert rises == pytest.approx([2.05e-9])
+    assert [p[0] for p in counter.pulses([2e-9, 12e-9], 1.8)][5] == pytest.approx(11.95e-9)
