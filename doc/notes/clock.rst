@@ -424,3 +424,126 @@ point and window for each check run (about 1 and 7 s). Each chain deck
 spends about 2 s on loading and expanding its netlist, and four Newton
 iterations a time point at the rest, so fewer decks alone cannot reach the
 aim.
+
+8 Counter bench with held references
+------------------------------------
+
+The counted runs hold the bias and DAC outputs as sources at the running
+levels, as the load runs that give each band's frequency already did, so the
+193 devices of those two blocks are left out of the deck. The three counted
+runs share one ngspice process, which expands the netlist once (about 5 s of
+subcircuit and parameter expansion for the deck's 463 kit transistors). An
+``.ic`` card would start every band from the first band's nodes, so each
+running node is held instead by a clamp source that conducts only in the
+operating point, and the band bits, the held levels, the clamp levels and the
+reference edges are altered before each band's transient. Every band thus
+starts from its own running point and keeps the step of the load run that
+gave its frequency. The D inputs of the logic's flops on each count bit are
+one device pair with two fingers. The flops' reads run at a step cap of
+250 ps, and count-bit steps under 20 mV are dropped from the recorded waves,
+because every source edge is a breakpoint of its own.
+
+The table gives the bench's CPU and figures on the extracted ring, from
+``signoff sim signoff/laneclock.toml counter --corner C`` with one bench at
+a time. The machine carried other simulations throughout (load average 6 to
+9 on eight cores), which moved the CPU of one commit by up to a third
+between runs (3.0 and 3.9 minutes for 2b0af45 at tt). The rows of 1137184
+come from the clean-clone run under CI's load. The frequency is the one
+across each band's edges, which stayed within 0.1 MHz of the one at the
+start in every run.
+
+======  =======  =========  ============  =============  =====================  ===================
+Corner  Commit   CPU (min)  count_errors  Captures (ns)  Bands 1, 16, 31 (MHz)  Largest phase gap
+======  =======  =========  ============  =============  =====================  ===================
+tt      1137184  6.9        0             2.145, 5.427   949.4, 656.3, 502.1    0.130, 0.136, 0.126
+tt      8b55228  4.7        0             2.145, 5.427   949.4, 656.3, 502.1    0.130, 0.136, 0.126
+tt      2b0af45  3.0        0             2.145, 5.427   949.4, 656.3, 502.1    0.130, 0.136, 0.125
+tt      bd19666  3.5        0             2.143, 5.432   949.4, 656.3, 502.1    0.130, 0.135, 0.126
+ss      1137184  5.7        0             2.533, 6.395   862.5, 575.5, 431.9    0.129, 0.141, 0.130
+ss      bd19666  2.9        0             2.528, 6.389   862.6, 575.6, 432.0    0.130, 0.138, 0.127
+ff      1137184  9.2        0             2.045, 4.957   987.0, 707.8, 553.8    0.129, 0.132, 0.129
+ff      2b0af45  4.4        0             2.045, 4.958   987.0, 707.8, 553.8    0.129, 0.132, 0.128
+ff      bd19666  4.8        0             2.045, 4.959   987.1, 707.8, 553.8    0.130, 0.132, 0.129
+======  =======  =========  ============  =============  =====================  ===================
+
+Every count was read correctly, with eight reads a band at each tree delay,
+and the captures stay inside the 1 to 7 ns that the logic's count inputs
+allow. The captures moved by at most 7 ps, less than one time step. The
+reads of bands 16 and 31 start from other base words than before, which the
+row does not judge, because only the steps between reads are counted.
+
+8.1 Levers weighed
+~~~~~~~~~~~~~~~~~~
+
+Each lever was measured at tt on copies of the decks of one run, and CPU is
+ngspice's user time. The first four rows ran before and after side by side,
+so that both saw the same load. The others ran at other times, which moves a
+figure by up to a tenth.
+
+================================================  =========================  =========================
+Lever                                             Before                     After
+================================================  =========================  =========================
+bias and DAC held, band 1's counted deck          64.8 s, 4419 points        42.1 s, 4413 points
+three held decks in one process                   139.5 s                    129.1 s
+reads at 250 ps and 20 mV                         20.4 s, 6488 points        15.6 s, 3734 points
+whole bench, 2b0af45 against bd19666              3.9 min                    3.7 min
+one transient, 20 ns gaps, band 1's step          129.1 s                    150.6 s, 15879 points
+band 31 at band 1's step                          35.1 s, 3417 points        40.7 s, 4594 points
+first load run with its levels as ``.nodeset``    10.9 s                     8.3 s
+================================================  =========================  =========================
+
+With the bias and DAC held, band 1's frequency across its edges moved by
+0.7 ppm and every capture by at most 1 ps. The one-process deck gave the
+same frequencies within 0.003 % and the same phases within 0.001 of a
+period. The reads at 250 ps and 20 mV gave the same 48 words.
+
+One transient for all three bands, with the band bits stepped 20 ns before
+each later band's lead as the tuning chains do, took 16 % more CPU than the
+one-process deck, because one step then serves every band and the two gaps
+add 40 ns. Band 31 also ran at 502.70 MHz across its edges, 0.12 % above the
+502.1 MHz of its own running point. The band's load runs are still needed to
+place its edges, so the one-process deck is kept.
+
+Each counted run holds a lead of 2 ns, nine reference edges and a tail. The
+lead lets the counter's enable (0.5 ns) settle and the synchroniser catch
+the first edge, which only sets the base of the count. The edges are a whole
+number of ring periods plus an eighth apart, near the 10 ns of the
+reference, and all nine are needed for the eight reads a tree that are the
+row's samples. The tail must hold the count's move after the last edge,
+which comes up to 2.5 ring periods plus the capture's own delay later
+(6.39 ns at ss, band 31), for the capture figures. The reads run must also
+reach 3.5 ns past the last edge (the later tree and the read delay), so the
+tail is three periods and 1 ns, at least 4.5 ns. Cutting the lead to 1 ns
+and the tail to its need would take about 2 % off the counted time, which
+does not pay for the lost margin.
+
+The step of each counted run stays that of the band's load runs. Under that
+cap the counter's edges set the step for much of the run, and the
+truncation check rejects 15 to 27 % of the time points tried. The next
+table gives the counted runs of bd19666 from ngspice's own accounting
+(``rusage``) in a copy of the deck.
+
+======  ====  ============  ========  ==========  =======
+Corner  Band  Points tried  Rejected  Iterations  CPU (s)
+======  ====  ============  ========  ==========  =======
+tt      1     5181          762       21912       46.1
+tt      16    5953          1622      24893       45.7
+tt      31    4456          1033      18790       38.0
+ff      1     7289          1768      31313       72.4
+ff      16    5530          1252      24267       52.4
+ff      31    5391          1368      23537       56.9
+======  ====  ============  ========  ==========  =======
+
+At tt only the first load run's operating point falls to gmin stepping. At
+ff every operating point of the bench does, in the load runs and in the
+counted deck alike. The counted deck's takes about 630 Newton iterations
+(2.2 s) at ff against 47 at tt. Every free node guessed from its own
+solution with ``.nodeset``, the counter left out, the ring or the regulator
+nodes left free, ``itl1=400`` and ``rshunt=1e12`` each left it in gmin
+stepping, so its cause is not known.
+
+The bench now meets 3.5 minutes at tt and ss on the loaded machine and
+misses it at ff. At ff (-40 °C and 1.89 V) the counted runs take 17 % more
+time points, 21 % more Newton iterations and 40 % more CPU than at tt, and
+13 operating points fall to gmin stepping, ten of them in the load runs of
+the running starts.
