@@ -1788,3 +1788,100 @@ Jitter is in ps and the spur in dBc. Every other model row stays met. The
 bandwidth now lies between 2.58 and 3.51 MHz, the jitter row, already
 missed, rises by up to 1.6 ps at tt with the narrower loop, and the spur's
 stretch figure is met at tt and ss.
+
+7.25 Bench CPU alone on the extracted ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Alone on 8b55228 (``MODEL_JOBS=2 signoff sim signoff/laneclock.toml model
+--corner tt``, extracted ring, a load average of 7 to 8 from other work)
+the bench took 6.6 CPU minutes and 3.9 minutes of wall time, against 10.6
+CPU minutes in the clean-clone run of 1137184 under ``.ci/run``. The next
+table splits the run by block, read from the file times of each deck and
+from scratch copies of the bench's own decks. Wall times overlap, because
+two simulations run at once.
+
+=============================================  ===========================
+block                                          cost at tt, 8b55228
+=============================================  ===========================
+references, DAC and regulator with ``.noise``  68 s of wall time
+regulator step deck alone (scratch copy)       28 s of CPU, 3.3 s of it in subcircuit expansion
+ring sweep, five chains                        126 s of wall time after the block above
+noise budget, ngspice                          69 s of CPU, about 62 s of it in the kicked and clean runs
+model compile (Verilator)                      17.7 s of CPU
+2132 model cases                               6.0 s of CPU
+=============================================  ===========================
+
+The kicked and clean ring runs of the noise budget now take 100 steps a
+ring cycle instead of 200. Both runs share the same breakpoints and the
+same step bound, so their time points stay within 0.4 ps of each other and
+the step's error cancels edge by edge in each kick's shift. The next table
+compares the sensitivity of both step counts on the same decks (scratch
+copies of the bench's kicked and clean decks at tt, extracted ring).
+
+=====================  =================  =================
+quantity               200 steps a cycle  100 steps a cycle
+=====================  =================  =================
+time points a run      15082              7668
+CPU a run              about 31 s         18.4 and 19.6 s
+ring period            1245.15 ps         1245.65 ps
+rms sensitivity        0.1120 ps/fC       0.1117 ps/fC
+range                  −0.165, 0.163      −0.182, 0.161
+=====================  =================  =================
+
+The rms moves by 0.3 %, well inside the 6 % that the sixteen kicks already
+cost against thirty-two. The ring runs 0.04 % slower at the coarser step,
+so each kick lands up to 0.03 cycle earlier in the ring's cycle, and the
+extremes move with the steep flank after the rising crossing. The ring
+devices' share of the budget printed 0.00 ps before and after.
+
+These levers were measured and not kept.
+
+* The model compile. The case runner was built with the Verilator runtime
+  at ``-O0`` (14.6 s) and with everything at ``-O0`` (13.2 s) against
+  17.7 s, but the 2132 cases then took 12.2 and 22.8 s of CPU against
+  6.0 s. Every case printed the same result in all three builds.
+* The regulator step deck. Of its 5555 time points 1500 are rejected, and
+  it takes 4.0 Newton iterations a point. Its step and its lead set the fitted regulator, and with it every
+  case (section 7.22), so they stay.
+
+The next table gives every row before and after (``MODEL_JOBS=2 signoff sim
+signoff/laneclock.toml model`` alone, extracted ring, model). The ss and ff
+columns before come from the clean-clone run of 1137184, which ran three
+simulations at once, so the fit's sweep split its chains differently there.
+
+=====================  ==========  ==========  ==========  ==========  ==========  ==========
+row                    tt          tt          ss          ss          ff          ff
+                       8b55228     05421f6     1137184     05421f6     1137184     05421f6
+=====================  ==========  ==========  ==========  ==========  ==========  ==========
+lock_adaptive          1.45 us     1.45 us     1.38 us     1.38 us     1.58 us     1.63 us
+lock_fixed             2.01 us     2.01 us     1.94 us     1.94 us     2.12 us     2.13 us
+same_band              0           0           0           0           0           0
+range_flag             0           0           0           0           0           0
+acquisition_window     0.447       0.447       0.436       0.436       0.532       0.530
+bandwidth              2.577 MHz   2.577 MHz   3.587 MHz   3.587 MHz   3.114 MHz   3.173 MHz
+jitter                 22.69 ps    22.69 ps    22.13 ps    22.13 ps    23.53 ps    23.52 ps
+chain_jitter           21.64 ps    21.64 ps    21.09 ps    21.09 ps    22.06 ps    22.05 ps
+spur                   −35.1 dBc   −35.1 dBc   −35.2 dBc   −35.2 dBc   −33.1 dBc   −33.1 dBc
+sensitivity, rms       0.112       0.112       0.124       0.122       0.113       0.110
+noise budget, ngspice  69 s        47 s        123 s       68 s        94 s        67 s
+bench, CPU             6.6 min     6.7 min     9.2 min     6.7 min     11.2 min    11.0 min
+bench, wall            3.9 min     3.5 min     6.8 min     3.4 min     7.2 min     5.8 min
+=====================  ==========  ==========  ==========  ==========  ==========  ==========
+
+The sensitivity is in ps/fC. The clean-clone columns ran under the full
+load of ``.ci/run``, so their CPU is not that of the bench alone.
+
+Every row stays on its side of its limit at every corner. At tt and ss
+the model's figures printed as before to six digits. At ff the lock rows,
+the acquisition window and the bandwidth moved as section 7.24 recorded
+them with two simulations at once (1.63 us, 2.13 us and 3.17 MHz there),
+because the fit's sweep splits its chains by the number of simulations.
+The kicks feed only the ring devices' share of the budget, which printed
+0.00 ps at every corner, and the sensitivity's rms moved by −1.6 % at ss
+and −2.7 % at ff. The noise budget's ngspice runs fell from 69 to 47 s of
+CPU at tt. The bench's CPU at tt read 6.6 and 6.7 minutes, because the
+same deck's CPU moves by about 10 % from run to run with the machine's
+load, which hides the 22 s. The bench meets its 7.5 CPU minutes alone at
+tt and ss. At ff it took 11.0 minutes, 310 s of wall time
+of it in the five-chain sweep, so the ring sweep and its running starts
+remain the larger part of its cost.
