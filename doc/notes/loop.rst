@@ -116,6 +116,14 @@ found. The logic starts at the preset code, which the analog blocks held
 through the alignment runs, so the DAC does not move at the release
 (section 6.3).
 
+The logic keeps cnt_en low in every run of the whole deck, so the counter is
+clock-gated and holds its word. The deck therefore carries it as the loads
+of its inputs: on clk0 the matched dummy of its clock input that the other
+phases carry, and on the reference clock the gate pair of its first
+synchroniser stage. The count word is tied low through 1 kohm, because the
+logic reads it only during the search. A co-simulated run fails when the
+logic's trace shows cnt_en high.
+
 The model runs leave out the model's noise estimates, because the transistor
 runs that they stand for or are compared with carry no device noise.
 
@@ -410,6 +418,152 @@ ss      5d5e112, alone            13.6 min   1, 1, 8.1, 580, 11.7 %
 ff      48201cb, clean clone      25.4 min   1, 1, 5.6, 500, 56.0 %
 ff      5d5e112, alone            22.8 min   1, 1, 22.4, 500, 16.4 %
 ======  ========================  =========  ===================================
+
+2.2 Newton iterations and the held counter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Alone on 8b55228 (``MODEL_JOBS=2 signoff sim signoff/laneclock.toml loop
+--corner tt``, extracted ring) the bench took 10.2 CPU minutes and 7.1
+minutes of wall time. Its lock run took 149 s of CPU for 7107 time points
+and 30608 Newton iterations, and its step run 254 s for 12833 points and
+55041 iterations, which is 4.3 iterations a point and 43 % more points than
+the 25 ps bound gives. Scratch copies of the whole deck, cut to 30 ns of
+transient and run with ngspice's full statistics, show where the work goes.
+The next table gives the lock deck of that run with one change each.
+
+=====================  =========  ===========  ==========  =========  =========  ===============
+deck                   transient  points       iterations  load time  expansion  clk0 edges
+                       CPU        (rejected)                                     against as run
+=====================  =========  ===========  ==========  =========  =========  ===============
+as run                 32.9 s     1726 (291)   7687        25.6 s     18.0 s     --
+itl4 = 40              29.6 s     1726 (291)   7687        22.9 s                0.0 ps
+abstol = 1e-10         37.3 s     1732 (296)   7691        28.7 s                0.8 ps
+vntol = 1e-5           30.3 s     1728 (295)   7607        23.4 s                1.3 ps
+bypass = 1             20.6 s     1710 (287)   7651        14.4 s                13.7 ps
+=====================  =========  ===========  ==========  =========  =========  ===============
+
+The clk0 column is the largest shift of a rising clk0 edge over the 22 ns
+after the release. The first two rows hold the same numerics, so their
+CPU differs only by the machine's load.
+A larger iteration limit changes no point, so the rejected points are
+rejected for their truncation error near the ring's edges and not for
+failed convergence. The 235 accepted points above the bound follow the
+shorter steps after each of those rejections and after the breakpoints of
+the reference and of the bridges' edges. Neither tolerance changes the
+iteration count, which is the Newton work across the ring's edges at the
+25 ps bound. Device bypass cuts the load time by 44 %, but it moves vreg by
+0.53 mV and clk0 by 13.7 ps, a sixth of a sampler bin, so it stays off.
+
+The CPU of each point is the devices' load. The alignment deck, with the
+logic held and no co-simulation, gives the share of each block. The next
+table gives it whole and without the samplers or the counter (scratch
+copies, 30 ns, tt).
+
+==================  =========  ==========  =========  =========
+alignment deck      transient  iterations  load time  expansion
+                    CPU
+==================  =========  ==========  =========  =========
+whole               26.8 s     7023        19.9 s     14.1 s
+without samplers    17.1 s     7288        12.3 s     7.6 s
+without counter     19.9 s     7011        14.8 s     8.3 s
+==================  =========  ==========  =========  =========
+
+The eight samplers take 38 % of the load time and the counter 26 %, and the
+co-simulated deck adds 18 % a Newton iteration for the bridges and the
+logic's input pins. The kit wraps every transistor in a subcircuit that
+holds 48 model bins, so each whole deck spends 14 to 18 s in subcircuit
+expansion before its first point, and that time grows faster than the
+device count. The alignment deck's operating point falls to dynamic gmin
+stepping and takes 2300 to 3100 Newton iterations with or without the
+samplers and the counter.
+
+The counter was therefore replaced by the loads of its inputs (section 1).
+The lock and step decks of the run of 05421f6 at tt were run once more
+with the whole counter, from the same alignment run and library. The next
+table compares both.
+
+======  =======  =========  ===========  ==========
+run     counter  transient  time points  iterations
+                 CPU
+======  =======  =========  ===========  ==========
+lock    whole    134.1 s    7086         30585
+lock    held     106.0 s    7085         30539
+step    whole    247.5 s    12800        54874
+step    held     190.5 s    12785        54865
+======  =======  =========  ===========  ==========
+
+Counts, decoded errors, codes, lock flags and filter levels are the same in
+every cycle of both runs. The ring's phase at the reference edges moves by
+at most 0.0004 cycle in the lock run and 0.0009 cycle (1.1 ps) in the step
+run, the size of the shifts that the tolerances above give, and three
+printed phases of the step run move by 0.001. The transistors' step
+settles after 12.86 against 12.87 cycles with the same excursion of 7.00
+codes, and the lock run's wander is 8.49 against 8.45 ps.
+
+The next table gives the bench before and after at each corner. The tt
+runs are ``MODEL_JOBS=2 signoff sim`` of the bench alone (extracted ring),
+and the ss and ff runs before come from the clean-clone run of 1137184
+under ``.ci/run``. Figures are locked, peak error, wander (ps), lock_ns
+and agreement_pct.
+
+======  ====================  ==========  ====  ===  ========  ========  =======================
+corner  run                   bench       fit   aln  lock run  step run  figures
+                              CPU, wall   CPU
+======  ====================  ==========  ====  ===  ========  ========  =======================
+tt      8b55228, alone        10.2, 7.1   2.2   1    149 s     254 s     1, 1, 6.6, 580, 14.3 %
+tt      05421f6, alone        9.4, 6.8    2.7   2    106 s     190 s     1, 1, 8.5, 500, 16.2 %
+ss      1137184, clean clone  9.5, 7.4    2.4   1    115 s     208 s     1, 1, 5.3, 510, 2.9 %
+ss      05421f6, alone        7.3, 5.2    1.9   2    76 s      146 s     1, 1, 5.2, 510, 3.8 %
+ff      1137184, clean clone  14.2, 10.4  3.9   2    175 s     274 s     1, 1, 45.8, 500, 24.4 %
+ff      05421f6, alone        14.1, 9.8   3.8   2    159 s     284 s     1, 1, 47.2, 500, 25.0 %
+======  ====================  ==========  ====  ===  ========  ========  =======================
+
+The bench's CPU and wall time and the fit's CPU are in minutes, and "aln"
+counts the alignment runs. The lock and step runs give their transient's
+CPU.
+
+Every figure stays on its side of its limit at every corner: locked 1 and
+a peak error of 1, and agreement_pct met at tt and ss and missed at ff, as
+before. The runs after the change did not start from the same alignment
+as those before. At tt the narrow fit put the preset at code 266 on the
+fitted table instead of 265 (803.6 against 803.7 MHz at the search code),
+because the sweep's running starts depend on the order in which its chains
+finish, and two alignment runs then kept code 265 at 799.84 MHz against
+800.01 MHz. At ss the first alignment run read 800.26 MHz at code 249
+against 800.20 MHz before, 0.57 code above 800 MHz, so a second run tried
+code 248 and the search kept 249. At ff both alignment runs took the codes
+of before. The wander, lock_ns and agreement_pct moved with these starts.
+
+At ff the releasing edge puts the ring's phase on the samplers' turn, and
+the lock run's decisions lie within about a picosecond of it. The lock and
+step decks of the ff run of 05421f6 were therefore also run with the whole
+counter from the same alignment run. The counts, the lock flags and the
+peak error of 1 stayed, but the sixth decision of both runs read +1 held
+and -1 with the whole counter, after which the records part. The lock
+run's wander read 97.9 ps with the whole counter against 47.4 ps held, and
+the step's first return 2.36 against 4.13 cycles. Any change of a
+picosecond decides such an edge, as the tolerances above would, so the ff
+records measure where the release lands on the turn more than the
+circuit. The held counter does not move the agreement row by design, and
+at ff that row follows the decision at the turn.
+
+The transient's CPU moves with the machine's load by as much as 1.8 times
+between runs of one deck. The ff lock deck took 90.0 and 158.9 s of CPU
+held and 145.7 and 166.5 s with the whole counter in runs at different
+times, and the tt lock deck, run held and whole side by side, took 67.3
+and 120.1 s. At tt the transistor part fell from 8.0 to 6.7 CPU minutes
+with a second alignment run in it, and the bench from 10.2 to 9.4
+minutes, with a fit that took 0.5 minute more. At ss the bench took 7.3
+minutes alone. At ff it took 14.1 minutes, in a run whose held lock deck
+took 158.9 s of CPU against 90.0 s on a lighter load.
+
+The bench still misses its 8 CPU minutes alone at tt. Its narrow fit takes
+1.9 to 3.8 CPU minutes, mostly in the sweep's chains and their running
+starts. The lock and step runs take about 5 minutes at tt, set by the
+Newton work across the ring's edges and the load of the samplers,
+regulator, DAC and bias. Each whole deck also spends 14 to 18 s on the
+kit's subcircuit expansion. At ff the bench took 9.8 minutes of wall time
+alone, against the 11 that half of its 22 allow under CI's load.
 
 3 Figures
 ---------
