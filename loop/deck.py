@@ -37,15 +37,6 @@ SOURCE_NODES = ({"vdd", "refsrc", "rstsrc", "bootsrc", "startsrc", "gainsrc"}
 # start output only sees its route.
 NETS = {"ring_start": "start_logic"}
 
-# Every run of this deck keeps cnt_en low, so the counter holds and enters
-# as the loads on its clock and reference inputs, with its count word tied
-# low. The whole counter took a quarter of the deck's load time.
-COUNT_BITS       = 5
-REFERENCE_INPUT  = [
-    "sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
-    "sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-]
-
 # event nodes written to the VCD file
 TRACED = (["dig_" + name for name in TO_ANALOG + PROBES]
           + ["dig_" + name for name in FROM_ANALOG])
@@ -165,17 +156,9 @@ class LoopDeck:
             "xrefbuf  refpad refclk vdd 0  refbuf",
             "crefclk  refclk 0  40f    $ reference tree to samplers and counter, wire estimate",
         ]
-        lines += phases.loads(samplers="real", counter="dummy", ref="refclk", outputs="tdc_q",
+        lines += phases.loads(samplers="real", counter="real", ref="refclk", outputs="tdc_q",
                               output_wire=None)
-        lines += self.held_counter()
         return "\n".join(lines)
-
-    def held_counter(self):
-        lines = ["* counter held by cnt_en low: reference input and count word",
-                 "xcrn  0 refclk 0 0  %s" % REFERENCE_INPUT[0],
-                 "xcrp  vdd refclk vdd vdd  %s" % REFERENCE_INPUT[1]]
-        lines += ["rcnt%d  cnt%d 0  %.4g" % (k, k, self.timing.drive_ohm) for k in range(COUNT_BITS)]
-        return lines + [""]
 
     def pins(self):
         # each logic input is one flop's D gate pair plus its route

@@ -144,20 +144,11 @@ def tdc_errors(signals, times):
     return errors
 
 
-def check_counter_held(signals):
-    """Fail unless the logic kept cnt_en low, as the deck's held counter needs."""
-    if "dig_cnt_en" not in signals:
-        raise LoopError("the run traced no cnt_en")
-    if np.any(signals["dig_cnt_en"][1] == 1):
-        raise LoopError("the logic enabled the counter, which the deck holds")
-
-
 def read_transistor_run(data, vcd, band, code, vdd, first_edge_ns):
     """Per reference cycle from the releasing edge: ring phase, counts, the
     logic's decoded error and filter level, DAC code and lock flag."""
     t, (refpad, refclk, clk0, vreg) = spice.read_wrdata(data, len(deck.SAVED))
     signals = waves.read_vcd(vcd)
-    check_counter_held(signals)
     pattern = deck.preset_pattern(band, code)
 
     def logic(name):

@@ -724,20 +724,3 @@ def test_figures_end_with_the_bench_cpu(capsys):
     assert lines[-1].startswith("loop bench cpu: ") and lines[-1].endswith(" min")
     with pytest.raises(SimError):
         run.print_figures({"agreement_pct": float("nan")})
-
-
-def test_held_counter_needs_cnt_en_low():
-    low = {"dig_cnt_en": (np.array([0.0, 5e-9]), np.array([0, 0]))}
-    run.check_counter_held(low)
-    with pytest.raises(run.LoopError):
-        run.check_counter_held({"dig_cnt_en": (np.array([0.0, 5e-9]), np.array([0, 1]))})
-    with pytest.raises(run.LoopError):
-        run.check_counter_held({"dig_locked": (np.array([0.0]), np.array([1]))})
-
-
-def test_deck_holds_the_counter_as_its_input_loads():
-    text = deck.LoopDeck(vdd=1.8, band=8, code=293, start_levels=LEVELS, ref_edges_ns=[14.0],
-                         stop_ns=28.0).text("* title")
-    assert "xcount" not in text and " counter\n" not in text
-    assert "xcin0 0 clk0 0 0" in text and "xcrn  0 refclk 0 0" in text
-    assert all("rcnt%d  cnt%d 0  1000" % (k, k) in text for k in range(5))
