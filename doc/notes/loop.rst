@@ -422,6 +422,12 @@ ff      5d5e112, alone            22.8 min   1, 1, 22.4, 500, 16.4 %
 2.2 Newton iterations and the held counter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The counter held by the loads of its inputs, measured below, was taken
+back after these runs. The specification's closed loop holds every analog
+block as transistors, and the counter is one of them even while the logic
+keeps it disabled, so the lock and step decks carry the whole counter
+again and pay the 25 % of their CPU that the table below gives.
+
 Alone on 8b55228 (``MODEL_JOBS=2 signoff sim signoff/laneclock.toml loop
 --corner tt``, extracted ring) the bench took 10.2 CPU minutes and 7.1
 minutes of wall time. Its lock run took 149 s of CPU for 7107 time points
@@ -477,7 +483,7 @@ device count. The alignment deck's operating point falls to dynamic gmin
 stepping and takes 2300 to 3100 Newton iterations with or without the
 samplers and the counter.
 
-The counter was therefore replaced by the loads of its inputs (section 1).
+The counter was tried as the loads of its inputs alone (commit 05421f6).
 The lock and step decks of the run of 05421f6 at tt were run once more
 with the whole counter, from the same alignment run and library. The next
 table compares both.
