@@ -68,6 +68,10 @@ rising crossing, so the rms reads up to 6 % low. The ring devices' share of
 the total printed as 0.00 ps at every corner of the 48201cb run, so no
 figure of the budget moves. The model bench printed every figure of the
 budget as before to six digits at tt, ss and ff (model notes, section 7.22).
+The kicked and clean runs now take 100 steps a cycle, 7668 points each,
+which moved the rms at tt from 0.1120 to 0.1117 ps/fC and the range from
+(−0.165, 0.163) to (−0.182, 0.161) on scratch copies of 8b55228 (model
+notes, section 7.25).
 Kicks three cycles apart were tried first (section 3.5).
 
 
