@@ -11,10 +11,6 @@ from benches import lockpoint, measure, phases, running, spice
 
 TONE           = 20e6
 TONE_PP        = 20e-3
-# The chain answers the tone's start with an offset of the edge shift that
-# decays for about 110 ns at tt, so the tone runs 120 ns before the window
-# opens.
-LEAD           = 120e-9
 WINDOW         = 2 / TONE
 # The window figures at tt moved by up to 0.07 ps between 200 and 150 steps a
 # cycle, with no trend, and by no more at 100 steps, so the window runs at 100.
@@ -25,11 +21,14 @@ WORKERS        = 2
 RAILS = ("vdd", "vddr", "vddb")
 BLOCK_RAILS = {"bias": "vddr", "dac": "vddr", "ldo": "vddr", "clkbuf": "vddb"}
 
-# figure and the rails that carry the tone. vddr feeds the bias, DAC and
-# regulator, vddb the buffers, and vdd the dummy clock loads.
-CASES = [("jitter_pp_ps",         ("vdd", "vddr", "vddb")),
-         ("regulator_rail_pp_ps", ("vddr",)),
-         ("buffer_rail_pp_ps",    ("vddb",))]
+# figure, the rails that carry the tone, and the tone's lead on its window.
+# vddr feeds the bias, DAC and regulator, vddb the buffers, and vdd the dummy
+# clock loads. The chain answers a tone on vddr with an offset of the mean
+# edge shift that decays for about 90 ns, while the buffers answer within a
+# few ring periods.
+CASES = [("jitter_pp_ps",         ("vdd", "vddr", "vddb"), 90e-9),
+         ("regulator_rail_pp_ps", ("vddr",),               90e-9),
+         ("buffer_rail_pp_ps",    ("vddb",),               10e-9)]
 QUIET = "quiet"
 
 
@@ -142,17 +141,29 @@ def deck(corner, band, code, toned, control, point=None):
     return "\n".join(lines)
 
 
-def window(corner, band, code, toned, point, name):
-    """Edges of clk0 in the window of a run from the running point."""
+def window(corner, band, code, toned, point, name, start, stop):
+    """Edges of clk0 from start to stop in a run from the running point."""
     folder = corner.dir / name
     path = folder / "clk0.dat"
     path.unlink(missing_ok=True)
     step = 1 / (STEPS * lockpoint.TARGET)
-    control = ["tran %g %g %g %g" % (step, LEAD + WINDOW, LEAD, step),
+    control = ["tran %g %g %g %g" % (step, stop, start, step),
                "wrdata %s v(clk0)" % path]
     spice.run(deck(corner, band, code, toned, control, point), name, folder, timeout=3600)
     t, (clk,) = spice.read_wrdata(path, 1)
     return measure.crossings(t, clk, corner.vdd / 2, "rise")
+
+
+def spans(cases=CASES, window=WINDOW):
+    """Start and stop of every run, the quiet twin first. The twin pairs
+    edges by time, so it covers every toned window."""
+    if not cases:
+        raise ValueError("no toned runs")
+    leads = [lead for _, _, lead in cases]
+    if min(leads) < 0:
+        raise ValueError("a lead must not be negative")
+    return ([(QUIET, (), min(leads), max(leads) + window)]
+            + [(name, toned, lead, lead + window) for name, toned, lead in cases])
 
 
 # ---------------------------------------------------------------- bench
@@ -167,30 +178,31 @@ def main():
     # quiet twin and toned runs from one running point; ngspice is
     # deterministic, so whatever the quiet run still does is removed edge
     # by edge
-    runs = [(QUIET, ())] + [(name, toned) for name, toned in CASES]
+    runs = spans()
     with ThreadPoolExecutor(max_workers=spice.workers(WORKERS)) as pool:
-        jobs = [pool.submit(window, corner, band, code, toned, point, name)
-                for name, toned in runs]
-        edges = dict(zip([name for name, _ in runs], [job.result() for job in jobs]))
+        jobs = [pool.submit(window, corner, band, code, toned, point, name, start, stop)
+                for name, toned, start, stop in runs]
+        edges = dict(zip([name for name, *_ in runs], [job.result() for job in jobs]))
 
+    _, _, start, stop = runs[0]
     quiet = edges[QUIET]
-    quiet = quiet[quiet >= LEAD]
+    quiet = quiet[quiet >= start]
     f = (quiet.size - 1) / (quiet[-1] - quiet[0])
     change = drift(quiet, WINDOW / 4)
     print("quiet run: band %d at code %d, %.2f MHz, %d edges in %.0f ns, frequency change %+.3f %% "
-          "across the window" % (band, code, f / 1e6, quiet.size, WINDOW * 1e9, 100 * change))
+          "across the window" % (band, code, f / 1e6, quiet.size, (stop - start) * 1e9, 100 * change))
     if lockpoint.missed(f):
         raise measure.MeasureError("quiet ring at %.2f MHz, not within %.0f %% of %.0f MHz"
                                    % (f / 1e6, 100 * lockpoint.ACCEPT, lockpoint.TARGET / 1e6))
     if abs(change) > DRIFT_MAX:
         raise measure.MeasureError("quiet ring not settled: %+.3f %% across the window" % (100 * change))
-    for name, toned in CASES:
+    for name, toned, lead in CASES:
         total, tone = shift_pp(edges[name], quiet)
         first, last = shift_means(edges[name], quiet)
-        print("%s: tone on %s, shift %.3f ps pp, %.3f ps pp at %.0f MHz, mean %+.3f ps over the first "
-              "tone period and %+.3f ps over the last, drift %+.3f ps"
-              % (name, " ".join(toned), total * 1e12, tone * 1e12, TONE / 1e6, first * 1e12, last * 1e12,
-                 (last - first) * 1e12))
+        print("%s: tone on %s from %.0f ns before the window, shift %.3f ps pp, %.3f ps pp at %.0f MHz, "
+              "mean %+.3f ps over the first tone period and %+.3f ps over the last, drift %+.3f ps"
+              % (name, " ".join(toned), lead * 1e9, total * 1e12, tone * 1e12, TONE / 1e6, first * 1e12,
+                 last * 1e12, (last - first) * 1e12))
         spice.figure(name, total * 1e12)
     spice.print_cpu("supply")
 

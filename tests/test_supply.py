@@ -140,3 +140,30 @@ def test_tone_goes_on_the_named_rails_only():
     assert "xbuf0 ph0 clk0 vddb 0 clkbuf" in text
     quiet = supply.deck(FakeCorner(), 7, 272, (), ["tran 1p 1n"])
     assert "sin(" not in quiet and ".ic" not in quiet
+
+
+# ---------------------------------------------------------------- run spans
+
+def test_quiet_twin_covers_every_toned_window():
+    cases = [("whole", ("vdd",), 80e-9), ("buffer", ("vddb",), 20e-9)]
+    runs = supply.spans(cases, 100e-9)
+    assert runs[0] == (supply.QUIET, (), 20e-9, 180e-9)
+    assert runs[1] == ("whole", ("vdd",), 80e-9, 180e-9)
+    assert runs[2] == ("buffer", ("vddb",), 20e-9, 120e-9)
+    # the same leads in the other order
+    assert supply.spans(cases[::-1], 100e-9)[0] == (supply.QUIET, (), 20e-9, 180e-9)
+
+
+def test_bench_leads_cover_the_tone_start():
+    runs = supply.spans()
+    _, _, start, stop = runs[0]
+    for _, _, lead, end in runs[1:]:
+        assert start <= lead and end <= stop and end - lead == pytest.approx(supply.WINDOW)
+    assert dict((name, lead) for name, _, lead, _ in runs[1:])["regulator_rail_pp_ps"] >= 90e-9
+
+
+def test_spans_garbled_fail():
+    with pytest.raises(ValueError):
+        supply.spans([], 100e-9)
+    with pytest.raises(ValueError):
+        supply.spans([("whole", ("vdd",), -1e-9)], 100e-9)
