@@ -19,6 +19,10 @@ SEARCH_CODE = registers.SEARCH_CODE
 FIRST_BAND = 6
 TYPICAL_LOAD = (4e-3, 1.4)          # ring current (A) and vreg (V)
 FIRST_RUN = (8e-9, 4e-9)            # stop and start of the mean, s
+# A ring far below its plan (near 640 MHz on band 10 at ff with high
+# resistors and capacitors) shows one whole cycle from 4 to 8 ns, so the mean
+# then starts earlier, at the edge that leaves two cycles before the stop.
+FIRST_CYCLES = 2
 
 # first guesses, corrected by the runs that follow
 BAND_SLOPE = 0.032                  # period a band adds, as a share of band 0's
@@ -385,8 +389,22 @@ def _first_run(corner, folder, band, step, code=SEARCH_CODE):
     stop, since = FIRST_RUN
     ring, t, vreg, current, clock = _run(corner, [(0, band)], code, folder, "lock_first",
                                          stop, step, levels, None)
+    since = mean_start(measure.crossings(t, clock, corner.vdd / 2), since, stop)
     frequency, amps, volts = _mean(corner, t, vreg, current, clock, since, stop)
     return ring, levels, frequency, amps, volts
+
+
+def mean_start(edges, since, stop, cycles=FIRST_CYCLES):
+    """Start of the first run's mean: since, or earlier where fewer than
+    cycles whole ring cycles end by stop after it."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("edge times must be finite and rising")
+    edges = edges[edges <= stop]
+    if edges.size < cycles + 1:
+        raise measure.MeasureError("the first run shows %d ring cycles, not %d"
+                                   % (max(edges.size - 1, 0), cycles))
+    return float(min(since, edges[-cycles - 1]))
 
 
 def _lock_point(band, code, run, f_band, levels, ring, amps, volts, step):

@@ -455,3 +455,26 @@ def test_load_runs_come_closer_than_the_benchs_own_check_runs(monkeypatch):
     monkeypatch.setattr(lockpoint, "_run", ring.run)
     point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
     assert len(seen) == 1 and abs(point.frequency / lockpoint.TARGET - 1) <= lockpoint.ACCEPT
+
+
+# ---------------------------------------------------------------- first run's mean
+
+def test_mean_start_keeps_four_ns_on_a_fast_ring():
+    edges = 0.3e-9 + np.arange(10) / 800e6
+    assert lockpoint.mean_start(edges, 4e-9, 8e-9) == 4e-9
+
+
+def test_mean_start_moves_back_on_a_slow_ring():
+    # clk0 edges of band 10 at 640 MHz, one whole cycle from 4 to 8 ns
+    edges = np.array([0.62, 2.25, 3.82, 5.38, 6.93]) * 1e-9
+    assert lockpoint.mean_start(edges, 4e-9, 8e-9) == pytest.approx(3.82e-9)
+    assert lockpoint.mean_start(edges, 4e-9, 6e-9) == pytest.approx(2.25e-9)
+
+
+def test_mean_start_too_few_cycles_or_garbled_fails():
+    with pytest.raises(MeasureError):
+        lockpoint.mean_start([5.38e-9, 6.93e-9], 4e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        lockpoint.mean_start([3.82e-9, 2.25e-9, 6.93e-9], 4e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        lockpoint.mean_start([2.25e-9, np.nan, 6.93e-9], 4e-9, 8e-9)
