@@ -8,7 +8,7 @@ import numpy as np
 
 from benches import lockpoint, running, spice
 from benches.measure import MeasureError, crossings, frequency, spacing_error
-from benches.phases import controls, loads, rule, supplies
+from benches.phases import core, rule
 
 TARGET = lockpoint.TARGET
 # Four cycles read the error within 0.03 ps and the frequency within 0.1 MHz
@@ -23,19 +23,12 @@ LEAD = 1e-9
 def window_deck(corner, band, code, levels, ring, stop, step, data="phases.txt"):
     """Band and code from the running point, writing the eight clocks and
     printing the ring nodes at the end."""
-    vdd = corner.vdd
     lines = [corner.preamble("spacing: buffered phases at %s, band %d, code %d"
                              % (corner.name, band, code)).rstrip(),
              ".option method=trap klu", ""]
-    # The bias and DAC stand as sources at the levels of the regulator's
-    # operating point at this code. Their supply is quiet, and dropping
-    # them takes about a third off every window.
-    lines += supplies(vdd)
-    lines += controls(vdd, band=[(0, band)], enable=None, charge=None, start=0)
-    lines += running.held_blocks(levels)
-    lines += loads()
+    lines += core(corner, code, [(0, band)], start=None)
     lines += [rule("running point")]
-    lines += running.initial(levels, running.REGULATOR_NODES) + running.initial(ring, running.RING_NODES)
+    lines += running.start_lines(levels, ring)
     lines += ["", ".control",
               "tran %g %g 0 %g" % (step, stop, step)]
     lines += running.snapshot_lines(stop * 1e9 - 1e-3)

@@ -4,7 +4,7 @@
 
 import pytest
 
-from benches.running import GUIDED_NODES, REGULATOR_NODES, RING_NODES, LoadError
+from benches.running import REGULATOR_NODES, RING_NODES, LoadError
 from benches.spacing import window_deck
 
 
@@ -17,20 +17,13 @@ class FakeCorner:
 
 
 def test_window_starts_at_the_running_point():
-    levels = {name: 1.0 for name in REGULATOR_NODES + GUIDED_NODES}
-    levels["vdac"], levels["nbias"] = 0.9675, 0.7191
+    levels = {name: 1.0 for name in REGULATOR_NODES}
     ring = {name: 0.5 for name in RING_NODES}
     text = window_deck(FakeCorner(), 5, 252, levels, ring, 14e-9, 12.5e-12)
     assert "vst start_s 0 0\n" in text
     assert ".ic v(xldo.gate)=1" in text and ".ic v(xring.ph7b4)=0.5" in text
     assert "vb0 band0_s 0 1.8" in text and "vb1 band1_s 0 0" in text and "vb2 band2_s 0 1.8" in text
-    # the DAC and bias are held at the levels of the code's operating point
-    assert "vvdac vdac 0 0.9675\n" in text and "vnbias nbias 0 0.7191\n" in text
-    assert "xdac" not in text and "xbias" not in text and "vd0" not in text
-    assert "xldo ldo_en vdac nbias vreg vdd 0 ldo" in text and "xbuf7 ph7 clk7 vdd 0 clkbuf" in text
-    assert ".nodeset" not in text
+    assert "vd2 d2_s 0 1.8" in text and "vd0 d0_s 0 0" in text and "vd8 d8_s 0 0" in text
     assert "tran 1.25e-11 1.4e-08 0 1.25e-11" in text
     with pytest.raises(LoadError):
         window_deck(FakeCorner(), 5, 252, levels, {"ph0": 0.5}, 14e-9, 12.5e-12)
-    with pytest.raises(LoadError):
-        window_deck(FakeCorner(), 5, 252, {name: 1.0 for name in REGULATOR_NODES}, ring, 14e-9, 12.5e-12)
