@@ -23,11 +23,12 @@ BLOCK_RAILS = {"bias": "vddr", "dac": "vddr", "ldo": "vddr", "clkbuf": "vddb"}
 
 # figure, the rails that carry the tone, and the tone's lead on its window.
 # vddr feeds the bias, DAC and regulator, vddb the buffers, and vdd the dummy
-# clock loads. The chain answers a tone on vddr with an offset of the mean
-# edge shift that decays for about 90 ns, while the buffers answer within a
-# few ring periods.
-CASES = [("jitter_pp_ps",         ("vdd", "vddr", "vddb"), 90e-9),
-         ("regulator_rail_pp_ps", ("vddr",),               90e-9),
+# clock loads. A tone starting on vddr leaves an offset in the mean edge
+# shift that decays most slowly at ss, where it still moves by 0.1 ps between
+# the two tone periods of a window that opens 110 ns after the tone starts.
+# The buffers alone settle within a few ring periods.
+CASES = [("jitter_pp_ps",         ("vdd", "vddr", "vddb"), 110e-9),
+         ("regulator_rail_pp_ps", ("vddr",),               110e-9),
          ("buffer_rail_pp_ps",    ("vddb",),               10e-9)]
 QUIET = "quiet"
 

@@ -159,7 +159,7 @@ def test_bench_leads_cover_the_tone_start():
     _, _, start, stop = runs[0]
     for _, _, lead, end in runs[1:]:
         assert start <= lead and end <= stop and end - lead == pytest.approx(supply.WINDOW)
-    assert dict((name, lead) for name, _, lead, _ in runs[1:])["regulator_rail_pp_ps"] >= 90e-9
+    assert dict((name, lead) for name, _, lead, _ in runs[1:])["regulator_rail_pp_ps"] >= 110e-9
 
 
 def test_spans_garbled_fail():
