@@ -1051,3 +1051,127 @@ analysis time in the runs above), at about four Newton iterations a time
 point, so the remaining levers are the 120 ns lead and the window of two
 tone periods, which the settling of section 21 sets. A step between 50 and
 100 a cycle was not tried.
+
+25 Supply bench lead
+--------------------
+
+Each toned run now has a lead of its own, and the quiet twin runs only as
+far as the toned windows need. The tone on vddr leads its window by 110 ns
+and the tone on vddb alone by 10 ns. The twin pairs edges by time, so it
+records from 10 ns to the end of the latest window at 210 ns. The four runs
+hold 730 ns at 100 steps a cycle against 880 ns before, and the step, the
+window of two tone periods and the lock point are unchanged.
+
+The lead was chosen from scratch runs of the bench's own decks (the quiet
+twin and each toned run of the clean-clone run of 1137184 at tt and ff, and
+of the bench with a 90 ns lead at ss on a48ff4f, all at the bench's lock
+point),
+each run for 220 ns with clk0 recorded from time zero. The next table gives
+the drift of the mean edge shift from the first tone period of the window
+to the second for a window opening at each lead.
+
+=======================  =======  =======  =======  =======  =======  =======
+run                      60 ns    80 ns    90 ns    100 ns   110 ns   120 ns
+=======================  =======  =======  =======  =======  =======  =======
+whole rail, tt           +0.505   +0.089   -0.010   -0.073   -0.103   -0.113
+regulator rail, tt       +0.521   +0.106   +0.008   -0.052   -0.079   -0.086
+buffer rail, tt          -0.017   -0.022   -0.015                     -0.015
+whole rail, ss           +0.880   +0.458   +0.301   +0.187   +0.102   +0.043
+whole rail, ff           +0.164   -0.090   -0.104   -0.086   -0.064   -0.044
+=======================  =======  =======  =======  =======  =======  =======
+
+The drift is in ps. At tt the start's offset and a slower part of opposite
+sign cancel near 90 ns, so tt alone would have allowed 90 ns. A first bench
+run with 90 ns at ss read a drift of +0.285 ps for the whole rail and
++0.298 ps for the regulator rail, where 120 ns had given +0.031 and
++0.042 ps, so the chain settles most slowly at ss, and 110 ns brings it
+within the 0.12 ps that the bench showed at tt with 120 ns. The buffer rail
+reads -0.014 ps with a 10 ns lead and -0.017 ps from the tone's first edge,
+because the tone starts at its zero crossing and reaches only the buffers.
+
+In the same scratch runs the whole rail at tt read 9.743, 9.722 and
+9.742 ps peak to peak at 90, 110 and 120 ns, and at ss 11.643, 11.581 and
+11.611 ps, so the lead moves the figure by less than 0.07 ps once the drift
+is within 0.3 ps. These figures sit about 0.5 ps above the bench's own,
+because a toned deck that records from time zero does not repeat the run
+that records from its lead. At tt the whole-rail deck of the clean-clone
+run, recording from 120 ns, gave 9.262 ps, and the same deck recording from
+zero gave 9.742 ps on the same time points, with single edges up to 0.59 ps
+apart. The quiet twin and the buffer-rail run repeat within 0.3 fs and
+0.001 ps. The cause was not traced, and it bounds what a comparison between
+two bench versions can resolve in the figures of the vddr runs.
+
+Two more levers were measured in scratch decks at tt and not kept.
+
+* A quiet twin with the bias and DAC held as sources at their operating
+  point took 45.8 s of CPU against 84.8 s, but its edges departed from the
+  full twin's by 0.05 to 0.08 ps peak to peak after the fitted offset and
+  rate, and by 0.19 ps in the window that the buffer-rail run uses, which
+  is a tenth of that figure.
+* A tone that starts at its peak (a cosine) gave a whole-rail drift of
+  -0.147, -0.097 and -0.053 ps at 80, 90 and 120 ns, which settles no
+  sooner than the sine.
+
+The operating point of every window at ff falls to gmin stepping. The
+quiet twin's opening took 10.5 s of CPU at ff against 4.4 s at tt (one
+time step after the operating point), and setting the bias and DAC
+outputs by ``.ic`` in place of ``.nodeset`` still needed gmin stepping at
+6.1 s. It was left as it is, because the regulator's own operating point
+at ff needs gmin stepping with any guide as well.
+
+The figures before and after are given in the next table (extracted ring,
+``signoff sim`` at one corner with two workers). The column before at tt is
+a run on 8b55228, and the columns before at ss and ff are those of the
+clean-clone run of 1137184, whose benches are the same and whose figures a
+run on 8b55228 repeats exactly at tt. The columns after are runs on
+e3d0b40.
+
+======================  =========  ======  =========  ======  =========  ======
+figure                  tt before  tt      ss before  ss      ff before  ff
+======================  =========  ======  =========  ======  =========  ======
+band, code              7, 263     7, 263  3, 242     3, 242  9, 250     9, 250
+quiet twin (MHz)        799.39     799.25  797.92     797.91  801.12     801.15
+jitter_pp_ps            9.262      9.242   11.053     10.953  15.566     15.571
+regulator_rail_pp_ps    10.116     10.097  11.927     11.893  17.174     17.183
+buffer_rail_pp_ps       1.734      1.749   1.893      1.909   1.873      1.818
+drift, whole rail (ps)  -0.122     -0.113  +0.031     +0.093  -0.079     -0.087
+drift, regulator rail   -0.096     -0.087  +0.042     +0.106  -0.056     -0.064
+drift, buffer rail      -0.016     -0.015  -0.010     -0.008  -0.068     -0.050
+simulated (ns)          880        730     880        730     880        730
+======================  =========  ======  =========  ======  =========  ======
+
+Every figure stays on its side of its limit, and the lock point is the same
+at every corner. The tone part alone moved by at most 0.015 ps in any run
+(at ff 15.543, 16.768 and 1.332 ps before against 15.550, 16.764 and
+1.327 ps after). The largest moves of the totals are -0.100 ps for the
+whole rail at ss and -0.055 ps for the buffer rail at ff, where the total
+holds 0.5 ps beside the tone, and both lie within what the start of the
+record alone moves the vddr runs. The drift at ss rose from +0.03 to
++0.09 ps and +0.11 ps, which the table of leads above leads one to expect.
+
+The CPU of each run is given in the next table, as the bench printed it.
+The machine carried other simulations throughout, and the same bench with
+two workers varied by a third from run to run as its load moved. The two
+runs with one worker were made side by side, the one before from an export
+of 8b55228 under build/, so that both saw the same load.
+
+======  =======  =======  ====================  =========  ==========
+corner  commit   workers  load average          CPU (min)  wall (min)
+======  =======  =======  ====================  =========  ==========
+tt      1137184  2        CI, every bench       10.8       9.7
+ss      1137184  2        CI, every bench       10.3       8.8
+ff      1137184  2        CI, every bench       12.0       10.1
+tt      8b55228  2        about 7               7.0        4.1
+tt      e3d0b40  2        6.7                   8.4        4.6
+ss      e3d0b40  2        about 7               6.4        3.7
+ff      e3d0b40  2        about 7               8.0        4.6
+tt      8b55228  1        5 to 6, side by side  10.8       10.8
+tt      e3d0b40  1        5 to 6, side by side  9.4        9.5
+======  =======  =======  ====================  =========  ==========
+
+Side by side the bench takes 13 % less CPU, which is the 17 % fewer
+simulated nanoseconds of the windows with the lock point unchanged. The
+aim of 7.5 minutes a corner is not reached under load, and the windows
+still take about 90 % of the bench. What is left are the levers of section
+24, which did not keep the figures, and the gmin stepping of every
+operating point at ff, for which no cure was found.
