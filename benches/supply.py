@@ -115,6 +115,19 @@ def drift(edges, span):
     return float(f_last / f_first - 1)
 
 
+def window_changes(quiet, leads, window=WINDOW):
+    """Frequency change of the quiet twin across each toned window, as
+    (lead, change) from the earliest window to the latest."""
+    quiet = _edges(quiet, "quiet run")
+    changes = []
+    for lead in sorted(set(leads)):
+        inside = quiet[(quiet >= lead) & (quiet <= lead + window)]
+        if inside.size < 3 or inside[-1] - inside[0] < window * 0.95:
+            raise measure.MeasureError("the quiet run does not cover the window from %g s" % lead)
+        changes.append((lead, drift(inside, window / 4)))
+    return changes
+
+
 # ---------------------------------------------------------------- deck
 
 def deck(corner, band, code, toned, control, point=None):
@@ -189,14 +202,18 @@ def main():
     quiet = edges[QUIET]
     quiet = quiet[quiet >= start]
     f = (quiet.size - 1) / (quiet[-1] - quiet[0])
-    change = drift(quiet, WINDOW / 4)
-    print("quiet run: band %d at code %d, %.2f MHz, %d edges in %.0f ns, frequency change %+.3f %% "
-          "across the window" % (band, code, f / 1e6, quiet.size, (stop - start) * 1e9, 100 * change))
+    changes = window_changes(quiet, [lead for _, _, lead in CASES])
+    print("quiet run: band %d at code %d, %.2f MHz, %d edges in %.0f ns, frequency change %s"
+          % (band, code, f / 1e6, quiet.size, (stop - start) * 1e9,
+             " and ".join("%+.3f %% across the window from %.0f ns" % (100 * change, lead * 1e9)
+                          for lead, change in changes)))
     if lockpoint.missed(f):
         raise measure.MeasureError("quiet ring at %.2f MHz, not within %.0f %% of %.0f MHz"
                                    % (f / 1e6, 100 * lockpoint.ACCEPT, lockpoint.TARGET / 1e6))
-    if abs(change) > DRIFT_MAX:
-        raise measure.MeasureError("quiet ring not settled: %+.3f %% across the window" % (100 * change))
+    for lead, change in changes:
+        if abs(change) > DRIFT_MAX:
+            raise measure.MeasureError("quiet ring not settled: %+.3f %% across the window from %.0f ns"
+                                       % (100 * change, lead * 1e9))
     for name, toned, lead in CASES:
         total, tone = shift_pp(edges[name], quiet)
         first, last = shift_means(edges[name], quiet)

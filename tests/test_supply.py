@@ -167,3 +167,20 @@ def test_spans_garbled_fail():
         supply.spans([], 100e-9)
     with pytest.raises(ValueError):
         supply.spans([("whole", ("vdd",), -1e-9)], 100e-9)
+
+
+def test_quiet_change_is_judged_in_each_window():
+    # a period that falls by 0.3 % over the first 100 ns and then holds
+    period = PERIOD * (1 + 0.003 * np.clip(1 - np.arange(170) * PERIOD / 100e-9, 0, None))
+    quiet = 10e-9 + np.concatenate(([0], np.cumsum(period)))
+    early, late = supply.window_changes(quiet, [110e-9, 10e-9, 110e-9], 100e-9)
+    assert early[0] == 10e-9 and late[0] == 110e-9
+    assert early[1] == pytest.approx(0.0022, abs=0.0004) and abs(late[1]) < 1e-6
+
+
+def test_quiet_change_needs_the_whole_window():
+    quiet = 10e-9 + np.arange(100) * PERIOD
+    with pytest.raises(measure.MeasureError):
+        supply.window_changes(quiet, [10e-9, 110e-9], 100e-9)
+    with pytest.raises(measure.MeasureError):
+        supply.window_changes(quiet[::-1], [10e-9], 100e-9)
