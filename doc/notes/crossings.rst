@@ -506,3 +506,140 @@ corners, so the chain has not settled with the tone on 120 ns after it
 starts, and the figure still holds part of the start. The 120 ns lead was
 not changed for this run, and why the cold chain settles more slowly was
 not looked into.
+
+12 Spacing and power bench run time
+-----------------------------------
+
+The spacing bench runs each of its 30 mismatch samples as a bench of its
+own, and every sample finds its lock point from the plan with its window
+as the check run (ring notes, section 12). A sample runs the decks of the
+next table. The wall times come from the first 21 samples of ``signoff
+sim -j 1 ... spacing --corner tt`` on 8b55228, one ngspice run at a time
+on a machine that carried other simulations (load average 6 to 7 on eight
+cores), and these samples gave the figures of the clean-clone run of
+1137184 exactly.
+
+==============================  ======================================  =====  ========  =====
+deck                            state                                   decks  each (s)  share
+==============================  ======================================  =====  ========  =====
+``lock_regulator0``             regulator at the planned code and a     21     1.7       10 %
+                                typical ring load, gmin stepping in
+                                every sample
+``lock_first``                  planned band and code from the held     21     4.1       24 %
+                                ring, 8 ns
+``lock_regulator_bNN_cNNN``     regulator at the check code and the     33     0.8       7 %
+                                last run's ring load, guided
+``spacing_cNNN``                the window, from the last run's ring    33     6.6       59 %
+==============================  ======================================  =====  ========  =====
+
+Twelve of the 21 samples ran a second window. Six of them
+stepped back a band after their first window, because the chosen band
+needed a code above the search code (samples 1, 7, 10, 12, 14 and 15).
+The other six corrected the code, because their first window landed 2.3 to
+2.9 % fast (samples 4, 8, 11, 16 and 20, on bands 8 and 9 above the planned
+band 7) or 1.1 % slow (sample 21). The windows of samples 4, 11 and 16 put
+the step from band 7 to band 8 at the search code at 1.3 to 1.7 %, where
+the plan takes 4.0 %
+from the clean-clone run of 48201cb, which was made before the trim tabs of
+the low bits (ring notes, section 8.1). The plan was not changed here,
+because a new step moves the lock point of these samples and so their
+figures.
+
+The levers below were measured and not kept, so the spacing bench is
+unchanged.
+
+* The bias and DAC held as sources in the window, at the levels of the
+  code's operating point. Over samples 1 to 14 the CPU fell from 3.9 to
+  3.3 minutes, but the clk0 period changed by -0.68 to +0.92 % from the
+  window's first cycle to its last, against -0.04 to +0.09 % with the
+  blocks in the deck. After a band or code step the regulator settles
+  differently without them, and the window then no longer sees a settled
+  ring.
+* The window read from 1 ns in place of the wait after a band step, which
+  would shorten 22 of the 33 windows by 3 to 9 ns. Read again from the
+  records of those windows, the frequency moved by -0.10 to +0.09 %, but
+  the spacing error moved by -0.36 to +1.06 ps (sample 4, 4.51 against
+  5.57 ps), so the wait stays.
+
+The run of all 30 samples on e3d0b40 (``signoff sim -j 2``) repeated the
+clean-clone run of 1137184 in every figure of every sample, with errors of
+1.558 to 5.376 ps (worst sample 26) and frequencies of 794.13 to
+803.33 MHz. The table gives the CPU, summed over the samples as each
+printed it. A chain deck's CPU grows with the machine's load, so the runs
+compare only at the same load.
+
+=======  ==================  ===========================================  =========
+commit   run                 load                                         CPU (min)
+=======  ==================  ===========================================  =========
+1137184  clean clone, CI     every bench of the configuration, 8 cores    10.3
+8b55228  samples 1 to 21     one core, load average 6 to 7                5.7
+e3d0b40  30 samples          two cores, load average 5 to 7               11.3
+=======  ==================  ===========================================  =========
+
+The bench stays at about 16 s of CPU a sample on a machine with other
+work, against the 12 s that 6 minutes for 30 samples allow. A sample runs
+two or three chain decks, and each pays about 3 s of parsing and
+subcircuit expansion, so the aim needs fewer decks a sample, for example a lock point that reaches its band without a
+second window or a regulator operating point that converges without gmin
+stepping.
+
+The power bench was not changed. It shares the lock point, whose first run
+now reads its mean from an earlier edge only where fewer than two whole
+cycles end by 8 ns (section 13), which none of the sign-off corners meets.
+
+13 Lock point at ff_rc_high
+---------------------------
+
+The lock point's first run now reads its mean from 4 ns to 8 ns only where
+at least two whole ring cycles end in that span. Otherwise the mean starts
+at the edge that leaves two cycles before 8 ns, because the run serves only
+to choose the band and the first check code. At tt, ss and ff the ring
+shows three or more whole cycles from 4 ns, so those lock points are
+unchanged.
+
+The supply bench on e3d0b40 was run once at ff_rc_high with the scratch
+configuration of section 11 (``signoff sim`` with two workers, extracted
+ring). The first run read band 10 at code 264 at 639.3 MHz, over the
+cycles from 3.82 ns, which chose band 1. Its check runs read 829.90 MHz at
+code 242 and 796.05 MHz at code 200, so the lock point is band 1 at code
+200, and the quiet twin ran at 795.87 MHz. The table gives the figures.
+
+=====================  =======  =========  =========  ======
+row                    value    tone part  drift      limit
+=====================  =======  =========  =========  ======
+supply_jitter          22.59    22.46      +0.160     10 ps
+supply_regulator_rail  23.86    23.55      +0.189     5 ps
+supply_buffer_rail     1.72     1.43       -0.001     3 ps
+=====================  =======  =========  =========  ======
+
+The figures are in ps. The whole rail and the regulator rail miss their
+rows at this crossing, as at ss_cold, and the buffer rail is met. The quiet
+twin's frequency changed by -0.252 % across the buffer rail's window (10
+to 110 ns) and by -0.021 % across the window of the other two runs, within
+the bench's 0.3 %. Every operating point of the run fell to gmin stepping,
+and the bench took 9.1 minutes of CPU.
+
+The spacing bench on 31397a0 was run with three samples at the same
+crossing (``signoff sim -j 2 --samples 3``), and every sample now locks.
+The next table gives each sample's lock point and figure.
+
+======  =========  ============  ===========  ==============  =========
+sample  first run  lock point    window       phase_spacing   CPU (min)
+======  =========  ============  ===========  ==============  =========
+1       610.2 MHz  band 0, 218   799.14 MHz   4.771 ps        1.5
+2       646.1 MHz  band 2, 229   801.14 MHz   5.137 ps        1.2
+3       624.2 MHz  band 1, 226   797.18 MHz   4.490 ps        1.2
+======  =========  ============  ===========  ==============  =========
+
+Every sample meets the 10 ps row. The first run is band 10 at code 264,
+and each sample took two or three windows. The clk0 period changed by
+-0.15 to -0.36 % across the window, against -0.06 to +0.11 % at tt, so
+these windows see a ring that is still settling.
+
+Band 1 needs code 200, so it reaches 800 MHz well below the search code,
+and the band line suggests that band 2 does too. The search would then
+keep band 2 or above, which the check runs do not test, because they step
+only downwards. The figures above are thus those of a ring at 800 MHz on
+band 1, which may not be the band that the loop locks on at this crossing.
+The same holds for the spacing samples, whose codes lie 43 to 54 below
+the search code.
