@@ -1060,7 +1060,12 @@ far as the toned windows need. The tone on vddr leads its window by 110 ns
 and the tone on vddb alone by 10 ns. The twin pairs edges by time, so it
 records from 10 ns to the end of the latest window at 210 ns. The four runs
 hold 730 ns at 100 steps a cycle against 880 ns before, and the step, the
-window of two tone periods and the lock point are unchanged.
+window of two tone periods and the lock point are unchanged. The quiet
+twin's frequency must still change by less than 0.3 % across each window,
+which is now judged for the buffer rail's window and for that of the other
+two runs apart. Judged across the whole record from 10 ns, the twin
+changed by -0.295 % at ff_rc_high (crossings notes, section 13), where its
+ring is still settling early in the record.
 
 The lead was chosen from scratch runs of the bench's own decks (the quiet
 twin and each toned run of the clean-clone run of 1137184 at tt and ff, and
@@ -1175,3 +1180,8 @@ aim of 7.5 minutes a corner is not reached under load, and the windows
 still take about 90 % of the bench. What is left are the levers of section
 24, which did not keep the figures, and the gmin stepping of every
 operating point at ff, for which no cure was found.
+
+The run of 31397a0 at tt, which judges each window apart, gave the figures
+of e3d0b40 again, with the quiet twin changing by +0.080 % across the
+buffer rail's window and by +0.004 % across the others, and took 6.5
+minutes of CPU with two workers.
