@@ -440,8 +440,7 @@ clean-clone run of 1137184 under CI's load. The runs after are ``signoff sim
 signoff/laneclock.toml sampler --corner C`` on a536cf5, on a machine that
 carried other simulations (a load average of 5 to 9 on eight cores).
 
-======  =======  =========  ================  ===============  ===========  ==
-
+======  =======  =========  ================  ===============  ===========  =========
 Corner  Commit   CPU (min)  q_settle_max_ns   q_settle_min_ns  aperture_ps  decisions
 ======  =======  =========  ================  ===============  ===========  =========
 tt      8b55228  0.9        0.682922          0.389579         -42.39       0
@@ -501,7 +500,7 @@ ff           4920015  0.8        170.097        160.414         6.73731
 
 The start and latch figures are unchanged, and ring_start stays within its
 200 ns row at every corner.
-=======
+
 9 Counter bench with held references
 ------------------------------------
 
