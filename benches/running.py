@@ -43,26 +43,20 @@ POINT_NODES = REGULATOR_NODES + GUIDED_NODES
 # bias and DAC outputs that feed the regulator
 HELD_NODES = ("nbias", "vdac")
 
-# A start borrows the ring of the start at its band nearest in code, within
-# BORROW_SPAN codes. Borrowed across the whole window, the bank plates at
-# band 0 left the chain's first band 0.8 MHz fast (tt, code 0 to 511).
-BORROW_SPAN = 300
-
-# ring nodes on the vreg rail, scaled with vreg when a start borrows a ring
-RAIL_PREFIXES = ("ph", "xring.")
+# Load drawn by the first load run's operating point of every start, scaled
+# with RUNNING_EXPONENT (A at V). Every corner's ring draws within 40 % of it
+# at codes 0 to 511, and the later runs correct it. A fixed guess keeps a
+# start's result independent of which other starts have finished.
+LOAD_GUESS = (3.6e-3, 1.39)
 
 # an operating point's load and the run's own mean agree within this share
 LOAD_AGREEMENT = 2e-4
 
-# Last running point of each corner in this process, the guess for the next
-# start, and the latest of any corner. A held ring's operating point without
-# such a guess falls to gmin stepping.
-_neighbours = {}
-
-# Two starts at one corner and band run one after the other, so that the
-# later one borrows the ring of the first.
-_band_locks = defaultdict(threading.Lock)
-_locks_guard = threading.Lock()
+# Closing levels of the starts that this process has finished, by corner and
+# then by (band, code). They only seed the .nodeset of a later first run,
+# which converges to the same point without them, but through gmin stepping.
+_finished = defaultdict(dict)
+_finished_guard = threading.Lock()
 
 
 class LoadError(ValueError):
@@ -332,15 +326,6 @@ def load_run(corner, band, code, folder, name, stop, mean_from, step, load=None,
     return ring, opening, levels, amps, volts, (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def borrowed_ring(ring, levels, code, known_code, codes=512):
-    """Ring nodes of a start at known_code, scaled to the vreg that code
-    should give. vdac is taken linear in the code between the references,
-    and vreg follows vdac by the known point's ratio."""
-    span = levels["vrefhi"] - levels["vreflo"]
-    ratio = ((levels["vreflo"] + span * code / codes) / (levels["vreflo"] + span * known_code / codes))
-    return {n: level * ratio if n.startswith(RAIL_PREFIXES) else level for n, level in ring.items()}
-
-
 def _check_levels(levels, vdd, code):
     if not all(0 < level < vdd for level in levels.values()):
         raise spice.SimError("regulator levels at code %d are off: %s" % (
@@ -358,54 +343,48 @@ def regulator_levels(corner, code, folder, name, amps, volts):
     return levels
 
 
+def guide(finished, band, code):
+    """Levels of the finished start nearest to band and code, the code
+    first, or None. Ties go to the lower code and band, so the choice
+    depends only on the set of starts and not on their order."""
+    if not finished:
+        return None
+    key = min(finished, key=lambda known: (abs(known[1] - code), abs(known[0] - band), known[1], known[0]))
+    return finished[key]
+
+
 def start(corner, band, code, folder, step, name="start", runs=LOAD_RUNS, steps=None):
     """Running point of the regulator and ring at band and code.
 
-    The first load run starts from the held ring, and each later one from
-    the ring nodes at the end of the run before, with the start input low
-    and the bias and DAC held at the first run's levels. Each run's
-    operating point draws the mean load of the run before from vreg, and
-    the first run's that of the last start at this corner, or at another
-    corner before the first, if any. Where a start at this band and within
-    BORROW_SPAN codes has run already at this corner, its ring, scaled to
-    this code, and its load open the last run, and the runs before are
-    left out. The last run closes with the operating point at its own mean
-    load, which gives the levels returned, and its end gives the ring
-    nodes, so a deck started from them has the ring settled at its first
-    edge. step is the time step of the first run, and with steps every
-    later run takes that many steps a period of the run before it."""
+    The first load run starts from the held ring, with LOAD_GUESS drawn in
+    its operating point and .nodeset levels from the nearest start that
+    this process has finished at the same corner (guide). Each later run
+    starts from the ring nodes at the end of the run before, with the
+    start input low, the bias and DAC held at the first run's levels and
+    the mean load of the run before drawn in its operating point. The last
+    run closes with the operating point at its own mean load, which gives
+    the levels returned, and its end gives the ring nodes, so a deck
+    started from them has the ring settled at its first edge. step is the
+    time step of the first run, and with steps every later run takes that
+    many steps a period of the run before it."""
     if not runs:
         raise ValueError("a running start needs at least one load run")
-    with _locks_guard:
-        lock = _band_locks[(getattr(corner, "name", None), band)]
-    with lock:
-        return _start(corner, band, code, folder, step, name, runs, steps)
-
-
-def _start(corner, band, code, folder, step, name, runs, steps):
-    known = _neighbours.setdefault(getattr(corner, "name", None), {})
-    last = known.get("last", _neighbours.get("latest"))
-    load, guide = (last[1:], last[0]) if last else (None, None)
-    ring = None
-    near = [point for point in known.get(band, []) if abs(point[4] - code) <= BORROW_SPAN]
-    if near and len(runs) > 1:
-        guide, ring, amps, volts, known_code = min(near, key=lambda point: abs(point[4] - code))
-        ring = borrowed_ring(ring, guide, code, known_code)
-        load = (amps, volts)
-        runs = runs[-1:]
-    held = None
+    corner_name = getattr(corner, "name", None)
+    with _finished_guard:
+        seed = guide(dict(_finished[corner_name]), band, code)
+    load, levels, ring, held = LOAD_GUESS, seed, None, None
     for number, (stop, mean_from) in enumerate(runs, 1):
         if steps and number > 1:
             step = 1 / (steps * frequency)
         closing = number == len(runs)
-        ring, guide, levels, amps, volts, frequency = load_run(
+        ring, levels, closed, amps, volts, frequency = load_run(
             corner, band, code, folder, "%s_load%d" % (name, number), stop, mean_from, step,
-            load, guide, ring, closing, held)
+            load, levels, ring, closing, held)
         load = (amps, volts)
-        held = held or {n: guide[n] for n in GUIDED_NODES}
-    known["last"] = _neighbours["latest"] = (levels, amps, volts)
-    known.setdefault(band, []).append((levels, ring, amps, volts, code))
-    return Point(levels, ring, frequency, amps, volts, step)
+        held = held or {n: levels[n] for n in GUIDED_NODES}
+    with _finished_guard:
+        _finished[corner_name][(band, code)] = closed
+    return Point(closed, ring, frequency, amps, volts, step)
 
 
 def start_lines(levels, ring):

@@ -2,6 +2,8 @@
 # test_running.py    known-answer tests of the running-point helpers
 # ------------------------------------------------------------------------------
 
+from collections import defaultdict
+
 import numpy as np
 import pytest
 
@@ -89,25 +91,33 @@ def test_ring_load_deck_from_running_ring():
 
 # ---------------------------------------------------------------- running start
 
-def test_start_chains_its_load_runs(monkeypatch):
-    calls = []
+class FakeRuns:
+    """Stands in for load_run and records each call's name and inputs."""
 
-    def load_run(corner, band, code, folder, name, stop, mean_from, step, load=None, guide=None,
+    def __init__(self):
+        self.calls = []
+
+    def __call__(self, corner, band, code, folder, name, stop, mean_from, step, load=None, guide=None,
                  ring=None, closing=False, held=None):
-        calls.append((name, stop, mean_from, step, load, guide, ring, closing, held))
-        number = len(calls)
+        self.calls.append((name, stop, mean_from, step, load, guide, ring, closing, held))
+        number = len(self.calls)
         opening = {n: 0.1 * number for n in running.POINT_NODES}
-        levels = {**opening, "vrefhi": 1.1, "vreflo": 0.9} if closing else None
+        levels = {**opening, "vdac": code / 1000, "band": band} if closing else None
         return {"ph0": 0.7, "clk0": 1.8}, opening, levels, 5e-3 / number, 1.4, 800e6 / number
 
-    class Corner:
-        name = "test start"
 
-    monkeypatch.setattr(running, "load_run", load_run)
-    monkeypatch.setattr(running, "_neighbours", {})
+class Corner:
+    name = "test start"
+
+
+def test_start_chains_its_load_runs(monkeypatch):
+    runs = FakeRuns()
+    monkeypatch.setattr(running, "load_run", runs)
+    monkeypatch.setattr(running, "_finished", defaultdict(dict))
     point = running.start(Corner(), 10, 256, "folder", 20e-12, steps=25)
+    calls = runs.calls
     assert [call[0] for call in calls] == ["start_load1", "start_load2"]
-    assert calls[0][3:] == (20e-12, None, None, None, False, None)
+    assert calls[0][3:] == (20e-12, running.LOAD_GUESS, None, None, False, None)
     # the second run starts from the first one's load, opening levels and ring,
     # at 25 steps of its period, holds the first run's bias and DAC levels
     # and closes with the operating point
@@ -119,32 +129,51 @@ def test_start_chains_its_load_runs(monkeypatch):
     assert point.amps == pytest.approx(2.5e-3)
     assert point.frequency == pytest.approx(400e6) and point.step == pytest.approx(50e-12)
 
-    # the next start at another band opens from this one's load and levels
-    calls.clear()
-    running.start(Corner(), 11, 256, "folder", 20e-12)
-    assert calls[0][4:6] == ((2.5e-3, 1.4), point.levels) and calls[0][6] is None
-    # one at the same band runs only the last run, from this ring scaled to its code
-    calls.clear()
+    # a later start at the same band runs every load run from the held ring,
+    # with the fixed load and this start's levels as .nodeset only
+    runs.calls.clear()
     running.start(Corner(), 10, 384, "folder", 20e-12)
-    assert [call[0] for call in calls] == ["start_load1"]
-    assert calls[0][1:4] == (8e-9, 1e-9, 20e-12) and calls[0][7] is True
-    # vdac 1.0 at code 256 and 1.05 at code 384 between 0.9 and 1.1 V
-    assert calls[0][6] == {"ph0": pytest.approx(0.7 * 1.05), "clk0": 1.8}
-    # the first start at another corner takes the latest load and levels, not its ring
-    calls.clear()
+    assert [call[0] for call in runs.calls] == ["start_load1", "start_load2"]
+    assert runs.calls[0][4:7] == (running.LOAD_GUESS, point.levels, None)
 
+    # another corner takes nothing from this one
     class Cold:
         name = "test start at -40 C"
 
-    running.start(Cold(), 10, 511, "folder", 20e-12)
-    assert [call[0] for call in calls] == ["start_load1", "start_load2"]
-    assert calls[0][4][0] == pytest.approx(5e-3) and calls[0][6] is None
-    # a start at the same band but far off in code runs both load runs
-    calls.clear()
-    running.start(Cold(), 10, 0, "folder", 20e-12)
-    assert [call[0] for call in calls] == ["start_load1", "start_load2"]
+    runs.calls.clear()
+    running.start(Cold(), 10, 256, "folder", 20e-12)
+    assert runs.calls[0][4:7] == (running.LOAD_GUESS, None, None)
     with pytest.raises(ValueError):
         running.start(Corner(), 11, 277, "folder", 20e-12, runs=())
+
+
+def test_guide_is_the_nearest_start_in_either_order():
+    starts = [((0, 272), "a"), ((0, 0), "b"), ((7, 240), "c"), ((7, 304), "d"), ((31, 511), "e")]
+    forward, backward = dict(starts), dict(reversed(starts))
+    cases = [(0, 511, "e"), (7, 272, "a"), (0, 120, "b"), (24, 400, "d"), (3, 256, "a")]
+    for band, code, expected in cases:
+        assert running.guide(forward, band, code) == running.guide(backward, band, code) == expected
+    # equal distance in code and band goes to the lower code, whatever the order
+    tie = [((5, 100), "low"), ((5, 300), "high")]
+    assert running.guide(dict(tie), 5, 200) == running.guide(dict(reversed(tie)), 5, 200) == "low"
+    assert running.guide({}, 5, 200) is None
+
+
+def test_start_guess_does_not_depend_on_the_order_of_earlier_starts(monkeypatch):
+    seen = []
+    for order in (((0, 0), (0, 511), (7, 272)), ((7, 272), (0, 511), (0, 0))):
+        runs = FakeRuns()
+        monkeypatch.setattr(running, "load_run", runs)
+        monkeypatch.setattr(running, "_finished", defaultdict(dict))
+        for band, code in order:
+            running.start(Corner(), band, code, "folder", 20e-12)
+        runs.calls.clear()
+        running.start(Corner(), 0, 300, "folder", 20e-12)
+        seen.append(runs.calls[0][4:7])
+    assert seen[0][0] == seen[1][0] == running.LOAD_GUESS
+    # the nearest finished start in code is (7, 272) in both orders
+    assert seen[0][1]["vdac"] == seen[1][1]["vdac"] == pytest.approx(0.272)
+    assert seen[0][1]["band"] == seen[1][1]["band"] == 7
 
 
 def test_load_point_deck_draws_its_load_in_the_operating_point_only():
