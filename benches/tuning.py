@@ -28,13 +28,17 @@ STEP_TRIM = 0.99
 STRETCH = 4
 EDGE = 80e-12
 
-# Once the chain's first band has run in its start, each window holds
-# WINDOW_CYCLES periods of a bound that lengthens the first band's period by
-# PERIOD_SLOPE a band (the bank's own slope is 0.030 to 0.032 at tt), and the
-# step gives STEPS_PER_CYCLE points a cycle of the first band, the fastest.
-WINDOW_CYCLES   = 4
+# Once the chain's first band has run in its start, each band waits
+# LEAD_CYCLES periods of a bound after its gap and is then measured over
+# WINDOW_CYCLES periods on all eight phases. The bound lengthens the first
+# band's period by PERIOD_SLOPE a band (the bank's own slope is 0.030 to
+# 0.032 at tt). The step gives STEPS_PER_CYCLE points a cycle of the first
+# band, the fastest.
+LEAD_CYCLES     = 1
+WINDOW_CYCLES   = 2
 PERIOD_SLOPE    = 0.04
 STEPS_PER_CYCLE = 50
+PHASES          = 8
 RANGE_MHZ = (570.0, 840.0)
 
 SEARCH_CODE = registers.SEARCH_CODE
@@ -94,7 +98,8 @@ def measured_schedule(code, bands, frequency, stretch=1):
     frequency (Hz) at its running point.
 
     Returns rows, stop and time step as schedule does. Each band's window
-    holds WINDOW_CYCLES periods of its bound, times stretch."""
+    follows its gap and LEAD_CYCLES periods of its bound, and holds
+    WINDOW_CYCLES periods, both times stretch."""
     if not bands:
         raise ValueError("a chain needs at least one band")
     if not (np.isfinite(frequency) and frequency > 0):
@@ -102,12 +107,11 @@ def measured_schedule(code, bands, frequency, stretch=1):
     rows = []
     time = 0.0
     for index, band in enumerate(bands):
-        period = (1 + PERIOD_SLOPE * max(band - bands[0], 0)) / frequency
-        window = WINDOW_CYCLES * period * stretch
+        period = (1 + PERIOD_SLOPE * max(band - bands[0], 0)) / frequency * stretch
         crossed = abs(band - bands[index - 1]) if index else 1
-        gap = min(GAP + GAP_PER_BAND * (crossed - 1), GAP_MAX)
-        rows.append((band, time, time + gap, time + gap + window))
-        time += gap + window
+        begin = time + min(GAP + GAP_PER_BAND * (crossed - 1), GAP_MAX) + LEAD_CYCLES * period
+        rows.append((band, time, begin, begin + WINDOW_CYCLES * period))
+        time = begin + WINDOW_CYCLES * period
     return rows, time, edge_safe(STEP_TRIM / (STEPS_PER_CYCLE * frequency))
 
 
@@ -137,7 +141,7 @@ def chain_deck(corner, code, rows, stop, step, levels, ring, data):
         "",
         ".control",
         "tran %g %g 0 %g" % (step, stop, step),
-        "wrdata %s v(clk0) v(vreg) i(vddl)" % data,
+        "wrdata %s v(clk0) v(vreg) i(vddl) %s" % (data, " ".join("v(clk%d)" % k for k in range(1, PHASES))),
         ".endc",
         ".end",
         "",
@@ -154,6 +158,22 @@ def settled_frequency(t, v, level, settle=SETTLE, stop=None):
     if np.count_nonzero(keep) < 2:
         raise measure.MeasureError("no samples after %g s" % settle)
     return measure.frequency(t[keep], np.asarray(v, dtype=float)[keep], level)
+
+
+def phase_frequency(t, clocks, level, begin, end):
+    """Mean frequency over the whole cycles that each clock shows between
+    begin and end, all clocks pooled. Every clock must show one."""
+    if not clocks:
+        raise measure.MeasureError("no clock to measure")
+    cycles, span = 0, 0.0
+    for k, clock in enumerate(clocks):
+        edges = measure.crossings(t, clock, level)
+        edges = edges[(edges >= begin) & (edges <= end)]
+        if edges.size < 2:
+            raise measure.MeasureError("clock %d shows no whole cycles between %g and %g s" % (k, begin, end))
+        cycles += edges.size - 1
+        span += edges[-1] - edges[0]
+    return cycles / span
 
 
 def band_step_max(f_low, f_high, window=RANGE_MHZ):
@@ -309,9 +329,10 @@ def sweep(corner, points, name="tuning", detail=None):
     and DAC outputs at the start's levels. The points of one code form one
     chained run in which the band steps upwards, started from the
     regulator's running point (running.start), and each band is measured
-    on clk0 over its window after GAP, timed by measured_schedule. Points
-    with fewer than two cycles in their window are run once more with
-    windows four times as long. Raises spice.SimError when a simulation
+    on clk0 to clk7 over its window, timed by measured_schedule (mean vreg
+    and supply current over clk0's cycles in it). Points where a clock
+    shows no whole cycle in its window are run once more with windows and
+    waits four times as long. Raises spice.SimError when a simulation
     fails and measure.MeasureError when a point still does not oscillate."""
     points = [(int(b), int(c)) for b, c in points]
     if not points:
@@ -333,10 +354,12 @@ def sweep(corner, points, name="tuning", detail=None):
             levels, ring = point.levels, point.ring
             spice.run(chain_deck(corner, code, rows, stop, step, levels, ring, data),
                       "chain_c%03d_x%d" % (code, stretch), folder, timeout=3600)
-            t, (clk, vreg, supply) = spice.read_wrdata(folder / data, 3)
+            t, columns = spice.read_wrdata(folder / data, 2 + PHASES)
+            clk, vreg, supply = columns[:3]
+            clocks = [clk] + columns[3:]
             for band, _, begin, end in rows:
                 try:
-                    f = settled_frequency(t, clk, corner.vdd / 2, begin, end)
+                    f = phase_frequency(t, clocks, corner.vdd / 2, begin, end)
                 except measure.MeasureError as error:
                     if stretch == 1 and "whole cycles" in str(error):
                         short.append((band, code))

@@ -161,15 +161,18 @@ def test_step_gives_fifty_points_a_cycle():
         assert step * bound * 50 == pytest.approx(1.0, rel=1e-3)
 
 
-def test_measured_schedule_holds_four_cycles_of_the_bound():
+def test_measured_schedule_waits_one_period_and_holds_two():
     frequency = 800e6
     rows, stop, step = tuning.measured_schedule(0, [0, 1, 31], frequency)
-    windows = [end - begin for _, _, begin, end in rows]
     bound = [(1 + tuning.PERIOD_SLOPE * band) / frequency for band in (0, 1, 31)]
-    assert windows == pytest.approx([tuning.WINDOW_CYCLES * period for period in bound])
-    assert windows[0] == pytest.approx(5e-9)
+    windows = [end - begin for _, _, begin, end in rows]
+    assert windows == pytest.approx([2 * period for period in bound])
+    assert windows[0] == pytest.approx(2.5e-9)
+    gaps = [tuning.GAP, tuning.GAP, tuning.GAP_MAX]
     assert [begin - time for _, time, begin, _ in rows] == pytest.approx(
-        [tuning.GAP, tuning.GAP, tuning.GAP_MAX])
+        [gap + period for gap, period in zip(gaps, bound)])
+    # each band steps where the one before ends
+    assert [time for _, time, _, _ in rows[1:]] == pytest.approx([end for _, _, _, end in rows[:-1]])
     assert stop == pytest.approx(rows[-1][3])
     # fifty points a cycle of the first band, and twice as long a step at half the speed
     assert step * frequency * 50 == pytest.approx(tuning.STEP_TRIM, rel=0.03)
@@ -178,11 +181,42 @@ def test_measured_schedule_holds_four_cycles_of_the_bound():
     assert slow[1] > stop
     stretched = tuning.measured_schedule(0, [0, 1, 31], frequency, tuning.STRETCH)[0]
     assert stretched[0][3] - stretched[0][2] == pytest.approx(tuning.STRETCH * windows[0])
+    assert stretched[0][2] == pytest.approx(tuning.GAP + tuning.STRETCH * bound[0])
     for bad in (0.0, -1e9, float("nan")):
         with pytest.raises(ValueError):
             tuning.measured_schedule(0, [0], bad)
     with pytest.raises(ValueError):
         tuning.measured_schedule(0, [], frequency)
+
+
+def phases(t, freq, skew=0.0):
+    # eight phases of one ring, each a sixteenth of a period apart, plus skew on clk1
+    return [square(t - k * (1 / freq) / 16 - (skew if k == 1 else 0.0), freq) for k in range(8)]
+
+
+def test_phase_frequency_pools_every_clock():
+    t = np.linspace(0, 20e-9, 200001)
+    assert tuning.phase_frequency(t, phases(t, 700e6), 0.9, 3e-9, 6e-9) == pytest.approx(700e6, rel=1e-4)
+    # a fixed skew between phases does not move the frequency
+    assert tuning.phase_frequency(t, phases(t, 700e6, 90e-12), 0.9, 3e-9, 6e-9) == pytest.approx(700e6, rel=1e-4)
+    # a window of two periods pooled over eight clocks still reads a step in frequency
+    v = [np.where(t < 10e-9, a, b) for a, b in zip(phases(t, 500e6), phases(t, 1000e6))]
+    assert tuning.phase_frequency(t, v, 0.9, 11e-9, 13e-9) == pytest.approx(1000e6, rel=1e-3)
+    assert tuning.phase_frequency(t, v, 0.9, 2e-9, 6e-9) == pytest.approx(500e6, rel=1e-3)
+
+
+def test_phase_frequency_fails_on_a_clock_without_a_whole_cycle():
+    t = np.linspace(0, 20e-9, 20001)
+    clocks = phases(t, 700e6)
+    with pytest.raises(measure.MeasureError, match="whole cycles"):
+        tuning.phase_frequency(t, clocks, 0.9, 3e-9, 3.5e-9)
+    clocks[5] = np.zeros_like(t)
+    with pytest.raises(measure.MeasureError, match="clock 5"):
+        tuning.phase_frequency(t, clocks, 0.9, 3e-9, 9e-9)
+    with pytest.raises(measure.MeasureError):
+        tuning.phase_frequency(t, [], 0.9, 3e-9, 9e-9)
+    with pytest.raises(measure.MeasureError):
+        tuning.phase_frequency(t, [clocks[0][:-1]], 0.9, 3e-9, 9e-9)
 
 
 def test_edge_safe_keeps_the_band_edge_off_whole_steps():
@@ -197,6 +231,7 @@ def test_edge_safe_keeps_the_band_edge_off_whole_steps():
 def test_chain_deck_steps_bands_lsb_first(tmp_path):
     rows, stop, step = tuning.schedule(258, [5, 6])
     text = tuning.chain_deck(FakeCorner(), 258, rows, stop, step, LEVELS, RING, "chain.txt")
+    assert "wrdata chain.txt v(clk0) v(vreg) i(vddl) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7)\n" in text
     # the bias and DAC stand as sources at their running levels
     assert "vnbias nbias 0 0.61\n" in text and "vvdac vdac 0 1.02\n" in text
     assert "xdac" not in text and "xbias" not in text and "vd0 " not in text
