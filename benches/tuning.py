@@ -16,10 +16,10 @@ SETTLE = 12e-9
 # Each band runs before its window for GAP, and for GAP_PER_BAND more for
 # every band beyond the first that the step crosses, up to GAP_MAX. The band
 # bits reach the switch gates through 1 kohm and about 1.5 pF, so the first
-# cycle after a step that turns many units is still moving at 2 ns, and a
-# step of eight bands dips vreg by 0.7 mV for about 10 ns.
+# cycle after a step that turns many units is still moving at 2 ns, and after
+# a step of eight bands the ring settles within 0.1 MHz in about 10 ns.
 GAP = 4e-9
-GAP_PER_BAND = 2e-9
+GAP_PER_BAND = 1e-9
 GAP_MAX = 20e-9
 # The chain's step is trimmed so that the 80 ps band edges never span a whole
 # number of steps (16 ps at code 511), where ngspice lands 1e-23 s short of
