@@ -2,8 +2,6 @@
 # running.py    regulator and ring started at their running point
 # ------------------------------------------------------------------------------
 
-import threading
-from collections import defaultdict
 from pathlib import Path
 from typing import NamedTuple
 
@@ -45,19 +43,15 @@ HELD_NODES = ("nbias", "vdac")
 
 # Load drawn by the first load run's operating point of every start, scaled
 # with RUNNING_EXPONENT (A at V). Every corner's ring draws within 40 % of it
-# at codes 0 to 511, and the later runs correct it. A fixed guess keeps a
-# start's result independent of which other starts have finished.
+# at codes 0 to 511, and the later runs correct it. That operating point
+# takes no .nodeset from an earlier start either, and falls to gmin stepping
+# for about 3 s of CPU. A .nodeset moves the point by a few uV, which shifts
+# the time grid of every later run and moved the model bench's bandwidth
+# from 2.03 to 2.49 MHz between two job counts.
 LOAD_GUESS = (3.6e-3, 1.39)
 
 # an operating point's load and the run's own mean agree within this share
 LOAD_AGREEMENT = 2e-4
-
-# Closing levels of the starts that this process has finished, by corner and
-# then by (band, code). They only seed the .nodeset of a later first run,
-# which converges to the same point without them, but through gmin stepping.
-_finished = defaultdict(dict)
-_finished_guard = threading.Lock()
-
 
 class LoadError(ValueError):
     pass
@@ -343,22 +337,12 @@ def regulator_levels(corner, code, folder, name, amps, volts):
     return levels
 
 
-def guide(finished, band, code):
-    """Levels of the finished start nearest to band and code, the code
-    first, or None. Ties go to the lower code and band, so the choice
-    depends only on the set of starts and not on their order."""
-    if not finished:
-        return None
-    key = min(finished, key=lambda known: (abs(known[1] - code), abs(known[0] - band), known[1], known[0]))
-    return finished[key]
-
-
 def start(corner, band, code, folder, step, name="start", runs=LOAD_RUNS, steps=None):
     """Running point of the regulator and ring at band and code.
 
     The first load run starts from the held ring, with LOAD_GUESS drawn in
-    its operating point and .nodeset levels from the nearest start that
-    this process has finished at the same corner (guide). Each later run
+    its operating point and no .nodeset, so a start depends on its own
+    arguments alone and never on the starts that ran before it. Each later run
     starts from the ring nodes at the end of the run before, with the
     start input low, the bias and DAC held at the first run's levels and
     the mean load of the run before drawn in its operating point. The last
@@ -369,10 +353,7 @@ def start(corner, band, code, folder, step, name="start", runs=LOAD_RUNS, steps=
     many steps a period of the run before it."""
     if not runs:
         raise ValueError("a running start needs at least one load run")
-    corner_name = getattr(corner, "name", None)
-    with _finished_guard:
-        seed = guide(dict(_finished[corner_name]), band, code)
-    load, levels, ring, held = LOAD_GUESS, seed, None, None
+    load, levels, ring, held = LOAD_GUESS, None, None, None
     for number, (stop, mean_from) in enumerate(runs, 1):
         if steps and number > 1:
             step = 1 / (steps * frequency)
@@ -382,8 +363,6 @@ def start(corner, band, code, folder, step, name="start", runs=LOAD_RUNS, steps=
             load, levels, ring, closing, held)
         load = (amps, volts)
         held = held or {n: levels[n] for n in GUIDED_NODES}
-    with _finished_guard:
-        _finished[corner_name][(band, code)] = closed
     return Point(closed, ring, frequency, amps, volts, step)
 
 

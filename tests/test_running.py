@@ -2,8 +2,6 @@
 # test_running.py    known-answer tests of the running-point helpers
 # ------------------------------------------------------------------------------
 
-from collections import defaultdict
-
 import numpy as np
 import pytest
 
@@ -113,7 +111,6 @@ class Corner:
 def test_start_chains_its_load_runs(monkeypatch):
     runs = FakeRuns()
     monkeypatch.setattr(running, "load_run", runs)
-    monkeypatch.setattr(running, "_finished", defaultdict(dict))
     point = running.start(Corner(), 10, 256, "folder", 20e-12, steps=25)
     calls = runs.calls
     assert [call[0] for call in calls] == ["start_load1", "start_load2"]
@@ -128,52 +125,26 @@ def test_start_chains_its_load_runs(monkeypatch):
     assert point.levels["vreg"] == pytest.approx(0.2) and point.ring == {"ph0": 0.7, "clk0": 1.8}
     assert point.amps == pytest.approx(2.5e-3)
     assert point.frequency == pytest.approx(400e6) and point.step == pytest.approx(50e-12)
-
-    # a later start at the same band runs every load run from the held ring,
-    # with the fixed load and this start's levels as .nodeset only
-    runs.calls.clear()
-    running.start(Corner(), 10, 384, "folder", 20e-12)
-    assert [call[0] for call in runs.calls] == ["start_load1", "start_load2"]
-    assert runs.calls[0][4:7] == (running.LOAD_GUESS, point.levels, None)
-
-    # another corner takes nothing from this one
-    class Cold:
-        name = "test start at -40 C"
-
-    runs.calls.clear()
-    running.start(Cold(), 10, 256, "folder", 20e-12)
-    assert runs.calls[0][4:7] == (running.LOAD_GUESS, None, None)
     with pytest.raises(ValueError):
         running.start(Corner(), 11, 277, "folder", 20e-12, runs=())
 
 
-def test_guide_is_the_nearest_start_in_either_order():
-    starts = [((0, 272), "a"), ((0, 0), "b"), ((7, 240), "c"), ((7, 304), "d"), ((31, 511), "e")]
-    forward, backward = dict(starts), dict(reversed(starts))
-    cases = [(0, 511, "e"), (7, 272, "a"), (0, 120, "b"), (24, 400, "d"), (3, 256, "a")]
-    for band, code, expected in cases:
-        assert running.guide(forward, band, code) == running.guide(backward, band, code) == expected
-    # equal distance in code and band goes to the lower code, whatever the order
-    tie = [((5, 100), "low"), ((5, 300), "high")]
-    assert running.guide(dict(tie), 5, 200) == running.guide(dict(reversed(tie)), 5, 200) == "low"
-    assert running.guide({}, 5, 200) is None
-
-
-def test_start_guess_does_not_depend_on_the_order_of_earlier_starts(monkeypatch):
+def test_start_does_not_depend_on_earlier_starts(monkeypatch):
     seen = []
-    for order in (((0, 0), (0, 511), (7, 272)), ((7, 272), (0, 511), (0, 0))):
+    for order in ((), ((0, 0), (0, 511), (7, 272)), ((7, 272), (0, 511), (0, 0)), ((0, 300),)):
         runs = FakeRuns()
         monkeypatch.setattr(running, "load_run", runs)
-        monkeypatch.setattr(running, "_finished", defaultdict(dict))
         for band, code in order:
             running.start(Corner(), band, code, "folder", 20e-12)
         runs.calls.clear()
         running.start(Corner(), 0, 300, "folder", 20e-12)
-        seen.append(runs.calls[0][4:7])
-    assert seen[0][0] == seen[1][0] == running.LOAD_GUESS
-    # the nearest finished start in code is (7, 272) in both orders
-    assert seen[0][1]["vdac"] == seen[1][1]["vdac"] == pytest.approx(0.272)
-    assert seen[0][1]["band"] == seen[1][1]["band"] == 7
+        seen.append(runs.calls)
+    # the same runs with the same inputs, after no start, after the same
+    # starts in two orders and after a start at the same band and code
+    for calls in seen[1:]:
+        assert calls == seen[0]
+    assert [call[0] for call in seen[0]] == ["start_load1", "start_load2"]
+    assert seen[0][0][4:7] == (running.LOAD_GUESS, None, None)
 
 
 def test_load_point_deck_draws_its_load_in_the_operating_point_only():
