@@ -1717,3 +1717,202 @@ lock points now lie from 792.6 to 806.6 MHz, where they lay from 797.6 to
 802.0 MHz. The spacing figures are given in the clock notes (section 7).
 The withdrawal of the first run as a lock point leaves the spacing bench
 unchanged, because it always ran its window as a check run.
+
+13 Start order and tuning cost
+------------------------------
+
+13.1 Running start
+^^^^^^^^^^^^^^^^^^
+
+A running start now depends on its own corner, band, code and load runs
+alone. Every start runs all of its load runs from the held ring, and the
+operating point of its first run draws a fixed load of 3.6 mA at 1.39 V,
+scaled with the 3.5th power of vreg (``LOAD_GUESS``), with no ``.nodeset``.
+Rings, loads and levels are no longer taken from other starts, and two
+starts at one band no longer wait for each other. This replaces the rule
+of section 10.1.
+
+Before the change a start took its first load and its ``.nodeset`` from the
+start that ended last, and borrowed the ring of an earlier start at the
+same band. The model bench's sweep parts and its regulator step ran their
+starts in an order set by the number of jobs, so the model's bandwidth at
+tt read 2.58 MHz with two jobs (model notes, section 7.24) and 2.09 MHz in
+the clean-clone run of 82ae5dc with three.
+
+A ``.nodeset`` taken from the nearest finished start, chosen by a fixed
+rule, was tried first (e8301cf to 8b49cb7). It changes the path to the
+operating point and not the point itself, but that is not enough. The model
+bench at tt ran its start at code 0 with such a ``.nodeset`` with one job and
+through gmin stepping with two. The two operating points put vreg 0.19 µV
+apart, the second load runs drew loads 4e-7 apart and ended with ring nodes
+up to 1.2 mV apart, and the bank fit at code 0 missed band 10 by 2.454 and
+2.468 MHz. The lock point moved from code 269.0 to 268.8, and the bandwidth
+figure read 2.49 MHz with one job and 2.03 MHz with two. Without a
+``.nodeset`` the first operating point always falls to gmin stepping, which
+costs about 3 s of CPU (7.3 s to the first time point against 4.1 s at tt).
+
+The fixed load is within 40 % of the ring's own load at every corner and
+temperature of the tuning bench, and the second load run corrects it. The
+next table gives the first run's mean load (8 to 16 ns) against the second
+run's at tt on 8b49cb7, from the runs' own records.
+
+==========================  ==================  ==================
+start                       load, first/second  vreg, first-second
+==========================  ==================  ==================
+27 °C, code 272, band 0     +0.06 %             +0.70 mV
+27 °C, code 0, band 0       +0.28 %             +1.64 mV
+27 °C, code 511, band 0     +0.14 %             +0.83 mV
+−40 °C, code 0, band 7      +2.21 %             +5.86 mV
+125 °C, code 0, band 7      −1.54 %             −5.53 mV
+==========================  ==================  ==================
+
+The first run alone therefore cannot close a start away from 27 °C, and
+every start keeps its two load runs.
+
+13.2 Chain windows and gaps
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+After its gap each band of a chain waits one period of its bound and is
+then read over two, on clk0 to clk7 together. The frequency is the sum of
+the whole cycles that each phase shows in the window over the sum of their
+spans, and every phase must show one, or the chain is run again with
+windows four times as long. The window is centred where the former window
+of four periods on clk0 alone was centred, two bound periods after the gap,
+so the settling that the reading sees is unchanged. A band now takes its
+gap and three bound periods, where it took its gap and four. The vreg and
+regulator current in the band table are still means over the whole clk0
+cycles in the window.
+
+The gap grows by 1 ns for every band beyond the first that a step crosses,
+where it grew by 2 ns. The probe chain at tt on 8b55228 steps eight bands
+at a time, and after each step the frequency of every clk0 cycle from
+11.6 ns on lay within 0.2 MHz of the band's last cycle (within 0.1 MHz in
+seven of nine), which the gap of 11 ns and one bound period now cover.
+
+13.3 Levers measured and not kept
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The next table gives the levers that were measured and dropped. The runs
+are scratch copies of the tt decks of 8b55228 (extracted ring), run alone.
+
+================================  ==================================================
+lever                             result
+================================  ==================================================
+twice the time step in the chain  the chain at code 0 took 13395 time points against
+at code 0                         17222 and 53.7 s of CPU against 52.0 s, because
+                                  the truncation error then sets the step. Its 32
+                                  bands moved by up to 1.18 MHz (0.61 MHz rms).
+borrowed rings                    a borrowing start ran one load run with the bias
+                                  and DAC as transistors, 7 and 6 s at tt against
+                                  11 + 4 and 8 + 3 s for two runs, but at ff and
+                                  −40 °C its operating point fell to gmin stepping
+                                  and it took 24 and 20 s. Its result also depended
+                                  on the order of the starts (section 13.1).
+one load run a start              see the table of section 13.1
+``.nodeset`` of the bias or the   the first load run at tt still fell to gmin
+regulator nodes alone             stepping. With both it converged directly, and the
+                                  run took 4.1 s of CPU to its first time point
+                                  against 7.3 s.
+``.option gminsteps=0``           source stepping took 5.0 s and reached vreg within
+                                  4 µV, but with ``srcsteps=10`` it failed and the
+                                  run went on 45 µV off, so the option is not used
+================================  ==================================================
+
+Every chain starts with the state that its start's last load run already
+measured, but that run is read 1 to 10 ns after a fresh operating point and
+the chain's first band 5 ns and more after the closing one. The first band
+is therefore still read in the chain. No other run of the bench repeats a
+state that another already holds.
+
+13.4 Figures and CPU
+^^^^^^^^^^^^^^^^^^^^
+
+The next table gives the tuning bench before and after, from
+``signoff sim signoff/laneclock.toml tuning --corner CORNER`` with
+``MODEL_JOBS=2`` on the extracted ring with the other blocks as schematics.
+CPU is the bench's own last line, and the counts come from the run's decks
+and records. No other simulation of this work ran at the same time, but
+other work kept the machine's load average at 5 to 8 on eight cores, and
+the same chain deck took from 52 to 83 s between runs. The time points and
+runs therefore compare the two commits better than the CPU does.
+
+=====================  ==========  ==========  ==========  ==========  ==========  ==========
+figure                 tt before   tt after    ss before   ss after    ff before   ff after
+=====================  ==========  ==========  ==========  ==========  ==========  ==========
+commit                 8b55228     0bf4d89     8b55228     0bf4d89     8b55228     0bf4d89
+f_lowest_mhz           403.794     403.823     363.884     363.927     415.888     415.900
+f_highest_mhz          1137.69     1137.20     1003.04     1002.96     1223.34     1223.29
+overlap_min            0.9206      0.9207      0.8949      0.8941      0.9449      0.9448
+band_step_max_mhz      27.881      27.879      28.093      28.323      26.456      26.564
+fine_ratio_min         1.4289      1.4287      1.3242      1.3241      1.5865      1.5875
+dac_gain_mhz           0.5609      0.5606      0.4510      0.4497      0.7197      0.7200
+band_margin            7.411       7.415       3.386       3.384       5.146       5.136
+drift_margin           0.4367      0.4377      0.4013      0.4014      0.4066      0.4068
+ngspice runs           24          27          27          30          27          30
+runs with gmin         6           12          5           11          14          20
+chain time points      48626       39898       50335       40050       58034       47312
+load time points       9704        12256       11117       13415       11660       14414
+CPU (min)              4.8         6.0         5.2         4.6         6.9         6.0
+wall (min)             3.2         3.2         2.9         2.5         4.0         3.2
+=====================  ==========  ==========  ==========  ==========  ==========  ==========
+
+Every figure keeps its side of its limit. Over the 64 points of the band
+table the frequencies moved by 0.10 to 0.17 MHz rms at each corner and by
+at most 0.6 MHz, the largest at the first two or three bands of the chains
+at code 0 and 511 (band 0 at code 511 at tt read 0.49 MHz lower). Those
+bands follow a start without a borrowed ring, and section 10.4 gives their
+spread. The other bands moved by 0.3 MHz at most, about the spread of two
+runs of the same chain (section 10.5). The band table's vreg moved by at
+most 1 mV and the regulator current by at most 0.01 mA, and the lock codes
+by one code at most. The band step at ss rose by 0.23 MHz to 28.32 MHz,
+inside the 30 MHz of the range budget.
+
+The chains take 18 to 21 % fewer time points, which at about 3 ms a point
+alone saves 26 to 32 s of CPU a corner. The start takes most of it back.
+Every start now runs two load runs, the first of them with the bias and
+DAC as transistors, and six more first operating points a corner fall to
+gmin stepping at about 3 s each. Counted that way, the bench alone costs
+about what it cost before at every corner, and the CPU measured under the
+machine's load (4.6 to 6.0 minutes a corner) does not show the aim of 5.5
+minutes met at tt and ff. The two bank-end chains take about 45 % of the
+bench. Every full deck pays about 4 s before its first time point and
+every held deck about 2 s, so the 27 to 30 runs take about 40 %.
+
+A ``.nodeset`` from a fixed rule, with the tt levels of the bias nodes and
+vdac and vreg taken linear in the code, is a function of the code alone.
+On the first load run at tt and code 0 it converged without gmin stepping,
+to the same vreg within 1 µV, in 5.75 s against 6.77 s under the same load.
+It was not tried at the other corners.
+
+13.5 Benches that share the start
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The counter bench and the model bench start the ring through the same start,
+and the model bench's ring sweeps run through the tuning sweep. The next
+table gives them at tt (``signoff sim``, extracted ring, other blocks as
+schematics) beside the clean-clone run of 1137184, which ran under CI's
+load with the job counts that the benches chose.
+
+=======  =======  ====  ======================================================  =========
+bench    commit   jobs  figures                                                 CPU (min)
+=======  =======  ====  ======================================================  =========
+counter  1137184  2     0 count errors, capture 2.145 to 5.427 ns               6.9
+counter  8b49cb7  2     0 count errors, capture 2.184 to 5.398 ns               5.7
+counter  0bf4d89  1     0 count errors, capture 2.184 to 5.398 ns               5.8
+model    1137184  3     bandwidth 2.092 MHz, jitter 22.72 ps, spur −35.11 dBc   10.6
+model    8b49cb7  2     bandwidth 2.031 MHz, jitter 22.65 ps, spur −35.14 dBc   6.4
+model    8b49cb7  1     bandwidth 2.494 MHz, jitter 22.64 ps, spur −35.14 dBc   6.3
+model    0bf4d89  2     bandwidth 2.485 MHz, jitter 22.66 ps, spur −35.13 dBc   9.0
+model    0bf4d89  1     bandwidth 2.485 MHz, jitter 22.66 ps, spur −35.13 dBc   9.0
+=======  =======  ====  ======================================================  =========
+
+On 0bf4d89 the model bench printed the same figures, to the last digit,
+with one job and with two, where on 8b49cb7 its bandwidth read 2.03 and
+2.49 MHz. Both commits fit the same registers (kp_acquire 412, kp_track 63,
+travel 52), and the lock point moved from code 269.0 to 268.8 on a change
+of 0.014 MHz in one swept band. The bandwidth figure is that sensitive to
+the sweep, and 2.03 MHz lies 0.03 MHz inside the specification's range.
+The counter bench gave the same figures on both commits. Its CPU and the
+model bench's carry the machine's load, as in section 13.4, and the model
+bench's chain decks took 1.2 to 1.6 times as long on 0bf4d89 as the same
+decks on 8b49cb7.
