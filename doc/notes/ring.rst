@@ -1916,3 +1916,29 @@ The counter bench gave the same figures on both commits. Its CPU and the
 model bench's carry the machine's load, as in section 13.4, and the model
 bench's chain decks took 1.2 to 1.6 times as long on 0bf4d89 as the same
 decks on 8b49cb7.
+
+13.6 Settling check
+^^^^^^^^^^^^^^^^^^^
+
+``python3 -m benches.tuning check`` was run at tt with the corner files of
+``signoff sim`` on 0bf4d89, and its sweep alone was run again on 8b55228
+against the same long runs, whose deck did not change. The next table gives
+the sweep and the last 50 ns of the 400 ns runs (MHz).
+
+====================  ================  ==================  ==================
+point                 400 ns run        sweep, 8b55228      sweep, 0bf4d89
+====================  ================  ==================  ==================
+band 0, code 511      1137.78           1137.43 (−0.35)     1137.20 (−0.59)
+band 10, code 277     751.50            751.99 (+0.49)      752.12 (+0.62)
+band 31, code 0       403.50            403.56 (+0.06)      403.38 (−0.12)
+====================  ================  ==================  ==================
+
+The change moves the sweep away from the long runs, and the check, which
+8b55228 met by 0.01 MHz, now misses its 0.5 MHz by 0.12 MHz. Band 10 is the
+second band of its chain, and of its 0.13 MHz move about half comes from
+the start (clk0 over the former window reads 752.06 MHz in the new chain)
+and half from the new window. Band 0 at code 511 is the first band of its
+chain, which section 10.4 shows to carry the start's residue, and the
+fixed first load moves that residue. The cause stays the one of section
+10.6, the open bank plates, which settle through their pull-ups for longer
+than a chain's first window and after a step that opens them.
