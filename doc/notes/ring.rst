@@ -1867,7 +1867,7 @@ most 1 mV and the regulator current by at most 0.01 mA, and the lock codes
 by one code at most. The band step at ss rose by 0.23 MHz to 28.32 MHz,
 inside the 30 MHz of the range budget.
 
-The chains take 18 to 21 % fewer time points, which at about 3 ms a point
+The chains take 18 to 20 % fewer time points, which at about 3 ms a point
 alone saves 26 to 32 s of CPU a corner. The start takes most of it back.
 Every start now runs two load runs, the first of them with the bias and
 DAC as transistors, and six more first operating points a corner fall to
@@ -1876,7 +1876,10 @@ about what it cost before at every corner, and the CPU measured under the
 machine's load (4.6 to 6.0 minutes a corner) does not show the aim of 5.5
 minutes met at tt and ff. The two bank-end chains take about 45 % of the
 bench. Every full deck pays about 4 s before its first time point and
-every held deck about 2 s, so the 27 to 30 runs take about 40 %.
+every held deck about 2 s, so the 27 to 30 runs take about 40 %. A second
+tt run on 0bf4d89 printed the same figures and 6.6 CPU minutes, and its
+chain at code 0 took 88 s of wall time, where the same chain took 56 s on
+8b49cb7.
 
 A ``.nodeset`` from a fixed rule, with the tt levels of the bias nodes and
 vdac and vreg taken linear in the code, is a function of the code alone.
