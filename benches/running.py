@@ -2,8 +2,6 @@
 # running.py    regulator and ring started at their running point
 # ------------------------------------------------------------------------------
 
-import threading
-from collections import defaultdict
 from pathlib import Path
 from typing import NamedTuple
 
@@ -43,27 +41,17 @@ POINT_NODES = REGULATOR_NODES + GUIDED_NODES
 # bias and DAC outputs that feed the regulator
 HELD_NODES = ("nbias", "vdac")
 
-# A start borrows the ring of the start at its band nearest in code, within
-# BORROW_SPAN codes. Borrowed across the whole window, the bank plates at
-# band 0 left the chain's first band 0.8 MHz fast (tt, code 0 to 511).
-BORROW_SPAN = 300
-
-# ring nodes on the vreg rail, scaled with vreg when a start borrows a ring
-RAIL_PREFIXES = ("ph", "xring.")
+# Load drawn by the first load run's operating point of every start, scaled
+# with RUNNING_EXPONENT (A at V). Every corner's ring draws within 40 % of it
+# at codes 0 to 511, and the later runs correct it. That operating point
+# takes no .nodeset from an earlier start either, and falls to gmin stepping
+# for about 3 s of CPU. A .nodeset moves the point by a few uV, which shifts
+# the time grid of every later run and moved the model bench's bandwidth
+# from 2.03 to 2.49 MHz between two job counts.
+LOAD_GUESS = (3.6e-3, 1.39)
 
 # an operating point's load and the run's own mean agree within this share
 LOAD_AGREEMENT = 2e-4
-
-# Last running point of each corner in this process, the guess for the next
-# start, and the latest of any corner. A held ring's operating point without
-# such a guess falls to gmin stepping.
-_neighbours = {}
-
-# Two starts at one corner and band run one after the other, so that the
-# later one borrows the ring of the first.
-_band_locks = defaultdict(threading.Lock)
-_locks_guard = threading.Lock()
-
 
 class LoadError(ValueError):
     pass
@@ -332,15 +320,6 @@ def load_run(corner, band, code, folder, name, stop, mean_from, step, load=None,
     return ring, opening, levels, amps, volts, (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def borrowed_ring(ring, levels, code, known_code, codes=512):
-    """Ring nodes of a start at known_code, scaled to the vreg that code
-    should give. vdac is taken linear in the code between the references,
-    and vreg follows vdac by the known point's ratio."""
-    span = levels["vrefhi"] - levels["vreflo"]
-    ratio = ((levels["vreflo"] + span * code / codes) / (levels["vreflo"] + span * known_code / codes))
-    return {n: level * ratio if n.startswith(RAIL_PREFIXES) else level for n, level in ring.items()}
-
-
 def _check_levels(levels, vdd, code):
     if not all(0 < level < vdd for level in levels.values()):
         raise spice.SimError("regulator levels at code %d are off: %s" % (
@@ -361,51 +340,30 @@ def regulator_levels(corner, code, folder, name, amps, volts):
 def start(corner, band, code, folder, step, name="start", runs=LOAD_RUNS, steps=None):
     """Running point of the regulator and ring at band and code.
 
-    The first load run starts from the held ring, and each later one from
-    the ring nodes at the end of the run before, with the start input low
-    and the bias and DAC held at the first run's levels. Each run's
-    operating point draws the mean load of the run before from vreg, and
-    the first run's that of the last start at this corner, or at another
-    corner before the first, if any. Where a start at this band and within
-    BORROW_SPAN codes has run already at this corner, its ring, scaled to
-    this code, and its load open the last run, and the runs before are
-    left out. The last run closes with the operating point at its own mean
-    load, which gives the levels returned, and its end gives the ring
-    nodes, so a deck started from them has the ring settled at its first
-    edge. step is the time step of the first run, and with steps every
-    later run takes that many steps a period of the run before it."""
+    The first load run starts from the held ring, with LOAD_GUESS drawn in
+    its operating point and no .nodeset, so a start depends on its own
+    arguments alone and never on the starts that ran before it. Each later run
+    starts from the ring nodes at the end of the run before, with the
+    start input low, the bias and DAC held at the first run's levels and
+    the mean load of the run before drawn in its operating point. The last
+    run closes with the operating point at its own mean load, which gives
+    the levels returned, and its end gives the ring nodes, so a deck
+    started from them has the ring settled at its first edge. step is the
+    time step of the first run, and with steps every later run takes that
+    many steps a period of the run before it."""
     if not runs:
         raise ValueError("a running start needs at least one load run")
-    with _locks_guard:
-        lock = _band_locks[(getattr(corner, "name", None), band)]
-    with lock:
-        return _start(corner, band, code, folder, step, name, runs, steps)
-
-
-def _start(corner, band, code, folder, step, name, runs, steps):
-    known = _neighbours.setdefault(getattr(corner, "name", None), {})
-    last = known.get("last", _neighbours.get("latest"))
-    load, guide = (last[1:], last[0]) if last else (None, None)
-    ring = None
-    near = [point for point in known.get(band, []) if abs(point[4] - code) <= BORROW_SPAN]
-    if near and len(runs) > 1:
-        guide, ring, amps, volts, known_code = min(near, key=lambda point: abs(point[4] - code))
-        ring = borrowed_ring(ring, guide, code, known_code)
-        load = (amps, volts)
-        runs = runs[-1:]
-    held = None
+    load, levels, ring, held = LOAD_GUESS, None, None, None
     for number, (stop, mean_from) in enumerate(runs, 1):
         if steps and number > 1:
             step = 1 / (steps * frequency)
         closing = number == len(runs)
-        ring, guide, levels, amps, volts, frequency = load_run(
+        ring, levels, closed, amps, volts, frequency = load_run(
             corner, band, code, folder, "%s_load%d" % (name, number), stop, mean_from, step,
-            load, guide, ring, closing, held)
+            load, levels, ring, closing, held)
         load = (amps, volts)
-        held = held or {n: guide[n] for n in GUIDED_NODES}
-    known["last"] = _neighbours["latest"] = (levels, amps, volts)
-    known.setdefault(band, []).append((levels, ring, amps, volts, code))
-    return Point(levels, ring, frequency, amps, volts, step)
+        held = held or {n: levels[n] for n in GUIDED_NODES}
+    return Point(closed, ring, frequency, amps, volts, step)
 
 
 def start_lines(levels, ring):

@@ -89,25 +89,32 @@ def test_ring_load_deck_from_running_ring():
 
 # ---------------------------------------------------------------- running start
 
-def test_start_chains_its_load_runs(monkeypatch):
-    calls = []
+class FakeRuns:
+    """Stands in for load_run and records each call's name and inputs."""
 
-    def load_run(corner, band, code, folder, name, stop, mean_from, step, load=None, guide=None,
+    def __init__(self):
+        self.calls = []
+
+    def __call__(self, corner, band, code, folder, name, stop, mean_from, step, load=None, guide=None,
                  ring=None, closing=False, held=None):
-        calls.append((name, stop, mean_from, step, load, guide, ring, closing, held))
-        number = len(calls)
+        self.calls.append((name, stop, mean_from, step, load, guide, ring, closing, held))
+        number = len(self.calls)
         opening = {n: 0.1 * number for n in running.POINT_NODES}
-        levels = {**opening, "vrefhi": 1.1, "vreflo": 0.9} if closing else None
+        levels = {**opening, "vdac": code / 1000, "band": band} if closing else None
         return {"ph0": 0.7, "clk0": 1.8}, opening, levels, 5e-3 / number, 1.4, 800e6 / number
 
-    class Corner:
-        name = "test start"
 
-    monkeypatch.setattr(running, "load_run", load_run)
-    monkeypatch.setattr(running, "_neighbours", {})
+class Corner:
+    name = "test start"
+
+
+def test_start_chains_its_load_runs(monkeypatch):
+    runs = FakeRuns()
+    monkeypatch.setattr(running, "load_run", runs)
     point = running.start(Corner(), 10, 256, "folder", 20e-12, steps=25)
+    calls = runs.calls
     assert [call[0] for call in calls] == ["start_load1", "start_load2"]
-    assert calls[0][3:] == (20e-12, None, None, None, False, None)
+    assert calls[0][3:] == (20e-12, running.LOAD_GUESS, None, None, False, None)
     # the second run starts from the first one's load, opening levels and ring,
     # at 25 steps of its period, holds the first run's bias and DAC levels
     # and closes with the operating point
@@ -118,33 +125,26 @@ def test_start_chains_its_load_runs(monkeypatch):
     assert point.levels["vreg"] == pytest.approx(0.2) and point.ring == {"ph0": 0.7, "clk0": 1.8}
     assert point.amps == pytest.approx(2.5e-3)
     assert point.frequency == pytest.approx(400e6) and point.step == pytest.approx(50e-12)
-
-    # the next start at another band opens from this one's load and levels
-    calls.clear()
-    running.start(Corner(), 11, 256, "folder", 20e-12)
-    assert calls[0][4:6] == ((2.5e-3, 1.4), point.levels) and calls[0][6] is None
-    # one at the same band runs only the last run, from this ring scaled to its code
-    calls.clear()
-    running.start(Corner(), 10, 384, "folder", 20e-12)
-    assert [call[0] for call in calls] == ["start_load1"]
-    assert calls[0][1:4] == (8e-9, 1e-9, 20e-12) and calls[0][7] is True
-    # vdac 1.0 at code 256 and 1.05 at code 384 between 0.9 and 1.1 V
-    assert calls[0][6] == {"ph0": pytest.approx(0.7 * 1.05), "clk0": 1.8}
-    # the first start at another corner takes the latest load and levels, not its ring
-    calls.clear()
-
-    class Cold:
-        name = "test start at -40 C"
-
-    running.start(Cold(), 10, 511, "folder", 20e-12)
-    assert [call[0] for call in calls] == ["start_load1", "start_load2"]
-    assert calls[0][4][0] == pytest.approx(5e-3) and calls[0][6] is None
-    # a start at the same band but far off in code runs both load runs
-    calls.clear()
-    running.start(Cold(), 10, 0, "folder", 20e-12)
-    assert [call[0] for call in calls] == ["start_load1", "start_load2"]
     with pytest.raises(ValueError):
         running.start(Corner(), 11, 277, "folder", 20e-12, runs=())
+
+
+def test_start_does_not_depend_on_earlier_starts(monkeypatch):
+    seen = []
+    for order in ((), ((0, 0), (0, 511), (7, 272)), ((7, 272), (0, 511), (0, 0)), ((0, 300),)):
+        runs = FakeRuns()
+        monkeypatch.setattr(running, "load_run", runs)
+        for band, code in order:
+            running.start(Corner(), band, code, "folder", 20e-12)
+        runs.calls.clear()
+        running.start(Corner(), 0, 300, "folder", 20e-12)
+        seen.append(runs.calls)
+    # the same runs with the same inputs, after no start, after the same
+    # starts in two orders and after a start at the same band and code
+    for calls in seen[1:]:
+        assert calls == seen[0]
+    assert [call[0] for call in seen[0]] == ["start_load1", "start_load2"]
+    assert seen[0][0][4:7] == (running.LOAD_GUESS, None, None)
 
 
 def test_load_point_deck_draws_its_load_in_the_operating_point_only():
