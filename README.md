@@ -64,12 +64,16 @@ benches run at the lock point of word 8 (the band that the search keeps at
 the search code and the code for 800 MHz), which each finds for itself from
 the planned band and code and asserts within 1 %, and the search code comes
 from the logic's reset value through one register table. The supply bench's
-tone leads its window by 120 ns, where the mean edge shift has stopped
-moving. The running point of every ring deck comes from load runs that carry
-their own operating point, with the bias and DAC held as sources at their
-levels after the first, which took the tuning bench from 53.1 to 29.7 CPU
-minutes over its three corners (clean-clone runs of 48201cb and 82ae5dc,
-extracted ring, ring notes, section 10).
+tone leads its window by 110 ns on the regulator's rail, where the mean edge
+shift has stopped moving at ss, and by 10 ns on the buffer rail alone
+(regulator notes, section 26). The running point of every ring deck comes
+from load runs that carry their own operating point, with the bias and DAC
+held as sources at their levels after the first, which took the tuning
+bench from 53.1 to 29.7 CPU minutes over its three corners (clean-clone runs
+of 48201cb and 82ae5dc, extracted ring, ring notes, section 10). Each start
+depends on its own band, code and corner alone, so a bench gives the same
+figures whatever the order in which its parallel runs end (ring notes,
+section 13).
 
 The table gives each row's worst figure over tt, ss and ff, with the corner
 in brackets. Every figure comes from the clean-clone run of 82ae5dc with an
