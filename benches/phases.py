@@ -177,3 +177,93 @@ def core(corner, code, bands, samplers="dummy", counter="dummy", start=0.2e-9, r
     lines += blocks(rails=rails, ring_probe=bool(rails))
     lines += loads(samplers, counter, rails=rails)
     return lines
+
+
+
+# ---------------------------------------------------------------- held logic levels
+
+# bias enabled with charge low and its timer run out, regulator enabled
+BIAS_HELD      = {"enb": 0, "chf": 1, "chb": 0, "dly": 1, "cdb": 0, "cdf": 1, "tmr": 1,
+                  "tmb": 0, "tdone": 1, "gmid": 1, "gear": 0, "gearb": 1, "gd": 0,
+                  "sus": 0, "hits": 0, "lits": 0}
+REGULATOR_HELD = {"enb": 0, "asg": 0, "asp": 1, "asx": 0, "tsw": 0, "cssw": 0}
+
+# start high holds ph0 and ph7 low and pulls ph4 to ph6 up to vreg
+RING_HELD_HIGH = (4, 5, 6)
+
+# sampler nodes with its clock low: both sides precharged, set and reset off
+SAMPLER_HELD   = {"sn": 1, "rn": 1, "dn": 1, "dp": 1, "set": 0, "rst": 0, "q_a": 1, "qb_a": 1}
+
+
+def held_levels(vdd, code=None, enabled=False, ring_held=False, reference_low=False,
+                samplers=False, counter=False):
+    """Node voltages of the blocks' logic nodes in a known held state, as
+    guesses for .nodeset.
+
+    code sets the DAC's bit inverters (xdac.e0..e8). enabled gives the bias
+    and regulator enabled and settled, ring_held the clock buffers of a ring
+    held by start, reference_low the reference buffer (refpad, refclk) with
+    its input low. samplers gives the eight saff of loads() with their clock
+    low, their latches left to the solver. counter gives the counter of
+    loads() with cnt_en low, both internal clocks low and every flop holding
+    a one, the word that a cold operating point settles to at tt and ss."""
+    levels = {}
+    if code is not None:
+        if not 0 <= code < 512:
+            raise ValueError("DAC code %d is outside 0 to 511" % code)
+        levels.update({"xdac.e%d" % k: vdd * (1 - bit) for k, bit in enumerate(bits(code, 9))})
+    if enabled:
+        levels.update({"xbias." + node: vdd * level for node, level in BIAS_HELD.items()})
+        levels.update({"xldo." + node: vdd * level for node, level in REGULATOR_HELD.items()})
+    if ring_held:
+        for k in range(8):
+            high = k in RING_HELD_HIGH
+            levels["clk%d" % k] = vdd * high
+            levels["xbuf%d.mid" % k] = vdd * (not high)
+    if reference_low:
+        levels.update({"refpad": 0.0, "refclk": 0.0, "xrefbuf.mid": vdd})
+    if samplers:
+        for k in range(8):
+            levels.update({"xsaff%d.%s" % (k, node): vdd * level for node, level in SAMPLER_HELD.items()})
+
+    if counter:
+        levels.update(counter_held(vdd))
+    return levels
+
+
+def counter_held(vdd):
+    """Counter nodes with cnt_en low and every flop holding a one.
+
+    Each TSPC output and its keeper form a latch, which holds either level,
+    so the held word is a choice. With both clocks low every stage's y node
+    is precharged and its x node is the inverse of its data input."""
+    ones = {}
+
+    # clock gate off, capture clock low
+    ones.update({"ckb": 1, "ck": 0, "enb": 1, "ckn": 0, "gclkb": 1, "gclk": 0})
+
+    # count word 31: toggle data all low, every carry high
+    ones.update({"qn%d" % k: 0 for k in range(5)})
+    ones.update({"d%d" % k: 0 for k in range(1, 5)})
+    ones.update({"c2b": 0, "c3b": 0, "c4b": 0, "c2": 1, "c3": 1, "c4": 1, "s3n": 0})
+    ones.update({node: 0 for node in ("c2_0", "c3_0", "c3_1", "c4_0", "c4_1", "c4_2")})
+
+    # stage, its output and its data input level (the reference is low)
+    stages = ([("b%d" % k, "q%d" % k, 0) for k in range(5)]
+              + [("s1", "s1", 0), ("s2", "s2", 1), ("s3", "s3", 1)]
+              + [("r%d" % k, None, 1) for k in range(5)])
+    for stage, output, data in stages:
+        ones.update({stage + "_qb": 0, stage + "_y": 1, stage + "_e": 0, stage + "_x": 1 - data})
+        if not data:
+            ones[stage + "_a"] = 1
+        if output:
+            ones[output] = 1
+
+    levels = {"xcount." + node: vdd * level for node, level in ones.items()}
+    levels.update({"cnt%d" % k: vdd for k in range(5)})
+    return levels
+
+
+def nodeset_cards(levels):
+    """.nodeset cards for a map of node to volts, in node order."""
+    return [".nodeset v(%s)=%.6g" % (node, levels[node]) for node in sorted(levels)]

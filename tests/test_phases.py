@@ -96,3 +96,42 @@ def test_loads_reject_unknown_modes():
         phases.loads(samplers="ideal")
     with pytest.raises(ValueError):
         phases.loads(counter="none")
+
+
+def test_held_levels_invert_the_dac_bits():
+    levels = phases.held_levels(1.8, code=5)
+    assert levels["xdac.e0"] == 0 and levels["xdac.e2"] == 0
+    assert levels["xdac.e1"] == 1.8 and levels["xdac.e8"] == 1.8
+    assert len(levels) == 9
+    with pytest.raises(ValueError):
+        phases.held_levels(1.8, code=512)
+    with pytest.raises(ValueError):
+        phases.held_levels(1.8, code=-1)
+
+
+def test_held_levels_of_ring_reference_and_enables():
+    levels = phases.held_levels(1.8, ring_held=True, reference_low=True, enabled=True)
+    assert [levels["clk%d" % k] for k in range(8)] == [0, 0, 0, 0, 1.8, 1.8, 1.8, 0]
+    assert levels["xbuf4.mid"] == 0 and levels["xbuf7.mid"] == 1.8
+    assert levels["refpad"] == 0 and levels["refclk"] == 0 and levels["xrefbuf.mid"] == 1.8
+    assert levels["xbias.tdone"] == 1.8 and levels["xbias.gear"] == 0 and levels["xldo.enb"] == 0
+    assert phases.held_levels(1.8) == {}
+
+
+def test_held_counter_holds_ones_with_its_clocks_low():
+    levels = phases.held_levels(1.62, counter=True)
+    assert all(levels["cnt%d" % k] == 1.62 and levels["xcount.q%d" % k] == 1.62 for k in range(5))
+    assert all(levels["xcount.r%d_qb" % k] == 0 for k in range(5))
+    # x follows the inverse of each stage's data: low toggle data and reference, high s1 and q
+    assert levels["xcount.b0_x"] == 1.62 and levels["xcount.s1_x"] == 1.62
+    assert levels["xcount.s2_x"] == 0 and levels["xcount.r3_x"] == 0
+    assert levels["xcount.ck"] == 0 and levels["xcount.gclk"] == 0 and levels["xcount.enb"] == 1.62
+    assert "xcount.r0_a" not in levels
+    samplers = phases.held_levels(1.8, samplers=True)
+    assert samplers["xsaff7.set"] == 0 and samplers["xsaff0.sn"] == 1.8
+    assert not any(node.endswith((".q", ".qb")) for node in samplers)
+
+
+def test_nodeset_cards_in_node_order():
+    assert phases.nodeset_cards({"vdac": 0.9683, "cnt0": 1.8}) == [
+        ".nodeset v(cnt0)=1.8", ".nodeset v(vdac)=0.9683"]
