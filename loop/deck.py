@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from benches import phases
-from benches.running import (LOAD_EXPONENT, REGULATOR_NODES, START_RELEASE_NS,
+from benches.running import (GUIDED_NODES, LOAD_EXPONENT, REGULATOR_NODES, START_RELEASE_NS,
                              regulator_deck, ring_load_deck)
 
 # d_cosim vector bits, LSB first, as laid out in loop/cosim.sv
@@ -228,11 +228,22 @@ class LoopDeck:
         # The regulator's shunt (31 pF) settles over microseconds from an
         # operating point with the ring held, so its nodes start where the
         # running ring's load puts them.
-        missing = [n for n in REGULATOR_NODES if n not in self.start_levels]
+        missing = [n for n in REGULATOR_NODES + GUIDED_NODES if n not in self.start_levels]
         if missing:
             raise ValueError("no start level for %s" % ", ".join(missing))
         lines = ["* ---------------------------------------------------------------- regulator at its running point"]
         lines += [".ic v(%s)=%.6g" % (n, self.start_levels[n]) for n in REGULATOR_NODES]
+
+        # From a cold start Newton does not find the held counter, the
+        # enable switches and the reference and clock buffers, and the
+        # operating point falls to gmin stepping (thousands of iterations
+        # at ff). Node sets at their held logic levels and at the bias and
+        # DAC levels of the regulator's operating point avoid that.
+        lines.append("* ---------------------------------------------------------------- held state, guesses only")
+        guesses = {n: self.start_levels[n] for n in GUIDED_NODES}
+        guesses.update(phases.held_levels(self.vdd, code=self.code, enabled=True, ring_held=True,
+                                          reference_low=True, samplers=True, counter=True))
+        lines += phases.nodeset_cards(guesses)
         lines.append("")
         return "\n".join(lines)
 
@@ -264,7 +275,7 @@ class LoopDeck:
             lines += ["set filetype=binary", "write %s" % self.raw_path]
         if self.so_path:
             lines.append("eprvcd %s > %s" % (" ".join(TRACED), vcd))
-        lines += ["rusage trantime tranpoints traniter", "quit", ".endc", ".end", ""]
+        lines += ["rusage totiter trantime tranpoints traniter", "quit", ".endc", ".end", ""]
         return "\n".join(lines)
 
     def text(self, preamble, vcd="loop.vcd", waves="loop.dat"):

@@ -5,6 +5,7 @@
 import sys
 import threading
 import time
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -125,6 +126,23 @@ def transient_cost(log):
     if len(found) != 2:
         raise spice.SimError("ngspice printed no transient time and points")
     return found["Transient analysis time"], int(found["Transient timepoints"])
+
+
+def operating_point(log, notes):
+    """(Newton iterations, whether gmin stepping ran) of a deck's operating
+    point, from ngspice's iteration counts and its solver notes file."""
+    found = {}
+    for line in log.splitlines():
+        for key in ("Total iterations", "Transient iterations"):
+            if line.strip().startswith(key) and "=" in line:
+                found[key] = int(line.split("=")[1])
+    if len(found) != 2:
+        raise spice.SimError("ngspice printed no total and transient iterations")
+    notes = Path(notes)
+    if not notes.is_file():
+        raise spice.SimError("missing solver notes %s" % notes)
+    stepped = "gmin stepping" in notes.read_text(errors="replace")
+    return found["Total iterations"] - found["Transient iterations"], stepped
 
 
 def tdc_errors(signals, times):
@@ -265,6 +283,11 @@ class Bench:
     def time_step_ps(self):
         return self.period_ns * 1e3 / STEPS_A_CYCLE
 
+    def point(self, name, log, notes):
+        iterations, stepped = operating_point(log, notes)
+        self.log("%s: operating point in %d Newton iterations%s" % (
+            name, iterations, ", with gmin stepping" if stepped else ""))
+
     def regulator_point(self, code, amps, volts, number):
         """Regulator nodes at the operating point with the ring's running load."""
         folder = self.work / "load"
@@ -273,7 +296,7 @@ class Bench:
                 number, self.corner.name, code)),
             self.corner.vdd, code, amps, volts)
         log = spice.run(text, "regulator%d" % number, folder, timeout=600)
-        found = {n: spice.printed(log, "v(%s)" % n) for n in deck.REGULATOR_NODES}
+        found = {n: spice.printed(log, "v(%s)" % n) for n in deck.REGULATOR_NODES + deck.GUIDED_NODES}
         if not (all(0 < v < self.corner.vdd for v in found.values())
                 and abs(found["vreg"] - volts) < VREG_SPREAD):
             raise LoopError("regulator operating point %d is off: %s" % (number, ", ".join(
@@ -329,7 +352,8 @@ class Bench:
                              step_ps=self.time_step_ps, raw_path="snapshot.raw")
         text = loop.text(self.corner.preamble("loop alignment %d at %s, logic held at code %d" % (
             number, self.corner.name, code)))
-        spice.run(text, "align", folder, timeout=1800)
+        log = spice.run(text, "align", folder, timeout=1800)
+        self.point("alignment run %d" % number, log, folder / "align.err")
         t, columns = spice.read_wrdata(folder / "loop.dat", len(deck.SAVED) + len(deck.SAMPLERS) + 1)
         refpad, refclk, clk0, vreg = columns[:len(deck.SAVED)]
         current = columns[-1]
@@ -438,6 +462,7 @@ class Bench:
                                  "co-simulated" % (name, self.corner.name)))
         folder = self.work / name
         log = spice.run(text, name, folder, timeout=3600)
+        self.point("%s run" % name, log, folder / (name + ".err"))
         seconds, points = transient_cost(log)
         record = read_transistor_run(folder / "loop.dat", folder / "loop.vcd", self.band,
                                      self.code, self.corner.vdd, first)

@@ -189,6 +189,21 @@ def test_transient_cost_reads_rusage():
         run.transient_cost("Transient timepoints = 1355\n")
 
 
+def test_operating_point_iterations_and_gmin_stepping(tmp_path):
+    log = "Total iterations = 2424\nTransient analysis time = 1.2\nTransient iterations = 117\n"
+    quiet, stepped = tmp_path / "quiet.err", tmp_path / "stepped.err"
+    quiet.write_text("")
+    stepped.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert run.operating_point(log, quiet) == (2307, False)
+    assert run.operating_point(log, stepped) == (2307, True)
+    with pytest.raises(SimError):
+        run.operating_point("Transient iterations = 117\n", quiet)
+    with pytest.raises(SimError):
+        run.operating_point(log, tmp_path / "missing.err")
+    with pytest.raises(ValueError):
+        run.operating_point("Total iterations = many\nTransient iterations = 117\n", quiet)
+
+
 def test_filter_gains_follow_dac_gain():
     base = {run.REGISTER_ADDRESS[name]: value for name, value in model_run.FILTER_GAINS.items()}
     base[run.A_KP_TRK] = max(base[run.A_KP_TRK], model_run.KP_TRACK_FLOOR)
@@ -538,7 +553,8 @@ def test_ring_load_needs_cycles():
         preset.ring_load(t, vreg, np.full_like(t, 4e-3), 10e-9, 30e-9)
 
 
-LEVELS = {"vreg": 1.44, "xldo.gate": 0.93, "xldo.shmid": 0.93, "xldo.vcas": 0.83}
+LEVELS = {"vreg": 1.44, "xldo.gate": 0.93, "xldo.shmid": 0.93, "xldo.vcas": 0.83,
+          "nbias": 0.72, "pbias": 0.61, "vrefhi": 1.04, "vreflo": 0.90, "vdac": 0.97}
 
 
 def test_loop_deck_starts_the_ring_and_sets_the_regulator():
@@ -553,6 +569,21 @@ def test_loop_deck_starts_the_ring_and_sets_the_regulator():
     with pytest.raises(ValueError):
         deck.LoopDeck(vdd=1.8, band=10, code=397, start_levels={"vreg": 1.44},
                       ref_edges_ns=[30.0], stop_ns=45.0).text("* title")
+    regulator = {n: LEVELS[n] for n in deck.REGULATOR_NODES}
+    with pytest.raises(ValueError):
+        deck.LoopDeck(vdd=1.8, band=10, code=397, start_levels=regulator,
+                      ref_edges_ns=[30.0], stop_ns=45.0).text("* title")
+
+
+def test_cold_deck_guesses_the_held_state():
+    text = deck.LoopDeck(vdd=1.8, band=10, code=397, start_levels=LEVELS, ref_edges_ns=[30.0],
+                         stop_ns=45.0).text("* title")
+    # code 397 is 110001101 in binary, and each bit inverter's output is its inverse
+    assert ".nodeset v(xdac.e0)=0\n" in text and ".nodeset v(xdac.e1)=1.8\n" in text
+    assert ".nodeset v(xdac.e8)=0\n" in text and ".nodeset v(vdac)=0.97\n" in text
+    assert ".nodeset v(cnt4)=1.8\n" in text and ".nodeset v(clk5)=1.8\n" in text
+    assert ".nodeset v(vreg)" not in text and ".ic v(vdac)" not in text
+    assert "rusage totiter trantime tranpoints traniter" in text
 
 
 def test_regulator_deck_loads_vreg():
@@ -685,6 +716,7 @@ def test_snapshot_deck_continues_the_alignment_run():
     # the ring is running, so its start input stays low
     assert "vstart   startsrc 0  0\n" in text
     assert ".ic v(xldo.gate)" not in text and ".save v(refpad)" in text
+    assert ".nodeset" not in text
     with pytest.raises(ValueError):
         deck.LoopDeck(vdd=1.8, band=8, code=293, start_levels=None, snapshot={"vreg": 1.4},
                       ref_edges_ns=[8.4], stop_ns=130.0, so_path="cosim.so").text("* title")
