@@ -179,10 +179,10 @@ def core(corner, code, bands, samplers="dummy", counter="dummy", start=0.2e-9, r
     return lines
 
 
-
 # ---------------------------------------------------------------- held logic levels
 
-# bias enabled with charge low and its timer run out, regulator enabled
+# bias and regulator enabled, charge low, the bias timer run out and every
+# enable switch on
 BIAS_HELD      = {"enb": 0, "chf": 1, "chb": 0, "dly": 1, "cdb": 0, "cdf": 1, "tmr": 1,
                   "tmb": 0, "tdone": 1, "gmid": 1, "gear": 0, "gearb": 1, "gd": 0,
                   "sus": 0, "hits": 0, "lits": 0}
@@ -225,7 +225,6 @@ def held_levels(vdd, code=None, enabled=False, ring_held=False, reference_low=Fa
     if samplers:
         for k in range(8):
             levels.update({"xsaff%d.%s" % (k, node): vdd * level for node, level in SAMPLER_HELD.items()})
-
     if counter:
         levels.update(counter_held(vdd))
     return levels
@@ -237,29 +236,29 @@ def counter_held(vdd):
     Each TSPC output and its keeper form a latch, which holds either level,
     so the held word is a choice. With both clocks low every stage's y node
     is precharged and its x node is the inverse of its data input."""
-    ones = {}
+    state = {}
 
     # clock gate off, capture clock low
-    ones.update({"ckb": 1, "ck": 0, "enb": 1, "ckn": 0, "gclkb": 1, "gclk": 0})
+    state.update({"ckb": 1, "ck": 0, "enb": 1, "ckn": 0, "gclkb": 1, "gclk": 0})
 
     # count word 31: toggle data all low, every carry high
-    ones.update({"qn%d" % k: 0 for k in range(5)})
-    ones.update({"d%d" % k: 0 for k in range(1, 5)})
-    ones.update({"c2b": 0, "c3b": 0, "c4b": 0, "c2": 1, "c3": 1, "c4": 1, "s3n": 0})
-    ones.update({node: 0 for node in ("c2_0", "c3_0", "c3_1", "c4_0", "c4_1", "c4_2")})
+    state.update({"qn%d" % k: 0 for k in range(5)})
+    state.update({"d%d" % k: 0 for k in range(1, 5)})
+    state.update({"c2b": 0, "c3b": 0, "c4b": 0, "c2": 1, "c3": 1, "c4": 1, "s3n": 0})
+    state.update({node: 0 for node in ("c2_0", "c3_0", "c3_1", "c4_0", "c4_1", "c4_2")})
 
     # stage, its output and its data input level (the reference is low)
     stages = ([("b%d" % k, "q%d" % k, 0) for k in range(5)]
               + [("s1", "s1", 0), ("s2", "s2", 1), ("s3", "s3", 1)]
               + [("r%d" % k, None, 1) for k in range(5)])
     for stage, output, data in stages:
-        ones.update({stage + "_qb": 0, stage + "_y": 1, stage + "_e": 0, stage + "_x": 1 - data})
+        state.update({stage + "_qb": 0, stage + "_y": 1, stage + "_e": 0, stage + "_x": 1 - data})
         if not data:
-            ones[stage + "_a"] = 1
+            state[stage + "_a"] = 1
         if output:
-            ones[output] = 1
+            state[output] = 1
 
-    levels = {"xcount." + node: vdd * level for node, level in ones.items()}
+    levels = {"xcount." + node: vdd * level for node, level in state.items()}
     levels.update({"cnt%d" % k: vdd for k in range(5)})
     return levels
 

@@ -571,6 +571,129 @@ regulator, DAC and bias. Each whole deck also spends 14 to 18 s on the
 kit's subcircuit expansion. At ff the bench took 9.8 minutes of wall time
 alone, against the 11 that half of its 22 allow under CI's load.
 
+2.3 Operating points without gmin stepping
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first alignment deck of each corner starts cold. The logic is held at
+the preset, the ring is held by its start input, the reference is low, the
+counter is disabled, and only the regulator's four nodes carry an initial
+condition. Its operating point fell to dynamic gmin stepping at tt and ss
+and to true gmin stepping at ff. The later alignment decks and the lock and
+step decks start from every node of the run before and converge directly,
+in 6 and 15 Newton iterations.
+
+The cold deck now carries node sets, which place the first Newton iterate
+and leave the solution to the solver. They come from two sources:
+
+* the bias and DAC levels (nbias, pbias, vrefhi, vreflo and vdac) that the
+  regulator's operating point at the same code already prints, and
+* the held logic state (``benches.phases.held_levels``): the DAC's bit
+  inverters at the inverse of the code, the enable logic of the bias and
+  regulator with their enable switches on and the bias timer run out, the
+  clock buffers of the held ring (clk4 to clk6 high), the reference buffer
+  with its input low, the samplers' precharged nodes, and the counter with
+  both internal clocks low and every flop holding a one.
+
+The samplers' output latches get no node set. With set and reset off, each
+is symmetric, and both the old and the new operating point leave it at its
+balanced point (0.88 V at tt), which the alignment run's one decision
+overwrites.
+
+The nodes were found on scratch copies of the cold alignment decks, cut to
+50 ps of transient, with groups of nodes set from a converged operating
+point (tt deck of 60f644a at code 266, ss and ff decks of the clean-clone
+run of 1137184 at codes 249 and 276). The findings were these.
+
+* At tt and ss the five bias and DAC levels alone take the operating point
+  to direct Newton convergence, but the counter then settles to another
+  word. Each TSPC output and its keeper form a latch that holds either
+  level, so the held counter has many solutions, and its word must be set.
+* The nine DAC bit inverters alone, which decided the DAC bench at ff
+  (regulator notes, section 25), left the tt deck on gmin stepping.
+* At ff the counter's stage nodes, the regulator's enable-switch nodes
+  (xldo.tsw and xldo.cssw), the reference buffer and the clock buffers are
+  needed as well. Leaving out any one group put the operating point back on
+  gmin stepping (1964 to 2510 iterations).
+
+The next table gives the operating point of each cold deck before and after,
+and the largest node difference between the two solutions.
+
+======  ============================  ===========================  =========================
+corner  before                        after                        largest difference
+======  ============================  ===========================  =========================
+tt      420, dynamic gmin stepping    37                           1.2 mV (xcount.b0_b)
+ss      1013, dynamic gmin stepping   27                           0.26 mV (xcount.b1_b)
+ff      1713, true gmin stepping      34                           counter word, see below
+======  ============================  ===========================  =========================
+
+Iterations are Newton iterations of the operating point (total less
+transient iterations, from ``rusage``), and the after column is also what
+the bench runs below printed. The nodes that differ at tt and ss lie between
+two devices that are off, whose level the residual conductance of gmin
+stepping sets. An earlier tt deck (1137184, code 265) took 2307 iterations
+before.
+
+At ff the gmin-stepped solution is not a held state. It left the count
+register's bit 0, the three synchroniser stages and the capture register's
+bits 0 to 2 between levels (0.70 and 0.90 V on each latch), with cnt3 and
+cnt4 low, and the alignment transient resolved them to the word 0, which the
+lock and step decks inherited. The counter now holds 31 in every deck.
+Every node outside the counter moved by under 15 uV. The count is read only
+by the band search, which these runs do not use, and cnt_en keeps the
+counter's clock gate closed, so clk0 sees the same load with either word.
+
+The next table gives the bench before and after. The tt runs are
+``MODEL_JOBS=2 signoff sim signoff/laneclock.toml loop --corner C`` of the
+bench alone (extracted ring, machine shared with other runs), and the ss
+and ff runs before come from the clean-clone run of 1137184 under
+``.ci/run``. Figures are locked, peak error, wander (ps), lock_ns and
+agreement_pct.
+
+======  ====================  ==========  ====  ========  ========  ======================
+corner  run                   bench       fit   lock run  step run  figures
+                              CPU, wall   CPU
+======  ====================  ==========  ====  ========  ========  ======================
+tt      60f644a, alone        14.2, 9.8   3.3   173 s     303 s     1, 1, 8.1, 500, 16.2 %
+tt      b824607, alone        12.2, 8.3   2.8   151 s     274 s     1, 1, 8.6, 500, 13.3 %
+ss      1137184, clean clone  9.5, 7.4    2.4   115 s     208 s     1, 1, 5.3, 510, 2.9 %
+ss      b824607, alone        10.8, 7.0   2.9   145 s     230 s     1, 1, 4.5, 510, 2.9 %
+ff      1137184, clean clone  14.2, 10.4  3.9   175 s     274 s     1, 1, 45.8, 500, 24.4 %
+ff      b824607, alone        15.2, 10.6  3.7   183 s     350 s     1, 1, 48.4, 500, 23.7 %
+======  ====================  ==========  ====  ========  ========  ======================
+
+The bench's CPU and wall time and the fit's CPU are in minutes, and the lock
+and step runs give their transient's CPU. Each corner ran the same codes and
+alignment runs as before, and the alignment runs read the same frequency,
+load and sampler decision within 0.02 MHz and 0.001 mA.
+
+At tt and ss the counts, decoded errors and codes of both transistor runs
+are the same in every cycle. At tt four printed phases of the step run
+moved by 0.001 cycle, and at ss, against the run of 1137184, twelve moved by
+up to 0.002 cycle. The wander moved by 0.5 and 0.8 ps. At tt the
+model's matched states moved with those phases (lead -0.044 to -0.047
+against -0.044 to -0.046 cycle), and the model's mean code excursion moved
+from 5.87 to 6.07 codes against the transistors' 7.00, which took
+agreement_pct from 16.2 to 13.3 %. At ff the counts, decoded errors and
+codes are again the same, with the counter holding 31 in place of 0, six
+printed phases moved by 0.001 cycle, and the wander moved from 45.8 to
+48.4 ps. agreement_pct moved from 24.4 to 23.7 % and is still missed at ff,
+as before.
+
+The operating point costs little against the transient. The cold decks
+above, cut to 50 ps and run two at a time, took 6.8, 9.9 and 13.5 s of CPU
+at tt, ss and ff before and 4.3, 5.7 and 5.0 s after, so each corner saves
+2 to 9 s. The lock and step runs set the bench's CPU, and their CPU moves
+with the machine's load (the ss lock run took 115 and 145 s for about 5740
+time points, and the ff step run 274 and 350 s for about 16230), which
+covers every CPU change in the table.
+
+The same held levels were tried on the other decks of the bench. The
+regulator's operating point (bias, DAC and regulator) and the first ring
+load deck at tt still fell to true gmin stepping with the DAC inverters,
+the enable logic and the held ring set (2274 and 2291 iterations, 1.6 and
+3.6 s of CPU for the whole deck), because they also need the bias levels
+that they are there to find.
+
 3 Figures
 ---------
 
