@@ -40,18 +40,38 @@ LEAD = 1e-9                         # code run, start to its mean
 # band 7, code 260)
 STEPS = 50
 
-# Nominal plan of each process on the re-centred extracted ring (ring notes,
-# sections 8 and 9): the band that the search keeps, the DAC gain near
-# 800 MHz (Hz a code), the code that puts that band at 800 MHz, and the step
-# from that band to the one above at the search code, as a share of the
-# frequency (None takes the band line). tt and ss sit just below a carry of
-# the bank, where the step is larger than the band line gives. All are first
-# guesses, and a ring that has moved costs a check run.
+# Nominal plan of each process on the trimmed bank: the band and code of the
+# first run, the DAC gain near 800 MHz (Hz a code), the step from the
+# planned band to the band above at the search code (a share of the
+# frequency), and the band line's slope for the other bands (period a band
+# adds, as a share of band 0's). At tt the trim tabs leave the step across
+# the carry from band 7 to band 8 at 1.5 to 1.7 %, against 2.4 to 2.7 % for
+# the bands around it. tt and ss start at the code that puts the planned
+# band at 800 MHz. ff starts on band 10 at 264 instead, where band 10 misses
+# 800 MHz at the search code by only 0.5 %, because a reading taken below the
+# DAC's carry at 256 could move it across.
+class Plan(NamedTuple):
+    band: int
+    gain: float
+    code: int
+    step: float
+    slope: float
+
+
 PLAN = {
-    "tt": (7,  0.57e6, 234, 0.040),
-    "ss": (3,  0.46e6, 225, 0.040),
-    "ff": (10, 0.72e6, 264, None),
+    "tt": Plan(7,  0.56e6, 268, 0.016, 0.029),
+    "ss": Plan(3,  0.45e6, 250, 0.029, 0.033),
+    "ff": Plan(10, 0.72e6, 264, 0.023, 0.032),
 }
+
+# The first window goes to the highest band that the plan puts within
+# MARGIN below 800 MHz at the search code, so that a band the search may
+# keep is measured rather than estimated. A band then steps up only where
+# its own window puts the band above at least RISE over 800 MHz, because a
+# window below the DAC's carry at 256 reads the search code up to 0.5 % fast.
+MARGIN = 0.0025
+RISE = 0.003
+TURNS = 4                           # bands tried for one lock point
 
 # The first run starts from the held ring and reads it 0.2 to 0.6 % faster
 # than the settled ring at the same code at tt, ss and ff, so its frequency
@@ -86,6 +106,17 @@ class CodeRun(NamedTuple):
     volts: float                    # vreg, V
     ring: dict                      # ring and buffer nodes at the end of the run
     result: object = None
+
+
+class Checked(NamedTuple):
+    run: CodeRun                    # last run on the band
+    code: int                       # its code
+    ring: dict
+    levels: dict
+    amps: float
+    volts: float
+    needed: int                     # code estimated for 800 MHz
+    history: list                   # (code, frequency) of the band's runs
 
 
 # ---------------------------------------------------------------- measurement
@@ -273,91 +304,150 @@ def find(corner, folder, code_run=None):
              f_search[0] / 1e6, band))
 
     # code runs on the chosen band, from the settled search run
-    run, last, ring, levels, amps, volts, _ = _check_runs(
-        corner, folder, code_run, band, order[-1], f_band, DAC_GAIN, ring, levels, amps, volts,
-        settled=True)
-    return _lock_point(band, last, run, f_band, levels, ring, amps, volts, step)
+    checked = _check_runs(corner, folder, code_run, band, order[-1], f_band, DAC_GAIN, ring, levels,
+                          amps, volts, settled=True)
+    return _lock_point(band, checked, f_band, step)
 
 
 def find_from_plan(corner, folder, code_run=None):
     """Lock point of word 8 from the nominal plan of the corner's process.
 
-    One load run on the planned band at the planned code chooses the band,
-    and code_run, as in find, is the check run at the code for 800 MHz. A
-    process without a plan takes the full search of find."""
+    One load run on the planned band at the planned code estimates every
+    band at the search code, and code_run, as in find, is the check run at
+    the code for 800 MHz. A band that runs below 800 MHz at the search code
+    gives way to a lower band, and one whose window puts a higher band at
+    800 MHz there gives way to that band. A process without a plan takes
+    the full search of find."""
     if corner.process not in PLAN:
         return find(corner, folder, code_run)
     tolerance = TOLERANCE if code_run is None else ACCEPT
     folder, step, code_run = _setup(corner, folder, code_run)
-    planned, gain, planned_code, step_up = PLAN[corner.process]
+    plan = PLAN[corner.process]
 
     # planned band at the planned code, held ring on a typical load
-    ring, levels, f_planned, amps, volts = _first_run(corner, folder, planned, step, planned_code)
+    ring, levels, f_planned, amps, volts = _first_run(corner, folder, plan.band, step, plan.code)
     f_settled = f_planned / (1 + FIRST_BIAS)
-    f_search = f_settled + gain * (SEARCH_CODE - planned_code)
-    band, f_band = plan_band(f_search, planned, step_up)
+    f_search = f_settled + plan.gain * (SEARCH_CODE - plan.code)
+    band = plan_band(f_search, plan)
+    f_band = plan_frequency(f_search, plan, band)
     print("lock point: band %d at code %d %.1f MHz, taken as %.1f MHz and %.1f MHz at the search code, "
-          "band %d chosen" % (planned, planned_code, f_planned / 1e6, f_settled / 1e6, f_search / 1e6, band))
+          "band %d chosen at %.1f MHz" % (plan.band, plan.code, f_planned / 1e6, f_settled / 1e6,
+                                          f_search / 1e6, band, f_band / 1e6))
 
-    # check runs on the chosen band, and on the band below where the chosen
-    # one needs a code above the search code, because the search keeps the
-    # last band that reaches 800 MHz at the search code
-    before = planned
-    for turn in range(2):
-        run, last, ring, levels, amps, volts, needed = _check_runs(
-            corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts,
-            step_back=turn == 0, tolerance=tolerance)
-        before = band
-        if turn == 1 or not below_search(needed, band):
-            break
-        band -= 1
-        print("lock point: band %d needs code %d above the search code, band %d taken"
-              % (band + 1, needed, band))
-        # the planned band's own reading beats the band line across a carry
-        f_band = (f_search if band == planned
-                  else shifted(run.frequency, band + 1, band) + gain * (SEARCH_CODE - last))
-    return _lock_point(band, last, run, f_band, levels, ring, amps, volts, step)
+    # check runs, band by band, until a band is kept
+    tried, before, regulators, turns = {}, plan.band, {}, 0
+    while band not in tried or abs(tried[band].run.frequency / TARGET - 1) > tolerance:
+        if turns == TURNS:
+            raise measure.MeasureError("no band settled after runs on bands %s"
+                                       % ", ".join("%d" % b for b in tried))
+        if band in tried:
+            f_band = at_search(tried[band].history, plan.gain)
+        step_up = band_step(plan, band) if band < BANDS - 1 and band + 1 not in tried else None
+        checked = _check_runs(corner, folder, code_run, band, before, f_band, plan.gain, ring, levels,
+                              amps, volts, step_back=True, step_up=step_up, tolerance=tolerance,
+                              regulators=regulators)
+        tried[band], before, turns = checked, band, turns + 1
+        ring, levels, amps, volts = checked.ring, checked.levels, checked.amps, checked.volts
+        f_own = at_search(checked.history, plan.gain)
+        if below_search(f_own, band):
+            lower = band - 1 if band - 1 in tried else plan_band(f_own, plan, band=band, bands=range(band))
+            print("lock point: band %d runs at %.1f MHz at the search code, band %d taken"
+                  % (band, f_own / 1e6, lower))
+            band, f_band = lower, band_frequency_from(f_own, plan, band, lower)
+        elif step_up and f_own / (1 + step_up) >= TARGET * (1 + RISE):
+            ceiling = min([b for b in tried if b > band] + [BANDS])
+            upper = plan_band(f_own, plan, TARGET * (1 + RISE), 0.0, band, range(band + 1, ceiling))
+            f_band = band_frequency_from(f_own, plan, band, upper)
+            print("lock point: band %d at %.1f MHz at the search code puts band %d at %.1f MHz, "
+                  "band %d taken" % (band, f_own / 1e6, upper, f_band / 1e6, upper))
+            band = upper
+
+    checked = tried[band]
+    f_own = at_search(checked.history, plan.gain)
+    above = ("band %d %s" % (band + 1, "runs below 800 MHz there" if band + 1 in tried else
+                             "%.1f MHz" % (f_own / (1 + band_step(plan, band)) / 1e6))
+             if band < BANDS - 1 else "no band above")
+    print("lock point: band %d at code %d %.2f MHz, at the search code band %d %.1f MHz and %s"
+          % (band, checked.code, checked.run.frequency / 1e6, band, f_own / 1e6, above))
+    return _lock_point(band, checked, f_own, step)
 
 
-def plan_band(f_search, planned, step_up=None, target=TARGET):
-    """Band that the search keeps, and its frequency at the search code,
-    from the planned band's frequency there. step_up is the step to the
-    band above as a share of the frequency, or None for the band line."""
+def plan_frequency(f_search, plan, band):
+    """Frequency of band at the search code, from the planned band's there."""
     if not (np.isfinite(f_search) and f_search > 0):
         raise measure.MeasureError("frequency at the search code must be positive")
-    if step_up is None or f_search < target:
-        band = first_band(f_search, planned, target)
-        return band, shifted(f_search, planned, band)
-    if not step_up > 0:
-        raise measure.MeasureError("the step to the band above must be positive")
-    above = f_search / (1 + step_up)
-    if planned == BANDS - 2 or above < target:
-        return planned, f_search
-    band = first_band(above, planned + 1, target)
-    return band, shifted(above, planned + 1, band)
+    if not (0 <= band < BANDS and plan.step > 0):
+        raise measure.MeasureError("need a band of the bank and a positive plan step")
+    if band > plan.band:
+        return shifted(f_search / (1 + plan.step), plan.band + 1, band, plan.slope)
+    return shifted(f_search, plan.band, band, plan.slope)
 
 
-def below_search(code, band, search=SEARCH_CODE):
-    """True where band reaches 800 MHz only above the search code, so the
-    search would have kept the band below it."""
-    return band > 0 and code > search
+def band_step(plan, band):
+    """Step from band to the band above at the search code, as a share of the frequency."""
+    return plan_frequency(TARGET, plan, band) / plan_frequency(TARGET, plan, band + 1) - 1
+
+
+def plan_band(f_search, plan, target=TARGET, margin=MARGIN, band=None, bands=range(BANDS)):
+    """Highest of bands that the plan puts within margin below target at the
+    search code, from the frequency there of band, the planned band unless
+    given."""
+    band = plan.band if band is None else band
+    scale = f_search / plan_frequency(TARGET, plan, band)
+    reach = [b for b in bands if scale * plan_frequency(TARGET, plan, b) >= target * (1 - margin)]
+    if not reach:
+        raise measure.MeasureError("no band reaches %.0f MHz at the search code" % (target / 1e6))
+    return max(reach)
+
+
+def band_frequency_from(f_search, plan, band, other):
+    """Frequency of band other at the search code, from that of band there."""
+    return f_search * plan_frequency(TARGET, plan, other) / plan_frequency(TARGET, plan, band)
+
+
+def at_search(history, gain):
+    """Frequency of one band at the search code from its runs, (code,
+    frequency) pairs, by the secant through the last two or else the gain."""
+    codes, frequencies = np.asarray(history, dtype=float).reshape(-1, 2).T
+    if codes.size == 0 or not (np.all(np.isfinite(codes)) and np.all(np.isfinite(frequencies))):
+        raise measure.MeasureError("need finite runs of the band")
+    if codes.size > 1:
+        if codes[-1] == codes[-2]:
+            raise measure.MeasureError("the last two codes are the same")
+        gain = (frequencies[-1] - frequencies[-2]) / (codes[-1] - codes[-2])
+    if not gain > 0:
+        raise measure.MeasureError("the frequency does not rise with the DAC code")
+    return float(frequencies[-1] + gain * (SEARCH_CODE - codes[-1]))
+
+
+def below_search(frequency, band, target=TARGET):
+    """True where band runs below target at the search code, so the search
+    would have kept the band below it."""
+    return band > 0 and frequency < target
 
 
 def _check_runs(corner, folder, code_run, band, before, f_band, gain, ring, levels, amps, volts,
-                settled=False, step_back=False, tolerance=TOLERANCE):
+                settled=False, step_back=False, step_up=None, tolerance=TOLERANCE, regulators=None):
     """Code runs on band until it is within tolerance of 800 MHz.
 
-    f_band is the band's frequency at the search code. Where it comes from a
-    settled run it joins the secant; otherwise corrections take gain from
-    the first check run and the secant through the last two after it. With
-    step_back the runs stop as soon as the band needs a code above the
-    search code. Returns the last run and its state, and the code estimated
-    for 800 MHz."""
+    f_band is the band's frequency at the search code, and the first run
+    takes no code above the search code. Where f_band comes from a settled
+    run it joins the secant; otherwise corrections take gain from the first
+    check run and the secant through the last two after it. With step_back
+    the runs stop as soon as the band runs below 800 MHz at the search
+    code, and with step_up, the step to the band above, as soon as that
+    band reaches RISE over 800 MHz there. regulators holds the regulator
+    levels already found for a code and load. Returns the last run with its
+    state, the code estimated for 800 MHz and the band's runs."""
+    regulators = {} if regulators is None else regulators
     history = [(SEARCH_CODE, f_band)] if settled else []
-    code = next_code([SEARCH_CODE], [f_band], gain=gain)
+    code = min(next_code([SEARCH_CODE], [f_band], gain=gain), SEARCH_CODE)
     for _ in range(1 + CORRECTIONS):
-        levels = regulator_levels(corner, code, folder, "lock_regulator_b%02d_c%03d" % (band, code),
-                                  amps, volts, levels)
+        key = (code, amps, volts)
+        if key not in regulators:
+            regulators[key] = regulator_levels(corner, code, folder, "lock_regulator_b%02d_c%03d" % (band, code),
+                                               amps, volts, levels)
+        levels = regulators[key]
         run, last = code_run(band, code, levels, ring, gap(band - before)), code
         ring, before = run.ring, band
         if run.amps > 0 and run.volts > 0:
@@ -367,10 +457,12 @@ def _check_runs(corner, folder, code_run, band, before, f_band, gain, ring, leve
         needed = next_code(*zip(*history), gain=gain)
         if abs(run.frequency / TARGET - 1) <= tolerance or needed == code:
             break
-        if step_back and below_search(needed, band):
+        if step_back and below_search(at_search(history, gain), band):
+            break
+        if step_up and at_search(history, gain) / (1 + step_up) >= TARGET * (1 + RISE):
             break
         code = needed
-    return run, last, ring, levels, amps, volts, needed
+    return Checked(run, last, ring, levels, amps, volts, needed, history)
 
 
 def _setup(corner, folder, code_run):
@@ -407,10 +499,11 @@ def mean_start(edges, since, stop, cycles=FIRST_CYCLES):
     return float(min(since, edges[-cycles - 1]))
 
 
-def _lock_point(band, code, run, f_band, levels, ring, amps, volts, step):
-    """The lock point of the last code run, which must lie within ACCEPT of 800 MHz."""
+def _lock_point(band, checked, f_band, step):
+    """The lock point of the band's last code run, which must lie within ACCEPT of 800 MHz."""
+    run = checked.run
     if missed(run.frequency):
         raise measure.MeasureError("band %d at code %d runs at %.1f MHz, not within %.0f %% of %.0f MHz"
-                                   % (band, code, run.frequency / 1e6, 100 * ACCEPT, TARGET / 1e6))
-    point = running.Point(levels, ring, run.frequency, amps, volts, step)
-    return LockPoint(band, code, run.frequency, f_band, point, run.result)
+                                   % (band, checked.code, run.frequency / 1e6, 100 * ACCEPT, TARGET / 1e6))
+    point = running.Point(checked.levels, checked.ring, run.frequency, checked.amps, checked.volts, step)
+    return LockPoint(band, checked.code, run.frequency, f_band, point, run.result)

@@ -254,6 +254,9 @@ def test_regulator_levels_garbled_or_off_fail(monkeypatch):
 
 # ---------------------------------------------------------------- lock point from the plan
 
+PLAN = lockpoint.PLAN["tt"]
+
+
 def fake_window(ring, seen):
     def window(band, code, levels, ring_nodes, wait):
         seen.append((band, code, wait))
@@ -261,28 +264,53 @@ def fake_window(ring, seen):
     return window
 
 
-@pytest.mark.parametrize("base, gain", [(1.0e-9, 0.6e6), (0.95e-9, 0.4e6), (1.05e-9, 0.8e6)])
-def test_find_from_plan_locks_on_the_search_band(monkeypatch, base, gain):
-    ring, seen = Ring(base, gain), []
+def fake_levels(corner, code, folder, name, amps, volts, guide=None):
+    return {"code": code}
+
+
+class PlanRing(Ring):
+    """Ring whose bands follow the tt plan, with band 7 at f7 at the search code."""
+
+    def __init__(self, f7, gain=PLAN.gain):
+        super().__init__(gain=gain)
+        self.f7 = f7
+
+    def frequency(self, band, code):
+        at_search = np.vectorize(lambda b: lockpoint.plan_frequency(self.f7, PLAN, int(b)))(np.asarray(band))
+        return at_search + self.gain * (code - lockpoint.SEARCH_CODE)
+
+
+def search_band(ring):
+    return max(b for b in range(32) if ring.frequency(b, lockpoint.SEARCH_CODE) >= lockpoint.TARGET)
+
+
+def plan_search(monkeypatch, ring, window=True, bias=0.0):
+    seen = []
+    monkeypatch.setattr(lockpoint, "FIRST_BIAS", bias)
     monkeypatch.setattr(lockpoint, "_run", ring.run)
-    monkeypatch.setattr(lockpoint, "regulator_levels",
-                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
-    point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
-    expected = max(b for b in range(32) if ring.frequency(b, lockpoint.SEARCH_CODE) >= lockpoint.TARGET)
-    assert point.band == expected
+    monkeypatch.setattr(lockpoint, "regulator_levels", fake_levels)
+    point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen) if window else None)
+    return point, seen
+
+
+@pytest.mark.parametrize("f7", [770e6, 790e6, 805e6, 835e6, 865e6])
+def test_find_from_plan_locks_on_the_search_band_in_one_window(monkeypatch, f7):
+    ring = PlanRing(f7)
+    point, seen = plan_search(monkeypatch, ring)
+    assert point.band == search_band(ring)
     assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.ACCEPT
+    assert point.code <= lockpoint.SEARCH_CODE
     assert [name for name, _, _ in ring.runs] == ["lock_first"]
-    assert ring.runs[0][1:] == ([lockpoint.PLAN["tt"][0]], lockpoint.PLAN["tt"][2])
-    assert point.result == "window %d" % len(seen) and len(seen) <= 1 + lockpoint.CORRECTIONS
+    assert ring.runs[0][1:] == ([PLAN.band], PLAN.code)
+    assert len(seen) == 1 and point.result == "window 1"
     # the first window waits for the band to move off the planned one
-    assert seen[0][2] == lockpoint.gap(point.band - lockpoint.PLAN["tt"][0])
+    assert seen[0][2] == lockpoint.gap(point.band - PLAN.band)
 
 
 def test_find_from_plan_without_a_plan_takes_the_full_search(monkeypatch):
     ring, seen = Ring(), []
     monkeypatch.setattr(lockpoint, "_run", ring.run)
-    monkeypatch.setattr(lockpoint, "regulator_levels",
-                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
+    monkeypatch.setattr(lockpoint, "regulator_levels", fake_levels)
     corner = Corner()
     corner.process = "sf"
     lockpoint.find_from_plan(corner, "folder", fake_window(ring, seen))
@@ -298,47 +326,19 @@ def test_find_from_plan_fails_where_no_code_reaches_the_target(monkeypatch):
         lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, []))
 
 
-def test_below_search_keeps_the_band_only_at_or_below_the_search_code():
-    code = lockpoint.SEARCH_CODE
-    assert lockpoint.below_search(code + 5, 4) and not lockpoint.below_search(code - 5, 4)
-    assert not lockpoint.below_search(code, 4)
+def test_below_search_keeps_the_band_only_at_or_above_the_target():
+    assert lockpoint.below_search(799.9e6, 4) and not lockpoint.below_search(800.1e6, 4)
+    assert not lockpoint.below_search(800e6, 4)
     # band 0 has no band below it
-    assert not lockpoint.below_search(code + 40, 0)
+    assert not lockpoint.below_search(700e6, 0)
 
 
-class SteepRing(Ring):
-    """Ring whose bands step more than the lock point's band line, so the
-    first pick from the planned band lands one band too slow."""
-
-    def frequency(self, band, code):
-        return 1 / (self.base * (1 + 0.045 * np.asarray(band))) + self.gain * (code - lockpoint.SEARCH_CODE)
-
-
-def test_find_from_plan_steps_back_a_band_that_needs_a_code_above_the_search_code(monkeypatch):
-    ring, seen = SteepRing(0.8407e-9, 0.6e6), []
-    planned = lockpoint.PLAN["tt"][0]
-    expected = max(b for b in range(32) if ring.frequency(b, lockpoint.SEARCH_CODE) >= lockpoint.TARGET)
-    picked = lockpoint.first_band(ring.frequency(planned, lockpoint.SEARCH_CODE), planned)
-    assert picked == expected + 1
-    monkeypatch.setattr(lockpoint, "_run", ring.run)
-    monkeypatch.setattr(lockpoint, "regulator_levels",
-                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
-    point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
-    assert point.band == expected
-    assert point.code <= lockpoint.SEARCH_CODE
-    assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.ACCEPT
-    assert [band for band, _, _ in seen][0] == expected + 1 and seen[-1][0] == expected
-
-
-def test_step_back_stops_on_the_first_run_that_needs_a_code_above_the_search_code(monkeypatch):
-    ring, seen = SteepRing(0.8407e-9, 0.6e6), []
-    expected = max(b for b in range(32) if ring.frequency(b, lockpoint.SEARCH_CODE) >= lockpoint.TARGET)
-    monkeypatch.setattr(lockpoint, "_run", ring.run)
-    monkeypatch.setattr(lockpoint, "regulator_levels",
-                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
-    point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
-    assert [band for band, _, _ in seen].count(expected + 1) == 1
-    assert len(seen) == 2 and point.band == expected
+def test_a_band_a_hair_short_at_the_search_code_gives_way(monkeypatch):
+    # band 6 needs code 272.4, which rounds to the search code itself
+    ring = TableRing({7: 780e6, 6: 799.8e6, 5: 820e6}, gain=PLAN.gain)
+    point, seen = plan_search(monkeypatch, ring)
+    assert [(band, code) for band, code, _ in seen][0] == (6, lockpoint.SEARCH_CODE)
+    assert point.band == 5 == search_band(ring)
 
 
 class TableRing(Ring):
@@ -354,46 +354,161 @@ class TableRing(Ring):
         return at_search + self.gain * (code - lockpoint.SEARCH_CODE)
 
 
-def test_a_run_within_the_tolerance_still_steps_back_a_band(monkeypatch):
-    planned = lockpoint.PLAN["tt"][0]
-    # the plan's step puts band planned + 1 at 803.5 MHz, but it runs at 797 MHz
-    ring, seen = TableRing({planned: 840e6, planned + 1: 797e6}), []
-    monkeypatch.setattr(lockpoint, "_run", ring.run)
-    monkeypatch.setattr(lockpoint, "regulator_levels",
-                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
-    point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
-    assert seen[0][0] == planned + 1
-    assert abs(ring.frequency(planned + 1, seen[0][1]) / lockpoint.TARGET - 1) < lockpoint.ACCEPT
-    # back on the planned band, its own first reading sets the code
-    assert point.band == planned and len(seen) == 2
+def test_a_band_just_short_of_the_target_is_tried_and_gives_way(monkeypatch):
+    # the plan puts band 8 at 799.2 MHz, within the margin, but it runs at 797 MHz
+    ring = TableRing({7: 812e6, 8: 797e6}, gain=PLAN.gain)
+    point, seen = plan_search(monkeypatch, ring)
+    assert [(band, code) for band, code, _ in seen][0] == (8, lockpoint.SEARCH_CODE)
+    assert abs(ring.frequency(8, lockpoint.SEARCH_CODE) / lockpoint.TARGET - 1) < lockpoint.ACCEPT
+    assert point.band == 7 == search_band(ring) and len(seen) == 2
+    # back on band 7, band 8's reading at the search code sets the code
     assert abs(point.frequency / lockpoint.TARGET - 1) < lockpoint.ACCEPT
 
 
-# ---------------------------------------------------------------- the plan's band and first run
+def test_step_back_stops_on_the_first_run_that_needs_a_code_above_the_search_code(monkeypatch):
+    # a 2.8 % slow first window would be corrected on its own band, but it
+    # needs a code above the search code, so the band below follows at once
+    ring = TableRing({7: 840e6, 8: 812e6, 9: 793e6}, gain=PLAN.gain)
+    point, seen = plan_search(monkeypatch, ring, bias=-0.01)
+    assert [band for band, _, _ in seen] == [9, 8]
+    assert point.band == 8 == search_band(ring)
 
-def test_plan_band_takes_the_step_to_the_band_above():
-    # 832 MHz at the search code and a 4 % step put the band above at exactly 800 MHz
-    assert lockpoint.plan_band(831e6, 7, 0.04) == (7, 831e6)
-    band, f = lockpoint.plan_band(833e6, 7, 0.04)
-    assert band == 8 and f == pytest.approx(833e6 / 1.04)
-    # the band line alone puts 821 MHz one band up at 800 MHz
-    assert lockpoint.plan_band(822e6, 7, None)[0] == 8
-    # a slow reading moves down the band line, whatever the step
-    assert lockpoint.plan_band(790e6, 7, 0.04)[0] == lockpoint.plan_band(790e6, 7, None)[0] == 6
-    assert lockpoint.plan_band(790e6, 7, 0.04)[1] == pytest.approx(790e6 * (1 + 0.032 * 7) / (1 + 0.032 * 6))
+
+def test_a_reading_taken_too_slow_steps_up_to_the_band_that_reaches_the_target(monkeypatch):
+    # the first run is taken 2 % low, so the plan picks band 6 where band 7 is the search band
+    ring = PlanRing(806e6)
+    point, seen = plan_search(monkeypatch, ring, bias=0.02)
+    assert [band for band, _, _ in seen] == [6, 7]
+    assert point.band == 7 == search_band(ring)
+    assert abs(point.frequency / lockpoint.TARGET - 1) < lockpoint.ACCEPT
+
+
+def test_a_step_up_that_falls_short_returns_to_the_band_below(monkeypatch):
+    # band 6 reads as if band 7 reached 805 MHz, but band 7 runs at 799 MHz
+    ring = TableRing({6: 825e6, 7: 799e6}, gain=PLAN.gain)
+    point, seen = plan_search(monkeypatch, ring, bias=0.01)
+    assert [band for band, _, _ in seen][:2] == [6, 7]
+    assert point.band == 6 == search_band(ring)
+    # band 6's first window was left 1.8 % fast for the step up, so it is corrected
+    assert len(seen) == 3 and seen[2][0] == 6 and point.result == "window 3"
+    assert abs(point.frequency / lockpoint.TARGET - 1) < lockpoint.ACCEPT
+
+
+def test_a_step_up_that_falls_short_keeps_the_band_below_within_its_limit(monkeypatch):
+    ring = TableRing({6: 822.5e6, 7: 799.5e6}, gain=PLAN.gain)
+    point, seen = plan_search(monkeypatch, ring, bias=0.005)
+    assert [band for band, _, _ in seen] == [6, 7]
+    # band 6's own window stands, without a run of its own again
+    assert point.band == 6 and point.result == "window 1"
+
+
+def test_a_ring_far_above_its_reading_steps_up_several_bands_at_once(monkeypatch):
+    # the first run is taken 5 % low, so the plan picks band 5 where band 7 is the search band
+    ring = PlanRing(806e6)
+    point, seen = plan_search(monkeypatch, ring, bias=0.05)
+    assert [band for band, _, _ in seen] == [5, 7]
+    assert point.band == 7 == search_band(ring)
+    assert abs(point.frequency / lockpoint.TARGET - 1) < lockpoint.ACCEPT
+
+
+def test_a_ring_far_below_its_reading_steps_down_several_bands_at_once(monkeypatch):
+    ring = PlanRing(806e6)
+    point, seen = plan_search(monkeypatch, ring, bias=-0.05)
+    assert seen[0][0] == 9 and seen[1][0] == 7 and len(seen) == 2
+    assert point.band == 7 == search_band(ring)
+
+
+def test_no_band_reaching_the_target_at_band_0_fails(monkeypatch):
+    ring = PlanRing(500e6)
+    with pytest.raises(MeasureError):
+        plan_search(monkeypatch, ring)
+
+
+def test_repeated_code_and_load_take_the_regulator_levels_found_before(monkeypatch):
+    calls = []
+
+    def levels(corner, code, folder, name, amps, volts, guide=None):
+        calls.append(code)
+        return {"code": code}
+
+    ring, seen = PlanRing(805e6), []
+    monkeypatch.setattr(lockpoint, "regulator_levels", levels)
+    found = {(262, 4e-3, 1.4): {"code": "earlier"}}
+    checked = lockpoint._check_runs(Corner(), "folder", fake_window(ring, seen), 7, 7, 805.6e6, PLAN.gain,
+                                    {}, {}, 4e-3, 1.4, regulators=found)
+    assert seen[0][1] == 262 and calls == [] and checked.levels == {"code": "earlier"}
+    lockpoint._check_runs(Corner(), "folder", fake_window(ring, seen), 7, 7, 805.6e6, PLAN.gain,
+                          {}, {}, 4e-3, 1.5, regulators=found)
+    assert calls == [262] and (262, 4e-3, 1.5) in found
+
+
+# ---------------------------------------------------------------- the plan's bands
+
+def test_plan_frequency_takes_the_step_above_the_planned_band():
+    assert lockpoint.plan_frequency(820e6, PLAN, PLAN.band) == pytest.approx(820e6)
+    assert lockpoint.plan_frequency(820e6, PLAN, 8) == pytest.approx(820e6 / 1.016)
+    above = lockpoint.plan_frequency(820e6, PLAN, 9)
+    assert above == pytest.approx(820e6 / 1.016 * (1 + 0.029 * 8) / (1 + 0.029 * 9))
+    assert lockpoint.plan_frequency(820e6, PLAN, 5) == pytest.approx(820e6 * (1 + 0.029 * 7) / (1 + 0.029 * 5))
+
+
+def test_band_step_is_the_plan_step_at_the_planned_band_only():
+    assert lockpoint.band_step(PLAN, 7) == pytest.approx(0.016)
+    assert lockpoint.band_step(PLAN, 6) == pytest.approx(0.029 / (1 + 0.029 * 6))
+    assert lockpoint.band_step(PLAN, 8) == pytest.approx(0.029 / (1 + 0.029 * 8))
+
+
+def test_plan_band_known_and_within_its_margin():
+    # 816 MHz puts band 8 at 803.1 MHz, 812 MHz at 799.2 MHz within the margin, 810 MHz not
+    assert lockpoint.plan_band(816e6, PLAN) == 8
+    assert lockpoint.plan_band(812e6, PLAN) == 8
+    assert lockpoint.plan_band(810e6, PLAN) == 7
+    assert lockpoint.plan_band(810e6, PLAN, margin=0.0) == 7
+    assert lockpoint.plan_band(812e6, PLAN, margin=0.0) == 7
+    # a slow reading moves down the band line, a fast one up it
+    assert lockpoint.plan_band(790e6, PLAN) == 6
+    assert lockpoint.plan_band(2 * 790e6, PLAN) > 20
+
+
+def test_plan_band_from_another_band_and_within_given_bands():
+    # band 5 at 850 MHz puts band 7 at 808.3 MHz
+    assert lockpoint.plan_band(850e6, PLAN, band=5) == 7
+    assert lockpoint.plan_band(850e6, PLAN, band=5, bands=range(5)) == 4
+    assert lockpoint.band_frequency_from(850e6, PLAN, 5, 7) == pytest.approx(850e6 * 1.145 / 1.203)
+    with pytest.raises(MeasureError):
+        lockpoint.plan_band(700e6, PLAN, band=5, bands=range(6, 32))
 
 
 def test_plan_band_garbled_input_fails():
-    for f, step in ((0.0, 0.04), (np.nan, 0.04), (833e6, -0.04), (833e6, 0.0)):
+    for f in (0.0, np.nan, -800e6):
         with pytest.raises(MeasureError):
-            lockpoint.plan_band(f, 7, step)
+            lockpoint.plan_band(f, PLAN)
+    with pytest.raises(MeasureError):
+        lockpoint.plan_band(820e6, PLAN._replace(step=0.0))
 
+
+def test_at_search_known():
+    # one run takes the gain, two the secant through them
+    assert lockpoint.at_search([(262, 795e6)], 0.5e6) == pytest.approx(800e6)
+    assert lockpoint.at_search([(252, 790e6), (262, 796e6)], 0.5e6) == pytest.approx(802e6)
+    assert lockpoint.at_search([(262, 796e6), (252, 790e6)], 0.5e6) == pytest.approx(802e6)
+    assert lockpoint.at_search([(282, 805e6)], 0.5e6) == pytest.approx(800e6)
+
+
+@pytest.mark.parametrize("history, gain", [([], 0.5e6), ([(262, np.nan)], 0.5e6), ([(262, 795e6)], -0.5e6),
+                                           ([(262, 795e6), (262, 796e6)], 0.5e6),
+                                           ([(252, 796e6), (262, 790e6)], 0.5e6)])
+def test_at_search_garbled_fails(history, gain):
+    with pytest.raises(MeasureError):
+        lockpoint.at_search(history, gain)
+
+
+# ---------------------------------------------------------------- load runs of the plan
 
 def test_first_run_on_target_still_takes_one_check_run(monkeypatch):
-    planned, gain, code, step_up = lockpoint.PLAN["tt"]
     # the first run reads 800 MHz once its bias is taken off
     reading = 800e6 * (1 + lockpoint.FIRST_BIAS)
-    ring = TableRing({planned: reading + gain * (lockpoint.SEARCH_CODE - code)}, gain=gain)
+    ring = TableRing({PLAN.band: reading + PLAN.gain * (lockpoint.SEARCH_CODE - PLAN.code)}, gain=PLAN.gain)
     operating = []
 
     def levels(corner, code, folder, name, amps, volts, guide=None):
@@ -404,19 +519,17 @@ def test_first_run_on_target_still_takes_one_check_run(monkeypatch):
     monkeypatch.setattr(lockpoint, "regulator_levels", levels)
     point = lockpoint.find_from_plan(Corner(), "folder")
     assert [name for name, _, _ in ring.runs] == ["lock_first", "lock_code%03d" % point.code]
-    assert point.band == planned and abs(point.code - code) <= 1
+    assert point.band == PLAN.band and abs(point.code - PLAN.code) <= 1
     # the check run's operating point takes the first run's own load
     assert len(operating) == 2 and operating[1][1:] == pytest.approx((4e-3, 1.4))
 
 
 @pytest.mark.parametrize("offset", [+0.006, -0.006])
 def test_first_run_off_by_more_than_its_limit_takes_a_check_run(monkeypatch, offset):
-    planned, gain, code, step_up = lockpoint.PLAN["tt"]
     reading = 800e6 * (1 + lockpoint.FIRST_BIAS) * (1 + offset)
-    ring = TableRing({planned: reading + gain * (lockpoint.SEARCH_CODE - code)}, gain=gain)
+    ring = TableRing({PLAN.band: reading + PLAN.gain * (lockpoint.SEARCH_CODE - PLAN.code)}, gain=PLAN.gain)
     monkeypatch.setattr(lockpoint, "_run", ring.run)
-    monkeypatch.setattr(lockpoint, "regulator_levels",
-                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
+    monkeypatch.setattr(lockpoint, "regulator_levels", fake_levels)
     point = lockpoint.find_from_plan(Corner(), "folder")
     assert [name for name, _, _ in ring.runs][0] == "lock_first" and len(ring.runs) >= 2
     assert ring.runs[1][0].startswith("lock_code")
@@ -424,36 +537,25 @@ def test_first_run_off_by_more_than_its_limit_takes_a_check_run(monkeypatch, off
 
 
 def test_slow_planned_band_gives_way_to_the_band_below(monkeypatch):
-    planned, gain, code, step_up = lockpoint.PLAN["tt"]
     # below 800 MHz at the search code, so the search goes on to the band below
-    ring = TableRing({planned: 797e6, planned - 1: 820e6}, gain=gain)
-    monkeypatch.setattr(lockpoint, "_run", ring.run)
-    monkeypatch.setattr(lockpoint, "regulator_levels",
-                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
-    point = lockpoint.find_from_plan(Corner(), "folder")
-    assert point.band == planned - 1 and len(ring.runs) >= 2
+    ring = TableRing({PLAN.band: 797e6, PLAN.band - 1: 820e6}, gain=PLAN.gain)
+    point, _ = plan_search(monkeypatch, ring, window=False)
+    assert point.band == PLAN.band - 1 and len(ring.runs) >= 2
     assert abs(ring.frequency(point.band, point.code) / lockpoint.TARGET - 1) < lockpoint.TOLERANCE
 
 
 def test_load_runs_come_closer_than_the_benchs_own_check_runs(monkeypatch):
-    planned, gain, code, step_up = lockpoint.PLAN["tt"]
-    monkeypatch.setattr(lockpoint, "FIRST_BIAS", 0.0)
     # a flat ring puts the first check run 0.58 % fast
-    table = {planned: 805.6e6 + 0.1e6 * (lockpoint.SEARCH_CODE - code)}
-    monkeypatch.setattr(lockpoint, "regulator_levels",
-                        lambda corner, code, folder, name, amps, volts, guide=None: {"code": code})
-
+    table = {PLAN.band: 805.6e6 + 0.1e6 * (lockpoint.SEARCH_CODE - PLAN.code), PLAN.band + 1: 780e6}
     ring = TableRing(table, gain=0.1e6)
-    monkeypatch.setattr(lockpoint, "_run", ring.run)
-    point = lockpoint.find_from_plan(Corner(), "folder")
+    point, _ = plan_search(monkeypatch, ring, window=False)
     checks = [name for name, _, _ in ring.runs][1:]
     assert len(checks) == 2
-    assert abs(ring.frequency(planned, int(checks[0][-3:])) / lockpoint.TARGET - 1) > lockpoint.TOLERANCE
+    assert abs(ring.frequency(PLAN.band, int(checks[0][-3:])) / lockpoint.TARGET - 1) > lockpoint.TOLERANCE
     assert abs(point.frequency / lockpoint.TARGET - 1) <= lockpoint.TOLERANCE
 
-    ring, seen = TableRing(table, gain=0.1e6), []
-    monkeypatch.setattr(lockpoint, "_run", ring.run)
-    point = lockpoint.find_from_plan(Corner(), "folder", fake_window(ring, seen))
+    ring = TableRing(table, gain=0.1e6)
+    point, seen = plan_search(monkeypatch, ring)
     assert len(seen) == 1 and abs(point.frequency / lockpoint.TARGET - 1) <= lockpoint.ACCEPT
 
 
