@@ -46,9 +46,10 @@ STEPS = 50
 # frequency), and the band line's slope for the other bands (period a band
 # adds, as a share of band 0's). At tt the trim tabs leave the step across
 # the carry from band 7 to band 8 at 1.5 to 1.7 %, against 2.4 to 2.7 % for
-# the bands around it. tt starts at code 268, where band 7 reaches 800 MHz.
-# ss and ff start at 264, above the DAC's carry at 256, because a reading
-# moved across the carry to the search code comes out up to 0.5 % fast.
+# the bands around it. tt and ss start at the code that puts the planned
+# band at 800 MHz. ff starts on band 10 at 264 instead, where band 10 misses
+# 800 MHz at the search code by only 0.5 %, because a reading taken below the
+# DAC's carry at 256 could move it across.
 class Plan(NamedTuple):
     band: int
     gain: float
@@ -59,7 +60,7 @@ class Plan(NamedTuple):
 
 PLAN = {
     "tt": Plan(7,  0.56e6, 268, 0.016, 0.029),
-    "ss": Plan(3,  0.45e6, 264, 0.029, 0.033),
+    "ss": Plan(3,  0.45e6, 250, 0.029, 0.033),
     "ff": Plan(10, 0.72e6, 264, 0.023, 0.032),
 }
 
