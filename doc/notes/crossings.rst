@@ -643,3 +643,150 @@ only downwards. The figures above are thus those of a ring at 800 MHz on
 band 1, which may not be the band that the loop locks on at this crossing.
 The same holds for the spacing samples, whose codes lie 43 to 54 below
 the search code.
+
+14 Lock point on the trimmed bank
+---------------------------------
+
+The lock point's plan (ring notes, sections 9 and 12) was set before the
+trim tabs of the low bits, and it put the step from band 7 to band 8 at
+the search code at 4.0 % at tt. The tabs leave that step at 1.5 to 1.7 %,
+so the plan misjudged which band holds 800 MHz. That cost second windows,
+and it left samples below the band that the search keeps, because the
+check runs only stepped downwards.
+
+14.1 Plan
+~~~~~~~~~
+
+Each process now has the plan of the next table. The step is that from the
+planned band to the band above at the search code, and the band line,
+whose slope is the period that a band adds as a share of band 0's, gives
+every other band.
+
+=======  =====  =====  =================  ==========  =========
+process  band   code   gain (MHz a code)  step        band line
+=======  =====  =====  =================  ==========  =========
+tt       7      268    0.56               1.6 %       0.029
+ss       3      250    0.45               2.9 %       0.033
+ff       10     264    0.72               2.3 %       0.032
+=======  =====  =====  =================  ==========  =========
+
+The figures come from the tuning bench's own table in the clean-clone run
+of 1137184 (extracted ring) and from the spacing windows of that run. At tt
+band 7 reaches 800 MHz at code 268, the DAC gain is 0.561 MHz a code, the
+step from band 7 to band 8 is 1.53 % at code 0 and 1.68 % at code 511, and
+the period line through bands 2 to 12 has a slope of 0.0296 at code 511.
+The windows of samples 4, 11 and 16 put the same step at 1.5 to 1.65 %,
+and the windows of all 30 samples put bands 3 to 9 within 0.3 % of a line
+of slope 0.029 through band 7. At ss band 3 reaches 800 MHz near code 250
+and steps by 2.9 % to band 4. At ff band 10 misses 800 MHz at the search
+code by 0.5 %, and a slope of 0.032 gives the 2.5 % step from band 9 to
+band 10 of the table, where the ring locks.
+
+At ff the first run stays at code 264, above the DAC's carry at 256,
+because a reading moved across the carry to the search code can come out
+up to 0.5 % fast, which would carry band 10 over 800 MHz. At ss, 8 of 30
+samples took a second window, each on a band estimated within 0.11 % of
+800 MHz at the search code that then ran up to 0.6 % below its estimate.
+A first run at code 264 at ss gave 9 such samples (f 797.04 to
+804.23 MHz, worst 5.703 ps, 10.0 minutes at a first run of 5.12 s), so ss
+stays at code 250.
+
+14.2 Band and code
+~~~~~~~~~~~~~~~~~~
+
+The first run (8 ns from the held ring, read 0.4 % low) estimates the
+planned band at the search code, and the plan gives every other band
+there. The first window goes to the highest band that the plan puts no
+more than 0.25 % below 800 MHz, at the code that the gain gives for
+800 MHz and never above the search code. A band whose own window, through
+the gain or the secant of its runs, puts it below 800 MHz at the search
+code gives way to a lower band. A window that puts the band above at
+least 0.3 % over 800 MHz moves the lock point up to the highest band that
+reaches it. The 0.3 % covers the DAC's carry, below which a window reads
+the search code fast. Every sample prints its band at the search code
+and the estimate of the band above, as in this line of sample 18:
+
+``lock point: band 7 at code 270 800.15 MHz, at the search code band 7 801.3 MHz and band 8 788.6 MHz``
+
+A regulator operating point at a code and load that the sample has
+already solved is taken from that run. No deck of the clean-clone run of
+1137184 repeated another deck of its sample (the decks were compared
+without their title lines), so this spares a deck only where a band
+change lands on a code already run.
+
+14.3 Results
+~~~~~~~~~~~~
+
+The spacing bench was run with ``signoff sim -j 2`` and MODEL_JOBS=2, 30
+samples, extracted ring. The run of 60f644a repeated the clean-clone run
+of 1137184 in every figure of every sample. The CPU is the sum over the
+samples as each printed it. The machine carried other simulations in
+every run, and the 8 ns first run, a deck that no change touched, shows
+the load. The next table gives the runs.
+
+==========  ======  ===========  =======  ========  =============  ==================  =========  =========
+commit      corner  two windows  windows  bands     f (MHz)        phase_spacing (ps)  first run  CPU (min)
+==========  ======  ===========  =======  ========  =============  ==================  =========  =========
+60f644a     tt      12           42       3 to 9    794.13-803.33  5.376 (sample 26)   5.91 s     11.6
+9bf5e7f     tt      2            32       3 to 11   798.47-804.92  5.194 (sample 8)    5.74 s     10.0
+83dc3af     ff      14           45       3 to 15   792.99-807.00  5.907 (sample 26)   10.62 s    22.2
+83dc3af     ss      8            38       1 to 4    797.48-804.43  5.695 (sample 8)    5.26 s     9.9
+==========  ======  ===========  =======  ========  =============  ==================  =========  =========
+
+The first-run column is the mean CPU of that deck in the run, which shows
+the machine's load. At tt the run of 83dc3af before the last change at ss
+gave the same figures in every sample with 8.0 minutes of CPU at a first
+run of 4.50 s. The tt, power and supply runs were made on 9bf5e7f, whose
+plan differs from that of 4133115 only at ss.
+
+At tt eleven samples moved up to the band that the search keeps, ten by
+one band (samples 1, 4, 6, 7, 11, 16, 20, 24, 26 and 27) and sample 8 by
+two, from band 9 at code 199 to band 11 at code 267. The figures of these
+samples moved by -0.63 to +0.05 ps, and those of the 19 samples on the
+same band by up to 0.27 ps, because every window now starts from a first
+run at code 268. The worst sample is now sample 8 at 5.194 ps, within the
+10 ps row. Sample 23 was sent to band 8 within the margin and gave way,
+and sample 15's band 6 ran at 799.7 MHz at the search code and gave way.
+
+At ff the ring of a sample ranges over bands 3 to 15, and the band line
+does not hold the carries from band 7 to band 8 (1.07 %) and from band 11
+to band 12 (1.69 %) of the table, so 14 samples took a second window and
+one a third. The clean-clone run of 1137184 ran the spacing bench at tt
+only, so ss and ff have no run before the change.
+
+The power bench on 9bf5e7f at tt locked on band 7 at code 266 (800.13 MHz
+in its window), where the clean-clone run of 1137184 locked on band 7 at
+code 263 (797.67 MHz). Its total rose from 12.342 to 12.438 mW, of which
+0.032 mW is the counter (0.001 mW before). It draws about 48 µA from the
+start to 2 ns and settles to 0.6 µA after 8 ns, so its own start from the
+operating point differs at this code. That start was not looked into. The power row allows 22 mW.
+
+The supply bench on 9bf5e7f at tt (``signoff sim -j 2``, MODEL_JOBS=2)
+locked on band 7 at code 266, where its runs on e3d0b40 and 31397a0
+locked on band 7 at code 263, and its quiet twin ran at 801.10 MHz against
+799.25 MHz. It gave 9.758, 10.543 and 1.725 ps for the whole rail, the
+regulator rail and the buffer rail, against 9.242, 10.097 and 1.749 ps
+(Regulator, DAC and reference notes, section 26), and took 7.1 minutes of
+CPU and 3.9 minutes of wall time. The whole rail stays within its 10 ps
+and the regulator rail misses its 5 ps, as before. The two vddr runs rose
+by about 0.5 ps, which is as much as the start of the record alone moves
+them (same section), so this run cannot tell how much of the rise follows
+the code.
+
+14.4 Levers not kept
+~~~~~~~~~~~~~~~~~~~~
+
+The first run was tried with the bias and DAC held as sources at the
+levels of its operating point, which took its deck from 4.50 to 2.84 s.
+The reading then moved against the windows, so 5 samples took a second
+window, samples 7 and 25 moved down a band, and the 30 samples took
+8.4 minutes of CPU against 8.0. It was withdrawn.
+
+The aim of 6 CPU minutes for the 30 samples is not met. After the change
+a sample at tt runs four decks, of which the window costs about half and
+the first run more than a quarter. 27 of the 32 windows follow a band
+change, so they wait 4 to 10 ns before their four cycles. The 3 to 4 s of
+parsing and subcircuit expansion in each of the two chain decks, and the
+gmin stepping of the first regulator operating point in every sample,
+remain. Under the same load the 30
+samples fell from 11.6 to 10.0 minutes.
