@@ -76,7 +76,7 @@ figures whatever the order in which its parallel runs end (ring notes,
 section 13).
 
 The table gives each row's worst figure over tt, ss and ff, with the corner
-in brackets. Every figure comes from the clean-clone run of 82ae5dc with an
+in brackets. Every figure comes from the clean-clone run of 677897c with an
 empty home folder (`.ci/run` on 8 cores). "Extracted" means the extracted
 ring with the other blocks as schematics.
 
@@ -86,28 +86,28 @@ ring with the other blocks as schematics.
 | highest frequency, band 0 at code 511 | ≥ 800 MHz | 1003.0 MHz (ss) | extracted, tuning bench | met |
 | adjacent band overlap | ≥ 0.25 band | 0.89 (ss) | extracted, tuning bench | met |
 | DAC gain at 800 MHz | ≤ 0.8 MHz a code | 0.720 (ff) | extracted, tuning bench | met |
-| band margin at the search code | ≥ 2 bands | 3.39 (ss) | extracted, tuning bench | met |
+| band margin at the search code | ≥ 2 bands | 3.38 (ss) | extracted, tuning bench | met |
 | drift margin in lock, -40 to 125 °C | ≥ 0.1 window | 0.401 (ss) | extracted, tuning bench | met |
 | ring start from vreg = 0 | ≤ 200 ns | 171.8 ns (ss) | extracted, start-up bench | met |
 | ring start at ss and -40 °C | ≤ 200 ns | 175.1 ns | extracted, start-up bench | met |
 | ring alone at band 0 and the window top | ≥ 840 MHz | 1061 MHz (ss) | extracted, ring configuration | met |
-| count errors at bands 1, 16 and 31 | 0 | 0 (capture 2.0 to 6.4 ns) | extracted, counter bench | met |
-| lock time, adaptive dwell | ≤ 2 µs | 1.58 µs (ff) | model | met |
-| lock time, fixed dwell | ≤ 4 µs | 2.12 µs (ff) | model | met |
+| count errors at bands 1, 16 and 31 | 0 | 0 (capture 2.0 to 6.5 ns) | extracted, counter bench | met |
+| lock time, adaptive dwell | ≤ 2 µs | 1.63 µs (ff) | model | met |
+| lock time, fixed dwell | ≤ 4 µs | 2.11 µs (ff) | model | met |
 | band disagreements between modes | 0 | 0 | model | met |
 | range flag misses | 0 | 0 | model | met |
-| search error over acquisition window | ≤ 1 | 0.532 (ff) | model | met |
-| loop bandwidth | 2 to 4 MHz | 2.09 (tt) to 3.59 (ss) | model | met |
+| search error over acquisition window | ≤ 1 | 0.541 (ff) | model | met |
+| loop bandwidth | 2 to 4 MHz | 2.49 (tt) to 3.85 (ss) | model | met |
 | integrated jitter at 800 MHz | ≤ 15 ps | 23.5 ps (ff) | model estimate, noise budget | unmet |
 | regulator chain's jitter | ≤ 7.5 ps | 22.1 ps (ff) | model estimate, noise budget | unmet |
-| supply-induced jitter | ≤ 10 ps pp | 15.6 ps (ff), 9.3 at tt | extracted, supply bench | unmet |
+| supply-induced jitter | ≤ 10 ps pp | 15.6 ps (ff), 9.76 at tt | extracted, supply bench | unmet |
 | the same tone on the regulator rail alone | ≤ 5 ps pp | 17.2 ps (ff) | extracted, supply bench | unmet |
-| the same tone on the buffer rail alone | ≤ 3 ps pp | 1.89 ps (ss) | extracted, supply bench | met |
+| the same tone on the buffer rail alone | ≤ 3 ps pp | 1.92 ps (ss) | extracted, supply bench | met |
 | DAC carry glitch | ≤ 1 code | 18.0 codes (ff) | schematic, DAC bench | unmet |
-| adjacent phase spacing, 30 samples | ≤ 10 ps | 5.38 ps, 30 of 30 within 10 ps (tt) | extracted, spacing bench | met |
-| power at 800 MHz | ≤ 22 mW | 12.34 mW at 797.7 MHz (tt), analog blocks | extracted, power bench | met |
+| adjacent phase spacing, 30 samples | ≤ 10 ps | 5.19 ps, 30 of 30 within 10 ps (tt) | extracted, spacing bench | met |
+| power at 800 MHz | ≤ 22 mW | 12.44 mW at 800.1 MHz, band 7 and code 266 (tt), analog blocks | extracted, power bench | met |
 | closed loop on transistors | locked, TDC error within ±1 | locked at every corner, peak error 1 | extracted with the logic co-simulated, loop bench | met |
-| model against transistors | ≤ 20 % | 14.3 % (tt, a lower bound), 2.9 % (ss), 24.4 % (ff); 30.8 % at ss in the run of 82ae5dc | model and extracted, loop bench | unmet |
+| model against transistors | ≤ 20 % | 12.4 % (tt, a lower bound), 25.8 % (ss), 25.0 % (ff); 2.9 % at ss in the run of 1137184 | model and extracted, loop bench | unmet |
 | logic bench failures | 0 | 0 of 28 cases | logic with model | met |
 | unknown outputs after reset | 0 | 0 | Icarus | met |
 | setup and hold slack, routing | ≥ 0, 0 | no flow yet | flow | not built |
@@ -158,33 +158,41 @@ capacitance is least (ring notes, section 8.1).
 
 ### 2.2 Run time
 
-The clean-clone run of 1137184 took 30 minutes on 8 cores and 181.6
+The clean-clone run of 677897c took 32 minutes on 8 cores and 170.2
 core-minutes of CPU, which `.ci/run` prints, within the limit of 200 but over
-the aim of 150 (203.6 in the run of 82ae5dc and 291.8 in that of 48201cb, on
-the same code for every bench but the load of the machine). The table gives
-the CPU of each bench in the run of 1137184, summed over its corners and
-samples, and its longest run's wall time, as each bench printed them. Under
-the run's load every ngspice process runs slower than alone.
+the aim of 150 (181.6 in the run of 1137184, 203.6 in that of 82ae5dc and
+291.8 in that of 48201cb). The table gives the CPU of each bench in the run
+of 677897c, summed over its corners and samples, and its longest run's wall
+time, as each bench printed them. Under the run's load every ngspice process
+runs slower than alone, by 1.2 to 1.6 times in the benches measured both
+ways.
 
 | Bench | CPU (core-minutes) | Longest run (minutes) | Half of its limit | Runs |
 |---|---|---|---|---|
-| loop | 35.3 | 10.4 | 11 | 3 |
-| supply | 33.1 | 10.1 | 22.5 | 3 |
-| model | 31.0 | 8.2 | 22.5 | 3 |
-| tuning | 25.5 | 10.0 | 22.5 | 3 |
-| counter | 21.8 | 11.5 | 22.5 | 3 |
-| dac_linearity | 11.0 | 8.1 (ff) | 22.5 | 4 |
-| spacing | 10.3 | 1.0 | 10 | 30 samples at tt |
-| startup | 5.9 | 2.6 | 15 | 4 |
-| sampler | 2.6 | 0.9 | 15 | 3 |
-| regulator | 1.0 | 0.4 | 22.5 | 4 |
-| power | 0.5 | 0.7 | 22.5 | 1 |
+| loop | 44.1 | 12.3 (ff) | 11 | 3 |
+| supply | 31.3 | 9.6 | 22.5 | 3 |
+| model | 27.6 | 6.3 | 22.5 | 3 |
+| tuning | 24.4 | 7.7 | 22.5 | 3 |
+| counter | 15.4 | 10.4 | 22.5 | 3 |
+| spacing | 11.5 | 0.9 | 10 | 30 samples at tt |
+| startup | 5.2 | 2.1 | 15 | 4 |
+| dac_linearity | 3.1 | 1.4 | 22.5 | 4 |
+| sampler | 1.6 | 0.6 | 15 | 3 |
+| regulator | 1.3 | 0.4 | 22.5 | 4 |
+| power | 0.5 | 0.8 | 22.5 | 1 |
 
 Most of the saving came from fewer ngspice runs, since every run pays about
-11 ms a kit transistor to expand the models before its first time point, and
-from operating points that converge without gmin stepping. The loop bench's
-lock and step runs hold about 320 ns of the whole transistor deck, which
-bounds it near 6 CPU minutes a corner. The aim stands in `signoff/pending`.
+11 ms a kit transistor to expand the models before its first time point,
+and from operating points that converge without gmin stepping: the DAC
+sweep now runs all 512 codes in one deck from settled bit inverters
+(regulator notes, section 25), the counter's three counted runs share one
+process (clock notes, section 9), and the lock point's plan follows the
+trimmed bank, so 2 of 30 spacing samples need a second window where 12 did
+(crossing notes, section 14). The loop bench's lock and step runs hold about
+350 ns of the whole transistor deck, and in this run they took 17 to 28 CPU
+minutes a simulated microsecond against 18 to 20 in the run of 1137184; at
+ff the bench took 12.3 minutes of wall time, over half of its 22. Both
+misses stand in `signoff/pending`.
 
 ## 3 Getting started
 
