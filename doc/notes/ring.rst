@@ -1945,3 +1945,29 @@ chain, which section 10.4 shows to carry the start's residue, and the
 fixed first load moves that residue. The cause stays the one of section
 10.6, the open bank plates, which settle through their pull-ups for longer
 than a chain's first window and after a step that opens them.
+
+14 Operating points at ff
+-------------------------
+
+At ff (1.89 V, −40 °C) every operating point of a running start falls to
+gmin stepping, in the first load run, in both points of the second and in
+the chain that follows. Node sets at levels the deck knows before it runs
+were tried on 7a9add9: six regulator nodes that sit at a rail whenever the
+regulator runs (``xldo.enb``, ``asg``, ``asx``, ``tsw`` and ``cssw`` at 0 V,
+``asp`` at vdd) and the held ring's pattern in the closing point. They
+brought the second run's opening point from 546 to 190 Newton iterations,
+its closing point from 507 to 10 and the chain from 305 to 178, with the
+solution within 4.3 µV of the gmin-stepped one. The tuning bench at ff ran
+10 of its 30 decks with gmin stepping where it ran 20, and every figure
+kept its side of its limit.
+
+The first load run still needs gmin stepping. It converges directly only
+with vrefhi, vreflo and vreg within about 2 % of their solution, which no
+rule of the start's own band, code and corner gives (section 13.1).
+
+The saving was about 2 s a start, some 10 s a bench, below what the
+machine's load moves between runs. The same change moved the model bench's
+bandwidth at tt from 2.485 to 2.113 MHz (2 MHz floor) through the fit's
+sensitivity to the sweep's first bands (section 13.1), so it was not taken
+into the design, and the bandwidth's margin at tt stays to be widened
+where the loop's gains are next re-set.
