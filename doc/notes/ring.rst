@@ -1718,6 +1718,9 @@ lock points now lie from 792.6 to 806.6 MHz, where they lay from 797.6 to
 The withdrawal of the first run as a lock point leaves the spacing bench
 unchanged, because it always ran its window as a check run.
 
+The plan's band step and codes were later brought to the trimmed bank
+(crossing notes, section 14).
+
 13 Start order and tuning cost
 ------------------------------
 
