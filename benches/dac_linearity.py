@@ -4,7 +4,6 @@
 
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -126,15 +125,6 @@ def sweep_deck(corner, state, codes, path):
     return deck
 
 
-def gmin_steps(log, notes):
-    """Operating points that fell back to gmin stepping, from the log and
-    the solver's notes, which ngspice writes to stderr."""
-    notes = Path(notes)
-    if not notes.is_file():
-        raise spice.SimError("missing solver notes %s" % notes)
-    return (log + notes.read_text(errors="replace")).count("Starting dynamic gmin stepping")
-
-
 def anchor_state(corner):
     """Bias and regulator node voltages at ANCHOR, from a cold operating point."""
     states_path = corner.dir / "states.log"
@@ -150,7 +140,7 @@ def sweep(corner, state, path):
     one deck started from the anchor's state."""
     log = spice.run(sweep_deck(corner, state, list(range(CODES)), path), "sweep", corner.dir)
     print("%d of %d operating points fell back to gmin stepping"
-          % (gmin_steps(log, corner.dir / "sweep.err"), CODES))
+          % (spice.gmin_steps(log, corner.dir / "sweep.err"), CODES))
     return read_levels(path)
 
 

@@ -107,6 +107,15 @@ def printed(log, name):
     raise SimError("ngspice printed no value of %s" % name)
 
 
+def gmin_steps(log, notes):
+    """Operating points that fell back to gmin stepping, from the log and
+    the solver's notes, which ngspice writes to stderr."""
+    notes = Path(notes)
+    if not notes.is_file():
+        raise SimError("missing solver notes %s" % notes)
+    return (log + notes.read_text(errors="replace")).count("Starting dynamic gmin stepping")
+
+
 def figure(name, value, fmt="%.6g"):
     """Print one figure in the form that signoff reads."""
     if value is None or not np.isfinite(value):

@@ -5,7 +5,6 @@
 import sys
 import threading
 import time
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -116,33 +115,31 @@ def boot_writes(band, code, values):
 
 # ---------------------------------------------------------------- transistor records
 
-def transient_cost(log):
-    """(CPU seconds, time points) of the transient from ngspice's rusage lines."""
+def rusage(log, keys):
+    """Text of each of ngspice's rusage lines named in keys."""
     found = {}
     for line in log.splitlines():
-        for key in ("Transient analysis time", "Transient timepoints"):
+        for key in keys:
             if line.strip().startswith(key) and "=" in line:
-                found[key] = float(line.split("=")[1])
-    if len(found) != 2:
-        raise spice.SimError("ngspice printed no transient time and points")
-    return found["Transient analysis time"], int(found["Transient timepoints"])
+                found[key] = line.split("=")[1].strip()
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise spice.SimError("ngspice printed no %s" % ", ".join(missing))
+    return found
+
+
+def transient_cost(log):
+    """(CPU seconds, time points) of the transient from ngspice's rusage lines."""
+    found = rusage(log, ("Transient analysis time", "Transient timepoints"))
+    return float(found["Transient analysis time"]), int(float(found["Transient timepoints"]))
 
 
 def operating_point(log, notes):
     """(Newton iterations, whether gmin stepping ran) of a deck's operating
     point, from ngspice's iteration counts and its solver notes file."""
-    found = {}
-    for line in log.splitlines():
-        for key in ("Total iterations", "Transient iterations"):
-            if line.strip().startswith(key) and "=" in line:
-                found[key] = int(line.split("=")[1])
-    if len(found) != 2:
-        raise spice.SimError("ngspice printed no total and transient iterations")
-    notes = Path(notes)
-    if not notes.is_file():
-        raise spice.SimError("missing solver notes %s" % notes)
-    stepped = "gmin stepping" in notes.read_text(errors="replace")
-    return found["Total iterations"] - found["Transient iterations"], stepped
+    found = rusage(log, ("Total iterations", "Transient iterations"))
+    iterations = int(found["Total iterations"]) - int(found["Transient iterations"])
+    return iterations, spice.gmin_steps(log, notes) > 0
 
 
 def tdc_errors(signals, times):

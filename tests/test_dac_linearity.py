@@ -98,16 +98,6 @@ def test_sweep_deck_guesses_the_drivers_and_drops_each_plot(tmp_path):
     assert deck.count("destroy all") == 4
 
 
-def test_gmin_steps_are_read_from_the_solver_notes(tmp_path):
-    notes = tmp_path / "sweep0.err"
-    notes.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" * 3)
-    assert dac_linearity.gmin_steps("v(vdac) = 0.9\n", notes) == 3
-    notes.write_text("")
-    assert dac_linearity.gmin_steps("Note: Starting dynamic gmin stepping\n", notes) == 1
-    with pytest.raises(spice.SimError):
-        dac_linearity.gmin_steps("", tmp_path / "absent.err")
-
-
 def test_carry_deck_starts_from_the_anchor_and_the_first_code(tmp_path):
     state = dac_linearity.start_states(log(256), [256])[256]
     deck = dac_linearity.carry_deck(FakeCorner(), tmp_path / "carry.dat", state)

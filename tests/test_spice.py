@@ -82,3 +82,13 @@ def test_wall_time_follows_the_clock(capsys):
     spice.print_cpu("power")
     words = capsys.readouterr().out.split()
     assert words[4:6] == ["min,", "wall"] and float(words[6]) >= 0
+
+
+def test_gmin_steps_are_read_from_the_solver_notes(tmp_path):
+    notes = tmp_path / "sweep0.err"
+    notes.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" * 3)
+    assert spice.gmin_steps("v(vdac) = 0.9\n", notes) == 3
+    notes.write_text("")
+    assert spice.gmin_steps("Note: Starting dynamic gmin stepping\n", notes) == 1
+    with pytest.raises(spice.SimError):
+        spice.gmin_steps("", tmp_path / "absent.err")
