@@ -76,7 +76,7 @@ figures whatever the order in which its parallel runs end (ring notes,
 section 13).
 
 The table gives each row's worst figure over tt, ss and ff, with the corner
-in brackets. Every figure comes from the clean-clone run of 677897c with an
+in brackets. Every figure comes from the clean-clone run of 677897c, and the run of 9c0b6ff printed each again to the last digit, with an
 empty home folder (`.ci/run` on 8 cores). "Extracted" means the extracted
 ring with the other blocks as schematics.
 
@@ -158,28 +158,28 @@ capacitance is least (ring notes, section 8.1).
 
 ### 2.2 Run time
 
-The clean-clone run of 677897c took 32 minutes on 8 cores and 170.2
+The clean-clone run of 9c0b6ff took 33 minutes on 8 cores and 172.8
 core-minutes of CPU, which `.ci/run` prints, within the limit of 200 but over
-the aim of 150 (181.6 in the run of 1137184, 203.6 in that of 82ae5dc and
-291.8 in that of 48201cb). The table gives the CPU of each bench in the run
-of 677897c, summed over its corners and samples, and its longest run's wall
-time, as each bench printed them. Under the run's load every ngspice process
-runs slower than alone, by 1.2 to 1.6 times in the benches measured both
-ways.
+the aim of 150 (170.2 in the run of 677897c with the same benches, 181.6 in
+that of 1137184 and 291.8 in that of 48201cb). The table gives the CPU of
+each bench in the run of 9c0b6ff, summed over its corners and samples, and
+its longest run's wall time, as each bench printed them. Under the run's
+load every ngspice process runs slower than alone, by 1.2 to 1.6 times in
+the benches measured both ways.
 
 | Bench | CPU (core-minutes) | Longest run (minutes) | Half of its limit | Runs |
 |---|---|---|---|---|
-| loop | 44.1 | 12.3 (ff) | 11 | 3 |
-| supply | 31.3 | 9.6 | 22.5 | 3 |
-| model | 27.6 | 6.3 | 22.5 | 3 |
-| tuning | 24.4 | 7.7 | 22.5 | 3 |
-| counter | 15.4 | 10.4 | 22.5 | 3 |
-| spacing | 11.5 | 0.9 | 10 | 30 samples at tt |
-| startup | 5.2 | 2.1 | 15 | 4 |
-| dac_linearity | 3.1 | 1.4 | 22.5 | 4 |
-| sampler | 1.6 | 0.6 | 15 | 3 |
-| regulator | 1.3 | 0.4 | 22.5 | 4 |
-| power | 0.5 | 0.8 | 22.5 | 1 |
+| loop | 43.3 | 12.4 (ff) | 11 | 3 |
+| supply | 31.0 | 9.2 | 22.5 | 3 |
+| model | 30.4 | 6.8 | 22.5 | 3 |
+| tuning | 25.5 | 8.5 | 22.5 | 3 |
+| counter | 16.4 | 10.9 | 22.5 | 3 |
+| spacing | 11.1 | 0.8 | 10 | 30 samples at tt |
+| startup | 5.1 | 2.1 | 15 | 4 |
+| dac_linearity | 2.6 | 1.2 | 22.5 | 4 |
+| sampler | 1.2 | 0.4 | 15 | 3 |
+| regulator | 1.1 | 0.4 | 22.5 | 4 |
+| power | 0.6 | 0.9 | 22.5 | 1 |
 
 Most of the saving came from fewer ngspice runs, since every run pays about
 11 ms a kit transistor to expand the models before its first time point,
@@ -189,9 +189,10 @@ sweep now runs all 512 codes in one deck from settled bit inverters
 process (clock notes, section 9), and the lock point's plan follows the
 trimmed bank, so 2 of 30 spacing samples need a second window where 12 did
 (crossing notes, section 14). The loop bench's lock and step runs hold about
-350 ns of the whole transistor deck, and in this run they took 17 to 28 CPU
-minutes a simulated microsecond against 18 to 20 in the run of 1137184; at
-ff the bench took 12.3 minutes of wall time, over half of its 22. Both
+350 ns of the whole transistor deck, and in the run of 677897c they took 17
+to 28 CPU minutes a simulated microsecond against 18 to 20 in the run of
+1137184; at ff the bench took 12.3 and 12.4 minutes of wall time in the runs
+of 677897c and 9c0b6ff, over half of its 22. Both
 misses stand in `signoff/pending`.
 
 ## 3 Getting started
