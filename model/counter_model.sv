@@ -9,8 +9,12 @@ module counter_model (
     output logic [4:0] cnt
 );
 
-    integer edges = 0;
-    logic [4:0] held = '0;
+    // The counter has no reset, and with en low every flop holds, the
+    // synchroniser's last reference level included. A bench sets these three
+    // as the power-up state.
+    logic [4:0] count   = '0;
+    logic [4:0] capture = '0;
+    logic       sync    = 1'b0;
 
     initial cnt = '0;
 
@@ -23,21 +27,26 @@ module counter_model (
     endfunction
 
     // Count rising edges of ph0, that is integer crossings of the ring phase.
-    // A powered-down counter is cleared and reads zero.
     task automatic advance(input real earlier, input real later);
-        if (!en)
-            edges = 0;
-        else
-            edges = edges + int'(floor_of(later)) - int'(floor_of(earlier));
+        if (en)
+            count = count + 5'(int'(floor_of(later)) - int'(floor_of(earlier)));
     endtask
 
-    task automatic sample();
-        held = en ? edges[4:0] : 5'd0;
+    // The synchroniser follows the reference only while enabled, and the count
+    // is captured where it sees the reference rise. A counter enabled while
+    // the reference is high therefore captures at once if its synchroniser
+    // held a low, and not before the next rising edge if it held a high.
+    task automatic reference(input logic level);
+        if (!en)
+            return;
+        if (level && !sync)
+            capture = count;
+        sync = level;
     endtask
 
     // The retimed count appears between 1 and 7 ns after the reference edge.
     task automatic present();
-        cnt = held;
+        cnt = capture;
     endtask
 
 endmodule

@@ -167,6 +167,7 @@ module laneclock_model #(
         earlier = u_ring.phase;
         u_ring.advance(dt_ns, u_dac.vreg + u_dac.vreg_noise, start_phase);
         u_counter.advance(earlier, u_ring.phase);
+        u_counter.reference(clk);
         ring_mhz = u_ring.freq_mhz;
         vreg     = u_dac.vreg + u_dac.vreg_noise;
     endtask
@@ -182,7 +183,7 @@ module laneclock_model #(
         cycles_mean = sum / 16.0;
         ref_cycle   = ref_cycle + 1;
         u_tdc.sample(u_ring.phase, u_ring.freq_mhz);
-        u_counter.sample();
+        u_counter.reference(1'b1);
     endtask
 
     // ---------------------------------------------------------------- scheduler

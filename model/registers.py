@@ -47,6 +47,11 @@ DELTA = 20
 FINE_START_CODE = SEARCH_CODE - DELTA
 WORD_TOP = 8                    # the highest word, 800 MHz, where power and spacing are judged
 
+# Count samples that the search discards after its go, before it takes its
+# first difference (SETTLE_START in rtl/band_search.sv; tests/test_registers.py
+# compares them). The counter bench judges that first difference.
+SEARCH_DISCARDS = 2
+
 # ---------------------------------------------------------------- fields
 MODE_FIXED = 0x0001
 MODE_RESTART_ON_LOSS = 0x0002

@@ -27,6 +27,13 @@ CYCLES_US = 100
 SWEEP_START = 10000
 RANGE_START = 20000
 
+# The counter has no reset and holds its registers while disabled, so these
+# power-up states (synchroniser level, count register, capture register) run
+# beside the reset-like state of the other cases. The captures lie half the
+# count range apart, and between.
+POWER_UP_STATES = tuple((1, 0, capture) for capture in (0, 9, 16, 25))
+POWER_UP_RANGE_STATES = ((1, 0, 9), (1, 0, 25))
+
 # Range cases run past the enable-to-lock time-out of 10 us and are judged
 # on their final state.
 RANGE_CYCLES = 1100
@@ -133,6 +140,9 @@ class Case:
     ki_track: int = 0
     travel: int = 0
     preset_gain: int = 0
+    sync: int = 0
+    count: int = 0
+    capture: int = 0
 
     def line(self):
         return " ".join("%.6f" % v if isinstance(v, float) else "%d" % v for v in astuple(self))
@@ -400,6 +410,19 @@ def lock_cases(start):
     return cases
 
 
+def power_up_cases(start, states=POWER_UP_STATES):
+    """Lock from the preset codes with the counter powered up in each state,
+    both modes of a word sharing their start phase."""
+    cases = []
+    for number, (sync, count, capture) in enumerate(states):
+        for word in WORDS:
+            phase = PHASES[(3 * number + word) % len(PHASES)]
+            for fixed in (0, 1):
+                cases.append(Case(start + len(cases), word, fixed, phase, run_cycles=800,
+                                  hold_cycles=400, sync=sync, count=count, capture=capture))
+    return cases
+
+
 def near_band_cases(start, params):
     """Targets 0.1 MHz either side of the nearest band at the search code."""
     cases = []
@@ -452,13 +475,15 @@ def range_cases(start, params, offsets=(-1.5, -1.0, -0.5, 0.5, 1.0, 1.5),
                             run_cycles=RANGE_CYCLES, hold_cycles=0)
                 cases.append(case)
                 expect[case.index] = offset > 0
-    # the unshifted ring at the words next to the specified ones
-    for word in (5, 9):
-        for fixed in (0, 1):
-            case = Case(start + len(cases), word, fixed, 0.5, run_cycles=RANGE_CYCLES,
-                        hold_cycles=0)
-            cases.append(case)
-            expect[case.index] = not (low <= word * REF_MHZ <= high)
+    # the unshifted ring at the words next to the specified ones, also from
+    # the counter's power-up states
+    for sync, count, capture in ((0, 0, 0),) + POWER_UP_RANGE_STATES:
+        for word in (5, 9):
+            for fixed in (0, 1):
+                case = Case(start + len(cases), word, fixed, 0.5, run_cycles=RANGE_CYCLES,
+                            hold_cycles=0, sync=sync, count=count, capture=capture)
+                cases.append(case)
+                expect[case.index] = not (low <= word * REF_MHZ <= high)
     return cases, expect
 
 
@@ -495,7 +520,8 @@ def disagreements(params, cases, results):
     neither equal nor adjacent with the target in both bands' spans."""
     pairs = {}
     for case in cases:
-        key = (case.word, case.start_phase, round(case.shift_mhz, 6), case.scale)
+        key = (case.word, case.start_phase, round(case.shift_mhz, 6), case.scale,
+               (case.sync, case.count, case.capture))
         pairs.setdefault(key, {})[case.fixed] = results[case.index]
     count, examples = 0, []
     for key, modes in sorted(pairs.items()):
@@ -504,7 +530,7 @@ def disagreements(params, cases, results):
         a, b = modes[0]["band"], modes[1]["band"]
         if a == b:
             continue
-        word, _, shift, scale = key
+        word, _, shift, scale, _ = key
         target = word * REF_MHZ
         spans = [band_span(params, band, shift, scale) for band in (a, b)]
         inside = all(low <= target <= high for low, high in spans)
@@ -537,11 +563,14 @@ def say_to(lines, log):
 
 def case_line(case, result):
     """One line for a finished case."""
-    return "case %5d word %d %-8s phase %.3f shift %+7.2f MHz: band %2d code %3d, lock %s%s" % (
+    held = ""
+    if case.sync or case.count or case.capture:
+        held = ", counter from sync %d, count %d, capture %d" % (case.sync, case.count, case.capture)
+    return "case %5d word %d %-8s phase %.3f shift %+7.2f MHz: band %2d code %3d, lock %s%s%s" % (
         case.index, case.word, "fixed" if case.fixed else "adaptive", case.start_phase,
         case.shift_mhz, result["band"], result["code"],
         "%.2f us" % (result["lock_at"] / CYCLES_US) if result["lock_at"] >= 0 else "none",
-        ", flag" if result["error_end"] else "")
+        ", flag" if result["error_end"] else "", held)
 
 
 def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6, 8),
@@ -609,17 +638,19 @@ def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6,
     say("registers from the fitted DAC gain of %.3f MHz a code at band %d: %s" % (
         k8, band8, ", ".join("%s %d" % item for item in registers.items())))
 
-    # lock time at the preset codes, and the DR10 placements
+    # lock time at the preset codes, the DR10 placements and the counter's power-up states
     locks = lock_cases(0)
     near = near_band_cases(len(locks), params)
-    group("lock time from the preset codes and 0.1 MHz from a band", locks + near)
-    results, _, gains = run_cases(image, locks + near, params, workdir, "lock", jobs,
+    powered = power_up_cases(len(locks) + len(near))
+    group("lock time from the preset codes, 0.1 MHz from a band and from the counter's "
+          "power-up states", locks + near + powered)
+    results, _, gains = run_cases(image, locks + near + powered, params, workdir, "lock", jobs,
                                   registers=registers, progress=progress)
     if gains is None:
         raise ModelError("model bench printed no gains")
     worst = {0: 0.0, 1: 0.0}
     failed = {0: 0, 1: 0}
-    for case in locks + near:
+    for case in locks + near + powered:
         taken = lock_time_us(results[case.index], case)
         if taken is None:
             failed[case.fixed] += 1
@@ -637,12 +668,22 @@ def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6,
                     "%.2f us" % times[0] if times[0] is not None else "not held",
                     len(mine), "%.2f us" % max(good) if len(good) == len(times) else "not held",
                     result["cycles_mean"]))
+    for sync, count, capture in POWER_UP_STATES:
+        mine = [c for c in powered if (c.sync, c.count, c.capture) == (sync, count, capture)]
+        for fixed in (0, 1):
+            times = [lock_time_us(results[c.index], c) for c in mine if c.fixed == fixed]
+            bands = [results[c.index]["band"] for c in mine if c.fixed == fixed]
+            say("power-up sync %d, count %d, capture %2d, %s: bands %s, lock %s" % (
+                sync, count, capture, "fixed" if fixed else "adaptive",
+                " ".join("%d" % b for b in bands),
+                " ".join("%.2f" % t if t is not None else "none" for t in times)))
     say("lock cases: %d adaptive and %d fixed did not lock at the word"
         % (failed[0], failed[1]))
     for fixed in (0, 1):
-        first = [results[c.index]["lock_at"] for c in locks + near
+        first = [results[c.index]["lock_at"] for c in locks + near + powered
                  if c.fixed == fixed and results[c.index]["lock_at"] >= 0]
-        lost = sum(1 for c in locks + near if c.fixed == fixed and results[c.index]["losses"])
+        lost = sum(1 for c in locks + near + powered
+                   if c.fixed == fixed and results[c.index]["losses"])
         if first:
             say("%s: first lock flag at worst %.2f us, %d cases lost lock after it"
                 % ("fixed" if fixed else "adaptive", max(first) / CYCLES_US, lost))
@@ -668,10 +709,14 @@ def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6,
     worst_error = max(errors)
     say("sweep: %d cases over words %s, worst hand-over error %.2f MHz, %d without lock at the word"
         % (len(sweeps), ",".join(str(w) for w in dr1_words), worst_error, unlocked))
+    started_errors = [handover_error(params, c, results[c.index]) for c in powered]
+    worst_started = max(np.inf if e is None else abs(e) for e in started_errors)
+    say("power-up: %d cases, worst hand-over error %.2f MHz" % (len(powered), worst_started))
+    worst_error = max(worst_error, worst_started)
     figures["window_ratio"] = worst_error / WINDOW_MHZ if np.isfinite(worst_error) else 99.0
 
     # mode agreement over every case with both modes
-    count, examples = disagreements(params, locks + near + sweeps,
+    count, examples = disagreements(params, locks + near + powered + sweeps,
                                     {**results, **{c.index: sweep_results[c.index]
                                                    for c in sweeps}})
     for key, a, b in examples[:5]:
@@ -839,7 +884,7 @@ def main(argv=None):
     # summary for words 6, 7 and 8 in both modes, from the first start phase
     log_line("lock summary at %s after %.0f s:" % (corner.name, time.monotonic() - started))
     for line in lines:
-        if line.startswith(("word ", "lock cases", "sweep:", "range:")):
+        if line.startswith(("word ", "power-up", "lock cases", "sweep:", "range:")):
             log_line("summary " + line)
     missing = [name for name in names if name not in figures]
     if missing:

@@ -37,8 +37,9 @@ module band_search (
 
     // The regulator and references need longer than the bank to settle after
     // a code step, so a count after a code change starts later.
-    localparam logic [2:0] SETTLE_BAND = 3'd2;
-    localparam logic [2:0] SETTLE_CODE = 3'd5;
+    localparam logic [2:0] SETTLE_BAND  = 3'd2;
+    localparam logic [2:0] SETTLE_CODE  = 3'd5;
+    localparam logic [2:0] SETTLE_START = 3'd2;
 
     logic [2:0]         phase;
     logic [2:0]         bit_index;
@@ -113,7 +114,7 @@ module band_search (
 
             if (go) begin
                 settle        <= '0;
-                settle_length <= SETTLE_BAND;
+                settle_length <= SETTLE_START;
                 counted       <= '0;
                 sum           <= '0;
                 result        <= '0;

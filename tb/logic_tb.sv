@@ -51,6 +51,11 @@ module logic_tb;
     logic   locked_before = 1'b0;
     logic   search_before = 1'b0;
 
+    // counter power-up state of the next case
+    logic       counter_sync    = 1'b0;
+    logic [4:0] counter_count   = '0;
+    logic [4:0] counter_capture = '0;
+
     // A lock counts as false while the ring runs more than 10 MHz from the
     // word for eight cycles in a row, after the first 16 cycles of lock.
     always @(posedge clk) begin
@@ -93,15 +98,19 @@ module logic_tb;
 
     // ---------------------------------------------------------------- case set-up
     // Every case starts from reset with the preset codes, the given ring and
-    // the given word, then enables the macro.
+    // the given word, then enables the macro. The counter has no reset, so
+    // each case also sets its power-up state.
     task automatic begin_case(input integer word, input integer fixed, input real scale,
                               input real shift, input logic dead, input real start_phase);
         rst_n = 1'b0;
         enable = 1'b0;
-        u_model.u_ring.scale     = scale;
-        u_model.u_ring.shift_mhz = shift;
-        u_model.u_ring.dead      = dead;
-        u_model.start_phase      = start_phase;
+        u_model.u_ring.scale      = scale;
+        u_model.u_ring.shift_mhz  = shift;
+        u_model.u_ring.dead       = dead;
+        u_model.start_phase       = start_phase;
+        u_model.u_counter.sync    = counter_sync;
+        u_model.u_counter.count   = counter_count;
+        u_model.u_counter.capture = counter_capture;
         wait_cycles(4);
         rst_n = 1'b1;
         wait_cycles(2);
@@ -122,7 +131,7 @@ module logic_tb;
         cases = cases + 1;
         if (!pass)
             failures = failures + 1;
-        $display("%-22s %s  %s (lock %0.2f us, error %0.2f us, losses %0d, searches %0d, false locks %0d)",
+        $display("%-26s %s  %s (lock %0.2f us, error %0.2f us, losses %0d, searches %0d, false locks %0d)",
                  name, pass ? "pass" : "FAIL", detail,
                  lock_at < 0 ? -1.0 : (lock_at - enable_at) / 100.0,
                  error_at < 0 ? -1.0 : (error_at - enable_at) / 100.0,
@@ -141,6 +150,19 @@ module logic_tb;
                && losses == 0 && error_at < 0 && false_locks == 0;
         report(name, pass, $sformatf("word %0d, %s, expect lock within %0.1f us", word,
                fixed ? "fixed" : "adaptive", limit_us));
+    endtask
+
+    // The same from a counter that powers up holding its synchroniser high,
+    // its count at 0 and a stale capture.
+    task automatic expect_lock_held(input string name, input integer word, input integer fixed,
+                                    input real scale, input real start_phase, input real limit_us,
+                                    input integer capture);
+        counter_sync    = 1'b1;
+        counter_count   = '0;
+        counter_capture = 5'(capture);
+        expect_lock(name, word, fixed, scale, start_phase, limit_us);
+        counter_sync    = 1'b0;
+        counter_capture = '0;
     endtask
 
     // Raise the error flag within the time-out and never lock.
@@ -211,6 +233,19 @@ module logic_tb;
         expect_lock("lock_w8_fixed", 8, 1, 1.0, 0.7, 4.0);
         expect_lock("lock_w8_slow_ring", 8, 0, 0.8, 0.4, 2.0);
         expect_lock("lock_w6_fast_ring", 6, 0, 1.25, 0.8, 2.0);
+
+        // counter powered up with a high synchroniser and a stale capture, on
+        // the nominal ring and rings 20 % slow and 25 % fast
+        for (int ring = 0; ring < 3; ring++)
+            for (int capture = 9; capture <= 25; capture += 16)
+                for (int word = 6; word <= 8; word++)
+                    for (int fixed = 0; fixed <= 1; fixed++)
+                        expect_lock_held($sformatf("held%0d_w%0d_%0s_%0s", capture, word,
+                                                   fixed ? "fixed" : "adaptive",
+                                                   ring == 0 ? "nominal" : ring == 1 ? "slow" : "fast"),
+                                         word, fixed, ring == 0 ? 1.0 : ring == 1 ? 0.8 : 1.25,
+                                         0.15 * word + 0.01 * capture + 0.1 * ring,
+                                         fixed ? 4.0 : 2.0, capture);
 
         // word change while locked
         begin

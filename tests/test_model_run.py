@@ -45,9 +45,24 @@ def test_parse_output_fails_on_garbled_or_unfinished():
 
 
 def test_case_line_has_the_bench_fields():
-    words = run.Case(7, 8, 1, 0.5, shift_mhz=-1.25).line().split()
-    assert len(words) == 20
+    words = run.Case(7, 8, 1, 0.5, shift_mhz=-1.25, sync=1, capture=25).line().split()
+    assert len(words) == 23
     assert words[:5] == ["7", "8", "1", "0.500000", "-1.250000"]
+    assert words[-3:] == ["1", "0", "25"]
+
+
+def test_power_up_cases_pair_the_modes_in_each_state():
+    cases = run.power_up_cases(100)
+    assert [c.index for c in cases] == list(range(100, 100 + len(cases)))
+    assert len(cases) == len(run.POWER_UP_STATES) * len(run.WORDS) * 2
+    captures = sorted({c.capture for c in cases})
+    assert max(captures) - min(captures) >= 16
+    assert all(c.sync == 1 for c in cases)
+    pairs = {}
+    for case in cases:
+        pairs.setdefault((case.word, case.capture), []).append(case)
+    assert all(sorted(c.fixed for c in pair) == [0, 1] and pair[0].start_phase == pair[1].start_phase
+               for pair in pairs.values())
 
 
 def test_lock_time_needs_the_right_multiple():
@@ -147,7 +162,7 @@ module blocks_tb;
         $display("tdc %b", q);
         u_counter.advance(0.9, 3.2);
         u_counter.advance(3.2, 33.4);
-        u_counter.sample();
+        u_counter.reference(1'b1);
         u_counter.present();
         $display("count %0d", cnt);
         u_ring.fill_formula(1000.0, 0.0, 0.0, 1.0);
@@ -195,7 +210,7 @@ module edges_tb;
         $display("tdc %b", q);
         u_counter.advance(-1.3, 0.4);
         u_counter.advance(0.4, 2.2);
-        u_counter.sample();
+        u_counter.reference(1'b1);
         u_counter.present();
         $display("count %0d", cnt);
         u_dac.curve_points   = 3;
@@ -220,6 +235,68 @@ def test_block_models_below_zero_and_out_of_order(tmp_path):
     assert "count 4" in out
     # the curve's segments found again after an earlier time
     assert "curve 0.2500 0.7000 0.5000 0.1000 0.2000" in out
+
+
+HELD_TB = """
+`timescale 1ps/1fs
+module held_tb;
+    logic [4:0] cnt;
+    logic       en = 1'b0;
+    counter_model u_counter (.en(en), .cnt(cnt));
+    initial begin
+        // power-up state: synchroniser high, count 0, capture 16
+        u_counter.sync = 1'b1; u_counter.count = 5'd0; u_counter.capture = 5'd16;
+        u_counter.advance(0.0, 5.5);
+        u_counter.reference(1'b1);
+        u_counter.present();
+        $display("disabled %0d %0d", cnt, u_counter.count);
+        // enabled with the reference high: no capture until it has been low
+        en = 1'b1;
+        u_counter.advance(5.5, 6.5);
+        u_counter.reference(1'b1);
+        u_counter.present();
+        $display("high %0d", cnt);
+        u_counter.advance(6.5, 9.2);
+        u_counter.reference(1'b0);
+        u_counter.advance(9.2, 13.7);
+        u_counter.reference(1'b1);
+        u_counter.present();
+        $display("next %0d", cnt);
+        // disabled after a rising edge, held through it, and enabled again
+        en = 1'b0;
+        u_counter.advance(13.7, 40.0);
+        u_counter.reference(1'b0);
+        en = 1'b1;
+        u_counter.advance(40.0, 42.0);
+        u_counter.reference(1'b1);
+        u_counter.present();
+        $display("again %0d %0d", cnt, u_counter.count);
+        // a low synchroniser captures at once on enable
+        en = 1'b0;
+        u_counter.sync = 1'b0;
+        en = 1'b1;
+        u_counter.advance(42.0, 45.0);
+        u_counter.reference(1'b1);
+        u_counter.present();
+        $display("low %0d", cnt);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_counter_model_holds_its_registers_and_synchroniser(tmp_path):
+    out = run_models(tmp_path, "held_tb", HELD_TB, ("counter_model.sv",))
+    # nothing counts or captures while disabled
+    assert "disabled 16 0" in out
+    # the high synchroniser misses the first rising reference
+    assert "high 16" in out
+    # 1 + 3 + 4 edges since the enable, captured at the next rising edge
+    assert "next 8" in out
+    # both registers held through the disable, and no capture on re-enable
+    assert "again 8 10" in out
+    # a low synchroniser captures the running count as soon as it is enabled
+    assert "low 13" in out
 
 
 def test_settings_scale_with_the_dac_gain():

@@ -104,3 +104,31 @@ def test_changed_or_missing_code_is_seen():
     assert reset_codes(moved)["search_code"] == 300
     with pytest.raises(ValueError):
         reset_codes(text.replace("delta           <= 9'd20;", ""))
+
+
+# ---------------------------------------------------------------- search start
+
+SETTLE = re.compile(r"localparam\s+logic\s*\[2:0\]\s+SETTLE_START\s*=\s*3'd(\d+)\s*;")
+
+
+def search_discards(text):
+    """Count samples discarded after the search's go, from band_search.sv."""
+    found = SETTLE.findall(text)
+    if len(found) != 1:
+        raise ValueError("SETTLE_START missing from the band search, or given twice")
+    return int(found[0])
+
+
+def test_search_discards_match_the_rtl():
+    text = (ROOT / "rtl" / "band_search.sv").read_text()
+    assert search_discards(text) == registers.SEARCH_DISCARDS
+    assert "settle_length <= SETTLE_START;" in text
+
+
+def test_changed_or_missing_discards_are_seen():
+    text = (ROOT / "rtl" / "band_search.sv").read_text()
+    line = "SETTLE_START = 3'd%d;" % registers.SEARCH_DISCARDS
+    assert line in text
+    assert search_discards(text.replace(line, "SETTLE_START = 3'd6;")) == 6
+    with pytest.raises(ValueError):
+        search_discards(text.replace(line, ""))

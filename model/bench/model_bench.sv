@@ -50,7 +50,9 @@ module model_bench;
     //   index word fixed start_phase shift_mhz scale override band code
     //   run_cycles hold_cycles step_cycle step_ps trace
     //   kp_acquire ki_acquire kp_track ki_track travel preset_gain
-    //   (a register value of 0 keeps its reset value)
+    //   sync count capture
+    //   (a register value of 0 keeps its reset value; the last three are the
+    //   counter's power-up state)
     // A case ends at run_cycles after enable, once lock has held for
     // hold_cycles (when hold_cycles > 0), or 8 cycles after the error flag.
     task automatic run_case(input integer index, input integer word, input integer fixed,
@@ -61,7 +63,9 @@ module model_bench;
                             input real step_ps, input integer trace,
                             input logic [11:0] kp_acquire, input logic [11:0] ki_acquire,
                             input logic [11:0] kp_track, input logic [11:0] ki_track,
-                            input logic [8:0] travel, input logic [7:0] preset_gain);
+                            input logic [8:0] travel, input logic [7:0] preset_gain,
+                            input logic sync, input logic [4:0] count,
+                            input logic [4:0] capture);
         integer cycle, lock_at, error_at, searches, handovers, held, losses, window;
         integer handover_band, handover_code;
         logic   search_before, locked_before;
@@ -77,6 +81,9 @@ module model_bench;
         u_model.u_ring.shift_mhz = shift;
         u_model.u_ring.dead      = 1'b0;
         u_model.start_phase      = start_phase;
+        u_model.u_counter.sync    = sync;
+        u_model.u_counter.count   = count;
+        u_model.u_counter.capture = capture;
         repeat (4) @(posedge clk);
         rst_n = 1'b1;
         repeat (2) @(posedge clk);
@@ -163,6 +170,7 @@ module model_bench;
         integer fd, n, index, word, fixed, override, override_band, code;
         integer run_cycles, hold_cycles, step_cycle, trace;
         integer kp_acquire, ki_acquire, kp_track, ki_track, travel, preset_gain;
+        integer sync, count, capture;
         real    start_phase, shift, scale, step_ps;
 
         if (!$value$plusargs("seed=%d", base_seed))
@@ -176,15 +184,16 @@ module model_bench;
         $display("gains %0d %0d %0d %0d", u_model.u_ctrl.kp_acquire, u_model.u_ctrl.ki_acquire,
                  u_model.u_ctrl.kp_track, u_model.u_ctrl.ki_track);
         while (!$feof(fd)) begin
-            n = $fscanf(fd, "%d %d %d %f %f %f %d %d %d %d %d %d %f %d %d %d %d %d %d %d",
+            n = $fscanf(fd, "%d %d %d %f %f %f %d %d %d %d %d %d %f %d %d %d %d %d %d %d %d %d %d",
                         index, word, fixed, start_phase, shift, scale, override, override_band,
                         code, run_cycles, hold_cycles, step_cycle, step_ps, trace,
-                        kp_acquire, ki_acquire, kp_track, ki_track, travel, preset_gain);
-            if (n == 20)
+                        kp_acquire, ki_acquire, kp_track, ki_track, travel, preset_gain,
+                        sync, count, capture);
+            if (n == 23)
                 run_case(index, word, fixed, start_phase, shift, scale, override, override_band,
                          code, run_cycles, hold_cycles, step_cycle, step_ps, trace,
                          12'(kp_acquire), 12'(ki_acquire), 12'(kp_track), 12'(ki_track),
-                         9'(travel), 8'(preset_gain));
+                         9'(travel), 8'(preset_gain), sync[0], 5'(count), 5'(capture));
             else if (n > 0)
                 $fatal(1, "model_bench: case line with %0d fields", n);
         end
