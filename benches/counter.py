@@ -10,9 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from benches import running, spice
-from benches.counting import count_errors, expected_counts, phase_gap, ring_phases, sample_word
+from benches.counting import count_errors, expected_counts, phase_gap, ring_phases, sample_word, step_error
 from benches.measure import MeasureError, crossings
-from benches.phases import bits, controls, level_source, loads, rule, supplies
+from benches.phases import EDGE, bits, controls, counter_state, level_source, loads, rule, supplies
 from model import registers
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -75,6 +75,20 @@ FLOP_INPUT = [
     "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
 ]
 
+# The counter has no reset, so its flops power up in any state. In the
+# power-up run the search's go comes on the first reference edge, which is
+# still high when cnt_en rises, so s1 to s3 powered up high can hide that
+# edge from the synchroniser and leave the capture register stale.
+POWER_UP_BAND = 16
+POWER_UP_SYNCHRONISER = (1, 1, 1)
+POWER_UP_CAPTURE = 16
+POWER_UP_COUNT = 0
+POWER_UP_ENABLE = 0.5e-9     # cnt_en after the go edge, as the logic sets it
+
+# enable and the counter's state after the count bits, power-up run only
+POWER_UP_PROBES = (["v(cnt_en)"] + ["v(xcount.s%d)" % k for k in (1, 2, 3)]
+                   + ["v(xcount.q%d)" % k for k in range(5)])
+
 # clock gates of one sampler (4 um tail, four precharge PMOS), eight times
 SAMPLER_CLOCK = [
     "sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58",
@@ -99,16 +113,22 @@ def kit_cells(names, folder):
     return path
 
 
-def deck(corner, runs):
+def deck(corner, runs, power_up=None):
     """The counted run of every band in one ngspice process, each band from
     its own running point. runs holds (band, point, ref_edges, stop, step,
-    data) of each band, and each band's transient writes its own data."""
+    data) of each band, and each band's transient writes its own data.
+    power_up, in the same form, adds a last run with the counter in its
+    power-up state and cnt_en rising POWER_UP_ENABLE after its first edge.
+    Returns the deck and the number of waves that each run writes."""
     vdd = corner.vdd
     first_band, first, first_edges = runs[0][:3]
     clamped = running.REGULATOR_NODES + running.RING_NODES
+    title = "counter: ring, buffers, counter and the logic's flops at %s, bands %s" % (
+        corner.name, " ".join(str(run[0]) for run in runs))
+    if power_up is not None:
+        title += ", power-up at band %d" % power_up[0]
     # KLU solves faster than Sparse 1.3 and gives the same waveforms within 0.2 uV
-    lines = [corner.preamble("counter: ring, buffers, counter and the logic's flops at %s, bands %s"
-                             % (corner.name, " ".join(str(run[0]) for run in runs))).rstrip(),
+    lines = [corner.preamble(title).rstrip(),
              ".option method=trap klu",
              ".include %s" % (Path(corner.dir) / "kitcells.spice"),
              ""]
@@ -128,6 +148,19 @@ def deck(corner, runs):
                   "bclamp%d %s 0 i=v(clampon)*%g*(v(%s)-v(clamp%d))" % (k, node, CLAMP_SIEMENS, node, k)]
     lines += [""]
 
+    # The power-up state is clamped in the same way, by a switch that only
+    # the power-up run turns on, so the bands' runs keep their own points.
+    # Every node that the state fixes is clamped, because with only the
+    # flops' outputs and keeper nodes clamped that run's operating point
+    # fell back to gmin stepping.
+    if power_up is not None:
+        state = counter_state(vdd, POWER_UP_COUNT, POWER_UP_CAPTURE, POWER_UP_SYNCHRONISER)
+        lines += [rule("counter power-up state, clamped in the power-up run's operating point"),
+                  "vstateon stateon 0 pwl(0 0 1p 0)"]
+        lines += ["bstate%d %s 0 i=v(stateon)*%g*(v(%s)-%.6g)" % (k, node, CLAMP_SIEMENS, node, state[node])
+                  for k, node in enumerate(sorted(state))]
+        lines += [""]
+
     lines += [rule("reference and counter enable")]
     lines += level_source("ce", "cnt_en", vdd, [(0, 0), (ENABLE, 1)])
     lines += ["vref ref_s 0 pwl(%s)" % pwl(pulses(first_edges, vdd)),
@@ -144,18 +177,39 @@ def deck(corner, runs):
     lines += ["xdinn%d 0 cnt%d dinn%d 0 %s mult=%d m=%d" % (k, k, k, FLOP_INPUT[1], flops, flops) for k in range(5)]
 
     probes = ["v(ref_in)", "v(clk0)"] + ["v(cnt%d)" % k for k in range(5)]
+    columns = [len(probes)] * len(runs)
     lines += ["", ".control"]
     for index, (band, point, edges, stop, step, data) in enumerate(runs):
         if index:
-            lines += ["alter vb%d dc = %g" % (k, vdd * bit) for k, bit in enumerate(bits(band, 5))]
-            lines += ["alter v%s dc = %.9g" % (n, point.levels[n]) for n in running.HELD_NODES]
-            lines += ["alter vclamp%d dc = %.9g" % item for item in enumerate(clamp_levels(point, clamped))]
-            lines += ["alter @vref[pwl] = [ %s ]" % pwl(pulses(edges, vdd))]
+            lines += alters(vdd, band, point, edges, clamped)
         lines += ["tran %g %g 0 %g" % (step, stop, step),
                   "wrdata %s %s" % (data, " ".join(probes)),
                   "destroy all"]
+
+    # power-up run
+    if power_up is not None:
+        band, point, edges, stop, step, data = power_up
+        enable = edges[0] + POWER_UP_ENABLE
+        watched = probes + POWER_UP_PROBES
+        lines += alters(vdd, band, point, edges, clamped)
+        lines += ["alter @vce[pwl] = [ %s ]" % pwl([(0.0, 0), (enable, 0), (enable + EDGE, vdd)]),
+                  "alter @vstateon[pwl] = [ 0p 1 1p 0 ]",
+                  "tran %g %g 0 %g" % (step, stop, step),
+                  "wrdata %s %s" % (data, " ".join(watched)),
+                  "destroy all"]
+        columns.append(len(watched))
     lines += [".endc", ".end", ""]
-    return "\n".join(lines), len(probes)
+    return "\n".join(lines), columns
+
+
+def alters(vdd, band, point, edges, clamped):
+    """Control lines that move the deck to a band, its running point and its
+    reference edges."""
+    lines = ["alter vb%d dc = %g" % (k, vdd * bit) for k, bit in enumerate(bits(band, 5))]
+    lines += ["alter v%s dc = %.9g" % (n, point.levels[n]) for n in running.HELD_NODES]
+    lines += ["alter vclamp%d dc = %.9g" % item for item in enumerate(clamp_levels(point, clamped))]
+    lines += ["alter @vref[pwl] = [ %s ]" % pwl(pulses(edges, vdd))]
+    return lines
 
 
 def clamp_levels(point, nodes):
@@ -240,8 +294,24 @@ def schedule(period, lead=LEAD):
         raise MeasureError("ring period must be positive")
     spacing = period * (np.round(REF_PERIOD / period) + 1.0 / PHASES)
     edges = lead + spacing * np.arange(PHASES + 1)
-    tail = max(READ_AFTER + max(TREE_DELAYS), TAIL_PERIODS * period) + 1e-9
-    return edges, edges[-1] + tail
+    return edges, edges[-1] + tail(period)
+
+
+def power_up_schedule(period, discards, lead=LEAD):
+    """Reference edges REF_PERIOD apart from the search's go at lead to the
+    edge of the later read of its first difference, which comes discards
+    edges after the go. Returns the edges and the end of their reads."""
+    if not period > 0:
+        raise MeasureError("ring period must be positive")
+    if discards < 2:
+        raise MeasureError("the first difference needs two reads after the go edge, not %d" % discards)
+    edges = lead + REF_PERIOD * np.arange(discards + 1)
+    return edges, edges[-1] + tail(period)
+
+
+def tail(period):
+    """Time from the last reference edge to the end of its reads."""
+    return max(READ_AFTER + max(TREE_DELAYS), TAIL_PERIODS * period) + 1e-9
 
 
 def band_step(step, band):
@@ -293,34 +363,42 @@ def band_point(corner, folder, band, point, step):
     return running.Point(levels, ring, frequency, amps, volts, step)
 
 
-def counted(corner, folder, points, steps):
-    """Every band's counted run from its running point: edges, stop and
-    waves of each band."""
+def counted(corner, folder, points, steps, discards):
+    """Every band's counted run from its running point, and the power-up
+    run from the running point of its band: t, waves, edges and stop of
+    each band and last of the power-up run."""
     runs = []
     for band, point, step in zip(BANDS, points, steps):
         edges, stop = schedule(1 / point.frequency)
         runs.append((band, point, edges, stop, step, "counter%02d.txt" % band))
-        (Path(folder) / runs[-1][-1]).unlink(missing_ok=True)
-    text, columns = deck(corner, runs)
-    spice.run(text, "counter", folder, timeout=3600)
+    index = BANDS.index(POWER_UP_BAND)
+    edges, stop = power_up_schedule(1 / points[index].frequency, discards)
+    power_up = (POWER_UP_BAND, points[index], edges, stop, steps[index], "power_up.txt")
+    for run in runs + [power_up]:
+        (Path(folder) / run[-1]).unlink(missing_ok=True)
+    text, columns = deck(corner, runs, power_up)
+    log = spice.run(text, "counter", folder, timeout=3600)
+    print("counted runs: %d of %d operating points fell back to gmin stepping"
+          % (spice.gmin_steps(log, Path(folder) / "counter.err"), len(runs) + 1))
     records = []
-    for band, _, edges, stop, _, data in runs:
-        t, waves = spice.read_wrdata(Path(folder) / data, columns)
+    for (_, _, edges, stop, _, data), count in zip(runs + [power_up], columns):
+        t, waves = spice.read_wrdata(Path(folder) / data, count)
         records.append((t, waves, edges, stop))
     return records
 
 
-def run_bands(corner):
+def run_bands(corner, discards):
     """Running start at the first band, the other bands' running points
-    reached from it, a counted run at each band and the flops' reads of all."""
+    reached from it, a counted run at each band and the power-up run, and
+    the flops' reads of all."""
     folder = Path(corner.dir) / "bands"
     step = (1 + BAND_SLOPE * BANDS[0]) / (50 * LOAD_BOUND)
     point = running.start(corner, BANDS[0], SEARCH_CODE, folder, step, runs=LOAD_RUNS, steps=STEPS)
     steps = [point.step] + [band_step(point.step, band) for band in BANDS[1:]]
     points = [point] + [band_point(corner, folder, band, point, step) for band, step in zip(BANDS[1:], steps[1:])]
-    runs = counted(corner, folder, points, steps)
+    runs = counted(corner, folder, points, steps, discards)
 
-    # the flops read every band's count in one run, the bands laid end to end
+    # the flops read every run's count in one run, the runs laid end to end
     t, waves, offsets, edges, stop = joined([(t, waves[2:7], marks, end) for t, waves, marks, end in runs])
     text, columns = reads_deck(corner, t, waves, edges, stop, READS_STEP)
     (folder / "reads.txt").unlink(missing_ok=True)
@@ -329,15 +407,28 @@ def run_bands(corner):
     return [p.frequency for p in points], runs, offsets, t_reads, reads
 
 
+def power_up_state(t, waves, vdd):
+    """Levels of s1 to s3, the count word and the capture word at the start
+    of the power-up run, from its waves."""
+    if len(waves) != 7 + len(POWER_UP_PROBES):
+        raise MeasureError("the power-up run holds %d waves, not %d" % (len(waves), 7 + len(POWER_UP_PROBES)))
+    start = [t[0]]
+    synchroniser = tuple(int(sample_word(t, [wave], vdd / 2, start)[0]) for wave in waves[8:11])
+    count = int(sample_word(t, waves[11:16], vdd / 2, start)[0])
+    capture = int(sample_word(t, waves[2:7], vdd / 2, start)[0])
+    return synchroniser, count, capture
+
+
 def main():
     corner = spice.Corner()
     vdd = corner.vdd
+    discards = registers.SEARCH_DISCARDS
     kit_cells(["sky130_fd_sc_hd__dfxtp_1"], corner.dir)
-    frequencies, runs, offsets, t_reads, reads = run_bands(corner)
+    frequencies, runs, offsets, t_reads, reads = run_bands(corner, discards)
 
     errors = 0
     first, last = [], []
-    for band, f_start, (t, waves, group, _), offset in zip(BANDS, frequencies, runs, offsets):
+    for band, f_start, (t, waves, group, _), offset in zip(BANDS, frequencies, runs[:len(BANDS)], offsets):
         pin, clk, cnt = waves[0], waves[1], waves[2:7]
         pin_edges = crossings(t, pin, vdd / 2, "rise")
         if pin_edges.size != group.size:
@@ -370,9 +461,31 @@ def main():
               "largest gap %.3f" % (band, SEARCH_CODE, f_start / 1e6, (inside.size - 1) / (inside[-1] - inside[0]) / 1e6,
                                     " ".join("%.2f" % phase for phase in spread), phase_gap(spread)))
 
+    # power-up run: the first difference that the search takes after its go
+    t, waves, group, _ = runs[-1]
+    state = power_up_state(t, waves, vdd)
+    if state != (POWER_UP_SYNCHRONISER, POWER_UP_COUNT, POWER_UP_CAPTURE):
+        raise MeasureError("power-up run started with s1 to s3 at %s, count %d and capture %d" % state)
+    pin_edges = crossings(t, waves[0], vdd / 2, "rise")
+    enable = crossings(t, waves[7], vdd / 2, "rise")
+    if pin_edges.size != group.size or enable.size != 1:
+        raise MeasureError("power-up run: %d reference edges seen for %d sent, cnt_en rose %d times"
+                           % (pin_edges.size, group.size, enable.size))
+    ring = crossings(t, waves[1], vdd / 2, "rise")
+    allowed = expected_counts(ring, group[discards - 2], group[discards - 1])
+    times = group[discards - 1:] + offsets[-1] + READ_AFTER
+    pairs = [sample_word(t_reads, reads[5 * n:5 * n + 5], vdd / 2, times + tree) for n, tree in enumerate(TREE_DELAYS)]
+    print("power-up at band %d, code %d: s1 s2 s3 %s, capture %d, count %d, cnt_en %.2f ns after the go edge; "
+          "reads of edges %d and %d after it: %s; allowed %d/%d" % (
+              POWER_UP_BAND, SEARCH_CODE, " ".join(map(str, POWER_UP_SYNCHRONISER)), POWER_UP_CAPTURE,
+              POWER_UP_COUNT, (enable[0] - pin_edges[0]) * 1e9, discards - 1, discards,
+              ", ".join("tree %.1f ns %d %d error %d" % (tree * 1e9, pair[0], pair[1], step_error([pair], allowed))
+                        for tree, pair in zip(TREE_DELAYS, pairs)), allowed[0], allowed[1]))
+
     spice.figure("count_errors", errors, "%d")
     spice.figure("capture_min_ns", min(first) * 1e9)
     spice.figure("capture_max_ns", max(last) * 1e9)
+    spice.figure("start_error", step_error(pairs, allowed), "%d")
     spice.print_cpu("counter")
 
 

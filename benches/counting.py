@@ -89,6 +89,31 @@ def count_errors(words, allowed, modulus=32):
     return errors
 
 
+def step_error(reads, allowed, modulus=32):
+    """Largest distance of a step between two reads from its allowed pair,
+    in counts, 0 when every step lies inside.
+
+    reads holds (earlier, later) words of the same two edges, one pair for
+    each reader, and allowed is the (floor, ceil) pair of that step. The
+    search takes the difference of two reads modulo the word as an unsigned
+    count, so the step is taken the same way: a stale read that steps back
+    by 7 is a step of 25, 18 above an allowed 7."""
+    try:
+        low, high = (float(level) for level in allowed)
+        words = np.asarray(reads, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("reads and allowed pair must be whole words")
+    if not (low.is_integer() and high.is_integer() and 0 <= low <= high < modulus):
+        raise MeasureError("allowed pair %g/%g is not a rising pair of words" % (low, high))
+    if words.ndim != 2 or words.shape[0] < 1 or words.shape[1] != 2:
+        raise MeasureError("need an (earlier, later) pair of reads for each reader")
+    if (not np.all(np.isfinite(words)) or np.any(words != np.round(words))
+            or np.any(words < 0) or np.any(words >= modulus)):
+        raise MeasureError("a read is not a word from 0 to %d" % (modulus - 1))
+    steps = (words[:, 1] - words[:, 0]) % modulus
+    return int(np.max(np.maximum(low - steps, 0) + np.maximum(steps - high, 0)))
+
+
 def slow_window(offsets, delays, limit):
     """Width of the offset span whose delays exceed limit.
 

@@ -231,35 +231,59 @@ def held_levels(vdd, code=None, enabled=False, ring_held=False, reference_low=Fa
 
 
 def counter_held(vdd):
-    """Counter nodes with cnt_en low and every flop holding a one.
+    """Counter nodes with cnt_en low and every flop holding a one."""
+    return counter_state(vdd)
+
+
+def counter_state(vdd, count=31, capture=31, synchroniser=(1, 1, 1), reference=0):
+    """Counter nodes with cnt_en low, both internal clocks low, count in the
+    count register, capture in the capture register, synchroniser on s1, s2
+    and s3 and the reference at the given level.
 
     Each TSPC output and its keeper form a latch, which holds either level,
-    so the held word is a choice. With both clocks low every stage's y node
-    is precharged and its x node is the inverse of its data input."""
+    so the held words are a choice. With both clocks low every stage's y node
+    is precharged and its x node is the inverse of its data input. A stack
+    node between two gates is given only where the gates below it are on."""
+    for name, word in (("count", count), ("capture", capture)):
+        if not 0 <= word < 32:
+            raise ValueError("%s word %d is outside 0 to 31" % (name, word))
+    if len(synchroniser) != 3 or any(level not in (0, 1) for level in synchroniser):
+        raise ValueError("the synchroniser needs three levels of 0 or 1")
+    if reference not in (0, 1):
+        raise ValueError("the reference level must be 0 or 1")
+    q = bits(count, 5)
     state = {}
 
     # clock gate off, capture clock low
     state.update({"ckb": 1, "ck": 0, "enb": 1, "ckn": 0, "gclkb": 1, "gclk": 0})
 
-    # count word 31: toggle data all low, every carry high
-    state.update({"qn%d" % k: 0 for k in range(5)})
-    state.update({"d%d" % k: 0 for k in range(1, 5)})
-    state.update({"c2b": 0, "c3b": 0, "c4b": 0, "c2": 1, "c3": 1, "c4": 1, "s3n": 0})
-    state.update({node: 0 for node in ("c2_0", "c3_0", "c3_1", "c4_0", "c4_1", "c4_2")})
+    # toggle data and carries of the count word
+    carries = [int(all(q[:k])) for k in range(5)]
+    state.update({"qn%d" % k: 1 - q[k] for k in range(5)})
+    state.update({"d%d" % k: q[k] ^ carries[k] for k in range(1, 5)})
+    state.update({"c%db" % k: 1 - carries[k] for k in range(2, 5)})
+    state.update({"c%d" % k: carries[k] for k in range(2, 5)})
+    state["s3n"] = 1 - synchroniser[2]
+    for k in range(2, 5):
+        for node in range(k - 1):
+            if all(q[node + 1:k]):
+                state["c%d_%d" % (k, node)] = 0
 
-    # stage, its output and its data input level (the reference is low)
-    stages = ([("b%d" % k, "q%d" % k, 0) for k in range(5)]
-              + [("s1", "s1", 0), ("s2", "s2", 1), ("s3", "s3", 1)]
-              + [("r%d" % k, None, 1) for k in range(5)])
-    for stage, output, data in stages:
-        state.update({stage + "_qb": 0, stage + "_y": 1, stage + "_e": 0, stage + "_x": 1 - data})
+    # stage, its output, the output's level and its data input level
+    inputs = (reference,) + tuple(synchroniser[:2])
+    stages = ([("b0", "q0", q[0], 1 - q[0])]
+              + [("b%d" % k, "q%d" % k, q[k], q[k] ^ carries[k]) for k in range(1, 5)]
+              + [("s%d" % (k + 1), "s%d" % (k + 1), level, inputs[k]) for k, level in enumerate(synchroniser)]
+              + [("r%d" % k, None, bit, q[k]) for k, bit in enumerate(bits(capture, 5))])
+    for stage, output, level, data in stages:
+        state.update({stage + "_qb": 1 - level, stage + "_y": 1, stage + "_e": 0, stage + "_x": 1 - data})
         if not data:
             state[stage + "_a"] = 1
         if output:
-            state[output] = 1
+            state[output] = level
 
     levels = {"xcount." + node: vdd * level for node, level in state.items()}
-    levels.update({"cnt%d" % k: vdd for k in range(5)})
+    levels.update({"cnt%d" % k: vdd * bit for k, bit in enumerate(bits(capture, 5))})
     return levels
 
 

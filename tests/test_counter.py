@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import counter, running
+from benches import counter, phases, running
 from benches.measure import MeasureError
 
 
@@ -105,7 +105,9 @@ def test_counted_deck_holds_the_bias_and_dac():
     assert "bclamp0 vreg 0 i=v(clampon)*1000*(v(vreg)-v(clamp0))" in lines
     assert "vclampon clampon 0 pwl(0 1 1p 0)" in lines
     assert lines.count("tran 2.8e-11 2e-08 0 2.8e-11") == 1
-    assert columns == 7
+    assert columns == [7]
+    # no power-up run, no state clamps
+    assert not any(line.startswith(("bstate", "vstateon")) for line in lines)
 
 
 def test_counted_deck_alters_each_later_band():
@@ -136,6 +138,99 @@ def test_counted_deck_needs_every_level():
     with pytest.raises(running.LoadError):
         counter.deck(Corner(), [(1, running_point(), [2e-9], 10e-9, 21e-12, "counter01.txt"),
                                 (16, point, [2e-9], 10e-9, 28e-12, "counter16.txt")])
+
+
+def power_up_deck():
+    runs = [(1, running_point(), [2e-9], 10e-9, 21e-12, "counter01.txt"),
+            (16, running_point(nbias=0.72), [2e-9], 10e-9, 28e-12, "counter16.txt")]
+    power_up = (16, running_point(nbias=0.73), [2e-9, 12e-9, 22e-9], 26.5e-9, 28e-12, "power_up.txt")
+    return counter.deck(Corner(), runs, power_up)
+
+
+def test_power_up_deck_clamps_the_counter_state():
+    text, columns = power_up_deck()
+    lines = text.splitlines()
+    assert columns == [7, 7, 16]
+    assert "vstateon stateon 0 pwl(0 0 1p 0)" in lines
+    clamps = {line.split()[1]: line for line in lines if line.startswith("bstate")}
+    assert sorted(clamps) == sorted(phases.counter_state(1.8, 0, 16, (1, 1, 1)))
+    assert all("xcount.%s_qb" % stage in clamps for stage in ("s1", "s2", "s3", "b0", "b4", "r0", "r4"))
+    # s1 to s3 high, capture 16, count 0
+    assert clamps["cnt4"].endswith("*(v(cnt4)-1.8)") and clamps["cnt0"].endswith("*(v(cnt0)-0)")
+    assert clamps["xcount.r4_qb"].endswith("-0)") and clamps["xcount.r3_qb"].endswith("-1.8)")
+    assert clamps["xcount.s2"].endswith("-1.8)") and clamps["xcount.s2_qb"].endswith("-0)")
+    assert clamps["xcount.q4"].endswith("-0)") and clamps["xcount.b0_qb"].endswith("-1.8)")
+    assert clamps["cnt0"] == "bstate0 cnt0 0 i=v(stateon)*1000*(v(cnt0)-0)"
+    # the toggle data of count 0 asks for 1 on bit 0 alone
+    assert clamps["xcount.b0_x"].endswith("-0)") and clamps["xcount.b1_x"].endswith("-1.8)")
+
+
+def test_power_up_run_comes_last_with_its_enable():
+    lines = power_up_deck()[0].splitlines()
+    control = lines[lines.index(".control"):]
+    last = control.index("tran 2.8e-11 2.65e-08 0 2.8e-11")
+    # the bands' runs leave the enable and the state clamps alone
+    assert not any(line.startswith(("alter @vce", "alter @vstateon")) for line in control[:control.index(
+        "wrdata counter16.txt v(ref_in) v(clk0) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4)")])
+    altered = control[control.index("wrdata counter16.txt v(ref_in) v(clk0) v(cnt0) v(cnt1) v(cnt2) v(cnt3) "
+                                     "v(cnt4)"):last]
+    assert "alter vnbias dc = 0.73" in altered and "alter vb4 dc = 1.8" in altered
+    assert "alter @vce[pwl] = [ 0p 0 2500p 0 2600p 1.8 ]" in altered
+    assert "alter @vstateon[pwl] = [ 0p 1 1p 0 ]" in altered
+    assert any(line.startswith("alter @vref[pwl] = [ 0p 0 1950p 0 2050p 1.8") and "21950p 0 22050p 1.8" in line
+               for line in altered)
+    assert control[last + 1] == ("wrdata power_up.txt v(ref_in) v(clk0) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) "
+                                 "v(cnt_en) v(xcount.s1) v(xcount.s2) v(xcount.s3) "
+                                 "v(xcount.q0) v(xcount.q1) v(xcount.q2) v(xcount.q3) v(xcount.q4)")
+    # the bands' enable stays at its own time
+    assert "vce cnt_en_s 0 pwl(0 0 500p 0 600p 1.8)" in lines
+
+
+def test_power_up_schedule_known_answer():
+    # two discards: the go edge and the two reads of the first difference
+    edges, stop = counter.power_up_schedule(1e-9, 2)
+    assert edges == pytest.approx([2e-9, 12e-9, 22e-9])
+    assert stop == pytest.approx(26.5e-9)
+    edges, stop = counter.power_up_schedule(1e-9, 3)
+    assert edges == pytest.approx([2e-9, 12e-9, 22e-9, 32e-9])
+    assert stop == pytest.approx(36.5e-9)
+    # a slow ring: three periods and 1 ns after the last edge
+    _, stop = counter.power_up_schedule(2e-9, 2)
+    assert stop == pytest.approx(29e-9)
+    with pytest.raises(MeasureError):
+        counter.power_up_schedule(1e-9, 1)
+    with pytest.raises(MeasureError):
+        counter.power_up_schedule(0, 2)
+
+
+def power_up_waves(synchroniser, count, capture, vdd=1.8):
+    t = np.linspace(0, 10e-9, 11)
+
+    def level(bit):
+        return np.full(11, vdd * bit)
+
+    waves = [level(0), level(0)] + [level(bit) for bit in counter.bits(capture, 5)] + [level(0)]
+    waves += [level(bit) for bit in synchroniser] + [level(bit) for bit in counter.bits(count, 5)]
+    return t, waves
+
+
+def test_power_up_state_known_answer():
+    t, waves = power_up_waves((1, 0, 1), 3, 16)
+    assert counter.power_up_state(t, waves, 1.8) == ((1, 0, 1), 3, 16)
+    t, waves = power_up_waves((0, 1, 1), 16, 3)
+    assert counter.power_up_state(t, waves, 1.8) == ((0, 1, 1), 16, 3)
+    # only the start counts
+    waves[2][1:] = 0
+    assert counter.power_up_state(t, waves, 1.8) == ((0, 1, 1), 16, 3)
+
+
+def test_power_up_state_bad_waves_fail():
+    t, waves = power_up_waves((1, 1, 1), 0, 16)
+    with pytest.raises(MeasureError):
+        counter.power_up_state(t, waves[:7], 1.8)
+    waves[9] = np.full(11, np.nan)
+    with pytest.raises(MeasureError):
+        counter.power_up_state(t, waves, 1.8)
 
 
 def test_pulses_known_answer():

@@ -85,6 +85,35 @@ def test_count_errors_bad_input_fails():
         counting.count_errors([1], [])
 
 
+def test_step_error_known():
+    # a stale 16 then 9: the search sees a step of 25 against 7
+    assert counting.step_error([(16, 9)], (7, 7)) == 18
+    assert counting.step_error([(9, 16)], (7, 7)) == 0
+    # a double step is 7 over, a step across the top of the word is inside
+    assert counting.step_error([(2, 16)], (7, 7)) == 7
+    assert counting.step_error([(28, 3)], (7, 8)) == 0
+    assert counting.step_error([(28, 5)], (7, 8)) == 1
+    # below the pair
+    assert counting.step_error([(0, 5)], (7, 8)) == 2
+    assert counting.step_error([(30, 0)], (7, 8)) == 5
+
+
+def test_step_error_takes_the_worst_in_either_order():
+    assert counting.step_error([(16, 9), (0, 7)], (7, 7)) == 18
+    assert counting.step_error([(0, 7), (16, 9)], (7, 7)) == 18
+    assert counting.step_error([(0, 5), (0, 11)], (7, 8)) == 3
+    assert counting.step_error([(0, 11), (0, 5)], (7, 8)) == 3
+
+
+def test_step_error_bad_input_fails():
+    for reads, allowed in (([], (7, 7)), ([(16,)], (7, 7)), ([(16, 32)], (7, 7)), ([(16, -1)], (7, 7)),
+                           ([(16, 9.5)], (7, 7)), ([(16, np.nan)], (7, 7)), ("garbled", (7, 7)),
+                           ([(16, 9)], (8, 7)), ([(16, 9)], (7,)), ([(16, 9)], (7.5, 8)),
+                           ([(16, 9)], (np.nan, 7)), ([(16, 9)], (7, 32)), ([(16, 9)], None)):
+        with pytest.raises(MeasureError):
+            counting.step_error(reads, allowed)
+
+
 def test_slow_window_known():
     offsets = np.arange(-5, 5.5, 0.5)
     delays = np.full(offsets.size, 0.4)

@@ -132,6 +132,45 @@ def test_held_counter_holds_ones_with_its_clocks_low():
     assert not any(node.endswith((".q", ".qb")) for node in samplers)
 
 
+def test_counter_state_holds_its_words():
+    levels = phases.counter_state(1.8, count=0, capture=16, synchroniser=(1, 1, 1))
+    assert [levels["cnt%d" % k] for k in range(5)] == [0, 0, 0, 0, 1.8]
+    assert [levels["xcount.r%d_qb" % k] for k in range(5)] == [1.8, 1.8, 1.8, 1.8, 0]
+    assert all(levels["xcount.q%d" % k] == 0 and levels["xcount.b%d_qb" % k] == 1.8 for k in range(5))
+    assert [levels["xcount.s%d" % k] for k in (1, 2, 3)] == [1.8] * 3
+    assert [levels["xcount.s%d_qb" % k] for k in (1, 2, 3)] == [0] * 3
+    assert levels["xcount.s3n"] == 0 and levels["xcount.gclk"] == 0
+    # each synchroniser stage's data is the stage before, the first the reference
+    levels = phases.counter_state(1.8, synchroniser=(0, 1, 0), reference=1)
+    assert [levels["xcount.s%d_x" % k] for k in (1, 2, 3)] == [0, 1.8, 0]
+    assert levels["xcount.s3n"] == 1.8 and levels["xcount.s2_qb"] == 0
+
+
+def test_counter_state_counts_up_by_one():
+    for count in range(32):
+        levels = phases.counter_state(1.8, count=count)
+        data = sum(int(levels["xcount.b%d_x" % k] == 0) << k for k in range(5))
+        assert data == (count + 1) % 32
+        assert sum(int(levels["xcount.q%d" % k] > 0) << k for k in range(5)) == count
+    # 5: carry into bit 2 off, so only the stack node under q2 is known low
+    levels = phases.counter_state(1.8, count=5)
+    assert levels["xcount.c2b"] == 1.8 and levels["xcount.c3"] == 0
+    assert levels["xcount.c3_1"] == 0
+    assert not any(node in levels for node in ("xcount.c2_0", "xcount.c3_0", "xcount.c4_0", "xcount.c4_2"))
+
+
+def test_counter_held_is_the_state_of_ones():
+    assert phases.counter_held(1.8) == phases.counter_state(1.8, count=31, capture=31, synchroniser=(1, 1, 1))
+    assert len(phases.counter_held(1.8)) == 99
+
+
+def test_counter_state_bad_words_fail():
+    for arguments in ({"count": 32}, {"capture": -1}, {"synchroniser": (1, 1)},
+                      {"synchroniser": (1, 2, 1)}, {"reference": 0.5}):
+        with pytest.raises(ValueError):
+            phases.counter_state(1.8, **arguments)
+
+
 def test_nodeset_cards_in_node_order():
     assert phases.nodeset_cards({"vdac": 0.9683, "cnt0": 1.8}) == [
         ".nodeset v(cnt0)=1.8", ".nodeset v(vdac)=0.9683"]
