@@ -394,3 +394,24 @@ the table names the part of the plan that builds it, and the item stands in
      - The 1/0.7 divider stays, and the noise levers stay within 6 mW.
      - Pending: the power bench at the lock point with the flow's logic
        power (goal total_power_mw), built with the flow.
+
+5 Later findings
+----------------
+
+The table lists a fault found in the design after the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LF1
+     - A counter powered up with its synchroniser high misses the go edge,
+       and the first count reads 24 against 6 or 7.
+     - fatal
+     - The search discards three samples after go.
+     - Row counter_start; model and logic bench power-up cases.

@@ -50,7 +50,7 @@ WORD_TOP = 8                    # the highest word, 800 MHz, where power and spa
 # Count samples that the search discards after its go, before it takes its
 # first difference (SETTLE_START in rtl/band_search.sv; tests/test_registers.py
 # compares them). The counter bench judges that first difference.
-SEARCH_DISCARDS = 2
+SEARCH_DISCARDS = 3
 
 # ---------------------------------------------------------------- fields
 MODE_FIXED = 0x0001

@@ -753,7 +753,10 @@ def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6,
 
     # bandwidth from the linearised bang-bang gain
     kp_track, ki_track = registers["kp_track"] / 256.0, registers["ki_track"] / 4096.0
-    held = [(c, results[c.index]) for c in locks if results[c.index]["window"] > 100]
+    # Every lock case with the long hold counts, those from the counter's
+    # power-up states too, because one case's wander can move the rms of a
+    # few cases by a fifth.
+    held = [(c, results[c.index]) for c in locks + powered if results[c.index]["window"] > 100]
     eights = [(c, r) for c, r in held if c.word == 8] or held
     if not eights:
         # The other figures stand; the bench still fails, because a row has
@@ -770,9 +773,10 @@ def model_part(corner, sweep=None, params=None, jobs=2, log=print, dr1_words=(6,
     margin = budget.phase_margin(kbb, kp_track, ki_track, k, 800e6, REF_MHZ * 1e6, LATENCY,
                                  regulator)
     peak, rms = budget.limit_cycle(kp_track, k, 800e6, REF_MHZ * 1e6, LATENCY)
-    say("loop: sigma %.2f ps in the tracking gear at word %d (model), k %.3f MHz/code, kp %.4f "
-        "and ki %.5f code, latency %d cycles, phase margin %.0f deg, limit cycle %.2f ps peak"
-        % (sigma * 1e12, case.word, k / 1e6, kp_track, ki_track, LATENCY, margin, peak * 1e12))
+    say("loop: sigma %.2f ps in the tracking gear at word %d over %d cases (model), k %.3f "
+        "MHz/code, kp %.4f and ki %.5f code, latency %d cycles, phase margin %.0f deg, limit "
+        "cycle %.2f ps peak" % (sigma * 1e12, case.word, len(eights), k / 1e6, kp_track, ki_track,
+                                LATENCY, margin, peak * 1e12))
     figures["bandwidth_mhz"] = bandwidth / 1e6
     params["sigma_s"] = sigma
     params["hz_per_code"] = k

@@ -39,7 +39,11 @@ module band_search (
     // a code step, so a count after a code change starts later.
     localparam logic [2:0] SETTLE_BAND  = 3'd2;
     localparam logic [2:0] SETTLE_CODE  = 3'd5;
-    localparam logic [2:0] SETTLE_START = 3'd2;
+
+    // The counter has no reset and holds its synchroniser through a disable.
+    // Enabled just after the go edge, it can miss that edge and leave a stale
+    // capture, so the first count after go discards one more sample.
+    localparam logic [2:0] SETTLE_START = 3'd3;
 
     logic [2:0]         phase;
     logic [2:0]         bit_index;

@@ -25,7 +25,11 @@ reference passes two TSPC synchroniser stages clocked by clk, and a one-cycle
 strobe gates the inverted clk into the capture register. The count is
 captured on the falling clk edge, half a period away from any change of the
 count, between 1.5 and 2.5 clk periods after the reference edge. With en low
-both internal clocks rest low and every flop holds through its keeper.
+both internal clocks rest low and every flop holds through its keeper. The
+counter has no reset, so its registers and its synchroniser keep what they
+held at power-up or at the end of the last search. The first capture after
+an enable can therefore be stale, and the search never takes it as the base
+of a count (control logic notes, section 3.8).
 
 The table lists the device counts.
 
@@ -623,3 +627,41 @@ misses it at ff. At ff (-40 °C and 1.89 V) the counted runs take 17 % more
 time points, 21 % more Newton iterations and 40 % more CPU than at tt, and
 13 operating points fall to gmin stepping, ten of them in the load runs of
 the running starts.
+
+10 Counter power-up run
+-----------------------
+
+A fourth transient of the counted deck starts band 16 at the search code
+from that band's running point, with the counter powered up holding s1 to
+s3 high, the capture register at 16 and the count register at 0. Every
+node that this state fixes is clamped in that run's operating point only,
+by a switch of its own, because with the flops' outputs and keepers alone
+clamped the operating point fell to gmin stepping at tt. cnt_en rises
+0.5 ns after the first reference edge, which is the search's go, and the
+edges follow 10 ns apart until the later read of the search's first
+difference. The bench judges that difference, at both clock-tree delays,
+against the ring's count in its reference period, and prints the worse
+distance outside the allowed pair as start_error (row counter_start).
+
+The table gives the run's reads (``signoff sim`` of the counter bench,
+extracted ring), with the search discarding two samples after its go (a
+copy of the sources of d193589) and three (the sources of the commit that
+adds this section). Both trees read the same words in every run.
+
+======  ========  ===============  =======  ===========  ======================
+Corner  Discards  Reads            Allowed  start_error  Three bands' captures
+======  ========  ===============  =======  ===========  ======================
+tt      2         16, 8            6/7      17           2.18 to 5.48 ns
+tt      3         8, 15            6/7      0            2.18 to 5.48 ns
+ss      3         8, 13            5/6      0            2.59 to 6.39 ns
+ff      3         9, 16            7/8      0            1.96 to 5.00 ns
+======  ========  ===============  =======  ===========  ======================
+
+The first read with two discards is the stale capture register, because no
+capture follows the go edge. With three, both reads are captures after
+full reference cycles with the counter enabled. The three bands read 0 count
+errors in every run. The run adds about a tenth to the counted deck's time
+points, and the bench took 6.8, 5.0 and 8.1 CPU minutes at tt, ss and ff
+with nine other simulations on the machine. At ff every operating point
+of the deck still falls to gmin stepping, as section 9 records for the
+bands alone.

@@ -14,8 +14,11 @@ modulator and the lock detector. The analog enables are flops of their own,
 so a change of sequencer state never glitches them.
 
 The search reads the counter through one sampling flop and discards two
-cycles after a band change (five after a DAC code change, for the regulator),
-so a step that runs to the coarse cap takes 18 cycles. The fine loop takes the
+samples after a band change, five after a DAC code change (for the
+regulator) and three after its go, so a step that runs to the coarse cap
+takes 18 cycles and the first step 19. The counter is enabled by the search
+itself, half a nanosecond after the go edge, and its first capture after that
+edge can be stale (section 3.8). The fine loop takes the
 samplers on the falling edge and re-registers them, unwraps the phase, updates
 the filter and then the modulator. A sample therefore reaches the DAC pins
 four reference cycles after its edge, and the loop model must carry that delay.
@@ -144,6 +147,38 @@ integrator could not pull in, and lock was lost twice. KP_TRK 28 and KI_TRK 20
 passed every case but left the model's tracking bandwidth at 0.45 MHz with
 the plan's chain noise (the model notes give the scan), so the reset values
 are now KP_TRK 74 and KI_TRK 28, with which every case passes as well.
+
+3.8 Stale first count after the counter's enable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The counter has no reset, and while cnt_en is low every flop holds,
+the synchroniser included. cnt_en rises 0.5 ns after the go edge, when the
+reference is already high. A synchroniser that holds a high from power-up,
+or from the rising edge at which the last search ended, sees no rising
+reference at that edge, so no capture follows it. With two discarded samples
+the search's first difference then took the stale capture register as its
+base and could read any value modulo 32. In the counter bench's power-up
+run at tt (band 16, search code) the flops read 16 and then 8, a step of 24
+where the ring gave 6 or 7 edges. The later differences were right,
+because the counter runs on between steps. The old counter model cleared
+both registers while disabled, so it got the first difference right by
+construction, and the counter bench enabled the counter before its first
+reference edge, so neither saw the fault.
+
+The counter model now holds its registers and its synchroniser level
+through a disable, and the model and loop benches run cases from power-up
+states with a high synchroniser and stale captures. Before the fix, 11 of
+the 36 such cases of the loop bench failed, every one adaptive, with a wrong
+first step, a second search and lock after 2.11 to 2.98 µs. The model bench
+at tt gave lock_adaptive 2.31 µs and a hand-over 152 MHz off the target
+(window_ratio 4.06).
+
+The search now discards three samples after its go (SETTLE_START), so its
+first difference is that of the captures after the next two rising edges,
+which follow a full low half of the reference with the counter enabled. No
+count that the search judges depends on the counter's held state, and the
+first step of every search takes one cycle more. With the fix every case of
+the loop bench passes.
 
 4 Verification
 --------------
