@@ -82,7 +82,8 @@ The table lists the findings of the first review.
        falling-edge read is stale by one cycle.
      - serious
      - The logic reads the count on the next rising edge; capture lies 1 to
-       7 ns after the reference edge.
+       7 ns after the reference edge at the search code, and later than 7 ns
+       at band 31 with DAC code 0 at ss.
      - Counter bench, row counter_exact at bands 1, 16 and 31 with the reference phase swept, read by the logic's sampling flop.
    * - DR9
      - At ff the samplers switch before the logic's clock insertion delay, so
@@ -159,8 +160,9 @@ The table lists the cases that held.
        so e drops by N and the step decides "too slow".
      - serious
      - The count inputs are constrained in the flow to 1 ns minimum and 7 ns
-       maximum from the reference pin; the counter bench clocks its sampling
-       flop through a tree delay.
+       maximum from the reference pin, which holds at the search code, while
+       at band 31 with DAC code 0 the capture comes later than 7 ns at ss;
+       the counter bench clocks its sampling flop through a tree delay.
      - Counter bench reads the count through the logic's flop at clock-tree delays of 0.3 and 1.5 ns. The flow constraint is pending with the flow.
    * - SR5
      - Holding one stage-1 node low drives the ring into the latch state that

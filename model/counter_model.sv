@@ -44,7 +44,8 @@ module counter_model (
         sync = level;
     endtask
 
-    // The retimed count appears between 1 and 7 ns after the reference edge.
+    // The retimed count appears 1 to 7 ns after the reference edge at the
+    // search code, and later than 7 ns at band 31 with DAC code 0 at ss.
     task automatic present();
         cnt = capture;
     endtask

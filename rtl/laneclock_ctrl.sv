@@ -11,7 +11,9 @@ module laneclock_ctrl (
     input  logic [15:0] bus_wdata,
     output logic [15:0] bus_rdata,
     input  logic [7:0]  tdc_q,      // saff outputs, change within 1 ns after the rising clk edge
-    input  logic [4:0]  cnt,        // counter, captured 1 to 7 ns after the rising clk edge
+    // counter, captured 1 to 7 ns after the rising clk edge at the search code,
+    // and later than 7 ns at band 31 with DAC code 0 at ss
+    input  logic [4:0]  cnt,
     output logic        bias_en,
     output logic        charge,
     output logic        ldo_en,

@@ -730,7 +730,8 @@ The search still decides on the plain count. With the plan's figures the
 window ratio is 0.47 to 0.50 and the adaptive lock time 1.55 µs at worst at tt
 and ss, inside their limits with the 16-cycle caps, so the refinement was not
 built. It would also need care on transistors: the count is captured 1 to 7 ns
-after the reference edge, 0.6 to 5.6 ring cycles after the samplers' edge, so
+after the reference edge at the search code, and later than 7 ns at band 31
+with DAC code 0 at ss, 0.6 to 5.6 ring cycles after the samplers' edge, so
 the phase at both ends of a dwell fixes the fraction of a count but leaves a
 whole count open unless that delay is known to a fraction of a ring period.
 
