@@ -13,7 +13,9 @@ binary MIM bank on every ring node selects the band. After enable, an
 adaptive-dwell binary search picks the band with a TSPC counter of ring edges.
 Each of its five steps ends as soon as the accumulated count error decides the
 sign, or at a cap. A register bit removes the early exit, which gives the
-conventional fixed-dwell search. The counter then powers down, and the fine
+conventional fixed-dwell search. The counter has no reset and holds its
+state while disabled, so the search discards three samples after its go and
+never takes the first capture after the counter's enable as a base. The counter then powers down, and the fine
 loop tracks with a phase-sampling TDC of eight sense-amplifier flip-flops
 alone. Its proportional-integral filter, clocked by the reference, drives a
 first-order sigma-delta modulator and a 9-bit R-2R DAC that sets the
@@ -76,7 +78,7 @@ figures whatever the order in which its parallel runs end (ring notes,
 section 13).
 
 The table gives each row's worst figure over tt, ss and ff, with the corner
-in brackets. Every figure comes from the clean-clone run of 677897c, and the run of 9c0b6ff printed each again to the last digit, with an
+in brackets. Every figure comes from the clean-clone run of e6cdc7d, with an
 empty home folder (`.ci/run` on 8 cores). "Extracted" means the extracted
 ring with the other blocks as schematics.
 
@@ -91,13 +93,14 @@ ring with the other blocks as schematics.
 | ring start from vreg = 0 | ≤ 200 ns | 171.8 ns (ss) | extracted, start-up bench | met |
 | ring start at ss and -40 °C | ≤ 200 ns | 175.1 ns | extracted, start-up bench | met |
 | ring alone at band 0 and the window top | ≥ 840 MHz | 1061 MHz (ss) | extracted, ring configuration | met |
-| count errors at bands 1, 16 and 31 | 0 | 0 (capture 2.0 to 6.5 ns) | extracted, counter bench | met |
-| lock time, adaptive dwell | ≤ 2 µs | 1.63 µs (ff) | model | met |
-| lock time, fixed dwell | ≤ 4 µs | 2.11 µs (ff) | model | met |
+| count errors at bands 1, 16 and 31 | 0 | 0 (capture 1.96 to 6.39 ns) | extracted, counter bench | met |
+| first count after go from a stale power-up state | 0 counts | 0 | extracted, counter bench | met |
+| lock time, adaptive dwell | ≤ 2 µs | 1.67 µs (ff) | model | met |
+| lock time, fixed dwell | ≤ 4 µs | 2.15 µs (ff) | model | met |
 | band disagreements between modes | 0 | 0 | model | met |
 | range flag misses | 0 | 0 | model | met |
 | search error over acquisition window | ≤ 1 | 0.541 (ff) | model | met |
-| loop bandwidth | 2 to 4 MHz | 2.49 (tt) to 3.85 (ss) | model | met |
+| loop bandwidth | 2 to 4 MHz | 2.31 (tt) to 3.92 (ff) | model | met |
 | integrated jitter at 800 MHz | ≤ 15 ps | 23.5 ps (ff) | model estimate, noise budget | unmet |
 | regulator chain's jitter | ≤ 7.5 ps | 22.1 ps (ff) | model estimate, noise budget | unmet |
 | supply-induced jitter | ≤ 10 ps pp | 15.6 ps (ff), 9.76 at tt | extracted, supply bench | unmet |
@@ -108,7 +111,7 @@ ring with the other blocks as schematics.
 | power at 800 MHz | ≤ 22 mW | 12.44 mW at 800.1 MHz, band 7 and code 266 (tt), analog blocks | extracted, power bench | met |
 | closed loop on transistors | locked, TDC error within ±1 | locked at every corner, peak error 1 | extracted with the logic co-simulated, loop bench | met |
 | model against transistors | ≤ 20 % | 12.4 % (tt, a lower bound), 25.8 % (ss), 25.0 % (ff); 2.9 % at ss in the run of 1137184 | model and extracted, loop bench | unmet |
-| logic bench failures | 0 | 0 of 28 cases | logic with model | met |
+| logic bench failures | 0 | 0 of 64 cases | logic with model | met |
 | unknown outputs after reset | 0 | 0 | Icarus | met |
 | setup and hold slack, routing | ≥ 0, 0 | no flow yet | flow | not built |
 
@@ -158,42 +161,40 @@ capacitance is least (ring notes, section 8.1).
 
 ### 2.2 Run time
 
-The clean-clone run of 9c0b6ff took 33 minutes on 8 cores and 172.8
-core-minutes of CPU, which `.ci/run` prints, within the limit of 200 but over
-the aim of 150 (170.2 in the run of 677897c with the same benches, 181.6 in
-that of 1137184 and 291.8 in that of 48201cb). The table gives the CPU of
-each bench in the run of 9c0b6ff, summed over its corners and samples, and
-its longest run's wall time, as each bench printed them. Under the run's
-load every ngspice process runs slower than alone, by 1.2 to 1.6 times in
-the benches measured both ways.
+The clean-clone run of e6cdc7d took 33.5 minutes on 8 cores and 218.3
+core-minutes of CPU, which `.ci/run` prints, over both the limit of 200 and
+the aim of 150 (172.8 in the run of 9c0b6ff, 170.2 in that of 677897c and
+291.8 in that of 48201cb). The table gives the CPU of each bench in the run
+of e6cdc7d, summed over its corners and samples, and its longest run's wall
+time, as each bench printed them, beside its CPU in the run of 9c0b6ff.
 
-| Bench | CPU (core-minutes) | Longest run (minutes) | Half of its limit | Runs |
-|---|---|---|---|---|
-| loop | 43.3 | 12.4 (ff) | 11 | 3 |
-| supply | 31.0 | 9.2 | 22.5 | 3 |
-| model | 30.4 | 6.8 | 22.5 | 3 |
-| tuning | 25.5 | 8.5 | 22.5 | 3 |
-| counter | 16.4 | 10.9 | 22.5 | 3 |
-| spacing | 11.1 | 0.8 | 10 | 30 samples at tt |
-| startup | 5.1 | 2.1 | 15 | 4 |
-| dac_linearity | 2.6 | 1.2 | 22.5 | 4 |
-| sampler | 1.2 | 0.4 | 15 | 3 |
-| regulator | 1.1 | 0.4 | 22.5 | 4 |
-| power | 0.6 | 0.9 | 22.5 | 1 |
+| Bench | CPU (core-minutes) | In the run of 9c0b6ff | Longest run (minutes) | Half of its limit | Runs |
+|---|---|---|---|---|---|
+| loop | 45.3 | 43.3 | 12.3 (ff) | 11 | 3 |
+| model | 42.6 | 30.4 | 9.3 | 22.5 | 3 |
+| supply | 41.5 | 31.0 | 12.9 | 22.5 | 3 |
+| tuning | 33.4 | 25.5 | 12.0 | 22.5 | 3 |
+| counter | 23.9 | 16.4 | 16.7 | 22.5 | 3 |
+| spacing | 14.4 | 11.1 | 1.0 | 10 | 30 samples at tt |
+| startup | 5.4 | 5.1 | 2.2 | 15 | 4 |
+| dac_linearity | 3.6 | 2.6 | 1.5 | 22.5 | 4 |
+| sampler | 1.6 | 1.2 | 0.6 | 15 | 3 |
+| regulator | 1.4 | 1.1 | 0.6 | 22.5 | 4 |
+| power | 0.7 | 0.6 | 1.1 | 22.5 | 1 |
 
-Most of the saving came from fewer ngspice runs, since every run pays about
-11 ms a kit transistor to expand the models before its first time point,
-and from operating points that converge without gmin stepping: the DAC
-sweep now runs all 512 codes in one deck from settled bit inverters
-(regulator notes, section 25), the counter's three counted runs share one
-process (clock notes, section 9), and the lock point's plan follows the
-trimmed bank, so 2 of 30 spacing samples need a second window where 12 did
-(crossing notes, section 14). The loop bench's lock and step runs hold about
-350 ns of the whole transistor deck, and in the run of 677897c they took 17
-to 28 CPU minutes a simulated microsecond against 18 to 20 in the run of
-1137184; at ff the bench took 12.3 and 12.4 minutes of wall time in the runs
-of 677897c and 9c0b6ff, over half of its 22. Both
-misses stand in `signoff/pending`.
+Only the counter, model and logic benches changed between the two runs.
+The benches that did not change (supply, tuning, spacing, DAC, sampler,
+regulator) took 27 to 38 % more CPU than before, so under this run's load
+every process ran slower than in the run of 9c0b6ff. Alone on an idle
+machine the model bench at tt took 6.6 CPU minutes on 0fd21a4, as the
+model notes record on 8b55228 (section 7.25), and 7.0 on e6cdc7d
+(`MODEL_JOBS=2`), and the
+counter bench's power-up run adds about a tenth of the counted deck's time
+points (clock notes, section 10). Under the run's load every ngspice
+process runs slower than alone, by 1.2 to 1.6 times in the run of 9c0b6ff
+and by about 2 times for the model bench in this one. The loop bench's
+longest run, 12.3 minutes at ff, stays over half of its 22. These misses
+stand in `signoff/pending`.
 
 ## 3 Getting started
 
