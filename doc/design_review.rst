@@ -413,7 +413,7 @@ The table lists a fault found in the design after the reviews.
      - Covered by
    * - LF1
      - A counter powered up with its synchroniser high misses the go edge,
-       and the first count reads 24 against 6 or 7.
+       and the search's first count takes a stale capture as its base.
      - fatal
      - The search discards three samples after go.
      - Row counter_start; model and logic bench power-up cases.

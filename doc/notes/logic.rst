@@ -158,8 +158,9 @@ or from the rising edge at which the last search ended, sees no rising
 reference at that edge, so no capture follows it. With two discarded samples
 the search's first difference then took the stale capture register as its
 base and could read any value modulo 32. In the counter bench's power-up
-run at tt (band 16, search code) the flops read 16 and then 8, a step of 24
-where the ring gave 6 or 7 edges. The later differences were right,
+run at tt (band 16, search code, extracted ring, a copy of the sources of
+d193589 with two discards) the flops read 16 and then 8, a step of 24 where
+the ring gave 6 or 7 edges. The later differences were right,
 because the counter runs on between steps. The old counter model cleared
 both registers while disabled, so it got the first difference right by
 construction, and the counter bench enabled the counter before its first
@@ -167,18 +168,20 @@ reference edge, so neither saw the fault.
 
 The counter model now holds its registers and its synchroniser level
 through a disable, and the model and loop benches run cases from power-up
-states with a high synchroniser and stale captures. Before the fix, 11 of
-the 36 such cases of the loop bench failed, every one adaptive, with a wrong
-first step, a second search and lock after 2.11 to 2.98 µs. The model bench
-at tt gave lock_adaptive 2.31 µs and a hand-over 152 MHz off the target
-(window_ratio 4.06).
+states with a high synchroniser and stale captures. Before the fix, on the
+sources of 4a48088, 11 of the 36 such cases of the loop bench failed (Icarus,
+provisional ring), every one adaptive, with a wrong first step, a second
+search and lock after 2.11 to 2.98 µs. The model bench at tt (``signoff
+sim``, extracted ring, model) gave lock_adaptive 2.31 µs and a hand-over
+152 MHz off the target (window_ratio 4.06).
 
 The search now discards three samples after its go (SETTLE_START), so its
 first difference is that of the captures after the next two rising edges,
 which follow a full low half of the reference with the counter enabled. No
 count that the search judges depends on the counter's held state, and the
-first step of every search takes one cycle more. With the fix every case of
-the loop bench passes.
+first step of every search takes one cycle more. With the fix every one of
+the 64 cases of the loop bench passes (clean-clone runs of e6cdc7d and
+5c6808d).
 
 4 Verification
 --------------

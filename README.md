@@ -78,8 +78,9 @@ figures whatever the order in which its parallel runs end (ring notes,
 section 13).
 
 The table gives each row's worst figure over tt, ss and ff, with the corner
-in brackets. Every figure comes from the clean-clone run of e6cdc7d, with an
-empty home folder (`.ci/run` on 8 cores). "Extracted" means the extracted
+in brackets. Every figure comes from the clean-clone run of e6cdc7d, and the
+run of 5c6808d printed each again to the last digit, each with an empty home
+folder (`.ci/run` on 8 cores). "Extracted" means the extracted
 ring with the other blocks as schematics.
 
 | Row | Limit | Worst figure | Source | Status |
@@ -161,40 +162,39 @@ capacitance is least (ring notes, section 8.1).
 
 ### 2.2 Run time
 
-The clean-clone run of e6cdc7d took 33.5 minutes on 8 cores and 218.3
-core-minutes of CPU, which `.ci/run` prints, over both the limit of 200 and
-the aim of 150 (172.8 in the run of 9c0b6ff, 170.2 in that of 677897c and
-291.8 in that of 48201cb). The table gives the CPU of each bench in the run
-of e6cdc7d, summed over its corners and samples, and its longest run's wall
-time, as each bench printed them, beside its CPU in the run of 9c0b6ff.
+The clean-clone run of 5c6808d took 26.5 minutes on 8 cores and 162.7
+core-minutes of CPU, which `.ci/run` prints, within the limit of 200 but over
+the aim of 150. The run of e6cdc7d, on the same sources but for the README
+and the pending list, took 33.5 minutes and 218.3 core-minutes on a more
+heavily loaded machine (172.8 in the run of 9c0b6ff and 291.8 in that of
+48201cb). The table gives the CPU of each bench in both runs, summed over
+its corners and samples, and its longest run's wall time in the run of
+5c6808d, as each bench printed them.
 
-| Bench | CPU (core-minutes) | In the run of 9c0b6ff | Longest run (minutes) | Half of its limit | Runs |
+| Bench | CPU (core-minutes) | In the run of e6cdc7d | Longest run (minutes) | Half of its limit | Runs |
 |---|---|---|---|---|---|
-| loop | 45.3 | 43.3 | 12.3 (ff) | 11 | 3 |
-| model | 42.6 | 30.4 | 9.3 | 22.5 | 3 |
-| supply | 41.5 | 31.0 | 12.9 | 22.5 | 3 |
-| tuning | 33.4 | 25.5 | 12.0 | 22.5 | 3 |
-| counter | 23.9 | 16.4 | 16.7 | 22.5 | 3 |
-| spacing | 14.4 | 11.1 | 1.0 | 10 | 30 samples at tt |
-| startup | 5.4 | 5.1 | 2.2 | 15 | 4 |
-| dac_linearity | 3.6 | 2.6 | 1.5 | 22.5 | 4 |
-| sampler | 1.6 | 1.2 | 0.6 | 15 | 3 |
-| regulator | 1.4 | 1.1 | 0.6 | 22.5 | 4 |
-| power | 0.7 | 0.6 | 1.1 | 22.5 | 1 |
+| loop | 40.2 | 45.3 | 10.9 (ff) | 11 | 3 |
+| supply | 28.1 | 41.5 | 8.8 | 22.5 | 3 |
+| model | 26.5 | 42.6 | 6.1 | 22.5 | 3 |
+| tuning | 24.2 | 33.4 | 8.0 | 22.5 | 3 |
+| counter | 16.9 | 23.9 | 10.7 | 22.5 | 3 |
+| spacing | 10.3 | 14.4 | 0.9 | 10 | 30 samples at tt |
+| startup | 5.0 | 5.4 | 1.8 | 15 | 4 |
+| dac_linearity | 2.9 | 3.6 | 1.1 | 22.5 | 4 |
+| sampler | 1.5 | 1.6 | 0.5 | 15 | 3 |
+| regulator | 1.4 | 1.4 | 0.5 | 22.5 | 4 |
+| power | 0.6 | 0.7 | 0.9 | 22.5 | 1 |
 
-Only the counter, model and logic benches changed between the two runs.
-The benches that did not change (supply, tuning, spacing, DAC, sampler,
-regulator) took 27 to 38 % more CPU than before, so under this run's load
-every process ran slower than in the run of 9c0b6ff. Alone on an idle
-machine the model bench at tt took 6.6 CPU minutes on 0fd21a4, as the
-model notes record on 8b55228 (section 7.25), and 7.0 on e6cdc7d
-(`MODEL_JOBS=2`), and the
-counter bench's power-up run adds about a tenth of the counted deck's time
-points (clock notes, section 10). Under the run's load every ngspice
-process runs slower than alone, by 1.2 to 1.6 times in the run of 9c0b6ff
-and by about 2 times for the model bench in this one. The loop bench's
-longest run, 12.3 minutes at ff, stays over half of its 22. These misses
-stand in `signoff/pending`.
+The two runs printed the same figures, so the difference is the machine's
+load alone. The same deck's CPU moves with it, because every ngspice process
+runs slower under load than alone, by about 2 times for the model bench in
+the run of e6cdc7d. Alone on an idle machine the model bench at tt took 6.6
+CPU minutes on 0fd21a4, as the model notes record on 8b55228 (section 7.25),
+and 7.0 on e6cdc7d (`MODEL_JOBS=2`), and the counter bench's power-up run
+adds about a tenth of the counted deck's time points (clock notes, section
+10). Every bench ended within half of its minutes in the run of 5c6808d,
+and the loop bench at ff took 10.9 minutes of wall time there against 12.3
+in the run of e6cdc7d. The aim of 150 stands in `signoff/pending`.
 
 ## 3 Getting started
 
